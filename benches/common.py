@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------------------
+# common.py   run folder, corner header and ngspice runner
+# ------------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = KIT / "libs.tech/ngspice/models"
+
+TYPICAL_HEADER = f"""* tt temp=27
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerHBT.lib hbt_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+"""
+
+
+class Corner:
+    """The corner, files and folder that signoff hands a command bench, or a typical hand run."""
+
+    def __init__(self, name, cells):
+        self.signoff = "SIGNOFF_DIR" in os.environ
+        if self.signoff:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        else:
+            self.folder = ROOT / "build" / name
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(TYPICAL_HEADER)
+            self.netlist = self.folder / "cells.spice"
+            lines = [f'.include "{ROOT}/build/netlist/{cell}.spice"' for cell in cells]
+            self.netlist.write_text("\n".join(lines) + "\n")
+            self.vdd, self.temp, self.corner = 1.2, 27.0, "tt"
+
+        # the header loads no OSDI models, so the kit's spiceinit sits beside every deck
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", self.folder / ".spiceinit")
+        os.environ["PDK"] = "ihp-sg13g2"
+        os.environ["PDK_ROOT"] = str(PDK_ROOT)
+
+        # signoff's cell list may lack a final newline
+        self.netlist_text = self.netlist.read_text().rstrip("\n") + "\n"
+        self.header_text = self.header.read_text().rstrip("\n") + "\n"
+
+
+def run_ngspice(deck_path, log_path):
+    """Batch run in the deck's folder; a failed run stops the bench."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path.name)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
+        sys.stderr.write(f"ngspice failed on {deck_path}, see {log_path}\n")
+        sys.exit(1)
+    return text
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------
+* munsspll_analog.spice   analog top of the sub-sampling PLL
+* ------------------------------------------------------------------------------
+
+.subckt munsspll_analog vdda vddvco vddd vss ref_in clk_out_p clk_out_n clk_ctrl
++ band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset
++ fb up dn comp_hi comp_lo dll_eor
+
+* ==============================================================================
+* Bias
+* ==============================================================================
+xbias    ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_comp vdda vss  bias
+
+* ==============================================================================
+* Oscillator and tank
+* ==============================================================================
+xcoil    tankp tankn vddvco                                            coil
+xvco     tankp tankn vctrl band0 band1 band2 band3 band_slow ib_vco vddvco vss  vco
+
+* ==============================================================================
+* Sub-sampling loop and SSDLL
+* ==============================================================================
+xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
+xfilter  vcp vctrl vctrl_preset vdda vss                               loop_filter
+xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda vss        dll_delay
+xrefbuf  ref_in ref_dly ref refb vdda vss                              ref_buffer
+
+* ==============================================================================
+* Output, dividers and frequency-locked helper
+* ==============================================================================
+xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss               cml_buffer
+xdiv16   tankp tankn div16 ib_div vddd vss                             cml_div16
+xdiv2    div16 fb vddd vss                                             cmos_div2
+xpfd     ref_in fb up dn vddd vss                                      pfd
+xfll     up dn fll_en vcp ib_fll vdda vss                              fll_pump
+xwindow  vctrl comp_hi comp_lo ib_comp vdda vss                        window_comp
+xclkdiv  ref_in clk_ctrl vddd vss                                      cmos_div2
+
+* ==============================================================================
+* Wire loads, estimated
+* ==============================================================================
+* The tank runs to five loads across the oscillator's floor plan.
+cwtankp  tankp  vss  4f
+cwtankn  tankn  vss  4f
+cwref    ref    vss  3f
+cwrefb   refb   vss  3f
+cwvctrl  vctrl  vss  5f
+cwvcp    vcp    vss  5f
+cwfb     fb     vss  3f
+
+.ends munsspll_analog

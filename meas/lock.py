@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# lock.py   lock, phase error and SSDLL edge of the loop run
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from meas.crossing import falling_crossings, rising_crossings
+
+RATIO = 32
+WINDOW = 16
+PPM_LIMIT = 10.0
+PHASE_LIMIT = 2e-12
+
+
+def nearest_offset(edges, crossings):
+    """Signed time from each edge to the nearest crossing (crossing minus edge)."""
+    edges = np.asarray(edges, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 2:
+        raise ValueError("too few oscillator crossings")
+    index = np.clip(np.searchsorted(crossings, edges), 1, crossings.size - 1)
+    before = crossings[index - 1] - edges
+    after = crossings[index] - edges
+    return np.where(np.abs(before) <= np.abs(after), before, after)
+
+
+def sampled_phase_error(t, tank, t_ref, ref, threshold):
+    """Tank zero crossing relative to each sampling edge (ref rising), in seconds."""
+    edges = rising_crossings(t_ref, ref, threshold)
+    crossings = rising_crossings(t, tank, 0.0)
+    edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
+    return edges, nearest_offset(edges, crossings)
+
+
+def lock_figures(t, tank, ref, threshold, ratio=RATIO, window=WINDOW):
+    """Frequency error, phase spread and settling of a loop run."""
+    edges, error = sampled_phase_error(t, tank, t, ref, threshold)
+    if edges.size < window + 2:
+        raise ValueError(f"only {edges.size} reference edges, need {window + 2}")
+
+    # ratio over the last window of reference cycles
+    start, stop = edges[-window - 1], edges[-1]
+    crossings = rising_crossings(t, tank, 0.0)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 2:
+        raise ValueError("no oscillator cycles inside the lock window")
+    f_out = (inside.size - 1) / (inside[-1] - inside[0])
+    f_ref = window / (stop - start)
+    ppm = (f_out / (ratio * f_ref) - 1.0) * 1e6
+
+    # phase spread about the final value
+    final = np.mean(error[-window:])
+    deviation = np.abs(error - final)
+    spread = np.max(deviation[-window:])
+    outside = np.nonzero(deviation > PHASE_LIMIT)[0]
+    if outside.size == 0:
+        settle = edges[0]
+    elif outside[-1] + 1 < edges.size:
+        settle = edges[outside[-1] + 1]
+    else:
+        settle = float("nan")
+
+    locked = abs(ppm) <= PPM_LIMIT and spread <= PHASE_LIMIT
+    return {
+        "locked": int(locked),
+        "ratio_error_ppm": ppm,
+        "phase_spread_ps": spread * 1e12,
+        "settle_ns": settle * 1e9,
+        "initial_error_ps": (error[0] - final) * 1e12,
+        "final_offset_ps": final * 1e12,
+        "reference_cycles": int(edges.size),
+    }
+
+
+def dll_edge(t, tank, ref, threshold, window=WINDOW):
+    """Largest distance from the ref falling edge to a tank zero crossing over the last window."""
+    edges = falling_crossings(t, ref, threshold)
+    crossings = np.sort(np.concatenate([rising_crossings(t, tank, 0.0), falling_crossings(t, tank, 0.0)]))
+    edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
+    if edges.size < window:
+        raise ValueError(f"only {edges.size} ref falling edges, need {window}")
+    return float(np.max(np.abs(nearest_offset(edges[-window:], crossings))))

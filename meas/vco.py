@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# vco.py   oscillator range, overlap, gain and slow-step figures
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from meas import crossing
+
+
+def _finite(name, values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise ValueError(f"{name} needs a 1-D array of at least {least} values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return values
+
+
+# ==============================================================================
+# Frequency
+# ==============================================================================
+
+def tank_frequency(t, v, window):
+    """Mean frequency of the differential tank voltage over the last `window` seconds."""
+    t = _finite("time", t, 2)
+    return crossing.frequency(t, v, start=t[-1] - window)
+
+
+# ==============================================================================
+# Bands
+# ==============================================================================
+
+def band_overlap(low, high):
+    """Least overlap of neighbouring codes in percent of the lower band's span.
+
+    low[k] and high[k] are code k's frequencies at the two ends of the control
+    range. Either end may be the higher one, and the codes may run up or down
+    in frequency; of each neighbouring pair the band with the lower centre is
+    taken as the lower band.
+    """
+    low = _finite("low", low, 2)
+    high = _finite("high", high, 2)
+    if low.shape != high.shape:
+        raise ValueError("low and high need one value per code")
+    bottom, top = np.minimum(low, high), np.maximum(low, high)
+    if np.any(top - bottom <= 0):
+        raise ValueError("a band has no span")
+
+    overlaps = []
+    for k in range(low.size - 1):
+        pair = (k, k + 1)
+        lower, upper = sorted(pair, key=lambda code: bottom[code] + top[code])
+        overlaps.append(100 * (top[lower] - bottom[upper]) / (top[lower] - bottom[lower]))
+    return min(overlaps)
+
+
+def gain(v1, f1, v2, f2):
+    """Slope between two runs of one band, signed, in Hz/V."""
+    if not all(np.isfinite([v1, f1, v2, f2])):
+        raise ValueError("gain needs finite voltages and frequencies")
+    if v1 == v2:
+        raise ValueError("gain needs two different control voltages")
+    return (f2 - f1) / (v2 - v1)
+
+
+# ==============================================================================
+# 8 GHz search
+# ==============================================================================
+
+def choose_band(codes, v_low, f_low, v_high, f_high, target):
+    """Band whose control range holds target nearest its middle, and the interpolated vctrl.
+
+    f_low and f_high hold every code's frequency at v_low and v_high.
+    """
+    codes = list(codes)
+    f_low = _finite("f_low", f_low)
+    f_high = _finite("f_high", f_high)
+    if not (len(codes) == f_low.size == f_high.size):
+        raise ValueError("codes and frequencies differ in length")
+    if v_high <= v_low:
+        raise ValueError("v_high must lie above v_low")
+
+    best = None
+    for code, lo, hi in zip(codes, f_low, f_high):
+        if hi == lo:
+            continue
+        position = (target - lo) / (hi - lo)
+        if 0 <= position <= 1 and (best is None or abs(position - 0.5) < abs(best[1] - 0.5)):
+            best = (code, position)
+    if best is None:
+        raise ValueError(f"no band reaches {target:g}")
+    code, position = best
+    return code, v_low + position * (v_high - v_low)
+
+
+def secant(points, target):
+    """Control voltage for target from the two runs nearest it in frequency."""
+    points = sorted(points, key=lambda point: abs(point[1] - target))
+    if len(points) < 2:
+        raise ValueError("the secant needs two runs")
+    (v1, f1), (v2, f2) = points[:2]
+    slope = gain(v1, f1, v2, f2)
+    if slope == 0:
+        raise ValueError("the two runs have one frequency")
+    return v1 + (target - f1) / slope
+
+
+# ==============================================================================
+# Slow band step
+# ==============================================================================
+
+def slow_step(t, gate, gate_static, f_static, start):
+    """Peak |df/dt|, delay and duration of a slow step, from two curves.
+
+    gate(t) is the cell's switch gate in a transient of the drive alone, and
+    f_static the frequency of oscillator runs with the gate held at gate_static.
+    df/dt is df/dVg times dVg/dt. Delay and duration run from `start` until the
+    frequency has made 10% and 90% of its move. Returns (Hz/s, s, s, move in Hz).
+    """
+    t = _finite("time", t, 3)
+    gate = _finite("gate", gate, 3)
+    gate_static = _finite("static gate", gate_static, 3)
+    f_static = _finite("static frequency", f_static, 3)
+    if t.shape != gate.shape or gate_static.shape != f_static.shape:
+        raise ValueError("curves differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    order = np.argsort(gate_static)
+    gate_static, f_static = gate_static[order], f_static[order]
+    if np.any(np.diff(gate_static) <= 0):
+        raise ValueError("static gate voltages repeat")
+    if gate.min() < gate_static[0] - 1e-3 or gate.max() > gate_static[-1] + 1e-3:
+        raise ValueError("the gate leaves the range of the static runs")
+    if not t[0] <= start < t[-1]:
+        raise ValueError("the step starts outside the transient")
+
+    # chain rule, slope of the static curve taken at each gate voltage
+    slope = np.interp(gate, gate_static, np.gradient(f_static, gate_static))
+    dfdt = slope * np.gradient(gate, t)
+    after = t >= start
+    frequency = np.interp(gate, gate_static, f_static)[after]
+    time = t[after]
+
+    move = frequency[-1] - frequency[0]
+    if abs(move) <= 1e-3 * np.ptp(f_static) or abs(move) == 0:
+        raise ValueError("the frequency does not move")
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    if np.ptp(frequency[tail]) > 0.02 * abs(move):
+        raise ValueError("the step has not finished by the end of the transient")
+
+    progress = (frequency - frequency[0]) / move
+    delay = time[np.argmax(progress >= 0.1)] - start
+    duration = time[np.argmax(progress >= 0.9)] - start
+    return np.max(np.abs(dfdt[after])), delay, duration, move

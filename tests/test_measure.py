@@ -1,0 +1,187 @@
+# ------------------------------------------------------------------------------
+# test_measure.py   known answers for the loop measurements
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import crossing, lock, pulses, spectrum
+from meas.waveform import read_wrdata
+
+F_REF = 250e6
+F_VCO = 8e9
+STEP = 1e-12
+
+
+def square(t, period, high, delay=0.0, edge=20e-12):
+    """Trapezoid clock between 0 and 1.2 V, high for `high` seconds a period."""
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return 1.2 * (rise - fall)
+
+
+def loop_run(cycles=40, offset=0.0, drift=0.0, f_vco=F_VCO):
+    t = np.arange(0, cycles / F_REF, STEP)
+    # tank rising zero crossing sits `offset` after each ref rising edge
+    phase = 2 * np.pi * f_vco * (t - offset) - 2 * np.pi * 0.5 * drift * t ** 2 * F_REF
+    tank = np.sin(phase)
+    ref = square(t, 1 / F_REF, 2e-9, delay=1e-9, edge=1e-12)
+    return t, tank, ref
+
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+
+def test_crossing_interpolates():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([-1.0, 3.0, -1.0])
+    assert crossing.rising_crossings(t, v)[0] == pytest.approx(0.25)
+    assert crossing.falling_crossings(t, v)[0] == pytest.approx(1.75)
+
+
+def test_frequency_known():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    assert crossing.frequency(t, np.sin(2 * np.pi * 8e9 * t)) == pytest.approx(8e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0], [0.0]),
+    ([1.0, 0.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, np.nan]),
+    ([0.0], [0.0]),
+])
+def test_crossing_rejects_garbled(t, v):
+    with pytest.raises(ValueError):
+        crossing.rising_crossings(t, v)
+
+
+# ==============================================================================
+# Lock
+# ==============================================================================
+
+def test_locked_run_reads_locked():
+    t, tank, ref = loop_run(offset=3e-12)
+    figures = lock.lock_figures(t, tank, ref, 0.6)
+    assert figures["locked"] == 1
+    assert abs(figures["ratio_error_ppm"]) < 1
+    # the ref threshold is crossed half a 1 ps edge after its start
+    assert figures["final_offset_ps"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_frequency_offset_reads_unlocked():
+    # 8 GHz plus 20 ppm is 32.00064 times the reference
+    t, tank, ref = loop_run(f_vco=F_VCO * (1 + 20e-6))
+    figures = lock.lock_figures(t, tank, ref, 0.6)
+    assert figures["locked"] == 0
+    assert figures["ratio_error_ppm"] == pytest.approx(20, abs=1)
+
+
+def test_frequency_sign():
+    t, tank, ref = loop_run(f_vco=F_VCO * (1 - 20e-6))
+    assert lock.lock_figures(t, tank, ref, 0.6)["ratio_error_ppm"] == pytest.approx(-20, abs=1)
+
+
+def test_nearest_offset_sign():
+    # crossing 5 ps after the edge is +5 ps, 5 ps before is -5 ps
+    assert lock.nearest_offset([100e-12], [0.0, 105e-12, 230e-12])[0] == pytest.approx(5e-12)
+    assert lock.nearest_offset([100e-12], [0.0, 95e-12, 230e-12])[0] == pytest.approx(-5e-12)
+
+
+def test_dll_edge_known():
+    t = np.arange(0, 24e-9, STEP)
+    tank = np.sin(2 * np.pi * F_VCO * t)
+    # ref starts falling 2.004 ns after it rises at 1 ns and is halfway 0.5 ps later
+    ref = square(t, 4e-9, 2.004e-9, delay=1e-9, edge=1e-12)
+    assert lock.dll_edge(t, tank, ref, 0.6, window=4) * 1e12 == pytest.approx(4.5, abs=0.05)
+
+
+def test_lock_rejects_short_run():
+    t, tank, ref = loop_run(cycles=8)
+    with pytest.raises(ValueError):
+        lock.lock_figures(t, tank, ref, 0.6)
+
+
+# ==============================================================================
+# Spur
+# ==============================================================================
+
+@pytest.mark.parametrize("beta, expected", [(0.01, -46.02), (0.02, -40.0)])
+def test_spur_known_modulation(beta, expected):
+    t = np.arange(0, 64e-9, 0.5e-12)
+    v = np.sin(2 * np.pi * F_VCO * t + beta * np.sin(2 * np.pi * F_REF * t))
+    level = spectrum.spur_dbc(t, v, F_VCO, F_REF, 0.0, 64e-9)
+    assert level == pytest.approx(expected, abs=0.3)
+
+
+def test_spur_rejects_fractional_window():
+    t = np.arange(0, 64e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        spectrum.spur_dbc(t, np.sin(2 * np.pi * F_VCO * t), F_VCO, F_REF, 0.0, 63e-9)
+
+
+# ==============================================================================
+# Pulse guards
+# ==============================================================================
+
+def test_guards_known():
+    t = np.arange(0, 16e-9, STEP)
+    ref = square(t, 4e-9, 2.2e-9, delay=0.0, edge=1e-12)
+    pulse_a = square(t, 4e-9, 1.7e-9, delay=0.15e-9, edge=1e-12)
+    pulse_b = square(t, 4e-9, 1.0e-9, delay=2.5e-9, edge=1e-12)
+    guards = pulses.guard_times(t, ref, pulse_a, pulse_b, 0.6)
+    assert guards["a_start"] == pytest.approx(0.15e-9, abs=3e-12)
+    assert guards["a_end"] == pytest.approx(0.35e-9, abs=3e-12)
+    assert guards["b_start"] == pytest.approx(0.30e-9, abs=3e-12)
+    assert guards["b_end"] == pytest.approx(0.50e-9, abs=3e-12)
+
+
+def test_guard_of_pulse_in_wrong_phase_is_negative():
+    t = np.arange(0, 16e-9, STEP)
+    ref = square(t, 4e-9, 2.0e-9, delay=0.0, edge=1e-12)
+    pulse_a = square(t, 4e-9, 0.5e-9, delay=2.5e-9, edge=1e-12)
+    pulse_b = square(t, 4e-9, 0.5e-9, delay=2.5e-9, edge=1e-12)
+    guards = pulses.guard_times(t, ref, pulse_a, pulse_b, 0.6)
+    assert guards["a_start"] < 0
+    assert guards["b_start"] > 0
+
+
+# ==============================================================================
+# Data files
+# ==============================================================================
+
+def test_wrdata_reads(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time tank\n 0 1\n 1e-12 2\n")
+    data = read_wrdata(path)
+    assert list(data) == ["time", "tank"]
+    assert data["tank"][1] == 2
+
+
+@pytest.mark.parametrize("text", ["", " time tank\n 0 1\n", " time tank\n 0 1\n 1 2 3\n", " time tank\n 0 x\n 1 2\n"])
+def test_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wrdata(path)
+
+
+def test_wrdata_rejects_missing(tmp_path):
+    with pytest.raises(OSError):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.003), (0.003, 0.01)])
+def test_spur_takes_larger_sideband(upper, lower):
+    t = np.arange(0, 64e-9, 0.5e-12)
+    v = (np.sin(2 * np.pi * F_VCO * t) + upper * np.sin(2 * np.pi * (F_VCO + F_REF) * t)
+         + lower * np.sin(2 * np.pi * (F_VCO - F_REF) * t))
+    assert spectrum.spur_dbc(t, v, F_VCO, F_REF, 0.0, 64e-9) == pytest.approx(-40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("early, late", [(2e-12, 6e-12), (6e-12, 2e-12)])
+def test_dll_edge_takes_worst(early, late):
+    t = np.arange(0, 16e-9, STEP)
+    tank = np.sin(2 * np.pi * F_VCO * t)
+    ref = square(t, 8e-9, 2e-9 + early, delay=1e-9, edge=1e-12) + square(t, 8e-9, 2e-9 + late, delay=5e-9, edge=1e-12)
+    assert lock.dll_edge(t, tank, ref, 0.6, window=2) * 1e12 == pytest.approx(6.5, abs=0.05)
