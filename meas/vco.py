@@ -93,11 +93,21 @@ def choose_band(codes, v_low, f_low, v_high, f_high, target):
 
 
 def secant(points, target):
-    """Control voltage for target from the two runs nearest it in frequency."""
-    points = sorted(points, key=lambda point: abs(point[1] - target))
-    if len(points) < 2:
-        raise ValueError("the secant needs two runs")
-    (v1, f1), (v2, f2) = points[:2]
+    """Control voltage for target, through the nearest runs either side of it.
+
+    Runs that straddle target are preferred to the two nearest, because a few MHz
+    of settling error in two close runs can turn the slope round.
+    """
+    points = [(float(v), float(f)) for v, f in points]
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise ValueError("the secant needs two finite runs")
+    below = [point for point in points if point[1] <= target]
+    above = [point for point in points if point[1] > target]
+    if below and above:
+        pair = [max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])]
+    else:
+        pair = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (v1, f1), (v2, f2) = pair
     slope = gain(v1, f1, v2, f2)
     if slope == 0:
         raise ValueError("the two runs have one frequency")
