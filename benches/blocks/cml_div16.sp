@@ -1,0 +1,102 @@
+* cml_div16 block testbench
+*******************************************************************************
+* cml_div16.sp    divide ratio, output, delay and load of cml_div16
+*******************************************************************************
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/netlist/cml_div16.spice
+.include build/netlist/cmos_div2.spice
+
+.param supply = 1.2
+.param fin    = 8.0e9
+.param amp    = 0.6
+.param rtank  = 150
+.temp 27
+
+*--- supplies and bias ---------------------------------------------------------
+Vddd  vddd  0 {supply}
+Vload vload 0 {supply}
+Ibias vddd  ib_div 50u
+
+*--- tank source ---------------------------------------------------------------
+* Sine behind the tank's parallel resistance per side (Q 11, 0.55 nH at 8 GHz).
+Vinp  tankp 0 sin(1.2 {amp} {fin})
+Vinn  tankn 0 sin(1.2 {-amp} {fin})
+Rinp  tankp inp {rtank}
+Rinn  tankn inn {rtank}
+
+*--- block and load ------------------------------------------------------------
+Xdut  inp inn out ib_div vddd 0 cml_div16
+Xload out fb vload 0 cmos_div2
+
+.control
+set num_threads=1
+option method=trap
+let tstop = 12e-9
+let tstart = 6e-9
+
+foreach freq 7.2e9 8.0e9 8.8e9
+  alterparam fin = $freq
+  reset
+  let tstep = 1/(50*$freq)
+  tran $&tstep $&tstop
+  echo "fin = $freq"
+
+  * output period, duty and levels
+  meas tran rise1 when v(out)=0.6 rise=1 td=$&tstart
+  meas tran rise2 when v(out)=0.6 rise=2 td=$&tstart
+  meas tran fall1 when v(out)=0.6 fall=1 td=rise1
+  let ratio = (rise2-rise1)*$freq
+  let duty = (fall1-rise1)/(rise2-rise1)
+  print ratio duty
+  meas tran outhigh max v(out) from=$&tstart to=$&tstop
+  meas tran outlow min v(out) from=$&tstart to=$&tstop
+
+  * delay, back from the out rising edge along the clocking edges
+  * Each stage toggles when its clock (the previous slave output) falls. Each
+  * search opens half a period of that clock before the later edge.
+  let d4 = v(xdut.s4p) - v(xdut.s4n)
+  let d3 = v(xdut.s3p) - v(xdut.s3n)
+  let d2 = v(xdut.s2p) - v(xdut.s2n)
+  let d1 = v(xdut.s1p) - v(xdut.s1n)
+  let din = v(inp) - v(inn)
+  let w4 = rise1 - 8/$freq
+  meas tran t4 when d4=0 rise=1 td=$&w4
+  let w3 = t4 - 4/$freq
+  meas tran t3 when d3=0 fall=1 td=$&w3
+  let w2 = t3 - 2/$freq
+  meas tran t2 when d2=0 fall=1 td=$&w2
+  let w1 = t2 - 1/$freq
+  meas tran t1 when d1=0 fall=1 td=$&w1
+  let w0 = t1 - 0.5/$freq
+  meas tran t0 when din=0 fall=1 td=$&w0
+  let delay = rise1 - t0
+  let delay_stage1 = t1 - t0
+  let delay_cmos = rise1 - t4
+  print delay delay_stage1 delay_cmos
+
+  * supply current and bias pin voltage
+  meas tran iddd avg i(Vddd) from=$&tstart to=$&tstop
+  meas tran vbias avg v(ib_div) from=$&tstart to=$&tstop
+
+  * input capacitance per side from the fundamental of pin current and voltage
+  let tend = tstart + 16/$freq
+  let wt = 2*pi*$freq*time
+  let ipin = -i(Vinp)
+  let vcos = v(inp)*cos(wt)
+  let vsin = v(inp)*sin(wt)
+  let icos = ipin*cos(wt)
+  let isin = ipin*sin(wt)
+  meas tran va integ vcos from=$&tstart to=$&tend
+  meas tran vb integ vsin from=$&tstart to=$&tend
+  meas tran ia integ icos from=$&tstart to=$&tend
+  meas tran ib integ isin from=$&tstart to=$&tend
+  let cin = (ia*vb - ib*va)/((va*va + vb*vb)*2*pi*$freq)
+  print cin
+end
+.endc
+.end
