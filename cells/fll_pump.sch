@@ -1,0 +1,106 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fll_pump.sch   FLL charge pump with 250 ps dead zone and enable} -400 -700 0 0 0.4 0.4 {}
+C {ipin.sym} -1400 -300 0 0 {name=p1 lab=up}
+C {ipin.sym} -1400 300 0 0 {name=p2 lab=dn}
+C {ipin.sym} -1400 0 0 0 {name=p3 lab=fll_en}
+C {opin.sym} 800 0 0 0 {name=p4 lab=vcp}
+C {iopin.sym} -200 600 0 0 {name=p5 lab=ib_fll}
+C {iopin.sym} -1400 -700 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -1400 800 0 0 {name=p7 lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1100 -300 0 0 {name=xuponly VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1160 -320 0 0 {name=l1 lab=dn}
+C {lab_pin.sym} -1160 -280 0 0 {name=l2 lab=up}
+C {lab_pin.sym} -1040 -300 0 1 {name=l3 lab=uponly}
+T {up and not dn, removes the reset overlap} -1160 -250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1100 300 0 0 {name=xdnonly VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1160 280 0 0 {name=l4 lab=up}
+C {lab_pin.sym} -1160 320 0 0 {name=l5 lab=dn}
+C {lab_pin.sym} -1040 300 0 1 {name=l6 lab=dnonly}
+T {dn and not up} -1160 350 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -850 -400 0 0 {name=xupdelay VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -890 -400 0 0 {name=l7 lab=uponly}
+C {lab_pin.sym} -810 -400 0 1 {name=l8 lab=updelay}
+T {125 ps, plus the gate and switch turn-on gives the 250 ps dead zone} -910 -350 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -850 400 0 0 {name=xdndelay VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -890 400 0 0 {name=l9 lab=dnonly}
+C {lab_pin.sym} -810 400 0 1 {name=l10 lab=dndelay}
+T {matched to the up delay} -910 450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} -550 -300 0 0 {name=xupgate VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -610 -340 0 0 {name=l11 lab=uponly}
+C {lab_pin.sym} -610 -300 0 0 {name=l12 lab=updelay}
+C {lab_pin.sym} -610 -260 0 0 {name=l13 lab=fll_en}
+C {lab_pin.sym} -490 -300 0 1 {name=l14 lab=upgate_b}
+T {passes only the part beyond the delay} -610 -250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} -550 300 0 0 {name=xdngate VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -610 260 0 0 {name=l15 lab=dnonly}
+C {lab_pin.sym} -610 300 0 0 {name=l16 lab=dndelay}
+C {lab_pin.sym} -610 340 0 0 {name=l17 lab=fll_en}
+C {lab_pin.sym} -490 300 0 1 {name=l18 lab=dngate_b}
+T {passes only the part beyond the delay} -610 350 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} -380 -300 0 0 {name=xupdrive VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -420 -300 0 0 {name=l19 lab=upgate_b}
+C {lab_pin.sym} -340 -300 0 1 {name=l20 lab=upswitch_b}
+T {drives the 40 um PMOS switch, active low} -440 -250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -380 300 0 0 {name=xdndrive VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -420 300 0 0 {name=l21 lab=dngate_b}
+C {lab_pin.sym} -340 300 0 1 {name=l22 lab=dnswitch}
+T {drives the 20 um NMOS switch} -440 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MNbias l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 470 0 1 {name=l23 lab=ib_fll}
+C {lab_pin.sym} -120 500 0 0 {name=l24 lab=ib_fll}
+C {lab_pin.sym} -80 530 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} -80 500 0 1 {name=l26 lab=vss}
+T {ib_fll diode, unit of the 1:20 sink mirror, L 0.3 um for matching} -50 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MNleg l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 470 0 1 {name=l27 lab=legdrain}
+C {lab_pin.sym} 80 500 0 0 {name=l28 lab=ib_fll}
+C {lab_pin.sym} 120 530 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 120 500 0 1 {name=l30 lab=vss}
+T {50 uA leg for the PMOS mirror} 150 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=MNlegen l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 320 0 1 {name=l31 lab=pbias}
+C {lab_pin.sym} 80 350 0 0 {name=l32 lab=fll_en}
+C {lab_pin.sym} 120 380 0 1 {name=l33 lab=legdrain}
+C {lab_pin.sym} 120 350 0 1 {name=l34 lab=vss}
+T {cuts the leg when disabled, drain side to keep the mirror exact} 150 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=MPbias l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -470 0 1 {name=l35 lab=pbias}
+C {lab_pin.sym} 80 -500 0 0 {name=l36 lab=pbias}
+C {lab_pin.sym} 120 -530 0 1 {name=l37 lab=vdda}
+C {lab_pin.sym} 120 -500 0 1 {name=l38 lab=vdda}
+T {PMOS diode, unit of the 1:20 source mirror} 150 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -570 0 1 {name=l39 lab=pbias}
+C {lab_pin.sym} 280 -600 0 0 {name=l40 lab=fll_en}
+C {lab_pin.sym} 320 -630 0 1 {name=l41 lab=vdda}
+C {lab_pin.sym} 320 -600 0 1 {name=l42 lab=vdda}
+T {holds the source off when disabled} 350 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPsource l=0.3u w=8u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -270 0 1 {name=l43 lab=psource}
+C {lab_pin.sym} 480 -300 0 0 {name=l44 lab=pbias}
+C {lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdda}
+C {lab_pin.sym} 520 -300 0 1 {name=l46 lab=vdda}
+T {20 units give 1 mA, about 0.85 mA left at vcp 0.9 V} 550 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPswitch l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -70 0 1 {name=l47 lab=vcp}
+C {lab_pin.sym} 480 -100 0 0 {name=l48 lab=upswitch_b}
+C {lab_pin.sym} 520 -130 0 1 {name=l49 lab=psource}
+C {lab_pin.sym} 520 -100 0 1 {name=l50 lab=vdda}
+T {eight 5 um fingers, about 60 mV drop at 1 mA} 550 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNswitch l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l51 lab=vcp}
+C {lab_pin.sym} 480 100 0 0 {name=l52 lab=dnswitch}
+C {lab_pin.sym} 520 130 0 1 {name=l53 lab=nsink}
+C {lab_pin.sym} 520 100 0 1 {name=l54 lab=vss}
+T {four 5 um fingers, about 50 mV drop at 1 mA} 550 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNsink l=0.3u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 270 0 1 {name=l55 lab=nsink}
+C {lab_pin.sym} 480 300 0 0 {name=l56 lab=ib_fll}
+C {lab_pin.sym} 520 330 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 520 300 0 1 {name=l58 lab=vss}
+T {20 units give 1 mA, about 0.88 mA left at vcp 0.3 V} 550 290 0 0 0.2 0.2 {}
