@@ -48,7 +48,7 @@ blocks: netlists
 	done
 
 loop-behavioural: netlists
-	$(PYTHON) benches/loop/loop_bench.py --behavioural
+	$(PYTHON) benches/loop/loop_bench.py --transistor "" --name loop_behavioural
 
 clean:
 	rm -rf build

@@ -79,3 +79,32 @@ def dll_edge(t, tank, ref, threshold, window=WINDOW):
     if edges.size < window:
         raise ValueError(f"only {edges.size} ref falling edges, need {window}")
     return float(np.max(np.abs(nearest_offset(edges[-window:], crossings))))
+
+
+def cycle_counts(t, tank, ref, fb, threshold):
+    """Tank rising crossings and fb rising edges inside each reference cycle."""
+    edges = rising_crossings(t, ref, threshold)
+    crossings = rising_crossings(t, tank, 0.0)
+    fb_edges = rising_crossings(t, fb, threshold)
+    if edges.size < 2:
+        raise ValueError("no whole reference cycle")
+    return [(int(np.sum((crossings >= a) & (crossings < b))), int(np.sum((fb_edges >= a) & (fb_edges < b))))
+            for a, b in zip(edges[:-1], edges[1:])]
+
+
+def correction(late_error, early_error):
+    """Phase spread of a late and an early start, first and last sample, and whether it closed.
+
+    The runs start with the reference after and before lock, so the early run's error
+    lies above the late run's. A correction of the right sign brings them closer
+    without crossing over.
+    """
+    late_error = np.asarray(late_error, dtype=float)
+    early_error = np.asarray(early_error, dtype=float)
+    if late_error.size < 2 or early_error.size < 2:
+        raise ValueError("each run needs two sampled phase errors")
+    start = early_error[0] - late_error[0]
+    end = early_error[-1] - late_error[-1]
+    if start <= 0:
+        raise ValueError("the early run does not start above the late run")
+    return start, end, bool(0 <= end < start)

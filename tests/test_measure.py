@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import crossing, lock, pulses, spectrum
+from meas import crossing, lock, power, pulses, spectrum
 from meas.waveform import read_wrdata
 
 F_REF = 250e6
@@ -185,3 +185,48 @@ def test_dll_edge_takes_worst(early, late):
     tank = np.sin(2 * np.pi * F_VCO * t)
     ref = square(t, 8e-9, 2e-9 + early, delay=1e-9, edge=1e-12) + square(t, 8e-9, 2e-9 + late, delay=5e-9, edge=1e-12)
     assert lock.dll_edge(t, tank, ref, 0.6, window=2) * 1e12 == pytest.approx(6.5, abs=0.05)
+
+
+# ==============================================================================
+# Counts, correction and power
+# ==============================================================================
+
+def test_cycle_counts_known():
+    t, tank, ref = loop_run(cycles=4)
+    fb = square(t, 1 / F_REF, 2e-9, delay=0.9e-9, edge=1e-12)
+    assert lock.cycle_counts(t, tank, ref, fb, 0.6) == [(32, 1)] * 3
+
+
+def test_cycle_counts_see_a_wrong_ratio():
+    t, tank, ref = loop_run(cycles=4, f_vco=F_VCO * 31 / 32)
+    fb = square(t, 1 / F_REF, 2e-9, delay=0.9e-9, edge=1e-12)
+    assert {tank for tank, _ in lock.cycle_counts(t, tank, ref, fb, 0.6)} == {31}
+
+
+@pytest.mark.parametrize("late, early, closed", [
+    ([-15, -9, -4], [15, 9, 4], True),
+    ([-15, -20, -30], [15, 20, 30], False),
+    ([-15, 5, 10], [15, -5, -10], False),
+])
+def test_correction_sign(late, early, closed):
+    start, end, right = lock.correction(np.array(late) * 1e-12, np.array(early) * 1e-12)
+    assert start == pytest.approx(30e-12)
+    assert right is closed
+
+
+def test_correction_rejects_swapped_runs():
+    with pytest.raises(ValueError):
+        lock.correction([15e-12, 9e-12], [-15e-12, -9e-12])
+
+
+def test_power_known():
+    t = np.linspace(0, 10e-9, 1001)
+    # 10 mA and 5 mA drawn, 2 mA returned, at 1.2 V
+    currents = [np.full(t.size, -10e-3), np.full(t.size, -5e-3), np.full(t.size, 2e-3)]
+    assert power.supply_power(t, currents, 1.2, 5e-9) == pytest.approx(15.6e-3)
+
+
+def test_power_rejects_empty_window():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        power.supply_power(t, [np.zeros(11)], 1.2, 20e-9)

@@ -20,6 +20,9 @@ Vvdda    vdda    0  {vdd}
 Vvddvco  vddvco  0  {vdd}
 Vvddd    vddd    0  {vdd}
 
+* control buffers and reference driver are the bench's, off the IP's supplies
+Vbench   vbench  0  {vdd}
+
 * ==============================================================================
 * Reference
 * ==============================================================================
@@ -43,16 +46,16 @@ Vdll_en        dll_en_level        0  {vdd}
 Vvctrl_preset  vctrl_preset_level  0  0
 Vdll_preset    dll_preset_level    0  0
 
-xband0         band0         band0_level         vddd  0  sg13g2_buf_1
-xband1         band1         band1_level         vddd  0  sg13g2_buf_1
-xband2         band2         band2_level         vddd  0  sg13g2_buf_1
-xband3         band3         band3_level         vddd  0  sg13g2_buf_1
-xband_slow     band_slow     band_slow_level     vddd  0  sg13g2_buf_1
-xfll_en        fll_en        fll_en_level        vddd  0  sg13g2_buf_1
-xss_en         ss_en         ss_en_level         vddd  0  sg13g2_buf_1
-xdll_en        dll_en        dll_en_level        vddd  0  sg13g2_buf_1
-xvctrl_preset  vctrl_preset  vctrl_preset_level  vddd  0  sg13g2_buf_1
-xdll_preset    dll_preset    dll_preset_level    vddd  0  sg13g2_buf_1
+xband0         band0         band0_level         vbench  0  sg13g2_buf_1
+xband1         band1         band1_level         vbench  0  sg13g2_buf_1
+xband2         band2         band2_level         vbench  0  sg13g2_buf_1
+xband3         band3         band3_level         vbench  0  sg13g2_buf_1
+xband_slow     band_slow     band_slow_level     vbench  0  sg13g2_buf_1
+xfll_en        fll_en        fll_en_level        vbench  0  sg13g2_buf_1
+xss_en         ss_en         ss_en_level         vbench  0  sg13g2_buf_1
+xdll_en        dll_en        dll_en_level        vbench  0  sg13g2_buf_1
+xvctrl_preset  vctrl_preset  vctrl_preset_level  vbench  0  sg13g2_buf_1
+xdll_preset    dll_preset    dll_preset_level    vbench  0  sg13g2_buf_1
 
 * ==============================================================================
 * PLL and loads
@@ -79,12 +82,15 @@ Cdll_eor    dll_eor    0  5f
 * so that fb first rises on the tank crossing at 2.0 ns. ref_in must therefore
 * first rise within the FLL dead zone of 2.0 ns.
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
-.ic v(x1.tankp)={vdd}  v(x1.tankn)={vdd}
+.ic v(x1.tankp)={vdd+0.025}  v(x1.tankn)={vdd-0.025}
+@PRESET@
 
 * ==============================================================================
 * Analysis
 * ==============================================================================
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
+* The sampler hold nodes float while their switches are open, so every node
+* gets a 1 GOhm shunt and gmin is raised for the operating point to converge.
+.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
 +     v(x1.vdll) v(fb) v(up) v(dn) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)
 +     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n)

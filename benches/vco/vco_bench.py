@@ -93,11 +93,13 @@ class Bench:
             list(pool.map(lambda path: run_ngspice(path, path.with_suffix(".log")), decks))
 
         results = []
+        self.amplitudes = []
         for name in names:
             data = read_wrdata(self.corner.folder / f"{name}.dat")
             t = data["time"]
             frequency = vco.tank_frequency(t, data["tank"], WINDOW)
             current = -np.mean(data["i(vvddvco)"][t >= t[-1] - WINDOW])
+            self.amplitudes.append(float(np.max(np.abs(data["tank"][t >= t[-1] - WINDOW]))))
             results.append((frequency, current))
         return results
 
@@ -148,9 +150,9 @@ def search(bench, low, high, f_low, f_high):
     return band, vctrl, slope, (current_minus + current_plus) / 2
 
 
-def find_8ghz(corner, jobs=1):
+def find_8ghz(corner, jobs=1, bench=None):
     """Band and vctrl for 8.0 GHz, by bisection over the codes, for other benches."""
-    bench = Bench(corner, jobs)
+    bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
     bottom, top = min(CODES), max(CODES)
     while bottom <= top:
@@ -236,6 +238,10 @@ def main():
     except ValueError as error:
         sys.stderr.write(f"vco bench: {error}\n")
         sys.exit(1)
+
+    table = corner.folder / "tuning.csv"
+    rows = [f"{code},{f_low[code]:.6e},{f_high[code]:.6e}" for code in CODES]
+    table.write_text(f"code,f_at_{low:.2f}v,f_at_{high:.2f}v\n" + "\n".join(rows) + "\n")
 
     figure("fmin_ghz", float(min(f_low[0], f_high[0]) / 1e9))
     figure("fmax_ghz", float(max(f_low[-1], f_high[-1]) / 1e9))

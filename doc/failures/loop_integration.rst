@@ -1,0 +1,171 @@
+.. ----------------------------------------------------------------------------
+.. loop_integration.rst   failures met closing the loop on transistors
+.. ----------------------------------------------------------------------------
+
+===========================
+Loop integration failures
+===========================
+
+1. Design
+=========
+
+The transistor cells were swapped into the behavioural loop one at a time at the typical
+corner, each swap closing the loop again from HANDOVER with the reference 30 ps late over
+80 reference cycles. The order and the result of each swap are given in section 2. The
+failures met on the way, with their cause and fix, are given in section 3.
+
+2. Swap sequence
+================
+
+Each run below adds one transistor cell to those of the run before it. The figures come from
+the schematic netlists at tt, made by ``benches/loop/loop_bench.py --transistor LIST``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 12 12 12 12 14
+
+   * - Run
+     - Cell added
+     - locked
+     - ratio (ppm)
+     - spread (ps)
+     - settle (ns)
+     - dll edge (ps)
+     - minutes
+   * - swap1
+     - loop_filter
+     - 1
+     - 3.57
+     - 0.12
+     - 138
+     - 1.38
+     - 6.4
+   * - swap2
+     - bias
+     - 1
+     - 3.52
+     - 0.12
+     - 138
+     - 1.38
+     - 7.5
+   * - swap3
+     - window_comp
+     - 1
+     - 3.69
+     - 0.12
+     - 142
+     - 1.39
+     - 9.7
+   * - swap4
+     - cml_buffer
+     - 1
+     - 3.68
+     - 0.12
+     - 142
+     - 1.39
+     - 9.3
+   * - swap5
+     - fll_pump
+     - 1
+     - 3.69
+     - 0.12
+     - 142
+     - 1.39
+     - 12.9
+   * - swap6
+     - pfd
+     - 1
+     - 3.71
+     - 0.12
+     - 142
+     - 1.40
+     - 20.2
+   * - swap7
+     - dll_delay
+     - 1
+     - 3.73
+     - 0.12
+     - 142
+     - 14.6
+     - 21.5
+   * - swap8
+     - ref_buffer
+     - 1
+     - 4.32
+     - 0.14
+     - 154
+     - 4.72
+     - 27.1
+SWAP9_ROW
+
+The run times were taken with nine runs sharing eight cores. In swap7 the SSDLL had not
+settled after 80 cycles, because the transistor delay rises with vdll while the behavioural
+pump B was written for a falling delay. The SSDLL then made for the crossing of the other slope,
+half a period away, and vdll was still moving at the end of the run. With the transistor
+pump B of swap9 both signs are the designed ones.
+
+3. Failures met and mended
+==========================
+
+The failures below were found while closing the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failure
+     - Cause
+     - Fix
+   * - I-1
+     - The operating point of the loop with the transistor sampler pair failed gmin and source
+       stepping, and ngspice's transient operating point took its place. That one drops the
+       ``.ic`` values, so vcp started at 0.425 V instead of 0.758 V.
+     - The sampler hold nodes, the pump dump nodes and the switched capacitor nodes float while
+       their switches are open.
+     - The loop deck sets rshunt to 1 GOhm and gmin to 1 nS. The leakage is below 1 nA at every
+       node, against pump currents of tens of microamperes.
+   * - I-2
+     - A start with a transient ``uic`` instead of an operating point stopped at the eighth time
+       point with a time step too small.
+     - Every node without an initial condition started at 0 V with the supplies at 1.2 V.
+     - Not used. The operating point of I-1 is kept.
+   * - I-3
+     - With the first reference edge placed 10 ns into the run, the loop never locked
+       (225 ppm off after 80 cycles).
+     - fb ran from 2 ns on, so the PFD held dn until the first ref_in edge. The FLL pump pulled
+       vcp down by about 0.2 V, 56 MHz of oscillator frequency, before the loop started.
+     - A short alignment run now finds the first fb edge, the free tank crossings and the ref
+       buffer's delay. The first ref_in edge is then placed at that fb edge, moved by less than
+       half a VCO period so that ref lands the wanted error after a tank crossing.
+   * - I-4
+     - The whole loop on transistors ran at about 55 s of one core per reference cycle, so
+       80 cycles would take about 73 minutes.
+     - About 27 ms a time step for some 530 devices with the kit's compact models, and a
+       2.5 ps step.
+     - The two-run form of the plan replaced it (section 4).
+   * - I-5
+     - The first transistor check runs drifted off the sampled crossing, and the pump raised
+       vcp for an oscillator that was early.
+     - The loop runs used a netlist of sspd built before pump A's input pair was crossed over,
+       so the pump had the old polarity and the loop made for the falling crossing instead.
+     - The netlists were rebuilt from the schematics and every loop run after it repeated.
+       CI always builds the netlists afresh.
+   * - I-6
+     - The fitted oscillator parameters were written into the cml_buffer's behavioural cell.
+     - The parameter pattern was searched through the whole behavioural file.
+     - The search is held to the oscillator's subcircuit.
+
+4. Two-run form
+===============
+
+Because the whole transistor loop took over 30 minutes at the typical corner, two runs take its
+place at every corner. The settling run has every cell on transistors except the oscillator and
+the dividers, which are behavioural. The oscillator is fitted at that corner by the vco bench's
+own runs (the band and vctrl for 8.0 GHz, the frequency there, the gain across 25 mV and the tank
+swing). The dividers are ideal counters, because fb only has to fall inside the FLL dead zone and
+the alignment run places the reference by the measured fb edge. The second run is the whole loop
+on transistors for ten reference cycles, started near lock twice: once with the reference 15 ps
+late and once 15 ps early. It must count 32 oscillator cycles and one fb edge in every reference
+cycle, and the phase errors of the two runs must move towards each other, which shows a
+correction of the right sign. The loop counts as locked only when both runs pass.
