@@ -82,14 +82,20 @@ def dll_edge(t, tank, ref, threshold, window=WINDOW):
 
 
 def cycle_counts(t, tank, ref, fb, threshold):
-    """Tank rising crossings and fb rising edges inside each reference cycle."""
+    """Oscillator cycles and fb rising edges in each reference cycle.
+
+    Oscillator cycles are counted between the tank crossings nearest to successive
+    ref edges, so a phase error that passes through zero is not taken for a slip.
+    """
     edges = rising_crossings(t, ref, threshold)
     crossings = rising_crossings(t, tank, 0.0)
     fb_edges = rising_crossings(t, fb, threshold)
+    edges = edges[(edges > crossings[0]) & (edges < crossings[-1])] if crossings.size else edges[:0]
     if edges.size < 2:
         raise ValueError("no whole reference cycle")
-    return [(int(np.sum((crossings >= a) & (crossings < b))), int(np.sum((fb_edges >= a) & (fb_edges < b))))
-            for a, b in zip(edges[:-1], edges[1:])]
+    nearest = np.searchsorted(crossings, edges + nearest_offset(edges, crossings) - 1e-15)
+    return [(int(b - a), int(np.sum((fb_edges >= start) & (fb_edges < stop))))
+            for a, b, start, stop in zip(nearest[:-1], nearest[1:], edges[:-1], edges[1:])]
 
 
 def correction(late_error, early_error):

@@ -230,3 +230,10 @@ def test_power_rejects_empty_window():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
         power.supply_power(t, [np.zeros(11)], 1.2, 20e-9)
+
+
+def test_cycle_counts_through_zero_error():
+    # the tank drifts 20 ppm fast, so its crossing passes the ref edge without a slip
+    t, tank, ref = loop_run(cycles=6, offset=0.2e-12, f_vco=F_VCO * (1 + 20e-6))
+    fb = square(t, 1 / F_REF, 2e-9, delay=0.9e-9, edge=1e-12)
+    assert {count for count, _ in lock.cycle_counts(t, tank, ref, fb, 0.6)} == {32}
