@@ -152,6 +152,12 @@ The failures below were found while closing the loop.
      - The netlists were rebuilt from the schematics and every loop run after it repeated.
        CI always builds the netlists afresh.
    * - I-6
+     - The first settling run at tt slipped two cycles and had not locked after 80 cycles
+       (80 ppm, 4.1 ps of spread).
+     - vcp fell from 0.758 V to 0.12 V in the first 2 ns. The operating point had left the
+       PFD's dn flip-flop set, so the FLL pump sank 1 mA until the first reference edge.
+     - Both PFD flip-flops are preset low with the dividers.
+   * - I-7
      - The fitted oscillator parameters were written into the cml_buffer's behavioural cell.
      - The parameter pattern was searched through the whole behavioural file.
      - The search is held to the oscillator's subcircuit.
