@@ -37,8 +37,8 @@ list that CI prints.
      - high
      - Pulse A from ref rising + 0.15 ns to ref_in falling - 0.15 ns, pulse B 1.0 ns from a
        fixed delay after ref falls.
-     - Guard times printed by the loop bench from its 55% duty run. The model's bandwidth at
-       45% and 55% duty is not yet built.
+     - Guard times printed by the loop bench from its 55% duty run, at least 210 ps at tt
+       (schematic). The model's bandwidth at 45% and 55% duty is not yet built.
    * - DR-3
      - A band step arrived within 0.1 us, and a binary bank passed through 1111 on a carry.
      - high
@@ -79,8 +79,9 @@ list that CI prints.
      - medium
      - The vco bench carries the loop's own loads, and the loop starts in HANDOVER with fb
        inside the dead zone.
-     - The loop bench finds its band and vctrl on the loaded oscillator, and the README
-       records its run time.
+     - The loop bench finds its band and vctrl on the loaded oscillator. The whole loop on
+       transistors ran 55 s of one core a reference cycle at tt, so the two-run form took its
+       place. The README records both run times and CI's wall time.
 
 2. Cases from the second reading
 ================================

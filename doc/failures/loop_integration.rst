@@ -96,9 +96,20 @@ the schematic netlists at tt, made by ``benches/loop/loop_bench.py --transistor 
      - 154
      - 4.72
      - 27.1
-SWAP9_ROW
+   * - swap9
+     - sspd
+     - 0
+     - 376
+     - 14.6
+     - none
+     - 21.0
+     - 32.5
 
-The run times were taken with nine runs sharing eight cores. In swap7 the SSDLL had not
+The run times were taken with nine runs sharing eight cores. swap9 did not lock, and its
+settling run at tt on the fitted oscillator (the first settling run of section 4) failed the
+same way. Both started with the PFD's dn flip-flop set by the operating point (I-6), and both
+were made before the PFD preset. The loop with every cell on transistors is then closed in the
+two-run form of section 4, whose figures are in the README. In swap7 the SSDLL had not
 settled after 80 cycles, because the transistor delay rises with vdll while the behavioural
 pump B was written for a falling delay. The SSDLL then made for the crossing of the other slope,
 half a period away, and vdll was still moving at the end of the run. With the transistor

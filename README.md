@@ -36,7 +36,39 @@ schematic netlists (junction areas from the kit model's pre-layout estimate, est
 loads); nothing is drawn or extracted yet, and no figure comes from the loop model, which is not
 built. Each names the bench and run that made it.
 
-RESULTS_TABLE
+| Figure                                   | Value               | Corner            | Kind                          | Run                                   |
+|------------------------------------------|---------------------|-------------------|-------------------------------|---------------------------------------|
+| VCO lowest frequency (vco.fmin_ghz)      | 7.221 / 7.180 GHz   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| VCO highest frequency (vco.fmax_ghz)     | 8.733 / 8.839 GHz   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| Least band overlap (vco.overlap_pct)     | 35.9 / 50.3 %       | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| VCO range, slow and fast corners         | 6.85 to 9.23 GHz    | slow, fast, both temperatures | transistors, schematic | vco bench, `signoff run`          |
+| Gain at 8.0 GHz                          | 235 / 420 MHz/V     | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| Slow band step, peak df/dt               | 6.5 / 10.1 MHz/us   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| Slow band step, duration to 90%          | 107 / 57 us         | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
+| Loop locked (loop.locked)                | 1                   | tt                | transistors, schematic        | loop bench, both runs                 |
+| Ratio error, last 16 cycles              | 2.2 ppm             | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
+| Phase spread, last 16 cycles             | 0.085 ps            | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
+| Settling time to 2 ps                    | 138 ns              | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
+| Start error from the lock point          | 20.8 ps (32.4 ps from the tank crossing) | tt | schematic, fitted VCO and dividers | loop bench, settling run |
+| SSDLL edge error after 80 cycles         | 18.2 ps             | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
+| Pulse guards at 55% duty (A start, A end, B start, B end) | 240, 379, 210, 290 ps | tt | transistors, schematic  | loop bench, guard run                 |
+| Oscillator cycles per reference cycle    | 32 in all 18 cycles | tt                | transistors, schematic        | loop bench, check runs                |
+| Phase gap of the check runs, start to end | 30.7 to 5.7 ps     | tt                | transistors, schematic        | loop bench, check runs                |
+| Supply power (loop.power_mw)             | 19.2 mW             | tt                | transistors, schematic        | loop bench, late check run            |
+| Output reference spur (loop.ref_spur_dbc) | -50.3 dBc          | tt                | transistors, schematic        | loop bench, late check run, last 8 cycles, not settled |
+| Loop run time on one core                | 55 s a reference cycle | tt             | transistors, schematic        | whole-loop trial, 3 cycles            |
+| Loop locked, fast corner                 | 0 (settling run locked at 0.39 ppm, check run slipped) | fast | transistors, schematic | loop bench, both runs      |
+| CI wall time                             | 54 minutes          | all               |                               | `.ci/run` on a clean clone, 8 cores   |
+
+The SSDLL figure is taken at the ref 50% point after 80 cycles, while vdll was still moving, and
+the sampler pair bench that judges dll_edge is not built yet. The spur figure comes from a run
+that had not settled, so it holds the loop's own correction and is no spur estimate of a settled
+loop. The loop starts 32.4 ps from the tank crossing at the ref 50% point, and the loop's lock
+point lies 11.6 ps before that point, so the start error from the lock point is 20.8 ps rather
+than 30 ps. The slow-corner loop does not run, because its operating point does not converge. At the fast
+corner the settling run locks, but the late check run slips two oscillator cycles, so the loop
+does not yet count as locked there. Both stand on the pending list.
+
 
 The loop bench uses the two-run form of the plan at every corner. The whole loop on transistors
 ran at about 55 s of one core per reference cycle at tt, so the 80 cycles of settling would take
@@ -46,7 +78,7 @@ block on transistors. The check run has every block on transistors for ten refer
 started near lock with the reference 15 ps late and again 15 ps early. `loop.locked` is 1 only
 when the settling run locks and the check runs count 32 oscillator cycles and one fb edge in each
 reference cycle and close the phase gap between them. How the loop was closed, block by block,
-and what broke on the way is in `doc/failures/loop_integration.rst`.
+and what broke on the way is in the loop integration notes under `doc/failures/`.
 
 Until the logic exists, the loop's control pins (band, band_slow, fll_en, ss_en, dll_en and the
 two presets) are driven with static levels through kit buffers (sg13g2_buf_1) on a bench supply.
@@ -88,3 +120,6 @@ The plots in `doc/plots/` are generated by `doc/plots/plots.py` from the typical
 The logic, the loop model and noise budget, the sampler bench with mismatch, the layout of the
 sampler pair, the logic's flow, the bring-up code, the four faults and the datasheet are not built
 yet. Each stands in `signoff/pending`, with every row of the specification that is not met.
+
+![Tuning curves](doc/plots/tuning.png)
+![Lock transient](doc/plots/lock_transient.png)
