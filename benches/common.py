@@ -2,6 +2,7 @@
 # common.py   run folder, corner header and ngspice runner
 # ------------------------------------------------------------------------------
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -71,3 +72,13 @@ def run_ngspice(deck_path, log_path):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def fill(template, tokens):
+    text = template.read_text()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = re.findall(r"@[A-Z0-9_]+@", text)
+    if leftover:
+        raise ValueError(f"template tokens not set: {sorted(set(leftover))}")
+    return text

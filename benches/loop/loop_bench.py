@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, run_ngspice  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -72,13 +72,7 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS="\n".join(cells),
                   PRESET="\n".join(preset))
 
-    text = TEMPLATE.read_text()
-    for key, value in tokens.items():
-        text = text.replace(f"@{key}@", str(value))
-    leftover = re.findall(r"@[A-Z0-9_]+@", text)
-    if leftover:
-        raise ValueError(f"template tokens not set: {sorted(set(leftover))}")
-    return text
+    return fill(TEMPLATE, tokens)
 
 
 class Loop:

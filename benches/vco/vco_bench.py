@@ -3,7 +3,6 @@
 # vco_bench.py   loaded oscillator range, gain and slow band step
 # ------------------------------------------------------------------------------
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, run_ngspice  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
 from meas import vco  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
@@ -34,16 +33,6 @@ STEP_BACK = 500e-6
 DRIVE_STOP = 1000e-6
 DRIVE_STEP = 0.2e-6
 COARSE = (0.55, 0.67, 0.8)
-
-
-def fill(template, tokens):
-    text = template.read_text()
-    for key, value in tokens.items():
-        text = text.replace(f"@{key}@", str(value))
-    leftover = re.findall(r"@[A-Z0-9_]+@", text)
-    if leftover:
-        raise ValueError(f"template tokens not set: {sorted(set(leftover))}")
-    return text
 
 
 def common_tokens(corner):
