@@ -174,9 +174,11 @@ def main():
         fit = fit_oscillator(corner)
     else:
         fit = {"band": 8, "vctrl": 0.6, "frequency": 8.0e9, "gain": 280e6, "swing": 0.5}
-    for key, scale in (("band", 1), ("vctrl", 1), ("frequency", 1e-9), ("gain", 1e-6), ("swing", 1)):
-        name = {"frequency": "fit_frequency_ghz", "gain": "fit_gain_mhz_per_v"}.get(key, f"fit_{key}")
-        figure(name, fit[key] * scale if key != "band" else fit[key])
+    figure("fit_band", fit["band"])
+    figure("fit_vctrl", fit["vctrl"])
+    figure("fit_frequency_ghz", fit["frequency"] * 1e-9)
+    figure("fit_gain_mhz_per_v", fit["gain"] * 1e-6)
+    figure("fit_swing", fit["swing"])
     band = fit["band"]
     tokens = {
         "VCTRL0": f"{fit['vctrl']:.4f}", "VDLL0": f"{0.6:.3f}",
