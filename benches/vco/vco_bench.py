@@ -15,7 +15,7 @@ from benches.common import ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # 
 from meas import vco  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
-CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16"]
+CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16", "bias"]
 OSCILLATOR = ROOT / "benches/vco/vco.sp"
 DRIVE = ROOT / "benches/vco/drive.sp"
 
