@@ -320,9 +320,6 @@ module munsspll_model (
   real shape_v[0:10], shape_s[0:10], shape_swing[0:10];
   real v_8g, s_8g;
 
-  // oscillator at the last edge
-  real osc_f, osc_k, osc_amplitude;
-
   function real interpolate(input real x, input real x0, input real x1, input real y0, input real y1);
     interpolate = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
@@ -332,28 +329,49 @@ module munsspll_model (
     temperature_scale = interpolate(t, -40.0, 125.0, cold, hot) / interpolate(temp_c, -40.0, 125.0, cold, hot);
   endfunction
 
-  task oscillator(input real position, input real v, input real t);
-    integer i, b;
-    real low, high, share;
+  function integer shape_segment(input real v);
+    shape_segment = 0;
+    while (shape_segment < 9 && v > shape_v[shape_segment+1]) shape_segment = shape_segment + 1;
+  endfunction
+
+  // band ends at a real band position, low end or high end
+  function real band_end(input real position, input bit high);
+    integer b;
     b = position >= 15.0 ? 14 : $rtoi(position);
-    low  = interpolate(position, b, b + 1, osc_f_lo[b], osc_f_lo[b+1]);
-    high = interpolate(position, b, b + 1, osc_f_hi[b], osc_f_hi[b+1]);
+    if (high) band_end = interpolate(position, b, b + 1, osc_f_hi[b], osc_f_hi[b+1]);
+    else      band_end = interpolate(position, b, b + 1, osc_f_lo[b], osc_f_lo[b+1]);
+  endfunction
 
-    i = 0;
-    while (i < 9 && v > shape_v[i+1]) i = i + 1;
-    share = interpolate(v, shape_v[i], shape_v[i+1], shape_s[i], shape_s[i+1]);
+  // f(band, v, T)
+  function real osc_frequency(input real position, input real v, input real t);
+    integer i;
+    real low;
+    i   = shape_segment(v);
+    low = band_end(position, 0);
+    osc_frequency = low + (band_end(position, 1) - low)
+                  * (s_8g + temperature_scale(t, osc_gain_cold, osc_gain_hot)
+                            * (interpolate(v, shape_v[i], shape_v[i+1], shape_s[i], shape_s[i+1]) - s_8g))
+                  + osc_tc * (t - temp_c);
+  endfunction
 
-    osc_f = low + (high - low) * (s_8g + temperature_scale(t, osc_gain_cold, osc_gain_hot) * (share - s_8g))
-          + osc_tc * (t - temp_c);
-    osc_k = (high - low) * temperature_scale(t, osc_gain_cold, osc_gain_hot)
-          * (shape_s[i+1] - shape_s[i]) / (shape_v[i+1] - shape_v[i]);
+  // df/dv
+  function real osc_gain(input real position, input real v, input real t);
+    integer i;
+    i = shape_segment(v);
+    osc_gain = (band_end(position, 1) - band_end(position, 0))
+             * temperature_scale(t, osc_gain_cold, osc_gain_hot)
+             * (shape_s[i+1] - shape_s[i]) / (shape_v[i+1] - shape_v[i]);
+  endfunction
 
-    // the swing is held flat outside the nine points
-    if (v <= shape_v[1])      osc_amplitude = shape_swing[1];
-    else if (v >= shape_v[9]) osc_amplitude = shape_swing[9];
-    else osc_amplitude = interpolate(v, shape_v[i], shape_v[i+1], shape_swing[i], shape_swing[i+1]);
-    osc_amplitude = osc_amplitude * temperature_scale(t, osc_swing_cold, osc_swing_hot);
-  endtask
+  // tank swing, held flat outside the nine points
+  function real osc_swing(input real v, input real t);
+    integer i;
+    i = shape_segment(v);
+    if (v <= shape_v[1])      osc_swing = shape_swing[1];
+    else if (v >= shape_v[9]) osc_swing = shape_swing[9];
+    else osc_swing = interpolate(v, shape_v[i], shape_v[i+1], shape_swing[i], shape_swing[i+1]);
+    osc_swing = osc_swing * temperature_scale(t, osc_swing_cold, osc_swing_hot);
+  endfunction
 
   function automatic void build_shape();
     int b;
@@ -788,11 +806,10 @@ module munsspll_model (
     end
 
     // oscillator at this edge, linear in vctrl over the cycle
-    v0 = vctrl;
-    oscillator(band_position, v0, temperature);
-    f0    = osc_f + osc_offset;
-    k0    = osc_k;
-    swing = osc_amplitude;
+    v0    = vctrl;
+    f0    = osc_frequency(band_position, v0, temperature) + osc_offset;
+    k0    = osc_gain(band_position, v0, temperature);
+    swing = osc_swing(v0, temperature);
     gain  = k0;
     if (f0 <= 0) $fatal(1, "oscillator frequency %g Hz at vctrl %g V", f0, v0);
 
