@@ -4,14 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {fll_pump.sch   FLL charge pump with 250 ps dead zone and enable} -400 -700 0 0 0.4 0.4 {}
+T {fll_pump.sch   FLL pump with dead zone, enable and lock flags} -400 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -1400 -300 0 0 {name=p1 lab=up}
 C {ipin.sym} -1400 300 0 0 {name=p2 lab=dn}
-C {ipin.sym} -1400 0 0 0 {name=p3 lab=fll_en}
-C {opin.sym} 800 0 0 0 {name=p4 lab=vcp}
-C {iopin.sym} -200 600 0 0 {name=p5 lab=ib_fll}
-C {iopin.sym} -1400 -700 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -1400 800 0 0 {name=p7 lab=vss}
+C {ipin.sym} -1400 1250 0 0 {name=p3 lab=ref_in}
+C {ipin.sym} -1400 0 0 0 {name=p4 lab=fll_en}
+C {opin.sym} 800 0 0 0 {name=p5 lab=vcp}
+C {opin.sym} 800 1250 0 0 {name=p6 lab=fll_active}
+C {opin.sym} 800 1600 0 0 {name=p7 lab=phase_far}
+C {iopin.sym} -200 600 0 0 {name=p8 lab=ib_fll}
+C {iopin.sym} -1400 -800 0 0 {name=p9 lab=vddd}
+C {iopin.sym} -1400 -700 0 0 {name=p10 lab=vdda}
+C {iopin.sym} -1400 800 0 0 {name=p11 lab=vss}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1100 -300 0 0 {name=xuponly VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -1160 -320 0 0 {name=l1 lab=dn}
 C {lab_pin.sym} -1160 -280 0 0 {name=l2 lab=up}
@@ -104,3 +108,87 @@ C {lab_pin.sym} 480 300 0 0 {name=l56 lab=ib_fll}
 C {lab_pin.sym} 520 330 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l58 lab=vss}
 T {20 units give 1 mA, about 0.88 mA left at vcp 0.3 V} 550 290 0 0 0.2 0.2 {}
+T {flags, latched once a reference cycle} -1400 1000 0 0 0.35 0.35 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1300 1150 0 0 {name=xsample VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1340 1150 0 0 {name=l1001 lab=ref_in}
+C {lab_pin.sym} -1260 1150 0 1 {name=l1002 lab=sample}
+T {flags move on the ref_in falling edge, half a cycle from clk_ctrl} -1360 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} -1000 1150 0 0 {name=xactivegate VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1080 1090 0 0 {name=l1003 lab=uponly}
+C {lab_pin.sym} -1080 1130 0 0 {name=l1004 lab=updelay}
+C {lab_pin.sym} -1080 1170 0 0 {name=l1005 lab=dnonly}
+C {lab_pin.sym} -1080 1210 0 0 {name=l1006 lab=dndelay}
+C {lab_pin.sym} -920 1150 0 1 {name=l1007 lab=active_b}
+T {same overlap as the pump gates, so the dead zone's threshold} -1060 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -650 1150 0 0 {name=xactivecatch VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -740 1130 0 0 {name=l1008 lab=sample}
+C {lab_pin.sym} -740 1150 0 0 {name=l1009 lab=vddd}
+C {lab_pin.sym} -740 1170 0 0 {name=l1010 lab=active_b}
+C {lab_pin.sym} -560 1130 0 1 {name=l1011 lab=activequiet}
+C {lab_pin.sym} -560 1150 0 1 {name=l1012 lab=activecatch_b}
+T {cleared by a pulse, set again at every sample} -710 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -300 1150 0 0 {name=xactiveout VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -390 1130 0 0 {name=l1013 lab=sample}
+C {lab_pin.sym} -390 1150 0 0 {name=l1014 lab=activequiet}
+C {lab_pin.sym} -390 1170 0 0 {name=l1015 lab=vddd}
+C {lab_pin.sym} -210 1130 0 1 {name=l1016 lab=activeout_q}
+C {lab_pin.sym} -210 1150 0 1 {name=l1017 lab=activeflag}
+T {holds the cycle's result for a whole cycle} -360 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 1150 0 0 {name=xactivedrive VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -40 1150 0 0 {name=l1018 lab=activeflag}
+C {lab_pin.sym} 40 1150 0 1 {name=l1019 lab=fll_active}
+T {drives the wire to the logic} -60 1220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -1300 1500 0 0 {name=xeither VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1360 1480 0 0 {name=l1020 lab=uponly}
+C {lab_pin.sym} -1360 1520 0 0 {name=l1021 lab=dnonly}
+C {lab_pin.sym} -1240 1500 0 1 {name=l1022 lab=either}
+T {exclusive part of either output} -1360 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 1450 0 0 {name=MPramp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 1420 0 1 {name=l1023 lab=vdda}
+C {lab_pin.sym} -1020 1450 0 0 {name=l1024 lab=either}
+C {lab_pin.sym} -980 1480 0 1 {name=l1025 lab=ramp}
+C {lab_pin.sym} -980 1450 0 1 {name=l1026 lab=vdda}
+T {precharges the ramp between pulses} -1060 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1550 0 0 {name=MNrampswitch l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 1520 0 1 {name=l1027 lab=ramp}
+C {lab_pin.sym} -1020 1550 0 0 {name=l1028 lab=either}
+C {lab_pin.sym} -980 1580 0 1 {name=l1029 lab=rampsink}
+C {lab_pin.sym} -980 1550 0 1 {name=l1030 lab=vss}
+T {small switch, little charge shared with the ramp} -1060 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1700 0 0 {name=MNrampsink l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 1670 0 1 {name=l1031 lab=rampsink}
+C {lab_pin.sym} -1020 1700 0 0 {name=l1032 lab=ib_fll}
+C {lab_pin.sym} -980 1730 0 1 {name=l1033 lab=vss}
+C {lab_pin.sym} -980 1700 0 1 {name=l1034 lab=vss}
+T {1:1 with the ib_fll diode, tracks the bias and the cap corner} -1060 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -800 1500 0 0 {name=Cramp model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
+C {lab_pin.sym} -800 1470 0 0 {name=l1035 lab=ramp}
+C {lab_pin.sym} -800 1530 0 0 {name=l1036 lab=vss}
+T {62 fF, trips the inverter about 0.95 ns into a pulse} -860 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 1500 0 0 {name=xfardetect VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -640 1500 0 0 {name=l1037 lab=ramp}
+C {lab_pin.sym} -560 1500 0 1 {name=l1038 lab=far}
+T {trips near mid-supply} -660 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -400 1500 0 0 {name=xfargate VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -460 1480 0 0 {name=l1039 lab=either}
+C {lab_pin.sym} -460 1520 0 0 {name=l1040 lab=far}
+C {lab_pin.sym} -340 1500 0 1 {name=l1041 lab=far_b}
+T {ends the clear with the pulse} -460 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -100 1500 0 0 {name=xfarcatch VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -190 1480 0 0 {name=l1042 lab=sample}
+C {lab_pin.sym} -190 1500 0 0 {name=l1043 lab=vddd}
+C {lab_pin.sym} -190 1520 0 0 {name=l1044 lab=far_b}
+C {lab_pin.sym} -10 1480 0 1 {name=l1045 lab=farquiet}
+C {lab_pin.sym} -10 1500 0 1 {name=l1046 lab=farcatch_b}
+T {cleared by a pulse, set again at every sample} -160 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 250 1500 0 0 {name=xfarout VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 160 1480 0 0 {name=l1047 lab=sample}
+C {lab_pin.sym} 160 1500 0 0 {name=l1048 lab=farquiet}
+C {lab_pin.sym} 160 1520 0 0 {name=l1049 lab=vddd}
+C {lab_pin.sym} 340 1480 0 1 {name=l1050 lab=farout_q}
+C {lab_pin.sym} 340 1500 0 1 {name=l1051 lab=farflag}
+T {holds the cycle's result for a whole cycle} 190 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 550 1500 0 0 {name=xfardrive VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 510 1500 0 0 {name=l1052 lab=farflag}
+C {lab_pin.sym} 590 1500 0 1 {name=l1053 lab=phase_far}
+T {drives the wire to the logic} 490 1570 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 
 .subckt munsspll_analog vdda vddvco vddd vss ref_in clk_out_p clk_out_n clk_ctrl
 + band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset
-+ fb up dn comp_hi comp_lo dll_eor
++ fb fll_active phase_far comp_hi comp_lo dll_eor
 
 * ==============================================================================
 * Bias
@@ -32,7 +32,7 @@ xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss               cml_buffe
 xdiv16   tankp tankn div16 ib_div vddd vss                             cml_div16
 xdiv2    div16 fb vddd vss                                             cmos_div2
 xpfd     ref_in fb up dn vddd vss                                      pfd
-xfll     up dn fll_en vcp ib_fll vdda vss                              fll_pump
+xfll     up dn ref_in fll_en vcp fll_active phase_far ib_fll vddd vdda vss  fll_pump
 xwindow  vctrl comp_hi comp_lo ib_comp vdda vss                        window_comp
 xclkdiv  ref_in clk_ctrl vddd vss                                      cmos_div2
 

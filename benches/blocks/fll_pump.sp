@@ -1,100 +1,226 @@
-fll_pump block testbench, charge against pulse width
+fll_pump block testbench, charge and flags against phase error
 * ------------------------------------------------------------------------------
-* fll_pump.sp   FLL pump charge, dead zone and enable
+* fll_pump.sp   FLL pump dead zone, flags and enable
 * ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Corner
+* ==============================================================================
+* A hand run at another corner replaces this section with that corner's header.
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/netlist/bias.spice
+.include build/netlist/pfd.spice
 .include build/netlist/fll_pump.spice
 
-.param width=0.5n enable=1.2 overlap=0
-.temp 27
+.param skew=0 enable=1 vcpstart=0.6
 
 * ==============================================================================
 * Supplies and bias
 * ==============================================================================
-vdda   vdda   0  1.2
-vddd   vddd   0  1.2
-ibias  vdda   ib_fll  50u
-venable fll_en 0  {enable}
+vdda   vdda   0  {vdd}
+vddd   vddd   0  {vdd}
+xbias  ib_vco ib_sspd ib_dll ib_cml ib_div ib_fllsource ib_comp vdda 0  bias
+vbiasmeter  ib_fllsource  ib_fll  0
+
+* unused outputs end in diodes like their blocks' own
+.subckt receiver pin
+XMN pin pin 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+xr1  ib_vco   receiver
+xr2  ib_sspd  receiver
+xr3  ib_dll   receiver
+xr4  ib_cml   receiver
+xr5  ib_div   receiver
+xr6  ib_comp  receiver
 
 * ==============================================================================
-* Pulses through the PFD's own output drivers
+* Reference and feedback, 250 MHz
 * ==============================================================================
-* Cycle 1 carries an up pulse of the swept width, cycle 2 a dn pulse. With
-* overlap=1 both carry a 0.6 ns pulse at once, as the PFD reset gives in lock.
-vupsource upsource 0 pulse(0 1.2 2n 50p 50p {width+overlap*(0.6n-width)} 100n)
-vdnsource dnsource 0 pulse(0 1.2 {6n-overlap*4n} 50p 50p {width+overlap*(0.6n-width)} 100n)
-xupdrive  up  upsource  vddd 0 sg13g2_buf_2
-xdndrive  dn  dnsource  vddd 0 sg13g2_buf_2
-cwireup   up  0  20f
-cwiredn   dn  0  20f
+* ref_in comes from a 50 Ohm source with 50 ps edges and rises through vdd/2 at
+* 4 ns, then every 4 ns. fb comes from the divider's x4 driver and rises skew
+* later, so a positive skew is fb lagging and gives up pulses.
+vrefsource refsource  0  pulse(0 {vdd} {4n-25p} 50p 50p {2n-50p} 4n)
+rref       refsource  ref_in  50
+vfbsource  fbsource   0  pulse(0 {vdd} {4n+skew-25p} 50p 50p {2n-50p} 4n)
+xfbdrive   fb  fbsource  vddd 0  sg13g2_buf_4
+cwirefb    fb  0  20f
+venable    fll_en  0  {enable*vdd}
 
 * ==============================================================================
-* Pump into the loop filter
+* PFD and pump into the loop filter
 * ==============================================================================
-xpump up dn fll_en pumpout ib_fll vdda 0 fll_pump
-vammeter pumpout vcp 0
+xpfd   ref_in fb up dn vddd 0  pfd
+xpump  up dn ref_in fll_en pumpout fll_active phase_far ib_fll vddd vdda 0  fll_pump
+vammeter  pumpout  vcp  0
 r1  vcp     c1node  2k
 c1  c1node  0       45p
 c2  vcp     0       1.2p
-.ic v(vcp)=0.6 v(c1node)=0.6
+cwireactive  fll_active  0  5f
+cwirefar     phase_far   0  5f
+.ic v(vcp)={vcpstart} v(c1node)={vcpstart}
 
-* ==============================================================================
-* Disabled copy for leakage, output held at the swept vcp
-* ==============================================================================
-iheldbias vdda   ibheld  50u
-xheld     up dn 0 heldout ibheld vdda 0 fll_pump
-vheld     heldout 0 0.6
+.options method=trap
 
 .control
 set num_threads=1
-option method=trap
-echo "width_set  width_up   charge_up  charge_dn   (s, s, C, C)"
-let deadzone = 0
-foreach pulsewidth 1e-12 5e-11 1e-10 1.5e-10 2e-10 2.25e-10 2.5e-10 2.75e-10 3e-10 4e-10 5e-10 6e-10 7e-10 8e-10 9e-10 1e-9
-  alterparam width = $pulsewidth
-  reset
-  tran 5p 10n
-  let widthup = 0
-  meas tran widthup trig v(up) val=0.6 rise=1 targ v(up) val=0.6 fall=1
-  meas tran chargeup integ i(vammeter) from=1.5n to=5.5n
-  meas tran chargedn integ i(vammeter) from=5.5n to=9.5n
-  echo "$pulsewidth $&widthup $&chargeup $&chargedn"
-  if abs(chargeup) < 10e-15
-    let deadzone = widthup
+
+* ------------------------------------------------------------------------------
+* Driver delay
+* ------------------------------------------------------------------------------
+* The fb driver delays fb, so every error below is taken at the PFD pins and
+* the source is moved by the driver's delay. Vectors live in one run's plot, so
+* values kept across runs are variables.
+alterparam skew = 0
+reset
+tran 20p 9n
+let half = v(vdda)[0]/2
+set half = $&half
+meas tran refedge when v(ref_in)=$half rise=2
+meas tran fbedge when v(fb)=$half rise=2
+let driver = fbedge - refedge
+set driver = $&driver
+let driverps = driver*1e12
+echo "fb driver delay: $&driverps ps"
+
+* ------------------------------------------------------------------------------
+* Charge and flags against phase error
+* ------------------------------------------------------------------------------
+* Flags move at the ref_in falling edge after each pulse. The cycle read runs
+* from 10 to 14 ns and reports the pulses around the ref_in edge at 8 ns. The
+* swings are taken from 0.5 ns after its start, when the flags have moved.
+echo "enable  error_ps  at_pins_ps  charge_fc  fll_active  phase_far  active_swing  far_swing"
+set en = 1
+alterparam enable = 1
+foreach lag -2000 -1200 -800 -500 -300 -200 0 200 300 500 800 1200 2000
+    let trial = $lag*1e-12 - $driver
+    alterparam skew = $&trial
+    reset
+    tran 20p 14.2n
+    meas tran refedge when v(ref_in)=$half rise=2
+    meas tran fbedge when v(fb)=$half rise=2
+    meas tran charge integ i(vammeter) from=7.5n to=11.5n
+    meas tran activelevel find v(fll_active) at=12n
+    meas tran farlevel find v(phase_far) at=12n
+    meas tran activemax max v(fll_active) from=10.5n to=14n
+    meas tran activemin min v(fll_active) from=10.5n to=14n
+    meas tran farmax max v(phase_far) from=10.5n to=14n
+    meas tran farmin min v(phase_far) from=10.5n to=14n
+    let pinsps = (fbedge - refedge)*1e12
+    let chargefc = charge*1e15
+    let activeswing = activemax - activemin
+    let farswing = farmax - farmin
+    echo "$en  $lag  $&pinsps  $&chargefc  $&activelevel  $&farlevel  $&activeswing  $&farswing"
+end
+set en = 0
+alterparam enable = 0
+foreach lag -1200 -300 300 1200
+    let trial = $lag*1e-12 - $driver
+    alterparam skew = $&trial
+    reset
+    tran 20p 14.2n
+    meas tran refedge when v(ref_in)=$half rise=2
+    meas tran fbedge when v(fb)=$half rise=2
+    meas tran charge integ i(vammeter) from=7.5n to=11.5n
+    meas tran activelevel find v(fll_active) at=12n
+    meas tran farlevel find v(phase_far) at=12n
+    meas tran activemax max v(fll_active) from=10.5n to=14n
+    meas tran activemin min v(fll_active) from=10.5n to=14n
+    meas tran farmax max v(phase_far) from=10.5n to=14n
+    meas tran farmin min v(phase_far) from=10.5n to=14n
+    let pinsps = (fbedge - refedge)*1e12
+    let chargefc = charge*1e15
+    let activeswing = activemax - activemin
+    let farswing = farmax - farmin
+    echo "$en  $lag  $&pinsps  $&chargefc  $&activelevel  $&farlevel  $&activeswing  $&farswing"
+end
+
+* ------------------------------------------------------------------------------
+* Thresholds by bisection
+* ------------------------------------------------------------------------------
+* The dead zone is the error at which the cycle's charge passes 10 fC. The dead
+* zone and fll_active are bracketed from 0.1 to 0.7 ns, phase_far from 0.5 to
+* 1.8 ns, and each bracket is halved seven times.
+alterparam enable = 1
+echo "threshold (1 dead zone, 2 fll_active, 3 phase_far)  side (1 fb lagging)  error_ps  resolution_ps"
+foreach side 1 -1
+  foreach kind 1 2 3
+    set low = 0.1e-9
+    set high = 0.7e-9
+    if $kind eq 3
+      set low = 0.5e-9
+      set high = 1.8e-9
+    end
+    repeat 7
+      let middle = ($low + $high)/2
+      let trial = $side*middle - $driver
+      alterparam skew = $&trial
+      reset
+      tran 20p 14.2n
+      meas tran charge integ i(vammeter) from=7.5n to=11.5n
+      meas tran activelevel find v(fll_active) at=12n
+      meas tran farlevel find v(phase_far) at=12n
+      let chargebeyond = abs(charge) gt 10e-15
+      let activebeyond = activelevel gt $half
+      let farbeyond = farlevel gt $half
+      let beyond = ($kind eq 1)*chargebeyond + ($kind eq 2)*activebeyond + ($kind eq 3)*farbeyond
+      let low = beyond*$low + (1 - beyond)*middle
+      let high = beyond*middle + (1 - beyond)*$high
+      set low = $&low
+      set high = $&high
+    end
+    let thresholdps = ($low + $high)/2*1e12
+    let resolutionps = ($high - $low)/2*1e12
+    echo "$kind  $side  $&thresholdps  $&resolutionps"
   end
 end
 
-echo "dead zone, widest up pulse under 10 fC: $&deadzone"
+* ------------------------------------------------------------------------------
+* Pump current and leakage
+* ------------------------------------------------------------------------------
+* A 1.5 ns error holds one switch on; its current is read 1.2 ns into the
+* first pulse, with the filter started at each vcp.
+echo "enable  vcp  source_ua  sink_ua"
+foreach en 1 0
+  alterparam enable = $en
+  foreach level 0.3 0.6 0.9
+    alterparam vcpstart = $level
+    let trial = 1.5e-9 - $driver
+    alterparam skew = $&trial
+    reset
+    tran 20p 5.6n
+    meas tran source find i(vammeter) at=5.2n
+    let sourceua = source*1e6
+    set sourceua = $&sourceua
+    let trial = -1.5e-9 - $driver
+    alterparam skew = $&trial
+    reset
+    tran 20p 5.6n
+    meas tran sink find i(vammeter) at=3.7n
+    let sinkua = -sink*1e6
+    echo "$en  $level  $sourceua  $&sinkua"
+  end
+end
 
-* disabled, widest pulse
-alterparam width = 1n
-alterparam enable = 0
+* ------------------------------------------------------------------------------
+* Bias and idle current
+* ------------------------------------------------------------------------------
+alterparam vcpstart = 0.6
+alterparam enable = 1
+alterparam skew = 0
 reset
-tran 5p 10n
-meas tran offup integ i(vammeter) from=1.5n to=5.5n
-meas tran offdn integ i(vammeter) from=5.5n to=9.5n
-echo "disabled: charge_up $&offup charge_dn $&offdn"
 op
-let idleoff = -i(vdda) - 100e-6
-echo "disabled current from vdda beyond the two bias inputs: $&idleoff"
-dc vheld 0.2 1.0 0.1
-print -i(vheld)
-
-* both pulses at once
-alterparam enable = 1.2
-alterparam overlap = 1
-reset
-tran 5p 10n
-meas tran bothcharge integ i(vammeter) from=1.5n to=9.5n
-echo "overlapping 0.6 ns up and dn: charge $&bothcharge"
-
-* supply current
-op
-let idle = -i(vdda) - 100e-6
-echo "enabled idle current from vdda beyond the two bias inputs: $&idle"
+let bias_ua = i(vbiasmeter)*1e6
+let vdda_ma = -i(vdda)*1e3
+let vddd_ua = -i(vddd)*1e6
+print bias_ua vdda_ma vddd_ua
 .endc
 .end

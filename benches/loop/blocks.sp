@@ -42,7 +42,7 @@ Vfll_en  fll_en     0   {vdd}
 Vvcp_fll vcp_fll    0   0.6
 Rib_fll  ib_fll     0   10k
 xpfd     ref_in fb up dn vddd 0                  pfd
-xfll     up dn fll_en vcp_fll ib_fll vdda 0      fll_pump
+xfll     up dn ref_in fll_en vcp_fll fll_active phase_far ib_fll vddd vdda 0  fll_pump
 
 * ==============================================================================
 * Window comparators

@@ -62,7 +62,7 @@ xdll_preset    dll_preset    dll_preset_level    vbench  0  sg13g2_buf_1
 * ==============================================================================
 x1  vdda vddvco vddd 0 ref_in clk_out_p clk_out_n clk_ctrl
 +   band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset
-+   fb up dn comp_hi comp_lo dll_eor  munsspll_analog
++   fb fll_active phase_far comp_hi comp_lo dll_eor  munsspll_analog
 
 Cclk_out_p  clk_out_p  0  150f
 Cclk_out_n  clk_out_n  0  150f
@@ -92,7 +92,7 @@ Cdll_eor    dll_eor    0  5f
 * gets a 1 GOhm shunt and gmin is raised for the operating point to converge.
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
-+     v(x1.vdll) v(fb) v(up) v(dn) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)
++     v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)
 +     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n)
 
 .control
@@ -106,7 +106,7 @@ let clk_out = v(clk_out_p)-v(clk_out_n)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(up) v(dn) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out
+wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out
 .endc
 
 .end
