@@ -60,11 +60,11 @@ module munsspll_model (
   // Sub-steps a reference cycle, besides the two edges of pump A's pulse
   localparam integer SUBSTEPS = 16;
 
-  // Latched outputs change this long after the ref edge, so the logic
-  // samples the previous value on that clk_ctrl edge, as it would on silicon.
+  // dll_eor changes this long after the ref edge, so the logic samples the
+  // previous value on that clk_ctrl edge, as it would on silicon.
   localparam real LATCH_DELAY = 100e-12;
 
-  // Divider ratios of cml_div16 and cmos_div2
+  // fb toggles every 16 oscillator cycles (cml_div16, then cmos_div2)
   localparam integer FB_HALF = 16;
 
   // Values the parameter file does not hold, from cells/dll_delay.sch
@@ -731,6 +731,23 @@ module munsspll_model (
   int  boundary;
   bit  ss, fll, preset, rising, comp_hi_next, comp_lo_next;
 
+  // The flags are latched at the ref_in falling edge, as in fll_pump, half a
+  // reference cycle away from the clk_ctrl edges that sample them.
+  real latch_time;
+  bit  latched;
+
+  task pfd_to(input real t);
+    if (!latched && t >= latch_time) begin
+      pfd_advance(latch_time, fll);
+      fll_active <= #(delay_to(latch_time)) flag_dead_zone;
+      phase_far  <= #(delay_to(latch_time)) flag_far;
+      flag_dead_zone = 0;
+      flag_far       = 0;
+      latched        = 1;
+    end
+    pfd_advance(t, fll);
+  endtask
+
   function real pd_gain(input real duty);
     if (duty < 0.50) pd_gain = interpolate(duty, 0.45, 0.50, pd_gain_45, pd_gain_50);
     else             pd_gain = interpolate(duty, 0.50, 0.55, pd_gain_50, pd_gain_55);
@@ -752,7 +769,10 @@ module munsspll_model (
     else edge_time = t_low + (t_high - t_low) * (threshold - p_low) / (p_high - p_low);
     rising = divider_next == 2.0 * $floor(divider_next / 2.0);
     fb <= #(delay_to(edge_time)) rising;
-    if (rising) pfd_edge(1'b0, edge_time, fll);
+    if (rising) begin
+      pfd_to(edge_time);
+      pfd_edge(1'b0, edge_time, fll);
+    end
     divider_next = divider_next + 1.0;
     threshold    = divider_next * FB_HALF + offset_cycles;
   endtask
@@ -799,6 +819,8 @@ module munsspll_model (
     end
     update_band(rise);
 
+    // The preset switch is taken as ideal and holds every filter node at vdd/2,
+    // because the parameter file gives no switch resistance.
     if (preset) begin
       v_c1  = vdd / 2;
       vcp   = vdd / 2;
@@ -838,14 +860,11 @@ module munsspll_model (
     current_a = ss ? -pd_gain(ref_duty) * (swing / pd_swing) * $sin(theta) * ref_period / pulse_a_width
                    : 0.0;
 
-    // flags of the cycle that ends here, then this edge into the PFD
+    // this edge into the PFD, the flags latched at the falling edge
     fll_charge = 0.0;
-    pfd_advance(rise, fll);
-    fll_active <= #(delay_to(rise + LATCH_DELAY)) flag_dead_zone;
-    phase_far  <= #(delay_to(rise + LATCH_DELAY)) flag_far;
-    flag_dead_zone = 0;
-    flag_far       = 0;
     pfd_edge(1'b1, rise, fll);
+    latch_time = rise + ref_duty * ref_period;
+    latched    = 0;
 
     if (period != segments_period) build_segments(period);
     offset_cycles = fb_offset * ratio / ref_period;
@@ -859,7 +878,7 @@ module munsspll_model (
       // filter held, oscillator at a fixed frequency
       phase_end = phase_start + f0 * period;
       while (threshold <= phase_end) fb_toggle(rise, rise + period, phase_start, phase_end);
-      pfd_advance(rise + period, fll);
+      pfd_to(rise + period);
       integral_sum = vctrl * period;
     end else if (!fll) begin
       // pump A alone: the cycle in one product, boundaries only where fb toggles
@@ -887,7 +906,7 @@ module munsspll_model (
           fb_toggle(rise + time_low, rise + time_high, phase_low, phase_high);
         end
       end
-      if (only_sign != 0 || pfd_reset_at >= 0) pfd_advance(rise + period, fll);
+      if (only_sign != 0 || pfd_reset_at >= 0 || !latched) pfd_to(rise + period);
       else pfd_time = rise + period;
     end else begin
       // FLL on: segment by segment, its charge a mean current over each
@@ -908,7 +927,7 @@ module munsspll_model (
 
         fll_charge = 0.0;
         while (threshold <= phase_end) fb_toggle(step_start, step_end, phase, phase_end);
-        pfd_advance(step_end, fll);
+        pfd_to(step_end);
         if (fll_charge != 0.0) begin
           extra     = fll_charge / step_length;
           v_c1      = v_c1  + g0[s] * extra;
@@ -993,6 +1012,8 @@ module munsspll_model (
     only_sign     = 0;
     flag_dead_zone = 0;
     flag_far       = 0;
+    latch_time     = 0.0;
+    latched        = 1;
 
     fb           = 0;
     fll_active   = 0;

@@ -65,13 +65,12 @@ model figure from nominal values, not from a corner's block simulations.
      - Model with the logic of rtl/, lock scenario at 27 C, with the oscillator
        moved by -50 to +50 MHz in 10 MHz steps (``osc_offset``). Five of the eleven
        runs lock (3.54 us with no offset, 3.9 to 4.2 us at -30, +20 and +50 MHz,
-       17.9 us at +10 MHz). Five reach FAIL and one has not locked after 40 us. The
-       cold start of the ramp scenario at -40 C reaches FAIL in the same way, so the
-       ramp gives no figure. Three mechanisms are seen. First, the PFD keeps the
+       8.7 us at +30 MHz), and the other six reach FAIL. The cold start of the ramp
+       scenario at -40 C reaches FAIL in the same way, so the ramp gives no figure. Three mechanisms are seen. First, the PFD keeps the
        state it built during SEARCH on another band, so the first cycles with the
        FLL pump on can drive the wrong way at 1 mA and take vctrl to a rail within
-       a cycle (at -20 MHz vcp fell from 0.6 V to 0 V while the oscillator was
-       slow). Second, the comparator held tripped by that transient for 100 ns
+       a cycle (at -10 and -20 MHz vcp fell from 0.6 V to 0 V while the
+       oscillator was slow). Second, the comparator held tripped by that transient for 100 ns
        steps the band the wrong way (8 to 7 in the same run). Third, the FLL
        leaves 6 to 8 MHz of error after a correction (+6.8 MHz at -10 MHz, +7.5 MHz
        at -40 C), and fb then crosses the 500 ps dead zone in about 130 cycles, so
