@@ -1,9 +1,9 @@
 // ----------------------------------------------------------------------------
-// munsspll_bench.sv   model scenarios: lock, ramp and phase step
+// munsspll_bench.sv   model scenarios: lock, ramp, phase step, flags
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// The scenario is chosen by +scenario=lock, ramp or step. Each prints its
+// The scenario is chosen by +scenario=lock, ramp, step or flags. Each prints its
 // figures as "name = value" lines and ends with "done = 1". Every wait is a
 // count of reference cycles.
 
@@ -112,7 +112,8 @@ module munsspll_bench;
     real release_time;
     need_logic();
     reset_and_lock(lock_cycles, release_time);
-    if (lock_cycles < 0) $fatal(1, "no lock within %0d reference cycles", LOCK_LIMIT);
+    if (lock_cycles < 0)
+      $fatal(1, "no lock within %0d reference cycles, fail flag %b", LOCK_LIMIT, fail);
     $display("lock_time_us = %.4f", ($realtime * 1e-12 - release_time) * 1e6);
     $display("lock_frequency_hz = %.1f", mean_frequency());
     $display("lock_band = %0d", band);
@@ -136,7 +137,8 @@ module munsspll_bench;
     need_logic();
     model.temperature = -40.0;
     reset_and_lock(lock_cycles, release_time);
-    if (lock_cycles < 0) $fatal(1, "no lock within %0d reference cycles", LOCK_LIMIT);
+    if (lock_cycles < 0)
+      $fatal(1, "no lock within %0d reference cycles, fail flag %b", LOCK_LIMIT, fail);
     $display("ramp_lock_time_us = %.4f", ($realtime * 1e-12 - release_time) * 1e6);
 
     slips_at_lock = model.slips;
@@ -195,6 +197,37 @@ module munsspll_bench;
   endtask
 
   // ==========================================================================
+  // PFD flags
+  // ==========================================================================
+  // From lock as in the phase step, fb is moved by +fb_offset_fs and the two
+  // flags are counted over the following cycles, the first four left out.
+  task automatic flags_scenario();
+    int count, offset_fs, active, far;
+    if (!$value$plusargs("cycles=%d", count))         $fatal(1, "no +cycles");
+    if (!$value$plusargs("fb_offset_fs=%d", offset_fs)) $fatal(1, "no +fb_offset_fs");
+
+    direct       = 1;
+    rst_n        = 0;
+    band_direct  = $rtoi(model.osc_band_8g);
+    ss_en_direct = 1;
+    model.place_in_lock();
+    cycles(8);
+    model.fb_offset = offset_fs * 1e-15;
+    cycles(4);
+    active = 0;
+    far    = 0;
+    repeat (count) begin
+      @(negedge model.ref_in);
+      #500;
+      active += fll_active;
+      far    += phase_far;
+    end
+    $display("flags_fll_active = %0d", active);
+    $display("flags_phase_far = %0d", far);
+    $display("flags_slips = %0d", model.slips);
+  endtask
+
+  // ==========================================================================
   // Scenario
   // ==========================================================================
   initial begin
@@ -209,6 +242,7 @@ module munsspll_bench;
     if      (scenario == "lock") lock_scenario();
     else if (scenario == "ramp") ramp_scenario();
     else if (scenario == "step") step_scenario();
+    else if (scenario == "flags") flags_scenario();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("done = 1");
     $finish;

@@ -136,3 +136,12 @@ def step(params, folder, cycles_before=48, cycles_after=32, step=10e-12):
     figures = _run(params, folder, "step", options)
     names = [f"step_error_{k}" for k in range(1, cycles_after + 1)]
     return _need(figures, *names)
+
+
+def flags(params, folder, fb_offset, cycles=32):
+    """(fll_active, phase_far) counts over cycles with fb moved by fb_offset from lock."""
+    if cycles < 1:
+        raise ValueError("cycles must be positive")
+    options = [f"+cycles={cycles}", f"+fb_offset_fs={round(fb_offset * 1e15)}"]
+    active, far = _need(_run(params, folder, "flags", options), "flags_fll_active", "flags_phase_far")
+    return int(active), int(far)

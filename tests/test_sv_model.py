@@ -156,6 +156,24 @@ def test_slips_counted(model_only, step, slips):
 
 
 # ==============================================================================
+# PFD flags
+# ==============================================================================
+# fb rests pd_offset (11.6 ps) ahead of the reference in lock, so an offset of
+# +255 ps leaves 243 ps, inside the 250 ps dead zone, and -255 ps gives 267 ps.
+
+@pytest.mark.parametrize("offset, expected", [
+    (0.0, (0, 0)),
+    (255e-12, (0, 0)),
+    (-255e-12, (32, 0)),
+    (600e-12, (32, 0)),
+    (1.2e-9, (32, 32)),
+    (-1.2e-9, (32, 32)),
+])
+def test_flags_against_dead_zone_and_far_limit(model_only, offset, expected):
+    assert sv_model.flags(TYPICAL, model_only, offset, cycles=32) == expected
+
+
+# ==============================================================================
 # Lock with the logic
 # ==============================================================================
 
