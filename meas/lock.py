@@ -31,9 +31,12 @@ def sampled_phase_error(t, tank, t_ref, ref, threshold):
     return edges, nearest_offset(edges, crossings)
 
 
-def lock_figures(t, tank, ref, threshold, ratio=RATIO, window=WINDOW):
-    """Frequency error, phase spread and settling of a loop run."""
+def lock_figures(t, tank, ref, threshold, ratio=RATIO, window=WINDOW, stop=None):
+    """Frequency error, phase spread and settling of a loop run, over the window before stop."""
     edges, error = sampled_phase_error(t, tank, t, ref, threshold)
+    if stop is not None:
+        keep = edges < stop
+        edges, error = edges[keep], error[keep]
     if edges.size < window + 2:
         raise ValueError(f"only {edges.size} reference edges, need {window + 2}")
 
@@ -114,3 +117,40 @@ def correction(late_error, early_error):
     if start <= 0:
         raise ValueError("the early run does not start above the late run")
     return start, end, bool(0 <= end < start)
+
+
+# ==============================================================================
+# Phase step
+# ==============================================================================
+
+def step_trajectory(t, tank, ref, threshold, step_time, before=WINDOW):
+    """Phase error at each ref edge after step_time, less its mean over `before` edges ahead of it.
+
+    The error is the ref edge minus the nearest tank rising crossing, so a
+    reference that steps later gives a positive error.
+    """
+    edges, offset = sampled_phase_error(t, tank, t, ref, threshold)
+    error = -offset
+    ahead = error[edges < step_time]
+    after = error[edges >= step_time]
+    if ahead.size < before:
+        raise ValueError(f"only {ahead.size} ref edges before the step, need {before}")
+    if after.size < 2:
+        raise ValueError("fewer than two ref edges after the step")
+    return after - np.mean(ahead[-before:])
+
+
+def step_error_pct(measured, model, step):
+    """Largest difference of two step trajectories, one value a reference cycle, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or model.ndim != 1 or measured.size < 2 or measured.size != model.size:
+        raise ValueError("the trajectories need one value a reference cycle, of one length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model)) and np.isfinite(step) and step != 0):
+        raise ValueError("trajectory or step is not finite and nonzero")
+
+    # both must start on the side of the step, or one of them took it the wrong way
+    for name, trajectory in (("measured", measured), ("model", model)):
+        if trajectory[0] * step <= 0:
+            raise ValueError(f"the {name} trajectory starts against the sign of the step")
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100.0)

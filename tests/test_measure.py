@@ -237,3 +237,83 @@ def test_cycle_counts_through_zero_error():
     t, tank, ref = loop_run(cycles=6, offset=0.2e-12, f_vco=F_VCO * (1 + 20e-6))
     fb = square(t, 1 / F_REF, 2e-9, delay=0.9e-9, edge=1e-12)
     assert {count for count, _ in lock.cycle_counts(t, tank, ref, fb, 0.6)} == {32}
+
+
+# ==============================================================================
+# Phase step
+# ==============================================================================
+
+def stepped_run(cycles=40, at=20, step=10e-12, decay=3.0):
+    """Locked run whose ref edges move `step` later from edge `at` on, and a tank that follows."""
+    t = np.arange(0, cycles / F_REF, STEP)
+    edge = 1e-9
+    stepped = t > edge + (at - 0.5) / F_REF
+    # the tank delay closes on the step with a time constant of `decay` reference cycles
+    cycles_since = np.clip((t - edge) * F_REF - at, 0, None)
+    follow = np.where(stepped, step * (1 - np.exp(-cycles_since / decay)), 0.0)
+    tank = np.sin(2 * np.pi * F_VCO * (t - follow))
+    ref = square(t, 1 / F_REF, 2e-9, delay=1e-9 + np.where(stepped, step, 0.0), edge=1e-12)
+    return t, tank, ref, edge + (at - 0.5) / F_REF
+
+
+def test_lock_window_ends_at_stop():
+    t, tank, ref, step_time = stepped_run()
+    figures = lock.lock_figures(t, tank, ref, 0.6, stop=step_time)
+    assert figures["locked"] == 1
+    assert figures["reference_cycles"] == 20
+
+
+def test_step_trajectory_known():
+    t, tank, ref, step_time = stepped_run()
+    trajectory = lock.step_trajectory(t, tank, ref, 0.6, step_time)
+    # the first stepped edge sees the whole step, later ones what the tank has not yet followed
+    assert trajectory[0] == pytest.approx(10e-12, abs=0.1e-12)
+    assert trajectory[3] == pytest.approx(10e-12 * np.exp(-1), abs=0.2e-12)
+    assert trajectory[-1] == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_step_error_known_pair():
+    cycles = np.arange(32)
+    model = 10e-12 * np.exp(-cycles / 4)
+    measured = model.copy()
+    measured[5] += 1.5e-12
+    assert lock.step_error_pct(measured, model, 10e-12) == pytest.approx(15.0)
+    assert lock.step_error_pct(model, measured, 10e-12) == pytest.approx(15.0)
+
+
+def test_step_error_takes_worst_cycle():
+    model = np.full(8, 5e-12)
+    first = model + np.array([0, 1, 0, 0, 0, 0, 0, 0]) * 1e-12
+    second = model + np.array([0, 0, 0, 0, 0, 0, -3, 0]) * 1e-12
+    both = first + second - model
+    assert lock.step_error_pct(both, model, 10e-12) == pytest.approx(30.0)
+    assert lock.step_error_pct(model, both, 10e-12) == pytest.approx(30.0)
+
+
+def test_step_of_wrong_sign_caught():
+    cycles = np.arange(16)
+    model = 10e-12 * np.exp(-cycles / 4)
+    with pytest.raises(ValueError):
+        lock.step_error_pct(-model, model, 10e-12)
+    with pytest.raises(ValueError):
+        lock.step_error_pct(model, model, -10e-12)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    ([], [], 10e-12),
+    ([1e-11], [1e-11], 10e-12),
+    ([1e-11, 5e-12], [1e-11, 5e-12, 2e-12], 10e-12),
+    ([1e-11, np.nan], [1e-11, 5e-12], 10e-12),
+    ([[1e-11, 5e-12]], [[1e-11, 5e-12]], 10e-12),
+    ([1e-11, 5e-12], [1e-11, 5e-12], 0.0),
+    ([1e-11, 5e-12], [1e-11, 5e-12], np.inf),
+])
+def test_step_error_rejects_garbled(measured, model, step):
+    with pytest.raises(ValueError):
+        lock.step_error_pct(measured, model, step)
+
+
+def test_step_trajectory_rejects_short_lead():
+    t, tank, ref, step_time = stepped_run(at=6)
+    with pytest.raises(ValueError):
+        lock.step_trajectory(t, tank, ref, 0.6, step_time)
