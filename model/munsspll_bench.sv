@@ -1,9 +1,9 @@
 // ----------------------------------------------------------------------------
-// munsspll_bench.sv   model scenarios: lock, ramp, phase step, flags
+// munsspll_bench.sv   model scenarios for the runner and its tests
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// The scenario is chosen by +scenario=lock, ramp, step or flags. Each prints its
+// The scenario is chosen by +scenario=lock, ramp, step, flags or fll. Each prints its
 // figures as "name = value" lines and ends with "done = 1". Every wait is a
 // count of reference cycles.
 
@@ -16,7 +16,7 @@ module munsspll_bench;
   logic       band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset;
   logic       band_slow_logic, fll_en_logic, ss_en_logic, dll_en_logic;
   logic       vctrl_preset_logic, dll_preset_logic;
-  logic       ss_en_direct;
+  logic       ss_en_direct, fll_en_direct;
   logic       fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor, clk_ctrl;
   logic       rst_n, lock, fail;
   logic [15:0] prdata;
@@ -26,7 +26,7 @@ module munsspll_bench;
   // the step scenario drives the model's pins itself
   assign band         = direct ? band_direct  : band_logic;
   assign band_slow    = direct ? 1'b0         : band_slow_logic;
-  assign fll_en       = direct ? 1'b0         : fll_en_logic;
+  assign fll_en       = direct ? fll_en_direct : fll_en_logic;
   assign ss_en        = direct ? ss_en_direct : ss_en_logic;
   assign dll_en       = direct ? 1'b0         : dll_en_logic;
   assign vctrl_preset = direct ? 1'b0         : vctrl_preset_logic;
@@ -228,6 +228,38 @@ module munsspll_bench;
   endtask
 
   // ==========================================================================
+  // FLL pump
+  // ==========================================================================
+  // From lock, fb is moved by +fb_offset_fs and the FLL pump alone is enabled
+  // for the given cycles. The charge it leaves on the filter is printed.
+  task automatic fll_scenario();
+    int count, offset_fs;
+    real start_charge;
+    if (!$value$plusargs("cycles=%d", count))           $fatal(1, "no +cycles");
+    if (!$value$plusargs("fb_offset_fs=%d", offset_fs)) $fatal(1, "no +fb_offset_fs");
+
+    direct       = 1;
+    rst_n        = 0;
+    band_direct  = $rtoi(model.osc_band_8g);
+    ss_en_direct = 1;
+    model.place_in_lock();
+    cycles(8);
+    model.fb_offset = offset_fs * 1e-15;
+    ss_en_direct    = 0;
+    cycles(4);
+    start_charge = filter_charge();
+    fll_en_direct = 1;
+    cycles(count);
+    fll_en_direct = 0;
+    cycles(4);
+    $display("fll_charge = %.6e", filter_charge() - start_charge);
+  endtask
+
+  function automatic real filter_charge();
+    return model.lf_c1 * model.v_c1 + model.lf_c2 * model.vcp + model.lf_c3 * model.vctrl;
+  endfunction
+
+  // ==========================================================================
   // Scenario
   // ==========================================================================
   initial begin
@@ -236,6 +268,7 @@ module munsspll_bench;
     rst_n        = 0;
     band_direct  = 4'd0;
     ss_en_direct = 0;
+    fll_en_direct = 0;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario given");
     // the model reads its file at time 0
     #1;
@@ -243,6 +276,7 @@ module munsspll_bench;
     else if (scenario == "ramp") ramp_scenario();
     else if (scenario == "step") step_scenario();
     else if (scenario == "flags") flags_scenario();
+    else if (scenario == "fll")   fll_scenario();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("done = 1");
     $finish;

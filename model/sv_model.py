@@ -145,3 +145,12 @@ def flags(params, folder, fb_offset, cycles=32):
     options = [f"+cycles={cycles}", f"+fb_offset_fs={round(fb_offset * 1e15)}"]
     active, far = _need(_run(params, folder, "flags", options), "flags_fll_active", "flags_phase_far")
     return int(active), int(far)
+
+
+def fll_charge(params, folder, fb_offset, cycles=1):
+    """Charge (C) the FLL pump alone leaves on the filter over cycles with fb moved by fb_offset."""
+    if cycles < 1:
+        raise ValueError("cycles must be positive")
+    options = [f"+cycles={cycles}", f"+fb_offset_fs={round(fb_offset * 1e15)}"]
+    charge, = _need(_run(params, folder, "fll", options), "fll_charge")
+    return charge

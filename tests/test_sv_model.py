@@ -173,6 +173,15 @@ def test_flags_against_dead_zone_and_far_limit(model_only, offset, expected):
     assert sv_model.flags(TYPICAL, model_only, offset, cycles=32) == expected
 
 
+@pytest.mark.parametrize("offset", [500e-12, -500e-12])
+def test_fll_pump_charge_beyond_dead_zone(model_only, offset):
+    # one reference cycle of the pump, fb late pumps up and fb early pumps down
+    values = parameter_file.read(TYPICAL)
+    late = offset - values["pd_offset"]
+    expected = np.sign(late) * values["fll_current"] * (abs(late) - values["fll_dead_zone"])
+    assert sv_model.fll_charge(TYPICAL, model_only, offset) == pytest.approx(expected, rel=0.01)
+
+
 # ==============================================================================
 # Lock with the logic
 # ==============================================================================
