@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// The scenario is chosen by +scenario=lock, ramp, step, flags or fll. Each prints its
+// The scenario is chosen by +scenario=lock, ramp, step, flags, fll or slow. Each prints its
 // figures as "name = value" lines and ends with "done = 1". Every wait is a
 // count of reference cycles.
 
@@ -16,7 +16,7 @@ module munsspll_bench;
   logic       band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset;
   logic       band_slow_logic, fll_en_logic, ss_en_logic, dll_en_logic;
   logic       vctrl_preset_logic, dll_preset_logic;
-  logic       ss_en_direct, fll_en_direct;
+  logic       ss_en_direct, fll_en_direct, band_slow_direct;
   logic       fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor, clk_ctrl;
   logic       rst_n, lock, fail;
   logic [15:0] prdata;
@@ -25,7 +25,7 @@ module munsspll_bench;
 
   // the step scenario drives the model's pins itself
   assign band         = direct ? band_direct  : band_logic;
-  assign band_slow    = direct ? 1'b0         : band_slow_logic;
+  assign band_slow    = direct ? band_slow_direct : band_slow_logic;
   assign fll_en       = direct ? fll_en_direct : fll_en_logic;
   assign ss_en        = direct ? ss_en_direct : ss_en_logic;
   assign dll_en       = direct ? 1'b0         : dll_en_logic;
@@ -260,6 +260,37 @@ module munsspll_bench;
   endfunction
 
   // ==========================================================================
+  // Slow band step
+  // ==========================================================================
+  // From lock, the band steps one code up with band_slow high. The band
+  // position and the slips are printed every interval cycles, with the time
+  // from the edge at which the model took the new code.
+  task automatic slow_scenario();
+    int count, interval;
+    real start;
+    if (!$value$plusargs("cycles=%d", count))      $fatal(1, "no +cycles");
+    if (!$value$plusargs("interval=%d", interval)) $fatal(1, "no +interval");
+
+    direct       = 1;
+    rst_n        = 0;
+    band_direct  = $rtoi(model.osc_band_8g);
+    ss_en_direct = 1;
+    model.place_in_lock();
+    cycles(8);
+    band_slow_direct = 1;
+    band_direct      = band_direct + 1;
+    @(posedge model.ref_in);
+    start = $realtime * 1e-12;
+    for (int k = 1; k * interval <= count; k++) begin
+      repeat (interval) @(posedge model.ref_in);
+      #1;
+      $display("slow_time_%0d = %.6e", k, $realtime * 1e-12 - 1e-12 - start);
+      $display("slow_position_%0d = %.6f", k, model.band_position);
+    end
+    $display("slow_slips = %0d", model.slips);
+  endtask
+
+  // ==========================================================================
   // Scenario
   // ==========================================================================
   initial begin
@@ -269,6 +300,7 @@ module munsspll_bench;
     band_direct  = 4'd0;
     ss_en_direct = 0;
     fll_en_direct = 0;
+    band_slow_direct = 0;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario given");
     // the model reads its file at time 0
     #1;
@@ -277,6 +309,7 @@ module munsspll_bench;
     else if (scenario == "step") step_scenario();
     else if (scenario == "flags") flags_scenario();
     else if (scenario == "fll")   fll_scenario();
+    else if (scenario == "slow")  slow_scenario();
     else $fatal(1, "unknown scenario %s", scenario);
     $display("done = 1");
     $finish;

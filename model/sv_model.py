@@ -154,3 +154,16 @@ def fll_charge(params, folder, fb_offset, cycles=1):
     options = [f"+cycles={cycles}", f"+fb_offset_fs={round(fb_offset * 1e15)}"]
     charge, = _need(_run(params, folder, "fll", options), "fll_charge")
     return charge
+
+
+def slow_step(params, folder, cycles=7500, interval=1250):
+    """Times (s), band positions and slips of a slow one-code step up made in lock."""
+    if cycles < interval or interval < 1:
+        raise ValueError("need at least one interval of at least one cycle")
+    options = [f"+cycles={cycles}", f"+interval={interval}"]
+    figures = _run(params, folder, "slow", options)
+    points = range(1, cycles // interval + 1)
+    times = _need(figures, *[f"slow_time_{k}" for k in points])
+    positions = _need(figures, *[f"slow_position_{k}" for k in points])
+    slips, = _need(figures, "slow_slips")
+    return times, positions, int(slips)

@@ -183,6 +183,22 @@ def test_fll_pump_charge_beyond_dead_zone(model_only, offset):
 
 
 # ==============================================================================
+# Slow band step
+# ==============================================================================
+
+def test_slow_step_follows_measured_curve(model_only):
+    values = parameter_file.read(TYPICAL)
+    band = values["osc_band_8g"]
+    curve_t = [values[f"slow_up_t_{i}"] for i in range(16)]
+    curve_share = [values[f"slow_up_frac_{i}"] for i in range(16)]
+    times, positions, slips = sv_model.slow_step(TYPICAL, model_only, cycles=7500, interval=1250)
+    shares = np.array(positions) - band
+    assert shares == pytest.approx(np.interp(times, curve_t, curve_share), abs=1e-3)
+    assert shares[-1] > 0.2
+    assert slips == 0
+
+
+# ==============================================================================
 # Lock with the logic
 # ==============================================================================
 
