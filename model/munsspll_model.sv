@@ -3,38 +3,6 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// The model steps once a reference cycle, at the ref_in rising edge, because
-// every logic output changes only on clk_ctrl, which is that edge halved. The
-// cycle is integrated ahead in sub-steps and each output edge is scheduled at
-// its own time inside the cycle.
-//
-// Bench controls (set by hierarchical reference or task call):
-//
-//   temperature          real, C       die temperature, starts at temp_c
-//   temperature_ramp()   task          linear ramp to a target over a time
-//   ref_duty             real          ref_in high time over its period
-//   ref_phase_step()     task          delays every later ref_in edge (s)
-//   osc_offset           real, Hz      added to the oscillator frequency
-//   fb_offset            real, s       fb rests this much late against the
-//                                      oscillator (negative: early)
-//   phase_kick()         task          adds oscillator cycles to the phase at
-//                                      the next reference edge (forced loss)
-//   dll_drift            real, V/s     slope of vdll while the SSDLL runs
-//   place_in_lock()      task          vctrl at 8.0 GHz on osc_band_8g and
-//                                      the phase on the sampler's stable point
-//
-// Figures for the bench:
-//
-//   slips                integer       reference cycles with ss_en high in
-//                                      which the oscillator did not make
-//                                      exactly ratio cycles
-//   cycles               integer       reference rising edges so far
-//   phase_error          real, s       ref 50% point minus the nearest
-//                                      oscillator rising zero crossing
-//   cycle_count          integer       oscillator cycles of the last cycle
-//   frequency            real, Hz      oscillator frequency at the last edge
-//   vcp, vctrl, vdll     real, V       filter and SSDLL nodes
-
 module munsspll_model (
   input  logic [3:0] band,
   input  logic       band_slow,
@@ -607,6 +575,32 @@ module munsspll_model (
   // ==========================================================================
   // Bench controls
   // ==========================================================================
+  // A testbench sets these by hierarchical reference or task call.
+  //
+  //   temperature          real, C       die temperature, starts at temp_c
+  //   temperature_ramp()   task          linear ramp to a target over a time
+  //   ref_duty             real          ref_in high time over its period
+  //   ref_phase_step()     task          delays every later ref_in edge (s)
+  //   osc_offset           real, Hz      added to the oscillator frequency
+  //   fb_offset            real, s       fb rests this much late against the
+  //                                      oscillator (negative: early)
+  //   phase_kick()         task          adds oscillator cycles to the phase at
+  //                                      the next reference edge (forced loss)
+  //   dll_drift            real, V/s     slope of vdll while the SSDLL runs
+  //   place_in_lock()      task          vctrl at 8.0 GHz on osc_band_8g and
+  //                                      the phase on the sampler's stable point
+  //
+  // and reads these:
+  //
+  //   slips                integer       reference cycles with ss_en high in
+  //                                      which the oscillator did not make
+  //                                      exactly ratio cycles
+  //   cycles               integer       reference rising edges so far
+  //   phase_error          real, s       ref 50% point minus the nearest
+  //                                      oscillator rising zero crossing
+  //   cycle_count          integer       oscillator cycles of the last cycle
+  //   frequency            real, Hz      oscillator frequency at the last edge
+  //   vcp, vctrl, vdll     real, V       filter and SSDLL nodes
   real temperature;
   real ramp_from, ramp_to, ramp_start, ramp_time;
   bit  ramping;
@@ -713,6 +707,10 @@ module munsspll_model (
   // ==========================================================================
   // Reference cycle
   // ==========================================================================
+  // The model steps once a reference cycle, just after the ref_in rising edge,
+  // because every logic output changes only on clk_ctrl, which is that edge
+  // halved. The cycle is integrated ahead and every output edge inside it is
+  // scheduled at its own time.
   logic ref_in;
   real  phase;                  // oscillator phase in cycles, 0 on a rising zero crossing
   real  frequency, gain, swing;
