@@ -40,7 +40,7 @@ def compile(folder, rtl_files):
 
     With no logic files the bench is built without it, and only the phase step runs.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = SOURCES + [Path(name) for name in rtl_files]
     missing = [str(name) for name in sources if not name.is_file()]
@@ -64,7 +64,7 @@ def compile(folder, rtl_files):
 
 def _run(params, folder, scenario, options=()):
     """Figures printed by one scenario, after the bench's own end line."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     program = folder / PROGRAM
     if not program.is_file():
         raise ModelError(f"{program} is not built")

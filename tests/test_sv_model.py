@@ -220,6 +220,11 @@ def test_unbuilt_folder_is_rejected(tmp_path):
         sv_model.step(TYPICAL, tmp_path)
 
 
+def test_relative_folder_runs(model_only, monkeypatch):
+    monkeypatch.chdir(model_only.parent)
+    assert len(sv_model.step(TYPICAL, Path(model_only.name), cycles_before=2, cycles_after=1)) == 1
+
+
 def test_compile_failure_raises(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module munsspll_logic (input logic clk_ctrl; endmodule\n")
