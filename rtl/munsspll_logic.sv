@@ -41,6 +41,7 @@ module munsspll_logic (
   localparam logic [7:0] ACQUIRE_TIMEOUT   = 8'd188;   // 1.504 us
   localparam logic [6:0] ACQUIRE_HOLD      = 7'd13;    // 104 ns
   localparam logic [1:0] CORRECTIONS_MAX   = 2'd2;
+  localparam logic [15:0] CORRECTION_WAIT  = 16'd63;   // 504 ns
   localparam logic [7:0] HANDOVER_BOTH     = 8'd16;    // 128 ns with both pumps
   localparam logic [7:0] HANDOVER_CYCLES   = 8'd31;    // 248 ns
   localparam logic [9:0] HARMONIC_LOW      = 10'd127;
@@ -248,10 +249,8 @@ module munsspll_logic (
           band       <= 4'b1000;
           search_bit <= 2'd3;
         end
-        if (state == LOCKED) begin
-          track_limit <= 1'b0;
-          blank_count <= 16'd0;
-        end
+        if (state != ACQUIRE) blank_count <= 16'd0;
+        if (state == LOCKED)  track_limit <= 1'b0;
 
       end else begin
         case (state)
@@ -289,26 +288,6 @@ module munsspll_logic (
             if (quiet_next >= QUIET_REF_CYCLES) begin
               state <= HANDOVER;
 
-            end else if (!band_override && hold_high_next >= ACQUIRE_HOLD) begin
-              if (band == 4'd15) begin
-                fail_cause <= CAUSE_PINNED;
-                state      <= FAIL;
-              end else if (corrections != CORRECTIONS_MAX) begin
-                band        <= band + 4'd1;
-                corrections <= corrections + 2'd1;
-                state_last  <= NONE;
-              end
-
-            end else if (!band_override && hold_low_next >= ACQUIRE_HOLD) begin
-              if (band == 4'd0) begin
-                fail_cause <= CAUSE_PINNED;
-                state      <= FAIL;
-              end else if (corrections != CORRECTIONS_MAX) begin
-                band        <= band - 4'd1;
-                corrections <= corrections + 2'd1;
-                state_last  <= NONE;
-              end
-
             end else if (age >= ACQUIRE_TIMEOUT) begin
               if (acquire_failures != 2'd0) begin
                 acquire_failures <= 2'd2;
@@ -317,6 +296,35 @@ module munsspll_logic (
               end else begin
                 acquire_failures <= 2'd1;
                 state            <= SEARCH;
+              end
+
+            // The comparators lag vctrl through their RC, so they are ignored
+            // for a while after a correction to avoid a second step on the
+            // same excursion.
+            end else if (band_override || blank_count != 16'd0) begin
+              hold_high <= 7'd0;
+              hold_low  <= 7'd0;
+
+            end else if (hold_high_next >= ACQUIRE_HOLD) begin
+              if (band == 4'd15) begin
+                fail_cause <= CAUSE_PINNED;
+                state      <= FAIL;
+              end else if (corrections != CORRECTIONS_MAX) begin
+                band        <= band + 4'd1;
+                corrections <= corrections + 2'd1;
+                blank_count <= CORRECTION_WAIT;
+                state_last  <= NONE;
+              end
+
+            end else if (hold_low_next >= ACQUIRE_HOLD) begin
+              if (band == 4'd0) begin
+                fail_cause <= CAUSE_PINNED;
+                state      <= FAIL;
+              end else if (corrections != CORRECTIONS_MAX) begin
+                band        <= band - 4'd1;
+                corrections <= corrections + 2'd1;
+                blank_count <= CORRECTION_WAIT;
+                state_last  <= NONE;
               end
             end
           end
@@ -357,6 +365,7 @@ module munsspll_logic (
             end else if (far_lost || (age == WINDOW_SHORT && !window_good)) begin
               lock        <= 1'b0;
               corrections <= 2'd0;
+              blank_count <= 16'd0;
               loss_recent <= LOSS_WINDOW;
               if (loss_count != 8'hFF) loss_count <= loss_count + 8'd1;
               state <= (loss_recent != 11'd0) ? SEARCH : ACQUIRE;
@@ -401,6 +410,7 @@ module munsspll_logic (
       if (relock && (state == ACQUIRE || state == HANDOVER || state == LOCKED)) begin
         lock        <= 1'b0;
         corrections <= 2'd0;
+        blank_count <= 16'd0;
         state       <= ACQUIRE;
         state_last  <= NONE;
       end
