@@ -224,9 +224,11 @@ Isupply  vddd  vss  0.1m
 * ==============================================================================
 * Only the part of a pulse outside the other pulse counts, so the dead zone is
 * 250 ps of phase and the overlap left by the PFD reset delay gives no charge.
-.subckt fll_pump up dn fll_en vcp ib_fll vdda vss
+* At each ref_in falling edge fll_active shows whether the pump drove since the
+* edge before, and phase_far whether a one-sided pulse outlasted 1 ns.
+.subckt fll_pump up dn ref_in fll_en vcp fll_active phase_far ib_fll vddd vdda vss
 .param current=1m  sharp=20
-Aslice   [up dn]  [up_edge dn_edge]  logic_slicer
+Aslice   [up dn ref_in]  [up_edge dn_edge ref_edge]  logic_slicer
 Aup      [up_edge ~dn_edge]  up_only  gate_and
 Adn      [dn_edge ~up_edge]  dn_only  gate_and
 Aupdly   up_only  up_late  dead_zone
@@ -241,6 +243,27 @@ Adrive   [up_on dn_on]  [up_gate dn_gate]  logic_driver
 Bpump    vss  vcp  I={current*v(up_gate,dn_gate)*0.5*(1+tanh(sharp*(v(fll_en,vss)-0.5*v(vdda,vss))))}
 Rbias    ib_fll  vss  10k
 Bsupply  vdda    vss  I={current*0.5*(1+tanh(sharp*(v(fll_en,vss)-0.5*v(vdda,vss))))}
+
+* flags, each caught between two ref_in falling edges
+Aactive  [up_on dn_on]  active  gate_or
+Aeither  [up_only dn_only]  either  gate_or
+Afardly  either  either_late  far_delay
+Afar     [either either_late]  far  gate_and
+Asample  ref_edge  sample  gate_inv
+Ahigh    one  logic_high
+Alow     zero  logic_low
+Aquiet   one  sample  zero  active  active_quiet  active_busy  flop
+Aflag    active_busy  sample  zero  zero  active_flag  active_flag_bar  flop
+Anear    one  sample  zero  far  far_quiet  far_seen  flop
+Afarflag far_seen  sample  zero  zero  far_flag  far_flag_bar  flop
+Aflags   [active_flag far_flag]  [fll_active phase_far]  flag_driver
+.model gate_or       d_or(rise_delay=1p fall_delay=1p)
+.model gate_inv      d_inverter(rise_delay=10p fall_delay=10p)
+.model far_delay     d_buffer(rise_delay=1n fall_delay=1p)
+.model logic_high    d_pullup
+.model logic_low     d_pulldown
+.model flop          d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p fall_delay=20p ic=0)
+.model flag_driver   dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .ends fll_pump
 
 * ==============================================================================

@@ -20,31 +20,51 @@ Vvdda    vdda    0  {vdd}
 Vvddvco  vddvco  0  {vdd}
 Vvddd    vddd    0  {vdd}
 
-* control buffers and reference driver are the bench's, off the IP's supplies
+* digital supply of the logic's buffers and the reference driver, off the IP's supplies
 Vbench   vbench  0  {vdd}
 
 * ==============================================================================
 * Reference
 * ==============================================================================
-* The pulse is timed at its midpoints, so ref_in first rises through vdd/2 at
-* tref.
-.param tref=@TREF@  duty=@DUTY@  tperiod=4n  tedge=50p
-Vref     ref_source  0  pulse(0 {vdd} {tref-tedge/2} {tedge} {tedge} {duty*tperiod-tedge} {tperiod})
+* ref_in rises through vdd/2 at each listed edge time, with 50 ps edges.
+* The bench lists the edges, so it can step the reference phase.
+Vref     ref_source  0  pwl(@REFERENCE@)
 Rref     ref_source  ref_in  50
 
 * ==============================================================================
-* Control pins
+* Logic
 * ==============================================================================
-Vband0         band0_level         0  {@BAND0@*vdd}
-Vband1         band1_level         0  {@BAND1@*vdd}
-Vband2         band2_level         0  {@BAND2@*vdd}
-Vband3         band3_level         0  {@BAND3@*vdd}
-Vband_slow     band_slow_level     0  {@BAND_SLOW@*vdd}
-Vfll_en        fll_en_level        0  {vdd}
-Vss_en         ss_en_level         0  {vdd}
-Vdll_en        dll_en_level        0  {vdd}
-Vvctrl_preset  vctrl_preset_level  0  0
-Vdll_preset    dll_preset_level    0  0
+* The logic runs in Icarus through d_cosim, starting in HANDOVER with the
+* fitted band. Inputs come back through bridges at vdd/2 and outputs reach the
+* IP through kit buffers on the digital supply. d_cosim gives its outputs only
+* after the operating point, so each buffer input holds the HANDOVER level
+* through the operating point and the first 40 ps, by when the logic's own
+* level has risen to it.
+.model logic_top      d_cosim simulation="ivlng" sim_args=["@LOGIC@"] delay=10p
+.model logic_in       adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model logic_out      dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+.param tstart=40p
+
+Alogic_in   [clk_ctrl fb fll_active phase_far comp_hi comp_lo dll_eor]
++           [clk_ctrl_d fb_d fll_active_d phase_far_d comp_hi_d comp_lo_d dll_eor_d]  logic_in
+Alogic      [clk_ctrl_d fb_d fll_active_d phase_far_d comp_hi_d comp_lo_d dll_eor_d]
++           [band3_d band2_d band1_d band0_d band_slow_d fll_en_d ss_en_d dll_en_d
++            vctrl_preset_d dll_preset_d lock_d fail_d]  logic_top
+Alogic_out  [band3_d band2_d band1_d band0_d band_slow_d fll_en_d ss_en_d dll_en_d
++            vctrl_preset_d dll_preset_d lock_d fail_d]
++           [band3_logic band2_logic band1_logic band0_logic band_slow_logic fll_en_logic
++            ss_en_logic dll_en_logic vctrl_preset_logic dll_preset_logic lock fail]  logic_out
+
+Bband0         band0_level         0  V={time < tstart ? @BAND0@*vdd : v(band0_logic)}
+Bband1         band1_level         0  V={time < tstart ? @BAND1@*vdd : v(band1_logic)}
+Bband2         band2_level         0  V={time < tstart ? @BAND2@*vdd : v(band2_logic)}
+Bband3         band3_level         0  V={time < tstart ? @BAND3@*vdd : v(band3_logic)}
+Bband_slow     band_slow_level     0  V={time < tstart ? 0 : v(band_slow_logic)}
+Bfll_en        fll_en_level        0  V={time < tstart ? vdd : v(fll_en_logic)}
+Bss_en         ss_en_level         0  V={time < tstart ? vdd : v(ss_en_logic)}
+Bdll_en        dll_en_level        0  V={time < tstart ? 0 : v(dll_en_logic)}
+Bvctrl_preset  vctrl_preset_level  0  V={time < tstart ? 0 : v(vctrl_preset_logic)}
+Bdll_preset    dll_preset_level    0  V={time < tstart ? vdd : v(dll_preset_logic)}
 
 xband0         band0         band0_level         vbench  0  sg13g2_buf_1
 xband1         band1         band1_level         vbench  0  sg13g2_buf_1
@@ -68,8 +88,8 @@ Cclk_out_p  clk_out_p  0  150f
 Cclk_out_n  clk_out_n  0  150f
 Cclk_ctrl   clk_ctrl   0  5f
 Cfb         fb         0  5f
-Cup         up         0  5f
-Cdn         dn         0  5f
+Cfll_active fll_active 0  5f
+Cphase_far  phase_far  0  5f
 Ccomp_hi    comp_hi    0  5f
 Ccomp_lo    comp_lo    0  5f
 Cdll_eor    dll_eor    0  5f
@@ -77,12 +97,16 @@ Cdll_eor    dll_eor    0  5f
 * ==============================================================================
 * Start in HANDOVER
 * ==============================================================================
-* The tank is held at a zero crossing at t = 0. The behavioural oscillator
+* The tank is held near a zero crossing at t = 0. The behavioural oscillator
 * starts there at full swing, rising, and the behavioural dividers are preset
 * so that fb first rises on the tank crossing at 2.0 ns. ref_in must therefore
-* first rise within the FLL dead zone of 2.0 ns.
+* first rise within the FLL dead zone of 2.0 ns. The transistor oscillator
+* starts from the coil current that the tank offset drives through the coil's
+* series resistance, sized for the fitted swing, with its bias nodes at the
+* fitted run's settled means where the oscillator bench gives them.
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
-.ic v(x1.tankp)={vdd+0.025}  v(x1.tankn)={vdd-0.025}
+.ic v(x1.tankp)={vdd+@KICK@}  v(x1.tankn)={vdd-@KICK@}
+@START@
 @PRESET@
 
 * ==============================================================================
@@ -93,7 +117,7 @@ Cdll_eor    dll_eor    0  5f
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
 +     v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)
-+     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n)
++     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n) v(lock) v(fail) v(fll_en) v(ss_en)
 
 .control
 set num_threads=1
@@ -106,7 +130,7 @@ let clk_out = v(clk_out_p)-v(clk_out_n)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out
+wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out v(lock) v(fail) v(fll_en) v(ss_en)
 .endc
 
 .end

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,7 @@ FITTED = ["vco", "cml_div16", "cmos_div2"]
 TEMPLATE = ROOT / "benches/loop/loop.sp"
 BEHAVIOURAL = ROOT / "benches/loop/behavioural.spice"
 TOP = ROOT / "cells/munsspll_analog.spice"
+WRAPPER = ROOT / "benches/loop/logic_cosim.sv"
 
 # divider states at power-up, so no stage starts between states
 PRESET = {
@@ -43,20 +45,72 @@ PRESET = {
 # ==============================================================================
 # Run lengths, as counts of reference cycles
 # ==============================================================================
-REF_PERIOD = 4e-9
-STEP = 2.5e-12
+REF_PERIOD    = 4e-9
+REF_EDGE      = 50e-12
+STEP          = 2.5e-12
 SETTLE_CYCLES = 80
-CHECK_CYCLES = 10
-GUARD_CYCLES = 6
-PHASE_ERROR = 30e-12
-CHECK_ERROR = 15e-12
-SPUR_CYCLES = 8
-WINDOW = lock.WINDOW
+LOCK_FROM     = 32
+STEP_AT       = 48
+PHASE_STEP    = 10e-12
+CHECK_CYCLES  = 10
+GUARD_CYCLES  = 6
+PHASE_ERROR   = 30e-12
+CHECK_ERROR   = 15e-12
+SPUR_CYCLES   = 8
+WINDOW        = lock.WINDOW
+JOBS          = 3
+
+# coil model: differential inductance, series resistance of one half at 27 C and its tc1
+COIL_L        = 0.55e-9
+COIL_R_HALF   = 1.257
+COIL_TC1      = 3.9e-3
 
 
 # ==============================================================================
 # Decks
 # ==============================================================================
+
+def reference(first, cycles, vdd, duty=0.5, step_at=None, step=0.0):
+    """PWL points of ref_in with rising midpoints at first + k * REF_PERIOD, later by step from step_at on."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        rise = first + cycle * REF_PERIOD + (step if step_at is not None and cycle >= step_at else 0.0)
+        fall = rise + duty * REF_PERIOD
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    if points[1][0] <= 0:
+        raise ValueError("the first reference edge starts before t = 0")
+    return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+
+
+def compile_logic(corner, band):
+    """Icarus image of the logic in its wrapper, started in HANDOVER on `band`."""
+    name = f"logic_band{band}.vvp"
+    sources = [str(WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", f"-Plogic_cosim.BAND={band}", "-o", name] + sources,
+                            cwd=corner.folder, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise RuntimeError(f"iverilog failed on the logic:\n{result.stdout}{result.stderr}")
+    return name
+
+
+def kick(corner, fit):
+    """Tank offset whose coil current at t = 0 is the fitted swing's peak current."""
+    if fit.get("start"):
+        return fit["start"][1]
+    current = 2 * fit["swing"] / (2 * np.pi * fit["frequency"] * COIL_L)
+    return current * COIL_R_HALF * (1 + COIL_TC1 * (corner.temp - 27.0))
+
+
+def oscillator_start(fit):
+    """Initial conditions of the oscillator's bias nodes at the fitted run's settled means."""
+    if not fit.get("start"):
+        return ""
+    means = fit["start"][0]
+    nodes = {"xvco.vbias": "x1.xvco.vbias", "ib_vco": "x1.ib_vco", "xvco.tail": "x1.xvco.tail",
+             "xvco.basep": "x1.xvco.basep", "xvco.basen": "x1.xvco.basen"}
+    return ".ic " + " ".join(f"v({name})={means[node]:.5f}" for node, name in nodes.items())
+
 
 def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     """The loop deck with the given cells on transistors and the rest behavioural."""
@@ -71,6 +125,10 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     preset = [PRESET[cell] for cell in transistor if cell in PRESET]
     tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS="\n".join(cells),
                   PRESET="\n".join(preset))
+    # the behavioural tank is an ideal source, so a tank offset would fight it
+    if "vco" not in transistor:
+        tokens["KICK"] = 0
+        tokens["START"] = ""
 
     return fill(TEMPLATE, tokens)
 
@@ -100,7 +158,7 @@ class Loop:
         edge shows the first fb edge, the free tank before it and the ref buffer's delay.
         """
         guess = 0.875 * REF_PERIOD
-        data, _ = self.simulate("align", dict(tokens, DUTY=0.5, TREF=f"{guess:.4e}",
+        data, _ = self.simulate("align", dict(tokens, REFERENCE=reference(guess, 1, self.corner.vdd),
                                               TSTOP=f"{guess + 0.1 * REF_PERIOD:.4e}"))
         t = data["time"]
         crossings = rising_crossings(t, data["tank"], 0.0)
@@ -115,6 +173,14 @@ class Loop:
 
         # the tank crossing that puts ref_in nearest the first fb edge
         crossing = crossings[np.argmin(np.abs(crossings - (fb[0] + buffer_delay - error)))]
+
+        # free tank frequency and swing over the nanosecond before the reference edge
+        free = crossings[(crossings > guess - 1e-9) & (crossings < guess)]
+        if free.size < 3:
+            raise ValueError("alignment run shows too few tank crossings before the reference edge")
+        inside = (t > free[0]) & (t < free[-1])
+        self.free = {"frequency": (free.size - 1) / (free[-1] - free[0]),
+                     "swing": float(np.max(np.abs(data["tank"][inside]))) / 2}
         return crossing + error - buffer_delay, buffer_delay
 
 
@@ -133,8 +199,13 @@ def fit_oscillator(corner):
     runs = [(band, vctrl - span), (band, vctrl), (band, vctrl + span)]
     (f_minus, _), (f_centre, _), (f_plus, _) = bench.oscillate(runs)
     gain = vco.gain(vctrl - span, f_minus, vctrl + span, f_plus)
-    return {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": gain,
-            "swing": bench.amplitudes[1] / 2}
+    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": gain,
+           "swing": bench.amplitudes[1] / 2, "start": None}
+
+    # bias-node means and kick of the settled run at the fitted point, where the bench keeps them
+    if hasattr(bench, "start"):
+        fit["start"] = bench.start((band, vctrl))
+    return fit
 
 
 def fitted_models(corner, fit):
@@ -155,11 +226,53 @@ def fitted_models(corner, fit):
 
 
 # ==============================================================================
+# Model
+# ==============================================================================
+
+def model_part(corner, params_path=None):
+    """Block fits and model figures at the corner; returns the parameter file."""
+    if params_path is not None:
+        print(f"note: model figures not run, hand parameter file {params_path}")
+        return Path(params_path)
+    from benches.model import model_bench
+
+    path, found = model_bench.run(corner)
+    notes = found.pop("notes", [])
+    for key, value in found.items():
+        figure(key, value)
+    for text in notes:
+        print(f"note: {text}")
+    return path
+
+
+def model_step(corner, params_path, cycles):
+    """The model's phase error after the reference step, one value a reference cycle."""
+    try:
+        from model import sv_model
+    except ImportError:
+        sv_model = None
+    if sv_model is not None:
+        folder = corner.folder / "sv_step"
+        folder.mkdir(exist_ok=True)
+        sv_model.compile(folder, sv_model.rtl_files())
+        print("note: model step from the real-number model (model/sv_model.py)")
+        return np.array(sv_model.step(params_path, folder, cycles_before=STEP_AT, cycles_after=cycles,
+                                      step=PHASE_STEP), dtype=float)
+    from model import loop, params
+
+    print("note: model step from the linear model (model/loop.py step_response), the real-number runner is not there")
+    return loop.step_response(params.read(params_path), PHASE_STEP, cycles)
+
+
+# ==============================================================================
 # Figures
 # ==============================================================================
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true", help="block fits and model figures only")
+    parser.add_argument("--params", default=None,
+                        help="hand runs: take this parameter file instead of running the model part")
     parser.add_argument("--transistor", default=None,
                         help="settling run with only these cells on transistors, for swap runs")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
@@ -168,6 +281,11 @@ def main():
 
     corner = Corner(options.name, CELLS)
     threshold = corner.vdd / 2
+
+    if options.model:
+        model_part(corner, options.params)
+        return
+    params_path = model_part(corner, options.params) if options.transistor is None else None
 
     # oscillator fit at this corner
     if options.transistor is None or "vco" in options.transistor.split(","):
@@ -179,11 +297,12 @@ def main():
     figure("fit_frequency_ghz", fit["frequency"] * 1e-9)
     figure("fit_gain_mhz_per_v", fit["gain"] * 1e-6)
     figure("fit_swing", fit["swing"])
+    figure("fit_settled_start", int(bool(fit.get("start"))))
     band = fit["band"]
     tokens = {
-        "VCTRL0": f"{fit['vctrl']:.4f}", "VDLL0": f"{0.6:.3f}",
+        "VCTRL0": f"{fit['vctrl']:.4f}", "VDLL0": f"{0.6:.3f}", "KICK": f"{kick(corner, fit):.4f}",
         "BAND0": band & 1, "BAND1": band >> 1 & 1, "BAND2": band >> 2 & 1, "BAND3": band >> 3 & 1,
-        "BAND_SLOW": 0, "TSTEP": f"{STEP:.3e}",
+        "TSTEP": f"{STEP:.3e}", "LOGIC": compile_logic(corner, band), "START": oscillator_start(fit),
     }
 
     if options.transistor is not None:
@@ -192,34 +311,40 @@ def main():
         if unknown:
             parser.error(f"unknown cells {sorted(unknown)}")
         settle = Loop(corner, transistor, BEHAVIOURAL)
-        settle_run(settle, tokens, threshold, options.cycles)
+        tref, _ = settle.align(tokens, threshold, PHASE_ERROR)
+        for key, value in settle_run(settle, tokens, tref, threshold, options.cycles)[0].items():
+            figure(key, value)
         return
 
     # settling run on the fitted oscillator and dividers, the two checks on transistors
     settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_")
     whole = Loop(corner, list(CELLS), tag="transistor_")
-    with ThreadPoolExecutor(3) as pool:
+    vdd = corner.vdd
+    with ThreadPoolExecutor(JOBS) as pool:
         first = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
         second = pool.submit(whole.align, tokens, threshold, 0.0)
         settle_tref, _ = first.result()
         check_tref, buffer_delay = second.result()
-        figure("ref_buffer_delay_ps", buffer_delay * 1e12)
 
-        jobs = {
-            "settle": pool.submit(settle_run, settle, dict(tokens, TREF=f"{settle_tref:.5e}"), threshold,
-                                  options.cycles, quiet=True),
-            "late": pool.submit(whole.simulate, "late", dict(
-                tokens, DUTY=0.5, TREF=f"{check_tref + CHECK_ERROR:.5e}",
-                TSTOP=f"{check_tref + CHECK_ERROR + CHECK_CYCLES * REF_PERIOD:.5e}")),
-            "early": pool.submit(whole.simulate, "early", dict(
-                tokens, DUTY=0.5, TREF=f"{check_tref - CHECK_ERROR:.5e}",
-                TSTOP=f"{check_tref - CHECK_ERROR + CHECK_CYCLES * REF_PERIOD:.5e}")),
-        }
-        settled = jobs["settle"].result()
-        late, late_minutes = jobs["late"].result()
-        early, early_minutes = jobs["early"].result()
+        def check(name, tref):
+            return whole.simulate(name, dict(tokens, REFERENCE=reference(tref, CHECK_CYCLES, vdd),
+                                             TSTOP=f"{tref + CHECK_CYCLES * REF_PERIOD:.5e}"))
 
+        settled = pool.submit(settle_run, settle, tokens, settle_tref, threshold, options.cycles)
+        late = pool.submit(check, "late", check_tref + CHECK_ERROR)
+        early = pool.submit(check, "early", check_tref - CHECK_ERROR)
+        guards = pool.submit(guard_run, settle, tokens, settle_tref, threshold)
+        settled, step_data = settled.result()
+        (late, late_minutes), (early, early_minutes) = late.result(), early.result()
+        guards = guards.result()
+
+    figure("ref_buffer_delay_ps", buffer_delay * 1e12)
+    figure("check_free_frequency_ghz", whole.free["frequency"] * 1e-9, digits=6)
+    figure("check_free_offset_mhz", (whole.free["frequency"] - fit["frequency"]) * 1e-6)
+    figure("check_free_swing", whole.free["swing"])
     for key, value in settled.items():
+        figure(key, value)
+    for key, value in guards.items():
         figure(key, value)
 
     # count and correction on transistors
@@ -231,41 +356,64 @@ def main():
         errors.append(lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)[1])
     count_right = all(tank == 32 and fb == 1 for tank, fb in counts)
     spread_start, spread_end, correction_right = lock.correction(*errors)
-    figure("transistor_count_right", int(count_right))
-    figure("transistor_phase_spread_start_ps", spread_start * 1e12)
-    figure("transistor_phase_spread_end_ps", spread_end * 1e12)
-    figure("transistor_correction_right", int(correction_right))
-    figure("transistor_run_minutes", max(late_minutes, early_minutes))
+    figure("check_count_right", int(count_right))
+    figure("check_phase_spread_start_ps", spread_start * 1e12)
+    figure("check_phase_spread_end_ps", spread_end * 1e12)
+    figure("check_correction_right", int(correction_right))
+    for name, data in (("late", late), ("early", early)):
+        t = data["time"]
+        last = t >= t[-1] - REF_PERIOD
+        figure(f"check_{name}_end_swing", float(np.max(np.abs(data["tank"][last]))) / 2)
+    figure("check_late_run_minutes", late_minutes)
+    figure("check_early_run_minutes", early_minutes)
 
     end = late["time"][-1]
     start = end - SPUR_CYCLES * REF_PERIOD
     figure("ref_spur_dbc", spectrum.spur_dbc(late["time"], late["clk_out"], 8e9, 1 / REF_PERIOD, start, end))
     currents = [late[column] for column in ("i(vvdda)", "i(vvddvco)", "i(vvddd)")]
-    figure("power_mw", power.supply_power(late["time"], currents, corner.vdd, start) * 1e3)
+    figure("power_mw", power.supply_power(late["time"], currents, vdd, start) * 1e3)
+
+    # phase step against the model
+    data, step_time = step_data
+    measured = lock.step_trajectory(data["time"], data["tank"], data["v(x1.ref)"], threshold, step_time)
+    model = model_step(corner, params_path, measured.size)
+    figure("step_error_pct", lock.step_error_pct(measured, model, PHASE_STEP))
+    figure("step_cycles", int(measured.size))
     figure("locked", int(settled["settle_locked"] == 1 and count_right and correction_right))
 
 
-def settle_run(loop, tokens, threshold, cycles, quiet=False):
-    """Settling run from handover, and the guard run at the widest input duty."""
-    if "TREF" not in tokens:
-        tref, _ = loop.align(tokens, threshold, PHASE_ERROR)
-        tokens = dict(tokens, TREF=f"{tref:.5e}")
-    tref = float(tokens["TREF"])
-
-    data, minutes = loop.simulate("settle", dict(tokens, DUTY=0.5, TSTOP=f"{tref + cycles * REF_PERIOD:.5e}"))
+def settle_run(loop, tokens, tref, threshold, cycles):
+    """Settling run from handover, lock judged before the phase step, and the step's data."""
+    vdd = loop.corner.vdd
+    step_at = STEP_AT if cycles > STEP_AT else None
+    data, minutes = loop.simulate("settle", dict(
+        tokens, REFERENCE=reference(tref, cycles, vdd, step_at=step_at, step=PHASE_STEP),
+        TSTOP=f"{tref + cycles * REF_PERIOD:.5e}"))
     t, tank, ref = data["time"], data["tank"], data["v(x1.ref)"]
-    results = {f"settle_{key}": value for key, value in lock.lock_figures(t, tank, ref, threshold).items()}
-    results["settle_dll_edge_ps"] = lock.dll_edge(t, tank, ref, threshold) * 1e12
-    results["settle_run_minutes"] = minutes
 
-    data, _ = loop.simulate("guard", dict(tokens, DUTY=0.55, TSTOP=f"{tref + GUARD_CYCLES * REF_PERIOD:.5e}"))
+    # the ref edge of cycle STEP_AT is the first one stepped; ref follows ref_in by the buffer delay
+    step_time = tref + (STEP_AT - 0.5) * REF_PERIOD
+    stop = step_time if step_at is not None else None
+    window = STEP_AT - LOCK_FROM if step_at is not None else WINDOW
+    results = {f"settle_{key}": value
+               for key, value in lock.lock_figures(t, tank, ref, threshold, window=window, stop=stop).items()}
+    results["settle_dll_edge_ps"] = lock.dll_edge(t, tank, ref, threshold) * 1e12
+    fll_off = rising_crossings(t, vdd - data["v(fll_en)"], vdd / 2)
+    results["settle_fll_off_cycle"] = float((fll_off[0] - tref) / REF_PERIOD) if fll_off.size else float("nan")
+    results["settle_run_minutes"] = minutes
+    return results, (data, step_time)
+
+
+def guard_run(loop, tokens, tref, threshold):
+    """Guard times of the pump pulses at the widest input duty."""
+    vdd = loop.corner.vdd
+    data, minutes = loop.simulate("guard", dict(
+        tokens, REFERENCE=reference(tref, GUARD_CYCLES, vdd, duty=0.55),
+        TSTOP=f"{tref + GUARD_CYCLES * REF_PERIOD:.5e}"))
     guards = pulses.guard_times(data["time"], data["v(x1.ref)"], data["v(x1.xsspd.pulse_a)"],
                                 data["v(x1.xsspd.pulse_b)"], threshold)
-    for key, value in guards.items():
-        results[f"guard_{key}_ps"] = value * 1e12
-    if not quiet:
-        for key, value in results.items():
-            figure(key, value)
+    results = {f"guard_{key}_ps": value * 1e12 for key, value in guards.items()}
+    results["guard_run_minutes"] = minutes
     return results
 
 
