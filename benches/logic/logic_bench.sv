@@ -164,6 +164,10 @@ module logic_bench;
           $sformatf("BIAS took %0d cycles, expected 38", entered[SEARCH] - released));
     check("search_cycles", entered[ACQUIRE] - entered[SEARCH] == 216,
           $sformatf("search took %0d cycles, expected 216", entered[ACQUIRE] - entered[SEARCH]));
+    check("acquire_cycles", entered[HANDOVER] - entered[ACQUIRE] >= 90 &&
+                            entered[HANDOVER] - entered[ACQUIRE] <= 93,
+          $sformatf("ACQUIRE took %0d cycles with fll_active low throughout, expected 90 to 93",
+                    entered[HANDOVER] - entered[ACQUIRE]));
     check("handover_cycles", entered[LOCKED] - entered[HANDOVER] == 31,
           $sformatf("handover took %0d cycles, expected 31", entered[LOCKED] - entered[HANDOVER]));
     check("band", band == $rtoi(model.osc_band_8g),
