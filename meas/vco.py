@@ -26,6 +26,111 @@ def tank_frequency(t, v, window):
 
 
 # ==============================================================================
+# Envelope and swing
+# ==============================================================================
+
+def chunk_envelopes(t, v, chunk):
+    """Half the peak-to-peak of v in each whole chunk of `chunk` seconds from t[0]."""
+    t = _finite("time", t, 3)
+    v = _finite("value", v, 3)
+    if t.shape != v.shape:
+        raise ValueError("time and value differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    if not chunk > 0:
+        raise ValueError("the chunk must be positive")
+    count = int(np.floor((t[-1] - t[0]) / chunk + 1e-6))
+    if count < 1:
+        raise ValueError("the record is shorter than one chunk")
+    envelopes = []
+    for index in range(count):
+        start, stop = t[0] + index * chunk, t[0] + (index + 1) * chunk
+        inside = (t >= start - 1e-6 * chunk) & (t <= stop + 1e-6 * chunk)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"chunk {index} holds fewer than three samples")
+        envelopes.append(np.ptp(v[inside]) / 2)
+    return np.array(envelopes)
+
+
+def chunk_means(t, v, chunk):
+    """Mean of v in each whole chunk of `chunk` seconds from t[0]."""
+    t = _finite("time", t, 3)
+    v = _finite("value", v, 3)
+    if t.shape != v.shape:
+        raise ValueError("time and value differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    if not chunk > 0:
+        raise ValueError("the chunk must be positive")
+    count = int(np.floor((t[-1] - t[0]) / chunk + 1e-6))
+    if count < 1:
+        raise ValueError("the record is shorter than one chunk")
+    means = []
+    for index in range(count):
+        inside = (t >= t[0] + index * chunk) & (t < t[0] + (index + 1) * chunk)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"chunk {index} holds fewer than three samples")
+        means.append(np.mean(v[inside]))
+    return np.array(means)
+
+
+def settled_chunk(envelopes, fraction, most, levels=None, tolerance=None):
+    """First chunk whose envelope lies within `fraction` of the chunk before it.
+
+    With levels (a mean a chunk, such as vctrl) the level must also lie within
+    `tolerance` of the chunk before. A record that has not settled by chunk `most`
+    (counted from 1) raises.
+    """
+    envelopes = _finite("envelopes", envelopes, 1)
+    if not 0 < fraction < 1:
+        raise ValueError("the fraction must lie between 0 and 1")
+    if np.any(envelopes <= 0):
+        raise ValueError("an envelope is not positive")
+    if levels is not None:
+        levels = _finite("levels", levels, 1)
+        if levels.shape != envelopes.shape:
+            raise ValueError("levels and envelopes differ in length")
+        if tolerance is None or not tolerance > 0:
+            raise ValueError("levels need a positive tolerance")
+    for index in range(1, min(envelopes.size, most)):
+        still = abs(envelopes[index] - envelopes[index - 1]) <= fraction * envelopes[index]
+        if levels is not None:
+            still = still and abs(levels[index] - levels[index - 1]) <= tolerance
+        if still:
+            return index + 1
+    raise ValueError(f"the envelope has not settled within {min(envelopes.size, most)} chunks")
+
+
+def most_forward(base_p, collector_p, base_n, collector_n):
+    """Most forward base-collector voltage of either HBT over the samples given."""
+    values = [_finite(name, values, 2) for name, values in (
+        ("base_p", base_p), ("collector_p", collector_p), ("base_n", base_n), ("collector_n", collector_n))]
+    if len({value.size for value in values}) != 1:
+        raise ValueError("the four waveforms differ in length")
+    return float(max(np.max(values[0] - values[1]), np.max(values[2] - values[3])))
+
+
+def point_gains(vctrl, frequency):
+    """Slope of frequency against vctrl at each point, central where both sides exist."""
+    vctrl = _finite("vctrl", vctrl, 3)
+    frequency = _finite("frequency", frequency, 3)
+    if vctrl.shape != frequency.shape:
+        raise ValueError("vctrl and frequency differ in length")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("vctrl must rise strictly")
+    return np.gradient(frequency, vctrl, edge_order=1)
+
+
+def spread_pct(values):
+    """Half the range of `values` in percent of its centre, (max - min) / (max + min)."""
+    values = _finite("values", values, 2)
+    if np.any(values <= 0) and np.any(values >= 0):
+        raise ValueError("the values change sign or touch zero")
+    high, low = np.max(np.abs(values)), np.min(np.abs(values))
+    return float(100 * (high - low) / (high + low))
+
+
+# ==============================================================================
 # Bands
 # ==============================================================================
 
