@@ -352,6 +352,10 @@ table below, with the parameter file each one uses.
      - typical
      - lock within 625 cycles of reset release; BIAS 38, SEARCH 216, ACQUIRE 90 to 93 and
        HANDOVER 31 cycles; band 8; no slip in the next 250 cycles; controls and registers
+   * - cold_start_phase
+     - typical
+     - as cold_start with fb started 2 ns (16 oscillator cycles) away from the reference;
+       lock within 625 cycles in band 8 after one search and one acquisition
    * - boundary_low
      - typical
      - 8.0 GHz one count (31.25 MHz) above the midpoint of the preset frequencies of bands 7

@@ -198,6 +198,20 @@ module logic_bench;
     check("losses", value == 0, $sformatf("%0d", value));
   endtask
 
+  // fb starts half a reference period away from the reference
+  task automatic case_cold_start_phase();
+    int waited;
+    logic [15:0] value;
+    model.phase_kick(16.0);
+    release_reset();
+    cold_lock(waited);
+    apb_read(SEARCHED, value);
+    check("search_band", value[3:0] == $rtoi(model.osc_band_8g),
+          $sformatf("search ended in band %0d, expected %0d", value[3:0], $rtoi(model.osc_band_8g)));
+    check("one_acquisition", entries[ACQUIRE] == 1 && entries[SEARCH] == 1,
+          $sformatf("ACQUIRE entered %0d times, SEARCH %0d times", entries[ACQUIRE], entries[SEARCH]));
+  endtask
+
   // 8.0 GHz one count (31.25 MHz at 512 ns) either side of the midpoint of two
   // bands' preset frequencies, so one band is nearer by about one count
   task automatic case_band_boundary(bit nearer_low);
@@ -480,6 +494,7 @@ module logic_bench;
     if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "no +limit_us=N given");
     #1;
     if      (case_name == "cold_start")      case_cold_start();
+    else if (case_name == "cold_start_phase") case_cold_start_phase();
     else if (case_name == "boundary_low")    case_band_boundary(1);
     else if (case_name == "boundary_high")   case_band_boundary(0);
     else if (case_name == "dead_zone_60mhz") case_dead_zone_60mhz();

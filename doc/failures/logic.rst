@@ -54,7 +54,10 @@ cycles after the kick (bound 625). After the third kick ACQUIRE times out once m
 follows 383 cycles after the kick (bound 375).
 
 The cold start passes only because the model starts with fb aligned to the reference, so that
-fll_active is low from the first cycle of ACQUIRE. The FLL's settling time (about 50 to 140
+fll_active is low from the first cycle of ACQUIRE. In cold_start_phase fb starts 2 ns away
+from the reference, ACQUIRE times out at cycle 445 with 0.85 MHz left and the sequencer searches
+again, so lock misses the 625-cycle bound. Starts 0.5 ns and 3 ns away missed it in the same
+way in hand runs, and a start 1 ns away locked at cycle 440. The FLL's settling time (about 50 to 140
 cycles in these runs, with fll_current 1 mA) and the quiet time (90 cycles) together exceed
 the time-out. The fix belongs to the loop, either an FLL current and filter that settle
 without overshoot within about 100 cycles, or a longer ACQUIRE budget in the plan. The logic
