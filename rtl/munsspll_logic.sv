@@ -23,36 +23,40 @@ module munsspll_logic (
   // ===========================================================================
   // States and counts, in clk_ctrl cycles of 8 ns unless named otherwise
   // ===========================================================================
-  localparam logic [2:0] BIAS     = 3'd0;
-  localparam logic [2:0] SEARCH   = 3'd1;
-  localparam logic [2:0] ACQUIRE  = 3'd2;
-  localparam logic [2:0] HANDOVER = 3'd3;
-  localparam logic [2:0] LOCKED   = 3'd4;
-  localparam logic [2:0] FAIL     = 3'd5;
-  localparam logic [2:0] NONE     = 3'd7;
+  localparam logic [2:0]  BIAS               = 3'd0;
+  localparam logic [2:0]  SEARCH             = 3'd1;
+  localparam logic [2:0]  ACQUIRE            = 3'd2;
+  localparam logic [2:0]  HANDOVER           = 3'd3;
+  localparam logic [2:0]  LOCKED             = 3'd4;
+  localparam logic [2:0]  FAIL               = 3'd5;
+  localparam logic [2:0]  NONE               = 3'd7;    // forces a fresh entry
 
-  localparam logic [7:0] BIAS_CYCLES       = 8'd38;    // 304 ns
-  localparam logic [7:0] SETTLE_CYCLES     = 8'd5;
-  localparam logic [7:0] WINDOW_SHORT      = 8'd32;    // 256 ns
-  localparam logic [7:0] WINDOW_LONG       = 8'd64;    // 512 ns
-  localparam logic [9:0] SEARCH_LIMIT_SHORT = 10'd128;
-  localparam logic [9:0] SEARCH_LIMIT_LONG  = 10'd257;
-  localparam logic [7:0] QUIET_REF_CYCLES  = 8'd180;   // 720 ns
-  localparam logic [7:0] ACQUIRE_TIMEOUT   = 8'd188;   // 1.504 us
-  localparam logic [6:0] ACQUIRE_HOLD      = 7'd13;    // 104 ns
-  localparam logic [1:0] CORRECTIONS_MAX   = 2'd2;
-  localparam logic [15:0] CORRECTION_WAIT  = 16'd63;   // 504 ns
-  localparam logic [7:0] HANDOVER_BOTH     = 8'd16;    // 128 ns with both pumps
-  localparam logic [7:0] HANDOVER_CYCLES   = 8'd31;    // 248 ns
-  localparam logic [9:0] HARMONIC_LOW      = 10'd127;
-  localparam logic [9:0] HARMONIC_HIGH     = 10'd129;
-  localparam logic [3:0] FAR_REF_CYCLES    = 4'd8;
-  localparam logic [10:0] LOSS_WINDOW      = 11'd1250; // 10 us
-  localparam logic [6:0] TRACK_HOLD        = 7'd125;   // 1 us
-  localparam logic [4:0] DLL_PRESET_CYCLES = 5'd16;    // 128 ns
+  localparam logic [7:0]  BIAS_CYCLES        = 8'd38;   // 304 ns
+  localparam logic [7:0]  SETTLE_CYCLES      = 8'd5;
+  localparam logic [7:0]  WINDOW_SHORT       = 8'd32;   // 256 ns
+  localparam logic [7:0]  WINDOW_LONG        = 8'd64;   // 512 ns
 
-  localparam logic [1:0] CAUSE_PINNED  = 2'd1;
-  localparam logic [1:0] CAUSE_TIMEOUT = 2'd2;
+  // A bit is kept up to half a band step above 8.0 GHz (8.03 to 8.06 GHz at
+  // the preset), so the search ends in the band nearest 8.0 GHz.
+  localparam logic [9:0]  SEARCH_LIMIT_SHORT = 10'd128;
+  localparam logic [9:0]  SEARCH_LIMIT_LONG  = 10'd257;
+
+  localparam logic [7:0]  QUIET_REF_CYCLES   = 8'd180;  // 720 ns
+  localparam logic [7:0]  ACQUIRE_TIMEOUT    = 8'd188;  // 1.504 us
+  localparam logic [6:0]  ACQUIRE_HOLD       = 7'd13;   // 104 ns
+  localparam logic [1:0]  CORRECTIONS_MAX    = 2'd2;
+  localparam logic [15:0] CORRECTION_WAIT    = 16'd63;  // 504 ns
+  localparam logic [7:0]  HANDOVER_BOTH      = 8'd16;   // 128 ns with both pumps
+  localparam logic [7:0]  HANDOVER_CYCLES    = 8'd31;   // 248 ns
+  localparam logic [9:0]  HARMONIC_LOW       = 10'd127;
+  localparam logic [9:0]  HARMONIC_HIGH      = 10'd129;
+  localparam logic [3:0]  FAR_REF_CYCLES     = 4'd8;
+  localparam logic [10:0] LOSS_WINDOW        = 11'd1250; // 10 us
+  localparam logic [6:0]  TRACK_HOLD         = 7'd125;  // 1 us
+  localparam logic [4:0]  DLL_PRESET_CYCLES  = 5'd16;   // 128 ns
+
+  localparam logic [1:0]  CAUSE_PINNED       = 2'd1;
+  localparam logic [1:0]  CAUSE_TIMEOUT      = 2'd2;
 
   // ===========================================================================
   // Reset and input synchronisers
