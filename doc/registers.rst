@@ -376,6 +376,11 @@ table below, with the parameter file each one uses.
      - a kick of 10 oscillator cycles (1.25 ns) is detected within 12 cycles; relock
        within 375 cycles; a second kick within 10 us goes to SEARCH and relocks within 625
        cycles; a third kick after 10 us goes to ACQUIRE; loss counts 1, 2 and 3
+   * - harmonic_loss
+     - typical
+     - fb delayed by 8 ns in LOCKED; the next window reads 124 and lock falls within 70
+       cycles with phase_far high at no more than two clk_ctrl edges; one loss counted,
+       relock within 375 cycles
    * - drift
      - temp_c -40 C
      - a ramp to 125 C in 200 us steps the band up 125 to 131 cycles after comp_hi rises;

@@ -35,6 +35,7 @@ CASES = [
     ("dead_zone_60mhz", "dead_zone_450",  60),
     ("dead_zone_edge",  "dead_zone_200",  60),
     ("forced_loss",     "typical",        80),
+    ("harmonic_loss",   "typical",        60),
     ("drift",           "cold",          500),
     ("ssdll_end",       "typical",        60),
     ("no_band",         "typical",        60),

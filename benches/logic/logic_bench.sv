@@ -320,6 +320,32 @@ module logic_bench;
     kick_and_relock(ACQUIRE, 3);
   endtask
 
+  // fb delayed by two of its periods drops four edges from one window, while
+  // the phase error returns to where it was after one long PFD pulse
+  task automatic case_harmonic_loss();
+    int waited, start, far;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+    wait_cycles(40);
+    start = cycle;
+    far = 0;
+    model.fb_offset = 8e-9;
+    for (int i = 0; i < 80 && lock === 1'b1; i++) begin
+      @(posedge clk_ctrl);
+      if (phase_far === 1'b1) far++;
+    end
+    check("loss", lock === 1'b0 && cycle - start <= 70 && far <= 2,
+          $sformatf("lock %b after %0d cycles, phase_far high at %0d clk_ctrl edges", lock,
+                    cycle - start, far));
+    apb_read(HARMONIC, value);
+    check("count", value == 124, $sformatf("last window %0d counts, expected 124", value));
+    apb_read(LOSSES, value);
+    check("losses", value == 1, $sformatf("%0d", value));
+    wait_lock(RELOCK_BOUND, waited);
+    check("relock", waited >= 0, $sformatf("lock %0d cycles after the delay", cycle - start));
+  endtask
+
   // ramp from -40 to 125 C in 200 us (parameter file with temp_c at -40) trips
   // comp_hi and a step up follows in slow mode; a ramp back down trips
   // comp_lo inside the blanking time, and the step down waits for its end
@@ -500,6 +526,7 @@ module logic_bench;
     else if (case_name == "dead_zone_60mhz") case_dead_zone_60mhz();
     else if (case_name == "dead_zone_edge")  case_dead_zone_edge();
     else if (case_name == "forced_loss")     case_forced_loss();
+    else if (case_name == "harmonic_loss")   case_harmonic_loss();
     else if (case_name == "drift")           case_drift();
     else if (case_name == "ssdll_end")       case_ssdll_end();
     else if (case_name == "no_band")         case_no_band();
