@@ -53,7 +53,7 @@ def chunk_envelopes(t, v, chunk):
 
 
 def chunk_means(t, v, chunk):
-    """Mean of v in each whole chunk of `chunk` seconds from t[0]."""
+    """Time average of v in each whole chunk of `chunk` seconds from t[0]."""
     t = _finite("time", t, 3)
     v = _finite("value", v, 3)
     if t.shape != v.shape:
@@ -65,12 +65,16 @@ def chunk_means(t, v, chunk):
     count = int(np.floor((t[-1] - t[0]) / chunk + 1e-6))
     if count < 1:
         raise ValueError("the record is shorter than one chunk")
+    # time-weighted, because the simulator's steps crowd around fast edges
     means = []
     for index in range(count):
-        inside = (t >= t[0] + index * chunk) & (t < t[0] + (index + 1) * chunk)
+        start, stop = t[0] + index * chunk, t[0] + (index + 1) * chunk
+        inside = (t > start) & (t < stop)
         if np.count_nonzero(inside) < 3:
             raise ValueError(f"chunk {index} holds fewer than three samples")
-        means.append(np.mean(v[inside]))
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, v)
+        means.append(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / chunk)
     return np.array(means)
 
 

@@ -106,9 +106,13 @@ def test_settled_chunk_rejects_garbled(envelopes, fraction):
 
 
 def test_chunk_means_known():
-    t = np.arange(0, 2e-9, 2.5e-12)
-    level = np.where(t < 1e-9, 0.70, 0.35) + 0.01 * np.sin(2 * np.pi * 8e9 * t)
-    assert vco.chunk_means(t, level, 1e-9) == pytest.approx([0.70, 0.35], abs=1e-4)
+    t = np.linspace(0, 2e-9, 801)
+    level = np.where(t < 0.999e-9, 0.70, 0.35) + 0.01 * np.sin(2 * np.pi * 8e9 * t)
+    assert vco.chunk_means(t, level, 1e-9) == pytest.approx([0.70, 0.35], abs=1e-3)
+    # crowded samples in the first half of a chunk must not weigh more
+    crowded = np.sort(np.concatenate((np.linspace(0, 0.5e-9, 2001)[:-1], np.linspace(0.5e-9, 1e-9, 21))))
+    ramp = crowded / 1e-9
+    assert vco.chunk_means(crowded, ramp, 1e-9)[0] == pytest.approx(0.5, rel=1e-3)
     with pytest.raises(ValueError):
         vco.chunk_means(t, level[:-1], 1e-9)
     with pytest.raises(ValueError):
