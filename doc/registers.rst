@@ -403,3 +403,26 @@ The bench prints ``failures`` (failed checks, cases that did not end and Yosys w
 errors), ``cases`` (cases that ran to their end) and ``reset_unknowns`` (output bits seen as x
 or z in reset, after release, after reads of every address and after a second reset asserted
 between clock edges).
+
+Three planted faults are kept in ``tests/faults/logic_*.patch`` and are applied with
+``patch -p1`` to a copy of the tree. Each turns checks that pass on a clean tree into failures,
+as the table below shows for a hand run of the bench on each patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - Patch
+     - Fault
+     - Caught by
+   * - logic_gray_shift
+     - fb counters Gray-coded with a shift of two
+     - every case; Yosys clean
+   * - logic_quiet_count
+     - ACQUIRE ends after 18 quiet reference cycles
+     - cold_start (ACQUIRE took 10 cycles), dead_zone_60mhz (a handover with more than
+       10 MHz), forced_loss (loss counts)
+   * - logic_band_reset
+     - band register left out of reset
+     - reset_unknowns 4, one Yosys warning, every case but no_band
+
