@@ -370,7 +370,10 @@ table below, with the parameter file each one uses.
    * - dead_zone_edge
      - dead zone 200 ps
      - fb resting 230 ps late, 600 ps late and 600 ps early in LOCKED for 400 cycles each;
-       fll_active high throughout, no loss counted
+       fll_active high in at least 360 of them, no loss counted
+   * - dead_zone_edge_slow
+     - dead zone 450 ps
+     - as dead_zone_edge with fb resting 480 ps late first
    * - forced_loss
      - typical
      - a kick of 10 oscillator cycles (1.25 ns) is detected within 12 cycles; relock

@@ -34,6 +34,7 @@ CASES = [
     ("boundary_high",   "typical",        60),
     ("dead_zone_60mhz", "dead_zone_450",  60),
     ("dead_zone_edge",  "dead_zone_200",  60),
+    ("dead_zone_edge_slow", "dead_zone_450", 60),
     ("forced_loss",     "typical",        80),
     ("harmonic_loss",   "typical",        60),
     ("drift",           "cold",          500),

@@ -264,13 +264,13 @@ module logic_bench;
           $sformatf("lock %b, %0d slips in 250 cycles", lock, model.slips - slips));
   endtask
 
-  // fb resting 230 ps and 600 ps late, then 600 ps early, in LOCKED at the
-  // fast corner's dead zone (parameter file with fll_dead_zone 200 ps)
+  // fb resting 30 ps beyond the dead zone and 600 ps late, then 600 ps
+  // early, in LOCKED (parameter files with fll_dead_zone 200 ps and 450 ps)
   task automatic case_dead_zone_edge();
     int waited, active;
     real offsets [0:2];
     logic [15:0] value;
-    offsets[0] = 230e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
+    offsets[0] = model.fll_dead_zone + 30e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
     release_reset();
     cold_lock(waited);
     for (int k = 0; k < 3; k++) begin
@@ -525,6 +525,7 @@ module logic_bench;
     else if (case_name == "boundary_high")   case_band_boundary(0);
     else if (case_name == "dead_zone_60mhz") case_dead_zone_60mhz();
     else if (case_name == "dead_zone_edge")  case_dead_zone_edge();
+    else if (case_name == "dead_zone_edge_slow") case_dead_zone_edge();
     else if (case_name == "forced_loss")     case_forced_loss();
     else if (case_name == "harmonic_loss")   case_harmonic_loss();
     else if (case_name == "drift")           case_drift();
