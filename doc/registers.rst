@@ -107,8 +107,11 @@ step the band a second time on the same excursion. A comparator held tripped whi
 already at that end sends the sequencer to FAIL.
 
 A time-out, or a harmonic check that fails before lock is asserted, counts as a failed
-acquisition. The first sends the sequencer back to SEARCH, and the second to FAIL. The count
-of failed acquisitions is cleared when lock is asserted.
+acquisition, and the second one sends the sequencer to FAIL. After a first time-out ACQUIRE
+starts again from the vctrl that the FLL has reached, with its two corrections restored,
+because a band that the FLL cannot reach pins a comparator and is corrected without a time-out.
+After a first failed harmonic check the sequencer searches again, because the loop has found
+the wrong harmonic. The count of failed acquisitions is cleared when lock is asserted.
 
 4. Lock and loss of lock
 ========================

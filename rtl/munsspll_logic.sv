@@ -292,6 +292,9 @@ module munsspll_logic (
             if (quiet_next >= QUIET_REF_CYCLES) begin
               state <= HANDOVER;
 
+            // A first time-out restarts ACQUIRE from where the FLL has taken
+            // vctrl, because a band the FLL cannot reach pins a comparator
+            // and is corrected above, so a search again would only lose time.
             end else if (age >= ACQUIRE_TIMEOUT) begin
               if (acquire_failures != 2'd0) begin
                 acquire_failures <= 2'd2;
@@ -299,7 +302,8 @@ module munsspll_logic (
                 state            <= FAIL;
               end else begin
                 acquire_failures <= 2'd1;
-                state            <= SEARCH;
+                corrections      <= 2'd0;
+                state_last       <= NONE;
               end
 
             // The comparators lag vctrl through their RC, so they are ignored

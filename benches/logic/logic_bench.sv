@@ -467,7 +467,7 @@ module logic_bench;
   // register access, manual band, two time-outs, restart and forced relock
   task automatic case_registers();
     int waited, start;
-    logic [15:0] value;
+    logic [15:0] value, failures;
     release_reset();
     wait_cycles(4);
     apb_read(BLANKING, value);
@@ -485,9 +485,11 @@ module logic_bench;
     check("override", band == 2, $sformatf("band %0d", band));
     wait_state(FAIL, 2000, waited);
     apb_read(STATUS, value);
-    check("two_timeouts", waited >= 0 && value[13:12] == 2 && entries[ACQUIRE] == 2 && band == 2,
-          $sformatf("state %0d, cause %0d, ACQUIRE entered %0d times, band %0d",
-                    dut.state, value[13:12], entries[ACQUIRE], band));
+    apb_read(ACQUIRED, failures);
+    check("two_timeouts", waited >= 0 && value[13:12] == 2 && failures[3:2] == 2 && band == 2 &&
+                          cycle - entered[ACQUIRE] >= 2 * 188 && cycle - entered[ACQUIRE] <= 2 * 188 + 12,
+          $sformatf("state %0d, cause %0d, %0d failed acquisitions, FAIL %0d cycles after ACQUIRE, band %0d",
+                    dut.state, value[13:12], failures[3:2], cycle - entered[ACQUIRE], band));
 
     apb_write(CONTROL, 16'h0089);
     start = cycle;
