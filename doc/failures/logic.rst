@@ -38,9 +38,9 @@ A first time-out of ACQUIRE first sent the sequencer back to SEARCH. The search 
 and leaves the FLL an arbitrary fb phase again, so the progress of the FLL was lost and the
 next acquisition often timed out as well. A time-out without a pinned comparator means that the
 FLL was still settling, since a band it cannot reach is caught by the comparators. A first
-time-out now restarts ACQUIRE from the vctrl reached. In a hand run of the logic bench this
-brought lock in every case within 6.2 us, against three cases that did not lock within their
-bounds before.
+time-out now restarts ACQUIRE from the vctrl reached. In a hand run of the logic bench with its
+lock and relock bounds widened to 1250 and 1000 cycles, every case then locked, the slowest at
+cycle 771 (6.2 us) of a cold start.
 
 5. Acquisition longer than the ACQUIRE time-out
 ===============================================
