@@ -423,7 +423,7 @@ as the table below shows for a hand run of the bench on each patched copy.
      - Caught by
    * - logic_gray_shift
      - fb counters Gray-coded with a shift of two
-     - every case; Yosys clean
+     - every case, Yosys clean
    * - logic_quiet_count
      - ACQUIRE ends after 18 quiet reference cycles
      - cold_start (ACQUIRE took 10 cycles), dead_zone_60mhz (a handover with more than
