@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists test signoff blocks loop-behavioural clean
+.PHONY: all setup netlists test logic signoff blocks loop-behavioural clean
 
 all: netlists
 
@@ -51,6 +51,9 @@ build/netlist/coil.spice: cells/coil.spice
 # ==============================================================================
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
+
+logic: setup
+	$(PYTHON) benches/logic/logic_bench.py
 
 signoff: setup netlists
 	signoff run signoff/munsspll.toml
