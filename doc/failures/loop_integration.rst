@@ -172,6 +172,48 @@ The failures below were found while closing the loop.
      - The fitted oscillator parameters were written into the cml_buffer's behavioural cell.
      - The parameter pattern was searched through the whole behavioural file.
      - The search is held to the oscillator's subcircuit.
+   * - I-8
+     - At the slow corner the settling deck's operating point failed gmin stepping, source
+       stepping and the transient operating point, which stopped at the cml_buffer's input
+       HBT with every node at NaN. The all-transistor deck found its operating point there.
+       After the FLL pump gained its flag flip-flops, the all-transistor deck failed the same
+       way at tt.
+     - The sparse solver's pivots. The ``.ic`` clamps put 1e10 S on the diagonal next to the
+       1 nS shunts and gmin of I-1, and with the default relative pivot threshold of 1e-3
+       the LU factors took pivots small against their column and came out as NaN. Whether
+       a deck failed depended on the matrix order, not on one block: a spare divider with
+       its inputs tied to vddvco and no connection to the loop made the slow settling deck
+       converge, and the same deck converged at 27 C with the slow models. Switching the
+       behavioural oscillator's phase current off at DC, a plain DC tank, hysteresis in the
+       behavioural slicer, diode bias terminations and dropping every ``.ic`` did not.
+     - The loop deck uses KLU with ``pivrel=0.1``. With it both decks passed dynamic gmin
+       stepping at slow and fast, and the all-transistor deck at tt. With ``pivrel=0.1`` on
+       Sparse 1.3 alone both fast decks still needed source stepping. No convergence
+       tolerance was changed.
+   * - I-9
+     - The logic's outputs were 0 at the operating point and rose 1 ns into the run.
+     - d_cosim delivers outputs only after the operating point, and its output delay
+       defaults to 1 ns.
+     - The model sets ``delay=10p``. Each buffer input holds its HANDOVER level through
+       the operating point and the first 40 ps, by when the logic's level has reached it.
+   * - I-10
+     - The logic started in BIAS with band 8 although the wrapper had set HANDOVER and the
+       fitted band at time 0.
+     - The wrapper's assignments ran after a ``#0`` but before the nonblocking assignments
+       of the reset branches, which then overwrote them.
+     - The wrapper releases reset and sets the registers 1 ps into the run.
+   * - I-11
+     - In the check runs the tank envelope was still falling (1.00 to 0.885 V differential
+       peak over 40 ns at tt), and at the fast corner the reference walked 23 ps a
+       reference cycle against the tank until the loop slipped.
+     - The transistor oscillator started from a fixed 25 mV tank offset and from the
+       operating point of its bias nodes, so its swing, and with it its frequency, was not
+       the fitted one. The fit itself was taken 2.5 ns after the same start.
+     - The check runs size the tank offset so that the coil current at t = 0 is the peak
+       current of the fitted swing, and start the oscillator's bias nodes at the fitted
+       run's settled means where the oscillator bench gives them. The alignment run
+       reports the free tank frequency and swing of the transistor deck before the first
+       reference edge, against the fit.
 
 4. Two-run form
 ===============
