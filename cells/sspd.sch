@@ -18,24 +18,24 @@ C {ipin.sym} 200 -360 0 0 {name=p10 lab=ib_sspd}
 C {iopin.sym} 400 -360 0 0 {name=p11 lab=vdda}
 C {iopin.sym} 600 -360 0 0 {name=p12 lab=vss}
 T {Bias and sampler common mode} -400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNB l=1u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 0 {name=l1 lab=ib_sspd}
 C {lab_pin.sym} -420 -200 0 0 {name=l2 lab=ib_sspd}
 C {lab_pin.sym} -380 -170 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -380 -200 0 0 {name=l4 lab=vss}
-T {diode for ib_sspd 50 uA, L 1u for matching} -330 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -50 0 0 {name=MNM l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for ib_sspd, 8 units of 0.5u so every copy is whole units} -330 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -50 0 0 {name=MNM l=1u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -80 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} -420 -50 0 0 {name=l6 lab=ib_sspd}
 C {lab_pin.sym} -380 -20 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -50 0 0 {name=l8 lab=vss}
-T {1/4 of MNB, 12.5 uA into MPB} -330 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 units of MNB, 12.5 uA into MPB} -330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPB l=1u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 80 -200 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 120 -230 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 120 -200 0 0 {name=l12 lab=vdda}
-T {PMOS diode, tails are 2x} 170 -210 0 0 0.2 0.2 {}
+T {PMOS diode, 2 units of 1u} 170 -210 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 -50 0 0 {name=XENA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 60 -50 0 0 {name=l13 lab=ss_en}
 C {lab_pin.sym} 140 -50 0 0 {name=l14 lab=en_a_n}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 2520 830 0 0 {name=l77 lab=hold_bn}
 C {lab_pin.sym} 2520 800 0 0 {name=l78 lab=vss}
 T {half-size dummy, cancels the switch charge} 2570 790 0 0 0.2 0.2 {}
 T {Pump A, steered into vcp during pulse_a} -400 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1430 0 0 {name=l79 lab=tail_a_sw}
 C {lab_pin.sym} -420 1400 0 0 {name=l80 lab=pbias}
 C {lab_pin.sym} -380 1370 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} -380 1400 0 0 {name=l82 lab=vdda}
-T {tail 25 uA, 2x MPB} -330 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 100 uA, 8x MPB, gm x2.5 for the loop gain} -330 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1430 0 0 {name=l83 lab=tail_a}
 C {lab_pin.sym} -120 1400 0 0 {name=l84 lab=en_a_n}
 C {lab_pin.sym} -80 1370 0 0 {name=l85 lab=tail_a_sw}
@@ -174,68 +174,68 @@ C {lab_pin.sym} -380 1630 0 0 {name=l87 lab=load_a1}
 C {lab_pin.sym} -420 1600 0 0 {name=l88 lab=hold_an}
 C {lab_pin.sym} -380 1570 0 0 {name=l89 lab=tail_a}
 C {lab_pin.sym} -380 1600 0 0 {name=l90 lab=vdda}
-T {input pair, gm 145 uS at 12.5 uA} -330 1590 0 0 0.2 0.2 {}
+T {input pair, gm 370 uS at 50 uA a side (tt), pair kept small for the hold node} -330 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1600 0 0 {name=MP2A l=0.35u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1630 0 0 {name=l91 lab=load_a2}
 C {lab_pin.sym} -120 1600 0 0 {name=l92 lab=hold_ap}
 C {lab_pin.sym} -80 1570 0 0 {name=l93 lab=tail_a}
 C {lab_pin.sym} -80 1600 0 0 {name=l94 lab=vdda}
 T {matched to MP1} -30 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1770 0 0 {name=l95 lab=load_a1}
 C {lab_pin.sym} -420 1800 0 0 {name=l96 lab=load_a1}
 C {lab_pin.sym} -380 1830 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} -380 1800 0 0 {name=l98 lab=vss}
 T {diode load, short L so the mirrors settle before the pulse} -330 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1770 0 0 {name=l99 lab=load_a2}
 C {lab_pin.sym} -120 1800 0 0 {name=l100 lab=load_a2}
 C {lab_pin.sym} -80 1830 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} -80 1800 0 0 {name=l102 lab=vss}
 T {matched to MN1} -30 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l103 lab=pump_a}
 C {lab_pin.sym} 180 1800 0 0 {name=l104 lab=load_a1}
 C {lab_pin.sym} 220 1830 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l106 lab=vss}
 T {sinks I1 from the output} 270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l107 lab=mirror_a}
 C {lab_pin.sym} 480 1800 0 0 {name=l108 lab=load_a2}
 C {lab_pin.sym} 520 1830 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 520 1800 0 0 {name=l110 lab=vss}
 T {copies I2 to the PMOS mirror} 570 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 0 {name=l111 lab=mirror_a}
 C {lab_pin.sym} 480 1400 0 0 {name=l112 lab=mirror_a}
 C {lab_pin.sym} 520 1370 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 520 1400 0 0 {name=l114 lab=vdda}
 T {PMOS diode, 2x W for mobility} 570 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l115 lab=pump_a}
 C {lab_pin.sym} 180 1400 0 0 {name=l116 lab=mirror_a}
 C {lab_pin.sym} 220 1370 0 0 {name=l117 lab=vdda}
 C {lab_pin.sym} 220 1400 0 0 {name=l118 lab=vdda}
 T {sources I2 into the output} 270 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MTOA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MTOA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l119 lab=pump_a}
 C {lab_pin.sym} 780 1400 0 0 {name=l120 lab=pulse_a}
 C {lab_pin.sym} 820 1430 0 0 {name=l121 lab=vcp}
 C {lab_pin.sym} 820 1400 0 0 {name=l122 lab=vss}
 T {output gate, small for low injection} 870 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=MTOPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=MTOPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1430 0 0 {name=l123 lab=vcp}
 C {lab_pin.sym} 1080 1400 0 0 {name=l124 lab=pulse_a_n}
 C {lab_pin.sym} 1120 1370 0 0 {name=l125 lab=pump_a}
 C {lab_pin.sym} 1120 1400 0 0 {name=l126 lab=vdda}
 T {2x W of MTO} 1170 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MTDA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MTDA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l127 lab=pump_a}
 C {lab_pin.sym} 780 1600 0 0 {name=l128 lab=pulse_a_n}
 C {lab_pin.sym} 820 1630 0 0 {name=l129 lab=dump_a}
 C {lab_pin.sym} 820 1600 0 0 {name=l130 lab=vss}
 T {dump gate, same as MTO} 870 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=MTDPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=MTDPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1630 0 0 {name=l131 lab=dump_a}
 C {lab_pin.sym} 1080 1600 0 0 {name=l132 lab=pulse_a}
 C {lab_pin.sym} 1120 1570 0 0 {name=l133 lab=pump_a}
@@ -244,11 +244,7 @@ T {same as MTOP} 1170 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CDA model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 0 {name=l135 lab=dump_a}
 C {lab_pin.sym} 800 1830 0 0 {name=l136 lab=vss}
-T {2 pF dump capacitor} 870 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 1800 0 0 {name=RDA w=0.5u l=67.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 1770 0 0 {name=l137 lab=dump_a}
-C {lab_pin.sym} 1100 1830 0 0 {name=l138 lab=vcp}
-T {200k, keeps dump at the output level, 400 ns with CD} 1170 1790 0 0 0.2 0.2 {}
+T {2 pF, smooths the steered current for the dump buffer} 870 1790 0 0 0.2 0.2 {}
 T {Pump B, steered into vdll during pulse_b} 1600 1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MPTB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 0 {name=l139 lab=tail_b_sw}
@@ -337,26 +333,22 @@ T {same as MTOP} 3170 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CDB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1770 0 0 {name=l195 lab=dump_b}
 C {lab_pin.sym} 2800 1830 0 0 {name=l196 lab=vss}
-T {2 pF dump capacitor} 2870 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3100 1800 0 0 {name=RDB w=0.5u l=67.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3100 1770 0 0 {name=l197 lab=dump_b}
-C {lab_pin.sym} 3100 1830 0 0 {name=l198 lab=vdll}
-T {200k, keeps dump at the output level, 400 ns with CD} 3170 1790 0 0 0.2 0.2 {}
-T {Pulse A from ref rising + 0.15 ns to ref_in falling, pulse B 1 ns from ref falling + 0.15 ns} -400 2100 0 0 0.3 0.3 {}
+T {2 pF, smooths the steered current for the dump buffer} 2870 1790 0 0 0.2 0.2 {}
+T {Pulse A from ref rising + 0.15 ns for a quarter of the reference period, pulse B 1 ns from ref falling + 0.15 ns} -400 2100 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -400 2200 0 0 {name=XRA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -460 2180 0 0 {name=l199 lab=ref}
-C {lab_pin.sym} -460 2220 0 0 {name=l200 lab=ss_en}
+C {lab_pin.sym} -460 2220 0 0 {name=l200 lab=vdda}
 C {lab_pin.sym} -340 2200 0 0 {name=l201 lab=ref_en}
-T {enable, same load on ref and refb} -330 2190 0 0 0.2 0.2 {}
+T {matches XRB's load on refb, the width servo runs with ss_en low} -330 2190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 2300 0 0 {name=XSA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -440 2300 0 0 {name=l202 lab=ref_en}
 C {lab_pin.sym} -360 2300 0 0 {name=l203 lab=ref_d}
 T {with XRA, 0.15 ns start guard at the fast corner} -330 2290 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} -100 2200 0 0 {name=XNA VDD=vdda VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -160 2180 0 0 {name=l204 lab=ref_in}
-C {lab_pin.sym} -160 2220 0 0 {name=l205 lab=ref_d}
-C {lab_pin.sym} -40 2200 0 0 {name=l206 lab=pulse_a_n}
-T {ref_in on the fast input, it ends pulse A} -30 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} -160 2180 0 0 {name=n1 lab=win}
+C {lab_pin.sym} -160 2220 0 0 {name=n2 lab=ref_in}
+C {lab_pin.sym} -40 2200 0 0 {name=n3 lab=pulse_a_n}
+T {ref_in cuts pulse A only while the width servo settles, ss_en acts on MPEA} -30 2190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 2200 0 0 {name=XIA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 160 2200 0 0 {name=l207 lab=pulse_a_n}
 C {lab_pin.sym} 240 2200 0 0 {name=l208 lab=pulse_a}
@@ -392,3 +384,211 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2400 0 0 {name=XIB VDD=vdda VSS=vss pr
 C {lab_pin.sym} 1360 2400 0 0 {name=l224 lab=pulse_b}
 C {lab_pin.sym} 1440 2400 0 0 {name=l225 lab=pulse_b_n}
 T {same as XIA} 1470 2390 0 0 0.2 0.2 {}
+T {Pulse A width, locked to a quarter of the reference period} -400 2600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2700 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2670 0 0 {name=n4 lab=vdda}
+C {lab_pin.sym} -420 2700 0 0 {name=n5 lab=ref_d}
+C {lab_pin.sym} -380 2730 0 0 {name=n6 lab=ramp}
+C {lab_pin.sym} -380 2700 0 0 {name=n7 lab=vdda}
+T {resets the ramp in the low phase} -330 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2900 0 0 {name=MRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2870 0 0 {name=n8 lab=ramp}
+C {lab_pin.sym} -420 2900 0 0 {name=n9 lab=ref_d}
+C {lab_pin.sym} -380 2930 0 0 {name=n10 lab=starve}
+C {lab_pin.sym} -380 2900 0 0 {name=n11 lab=vss}
+T {ramp switch, small drop at 40 uA} -330 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3100 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3070 0 0 {name=n12 lab=starve}
+C {lab_pin.sym} -420 3100 0 0 {name=n13 lab=vw}
+C {lab_pin.sym} -380 3130 0 0 {name=n14 lab=vss}
+C {lab_pin.sym} -380 3100 0 0 {name=n15 lab=vss}
+T {starving source, vw about 0.55 V at 40 uA} -330 3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 2900 0 0 {name=CR model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 2870 0 0 {name=n16 lab=ramp}
+C {lab_pin.sym} -100 2930 0 0 {name=n17 lab=vss}
+T {46 fF ramp, 1 ns to the inverter threshold} -30 2890 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 2700 0 0 {name=XL1 VDD=vdda VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 160 2700 0 0 {name=n18 lab=ramp}
+C {lab_pin.sym} 240 2700 0 0 {name=n19 lab=late}
+T {ramp threshold} 270 2690 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 2700 0 0 {name=XL2 VDD=vdda VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 460 2700 0 0 {name=n20 lab=late}
+C {lab_pin.sym} 540 2700 0 0 {name=n21 lab=late_n}
+T {drives the window gate} 570 2690 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 2700 0 0 {name=XWN VDD=vdda VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 740 2680 0 0 {name=n22 lab=ref_d}
+C {lab_pin.sym} 740 2720 0 0 {name=n23 lab=late_n}
+C {lab_pin.sym} 860 2700 0 0 {name=n24 lab=win_n}
+T {window from ref_d to the ramp crossing} 870 2690 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 2700 0 0 {name=XWI VDD=vdda VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1060 2700 0 0 {name=n25 lab=win_n}
+C {lab_pin.sym} 1140 2700 0 0 {name=n26 lab=win}
+T {window for pulse A and its replica} 1170 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=MWU l=1u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=n27 lab=vdda}
+C {lab_pin.sym} 180 3000 0 0 {name=n28 lab=pbias}
+C {lab_pin.sym} 220 3030 0 0 {name=n29 lab=wsrc}
+C {lab_pin.sym} 220 3000 0 0 {name=n30 lab=vdda}
+T {25 uA, twice MPB in whole units} 270 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3000 0 0 {name=MWS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2970 0 0 {name=n31 lab=wsrc}
+C {lab_pin.sym} 480 3000 0 0 {name=n32 lab=pulse_a_n}
+C {lab_pin.sym} 520 3030 0 0 {name=n33 lab=vw}
+C {lab_pin.sym} 520 3000 0 0 {name=n34 lab=vdda}
+T {steered by pulse A's own gates, Ron low at slow} 570 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=MWS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 0 {name=n35 lab=vw}
+C {lab_pin.sym} 480 3200 0 0 {name=n36 lab=pulse_a}
+C {lab_pin.sym} 520 3230 0 0 {name=n37 lab=wsrc}
+C {lab_pin.sym} 520 3200 0 0 {name=n38 lab=vss}
+T {with MWS1 a gate like MTOA and MTOPA} 570 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MWS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=n39 lab=wsrc}
+C {lab_pin.sym} 780 3000 0 0 {name=n40 lab=pulse_a}
+C {lab_pin.sym} 820 3030 0 0 {name=n41 lab=wdump}
+C {lab_pin.sym} 820 3000 0 0 {name=n42 lab=vdda}
+T {outside the pulse, like MTDPA} 870 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MWS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=n43 lab=wdump}
+C {lab_pin.sym} 780 3200 0 0 {name=n44 lab=pulse_a_n}
+C {lab_pin.sym} 820 3230 0 0 {name=n45 lab=wsrc}
+C {lab_pin.sym} 820 3200 0 0 {name=n46 lab=vss}
+T {outside the pulse, like MTDA} 870 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3200 0 0 {name=MWK l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3170 0 0 {name=n47 lab=wdump}
+C {lab_pin.sym} 1080 3200 0 0 {name=n48 lab=wdump}
+C {lab_pin.sym} 1120 3230 0 0 {name=n49 lab=vss}
+C {lab_pin.sym} 1120 3200 0 0 {name=n50 lab=vss}
+T {diode near vw, so MWU stays saturated} 1170 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3000 0 0 {name=MWD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2970 0 0 {name=n51 lab=vw}
+C {lab_pin.sym} 1080 3000 0 0 {name=n52 lab=ib_sspd}
+C {lab_pin.sym} 1120 3030 0 0 {name=n53 lab=vss}
+C {lab_pin.sym} 1120 3000 0 0 {name=n54 lab=vss}
+T {6.25 uA always, one unit of MNB, so pulse A settles to T/4} 1170 2990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3000 0 0 {name=CW model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2970 0 0 {name=n55 lab=vw}
+C {lab_pin.sym} 1400 3030 0 0 {name=n56 lab=vss}
+T {1 pF, 24 mV ripple, settles in about 4 cycles} 1470 2990 0 0 0.2 0.2 {}
+T {dump_a buffer, follows vcp with a complementary input pair} -400 3400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3500 0 0 {name=MB1A l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3470 0 0 {name=n57 lab=bn_A}
+C {lab_pin.sym} -420 3500 0 0 {name=n58 lab=vcp}
+C {lab_pin.sym} -380 3530 0 0 {name=n59 lab=bnt_A}
+C {lab_pin.sym} -380 3500 0 0 {name=n60 lab=vss}
+T {input, weak inversion, works above 0.55 V} -330 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 3500 0 0 {name=MB2A l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 3470 0 0 {name=n61 lab=dump_a}
+C {lab_pin.sym} -120 3500 0 0 {name=n62 lab=dump_a}
+C {lab_pin.sym} -80 3530 0 0 {name=n63 lab=bnt_A}
+C {lab_pin.sym} -80 3500 0 0 {name=n64 lab=vss}
+T {matched to MB1, unity feedback} -30 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3500 0 0 {name=MB3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3470 0 0 {name=n65 lab=vdda}
+C {lab_pin.sym} 180 3500 0 0 {name=n66 lab=bn_A}
+C {lab_pin.sym} 220 3530 0 0 {name=n67 lab=bn_A}
+C {lab_pin.sym} 220 3500 0 0 {name=n68 lab=vdda}
+T {mirror diode} 270 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 3500 0 0 {name=MB4A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 3470 0 0 {name=n69 lab=vdda}
+C {lab_pin.sym} 480 3500 0 0 {name=n70 lab=bn_A}
+C {lab_pin.sym} 520 3530 0 0 {name=n71 lab=dump_a}
+C {lab_pin.sym} 520 3500 0 0 {name=n72 lab=vdda}
+T {mirror output} 570 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3500 0 0 {name=MB5A l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3470 0 0 {name=n73 lab=bnt_A}
+C {lab_pin.sym} 780 3500 0 0 {name=n74 lab=ib_sspd}
+C {lab_pin.sym} 820 3530 0 0 {name=n75 lab=vss}
+C {lab_pin.sym} 820 3500 0 0 {name=n76 lab=vss}
+T {6.25 uA tail, 1/8 of MNB} 870 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 3700 0 0 {name=MB6A l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 3670 0 0 {name=n77 lab=bpt_A}
+C {lab_pin.sym} -420 3700 0 0 {name=n78 lab=vcp}
+C {lab_pin.sym} -380 3730 0 0 {name=n79 lab=bp_A}
+C {lab_pin.sym} -380 3700 0 0 {name=n80 lab=vdda}
+T {input, weak inversion, works below 0.65 V} -330 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 3700 0 0 {name=MB7A l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 3670 0 0 {name=n81 lab=bpt_A}
+C {lab_pin.sym} -120 3700 0 0 {name=n82 lab=dump_a}
+C {lab_pin.sym} -80 3730 0 0 {name=n83 lab=dump_a}
+C {lab_pin.sym} -80 3700 0 0 {name=n84 lab=vdda}
+T {matched to MB6, unity feedback} -30 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3700 0 0 {name=MB8A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3670 0 0 {name=n85 lab=bp_A}
+C {lab_pin.sym} 180 3700 0 0 {name=n86 lab=bp_A}
+C {lab_pin.sym} 220 3730 0 0 {name=n87 lab=vss}
+C {lab_pin.sym} 220 3700 0 0 {name=n88 lab=vss}
+T {mirror diode} 270 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3700 0 0 {name=MB9A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3670 0 0 {name=n89 lab=dump_a}
+C {lab_pin.sym} 480 3700 0 0 {name=n90 lab=bp_A}
+C {lab_pin.sym} 520 3730 0 0 {name=n91 lab=vss}
+C {lab_pin.sym} 520 3700 0 0 {name=n92 lab=vss}
+T {mirror output} 570 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3700 0 0 {name=MB10A l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3670 0 0 {name=n93 lab=vdda}
+C {lab_pin.sym} 780 3700 0 0 {name=n94 lab=pbias}
+C {lab_pin.sym} 820 3730 0 0 {name=n95 lab=bpt_A}
+C {lab_pin.sym} 820 3700 0 0 {name=n96 lab=vdda}
+T {6.25 uA tail, half of MPB} 870 3690 0 0 0.2 0.2 {}
+T {dump_b buffer, follows vdll with a complementary input pair} 1600 3400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3500 0 0 {name=MB1B l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3470 0 0 {name=n97 lab=bn_B}
+C {lab_pin.sym} 1580 3500 0 0 {name=n98 lab=vdll}
+C {lab_pin.sym} 1620 3530 0 0 {name=n99 lab=bnt_B}
+C {lab_pin.sym} 1620 3500 0 0 {name=n100 lab=vss}
+T {input, weak inversion, works above 0.55 V} 1670 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3500 0 0 {name=MB2B l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 3470 0 0 {name=n101 lab=dump_b}
+C {lab_pin.sym} 1880 3500 0 0 {name=n102 lab=dump_b}
+C {lab_pin.sym} 1920 3530 0 0 {name=n103 lab=bnt_B}
+C {lab_pin.sym} 1920 3500 0 0 {name=n104 lab=vss}
+T {matched to MB1, unity feedback} 1970 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3500 0 0 {name=MB3B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 3470 0 0 {name=n105 lab=vdda}
+C {lab_pin.sym} 2180 3500 0 0 {name=n106 lab=bn_B}
+C {lab_pin.sym} 2220 3530 0 0 {name=n107 lab=bn_B}
+C {lab_pin.sym} 2220 3500 0 0 {name=n108 lab=vdda}
+T {mirror diode} 2270 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3500 0 0 {name=MB4B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 3470 0 0 {name=n109 lab=vdda}
+C {lab_pin.sym} 2480 3500 0 0 {name=n110 lab=bn_B}
+C {lab_pin.sym} 2520 3530 0 0 {name=n111 lab=dump_b}
+C {lab_pin.sym} 2520 3500 0 0 {name=n112 lab=vdda}
+T {mirror output} 2570 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3500 0 0 {name=MB5B l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 3470 0 0 {name=n113 lab=bnt_B}
+C {lab_pin.sym} 2780 3500 0 0 {name=n114 lab=ib_sspd}
+C {lab_pin.sym} 2820 3530 0 0 {name=n115 lab=vss}
+C {lab_pin.sym} 2820 3500 0 0 {name=n116 lab=vss}
+T {6.25 uA tail, 1/8 of MNB} 2870 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3700 0 0 {name=MB6B l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3670 0 0 {name=n117 lab=bpt_B}
+C {lab_pin.sym} 1580 3700 0 0 {name=n118 lab=vdll}
+C {lab_pin.sym} 1620 3730 0 0 {name=n119 lab=bp_B}
+C {lab_pin.sym} 1620 3700 0 0 {name=n120 lab=vdda}
+T {input, weak inversion, works below 0.65 V} 1670 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3700 0 0 {name=MB7B l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 3670 0 0 {name=n121 lab=bpt_B}
+C {lab_pin.sym} 1880 3700 0 0 {name=n122 lab=dump_b}
+C {lab_pin.sym} 1920 3730 0 0 {name=n123 lab=dump_b}
+C {lab_pin.sym} 1920 3700 0 0 {name=n124 lab=vdda}
+T {matched to MB6, unity feedback} 1970 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3700 0 0 {name=MB8B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 3670 0 0 {name=n125 lab=bp_B}
+C {lab_pin.sym} 2180 3700 0 0 {name=n126 lab=bp_B}
+C {lab_pin.sym} 2220 3730 0 0 {name=n127 lab=vss}
+C {lab_pin.sym} 2220 3700 0 0 {name=n128 lab=vss}
+T {mirror diode} 2270 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3700 0 0 {name=MB9B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 3670 0 0 {name=n129 lab=dump_b}
+C {lab_pin.sym} 2480 3700 0 0 {name=n130 lab=bp_B}
+C {lab_pin.sym} 2520 3730 0 0 {name=n131 lab=vss}
+C {lab_pin.sym} 2520 3700 0 0 {name=n132 lab=vss}
+T {mirror output} 2570 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3700 0 0 {name=MB10B l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 3670 0 0 {name=n133 lab=vdda}
+C {lab_pin.sym} 2780 3700 0 0 {name=n134 lab=pbias}
+C {lab_pin.sym} 2820 3730 0 0 {name=n135 lab=bpt_B}
+C {lab_pin.sym} 2820 3700 0 0 {name=n136 lab=vdda}
+T {6.25 uA tail, half of MPB} 2870 3690 0 0 0.2 0.2 {}
