@@ -1,0 +1,637 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py   block fits at one corner and the numpy loop
+# ------------------------------------------------------------------------------
+import copy
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.common import KIT, ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
+from benches.vco import vco_bench  # noqa: E402
+from meas import vco  # noqa: E402
+from meas.waveform import read_wrdata  # noqa: E402
+from model import loop, params  # noqa: E402
+
+CELLS = ["coil", "vco", "sspd", "loop_filter", "ref_buffer", "dll_delay", "bias",
+         "cml_buffer", "cml_div16", "cmos_div2", "pfd", "fll_pump", "window_comp"]
+SAMPLER = ROOT / "benches/model/sampler.sp"
+HELPER = ROOT / "benches/model/helper.sp"
+WINDOW = ROOT / "benches/model/window.sp"
+
+# ==============================================================================
+# Settings
+# ==============================================================================
+JOBS          = 2
+REF_PERIOD    = 4e-9
+RATIO         = 32
+TARGET        = RATIO / REF_PERIOD
+DUTIES        = (45, 50, 55)
+CURVE         = np.linspace(0.3, 0.9, params.CURVE_POINTS)
+TEMPERATURES  = (-40.0, 125.0)
+TEMP_SPAN     = 0.05
+
+# sampler runs integrate the first reference period, because the samplers track
+# from the operating point for a nanosecond before its edge
+FIRST_EDGE    = 1e-9
+PHASE_LAG     = 3e-12
+SAMPLER_STEP  = 2.5e-12
+VDLL_SPAN     = 0.1
+VDLL_CENTRE   = 0.6
+LOCK_STEPS    = 5
+LOCK_SHARE    = 0.05
+
+# helper runs, the second reference period integrated
+FLL_LAGS      = (-900e-12, -600e-12, 600e-12, 900e-12)
+HELPER_STEP   = 4e-12
+RAMP_TIME     = 10e-6
+RAMP_STEP     = 5e-9
+AC_START      = 1e4
+AC_STOP       = 2e9
+
+# phase_far from the FLL pump's ramp, or its design value while the pump has no such output
+PHASE_FAR_DESIGN = 1e-9
+FAR_LAG       = 1.5e-9
+FAR_RUN = """* phase_far threshold from the ramp behind a one-sided pulse longer than it
+alterparam fb_lag = @LAG@
+reset
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+meas tran either_rise when v(xfll.either)=@HALF@ rise=1 td=@FROM@
+meas tran either_fall when v(xfll.either)=@HALF@ fall=1 td=@FROM@
+meas tran far_rise when v(xfll.far)=@HALF@ rise=1 td=@FROM@
+echo RESULT far $&either_rise $&either_fall $&far_rise"""
+
+# shares of the slow step at which its curve is sampled
+SLOW_SHARES = (0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.995)
+
+
+# ==============================================================================
+# Corner variants and decks
+# ==============================================================================
+
+def variant(corner, name, temp=None):
+    """The corner in its own subfolder, optionally at another temperature."""
+    other = copy.copy(corner)
+    other.folder = corner.folder / name
+    other.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", other.folder / ".spiceinit")
+    if temp is not None:
+        header = re.sub(r"(?im)^\s*\.temp\b.*$", "", corner.header_text)
+        header = re.sub(r"(?i)\btemp\s*=\s*[-+0-9.eE]+", "", header)
+        other.header = other.folder / "header.spice"
+        other.header.write_text(header + f".temp {temp:g}\n")
+        other.header_text = other.header.read_text()
+        other.temp = temp
+    return other
+
+
+def cells_text(corner):
+    return f'.include "{STDCELLS}"\n{corner.netlist_text.strip()}'
+
+
+def subcircuit_ports(corner, cell):
+    """Port names of a cell, read from the netlists that the corner includes."""
+    paths = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', corner.netlist_text)
+    for path in paths:
+        text = Path(path).read_text()
+        match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
+        if match:
+            return match.group(1).replace("\n+", " ").split()
+    raise ValueError(f"no subcircuit {cell} in the corner's netlists")
+
+
+def instance(corner, name, cell, nodes):
+    """An instance line that connects every port by name, or fails on an unknown port."""
+    ports = subcircuit_ports(corner, cell)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise ValueError(f"{cell} has ports {missing} that the bench does not drive")
+    return f"{name} " + " ".join(nodes[port] for port in ports) + f" {cell}"
+
+
+def results(text):
+    """RESULT lines of an ngspice log, as name -> list of numbers."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("RESULT "):
+            fields = line.split()[1:]
+            try:
+                found.setdefault(fields[0], []).append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise ValueError(f"unreadable result line: {line!r}") from None
+    return found
+
+
+def one(found, name, count=1):
+    rows = found.get(name)
+    if not rows or len(rows) != 1 or len(rows[0]) != count or not np.all(np.isfinite(rows[0])):
+        raise ValueError(f"result {name} missing or malformed: {rows}")
+    return rows[0] if count > 1 else rows[0][0]
+
+
+def simulate(corner, template, tokens, name):
+    tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS=cells_text(corner))
+    path = corner.folder / f"{name}.sp"
+    path.write_text(fill(template, tokens))
+    return run_ngspice(path, corner.folder / f"{name}.log")
+
+
+# ==============================================================================
+# Oscillator
+# ==============================================================================
+
+def band_table(bench):
+    low, high = vco_bench.MARGIN, bench.corner.vdd - vco_bench.MARGIN
+    runs = [(code, vctrl) for code in vco_bench.CODES for vctrl in (low, high)]
+    found = [frequency for frequency, _ in bench.oscillate(runs)]
+    return low, high, np.array(found[0::2]), np.array(found[1::2])
+
+
+def nine_points(bench, band):
+    found = [frequency for frequency, _ in bench.oscillate([(band, float(v)) for v in CURVE])]
+    return np.array(found), np.array(bench.amplitudes) / 2
+
+
+def crossing_voltage(voltages, frequencies, target=TARGET):
+    """Control voltage at target on a measured curve, linear between the straddling points."""
+    for index in range(len(voltages) - 1):
+        f1, f2 = frequencies[index], frequencies[index + 1]
+        if min(f1, f2) <= target <= max(f1, f2) and f1 != f2:
+            v1, v2 = voltages[index], voltages[index + 1]
+            return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    raise ValueError(f"the curve does not reach {target:g} Hz")
+
+
+def temperature_point(corner, band, vctrl, temp):
+    """Frequency at vctrl, and gain and swing at 8.0 GHz, on one band at `temp`."""
+    low, high = vco_bench.MARGIN, corner.vdd - vco_bench.MARGIN
+    bench = vco_bench.Bench(variant(corner, f"osc_{temp:+.0f}c", temp))
+    sides = [vctrl - TEMP_SPAN, vctrl + TEMP_SPAN]
+    (f_minus, _), (f_plus, _) = bench.oscillate([(band, v) for v in sides])
+    at_vctrl = (f_minus + f_plus) / 2
+    guess = float(np.clip(vco.secant([(sides[0], f_minus), (sides[1], f_plus)], TARGET),
+                          low + TEMP_SPAN, high - TEMP_SPAN))
+    sides = [guess - TEMP_SPAN, guess + TEMP_SPAN]
+    (f_minus, _), (f_plus, _) = bench.oscillate([(band, v) for v in sides])
+    gain = vco.gain(sides[0], f_minus, sides[1], f_plus)
+    swing = float(np.mean(bench.amplitudes)) / 2
+    reached = min(f_minus, f_plus) - abs(gain) * TEMP_SPAN <= TARGET <= max(f_minus, f_plus) + abs(gain) * TEMP_SPAN
+    return at_vctrl, gain, swing, reached
+
+
+def slow_curve(corner, band, vctrl):
+    """Share of a slow band step against time after band_slow steps up, and after the step back."""
+    bench = vco_bench.Bench(variant(corner, "slow_step"))
+    vdd = corner.vdd
+    code = min(band, max(vco_bench.CODES) - 1)
+    cell = code + 1
+    t, gate, gateb = bench.drive(code, cell, vctrl)
+
+    up = (t >= vco_bench.STEP_AT) & (t < vco_bench.STEP_BACK)
+    order = np.argsort(gate[up])
+    levels = [0.0, vdd] + [fraction * vdd for fraction in vco_bench.COARSE]
+    runs = [(code, vctrl, level, float(np.interp(level, gate[up][order], gateb[up][order])))
+            for level in levels]
+    frequencies = [frequency for frequency, _ in bench.oscillate(runs, hold=cell)]
+    levels, frequencies = np.array(levels), np.array(frequencies)
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+
+    curves = {}
+    for direction, start, stop in (("up", vco_bench.STEP_AT, vco_bench.STEP_BACK),
+                                   ("down", vco_bench.STEP_BACK, vco_bench.DRIVE_STOP)):
+        inside = (t >= start) & (t <= stop)
+        curves[direction] = step_shares(t[inside] - start, np.interp(gate[inside], levels, frequencies))
+    return curves
+
+
+def step_shares(times, frequency):
+    """Times at which a frequency step first reaches each of SLOW_SHARES, and the end.
+
+    The share runs from the first sample to the last and is made monotonic, so a
+    ripple never steps back. The step must have settled within 2% over its last tenth.
+    """
+    times = np.asarray(times, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if times.shape != frequency.shape or times.size < 3 or np.any(np.diff(times) <= 0):
+        raise ValueError("a step needs rising times and one frequency each")
+    move = frequency[-1] - frequency[0]
+    if move == 0 or not np.isfinite(move):
+        raise ValueError("the step does not move the frequency")
+    share = (frequency - frequency[0]) / move
+    tail = times >= times[-1] - 0.1 * (times[-1] - times[0])
+    if np.ptp(share[tail]) > 0.02:
+        raise ValueError("the step has not settled by the end of the run")
+    share = np.clip(np.maximum.accumulate(share), 0, 1)
+
+    # first crossing of each share, linear inside the sample step
+    crossings = []
+    for level in SLOW_SHARES:
+        index = int(np.argmax(share >= level))
+        if index == 0:
+            crossings.append(times[0])
+            continue
+        fraction = (level - share[index - 1]) / (share[index] - share[index - 1])
+        crossings.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    if crossings[-1] >= times[-1]:
+        raise ValueError("the step reaches its last share only at the end of the run")
+    return np.array(crossings + [times[-1]]), np.array(list(SLOW_SHARES) + [1.0])
+
+
+def temperature_fits(corner, band, vctrl):
+    (f_cold, gain_cold, swing_cold, cold_ok), (f_hot, gain_hot, swing_hot, hot_ok) = [
+        temperature_point(corner, band, vctrl, temp) for temp in TEMPERATURES]
+    values = {"osc_tc": (f_hot - f_cold) / (TEMPERATURES[1] - TEMPERATURES[0]),
+              "osc_gain_cold": gain_cold, "osc_gain_hot": gain_hot,
+              "osc_swing_cold": swing_cold, "osc_swing_hot": swing_hot}
+    notes = [f"8.0 GHz lies outside band {band}'s control range at {temp:g} C; gain and swing taken at its end"
+             for temp, reached in zip(TEMPERATURES, (cold_ok, hot_ok)) if not reached]
+    return values, notes
+
+
+# ==============================================================================
+# Sampler A, pump A and SSDLL
+# ==============================================================================
+
+class Sampler:
+    """Runs of sampler A and pump A, each a duty, a tank offset after the ref_in edge and a length."""
+
+    def __init__(self, corner, swing, vctrl):
+        self.corner = variant(corner, "sampler")
+        self.count = 0
+        half = corner.vdd / 2
+        self.tokens = {
+            "VDLL": f"{VDLL_CENTRE:.3f}", "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}",
+            "SWING": f"{swing:.5f}", "FREQUENCY": f"{TARGET:.6e}", "VCP": f"{vctrl:.4f}",
+        }
+        self.edges = [("ref_rise", "v(ref)", "rise"), ("ref_in_rise", "v(ref_in)", "rise"),
+                      ("pulse_rise", "v(xsspd.pulse_a)", "rise"), ("pulse_fall", "v(xsspd.pulse_a)", "fall"),
+                      ("ref_in_fall", "v(ref_in)", "fall"), ("ref_fall", "v(ref)", "fall")]
+        self.half = half
+
+    def simulate(self, runs):
+        """Charge into vcp over the first reference period and the edge times of each run."""
+        self.count += 1
+        lines = []
+        for index, (duty, offset, stop, vdll) in enumerate(runs):
+            lines += [f"alterparam duty = {duty / 100:.4f}", f"alterparam offset = {offset:.6e}",
+                      f"alterparam vdll_level = {vdll:.4f}", "reset",
+                      f"tran {SAMPLER_STEP:.3e} {stop:.4e} 0 {SAMPLER_STEP:.3e}"]
+            if stop >= FIRST_EDGE + REF_PERIOD:
+                lines += [f"meas tran charge integ i(vvcp) from={FIRST_EDGE:.4e} to={FIRST_EDGE + REF_PERIOD:.4e}",
+                          f"echo RESULT charge_{index} $&charge"]
+            for name, node, sense in self.edges:
+                if sense == "fall" and stop < FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9:
+                    continue
+                lines.append(f"meas tran {name} when {node}={self.half:.4f} {sense}=1 td={FIRST_EDGE - 0.1e-9:.4e}")
+            measured = [name for name, _, sense in self.edges
+                        if sense == "rise" or stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9]
+            lines.append(f"echo RESULT edges_{index} " + " ".join(f"$&{name}" for name in measured))
+        text = simulate(self.corner, SAMPLER, dict(self.tokens, RUNS="\n".join(lines)), f"sampler{self.count}")
+        found = results(text)
+        out = []
+        for index, (duty, offset, stop, vdll) in enumerate(runs):
+            charge = one(found, f"charge_{index}") if stop >= FIRST_EDGE + REF_PERIOD else None
+            rows = found.get(f"edges_{index}")
+            if not rows or len(rows) != 1:
+                raise ValueError(f"sampler run {index} gave no edges")
+            names = [name for name, _, sense in self.edges
+                     if sense == "rise" or stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9]
+            out.append((charge, dict(zip(names, rows[0]))))
+        return out, found
+
+    def charge(self, duty, offset):
+        return self.simulate([(duty, offset, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])[0][0][0]
+
+
+def sampler_fits(corner, swing, vctrl):
+    """K_PD at each duty, lock point, pulse A and the SSDLL slope, at the fitted swing."""
+    sampler = Sampler(corner, swing, vctrl)
+    omega = 2 * np.pi * TARGET
+
+    # the ref buffer's delay is the first guess of the lock point
+    (_, edges), = sampler.simulate([(50, 0.0, FIRST_EDGE + 0.4e-9, VDLL_CENTRE)])[0]
+    buffer_delay = edges["ref_rise"] - edges["ref_in_rise"]
+
+    # secant on pump A's charge, from a pair about the guess; the pump saturates within
+    # about half a radian, so the first step can land well short
+    pair, found = sampler.simulate([(50, buffer_delay + PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE),
+                                    (50, buffer_delay - PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])
+    values = {"bias_current": one(found, "bias_current")}
+    points = [(buffer_delay + PHASE_LAG, pair[0][0]), (buffer_delay - PHASE_LAG, pair[1][0])]
+    tolerance = abs(pair[0][0] - pair[1][0]) * LOCK_SHARE
+    for _ in range(LOCK_STEPS):
+        (o1, q1), (o2, q2) = sorted(points, key=lambda point: abs(point[1]))[:2]
+        if q1 == q2:
+            raise ValueError("pump A's charge does not move with the tank offset")
+        offset = o1 - q1 * (o2 - o1) / (q2 - q1)
+        points.append((offset, sampler.charge(50, offset)))
+        if abs(points[-1][1]) < tolerance:
+            break
+    else:
+        raise ValueError(f"no lock point of sampler A within {LOCK_STEPS} steps: {points}")
+    lock_point = points[-1][0]
+
+    # opposite offsets about the lock point at each duty, then the SSDLL delay
+    runs = [(duty, lock_point + sign * PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)
+            for duty in DUTIES for sign in (1, -1)]
+    runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
+             for sign in (-1, 1)]
+    measured, _ = sampler.simulate(runs)
+    for index, duty in enumerate(DUTIES):
+        (late, edges_late), (early, _) = measured[2 * index], measured[2 * index + 1]
+        gain = (late - early) / 2 / REF_PERIOD / (omega * PHASE_LAG)
+        if gain <= 0:
+            raise ValueError(f"pump A's charge falls with a later tank crossing at {duty}% duty")
+        values[f"pd_gain_{duty}"] = gain
+        if duty == 50:
+            values["pulse_a_start"] = edges_late["pulse_rise"] - edges_late["ref_rise"]
+            values["pulse_a_width"] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
+            lock_point -= PHASE_LAG * (late + early) / (late - early)
+            buffer_delay = edges_late["ref_rise"] - edges_late["ref_in_rise"]
+    values["pd_swing"] = swing
+    # a tank crossing lock_point after the ref_in edge leaves the ref edge this long after it
+    values["pd_offset"] = buffer_delay - lock_point
+
+    delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
+    values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
+    return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
+                    "lock_steps": len(points) - 2}
+
+
+# ==============================================================================
+# FLL pump, PFD, comparators, loop filter and bias
+# ==============================================================================
+
+def fit_filter(data):
+    """R1, C1, C2, R3, C3 from the three filter nodes under a 1 A AC current.
+
+    The C1 branch gives R1 C1 and the R3 branch R3 C3 at every frequency, and the
+    current balance gives the three capacitors by least squares.
+    """
+    s = 2j * np.pi * data["frequency"]
+    vcp = data["vcp_re"] + 1j * data["vcp_im"]
+    node = data["c1_re"] + 1j * data["c1_im"]
+    out = data["out_re"] + 1j * data["out_im"]
+    matrix = np.stack([s * node, s * vcp, s * out], axis=1)
+    stacked = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([np.ones(len(s)), np.zeros(len(s))])
+    (c1, c2, c3), *_ = np.linalg.lstsq(stacked, target, rcond=None)
+    tau1 = np.median((((vcp - node) / node) / s).real)
+    tau3 = np.median((((vcp - out) / out) / s).real)
+    values = {"lf_r1": tau1 / c1, "lf_c1": c1, "lf_c2": c2, "lf_r3": tau3 / c3, "lf_c3": c3}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f"loop filter fit failed: {values}")
+    return values
+
+
+def dead_zone(charges):
+    """Pump current and dead zone on each side from the charge of one reference period at two lags.
+
+    charges maps fb lag (s, positive when fb is late) to charge (C). Beyond the dead zone
+    the charge is the current times the lag less the dead zone. Returns {+1: (A, s), -1: (A, s)}.
+    """
+    sides = {}
+    for sign in (-1, 1):
+        pairs = sorted((lag, charge) for lag, charge in charges.items() if np.sign(lag) == sign)
+        if len(pairs) != 2:
+            raise ValueError(f"the dead zone needs two lags on each side, got {sorted(charges)}")
+        (lag1, q1), (lag2, q2) = pairs
+        current = (q2 - q1) / (lag2 - lag1)
+        if current == 0 or not np.isfinite(current):
+            raise ValueError("the FLL pump gives one charge at two lags")
+        zone = abs(lag1 - q1 / current)
+        if zone >= min(abs(lag1), abs(lag2)):
+            raise ValueError(f"the dead zone {zone:.3g} s reaches the lags {lag1:.3g} and {lag2:.3g} s")
+        sides[sign] = (abs(current), zone)
+    return sides
+
+
+def helper_fits(corner, vctrl):
+    """FLL pump current and dead zone, phase_far and the PFD's reset pulse."""
+    folder = variant(corner, "helper")
+    half = corner.vdd / 2
+    nodes = {name: name for name in ("up", "dn", "ref_in", "fll_en", "vcp", "fll_active", "phase_far",
+                                     "ib_fll", "vddd", "vdda", "vss")}
+    ports = subcircuit_ports(corner, "fll_pump")
+    far = FAR_RUN.replace("@LAG@", f"{FAR_LAG:.4e}") if "phase_far" in ports else ""
+    tokens = {
+        "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}", "VCP": f"{vctrl:.4f}",
+        "FLL": instance(corner, "xfll", "fll_pump", nodes), "FAR": far,
+        "LAGS": " ".join(f"{lag:.4e}" for lag in FLL_LAGS), "TSTEP": f"{HELPER_STEP:.3e}",
+        "TSTOP": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "FROM": f"{FIRST_EDGE + 0.5 * REF_PERIOD:.4e}",
+        "TO": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "HALF": f"{half:.4f}",
+    }
+    found = results(simulate(folder, HELPER, tokens, "helper"))
+
+    charges = {lag: charge for lag, charge in found.get("fll_charge", [])}
+    if len(charges) != len(FLL_LAGS):
+        raise ValueError("the helper deck gave no FLL charges")
+    sides = dead_zone(charges)
+    values = {
+        "fll_current": (sides[-1][0] + sides[1][0]) / 2,
+        "fll_dead_zone": (sides[-1][1] + sides[1][1]) / 2,
+        "phase_far": PHASE_FAR_DESIGN,
+    }
+    if far:
+        # the ramp's delay behind the one-sided pulse, less the pulse's shortfall against the lag
+        either_rise, either_fall, far_rise = one(found, "far", 3)
+        values["phase_far"] = FAR_LAG - (either_fall - either_rise) + (far_rise - either_rise)
+    up_width, down_width = one(found, "pfd_pulse", 2)
+    values["pfd_min_pulse"] = min(up_width, down_width)
+    extra = {"fll_current_up": sides[1][0], "fll_current_down": sides[-1][0],
+             "fll_dead_zone_late": sides[1][1], "fll_dead_zone_early": sides[-1][1],
+             "phase_far_port": bool(far)}
+    return values, extra
+
+
+def window_fits(corner, vctrl):
+    """Comparator thresholds and RC, and the loop filter fitted from an AC run."""
+    folder = variant(corner, "window")
+    tokens = {
+        "VCP": f"{vctrl:.4f}", "HALF": f"{corner.vdd / 2:.4f}", "RAMP": f"{RAMP_TIME:.4e}",
+        "RAMP_STEP": f"{RAMP_STEP:.3e}", "RAMP_STOP": f"{2 * RAMP_TIME:.4e}", "AC_START": f"{AC_START:.3e}", "AC_STOP": f"{AC_STOP:.3e}",
+        "AC_OUT": "filter.dat",
+    }
+    found = results(simulate(folder, WINDOW, tokens, "window"))
+    values = dict(zip(("comp_hi", "comp_lo", "comp_delay"), one(found, "comp", 3)))
+    values.update(fit_filter(read_wrdata(folder.folder / "filter.dat")))
+    return values
+
+
+def block_fits(corner, vctrl):
+    helper_values, extra = helper_fits(corner, vctrl)
+    return dict(helper_values, **window_fits(corner, vctrl)), extra
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def model_runs(path, folder):
+    """Lock time and the temperature ramp of the real-number model, two runs at once."""
+    from model import sv_model
+
+    sv_model.compile(folder, sv_model.rtl_files())
+    with ThreadPoolExecutor(2) as pool:
+        lock = pool.submit(sv_model.lock_time, path, folder)
+        ramp = pool.submit(sv_model.ramp, path, folder)
+        losses, steps, slips = ramp.result()
+        return {"lock_time_us": lock.result(), "ramp_lock_losses": losses,
+                "ramp_band_steps": steps, "ramp_slips": slips}
+
+
+def run(corner, model=True):
+    """Fit every block at the corner, write the parameter file and run the loop model.
+
+    Returns the parameter file's path and the figures, name -> value, in print order,
+    with the notes under the key "notes". With model False the real-number model is
+    not run, for a bench that needs the fits alone.
+    """
+    started = time.time()
+    values = {"temp_c": corner.temp, "vdd": corner.vdd, "ref_period": REF_PERIOD, "ratio": RATIO}
+    notes = []
+
+    # band table on two processes, then two runs at a time
+    bench = vco_bench.Bench(variant(corner, "osc_bands"), JOBS)
+    low, high, f_low, f_high = band_table(bench)
+    band, guess = vco.choose_band(vco_bench.CODES, low, f_low, high, f_high, TARGET)
+    values.update(osc_v_lo=low, osc_v_hi=high, osc_band_8g=band)
+    for code in vco_bench.CODES:
+        values[f"osc_f_lo_{code}"] = f_low[code]
+        values[f"osc_f_hi_{code}"] = f_high[code]
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        helpers = pool.submit(block_fits, corner, guess)
+        curve = pool.submit(nine_points, vco_bench.Bench(variant(corner, "osc_curve")), band)
+        frequencies, swings = curve.result()
+        helper_values, helper_extra = helpers.result()
+        for index, point in enumerate(CURVE):
+            values[f"osc_curve_v_{index}"] = float(point)
+            values[f"osc_curve_f_{index}"] = frequencies[index]
+            values[f"osc_curve_swing_{index}"] = swings[index]
+        vctrl = crossing_voltage(CURVE, frequencies)
+        swing = float(np.interp(vctrl, CURVE, swings))
+
+        sampler = pool.submit(sampler_fits, corner, swing, vctrl)
+        oscillator = pool.submit(lambda: (temperature_fits(corner, band, vctrl), slow_curve(corner, band, vctrl)))
+        sampler_values, sampler_extra = sampler.result()
+        (temperature_values, temperature_notes), curves = oscillator.result()
+
+    values.update(sampler_values)
+    values.update(helper_values)
+    values.update(temperature_values)
+    notes += temperature_notes
+    for direction, (times, shares) in curves.items():
+        for index, (moment, share) in enumerate(zip(times, shares)):
+            values[f"slow_{direction}_t_{index}"] = moment
+            values[f"slow_{direction}_frac_{index}"] = share
+
+    path = corner.folder / f"model_{corner.corner}.params"
+    params.write(path, values, corner.corner)
+    values = params.read(path)
+    found = figures(values, band, vctrl, sampler_extra, helper_extra, notes)
+    if model:
+        if (ROOT / "model/sv_model.py").is_file():
+            found.update(model_runs(path, corner.folder / "sv_model"))
+        else:
+            found["notes"].append("the real-number model runner is not there, so no lock or ramp figures")
+    found["run_minutes"] = (time.time() - started) / 60
+    return path, found
+
+
+def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
+    found = {}
+    gain, swing = loop.oscillator(values, vctrl)
+    found["band_8g"] = band
+    found["vctrl_8g"] = vctrl
+    found["gain_mhz_per_v"] = gain / 1e6
+    found["swing_v"] = swing
+    found["swing_gain_v_mhz_per_v"] = swing * gain / 1e6
+    for duty in DUTIES:
+        found[f"kpd_ua_rad_{duty}"] = values[f"pd_gain_{duty}"] * 1e6
+    found["pd_offset_ps"] = values["pd_offset"] * 1e12
+    found["pulse_a_start_ps"] = values["pulse_a_start"] * 1e12
+    found["pulse_a_width_ps"] = values["pulse_a_width"] * 1e12
+    found["ref_buffer_delay_ps"] = sampler_extra["buffer_delay"] * 1e12
+    found["osc_tc_mhz_per_c"] = values["osc_tc"] / 1e6
+    found["gain_cold_mhz_per_v"] = values["osc_gain_cold"] / 1e6
+    found["gain_hot_mhz_per_v"] = values["osc_gain_hot"] / 1e6
+    found["swing_cold_v"] = values["osc_swing_cold"]
+    found["swing_hot_v"] = values["osc_swing_hot"]
+    found["fll_current_ua"] = values["fll_current"] * 1e6
+    found["fll_current_up_ua"] = helper_extra["fll_current_up"] * 1e6
+    found["fll_current_down_ua"] = helper_extra["fll_current_down"] * 1e6
+    found["fll_dead_zone_ps"] = values["fll_dead_zone"] * 1e12
+    found["fll_dead_zone_late_ps"] = helper_extra["fll_dead_zone_late"] * 1e12
+    found["fll_dead_zone_early_ps"] = helper_extra["fll_dead_zone_early"] * 1e12
+    found["pfd_min_pulse_ps"] = values["pfd_min_pulse"] * 1e12
+    found["comp_hi_v"] = values["comp_hi"]
+    found["comp_lo_v"] = values["comp_lo"]
+    found["comp_delay_ns"] = values["comp_delay"] * 1e9
+    found["dll_slope_ps_per_v"] = values["dll_slope"] * 1e12
+    found["lf_r1_kohm"] = values["lf_r1"] / 1e3
+    found["lf_c1_pf"] = values["lf_c1"] * 1e12
+    found["lf_c2_pf"] = values["lf_c2"] * 1e12
+    found["lf_r3_kohm"] = values["lf_r3"] / 1e3
+    found["lf_c3_pf"] = values["lf_c3"] * 1e12
+    found["slow_up_90_us"] = slow_time(values, "up", 0.9) * 1e6
+    found["slow_down_90_us"] = slow_time(values, "down", 0.9) * 1e6
+    found["bias_current_ua"] = values["bias_current"] * 1e6
+
+    # numpy loop at the operating point and the worst cases
+    found["bandwidth_typical_mhz"] = loop.bandwidth(values, 50, vctrl) / 1e6
+    found["phase_margin_typical_deg"] = loop.phase_margin(values, 50, vctrl)
+    lowest, highest, margin = loop.worst(values)
+    nearest = loop.nearest_limit(lowest.bandwidth, highest.bandwidth)
+    found["bandwidth_low_mhz"] = lowest.bandwidth / 1e6
+    found["bandwidth_high_mhz"] = highest.bandwidth / 1e6
+    found["bandwidth_mhz"] = nearest / 1e6
+    found["phase_margin_deg"] = margin.margin
+    for label, case in (("low", lowest), ("high", highest), ("margin", margin)):
+        notes.append(f"{label} case: {case.duty}% duty, vctrl {case.vctrl:.3f} V, K_PD {case.kpd * 1e6:.2f} uA/rad, "
+                     f"gain {case.gain / 1e6:.1f} MHz/V, swing {case.swing:.3f} V, "
+                     f"bandwidth {case.bandwidth / 1e6:.2f} MHz, margin {case.margin:.1f} deg")
+    notes.append(f"bandwidth_mhz is the {'lowest' if nearest == lowest.bandwidth else 'highest'} case, "
+                 "the one nearest the 9 to 16 MHz window's edge in proportion")
+    if not helper_extra["phase_far_port"]:
+        notes.append(f"phase_far is the design value {PHASE_FAR_DESIGN * 1e9:g} ns, "
+                     "because the FLL pump has no phase_far output yet")
+    notes.append("the oscillator runs take their bias from the vco bench's template")
+    found["notes"] = notes
+    return found
+
+
+def slow_time(values, direction, share):
+    times = [values[f"slow_{direction}_t_{index}"] for index in range(params.SLOW_POINTS)]
+    shares = [values[f"slow_{direction}_frac_{index}"] for index in range(params.SLOW_POINTS)]
+    return float(np.interp(share, shares, times))
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    corner = Corner("model", CELLS)
+    try:
+        path, found = run(corner)
+    except (ValueError, RuntimeError) as error:
+        sys.stderr.write(f"model bench: {error}\n")
+        sys.exit(1)
+    for note in found.pop("notes"):
+        print(f"note: {note}")
+    print(f"note: parameters in {path}")
+    for name, value in found.items():
+        figure(name, float(value) if isinstance(value, (float, np.floating)) else value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py   known answers for the model bench's block fits
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/model"))
+
+import model_bench  # noqa: E402
+
+# ==============================================================================
+# FLL dead zone
+# ==============================================================================
+# 1.5 mA up beyond 230 ps, 1.2 mA down beyond 260 ps, charge of one period
+UP, DOWN, LATE_ZONE, EARLY_ZONE = 1.5e-3, 1.2e-3, 230e-12, 260e-12
+
+
+def charges(lags=(-900e-12, -600e-12, 600e-12, 900e-12)):
+    return {lag: (UP * (lag - LATE_ZONE) if lag > 0 else -DOWN * (-lag - EARLY_ZONE)) for lag in lags}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_dead_zone_known(reverse):
+    found = charges()
+    if reverse:
+        found = dict(reversed(list(found.items())))
+    sides = model_bench.dead_zone(found)
+    assert sides[1] == pytest.approx((UP, LATE_ZONE), rel=1e-9)
+    assert sides[-1] == pytest.approx((DOWN, EARLY_ZONE), rel=1e-9)
+
+
+def test_dead_zone_needs_both_sides():
+    with pytest.raises(ValueError):
+        model_bench.dead_zone(charges((600e-12, 900e-12)))
+
+
+def test_dead_zone_rejects_flat_charge():
+    found = charges()
+    found[900e-12] = found[600e-12]
+    with pytest.raises(ValueError):
+        model_bench.dead_zone(found)
+
+
+# ==============================================================================
+# Loop filter fit
+# ==============================================================================
+
+def filter_nodes(r1, c1, c2, r3, c3, frequency):
+    """Node voltages of the filter under 1 A, by nodal analysis."""
+    s = 2j * np.pi * frequency
+    admittance = 1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / (r3 + 1 / (s * c3))
+    vcp = 1 / admittance
+    node = vcp / (1 + s * r1 * c1)
+    out = vcp / (1 + s * r3 * c3)
+    return {"frequency": frequency, "vcp_re": vcp.real, "vcp_im": vcp.imag, "c1_re": node.real,
+            "c1_im": node.imag, "out_re": out.real, "out_im": out.imag}
+
+
+def test_filter_fit_known():
+    frequency = np.logspace(4, 9.3, 54)
+    fitted = model_bench.fit_filter(filter_nodes(2e3, 45e-12, 1.2e-12, 1e3, 0.5e-12, frequency))
+    expected = {"lf_r1": 2e3, "lf_c1": 45e-12, "lf_c2": 1.2e-12, "lf_r3": 1e3, "lf_c3": 0.5e-12}
+    for name, value in expected.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_filter_fit_keeps_c2_and_c3_apart():
+    # swapping C2 and C3 must show in the fit
+    frequency = np.logspace(4, 9.3, 54)
+    fitted = model_bench.fit_filter(filter_nodes(2e3, 45e-12, 0.5e-12, 1e3, 1.2e-12, frequency))
+    assert fitted["lf_c2"] == pytest.approx(0.5e-12, rel=1e-6)
+    assert fitted["lf_c3"] == pytest.approx(1.2e-12, rel=1e-6)
+
+
+def test_filter_fit_rejects_nonsense():
+    frequency = np.logspace(4, 9.3, 54)
+    data = filter_nodes(2e3, 45e-12, 1.2e-12, 1e3, 0.5e-12, frequency)
+    data["c1_re"] = -data["c1_re"]
+    data["c1_im"] = -data["c1_im"]
+    with pytest.raises(ValueError):
+        model_bench.fit_filter(data)
+
+
+# ==============================================================================
+# Slow step and curve crossing
+# ==============================================================================
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_shares_exponential(sign):
+    # 20 us time constant, either direction: half the step at 20 us ln 2
+    times = np.arange(0, 500e-6, 0.2e-6)
+    frequency = 8e9 + sign * 90e6 * (1 - np.exp(-times / 20e-6))
+    picked, shares = model_bench.step_shares(times, frequency)
+    assert len(picked) == len(shares) == 16
+    half = model_bench.SLOW_SHARES.index(0.5)
+    assert picked[half] == pytest.approx(20e-6 * np.log(2), rel=1e-3)
+    ninety = model_bench.SLOW_SHARES.index(0.9)
+    assert picked[ninety] == pytest.approx(20e-6 * np.log(10), rel=1e-3)
+    assert np.all(np.diff(picked) > 0)
+    assert shares[-1] == 1.0
+
+
+def test_step_shares_unsettled_rejected():
+    times = np.arange(0, 100e-6, 0.2e-6)
+    with pytest.raises(ValueError):
+        model_bench.step_shares(times, 8e9 + 90e6 * times / times[-1])
+
+
+def test_step_shares_flat_rejected():
+    times = np.arange(0, 100e-6, 0.2e-6)
+    with pytest.raises(ValueError):
+        model_bench.step_shares(times, np.full(times.size, 8e9))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_crossing_voltage(sign):
+    voltages = np.linspace(0.3, 0.9, 9)
+    frequencies = 8e9 + sign * 280e6 * (voltages - 0.62)
+    assert model_bench.crossing_voltage(voltages, frequencies) == pytest.approx(0.62)
+
+
+def test_crossing_voltage_outside_rejected():
+    voltages = np.linspace(0.3, 0.9, 9)
+    with pytest.raises(ValueError):
+        model_bench.crossing_voltage(voltages, 8.2e9 + 280e6 * voltages)
+
+
+# ==============================================================================
+# Result lines
+# ==============================================================================
+
+def test_results_read():
+    found = model_bench.results("noise\nRESULT comp 0.9 0.3 2e-07\nRESULT fll_charge -9e-10 1e-12\n")
+    assert model_bench.one(found, "comp", 3) == [0.9, 0.3, 2e-07]
+
+
+@pytest.mark.parametrize("text", [
+    "RESULT comp 0.9 0.3\n",               # too few numbers
+    "RESULT comp 0.9 0.3 nan\n",           # not finite
+    "RESULT comp\n",                       # failed measurement leaves nothing
+    "RESULT comp 1 2 3\nRESULT comp 1 2 3\n",  # given twice
+    "no results at all\n",
+])
+def test_results_rejected(text):
+    with pytest.raises(ValueError):
+        model_bench.one(model_bench.results(text), "comp", 3)
+
+
+def test_results_garbled_rejected():
+    with pytest.raises(ValueError):
+        model_bench.results("RESULT comp 0.9 x 2e-7\n")
