@@ -114,11 +114,10 @@ Cdll_eor    dll_eor    0  5f
 * ==============================================================================
 * The sampler hold nodes float while their switches are open, so every node
 * gets a 1 GOhm shunt and gmin is raised for the operating point to converge.
-* The .ic clamps put 1e10 S on the diagonal beside these 1 nS shunts, and with
-* the default pivot threshold of 1e-3 the Sparse 1.3 solver took pivots small
-* enough to turn the operating point into NaN. KLU with pivrel=0.1 pivots on
-* the larger entries.
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9 pivrel=0.1
+* The .ic clamps put 1e10 S on the diagonal beside these 1 nS shunts. Sparse
+* 1.3 turned that operating point into NaN at one corner or another, so the
+* deck is solved with KLU.
+.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9
 .options klu
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
 +     v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)

@@ -178,18 +178,20 @@ The failures below were found while closing the loop.
        HBT with every node at NaN. The all-transistor deck found its operating point there.
        After the FLL pump gained its flag flip-flops, the all-transistor deck failed the same
        way at tt.
-     - The sparse solver's pivots. The ``.ic`` clamps put 1e10 S on the diagonal next to the
-       1 nS shunts and gmin of I-1, and with the default relative pivot threshold of 1e-3
-       the LU factors took pivots small against their column and came out as NaN. Whether
-       a deck failed depended on the matrix order, not on one block: a spare divider with
-       its inputs tied to vddvco and no connection to the loop made the slow settling deck
-       converge, and the same deck converged at 27 C with the slow models. Switching the
-       behavioural oscillator's phase current off at DC, a plain DC tank, hysteresis in the
-       behavioural slicer, diode bias terminations and dropping every ``.ic`` did not.
-     - The loop deck uses KLU with ``pivrel=0.1``. With it both decks passed dynamic gmin
-       stepping at slow and fast, and the all-transistor deck at tt. With ``pivrel=0.1`` on
-       Sparse 1.3 alone both fast decks still needed source stepping. No convergence
-       tolerance was changed.
+     - The LU factors of Sparse 1.3, ngspice's default solver. The ``.ic`` clamps put 1e10 S
+       on the diagonal next to the 1 nS shunts and gmin of I-1, and the factors came out
+       as NaN. Whether a deck failed did not follow one block: a spare divider with its
+       inputs tied to vddvco and no connection to the loop made the slow settling deck
+       converge, the same deck converged at 27 C with the slow models, and the tt
+       all-transistor deck converged with ``pivrel=0.1`` or with vctrl started at 0.6 V.
+       Switching the behavioural oscillator's phase current off at DC, a plain DC tank,
+       hysteresis in the behavioural slicer, diode bias terminations and dropping every
+       ``.ic`` did not help.
+     - The loop deck is solved with KLU. Both decks then passed dynamic gmin stepping at
+       tt, slow and fast on the netlists after the FLL pump change, and the slow settling
+       deck also on those before it. No convergence tolerance was changed. The operating
+       point stays close to failing on Sparse 1.3, and the conditioning behind it is not
+       understood.
    * - I-9
      - The logic's outputs were 0 at the operating point and rose 1 ns into the run.
      - d_cosim delivers outputs only after the operating point, and its output delay
@@ -228,3 +230,21 @@ on transistors for ten reference cycles, started near lock twice: once with the 
 late and once 15 ps early. It must count 32 oscillator cycles and one fb edge in every reference
 cycle, and the phase errors of the two runs must move towards each other, which shows a
 correction of the right sign. The loop counts as locked only when both runs pass.
+
+5. Logic, lock window and phase step
+====================================
+
+Every loop run has the logic in it, compiled by Icarus and run through d_cosim. A wrapper
+(``benches/loop/logic_cosim.sv``) gives the logic one input vector and one output vector, ties
+the register bus off and starts the logic in HANDOVER on the fitted band. Its inputs come back
+through bridges at vdd/2 with 10 ps delays, and each output drives the analog top through a kit
+buffer (sg13g2_buf_1) on the bench's digital supply. In HANDOVER the logic keeps the FLL pump
+on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in preset, and it moves to LOCKED
+after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole 80-cycle settling run.
+
+The settling run judges lock over reference cycles 32 to 48 (within 10 ppm and 2 ps). From
+cycle 48 on every reference edge comes 10 ps later, and the run goes on to cycle 80. The
+transistor trajectory is the phase error at each reference edge after the step (the ref 50%
+point minus the nearest tank rising crossing), less its mean over cycles 32 to 48. The model
+takes the same step with the corner's parameter file, and ``step_error_pct`` is the largest
+difference of the two trajectories in any reference cycle, in percent of the step.
