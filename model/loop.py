@@ -153,10 +153,20 @@ def extremes(cases):
             min(cases, key=lambda item: item.margin))
 
 
+def window_points(values):
+    """Both comparator thresholds and every curve point between them.
+
+    The gain need not be monotonic over the window, so the points inside it are
+    taken as well as its ends.
+    """
+    low, high = sorted((values["comp_lo"], values["comp_hi"]))
+    voltages, _, _ = curve(values)
+    return [low] + [float(v) for v in voltages if low < v < high] + [high]
+
+
 def worst(values):
-    """extremes() over 45 and 55% duty at both comparator thresholds."""
-    return extremes(case(values, duty, values[threshold])
-                    for duty in WORST_DUTIES for threshold in ("comp_lo", "comp_hi"))
+    """extremes() over 45 and 55% duty across the comparator window."""
+    return extremes(case(values, duty, vctrl) for duty in WORST_DUTIES for vctrl in window_points(values))
 
 
 def nearest_limit(lowest, highest, window=BANDWIDTH_WINDOW):

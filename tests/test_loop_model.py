@@ -132,6 +132,17 @@ def test_worst_in_both_orders(rising_gain, wider_duty):
     assert (margin.duty, margin.vctrl) == (other_duty, low_v)
 
 
+def test_worst_finds_peak_inside_window():
+    # gain highest at 0.6 V: the highest bandwidth lies between the thresholds
+    values = second_order()
+    for index in range(9):
+        v = values[f"osc_curve_v_{index}"]
+        values[f"osc_curve_f_{index}"] = 8e9 + KVCO * (v - 0.6) - 300e6 * (v - 0.6) ** 2 * np.sign(v - 0.6)
+    lowest, highest, _ = loop.worst(values)
+    assert highest.vctrl == pytest.approx(0.6)
+    assert lowest.vctrl in (0.3, 0.9)
+
+
 def test_extremes_order_free():
     cases = [loop.Case(45, 0.3, 0, 0, 0, 10e6, 70), loop.Case(55, 0.9, 0, 0, 0, 14e6, 58),
              loop.Case(45, 0.9, 0, 0, 0, 12e6, 65)]
