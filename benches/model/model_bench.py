@@ -48,6 +48,12 @@ VDLL_CENTRE   = 0.6
 LOCK_STEPS    = 5
 LOCK_SHARE    = 0.05
 
+# pulse A's width servo, where sspd has one, settles from its guess on a still tank
+SERVO_GUESS   = 0.55
+SERVO_CYCLES  = 25
+SERVO_STEP    = 20e-12
+SERVO_DRIFT   = 2e-3
+
 # helper runs, the second reference period integrated
 FLL_LAGS      = (-900e-12, -600e-12, 600e-12, 900e-12)
 HELPER_STEP   = 4e-12
@@ -96,15 +102,20 @@ def cells_text(corner):
     return f'.include "{STDCELLS}"\n{corner.netlist_text.strip()}'
 
 
-def subcircuit_ports(corner, cell):
-    """Port names of a cell, read from the netlists that the corner includes."""
+def subcircuit(corner, cell):
+    """Port names and body of a cell, read from the netlists that the corner includes."""
     paths = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', corner.netlist_text)
     for path in paths:
         text = Path(path).read_text()
         match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
         if match:
-            return match.group(1).replace("\n+", " ").split()
+            body = text[match.end():text.find(".ends", match.end())]
+            return match.group(1).replace("\n+", " ").split(), body
     raise ValueError(f"no subcircuit {cell} in the corner's netlists")
+
+
+def subcircuit_ports(corner, cell):
+    return subcircuit(corner, cell)[0]
 
 
 def instance(corner, name, cell, nodes):
@@ -154,9 +165,15 @@ def band_table(bench):
     return low, high, np.array(found[0::2]), np.array(found[1::2])
 
 
+def swings(bench):
+    """One-side peak swing of each run of the last oscillate() call."""
+    found = getattr(bench, "swings", None)
+    return np.array(found) if found else np.array(bench.amplitudes) / 2
+
+
 def nine_points(bench, band):
     found = [frequency for frequency, _ in bench.oscillate([(band, float(v)) for v in CURVE])]
-    return np.array(found), np.array(bench.amplitudes) / 2
+    return np.array(found), swings(bench)
 
 
 def crossing_voltage(voltages, frequencies, target=TARGET):
@@ -181,7 +198,7 @@ def temperature_point(corner, band, vctrl, temp):
     sides = [guess - TEMP_SPAN, guess + TEMP_SPAN]
     (f_minus, _), (f_plus, _) = bench.oscillate([(band, v) for v in sides])
     gain = vco.gain(sides[0], f_minus, sides[1], f_plus)
-    swing = float(np.mean(bench.amplitudes)) / 2
+    swing = float(np.mean(swings(bench)))
     reached = min(f_minus, f_plus) - abs(gain) * TEMP_SPAN <= TARGET <= max(f_minus, f_plus) + abs(gain) * TEMP_SPAN
     return at_vctrl, gain, swing, reached
 
@@ -266,22 +283,49 @@ class Sampler:
     def __init__(self, corner, swing, vctrl):
         self.corner = variant(corner, "sampler")
         self.count = 0
+        self.swing = swing
         half = corner.vdd / 2
         self.tokens = {
             "VDLL": f"{VDLL_CENTRE:.3f}", "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}",
-            "SWING": f"{swing:.5f}", "FREQUENCY": f"{TARGET:.6e}", "VCP": f"{vctrl:.4f}",
+            "SWING": f"{swing:.5f}", "FREQUENCY": f"{TARGET:.6e}", "VCP": f"{vctrl:.4f}", "SERVO": "",
         }
+        self.servo = None
+        if re.search(r"\bvw\b", subcircuit(corner, "sspd")[1]):
+            self.servo = self.settle()
         self.edges = [("ref_rise", "v(ref)", "rise"), ("ref_in_rise", "v(ref_in)", "rise"),
                       ("pulse_rise", "v(xsspd.pulse_a)", "rise"), ("pulse_fall", "v(xsspd.pulse_a)", "fall"),
                       ("ref_in_fall", "v(ref_in)", "fall"), ("ref_fall", "v(ref)", "fall")]
         self.half = half
+
+    def settle(self):
+        """Settled level of pulse A's width servo, from its guess over SERVO_CYCLES.
+
+        The tank is still for this run, so the step can follow the reference edges.
+        """
+        self.count += 1
+        stop = FIRST_EDGE + SERVO_CYCLES * REF_PERIOD
+        last = (stop - REF_PERIOD, stop)
+        earlier = (stop - 6 * REF_PERIOD, stop - 5 * REF_PERIOD)
+        lines = ["alterparam swing = 0", "reset",
+                 f"tran {SERVO_STEP:.3e} {stop:.4e} 0 {SERVO_STEP:.3e}",
+                 f"meas tran servo_end avg v(xsspd.vw) from={last[0]:.4e} to={last[1]:.4e}",
+                 f"meas tran servo_before avg v(xsspd.vw) from={earlier[0]:.4e} to={earlier[1]:.4e}",
+                 "echo RESULT servo $&servo_end $&servo_before"]
+        tokens = dict(self.tokens, SERVO=f".ic v(xsspd.vw)={SERVO_GUESS}", RUNS="\n".join(lines))
+        end, before = one(results(simulate(self.corner, SAMPLER, tokens, f"sampler{self.count}")), "servo", 2)
+        if abs(end - before) > SERVO_DRIFT:
+            raise ValueError(f"pulse A's width servo still moves {abs(end - before) * 1e3:.1f} mV "
+                             f"over five cycles after {SERVO_CYCLES}")
+        self.tokens["SERVO"] = f".ic v(xsspd.vw)={end:.5f}"
+        return end
 
     def simulate(self, runs):
         """Charge into vcp over the first reference period and the edge times of each run."""
         self.count += 1
         lines = []
         for index, (duty, offset, stop, vdll) in enumerate(runs):
-            lines += [f"alterparam duty = {duty / 100:.4f}", f"alterparam offset = {offset:.6e}",
+            lines += [f"alterparam swing = {self.swing:.5f}",
+                      f"alterparam duty = {duty / 100:.4f}", f"alterparam offset = {offset:.6e}",
                       f"alterparam vdll_level = {vdll:.4f}", "reset",
                       f"tran {SAMPLER_STEP:.3e} {stop:.4e} 0 {SAMPLER_STEP:.3e}"]
             if stop >= FIRST_EDGE + REF_PERIOD:
@@ -363,7 +407,7 @@ def sampler_fits(corner, swing, vctrl):
     delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
     values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
-                    "lock_steps": len(points) - 2}
+                    "lock_steps": len(points) - 2, "servo": sampler.servo}
 
 
 # ==============================================================================
@@ -561,6 +605,8 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
     found["pulse_a_start_ps"] = values["pulse_a_start"] * 1e12
     found["pulse_a_width_ps"] = values["pulse_a_width"] * 1e12
     found["ref_buffer_delay_ps"] = sampler_extra["buffer_delay"] * 1e12
+    if sampler_extra["servo"] is not None:
+        found["pulse_a_servo_v"] = sampler_extra["servo"]
     found["osc_tc_mhz_per_c"] = values["osc_tc"] / 1e6
     found["gain_cold_mhz_per_v"] = values["osc_gain_cold"] / 1e6
     found["gain_hot_mhz_per_v"] = values["osc_gain_hot"] / 1e6
@@ -604,7 +650,6 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
     if not helper_extra["phase_far_port"]:
         notes.append(f"phase_far is the design value {PHASE_FAR_DESIGN * 1e9:g} ns, "
                      "because the FLL pump has no phase_far output yet")
-    notes.append("the oscillator runs take their bias from the vco bench's template")
     found["notes"] = notes
     return found
 

@@ -8,7 +8,7 @@ munsspll sampler A and pump A on the fitted tank, SSDLL delay
 * ==============================================================================
 * Supplies, bias and reference
 * ==============================================================================
-.param offset=0  duty=0.5  vdll_level=@VDLL@
+.param offset=0  duty=0.5  vdll_level=@VDLL@  swing=@SWING@
 vvdda    vdda        0  {vdd}
 vvss     vss         0  0
 vref     ref_source  0  pulse(0 {vdd} {@TEDGE@-25p} 50p 50p {duty*@PERIOD@-50p} @PERIOD@)
@@ -26,8 +26,8 @@ ricomp   ib_comp  0  10k
 * ==============================================================================
 * Tank at the fitted swing, rising crossing `offset` after each ref_in edge
 * ==============================================================================
-btankp   tankp  0  V={vdd+@SWING@*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
-btankn   tankn  0  V={vdd-@SWING@*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
+btankp   tankp  0  V={vdd+swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
+btankn   tankn  0  V={vdd-swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
 
 * ==============================================================================
 * Sampler pair, SSDLL delay and reference buffer as in lock
@@ -43,6 +43,7 @@ xrefbuf  ref_in ref_dly ref refb vdda vss                                   ref_
 cwref    ref   0  3f
 cwrefb   refb  0  3f
 cwvcp    vcp   0  5f
+@SERVO@
 
 .options method=trap reltol=1e-4
 
