@@ -174,10 +174,11 @@ class Loop:
         # the tank crossing that puts ref_in nearest the first fb edge
         crossing = crossings[np.argmin(np.abs(crossings - (fb[0] + buffer_delay - error)))]
 
-        # free tank frequency and swing over the nanosecond before the reference edge
-        free = crossings[(crossings > guess - 1e-9) & (crossings < guess)]
+        # free tank frequency and swing over the nanosecond before the first fb edge, while
+        # the FLL pump is still off
+        free = crossings[(crossings > fb[0] - 1e-9) & (crossings < fb[0])]
         if free.size < 3:
-            raise ValueError("alignment run shows too few tank crossings before the reference edge")
+            raise ValueError("alignment run shows too few tank crossings before the first fb edge")
         inside = (t > free[0]) & (t < free[-1])
         self.free = {"frequency": (free.size - 1) / (free[-1] - free[0]),
                      "swing": float(np.max(np.abs(data["tank"][inside]))) / 2}
