@@ -81,3 +81,155 @@ scalar first. Vectors created after a transient disappeared when the next
 transient opened a new plot, so results are written by index into vectors
 made before the first run. An alter placed before a reset was undone by the
 reset, so the enables must be altered after it.
+
+The entries below come from the reworked block testbench. The sampler pair is
+driven at the loop's own tank swing (0.50 V a side at tt, 0.33 V at slow,
+0.61 V at fast, from the loop bench fits of the first loop), ref and refb
+come from the transistor ref_buffer and dll_delay with ref_in behind 50 Ohm
+and 50 ps edges, and ib_sspd and ib_dll come from the bias cell. vcp and vdll
+are held by sources at 0.6 V. Every figure is from the schematic.
+
+8. Dumped charge returned to the loop
+=====================================
+
+The dump nodes had their only DC path through 200 kOhm into vcp and vdll, so
+the current steered to the dump between the pulses reached the filter some
+400 ns later and added to pump A's gain. The resistors were removed. Each
+dump node is now held by a unity-gain buffer made of an NMOS-input and a
+PMOS-input five-transistor amplifier whose outputs are tied, so that one half
+works near each end of the 0.3 to 0.9 V window. The inputs are gates on vcp
+and vdll, so no charge returns.
+
+The sspd_dump testbench holds the tank 72 degrees from pump A's stable zero
+(theta 150 at tt, 44 at slow, 214 at fast) and integrates the current into
+vcp and vdll over five reference cycles, split into the time inside a pulse
+(either switch gate past 5% of its swing) and the time between pulses.
+
+.. table:: Charge per reference cycle (sspd_dump runs of the committed netlist)
+
+   ======  ======  ===============  ================  ========  ===============
+   Corner  Pump    in the pulse     between pulses    ratio     dump - output
+   ======  ======  ===============  ================  ========  ===============
+   tt      A       -61.3 fC         -0.59 fC          0.95%     -111 mV
+   tt      B       -14.2 fC         -0.043 fC         0.30%     -17 mV
+   slow    A       -42.6 fC         -0.37 fC          0.87%     -76 mV
+   slow    B       -6.85 fC         +0.071 fC         1.04%     -4.5 mV
+   fast    A       -63.5 fC         -0.62 fC          0.98%     -142 mV
+   fast    B       +12.2 fC         +0.28 fC          2.28%     +34 mV
+   ======  ======  ===============  ================  ========  ===============
+
+The charge between pulses stays below 1% of the pulse's for pump A and below
+2.3% for pump B. At this large error pump A's 100 uA tail outruns the
+buffer's 6.25 uA tails, so dump_a sits up to 142 mV below vcp. It sat 37 mV
+below with the first 25 uA tail. A four-unit dump_a buffer cut the offset to
+49 mV at tt but raised the charge between pulses to 2.3% through its larger
+input gates, while the total charge per cycle moved 1.2%, so it was not kept.
+The first draft of the run read pump B on the node that also feeds dll_delay,
+so the gate kickback of the delay counted as 5% of pump B's charge. The meter
+now sits in the sspd's own vdll pin.
+
+9. Pulse A charge followed the input duty
+=========================================
+
+Pulse A ended on the ref_in falling edge, so its width moved 12.5% over 45 to
+55% input duty, and a width made of gate delays would spread 0.67 to 1.5
+times over the corners. Pulse A now starts as before (ref rising, XRA and
+XSA) and ends when a starved ramp stage (MRP, MRN, MRS, CR) crosses its
+inverter threshold. A servo sets the ramp current through vw. It steers 25 uA
+(MWU) into CW while pulse A is high and always sinks 6.25 uA (MWD), so it
+settles where pulse A lasts a quarter of the reference period. The servo
+switches (MWS1 to MWS4) are transmission gates like pump A's own output and
+dump gates, and are driven by pulse_a and pulse_a_n themselves. ss_en
+therefore acts only on the tail switch MPEA, so that the servo keeps running
+while pump A is off. The bias mirrors were redrawn in whole units (MNB 8 x
+0.5 um, MPB 2 x 1 um), so that the 4 to 1 ratio is exact in layout. ref_in
+still ends pulse A, which only happens while vw settles.
+
+Two earlier forms failed. The first steered the servo from a window taken
+before XNA (50% width 0.93 ns at tt and 1.06 ns at slow), and the second from
+a replica of XNA with single PMOS switches.
+At slow the second form settled to a window of 1.174 ns against 1.016 ns at
+tt. The 1 um PMOS switches were estimated to drop about 0.3 V at 25 uA, which
+would take MWU out of saturation (the drop was not measured). Transmission
+gates of 4 um and 2 um took the slow window to 1.053 ns.
+
+The window in the table is the change of pump A's charge per cycle over the
+change of its plateau current between the two phase points, which is the
+width that the charge sees. The 50% width is read on pulse_a.
+
+.. table:: Pulse A at 45/50/55% duty (sspd runs of the committed netlist)
+
+   ======  ==================  ==================  ==============
+   Corner  50% width (ns)      window (ns)         vw (V)
+   ======  ==================  ==================  ==============
+   tt      0.960               0.942/0.949/0.953   0.535
+   slow    1.108/1.114/1.113   1.053/1.054/1.058   0.573
+   fast    0.847               0.855/0.860/0.867   0.492
+   ======  ==================  ==================  ==============
+
+Over duty the window moves 1.1% at tt, 0.5% at slow and 1.4% at fast, so the
+duty term is mended. Over the corners it runs from 0.855 to 1.058 ns, which
+is +11% and -9% about tt and does not meet the 6% budget for pulse A's
+charge. The servo balances the charge through its own gates exactly, so the
+difference lies between the servo's switching and pump A's. The four-unit
+dump_a buffer of section 8 left the tt window and K_PD unchanged within 0.4%.
+The cause is open. In the loop gain the window's spread runs opposite to the
+pump's transconductance (section 10), so the product of K_PD and oscillator
+gain holds within 2.2% over the corners at 50% duty. That cancellation is not
+by design, and this entry stays open until pulse A's window is held on its
+own.
+
+10. Detector gain spread at slow
+================================
+
+K_PD is the product of the pump's transconductance, the held slope and the
+window over the period. At 45% duty the runs gave the split below.
+
+.. table:: Split of K_PD at 45% duty (sspd runs, schematic)
+
+   ======  =======  ===============  ==============  ==========  ========
+   Corner  swing    held slope       per volt swing  gm          K_PD
+   ======  =======  ===============  ==============  ==========  ========
+   tt      0.50 V   0.2126 V/rad     0.425           368 uS      18.4
+   slow    0.33 V   0.1378 V/rad     0.418           298 uS      10.8
+   fast    0.61 V   0.2625 V/rad     0.430           440 uS      24.7
+   ======  =======  ===============  ==============  ==========  ========
+
+At a given swing the held slope at slow is only 1.8% below tt, so the
+samplers are not the cause. The pump's transconductance is 19% below tt,
+although the bias cell gives 59.3 uA at slow against 50.9 uA at tt. The PMOS
+input pair of pump A is not the device type of the constant-gm core (NMOS),
+so its gm follows the PMOS mobility at 125 C. The further third reported
+before also held the old pulse A, which ended on ref_in but started later at
+slow behind the slower gates. The gm loss is not yet mended at its cause. By
+estimate an input pair in weak inversion would hold about 0.88 of tt from the
+bias current and the temperature alone. It has not been tried.
+
+11. Detector gain at the loop's own swing
+=========================================
+
+At the loop's own swing the first pump gave about 9.4 uA/rad at tt, which
+left the loop at 0.64 of its design gain. The tail of pump A was raised from
+25 uA to 100 uA (MPTA 16 um, MPEA 16 um), with the load and output mirrors
+and the output gates scaled to match. The input pair was kept at 12 um so
+that the hold nodes carry the same load. Pump B is unchanged.
+
+.. table:: K_PD of pump A in uA/rad (sspd runs of the committed netlist)
+
+   ======  =====  =====  =====  ==========  ==========
+   Corner  45%    50%    55%    vcp 0.3 V   vcp 0.9 V
+   ======  =====  =====  =====  ==========  ==========
+   tt      18.41  18.85  19.26  20.71       18.98
+   slow    10.80  11.05  11.24  12.86       11.50
+   fast    24.66  24.65  25.17  25.71       23.96
+   ======  =====  =====  =====  ==========  ==========
+
+The duty term in K_PD (4.5% at tt) comes from the held slope, which rises
+with duty, and not from pulse A. K_PD rises 4 to 16% at vcp 0.3 V. Only the
+PMOS half of the dump buffer works there and pump A's NMOS output mirror has
+little headroom, but the cause was not separated.
+
+The guards hold at every corner and duty. Pulse A starts 0.43 ns (tt),
+0.60 ns (slow) and 0.31 ns (fast) after the ref rising edge at the sampler
+and ends at least 0.50 ns before sampler A reopens. Pulse B ends 0.10 ns
+before the next sampling edge at slow at 50 and 55% duty.
