@@ -178,11 +178,11 @@ with equal 3 um gates, run only for its 25 settling cycles, still gave 50%
 widths of 0.90 ns at fast and 1.16 ns at slow (not fully settled). The width
 grows with the edge time of pulse_a, which suggests that the servo's gates
 pass charge only near the top of each edge while pump A's charge waits on its
-output node and still reaches vcp. The cause is open. In the loop gain the window's spread runs opposite to the
-pump's transconductance (section 10), so the product of K_PD and oscillator
-gain holds within 2.2% over the corners at 50% duty. That cancellation is not
-by design, and this entry stays open until pulse A's window is held on its
-own.
+output node and still reaches vcp. The cause is open. In the loop gain the
+window's spread runs opposite to the pump's transconductance (section 10), so
+the product of K_PD and oscillator gain holds within 2.2% over the corners at
+50% duty. That cancellation is not by design, and this entry stays open until
+pulse A's window is held on its own.
 
 10. Detector gain spread at slow
 ================================
