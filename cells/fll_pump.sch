@@ -114,12 +114,12 @@ C {lab_pin.sym} -1340 1150 0 0 {name=l1001 lab=ref_in}
 C {lab_pin.sym} -1260 1150 0 1 {name=l1002 lab=sample}
 T {flags move on the ref_in falling edge, half a cycle from clk_ctrl} -1360 1220 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} -1000 1150 0 0 {name=xactivegate VDD=vdda VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -1080 1090 0 0 {name=l1003 lab=uponly}
-C {lab_pin.sym} -1080 1130 0 0 {name=l1004 lab=updelay}
-C {lab_pin.sym} -1080 1170 0 0 {name=l1005 lab=dnonly}
-C {lab_pin.sym} -1080 1210 0 0 {name=l1006 lab=dndelay}
+C {lab_pin.sym} -1080 1090 0 0 {name=l1003 lab=upflagonly}
+C {lab_pin.sym} -1080 1130 0 0 {name=l1004 lab=upflagdelay}
+C {lab_pin.sym} -1080 1170 0 0 {name=l1005 lab=dnflagonly}
+C {lab_pin.sym} -1080 1210 0 0 {name=l1006 lab=dnflagdelay}
 C {lab_pin.sym} -920 1150 0 1 {name=l1007 lab=active_b}
-T {same overlap as the pump gates, so the dead zone's threshold} -1060 1220 0 0 0.2 0.2 {}
+T {overlap of the pump gates, set just beyond the pump's dead zone} -1060 1220 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -650 1150 0 0 {name=xactivecatch VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -740 1130 0 0 {name=l1008 lab=sample}
 C {lab_pin.sym} -740 1150 0 0 {name=l1009 lab=vddd}
@@ -139,8 +139,8 @@ C {lab_pin.sym} -40 1150 0 0 {name=l1018 lab=activeflag}
 C {lab_pin.sym} 40 1150 0 1 {name=l1019 lab=fll_active}
 T {drives the wire to the logic} -60 1220 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} -1300 1500 0 0 {name=xeither VDD=vdda VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -1360 1480 0 0 {name=l1020 lab=uponly}
-C {lab_pin.sym} -1360 1520 0 0 {name=l1021 lab=dnonly}
+C {lab_pin.sym} -1360 1480 0 0 {name=l1020 lab=upflagonly}
+C {lab_pin.sym} -1360 1520 0 0 {name=l1021 lab=dnflagonly}
 C {lab_pin.sym} -1240 1500 0 1 {name=l1022 lab=either}
 T {exclusive part of either output} -1360 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 1450 0 0 {name=MPramp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -157,14 +157,14 @@ C {lab_pin.sym} -980 1550 0 1 {name=l1030 lab=vss}
 T {small switch, little charge shared with the ramp} -1060 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1700 0 0 {name=MNrampsink l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 1670 0 1 {name=l1031 lab=rampsink}
-C {lab_pin.sym} -1020 1700 0 0 {name=l1032 lab=ib_fll}
+C {lab_pin.sym} -1020 1700 0 0 {name=l1032 lab=rampbias}
 C {lab_pin.sym} -980 1730 0 1 {name=l1033 lab=vss}
 C {lab_pin.sym} -980 1700 0 1 {name=l1034 lab=vss}
-T {1:1 with the ib_fll diode, tracks the bias and the cap corner} -1060 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -800 1500 0 0 {name=Cramp model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
+T {1:1 with the ib_fll diode, so the delay follows the cap over the bias} -1060 1770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -800 1500 0 0 {name=Cramp model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} -800 1470 0 0 {name=l1035 lab=ramp}
 C {lab_pin.sym} -800 1530 0 0 {name=l1036 lab=vss}
-T {62 fF, trips the inverter about 0.95 ns into a pulse} -860 1570 0 0 0.2 0.2 {}
+T {54 fF, trips the inverter about 1 ns into a pulse} -860 1570 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 1500 0 0 {name=xfardetect VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -640 1500 0 0 {name=l1037 lab=ramp}
 C {lab_pin.sym} -560 1500 0 1 {name=l1038 lab=far}
@@ -192,3 +192,34 @@ C {sg13g2_stdcells/sg13g2_buf_2.sym} 550 1500 0 0 {name=xfardrive VDD=vddd VSS=v
 C {lab_pin.sym} 510 1500 0 0 {name=l1052 lab=farflag}
 C {lab_pin.sym} 590 1500 0 1 {name=l1053 lab=phase_far}
 T {drives the wire to the logic} 490 1570 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} -1100 850 0 0 {name=xdnflagdelay VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1140 850 0 0 {name=l2003 lab=dnflagdelay0}
+C {lab_pin.sym} -1060 850 0 1 {name=l2004 lab=dnflagdelay}
+T {the sink switch gives its first 10 fC later than the source} -1160 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -700 1750 0 0 {name=Rrampbias w=0.5e-6 l=33.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -700 1720 0 1 {name=l3001 lab=ib_fll}
+C {lab_pin.sym} -700 1780 0 1 {name=l3002 lab=rampbias}
+T {100 kOhm, keeps the pump's switching kicks on ib_fll off the ramp} -760 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 1750 0 0 {name=Crampbias model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} -500 1720 0 1 {name=l3003 lab=rampbias}
+C {lab_pin.sym} -500 1780 0 1 {name=l3004 lab=vss}
+T {0.5 pF, 50 ns with the resistor} -560 1820 0 0 0.2 0.2 {}
+T {flag copies of the exclusive gates, so the pump's nets keep their own load} -1400 520 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1300 600 0 0 {name=xupflagonly VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1360 580 0 0 {name=l4001 lab=dn}
+C {lab_pin.sym} -1360 620 0 0 {name=l4002 lab=up}
+C {lab_pin.sym} -1240 600 0 1 {name=l4003 lab=upflagonly}
+T {copy of xuponly} -1360 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -1050 600 0 0 {name=xupflagdelay0 VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1090 600 0 0 {name=l4004 lab=upflagonly}
+C {lab_pin.sym} -1010 600 0 1 {name=l4005 lab=upflagdelay}
+T {copy of xupdelay} -1110 670 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1300 700 0 0 {name=xdnflagonly VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1360 680 0 0 {name=l4006 lab=up}
+C {lab_pin.sym} -1360 720 0 0 {name=l4007 lab=dn}
+C {lab_pin.sym} -1240 700 0 1 {name=l4008 lab=dnflagonly}
+T {copy of xdnonly} -1360 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -1050 700 0 0 {name=xdnflagdelay0 VDD=vdda VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -1090 700 0 0 {name=l4009 lab=dnflagonly}
+C {lab_pin.sym} -1010 700 0 1 {name=l4010 lab=dnflagdelay0}
+T {copy of xdndelay} -1110 770 0 0 0.2 0.2 {}

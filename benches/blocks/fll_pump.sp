@@ -21,7 +21,7 @@ fll_pump block testbench, charge and flags against phase error
 .include build/netlist/pfd.spice
 .include build/netlist/fll_pump.spice
 
-.param skew=0 enable=1 vcpstart=0.6
+.param skew=0 enable=1 vcpstart=0.6 hold=1e12
 
 * ==============================================================================
 * Supplies and bias
@@ -64,6 +64,9 @@ vammeter  pumpout  vcp  0
 r1  vcp     c1node  2k
 c1  c1node  0       45p
 c2  vcp     0       1.2p
+* vcp is held only while the pump current is read
+rhold  vcp  holdnode  {hold}
+vhold  holdnode  0  {vcpstart}
 cwireactive  fll_active  0  5f
 cwirefar     phase_far   0  5f
 .ic v(vcp)={vcpstart} v(c1node)={vcpstart}
@@ -147,21 +150,24 @@ end
 * Thresholds by bisection
 * ------------------------------------------------------------------------------
 * The dead zone is the error at which the cycle's charge passes 10 fC. The dead
-* zone and fll_active are bracketed from 0.1 to 0.7 ns, phase_far from 0.5 to
-* 1.8 ns, and each bracket is halved seven times.
-alterparam enable = 1
+* zone and fll_active are bracketed from 0.1 to 0.7 ns with the pump on,
+* phase_far from 0.5 to 1.8 ns with it off as in lock, and each bracket is
+* halved seven times.
 echo "threshold (1 dead zone, 2 fll_active, 3 phase_far)  side (1 fb lagging)  error_ps  resolution_ps"
 foreach side 1 -1
   foreach kind 1 2 3
     set low = 0.1e-9
     set high = 0.7e-9
+    alterparam enable = 1
     if $kind eq 3
       set low = 0.5e-9
       set high = 1.8e-9
+      alterparam enable = 0
     end
     repeat 7
       let middle = ($low + $high)/2
-      let trial = $side*middle - $driver
+      set middle = $&middle
+      let trial = $side*$middle - $driver
       alterparam skew = $&trial
       reset
       tran 20p 14.2n
@@ -172,8 +178,8 @@ foreach side 1 -1
       let activebeyond = activelevel gt $half
       let farbeyond = farlevel gt $half
       let beyond = ($kind eq 1)*chargebeyond + ($kind eq 2)*activebeyond + ($kind eq 3)*farbeyond
-      let low = beyond*$low + (1 - beyond)*middle
-      let high = beyond*middle + (1 - beyond)*$high
+      let low = beyond*$low + (1 - beyond)*$middle
+      let high = beyond*$middle + (1 - beyond)*$high
       set low = $&low
       set high = $&high
     end
@@ -186,27 +192,35 @@ end
 * ------------------------------------------------------------------------------
 * Pump current and leakage
 * ------------------------------------------------------------------------------
-* A 1.5 ns error holds one switch on; its current is read 1.2 ns into the
-* first pulse, with the filter started at each vcp.
-echo "enable  vcp  source_ua  sink_ua"
+* A 1.9 ns error holds one switch on. Its current is read 1.0 ns and 1.7 ns into
+* the first pulse with vcp held, because 1 mA through R1 alone would move vcp by
+* 2 V. The early reading carries the kick that the switch's drain step gives
+* the mirror gate.
+alterparam hold = 1e-3
+echo "enable  vcp  source_early_ua  source_ua  sink_early_ua  sink_ua"
 foreach en 1 0
   alterparam enable = $en
   foreach level 0.3 0.6 0.9
     alterparam vcpstart = $level
-    let trial = 1.5e-9 - $driver
+    let trial = 1.9e-9 - $driver
     alterparam skew = $&trial
     reset
-    tran 20p 5.6n
-    meas tran source find i(vammeter) at=5.2n
-    let sourceua = source*1e6
-    set sourceua = $&sourceua
-    let trial = -1.5e-9 - $driver
+    tran 20p 6n
+    meas tran early find i(vammeter) at=5.0n
+    meas tran late find i(vammeter) at=5.7n
+    let earlyua = early*1e6
+    let lateua = late*1e6
+    set sourceearly = $&earlyua
+    set source = $&lateua
+    let trial = -1.9e-9 - $driver
     alterparam skew = $&trial
     reset
-    tran 20p 5.6n
-    meas tran sink find i(vammeter) at=3.7n
-    let sinkua = -sink*1e6
-    echo "$en  $level  $sourceua  $&sinkua"
+    tran 20p 6n
+    meas tran early find i(vammeter) at=3.1n
+    meas tran late find i(vammeter) at=3.8n
+    let earlyua = -early*1e6
+    let lateua = -late*1e6
+    echo "$en  $level  $sourceearly  $source  $&earlyua  $&lateua"
   end
 end
 
@@ -214,6 +228,7 @@ end
 * Bias and idle current
 * ------------------------------------------------------------------------------
 alterparam vcpstart = 0.6
+alterparam hold = 1e12
 alterparam enable = 1
 alterparam skew = 0
 reset

@@ -24,3 +24,47 @@ and 38 fC at 302 ps.
 The first point of the width sweep gave 1.35 pC for a pulse of zero width.
 ngspice takes a PULSE width of zero as the whole run, so the pump was driven
 for the full transient. The sweep now starts at 1 ps.
+
+3. Error set at the fb source
+=============================
+
+The first flag runs at the slow corner set the phase error at the pulse
+source of fb. The kit driver that stands in for the divider's output adds
+about 140 ps there, so a set error of 1200 ps gave exclusive pulses of
+1253 ps with fb lagging and 974 ps with fb leading, and phase_far stayed low
+for fb leading by a set 1200 ps. The testbench now measures the driver delay
+in a first run and sets every error at the PFD pins.
+
+4. Threshold bisection lost between runs
+========================================
+
+ngspice keeps a vector in the plot of the run that made it. The bracket of
+the threshold bisection was held in vectors, so it was lost after the first
+transient and every threshold printed the bracket's centre. The bracket and
+every value carried from one run to the next are now control variables.
+
+5. fll_active against the pump's dead zone
+==========================================
+
+The first flag gate took the pump gates' own nets. The fll_pump testbench
+gave fll_active thresholds of 365 ps (fb lagging) and 355 ps (fb leading) at
+tt, while the pump's first 10 fC came at 360 ps and 416 ps. The sink switch
+delivers its charge later than the source switch, so with fb leading just
+inside the sink's dead zone fll_active stayed high while the pump gave almost
+no charge, and the FLL could rest there without ACQUIRE ending. The added
+gate load had also widened the dead zone, from 313 ps to 360 ps with fb
+lagging at tt. The flag gate now has its own copy of the exclusive gates and
+delays, so the pump's nets keep their load, and its dn side passes one more
+kit buffer. fll_active then sits 14 to 28 ps beyond the dead zone on each side
+at tt and slow.
+
+6. phase_far moved by the pump's switching
+==========================================
+
+The ramp of the phase_far delay first took its sink current straight from the
+ib_fll diode. Each time the pump's sink switch closed, the gate-drain
+capacitance of the 20 sink units kicked ib_fll, the ramp ran faster and
+phase_far tripped at 1023 ps with fb leading against 1155 ps with fb lagging
+at tt (850 ps and 1013 ps at fast). With the pump off, as in lock, the kicks
+are absent and the threshold would have moved. The ramp's mirror gate now sits
+behind 100 kOhm and 0.5 pF, and phase_far is measured with the pump off.
