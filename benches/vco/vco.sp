@@ -4,6 +4,7 @@ munsspll oscillator, loaded tank at one band code and control voltage
 * ------------------------------------------------------------------------------
 @HEADER@
 @CELLS@
+.options method=trap
 
 * ==============================================================================
 * Supplies and bias
@@ -13,11 +14,13 @@ vvdda    vdda    0  {vdd}
 vvddd    vddd    0  {vdd}
 vvss     vss     0  0
 
-* each bias output is a 50 uA pmos mirror from vdda
-iibvco   vdda  ib_vco   50u
-iibsspd  vdda  ib_sspd  50u
-iibcml   vdda  ib_cml   50u
-iibdiv   vdda  ib_div   50u
+xbias    ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_comp vdda vss  bias
+
+* the SSDLL, FLL pump and comparators are not here, so their mirrors end in a drain
+* at about the nmos diode voltage those blocks hold
+rdll     ib_dll   0  10k
+rfll     ib_fll   0  10k
+rcomp    ib_comp  0  10k
 
 * ==============================================================================
 * Controls
@@ -45,8 +48,12 @@ xcoil    tankp tankn vddvco  coil
 xvco     tankp tankn vctrl band0 band1 band2 band3 band_slow ib_vco vddvco vss  vco
 @HOLD@
 
-* start near full swing, the coil's current sets the kick
-.ic v(tankp)={vdd+0.025} v(tankn)={vdd-0.025}
+* The kick sets the coil's current and so the first swing. The bias nodes start at
+* the means of a settled run nearby, because from their operating point the
+* envelope overshoots and takes about 20 ns to come back.
+.param kick=0.025 s_vbias=0 s_ib=0 s_tail=0 s_basep=0 s_basen=0 s_vctrl=0
+.ic v(tankp)={vdd+kick} v(tankn)={vdd-kick}
+@START@
 
 * ==============================================================================
 * Loads
@@ -75,7 +82,7 @@ cdiv16   div16  0  5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) i(vvddvco)
+save v(tankp) v(tankn) v(xvco.basep) v(xvco.basen) v(xvco.vbias) v(ib_vco) v(xvco.tail) v(vctrl) i(vvddvco)
 @RUNS@
 .endc
 .end
