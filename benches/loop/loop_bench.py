@@ -278,6 +278,7 @@ def main():
                         help="settling run with only these cells on transistors, for swap runs")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--name", default="loop")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     options = parser.parse_args()
 
     corner = Corner(options.name, CELLS)
@@ -321,7 +322,7 @@ def main():
     settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_")
     whole = Loop(corner, list(CELLS), tag="transistor_")
     vdd = corner.vdd
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(max(1, options.jobs)) as pool:
         first = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
         second = pool.submit(whole.align, tokens, threshold, 0.0)
         settle_tref, _ = first.result()
