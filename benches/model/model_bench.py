@@ -68,10 +68,10 @@ FAR_LAG       = 1.5e-9
 FAR_RUN = """* phase_far threshold from the ramp behind a one-sided pulse longer than it
 alterparam fb_lag = @LAG@
 reset
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
-meas tran either_rise when v(xfll.either)=@HALF@ rise=1 td=@FROM@
-meas tran either_fall when v(xfll.either)=@HALF@ fall=1 td=@FROM@
-meas tran far_rise when v(xfll.far)=@HALF@ rise=1 td=@FROM@
+tran @TSTEP@ @FAR_STOP@ 0 @TSTEP@
+meas tran either_rise when v(xfll.either)=@HALF@ rise=1 td=@SECOND@
+meas tran either_fall when v(xfll.either)=@HALF@ fall=1 td=$&either_rise
+meas tran far_rise when v(xfll.far)=@HALF@ rise=1 td=$&either_rise
 echo RESULT far $&either_rise $&either_fall $&far_rise"""
 
 # shares of the slow step at which its curve is sampled
@@ -319,6 +319,15 @@ class Sampler:
         self.tokens["SERVO"] = f".ic v(xsspd.vw)={end:.5f}"
         return end
 
+    def reached(self, duty, stop):
+        """Edges that a run of this length shows: the two reference rises, pulse A, the falls."""
+        names = ["ref_rise", "ref_in_rise"]
+        if stop >= FIRST_EDGE + 1.5e-9:
+            names += ["pulse_rise"]
+        if stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9:
+            names += ["pulse_fall", "ref_in_fall", "ref_fall"]
+        return names
+
     def simulate(self, runs):
         """Charge into vcp over the first reference period and the edge times of each run."""
         self.count += 1
@@ -331,12 +340,11 @@ class Sampler:
             if stop >= FIRST_EDGE + REF_PERIOD:
                 lines += [f"meas tran charge integ i(vvcp) from={FIRST_EDGE:.4e} to={FIRST_EDGE + REF_PERIOD:.4e}",
                           f"echo RESULT charge_{index} $&charge"]
+            measured = self.reached(duty, stop)
             for name, node, sense in self.edges:
-                if sense == "fall" and stop < FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9:
-                    continue
-                lines.append(f"meas tran {name} when {node}={self.half:.4f} {sense}=1 td={FIRST_EDGE - 0.1e-9:.4e}")
-            measured = [name for name, _, sense in self.edges
-                        if sense == "rise" or stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9]
+                if name in measured:
+                    lines.append(f"meas tran {name} when {node}={self.half:.4f} {sense}=1 "
+                                 f"td={FIRST_EDGE - 0.1e-9:.4e}")
             lines.append(f"echo RESULT edges_{index} " + " ".join(f"$&{name}" for name in measured))
         text = simulate(self.corner, SAMPLER, dict(self.tokens, RUNS="\n".join(lines)), f"sampler{self.count}")
         found = results(text)
@@ -346,8 +354,9 @@ class Sampler:
             rows = found.get(f"edges_{index}")
             if not rows or len(rows) != 1:
                 raise ValueError(f"sampler run {index} gave no edges")
-            names = [name for name, _, sense in self.edges
-                     if sense == "rise" or stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9]
+            names = self.reached(duty, stop)
+            if len(rows[0]) != len(names):
+                raise ValueError(f"sampler run {index} gave {len(rows[0])} edges, not {len(names)}")
             out.append((charge, dict(zip(names, rows[0]))))
         return out, found
 
@@ -465,7 +474,12 @@ def helper_fits(corner, vctrl):
     nodes = {name: name for name in ("up", "dn", "ref_in", "fll_en", "vcp", "fll_active", "phase_far",
                                      "ib_fll", "vddd", "vdda", "vss")}
     ports = subcircuit_ports(corner, "fll_pump")
-    far = FAR_RUN.replace("@LAG@", f"{FAR_LAG:.4e}") if "phase_far" in ports else ""
+    # the pulse of the first edge can run past the window's start, so the second edge is taken
+    far = ""
+    if "phase_far" in ports:
+        far = FAR_RUN.replace("@LAG@", f"{FAR_LAG:.4e}").replace(
+            "@SECOND@", f"{FIRST_EDGE + REF_PERIOD - 0.2e-9:.4e}").replace(
+            "@FAR_STOP@", f"{FIRST_EDGE + REF_PERIOD + FAR_LAG + 1.5e-9:.4e}")
     tokens = {
         "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}", "VCP": f"{vctrl:.4f}",
         "FLL": instance(corner, "xfll", "fll_pump", nodes), "FAR": far,
@@ -487,6 +501,8 @@ def helper_fits(corner, vctrl):
     if far:
         # the ramp's delay behind the one-sided pulse, less the pulse's shortfall against the lag
         either_rise, either_fall, far_rise = one(found, "far", 3)
+        if not either_rise < far_rise < either_fall:
+            raise ValueError(f"phase_far edges out of order: {either_rise}, {far_rise}, {either_fall}")
         values["phase_far"] = FAR_LAG - (either_fall - either_rise) + (far_rise - either_rise)
     up_width, down_width = one(found, "pfd_pulse", 2)
     values["pfd_min_pulse"] = min(up_width, down_width)
