@@ -42,7 +42,7 @@ module munsspll_logic (
   localparam logic [9:0]  SEARCH_LIMIT_LONG  = 10'd257;
 
   localparam logic [7:0]  QUIET_REF_CYCLES   = 8'd180;  // 720 ns
-  localparam logic [7:0]  ACQUIRE_TIMEOUT    = 8'd188;  // 1.504 us
+  localparam logic [7:0]  ACQUIRE_TIMEOUT    = 8'd255;  // 2.04 us, age saturates here
   localparam logic [6:0]  ACQUIRE_HOLD       = 7'd13;   // 104 ns
   localparam logic [1:0]  CORRECTIONS_MAX    = 2'd2;
   localparam logic [15:0] CORRECTION_WAIT    = 16'd63;  // 504 ns
@@ -253,7 +253,7 @@ module munsspll_logic (
           band       <= 4'b1000;
           search_bit <= 2'd3;
         end
-        if (state != ACQUIRE) blank_count <= 16'd0;
+        blank_count  <= (state == ACQUIRE) ? CORRECTION_WAIT : 16'd0;
         if (state == LOCKED)  track_limit <= 1'b0;
 
       end else begin
@@ -306,9 +306,10 @@ module munsspll_logic (
                 state_last       <= NONE;
               end
 
-            // The comparators lag vctrl through their RC, so they are ignored
-            // for a while after a correction to avoid a second step on the
-            // same excursion.
+            // The comparators lag vctrl through their RC, and the FLL's first
+            // cycles from an arbitrary fb phase can swing vctrl to a rail, so
+            // they are ignored for a while after every entry to avoid a step
+            // the wrong way or a second step on the same excursion.
             end else if (band_override || blank_count != 16'd0) begin
               hold_high <= 7'd0;
               hold_low  <= 7'd0;

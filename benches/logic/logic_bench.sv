@@ -40,6 +40,7 @@ module logic_bench;
   // bounds in clk_ctrl cycles
   localparam int LOCK_BOUND    = 625;   // 5 us, the specification's lock time
   localparam int RELOCK_BOUND  = 375;   // 3 us, ACQUIRE time-out, handover and check
+  localparam int ACQUIRE_TIMEOUT = 255; // 2.04 us
   localparam int LOSS_BOUND    = 12;    // eight reference cycles and the synchroniser
   localparam int BLANK_DEFAULT = 31250; // 250 us
   localparam int TRACK_HOLD    = 125;   // 1 us
@@ -264,17 +265,31 @@ module logic_bench;
           $sformatf("lock %b, %0d slips in 250 cycles", lock, model.slips - slips));
   endtask
 
+  // fb edge minus the reference edge nearest to it, in seconds
+  task automatic fb_position(output real position);
+    realtime ref_time, fb_time;
+    @(posedge model.ref_in) ref_time = $realtime;
+    @(posedge fb) fb_time = $realtime;
+    position = (fb_time - ref_time) * 1e-9;
+    if (position > model.ref_period / 2) position -= model.ref_period;
+  endtask
+
   // fb resting 30 ps beyond the dead zone and 600 ps late, then 600 ps
   // early, in LOCKED (parameter files with fll_dead_zone 200 ps and 450 ps)
   task automatic case_dead_zone_edge();
     int waited, active;
     real offsets [0:2];
+    real rest;
     logic [15:0] value;
     offsets[0] = model.fll_dead_zone + 30e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
     release_reset();
     cold_lock(waited);
+
+    // The FLL hands over with fb anywhere inside its dead zone, so each
+    // offset is taken from where fb rests after lock.
+    fb_position(rest);
     for (int k = 0; k < 3; k++) begin
-      model.fb_offset = offsets[k];
+      model.fb_offset = offsets[k] - rest;
       active = 0;
       for (int i = 0; i < 400; i++) begin
         @(posedge clk_ctrl);
@@ -487,7 +502,8 @@ module logic_bench;
     apb_read(STATUS, value);
     apb_read(ACQUIRED, failures);
     check("two_timeouts", waited >= 0 && value[13:12] == 2 && failures[3:2] == 2 && band == 2 &&
-                          cycle - entered[ACQUIRE] >= 2 * 188 && cycle - entered[ACQUIRE] <= 2 * 188 + 12,
+                          cycle - entered[ACQUIRE] >= 2 * ACQUIRE_TIMEOUT &&
+                          cycle - entered[ACQUIRE] <= 2 * ACQUIRE_TIMEOUT + 12,
           $sformatf("state %0d, cause %0d, %0d failed acquisitions, FAIL %0d cycles after ACQUIRE, band %0d",
                     dut.state, value[13:12], failures[3:2], cycle - entered[ACQUIRE], band));
 
