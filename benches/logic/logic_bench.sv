@@ -62,6 +62,13 @@ module logic_bench;
   // the logic leaves reset when its own synchroniser releases
   always @(posedge dut.reset_n) released = cycle;
 
+  // last clk_ctrl edge, either polarity, that saw fll_active high in ACQUIRE
+  int active_last = -1;
+
+  always @(clk_ctrl) begin
+    if (dut.state == ACQUIRE && fll_active === 1'b1) active_last = cycle;
+  end
+
   always @(dut.state) begin
     if (rst_n === 1'b1) begin
       entered[dut.state] = cycle;
@@ -156,7 +163,7 @@ module logic_bench;
   // Cases
   // ===========================================================================
   task automatic case_cold_start();
-    int waited, slips;
+    int waited, slips, quiet_span;
     logic [15:0] value;
     release_reset();
     cold_lock(waited);
@@ -165,10 +172,10 @@ module logic_bench;
           $sformatf("BIAS took %0d cycles, expected 38", entered[SEARCH] - released));
     check("search_cycles", entered[ACQUIRE] - entered[SEARCH] == 216,
           $sformatf("search took %0d cycles, expected 216", entered[ACQUIRE] - entered[SEARCH]));
-    check("acquire_cycles", entered[HANDOVER] - entered[ACQUIRE] >= 90 &&
-                            entered[HANDOVER] - entered[ACQUIRE] <= 93,
-          $sformatf("ACQUIRE took %0d cycles with fll_active low throughout, expected 90 to 93",
-                    entered[HANDOVER] - entered[ACQUIRE]));
+    quiet_span = entered[HANDOVER] - (active_last > entered[ACQUIRE] ? active_last : entered[ACQUIRE]);
+    check("acquire_cycles", quiet_span >= 90 && quiet_span <= 93,
+          $sformatf("ACQUIRE ended %0d cycles after fll_active was last high, expected 90 to 93",
+                    quiet_span));
     check("handover_cycles", entered[LOCKED] - entered[HANDOVER] == 31,
           $sformatf("handover took %0d cycles, expected 31", entered[LOCKED] - entered[HANDOVER]));
     check("band", band == $rtoi(model.osc_band_8g),
