@@ -107,10 +107,15 @@ module munsspll_bench;
   // ==========================================================================
   // Lock time
   // ==========================================================================
+  // +start_cycles moves fb by that many oscillator cycles against the
+  // reference before reset release
   task automatic lock_scenario();
-    int lock_cycles;
+    int lock_cycles, start_cycles;
     real release_time;
     need_logic();
+    if (!$value$plusargs("start_cycles=%d", start_cycles)) start_cycles = 0;
+    if (start_cycles < 0) $fatal(1, "start_cycles %0d is negative", start_cycles);
+    model.phase_kick(start_cycles);
     reset_and_lock(lock_cycles, release_time);
     if (lock_cycles < 0)
       $fatal(1, "no lock within %0d reference cycles, fail flag %b", LOCK_LIMIT, fail);

@@ -16,6 +16,9 @@ PROGRAM = "munsspll_bench.vvp"
 # the model's oscillator over the last 16 reference cycles before lock
 LOCK_FREQUENCY_PPM = 100.0
 
+# fb start phases against the reference in the lock-time run
+START_PHASES = 4
+
 FIGURE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
 
 
@@ -100,17 +103,36 @@ def _need(figures, *names):
     return [figures[name] for name in names]
 
 
-def lock_time(params, folder):
-    """Microseconds from reset release to the logic's lock.
+def lock_times(params, folder, phases=START_PHASES):
+    """Microseconds from reset release to the logic's lock, one a start phase.
 
-    The model's oscillator must run at ratio times the reference at that time.
+    fb starts k * ratio / phases oscillator cycles away from the reference for
+    k = 0 to phases - 1, because a start with fb aligned to the reference spares
+    the FLL its phase transient and gives the shortest lock. The model's
+    oscillator must run at ratio times the reference at every lock.
     """
+    if int(phases) != phases or phases < 1:
+        raise ValueError("phases must be a positive count")
     values = parameter_file.read(params)
     target = values["ratio"] / values["ref_period"]
-    time_us, frequency = _need(_run(params, folder, "lock"), "lock_time_us", "lock_frequency_hz")
-    if abs(frequency - target) > target * LOCK_FREQUENCY_PPM * 1e-6:
-        raise ModelError(f"lock at {frequency:.1f} Hz, not {target:.1f} Hz")
-    return time_us
+    ratio = int(values["ratio"])
+    if ratio % phases:
+        raise ValueError(f"phases {phases} does not divide the ratio {ratio}")
+    times = []
+    for k in range(phases):
+        start = k * ratio // phases
+        figures = _run(params, folder, "lock", [f"+start_cycles={start}"])
+        time_us, frequency = _need(figures, "lock_time_us", "lock_frequency_hz")
+        if abs(frequency - target) > target * LOCK_FREQUENCY_PPM * 1e-6:
+            raise ModelError(f"lock at {frequency:.1f} Hz, not {target:.1f} Hz, "
+                             f"fb started {start} cycles off")
+        times.append(time_us)
+    return times
+
+
+def lock_time(params, folder, phases=START_PHASES):
+    """Worst lock time (us) over the start phases of lock_times."""
+    return max(lock_times(params, folder, phases))
 
 
 def ramp(params, folder):

@@ -127,8 +127,9 @@ def test_step_first_cycle_known(model_only):
 
 
 def test_step_follows_detector_gain(model_only, tmp_path):
-    halved = edited(tmp_path, replace={f"pd_gain_{duty}": f"{7.5e-6 * scale:.6g}"
-                                       for duty, scale in ((45, 0.98), (50, 1.0), (55, 1.02))})
+    values = parameter_file.read(TYPICAL)
+    halved = edited(tmp_path, replace={f"pd_gain_{duty}": f"{values[f'pd_gain_{duty}'] / 2:.6g}"
+                                       for duty in (45, 50, 55)})
     full = sv_model.step(TYPICAL, model_only, cycles_before=8, cycles_after=4)
     half = sv_model.step(halved, model_only, cycles_before=8, cycles_after=4)
     assert (full[0] - full[1]) / (half[0] - half[1]) == pytest.approx(2.0, rel=0.01)
@@ -203,7 +204,37 @@ def test_slow_step_follows_measured_curve(model_only):
 # ==============================================================================
 
 def test_lock_with_typical_file(with_logic):
-    assert 0 < sv_model.lock_time(TYPICAL, with_logic) < 40
+    times = sv_model.lock_times(TYPICAL, with_logic)
+    assert len(times) == sv_model.START_PHASES
+    assert all(3.0 < time < 5.0 for time in times)
+    assert len(set(times)) > 1
+
+
+@pytest.mark.parametrize("order", [[4.1, 3.9, 4.0, 3.8], [3.8, 4.0, 3.9, 4.1]])
+def test_lock_time_takes_the_worst_phase(monkeypatch, order):
+    starts = []
+    values = iter(order)
+
+    def run(params, folder, scenario, options=()):
+        starts.append(options[0])
+        return {"lock_time_us": next(values), "lock_frequency_hz": 8.0e9, "done": 1}
+
+    monkeypatch.setattr(sv_model, "_run", run)
+    assert sv_model.lock_time(TYPICAL, "unused") == 4.1
+    assert starts == [f"+start_cycles={k}" for k in (0, 8, 16, 24)]
+
+
+def test_lock_at_the_wrong_frequency_raises(monkeypatch):
+    monkeypatch.setattr(sv_model, "_run", lambda *args: {"lock_time_us": 4.0,
+                                                         "lock_frequency_hz": 8.01e9, "done": 1})
+    with pytest.raises(sv_model.ModelError):
+        sv_model.lock_time(TYPICAL, "unused")
+
+
+@pytest.mark.parametrize("phases", [0, 3, 2.5])
+def test_lock_phases_must_divide_the_ratio(with_logic, phases):
+    with pytest.raises(ValueError):
+        sv_model.lock_times(TYPICAL, with_logic, phases)
 
 
 # ==============================================================================
