@@ -215,7 +215,18 @@ The failures below were found while closing the loop.
        current of the fitted swing, and start the oscillator's bias nodes at the fitted
        run's settled means where the oscillator bench gives them. The alignment run
        reports the free tank frequency and swing of the transistor deck before the first
-       reference edge, against the fit.
+       fb edge, against the fit.
+   * - I-12
+     - With that start the free tank of the all-transistor deck at tt ran at 7.9905 GHz
+       with a one-side peak of 0.512 V over the nanosecond before the first fb edge (0.9 to
+       1.9 ns into the alignment run), 9.8 MHz below the fitted 8.0004 GHz at the same
+       vctrl (0.758 V), so the reference walks about 4.9 ps a reference cycle against it.
+       The envelope was still falling there, so part of the offset may be the swing's.
+     - The analog top puts an estimated 4 fF of wire load on each tank node, which the
+       oscillator bench does not have. 2 fF of differential load on the 720 fF tank lowers
+       8 GHz by 11 MHz.
+     - Open. The oscillator bench must carry the analog top's tank wire loads, so that the
+       fit and the loop deck see one tank.
 
 4. Two-run form
 ===============
