@@ -40,7 +40,7 @@ entered afresh on the next clock edge, with its timers cleared.
    * - ACQUIRE
      - 2
      - fll_en asserted until fll_active has been low for 180 reference cycles
-     - time-out 188 (1.504 us)
+     - time-out 255 (2.04 us)
    * - HANDOVER
      - 3
      - ss_en asserted, fll_en kept for the first 16 cycles
@@ -101,9 +101,10 @@ synchronised to clk_ctrl, decoded and added, and a window count is the differenc
 
 ACQUIRE ends when fll_active has stayed low for 180 reference cycles in a row. A comparator
 held tripped for 13 cycles (104 ns) steps the band one cell toward it (comp_hi up, comp_lo
-down) and restarts ACQUIRE, at most twice in one acquisition. After such a step the comparators
-are ignored for 63 cycles (504 ns), because they lag vctrl through their RC and would otherwise
-step the band a second time on the same excursion. A comparator held tripped while the band is
+down) and restarts ACQUIRE, at most twice in one acquisition. The comparators are ignored for
+63 cycles (504 ns) after every entry to ACQUIRE, because they lag vctrl through their RC. The
+FLL's first cycles from an arbitrary fb phase can take vctrl to a rail, and a step after a
+correction would otherwise be repeated on the same excursion. A comparator held tripped while the band is
 already at that end sends the sequencer to FAIL.
 
 A time-out, or a harmonic check that fails before lock is asserted, counts as a failed
@@ -353,8 +354,9 @@ table below, with the parameter file each one uses.
      - Checks
    * - cold_start
      - typical
-     - lock within 625 cycles of reset release; BIAS 38, SEARCH 216, ACQUIRE 90 to 93 and
-       HANDOVER 31 cycles; band 8; no slip in the next 250 cycles; controls and registers
+     - lock within 625 cycles of reset release; BIAS 38, SEARCH 216 and
+       HANDOVER 31 cycles; ACQUIRE ends 90 to 93 cycles after fll_active was last high; band
+       8; no slip in the next 250 cycles; controls and registers
    * - cold_start_phase
      - typical
      - as cold_start with fb started 2 ns (16 oscillator cycles) away from the reference;
@@ -372,8 +374,9 @@ table below, with the parameter file each one uses.
        10 MHz; lock within 625 cycles; no slip in the next 250 cycles
    * - dead_zone_edge
      - dead zone 200 ps
-     - fb resting 230 ps late, 600 ps late and 600 ps early in LOCKED for 400 cycles each;
-       fll_active high in at least 360 of them, no loss counted
+     - fb moved from where it rests after lock to 230 ps late, 600 ps late and 600 ps
+       early in LOCKED for 400 cycles each; fll_active high in at least 360 of them, no loss
+       counted
    * - dead_zone_edge_slow
      - dead zone 450 ps
      - as dead_zone_edge with fb resting 480 ps late first
@@ -426,9 +429,8 @@ as the table below shows for a hand run of the bench on each patched copy.
      - every case, Yosys clean
    * - logic_quiet_count
      - ACQUIRE ends after 18 quiet reference cycles
-     - cold_start (ACQUIRE took 10 cycles), dead_zone_60mhz (a handover with more than
-       10 MHz), forced_loss (loss counts)
+     - cold_start (ACQUIRE ended 12 cycles after fll_active was last high)
    * - logic_band_reset
      - band register left out of reset
-     - reset_unknowns 4, one Yosys warning, every case but no_band
+     - reset_unknowns 4, one Yosys warning
 

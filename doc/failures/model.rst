@@ -79,3 +79,12 @@ model figure from nominal values, not from a corner's block simulations.
        PFD or blank the comparators at the start of ACQUIRE, lower the FLL pump
        current or add damping, and size the ACQUIRE timeout to two corrections and
        the quiet count.
+
+       Since then the comparators are ignored for 63 cycles after every entry to
+       ACQUIRE, the ACQUIRE time-out is 255 cycles and the nominal file holds the
+       measured typical blocks with the FLL pump at 2 mA (the logic failures,
+       section 5). The PFD cannot be cleared, because the transistor PFD has no
+       input for it. With that file the lock scenario gives 4.07 us, the worst of
+       four fb start phases (4.07, 3.90, 3.96 and 4.02 us), and 4.09 us with the
+       450 ps dead zone. The ramp scenario locks at -40 C and gives no loss, no
+       slip and one band step. The osc_offset sweep above was not run again.
