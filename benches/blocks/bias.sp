@@ -3,19 +3,21 @@
 * bias.sp   block testbench of the bias reference
 *-------------------------------------------------------------------------------
 
-* corner (tt; slow is mos_ss hbt_wcs res_wcs cap_wcs 1.14 V 125 C,
-* fast is mos_ff hbt_bcs res_bcs cap_bcs 1.26 V -40 C)
+*--- corner --------------------------------------------------------------------
+* A hand run at another corner replaces this section with that corner's header.
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib   hbt_typ
-.lib cornerRES.lib   res_typ
-.lib cornerCAP.lib   cap_typ
-.param supply = 1.2
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
+.param vdd=1.2
 
 .include build/netlist/bias.spice
 
 * supply ramp, 1 us
-Vdd vdda 0 pwl 0 0 1u {supply}
+Vdd vdda 0 pwl 0 0 1u {vdd}
 
 * device under test
 Xbias ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_comp vdda 0 bias

@@ -3,27 +3,47 @@
 * cml_buffer.sp    swing, current and input load of cml_buffer
 *******************************************************************************
 
+*--- corner --------------------------------------------------------------------
+* A hand run at another corner replaces this section with that corner's header
+* and the tank swing below with the corner's (0.33 V slow and at ss, 1.14 V,
+* -40 C, 0.50 V tt, 0.61 V fast, one side peak from the oscillator fit).
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+.param swing = 0.50
+
+.include build/netlist/bias.spice
 .include build/netlist/cml_buffer.spice
 
-.param supply = 1.2
 .param fin    = 8.0e9
-.param amp    = 0.6
 .param rtank  = 150
 .param cload  = 150f
-.temp 27
 
 *--- supplies and bias ---------------------------------------------------------
-Vdda  vdda 0 {supply}
-Ibias vdda ib_cml 50u
+Vdda  vdda 0 {vdd}
+Xbias ib_vco ib_sspd ib_dll ib_cmlsource ib_div ib_fll ib_comp vdda 0 bias
+Vbiasmeter ib_cmlsource ib_cml 0
+
+* unused outputs end in diodes like their blocks' own
+.subckt receiver pin
+XMN pin pin 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+Xr1 ib_vco  receiver
+Xr2 ib_sspd receiver
+Xr3 ib_dll  receiver
+Xr4 ib_div  receiver
+Xr5 ib_fll  receiver
+Xr6 ib_comp receiver
 
 *--- tank source ---------------------------------------------------------------
 * Sine behind the tank's parallel resistance per side (Q 11, 0.55 nH at 8 GHz).
-Vinp  tankp 0 sin(1.2 {amp} {fin})
-Vinn  tankn 0 sin(1.2 {-amp} {fin})
+Vinp  tankp 0 sin({vdd} {swing} {fin})
+Vinn  tankn 0 sin({vdd} {-swing} {fin})
 Rinp  tankp inp {rtank}
 Rinn  tankn inn {rtank}
 
@@ -54,6 +74,7 @@ foreach freq 7.2e9 8.0e9 8.8e9
   * supply current and bias pin voltage
   meas tran idda avg i(Vdda) from=$&tstart to=$&tstop
   meas tran vbias avg v(ib_cml) from=$&tstart to=$&tstop
+  meas tran ibias avg i(Vbiasmeter) from=$&tstart to=$&tstop
 
   * input capacitance per side from the fundamental of pin current and voltage
   let tend = tstart + 8/$freq

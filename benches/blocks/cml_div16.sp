@@ -3,29 +3,50 @@
 * cml_div16.sp    divide ratio, output, delay and load of cml_div16
 *******************************************************************************
 
+*--- corner --------------------------------------------------------------------
+* A hand run at another corner replaces this section with that corner's header
+* and the tank swing below with the corner's (0.33 V slow and at ss, 1.14 V,
+* -40 C, 0.50 V tt, 0.61 V fast, one side peak from the oscillator fit).
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+.param swing = 0.50
+
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/netlist/bias.spice
 .include build/netlist/cml_div16.spice
 .include build/netlist/cmos_div2.spice
 
-.param supply = 1.2
 .param fin    = 8.0e9
-.param amp    = 0.6
 .param rtank  = 150
-.temp 27
 
 *--- supplies and bias ---------------------------------------------------------
-Vddd  vddd  0 {supply}
-Vload vload 0 {supply}
-Ibias vddd  ib_div 50u
+Vddd  vddd  0 {vdd}
+Vdda  vdda  0 {vdd}
+Vload vload 0 {vdd}
+Xbias ib_vco ib_sspd ib_dll ib_cml ib_divsource ib_fll ib_comp vdda 0 bias
+Vbiasmeter ib_divsource ib_div 0
+
+* unused outputs end in diodes like their blocks' own
+.subckt receiver pin
+XMN pin pin 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+Xr1 ib_vco  receiver
+Xr2 ib_sspd receiver
+Xr3 ib_dll  receiver
+Xr4 ib_cml  receiver
+Xr5 ib_fll  receiver
+Xr6 ib_comp receiver
 
 *--- tank source ---------------------------------------------------------------
 * Sine behind the tank's parallel resistance per side (Q 11, 0.55 nH at 8 GHz).
-Vinp  tankp 0 sin(1.2 {amp} {fin})
-Vinn  tankn 0 sin(1.2 {-amp} {fin})
+Vinp  tankp 0 sin({vdd} {swing} {fin})
+Vinn  tankn 0 sin({vdd} {-swing} {fin})
 Rinp  tankp inp {rtank}
 Rinn  tankn inn {rtank}
 
@@ -56,7 +77,8 @@ foreach freq 7.2e9 8.0e9 8.8e9
   meas tran outhigh max v(out) from=$&tstart to=$&tstop
   meas tran outlow min v(out) from=$&tstart to=$&tstop
 
-  * delay, back from the out rising edge along the clocking edges
+  * slave swings, peak to peak differential, and delay back from the out
+  * rising edge along the clocking edges
   * Each stage toggles when its clock (the previous slave output) falls. Each
   * search opens half a period of that clock before the later edge.
   let d4 = v(xdut.s4p) - v(xdut.s4n)
@@ -64,6 +86,11 @@ foreach freq 7.2e9 8.0e9 8.8e9
   let d2 = v(xdut.s2p) - v(xdut.s2n)
   let d1 = v(xdut.s1p) - v(xdut.s1n)
   let din = v(inp) - v(inn)
+  meas tran swing1 pp d1 from=$&tstart to=$&tstop
+  meas tran swing2 pp d2 from=$&tstart to=$&tstop
+  meas tran swing3 pp d3 from=$&tstart to=$&tstop
+  meas tran swing4 pp d4 from=$&tstart to=$&tstop
+  print swing1 swing2 swing3 swing4
   let w4 = rise1 - 8/$freq
   meas tran t4 when d4=0 rise=1 td=$&w4
   let w3 = t4 - 4/$freq
@@ -82,6 +109,10 @@ foreach freq 7.2e9 8.0e9 8.8e9
   * supply current and bias pin voltage
   meas tran iddd avg i(Vddd) from=$&tstart to=$&tstop
   meas tran vbias avg v(ib_div) from=$&tstart to=$&tstop
+  meas tran ibias avg i(Vbiasmeter) from=$&tstart to=$&tstop
+  let iddd_ma = -iddd*1e3
+  let ibias_ua = ibias*1e6
+  print iddd_ma ibias_ua vbias
 
   * input capacitance per side from the fundamental of pin current and voltage
   let tend = tstart + 16/$freq

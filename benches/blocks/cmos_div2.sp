@@ -2,24 +2,34 @@ cmos_div2 block testbench, division at 500 MHz
 * ------------------------------------------------------------------------------
 * cmos_div2.sp   divide-by-2 function, delay, current and preset
 * ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Corner
+* ==============================================================================
+* A hand run at another corner replaces this section with that corner's header.
+* The divider takes no bias current.
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/netlist/cmos_div2.spice
 
-.param preset=1.2
-.temp 27
+.param preset=1
 
 * ==============================================================================
 * Supply and 500 MHz input
 * ==============================================================================
 * The input comes from a kit buffer, standing in for the CMOS output of the
 * CML divider.
-vddd    vddd  0  1.2
-vdiv    vdiv  0  1.2
-vsource source 0 pulse(0 1.2 1n 50p 50p 0.95n 2n)
+vddd    vddd  0  {vdd}
+vdiv    vdiv  0  {vdd}
+vsource source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 xdrive  in  source  vddd 0 sg13g2_buf_2
 
 * ==============================================================================
@@ -27,12 +37,12 @@ xdrive  in  source  vddd 0 sg13g2_buf_2
 * ==============================================================================
 xdiv  in out vdiv 0 cmos_div2
 xload loadq loadqn out vddd vddd vddd 0 sg13g2_dfrbp_1
-.ic v(xdiv.xflop.net5)={preset}
+.ic v(xdiv.xflop.net5)={preset*vdd}
 
 .control
 set num_threads=1
 option method=trap
-foreach level 1.2 0
+foreach level 1 0
   alterparam preset = $level
   reset
   tran 5p 21n

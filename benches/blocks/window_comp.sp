@@ -2,19 +2,41 @@ window_comp block testbench, thresholds by a slow vctrl ramp
 * ------------------------------------------------------------------------------
 * window_comp.sp   comparator thresholds, hysteresis, current and kickback
 * ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Corner
+* ==============================================================================
+* A hand run at another corner replaces this section with that corner's header.
 .lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include build/netlist/window_comp.spice
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
+.param vdd=1.2
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/netlist/bias.spice
+.include build/netlist/window_comp.spice
 
 * ==============================================================================
 * Supplies and bias
 * ==============================================================================
-vdda   vdda   0  1.2
-ibias  vdda   ib_comp  50u
+vdda   vdda   0  {vdd}
+xbias  ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_compsource vdda 0  bias
+vbiasmeter  ib_compsource  ib_comp  0
+
+* unused outputs end in diodes like their blocks' own
+.subckt receiver pin
+XMN pin pin 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+xr1  ib_vco   receiver
+xr2  ib_sspd  receiver
+xr3  ib_dll   receiver
+xr4  ib_cml   receiver
+xr5  ib_div   receiver
+xr6  ib_fll   receiver
 
 * ==============================================================================
 * vctrl ramp through the loop filter's R3 and C3
@@ -36,7 +58,9 @@ set num_threads=1
 option method=trap
 op
 let current = -i(vdda)
-echo "vdda current at vctrl 0.1 V, 50 uA bias input included: $&current"
+let bias = i(vbiasmeter)
+echo "bias current into ib_comp: $&bias"
+echo "vdda current at vctrl 0.1 V, whole bias cell included: $&current"
 tran 10n 86u
 meas tran hiset find v(vctrl) when v(comp_hi)=0.6 rise=1
 meas tran hiclear find v(vctrl) when v(comp_hi)=0.6 fall=1
@@ -65,6 +89,6 @@ meas tran supplymax max i(vdda) from=2u to=84u
 meas tran supplymin min i(vdda) from=2u to=84u
 let drawnleast = -supplymax
 let drawnmost = -supplymin
-echo "vdda current over the ramp, bias input included: $&drawnleast to $&drawnmost"
+echo "vdda current over the ramp, whole bias cell included: $&drawnleast to $&drawnmost"
 .endc
 .end
