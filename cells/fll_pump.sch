@@ -59,7 +59,7 @@ C {lab_pin.sym} -80 470 0 1 {name=l23 lab=ib_fll}
 C {lab_pin.sym} -120 500 0 0 {name=l24 lab=ib_fll}
 C {lab_pin.sym} -80 530 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} -80 500 0 1 {name=l26 lab=vss}
-T {ib_fll diode, unit of the 1:20 sink mirror, L 0.3 um for matching} -50 490 0 0 0.2 0.2 {}
+T {ib_fll diode, unit of the 1:31 sink mirror, L 0.3 um for matching} -50 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MNleg l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l27 lab=legdrain}
 C {lab_pin.sym} 80 500 0 0 {name=l28 lab=ib_fll}
@@ -77,19 +77,19 @@ C {lab_pin.sym} 120 -470 0 1 {name=l35 lab=pbias}
 C {lab_pin.sym} 80 -500 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 120 -530 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 120 -500 0 1 {name=l38 lab=vdda}
-T {PMOS diode, unit of the 1:20 source mirror} 150 -510 0 0 0.2 0.2 {}
+T {PMOS diode, unit of the 1:31 source mirror} 150 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -570 0 1 {name=l39 lab=pbias}
 C {lab_pin.sym} 280 -600 0 0 {name=l40 lab=fll_en}
 C {lab_pin.sym} 320 -630 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 320 -600 0 1 {name=l42 lab=vdda}
 T {holds the source off when disabled} 350 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPsource l=0.3u w=8u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPsource l=0.3u w=8u ng=1 m=31 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l43 lab=psource}
 C {lab_pin.sym} 480 -300 0 0 {name=l44 lab=pbias}
 C {lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 520 -300 0 1 {name=l46 lab=vdda}
-T {20 units give 1 mA, about 0.85 mA left at vcp 0.9 V} 550 -310 0 0 0.2 0.2 {}
+T {31 units give 1 mA from the lowest bias, 32 uA at ss, 1.14 V, -40 C} 550 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPswitch l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 1 {name=l47 lab=vcp}
 C {lab_pin.sym} 480 -100 0 0 {name=l48 lab=upswitch_b}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 480 100 0 0 {name=l52 lab=dnswitch}
 C {lab_pin.sym} 520 130 0 1 {name=l53 lab=nsink}
 C {lab_pin.sym} 520 100 0 1 {name=l54 lab=vss}
 T {four 5 um fingers, about 50 mV drop at 1 mA} 550 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNsink l=0.3u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNsink l=0.3u w=4u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l55 lab=nsink}
 C {lab_pin.sym} 480 300 0 0 {name=l56 lab=ib_fll}
 C {lab_pin.sym} 520 330 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l58 lab=vss}
-T {20 units give 1 mA, about 0.88 mA left at vcp 0.3 V} 550 290 0 0 0.2 0.2 {}
+T {31 units, matched to the source} 550 290 0 0 0.2 0.2 {}
 T {flags, latched once a reference cycle} -1400 1000 0 0 0.35 0.35 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1300 1150 0 0 {name=xsample VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -1340 1150 0 0 {name=l1001 lab=ref_in}
@@ -161,10 +161,10 @@ C {lab_pin.sym} -1020 1700 0 0 {name=l1032 lab=rampbias}
 C {lab_pin.sym} -980 1730 0 1 {name=l1033 lab=vss}
 C {lab_pin.sym} -980 1700 0 1 {name=l1034 lab=vss}
 T {1:1 with the ib_fll diode, so the delay follows the cap over the bias} -1060 1770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -800 1500 0 0 {name=Cramp model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -800 1500 0 0 {name=Cramp model=cap_cmim w=5.6u l=5.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -800 1470 0 0 {name=l1035 lab=ramp}
 C {lab_pin.sym} -800 1530 0 0 {name=l1036 lab=vss}
-T {54 fF, trips the inverter about 1 ns into a pulse} -860 1570 0 0 0.2 0.2 {}
+T {47 fF, trips the inverter about 1 ns into a pulse at tt, under 1.5 ns at the lowest bias} -860 1570 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -600 1500 0 0 {name=xfardetect VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -640 1500 0 0 {name=l1037 lab=ramp}
 C {lab_pin.sym} -560 1500 0 1 {name=l1038 lab=far}

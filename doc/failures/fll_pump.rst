@@ -68,3 +68,28 @@ phase_far tripped at 1023 ps with fb leading against 1155 ps with fb lagging
 at tt (850 ps and 1013 ps at fast). With the pump off, as in lock, the kicks
 are absent and the threshold would have moved. The ramp's mirror gate now sits
 behind 100 kOhm and 0.5 pF, and phase_far is measured with the pump off.
+
+7. Pump current at the lowest bias
+==================================
+
+The pump mirrors took 20 units of ib_fll, so the pump fell from 1.0 mA at
+50 uA to 0.65 mA at the bias cell's 32.3 uA at ss, 1.14 V, -40 C. Both mirrors
+now take 31 units. With its bias from the bias cell, the fll_pump testbench at
+ss, 1.14 V, -40 C gives 618 fC a cycle for a 1200 ps error with fb lagging and
+678 fC with fb leading, against 705 fC and 699 fC from the 20-unit pump at tt.
+The switches keep their 40 um and 20 um. The dead zone and fll_active
+thresholds in entry 5 were measured with 20 units. With 31 units only the
+sweep at ss, 1.14 V, -40 C has been run, where fll_active follows the charge
+at every error of the sweep.
+
+8. phase_far at the lowest bias
+===============================
+
+The ramp current follows the bias, so the phase_far threshold grows as the
+bias falls. With a 54 fF ramp capacitor the testbench gave 1043 ps and
+1074 ps at tt, 1186 ps and 1155 ps at slow and 911 ps and 921 ps at fast (fb
+lagging and leading, pump off). The capacitor was cut to 47 fF, which gives
+952 ps and 982 ps at tt, 1175 ps and 1064 ps at slow and 830 ps and 840 ps at
+fast. At ss, 1.14 V, -40 C the threshold is still 1724 ps and 1734 ps, above
+the 1.5 ns aimed at, and this case stays open. A threshold that holds there
+needs a delay that does not follow the bias current.
