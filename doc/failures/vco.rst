@@ -68,6 +68,31 @@ ngspice with the development loads of section 3.
      - Each run starts with ``reset`` before its ``alter`` lines, and a point now
        gives the same frequency wherever it stands in a deck.
 
+   * - V-13
+     - Every point was taken at 2.5 ns while the envelope was still moving. In a
+       28 ns run at tt, 27 C (band 8, 0.70 V) the envelope rose to 0.99 V
+       differential peak at 1.5 ns and fell to 0.871 V at 28 ns, and the frequency
+       went from 7.983 GHz at 2.5 ns to 8.001 GHz, 18 MHz higher.
+     - The tail mirror is slow. From the operating point the tail node and the gate
+       of M2 (ib_vco, 120 fingers behind the diode M1) move for about 20 ns. With an
+       ideal 6 mA tail in place of the mirror the envelope settled within 1.5 ns.
+       Runs without the loads, without HBT self-heating or without the varactor's
+       substrate network kept the slow decay.
+     - Each run is extended in chunks of four cycles (0.5 ns) until the envelope
+       moves less than 0.15% and vctrl less than 0.5 mV from one chunk to the next,
+       at most 40 chunks, and a run that has not settled fails the bench. The bias
+       nodes (vbias, ib_vco, tail, bases, vctrl) start at the whole-cycle means of
+       the nearest settled run, and the kick is scaled to that run's swing. Section 3
+       gives the settling times.
+
+   * - V-14
+     - The bench fed ib_vco, ib_sspd, ib_cml and ib_div from ideal 50 uA sources.
+     - The loop takes these currents from the constant-gm cell, whose output moves
+       with the corner.
+     - The bench carries the bias cell, and the outputs that feed blocks outside the
+       bench end in 10 kOhm. At tt, -40 C the oscillator's supply current is 4.57 mA,
+       against 6.67 mA with the ideal sources.
+
 2. Open failures
 ================
 
@@ -90,31 +115,47 @@ run that gave it.
        about 0.19 GHz above the top band. The least overlap is 30% (ss, 1.14 V, -40 C).
    * - V-7
      - The HBTs saturate at the peaks of the swing.
-     - The tank is voltage limited at every corner. From 3 ns runs at the top of the
-       control range, the base-collector voltage reaches 0.91 V and the
-       collector-emitter voltage falls to 0.10 V (ff, 1.26 V, -40 C, band 15), and
-       0.66 V and 0.29 V at tt. At ss, 1.14 V and 125 C in band 0 the swing is
-       1.08 V peak-to-peak differential with 0.27 V across the base-collector
-       junction. Halving the coupling capacitors gained only 0.05 to 0.08 V. A
-       smaller tail current or amplitude control is needed before the phase noise
-       estimate.
+     - The bench prints the most forward base-collector voltage over the cycle at the
+       8.0 GHz point (hbt_vbc_max_v) and over all its runs (hbt_vbc_worst_v). The
+       HBT counts as out of saturation below 0.4 V. A DC sweep of npn13G2 (Nx=4,
+       6 mA from the emitter) loses 0.1% of the emitter current to the
+       base-collector junction at 0.55 V and 1% at 0.7 V at 125 C, so 0.4 V keeps
+       0.15 V below that onset. The settled runs give 0.63 V at the 8.0 GHz point
+       and 0.80 V at worst (tt, -40 C), with the figures of the other corners in
+       section 3. At the 8.0 GHz point (tt, -40 C) the base sits at 1.077 V with
+       0.334 V of swing (0.78 of the opposite collector's 0.427 V) and the collector
+       at 1.198 V. Reaching 0.4 V needs 0.23 V less, for example a coupling ratio
+       near 0.4 (smaller C1 and C2, or a capacitor from each base to vss) with the
+       base bias 70 mV lower, which keeps the tail node near 0.27 V. No repair has
+       been simulated yet, and a change must keep the range rows and the swing and
+       gain figures at every corner and both temperature ends.
    * - V-8
-     - The testbench exceeds its CPU budget.
-     - The bench makes 42 oscillator runs of about 9 s each and one drive
-       transient. With the capacitive loads that took 7.6 to 9.9 minutes of one
-       core for each corner and temperature on a machine loaded by other runs, and
-       about 6.5 minutes unloaded at tt (9 s a run). The real cml_div16 toggles
-       in every run and will add to this.
+     - The testbench exceeds its CPU budget of about 15 core-minutes.
+     - A bench run makes 48 settled oscillator runs and one drive transient. At
+       tt, -40 C it took 35.0 minutes of processor time (run_minutes) and 24.6 minutes
+       of wall time with two workers on a machine loaded by other runs. The first
+       run settles from the operating point in 25 chunks; the others start from a
+       settled neighbour and take 3 to 17 chunks (median 7), plus about 5 s of
+       operating point each. A faster tail mirror (V-13) would let every run settle
+       in two or three chunks.
    * - V-9
      - The oscillator gain at 8.0 GHz spreads far beyond the 15% that the loop
        budget gives it.
-     - The bench gives 207 MHz/V at tt and -40 C and 421 MHz/V at tt and 125 C, and
-       203 to 421 MHz/V over the six sign-off cases. The varactor's capacitance
-       against vctrl is S-shaped, and the tank swing that smears it runs from 1.1 V peak-to-peak differential (ss, 125 C)
-       to 3.0 V (ff, -40 C). A second varactor section biased 0.25 to 0.3 V lower
-       through a cap_cmim widened the curve but left 197 to 473 MHz/V across the
-       corners in the 0.35 to 0.95 V window, so it was not taken. Amplitude control of
-       the tail would narrow the spread of both the gain and the HBT headroom (V-7).
+     - The first runs, taken at 2.5 ns with ideal bias, gave 207 MHz/V at tt and
+       -40 C and 421 MHz/V at tt and 125 C, and 203 to 421 MHz/V over the six
+       sign-off cases. The settled runs give 391 MHz/V at tt, -40 C, with the other
+       corners in section 3. The varactor's capacitance against vctrl is S-shaped,
+       and the tank swing smears it. A second varactor section biased 0.25 to 0.3 V
+       lower through a cap_cmim widened the curve but left 197 to 473 MHz/V across
+       the corners in the 0.35 to 0.95 V window, so it was not taken.
+   * - V-15
+     - The product of swing and gain is not flat over the control window.
+     - At tt, -40 C the gain at the 8.0 GHz band runs from 100 MHz/V at 0.3 V through
+       400 MHz/V at 0.6 V to 281 MHz/V at 0.9 V, while the one-side swing only rises
+       from 0.388 to 0.481 V. Swing times gain goes from 39 to 169 MHz, a spread of
+       63% about its centre, against the 10% that the loop budget allows over the
+       window and the corners. The larger swing does not make up for the varactor's
+       steep middle, so the varactor's curve must be flattened over 0.3 to 0.9 V.
    * - V-10
      - A slow step that switches a cell on takes far longer than one that switches
        it off.
@@ -129,12 +170,170 @@ run that gave it.
 3. Runs
 =======
 
-The figures above come from ``benches/vco/vco_bench.py`` run by hand with
-SIGNOFF_HEADER set to the kit's corner sections and SIGNOFF_NETLIST holding
-build/netlist/coil.spice, build/netlist/vco.spice and a capacitive stand-in for the
-loads. The stand-in puts 20 fF on each tank side for the two samplers and 15 fF each
-for cml_buffer and cml_div16, so every figure is schematic with estimated loads until
-the real cells are netlisted. The table below lists the bench's figures for each run.
+3.1 Settled runs
+----------------
+
+The settled figures come from ``benches/vco/vco_bench.py --jobs 2`` (tt) and
+``--jobs 1`` (fast and slow), run by hand with SIGNOFF_HEADER set to the kit's
+corner sections as signoff writes them and SIGNOFF_NETLIST holding the schematic
+netlists of coil, vco, sspd, cml_buffer, cml_div16 and bias. Every figure is
+schematic, with the bias cell and the real loads. The slow corner is ss, 1.14 V with
+res, cap and hbt at wcs, and the fast corner ff, 1.26 V at bcs. The table below
+lists the bench's figures for each case that was run. supply_ma of the tt run was
+printed wrong by the bench (vctrl in place of the current) and is recomputed from
+its run files. tt at 125 C, slow at -40 C and fast at 125 C were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 30
+
+   * - Figure
+     - tt, -40 C
+     - slow, 125 C
+   * - fmin_ghz
+     - 7.241
+     - 6.852
+   * - fmax_ghz
+     - 8.858
+     - 8.48
+   * - overlap_pct
+     - 43.86
+     - 48.76
+   * - gain_mhz_per_v
+     - 391.4
+     - 430.8
+   * - band_8g
+     - 8
+     - 12
+   * - vctrl_8g
+     - 0.6385
+     - 0.6207
+   * - f_8g_ghz
+     - 8.00027
+     - 7.99972
+   * - slow_dfdt_mhz_per_us
+     - 7.671
+     - 9.117
+   * - slow_delay_us
+     - 53.91
+     - 50.34
+   * - slow_duration_us
+     - 91.31
+     - 86.74
+   * - supply_ma
+     - 4.565
+     - 6.105
+   * - swing_0_v
+     - 0.3879
+     - 0.3332
+   * - gain_0_mhz_per_v
+     - 99.57
+     - 141.2
+   * - swing_1_v
+     - 0.39
+     - 0.3337
+   * - gain_1_mhz_per_v
+     - 143.1
+     - 177.2
+   * - swing_2_v
+     - 0.3948
+     - 0.3369
+   * - gain_2_mhz_per_v
+     - 254.9
+     - 269
+   * - swing_3_v
+     - 0.4069
+     - 0.3426
+   * - gain_3_mhz_per_v
+     - 363.9
+     - 373.6
+   * - swing_4_v
+     - 0.4222
+     - 0.3516
+   * - gain_4_mhz_per_v
+     - 400.4
+     - 434.5
+   * - swing_5_v
+     - 0.438
+     - 0.3626
+   * - gain_5_mhz_per_v
+     - 384.6
+     - 437.7
+   * - swing_6_v
+     - 0.4529
+     - 0.3739
+   * - gain_6_mhz_per_v
+     - 343.5
+     - 408.9
+   * - swing_7_v
+     - 0.4681
+     - 0.3851
+   * - gain_7_mhz_per_v
+     - 297.2
+     - 367.6
+   * - swing_8_v
+     - 0.4808
+     - 0.394
+   * - gain_8_mhz_per_v
+     - 280.5
+     - 345.9
+   * - swing_gain_mid_mhz
+     - 103.8
+     - 102.9
+   * - swing_gain_spread_pct
+     - 62.8
+     - 54.27
+   * - swing_8g_v
+     - 0.4242
+     - 0.3531
+   * - hbt_vbc_max_v
+     - 0.6294
+     - 0.3965
+   * - hbt_vbc_margin_v
+     - -0.2294
+     - 0.003504
+   * - hbt_vbc_worst_v
+     - 0.8026
+     - 0.5294
+   * - settle_first_ns
+     - 12.5
+     - 2
+   * - settle_chunks_max
+     - 16
+     - 12
+   * - run_minutes
+     - 34.97
+     - 31.18
+
+The table below gives how long the envelope takes to settle from the operating
+point (the first run, code 0 at 0.2 V) and from a settled neighbour, in chunks of
+0.5 ns, under the rule of V-13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Case
+     - From the operating point
+     - From a neighbour
+     - Median
+   * - tt, -40 C
+     - 25 chunks (12.5 ns)
+     - 2 to 17 chunks
+     - 7 chunks
+   * - slow, 125 C
+     - 4 chunks (2 ns)
+     - 3 to 17 chunks
+     - 6 chunks
+
+3.2 First runs
+--------------
+
+The figures of the first runs came from 2.5 ns runs with ideal 50 uA bias, with
+SIGNOFF_NETLIST holding coil.spice, vco.spice and a capacitive stand-in for the
+loads (20 fF on each tank side for the two samplers and 15 fF each for cml_buffer
+and cml_div16). They are kept for the earlier cases that cite them, and the settled
+figures above replace them.
 
 .. list-table::
    :header-rows: 1

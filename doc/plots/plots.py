@@ -2,8 +2,10 @@
 # ------------------------------------------------------------------------------
 # plots.py   datasheet plots from the typical hand runs
 # ------------------------------------------------------------------------------
-"""Writes the PNG plots beside this file from the run folders of `signoff run` at tt:
-the vco bench at -40 and 125 C and the loop bench."""
+"""Writes the PNG plots beside this file from the run folders of `signoff run`, or of
+hand runs laid out the same way (--runs): the vco bench at each corner at -40 and
+125 C and the loop bench at tt."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -23,24 +25,45 @@ from meas.waveform import read_wrdata  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
-def tuning():
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for temp, colour in (("-40", "tab:blue"), ("125", "tab:red")):
-        table = np.loadtxt(RUNS / f"vco/tt_temp_{temp}/tuning.csv", delimiter=",", skiprows=1)
+def tuning(runs):
+    folders = sorted(folder for folder in (runs / "vco").glob("*_temp_*") if (folder / "tuning.csv").exists())
+    if not folders:
+        raise FileNotFoundError(f"no vco run with tuning.csv under {runs / 'vco'}")
+    figure, (bands, window) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for folder, colour in zip(folders, plt.rcParams["axes.prop_cycle"].by_key()["color"]):
+        label = folder.name.replace("_temp_", ", ") + " C"
+        table = np.loadtxt(folder / "tuning.csv", delimiter=",", skiprows=1)
         for index, (code, low, high) in enumerate(table):
-            axes.plot([0.2, 1.0], [low / 1e9, high / 1e9], color=colour, linewidth=0.8,
-                      label=f"{temp} C" if index == 0 else None)
-    axes.axhspan(7.8, 8.2, color="tab:green", alpha=0.15, label="7.8 to 8.2 GHz")
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Loaded VCO, 16 bands at both ends of vctrl, tt, schematic", fontsize=9)
-    axes.legend(loc="upper left", fontsize=8)
+            bands.plot([0.2, folder_vdd(folder) - 0.2], [low / 1e9, high / 1e9], color=colour,
+                       linewidth=0.8, label=label if index == 0 else None)
+
+        # swing times gain at the nine points
+        vctrl, _, swing, gain = np.loadtxt(folder / "window.csv", delimiter=",", skiprows=1, unpack=True)
+        window.plot(vctrl, swing * gain / 1e6, ".-", color=colour, linewidth=0.8, markersize=4, label=label)
+    bands.axhspan(7.8, 8.2, color="tab:green", alpha=0.15, label="7.8 to 8.2 GHz")
+    bands.set_xlabel("vctrl (V)")
+    bands.set_ylabel("frequency (GHz)")
+    bands.set_title("16 bands at both ends of vctrl", fontsize=9)
+    bands.legend(loc="upper left", fontsize=7)
+    window.set_xlabel("vctrl (V)")
+    window.set_ylabel("swing x gain (MHz)")
+    window.set_title("Nine points at the 8.0 GHz band", fontsize=9)
+    window.legend(fontsize=7)
+    figure.suptitle("Loaded VCO, settled envelope, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "tuning.png")
 
 
-def lock_transient():
-    data = read_wrdata(RUNS / "loop/tt/settle_settle.dat")
+def folder_vdd(folder):
+    """Supply of a run folder, from the .param vdd line of its header."""
+    for line in (folder / "header.spice").read_text().splitlines():
+        if line.lower().startswith(".param vdd="):
+            return float(line.split("=")[1])
+    raise ValueError(f"{folder / 'header.spice'} sets no vdd")
+
+
+def lock_transient(runs):
+    data = read_wrdata(runs / "loop/tt/settle_settle.dat")
     t = data["time"]
     edges, error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], 0.6)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
@@ -59,5 +82,9 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    tuning()
-    lock_transient()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder laid out as signoff's spec runs")
+    parser.add_argument("plots", nargs="*", default=["tuning", "lock_transient"])
+    options = parser.parse_args()
+    for name in options.plots:
+        {"tuning": tuning, "lock_transient": lock_transient}[name](options.runs)
