@@ -211,11 +211,13 @@ The failures below were found while closing the loop.
      - The transistor oscillator started from a fixed 25 mV tank offset and from the
        operating point of its bias nodes, so its swing, and with it its frequency, was not
        the fitted one. The fit itself was taken 2.5 ns after the same start.
-     - The check runs size the tank offset so that the coil current at t = 0 is the peak
-       current of the fitted swing, and start the oscillator's bias nodes at the fitted
-       run's settled means where the oscillator bench gives them. The alignment run
-       reports the free tank frequency and swing of the transistor deck before the first
-       fb edge, against the fit.
+     - Open. The check runs size the tank offset so that the coil current at t = 0 is the
+       peak current of the fitted swing, and start the oscillator's bias nodes at the fitted
+       run's settled means where the oscillator bench gives them (its committed version
+       does not yet). The alignment run reports the free tank frequency and swing of the
+       transistor deck before the first fb edge, against the fit. With the offset alone
+       the tt check runs of section 6 still fail, because the fit is taken before the
+       envelope settles.
    * - I-12
      - With that start the free tank of the all-transistor deck at tt ran at 7.9905 GHz
        with a one-side peak of 0.512 V over the nanosecond before the first fb edge (0.9 to
@@ -259,3 +261,54 @@ transistor trajectory is the phase error at each reference edge after the step (
 point minus the nearest tank rising crossing), less its mean over cycles 32 to 48. The model
 takes the same step with the corner's parameter file, and ``step_error_pct`` is the largest
 difference of the two trajectories in any reference cycle, in percent of the step.
+
+6. Results
+==========
+
+The table below gives the figures of the loop bench at tt with the logic through d_cosim,
+from the schematic netlists of commit a176a84 with the loop deck of commit 1f61e12 (KLU). The
+oscillator fit comes from the committed oscillator bench, whose fit is taken 2.5 ns after the
+start. The check runs are all transistors, each ten reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Fitted band, vctrl, frequency, gain
+     - 8, 0.758 V, 8.0004 GHz, 284 MHz/V
+     - oscillator bench runs inside the loop bench
+   * - Fitted one-side swing
+     - 0.496 V
+     - oscillator bench, 1.5 to 2.5 ns
+   * - Tank envelope, differential peak, start to end
+     - 1.031 to 0.889 V (late), 1.031 to 0.889 V (early)
+     - check runs
+   * - Phase error (tank crossing minus ref edge), first to last
+     - -18.0 to -59.6 ps (late), 12.7 to -55.3 ps (early)
+     - check runs
+   * - vctrl, start to end
+     - 0.758 to 0.724 V (late), 0.758 to 0.712 V (early)
+     - check runs
+   * - Oscillator cycles per reference cycle
+     - 32 in 17 cycles, 33 in the late run's last cycle
+     - check runs
+   * - Correction of the right sign
+     - 0 (the runs crossed over)
+     - check runs
+   * - Supply power
+     - 19.3 mW
+     - late check run, last 8 cycles, not locked
+   * - Output reference spur
+     - -49.1 dBc
+     - late check run, last 8 cycles, not locked
+   * - Run time
+     - 44 minutes each, with the machine loaded to about 10 runs on 8 cores
+     - check runs
+
+The tank ran about 6 ps a reference cycle ahead of the reference once its envelope had
+settled, although vctrl had already fallen by 35 to 46 mV, so the settled oscillator of the
+loop deck runs about 20 MHz above the fit at the fitted vctrl. The check runs therefore fail
+at tt until the fit is taken at a settled envelope.
