@@ -266,7 +266,7 @@ difference of the two trajectories in any reference cycle, in percent of the ste
 ==========
 
 The table below gives the figures of the loop bench at tt with the logic through d_cosim,
-from the schematic netlists of commit a176a84 with the loop deck of commit 1f61e12 (KLU). The
+from the schematic netlists of commit a176a84 with the loop deck of commit cfdc01d (KLU). The
 oscillator fit comes from the committed oscillator bench, whose fit is taken 2.5 ns after the
 start. The check runs are all transistors, each ten reference cycles.
 
@@ -311,4 +311,6 @@ start. The check runs are all transistors, each ten reference cycles.
 The tank ran about 6 ps a reference cycle ahead of the reference once its envelope had
 settled, although vctrl had already fallen by 35 to 46 mV, so the settled oscillator of the
 loop deck runs about 20 MHz above the fit at the fitted vctrl. The check runs therefore fail
-at tt until the fit is taken at a settled envelope.
+at tt until the fit is taken at a settled envelope. The oscillator bench that fits at a
+settled envelope and keeps the bias-node means for the start landed after these runs and has
+not been run in the loop bench yet. No slow or fast loop run was made with the logic.
