@@ -59,7 +59,7 @@ C {lab_pin.sym} -80 470 0 1 {name=l23 lab=ib_fll}
 C {lab_pin.sym} -120 500 0 0 {name=l24 lab=ib_fll}
 C {lab_pin.sym} -80 530 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} -80 500 0 1 {name=l26 lab=vss}
-T {ib_fll diode, unit of the 1:31 sink mirror, L 0.3 um for matching} -50 490 0 0 0.2 0.2 {}
+T {ib_fll diode, unit of the 1:27 sink mirror, L 0.3 um for matching} -50 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MNleg l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l27 lab=legdrain}
 C {lab_pin.sym} 80 500 0 0 {name=l28 lab=ib_fll}
@@ -77,19 +77,19 @@ C {lab_pin.sym} 120 -470 0 1 {name=l35 lab=pbias}
 C {lab_pin.sym} 80 -500 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 120 -530 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 120 -500 0 1 {name=l38 lab=vdda}
-T {PMOS diode, unit of the 1:31 source mirror} 150 -510 0 0 0.2 0.2 {}
+T {PMOS diode, unit of the 1:27 source mirror} 150 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -570 0 1 {name=l39 lab=pbias}
 C {lab_pin.sym} 280 -600 0 0 {name=l40 lab=fll_en}
 C {lab_pin.sym} 320 -630 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 320 -600 0 1 {name=l42 lab=vdda}
 T {holds the source off when disabled} 350 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPsource l=0.3u w=8u ng=1 m=31 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MPsource l=0.3u w=8u ng=1 m=27 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 1 {name=l43 lab=psource}
 C {lab_pin.sym} 480 -300 0 0 {name=l44 lab=pbias}
 C {lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 520 -300 0 1 {name=l46 lab=vdda}
-T {31 units give 1 mA from the lowest bias, 32 uA at ss, 1.14 V, -40 C} 550 -310 0 0 0.2 0.2 {}
+T {27 units, near 2 mA a pulse at tt and under 2.5 mA at slow, 1.3 mA at the lowest bias} 550 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPswitch l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 1 {name=l47 lab=vcp}
 C {lab_pin.sym} 480 -100 0 0 {name=l48 lab=upswitch_b}
@@ -102,12 +102,12 @@ C {lab_pin.sym} 480 100 0 0 {name=l52 lab=dnswitch}
 C {lab_pin.sym} 520 130 0 1 {name=l53 lab=nsink}
 C {lab_pin.sym} 520 100 0 1 {name=l54 lab=vss}
 T {four 5 um fingers, about 50 mV drop at 1 mA} 550 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNsink l=0.3u w=4u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNsink l=0.3u w=4u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l55 lab=nsink}
 C {lab_pin.sym} 480 300 0 0 {name=l56 lab=ib_fll}
 C {lab_pin.sym} 520 330 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l58 lab=vss}
-T {31 units, matched to the source} 550 290 0 0 0.2 0.2 {}
+T {27 units, matched to the source} 550 290 0 0 0.2 0.2 {}
 T {flags, latched once a reference cycle} -1400 1000 0 0 0.35 0.35 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1300 1150 0 0 {name=xsample VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -1340 1150 0 0 {name=l1001 lab=ref_in}

@@ -73,14 +73,23 @@ behind 100 kOhm and 0.5 pF, and phase_far is measured with the pump off.
 ==================================
 
 The pump mirrors took 20 units of ib_fll, so the pump fell from 1.0 mA at
-50 uA to 0.65 mA at the bias cell's 32.3 uA at ss, 1.14 V, -40 C. Both mirrors
-now take 31 units. With its bias from the bias cell, the fll_pump testbench at
-ss, 1.14 V, -40 C gives 618 fC a cycle for a 1200 ps error with fb lagging and
-678 fC with fb leading, against 705 fC and 699 fC from the 20-unit pump at tt.
-The switches keep their 40 um and 20 um. The dead zone and fll_active
-thresholds in entry 5 were measured with 20 units. With 31 units only the
-sweep at ss, 1.14 V, -40 C has been run, where fll_active follows the charge
-at every error of the sweep.
+50 uA to 0.65 mA at the bias cell's 32.3 uA at ss, 1.14 V, -40 C. The FLL's
+acquisition sets the upper bound. The logic's failure notes give the fastest
+worst-case lock on the model at 2 mA and a time-out of ACQUIRE above 2.5 mA,
+and the model's fit of the 20-unit pump at tt was 1.5 mA. A first cut of 31
+units would have given about 2.7 mA at slow. Both mirrors now take 27 units,
+which would scale that fit to about 2.0 mA at tt, 2.3 mA at slow and 1.3 mA at
+the lowest bias if the charge followed the current. The switches keep their
+40 um and 20 um.
+
+With its bias from the bias cell, the fll_pump testbench gives 726 fC and
+722 fC a cycle for a 1200 ps error (fb lagging and leading) at tt, against
+705 fC and 699 fC from 20 units, and 607 fC and 660 fC at ss, 1.14 V, -40 C,
+against 618 fC and 678 fC from 31 units. The charge follows the current only
+weakly, because 1 mA through R1 of the loop filter (2 kOhm in this testbench)
+would lift vcp by 2 V, so vcp meets the pump's headroom within each pulse. The
+FLL's gain is therefore set by the filter and the supply more than by the
+mirror, and a fit of the model to this testbench will not reach 2 mA.
 
 8. phase_far at the lowest bias
 ===============================
