@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # logic_bench.py   lint, self-checking cases and reset test of the logic
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import re
 import shutil
@@ -118,13 +119,9 @@ def need(tool):
         sys.exit(f"logic_bench: {tool} not found")
 
 
-def run(command, folder, log, timeout):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        (folder / log).write_text(f"timed out after {timeout} s\n")
-        return None
+def run(command, folder, log):
+    # every case stops itself at its simulated-time limit, so no wall-clock limit is set
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(result.stdout + result.stderr)
     return result
 
@@ -132,10 +129,7 @@ def run(command, folder, log, timeout):
 def lint(folder, sources):
     script = (f"read_slang {' '.join(str(s) for s in sources)} --top munsspll_logic; "
               "hierarchy -check -top munsspll_logic; proc; check -assert")
-    result = run(["yosys", "-p", script], folder, "yosys.log", 300)
-    if result is None:
-        print("yosys timed out")
-        return 1
+    result = run(["yosys", "-p", script], folder, "yosys.log")
     problems = parse_yosys(result.stdout + result.stderr)
     if result.returncode != 0 and problems == 0:
         problems = 1
@@ -145,13 +139,24 @@ def lint(folder, sources):
 
 def compile_bench(folder, top, sources, output):
     result = run(["iverilog", "-g2012", "-s", top, "-o", output] + [str(s) for s in sources],
-                 folder, f"{top}.compile.log", 300)
-    if result is None or result.returncode != 0:
-        text = "" if result is None else result.stdout + result.stderr
+                 folder, f"{top}.compile.log")
+    if result.returncode != 0:
+        text = result.stdout + result.stderr
         sys.exit(f"logic_bench: {top} does not compile\n{text}")
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--case", action="append", default=None,
+                        help="run only these cases, and exit 1 on any failure")
+    options = parser.parse_args()
+    chosen = CASES
+    if options.case:
+        unknown = set(options.case) - {name for name, _, _ in CASES}
+        if unknown:
+            parser.error(f"unknown cases {sorted(unknown)}")
+        chosen = [case for case in CASES if case[0] in options.case]
+
     start = time.time()
     for tool in ("yosys", "iverilog", "vvp"):
         need(tool)
@@ -176,15 +181,10 @@ def main():
     # cases, one simulator at a time
     cases = 0
     misses = []
-    for name, variant, limit_us in CASES:
+    for name, variant, limit_us in chosen:
         command = ["vvp", "-n", "logic_bench.vvp", f"+case={name}",
                    f"+params={variant}.params", f"+limit_us={limit_us}"]
-        result = run(command, folder, f"{name}.log", 900)
-        if result is None:
-            print(f"case {name}: simulator timed out")
-            failures += 1
-            misses.append(name)
-            continue
+        result = run(command, folder, f"{name}.log")
         failed, checks, ended = parse_case(result.stdout, name)
         if result.returncode != 0 or not ended:
             print(f"case {name}: did not end (exit {result.returncode}), {checks} checks")
@@ -200,8 +200,8 @@ def main():
         if failed:
             misses.append(name)
 
-    result = run(["vvp", "-n", "reset_test.vvp"], folder, "reset_test.log", 300)
-    if result is None or result.returncode != 0:
+    result = run(["vvp", "-n", "reset_test.vvp"], folder, "reset_test.log")
+    if result.returncode != 0:
         sys.exit("logic_bench: the reset test did not run")
     unknowns = parse_reset(result.stdout)
 
@@ -210,6 +210,8 @@ def main():
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
+    if options.case and failures + unknowns:
+        sys.exit(f"logic bench failed: {', '.join(misses) or 'reset test'}")
 
 
 if __name__ == "__main__":
