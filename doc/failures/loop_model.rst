@@ -1,0 +1,83 @@
+.. ----------------------------------------------------------------------------
+.. loop_model.rst   failures found by the model bench
+.. ----------------------------------------------------------------------------
+
+=======================
+Loop model failures
+=======================
+
+Each entry names the model bench run that showed the failure. The block figures of
+those runs come from the schematic netlists, and the bandwidth and phase margin from
+the numpy loop fed with them.
+
+1. Loop gain collapses at the low comparator threshold
+======================================================
+
+The hand run of ``benches/model/model_bench.py`` at tt (1.2 V, 27 C), on the netlists
+before the sampler width servo and the filter resize, gave a closed-loop bandwidth of
+13.2 MHz and 63.4 degrees at the 8.0 GHz point (0.69 V), but 3.2 MHz and 45.9 degrees at
+45% duty and comp_lo (0.30 V). The oscillator gain on the nine-point curve falls from
+369 MHz/V at 0.69 V to 87 MHz/V at 0.30 V, and the tank swing falls from 0.44 V to
+0.40 V with it, so the product of swing and gain drops from 162 to 35 V·MHz/V. The
+swing does not compensate the gain at this end of the curve. The table below gives the
+product over the window from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - vctrl (V)
+     - gain (MHz/V)
+     - swing (V)
+     - product (V·MHz/V)
+     - bandwidth at 50% (MHz)
+   * - 0.30
+     - 87
+     - 0.403
+     - 35
+     - 3.5
+   * - 0.40
+     - 173
+     - 0.403
+     - 70
+     - 5.9
+   * - 0.50
+     - 298
+     - 0.409
+     - 122
+     - 9.8
+   * - 0.60
+     - 380
+     - 0.423
+     - 161
+     - 13.2
+   * - 0.70
+     - 365
+     - 0.440
+     - 161
+     - 13.2
+   * - 0.80
+     - 327
+     - 0.455
+     - 149
+     - 12.1
+   * - 0.90
+     - 298
+     - 0.470
+     - 140
+     - 11.3
+
+No change was made here. With the pump scaled for 12.0 MHz at the 8.0 GHz point, the
+numpy loop puts the worst case at 9.0 to 13.8 MHz for a window of 0.55 to 0.90 V and at
+7.9 to 13.8 MHz for 0.50 to 0.90 V, at tt and before any corner spread. Either the
+comparator window is narrowed, which shortens the overlap that drift tracking has
+between bands (about 96 MHz a step at band 8), or the varactor is made flatter below
+0.5 V.
+
+2. Detector gain follows the input duty
+=======================================
+
+The same run gave a pump A gain of 10.5, 11.9 and 13.4 uA/rad at 45, 50 and 55% duty
+(at a swing of 0.438 V), a spread of 12% each side, because pulse A ended at the ref_in
+falling edge. The width servo of pulse A that followed is meant to remove it, and the
+later runs of the bench at each corner show what remains.
