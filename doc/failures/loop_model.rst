@@ -74,10 +74,25 @@ comparator window is narrowed, which shortens the overlap that drift tracking ha
 between bands (about 96 MHz a step at band 8), or the varactor is made flatter below
 0.5 V.
 
+The run at the slow corner (ss, 1.14 V, 125 C), on the netlists with the width servo and
+the resized filter, shows the same shape. It gave 9.9 MHz and 64.4 degrees at the 8.0 GHz
+point (0.62 V on band 12) and 3.0 MHz and 49.8 degrees at comp_lo (0.28 V), where the
+gain is 117 MHz/V against 435 MHz/V.
+
 2. Detector gain follows the input duty
 =======================================
 
-The same run gave a pump A gain of 10.5, 11.9 and 13.4 uA/rad at 45, 50 and 55% duty
-(at a swing of 0.438 V), a spread of 12% each side, because pulse A ended at the ref_in
-falling edge. The width servo of pulse A that followed is meant to remove it, and the
-later runs of the bench at each corner show what remains.
+The first typical run gave a pump A gain of 10.5, 11.9 and 13.4 uA/rad at 45, 50 and 55%
+duty (at a swing of 0.438 V), a spread of 12% each side, because pulse A ended at the
+ref_in falling edge. With the width servo of pulse A the slow run gives 9.41, 9.42 and
+9.43 uA/rad, so the duty term of the budget is now below 0.2%.
+
+3. Detector gain per volt of swing falls at the slow corner
+===========================================================
+
+At the fitted swing the slow run gives 9.42 uA/rad at 0.355 V, which is 26.5 uA/rad per
+volt. A typical run of the sampler deck alone on the same netlists (the typical
+oscillator curve taken from the first run) gave 15.9 uA/rad at 0.438 V at 45% duty,
+which is 36.3 uA/rad per volt. The product of detector gain and oscillator gain at the
+8.0 GHz point is therefore 0.70 of typical at slow, below the 0.765 that the 9 to 16 MHz
+window allows, before the comparator window and duty are counted.
