@@ -90,8 +90,9 @@ ngspice with the development loads of section 3.
      - The loop takes these currents from the constant-gm cell, whose output moves
        with the corner.
      - The bench carries the bias cell, and the outputs that feed blocks outside the
-       bench end in 10 kOhm. At tt, -40 C the oscillator's supply current is 4.57 mA,
-       against 6.67 mA with the ideal sources.
+       bench end in 10 kOhm. At tt, -40 C the oscillator's supply current at 8.0 GHz
+       is 4.57 mA, against 6.67 mA in the first runs with ideal sources and estimated
+       loads (section 3.2).
 
 2. Open failures
 ================
@@ -121,30 +122,40 @@ run that gave it.
        6 mA from the emitter) loses 0.1% of the emitter current to the
        base-collector junction at 0.55 V and 1% at 0.7 V at 125 C, so 0.4 V keeps
        0.15 V below that onset. The settled runs give 0.63 V at the 8.0 GHz point
-       and 0.80 V at worst (tt, -40 C), with the figures of the other corners in
-       section 3. At the 8.0 GHz point (tt, -40 C) the base sits at 1.077 V with
+       and 0.80 V at worst (tt, -40 C), 0.74 V and 0.85 V (fast, -40 C), and 0.40 V
+       and 0.53 V (slow, 125 C), with the other figures in section 3. At the 8.0 GHz point (tt, -40 C) the base sits at 1.077 V with
        0.334 V of swing (0.78 of the opposite collector's 0.427 V) and the collector
        at 1.198 V. Reaching 0.4 V needs 0.23 V less, for example a coupling ratio
        near 0.4 (smaller C1 and C2, or a capacitor from each base to vss) with the
-       base bias 70 mV lower, which keeps the tail node near 0.27 V. No repair has
-       been simulated yet, and a change must keep the range rows and the swing and
-       gain figures at every corner and both temperature ends.
+       base bias 70 mV lower, which keeps the tail node near 0.27 V. Two trial
+       netlists were run at tt, -40 C (band 8, 0.6385 V, settled, with a point
+       0.1 V either side for the gain). With C1 and C2 at 5 um and R4 at 6 um the
+       base-collector voltage fell to 0.40 V, the swing to 0.373 V and the gain rose
+       to 464 MHz/V (swing times gain 173 MHz, against 166 MHz as drawn). With C1 and
+       C2 at 4.5 um and R4 at 5 um it fell to 0.335 V, with 0.355 V of swing and
+       478 MHz/V (170 MHz). The second was also started at fast, -40 C (band 4,
+       0.658 V), where it gave 0.438 V, 0.446 V of swing and 385 MHz/V (172 MHz), so
+       it does not yet reach 0.4 V there. cells/vco.sch is unchanged, because a repair must
+       first hold the range rows, the swing and the gain at every corner and both
+       temperature ends.
    * - V-8
      - The testbench exceeds its CPU budget of about 15 core-minutes.
      - A bench run makes 48 settled oscillator runs and one drive transient. At
        tt, -40 C it took 35.0 minutes of processor time (run_minutes) and 24.6 minutes
-       of wall time with two workers on a machine loaded by other runs. The first
-       run settles from the operating point in 25 chunks; the others start from a
-       settled neighbour and take 3 to 17 chunks (median 7), plus about 5 s of
-       operating point each. A faster tail mirror (V-13) would let every run settle
+       of wall time with two workers, 42.9 and 46.3 minutes at fast, -40 C, and 31.2
+       and 34.3 minutes at slow, 125 C, with one worker, on a machine loaded by other
+       runs. The first run settles from
+       the operating point, and the others start from a settled neighbour and take
+       2 to 17 chunks (median 6 to 7), plus about 5 s of operating point each
+       (section 3). A faster tail mirror (V-13) would let every run settle
        in two or three chunks.
    * - V-9
      - The oscillator gain at 8.0 GHz spreads far beyond the 15% that the loop
        budget gives it.
      - The first runs, taken at 2.5 ns with ideal bias, gave 207 MHz/V at tt and
        -40 C and 421 MHz/V at tt and 125 C, and 203 to 421 MHz/V over the six
-       sign-off cases. The settled runs give 391 MHz/V at tt, -40 C, with the other
-       corners in section 3. The varactor's capacitance against vctrl is S-shaped,
+       sign-off cases. The settled runs give 391 MHz/V at tt, -40 C, 258 MHz/V at
+       fast, -40 C and 431 MHz/V at slow, 125 C, with the other figures in section 3. The varactor's capacitance against vctrl is S-shaped,
        and the tank swing smears it. A second varactor section biased 0.25 to 0.3 V
        lower through a cap_cmim widened the curve but left 197 to 473 MHz/V across
        the corners in the 0.35 to 0.95 V window, so it was not taken.
@@ -153,8 +164,11 @@ run that gave it.
      - At tt, -40 C the gain at the 8.0 GHz band runs from 100 MHz/V at 0.3 V through
        400 MHz/V at 0.6 V to 281 MHz/V at 0.9 V, while the one-side swing only rises
        from 0.388 to 0.481 V. Swing times gain goes from 39 to 169 MHz, a spread of
-       63% about its centre, against the 10% that the loop budget allows over the
-       window and the corners. The larger swing does not make up for the varactor's
+       63% about its centre, 58% at fast, -40 C and 54% at slow, 125 C, against the
+       10% that the loop budget allows over the window and the corners. The centre of
+       the product is 104 MHz (tt, -40 C), 87 MHz (fast, -40 C) and 103 MHz (slow,
+       125 C), within 9% between corners, so the compensation holds between corners
+       but not across the window. The larger swing does not make up for the varactor's
        steep middle, so the varactor's curve must be flattened over 0.3 to 0.9 V.
    * - V-10
      - A slow step that switches a cell on takes far longer than one that switches
@@ -181,128 +195,168 @@ schematic, with the bias cell and the real loads. The slow corner is ss, 1.14 V 
 res, cap and hbt at wcs, and the fast corner ff, 1.26 V at bcs. The table below
 lists the bench's figures for each case that was run. supply_ma of the tt run was
 printed wrong by the bench (vctrl in place of the current) and is recomputed from
-its run files. tt at 125 C, slow at -40 C and fast at 125 C were not run.
+its run files, and the tt run predates hbt_vbc_margin_v, which is 0.4 V less
+hbt_vbc_max_v. tt at 125 C, slow at -40 C and fast at 125 C were not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 30 30
+   :widths: 28 20 20 20
 
    * - Figure
      - tt, -40 C
+     - fast, -40 C
      - slow, 125 C
    * - fmin_ghz
      - 7.241
+     - 7.603
      - 6.852
    * - fmax_ghz
      - 8.858
+     - 9.169
      - 8.48
    * - overlap_pct
      - 43.86
+     - 35.49
      - 48.76
    * - gain_mhz_per_v
      - 391.4
+     - 257.6
      - 430.8
    * - band_8g
      - 8
+     - 4
      - 12
    * - vctrl_8g
      - 0.6385
+     - 0.7376
      - 0.6207
    * - f_8g_ghz
      - 8.00027
+     - 8.00131
      - 7.99972
    * - slow_dfdt_mhz_per_us
      - 7.671
+     - 8.808
      - 9.117
    * - slow_delay_us
      - 53.91
+     - 36.91
      - 50.34
    * - slow_duration_us
      - 91.31
+     - 62.71
      - 86.74
    * - supply_ma
      - 4.565
+     - 5.83
      - 6.105
    * - swing_0_v
      - 0.3879
+     - 0.4853
      - 0.3332
    * - gain_0_mhz_per_v
      - 99.57
+     - 75.59
      - 141.2
    * - swing_1_v
      - 0.39
+     - 0.486
      - 0.3337
    * - gain_1_mhz_per_v
      - 143.1
+     - 85.52
      - 177.2
    * - swing_2_v
      - 0.3948
+     - 0.4904
      - 0.3369
    * - gain_2_mhz_per_v
      - 254.9
+     - 137.9
      - 269
    * - swing_3_v
      - 0.4069
+     - 0.4994
      - 0.3426
    * - gain_3_mhz_per_v
      - 363.9
+     - 209.8
      - 373.6
    * - swing_4_v
      - 0.4222
+     - 0.5102
      - 0.3516
    * - gain_4_mhz_per_v
      - 400.4
+     - 250.4
      - 434.5
    * - swing_5_v
      - 0.438
+     - 0.5208
      - 0.3626
    * - gain_5_mhz_per_v
      - 384.6
+     - 264.3
      - 437.7
    * - swing_6_v
      - 0.4529
+     - 0.5319
      - 0.3739
    * - gain_6_mhz_per_v
      - 343.5
+     - 258.9
      - 408.9
    * - swing_7_v
      - 0.4681
+     - 0.5424
      - 0.3851
    * - gain_7_mhz_per_v
      - 297.2
+     - 240.4
      - 367.6
    * - swing_8_v
      - 0.4808
+     - 0.554
      - 0.394
    * - gain_8_mhz_per_v
      - 280.5
+     - 230.1
      - 345.9
    * - swing_gain_mid_mhz
      - 103.8
+     - 87.19
      - 102.9
    * - swing_gain_spread_pct
      - 62.8
+     - 57.92
      - 54.27
    * - swing_8g_v
      - 0.4242
+     - 0.5273
      - 0.3531
    * - hbt_vbc_max_v
      - 0.6294
+     - 0.7447
      - 0.3965
    * - hbt_vbc_margin_v
      - -0.2294
+     - -0.3447
      - 0.003504
    * - hbt_vbc_worst_v
      - 0.8026
+     - 0.8545
      - 0.5294
    * - settle_first_ns
+     - 12.5
      - 12.5
      - 2
    * - settle_chunks_max
      - 16
+     - 13
      - 12
    * - run_minutes
      - 34.97
+     - 42.91
      - 31.18
 
 The table below gives how long the envelope takes to settle from the operating
@@ -321,6 +375,10 @@ point (the first run, code 0 at 0.2 V) and from a settled neighbour, in chunks o
      - 25 chunks (12.5 ns)
      - 2 to 17 chunks
      - 7 chunks
+   * - fast, -40 C
+     - 25 chunks (12.5 ns)
+     - 2 to 13 chunks
+     - 8 chunks
    * - slow, 125 C
      - 4 chunks (2 ns)
      - 3 to 17 chunks
