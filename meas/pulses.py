@@ -36,25 +36,29 @@ def guard_times(t, ref, pulse_a, pulse_b, threshold):
     """Least guard of each pump pulse inside its sampler's hold phase, in seconds.
 
     Sampler A holds while ref is high and pump A runs inside that phase; sampler B
-    holds while ref is low and pump B runs inside that one.
+    holds while ref is low and pump B runs inside that one. With pulse_b None only
+    pump A is judged, for runs in which the SSDLL is held in preset.
     """
     ref_rise = rising_crossings(t, ref, threshold)
     ref_fall = falling_crossings(t, ref, threshold)
     edges = {
         "a_rise": rising_crossings(t, pulse_a, threshold),
         "a_fall": falling_crossings(t, pulse_a, threshold),
-        "b_rise": rising_crossings(t, pulse_b, threshold),
-        "b_fall": falling_crossings(t, pulse_b, threshold),
     }
+    if pulse_b is not None:
+        edges["b_rise"] = rising_crossings(t, pulse_b, threshold)
+        edges["b_fall"] = falling_crossings(t, pulse_b, threshold)
     if ref_rise.size < 2 or ref_fall.size < 2:
         raise ValueError("ref has fewer than two cycles")
     for name, times in edges.items():
         if times.size < 2:
             raise ValueError(f"{name} has fewer than two edges")
 
-    return {
+    guards = {
         "a_start": _phase_guard(edges["a_rise"], ref_rise, ref_fall, forward=False),
         "a_end": _phase_guard(edges["a_fall"], ref_rise, ref_fall, forward=True),
-        "b_start": _phase_guard(edges["b_rise"], ref_fall, ref_rise, forward=False),
-        "b_end": _phase_guard(edges["b_fall"], ref_fall, ref_rise, forward=True),
     }
+    if pulse_b is not None:
+        guards["b_start"] = _phase_guard(edges["b_rise"], ref_fall, ref_rise, forward=False)
+        guards["b_end"] = _phase_guard(edges["b_fall"], ref_fall, ref_rise, forward=True)
+    return guards

@@ -136,6 +136,24 @@ def test_guards_known():
     assert guards["b_end"] == pytest.approx(0.50e-9, abs=3e-12)
 
 
+def test_guards_of_pump_a_alone():
+    t = np.arange(0, 16e-9, STEP)
+    ref = square(t, 4e-9, 2.2e-9, delay=0.0, edge=1e-12)
+    pulse_a = square(t, 4e-9, 1.7e-9, delay=0.15e-9, edge=1e-12)
+    guards = pulses.guard_times(t, ref, pulse_a, None, 0.6)
+    assert sorted(guards) == ["a_end", "a_start"]
+    assert guards["a_start"] == pytest.approx(0.15e-9, abs=3e-12)
+    assert guards["a_end"] == pytest.approx(0.35e-9, abs=3e-12)
+
+
+def test_guards_reject_idle_pump_b():
+    t = np.arange(0, 16e-9, STEP)
+    ref = square(t, 4e-9, 2.2e-9, delay=0.0, edge=1e-12)
+    pulse_a = square(t, 4e-9, 1.7e-9, delay=0.15e-9, edge=1e-12)
+    with pytest.raises(ValueError):
+        pulses.guard_times(t, ref, pulse_a, np.zeros_like(t), 0.6)
+
+
 def test_guard_of_pulse_in_wrong_phase_is_negative():
     t = np.arange(0, 16e-9, STEP)
     ref = square(t, 4e-9, 2.0e-9, delay=0.0, edge=1e-12)

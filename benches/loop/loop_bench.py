@@ -412,8 +412,8 @@ def guard_run(loop, tokens, tref, threshold):
     data, minutes = loop.simulate("guard", dict(
         tokens, REFERENCE=reference(tref, GUARD_CYCLES, vdd, duty=0.55),
         TSTOP=f"{tref + GUARD_CYCLES * REF_PERIOD:.5e}"))
-    guards = pulses.guard_times(data["time"], data["v(x1.ref)"], data["v(x1.xsspd.pulse_a)"],
-                                data["v(x1.xsspd.pulse_b)"], threshold)
+    # the logic holds the SSDLL in preset until lock, so pump B does not run here
+    guards = pulses.guard_times(data["time"], data["v(x1.ref)"], data["v(x1.xsspd.pulse_a)"], None, threshold)
     results = {f"guard_{key}_ps": value * 1e12 for key, value in guards.items()}
     results["guard_run_minutes"] = minutes
     return results
