@@ -229,6 +229,12 @@ The failures below were found while closing the loop.
        8 GHz by 11 MHz.
      - Open. The oscillator bench must carry the analog top's tank wire loads, so that the
        fit and the loop deck see one tank.
+   * - I-13
+     - The guard run at 55% duty found no pump B pulse, and the bench stopped on it.
+     - The logic holds the SSDLL in preset from HANDOVER until it reports lock, which comes
+       after the six guard cycles and after the 80 settling cycles too.
+     - The guard run judges pump A alone. Pump B's guards need a run that starts the logic
+       in LOCKED, which is not built.
 
 4. Two-run form
 ===============
