@@ -56,7 +56,7 @@ gate load had also widened the dead zone, from 313 ps to 360 ps with fb
 lagging at tt. The flag gate now has its own copy of the exclusive gates and
 delays, so the pump's nets keep their load, and its dn side passes one more
 kit buffer. fll_active then sits 14 to 28 ps beyond the dead zone on each side
-at tt and slow.
+at tt and slow, and 5 to 9 ps beyond it at fast.
 
 6. phase_far moved by the pump's switching
 ==========================================
@@ -89,7 +89,10 @@ against 618 fC and 678 fC from 31 units. The charge follows the current only
 weakly, because 1 mA through R1 of the loop filter (2 kOhm in this testbench)
 would lift vcp by 2 V, so vcp meets the pump's headroom within each pulse. The
 FLL's gain is therefore set by the filter and the supply more than by the
-mirror, and a fit of the model to this testbench will not reach 2 mA.
+mirror, and a fit of the model to this testbench will not reach 2 mA. With
+27 units the dead zone and fll_active thresholds at tt and fast are those of
+entry 5 to within the 2.3 ps step of the bisection, while slow has not been
+rerun.
 
 8. phase_far at the lowest bias
 ===============================
