@@ -127,3 +127,122 @@ table below gives what this project holds for each.
      - The ramp bench must count oscillator cycles against 32 a reference cycle, and the
        phase monitor must flag a lasting one-period shift of fb from its phase at lock.
      - Model ramp bench and logic, not yet built.
+
+3. Review of the first closed loop and of the third plan
+========================================================
+
+The first closed loop was read as a design review, with three block benches rerun at the
+loop's own operating point, and the revised plan was read again by hand calculation. The table
+below gives each fault with the fix taken in this project and the test or run that covers it.
+A cover whose figure is not met names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - K_PD was measured on a 0.8 V tank, while the loop's own tank swings 0.33 to 0.61 V a
+       side, so the loop gain was 0.47 to 0.68 of the design and the bandwidth under 9 MHz.
+     - high
+     - The sspd block bench and the model bench drive the samplers at the swing fitted at the
+       corner, with the reference through the real ref_buffer and dll_delay and the bias from
+       the bias cell. Pump A runs at 100 uA and the loop filter is resized (R1 1.47 kOhm,
+       C1 60 pF, C2 1.64 pF).
+     - bandwidth and phase_margin rows of the model bench at every corner, from K_PD measured
+       at the fitted swing.
+   * - DR-10
+     - The oscillator gain spreads 2.2 to 1 over temperature, and a swing regulator would
+       pass it into the loop gain.
+     - high
+     - No swing regulator. The vco bench settles every point and prints swing and gain at nine
+       points over 0.3 to 0.9 V at the 8 GHz band, with the spread of their product.
+     - vco bench figures swing_K_v, gain_K_mhz_per_v and swing_gain_spread_pct at every corner
+       and both temperature ends; the model's worst bandwidth over the comparator window.
+   * - DR-11
+     - The dump nodes returned their charge to vcp and vdll through 200 kOhm.
+     - high
+     - Each dump node is held at its output's voltage by a unity-gain buffer, with no
+       resistive return.
+     - benches/blocks/sspd_dump.sp at tt, slow and fast: charge outside the pulse under 1% of
+       the pulse's charge for pump A and under 2.3% for pump B (schematic).
+   * - DR-12
+     - The SSDLL locks the falling edge 6 to 7 ps late.
+     - high
+     - Not mended yet.
+     - dll_edge row of the sspd bench with mismatch, not built yet (pending).
+   * - DR-13
+     - The logic could not time raw up and dn, and a 1 ns rule tripped on the PFD's own reset
+       pulse.
+     - high
+     - fll_pump latches fll_active and phase_far once a reference cycle from gates on
+       up-and-not-dn and dn-and-not-up, and the analog top exports them in place of up and dn.
+     - fll_pump block bench at tt, slow and fast; logic bench cases dead_zone_edge and
+       forced_loss.
+   * - DR-14
+     - The bias cell gives 32 to 59 uA, while the block benches used an ideal 50 uA.
+     - medium
+     - Block benches take their bias from the bias cell. The CML divider and the FLL pump are
+       sized for the lowest current.
+     - Block benches of cml_div16 and fll_pump at ss, 1.14 V, -40 C; the loop deck carries the
+       bias cell at every corner.
+   * - DR-15
+     - No loop at slow, and a slip at fast.
+     - high
+     - The loop deck is solved with KLU, the oscillator fit is taken at a settled envelope, and
+       the check runs start with the oscillator swinging at its fitted amplitude.
+     - lock_every_corner row of the loop bench.
+   * - DR-16
+     - A slow band step takes up to 200 us, against 10 us of blanking.
+     - high
+     - The logic holds band_slow in LOCKED and blanks the comparators for a register value of
+       250 us by default. The model takes the measured gate-to-frequency curve.
+     - Logic bench case drift (a listed miss, see the pending list); ramp_lock_losses of the
+       model bench.
+   * - DR-17
+     - Pulse A's charge followed the input duty by 12.5% over 45 to 55%.
+     - medium
+     - Pulse A's width is held at a quarter of the reference period by a servo in sspd.
+     - sspd block bench: pulse A's window moves 0.5 to 1.4% over duty at each corner
+       (schematic); the model's worst bandwidth over 45 and 55% duty.
+   * - DR-18
+     - CI time grows past its limit.
+     - medium
+     - The settling run carries the phase step, the benches print their run minutes and the
+       budget is counted in core-minutes.
+     - run_minutes of each bench and CI's wall time in the README.
+   * - DR-19
+     - Loss of lock on the dead zone's edge flagged a good lock.
+     - high
+     - Loss of lock is judged on phase_far, above 1 ns; fll_active only ends ACQUIRE.
+     - Logic bench case dead_zone_edge, with fb resting past the dead zone at both ends of the
+       dead-zone range; ramp_lock_losses.
+   * - DR-20
+     - ACQUIRE could end with 60 MHz of frequency error.
+     - high
+     - ACQUIRE ends after 180 quiet reference cycles. The comparators are ignored for 504 ns
+       after every entry to ACQUIRE, and the time-out is 2.04 us.
+     - Logic bench case dead_zone_60mhz; lock_time row at every corner.
+   * - DR-21
+     - A swing regulator's reference would follow the bias current.
+     - high
+     - No swing regulator for loop gain.
+     - The model's bandwidth at every corner and the vco bench's swing at both temperature
+       ends.
+   * - DR-22
+     - A pulse width made of gate delays spreads 2.25 to 1 over the corners.
+     - high
+     - The quarter-period servo of DR-17 replaces the gate-delay width. Its window still moves
+       +11% and -9% over the corners (0.949, 1.054 and 0.860 ns at tt, slow and fast), against
+       6%, so the corner spread stays open.
+     - sspd block bench at every corner; the model's bandwidth rows.
+   * - DR-23
+     - The CPU budget was three to five times low.
+     - high
+     - Benches start from settled states found by short runs, the dump return and the pump
+       offsets are checked by short block runs, and each bench prints its minutes.
+     - run_minutes of each bench and CI's wall time in the README.

@@ -231,19 +231,16 @@ def fitted_models(corner, fit):
 # ==============================================================================
 
 def model_part(corner, params_path=None):
-    """Block fits and model figures at the corner; returns the parameter file."""
+    """Block fits and model figures at the corner; the parameter file and the lines to print."""
     if params_path is not None:
-        print(f"note: model figures not run, hand parameter file {params_path}")
-        return Path(params_path)
+        return Path(params_path), [f"note: model figures not run, hand parameter file {params_path}"]
     from benches.model import model_bench
 
     path, found = model_bench.run(corner)
     notes = found.pop("notes", [])
-    for key, value in found.items():
-        figure(key, value)
-    for text in notes:
-        print(f"note: {text}")
-    return path
+    lines = [f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}"
+             for key, value in found.items()]
+    return path, lines + [f"note: {text}" for text in notes]
 
 
 def model_step(corner, params_path, cycles):
@@ -285,9 +282,12 @@ def main():
     threshold = corner.vdd / 2
 
     if options.model:
-        model_part(corner, options.params)
+        print("\n".join(model_part(corner, options.params)[1]))
         return
-    params_path = model_part(corner, options.params) if options.transistor is None else None
+
+    # the block fits run beside the transistor runs, because only the step comparison needs them
+    fits = ThreadPoolExecutor(1)
+    modelled = fits.submit(model_part, corner, options.params) if options.transistor is None else None
 
     # oscillator fit at this corner
     if options.transistor is None or "vco" in options.transistor.split(","):
@@ -378,6 +378,9 @@ def main():
     # phase step against the model
     data, step_time = step_data
     measured = lock.step_trajectory(data["time"], data["tank"], data["v(x1.ref)"], threshold, step_time)
+    params_path, lines = modelled.result()
+    fits.shutdown()
+    print("\n".join(lines))
     model = model_step(corner, params_path, measured.size)
     figure("step_error_pct", lock.step_error_pct(measured, model, PHASE_STEP))
     figure("step_cycles", int(measured.size))

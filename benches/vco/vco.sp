@@ -58,6 +58,10 @@ xvco     tankp tankn vctrl band0 band1 band2 band3 band_slow ib_vco vddvco vss  
 * ==============================================================================
 * Loads
 * ==============================================================================
+* the analog top's estimated tank wire loads, so the fit matches the loop deck
+cwtankp  tankp  vss  4f
+cwtankn  tankn  vss  4f
+
 * sampler A tracks and B holds, pumps and SSDLL off
 xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
 vref     ref     0  0
