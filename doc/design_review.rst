@@ -186,16 +186,19 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-14
      - The bias cell gives 32 to 59 uA, while the block benches used an ideal 50 uA.
      - medium
-     - Block benches take their bias from the bias cell. The CML divider and the FLL pump are
-       sized for the lowest current.
-     - Block benches of cml_div16 and fll_pump at ss, 1.14 V, -40 C; the loop deck carries the
-       bias cell at every corner.
+     - Block benches take their bias from the bias cell. The CML divide-by-16 already divides
+       at 31.5 uA, so it is unchanged. The FLL pump's mirrors are 27 units, for about 2 mA.
+     - cml_div16 block bench at ss, 1.14 V, -40 C (divides by 16 at 7.2 to 8.8 GHz, schematic);
+       fll_pump block bench there (phase_far at 1.72 ns, above the 1.5 ns aim, open); the loop
+       deck carries the bias cell at every corner.
    * - DR-15
      - No loop at slow, and a slip at fast.
      - high
-     - The loop deck is solved with KLU, the oscillator fit is taken at a settled envelope, and
-       the check runs start with the oscillator swinging at its fitted amplitude.
-     - lock_every_corner row of the loop bench.
+     - The loop deck is solved with KLU, which finds the operating point at every corner. The
+       oscillator fit is taken at a settled envelope with the analog top's tank wire loads, and
+       the check runs start with the tank and the oscillator's bias nodes at their settled
+       values.
+     - lock_every_corner row of the loop bench (pending until it is met).
    * - DR-16
      - A slow band step takes up to 200 us, against 10 us of blanking.
      - high

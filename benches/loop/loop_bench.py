@@ -194,7 +194,8 @@ def fit_oscillator(corner):
     from benches.vco import vco_bench
     from meas import vco
 
-    bench = vco_bench.Bench(corner)
+    # two workers, because the bisection runs both ends of a band at once
+    bench = vco_bench.Bench(corner, 2)
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
     span = vco_bench.GAIN_SPAN / 2
     runs = [(band, vctrl - span), (band, vctrl), (band, vctrl + span)]
@@ -230,13 +231,14 @@ def fitted_models(corner, fit):
 # Model
 # ==============================================================================
 
-def model_part(corner, params_path=None):
+def model_part(corner, params_path=None, step_only=False):
     """Block fits and model figures at the corner; the parameter file and the lines to print."""
     if params_path is not None:
         return Path(params_path), [f"note: model figures not run, hand parameter file {params_path}"]
     from benches.model import model_bench
 
-    path, found = model_bench.run(corner)
+    # the lock and ramp runs of the real-number model are the model bench's own figures
+    path, found = model_bench.run(corner, model=not step_only)
     notes = found.pop("notes", [])
     lines = [f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}"
              for key, value in found.items()]
@@ -287,7 +289,7 @@ def main():
 
     # the block fits run beside the transistor runs, because only the step comparison needs them
     fits = ThreadPoolExecutor(1)
-    modelled = fits.submit(model_part, corner, options.params) if options.transistor is None else None
+    modelled = fits.submit(model_part, corner, options.params, True) if options.transistor is None else None
 
     # oscillator fit at this corner
     if options.transistor is None or "vco" in options.transistor.split(","):
