@@ -320,3 +320,40 @@ loop deck runs about 20 MHz above the fit at the fitted vctrl. The check runs th
 at tt until the fit is taken at a settled envelope. The oscillator bench that fits at a
 settled envelope and keeps the bias-node means for the start landed after these runs and has
 not been run in the loop bench yet. No slow or fast loop run was made with the logic.
+
+7. Run time against the CI limit
+================================
+
+This failure is open. A clean-clone run of ``.ci/run`` on the commit that first carried the
+logic, the phase step and the repaired cells was stopped after 55 minutes, because it was on
+course to pass the 120-minute limit of CI. At that time the six vco bench runs were about three
+quarters done, and the tt and slow loop runs had reached reference cycles 15 and 21 of 80 of
+their settling runs and cycles 4 and 7 of 10 of their check runs, with the machine loaded to
+about 14 runs on 8 cores. The fast loop run and the three model bench runs had not started.
+
+Short timing runs of the tt settling deck of that run, each alone on the machine (ngspice user
+time for two reference cycles, operating point included), gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Deck
+     - Two cycles
+     - One cycle
+   * - Settling deck as run, logic through d_cosim
+     - 121 s
+     - about 60 s
+   * - Same deck with static control levels in place of d_cosim
+     - 101 s
+     - about 50 s
+   * - Same, with the sspd of the first loop
+     - 121 s (two runs sharing the machine)
+     - about 60 s
+
+The first loop's settling run took 24.75 s a cycle. d_cosim adds about a fifth, and the sspd
+repairs do not explain the rest. The cause is not found yet. With about 60 core-minutes for
+each settling run, 50 for the two check runs, 40 for the model part and 240 for the six vco
+runs (settled envelopes), the whole CI needs about 850 core-minutes, over 100 minutes on
+8 cores before any imbalance. The next step is to find which cell change doubled the settling
+deck's time per cycle, and to cut the model part that the loop bench repeats.

@@ -31,10 +31,47 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ## 2. Results
 
-The table below gives the figures of the first closed loop. Every figure comes from the
-schematic netlists (junction areas from the kit model's pre-layout estimate, estimated wire
-loads); nothing is drawn or extracted yet, and no figure comes from the loop model, which is not
-built. Each names the bench and run that made it.
+### 2.1 Sign-off figures
+
+No sign-off figures are given for this revision. Its clean-clone run of `.ci/run` was stopped
+after 55 minutes, on course to pass the 120-minute limit, before any loop or model bench run had
+finished, so no loop, model or vco figure of the current cells comes from `signoff run` yet. The
+run time and its causes are in the loop integration notes under `doc/failures/` (section 7).
+The figures below come from hand runs and say so.
+
+### 2.2 Block figures from hand runs
+
+The table below gives the block figures measured while the blocks were repaired for this
+landing. They come from hand runs of the block and model benches on the schematic netlists, one
+corner at a time, and each names its bench. Some were taken on netlists that later changed, as
+the last column says.
+
+| Figure                                        | tt                | slow              | fast              | Kind and run |
+|-----------------------------------------------|-------------------|-------------------|-------------------|--------------|
+| VCO range, GHz (vco bench, settled envelope)   | 7.241 to 8.858 (-40 C) | 6.852 to 8.480 (125 C) | 7.603 to 9.169 (-40 C) | schematic, vco bench, before the 4 fF tank wire loads |
+| Gain and swing at 8.0 GHz                      | 391 MHz/V, 0.424 V | 431 MHz/V, 0.353 V | 258 MHz/V, 0.527 V | schematic, vco bench, same runs |
+| Swing times gain, spread over 0.3 to 0.9 V     | 62.8 %            | 54.3 %            | 57.9 %            | schematic, vco bench, same runs |
+| Most forward HBT base-collector voltage        | 0.63 V            | 0.40 V            | 0.74 V            | schematic, vco bench, same runs (0.4 V taken as the edge of saturation) |
+| K_PD of pump A at 50% duty, loop's own swing   | 18.85 uA/rad      | 11.05 uA/rad      | 24.65 uA/rad      | schematic, sspd block bench (swing 0.50, 0.33, 0.61 V) |
+| Pulse A window over 45 to 55% duty             | 1.1 %             | 0.5 %             | 1.4 %             | schematic, sspd block bench |
+| Pulse A window                                 | 0.949 ns          | 1.054 ns          | 0.860 ns          | schematic, sspd block bench |
+| Dump charge outside the pulse, pump A / B      | 0.95 / 0.30 %     | 0.87 / 1.04 %     | 0.98 / 2.28 %     | schematic, sspd_dump block run |
+| FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
+| phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
+| Bandwidth and margin at the 8 GHz point        | 13.2 MHz, 63.4 deg | 9.9 MHz, 64.4 deg | not run          | model from schematic fits, model bench, tt before the filter resize |
+| Worst bandwidth and margin over the window     | 3.2 MHz, 45.9 deg | 3.0 MHz, 49.8 deg | not run           | model from schematic fits, model bench, same runs |
+| Lock time from reset release                   | 4.81 us           | 5.59 us           | not run           | model from schematic fits, model bench, same runs, logic before the ACQUIRE repair |
+
+The loop filter is now R1 1.47 kOhm, C1 60 pF, C2 1.64 pF, R3 1 kOhm and C3 0.5 pF, with pump A
+at 100 uA. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
+ss, 1.14 V and -40 C (cml_div16 block bench). The logic bench, on the model with the hand-written
+nominal parameter file, runs 13 cases with one listed miss (the drift case) and no unknown output
+after reset, and the model's lock time there is 4.07 us, worst over four fb start phases.
+
+### 2.3 First closed loop
+
+The table below keeps the figures of the first closed loop, from its own landing, for
+comparison. They were made on the first-cut cells, before the repairs above.
 
 | Figure                                   | Value               | Corner            | Kind                          | Run                                   |
 |------------------------------------------|---------------------|-------------------|-------------------------------|---------------------------------------|
@@ -60,38 +97,29 @@ built. Each names the bench and run that made it.
 | Loop locked, fast corner                 | 0 (settling run locked at 0.39 ppm, check run slipped) | fast | transistors, schematic | loop bench, both runs      |
 | CI wall time                             | 54 minutes          | all               |                               | `.ci/run` on a clean clone, 8 cores   |
 
-The SSDLL figure is taken at the ref 50% point after 80 cycles, while vdll was still moving, and
-the sampler pair bench that judges dll_edge is not built yet. The spur figure comes from a run
-that had not settled, so it holds the loop's own correction and is no spur estimate of a settled
-loop. The loop starts 32.4 ps from the tank crossing at the ref 50% point, and the loop's lock
-point lies 11.6 ps before that point, so the start error from the lock point is 20.8 ps rather
-than 30 ps. The slow-corner loop does not run, because its operating point does not converge. At the fast
-corner the settling run locks, but the late check run slips two oscillator cycles, so the loop
-does not yet count as locked there. Both stand on the pending list.
-
-
 The loop bench uses the two-run form of the plan at every corner. The whole loop on transistors
 ran at about 55 s of one core per reference cycle at tt, so the 80 cycles of settling would take
 about 73 minutes, over the 30 minutes allowed. The settling run therefore has the oscillator and
 the dividers behavioural, fitted at that corner by the vco bench's own runs, and every other
-block on transistors. The check run has every block on transistors for ten reference cycles,
-started near lock with the reference 15 ps late and again 15 ps early. `loop.locked` is 1 only
-when the settling run locks and the check runs count 32 oscillator cycles and one fb edge in each
-reference cycle and close the phase gap between them. How the loop was closed, block by block,
-and what broke on the way is in the loop integration notes under `doc/failures/`.
-
-Until the logic exists, the loop's control pins (band, band_slow, fll_en, ss_en, dll_en and the
-two presets) are driven with static levels through kit buffers (sg13g2_buf_1) on a bench supply.
-The loop starts in HANDOVER with the FLL enabled, fb inside its dead zone, vdll at its preset and
-vctrl at the value the vco bench finds for 8.0 GHz.
+block on transistors, with the logic acting through ngspice's d_cosim (Icarus) and each logic
+output through a kit buffer. It starts in HANDOVER, judges lock over reference cycles 32 to 48,
+steps the reference phase by 10 ps at cycle 48 and runs to cycle 80, and the real-number model
+takes the same step with the parameters fitted at that corner (`loop.step_error_pct`). The two
+check runs have every block on transistors for ten reference cycles, started near lock with the
+reference 15 ps late and again 15 ps early. `loop.locked` is 1 only when the settling run locks
+and the check runs count 32 oscillator cycles and one fb edge in each reference cycle and close
+the phase gap between them. How the loop was closed, block by block, and what broke on the way is
+in the loop integration notes under `doc/failures/`.
 
 ## 3. Running it
 
-On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff`:
+On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus, Yosys and
+`signoff`:
 
 ```
-make test       # builds the netlists and passes the tests
+make test       # installs the Python packages, builds the netlists and passes the tests
 make signoff    # runs the sign-off check
+make logic      # runs the logic bench alone
 ```
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
@@ -106,20 +134,26 @@ netlists, runs `make test` and `signoff run` on each configuration in `signoff/`
 |--------------------|------------------------------------------------------------------|
 | `cells/`           | leaf schematics, the coil model and the analog top               |
 | `benches/vco/`     | loaded VCO bench: range, overlap, gain, 8 GHz point, slow step   |
-| `benches/loop/`    | loop testbench template, behavioural cells, loop bench           |
+| `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench |
+| `benches/model/`   | block fits at the corner for the loop model                      |
+| `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
+| `rtl/`             | control logic and APB3 registers (SystemVerilog)                 |
+| `model/`           | real-number model, its runner, the numpy loop and parameter file |
 | `benches/blocks/`  | one short ngspice deck per block, run by `make blocks`           |
 | `meas/`            | measurements used by the benches, tested by `make test`          |
 | `signoff/`         | sign-off configuration, the locked limits and the pending list   |
-| `doc/`             | design review, design failures and plots                         |
+| `doc/`             | design review, registers, model parameters, failures and plots   |
 
 The plots in `doc/plots/` are generated by `doc/plots/plots.py` from the typical hand runs
 (`python3 benches/vco/vco_bench.py`, then `python3 benches/loop/loop_bench.py`).
 
 ## 5. Not yet built
 
-The logic, the loop model and noise budget, the sampler bench with mismatch, the layout of the
-sampler pair, the logic's flow, the bring-up code, the four faults and the datasheet are not built
-yet. Each stands in `signoff/pending`, with every row of the specification that is not met.
+The noise budget, the sampler bench with mismatch, the layout of the sampler pair, the logic's
+flow, the bring-up code, the circuit and layout faults, the crossings and the datasheet are not
+built yet. Each stands in `signoff/pending`, with every row of the specification that is not
+met. The register map is in `doc/registers.rst` and the model's parameter file in
+`doc/model_parameters.rst`.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_transient.png)
