@@ -331,29 +331,31 @@ quarters done, and the tt and slow loop runs had reached reference cycles 15 and
 their settling runs and cycles 4 and 7 of 10 of their check runs, with the machine loaded to
 about 14 runs on 8 cores. The fast loop run and the three model bench runs had not started.
 
-Short timing runs of the tt settling deck of that run, each alone on the machine (ngspice user
-time for two reference cycles, operating point included), gave the figures below.
+Short timing runs of the tt settling deck of that run gave the figures below, as ngspice user
+time for two reference cycles with the operating point included. Each pair was run side by side
+on an otherwise idle machine, and the same deck varied by about a fifth from one pair to the
+next, so only the ratios within a pair are compared.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 60 20 20
 
-   * - Deck
-     - Two cycles
-     - One cycle
-   * - Settling deck as run, logic through d_cosim
+   * - Pair
+     - First deck
+     - Second deck
+   * - Logic through d_cosim, against static control levels
      - 121 s
-     - about 60 s
-   * - Same deck with static control levels in place of d_cosim
      - 101 s
-     - about 50 s
-   * - Same, with the sspd of the first loop
-     - 121 s (two runs sharing the machine)
-     - about 60 s
+   * - Static levels: fll_pump of the first loop, against today's fll_pump
+     - 83 s
+     - 117 s
+   * - fll_pump of the first loop: with the first loop's sspd, against today's sspd
+     - 59 s
+     - 67 s
 
-The first loop's settling run took 24.75 s a cycle. d_cosim adds about a fifth, and the sspd
-repairs do not explain the rest. The cause is not found yet. With about 60 core-minutes for
-each settling run, 50 for the two check runs, 40 for the model part and 240 for the six vco
-runs (settled envelopes), the whole CI needs about 850 core-minutes, over 100 minutes on
-8 cores before any imbalance. The next step is to find which cell change doubled the settling
-deck's time per cycle, and to cut the model part that the loop bench repeats.
+The first loop's settling run took 24.75 s a cycle. The latched flags of the fll_pump (flip-flops,
+the phase_far ramp and its filtered bias) cost about 40% more time a cycle, d_cosim about 20%
+and the sspd repairs about 13%. With about 60 core-minutes for each settling run, 50 for the two
+check runs, 40 for the model part and 240 for the six vco runs (settled envelopes), the whole CI
+needs about 850 core-minutes, over 100 minutes on 8 cores before any imbalance. The next steps are to find what in the fll_pump's flag path forces the short time steps, and to
+cut the model part that the loop bench repeats.
