@@ -353,10 +353,10 @@ next, so only the ratios within a pair are compared.
      - 59 s
      - 67 s
 
-The first loop's settling run took 24.75 s a cycle. The latched flags of the fll_pump (flip-
-flops, the phase_far ramp and its filtered bias) cost about 40% more time a cycle, d_cosim
-about 20% and the sspd repairs about 13%. With about 60 core-minutes for each settling run, 50
-for the two check runs, 40 for the model part and 240 for the six vco runs (settled envelopes),
-the whole CI needs about 850 core-minutes, over 100 minutes on 8 cores before any imbalance.
-The next steps are to find what in the fll_pump's flag path forces the short time steps, and to
-cut the model part that the loop bench repeats.
+The first loop's settling run took 24.75 s a cycle. The latched flags of the fll_pump
+(flip-flops, the phase_far ramp and its filtered bias) cost about 40% more time a cycle,
+d_cosim about 20% and the sspd repairs about 13%. With about 60 core-minutes for each settling
+run, 50 for the two check runs, 40 for the model part and 240 for the six vco runs (settled
+envelopes), the whole CI needs about 850 core-minutes, over 100 minutes on 8 cores before any
+imbalance. The next steps are to find what in the fll_pump's flag path forces the short time
+steps, and to cut the model part that the loop bench repeats.
