@@ -9,9 +9,26 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all netlists test signoff blocks loop-behavioural clean
+.PHONY: all setup netlists test logic signoff blocks loop-behavioural clean
 
 all: netlists
+
+# ==============================================================================
+# Set-up of a fresh machine
+# ==============================================================================
+# Python packages the benches and tests import, and xschem's folder in HOME.
+# The kit's tools (ngspice, xschem, Icarus, Yosys, signoff) must already be on PATH.
+TOOLS := ngspice xschem iverilog vvp yosys signoff
+
+setup: build/setup.stamp
+
+build/setup.stamp:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q numpy pytest
+	@mkdir -p build $(HOME)/.xschem
+	@touch $@
 
 # ==============================================================================
 # Netlists
@@ -32,10 +49,13 @@ build/netlist/coil.spice: cells/coil.spice
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+logic: setup
+	$(PYTHON) benches/logic/logic_bench.py
+
+signoff: setup netlists
 	signoff run signoff/munsspll.toml
 
 # ==============================================================================

@@ -1,0 +1,565 @@
+// -----------------------------------------------------------------------------
+// logic_bench.sv   self-checking cases of the logic around the model
+// -----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module logic_bench;
+
+  // ===========================================================================
+  // Logic and model
+  // ===========================================================================
+  logic        rst_n;
+  logic [5:0]  paddr;
+  logic        psel, penable, pwrite;
+  logic [15:0] pwdata;
+  wire  [15:0] prdata;
+  wire         pready;
+  wire         fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor, clk_ctrl;
+  wire  [3:0]  band;
+  wire         band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, lock, fail;
+
+  munsspll_model model (.*);
+  munsspll_logic dut (.*);
+
+  // ===========================================================================
+  // Register map and states
+  // ===========================================================================
+  localparam logic [5:0] IDENT     = 6'h00;
+  localparam logic [5:0] CONTROL   = 6'h04;
+  localparam logic [5:0] STATUS    = 6'h08;
+  localparam logic [5:0] LOSSES    = 6'h0C;
+  localparam logic [5:0] BLANKING  = 6'h10;
+  localparam logic [5:0] SEARCHED  = 6'h14;
+  localparam logic [5:0] HARMONIC  = 6'h18;
+  localparam logic [5:0] EVENTS    = 6'h1C;
+  localparam logic [5:0] LOCK_TIME = 6'h20;
+  localparam logic [5:0] ACQUIRED  = 6'h28;
+
+  localparam int BIAS = 0, SEARCH = 1, ACQUIRE = 2, HANDOVER = 3, LOCKED = 4, FAIL = 5;
+
+  // bounds in clk_ctrl cycles
+  localparam int LOCK_BOUND    = 625;   // 5 us, the specification's lock time
+  localparam int RELOCK_BOUND  = 375;   // 3 us, ACQUIRE time-out, handover and check
+  localparam int ACQUIRE_TIMEOUT = 255; // 2.04 us
+  localparam int LOSS_BOUND    = 12;    // eight reference cycles and the synchroniser
+  localparam int BLANK_DEFAULT = 31250; // 250 us
+  localparam int TRACK_HOLD    = 125;   // 1 us
+
+  // ===========================================================================
+  // Clock count and state history
+  // ===========================================================================
+  int  cycle;
+  int  released;
+  int  entered [0:7];
+  int  entries [0:7];
+  bit  running;
+
+  always @(posedge clk_ctrl or negedge rst_n) begin
+    if (!rst_n) cycle <= 0;
+    else        cycle <= cycle + 1;
+  end
+
+  // the logic leaves reset when its own synchroniser releases
+  always @(posedge dut.reset_n) released = cycle;
+
+  // last clk_ctrl edge, either polarity, that saw fll_active high in ACQUIRE
+  int active_last = -1;
+
+  always @(clk_ctrl) begin
+    if (dut.state == ACQUIRE && fll_active === 1'b1) active_last = cycle;
+  end
+
+  always @(dut.state) begin
+    if (rst_n === 1'b1) begin
+      entered[dut.state] = cycle;
+      entries[dut.state]++;
+    end
+  end
+
+  // ===========================================================================
+  // Checks
+  // ===========================================================================
+  string case_name;
+  int    failed;
+  int    limit_us;
+
+  initial begin : watchdog
+    #1;
+    #(limit_us * 1000.0);
+    check("watchdog", 0, $sformatf("case still running after %0d us", limit_us));
+    $display("case %s end %0d", case_name, failed);
+    $finish;
+  end
+
+  task automatic check(string name, bit ok, string detail);
+    $display("check %s %s %s %s", case_name, name, ok ? "pass" : "fail", detail);
+    if (!ok) failed++;
+  endtask
+
+  task automatic wait_cycles(int count);
+    repeat (count) @(posedge clk_ctrl);
+  endtask
+
+  // cycles until cond, or -1 after limit
+  task automatic wait_lock(int limit, output int waited);
+    waited = -1;
+    for (int i = 0; i <= limit; i++) begin
+      if (lock === 1'b1) begin waited = i; return; end
+      @(posedge clk_ctrl);
+    end
+  endtask
+
+  task automatic wait_state(int target, int limit, output int waited);
+    waited = -1;
+    for (int i = 0; i <= limit; i++) begin
+      if (dut.state === target) begin waited = i; return; end
+      @(posedge clk_ctrl);
+    end
+  endtask
+
+  // ===========================================================================
+  // APB3
+  // ===========================================================================
+  task automatic apb_write(logic [5:0] address, logic [15:0] data);
+    @(posedge clk_ctrl) #1;
+    paddr = address; pwdata = data; pwrite = 1; psel = 1; penable = 0;
+    @(posedge clk_ctrl) #1;
+    penable = 1;
+    @(posedge clk_ctrl) #1;
+    psel = 0; penable = 0; pwrite = 0;
+  endtask
+
+  task automatic apb_read(logic [5:0] address, output logic [15:0] data);
+    @(posedge clk_ctrl) #1;
+    paddr = address; pwrite = 0; psel = 1; penable = 0;
+    @(posedge clk_ctrl) #1;
+    penable = 1;
+    @(posedge clk_ctrl);
+    data = prdata;
+    if (pready !== 1'b1) check("pready", 0, $sformatf("pready %b at 0x%02h", pready, address));
+    #1 psel = 0; penable = 0;
+  endtask
+
+  // ===========================================================================
+  // Model helpers
+  // ===========================================================================
+  // oscillator frequency of a band at the preset, before osc_offset
+  function automatic real preset_frequency(int code);
+    return model.osc_frequency(code, model.vdd / 2, model.temperature);
+  endfunction
+
+  task automatic release_reset();
+    #101 rst_n = 1;
+  endtask
+
+  // lock from reset release, checked against the bound
+  task automatic cold_lock(output int waited);
+    wait_lock(LOCK_BOUND, waited);
+    check("lock_time", waited >= 0,
+          $sformatf("lock after %0d cycles, bound %0d", waited, LOCK_BOUND));
+  endtask
+
+  // ===========================================================================
+  // Cases
+  // ===========================================================================
+  task automatic case_cold_start();
+    int waited, slips, quiet_span;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+
+    check("bias_cycles", entered[SEARCH] - released == 38,
+          $sformatf("BIAS took %0d cycles, expected 38", entered[SEARCH] - released));
+    check("search_cycles", entered[ACQUIRE] - entered[SEARCH] == 216,
+          $sformatf("search took %0d cycles, expected 216", entered[ACQUIRE] - entered[SEARCH]));
+    quiet_span = entered[HANDOVER] - (active_last > entered[ACQUIRE] ? active_last : entered[ACQUIRE]);
+    check("acquire_cycles", quiet_span >= 90 && quiet_span <= 93,
+          $sformatf("ACQUIRE ended %0d cycles after fll_active was last high, expected 90 to 93",
+                    quiet_span));
+    check("handover_cycles", entered[LOCKED] - entered[HANDOVER] == 31,
+          $sformatf("handover took %0d cycles, expected 31", entered[LOCKED] - entered[HANDOVER]));
+    check("band", band == $rtoi(model.osc_band_8g),
+          $sformatf("band %0d, expected %0d", band, $rtoi(model.osc_band_8g)));
+
+    slips = model.slips;
+    wait_cycles(250);
+    check("lock_held", lock === 1'b1 && entries[ACQUIRE] == 1,
+          $sformatf("lock %b, ACQUIRE entered %0d times", lock, entries[ACQUIRE]));
+    check("no_slip", model.slips == slips,
+          $sformatf("%0d slips in 250 cycles after lock", model.slips - slips));
+    check("controls", ss_en === 1 && fll_en === 0 && dll_en === 1 && dll_preset === 0 &&
+                      band_slow === 1 && vctrl_preset === 0 && fail === 0,
+          $sformatf("ss_en %b fll_en %b dll_en %b dll_preset %b band_slow %b vctrl_preset %b fail %b",
+                    ss_en, fll_en, dll_en, dll_preset, band_slow, vctrl_preset, fail));
+
+    apb_read(IDENT, value);
+    check("ident", value == 16'h5301, $sformatf("0x%04h", value));
+    apb_read(STATUS, value);
+    check("status", value[2:0] == LOCKED && value[3] && !value[4] && value[11:8] == band,
+          $sformatf("0x%04h", value));
+    apb_read(HARMONIC, value);
+    check("harmonic", value >= 127 && value <= 129, $sformatf("%0d counts in 256 ns", value));
+    apb_read(LOCK_TIME, value);
+    check("lock_time_register", value >= waited - 3 && value <= waited,
+          $sformatf("register %0d, bench %0d cycles", value, waited));
+    apb_read(LOSSES, value);
+    check("losses", value == 0, $sformatf("%0d", value));
+  endtask
+
+  // fb starts half a reference period away from the reference
+  task automatic case_cold_start_phase();
+    int waited;
+    logic [15:0] value;
+    model.phase_kick(16.0);
+    release_reset();
+    cold_lock(waited);
+    apb_read(SEARCHED, value);
+    check("search_band", value[3:0] == $rtoi(model.osc_band_8g),
+          $sformatf("search ended in band %0d, expected %0d", value[3:0], $rtoi(model.osc_band_8g)));
+    check("one_acquisition", entries[ACQUIRE] == 1 && entries[SEARCH] == 1,
+          $sformatf("ACQUIRE entered %0d times, SEARCH %0d times", entries[ACQUIRE], entries[SEARCH]));
+  endtask
+
+  // 8.0 GHz one count (31.25 MHz at 512 ns) either side of the midpoint of two
+  // bands' preset frequencies, so one band is nearer by about one count
+  task automatic case_band_boundary(bit nearer_low);
+    int waited, expect_band, low;
+    real middle, offset;
+    logic [15:0] value;
+    low    = $rtoi(model.osc_band_8g) - 1;
+    middle = (preset_frequency(low) + preset_frequency(low + 1)) / 2;
+    offset = nearer_low ? 8.0e9 + 31.25e6 - middle : 8.0e9 - 31.25e6 - middle;
+    expect_band = nearer_low ? low : low + 1;
+    model.osc_offset = offset;
+    release_reset();
+    cold_lock(waited);
+
+    apb_read(SEARCHED, value);
+    check("search_band", value[3:0] == expect_band,
+          $sformatf("search ended in band %0d, nearest is %0d (offset %.1f MHz)",
+                    value[3:0], expect_band, offset / 1e6));
+    check("no_fail", fail === 1'b0 && entries[FAIL] == 0, $sformatf("fail %b", fail));
+  endtask
+
+  // the search leaves 60 MHz at the widest dead zone (parameter file with
+  // fll_dead_zone 450 ps); every handover must start within 10 MHz
+  real handover_error;
+  int  handovers, handovers_far;
+
+  always @(dut.state) begin
+    if (dut.state == HANDOVER) begin
+      #1;
+      handover_error = model.frequency - 8.0e9;
+      handovers++;
+      if (handover_error > 10e6 || handover_error < -10e6) handovers_far++;
+    end
+  end
+
+  task automatic case_dead_zone_60mhz();
+    int waited, slips;
+    release_reset();
+    wait (dut.state == ACQUIRE);
+    @(posedge clk_ctrl);
+    model.osc_offset = 8.06e9 - (model.frequency - model.osc_offset);
+    wait_lock(LOCK_BOUND - cycle, waited);
+    check("lock_time", lock === 1'b1, $sformatf("lock %b at cycle %0d, bound %0d", lock, cycle, LOCK_BOUND));
+    slips = model.slips;
+    wait_cycles(250);
+    check("handover_error", handovers > 0 && handovers_far == 0,
+          $sformatf("%0d handovers, %0d beyond 10 MHz, last %.2f MHz",
+                    handovers, handovers_far, handover_error / 1e6));
+    check("no_slip", lock === 1'b1 && model.slips == slips,
+          $sformatf("lock %b, %0d slips in 250 cycles", lock, model.slips - slips));
+  endtask
+
+  // fb edge minus the reference edge nearest to it, in seconds
+  task automatic fb_position(output real position);
+    realtime ref_time, fb_time;
+    @(posedge model.ref_in) ref_time = $realtime;
+    @(posedge fb) fb_time = $realtime;
+    position = (fb_time - ref_time) * 1e-9;
+    if (position > model.ref_period / 2) position -= model.ref_period;
+  endtask
+
+  // fb resting 30 ps beyond the dead zone and 600 ps late, then 600 ps
+  // early, in LOCKED (parameter files with fll_dead_zone 200 ps and 450 ps)
+  task automatic case_dead_zone_edge();
+    int waited, active;
+    real offsets [0:2];
+    real rest;
+    logic [15:0] value;
+    offsets[0] = model.fll_dead_zone + 30e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
+    release_reset();
+    cold_lock(waited);
+
+    // The FLL hands over with fb anywhere inside its dead zone, so each
+    // offset is taken from where fb rests after lock.
+    fb_position(rest);
+    for (int k = 0; k < 3; k++) begin
+      model.fb_offset = offsets[k] - rest;
+      active = 0;
+      for (int i = 0; i < 400; i++) begin
+        @(posedge clk_ctrl);
+        if (fll_active === 1'b1) active++;
+      end
+      check($sformatf("active_%0dps", $rtoi(offsets[k] * 1e12)), active >= 360,
+            $sformatf("fll_active high in %0d of 400 cycles", active));
+      check($sformatf("held_%0dps", $rtoi(offsets[k] * 1e12)),
+            lock === 1'b1 && dut.state == LOCKED && entries[ACQUIRE] == 1,
+            $sformatf("lock %b, state %0d, ACQUIRE entered %0d times", lock, dut.state, entries[ACQUIRE]));
+    end
+    apb_read(LOSSES, value);
+    check("losses", value == 0, $sformatf("%0d", value));
+  endtask
+
+  // a kick of 10 oscillator cycles puts fb 1.25 ns off, beyond phase_far
+  task automatic kick_and_relock(int expect_state, int expect_losses);
+    int start, waited, lost;
+    logic [15:0] value;
+    start = cycle;
+    model.phase_kick(10.0);
+    wait_state(expect_state, LOSS_BOUND, lost);
+    check($sformatf("loss_%0d", expect_losses), lost >= 0 && lock === 1'b0,
+          $sformatf("state %0d after %0d cycles, expected %0d within %0d", dut.state, cycle - start,
+                    expect_state, LOSS_BOUND));
+    wait_lock(expect_state == SEARCH ? LOCK_BOUND : RELOCK_BOUND, waited);
+    check($sformatf("relock_%0d", expect_losses), waited >= 0,
+          $sformatf("lock %0d cycles after the kick", cycle - start));
+    apb_read(LOSSES, value);
+    check($sformatf("losses_%0d", expect_losses), value == expect_losses,
+          $sformatf("%0d, expected %0d", value, expect_losses));
+  endtask
+
+  task automatic case_forced_loss();
+    int waited;
+    release_reset();
+    cold_lock(waited);
+    wait_cycles(100);
+    kick_and_relock(ACQUIRE, 1);
+    wait_cycles(100);
+    kick_and_relock(SEARCH, 2);
+    wait_cycles(1300);
+    kick_and_relock(ACQUIRE, 3);
+  endtask
+
+  // fb delayed by two of its periods drops four edges from one window, while
+  // the phase error returns to where it was after one long PFD pulse
+  task automatic case_harmonic_loss();
+    int waited, start, far;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+    wait_cycles(40);
+    start = cycle;
+    far = 0;
+    model.fb_offset = 8e-9;
+    for (int i = 0; i < 80 && lock === 1'b1; i++) begin
+      @(posedge clk_ctrl);
+      if (phase_far === 1'b1) far++;
+    end
+    check("loss", lock === 1'b0 && cycle - start <= 70 && far <= 2,
+          $sformatf("lock %b after %0d cycles, phase_far high at %0d clk_ctrl edges", lock,
+                    cycle - start, far));
+    apb_read(HARMONIC, value);
+    check("count", value == 124, $sformatf("last window %0d counts, expected 124", value));
+    apb_read(LOSSES, value);
+    check("losses", value == 1, $sformatf("%0d", value));
+    wait_lock(RELOCK_BOUND, waited);
+    check("relock", waited >= 0, $sformatf("lock %0d cycles after the delay", cycle - start));
+  endtask
+
+  // ramp from -40 to 125 C in 200 us (parameter file with temp_c at -40) trips
+  // comp_hi and a step up follows in slow mode; a ramp back down trips
+  // comp_lo inside the blanking time, and the step down waits for its end
+  task automatic case_drift();
+    int waited, step_cycle, ramp_cycle, slips, comp_since, band_before, hold;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+    slips = model.slips;
+    band_before = band;
+
+    model.temperature_ramp(125.0, 200e-6);
+    ramp_cycle = cycle;
+    comp_since = -1;
+    step_cycle = -1;
+    for (int i = 0; i < 30000 && step_cycle < 0; i++) begin
+      @(posedge clk_ctrl);
+      if (comp_hi === 1'b1 && comp_since < 0) comp_since = cycle;
+      if (comp_hi !== 1'b1) comp_since = -1;
+      if (band != band_before) step_cycle = cycle;
+    end
+    hold = comp_since < 0 ? -1 : step_cycle - comp_since;
+    check("step_up", step_cycle > 0 && band == band_before + 1 && band_slow === 1'b1,
+          $sformatf("band %0d to %0d at cycle %0d, band_slow %b", band_before, band, step_cycle, band_slow));
+    check("step_hold", hold >= TRACK_HOLD && hold <= TRACK_HOLD + 6,
+          $sformatf("comp_hi high %0d cycles before the step, rule %0d", hold, TRACK_HOLD));
+
+    while (cycle < ramp_cycle + 25000) @(posedge clk_ctrl);
+    model.temperature_ramp(-40.0, 100e-6);
+    band_before = band;
+    comp_since = -1;
+    waited = -1;
+    for (int i = 0; i < 2 * BLANK_DEFAULT && waited < 0; i++) begin
+      @(posedge clk_ctrl);
+      if (comp_lo === 1'b1 && comp_since < 0) comp_since = cycle;
+      if (band != band_before) waited = cycle - step_cycle;
+    end
+    check("blanked", comp_since > 0 && comp_since - step_cycle < BLANK_DEFAULT - TRACK_HOLD,
+          $sformatf("comp_lo high from %0d cycles after the first step", comp_since - step_cycle));
+    check("step_down", waited >= BLANK_DEFAULT + TRACK_HOLD && waited <= BLANK_DEFAULT + TRACK_HOLD + 6
+                       && band == band_before - 1,
+          $sformatf("second step %0d cycles after the first, to band %0d, expected %0d to %0d",
+                    waited, band, BLANK_DEFAULT + TRACK_HOLD, BLANK_DEFAULT + TRACK_HOLD + 6));
+    wait_cycles(1000);
+    check("lock_held", lock === 1'b1 && entries[ACQUIRE] == 1 && model.slips == slips,
+          $sformatf("lock %b, ACQUIRE entered %0d times, %0d slips", lock, entries[ACQUIRE],
+                    model.slips - slips));
+    apb_read(EVENTS, value);
+    check("drift_steps", value[7:0] == 2, $sformatf("%0d steps counted", value[7:0]));
+  endtask
+
+  // vdll driven to either end of its range while the SSDLL runs
+  task automatic case_ssdll_end();
+    int waited, trips, slow, preset_low;
+    logic [15:0] value;
+    bit eor_last;
+    release_reset();
+    cold_lock(waited);
+    wait_cycles(20);
+
+    model.dll_drift = 2e5;
+    trips = 0;
+    slow = 0;
+    preset_low = 0;
+    eor_last = 0;
+    for (int i = 0; i < 1000; i++) begin
+      @(posedge clk_ctrl);
+      if (dll_eor === 1'b1 && !eor_last && dll_en === 1'b1) begin
+        int response = 0;
+        trips++;
+        while (dll_en === 1'b1 && response < 20) begin @(posedge clk_ctrl); response++; i++; end
+        if (response > 5) slow++;
+        response = 0;
+        while (dll_en === 1'b0 && response < 40) begin
+          @(posedge clk_ctrl); response++; i++;
+          if (dll_en === 1'b0 && dll_preset !== 1'b1) preset_low++;
+        end
+        if (response < 16 || response > 20) slow++;
+      end
+      eor_last = dll_eor;
+      if (i == 500) model.dll_drift = -2e5;
+    end
+    check("trips", trips >= 3, $sformatf("%0d end-of-range trips in 1000 cycles", trips));
+    check("represet", slow == 0 && preset_low == 0,
+          $sformatf("%0d slow responses, %0d cycles with dll_en low and no preset", slow, preset_low));
+    apb_read(EVENTS, value);
+    check("represets_register", value[15:8] == trips, $sformatf("%0d, bench saw %0d", value[15:8], trips));
+    check("lock_held", lock === 1'b1 && entries[ACQUIRE] == 1,
+          $sformatf("lock %b, ACQUIRE entered %0d times", lock, entries[ACQUIRE]));
+  endtask
+
+  // 8.0 GHz lies above band 15, then below band 0
+  task automatic case_no_band();
+    int waited;
+    logic [15:0] value;
+    model.osc_offset = -1.0e9;
+    release_reset();
+    wait_state(FAIL, LOCK_BOUND, waited);
+    wait_cycles(2);
+    check("fail_high", waited >= 0 && fail === 1'b1 && band == 15,
+          $sformatf("state %0d at cycle %0d, band %0d, fail %b", dut.state, cycle, band, fail));
+    wait_cycles(1000);
+    apb_read(STATUS, value);
+    check("held_high", dut.state == FAIL && fll_en === 0 && ss_en === 0 && dll_en === 0 &&
+                       lock === 0 && fail === 1 && value[13:12] == 1,
+          $sformatf("state %0d fll_en %b ss_en %b dll_en %b lock %b status 0x%04h",
+                    dut.state, fll_en, ss_en, dll_en, lock, value));
+
+    model.osc_offset = 1.0e9;
+    apb_write(CONTROL, 16'h0089);
+    wait_cycles(2);
+    check("restart", dut.state != FAIL && fail === 1'b0, $sformatf("state %0d fail %b", dut.state, fail));
+    wait_state(FAIL, LOCK_BOUND, waited);
+    wait_cycles(2);
+    check("fail_low", waited >= 0 && fail === 1'b1 && band == 0,
+          $sformatf("state %0d, %0d cycles after restart, band %0d", dut.state, waited, band));
+  endtask
+
+  // register access, manual band, two time-outs, restart and forced relock
+  task automatic case_registers();
+    int waited, start;
+    logic [15:0] value, failures;
+    release_reset();
+    wait_cycles(4);
+    apb_read(BLANKING, value);
+    check("blanking_default", value == BLANK_DEFAULT, $sformatf("%0d", value));
+    apb_write(BLANKING, 16'd4321);
+    apb_read(BLANKING, value);
+    check("blanking_write", value == 4321, $sformatf("%0d", value));
+    apb_write(BLANKING, BLANK_DEFAULT);
+    apb_read(6'h3C, value);
+    check("unmapped", value == 0, $sformatf("0x%04h", value));
+
+    // band 2 lies far below 8.0 GHz and may not be corrected
+    apb_write(CONTROL, 16'h002C);
+    wait_cycles(2);
+    check("override", band == 2, $sformatf("band %0d", band));
+    wait_state(FAIL, 2000, waited);
+    apb_read(STATUS, value);
+    apb_read(ACQUIRED, failures);
+    check("two_timeouts", waited >= 0 && value[13:12] == 2 && failures[3:2] == 2 && band == 2 &&
+                          cycle - entered[ACQUIRE] >= 2 * ACQUIRE_TIMEOUT &&
+                          cycle - entered[ACQUIRE] <= 2 * ACQUIRE_TIMEOUT + 12,
+          $sformatf("state %0d, cause %0d, %0d failed acquisitions, FAIL %0d cycles after ACQUIRE, band %0d",
+                    dut.state, value[13:12], failures[3:2], cycle - entered[ACQUIRE], band));
+
+    apb_write(CONTROL, 16'h0089);
+    start = cycle;
+    wait_lock(LOCK_BOUND, waited);
+    check("restart_lock", waited >= 0, $sformatf("lock %0d cycles after restart", cycle - start));
+    wait_cycles(50);
+
+    apb_write(CONTROL, 16'h008A);
+    wait_cycles(2);
+    check("relock_bit", lock === 1'b0 && dut.state == ACQUIRE, $sformatf("state %0d lock %b", dut.state, lock));
+    start = cycle;
+    wait_lock(RELOCK_BOUND, waited);
+    check("relock", waited >= 0, $sformatf("lock %0d cycles after the relock bit", cycle - start));
+    apb_read(LOSSES, value);
+    check("relock_not_loss", value == 0, $sformatf("%0d losses", value));
+    apb_read(CONTROL, value);
+    check("control_read", value == 16'h0088, $sformatf("0x%04h", value));
+  endtask
+
+  // ===========================================================================
+  // Run
+  // ===========================================================================
+  initial begin
+    rst_n = 0; paddr = 0; psel = 0; penable = 0; pwrite = 0; pwdata = 0;
+    failed = 0;
+    for (int i = 0; i < 8; i++) begin entered[i] = -1; entries[i] = 0; end
+    handovers = 0;
+    handovers_far = 0;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME given");
+    if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "no +limit_us=N given");
+    #1;
+    if      (case_name == "cold_start")      case_cold_start();
+    else if (case_name == "cold_start_phase") case_cold_start_phase();
+    else if (case_name == "boundary_low")    case_band_boundary(1);
+    else if (case_name == "boundary_high")   case_band_boundary(0);
+    else if (case_name == "dead_zone_60mhz") case_dead_zone_60mhz();
+    else if (case_name == "dead_zone_edge")  case_dead_zone_edge();
+    else if (case_name == "dead_zone_edge_slow") case_dead_zone_edge();
+    else if (case_name == "forced_loss")     case_forced_loss();
+    else if (case_name == "harmonic_loss")   case_harmonic_loss();
+    else if (case_name == "drift")           case_drift();
+    else if (case_name == "ssdll_end")       case_ssdll_end();
+    else if (case_name == "no_band")         case_no_band();
+    else if (case_name == "registers")       case_registers();
+    else $fatal(1, "unknown case %s", case_name);
+    $display("case %s end %0d", case_name, failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,129 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst   design failures of the control logic
+.. ----------------------------------------------------------------------------
+
+======================
+Logic design failures
+======================
+
+1. Design
+=========
+
+The logic was run in Icarus around the real-number model by ``benches/logic/logic_bench.py``
+with the hand-written nominal parameter file ``tests/cases/model_typical.params`` and its
+variants (dead zone 450 ps and 200 ps, temp_c -40 C). Every figure below comes from the model,
+not from transistors, and from a hand run of that bench at the typical corner. Sections 2 to 4
+used the first hand-written nominal file. Sections 5 and 6 use the nominal file typed from the
+model bench's run at corner tt (schematic blocks) with the resized loop filter.
+
+2. Time-out blocked by a pinned comparator
+==========================================
+
+In the first runs a comparator stayed tripped in ACQUIRE after the two band corrections had
+been used. The comparator branch came ahead of the time-out in the sequencer, so the time-out
+was never taken and the sequencer stayed in ACQUIRE for good. The time-out is now tested
+before the comparators.
+
+3. Second band step on the same excursion
+=========================================
+
+After a correction step in ACQUIRE the comparator output still showed the old vctrl, because
+it sits behind its RC (200 ns in the model) and the FLL needs time to move vctrl on the new
+band. The restarted hold counter saw the comparator still tripped and stepped the band a
+second time 12 cycles after the first, two bands away from 8.0 GHz. The comparators are now
+ignored for 63 cycles (504 ns) after a correction step.
+
+4. A search again after a time-out
+==================================
+
+A first time-out of ACQUIRE first sent the sequencer back to SEARCH. The search presets vctrl
+and leaves the FLL an arbitrary fb phase again, so the progress of the FLL was lost and the
+next acquisition often timed out as well. A time-out without a pinned comparator means that the
+FLL was still settling, since a band it cannot reach is caught by the comparators. A first
+time-out now restarts ACQUIRE from the vctrl reached. In a hand run of the logic bench with its
+lock and relock bounds widened to 1250 and 1000 cycles, every case then locked, the slowest at
+cycle 771 (6.2 us) of a cold start.
+
+5. Acquisition longer than the ACQUIRE time-out
+===============================================
+
+With the old nominal file (FLL current 1 mA), three cases missed their bounds: cold_start_phase
+locked at cycle 632, dead_zone_60mhz at cycle 771 and the third relock of forced_loss took 383
+cycles against 375. The same runs with the measured typical blocks (FLL pump 1.5 mA, dead zone
+242 ps, the resized filter of R1 1.47 kOhm and C1 60 pF) showed three causes.
+
+First, fb starts ACQUIRE at an arbitrary phase, because the divider runs free during SEARCH on
+other bands. The PFD's first pulses can then be several ns long and in the wrong direction, and
+vctrl stayed at 0 V for about 20 cycles. The transistor PFD (cells/pfd.sch) has only ref, fb,
+up and dn, and its reset comes from its own up and dn, so no logic output can clear it. A clear
+would need a new input on the PFD and a new output of munsspll_logic, whose ports are fixed, so
+the model keeps the PFD running.
+
+Second, the comparators read that transient as a band that vctrl cannot reach. comp_lo held
+for 13 cycles and the band was stepped from 8 to 7, then back to 8 on comp_hi, and ACQUIRE
+timed out. The comparators are now ignored for 63 cycles (504 ns) after every entry to ACQUIRE,
+as after a correction. A band that is truly out of reach still pins a comparator once this
+time has passed.
+
+Third, the FLL is underdamped. With the oscillator gain K (Hz/V), the pump current I and the
+ratio N, the loop has a natural frequency of sqrt(K I / (N C1)) and a damping of R1 C1 times
+half of it. This gives 0.75 at 1.5 mA and 369 MHz/V, and 0.86 at 2 mA. Where the band search
+leaves 8.0 GHz at a low vctrl (band 9 at 0.34 to 0.39 V, 120 to 170 MHz/V), the damping falls
+to about 0.55 at 2 mA. The FLL then enters its dead zone with 5 to 8 MHz
+left, fb crosses the dead zone in 130 to 170 reference cycles, and the quiet count of 180 is
+lost and started again after a second short settling. A sweep of the FLL current from 0.25 to
+6 mA (cold_start_phase with fb started at 16 phases 0 to 3.75 ns from the reference, dead zone
+200, 242 and 450 ps) gave the shortest worst-case lock at 2 mA. Below 2 mA the overshoot is
+larger. Above 2.5 mA every pulse beyond the dead zone moves the frequency so far that the FLL
+keeps crossing its dead zone and ACQUIRE times out. The FLL pump is therefore set to 2.0 mA in
+the nominal file. The transistor fll_pump gives 1.50 mA today, and a change to 2.0 mA is needed
+in cells/fll_pump.sch.
+
+Even at 2 mA, a second settling is sometimes needed, and ACQUIRE took up to 251 cycles. The
+ACQUIRE time-out is therefore 255 cycles (2.04 us) instead of 188, where the age counter
+saturates. The budget still fits. BIAS 38, SEARCH 216, ACQUIRE at most 255, HANDOVER 31 and the
+harmonic check 64 cycles make 604 cycles (4.83 us) against the specification's 625 cycles
+(5 us). The search was left as it is, because the lower two bits need the 512 ns
+windows for their resolution and the upper two bits decide between halves that meet at band
+boundaries too.
+
+The table below gives the lock times of the logic bench with the nominal file at 2 mA and the
+present logic, in clk_ctrl cycles from reset release (hand runs of cold_start_phase with the fb
+start moved in 16 steps of 2 oscillator cycles, model only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dead zone
+     - Shortest
+     - Median
+     - Worst
+   * - 200 ps
+     - 473
+     - 502
+     - 588 (4.70 us)
+   * - 242 ps
+     - 477
+     - 502
+     - 604 (4.83 us)
+   * - 450 ps
+     - 485
+     - 507
+     - 567 (4.54 us)
+
+The worst runs are those in which the search ends in band 9 and a second settling follows. The
+margin of 0.17 us is small. The way forward is a damping that does not depend on the band, for
+example an FLL current that follows the oscillator gain, or a divider that restarts in step
+with the reference at the start of ACQUIRE, which would remove the phase transient. Either needs
+a change outside the logic.
+
+6. Drift case with the measured oscillator
+==========================================
+
+This failure is open. With the measured typical blocks, the drift case (cold variant, temp_c
+-40 C) steps the band up from 8 to 9 at 125 C as intended. On the ramp back to -40 C, vctrl only
+falls to 0.384 V, above comp_lo (0.299 V), because the measured temperature coefficient of
+-0.59 MHz/C gives 97 MHz over the ramp, about one band step (95 MHz). comp_lo never trips, the
+step down that the case waits for does not come, and the case ends at its 500 us watchdog with
+lock held and no slip. The design behaves correctly here. The case needs a stimulus that takes
+vctrl below comp_lo with the measured oscillator, and is kept as a listed miss until then.

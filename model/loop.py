@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------------
+# loop.py   linear sub-sampling loop, bandwidth and phase margin
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import params as parameter_file
+
+DUTIES = (45, 50, 55)
+WORST_DUTIES = (45, 55)
+BANDWIDTH_WINDOW = (9e6, 16e6)
+
+# frequency grid for the crossings, refined by bisection
+GRID = np.logspace(3, 10, 2801)
+BISECTIONS = 60
+
+
+def load(path):
+    return parameter_file.read(path)
+
+
+# ==============================================================================
+# Blocks
+# ==============================================================================
+
+def filter_impedance(s, values):
+    """Pump current to vctrl: (R1 + 1/sC1) || C2 || (R3 + 1/sC3), then the R3-C3 divider."""
+    r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]
+    r3, c3 = values["lf_r3"], values["lf_c3"]
+    admittance = 1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / (r3 + 1 / (s * c3))
+    return 1 / admittance / (1 + s * r3 * c3)
+
+
+def curve(values):
+    """Control voltages, frequencies and swings of the nine-point curve, in rising vctrl."""
+    points = parameter_file.CURVE_POINTS
+    vctrl = np.array([values[f"osc_curve_v_{index}"] for index in range(points)])
+    frequency = np.array([values[f"osc_curve_f_{index}"] for index in range(points)])
+    swing = np.array([values[f"osc_curve_swing_{index}"] for index in range(points)])
+    order = np.argsort(vctrl)
+    vctrl, frequency, swing = vctrl[order], frequency[order], swing[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("the oscillator curve repeats a control voltage")
+    return vctrl, frequency, swing
+
+
+def oscillator(values, vctrl):
+    """Gain (Hz/V) and swing (V) at vctrl; outside the nine points the end values hold."""
+    voltages, frequency, swing = curve(values)
+    slope = np.gradient(frequency, voltages, edge_order=2)
+    point = float(np.clip(vctrl, voltages[0], voltages[-1]))
+    return float(np.interp(point, voltages, slope)), float(np.interp(point, voltages, swing))
+
+
+def operating_point(values):
+    """Control voltage at ratio times the reference frequency on the nine-point curve."""
+    voltages, frequency, _ = curve(values)
+    target = values["ratio"] / values["ref_period"]
+    order = np.argsort(frequency)
+    if not frequency.min() <= target <= frequency.max():
+        raise ValueError("the oscillator curve does not hold the output frequency")
+    return float(np.interp(target, frequency[order], voltages[order]))
+
+
+def detector_gain(values, duty, swing):
+    """K_PD in A/rad of oscillator phase; the held slope follows the tank swing."""
+    if duty not in DUTIES:
+        raise ValueError(f"no detector gain at {duty}% duty")
+    return values[f"pd_gain_{duty}"] * swing / values["pd_swing"]
+
+
+def pulse_delay(values):
+    """Reference edge to the centre of pump A's pulse."""
+    return values["pulse_a_start"] + values["pulse_a_width"] / 2
+
+
+# ==============================================================================
+# Loop transfer functions
+# ==============================================================================
+
+def open_loop(values, frequency, duty=50, vctrl=None):
+    """L(j 2 pi f) = K_PD Z(s) 2 pi Kvco / s exp(-s delay)."""
+    vctrl = operating_point(values) if vctrl is None else vctrl
+    gain, swing = oscillator(values, vctrl)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    kpd = detector_gain(values, duty, swing)
+    return kpd * filter_impedance(s, values) * 2 * np.pi * gain / s * np.exp(-s * pulse_delay(values))
+
+
+def closed_loop(values, frequency, duty=50, vctrl=None):
+    """H = L / (1 + L), reference phase to output phase."""
+    gain = open_loop(values, frequency, duty, vctrl)
+    return gain / (1 + gain)
+
+
+def _first_crossing(function, level, what):
+    """Lowest grid frequency at which |function| falls below level, refined."""
+    magnitude = np.abs(function(GRID))
+    if magnitude[0] < level:
+        raise ValueError(f"{what} starts below its level at {GRID[0]:g} Hz")
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise ValueError(f"{what} never falls below its level up to {GRID[-1]:g} Hz")
+    low, high = np.log(GRID[below[0] - 1]), np.log(GRID[below[0]])
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if abs(function(np.exp(middle))) < level:
+            high = middle
+        else:
+            low = middle
+    return float(np.exp((low + high) / 2))
+
+
+def bandwidth(values, duty=50, vctrl=None):
+    """Closed-loop -3 dB frequency in Hz."""
+    return _first_crossing(lambda f: closed_loop(values, f, duty, vctrl), np.sqrt(0.5), "|H|")
+
+
+def phase_margin(values, duty=50, vctrl=None):
+    """180 degrees plus the phase of L at its unity-gain frequency."""
+    crossover = _first_crossing(lambda f: open_loop(values, f, duty, vctrl), 1.0, "|L|")
+    return float(np.degrees(np.angle(-open_loop(values, crossover, duty, vctrl))))
+
+
+# ==============================================================================
+# Worst case over duty and control voltage
+# ==============================================================================
+
+@dataclass
+class Case:
+    duty: int
+    vctrl: float
+    kpd: float
+    gain: float
+    swing: float
+    bandwidth: float
+    margin: float
+
+
+def case(values, duty, vctrl):
+    gain, swing = oscillator(values, vctrl)
+    return Case(duty, vctrl, detector_gain(values, duty, swing), gain, swing,
+                bandwidth(values, duty, vctrl), phase_margin(values, duty, vctrl))
+
+
+def extremes(cases):
+    """Lowest bandwidth, highest bandwidth and lowest phase margin of the cases."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no loop cases")
+    return (min(cases, key=lambda item: item.bandwidth), max(cases, key=lambda item: item.bandwidth),
+            min(cases, key=lambda item: item.margin))
+
+
+def window_points(values):
+    """Both comparator thresholds and every curve point between them.
+
+    The gain need not be monotonic over the window, so the points inside it are
+    taken as well as its ends.
+    """
+    low, high = sorted((values["comp_lo"], values["comp_hi"]))
+    voltages, _, _ = curve(values)
+    return [low] + [float(v) for v in voltages if low < v < high] + [high]
+
+
+def worst(values):
+    """extremes() over 45 and 55% duty across the comparator window."""
+    return extremes(case(values, duty, vctrl) for duty in WORST_DUTIES for vctrl in window_points(values))
+
+
+def nearest_limit(lowest, highest, window=BANDWIDTH_WINDOW):
+    """The bandwidth of the two that lies nearer the window's edge, or further outside it.
+
+    Distance is taken as a ratio, because the spreads it stands for scale the loop gain.
+    """
+    bottom, top = window
+    return lowest if lowest / bottom <= top / highest else highest
+
+
+# ==============================================================================
+# Discrete-time phase step
+# ==============================================================================
+
+def _expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(norm / 0.25))) if norm > 0 else 0)
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 16):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _propagator(system, drive, duration):
+    """State map over `duration` under a constant input `drive`, as an affine pair.
+
+    The drive column is scaled to one over the duration before the exponential and the
+    result scaled back, because a pump current into femtofarads would otherwise set the
+    number of squarings.
+    """
+    size = len(system)
+    scale = np.max(np.abs(drive)) * duration
+    augmented = np.zeros((size + 1, size + 1))
+    augmented[:size, :size] = system * duration
+    if scale > 0:
+        augmented[:size, size] = drive * duration / scale
+    exponential = _expm(augmented)
+    return exponential[:size, :size], exponential[:size, size] * scale
+
+
+def step_response(values, step, cycles, duty=50, vctrl=None):
+    """Output phase error in seconds at each reference edge after a reference step of `step`.
+
+    The state holds the C1, vcp and vctrl voltages and the output's delay in seconds. At
+    every reference edge the sampler takes the error, and pump A delivers its charge as a
+    constant current over the pulse.
+    """
+    vctrl = operating_point(values) if vctrl is None else vctrl
+    period = values["ref_period"]
+    start, width = values["pulse_a_start"], values["pulse_a_width"]
+    if not (start >= 0 and width > 0 and start + width < period):
+        raise ValueError("pump A's pulse does not fit in the reference period")
+    gain, swing = oscillator(values, vctrl)
+    kpd = detector_gain(values, duty, swing)
+    carrier = values["ratio"] / period
+    r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]
+    r3, c3 = values["lf_r3"], values["lf_c3"]
+
+    system = np.array([
+        [-1 / (r1 * c1),  1 / (r1 * c1),                 0,              0],
+        [ 1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2),  0],
+        [ 0,              1 / (r3 * c3),                -1 / (r3 * c3),  0],
+        [ 0,              0,                             gain / carrier, 0],
+    ])
+    unit = np.array([0, 1 / c2, 0, 0])
+
+    # charge for one second of error, spread over the pulse
+    charge = kpd * 2 * np.pi * carrier * period
+    before = _propagator(system, 0 * unit, start)
+    during = _propagator(system, unit / width, width)
+    after = _propagator(system, 0 * unit, period - start - width)
+
+    state = np.zeros(4)
+    errors = []
+    for _ in range(cycles):
+        error = step - state[3]
+        errors.append(error)
+        state = before[0] @ state
+        state = during[0] @ state + during[1] * charge * error
+        state = after[0] @ state
+    return np.array(errors)
