@@ -33,8 +33,9 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 The table below gives the figures of the first closed loop. Every figure comes from the
 schematic netlists (junction areas from the kit model's pre-layout estimate, estimated wire
-loads); nothing is drawn or extracted yet, and no figure comes from the loop model, which is not
-built. Each names the bench and run that made it.
+loads); nothing is drawn or extracted yet, and no figure comes from the loop model, whose
+block fits at the corners are not in the configuration yet. Each names the bench and run that
+made it.
 
 | Figure                                   | Value               | Corner            | Kind                          | Run                                   |
 |------------------------------------------|---------------------|-------------------|-------------------------------|---------------------------------------|
