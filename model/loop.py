@@ -214,19 +214,25 @@ def _propagator(system, drive, duration):
     return exponential[:size, :size], exponential[:size, size] * scale
 
 
-def step_response(values, step, cycles, duty=50, vctrl=None):
+def step_response(values, step, cycles, duty=50, vctrl=None, point=None):
     """Output phase error in seconds at each reference edge after a reference step of `step`.
 
     The state holds the C1, vcp and vctrl voltages and the output's delay in seconds. At
     every reference edge the sampler takes the error, and pump A delivers its charge as a
-    constant current over the pulse.
+    constant current over the pulse. `point`, a pair of oscillator gain (Hz/V) and swing (V),
+    takes the place of the nine-point curve where a bench has measured the lock point alone.
     """
-    vctrl = operating_point(values) if vctrl is None else vctrl
     period = values["ref_period"]
     start, width = values["pulse_a_start"], values["pulse_a_width"]
     if not (start >= 0 and width > 0 and start + width < period):
         raise ValueError("pump A's pulse does not fit in the reference period")
-    gain, swing = oscillator(values, vctrl)
+    if point is None:
+        vctrl = operating_point(values) if vctrl is None else vctrl
+        gain, swing = oscillator(values, vctrl)
+    else:
+        gain, swing = point
+        if not (gain > 0 and swing > 0):
+            raise ValueError(f"oscillator point must have a positive gain and swing: {point}")
     kpd = detector_gain(values, duty, swing)
     carrier = values["ratio"] / period
     r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]

@@ -188,6 +188,21 @@ def test_step_response_sign_and_settling():
     assert abs(errors[-1]) < 1e-15
 
 
+def test_step_response_at_measured_point():
+    # a gain and swing handed in give the curve's answer, and a doubled gain a faster loop
+    values = second_order(**SMALL_POLES)
+    gain, swing = loop.oscillator(values, 0.6)
+    curve = loop.step_response(values, 10e-12, 60, vctrl=0.6)
+    point = loop.step_response(values, 10e-12, 60, point=(gain, swing))
+    assert np.allclose(point, curve, rtol=0, atol=1e-18)
+    doubled = loop.step_response(values, 10e-12, 60, point=(2 * gain, swing))
+    assert np.max(np.abs(doubled - point)) > 0.1 * 10e-12
+    with pytest.raises(ValueError):
+        loop.step_response(values, 10e-12, 10, point=(0.0, swing))
+    with pytest.raises(ValueError):
+        loop.step_response(values, 10e-12, 10, point=(gain, -swing))
+
+
 def test_pulse_outside_period_rejected():
     with pytest.raises(ValueError):
         loop.step_response(second_order(pulse_a_start=2e-9, pulse_a_width=2.5e-9), 10e-12, 10, vctrl=0.6)
