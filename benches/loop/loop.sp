@@ -103,10 +103,12 @@ Cdll_eor    dll_eor    0  5f
 * first rise within the FLL dead zone of 2.0 ns. The transistor oscillator
 * starts from the coil current that the tank offset drives through the coil's
 * series resistance, sized for the fitted swing, with its bias nodes at the
-* fitted run's settled means where the oscillator bench gives them.
+* fitted run's settled means where the oscillator bench gives them. Pulse A's
+* width servo starts at the level its own block run settles to at this swing.
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
 .ic v(x1.tankp)={vdd+@KICK@}  v(x1.tankn)={vdd-@KICK@}
 @START@
+@SERVO@
 @PRESET@
 
 * ==============================================================================
@@ -116,8 +118,10 @@ Cdll_eor    dll_eor    0  5f
 * gets a 1 GOhm shunt and gmin is raised for the operating point to converge.
 * The .ic clamps put 1e10 S on the diagonal beside these 1 nS shunts. Sparse
 * 1.3 turned that operating point into NaN at one corner or another, so the
-* deck is solved with KLU.
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-9 rshunt=1e9
+* deck is solved with KLU. Against reltol=1e-4, abstol=1e-12 and vntol=1e-6 the
+* tolerances below moved vcp by under 10 uV and the sampled phase by 2 fs over two
+* cycles of the tt settling deck, and cut its run time by about a third.
+.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 gmin=1e-9 rshunt=1e9
 .options klu
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
 +     v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)

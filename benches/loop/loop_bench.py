@@ -46,6 +46,7 @@ PRESET = {
 # Run lengths, as counts of reference cycles
 # ==============================================================================
 REF_PERIOD    = 4e-9
+RATIO         = 32
 REF_EDGE      = 50e-12
 STEP          = 2.5e-12
 SETTLE_CYCLES = 80
@@ -231,37 +232,42 @@ def fitted_models(corner, fit):
 # Model
 # ==============================================================================
 
-def model_part(corner, params_path=None, step_only=False):
-    """Block fits and model figures at the corner; the parameter file and the lines to print."""
+def model_part(corner, params_path=None):
+    """Block fits and model figures at the corner, as the lines to print."""
     if params_path is not None:
-        return Path(params_path), [f"note: model figures not run, hand parameter file {params_path}"]
+        return [f"note: model figures not run, hand parameter file {params_path}"]
     from benches.model import model_bench
 
-    # the lock and ramp runs of the real-number model are the model bench's own figures
-    path, found = model_bench.run(corner, model=not step_only)
+    _, found = model_bench.run(corner)
     notes = found.pop("notes", [])
     lines = [f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}"
              for key, value in found.items()]
-    return path, lines + [f"note: {text}" for text in notes]
+    return lines + [f"note: {text}" for text in notes]
 
 
-def model_step(corner, params_path, cycles):
-    """The model's phase error after the reference step, one value a reference cycle."""
-    try:
-        from model import sv_model
-    except ImportError:
-        sv_model = None
-    if sv_model is not None:
-        folder = corner.folder / "sv_step"
-        folder.mkdir(exist_ok=True)
-        sv_model.compile(folder, sv_model.rtl_files())
-        print("note: model step from the real-number model (model/sv_model.py)")
-        return np.array(sv_model.step(params_path, folder, cycles_before=STEP_AT, cycles_after=cycles,
-                                      step=PHASE_STEP), dtype=float)
-    from model import loop, params
+def detector_fits(corner, fit):
+    """K_PD, pump A's pulse and the servo level at the fitted swing and lock point."""
+    from benches.model import model_bench
 
-    print("note: model step from the linear model (model/loop.py step_response), the real-number runner is not there")
-    return loop.step_response(params.read(params_path), PHASE_STEP, cycles)
+    values, extra = model_bench.sampler_fits(corner, fit["swing"], fit["vctrl"])
+    return values, extra["servo"]
+
+
+def filter_fits(corner, fit):
+    from benches.model import model_bench
+
+    return model_bench.window_fits(corner, fit["vctrl"])
+
+
+def model_step(values, fit, cycles):
+    """The linear loop's phase error after the reference step, one value a reference cycle.
+
+    The loop bench measures the oscillator at its lock point alone, so the fitted gain and
+    swing stand in for the nine-point curve.
+    """
+    from model import loop
+
+    return loop.step_response(values, PHASE_STEP, cycles, point=(fit["gain"], fit["swing"]))
 
 
 # ==============================================================================
@@ -284,12 +290,8 @@ def main():
     threshold = corner.vdd / 2
 
     if options.model:
-        print("\n".join(model_part(corner, options.params)[1]))
+        print("\n".join(model_part(corner, options.params)))
         return
-
-    # the block fits run beside the transistor runs, because only the step comparison needs them
-    fits = ThreadPoolExecutor(1)
-    modelled = fits.submit(model_part, corner, options.params, True) if options.transistor is None else None
 
     # oscillator fit at this corner
     if options.transistor is None or "vco" in options.transistor.split(","):
@@ -307,6 +309,7 @@ def main():
         "VCTRL0": f"{fit['vctrl']:.4f}", "VDLL0": f"{0.6:.3f}", "KICK": f"{kick(corner, fit):.4f}",
         "BAND0": band & 1, "BAND1": band >> 1 & 1, "BAND2": band >> 2 & 1, "BAND3": band >> 3 & 1,
         "TSTEP": f"{STEP:.3e}", "LOGIC": compile_logic(corner, band), "START": oscillator_start(fit),
+        "SERVO": "",
     }
 
     if options.transistor is not None:
@@ -319,6 +322,14 @@ def main():
         for key, value in settle_run(settle, tokens, tref, threshold, options.cycles)[0].items():
             figure(key, value)
         return
+
+    # pump A's gain for the model step, and the pulse servo's level for the start
+    filtered = ThreadPoolExecutor(1)
+    filter_values = filtered.submit(filter_fits, corner, fit)
+    step_values, servo = detector_fits(corner, fit)
+    if servo is not None:
+        tokens["SERVO"] = f".ic v(x1.xsspd.vw)={servo:.5f}"
+        figure("servo_start", servo)
 
     # settling run on the fitted oscillator and dividers, the two checks on transistors
     settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_")
@@ -380,10 +391,10 @@ def main():
     # phase step against the model
     data, step_time = step_data
     measured = lock.step_trajectory(data["time"], data["tank"], data["v(x1.ref)"], threshold, step_time)
-    params_path, lines = modelled.result()
-    fits.shutdown()
-    print("\n".join(lines))
-    model = model_step(corner, params_path, measured.size)
+    step_values.update(filter_values.result(), ref_period=REF_PERIOD, ratio=RATIO)
+    filtered.shutdown()
+    figure("kpd_ua_per_rad", step_values["pd_gain_50"] * 1e6)
+    model = model_step(step_values, fit, measured.size)
     figure("step_error_pct", lock.step_error_pct(measured, model, PHASE_STEP))
     figure("step_cycles", int(measured.size))
     figure("locked", int(settled["settle_locked"] == 1 and count_right and correction_right))
