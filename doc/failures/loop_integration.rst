@@ -358,5 +358,34 @@ The first loop's settling run took 24.75 s a cycle. The latched flags of the fll
 d_cosim about 20% and the sspd repairs about 13%. With about 60 core-minutes for each settling
 run, 50 for the two check runs, 40 for the model part and 240 for the six vco runs (settled
 envelopes), the whole CI needs about 850 core-minutes, over 100 minutes on 8 cores before any
-imbalance. The next steps are to find what in the fll_pump's flag path forces the short time
-steps, and to cut the model part that the loop bench repeats.
+imbalance.
+
+Two changes followed. First, the maximum time step is not what sets the settling deck's run
+time. Runs of the tt settling deck over 24 ns with a maximum step of 2.5, 5 and 10 ps reached
+16.0, 15.4 and 14.7 ns in the same 3.6 minutes of processor time, so the steps are set by the
+truncation error at the switching events. The tolerances are. Four two-cycle runs of the same
+deck, side by side, gave the times below. The loop decks now use the last set. vcp and vctrl
+agreed to 10 uV at every reference edge and the sampled phase error to 2 fs, with 8% fewer
+time points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Tolerances
+     - Processor time
+   * - reltol=1e-4, abstol=1e-12, vntol=1e-6 (before)
+     - 124.5 s
+   * - reltol=1e-4 with trtol=20
+     - 123.6 s
+   * - reltol=1e-3
+     - 93.8 s
+   * - reltol=1e-3, abstol=1e-11, vntol=1e-5
+     - 80.2 s
+
+Second, the loop bench no longer repeats the model bench's block fits. The step comparison
+needs only pump A's gain and pulse and the loop filter at the corner, so the loop bench runs the
+model bench's sampler and filter fits at its own fitted swing and lock point, and the linear
+loop of the model takes the step with the fitted oscillator gain and swing in place of the
+nine-point curve. The same sampler run gives the level of pulse A's width servo, which now
+starts every loop run.
