@@ -63,8 +63,7 @@ module munsspll_logic (
   // ===========================================================================
   logic reset_n;
   logic comp_hi_sync, comp_lo_sync, dll_eor_sync;
-  logic active_early, far_early;
-  logic active_fall_meta, far_fall_meta, active_late, far_late;
+  logic active_early, far_early, active_late, far_late;
 
   munsspll_reset_sync reset_sync (.clk(clk_ctrl), .rst_n(rst_n), .reset_n(reset_n));
 
@@ -83,19 +82,11 @@ module munsspll_logic (
     .out({active_early, far_early})
   );
 
-  always_ff @(negedge clk_ctrl or negedge reset_n) begin
-    if (!reset_n) begin
-      active_fall_meta <= 1'b0;
-      far_fall_meta    <= 1'b0;
-      active_late      <= 1'b0;
-      far_late         <= 1'b0;
-    end else begin
-      active_fall_meta <= fll_active;
-      far_fall_meta    <= phase_far;
-      active_late      <= active_fall_meta;
-      far_late         <= far_fall_meta;
-    end
-  end
+  munsspll_sync #(.WIDTH(2), .FALLING(1'b1)) flag_fall_sync (
+    .clk(clk_ctrl), .reset_n(reset_n),
+    .in({fll_active, phase_far}),
+    .out({active_late, far_late})
+  );
 
   // ===========================================================================
   // fb edge count
