@@ -96,3 +96,13 @@ def test_variant_missing_name(tmp_path):
     source.write_text("temp_c = 27\n")
     with pytest.raises(ValueError):
         logic_bench.write_variant(source, {"fll_dead_zone": "450e-12"}, tmp_path / "b.params")
+
+
+# ==============================================================================
+# Case list
+# ==============================================================================
+def test_cases_use_known_variants():
+    names = [name for name, _, _ in logic_bench.CASES]
+    assert len(names) == len(set(names))
+    assert all(variant in logic_bench.VARIANTS for _, variant, _ in logic_bench.CASES)
+    assert all(limit > 0 for _, _, limit in logic_bench.CASES)

@@ -25,7 +25,6 @@ VARIANTS = {
     "typical":       {},
     "dead_zone_450": {"fll_dead_zone": "450e-12"},
     "dead_zone_200": {"fll_dead_zone": "200e-12"},
-    "cold":          {"temp_c": "-40"},
 }
 
 CASES = [
@@ -38,7 +37,7 @@ CASES = [
     ("dead_zone_edge_slow", "dead_zone_450", 60),
     ("forced_loss",     "typical",        80),
     ("harmonic_loss",   "typical",        60),
-    ("drift",           "cold",          500),
+    ("drift",           "typical",      2000),
     ("ssdll_end",       "typical",        60),
     ("no_band",         "typical",        60),
     ("registers",       "typical",        80),

@@ -45,6 +45,11 @@ module logic_bench;
   localparam int BLANK_DEFAULT = 31250; // 250 us
   localparam int TRACK_HOLD    = 125;   // 1 us
 
+  // specified temperature range, crossed in no less than 1 ms
+  localparam real TEMP_LOW     = -40.0;
+  localparam real TEMP_HIGH    = 125.0;
+  localparam real RAMP_RATE    = 165.0e3;  // C/s
+
   // ===========================================================================
   // Clock count and state history
   // ===========================================================================
@@ -368,22 +373,57 @@ module logic_bench;
     check("relock", waited >= 0, $sformatf("lock %0d cycles after the delay", cycle - start));
   endtask
 
-  // ramp from -40 to 125 C in 200 us (parameter file with temp_c at -40) trips
-  // comp_hi and a step up follows in slow mode; a ramp back down trips
-  // comp_lo inside the blanking time, and the step down waits for its end
+  // temperature at which a band needs vctrl at v for 8.0 GHz, by bisection
+  // over the specified range; found is 0 where the band never gets there
+  task automatic drift_temperature(int code, real v, output real temperature, output bit found);
+    real low, high, target;
+    low    = TEMP_LOW;
+    high   = TEMP_HIGH;
+    target = model.ratio / model.ref_period;
+    found  = (model.osc_frequency(code, v, low) - target) * (model.osc_frequency(code, v, high) - target) <= 0;
+    for (int i = 0; i < 40; i++) begin
+      temperature = (low + high) / 2;
+      if ((model.osc_frequency(code, v, temperature) - target) * (model.osc_frequency(code, v, low) - target) > 0)
+        low = temperature;
+      else
+        high = temperature;
+    end
+  endtask
+
+  task automatic ramp_at_limit(real target);
+    real span;
+    span = target > model.temperature ? target - model.temperature : model.temperature - target;
+    model.temperature_ramp(target, span / RAMP_RATE);
+  endtask
+
+  // From temp_c the die heats towards 125 C at the fastest rate of the
+  // specification until comp_hi steps the band up in slow mode, then cools
+  // towards -40 C at the same rate. The step down on comp_lo must wait for
+  // the blanking time. With the measured oscillator comp_lo trips only long
+  // after the blanking time has ended, so blanked and step_down fail.
   task automatic case_drift();
-    int waited, step_cycle, ramp_cycle, slips, comp_since, band_before, hold;
+    int waited, step_cycle, slips, comp_since, band_before, hold, limit;
+    real temp_high, temp_low;
+    bit  high_found, low_found;
     logic [15:0] value;
     release_reset();
     cold_lock(waited);
     slips = model.slips;
     band_before = band;
 
-    model.temperature_ramp(125.0, 200e-6);
-    ramp_cycle = cycle;
+    drift_temperature(band, model.comp_hi_limit, temp_high, high_found);
+    drift_temperature(band + 1, model.comp_lo_limit, temp_low, low_found);
+    if (high_found && low_found)
+      $display("drift band %0d reaches comp_hi at %.1f C and band %0d comp_lo at %.1f C, %.0f us apart at %.0f C/ms",
+               band, temp_high, band + 1, temp_low, (temp_high - temp_low) / RAMP_RATE * 1e6, RAMP_RATE / 1e3);
+    else
+      $display("drift band %0d comp_hi or band %0d comp_lo lies outside -40 to 125 C", band, band + 1);
+
+    limit = $rtoi((TEMP_HIGH - model.temperature) / RAMP_RATE / (2 * model.ref_period)) + 2 * TRACK_HOLD;
+    ramp_at_limit(TEMP_HIGH);
     comp_since = -1;
     step_cycle = -1;
-    for (int i = 0; i < 30000 && step_cycle < 0; i++) begin
+    for (int i = 0; i < limit && step_cycle < 0; i++) begin
       @(posedge clk_ctrl);
       if (comp_hi === 1'b1 && comp_since < 0) comp_since = cycle;
       if (comp_hi !== 1'b1) comp_since = -1;
@@ -391,22 +431,27 @@ module logic_bench;
     end
     hold = comp_since < 0 ? -1 : step_cycle - comp_since;
     check("step_up", step_cycle > 0 && band == band_before + 1 && band_slow === 1'b1,
-          $sformatf("band %0d to %0d at cycle %0d, band_slow %b", band_before, band, step_cycle, band_slow));
+          $sformatf("band %0d to %0d at cycle %0d and %.1f C, band_slow %b", band_before, band, step_cycle,
+                    model.temperature, band_slow));
     check("step_hold", hold >= TRACK_HOLD && hold <= TRACK_HOLD + 6,
           $sformatf("comp_hi high %0d cycles before the step, rule %0d", hold, TRACK_HOLD));
 
-    while (cycle < ramp_cycle + 25000) @(posedge clk_ctrl);
-    model.temperature_ramp(-40.0, 100e-6);
+    limit = $rtoi((model.temperature - TEMP_LOW) / RAMP_RATE / (2 * model.ref_period)) + BLANK_DEFAULT + 2 * TRACK_HOLD;
+    ramp_at_limit(TEMP_LOW);
     band_before = band;
     comp_since = -1;
     waited = -1;
-    for (int i = 0; i < 2 * BLANK_DEFAULT && waited < 0; i++) begin
+    for (int i = 0; i < limit && waited < 0; i++) begin
       @(posedge clk_ctrl);
-      if (comp_lo === 1'b1 && comp_since < 0) comp_since = cycle;
+      if (comp_lo === 1'b1 && comp_since < 0) begin
+        comp_since = cycle;
+        $display("drift comp_lo high at %.1f C, vctrl %.3f V", model.temperature, model.vctrl);
+      end
       if (band != band_before) waited = cycle - step_cycle;
     end
     check("blanked", comp_since > 0 && comp_since - step_cycle < BLANK_DEFAULT - TRACK_HOLD,
-          $sformatf("comp_lo high from %0d cycles after the first step", comp_since - step_cycle));
+          $sformatf("comp_lo high from %0d cycles after the first step, %.1f C at the end",
+                    comp_since < 0 ? -1 : comp_since - step_cycle, model.temperature));
     check("step_down", waited >= BLANK_DEFAULT + TRACK_HOLD && waited <= BLANK_DEFAULT + TRACK_HOLD + 6
                        && band == band_before - 1,
           $sformatf("second step %0d cycles after the first, to band %0d, expected %0d to %0d",
