@@ -11,7 +11,7 @@ Logic design failures
 
 The logic was run in Icarus around the real-number model by ``benches/logic/logic_bench.py``
 with the hand-written nominal parameter file ``tests/cases/model_typical.params`` and its
-variants (dead zone 450 ps and 200 ps, temp_c -40 C). Every figure below comes from the model,
+variants (dead zone 450 ps and 200 ps). Every figure below comes from the model,
 not from transistors, and from a hand run of that bench at the typical corner. Sections 2 to 4
 used the first hand-written nominal file. Sections 5 and 6 use the nominal file typed from the
 model bench's run at corner tt (schematic blocks) with the resized loop filter.
@@ -120,10 +120,57 @@ a change outside the logic.
 6. Drift case with the measured oscillator
 ==========================================
 
-This failure is open. With the measured typical blocks, the drift case (cold variant, temp_c
--40 C) steps the band up from 8 to 9 at 125 C as intended. On the ramp back to -40 C, vctrl only
-falls to 0.384 V, above comp_lo (0.299 V), because the measured temperature coefficient of
--0.59 MHz/C gives 97 MHz over the ramp, about one band step (95 MHz). comp_lo never trips, the
-step down that the case waits for does not come, and the case ends at its 500 us watchdog with
-lock held and no slip. The design behaves correctly here. The case needs a stimulus that takes
-vctrl below comp_lo with the measured oscillator, and is kept as a listed miss until then.
+This failure is open. The drift case first ran on a variant of the typical file with temp_c
+-40 C, which takes the measured band table as a table at -40 C, and ramped to 125 C in 200 us
+and back in 100 us. The band stepped up from 8 to 9 at about 57 C as intended. On the way back,
+vctrl only fell to 0.384 V, above comp_lo (0.299 V), so the step down that the case waits for
+never came and the case ended at its watchdog with lock held and no slip. The logic was
+correct. The stimulus was at fault. It did not reach comp_lo, and it changed the temperature
+faster than the specification allows.
+
+The case now uses the typical file as it stands, with the band table at 27 C. It locks at
+27 C, heats at 165 C/ms (the specified -40 to 125 C in 1 ms) until the first step, and from
+that step cools towards -40 C at the same rate. The temperatures at which the bands reach the
+comparators are taken from the model's oscillator and printed by the case. The run of the
+case (``logic_bench.py --case drift``, model only) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - band 8 reaches comp_hi (0.897 V)
+     - 121.4 C
+   * - first step, band 8 to 9
+     - 121.6 C, 127 cycles after comp_hi rose
+   * - band 9 reaches comp_lo (0.299 V)
+     - -0.2 C
+   * - comp_lo high after the first step
+     - 92274 cycles (738 us)
+   * - second step after the first
+     - 92401 cycles, to band 8
+   * - blanking time
+     - 31250 cycles (250 us)
+   * - lock, slips, ACQUIRE entries
+     - held, 0, 1
+   * - drift steps in EVENTS
+     - 2
+
+A band step moves the oscillator by about 97 MHz, while the span between the comparator
+thresholds is about 175 MHz at 27 C. After a step up, vctrl therefore sits far above comp_lo,
+and the die must cool by 121.6 C before comp_lo trips. At 165 C/ms this takes at least 737 us,
+while the temperature can move by no more than 41 C in the blanking time. The same holds with
+the blanking register at its largest value (65535 cycles, 524 us). A step down followed by a
+step up needs the same 121.6 C. Of the other band pairs, none has both temperatures inside
+-40 to 125 C. Band 7 reaches comp_hi at -7.9 C, but band 8 never reaches comp_lo in that
+range, and band 9 reaches comp_hi only above 250 C (these two from the model's oscillator
+formula evaluated on the typical file, not simulated). A pass would need the full range crossed in
+about 0.34 ms, three times the specified rate.
+
+No temperature change within the specification can therefore trip the opposite comparator
+inside the blanking time with this oscillator, and the case is kept as a listed miss. The
+checks blanked and step_down fail, while step_up, step_hold, lock_held and drift_steps pass.
+With this oscillator the blanking time does not delay a second step at the specified rates. It
+still keeps the comparators from acting while a slow step moves, which takes up to 190 us to
+reach 99.5% on a step down.
