@@ -23,6 +23,7 @@ OSCILLATOR = ROOT / "benches/vco/vco.sp"
 DRIVE = ROOT / "benches/vco/drive.sp"
 
 CODES = range(16)
+USUAL_CODE = 8
 TARGET = 8.0e9
 MARGIN = 0.2
 STEP = 2.5e-12
@@ -300,21 +301,25 @@ def search(bench, low, high, f_low, f_high):
 
 
 def find_8ghz(corner, jobs=1, bench=None):
-    """Band and vctrl for 8.0 GHz, by bisection over the codes, for other benches."""
+    """Band and vctrl for 8.0 GHz, walking the codes from the usual band, for other benches."""
     bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
-    bottom, top = min(CODES), max(CODES)
-    while bottom <= top:
-        code = (bottom + top) // 2
+
+    # 8.0 GHz sits near the middle code, so a walk from there needs fewer runs than a bisection
+    code = USUAL_CODE
+    direction = 0
+    while True:
         (f_low, _), (f_high, _) = bench.oscillate([(code, low), (code, high)])
         if TARGET > max(f_low, f_high):
-            bottom = code + 1
+            step = 1
         elif TARGET < min(f_low, f_high):
-            top = code - 1
+            step = -1
         else:
             break
-    else:
-        raise ValueError("no band reaches 8.0 GHz")
+        if direction == -step or code + step not in CODES:
+            raise ValueError("no band reaches 8.0 GHz")
+        direction = step
+        code += step
     table_low = np.zeros(len(CODES))
     table_high = np.zeros(len(CODES))
     table_low[code], table_high[code] = f_low, f_high
