@@ -30,29 +30,33 @@ list that CI prints.
      - high
      - Loop sized to the closed-loop -3 dB bandwidth, 12.0 MHz at typical (K_PD 15 uA/rad,
        C1 45 pF, C2 1.2 pF, 280 MHz/V).
-     - bandwidth and phase_margin rows of the model bench, not yet built.
+     - bandwidth and phase_margin rows of the model bench at every corner, pending while the
+       oscillator gain falls at the low comparator threshold.
    * - DR-2
      - Pump pulses taken from the reference phases grew with input duty, and pulse B
        overran the low phase.
      - high
      - Pulse A from ref rising + 0.15 ns to ref_in falling - 0.15 ns, pulse B 1.0 ns from a
        fixed delay after ref falls.
-     - Guard times printed by the loop bench from its 55% duty run, at least 210 ps at tt
-       (schematic). The model's bandwidth at 45% and 55% duty is not yet built.
+     - Guard times printed by the loop bench from its 55% duty run, and the model's
+       bandwidth and phase margin at 45% and 55% duty.
    * - DR-3
      - A band step arrived within 0.1 us, and a binary bank passed through 1111 on a carry.
      - high
      - Fifteen equal cells decoded as a thermometer, a slow switch drive held under
-       20 MHz/us, 10 us of blanking after a step.
-     - Peak df/dt of the slow step in the vco bench. ramp_lock_losses and the drift case
-       of the logic bench are not yet built.
+       20 MHz/us, and blanking after a step (250 us since DR-16).
+     - Peak df/dt of the slow step in the vco bench, ramp_lock_losses of the model bench and
+       the drift case of the logic bench. The drift case is a listed miss, because with the
+       measured oscillator no ramp within the specification trips the opposite comparator
+       inside the blanking time.
    * - DR-4
      - One count of fb over 256 ns was 125 MHz, so the search could end one band off and
        reach FAIL.
      - high
      - Both fb edges counted in the fb domain, one cell step toward a tripped comparator
        in ACQUIRE.
-     - Logic bench cases at a band boundary and the lock_time row, not yet built.
+     - Logic bench cases boundary_low and boundary_high, and the lock_time row of the model
+       bench.
    * - DR-5
      - A 7.4 to 8.6 GHz typical range sat exactly on the limits at the slow and fast
        corners.
@@ -65,14 +69,15 @@ list that CI prints.
      - high
      - vdll preset while dll_en is low, an end-of-range detector, a floor current in the
        delay, clk_ctrl from ref_in before P1.
-     - The loop bench starts vdll at its preset. The sspd bench and the one-off runs from
-       each end of the range are not yet built.
+     - The loop bench starts vdll at its preset, and the logic bench's ssdll_end case. The
+       sspd bench and the one-off runs from each end of the range are not yet built.
    * - DR-7
      - An exact fb count as the lock monitor gave false losses of lock from divider drift.
      - medium
      - fb-domain counter in Gray code, 128 plus or minus 1, and a PFD pulse monitor in
        LOCKED.
-     - ramp_lock_losses and the forced-loss cases, not yet built.
+     - ramp_lock_losses of the model bench, and the logic bench's forced_loss and
+       harmonic_loss cases.
    * - DR-8
      - The CPU table ran over, and a loop started from an unloaded VCO bench was 16 to
        32 MHz off.
@@ -105,7 +110,8 @@ table below gives what this project holds for each.
      - The vco bench measures the slow step's delay and duration. The logic's blanking
        and the hold of band_slow must use the longest of them over the corners, and the
        model must take the measured gate-to-frequency curve.
-     - slow_delay_us and slow_duration_us of the vco bench. Logic and model not yet built.
+     - slow_delay_us and slow_duration_us of the vco bench, the logic's blanking register
+       (250 us by default) and the model's gate-to-frequency curve in ramp_lock_losses.
    * - R2-2
      - A load difference of 1.2 fF between the two samplers switches the oscillator by
        6.7 MHz at 250 MHz, a spur of about -41 dBc that the ripple-only figure misses.
@@ -119,14 +125,16 @@ table below gives what this project holds for each.
      - high
      - The model must report the worst bandwidth and phase margin over 45% and 55% duty
        and both comparator thresholds.
-     - Model bench, not yet built.
+     - bandwidth and phase_margin rows of the model bench.
    * - R2-4
      - The loop can slip three oscillator cycles without the edge count or the PFD
        monitor flagging it.
      - medium
      - The ramp bench must count oscillator cycles against 32 a reference cycle, and the
        phase monitor must flag a lasting one-period shift of fb from its phase at lock.
-     - Model ramp bench and logic, not yet built.
+     - ramp_lock_losses of the model bench counts every slip against 32 oscillator cycles a
+       reference cycle. The logic flags phase_far at 1 ns, so a lasting one-period shift of
+       fb is not flagged by the logic yet.
 
 3. Review of the first closed loop and of the third plan
 ========================================================
