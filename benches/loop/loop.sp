@@ -129,7 +129,7 @@ Cdll_eor    dll_eor    0  5f
 
 .control
 set num_threads=1
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let tank = v(x1.tankp)-v(x1.tankn)
 let clk_out = v(clk_out_p)-v(clk_out_n)
 

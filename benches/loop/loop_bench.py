@@ -49,6 +49,7 @@ REF_PERIOD    = 4e-9
 RATIO         = 32
 REF_EDGE      = 50e-12
 STEP          = 2.5e-12
+FITTED_STEP   = 5e-12
 SETTLE_CYCLES = 80
 LOCK_FROM     = 32
 STEP_AT       = 48
@@ -137,16 +138,18 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
 class Loop:
     """One configuration of transistor and behavioural cells at one corner."""
 
-    def __init__(self, corner, transistor, behavioural=BEHAVIOURAL, tag=""):
+    def __init__(self, corner, transistor, behavioural=BEHAVIOURAL, tag="", max_step=STEP):
         self.corner = corner
         self.transistor = transistor
         self.behavioural = behavioural
         self.tag = tag
+        self.max_step = max_step
 
     def simulate(self, name, tokens):
         name = self.tag + name
         path = self.corner.folder / f"{name}.sp"
-        path.write_text(deck(self.corner, dict(tokens, OUT=f"{name}.dat"), self.transistor, self.behavioural))
+        tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
+        path.write_text(deck(self.corner, tokens, self.transistor, self.behavioural))
         started = time.time()
         run_ngspice(path, self.corner.folder / f"{name}.log")
         return read_wrdata(self.corner.folder / f"{name}.dat"), (time.time() - started) / 60
@@ -332,7 +335,11 @@ def main():
         figure("servo_start", servo)
 
     # settling run on the fitted oscillator and dividers, the two checks on transistors
-    settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_")
+    # The fitted oscillator is an ideal source, so its runs can take 5 ps steps. The transistor
+    # tank keeps the oscillator bench's 2.5 ps, because the trapezoidal rule's frequency error
+    # grows with the step and the fit carries the bench's own.
+    settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_",
+                  max_step=FITTED_STEP)
     whole = Loop(corner, list(CELLS), tag="transistor_")
     vdd = corner.vdd
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
