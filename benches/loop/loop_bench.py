@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -294,6 +295,7 @@ def main():
 
     if options.model:
         print("\n".join(model_part(corner, options.params)))
+        core_minutes()
         return
 
     # oscillator fit at this corner
@@ -405,6 +407,13 @@ def main():
     figure("step_error_pct", lock.step_error_pct(measured, model, PHASE_STEP))
     figure("step_cycles", int(measured.size))
     figure("locked", int(settled["settle_locked"] == 1 and count_right and correction_right))
+    core_minutes()
+
+
+def core_minutes():
+    """ngspice's and Icarus' processor time, so the figure counts core-minutes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("core_minutes", float((used.ru_utime + used.ru_stime) / 60))
 
 
 def settle_run(loop, tokens, tref, threshold, cycles):
