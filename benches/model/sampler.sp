@@ -45,7 +45,12 @@ cwrefb   refb  0  3f
 cwvcp    vcp   0  5f
 @SERVO@
 
-.options method=trap reltol=1e-4
+* The hold and dump nodes float while their switches are open. With the default
+* solver the operating point failed gmin and source stepping at tt, and the
+* transient operating point then dropped the servo's .ic, so the deck takes the
+* loop deck's shunts and KLU.
+.options method=trap reltol=1e-4 gmin=1e-9 rshunt=1e9
+.options klu
 
 .control
 set num_threads=1
