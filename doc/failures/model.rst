@@ -44,6 +44,16 @@ tests/cases/model_typical.params.
        at the next edge.
      - The testbench asks for the step at the reference edge itself, before the
        model reads its inputs.
+   * - M-5
+     - A model bench run at tt stopped because pulse A's width servo still moved
+       26 mV over the last five of its 25 settling cycles. The same deck with vcp
+       0.2 mV higher settled within 0.2 mV.
+     - The sampler deck's operating point failed gmin and source stepping, and the
+       transient operating point that took over dropped the servo's .ic, so the
+       servo started at 0 V instead of 0.55 V.
+     - The sampler deck takes the loop deck's 1 GOhm shunts, a gmin of 1 nS and
+       KLU. Dynamic gmin stepping then completes at once, and the failing deck
+       settles at 0.5352 V.
 
 2. Open failures
 ================
