@@ -79,18 +79,27 @@ def pulse_delay(values):
 # Loop transfer functions
 # ==============================================================================
 
-def open_loop(values, frequency, duty=50, vctrl=None):
+def oscillator_point(values, vctrl=None, point=None):
+    """Gain and swing at vctrl on the curve, or a measured (gain, swing) pair as given."""
+    if point is None:
+        return oscillator(values, operating_point(values) if vctrl is None else vctrl)
+    gain, swing = point
+    if not (gain > 0 and swing > 0):
+        raise ValueError(f"oscillator point must have a positive gain and swing: {point}")
+    return gain, swing
+
+
+def open_loop(values, frequency, duty=50, vctrl=None, point=None):
     """L(j 2 pi f) = K_PD Z(s) 2 pi Kvco / s exp(-s delay)."""
-    vctrl = operating_point(values) if vctrl is None else vctrl
-    gain, swing = oscillator(values, vctrl)
+    gain, swing = oscillator_point(values, vctrl, point)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     kpd = detector_gain(values, duty, swing)
     return kpd * filter_impedance(s, values) * 2 * np.pi * gain / s * np.exp(-s * pulse_delay(values))
 
 
-def closed_loop(values, frequency, duty=50, vctrl=None):
+def closed_loop(values, frequency, duty=50, vctrl=None, point=None):
     """H = L / (1 + L), reference phase to output phase."""
-    gain = open_loop(values, frequency, duty, vctrl)
+    gain = open_loop(values, frequency, duty, vctrl, point)
     return gain / (1 + gain)
 
 
@@ -112,15 +121,15 @@ def _first_crossing(function, level, what):
     return float(np.exp((low + high) / 2))
 
 
-def bandwidth(values, duty=50, vctrl=None):
+def bandwidth(values, duty=50, vctrl=None, point=None):
     """Closed-loop -3 dB frequency in Hz."""
-    return _first_crossing(lambda f: closed_loop(values, f, duty, vctrl), np.sqrt(0.5), "|H|")
+    return _first_crossing(lambda f: closed_loop(values, f, duty, vctrl, point), np.sqrt(0.5), "|H|")
 
 
-def phase_margin(values, duty=50, vctrl=None):
+def phase_margin(values, duty=50, vctrl=None, point=None):
     """180 degrees plus the phase of L at its unity-gain frequency."""
-    crossover = _first_crossing(lambda f: open_loop(values, f, duty, vctrl), 1.0, "|L|")
-    return float(np.degrees(np.angle(-open_loop(values, crossover, duty, vctrl))))
+    crossover = _first_crossing(lambda f: open_loop(values, f, duty, vctrl, point), 1.0, "|L|")
+    return float(np.degrees(np.angle(-open_loop(values, crossover, duty, vctrl, point))))
 
 
 # ==============================================================================
@@ -226,13 +235,7 @@ def step_response(values, step, cycles, duty=50, vctrl=None, point=None):
     start, width = values["pulse_a_start"], values["pulse_a_width"]
     if not (start >= 0 and width > 0 and start + width < period):
         raise ValueError("pump A's pulse does not fit in the reference period")
-    if point is None:
-        vctrl = operating_point(values) if vctrl is None else vctrl
-        gain, swing = oscillator(values, vctrl)
-    else:
-        gain, swing = point
-        if not (gain > 0 and swing > 0):
-            raise ValueError(f"oscillator point must have a positive gain and swing: {point}")
+    gain, swing = oscillator_point(values, vctrl, point)
     kpd = detector_gain(values, duty, swing)
     carrier = values["ratio"] / period
     r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]

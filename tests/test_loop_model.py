@@ -203,6 +203,17 @@ def test_step_response_at_measured_point():
         loop.step_response(values, 10e-12, 10, point=(gain, -swing))
 
 
+def test_bandwidth_at_measured_point():
+    values = second_order(**SMALL_POLES)
+    gain, swing = loop.oscillator(values, 0.6)
+    curve = loop.bandwidth(values, vctrl=0.6)
+    assert loop.bandwidth(values, point=(gain, swing)) == pytest.approx(curve, rel=1e-9)
+    assert loop.phase_margin(values, point=(gain, swing)) == pytest.approx(loop.phase_margin(values, vctrl=0.6), rel=1e-9)
+    assert loop.bandwidth(values, point=(2 * gain, swing)) > 1.3 * curve
+    with pytest.raises(ValueError):
+        loop.bandwidth(values, point=(-gain, swing))
+
+
 def test_pulse_outside_period_rejected():
     with pytest.raises(ValueError):
         loop.step_response(second_order(pulse_a_start=2e-9, pulse_a_width=2.5e-9), 10e-12, 10, vctrl=0.6)
