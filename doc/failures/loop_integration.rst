@@ -321,6 +321,61 @@ at tt until the fit is taken at a settled envelope. The oscillator bench that fi
 settled envelope and keeps the bias-node means for the start landed after these runs and has
 not been run in the loop bench yet. No slow or fast loop run was made with the logic.
 
+The loop bench was then run twice more at tt, with the oscillator fitted at a settled envelope
+and its bias nodes started at the fitted run's means, pulse A's servo started at its settled
+level, and the tolerances of section 7. The first run (``signoff sim`` at tt, 2.5 ps steps)
+stopped at its guard run on a template edited while it ran, so its figures below were taken
+from its settling and check data with the bench's own functions. The second run is a typical
+hand run of ``benches/loop/loop_bench.py`` with 5 ps steps in the settling run. Both are
+schematic runs of this commit's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - First run
+     - Second run
+   * - Fitted band, vctrl, gain and swing
+     - 8, 0.7268 V, 352.8 MHz/V, 0.440 V
+     - same
+   * - Settling run: ratio error, phase spread (cycles 32 to 48)
+     - 14.3 ppm, 0.51 ps
+     - 14.0 ppm, 0.50 ps
+   * - Settling run: start error, final offset, FLL off
+     - -20.5 ps, -11.9 ps, cycle 33
+     - same
+   * - Check runs: 32 oscillator cycles and one fb edge a cycle
+     - every cycle
+     - every cycle
+   * - Check runs: phase spread, first to last
+     - 30.5 to -1.7 ps
+     - same
+   * - Check runs: tank swing, start to end
+     - 0.444 to 0.442 V, 0.447 to 0.444 V
+     - 0.442, 0.443 V at the end
+   * - Supply power, output spur (late check run)
+     - not taken
+     - 19.6 mW, -49.3 dBc
+   * - Guard times of pulse A at 55% duty
+     - not taken
+     - 428 ps, 1111 ps
+
+The settled fit removed the drift of the earlier check runs, and the tank envelope now holds
+within 1%. Two failures remain. First, the settling run is still moving in the lock window.
+Its phase error overshoots to -9.5 ps at cycle 15 and then creeps to -12.2 ps at cycle 47,
+about 0.05 ps a cycle, which is 14 ppm against 10. This is the tail of the loop's zero
+(R1 C1 = 88 ns, 22 reference cycles), and the linear model gives the same tail (18 ppm from the
+same start). Second, the early check run overshoots the late one by 1.7 ps after ten cycles, so
+the correction check, which asks for the gap to close without crossing, fails although both
+runs move towards the lock point. The late run starts only 3 ps from the lock point, because
+the runs are placed about the tank crossing rather than about the sampler's own lock point.
+
+The second run's model step gave 34.6%, but its sampler fits ran on the sampler deck before
+the operating-point repair of the model failures (M-5) and gave K_PD 27.0 uA/rad. The lock
+point check on the repaired deck gives 15.4 uA/rad, and with it the linear model's step lies
+within 8.3% of the first run's measured step.
+
 7. Run time against the CI limit
 ================================
 
