@@ -103,8 +103,10 @@ about 73 minutes, over the 30 minutes allowed. The settling run therefore has th
 the dividers behavioural, fitted at that corner by the vco bench's own runs, and every other
 block on transistors, with the logic acting through ngspice's d_cosim (Icarus) and each logic
 output through a kit buffer. It starts in HANDOVER, judges lock over reference cycles 32 to 48,
-steps the reference phase by 10 ps at cycle 48 and runs to cycle 80, and the real-number model
-takes the same step with the parameters fitted at that corner (`loop.step_error_pct`). The two
+steps the reference phase by 10 ps at cycle 48 and runs to cycle 80, and the model's linear loop
+takes the same step with pump A, the filter and the oscillator fitted by the loop bench at that
+corner (`loop.step_error_pct`). The settling run takes 5 ps steps on its ideal oscillator, and
+the check runs keep the oscillator bench's 2.5 ps. The two
 check runs have every block on transistors for ten reference cycles, started near lock with the
 reference 15 ps late and again 15 ps early. `loop.locked` is 1 only when the settling run locks
 and the check runs count 32 oscillator cycles and one fb edge in each reference cycle and close
