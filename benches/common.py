@@ -58,11 +58,13 @@ class Corner:
         self.header_text = self.header.read_text().rstrip("\n") + "\n"
 
 
-def run_ngspice(deck_path, log_path):
-    """Batch run in the deck's folder; a failed run stops the bench."""
+def run_ngspice(deck_path, log_path, nice=0):
+    """Batch run in the deck's folder, at a lower priority by `nice`; a failed run stops the bench."""
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path.name)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
+        command = ["ngspice", "-b", str(deck_path.name)]
+        if nice:
+            command = ["nice", "-n", str(nice)] + command
+        result = subprocess.run(command, cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
         sys.stderr.write(f"ngspice failed on {deck_path}, see {log_path}\n")

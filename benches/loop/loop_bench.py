@@ -3,6 +3,7 @@
 # loop_bench.py   closed loop from handover to lock, two runs
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -62,6 +63,11 @@ CHECK_ERROR   = 15e-12
 SPUR_CYCLES   = 8
 WINDOW        = lock.WINDOW
 JOBS          = 3
+
+# The settling run is CI's longest run, so on a loaded machine the check runs and the
+# whole model bench give way to it. Priority moves no figure.
+CHECK_NICE    = 5
+MODEL_NICE    = 10
 
 # coil model: differential inductance, series resistance of one half at 27 C and its tc1
 COIL_L        = 0.55e-9
@@ -139,8 +145,9 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
 class Loop:
     """One configuration of transistor and behavioural cells at one corner."""
 
-    def __init__(self, corner, transistor, behavioural=BEHAVIOURAL, tag="", max_step=STEP):
+    def __init__(self, corner, transistor, behavioural=BEHAVIOURAL, tag="", max_step=STEP, nice=0):
         self.corner = corner
+        self.nice = nice
         self.transistor = transistor
         self.behavioural = behavioural
         self.tag = tag
@@ -152,7 +159,7 @@ class Loop:
         tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
         path.write_text(deck(self.corner, tokens, self.transistor, self.behavioural))
         started = time.time()
-        run_ngspice(path, self.corner.folder / f"{name}.log")
+        run_ngspice(path, self.corner.folder / f"{name}.log", self.nice)
         return read_wrdata(self.corner.folder / f"{name}.dat"), (time.time() - started) / 60
 
     def align(self, tokens, threshold, error):
@@ -294,6 +301,7 @@ def main():
     threshold = corner.vdd / 2
 
     if options.model:
+        os.nice(MODEL_NICE)
         print("\n".join(model_part(corner, options.params)))
         core_minutes()
         return
@@ -342,7 +350,7 @@ def main():
     # grows with the step and the fit carries the bench's own.
     settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_",
                   max_step=FITTED_STEP)
-    whole = Loop(corner, list(CELLS), tag="transistor_")
+    whole = Loop(corner, list(CELLS), tag="transistor_", nice=CHECK_NICE)
     vdd = corner.vdd
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
         first = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
