@@ -260,7 +260,8 @@ def detector_fits(corner, fit):
     """K_PD, pump A's pulse and the servo level at the fitted swing and lock point."""
     from benches.model import model_bench
 
-    values, extra = model_bench.sampler_fits(corner, fit["swing"], fit["vctrl"])
+    # the step is taken at 50% duty, and the SSDLL stays in preset through every loop run
+    values, extra = model_bench.sampler_fits(corner, fit["swing"], fit["vctrl"], duties=(50,), dll=False)
     return values, extra["servo"]
 
 

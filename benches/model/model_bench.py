@@ -364,7 +364,7 @@ class Sampler:
         return self.simulate([(duty, offset, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])[0][0][0]
 
 
-def sampler_fits(corner, swing, vctrl):
+def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
     """K_PD at each duty, lock point, pulse A and the SSDLL slope, at the fitted swing."""
     sampler = Sampler(corner, swing, vctrl)
     omega = 2 * np.pi * TARGET
@@ -394,11 +394,12 @@ def sampler_fits(corner, swing, vctrl):
 
     # opposite offsets about the lock point at each duty, then the SSDLL delay
     runs = [(duty, lock_point + sign * PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)
-            for duty in DUTIES for sign in (1, -1)]
-    runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
-             for sign in (-1, 1)]
+            for duty in duties for sign in (1, -1)]
+    if dll:
+        runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
+                 for sign in (-1, 1)]
     measured, _ = sampler.simulate(runs)
-    for index, duty in enumerate(DUTIES):
+    for index, duty in enumerate(duties):
         (late, edges_late), (early, _) = measured[2 * index], measured[2 * index + 1]
         gain = (late - early) / 2 / REF_PERIOD / (omega * PHASE_LAG)
         if gain <= 0:
@@ -413,8 +414,9 @@ def sampler_fits(corner, swing, vctrl):
     # a tank crossing lock_point after the ref_in edge leaves the ref edge this long after it
     values["pd_offset"] = buffer_delay - lock_point
 
-    delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
-    values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
+    if dll:
+        delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
+        values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
                     "lock_steps": len(points) - 2, "servo": sampler.servo}
 
