@@ -223,9 +223,13 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-18
      - CI time grows past its limit.
      - medium
-     - The settling run carries the phase step, the benches print their run minutes and the
-       budget is counted in core-minutes.
-     - run_minutes of each bench and CI's wall time in the README.
+     - The settling run carries the phase step. The loop decks take relaxed tolerances and the
+       settling run 5 ps steps on its ideal oscillator, the loop bench fits only pump A and the
+       filter for its step, and the check runs and the model bench give way to the settling run
+       on a loaded machine. The benches print their minutes, and the budget is counted in
+       core-minutes.
+     - core_minutes of the loop and model benches, run_minutes of the vco bench, and CI's wall
+       time in the README.
    * - DR-19
      - Loss of lock on the dead zone's edge flagged a good lock.
      - high
@@ -256,4 +260,4 @@ A cover whose figure is not met names the pending row that holds it.
      - high
      - Benches start from settled states found by short runs, the dump return and the pump
        offsets are checked by short block runs, and each bench prints its minutes.
-     - run_minutes of each bench and CI's wall time in the README.
+     - core_minutes and run_minutes of the benches, and CI's wall time in the README.
