@@ -376,6 +376,18 @@ the operating-point repair of the model failures (M-5) and gave K_PD 27.0 uA/rad
 point check on the repaired deck gives 15.4 uA/rad, and with it the linear model's step lies
 within 8.3% of the first run's measured step.
 
+A clean-clone run of ``.ci/run`` on commit 63e6625 (CI run 1) then ran the loop bench at slow
+and fast; its tt loop run was stopped to free the machine, because the two hand runs above had
+already given the tt figures. At slow the loop locked: 4.2 ppm and 0.18 ps in the settling
+run, 32 oscillator cycles and one fb edge in every reference cycle of both check runs, and a
+check gap closing from 30.5 to 0.3 ps. The start there lies 10.6 ps from the lock point, so the
+zero's tail is smaller. Pump A gave 9.4 uA/rad at the fitted 0.356 V swing, and the linear
+model's step lay within 9.4% of the settling run's. At fast the settling run did not
+lock: 36.2 ppm and a 1.26 ps spread from a 24.6 ps start, the same tail, while both check runs
+counted every cycle right and closed their gap from 30.6 to 0.5 ps. Pump A gave 23.0 uA/rad
+there, and the model's step lay within 18.9%. The fast loop run took 126.7 minutes of processor
+time, on a machine loaded well past its 8 cores.
+
 7. Run time against the CI limit
 ================================
 

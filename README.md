@@ -31,13 +31,46 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ## 2. Results
 
-### 2.1 Sign-off figures
+### 2.1 Figures of this revision
 
-No sign-off figures are given for this revision. Its clean-clone run of `.ci/run` was stopped
-after 55 minutes, on course to pass the 120-minute limit, before any loop or model bench run had
-finished, so no loop, model or vco figure of the current cells comes from `signoff run` yet. The
-run time and its causes are in the loop integration notes under `doc/failures/` (section 7).
-The figures below come from hand runs and say so.
+The table below gives the loop, model and oscillator figures of this revision. The vco, model and
+slow and fast loop figures come from a clean-clone run of `.ci/run` on commit 63e6625 (CI run 1),
+whose tt loop run was stopped to free the machine. The tt loop figures come from two hand runs of
+the loop bench on the same cells (`signoff sim` at tt, and a typical hand run with 5 ps steps in
+the settling run), and the lock point figures from `benches/loop/lock_point.py` at typical. All
+are schematic figures, and the loop's settling run has the oscillator and dividers fitted.
+
+| Figure                                       | tt                 | slow               | fast               | Kind and run |
+|----------------------------------------------|--------------------|--------------------|--------------------|--------------|
+| VCO range, GHz, at -40 / 125 C               | 7.233 to 8.844 / 7.167 to 8.760 | 6.914 to 8.556 / 6.845 to 8.467 | 7.594 to 9.153 / 7.505 to 9.058 | vco bench, CI run 1 |
+| Least band overlap, at -40 / 125 C           | 44.0 / 44.9 %      | 52.6 / 48.9 %      | 36.4 / 43.3 %      | vco bench, CI run 1 |
+| 8 GHz band, gain, one-side swing, at -40 C   | 8, 382 MHz/V, 0.430 V | 11, 453 MHz/V, 0.340 V | 4, 253 MHz/V, 0.534 V | vco bench, CI run 1 |
+| 8 GHz band, gain, one-side swing, at 125 C   | 9, 324 MHz/V, 0.444 V | 12, 433 MHz/V, 0.356 V | 5, 265 MHz/V, 0.545 V | vco bench, CI run 1 |
+| Swing times gain, spread over 0.3 to 0.9 V, at -40 / 125 C | 62.7 / 54.6 % | 57.4 / 54.4 % | 64.9 / 56.4 % | vco bench, CI run 1 |
+| Most forward HBT base-collector voltage, at -40 / 125 C | 0.64 / 0.53 V | 0.50 / 0.40 V | 0.75 / 0.62 V | vco bench, CI run 1 (0.4 V taken as the edge of saturation) |
+| Slow band step, duration, at -40 / 125 C     | 92 / 58 us         | 152 / 87 us        | 64 / 39 us         | vco bench, CI run 1 |
+| vco bench processor time, at -40 / 125 C     | 39.9 / 33.2 min    | 33.3 / 30.7 min    | 40.6 / 35.9 min    | vco bench, CI run 1 |
+| Lock point: K_PD, bandwidth, phase margin    | 15.4 uA/rad, 11.8 MHz, 64.5 deg | K_PD 9.38 uA/rad | K_PD 23.0 uA/rad | lock point check, typical hand run; loop bench, CI run 1 |
+| Settling run: ratio error, phase spread over cycles 32 to 48 | 14.3 ppm, 0.51 ps | 4.2 ppm, 0.18 ps | 36.2 ppm, 1.26 ps | loop bench, `signoff sim` at tt; CI run 1 |
+| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 30.5 to -1.7 ps | every cycle, 30.5 to 0.3 ps | every cycle, 30.6 to 0.5 ps | loop bench, `signoff sim` at tt; CI run 1 |
+| Supply power, output spur (late check run)   | 19.6 mW, -49.3 dBc | 19.7 mW, -51.0 dBc | 20.8 mW, -49.3 dBc | loop bench, typical hand run; CI run 1 |
+| Model step against the settling run          | 8.3 %              | 9.4 %              | 18.9 % | tt: linear model by hand on the `signoff sim` run; loop bench, CI run 1 |
+| loop.locked                                  | 0                  | 1                  | 0 | loop bench, `signoff sim` at tt; CI run 1 |
+| Model: bandwidth at the 8 GHz point, worst over the window | 11.75, 3.32 MHz | 9.88, 3.02 MHz | 11.31, 4.26 MHz | model from schematic fits, model bench, CI run 1 |
+| Model: phase margin at the 8 GHz point, worst over the window | 64.5, 47.1 deg | 64.4, 49.7 deg | 63.7, 48.0 deg | model from schematic fits, model bench, CI run 1 |
+| Model: lock time from reset release          | 4.43 us            | 5.99 us            | 6.20 us | model from schematic fits, model bench, CI run 1 |
+| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0  | 0, 1, 0            | 0, 0, 0 | model from schematic fits, model bench, CI run 1 |
+| Model bench processor time                   | 54.4 min           | 50.3 min           | 70.1 min | model bench, CI run 1 |
+| Loop bench processor time                    |                    | 75.6 min           | 126.7 min | loop bench, CI run 1 |
+
+The loop at tt and fast does not count as locked, because its settling run is still creeping in
+the lock window (at tt 0.05 ps a reference cycle, the tail of the loop's zero after a 20.5 ps
+start), and at tt the
+correction check counts the early check run's 1.7 ps overshoot past the late one as a crossing.
+The model's worst bandwidth and margin sit at the low comparator threshold, where the oscillator
+gain collapses. The loop integration notes under `doc/failures/` give both in full. The logic
+bench, on the model with the hand-written nominal parameter file, runs 13 cases with two failed
+checks, both in the drift case, and no unknown output after reset.
 
 ### 2.2 Block figures from hand runs
 
@@ -58,15 +91,11 @@ the last column says.
 | Dump charge outside the pulse, pump A / B      | 0.95 / 0.30 %     | 0.87 / 1.04 %     | 0.98 / 2.28 %     | schematic, sspd_dump block run |
 | FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
 | phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
-| Bandwidth and margin at the 8 GHz point        | 13.2 MHz, 63.4 deg | 9.9 MHz, 64.4 deg | not run          | model from schematic fits, model bench, tt before the filter resize |
-| Worst bandwidth and margin over the window     | 3.2 MHz, 45.9 deg | 3.0 MHz, 49.8 deg | not run           | model from schematic fits, model bench, same runs |
-| Lock time from reset release                   | 4.81 us           | 5.59 us           | not run           | model from schematic fits, model bench, same runs, logic before the ACQUIRE repair |
 
 The loop filter is now R1 1.47 kOhm, C1 60 pF, C2 1.64 pF, R3 1 kOhm and C3 0.5 pF, with pump A
 at 100 uA. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
 ss, 1.14 V and -40 C (cml_div16 block bench). The logic bench, on the model with the hand-written
-nominal parameter file, runs 13 cases with one listed miss (the drift case) and no unknown output
-after reset, and the model's lock time there is 4.07 us, worst over four fb start phases.
+nominal parameter file, gives a lock time of 4.07 us, worst over four fb start phases.
 
 ### 2.3 First closed loop
 
@@ -113,6 +142,13 @@ and the check runs count 32 oscillator cycles and one fb edge in each reference 
 the phase gap between them. How the loop was closed, block by block, and what broke on the way is
 in the loop integration notes under `doc/failures/`.
 
+`signoff run` also plants four faults, each a patch in `tests/faults/` applied to a copy. Three
+are slips in the logic, caught by the logic bench's cold start and by the reset test. The fourth
+draws pump A's tail source in the sspd schematic at half its width. The lock point check
+(`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz within the
+plan's 23.5% and at least 60 deg, catches it: K_PD falls from 15.4 to 11.1 uA/rad and the
+bandwidth from 11.8 to 8.5 MHz (typical hand runs, schematic).
+
 ## 3. Running it
 
 On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus, Yosys and
@@ -136,7 +172,7 @@ netlists, runs `make test` and `signoff run` on each configuration in `signoff/`
 |--------------------|------------------------------------------------------------------|
 | `cells/`           | leaf schematics, the coil model and the analog top               |
 | `benches/vco/`     | loaded VCO bench: range, overlap, gain, 8 GHz point, slow step   |
-| `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench |
+| `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench, lock point check |
 | `benches/model/`   | block fits at the corner for the loop model                      |
 | `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
 | `rtl/`             | control logic and APB3 registers (SystemVerilog)                 |
@@ -152,8 +188,8 @@ The plots in `doc/plots/` are generated by `doc/plots/plots.py` from the typical
 ## 5. Not yet built
 
 The noise budget, the sampler bench with mismatch, the layout of the sampler pair, the logic's
-flow, the bring-up code, the circuit and layout faults, the crossings and the datasheet are not
-built yet. Each stands in `signoff/pending`, with every row of the specification that is not
+flow, the bring-up code, the second circuit fault, the layout fault, the crossings and the
+datasheet are not built yet. Each stands in `signoff/pending`, with every row of the specification that is not
 met. The register map is in `doc/registers.rst` and the model's parameter file in
 `doc/model_parameters.rst`.
 
