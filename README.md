@@ -142,12 +142,14 @@ and the check runs count 32 oscillator cycles and one fb edge in each reference 
 the phase gap between them. How the loop was closed, block by block, and what broke on the way is
 in the loop integration notes under `doc/failures/`.
 
-`signoff run` also plants four faults, each a patch in `tests/faults/` applied to a copy. Three
-are slips in the logic, caught by the logic bench's cold start and by the reset test. The fourth
-draws pump A's tail source in the sspd schematic at half its width. The lock point check
+`signoff run` also plants three faults in the logic, each a patch in `tests/faults/` applied to a
+copy, caught by the logic bench's cold start and by the reset test. A fourth patch draws pump A's
+tail source in the sspd schematic at half its width. The lock point check
 (`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz within the
 plan's 23.5% and at least 60 deg, catches it: K_PD falls from 15.4 to 11.1 uA/rad and the
-bandwidth from 11.8 to 8.5 MHz (typical hand runs, schematic).
+bandwidth from 11.8 to 8.5 MHz (typical hand runs, schematic). That fault is not yet in the
+configuration, because its two runs would come after every bench and take CI too close to its
+time limit.
 
 ## 3. Running it
 
