@@ -35,9 +35,10 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 The table below gives the loop, model and oscillator figures of this revision. The vco, model and
 slow and fast loop figures come from a clean-clone run of `.ci/run` on commit 63e6625 (CI run 1),
-whose tt loop run was stopped to free the machine. The tt loop figures come from two hand runs of
-the loop bench on the same cells (`signoff sim` at tt, and a typical hand run with 5 ps steps in
-the settling run), and the lock point figures from `benches/loop/lock_point.py` at typical. All
+whose tt loop run was stopped to free the machine. The tt loop figures come from a second
+clean-clone run on commit cd1dbc7 (CI run 2, the same cells and benches), from a `signoff sim`
+run at tt and from a typical hand run, and the lock point figures from
+`benches/loop/lock_point.py` at typical. All
 are schematic figures, and the loop's settling run has the oscillator and dividers fitted.
 
 | Figure                                       | tt                 | slow               | fast               | Kind and run |
@@ -51,17 +52,17 @@ are schematic figures, and the loop's settling run has the oscillator and divide
 | Slow band step, duration, at -40 / 125 C     | 92 / 58 us         | 152 / 87 us        | 64 / 39 us         | vco bench, CI run 1 |
 | vco bench processor time, at -40 / 125 C     | 39.9 / 33.2 min    | 33.3 / 30.7 min    | 40.6 / 35.9 min    | vco bench, CI run 1 |
 | Lock point: K_PD, bandwidth, phase margin    | 15.4 uA/rad, 11.8 MHz, 64.5 deg | K_PD 9.38 uA/rad | K_PD 23.0 uA/rad | lock point check, typical hand run; loop bench, CI run 1 |
-| Settling run: ratio error, phase spread over cycles 32 to 48 | 14.3 ppm, 0.51 ps | 4.2 ppm, 0.18 ps | 36.2 ppm, 1.26 ps | loop bench, `signoff sim` at tt; CI run 1 |
+| Settling run: ratio error, phase spread over cycles 32 to 48 | 14.0 ppm, 0.50 ps | 4.2 ppm, 0.18 ps | 36.2 ppm, 1.26 ps | loop bench, CI run 2 at tt; CI run 1 |
 | Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 30.5 to -1.7 ps | every cycle, 30.5 to 0.3 ps | every cycle, 30.6 to 0.5 ps | loop bench, `signoff sim` at tt; CI run 1 |
-| Supply power, output spur (late check run)   | 19.6 mW, -49.3 dBc | 19.7 mW, -51.0 dBc | 20.8 mW, -49.3 dBc | loop bench, typical hand run; CI run 1 |
-| Model step against the settling run          | 8.3 %              | 9.4 %              | 18.9 % | tt: linear model by hand on the `signoff sim` run; loop bench, CI run 1 |
-| loop.locked                                  | 0                  | 1                  | 0 | loop bench, `signoff sim` at tt; CI run 1 |
+| Supply power, output spur (late check run)   | 19.6 mW, -49.3 dBc | 19.7 mW, -51.0 dBc | 20.8 mW, -49.3 dBc | loop bench, CI run 2 at tt (power) and a typical hand run (spur); CI run 1 |
+| Model step against the settling run          | 8.6 %              | 9.4 %              | 18.9 % | loop bench, CI run 2 at tt; CI run 1 |
+| loop.locked                                  | 0                  | 1                  | 0 | loop bench, CI run 2 at tt; CI run 1 |
 | Model: bandwidth at the 8 GHz point, worst over the window | 11.75, 3.32 MHz | 9.88, 3.02 MHz | 11.31, 4.26 MHz | model from schematic fits, model bench, CI run 1 |
 | Model: phase margin at the 8 GHz point, worst over the window | 64.5, 47.1 deg | 64.4, 49.7 deg | 63.7, 48.0 deg | model from schematic fits, model bench, CI run 1 |
 | Model: lock time from reset release          | 4.43 us            | 5.99 us            | 6.20 us | model from schematic fits, model bench, CI run 1 |
 | Model: losses of lock, band steps and slips over the ramp | 0, 1, 0  | 0, 1, 0            | 0, 0, 0 | model from schematic fits, model bench, CI run 1 |
 | Model bench processor time                   | 54.4 min           | 50.3 min           | 70.1 min | model bench, CI run 1 |
-| Loop bench processor time                    |                    | 75.6 min           | 126.7 min | loop bench, CI run 1 |
+| Loop bench processor time                    | 89.6 min           | 75.6 min           | 126.7 min | loop bench, CI run 2 at tt; CI run 1 |
 
 The loop at tt and fast does not count as locked, because its settling run is still creeping in
 the lock window (at tt 0.05 ps a reference cycle, the tail of the loop's zero after a 20.5 ps
