@@ -66,8 +66,8 @@ JOBS          = 3
 
 # The settling run is CI's longest run, so on a loaded machine the check runs and the
 # whole model bench give way to it. Priority moves no figure.
-CHECK_NICE    = 10
-MODEL_NICE    = 15
+CHECK_NICE    = 5
+MODEL_NICE    = 10
 
 # coil model: differential inductance, series resistance of one half at 27 C and its tc1
 COIL_L        = 0.55e-9
