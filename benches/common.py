@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -70,6 +71,12 @@ def run_ngspice(deck_path, log_path, nice=0):
         sys.stderr.write(f"ngspice failed on {deck_path}, see {log_path}\n")
         sys.exit(1)
     return text
+
+
+def processor_minutes():
+    """Processor time of the bench's finished child runs (ngspice with its Icarus), in minutes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def figure(name, value, digits=4):

@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -16,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -420,9 +419,7 @@ def main():
 
 
 def core_minutes():
-    """ngspice's and Icarus' processor time, so the figure counts core-minutes."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("core_minutes", float((used.ru_utime + used.ru_stime) / 60))
+    figure("core_minutes", float(processor_minutes()))
 
 
 def settle_run(loop, tokens, tref, threshold, cycles):

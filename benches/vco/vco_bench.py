@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
 from meas import vco  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -457,8 +456,7 @@ def main():
     figure("settle_chunks_max", int(max(entry[5] for entry in bench.history[1:])))
 
     # ngspice's own processor time, so the figure counts core-minutes
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("run_minutes", float((used.ru_utime + used.ru_stime) / 60))
+    figure("run_minutes", float(processor_minutes()))
 
 
 if __name__ == "__main__":
