@@ -377,8 +377,8 @@ point check on the repaired deck gives 15.4 uA/rad, and with it the linear model
 within 8.3% of the first run's measured step.
 
 A clean-clone run of ``.ci/run`` on commit 63e6625 (CI run 1) then ran the loop bench at slow
-and fast; its tt loop run was stopped to free the machine, because the two hand runs above had
-already given the tt figures. At slow the loop locked: 4.2 ppm and 0.18 ps in the settling
+and fast on the schematic netlists; its tt loop run was stopped to free the machine, because the
+two hand runs above had already given the tt figures. At slow the loop locked: 4.2 ppm and 0.18 ps in the settling
 run, 32 oscillator cycles and one fb edge in every reference cycle of both check runs, and a
 check gap closing from 30.5 to 0.3 ps. The start there lies 10.6 ps from the lock point, so the
 zero's tail is smaller. Pump A gave 9.4 uA/rad at the fitted 0.356 V swing, and the linear
