@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {window_comp.sch   vctrl window comparators, 0.30 V and 0.90 V} -400 -700 0 0 0.4 0.4 {}
+T {window_comp.sch   vctrl window comparators, 0.525 V and 0.90 V} -400 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -1400 0 0 0 {name=p1 lab=vctrl}
 C {opin.sym} 1400 -400 0 0 {name=p2 lab=comp_hi}
 C {opin.sym} 1400 400 0 0 {name=p3 lab=comp_lo}
@@ -31,22 +31,70 @@ C {sg13g2_pr/cap_cmim.sym} -1050 300 0 0 {name=Cfilter model=cap_cmim w=36.5e-6 
 C {lab_pin.sym} -1050 270 0 1 {name=l9 lab=vfilter}
 C {lab_pin.sym} -1050 330 0 1 {name=l10 lab=vss}
 T {2 pF, also absorbs the comparator kickback} -1020 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -700 0 0 {name=Rladder1 w=0.5e-6 l=48.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -730 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} -900 -670 0 1 {name=l12 lab=vrefhi}
-T {25 kOhm unit, 12 uA ladder} -870 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -500 0 0 {name=Rladder2 w=0.5e-6 l=48.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -530 0 1 {name=l13 lab=vrefhi}
-C {lab_pin.sym} -900 -470 0 1 {name=l14 lab=vrefmid}
-T {identical units so the ends cancel in the ratio} -870 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -300 0 0 {name=Rladder3 w=0.5e-6 l=48.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -330 0 1 {name=l15 lab=vrefmid}
-C {lab_pin.sym} -900 -270 0 1 {name=l16 lab=vreflo}
-T {same unit, two units give the 0.6 V span} -870 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -900 -100 0 0 {name=Rladder4 w=0.5e-6 l=48.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -900 -130 0 1 {name=l17 lab=vreflo}
-C {lab_pin.sym} -900 -70 0 1 {name=l18 lab=vss}
-T {0.25 vdda, 0.30 V at 1.2 V} -870 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1800 0 0 {name=Rladder1 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1830 0 1 {name=lr1 lab=vdda}
+C {lab_pin.sym} -900 -1770 0 1 {name=lr2 lab=ladder1}
+T {6.3 kOhm unit, 16 in series keep the 12 uA ladder} -870 -1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1700 0 0 {name=Rladder2 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1730 0 1 {name=lr3 lab=ladder1}
+C {lab_pin.sym} -900 -1670 0 1 {name=lr4 lab=ladder2}
+T {identical units so the ends cancel in the ratio} -870 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1600 0 0 {name=Rladder3 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1630 0 1 {name=lr5 lab=ladder2}
+C {lab_pin.sym} -900 -1570 0 1 {name=lr6 lab=ladder3}
+T {same unit} -870 -1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1500 0 0 {name=Rladder4 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1530 0 1 {name=lr7 lab=ladder3}
+C {lab_pin.sym} -900 -1470 0 1 {name=lr8 lab=vrefhi}
+T {vrefhi, 12/16 of vdda (0.90 V), top of the fitted tuning curve} -870 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1400 0 0 {name=Rladder5 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1430 0 1 {name=lr9 lab=vrefhi}
+C {lab_pin.sym} -900 -1370 0 1 {name=lr10 lab=ladder5}
+T {same unit} -870 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1300 0 0 {name=Rladder6 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1330 0 1 {name=lr11 lab=ladder5}
+C {lab_pin.sym} -900 -1270 0 1 {name=lr12 lab=ladder6}
+T {same unit} -870 -1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1200 0 0 {name=Rladder7 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1230 0 1 {name=lr13 lab=ladder6}
+C {lab_pin.sym} -900 -1170 0 1 {name=lr14 lab=ladder7}
+T {same unit} -870 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -1100 0 0 {name=Rladder8 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 -1130 0 1 {name=lr15 lab=ladder7}
+C {lab_pin.sym} -900 -1070 0 1 {name=lr16 lab=ladder8}
+T {same unit} -870 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1800 0 0 {name=Rladder9 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1830 0 1 {name=lr17 lab=ladder8}
+C {lab_pin.sym} -500 -1770 0 1 {name=lr18 lab=vreflo}
+T {vreflo, 7/16 of vdda (0.525 V), swing times gain back to 0.84 of peak, window spans a band step and 30 MHz} -470 -1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1700 0 0 {name=Rladder10 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1730 0 1 {name=lr19 lab=vreflo}
+C {lab_pin.sym} -500 -1670 0 1 {name=lr20 lab=ladder10}
+T {same unit} -470 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1600 0 0 {name=Rladder11 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1630 0 1 {name=lr21 lab=ladder10}
+C {lab_pin.sym} -500 -1570 0 1 {name=lr22 lab=ladder11}
+T {same unit} -470 -1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1500 0 0 {name=Rladder12 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1530 0 1 {name=lr23 lab=ladder11}
+C {lab_pin.sym} -500 -1470 0 1 {name=lr24 lab=ladder12}
+T {same unit} -470 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1400 0 0 {name=Rladder13 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1430 0 1 {name=lr25 lab=ladder12}
+C {lab_pin.sym} -500 -1370 0 1 {name=lr26 lab=ladder13}
+T {same unit} -470 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1300 0 0 {name=Rladder14 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1330 0 1 {name=lr27 lab=ladder13}
+C {lab_pin.sym} -500 -1270 0 1 {name=lr28 lab=ladder14}
+T {same unit} -470 -1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1200 0 0 {name=Rladder15 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1230 0 1 {name=lr29 lab=ladder14}
+C {lab_pin.sym} -500 -1170 0 1 {name=lr30 lab=ladder15}
+T {same unit} -470 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -1100 0 0 {name=Rladder16 w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -1130 0 1 {name=lr31 lab=ladder15}
+C {lab_pin.sym} -500 -1070 0 1 {name=lr32 lab=vss}
+T {same unit} -470 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 700 0 0 {name=MNbias l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 670 0 1 {name=l19 lab=ib_comp}
 C {lab_pin.sym} -720 700 0 0 {name=l20 lab=ib_comp}
@@ -134,7 +182,7 @@ C {lab_pin.sym} -180 -70 0 1 {name=l73 lab=loadlo}
 C {lab_pin.sym} -220 -100 0 0 {name=l74 lab=vfilter}
 C {lab_pin.sym} -180 -130 0 1 {name=l75 lab=taillo}
 C {lab_pin.sym} -180 -100 0 1 {name=l76 lab=vdda}
-T {input side, PMOS for the 0.3 V common mode} -150 -110 0 0 0.2 0.2 {}
+T {input side, PMOS, the NMOS tail would have no headroom at 0.525 V} -150 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPreflo l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l77 lab=outlo}
 C {lab_pin.sym} 80 -100 0 0 {name=l78 lab=vreflo}
@@ -172,7 +220,7 @@ T {rail-to-rail output} 690 450 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 400 0 0 {name=xoutputlo2 VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 860 400 0 0 {name=l99 lab=comp_lo_b}
 C {lab_pin.sym} 940 400 0 1 {name=l100 lab=comp_lo}
-T {high below 0.3 V} 840 450 0 0 0.2 0.2 {}
+T {high below 0.525 V} 840 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MPhysteresislo l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -870 0 1 {name=l101 lab=hysteresislo}
 C {lab_pin.sym} 280 -900 0 0 {name=l102 lab=pbias}
