@@ -66,9 +66,8 @@ The window deck of the model bench gave 0.8974 V and 0.5240 V at tt. With
 it at tt and 0.11 V at slow.
 
 The band step was checked against the window with the numpy loop on the
-nine-point curve and band table of each corner. The typical curve comes from
-the tt run described below and the slow curve from the slow run before the
-change.
+nine-point curve and band table of each corner, from the tt and slow runs
+described below.
 
 .. table:: Window against the band step, model
 
@@ -77,11 +76,12 @@ change.
                         (MHz)   (MHz)           step at comp_lo  step at comp_hi
    ======  ===========  ======  ==============  ===============  ===============
    tt      0.524-0.897  129     92.6, 96.2      0.780            0.613
-   slow    0.499-0.836  139     107.1, 113.9    0.753            0.564
+   slow    0.499-0.836  138     106.7, 113.4    0.753            0.564
    ======  ===========  ======  ==============  ===============  ===============
 
 The real-number model was run through -40 to 125 C and back, and through
-125 to -40 C and back, in 1 ms each way on both corners' parameter files.
+125 to -40 C and back, in 1 ms each way, on the typical file below and on
+the slow file of the run before the change.
 Each gave one band step each way, no loss of lock and no slip, so a step
 does not return the loop to the opposite threshold.
 
@@ -90,7 +90,7 @@ a band step above 8.0 GHz at the preset, so the lock point lands within
 about a band step around the preset and can fall below the new low
 threshold, and ACQUIRE then corrects the band once. The model was swept over
 a band step of oscillator offsets in 10 MHz steps, with four fb start phases
-each, on both corners' parameter files. A private copy of the model took the
+each, on the same two files. A private copy of the model took the
 preset at 7/12 of vdda (0.70 V at 1.2 V, the middle of the window in
 frequency) for comparison. The table gives the runs that needed a
 correction and the worst lock time.
@@ -159,3 +159,29 @@ after the ref_in falling edge at every duty, so the width servo does not hold
 the quarter period at tt, and its charge follows duty. The new window takes
 the ratio of highest to lowest bandwidth from 6.0 to 1.74, and the gain's
 ratio over duty alone is 1.30.
+
+The slow corner (ss, 1.14 V, 125 C) was run with the new ladder by
+``signoff sim signoff/munsspll.toml model --corner slow``, and the old
+thresholds were put into that run's parameter file for the comparison. The
+table gives the model's figures.
+
+.. table:: Loop figures at slow, model from schematic fits
+
+   ==========================  ==========  ==========  ===============
+   Figure                      Old window  New window  Limit
+   ==========================  ==========  ==========  ===============
+   Bandwidth, lowest case      3.05 MHz    7.32 MHz    9 to 16 MHz
+   Bandwidth, highest case     10.2 MHz    10.2 MHz    9 to 16 MHz
+   Phase margin, worst case    49.9 deg    63.6 deg    at least 55 deg
+   Lock time, worst of four    5.91 us     5.91 us     at most 5 us
+   Ramp losses of lock         0           0           0
+   Ramp band steps             1           1           at least 1
+   ==========================  ==========  ==========  ===============
+
+The phase margin now holds at slow, and the bandwidth still misses at the low
+threshold. Pump A gives 9.5 uA/rad at 0.358 V of swing, so the bandwidth at
+the 8.0 GHz point is only 10.0 MHz. It holds 9 MHz from 0.57 to 0.815 V,
+which spans 103 MHz against a band step of 107 to 113 MHz, so no window that
+drift tracking can use keeps 9 MHz at slow. That needs more detector gain at
+slow (Loop model failures, section 3). The lock time at slow is the same
+with either window, because the FLL acquisition sets it.
