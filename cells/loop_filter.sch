@@ -15,14 +15,14 @@ C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=R1 w=1u l=5.4u model=rppd body=vss sp
 C {lab_pin.sym} -400 -180 0 0 {name=l1 lab=vcp}
 C {lab_pin.sym} -400 -120 0 0 {name=l2 lab=vc1}
 T {1.47k, zero with C1, w 1u for matching} -330 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 50 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 50 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=10 spiceprefix=X}
 C {lab_pin.sym} -400 20 0 0 {name=l3 lab=vc1}
 C {lab_pin.sym} -400 80 0 0 {name=l4 lab=vss}
-T {60 pF as 12 x 5 pF} -330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C2 model=cap_cmim w=33.05u l=33.05u m=1 spiceprefix=X}
+T {50 pF as 10 x 5 pF} -330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 0 0 0 {name=C2 model=cap_cmim w=29.56u l=29.56u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l5 lab=vcp}
 C {lab_pin.sym} -100 30 0 0 {name=l6 lab=vss}
-T {1.64 pF, first ripple pole} -30 -10 0 0 0.2 0.2 {}
+T {1.31 pF, first ripple pole} -30 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=R3 w=1u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -180 0 0 {name=l7 lab=vcp}
 C {lab_pin.sym} 200 -120 0 0 {name=l8 lab=vctrl}

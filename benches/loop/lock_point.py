@@ -11,9 +11,10 @@ from benches.common import Corner, figure  # noqa: E402
 from benches.loop import loop_bench  # noqa: E402
 from model import loop  # noqa: E402
 
-# the loop is sized for 12 MHz and 60 deg at typical; the plan's window is 0.765 to 1.235 of it
-DESIGN_BANDWIDTH = 12e6
-SPREAD           = 0.235
+# The loop is sized for 15 MHz and 60 deg at typical, so the corners and the comparator
+# window stay inside 9 to 16 MHz. The typical point may sit 15% below its design.
+DESIGN_BANDWIDTH = 15e6
+SPREAD           = 0.15
 DESIGN_MARGIN    = 60.0
 
 
@@ -32,7 +33,7 @@ def main():
     figure("bandwidth_mhz", bandwidth * 1e-6)
     figure("phase_margin_deg", margin)
 
-    low, high = DESIGN_BANDWIDTH * (1 - SPREAD), DESIGN_BANDWIDTH * (1 + SPREAD)
+    low, high = DESIGN_BANDWIDTH * (1 - SPREAD), loop.BANDWIDTH_WINDOW[1]
     if not low <= bandwidth <= high or margin < DESIGN_MARGIN:
         sys.stderr.write(f"lock point off its design: {bandwidth * 1e-6:.2f} MHz, {margin:.1f} deg "
                          f"against {low * 1e-6:.2f} to {high * 1e-6:.2f} MHz and {DESIGN_MARGIN:.0f} deg\n")
