@@ -102,11 +102,12 @@ def cycle_counts(t, tank, ref, fb, threshold):
 
 
 def correction(late_error, early_error):
-    """Phase spread of a late and an early start, first and last sample, and whether it closed.
+    """Gap between a late and an early start, first and last sample, and whether the correction is right.
 
     The runs start with the reference after and before lock, so the early run's error
-    lies above the late run's. A correction of the right sign brings them closer
-    without crossing over.
+    lies above the late run's. A correction of the right sign moves each run toward the
+    other in the first reference cycle and closes the gap to under half its start. A loop
+    with 60 deg of margin overshoots by about a tenth, so the gap may end with either sign.
     """
     late_error = np.asarray(late_error, dtype=float)
     early_error = np.asarray(early_error, dtype=float)
@@ -116,7 +117,8 @@ def correction(late_error, early_error):
     end = early_error[-1] - late_error[-1]
     if start <= 0:
         raise ValueError("the early run does not start above the late run")
-    return start, end, bool(0 <= end < start)
+    toward = early_error[1] < early_error[0] and late_error[1] > late_error[0]
+    return start, end, bool(toward and abs(end) < start / 2)
 
 
 # ==============================================================================

@@ -225,6 +225,10 @@ def test_cycle_counts_see_a_wrong_ratio():
     ([-15, -9, -4], [15, 9, 4], True),
     ([-15, -20, -30], [15, 20, 30], False),
     ([-15, 5, 10], [15, -5, -10], False),
+    ([-15, -5, 1], [15, 5, -1], True),
+    ([-15, -16, -2], [15, 16, 2], False),
+    ([-15, -9, -4], [15, 16, 4], False),
+    ([-15, -12, -8], [15, 12, 8], False),
 ])
 def test_correction_sign(late, early, closed):
     start, end, right = lock.correction(np.array(late) * 1e-12, np.array(early) * 1e-12)

@@ -102,6 +102,14 @@ def compile_logic(corner, band):
     return name
 
 
+def lock_vctrl(fit, frequency, vctrl=None):
+    """vctrl that moves an oscillator running at `frequency` to 8.0 GHz, on the fitted gain."""
+    vctrl = fit["vctrl"] if vctrl is None else float(vctrl)
+    if not fit["gain"] > 0:
+        raise ValueError("the fitted oscillator gain is not positive")
+    return vctrl + (RATIO / REF_PERIOD - frequency) / fit["gain"]
+
+
 def kick(corner, fit):
     """Tank offset whose coil current at t = 0 is the fitted swing's peak current."""
     if fit.get("start"):
@@ -319,7 +327,7 @@ def main():
     figure("fit_settled_start", int(bool(fit.get("start"))))
     band = fit["band"]
     tokens = {
-        "VCTRL0": f"{fit['vctrl']:.4f}", "VDLL0": f"{0.6:.3f}", "KICK": f"{kick(corner, fit):.4f}",
+        "VCTRL0": f"{lock_vctrl(fit, fit['frequency']):.5f}", "VDLL0": f"{0.6:.3f}", "KICK": f"{kick(corner, fit):.4f}",
         "BAND0": band & 1, "BAND1": band >> 1 & 1, "BAND2": band >> 2 & 1, "BAND3": band >> 3 & 1,
         "TSTEP": f"{STEP:.3e}", "LOGIC": compile_logic(corner, band), "START": oscillator_start(fit),
         "SERVO": "",
@@ -354,12 +362,17 @@ def main():
     vdd = corner.vdd
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
         first = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
-        second = pool.submit(whole.align, tokens, threshold, 0.0)
+        second = pool.submit(whole.align, tokens, threshold, step_values["pd_offset"])
         settle_tref, _ = first.result()
         check_tref, buffer_delay = second.result()
 
+        # The transistor tank runs a few MHz off the oscillator bench's fit, so the checks
+        # start at the vctrl of 8.0 GHz on their own tank, and the two runs straddle the
+        # sampler's lock point.
+        check_tokens = dict(tokens, VCTRL0=f"{lock_vctrl(fit, whole.free['frequency'], tokens['VCTRL0']):.5f}")
+
         def check(name, tref):
-            return whole.simulate(name, dict(tokens, REFERENCE=reference(tref, CHECK_CYCLES, vdd),
+            return whole.simulate(name, dict(check_tokens, REFERENCE=reference(tref, CHECK_CYCLES, vdd),
                                              TSTOP=f"{tref + CHECK_CYCLES * REF_PERIOD:.5e}"))
 
         settled = pool.submit(settle_run, settle, tokens, settle_tref, threshold, options.cycles)
@@ -372,8 +385,9 @@ def main():
 
     figure("ref_buffer_delay_ps", buffer_delay * 1e12)
     figure("check_free_frequency_ghz", whole.free["frequency"] * 1e-9, digits=6)
-    figure("check_free_offset_mhz", (whole.free["frequency"] - fit["frequency"]) * 1e-6)
+    figure("check_free_offset_mhz", (whole.free["frequency"] - RATIO / REF_PERIOD) * 1e-6)
     figure("check_free_swing", whole.free["swing"])
+    figure("check_vctrl", float(check_tokens["VCTRL0"]))
     for key, value in settled.items():
         figure(key, value)
     for key, value in guards.items():
