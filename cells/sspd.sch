@@ -157,61 +157,61 @@ C {lab_pin.sym} 2520 830 0 0 {name=l77 lab=hold_bn}
 C {lab_pin.sym} 2520 800 0 0 {name=l78 lab=vss}
 T {half-size dummy, cancels the switch charge} 2570 790 0 0 0.2 0.2 {}
 T {Pump A, steered into vcp during pulse_a} -400 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=21.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1430 0 0 {name=l79 lab=tail_a_sw}
 C {lab_pin.sym} -420 1400 0 0 {name=l80 lab=pbias}
 C {lab_pin.sym} -380 1370 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} -380 1400 0 0 {name=l82 lab=vdda}
-T {tail 125 uA, 10x MPB, sets K_PD for 15 MHz at typical} -330 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 135 uA, 10.8x MPB, sets K_PD for 15 MHz at typical} -330 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=21.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1430 0 0 {name=l83 lab=tail_a}
 C {lab_pin.sym} -120 1400 0 0 {name=l84 lab=en_a_n}
 C {lab_pin.sym} -80 1370 0 0 {name=l85 lab=tail_a_sw}
 C {lab_pin.sym} -80 1400 0 0 {name=l86 lab=vdda}
 T {enable switch, minimum L for headroom} -30 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 1600 0 0 {name=MP1A l=0.35u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1600 0 0 {name=MP1A l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1630 0 0 {name=l87 lab=load_a1}
 C {lab_pin.sym} -420 1600 0 0 {name=l88 lab=hold_an}
 C {lab_pin.sym} -380 1570 0 0 {name=l89 lab=tail_a}
 C {lab_pin.sym} -380 1600 0 0 {name=l90 lab=vdda}
 T {input pair, W scaled with the tail so gm follows its current, kept small for the hold node} -330 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1600 0 0 {name=MP2A l=0.35u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1600 0 0 {name=MP2A l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1630 0 0 {name=l91 lab=load_a2}
 C {lab_pin.sym} -120 1600 0 0 {name=l92 lab=hold_ap}
 C {lab_pin.sym} -80 1570 0 0 {name=l93 lab=tail_a}
 C {lab_pin.sym} -80 1600 0 0 {name=l94 lab=vdda}
 T {matched to MP1} -30 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1770 0 0 {name=l95 lab=load_a1}
 C {lab_pin.sym} -420 1800 0 0 {name=l96 lab=load_a1}
 C {lab_pin.sym} -380 1830 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} -380 1800 0 0 {name=l98 lab=vss}
 T {diode load, short L so the mirrors settle before the pulse} -330 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1770 0 0 {name=l99 lab=load_a2}
 C {lab_pin.sym} -120 1800 0 0 {name=l100 lab=load_a2}
 C {lab_pin.sym} -80 1830 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} -80 1800 0 0 {name=l102 lab=vss}
 T {matched to MN1} -30 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l103 lab=pump_a}
 C {lab_pin.sym} 180 1800 0 0 {name=l104 lab=load_a1}
 C {lab_pin.sym} 220 1830 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l106 lab=vss}
 T {sinks I1 from the output} 270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l107 lab=mirror_a}
 C {lab_pin.sym} 480 1800 0 0 {name=l108 lab=load_a2}
 C {lab_pin.sym} 520 1830 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 520 1800 0 0 {name=l110 lab=vss}
 T {copies I2 to the PMOS mirror} 570 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=12.96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 0 {name=l111 lab=mirror_a}
 C {lab_pin.sym} 480 1400 0 0 {name=l112 lab=mirror_a}
 C {lab_pin.sym} 520 1370 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 520 1400 0 0 {name=l114 lab=vdda}
 T {PMOS diode, 2x W for mobility} 570 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=12.96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l115 lab=pump_a}
 C {lab_pin.sym} 180 1400 0 0 {name=l116 lab=mirror_a}
 C {lab_pin.sym} 220 1370 0 0 {name=l117 lab=vdda}

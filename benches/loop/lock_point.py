@@ -11,7 +11,7 @@ from benches.common import Corner, figure  # noqa: E402
 from benches.loop import loop_bench  # noqa: E402
 from model import loop  # noqa: E402
 
-# The loop is sized for 15 MHz and 60 deg at typical, so the corners and the comparator
+# The loop is sized for 15 MHz and 70 deg at typical, so the corners and the comparator
 # window stay inside 9 to 16 MHz. The typical point may sit 15% below its design.
 DESIGN_BANDWIDTH = 15e6
 SPREAD           = 0.15

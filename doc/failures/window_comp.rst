@@ -123,6 +123,13 @@ The lock time at the bench's own temperature stays below 5 us at tt. A start
 at 125 C already missed 5 us before the change, and the slow corner misses
 it at its own temperature with either window.
 
+The loop figures in the two tables below were made before the sampler deck's
+operating point was repaired (Model failures, M-5), so their pump A gains
+are too high at tt (27.1 against 15.4 uA/rad at
+50% duty after the repair) and the tt bandwidths with them. The thresholds
+above are unaffected. The ladder was taken onto the main line together with a
+larger pump A, and the figures of that design are in the loop model failures.
+
 The typical figures come from a parameter file put together from two tt
 runs, because neither run of the model bench finished at tt. The signoff run
 on the netlists before the change stopped in the sampler fit, since pulse
