@@ -159,8 +159,8 @@ A cover whose figure is not met names the pending row that holds it.
      - high
      - The sspd block bench and the model bench drive the samplers at the swing fitted at the
        corner, with the reference through the real ref_buffer and dll_delay and the bias from
-       the bias cell. Pump A runs at 100 uA and the loop filter is resized (R1 1.47 kOhm,
-       C1 60 pF, C2 1.64 pF).
+       the bias cell. Pump A runs at 135 uA and the loop filter is resized (R1 1.47 kOhm,
+       C1 180 pF, C2 1.15 pF), with the comparator window narrowed to 7/16 to 3/4 of vdda.
      - bandwidth and phase_margin rows of the model bench at every corner, from K_PD measured
        at the fitted swing.
    * - DR-10

@@ -456,3 +456,30 @@ model bench's sampler and filter fits at its own fitted swing and lock point, an
 loop of the model takes the step with the fitted oscillator gain and swing in place of the
 nine-point curve. The same sampler run gives the level of pulse A's width servo, which now
 starts every loop run.
+
+8. Check runs started off lock
+==============================
+
+In CI run 2 (commit cd1dbc7, schematic) the tt check runs counted every cycle right, but
+the correction check failed, because the early run ended 1.7 ps below the late one. Three
+causes were found in their data.
+
+- The transistor tank ran 2.6 MHz above the oscillator bench's fit at the fitted vctrl
+  (3.4 MHz at fast), so both runs drifted by up to 1.3 ps a cycle while C1 charged.
+- The runs were placed 15 ps either side of the tank crossing, but the sampler locks
+  about 12 ps after the crossing at tt (21 ps at slow). The late run started 6 ps from
+  lock and the early run 25 ps, and at slow both started on the same side.
+- The check counted any crossing of the two runs as a wrong sign. A loop with 64 deg of
+  margin overshoots by about a tenth, so two runs that start either side of lock cross
+  once the faster one overshoots, whatever the sign of their correction.
+
+The settling run also started from the fitted vctrl, whose frequency is the fit's own
+(up to 0.5 MHz off 8.0 GHz), so its transient held a frequency step as well as the phase
+error.
+
+Every loop run now starts at the vctrl that gives 8.0 GHz on the fitted gain, and the
+check runs correct it by the free-running frequency that their own alignment run
+measures. The check runs straddle the sampler's lock point (pd_offset of the sampler
+fit) by 15 ps each way. The correction is right when each run moves toward the other in
+the first reference cycle and the gap has closed to under half its start after ten
+cycles, either sign. The old rule passed a gap that closed by any amount.

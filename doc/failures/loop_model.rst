@@ -96,3 +96,52 @@ oscillator curve taken from the first run) gave 15.9 uA/rad at 0.438 V at 45% du
 which is 36.3 uA/rad per volt. The product of detector gain and oscillator gain at the
 8.0 GHz point is therefore 0.70 of typical at slow, below the 0.765 that the 9 to 16 MHz
 window allows, before the comparator window and duty are counted.
+
+4. Settling tail of the loop's zero
+===================================
+
+The settling runs of CI run 2 (commit cd1dbc7, schematic) missed lock at tt and fast on
+the ratio error alone. The phase error overshot and then crept back at 0.05 ps a
+reference cycle through cycles 32 to 48, which reads as 14.0 ppm at tt and 36.2 ppm at
+fast against 10. The linear loop of the model, fed with that run's fits and started from
+the same error, gave the same tail (18.1 ppm at tt from 20.5 ps). The creep is the charge
+that the start error leaves on C1, bled back through the zero (R1 C1 = 88 ns).
+
+The tail falls as the zero moves away from the crossover on either side. A higher zero
+costs phase margin, and a 15 MHz loop with 57.6 deg still left 8.2 ppm at tt from 20.5 ps. A lower zero
+leaves less charge on C1 and lets it bleed back slowly. The table gives the numpy loop on
+the fits of CI run 2 (tt, slow) and CI run 1 (fast), with the comparator window of the
+sixteen-unit ladder and the tail started from 30 ps (model from schematic fits, hand runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Pump A, C1, C2
+     - Bandwidth over the window, all corners
+     - Worst phase margin
+     - Ratio error, cycles 32 to 48, worst corner
+   * - 100 uA, 60 pF, 1.64 pF
+     - 7.2 to 12.1 MHz
+     - 62.5 deg
+     - 34.7 ppm
+   * - 125 uA, 50 pF, 1.31 pF
+     - 9.2 to 15.5 MHz
+     - 62.2 deg
+     - 23.0 ppm
+   * - 135 uA, 150 pF, 1.15 pF
+     - 8.8 to 15.6 MHz
+     - 71.2 deg
+     - 8.4 ppm
+   * - 135 uA, 180 pF, 1.15 pF
+     - 8.7 to 15.5 MHz
+     - 71.8 deg
+     - 6.5 ppm
+
+Pump A now runs at 135 uA with its pair and mirrors scaled with it, C1 is 180 pF and C2
+1.15 pF. The vctrl preset divider and gates were made three times stronger so that C1
+still reaches vdda/2 in about 50 ns. The higher margin widens the spread of bandwidth over
+the window, so the lowest case at slow (0.50 V, 45% duty) falls just under 9 MHz. That is
+left for a pump A gain that holds better at slow (section 3). The real-number model's lock
+time on the same edited files was 4.20 us at tt, 3.80 us at slow and 4.47 us at fast, worst
+of four start phases.

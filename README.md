@@ -93,8 +93,8 @@ the last column says.
 | FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
 | phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
 
-The loop filter is now R1 1.47 kOhm, C1 60 pF, C2 1.64 pF, R3 1 kOhm and C3 0.5 pF, with pump A
-at 100 uA. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
+The loop filter is now R1 1.47 kOhm, C1 180 pF, C2 1.15 pF, R3 1 kOhm and C3 0.5 pF, with pump A
+at 135 uA, and the window comparators trip at 7/16 and 3/4 of vdda. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
 ss, 1.14 V and -40 C (cml_div16 block bench). The logic bench, on the model with the hand-written
 nominal parameter file, gives a lock time of 4.07 us, worst over four fb start phases.
 
@@ -137,10 +137,10 @@ steps the reference phase by 10 ps at cycle 48 and runs to cycle 80, and the mod
 takes the same step with pump A, the filter and the oscillator fitted by the loop bench at that
 corner (`loop.step_error_pct`). The settling run takes 5 ps steps on its ideal oscillator, and
 the check runs keep the oscillator bench's 2.5 ps. The two
-check runs have every block on transistors for ten reference cycles, started near lock with the
-reference 15 ps late and again 15 ps early. `loop.locked` is 1 only when the settling run locks
-and the check runs count 32 oscillator cycles and one fb edge in each reference cycle and close
-the phase gap between them. How the loop was closed, block by block, and what broke on the way is
+check runs have every block on transistors for ten reference cycles, started at the vctrl of 8.0 GHz on their
+own tank with the reference 15 ps after the sampler's lock point and again 15 ps before it. `loop.locked` is 1 only when the settling run locks
+and the check runs count 32 oscillator cycles and one fb edge in each reference cycle, move
+toward each other in the first cycle and close the phase gap between them to under half. How the loop was closed, block by block, and what broke on the way is
 in the loop integration notes under `doc/failures/`.
 
 `signoff run` also plants three faults in the logic, each a patch in `tests/faults/` applied to a
