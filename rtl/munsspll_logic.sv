@@ -138,7 +138,7 @@ module munsspll_logic (
   logic        entry;
   logic [7:0]  age_count, age;
   logic [1:0]  search_bit;
-  logic [7:0]  quiet;
+  logic [7:0]  quiet, held;
   logic [3:0]  far_run;
   logic [6:0]  hold_high, hold_low;
   logic        window_good;
@@ -151,7 +151,7 @@ module munsspll_logic (
   logic [9:0]  search_limit;
   logic        search_keep;
   logic [3:0]  search_result, search_trial;
-  logic [7:0]  quiet_next;
+  logic [7:0]  quiet_next, held_next;
   logic [3:0]  far_next;
   logic [6:0]  hold_high_next, hold_low_next;
   logic        far_lost;
@@ -171,12 +171,18 @@ module munsspll_logic (
     if (search_bit != 2'd0) search_trial[search_bit - 2'd1] = 1'b1;
   end
 
-  // reference cycles of fll_active low, and of phase_far high, in a row
+  // reference cycles in a row of fll_active low, of fll_active high with
+  // phase_far low, and of phase_far high
   always_comb begin
     if (active_late)       quiet_next = 8'd0;
     else if (active_early) quiet_next = 8'd1;
     else if (quiet >= 8'd254) quiet_next = 8'd255;
     else                   quiet_next = quiet + 8'd2;
+
+    if (!active_late || far_late)        held_next = 8'd0;
+    else if (!active_early || far_early) held_next = 8'd1;
+    else if (held >= 8'd254)             held_next = 8'd255;
+    else                                 held_next = held + 8'd2;
 
     if (!far_late)         far_next = 4'd0;
     else if (!far_early)   far_next = 4'd1;
@@ -201,6 +207,7 @@ module munsspll_logic (
       search_bit       <= 2'd3;
       edge_mark        <= 10'd0;
       quiet            <= 8'd0;
+      held             <= 8'd0;
       far_run          <= 4'd0;
       hold_high        <= 7'd0;
       hold_low         <= 7'd0;
@@ -224,6 +231,7 @@ module munsspll_logic (
       state_last <= state;
       age_count  <= (age == 8'd255) ? age : age + 8'd1;
       quiet      <= quiet_next;
+      held       <= held_next;
       far_run    <= far_next;
       hold_high  <= hold_high_next;
       hold_low   <= hold_low_next;
@@ -236,6 +244,7 @@ module munsspll_logic (
       if (entry) begin
         edge_mark    <= edge_total;
         quiet        <= 8'd0;
+        held         <= 8'd0;
         far_run      <= 4'd0;
         hold_high    <= 7'd0;
         hold_low     <= 7'd0;
@@ -279,13 +288,20 @@ module munsspll_logic (
           end
 
           // -------------------------------------------------------------------
+          // A well damped FLL comes to rest just outside its dead zone, where
+          // fll_active stays high, so fb held between the dead zone and
+          // phase_far for the same count also ends ACQUIRE. A loop still
+          // 10 MHz off cannot stay there that long while phase_far exceeds
+          // the dead zone by no more than 900 ps.
           ACQUIRE: begin
-            if (quiet_next >= QUIET_REF_CYCLES) begin
+            if (quiet_next >= QUIET_REF_CYCLES || held_next >= QUIET_REF_CYCLES) begin
               state <= HANDOVER;
 
-            // A first time-out restarts ACQUIRE from where the FLL has taken
-            // vctrl, because a band the FLL cannot reach pins a comparator
-            // and is corrected above, so a search again would only lose time.
+            // A first time-out restarts the time-out and the corrections from
+            // where the FLL has taken vctrl, because a band the FLL cannot
+            // reach pins a comparator and is corrected below, so a search
+            // again would only lose time. A run of quiet or held cycles
+            // carries on across it.
             end else if (age >= ACQUIRE_TIMEOUT) begin
               if (acquire_failures != 2'd0) begin
                 acquire_failures <= 2'd2;
@@ -294,7 +310,10 @@ module munsspll_logic (
               end else begin
                 acquire_failures <= 2'd1;
                 corrections      <= 2'd0;
-                state_last       <= NONE;
+                age_count        <= 8'd0;
+                blank_count      <= CORRECTION_WAIT;
+                hold_high        <= 7'd0;
+                hold_low         <= 7'd0;
               end
 
             // The comparators lag vctrl through their RC, and the FLL's first

@@ -210,6 +210,14 @@ def test_lock_with_typical_file(with_logic):
     assert len(set(times)) > 1
 
 
+def test_lock_with_fll_resting_beyond_dead_zone(with_logic, tmp_path):
+    # At 4 mA the FLL comes to rest just outside its dead zone with fll_active
+    # high, which a quiet count alone waits out until the ACQUIRE time-out.
+    path = edited(tmp_path, replace={"fll_current": "4e-3"})
+    times = sv_model.lock_times(path, with_logic)
+    assert all(3.0 < time < 4.5 for time in times)
+
+
 @pytest.mark.parametrize("order", [[4.1, 3.9, 4.0, 3.8], [3.8, 4.0, 3.9, 4.1]])
 def test_lock_time_takes_the_worst_phase(monkeypatch, order):
     starts = []
