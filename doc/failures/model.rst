@@ -98,3 +98,267 @@ model figure from nominal values, not from a corner's block simulations.
        four fb start phases (4.07, 3.90, 3.96 and 4.02 us), and 4.09 us with the
        450 ps dead zone. The ramp scenario locks at -40 C and gives no loss, no
        slip and one band step. The osc_offset sweep above was not run again.
+
+3. Lock time at the slow and fast corners
+=========================================
+
+The lock-time row is judged on the worst lock time of the model's lock scenario over fb
+start phases. The CI run before this study gave 4.43 us at tt, 5.99 us at slow and 6.20 us
+at fast, against 5 us. Every run in this section is an Icarus run of the model with the logic
+of rtl/, on the model bench's parameter files of the last CI run at tt and slow and of the
+run before it at fast, so every figure is a model figure from schematic fits. Each corner was
+run at eight fb start phases (0 to 28 oscillator cycles in steps of 4). The runner takes the
+worst of the four at 0, 8, 16 and 24 cycles, and both worst cases are given. A second set of
+runs used copies of the same files with the pending filter and comparator edits applied
+(pump A gain x1.25, C1 x0.833, C2 /1.25, window thresholds 0.52 and 0.90 V at tt, 0.50 and
+0.84 V at slow, 0.55 and 0.94 V at fast).
+
+3.1 Trace
+---------
+
+In every run reset release to SEARCH took 0.312 us, SEARCH 1.728 us, HANDOVER 0.248 us and
+the lock qualification in LOCKED 0.522 us, 2.81 us in all. The time left is ACQUIRE, shown
+below for the logic before this study. A step is a band correction by a held comparator,
+and a time-out is the first ACQUIRE time-out of 2.04 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 18 8 12 18 8 16
+
+   * - Start
+     - tt band
+     - tt ACQUIRE (us)
+     - tt lock
+     - slow band
+     - slow ACQUIRE (us)
+     - slow lock
+     - fast, band and ACQUIRE (us)
+   * - 0
+     - 9
+     - 1.080
+     - 3.890
+     - 12
+     - 2.048 time-out, 0.928
+     - 5.786
+     - 5, 2.048 time-out, 0.728
+   * - 4
+     - 9
+     - 1.008
+     - 3.818
+     - 12
+     - 2.048 time-out, 0.904
+     - 5.762
+     - 4, 1.584
+   * - 8
+     - 8
+     - 1.120
+     - 3.930
+     - 12
+     - 2.048 time-out, 0.936
+     - 5.794
+     - 4, 1.448
+   * - 12
+     - 8
+     - 1.128
+     - 3.938
+     - 12
+     - 2.048 time-out, 0.728
+     - 5.586
+     - 5, 0.616 step to 4, 2.048 time-out, 0.728
+   * - 16
+     - 9
+     - 0.616 step to 8, 1.008
+     - 4.434
+     - 12
+     - 2.048 time-out, 1.128
+     - 5.986
+     - 5, 0.616 step to 4, 2.048 time-out, 0.728
+   * - 20
+     - 9
+     - 0.616 step to 8, 1.000
+     - 4.426
+     - 12
+     - 2.048 time-out, 0.936
+     - 5.794
+     - 4, 1.464
+   * - 24
+     - 8
+     - 1.200
+     - 4.010
+     - 12
+     - 2.048 time-out, 0.904
+     - 5.762
+     - 4, 1.496
+   * - 28
+     - 8
+     - 1.232
+     - 4.042
+     - 12
+     - 2.048 time-out, 1.016
+     - 5.874
+     - 5, 0.616 step to 4, 2.048 time-out, 0.728
+
+The fast lock times are 5.586, 4.394, 4.258, 6.202, 6.202, 4.274, 4.306 and 6.202 us in
+the order of the table.
+
+3.2 Cause
+---------
+
+At slow the FLL is well damped. It brings the oscillator to 8.0 GHz within 1 ppm about
+0.45 us into ACQUIRE, and fb then comes to rest from outside at the edge of the 385 ps dead
+zone, approaching it with a time constant of about 80 ns. fll_active is high in every cycle
+of that approach, so the 180 quiet cycles never start and ACQUIRE runs into its time-out in
+all eight phases. The quiet run that follows the time-out began only when the excess over
+the dead zone fell below the model's time resolution, about 2.2 us after the approach began.
+The block figure that sets this is the FLL pump current of 2.02 mA with the slow filter
+(R1 1.62 kOhm, C1 66 pF). Half that current left the FLL underdamped, so fb overshot into
+the dead zone and the worst phase locked in 4.13 us, while 1.5 times the current gave
+6.78 us.
+
+At fast two mechanisms add up. The dead zone is 86 ps, against 209 ps at tt, so 180 quiet
+cycles need a frequency error below 1.9 MHz. The FLL, less damped at fast, entered the zone
+with 2.0 MHz left in the worst phases, and fb crossed the 172 ps zone in 170 cycles, ten
+short of the count, before the pump acted again. The search ends in band 5 in four of the eight phases, because
+band 5 gives 8.044 GHz at the preset, on the boundary between a kept and a dropped bit. From
+an arbitrary fb phase the FLL then takes vctrl to 0 V, where band 5 gives 7.984 GHz, only
+16 MHz below 8.0 GHz, and fb needs about 620 ns to come back to the dead zone. comp_lo stays
+tripped beyond the 504 ns blanking and steps the band to 4 in three phases, although band 5
+reaches 8.0 GHz at 0.41 V, and band 4 must then be pulled from 7.90 GHz. The time-out then
+restarted ACQUIRE and cleared a quiet run that had reached 139 cycles. The block figures are
+the fll_pump dead zone at fast and the FLL pump current. With the dead zone at 1.5 times its
+fitted value (130 ps) the fast worst case was 4.90 us with either logic.
+
+At tt the worst case is the same false step (band 9 to 8) after the FLL's first cycles,
+4.43 us, within the 4.8 us of one correction.
+
+The model takes one dead zone for both the pump and fll_active, while the fll_pump testbench
+places fll_active 14 to 28 ps beyond the pump's dead zone at tt and slow and 5 to 9 ps
+beyond it at fast (fll_pump failure 5). The model bench fits the pump's dead zone alone, so
+the slow figure above is for a flag threshold exactly at the dead zone's edge.
+
+3.3 Attempts
+------------
+
+Each attempt below changed rtl/munsspll_logic.sv and was run at the three corners over the
+eight phases. The figures are the worst over eight phases, in us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 8 8 8 24
+
+   * - Attempt
+     - Change
+     - tt
+     - slow
+     - fast
+     - Result
+   * - 1
+     - ACQUIRE also ends on 64 cycles of fll_active high with phase_far low, after which
+       the FLL pump is switched off, and a further 180 such cycles.
+     - 4.442
+     - 5.658
+     - 6.202
+     - Rejected. C1 had not caught up with vcp when the pump stopped, so vctrl fell
+       8.5 mV, and slow phases handed over 3.5 to 4.3 MHz off with fb about 350 ps
+       beyond the dead zone. The FLL's 16 cycles in HANDOVER then kicked the loop, and
+       in two phases the harmonic check failed twice and the sequencer reached FAIL.
+   * - 2
+     - ACQUIRE also ends on 180 cycles in a row of fll_active high with phase_far low,
+       the FLL pump on throughout.
+     - 4.434
+     - 3.866
+     - 6.202
+     - Kept. Slow hands over 0.72 us after fb comes to rest.
+   * - 3
+     - As 2, and the first time-out restarts the time-out and the corrections without a
+       fresh entry, so a running quiet or held count carries on.
+     - 4.434
+     - 3.866
+     - 5.786
+     - Kept, the logic now in rtl/.
+   * - 4
+     - As 3, and the FLL pump is held off at each entry to ACQUIRE until fll_active is
+       low, at most 64 cycles, to spare the FLL its phase transient.
+     - 4.402
+     - 4.250
+     - 5.786
+     - Rejected. The wait costs up to 512 ns, and at fast the FLL then enters the dead
+       zone with 7 MHz left and crosses it as before.
+   * - 5
+     - As 3, and vctrl is preset for 13 cycles after each band correction.
+     - 4.746
+     - 3.866
+     - 5.322
+     - Rejected. With the pending edits tt gave 4.818 and fast 5.586 us, because the FLL
+       again starts from an arbitrary fb phase after the preset.
+   * - 6
+     - As 5, with the wait of 4.
+     - 4.402
+     - 4.250
+     - 5.786
+     - Rejected. With the pending edits tt gave 5.834 us, and four fast phases did not
+       lock within 40 us.
+
+3.4 Fix and figures
+-------------------
+
+ACQUIRE now ends on either of two runs of 180 reference cycles, fll_active low (the pump
+idle in its dead zone) or fll_active high with phase_far low (fb held by the FLL between
+its dead zone and phase_far). A loop still 10 MHz off moves fb 5 ps a cycle, so it cannot
+stay in that band for 180 cycles while phase_far exceeds the dead zone by no more than
+900 ps (at most 740 ps in the fitted files). The first ACQUIRE time-out no longer clears
+either run. The figures before and after are in the table below, worst of eight phases, with
+the worst of the runner's four phases in parentheses where it differs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Logic and files
+     - tt (us)
+     - slow (us)
+     - fast (us)
+     - Run
+   * - Before, fitted files
+     - 4.434
+     - 5.986
+     - 6.202
+     - model, schematic fits
+   * - After, fitted files
+     - 4.434
+     - 3.866
+     - 5.786 (5.674)
+     - model, schematic fits
+   * - Before, pending edits
+     - 5.154 (4.658)
+     - 5.586
+     - 5.330 (5.210)
+     - model, schematic fits, edited copies
+   * - After, pending edits
+     - 5.154 (4.658)
+     - 3.866
+     - 5.330 (5.210)
+     - model, schematic fits, edited copies
+
+With the pending edits the tt search ends in band 9, whose lock point (0.45 V) lies below the
+new comp_lo, so every such start takes one correction, and at a start of 20 cycles the second
+ACQUIRE took 1.72 us.
+
+The fast corner and, with the pending edits, the tt corner stay above 5 us with the logic
+alone. The FLL pump current was therefore raised in copies of the parameter files. At 1.5
+times the fitted current the worst of eight phases is 4.154, 3.778 and 4.930 us at tt, slow
+and fast, and 4.626, 3.778 and 4.794 us with the pending edits. At twice the current it is
+4.154, 3.778 and 4.554 us, and 4.194, 3.778 and 4.810 us. Before the change in the logic
+1.5 times the current made slow worse (6.78 us), because the FLL came to rest outside its
+dead zone more surely. The way forward is a larger fll_pump source and sink (about 40 units
+instead of 27), which needs its own fll_pump and model bench runs at every corner.
+
+With a 3 mA FLL pump in a copy of the nominal file, the logic bench's cold start ends
+ACQUIRE on the held run, and its acquire_cycles check, which counts from the last cycle of
+fll_active high, fails although the lock is good. That check must count the run that ended
+ACQUIRE before the pump current is raised.
+
+The logic bench passes 12 of its 13 cases with the new logic, including the 60 MHz case at
+the 450 ps dead zone (handover 1.19 MHz off). The drift case misses with the same two checks
+and figures as before the change. Yosys reads rtl/ through read_slang with no warning, the
+reset test finds no unknown output, and the two logic fault patches are still caught.
