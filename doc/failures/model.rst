@@ -361,4 +361,6 @@ ACQUIRE before the pump current is raised.
 The logic bench passes 12 of its 13 cases with the new logic, including the 60 MHz case at
 the 450 ps dead zone (handover 1.19 MHz off). The drift case misses with the same two checks
 and figures as before the change. Yosys reads rtl/ through read_slang with no warning, the
-reset test finds no unknown output, and the two logic fault patches are still caught.
+reset test finds no unknown output, and the two logic fault patches are still caught. The
+ramp scenario with the new logic and the fitted files gives no loss of lock and no slip at
+tt, slow and fast, with one, one and no band step, as in the CI run.
