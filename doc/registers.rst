@@ -39,7 +39,8 @@ entered afresh on the next clock edge, with its timers cleared.
      - 216 (1.728 us)
    * - ACQUIRE
      - 2
-     - fll_en asserted until fll_active has been low for 180 reference cycles
+     - fll_en asserted until fll_active has been low, or high with phase_far low, for 180
+       reference cycles
      - time-out 255 (2.04 us)
    * - HANDOVER
      - 3
@@ -99,7 +100,9 @@ synchronised to clk_ctrl, decoded and added, and a window count is the differenc
 3. Acquisition and handover
 ===========================
 
-ACQUIRE ends when fll_active has stayed low for 180 reference cycles in a row. A comparator
+ACQUIRE ends when fll_active has stayed low for 180 reference cycles in a row, or has stayed
+high with phase_far low for 180 cycles in a row, which is where a well damped FLL comes to
+rest at the edge of its dead zone. A comparator
 held tripped for 13 cycles (104 ns) steps the band one cell toward it (comp_hi up, comp_lo
 down) and restarts ACQUIRE, at most twice in one acquisition. The comparators are ignored for
 63 cycles (504 ns) after every entry to ACQUIRE, because they lag vctrl through their RC. The
@@ -108,9 +111,10 @@ correction would otherwise be repeated on the same excursion. A comparator held 
 already at that end sends the sequencer to FAIL.
 
 A time-out, or a harmonic check that fails before lock is asserted, counts as a failed
-acquisition, and the second one sends the sequencer to FAIL. After a first time-out ACQUIRE
-starts again from the vctrl that the FLL has reached, with its two corrections restored,
-because a band that the FLL cannot reach pins a comparator and is corrected without a time-out.
+acquisition, and the second one sends the sequencer to FAIL. After a first time-out the time-out
+and the two corrections start again from the vctrl that the FLL has reached, and a running
+count of either kind carries on, because a band that the FLL cannot reach pins a comparator
+and is corrected without a time-out.
 After a first failed harmonic check the sequencer searches again, because the loop has found
 the wrong harmonic. The count of failed acquisitions is cleared when lock is asserted.
 
