@@ -162,7 +162,7 @@ C {lab_pin.sym} -380 1430 0 0 {name=l79 lab=tail_a_sw}
 C {lab_pin.sym} -420 1400 0 0 {name=l80 lab=pbias}
 C {lab_pin.sym} -380 1370 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} -380 1400 0 0 {name=l82 lab=vdda}
-T {tail 135 uA, 10.8x MPB, sets K_PD for 15 MHz at typical} -330 1390 0 0 0.2 0.2 {}
+T {tail 135 uA, 10.8x MPB, K_PD 17 uA/rad at typical, 11.7 MHz with the filter} -330 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=21.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1430 0 0 {name=l83 lab=tail_a}
 C {lab_pin.sym} -120 1400 0 0 {name=l84 lab=en_a_n}

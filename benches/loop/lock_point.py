@@ -11,9 +11,9 @@ from benches.common import Corner, figure  # noqa: E402
 from benches.loop import loop_bench  # noqa: E402
 from model import loop  # noqa: E402
 
-# The loop is sized for 15 MHz and 70 deg at typical, so the corners and the comparator
-# window stay inside 9 to 16 MHz. The typical point may sit 15% below its design.
-DESIGN_BANDWIDTH = 15e6
+# The loop is sized for 12 MHz and 70 deg at typical. The typical point may sit 15% below
+# its design, and never above the window.
+DESIGN_BANDWIDTH = 12e6
 SPREAD           = 0.15
 DESIGN_MARGIN    = 60.0
 
