@@ -399,8 +399,7 @@ module logic_bench;
   // From temp_c the die heats towards 125 C at the fastest rate of the
   // specification until comp_hi steps the band up in slow mode, then cools
   // towards -40 C at the same rate. The step down on comp_lo must wait for
-  // the blanking time. With the measured oscillator comp_lo trips only long
-  // after the blanking time has ended, so blanked and step_down fail.
+  // the blanking time.
   task automatic case_drift();
     int waited, step_cycle, slips, comp_since, band_before, hold, limit;
     real temp_high, temp_low;
