@@ -359,7 +359,7 @@ table below, with the parameter file each one uses.
    * - cold_start
      - typical
      - lock within 625 cycles of reset release; BIAS 38, SEARCH 216 and
-       HANDOVER 31 cycles; ACQUIRE ends 90 to 93 cycles after fll_active was last high; band
+       HANDOVER 31 cycles; ACQUIRE ends 90 to 93 cycles into the quiet or held run that ends it; band
        8; no slip in the next 250 cycles; controls and registers
    * - cold_start_phase
      - typical

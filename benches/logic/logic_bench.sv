@@ -67,11 +67,14 @@ module logic_bench;
   // the logic leaves reset when its own synchroniser releases
   always @(posedge dut.reset_n) released = cycle;
 
-  // last clk_ctrl edge, either polarity, that saw fll_active high in ACQUIRE
+  // last clk_ctrl edge, either polarity, that broke a quiet run (fll_active
+  // high) or a held run (fll_active low or phase_far high) in ACQUIRE
   int active_last = -1;
+  int held_last = -1;
 
   always @(clk_ctrl) begin
     if (dut.state == ACQUIRE && fll_active === 1'b1) active_last = cycle;
+    if (dut.state == ACQUIRE && (fll_active !== 1'b1 || phase_far === 1'b1)) held_last = cycle;
   end
 
   always @(dut.state) begin
@@ -168,7 +171,8 @@ module logic_bench;
   // Cases
   // ===========================================================================
   task automatic case_cold_start();
-    int waited, slips, quiet_span;
+    int waited, slips, quiet_span, run_start;
+    bit held_run;
     logic [15:0] value;
     release_reset();
     cold_lock(waited);
@@ -177,10 +181,12 @@ module logic_bench;
           $sformatf("BIAS took %0d cycles, expected 38", entered[SEARCH] - released));
     check("search_cycles", entered[ACQUIRE] - entered[SEARCH] == 216,
           $sformatf("search took %0d cycles, expected 216", entered[ACQUIRE] - entered[SEARCH]));
-    quiet_span = entered[HANDOVER] - (active_last > entered[ACQUIRE] ? active_last : entered[ACQUIRE]);
+    held_run   = active_last > held_last;
+    run_start  = held_run ? held_last : active_last;
+    quiet_span = entered[HANDOVER] - (run_start > entered[ACQUIRE] ? run_start : entered[ACQUIRE]);
     check("acquire_cycles", quiet_span >= 90 && quiet_span <= 93,
-          $sformatf("ACQUIRE ended %0d cycles after fll_active was last high, expected 90 to 93",
-                    quiet_span));
+          $sformatf("ACQUIRE ended %0d cycles into a %s run, expected 90 to 93",
+                    quiet_span, held_run ? "held" : "quiet"));
     check("handover_cycles", entered[LOCKED] - entered[HANDOVER] == 31,
           $sformatf("handover took %0d cycles, expected 31", entered[LOCKED] - entered[HANDOVER]));
     check("band", band == $rtoi(model.osc_band_8g),
