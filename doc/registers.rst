@@ -434,8 +434,8 @@ as the table below shows for a hand run of the bench on each patched copy.
      - fb counters Gray-coded with a shift of two
      - every case, Yosys clean
    * - logic_quiet_count
-     - ACQUIRE ends after 18 quiet reference cycles
-     - cold_start (ACQUIRE ended 12 cycles after fll_active was last high)
+     - ACQUIRE ends after 18 quiet or held reference cycles
+     - cold_start (ACQUIRE ended 12 cycles into a held run)
    * - logic_band_reset
      - band register left out of reset
      - reset_unknowns 4, one Yosys warning

@@ -185,7 +185,7 @@ module logic_bench;
     run_start  = held_run ? held_last : active_last;
     quiet_span = entered[HANDOVER] - (run_start > entered[ACQUIRE] ? run_start : entered[ACQUIRE]);
     check("acquire_cycles", quiet_span >= 90 && quiet_span <= 93,
-          $sformatf("ACQUIRE ended %0d cycles into a %s run, expected 90 to 93",
+          $sformatf("ACQUIRE ended %0d cycles into a %0s run, expected 90 to 93",
                     quiet_span, held_run ? "held" : "quiet"));
     check("handover_cycles", entered[LOCKED] - entered[HANDOVER] == 31,
           $sformatf("handover took %0d cycles, expected 31", entered[LOCKED] - entered[HANDOVER]));
