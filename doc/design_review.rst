@@ -46,9 +46,8 @@ list that CI prints.
      - Fifteen equal cells decoded as a thermometer, a slow switch drive held under
        20 MHz/us, and blanking after a step (250 us since DR-16).
      - Peak df/dt of the slow step in the vco bench, ramp_lock_losses of the model bench and
-       the drift case of the logic bench. The drift case is a listed miss, because with the
-       measured oscillator no ramp within the specification trips the opposite comparator
-       inside the blanking time.
+       the drift case of the logic bench, which passes since the comparator window was
+       narrowed to 7/16 to 3/4 of vdda.
    * - DR-4
      - One count of fb over 256 ns was 125 MHz, so the search could end one band off and
        reach FAIL.
@@ -205,15 +204,17 @@ A cover whose figure is not met names the pending row that holds it.
      - The loop deck is solved with KLU, which finds the operating point at every corner. The
        oscillator fit is taken at a settled envelope with the analog top's tank wire loads, and
        the check runs start with the tank and the oscillator's bias nodes at their settled
-       values.
-     - lock_every_corner row of the loop bench (pending until it is met).
+       values, at the vctrl of 8.0 GHz on their own tank and either side of the sampler's
+       lock point. C1 at 180 pF takes the settling tail of the zero out of the lock window.
+     - lock_typical and lock_every_corner rows of the loop bench, met at every corner in hand
+       runs of the loop bench (schematic).
    * - DR-16
      - A slow band step takes up to 200 us, against 10 us of blanking.
      - high
      - The logic holds band_slow in LOCKED and blanks the comparators for a register value of
        250 us by default. The model takes the measured gate-to-frequency curve.
-     - Logic bench case drift (a listed miss, see the pending list); ramp_lock_losses of the
-       model bench.
+     - Logic bench case drift, in which comp_lo trips inside the blanking time and the step
+       down waits for its end; ramp_lock_losses of the model bench.
    * - DR-17
      - Pulse A's charge followed the input duty by 12.5% over 45 to 55%.
      - medium
@@ -239,8 +240,10 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-20
      - ACQUIRE could end with 60 MHz of frequency error.
      - high
-     - ACQUIRE ends after 180 quiet reference cycles. The comparators are ignored for 504 ns
-       after every entry to ACQUIRE, and the time-out is 2.04 us.
+     - ACQUIRE ends after 180 reference cycles in a row of fll_active low, or of fll_active
+       high with phase_far low, where a well damped FLL rests at the edge of its dead zone.
+       The comparators are ignored for 504 ns after every entry to ACQUIRE, and the time-out
+       is 2.04 us.
      - Logic bench case dead_zone_60mhz; lock_time row at every corner.
    * - DR-21
      - A swing regulator's reference would follow the bias current.

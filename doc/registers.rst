@@ -399,8 +399,7 @@ table below, with the parameter file each one uses.
      - from 27 C the die heats at 165 C/ms and the band steps up 125 to 131 cycles after
        comp_hi rises; cooling at the same rate from that step trips comp_lo inside the
        blanking time and the step down follows 31375 to 31381 cycles after the first step;
-       lock held, no slip, no ACQUIRE entry, two drift steps counted; a listed miss, see the
-       logic design failures, section 6
+       lock held, no slip, no ACQUIRE entry, two drift steps counted
    * - ssdll_end
      - typical
      - vdll driven to each end of its range; dll_en falls within 5 cycles of dll_eor,

@@ -483,3 +483,31 @@ measures. The check runs straddle the sampler's lock point (pd_offset of the sam
 fit) by 15 ps each way. The correction is right when each run moves toward the other in
 the first reference cycle and the gap has closed to under half its start after ten
 cycles, either sign. The old rule passed a gap that closed by any amount.
+
+The loop bench runs of commit d2da614 (``signoff sim`` at each corner, schematic), with this
+start and C1 at 180 pF, gave the figures below. The loop locked at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Free tank at the fitted vctrl, against 8.0 GHz
+     - +2.39 MHz
+     - -0.45 MHz
+     - +3.83 MHz
+   * - Check runs: phase gap, first to last
+     - 29.9 to -0.3 ps
+     - 29.9 to -0.7 ps
+     - 30.3 to 1.8 ps
+   * - Settling run: ratio error and phase spread, cycles 32 to 48
+     - 5.67 ppm, 0.21 ps
+     - 4.59 ppm, 0.19 ps
+     - 8.20 ppm, 0.31 ps
+   * - Step against the model
+     - 5.7 %
+     - 9.9 %
+     - 11.0 %

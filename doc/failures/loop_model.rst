@@ -140,8 +140,41 @@ sixteen-unit ladder and the tail started from 30 ps (model from schematic fits, 
 
 Pump A now runs at 135 uA with its pair and mirrors scaled with it, C1 is 180 pF and C2
 1.15 pF. The vctrl preset divider and gates were made three times stronger so that C1
-still reaches vdda/2 in about 50 ns. The higher margin widens the spread of bandwidth over
-the window, so the lowest case at slow (0.50 V, 45% duty) falls just under 9 MHz. That is
-left for a pump A gain that holds better at slow (section 3). The real-number model's lock
-time on the same edited files was 4.20 us at tt, 3.80 us at slow and 4.47 us at fast, worst
-of four start phases.
+still reaches vdda/2 in about 50 ns. The table rows above scaled K_PD with pump A's current.
+The model bench runs of the resized cells (``signoff sim`` at each corner, commit d2da614)
+measured 17.0, 10.3 and 25.6 uA/rad at tt, slow and fast, only 1.10 times the gain before
+the resize, so the loop came out slower than planned. The table gives what those runs fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bandwidth at the 8.0 GHz point
+     - 11.69 MHz
+     - 9.84 MHz
+     - 10.88 MHz
+   * - Lowest and highest over the window
+     - 9.33, 12.07 MHz
+     - 6.88, 10.02 MHz
+     - 9.02, 11.24 MHz
+   * - Worst phase margin
+     - 74.0 deg
+     - 73.8 deg
+     - 75.5 deg
+
+The loop bench at each corner on the same commit locked with 5.67, 4.59 and 8.20 ppm over
+cycles 32 to 48 (Loop integration notes, section 8). The bandwidth misses at slow, where the
+lowest case sits at comp_lo (0.50 V, 45% duty). That is left for a pump A gain that holds
+better at slow (section 3), because the pair's gain did not follow its current. Why it did not
+was not traced.
+
+The first model bench runs of the resized cells stopped in the temperature ramp, because the
+logic of that commit reached FAIL: with C1 at 180 pF the FLL rests at the edge of its dead
+zone, fll_active stays high, and ACQUIRE timed out twice. The logic now also ends ACQUIRE on a
+held run (Model failures, section 3). On the same parameter files it gives a lock time of
+4.39, 3.79 and 4.59 us at tt, slow and fast (worst of four start phases) and one band step,
+no loss and no slip over the ramp at each corner (model from schematic fits, hand runs).

@@ -33,13 +33,14 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ### 2.1 Figures of this revision
 
-The table below gives the loop, model and oscillator figures of this revision. The vco, model and
-slow and fast loop figures come from a clean-clone run of `.ci/run` on commit 63e6625 (CI run 1),
-whose tt loop run was stopped to free the machine. The tt loop figures come from a second
-clean-clone run on commit cd1dbc7 (CI run 2, the same cells and benches), from a `signoff sim`
-run at tt and from a typical hand run, and the lock point figures from
-`benches/loop/lock_point.py` at typical. All
-are schematic figures, and the loop's settling run has the oscillator and dividers fitted.
+The table below gives the loop, model and oscillator figures of this revision. The vco figures
+come from a clean-clone run of `.ci/run` on commit 63e6625 (CI run 1), before pump A and the
+loop filter were resized; the tank sees pump A only through the sampler switches. The loop
+figures come from `signoff sim` runs of the loop bench on commit d2da614 at each corner (hand
+runs), which carry this revision's cells. The model figures come from `signoff sim` runs of the
+model bench on the same commit; the lock time and ramp were run again on their parameter files
+with the logic of commit c6dba76, which ends ACQUIRE on a held run as well. All are schematic
+figures, and the loop's settling run has the oscillator and dividers fitted.
 
 | Figure                                       | tt                 | slow               | fast               | Kind and run |
 |----------------------------------------------|--------------------|--------------------|--------------------|--------------|
@@ -50,28 +51,28 @@ are schematic figures, and the loop's settling run has the oscillator and divide
 | Swing times gain, spread over 0.3 to 0.9 V, at -40 / 125 C | 62.7 / 54.6 % | 57.4 / 54.4 % | 64.9 / 56.4 % | vco bench, CI run 1 |
 | Most forward HBT base-collector voltage, at -40 / 125 C | 0.64 / 0.53 V | 0.50 / 0.40 V | 0.75 / 0.62 V | vco bench, CI run 1 (0.4 V taken as the edge of saturation) |
 | Slow band step, duration, at -40 / 125 C     | 92 / 58 us         | 152 / 87 us        | 64 / 39 us         | vco bench, CI run 1 |
-| vco bench processor time, at -40 / 125 C     | 39.9 / 33.2 min    | 33.3 / 30.7 min    | 40.6 / 35.9 min    | vco bench, CI run 1 |
-| Lock point: K_PD, bandwidth, phase margin    | 15.4 uA/rad, 11.8 MHz, 64.5 deg | K_PD 9.38 uA/rad | K_PD 23.0 uA/rad | lock point check, typical hand run; loop bench, CI run 1 |
-| Settling run: ratio error, phase spread over cycles 32 to 48 | 14.0 ppm, 0.50 ps | 4.2 ppm, 0.18 ps | 36.2 ppm, 1.26 ps | loop bench, CI run 2 at tt; CI run 1 |
-| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 30.5 to -1.7 ps | every cycle, 30.5 to 0.3 ps | every cycle, 30.6 to 0.5 ps | loop bench, `signoff sim` at tt; CI run 1 |
-| Supply power, output spur (late check run)   | 19.6 mW, -49.3 dBc | 19.7 mW, -51.0 dBc | 20.8 mW, -49.3 dBc | loop bench, CI run 2 at tt (power) and a typical hand run (spur); CI run 1 |
-| Model step against the settling run          | 8.6 %              | 9.4 %              | 18.9 % | loop bench, CI run 2 at tt; CI run 1 |
-| loop.locked                                  | 0                  | 1                  | 0 | loop bench, CI run 2 at tt; CI run 1 |
-| Model: bandwidth at the 8 GHz point, worst over the window | 11.75, 3.32 MHz | 9.88, 3.02 MHz | 11.31, 4.26 MHz | model from schematic fits, model bench, CI run 1 |
-| Model: phase margin at the 8 GHz point, worst over the window | 64.5, 47.1 deg | 64.4, 49.7 deg | 63.7, 48.0 deg | model from schematic fits, model bench, CI run 1 |
-| Model: lock time from reset release          | 4.43 us            | 5.99 us            | 6.20 us | model from schematic fits, model bench, CI run 1 |
-| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0  | 0, 1, 0            | 0, 0, 0 | model from schematic fits, model bench, CI run 1 |
-| Model bench processor time                   | 54.4 min           | 50.3 min           | 70.1 min | model bench, CI run 1 |
-| Loop bench processor time                    | 89.6 min           | 75.6 min           | 126.7 min | loop bench, CI run 2 at tt; CI run 1 |
+| Loop fit: band, vctrl, gain, one-side swing   | 8, 0.730 V, 352 MHz/V, 0.440 V | 12, 0.650 V, 444 MHz/V, 0.356 V | 4, 0.780 V, 244 MHz/V, 0.535 V | loop bench, hand runs |
+| K_PD of pump A at 50% duty, fitted swing      | 17.0 uA/rad        | 10.3 uA/rad        | 25.6 uA/rad        | loop bench, hand runs |
+| Settling run: ratio error, phase spread over cycles 32 to 48 | 5.67 ppm, 0.21 ps | 4.59 ppm, 0.19 ps | 8.20 ppm, 0.31 ps | loop bench, hand runs |
+| Settling run: start error from lock, final offset | -20.3, -12.0 ps | -10.6, -21.2 ps  | -24.3, -7.8 ps     | loop bench, hand runs |
+| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 29.9 to -0.3 ps | every cycle, 29.9 to -0.7 ps | every cycle, 30.3 to 1.8 ps | loop bench, hand runs |
+| Check runs: free tank against 8.0 GHz at the fitted vctrl | +2.39 MHz | -0.45 MHz        | +3.83 MHz          | loop bench, hand runs |
+| Supply power, output spur (late check run)   | 19.6 mW, -45.1 dBc | 19.7 mW, -44.7 dBc | 20.8 mW, -44.8 dBc | loop bench, hand runs |
+| Model step against the settling run          | 5.7 %              | 9.9 %              | 11.0 %             | loop bench, hand runs |
+| loop.locked                                  | 1                  | 1                  | 1                  | loop bench, hand runs |
+| Model: bandwidth at the 8 GHz point, lowest and highest over the window | 11.69; 9.33, 12.07 MHz | 9.84; 6.88, 10.02 MHz | 10.88; 9.02, 11.24 MHz | model from schematic fits, model bench, hand runs |
+| Model: phase margin at the 8 GHz point, worst over the window | 74.2, 74.0 deg | 73.9, 73.8 deg | 75.6, 75.5 deg | model from schematic fits, model bench, hand runs |
+| Model: lock time from reset release, worst of four start phases | 4.39 us | 3.79 us       | 4.59 us            | model from schematic fits, hand runs with the logic of c6dba76 |
+| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0  | 0, 1, 0            | 0, 1, 0            | model from schematic fits, hand runs with the logic of c6dba76 |
+| Loop bench processor time                    | 88.4 min           | 79.0 min           | 114.7 min          | loop bench, hand runs, about 10 runs on 8 cores |
 
-The loop at tt and fast does not count as locked, because its settling run is still creeping in
-the lock window (at tt 0.05 ps a reference cycle, the tail of the loop's zero after a 20.5 ps
-start), and at tt the
-correction check counts the early check run's 1.7 ps overshoot past the late one as a crossing.
-The model's worst bandwidth and margin sit at the low comparator threshold, where the oscillator
-gain collapses. The loop integration notes under `doc/failures/` give both in full. The logic
-bench, on the model with the hand-written nominal parameter file, runs 13 cases with two failed
-checks, both in the drift case, and no unknown output after reset.
+The loop locks at every corner on these runs. The settling tail of the loop's zero, which kept
+the first resized loop above 10 ppm at tt and fast, is gone with C1 at 180 pF, and the check runs
+start at 8.0 GHz on their own tank and straddle the sampler's lock point. The bandwidth still
+misses at slow, where pump A gives 0.61 of its typical gain and the lowest case sits at the low
+comparator threshold. The loop integration and loop model notes under `doc/failures/` give both
+in full. The logic bench, on the model with the hand-written nominal parameter file, runs 13
+cases with no failed check and no unknown output after reset.
 
 ### 2.2 Block figures from hand runs
 
