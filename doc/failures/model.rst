@@ -364,3 +364,17 @@ and figures as before the change. Yosys reads rtl/ through read_slang with no wa
 reset test finds no unknown output, and the two logic fault patches are still caught. The
 ramp scenario with the new logic and the fitted files gives no loss of lock and no slip at
 tt, slow and fast, with one, one and no band step, as in the CI run.
+
+3.5 With the resized loop
+-------------------------
+
+The edits above were an intermediate sizing. The loop that was kept has pump A at 135 uA,
+which the model bench measured at only 1.10 times the earlier gain, C1 at 180 pF and C2 at
+1.15 pF (Loop model failures, section 4). On the parameter files of its model bench runs
+(``signoff sim`` at each corner, commit d2da614) the logic with the held run gives 4.39,
+3.79 and 4.59 us at tt, slow and fast, worst of the runner's four phases, and the ramp gives
+one band step, no loss and no slip at each corner. The logic before the held run reached FAIL
+on those files. The FLL pump was left at 27 units. The cold start's acquire_cycles check now
+counts from the start of the quiet or held run that ended ACQUIRE, and the logic bench passes
+all 13 cases on the nominal file of the resized loop, with the quiet-count fault still caught
+(12 cycles into a held run).
