@@ -147,11 +147,11 @@ in the loop integration notes under `doc/failures/`.
 `signoff run` also plants three faults in the logic, each a patch in `tests/faults/` applied to a
 copy, caught by the logic bench's cold start and by the reset test. A fourth patch draws pump A's
 tail source in the sspd schematic at half its width. The lock point check
-(`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz within the
-plan's 23.5% and at least 60 deg, catches it: K_PD falls from 15.4 to 11.1 uA/rad and the
-bandwidth from 11.8 to 8.5 MHz (typical hand runs, schematic). That fault is not yet in the
-configuration, because its two runs would come after every bench and take CI too close to its
-time limit.
+(`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz, no lower
+than 15% below it nor above 16 MHz, and at least 60 deg, catches it: K_PD falls from 17.0 to
+13.5 uA/rad and the bandwidth from 11.7 to 8.9 MHz (typical hand runs, schematic). That fault is
+not yet in the configuration, because its two runs would come after every bench and take CI too
+close to its time limit.
 
 ## 3. Running it
 
