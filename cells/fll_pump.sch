@@ -29,7 +29,7 @@ T {dn and not up} -1160 350 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -850 -400 0 0 {name=xupdelay VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -890 -400 0 0 {name=l7 lab=uponly}
 C {lab_pin.sym} -810 -400 0 1 {name=l8 lab=updelay}
-T {125 ps, plus the gate and switch turn-on gives the 250 ps dead zone} -910 -350 0 0 0.2 0.2 {}
+T {125 ps, with the gate and switch turn-on a dead zone of 210 ps at tt, 86 to 385 ps over the corners} -910 -350 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} -850 400 0 0 {name=xdndelay VDD=vdda VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -890 400 0 0 {name=l9 lab=dnonly}
 C {lab_pin.sym} -810 400 0 1 {name=l10 lab=dndelay}
