@@ -201,6 +201,32 @@ def choose_band(codes, v_low, f_low, v_high, f_high, target):
     return code, v_low + position * (v_high - v_low)
 
 
+def band_estimate(code, f_low, f_high, target, codes, drop):
+    """Code whose band centre lies nearest target, predicted from one code's two ends.
+
+    Each code takes a fixed unit of capacitance off the tank, so f^-2 falls linearly
+    with the code, by `drop` of its code-0 value a code. The band centre is taken
+    where f^-2 lies midway between the two ends. The result is clipped to codes.
+    """
+    codes = list(codes)
+    if not codes or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise ValueError("the codes must run up in steps of one")
+    if code not in codes:
+        raise ValueError(f"code {code} is not one of the codes")
+    values = _finite("band ends and target", [f_low, f_high, target], 3)
+    if np.any(values <= 0):
+        raise ValueError("frequencies must be positive")
+    if f_low == f_high:
+        raise ValueError("the band has no span")
+    if not np.isfinite(drop) or not 0 < drop * max(abs(codes[0]), abs(codes[-1])) < 1:
+        raise ValueError("the drop a code must be positive and leave f^-2 positive at every code")
+
+    centre = (f_low ** -2 + f_high ** -2) / 2
+    zero = centre / (1 - drop * code)
+    estimate = (1 - target ** -2 / zero) / drop
+    return int(np.clip(np.rint(estimate), codes[0], codes[-1]))
+
+
 def secant(points, target):
     """Control voltage for target, through the nearest runs either side of it.
 

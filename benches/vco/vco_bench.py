@@ -29,6 +29,11 @@ STEP = 2.5e-12
 GAIN_SPAN = 0.1
 NINE = np.linspace(0.3, 0.9, 9)
 
+# Each code takes a unit of capacitance off the tank, so f^-2 falls by this share of its
+# code-0 value a code. The model bench's band tables give 0.019 at fast, 0.020 at tt and
+# 0.021 at slow, which puts the jump within half a code from the usual band.
+CODE_DROP = 0.020
+
 # A run has settled once its envelope moves less than SETTLE, and vctrl less than
 # VCTRL_SETTLE (0.2 MHz at the steepest gain), from one chunk of four cycles to the next.
 CHUNK = 0.5e-9
@@ -300,15 +305,22 @@ def search(bench, low, high, f_low, f_high):
 
 
 def find_8ghz(corner, jobs=1, bench=None):
-    """Band and vctrl for 8.0 GHz, walking the codes from the usual band, for other benches."""
+    """Band and vctrl for 8.0 GHz for other benches, by a jump from the usual band and a walk."""
     bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
+    ends = {}
 
-    # 8.0 GHz sits near the middle code, so a walk from there needs fewer runs than a bisection
-    code = USUAL_CODE
+    def measure(code):
+        if code not in ends:
+            (f_low, _), (f_high, _) = bench.oscillate([(code, low), (code, high)])
+            ends[code] = (f_low, f_high)
+        return ends[code]
+
+    # jump to the predicted code, then walk one code at a time until a band holds 8.0 GHz
+    code = vco.band_estimate(USUAL_CODE, *measure(USUAL_CODE), TARGET, CODES, CODE_DROP)
     direction = 0
-    while True:
-        (f_low, _), (f_high, _) = bench.oscillate([(code, low), (code, high)])
+    for _ in CODES:
+        f_low, f_high = measure(code)
         if TARGET > max(f_low, f_high):
             step = 1
         elif TARGET < min(f_low, f_high):
@@ -319,16 +331,17 @@ def find_8ghz(corner, jobs=1, bench=None):
             raise ValueError("no band reaches 8.0 GHz")
         direction = step
         code += step
-    table_low = np.zeros(len(CODES))
-    table_high = np.zeros(len(CODES))
-    table_low[code], table_high[code] = f_low, f_high
+    else:
+        raise ValueError(f"the band walk has not ended within {len(CODES)} codes")
 
     # the neighbour may hold 8.0 GHz nearer the middle of the control range
     position = (TARGET - f_low) / (f_high - f_low)
     neighbour = code - 1 if position < 0.5 else code + 1
-    if neighbour in CODES:
-        (f_low, _), (f_high, _) = bench.oscillate([(neighbour, low), (neighbour, high)])
-        table_low[neighbour], table_high[neighbour] = f_low, f_high
+    table_low = np.zeros(len(CODES))
+    table_high = np.zeros(len(CODES))
+    for each in (code, neighbour):
+        if each in CODES:
+            table_low[each], table_high[each] = measure(each)
     band, vctrl, _, _ = search(bench, low, high, table_low, table_high)
     return band, vctrl
 
