@@ -213,7 +213,8 @@ def fit_oscillator(corner):
     from benches.vco import vco_bench
     from meas import vco
 
-    # two workers, because the bisection runs both ends of a band at once
+    # two workers, because the band search runs both ends of a band at once
+    started = processor_minutes()
     bench = vco_bench.Bench(corner, 2)
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
     span = vco_bench.GAIN_SPAN / 2
@@ -226,6 +227,10 @@ def fit_oscillator(corner):
     # bias-node means and kick of the settled run at the fitted point, where the bench keeps them
     if hasattr(bench, "start"):
         fit["start"] = bench.start((band, vctrl))
+
+    # processor time of the fit's own runs, for CI's budget
+    figure("fit_runs", int(bench.count))
+    figure("fit_core_minutes", float(processor_minutes() - started))
     return fit
 
 
