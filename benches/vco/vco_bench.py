@@ -31,7 +31,7 @@ NINE = np.linspace(0.3, 0.9, 9)
 
 # Each code takes a unit of capacitance off the tank, so f^-2 falls by this share of its
 # code-0 value a code. The model bench's band tables give 0.019 at fast, 0.020 at tt and
-# 0.021 at slow, which puts the jump within half a code from the usual band.
+# 0.021 at slow, which puts a jump from the usual band within half a code of the best one.
 CODE_DROP = 0.020
 
 # A run has settled once its envelope moves less than SETTLE, and vctrl less than
