@@ -227,6 +227,32 @@ def band_estimate(code, f_low, f_high, target, codes, drop):
     return int(np.clip(np.rint(estimate), codes[0], codes[-1]))
 
 
+def band_ends(code, f_low, f_high, other, drop):
+    """Both ends of band `other`, from code's ends on the f^-2 line of band_estimate.
+
+    `drop` is the f^-2 fall a code as a share of its code-0 value, or a pair
+    (code, f_low, f_high) of a second measured band, whose own slope is then taken.
+    """
+    values = _finite("band ends", [f_low, f_high], 2)
+    if np.any(values <= 0) or f_low == f_high:
+        raise ValueError("band ends must be positive and differ")
+    ends = values ** -2
+    if isinstance(drop, tuple):
+        second, second_low, second_high = drop
+        seconds = _finite("second band ends", [second_low, second_high], 2)
+        if np.any(seconds <= 0) or second == code:
+            raise ValueError("the second band must be another code with positive ends")
+        slopes = (seconds ** -2 - ends) / (second - code)
+    else:
+        if not np.isfinite(drop) or not 0 < drop * max(abs(code), abs(other)) < 1:
+            raise ValueError("the drop a code must be positive and leave f^-2 positive")
+        slopes = -drop * ends / (1 - drop * code)
+    predicted = ends + slopes * (other - code)
+    if np.any(predicted <= 0):
+        raise ValueError(f"the f^-2 line leaves no frequency at code {other}")
+    return tuple(float(value) for value in predicted ** -0.5)
+
+
 def secant(points, target):
     """Control voltage for target, through the nearest runs either side of it.
 

@@ -98,6 +98,38 @@ def test_estimate_text_rejected():
         vco.band_estimate(8, "7.9e9 Hz", 8.1e9, TARGET, CODES, 0.02)
 
 
+@pytest.mark.parametrize("other", [13, 11, 15])
+def test_band_ends_on_the_line(other):
+    tank = Tank(11.7)
+    expected = tank.ends(other)
+    from_drop = vco.band_ends(12, *tank.ends(12), other, 0.020)
+    from_band = vco.band_ends(12, *tank.ends(12), other, (8, *tank.ends(8)))
+    for found in (from_drop, from_band):
+        assert found == pytest.approx(expected, rel=2e-4)
+
+
+def test_band_ends_slope_sign():
+    # codes run up in frequency, so the band above is faster at both ends
+    tank = Tank(11.7)
+    below, above = vco.band_ends(12, *tank.ends(12), 11, 0.020), vco.band_ends(12, *tank.ends(12), 13, 0.020)
+    assert below[0] < tank.ends(12)[0] < above[0]
+    assert below[1] < tank.ends(12)[1] < above[1]
+
+
+@pytest.mark.parametrize("arguments", [
+    (12, float("nan"), 8.1e9, 13, 0.02),
+    (12, -7.9e9, 8.1e9, 13, 0.02),
+    (12, 8.1e9, 8.1e9, 13, 0.02),
+    (12, 7.9e9, 8.1e9, 13, 0.0),
+    (12, 7.9e9, 8.1e9, 13, (12, 7.9e9, 8.1e9)),
+    (12, 7.9e9, 8.1e9, 13, (8, float("nan"), 7.8e9)),
+    (12, 7.9e9, 8.1e9, 13, (8, 0.0, 7.8e9)),
+])
+def test_band_ends_garbled_input_rejected(arguments):
+    with pytest.raises(ValueError):
+        vco.band_ends(*arguments)
+
+
 # ==============================================================================
 # Search with the jump
 # ==============================================================================
@@ -109,12 +141,13 @@ def test_search_jumps_straight_to_the_band(centre, band):
     assert found == band
     assert tank.frequency(found, vctrl) == pytest.approx(TARGET, abs=1e6)
 
-    # both ends of the usual code and of the band, one neighbour, then three runs of the search
+    # both ends of the usual code and of the band, then three runs of the search, because the
+    # band centre holds 8.0 GHz and no neighbour can be nearer the middle
     codes = [code for code, _ in tank.runs]
     jumped = band != vco_bench.USUAL_CODE
     assert codes[:2] == [vco_bench.USUAL_CODE] * 2
     assert codes[2:4] == [band] * 2 or not jumped
-    assert len(tank.runs) == (9 if jumped else 7)
+    assert len(tank.runs) == (7 if jumped else 5)
 
 
 @pytest.mark.parametrize("drop", [0.016, 0.025])
@@ -126,6 +159,27 @@ def test_search_walks_after_a_short_or_long_jump(drop):
     assert tank.frequency(found, vctrl) == pytest.approx(TARGET, abs=1e6)
     ends = [run for run in tank.runs if run[1] in (vco_bench.MARGIN, CORNER.vdd - vco_bench.MARGIN)]
     assert len(ends) == len(set(ends))
+
+
+@pytest.mark.parametrize("centre", [11.5, 8.5, 4.5])
+def test_search_runs_a_neighbour_as_near_the_middle(centre):
+    # 8.0 GHz lies as far from the middle in two bands, so both are run
+    tank = Tank(centre)
+    found, vctrl = vco_bench.find_8ghz(CORNER, bench=tank)
+    ends = {code for code, vctrl in tank.runs if vctrl in (vco_bench.MARGIN, CORNER.vdd - vco_bench.MARGIN)}
+    assert {int(centre), int(centre) + 1} <= ends
+    assert found in (int(centre), int(centre) + 1)
+    assert tank.frequency(found, vctrl) == pytest.approx(TARGET, abs=1e6)
+
+
+@pytest.mark.parametrize("centre", [11.8, 12.2, 7.8, 8.2, 3.8, 4.2])
+def test_search_skips_a_neighbour_further_off(centre):
+    tank = Tank(centre)
+    found, _ = vco_bench.find_8ghz(CORNER, bench=tank)
+    band = int(round(centre))
+    ends = {code for code, vctrl in tank.runs if vctrl in (vco_bench.MARGIN, CORNER.vdd - vco_bench.MARGIN)}
+    assert found == band
+    assert ends == {vco_bench.USUAL_CODE, band}
 
 
 def test_search_measures_no_code_twice():

@@ -34,6 +34,11 @@ NINE = np.linspace(0.3, 0.9, 9)
 # 0.021 at slow, which puts a jump from the usual band within half a code of the best one.
 CODE_DROP = 0.020
 
+# A neighbouring band is run only when the line places 8.0 GHz in it no more than this
+# share of a band further from the middle than in the band found. The line misses by
+# about 0.05 of a band at most (a 5% error in the drop and 2.5 MHz of settling).
+NEIGHBOUR_MARGIN = 0.1
+
 # A run has settled once its envelope moves less than SETTLE, and vctrl less than
 # VCTRL_SETTLE (0.2 MHz at the steepest gain), from one chunk of four cycles to the next.
 CHUNK = 0.5e-9
@@ -334,14 +339,25 @@ def find_8ghz(corner, jobs=1, bench=None):
     else:
         raise ValueError(f"the band walk has not ended within {len(CODES)} codes")
 
-    # the neighbour may hold 8.0 GHz nearer the middle of the control range
+    # The neighbour may hold 8.0 GHz nearer the middle of the control range. It is run
+    # unless the f^-2 line, through the nearest other code run, puts it clearly further off.
     position = (TARGET - f_low) / (f_high - f_low)
     neighbour = code - 1 if position < 0.5 else code + 1
+    if neighbour in CODES and neighbour not in ends:
+        others = [other for other in ends if other != code]
+        line = CODE_DROP
+        if others:
+            other = min(others, key=lambda each: abs(each - code))
+            line = (other, *ends[other])
+        next_low, next_high = vco.band_ends(code, f_low, f_high, neighbour, line)
+        next_position = (TARGET - next_low) / (next_high - next_low)
+        if abs(next_position - 0.5) - abs(position - 0.5) < NEIGHBOUR_MARGIN:
+            measure(neighbour)
     table_low = np.zeros(len(CODES))
     table_high = np.zeros(len(CODES))
     for each in (code, neighbour):
-        if each in CODES:
-            table_low[each], table_high[each] = measure(each)
+        if each in ends:
+            table_low[each], table_high[each] = ends[each]
     band, vctrl, _, _ = search(bench, low, high, table_low, table_high)
     return band, vctrl
 
