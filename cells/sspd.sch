@@ -47,11 +47,11 @@ T {pump B enable, active low} 170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RVT w=0.5u l=40.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=vcm}
-T {120k, vcm about vdda/4 at 7.5 uA} 670 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -50 0 0 {name=RVB w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {120k, upper leg of vcm divider} 670 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -50 0 0 {name=RVB w=0.5u l=5.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -80 0 0 {name=l19 lab=vcm}
 C {lab_pin.sym} 600 -20 0 0 {name=l20 lab=vss}
-T {40k, lower leg of vcm divider} 670 -60 0 0 0.2 0.2 {}
+T {17k, vcm near 0.15 V, so the switches open close to the ref 50% point} 670 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CVCM model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l21 lab=vcm}
 C {lab_pin.sym} 900 -170 0 0 {name=l22 lab=vss}
@@ -258,13 +258,13 @@ C {lab_pin.sym} 1880 1400 0 0 {name=l144 lab=en_b_n}
 C {lab_pin.sym} 1920 1370 0 0 {name=l145 lab=tail_b_sw}
 C {lab_pin.sym} 1920 1400 0 0 {name=l146 lab=vdda}
 T {enable switch, minimum L for headroom} 1970 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP1B l=0.35u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP1B l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1630 0 0 {name=l147 lab=load_b1}
 C {lab_pin.sym} 1580 1600 0 0 {name=l148 lab=hold_bp}
 C {lab_pin.sym} 1620 1570 0 0 {name=l149 lab=tail_b}
 C {lab_pin.sym} 1620 1600 0 0 {name=l150 lab=vdda}
-T {input pair, gm 145 uS at 12.5 uA} 1670 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=MP2B l=0.35u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair as MP1A, so the hold nodes load the tank alike in both phases} 1670 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=MP2B l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1630 0 0 {name=l151 lab=load_b2}
 C {lab_pin.sym} 1880 1600 0 0 {name=l152 lab=hold_bn}
 C {lab_pin.sym} 1920 1570 0 0 {name=l153 lab=tail_b}
@@ -282,12 +282,12 @@ C {lab_pin.sym} 1880 1800 0 0 {name=l160 lab=load_b2}
 C {lab_pin.sym} 1920 1830 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1920 1800 0 0 {name=l162 lab=vss}
 T {matched to MN1} 1970 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1800 0 0 {name=MN3B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1800 0 0 {name=MN3B l=0.3u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1770 0 0 {name=l163 lab=pump_b}
 C {lab_pin.sym} 2180 1800 0 0 {name=l164 lab=load_b1}
 C {lab_pin.sym} 2220 1830 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 2220 1800 0 0 {name=l166 lab=vss}
-T {sinks I1 from the output} 2270 1790 0 0 0.2 0.2 {}
+T {sinks 1.5 I1, an offset that moves the SSDLL zero onto the ref 50% point} 2270 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=MN4B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1770 0 0 {name=l167 lab=mirror_b}
 C {lab_pin.sym} 2480 1800 0 0 {name=l168 lab=load_b2}

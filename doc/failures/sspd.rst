@@ -238,3 +238,78 @@ The guards hold at every corner and duty. Pulse A starts 0.43 ns (tt),
 0.60 ns (slow) and 0.31 ns (fast) after the ref rising edge at the sampler
 and ends at least 0.50 ns before sampler A reopens. Pulse B ends 0.10 ns
 before the next sampling edge at slow at 50 and 55% duty.
+
+12. Reference falling edge locked late
+======================================
+
+The SSDLL edge is the time from the tank's falling zero crossing to the 50%
+point of ref at the sampler B gate, where pump B's charge per reference cycle
+is zero. The dll_edge testbench measures it on the open SSDLL. The sspd,
+dll_delay, ref_buffer and bias cell are on transistors, the tank is an ideal
+8 GHz source at the loop bench's swing of CI run 3 (0.440, 0.356 and 0.535 V
+a side at tt, slow and fast, with vcp at 0.730, 0.650 and 0.780 V), ref_in
+comes through 50 Ohm with 50 ps edges at 50% duty, and vdll is held at 0.6 V.
+The tank phase is swept over one tank period in eight steps, and a secant on
+pump B's charge finds the stable zero.
+
+.. table:: SSDLL edge of the committed netlist (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +16.0       -0.87
+   slow    +24.6       -0.79
+   fast    +10.5       -1.25
+   ======  ==========  ======================
+
+The edge is more than twice the figure that the first closed loop gave, and
+every corner misses the 5 ps limit before mismatch. At the tt zero the held
+difference during pulse B is within about 1 mV of zero, so pump B's own
+offset is not the cause. Sampler B holds the tank where ref is still near
+0.85 V. The switch opens once ref falls to about vcm plus Vt (0.7 to 0.75 V
+with the held common mode near 0.23 V), and in the last part of the edge its
+growing on-resistance makes the hold node lag further. ref falls at about
+16 mV/ps at tt, and more slowly at slow. A ref_buffer with every device
+doubled, run once at tt on a copied netlist, moved the edge only from 16.0 to
+14.8 ps, because ref's falling edge follows the slow edge of ref_dly.
+
+13. Offset in pump B
+====================
+
+Pump B's input pair was widened from 12 um to 16.2 um, the size of pump A's
+pair. The hold nodes of both samplers then carry the same gate load, so the
+tank sees the same load while either sampler tracks. MN3B was widened from
+1.2 um to 1.8 um, so pump B sinks 1.5 times I1 and its zero moves to a
+positive held difference, that is to an earlier ref edge. MN3B alone gave
+11.5 ps at tt. With the wider pair it gave 15.9 ps at slow and about 6.6 ps
+at fast (interpolated on the sweep). The offset must be taken from a pair
+that is off balance, and at slow the peak of pump B's charge fell from 14.8
+to 9.4 fC per cycle, so a larger ratio would leave slow without a stable
+zero. The offset is kept for the rest of the correction.
+
+14. Sampler common mode lowered
+===============================
+
+With the offset of section 13, vcm was lowered so that the switches open at
+a lower level of ref. RVB was cut from 13.5 um to 8.1 um (vcm 0.20 V), which
+gave 6.7 ps at slow, and then to 5.8 um (vcm 0.15 V), which gave the figures
+below. Both samplers share vcm, so the tank still sees the same load in both
+phases. Sampler A's hold also moves later, which only shifts the loop's lock
+phase.
+
+.. table:: SSDLL edge with vcm at 0.15 V and the pump B offset (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +2.26       -1.23
+   slow    +1.19       -0.79
+   fast    +0.61       -1.12
+   ======  ==========  ======================
+
+The edge is now within 2.3 ps at every corner before mismatch. Pump B's
+gain rose by 41% at tt, so the SSDLL bandwidth rises by the same share over
+the value that sized the 22 pF hold capacitor. The coupled nodes now swing
+about 0.3 V below ground at fast. The held common mode is near 0.08 V, which
+leaves pump B's input pair about 0.1 V of drain-source voltage at slow. The
+mismatch samples of the limit have not been run.
