@@ -309,7 +309,19 @@ phase.
 
 The edge is now within 2.3 ps at every corner before mismatch. Pump B's
 gain rose by 41% at tt, so the SSDLL bandwidth rises by the same share over
-the value that sized the 22 pF hold capacitor. The coupled nodes now swing
-about 0.3 V below ground at fast. The held common mode is near 0.08 V, which
-leaves pump B's input pair about 0.1 V of drain-source voltage at slow. The
-mismatch samples of the limit have not been run.
+the value that sized the 22 pF hold capacitor. Single runs at the zero give
+the operating margins below (schematic).
+
+.. table:: Levels at the SSDLL zero with vcm at 0.15 V (single dll_edge runs)
+
+   ======  ===========  ===============  ===============  ==============
+   Corner  hold common  pump B pair Vsd  pump A pair Vsd  coupled node
+           mode (V)     min (V)          min (V)          min (V)
+   ======  ===========  ===============  ===============  ==============
+   slow    0.10         0.17             0.29             -0.23
+   fast    0.12         0.21             0.33             -0.33
+   ======  ===========  ===============  ===============  ==============
+
+The coupled nodes now dip below ground by up to 0.33 V at fast, where the
+switch junctions stay far from conduction at -40 C. The mismatch samples of
+the limit have not been run.
