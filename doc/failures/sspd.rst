@@ -322,6 +322,6 @@ the operating margins below (schematic).
    fast    0.12         0.21             0.33             -0.33
    ======  ===========  ===============  ===============  ==============
 
-The coupled nodes now dip below ground by up to 0.33 V at fast, where the
-switch junctions stay far from conduction at -40 C. The mismatch samples of
-the limit have not been run.
+The coupled nodes now dip below ground by up to 0.33 V at fast, which
+forward-biases the switch junctions by that much at -40 C. Their current was
+not measured. The mismatch samples of the limit have not been run.
