@@ -47,11 +47,11 @@ T {pump B enable, active low} 170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RVT w=0.5u l=40.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 600 -170 0 0 {name=l18 lab=vcm}
-T {120k, upper leg of vcm divider} 670 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -50 0 0 {name=RVB w=0.5u l=5.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {120k, vcm about vdda/4 at 7.5 uA} 670 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -50 0 0 {name=RVB w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -80 0 0 {name=l19 lab=vcm}
 C {lab_pin.sym} 600 -20 0 0 {name=l20 lab=vss}
-T {17k, vcm near 0.15 V, so the switches open close to the ref 50% point} 670 -60 0 0 0.2 0.2 {}
+T {40k, lower leg of vcm divider} 670 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CVCM model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l21 lab=vcm}
 C {lab_pin.sym} 900 -170 0 0 {name=l22 lab=vss}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2220 1770 0 0 {name=l163 lab=pump_b}
 C {lab_pin.sym} 2180 1800 0 0 {name=l164 lab=load_b1}
 C {lab_pin.sym} 2220 1830 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 2220 1800 0 0 {name=l166 lab=vss}
-T {sinks 1.5 I1, an offset that moves the SSDLL zero onto the ref 50% point} 2270 1790 0 0 0.2 0.2 {}
+T {sinks 1.5 I1, an offset that moves the SSDLL zero toward the ref 50% point} 2270 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=MN4B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1770 0 0 {name=l167 lab=mirror_b}
 C {lab_pin.sym} 2480 1800 0 0 {name=l168 lab=load_b2}
