@@ -105,6 +105,7 @@ let q1          = 0
 let e2          = 0
 let q2          = 0
 let e_new       = 0
+let wrap        = 0
 let q_new       = 0
 let cycle       = 4n
 let delay       = 0
@@ -162,18 +163,24 @@ while k < points
   let k[0] = k + 1
 end
 
-* stable zero: the charge falls as the edge grows when the delay rises with vdll
+* At the stable zero the charge falls as the edge grows, when the delay rises
+* with vdll. The last step wraps round to the first point a tank period later.
 let k[0] = 0
-while k < points - 1
+while k < points
   let next[0] = k + 1
+  let wrap[0] = 0
+  if next = points
+    let next[0] = 0
+    let wrap[0] = tank_period
+  end
   if direction*charge_c[k] > 0
     if direction*charge_c[next] <= 0
-      let zero[0] = edge_c[k] + (edge_c[next] - edge_c[k])*charge_c[k]/(charge_c[k] - charge_c[next])
       let found[0] = 1
       let e1[0] = edge_c[k]
       let q1[0] = charge_c[k]
-      let e2[0] = edge_c[next]
+      let e2[0] = edge_c[next] + wrap
       let q2[0] = charge_c[next]
+      let zero[0] = e1 + (e2 - e1)*q1/(q1 - q2)
     end
   end
   let k[0] = k + 1
@@ -219,6 +226,9 @@ while k < refines
   end
 end
 let edge_ps[0] = zero*1e12 + shift
+if edge_ps > 0.5e12*tank_period
+  let edge_ps[0] = edge_ps - 1e12*tank_period
+end
 echo "pump_b_gain_fc_per_ps = $&gain"
 echo "ref_fall_shift_ps = $&shift"
 echo "dll_edge_ps      = $&edge_ps"

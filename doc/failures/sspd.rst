@@ -281,21 +281,20 @@ pair. The hold nodes of both samplers then carry the same gate load, so the
 tank sees the same load while either sampler tracks. MN3B was widened from
 1.2 um to 1.8 um, so pump B sinks 1.5 times I1 and its zero moves to a
 positive held difference, that is to an earlier ref edge. MN3B alone gave
-11.5 ps at tt. With the wider pair it gave 15.9 ps at slow and about 6.6 ps
-at fast (interpolated on the sweep). The offset must be taken from a pair
+11.5 ps at tt. With the wider pair it gave 15.9 ps at slow and 7.9 ps at
+fast. The offset must be taken from a pair
 that is off balance, and at slow the peak of pump B's charge fell from 14.8
 to 9.4 fC per cycle, so a larger ratio would leave slow without a stable
 zero. The offset is kept for the rest of the correction.
 
-14. Sampler common mode lowered
-===============================
+14. Sampler common mode lowered, not kept
+=========================================
 
 With the offset of section 13, vcm was lowered so that the switches open at
 a lower level of ref. RVB was cut from 13.5 um to 8.1 um (vcm 0.20 V), which
 gave 6.7 ps at slow, and then to 5.8 um (vcm 0.15 V), which gave the figures
-below. Both samplers share vcm, so the tank still sees the same load in both
-phases. Sampler A's hold also moves later, which only shifts the loop's lock
-phase.
+below. Both samplers share vcm, so the tank sees the same load in both
+phases, and sampler A's hold moves later, which only shifts the lock phase.
 
 .. table:: SSDLL edge with vcm at 0.15 V and the pump B offset (dll_edge runs, schematic)
 
@@ -307,10 +306,9 @@ phase.
    fast    +0.61       -1.12
    ======  ==========  ======================
 
-The edge is now within 2.3 ps at every corner before mismatch. Pump B's
-gain rose by 41% at tt, so the SSDLL bandwidth rises by the same share over
-the value that sized the 22 pF hold capacitor. Single runs at the zero give
-the operating margins below (schematic).
+Single runs at the zero gave the operating margins below (schematic). The
+coupled nodes dip below ground by up to 0.33 V at fast, which forward-biases
+the switch junctions by that much at -40 C. Their current was not measured.
 
 .. table:: Levels at the SSDLL zero with vcm at 0.15 V (single dll_edge runs)
 
@@ -322,6 +320,34 @@ the operating margins below (schematic).
    fast    0.12         0.21             0.33             -0.33
    ======  ===========  ===============  ===============  ==============
 
-The coupled nodes now dip below ground by up to 0.33 V at fast, which
-forward-biases the switch junctions by that much at -40 C. Their current was
-not measured. The mismatch samples of the limit have not been run.
+The change costs pump A gain. The model bench at tt (signoff sim, schematic)
+gave K_PD of 15.40 uA/rad at 50% duty and 0.446 V swing, against 17.0 uA/rad
+at 0.440 V in CI run 3, and the lowest bandwidth over the window fell to
+8.29 MHz, below the 9 MHz limit (9.33 MHz in CI run 3). Pulse A did not move
+(start 431.9 ps, width 965.1 ps, against 431.1 and 964.8 ps in the typical
+parameter case of the model tests). The sspd testbench at tt gave a held slope of 0.2035 V/rad and a
+pump gm of 449 uS at 50% duty. A pump A tail 15% wider (MPTA and MPEA
+24.8 um) lowered K_PD further to 15.02 uA/rad in a sampler fit at tt, so the
+loss is not the pump's current, and its cause is open. RVB went back to
+13.5 um.
+
+15. Edge left with the pump B offset
+====================================
+
+The committed cell keeps the pump B pair and the mirror offset of section 13
+at vcm 0.30 V. It leaves the edge below, which still misses the 5 ps limit.
+
+.. table:: SSDLL edge of the committed cell (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +11.7       -1.10
+   slow    +15.9       -0.93
+   fast    +7.9        -1.29
+   ======  ==========  ======================
+
+Closing the rest needs the switches to open at ref's 50% point. A lower vcm
+does that, together with a pump A that gets its gain back at the lower hold
+common mode. A steeper ref falling edge would also do it, but it must come
+from the ref_dly edge, since a stronger ref_buffer alone gained only 1.2 ps.
