@@ -262,16 +262,17 @@ pump B's charge finds the stable zero.
    fast    +10.5       -1.25
    ======  ==========  ======================
 
-The edge is more than twice the figure that the first closed loop gave, and
-every corner misses the 5 ps limit before mismatch. At the tt zero the held
-difference during pulse B is within about 1 mV of zero, so pump B's own
-offset is not the cause. Sampler B holds the tank where ref is still near
-0.85 V. The switch opens once ref falls to about vcm plus Vt (0.7 to 0.75 V
-with the held common mode near 0.23 V), and in the last part of the edge its
-growing on-resistance makes the hold node lag further. ref falls at about
-16 mV/ps at tt, and more slowly at slow. A ref_buffer with every device
-doubled, run once at tt on a copied netlist, moved the edge only from 16.0 to
-14.8 ps, because ref's falling edge follows the slow edge of ref_dly.
+The edge is more than twice the 6 to 7 ps that the review of the first
+closed loop found, and every corner misses the 5 ps limit before mismatch.
+At the tt zero the held difference during pulse B is within about 1 mV of
+zero, so pump B's own offset is not the cause. Sampler B holds the tank
+where ref is still near 0.85 V, while ref falls at about 16 mV/ps. The
+switch is estimated to open once ref falls to vcm plus Vt, 0.7 to 0.75 V
+with the coupled nodes near 0.23 V. The rest is taken to be the lag of the
+hold node behind the switch's rising on-resistance, which was not separated.
+A ref_buffer with every device doubled, run once at tt on a copied netlist,
+moved the edge only from 16.0 to 14.8 ps, because ref's falling edge follows
+the slow edge of ref_dly.
 
 13. Offset in pump B
 ====================
@@ -282,10 +283,9 @@ tank sees the same load while either sampler tracks. MN3B was widened from
 1.2 um to 1.8 um, so pump B sinks 1.5 times I1 and its zero moves to a
 positive held difference, that is to an earlier ref edge. MN3B alone gave
 11.5 ps at tt. With the wider pair it gave 15.9 ps at slow and 7.9 ps at
-fast. The offset must be taken from a pair
-that is off balance, and at slow the peak of pump B's charge fell from 14.8
-to 9.4 fC per cycle, so a larger ratio would leave slow without a stable
-zero. The offset is kept for the rest of the correction.
+fast. The offset must be taken from a pair that is off balance, and at slow
+the peak of pump B's charge fell from 14.8 to 9.4 fC per cycle, so a larger
+ratio would leave slow without a stable zero.
 
 14. Sampler common mode lowered, not kept
 =========================================
@@ -325,11 +325,12 @@ gave K_PD of 15.40 uA/rad at 50% duty and 0.446 V swing, against 17.0 uA/rad
 at 0.440 V in CI run 3, and the lowest bandwidth over the window fell to
 8.29 MHz, below the 9 MHz limit (9.33 MHz in CI run 3). Pulse A did not move
 (start 431.9 ps, width 965.1 ps, against 431.1 and 964.8 ps in the typical
-parameter case of the model tests). The sspd testbench at tt gave a held slope of 0.2035 V/rad and a
-pump gm of 449 uS at 50% duty. A pump A tail 15% wider (MPTA and MPEA
-24.8 um) lowered K_PD further to 15.02 uA/rad in a sampler fit at tt, so the
-loss is not the pump's current, and its cause is open. RVB went back to
-13.5 um.
+parameter case of the model tests). At its own 0.50 V swing the sspd
+testbench at tt gave a held slope of 0.2035 V/rad and a pump gm of 449 uS at
+50% duty, with no run of the same bench before the change. A pump A tail 15%
+wider (MPTA and MPEA 24.8 um) lowered K_PD further to 15.02 uA/rad in the
+model bench's sampler fit at tt, so the loss does not come from a lack of
+pump current, and its cause is open. RVB went back to 13.5 um.
 
 15. Edge left with the pump B offset
 ====================================
