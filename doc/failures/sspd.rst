@@ -238,3 +238,117 @@ The guards hold at every corner and duty. Pulse A starts 0.43 ns (tt),
 0.60 ns (slow) and 0.31 ns (fast) after the ref rising edge at the sampler
 and ends at least 0.50 ns before sampler A reopens. Pulse B ends 0.10 ns
 before the next sampling edge at slow at 50 and 55% duty.
+
+12. Reference falling edge locked late
+======================================
+
+The SSDLL edge is the time from the tank's falling zero crossing to the 50%
+point of ref at the sampler B gate, where pump B's charge per reference cycle
+is zero. The dll_edge testbench measures it on the open SSDLL. The sspd,
+dll_delay, ref_buffer and bias cell are on transistors, the tank is an ideal
+8 GHz source at the loop bench's swing of CI run 3 (0.440, 0.356 and 0.535 V
+a side at tt, slow and fast, with vcp at 0.730, 0.650 and 0.780 V), ref_in
+comes through 50 Ohm with 50 ps edges at 50% duty, and vdll is held at 0.6 V.
+The tank phase is swept over one tank period in eight steps, and a secant on
+pump B's charge finds the stable zero.
+
+.. table:: SSDLL edge of the committed netlist (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +16.0       -0.87
+   slow    +24.6       -0.79
+   fast    +10.5       -1.25
+   ======  ==========  ======================
+
+The edge is more than twice the 6 to 7 ps that the review of the first
+closed loop found, and every corner misses the 5 ps limit before mismatch.
+At the tt zero the held difference during pulse B is within about 1 mV of
+zero, so pump B's own offset is not the cause. Sampler B holds the tank
+where ref is still near 0.85 V, while ref falls at about 16 mV/ps. The
+switch is estimated to open once ref falls to vcm plus Vt, 0.7 to 0.75 V
+with the coupled nodes near 0.23 V. The rest is taken to be the lag of the
+hold node behind the switch's rising on-resistance, which was not separated.
+A ref_buffer with every device doubled, run once at tt on a copied netlist,
+moved the edge only from 16.0 to 14.8 ps, because ref's falling edge follows
+the slow edge of ref_dly.
+
+13. Offset in pump B
+====================
+
+Pump B's input pair was widened from 12 um to 16.2 um, the size of pump A's
+pair. The hold nodes of both samplers then carry the same gate load, so the
+tank sees the same load while either sampler tracks. MN3B was widened from
+1.2 um to 1.8 um, so pump B sinks 1.5 times I1 and its zero moves to a
+positive held difference, that is to an earlier ref edge. MN3B alone gave
+11.5 ps at tt. With the wider pair it gave 15.9 ps at slow and 7.9 ps at
+fast. The offset must be taken from a pair that is off balance, and at slow
+the peak of pump B's charge fell from 14.8 to 9.4 fC per cycle, so a larger
+ratio would leave slow without a stable zero.
+
+14. Sampler common mode lowered, not kept
+=========================================
+
+With the offset of section 13, vcm was lowered so that the switches open at
+a lower level of ref. RVB was cut from 13.5 um to 8.1 um (vcm 0.20 V), which
+gave 6.7 ps at slow, and then to 5.8 um (vcm 0.15 V), which gave the figures
+below. Both samplers share vcm, so the tank sees the same load in both
+phases, and sampler A's hold moves later, which only shifts the lock phase.
+
+.. table:: SSDLL edge with vcm at 0.15 V and the pump B offset (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +2.26       -1.23
+   slow    +1.19       -0.79
+   fast    +0.61       -1.12
+   ======  ==========  ======================
+
+Single runs at the zero gave the operating margins below (schematic). The
+coupled nodes dip below ground by up to 0.33 V at fast, which forward-biases
+the switch junctions by that much at -40 C. Their current was not measured.
+
+.. table:: Levels at the SSDLL zero with vcm at 0.15 V (single dll_edge runs)
+
+   ======  ===========  ===============  ===============  ==============
+   Corner  hold common  pump B pair Vsd  pump A pair Vsd  coupled node
+           mode (V)     min (V)          min (V)          min (V)
+   ======  ===========  ===============  ===============  ==============
+   slow    0.10         0.17             0.29             -0.23
+   fast    0.12         0.21             0.33             -0.33
+   ======  ===========  ===============  ===============  ==============
+
+The change costs pump A gain. The model bench at tt (signoff sim, schematic)
+gave K_PD of 15.40 uA/rad at 50% duty and 0.446 V swing, against 17.0 uA/rad
+at 0.440 V in CI run 3, and the lowest bandwidth over the window fell to
+8.29 MHz, below the 9 MHz limit (9.33 MHz in CI run 3). Pulse A did not move
+(start 431.9 ps, width 965.1 ps, against 431.1 and 964.8 ps in the typical
+parameter case of the model tests). At its own 0.50 V swing the sspd
+testbench at tt gave a held slope of 0.2035 V/rad and a pump gm of 449 uS at
+50% duty, with no run of the same bench before the change. A pump A tail 15%
+wider (MPTA and MPEA 24.8 um) lowered K_PD further to 15.02 uA/rad in the
+model bench's sampler fit at tt, so the loss does not come from a lack of
+pump current, and its cause is open. RVB went back to 13.5 um.
+
+15. Edge left with the pump B offset
+====================================
+
+The committed cell keeps the pump B pair and the mirror offset of section 13
+at vcm 0.30 V. It leaves the edge below, which still misses the 5 ps limit.
+
+.. table:: SSDLL edge of the committed cell (dll_edge runs, schematic)
+
+   ======  ==========  ======================
+   Corner  edge (ps)   pump B gain (fC/ps)
+   ======  ==========  ======================
+   tt      +11.7       -1.10
+   slow    +15.9       -0.93
+   fast    +7.9        -1.29
+   ======  ==========  ======================
+
+Closing the rest needs the switches to open at ref's 50% point. A lower vcm
+does that, together with a pump A that gets its gain back at the lower hold
+common mode. A steeper ref falling edge would also do it, but it must come
+from the ref_dly edge, since a stronger ref_buffer alone gained only 1.2 ps.
