@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists test logic signoff blocks loop-behavioural clean
+.PHONY: all setup netlists layout test logic signoff blocks loop-behavioural clean
 
 all: netlists
 
@@ -45,6 +45,19 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/coil.spice: cells/coil.spice
 	@mkdir -p build/netlist
 	cp $< $@
+
+# ==============================================================================
+# Layout of sspd
+# ==============================================================================
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sspd.gds
+
+build/layout/sspd.gds: layout/sspd.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^sspd: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 # ==============================================================================
 # Tests and sign-off

@@ -1,0 +1,562 @@
+# ------------------------------------------------------------------------------
+# sspd.tcl   layout of the sampler pair and its pumps
+# ------------------------------------------------------------------------------
+
+set pdk    $::env(PDK_ROOT)/ihp-sg13g2
+set outdir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $outdir
+
+# ==============================================================================
+# Sizes: total width, length and fingers of one transistor
+# ==============================================================================
+# Members of one drawn device share a finger width, so pairs change together.
+
+array set size {
+    bias_n          {0.5    1.0   1}
+    bias_p          {1.0    1.0   1}
+    switch          {12.0   0.13  4}
+    dummy           {6.0    0.13  2}
+    pump_a_tail     {21.6   1.0   4}
+    pump_a_enable   {21.6   0.13  4}
+    pump_a_in       {16.2   0.35  2}
+    pump_a_mirror_n {6.48   0.3   2}
+    pump_a_mirror_p {12.96  0.3   2}
+    pump_a_steer_n  {2.0    0.13  1}
+    pump_a_steer_p  {4.0    0.13  1}
+    pump_b_tail     {4.0    1.0   2}
+    pump_b_enable   {4.0    0.13  2}
+    pump_b_in       {12.0   0.35  2}
+    pump_b_mirror_n {1.2    0.3   2}
+    pump_b_mirror_p {2.4    0.3   2}
+    pump_b_steer_n  {1.0    0.13  1}
+    pump_b_steer_p  {2.0    0.13  1}
+    dump_in_n       {6.0    0.5   2}
+    dump_load_p     {1.0    0.5   1}
+    dump_tail_n     {0.5    1.0   1}
+    dump_in_p       {12.0   0.5   2}
+    dump_load_n     {0.5    0.5   1}
+    dump_tail_p     {1.0    1.0   1}
+    ramp_p          {1.0    0.13  1}
+    ramp_n          {2.0    0.13  1}
+    ramp_starve     {2.0    0.5   1}
+    window_source   {1.0    1.0   1}
+    window_steer_p  {4.0    0.13  1}
+    window_steer_n  {2.0    0.13  1}
+    window_dump     {4.0    0.5   1}
+    window_drain    {0.5    1.0   1}
+}
+
+# resistors: width, length; capacitors: side
+array set size {
+    r_bias          {0.5    5.5}
+    r_vcm_top       {0.5    40.6}
+    r_vcm_bottom    {0.5    13.5}
+    c_couple        5.5
+    c_hold          6.3
+    c_vcm           25.0
+    c_dump          36.5
+    c_ramp          5.5
+    c_window        25.8
+}
+
+# ==============================================================================
+# Drawing rules used by the wiring
+# ==============================================================================
+
+set via_side     0.29
+set stub_width   0.2
+set track_width  0.3
+set track_pitch  0.6
+set channel_edge 0.8
+set device_gap   1.0
+set spine_gap    2.0
+
+# ==============================================================================
+# Devices
+# ==============================================================================
+# mos NAME TYPE SIZE ROW {strip nets, left to right} {gate nets}
+# Strips go down to the channel below the row and gates up to the channel above.
+
+set devices {}
+proc mos {name type key row strips gates} {
+    lappend ::devices $name
+    set ::device($name) [list mos $type $key $row $strips $gates]
+}
+proc res {name type key row top bottom} {
+    lappend ::devices $name
+    set ::device($name) [list res $type $key $row $top $bottom]
+}
+proc cap {name key row top bottom} {
+    lappend ::devices $name
+    set ::device($name) [list cap cap_cmim $key $row $top $bottom]
+}
+proc std {name cell row pins} {
+    lappend ::devices $name
+    set ::device($name) [list std $cell {} $row $pins]
+}
+
+# bias mirror (MNB eight fingers between the two of MNM, MPB)
+mos bias_n   nmos bias_n 1 {pbias vss ib_sspd vss ib_sspd vss ib_sspd vss ib_sspd vss pbias} \
+    {ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd ib_sspd}
+mos bias_p   pmos bias_p 3 {pbias vdda pbias} {pbias pbias}
+
+# samplers: switch MS between dummy MD fingers, bias resistor RB, caps CC and CH
+foreach {tag phase other} {ap refb ref an refb ref bp ref refb bn ref refb} {
+    mos sw_$tag  nmos switch 4 [list hold_$tag hold_$tag hold_$tag x$tag hold_$tag x$tag hold_$tag] \
+        [list $other $other $phase $phase $phase $phase]
+    res rb_$tag  rppd r_bias 4 vcm x$tag
+    cap cc_$tag  c_couple 4 [expr {[string index $tag 1] eq "p" ? "tankp" : "tankn"}] x$tag
+    cap ch_$tag  c_hold 4 hold_$tag vss
+}
+
+# pumps: input pair and mirrors common-centroid, steering switches, dump buffer
+foreach p {a b} P {A B} out {vcp vdll} {
+    mos pair_$p      pmos pump_${p}_in 3 [list load_${p}1 tail_$p load_${p}2 tail_$p load_${p}1] \
+        [list hold_${p}n hold_${p}p hold_${p}p hold_${p}n]
+    if {$p eq "b"} {
+        set ::device(pair_b) [lreplace $::device(pair_b) 5 5 {hold_bp hold_bn hold_bn hold_bp}]
+    }
+    mos mirror1_$p   nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1 vss pump_$p] \
+        [lrepeat 4 load_${p}1]
+    mos mirror2_$p   nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] \
+        [lrepeat 4 load_${p}2]
+    mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \
+        [lrepeat 4 mirror_$p]
+    mos tail_$p      pmos pump_${p}_tail 3 [lrange [list vdda tail_${p}_sw vdda tail_${p}_sw vdda] \
+        0 [lindex $size(pump_${p}_tail) 2]] [lrepeat [lindex $size(pump_${p}_tail) 2] pbias]
+    mos enable_$p    pmos pump_${p}_enable 3 [lrange [list tail_$p tail_${p}_sw tail_$p tail_${p}_sw tail_$p] \
+        0 [lindex $size(pump_${p}_enable) 2]] [lrepeat [lindex $size(pump_${p}_enable) 2] en_${p}_n]
+    mos steer_n_$p   nmos pump_${p}_steer_n 1 [list $out pump_$p dump_$p] [list pulse_$p pulse_${p}_n]
+    mos steer_p_$p   pmos pump_${p}_steer_p 3 [list $out pump_$p dump_$p] [list pulse_${p}_n pulse_$p]
+    mos dump_in_n_$p nmos dump_in_n 1 [list bn_$P bnt_$P dump_$p bnt_$P bn_$P] [list $out dump_$p dump_$p $out]
+    mos dump_ld_p_$p pmos dump_load_p 3 [list bn_$P vdda dump_$p] [list bn_$P bn_$P]
+    mos dump_tl_n_$p nmos dump_tail_n 1 [list bnt_$P vss] [list ib_sspd]
+    mos dump_in_p_$p pmos dump_in_p 3 [list bp_$P bpt_$P dump_$p bpt_$P bp_$P] [list $out dump_$p dump_$p $out]
+    mos dump_ld_n_$p nmos dump_load_n 1 [list bp_$P vss dump_$p] [list bp_$P bp_$P]
+    mos dump_tl_p_$p pmos dump_tail_p 3 [list bpt_$P vdda] [list pbias]
+    cap cd_$p c_dump 4 dump_$p vss
+}
+
+# vcm divider
+res rvt  rhigh r_vcm_top 4 vdda vcm
+res rvb  rhigh r_vcm_bottom 4 vcm vss
+cap cvcm c_vcm 4 vcm vss
+
+# window ramp
+mos ramp_p      pmos ramp_p 3 {ramp vdda} {ref_d}
+mos ramp_n      nmos ramp_n 1 {ramp starve} {ref_d}
+mos ramp_s      nmos ramp_starve 1 {starve vss} {vw}
+mos win_src     pmos window_source 3 {wsrc vdda wsrc vdda wsrc} {pbias pbias pbias pbias}
+mos win_steer_p pmos window_steer_p 3 {vw wsrc wdump} {pulse_a_n pulse_a}
+mos win_steer_n nmos window_steer_n 1 {vw wsrc wdump} {pulse_a pulse_a_n}
+mos win_dump    nmos window_dump 1 {wdump vss} {wdump}
+mos win_drain   nmos window_drain 1 {vw vss} {ib_sspd}
+cap cr c_ramp 4 ramp vss
+cap cw c_window 4 vw vss
+
+# logic: pins are {pin net}
+std ena  sg13g2_inv_1          2 {A ss_en Y en_a_n}
+std enb  sg13g2_inv_1          2 {A dll_en Y en_b_n}
+std ra   sg13g2_and2_1         2 {A ref B vdda X ref_en}
+std sa   sg13g2_buf_1          2 {A ref_en X ref_d}
+std na   sg13g2_nand2_1        2 {A win B ref_in Y pulse_a_n}
+std ia   sg13g2_inv_1          2 {A pulse_a_n Y pulse_a}
+std rb   sg13g2_and2_1         2 {A refb B dll_en X refb_d}
+std db1  sg13g2_dlygate4sd3_1  2 {A refb_d X refb_d1}
+std db2  sg13g2_dlygate4sd3_1  2 {A refb_d1 X refb_d2}
+std db3  sg13g2_dlygate4sd3_1  2 {A refb_d2 X refb_late}
+std il   sg13g2_inv_1          2 {A refb_d Y refb_d_n}
+std nb   sg13g2_nor3_1         2 {A refb_late B ref_in C refb_d_n Y pulse_b}
+std ib   sg13g2_inv_1          2 {A pulse_b Y pulse_b_n}
+std l1   sg13g2_inv_1          2 {A ramp Y late}
+std l2   sg13g2_inv_1          2 {A late Y late_n}
+std wn   sg13g2_nand2_1        2 {A ref_d B late_n Y win_n}
+std wi   sg13g2_inv_1          2 {A win_n Y win}
+
+# ==============================================================================
+# Standard cells: width and pin via {x y direction}
+# ==============================================================================
+
+array set cell_width {
+    sg13g2_inv_1 1.44  sg13g2_and2_1 2.4  sg13g2_buf_1 1.92
+    sg13g2_nand2_1 1.92  sg13g2_nor3_1 2.4  sg13g2_dlygate4sd3_1 4.32
+}
+array set cell_pin {
+    sg13g2_inv_1,A   {0.47  1.685 u}   sg13g2_inv_1,Y   {0.97  2.5   u}
+    sg13g2_and2_1,A  {0.44  0.68  u}   sg13g2_and2_1,B  {0.975 1.65  u}
+    sg13g2_and2_1,X  {2.025 2.6   u}
+    sg13g2_buf_1,A   {0.48  2.095 u}   sg13g2_buf_1,X   {1.45  2.6   u}
+    sg13g2_nand2_1,A {1.435 1.685 u}   sg13g2_nand2_1,B {0.475 1.685 u}
+    sg13g2_nand2_1,Y {0.96  2.5   u}
+    sg13g2_nor3_1,A  {0.48  1.68  u}   sg13g2_nor3_1,B  {1.44  1.68  d}
+    sg13g2_nor3_1,C  {1.92  1.68  u}   sg13g2_nor3_1,Y  {1.09  2.52  u}
+    sg13g2_dlygate4sd3_1,A {0.6 1.745 u}  sg13g2_dlygate4sd3_1,X {3.8375 2.6 u}
+}
+
+# ==============================================================================
+# Floorplan: rows from the bottom, each a list out from the centre line
+# ==============================================================================
+# Sampler A and pump A go left and their B twins right, in mirrored order.
+
+set rows {1 2 3 4}
+set row_left(1)  {mirror1_a mirror2_a steer_n_a dump_in_n_a dump_tl_n_a dump_ld_n_a
+                  win_steer_n win_dump win_drain ramp_n ramp_s}
+set row_right(1) {mirror1_b mirror2_b steer_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
+set row_left(2)  {ena ra sa na ia l1 l2 wn wi}
+set row_right(2) {enb rb db1 db2 db3 il nb ib}
+set row_left(3)  {pair_a mirrorp_a tail_a enable_a steer_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
+                  win_src win_steer_p ramp_p}
+set row_right(3) {pair_b mirrorp_b tail_b enable_b steer_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
+set row_left(4)  {cc_ap cc_an rb_ap rb_an sw_ap sw_an ch_ap ch_an cvcm rvt cd_a}
+set row_right(4) {cc_bp cc_bn rb_bp rb_bn sw_bp sw_bn ch_bp ch_bn cw cr rvb cd_b}
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc um {value} { return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layers x y {side 0.29}} {
+    set half [expr {$side / 2.0}]
+    foreach layer $layers { rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}] }
+}
+
+# GDS of marker layers that Magic does not write for rppd and rhigh
+proc gds_record {type {data ""}} {
+    return [binary format SS [expr {4 + [string length $data]}] $type]$data
+}
+proc gds_string {text} {
+    if {[string length $text] % 2} { append text "\0" }
+    return $text
+}
+proc write_marker_gds {path cells} {
+    set zero [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set out [gds_record 0x0002 [binary format S 600]]
+    append out [gds_record 0x0102 $zero] [gds_record 0x0206 [gds_string markers]]
+    append out [gds_record 0x0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]]
+    dict for {name rects} $cells {
+        append out [gds_record 0x0502 $zero] [gds_record 0x0606 [gds_string $name]]
+        foreach rect $rects {
+            lassign $rect layer datatype x1 y1 x2 y2
+            lassign [lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 1000)}}] a b c d
+            append out [gds_record 0x0800] [gds_record 0x0D02 [binary format S $layer]]
+            append out [gds_record 0x0E02 [binary format S $datatype]]
+            append out [gds_record 0x1003 [binary format I10 [list $a $b $c $b $c $d $a $d $a $b]]]
+            append out [gds_record 0x1100]
+        }
+        append out [gds_record 0x0700]
+    }
+    append out [gds_record 0x0400]
+    set file [open $path wb]
+    puts -nonewline $file $out
+    close $file
+}
+
+# cell name, bounding box and port centres of a generated device
+proc generate {library params} {
+    set key "$library $params"
+    if {[info exists ::generated($key)]} { return $::generated($key) }
+    set cell [magic::gencell_makecell sg13g2::$library {*}$params]
+    load $cell
+    select top cell
+    set bbox [lmap v [box values] {expr {double([string map {um ""} $v])}}]
+    set ports {}
+    for {set i [port first]} {$i >= 0} {set i [port $i next]} {
+        set name [port $i name]
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        dict set ports $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    set ::generated($key) [list $cell $bbox $ports]
+    return $::generated($key)
+}
+
+# ==============================================================================
+# Cells of every device
+# ==============================================================================
+
+drc off
+gds readonly true
+gds flatglob *
+gds read $pdk/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+set markers {}
+foreach name $devices {
+    lassign $device($name) kind type key row
+    switch $kind {
+        mos {
+            lassign $size($key) width length fingers
+            set nf [llength [lindex $device($name) 5]]
+            set finger [expr {$width / $fingers}]
+            set params [list w $finger l $length nf $nf m 1 guard 1 topc 1 botc 0]
+            lassign [generate sg13_lv_$type $params] cell bbox ports
+        }
+        res {
+            lassign $size($key) width length
+            set params [list w $width l $length m 1 bar 0 guard 1]
+            lassign [generate $type $params] cell bbox ports
+            set half [expr {$length / 2.0 + 0.61}]
+            set rects [list [list 111 0 -0.43 -$half 0.43 $half]]
+            if {$type eq "rhigh"} { lappend rects [list 7 0 -0.43 -$half 0.43 $half] }
+            dict set markers mark_${type}_[string map {. p} $length] $rects
+            set marker($name) mark_${type}_[string map {. p} $length]
+        }
+        cap {
+            set side $size($key)
+            lassign [generate cap_cmim [list w $side l $side wmax 40 lmax 40]] cell bbox ports
+            lset bbox 1 [expr {[lindex $bbox 1] - 2.2}]
+        }
+        std {
+            set cell $type
+            set bbox [list -0.24 -0.22 [expr {$cell_width($type) + 0.24}] 4.0]
+            set ports {}
+        }
+    }
+    set info($name) [list $cell $bbox $ports]
+}
+write_marker_gds $outdir/sspd_markers.gds $markers
+gds read $outdir/sspd_markers.gds
+
+# ==============================================================================
+# Placement in x and pins of every device
+# ==============================================================================
+# A pin is {net x y direction from}: direction u climbs in Metal2 to the channel
+# above the row, d drops in Metal4 to the channel below; from is the layer that
+# the device already has at the pin.
+
+set place {}
+set pins {}
+foreach row $rows {
+    foreach side {left right} sign {-1 1} {
+        set x [expr {$sign * $device_gap / 2.0}]
+        set names [expr {$side eq "left" ? $row_left($row) : $row_right($row)}]
+        foreach name $names {
+            lassign $info($name) cell bbox ports
+            lassign $bbox x1 y1 x2 y2
+            set kind [lindex $device($name) 0]
+            if {$kind eq "std"} {
+                set width $cell_width($cell)
+                set origin [expr {$sign < 0 ? $x - $width : $x}]
+                set x [expr {$x + $sign * $width}]
+                set flip 0
+            } else {
+                set flip [expr {$sign < 0}]
+                set origin [expr {$sign < 0 ? $x - $x2 : $x - $x1}]
+                set x [expr {$x + $sign * ($x2 - $x1 + $device_gap)}]
+            }
+            set mirror [expr {$flip ? -1 : 1}]
+            set lift [expr {-$y1}]
+            dict set place $name [list $row $origin $flip $lift]
+            switch $kind {
+                mos {
+                    lassign $device($name) kind type key row strips gates
+                    if {[dict exists $ports D0]} {
+                        lassign [dict get $ports D0] xd yd
+                        lassign [dict get $ports G0] xg yg
+                        set pitch [expr {2.0 * ($xg - $xd)}]
+                    } else {
+                        lassign [dict get $ports D] xd yd
+                        lassign [dict get $ports G] xg yg
+                        set pitch [expr {[lindex [dict get $ports S] 0] - $xd}]
+                    }
+                    set k 0
+                    foreach net $strips {
+                        lappend pins [list $row $net [expr {$origin + $mirror * ($xd + $k * $pitch)}] [expr {$yd + $lift}] d m2]
+                        incr k
+                    }
+                    set k 0
+                    foreach net $gates {
+                        lappend pins [list $row $net [expr {$origin + $mirror * ($xg + $k * $pitch)}] [expr {$yg + $lift}] u m2]
+                        incr k
+                    }
+                    set bulk [expr {$type eq "nmos" ? "vss" : "vdda"}]
+                    lassign [dict get $ports B] xb yb
+                    lappend pins [list $row $bulk [expr {$origin + $mirror * ($xd - 0.5)}] [expr {$yb + $lift}] d m1]
+                }
+                res {
+                    lassign $device($name) kind type key row top bottom
+                    lassign [dict get $ports R1] xr yr
+                    lappend pins [list $row $top [expr {$origin + $xr}] [expr {$yr + $lift}] u m2]
+                    lassign [dict get $ports R2] xr yr
+                    lappend pins [list $row $bottom [expr {$origin + $xr}] [expr {$yr + $lift}] d m2]
+                    lassign [dict get $ports B] xb yb
+                    lappend pins [list $row vss [expr {$origin + $mirror * ($xr - 0.5)}] [expr {$yb + $lift}] d m1]
+                }
+                cap {
+                    lassign $device($name) kind type key row top bottom
+                    set half [expr {$size($key) / 2.0 + 0.6}]
+                    set island [expr {-$half - 1.1 + $lift}]
+                    lappend pins [list $row $top $origin $island d m4]
+                    lappend pins [list $row $bottom [expr {$origin - $mirror * ($half - 0.3)}] \
+                        [expr {-$half + 0.3 + $lift}] d m4]
+                }
+                std {
+                    foreach {pin net} [lindex $device($name) 4] {
+                        lassign $cell_pin($cell,$pin) px py dir
+                        lappend pins [list $row $net [expr {$origin + $px}] [expr {$py + $lift}] $dir m1]
+                    }
+                }
+            }
+        }
+        set row_end($row,$side) $x
+    }
+}
+
+# rails of the logic row: Metal1 extended past each end
+foreach side {left right} sign {-1 1} {
+    set end [expr {$row_end(2,$side) + $sign * 1.2}]
+    set rail($side) [list $row_end(2,$side) $end]
+    lappend pins [list 2 vss [expr {$end - $sign * 0.4}] 0.22 d m1]
+    lappend pins [list 2 vdda [expr {$end - $sign * 0.4}] 4.0 u m1]
+}
+
+# ==============================================================================
+# Channels and rows in y
+# ==============================================================================
+# Channel k lies above row k and takes the u pins of row k and the d pins of
+# row k+1. Its tracks are in the order the nets first appear.
+
+foreach pin $pins {
+    lassign $pin row net x y dir
+    set channel [expr {$dir eq "u" ? $row : $row - 1}]
+    if {![info exists tracks($channel)]} { set tracks($channel) {} }
+    if {$net ni $tracks($channel)} { lappend tracks($channel) $net }
+    dict lappend net_channels $net $channel
+    dict lappend net_xs $net $x
+}
+
+set y 0.0
+foreach channel {0 1 2 3 4} {
+    set count [expr {[info exists tracks($channel)] ? [llength $tracks($channel)] : 0}]
+    set channel_base($channel) $y
+    set y [expr {$y + 2 * $channel_edge + $count * $track_pitch}]
+    set row [expr {$channel + 1}]
+    if {$row <= 4} {
+        set height 0.0
+        foreach name [concat $row_left($row) $row_right($row)] {
+            lassign [lindex $info($name) 1] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set row_base($row) $y
+        set y [expr {$y + $height}]
+    }
+}
+
+proc track_y {channel net} {
+    set index [lsearch $::tracks($channel) $net]
+    return [expr {$::channel_base($channel) + $::channel_edge + ($index + 0.5) * $::track_pitch}]
+}
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+load sspd
+select top cell
+
+foreach name $devices {
+    lassign [dict get $place $name] row origin flip lift
+    set cell [lindex $info($name) 0]
+    set y [expr {$row_base($row) + $lift}]
+    set orient [expr {$flip ? "h" : ""}]
+    getcell $cell {*}$orient child 0 0 parent [um $origin] [um $y]
+    if {[info exists marker($name)]} {
+        getcell $marker($name) child 0 0 parent [um $origin] [um $y]
+    }
+    if {[lindex $device($name) 0] eq "cap"} {
+        set half [expr {$size([lindex $device($name) 2]) / 2.0 + 0.6}]
+        set island [expr {$y - $half - 1.1}]
+        rect metal6 [expr {$origin - 0.82}] [expr {$island - 0.82}] [expr {$origin + 0.82}] $y
+        rect metal5 [expr {$origin - 0.5}] [expr {$island - 0.5}] [expr {$origin + 0.5}] [expr {$island + 0.5}]
+        via via5 $origin $island 0.62
+    }
+}
+
+foreach side {left right} {
+    lassign $rail($side) x1 x2
+    set base $row_base(2)
+    rect metal1 $x1 $base $x2 [expr {$base + 0.44}]
+    rect metal1 $x1 [expr {$base + 3.78}] $x2 [expr {$base + 4.22}]
+}
+
+# stubs from every pin to its track
+foreach pin $pins {
+    lassign $pin row net x y dir from
+    set y [expr {$row_base($row) + $y}]
+    set half [expr {$stub_width / 2.0}]
+    if {$dir eq "u"} {
+        set yt [track_y $row $net]
+        if {$from eq "m1"} { via via1 $x $y }
+        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $yt
+        via via2 $x $yt
+    } else {
+        set yt [track_y [expr {$row - 1}] $net]
+        switch $from {
+            m1 { via {via1 via2 via3} $x $y }
+            m2 { via {via2 via3} $x $y }
+            m4 { via via4 $x $y }
+        }
+        rect metal4 [expr {$x - $half}] $yt [expr {$x + $half}] $y
+        via via3 $x $yt
+    }
+}
+
+# tracks, and Metal4 spines at the side for nets in several channels
+set xs [concat {*}[dict values $net_xs]]
+set spine_left  [expr {min(0, [tcl::mathfunc::min {*}$xs]) - $spine_gap}]
+set spine_right [expr {[tcl::mathfunc::max {*}$xs] + $spine_gap}]
+set half [expr {$track_width / 2.0}]
+dict for {net channels} $net_channels {
+    set channels [lsort -unique -integer $channels]
+    set xs [dict get $net_xs $net]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    set spine {}
+    if {[llength $channels] > 1} {
+        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        if {$mean < 0} {
+            set spine $spine_left
+            set spine_left [expr {$spine_left - $track_pitch}]
+            set x1 $spine
+        } else {
+            set spine $spine_right
+            set spine_right [expr {$spine_right + $track_pitch}]
+            set x2 $spine
+        }
+    }
+    set ys {}
+    foreach channel $channels {
+        set yt [track_y $channel $net]
+        lappend ys $yt
+        rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
+        if {$spine ne ""} { via via3 $spine $yt }
+    }
+    if {$spine ne ""} {
+        rect metal4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
+    }
+    set track_at($net) [list $x1 [lindex $ys 0]]
+}
+
+# ports, in the order of the schematic
+set index 1
+foreach net {tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss} {
+    lassign $track_at($net) x yt
+    box [um $x] [um [expr {$yt - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$yt + 0.1}]]
+    label $net c metal3
+    port make $index
+    port use [expr {$net eq "vdda" ? "power" : $net eq "vss" ? "ground" : "signal"}]
+    incr index
+}
+
+select top cell
+puts "sspd: [box values]"
+gds write $outdir/sspd.gds
+quit -noprompt
