@@ -26,7 +26,7 @@ array set size {
     pump_b_tail     {4.0    1.0   2}
     pump_b_enable   {4.0    0.13  2}
     pump_b_in       {12.0   0.35  2}
-    pump_b_mirror_n {1.2    0.3   2}
+    pump_b_mirror_n {1.2    0.3   1}
     pump_b_mirror_p {2.4    0.3   2}
     pump_b_steer_n  {1.0    0.13  1}
     pump_b_steer_p  {2.0    0.13  1}
@@ -102,8 +102,8 @@ mos bias_p   pmos bias_p 3 {pbias vdda pbias} {pbias pbias}
 
 # samplers: switch MS between dummy MD fingers, bias resistor RB, caps CC and CH
 foreach {tag phase other} {ap refb ref an refb ref bp ref refb bn ref refb} {
-    mos sw_$tag  nmos switch 4 [list hold_$tag hold_$tag hold_$tag x$tag hold_$tag x$tag hold_$tag] \
-        [list $other $other $phase $phase $phase $phase]
+    mos sw_$tag  nmos switch 4 [list x$tag hold_$tag x$tag hold_$tag x$tag] [lrepeat 4 $phase]
+    mos dm_$tag  nmos dummy 4 [list hold_$tag hold_$tag hold_$tag] [list $other $other]
     res rb_$tag  rppd r_bias 4 vcm x$tag
     cap cc_$tag  c_couple 4 [expr {[string index $tag 1] eq "p" ? "tankp" : "tankn"}] x$tag
     cap ch_$tag  c_hold 4 hold_$tag vss
@@ -116,18 +116,25 @@ foreach p {a b} P {A B} out {vcp vdll} {
     if {$p eq "b"} {
         set ::device(pair_b) [lreplace $::device(pair_b) 5 5 {hold_bp hold_bn hold_bn hold_bp}]
     }
-    mos mirror1_$p   nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1 vss pump_$p] \
-        [lrepeat 4 load_${p}1]
-    mos mirror2_$p   nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] \
-        [lrepeat 4 load_${p}2]
+    if {[lindex $size(pump_${p}_mirror_n) 2] == 2} {
+        mos mirror1_$p nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1 vss pump_$p] \
+            [lrepeat 4 load_${p}1]
+        mos mirror2_$p nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] \
+            [lrepeat 4 load_${p}2]
+    } else {
+        mos mirror1_$p nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1] [lrepeat 2 load_${p}1]
+        mos mirror2_$p nmos pump_${p}_mirror_n 1 [list load_${p}2 vss mirror_$p] [lrepeat 2 load_${p}2]
+    }
     mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \
         [lrepeat 4 mirror_$p]
     mos tail_$p      pmos pump_${p}_tail 3 [lrange [list vdda tail_${p}_sw vdda tail_${p}_sw vdda] \
         0 [lindex $size(pump_${p}_tail) 2]] [lrepeat [lindex $size(pump_${p}_tail) 2] pbias]
     mos enable_$p    pmos pump_${p}_enable 3 [lrange [list tail_$p tail_${p}_sw tail_$p tail_${p}_sw tail_$p] \
         0 [lindex $size(pump_${p}_enable) 2]] [lrepeat [lindex $size(pump_${p}_enable) 2] en_${p}_n]
-    mos steer_n_$p   nmos pump_${p}_steer_n 1 [list $out pump_$p dump_$p] [list pulse_$p pulse_${p}_n]
-    mos steer_p_$p   pmos pump_${p}_steer_p 3 [list $out pump_$p dump_$p] [list pulse_${p}_n pulse_$p]
+    mos out_n_$p     nmos pump_${p}_steer_n 1 [list $out pump_$p] [list pulse_$p]
+    mos dump_n_$p    nmos pump_${p}_steer_n 1 [list pump_$p dump_$p] [list pulse_${p}_n]
+    mos out_p_$p     pmos pump_${p}_steer_p 3 [list $out pump_$p] [list pulse_${p}_n]
+    mos dump_p_$p    pmos pump_${p}_steer_p 3 [list pump_$p dump_$p] [list pulse_$p]
     mos dump_in_n_$p nmos dump_in_n 1 [list bn_$P bnt_$P dump_$p bnt_$P bn_$P] [list $out dump_$p dump_$p $out]
     mos dump_ld_p_$p pmos dump_load_p 3 [list bn_$P vdda dump_$p] [list bn_$P bn_$P]
     mos dump_tl_n_$p nmos dump_tail_n 1 [list bnt_$P vss] [list ib_sspd]
@@ -147,8 +154,10 @@ mos ramp_p      pmos ramp_p 3 {ramp vdda} {ref_d}
 mos ramp_n      nmos ramp_n 1 {ramp starve} {ref_d}
 mos ramp_s      nmos ramp_starve 1 {starve vss} {vw}
 mos win_src     pmos window_source 3 {wsrc vdda wsrc vdda wsrc} {pbias pbias pbias pbias}
-mos win_steer_p pmos window_steer_p 3 {vw wsrc wdump} {pulse_a_n pulse_a}
-mos win_steer_n nmos window_steer_n 1 {vw wsrc wdump} {pulse_a pulse_a_n}
+mos win_on_p    pmos window_steer_p 3 {vw wsrc} {pulse_a_n}
+mos win_off_p   pmos window_steer_p 3 {wsrc wdump} {pulse_a}
+mos win_on_n    nmos window_steer_n 1 {vw wsrc} {pulse_a}
+mos win_off_n   nmos window_steer_n 1 {wsrc wdump} {pulse_a_n}
 mos win_dump    nmos window_dump 1 {wdump vss} {wdump}
 mos win_drain   nmos window_drain 1 {vw vss} {ib_sspd}
 cap cr c_ramp 4 ramp vss
@@ -188,9 +197,9 @@ array set cell_pin {
     sg13g2_buf_1,A   {0.48  2.095 u}   sg13g2_buf_1,X   {1.45  2.6   u}
     sg13g2_nand2_1,A {1.435 1.685 u}   sg13g2_nand2_1,B {0.475 1.685 u}
     sg13g2_nand2_1,Y {0.96  2.5   u}
-    sg13g2_nor3_1,A  {0.48  1.68  u}   sg13g2_nor3_1,B  {1.44  1.68  d}
-    sg13g2_nor3_1,C  {1.92  1.68  u}   sg13g2_nor3_1,Y  {1.09  2.52  u}
-    sg13g2_dlygate4sd3_1,A {0.6 1.745 u}  sg13g2_dlygate4sd3_1,X {3.8375 2.6 u}
+    sg13g2_nor3_1,A  {0.48  1.68  u}   sg13g2_nor3_1,B  {1.45  1.68  d}
+    sg13g2_nor3_1,C  {1.95  1.68  u}   sg13g2_nor3_1,Y  {1.09  2.52  u}
+    sg13g2_dlygate4sd3_1,A {0.6 1.745 u}  sg13g2_dlygate4sd3_1,X {3.84 2.6 u}
 }
 
 # ==============================================================================
@@ -199,16 +208,16 @@ array set cell_pin {
 # Sampler A and pump A go left and their B twins right, in mirrored order.
 
 set rows {1 2 3 4}
-set row_left(1)  {mirror1_a mirror2_a steer_n_a dump_in_n_a dump_tl_n_a dump_ld_n_a
-                  win_steer_n win_dump win_drain ramp_n ramp_s}
-set row_right(1) {mirror1_b mirror2_b steer_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
+set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a dump_in_n_a dump_tl_n_a dump_ld_n_a
+                  win_on_n win_off_n win_dump win_drain ramp_n ramp_s}
+set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
 set row_left(2)  {ena ra sa na ia l1 l2 wn wi}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
-set row_left(3)  {pair_a mirrorp_a tail_a enable_a steer_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
-                  win_src win_steer_p ramp_p}
-set row_right(3) {pair_b mirrorp_b tail_b enable_b steer_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
-set row_left(4)  {cc_ap cc_an rb_ap rb_an sw_ap sw_an ch_ap ch_an cvcm rvt cd_a}
-set row_right(4) {cc_bp cc_bn rb_bp rb_bn sw_bp sw_bn ch_bp ch_bn cw cr rvb cd_b}
+set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
+                  win_src win_on_p win_off_p ramp_p}
+set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
+set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an cvcm rvt cd_a}
+set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn cw cr rvb cd_b}
 
 # ==============================================================================
 # Helpers
@@ -223,9 +232,18 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {layers x y {side 0.29}} {
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
     set half [expr {$side / 2.0}]
     foreach layer $layers { rect $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}] }
+}
+
+# Metal2 and Metal3 under a via stack, long enough for the minimum area
+proc patch {x y {layers {metal2 metal3}}} {
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
+    foreach layer $layers { rect $layer [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}] }
 }
 
 # GDS of marker layers that Magic does not write for rppd and rhigh
@@ -272,7 +290,7 @@ proc generate {library params} {
         set name [port $i name]
         findlabel $name
         lassign [box values] x1 y1 x2 y2
-        dict set ports $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        dict set ports $name [list $x1 $y1]
     }
     set ::generated($key) [list $cell $bbox $ports]
     return $::generated($key)
@@ -295,7 +313,7 @@ foreach name $devices {
             lassign $size($key) width length fingers
             set nf [llength [lindex $device($name) 5]]
             set finger [expr {$width / $fingers}]
-            set params [list w $finger l $length nf $nf m 1 guard 1 topc 1 botc 0]
+            set params [list w $finger l $length nf $nf m 1 guard 1 topc 1 botc 1]
             lassign [generate sg13_lv_$type $params] cell bbox ports
         }
         res {
@@ -333,9 +351,12 @@ gds read $outdir/sspd_markers.gds
 
 set place {}
 set pins {}
+set bars {}
+set extensions {}
+set ears {}
 foreach row $rows {
     foreach side {left right} sign {-1 1} {
-        set x [expr {$sign * $device_gap / 2.0}]
+        set x [expr {$row == 2 ? 0.0 : $sign * $device_gap / 2.0}]
         set names [expr {$side eq "left" ? $row_left($row) : $row_right($row)}]
         foreach name $names {
             lassign $info($name) cell bbox ports
@@ -351,6 +372,7 @@ foreach row $rows {
                 set origin [expr {$sign < 0 ? $x - $x2 : $x - $x1}]
                 set x [expr {$x + $sign * ($x2 - $x1 + $device_gap)}]
             }
+            set origin [expr {round($origin * 100.0) / 100.0}]
             set mirror [expr {$flip ? -1 : 1}]
             set lift [expr {-$y1}]
             dict set place $name [list $row $origin $flip $lift]
@@ -366,14 +388,32 @@ foreach row $rows {
                         lassign [dict get $ports G] xg yg
                         set pitch [expr {[lindex [dict get $ports S] 0] - $xd}]
                     }
+                    lassign $size($key) width length fingers
+                    set finger [expr {$width / $fingers}]
                     set k 0
                     foreach net $strips {
-                        lappend pins [list $row $net [expr {$origin + $mirror * ($xd + $k * $pitch)}] [expr {$yd + $lift}] d m2]
+                        set xk [expr {$origin + $mirror * ($xd + $k * $pitch)}]
+                        lappend pins [list $row $net $xk [expr {$yd + $lift}] d m2]
+                        if {$finger < 0.86} {
+                            set ear [expr {min(0.3, ($pitch - 0.22) / 2.0)}]
+                            lappend ears [list $row $xk [expr {$yd + $lift}] $ear]
+                        }
                         incr k
                     }
                     set k 0
+                    set last {}
                     foreach net $gates {
-                        lappend pins [list $row $net [expr {$origin + $mirror * ($xg + $k * $pitch)}] [expr {$yg + $lift}] u m2]
+                        set xk [expr {$origin + $mirror * ($xg + $k * $pitch)}]
+                        lappend pins [list $row $net $xk [expr {$yg + $lift}] u m2]
+                        if {$length < 0.6} {
+                            lappend extensions [list $row $xk [expr {$lift - $yg - 0.225}] 0.37]
+                        }
+                        if {$net eq $last} {
+                            foreach yk [list $yg [expr {-$yg}]] {
+                                lappend bars [list $row [expr {$xk - $mirror * $pitch}] $xk [expr {$yk + $lift}]]
+                            }
+                        }
+                        set last $net
                         incr k
                     }
                     set bulk [expr {$type eq "nmos" ? "vss" : "vdda"}]
@@ -385,9 +425,9 @@ foreach row $rows {
                     lassign [dict get $ports R1] xr yr
                     lappend pins [list $row $top [expr {$origin + $xr}] [expr {$yr + $lift}] u m2]
                     lassign [dict get $ports R2] xr yr
-                    lappend pins [list $row $bottom [expr {$origin + $xr}] [expr {$yr + $lift}] d m2]
+                    lappend pins [list $row $bottom [expr {$origin + $xr}] [expr {$yr + $lift}] d r2]
                     lassign [dict get $ports B] xb yb
-                    lappend pins [list $row vss [expr {$origin + $mirror * ($xr - 0.5)}] [expr {$yb + $lift}] d m1]
+                    lappend pins [list $row vss [expr {$origin + $mirror * ($xr - 0.8)}] [expr {$yb + $lift}] d m1]
                 }
                 cap {
                     lassign $device($name) kind type key row top bottom
@@ -486,6 +526,29 @@ foreach side {left right} {
     rect metal1 $x1 [expr {$base + 3.78}] $x2 [expr {$base + 4.22}]
 }
 
+# gate contacts of one net joined in Metal1, since the pads of 0.13 um fingers
+# stand closer than the Metal1 space
+foreach bar $bars {
+    lassign $bar row x1 x2 y
+    set y [expr {$row_base($row) + $y}]
+    rect metal1 $x1 [expr {$y - 0.105}] $x2 [expr {$y + 0.105}]
+}
+
+# Metal2 of short drain and source strips and of the lower gate contacts
+# lengthened to the minimum area
+foreach extension $extensions {
+    lassign $extension row x y half
+    set y [expr {$row_base($row) + $y}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]
+}
+
+# short strips get their Metal2 area across the gate, clear of the gate contacts
+foreach ear $ears {
+    lassign $ear row x y half
+    set y [expr {$row_base($row) + $y}]
+    rect metal2 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+}
+
 # stubs from every pin to its track
 foreach pin $pins {
     lassign $pin row net x y dir from
@@ -499,8 +562,9 @@ foreach pin $pins {
     } else {
         set yt [track_y [expr {$row - 1}] $net]
         switch $from {
-            m1 { via {via1 via2 via3} $x $y }
-            m2 { via {via2 via3} $x $y }
+            m1 { via {via1 via2 via3} $x $y; patch $x $y }
+            m2 { via {via2 via3} $x $y; patch $x $y metal3 }
+            r2 { via {via2 via3} $x $y; patch $x $y }
             m4 { via via4 $x $y }
         }
         rect metal4 [expr {$x - $half}] $yt [expr {$x + $half}] $y
@@ -531,6 +595,7 @@ dict for {net channels} $net_channels {
             set x2 $spine
         }
     }
+    if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
     set ys {}
     foreach channel $channels {
         set yt [track_y $channel $net]
