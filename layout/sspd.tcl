@@ -111,10 +111,11 @@ foreach {tag phase other} {ap refb ref an refb ref bp ref refb bn ref refb} {
 
 # pumps: input pair and mirrors common-centroid, steering switches, dump buffer
 foreach p {a b} P {A B} out {vcp vdll} {
-    mos pair_$p      pmos pump_${p}_in 3 [list load_${p}1 tail_$p load_${p}2 tail_$p load_${p}1] \
-        [list hold_${p}n hold_${p}p hold_${p}p hold_${p}n]
-    if {$p eq "b"} {
-        set ::device(pair_b) [lreplace $::device(pair_b) 5 5 {hold_bp hold_bn hold_bn hold_bp}]
+    # the transistor that the p-side hold drives sits inside, in both pumps
+    if {$p eq "a"} {
+        mos pair_a pmos pump_a_in 3 {load_a1 tail_a load_a2 tail_a load_a1} {hold_an hold_ap hold_ap hold_an}
+    } else {
+        mos pair_b pmos pump_b_in 3 {load_b2 tail_b load_b1 tail_b load_b2} {hold_bn hold_bp hold_bp hold_bn}
     }
     if {[lindex $size(pump_${p}_mirror_n) 2] == 2} {
         mos mirror1_$p nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1 vss pump_$p] \
@@ -216,8 +217,8 @@ set row_right(2) {enb rb db1 db2 db3 il nb ib}
 set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
                   win_src win_on_p win_off_p ramp_p}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
-set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an cvcm rvt cd_a}
-set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn cw cr rvb cd_b}
+set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an cd_a cvcm rvt}
+set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn cd_b cw cr rvb}
 
 # ==============================================================================
 # Helpers
@@ -433,7 +434,11 @@ foreach row $rows {
                     lassign $device($name) kind type key row top bottom
                     set half [expr {$size($key) / 2.0 + 0.6}]
                     set island [expr {-$half - 1.1 + $lift}]
-                    lappend pins [list $row $top $origin $island d m4]
+                    if {$top in {tankp tankn}} {
+                        lappend tank_caps($top) [list $row $origin $lift]
+                    } else {
+                        lappend pins [list $row $top $origin $island d m4]
+                    }
                     lappend pins [list $row $bottom [expr {$origin - $mirror * ($half - 0.3)}] \
                         [expr {-$half + 0.3 + $lift}] d m4]
                 }
@@ -461,22 +466,112 @@ foreach side {left right} sign {-1 1} {
 # Channels and rows in y
 # ==============================================================================
 # Channel k lies above row k and takes the u pins of row k and the d pins of
-# row k+1. Its tracks are in the order the nets first appear.
+# row k+1. A net has one track in each channel it reaches, and a Metal4 spine
+# at the side of its pins when it reaches several. Twins of samplers and pumps
+# A and B share a track row, so their wiring is a mirror image; channel 3
+# holds the hold and sampling nodes between Metal3 tracks of vss.
+
+set twins {
+    xap xbp  xan xbn  hold_ap hold_bp  hold_an hold_bn  load_a2 load_b1  load_a1 load_b2
+    tail_a tail_b  tail_a_sw tail_b_sw  en_a_n en_b_n  mirror_a mirror_b  pump_a pump_b
+    dump_a dump_b  vcp vdll  pulse_a pulse_b  pulse_a_n pulse_b_n  bn_A bn_B  bnt_A bnt_B
+    bp_A bp_B  bpt_A bpt_B
+}
+foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
+set channel_order(3) {below vss* {hold_ap hold_bp} {hold_an hold_bn} {xap xbp} {xan xbn} vss above}
 
 foreach pin $pins {
     lassign $pin row net x y dir
     set channel [expr {$dir eq "u" ? $row : $row - 1}]
-    if {![info exists tracks($channel)]} { set tracks($channel) {} }
-    if {$net ni $tracks($channel)} { lappend tracks($channel) $net }
+    if {![info exists nets($channel)]} { set nets($channel) {} }
+    if {$net ni $nets($channel)} { lappend nets($channel) $net }
+    lappend span($channel,$net) $x
+    lappend dirs($channel,$net) $dir
     dict lappend net_channels $net $channel
     dict lappend net_xs $net $x
 }
 
+# spine side of every net in several channels
+dict for {net channels} $net_channels {
+    set channels [lsort -unique -integer $channels]
+    dict set net_channels $net $channels
+    if {[llength $channels] > 1} {
+        set xs [dict get $net_xs $net]
+        set spine_side($net) [expr {[tcl::mathop::+ {*}$xs] < 0 ? "left" : "right"}]
+    }
+}
+
+proc extent {channel net} {
+    set xs $::span($channel,$net)
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[info exists ::spine_side($net)]} {
+        if {$::spine_side($net) eq "left"} { set x1 -1e9 } else { set x2 1e9 }
+    }
+    return [list $x1 $x2]
+}
+
+proc apart {channel a b} {
+    lassign [extent $channel $a] a1 a2
+    lassign [extent $channel $b] b1 b2
+    return [expr {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1}]
+}
+
+# rows of one channel, twins together where their extents are apart
+proc auto_rows {channel names} {
+    set rows {}
+    set done {}
+    foreach net $names {
+        if {$net in $done} continue
+        lappend done $net
+        if {[info exists ::twin($net)] && $::twin($net) in $names && $::twin($net) ni $done
+                && [apart $channel $net $::twin($net)]} {
+            lappend done $::twin($net)
+            lappend rows [list $net $::twin($net)]
+        } else {
+            lappend rows [list $net]
+        }
+    }
+    return $rows
+}
+
+foreach channel {0 1 2 3 4} {
+    if {![info exists nets($channel)]} { set nets($channel) {} }
+    set order [expr {[info exists channel_order($channel)] ? $channel_order($channel) : "below above"}]
+    set listed [concat {*}$order]
+    set below {}
+    set above {}
+    foreach net $nets($channel) {
+        if {$net in $listed} continue
+        if {"d" ni $dirs($channel,$net)} { lappend below $net } else { lappend above $net }
+    }
+    set rows {}
+    foreach entry $order {
+        switch $entry {
+            below   { lappend rows {*}[auto_rows $channel $below] }
+            above   { lappend rows {*}[auto_rows $channel $above] }
+            default {
+                foreach net $entry {
+                    if {[string index $net end] ne "*" && [info exists span($channel,$net)]} {
+                        set others [lsearch -all -inline -not -exact $entry $net]
+                        foreach other $others {
+                            if {[info exists span($channel,$other)] && ![apart $channel $net $other]} {
+                                error "$net and $other overlap in channel $channel"
+                            }
+                        }
+                    }
+                }
+                lappend rows $entry
+            }
+        }
+    }
+    set channel_rows($channel) $rows
+}
+
 set y 0.0
 foreach channel {0 1 2 3 4} {
-    set count [expr {[info exists tracks($channel)] ? [llength $tracks($channel)] : 0}]
     set channel_base($channel) $y
-    set y [expr {$y + 2 * $channel_edge + $count * $track_pitch}]
+    set y [expr {$y + 2 * $channel_edge + [llength $channel_rows($channel)] * $track_pitch}]
     set row [expr {$channel + 1}]
     if {$row <= 4} {
         set height 0.0
@@ -489,9 +584,17 @@ foreach channel {0 1 2 3 4} {
     }
 }
 
-proc track_y {channel net} {
-    set index [lsearch $::tracks($channel) $net]
+proc row_y {channel index} {
     return [expr {$::channel_base($channel) + $::channel_edge + ($index + 0.5) * $::track_pitch}]
+}
+
+proc track_y {channel net} {
+    set index 0
+    foreach row $::channel_rows($channel) {
+        if {$net in $row} { return [row_y $channel $index] }
+        incr index
+    }
+    error "no track for $net in channel $channel"
 }
 
 # ==============================================================================
@@ -510,7 +613,7 @@ foreach name $devices {
     if {[info exists marker($name)]} {
         getcell $marker($name) child 0 0 parent [um $origin] [um $y]
     }
-    if {[lindex $device($name) 0] eq "cap"} {
+    if {[lindex $device($name) 0] eq "cap" && [lindex $device($name) 4] ni {tankp tankn}} {
         set half [expr {$size([lindex $device($name) 2]) / 2.0 + 0.6}]
         set island [expr {$y - $half - 1.1}]
         rect metal6 [expr {$origin - 0.82}] [expr {$island - 0.82}] [expr {$origin + 0.82}] $y
@@ -574,53 +677,76 @@ foreach pin $pins {
 
 # tracks, and Metal4 spines at the side for nets in several channels
 set xs [concat {*}[dict values $net_xs]]
-set spine_left  [expr {min(0, [tcl::mathfunc::min {*}$xs]) - $spine_gap}]
-set spine_right [expr {[tcl::mathfunc::max {*}$xs] + $spine_gap}]
+set x_min [tcl::mathfunc::min {*}$xs]
+set x_max [tcl::mathfunc::max {*}$xs]
+set spine_next(left)  [expr {min(0, $x_min) - $spine_gap}]
+set spine_next(right) [expr {$x_max + $spine_gap}]
 set half [expr {$track_width / 2.0}]
 dict for {net channels} $net_channels {
-    set channels [lsort -unique -integer $channels]
-    set xs [dict get $net_xs $net]
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
     set spine {}
-    if {[llength $channels] > 1} {
-        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-        if {$mean < 0} {
-            set spine $spine_left
-            set spine_left [expr {$spine_left - $track_pitch}]
-            set x1 $spine
-        } else {
-            set spine $spine_right
-            set spine_right [expr {$spine_right + $track_pitch}]
-            set x2 $spine
-        }
+    if {[info exists spine_side($net)]} {
+        set spine $spine_next($spine_side($net))
+        set step [expr {$spine_side($net) eq "left" ? -$track_pitch : $track_pitch}]
+        set spine_next($spine_side($net)) [expr {$spine + $step}]
     }
-    if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
     set ys {}
     foreach channel $channels {
+        set xs $span($channel,$net)
+        if {$spine ne ""} { lappend xs $spine }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
         set yt [track_y $channel $net]
         lappend ys $yt
         rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
         if {$spine ne ""} { via via3 $spine $yt }
+        if {![info exists track_at($net)]} { set track_at($net) [list metal3 $x1 $yt] }
     }
     if {$spine ne ""} {
+        foreach channel {0 1 2 3 4} {
+            set index [lsearch -exact $channel_rows($channel) "$net*"]
+            if {$index < 0} continue
+            set yt [row_y $channel $index]
+            lappend ys $yt
+            set x1 [expr {min($x_min, $spine)}]
+            set x2 [expr {max($x_max, $spine)}]
+            rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
+            via via3 $spine $yt
+        }
         rect metal4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] \
             [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
     }
-    set track_at($net) [list $x1 [lindex $ys 0]]
+}
+
+# tank nets over the coupling caps: tankp in TopMetal1 between the inner pair,
+# tankn in TopMetal2 above it between the outer pair, both mirror images
+foreach net {tankp tankn} layer {metal6 metal7} width {1.64 2.0} {
+    set ends {}
+    foreach cap $tank_caps($net) {
+        lassign $cap row origin lift
+        set yc [expr {$row_base($row) + $lift}]
+        lappend ends $origin
+        if {$net eq "tankn"} { via via6 $origin $yc 1.9 }
+    }
+    set x1 [tcl::mathfunc::min {*}$ends]
+    set x2 [tcl::mathfunc::max {*}$ends]
+    rect $layer [expr {$x1 - 1.0}] [expr {$yc - $width / 2.0}] [expr {$x2 + 1.0}] [expr {$yc + $width / 2.0}]
+    set track_at($net) [list $layer -0.1 $yc]
 }
 
 # ports, in the order of the schematic
 set index 1
 foreach net {tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss} {
-    lassign $track_at($net) x yt
+    lassign $track_at($net) layer x yt
     box [um $x] [um [expr {$yt - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$yt + 0.1}]]
-    label $net c metal3
+    label $net c $layer
     port make $index
     port use [expr {$net eq "vdda" ? "power" : $net eq "vss" ? "ground" : "signal"}]
     incr index
 }
 
+foreach channel {0 1 2 3 4} { puts "channel $channel: $channel_rows($channel)" }
+foreach net [lsort [array names spine_side]] { puts "spine $net $spine_side($net)" }
 select top cell
 puts "sspd: [box values]"
 gds write $outdir/sspd.gds
