@@ -142,13 +142,13 @@ foreach p {a b} P {A B} out {vcp vdll} {
     mos dump_in_p_$p pmos dump_in_p 3 [list bp_$P bpt_$P dump_$p bpt_$P bp_$P] [list $out dump_$p dump_$p $out]
     mos dump_ld_n_$p nmos dump_load_n 1 [list bp_$P vss dump_$p] [list bp_$P bp_$P]
     mos dump_tl_p_$p pmos dump_tail_p 3 [list bpt_$P vdda] [list pbias]
-    cap cd_$p c_dump 4 dump_$p vss
+    cap cd_$p c_dump 5 dump_$p vss
 }
 
 # vcm divider
-res rvt  rhigh r_vcm_top 4 vdda vcm
-res rvb  rhigh r_vcm_bottom 4 vcm vss
-cap cvcm c_vcm 4 vcm vss
+res rvt  rhigh r_vcm_top 5 vdda vcm
+res rvb  rhigh r_vcm_bottom 5 vcm vss
+cap cvcm c_vcm 5 vcm vss
 
 # window ramp
 mos ramp_p      pmos ramp_p 3 {ramp vdda} {ref_d}
@@ -161,8 +161,8 @@ mos win_on_n    nmos window_steer_n 1 {vw wsrc} {pulse_a}
 mos win_off_n   nmos window_steer_n 1 {wsrc wdump} {pulse_a_n}
 mos win_dump    nmos window_dump 1 {wdump vss} {wdump}
 mos win_drain   nmos window_drain 1 {vw vss} {ib_sspd}
-cap cr c_ramp 4 ramp vss
-cap cw c_window 4 vw vss
+cap cr c_ramp 5 ramp vss
+cap cw c_window 5 vw vss
 
 # logic: pins are {pin net}
 std ena  sg13g2_inv_1          2 {A ss_en Y en_a_n}
@@ -208,7 +208,8 @@ array set cell_pin {
 # ==============================================================================
 # Sampler A and pump A go left and their B twins right, in mirrored order.
 
-set rows {1 2 3 4}
+set rows {1 2 3 4 5}
+set channel_list {0 1 2 3 4 5}
 set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a dump_in_n_a dump_tl_n_a dump_ld_n_a
                   win_on_n win_off_n win_dump win_drain ramp_n ramp_s}
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
@@ -217,8 +218,10 @@ set row_right(2) {enb rb db1 db2 db3 il nb ib}
 set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
                   win_src win_on_p win_off_p ramp_p}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
-set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an cd_a cvcm rvt}
-set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn cd_b cw cr rvb}
+set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an}
+set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn}
+set row_left(5)  {cd_a cvcm rvt}
+set row_right(5) {cd_b cw cr rvb}
 
 # ==============================================================================
 # Helpers
@@ -535,7 +538,7 @@ proc auto_rows {channel names} {
     return $rows
 }
 
-foreach channel {0 1 2 3 4} {
+foreach channel $channel_list {
     if {![info exists nets($channel)]} { set nets($channel) {} }
     set order [expr {[info exists channel_order($channel)] ? $channel_order($channel) : "below above"}]
     set listed [concat {*}$order]
@@ -545,11 +548,11 @@ foreach channel {0 1 2 3 4} {
         if {$net in $listed} continue
         if {"d" ni $dirs($channel,$net)} { lappend below $net } else { lappend above $net }
     }
-    set rows {}
+    set track_rows {}
     foreach entry $order {
         switch $entry {
-            below   { lappend rows {*}[auto_rows $channel $below] }
-            above   { lappend rows {*}[auto_rows $channel $above] }
+            below   { lappend track_rows {*}[auto_rows $channel $below] }
+            above   { lappend track_rows {*}[auto_rows $channel $above] }
             default {
                 foreach net $entry {
                     if {[string index $net end] ne "*" && [info exists span($channel,$net)]} {
@@ -561,19 +564,19 @@ foreach channel {0 1 2 3 4} {
                         }
                     }
                 }
-                lappend rows $entry
+                lappend track_rows $entry
             }
         }
     }
-    set channel_rows($channel) $rows
+    set channel_rows($channel) $track_rows
 }
 
 set y 0.0
-foreach channel {0 1 2 3 4} {
+foreach channel $channel_list {
     set channel_base($channel) $y
     set y [expr {$y + 2 * $channel_edge + [llength $channel_rows($channel)] * $track_pitch}]
     set row [expr {$channel + 1}]
-    if {$row <= 4} {
+    if {$row in $rows} {
         set height 0.0
         foreach name [concat $row_left($row) $row_right($row)] {
             lassign [lindex $info($name) 1] x1 y1 x2 y2
@@ -703,7 +706,7 @@ dict for {net channels} $net_channels {
         if {![info exists track_at($net)]} { set track_at($net) [list metal3 $x1 $yt] }
     }
     if {$spine ne ""} {
-        foreach channel {0 1 2 3 4} {
+        foreach channel $channel_list {
             set index [lsearch -exact $channel_rows($channel) "$net*"]
             if {$index < 0} continue
             set yt [row_y $channel $index]
@@ -745,7 +748,7 @@ foreach net {tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss}
     incr index
 }
 
-foreach channel {0 1 2 3 4} { puts "channel $channel: $channel_rows($channel)" }
+foreach channel $channel_list { puts "channel $channel: $channel_rows($channel)" }
 foreach net [lsort [array names spine_side]] { puts "spine $net $spine_side($net)" }
 select top cell
 puts "sspd: [box values]"

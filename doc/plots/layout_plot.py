@@ -24,6 +24,7 @@ LAYERS = [
     ((67, 0),  "Metal5",    0x808000),
     ((36, 0),  "MIM",       0xff6060),
     ((126, 0), "TopMetal1", 0x606060),
+    ((134, 0), "TopMetal2", 0x202020),
 ]
 
 
@@ -43,7 +44,7 @@ def render(gds, png, cell=None, width=1600):
         props.name = name
         props.fill_color = color
         props.frame_color = color
-        props.dither_pattern = 5 if layer in (36, 126, 67) else 2
+        props.dither_pattern = 5 if layer in (36, 126, 134, 67) else 2
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
