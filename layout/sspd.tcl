@@ -65,8 +65,8 @@ array set size {
 
 set via_side     0.29
 set stub_width   0.2
-set track_width  0.3
-set track_pitch  0.6
+set track_width  0.29
+set track_pitch  0.5
 set channel_edge 0.8
 set device_gap   1.0
 set spine_gap    2.0
