@@ -353,6 +353,17 @@ gds read $outdir/sspd_markers.gds
 # above the row, d drops in Metal4 to the channel below; from is the layer that
 # the device already has at the pin.
 
+# Transistor rows hang from their top edge, so the gate stubs of twins of
+# unequal width are equally long.
+set top_aligned {1 3}
+foreach row $rows {
+    set row_height($row) 0.0
+    foreach name [concat $row_left($row) $row_right($row)] {
+        lassign [lindex $info($name) 1] x1 y1 x2 y2
+        set row_height($row) [expr {max($row_height($row), $y2 - $y1)}]
+    }
+}
+
 set place {}
 set pins {}
 set bars {}
@@ -378,7 +389,7 @@ foreach row $rows {
             }
             set origin [expr {round($origin * 100.0) / 100.0}]
             set mirror [expr {$flip ? -1 : 1}]
-            set lift [expr {-$y1}]
+            set lift [expr {$row in $top_aligned ? $row_height($row) - $y2 : -$y1}]
             dict set place $name [list $row $origin $flip $lift]
             switch $kind {
                 mos {
@@ -472,7 +483,8 @@ foreach side {left right} sign {-1 1} {
 # row k+1. A net has one track in each channel it reaches, and a Metal4 spine
 # at the side of its pins when it reaches several. Twins of samplers and pumps
 # A and B share a track row, so their wiring is a mirror image; channel 3
-# holds the hold and sampling nodes between Metal3 tracks of vss.
+# holds the hold and sampling nodes between Metal3 tracks of vss, with an
+# empty row beside each to halve their coupling.
 
 set twins {
     xap xbp  xan xbn  hold_ap hold_bp  hold_an hold_bn  load_a2 load_b1  load_a1 load_b2
@@ -481,7 +493,7 @@ set twins {
     bp_A bp_B  bpt_A bpt_B
 }
 foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
-set channel_order(3) {below vss* {hold_ap hold_bp} {hold_an hold_bn} {xap xbp} {xan xbn} vss above}
+set channel_order(3) {below vss* {} {hold_ap hold_bp} {} {hold_an hold_bn} {} {xap xbp} {} {xan xbn} {} vss above}
 
 foreach pin $pins {
     lassign $pin row net x y dir
@@ -577,13 +589,8 @@ foreach channel $channel_list {
     set y [expr {$y + 2 * $channel_edge + [llength $channel_rows($channel)] * $track_pitch}]
     set row [expr {$channel + 1}]
     if {$row in $rows} {
-        set height 0.0
-        foreach name [concat $row_left($row) $row_right($row)] {
-            lassign [lindex $info($name) 1] x1 y1 x2 y2
-            set height [expr {max($height, $y2 - $y1)}]
-        }
         set row_base($row) $y
-        set y [expr {$y + $height}]
+        set y [expr {$y + $row_height($row)}]
     }
 }
 
