@@ -49,6 +49,13 @@ def render(gds, png, cell=None, width=1600):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
+    if box.left < 0 < box.right:
+        centre = lay.Annotation()
+        centre.p1 = db.DPoint(0, box.bottom)
+        centre.p2 = db.DPoint(0, box.top)
+        centre.style = lay.Annotation.StyleLine
+        centre.fmt = "A | B"
+        view.insert_annotation(centre)
     height = max(200, int(width * box.height() / max(box.width(), 1e-3)))
     view.save_image(png, width, height)
     return box
