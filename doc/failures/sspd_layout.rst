@@ -1,0 +1,107 @@
+.. ----------------------------------------------------------------------------
+.. sspd_layout.rst   drawing failures of the sspd layout
+.. ----------------------------------------------------------------------------
+
+=============================
+sspd layout drawing failures
+=============================
+
+The sspd is drawn by layout/sspd.tcl (``make layout``) on Magic's IHP device
+generators and the kit's standard cells. Each entry names the check that
+showed the failure, its cause and the change that was made. The checks are
+``signoff run signoff/sspd.toml --only drc,lvs,pex`` (the kit's KLayout deck,
+Magic extraction with netgen, capacitance only) and ``signoff extract
+signoff/sspd.toml``. Every capacitance below comes from that extracted layout.
+
+1. Gate contacts of 0.13 um fingers closer than the Metal1 space
+================================================================
+
+The generator draws a 0.43 um Metal1 pad on every gate, and at the 0.51 um
+finger pitch of a 0.13 um device two pads stand 0.08 um apart (M1.b). Runs of
+fingers on one net are now joined by a Metal1 bar of the pad height. The
+sampler dummy, the steering switches of both pumps and the window switches,
+whose neighbouring fingers had different gates, are drawn as separate devices.
+
+2. Substrate tie too close to the gate without the lower contact
+================================================================
+
+With the lower gate contact left off (``botc 0``), the generator moves the
+guard ring up to 0.22 um from the gate, and pSD.i and pSD.j failed on every
+transistor. Both gate contacts are drawn. The lower pads carry no wire, so
+their Metal2 is lengthened downwards to the minimum area (M2.d) on devices
+shorter than 0.6 um.
+
+3. Metal2 and Metal3 below the minimum area at via stacks
+=========================================================
+
+A stack of 0.29 um vias leaves islands of 0.08 um2 in the middle metals, and
+drain and source strips of fingers narrower than 0.86 um hold too little
+Metal2 (M2.d, M3.d). Every stack now gets a 0.29 by 0.52 um patch in Metal2
+and Metal3. A short strip gets a 0.2 um Metal2 arm along the middle of the
+finger, across the gate and clear of the gate pads. The 0.6 um fingers of the
+pump B NMOS mirror, at 0.3 um length, cannot hold such an arm, so that mirror
+is drawn with one 1.2 um finger a transistor, the two of a pair sharing the
+source, instead of in common centroid.
+
+4. Off-grid wires from the centre of point labels
+=================================================
+
+The generator's port labels are 5 nm boxes, and their centres fall between
+grid points. Stubs drawn on them gave slivers (M2.a, M4.a, M3.c1). Pins are
+now taken at the lower left corner of the label, and every via centre is
+snapped to the 5 nm grid.
+
+5. NWell notch between the two logic groups
+===========================================
+
+The logic row was split at the centre line with a 1 um gap, and the wells of
+the two groups, which overhang the cells by 0.24 um, stood 0.52 um apart
+(NW.b). The two groups now abut at the centre line.
+
+6. Pin vias of the nor3 cell and the resistor tie
+=================================================
+
+The via on pin B of sg13g2_nor3_1 came 0.165 um from its output (M1.b) and
+its Metal2 0.19 um from the via on pin C (M2.b). The vias were moved to
+x = 1.45 um and 1.95 um. The via that ties the guard ring of a poly resistor
+stood 0.08 um from the resistor's end contact (M1.b) and was moved to the ring
+corner.
+
+7. TopMetal2 narrower than 2 um at the tank vias
+================================================
+
+The tankn bar ended at the centre of its TopVia2, whose own 1.9 um of
+TopMetal2 overhung the bar (TM2.a). The bar now runs 1 um past each via.
+
+8. Metal3 notch between two vias on a narrow track
+==================================================
+
+With 0.2 um tracks, two vias of one net 0.41 um apart on the same track left
+a 0.12 um notch between their 0.29 um pads (M3.b). Tracks and spines are now
+as wide as a via pad, 0.29 um, on a 0.5 um pitch.
+
+9. Tank load unequal between the samplers
+=========================================
+
+In the first layout that passed DRC and LVS, the tank nets ran on Metal3
+tracks in the common channel, with each net on its own track. The tracks of
+samplers A and B lay at different heights, so tankp coupled 1.28 fF to xap
+and 0.71 fF to xbp, and the hold nodes carried 34.3 fF (hold_ap), 30.2 fF
+(hold_an), 28.5 fF (hold_bp) and 33.9 fF (hold_bn) of wiring. hold_ap also
+coupled 5.7 fF to mirror_a on the neighbouring track. The following changes
+were made:
+
+- tankp is drawn in TopMetal1 between the two inner coupling caps and tankn
+  in TopMetal2 between the two outer ones, as mirror images.
+- the nets of samplers and pumps A and B share one track row, so their wiring
+  is mirrored, and the hold and sampling rows lie between vss tracks with
+  an empty row beside each.
+- the transistor rows hang from their top edge, so the gate stubs of the two
+  input pairs are equally long although the pairs differ in width.
+- the large caps moved to a row of their own, so no hold cap sits beside a
+  cap of another net.
+
+The sampling nodes now match to 1 aF, and the hold nodes differ by 0.31 fF
+(p side) and 0.34 fF (n side). The difference is set by the input pairs of
+pumps A and B (16.2 um and 12 um), whose fingers carry fringe capacitance in
+proportion to their width.
