@@ -10,54 +10,63 @@ file mkdir $outdir
 # Sizes: total width, length and fingers of one transistor
 # ==============================================================================
 # Members of one drawn device share a finger width, so pairs change together.
+# Input pairs and dump buffer pairs are drawn ABBA and need two fingers each.
 
-array set size {
-    bias_n          {0.5    1.0   1}
-    bias_p          {1.0    1.0   1}
-    switch          {12.0   0.13  4}
-    dummy           {6.0    0.13  2}
-    pump_a_tail     {21.6   1.0   4}
-    pump_a_enable   {21.6   0.13  4}
-    pump_a_in       {16.2   0.35  2}
-    pump_a_mirror_n {6.48   0.3   2}
-    pump_a_mirror_p {12.96  0.3   2}
-    pump_a_steer_n  {2.0    0.13  1}
-    pump_a_steer_p  {4.0    0.13  1}
-    pump_b_tail     {4.0    1.0   2}
-    pump_b_enable   {4.0    0.13  2}
-    pump_b_in       {12.0   0.35  2}
-    pump_b_mirror_n {1.2    0.3   1}
-    pump_b_mirror_p {2.4    0.3   2}
-    pump_b_steer_n  {1.0    0.13  1}
-    pump_b_steer_p  {2.0    0.13  1}
-    dump_in_n       {6.0    0.5   2}
-    dump_load_p     {1.0    0.5   1}
-    dump_tail_n     {0.5    1.0   1}
-    dump_in_p       {12.0   0.5   2}
-    dump_load_n     {0.5    0.5   1}
-    dump_tail_p     {1.0    1.0   1}
-    ramp_p          {1.0    0.13  1}
-    ramp_n          {2.0    0.13  1}
-    ramp_starve     {2.0    0.5   1}
-    window_source   {1.0    1.0   1}
-    window_steer_p  {4.0    0.13  1}
-    window_steer_n  {2.0    0.13  1}
-    window_dump     {4.0    0.5   1}
-    window_drain    {0.5    1.0   1}
-}
+set size(bias_n)              {0.5    1.0   1}   ;# MNB MNM
+set size(bias_p)              {1.0    1.0   1}   ;# MPB
+set size(switch_a)            {12.0   0.13  4}   ;# MSAP MSAN
+set size(dummy_a)             {6.0    0.13  2}   ;# MDAP MDAN
+set size(switch_b)            {12.0   0.13  4}   ;# MSBP MSBN
+set size(dummy_b)             {6.0    0.13  2}   ;# MDBP MDBN
+set size(pump_a_tail)         {21.6   1.0   4}   ;# MPTA
+set size(pump_a_enable)       {21.6   0.13  4}   ;# MPEA
+set size(pump_a_in)           {16.2   0.35  2}   ;# MP1A MP2A
+set size(pump_a_mirror_n)     {6.48   0.3   2}   ;# MN1A MN2A MN3A MN4A
+set size(pump_a_mirror_p)     {12.96  0.3   2}   ;# MP3A MP4A
+set size(pump_a_steer_n)      {2.0    0.13  1}   ;# MTOA MTDA
+set size(pump_a_steer_p)      {4.0    0.13  1}   ;# MTOPA MTDPA
+set size(pump_a_dump_in_n)    {6.0    0.5   2}   ;# MB1A MB2A
+set size(pump_a_dump_load_p)  {1.0    0.5   1}   ;# MB3A MB4A
+set size(pump_a_dump_tail_n)  {0.5    1.0   1}   ;# MB5A
+set size(pump_a_dump_in_p)    {12.0   0.5   2}   ;# MB6A MB7A
+set size(pump_a_dump_load_n)  {0.5    0.5   1}   ;# MB8A MB9A
+set size(pump_a_dump_tail_p)  {1.0    1.0   1}   ;# MB10A
+set size(pump_b_tail)         {4.0    1.0   2}   ;# MPTB
+set size(pump_b_enable)       {4.0    0.13  2}   ;# MPEB
+set size(pump_b_in)           {12.0   0.35  2}   ;# MP1B MP2B
+set size(pump_b_mirror_n)     {1.2    0.3   1}   ;# MN1B MN2B MN3B MN4B
+set size(pump_b_mirror_p)     {2.4    0.3   2}   ;# MP3B MP4B
+set size(pump_b_steer_n)      {1.0    0.13  1}   ;# MTOB MTDB
+set size(pump_b_steer_p)      {2.0    0.13  1}   ;# MTOPB MTDPB
+set size(pump_b_dump_in_n)    {6.0    0.5   2}   ;# MB1B MB2B
+set size(pump_b_dump_load_p)  {1.0    0.5   1}   ;# MB3B MB4B
+set size(pump_b_dump_tail_n)  {0.5    1.0   1}   ;# MB5B
+set size(pump_b_dump_in_p)    {12.0   0.5   2}   ;# MB6B MB7B
+set size(pump_b_dump_load_n)  {0.5    0.5   1}   ;# MB8B MB9B
+set size(pump_b_dump_tail_p)  {1.0    1.0   1}   ;# MB10B
+set size(ramp_p)              {1.0    0.13  1}   ;# MRP
+set size(ramp_n)              {2.0    0.13  1}   ;# MRN
+set size(ramp_starve)         {2.0    0.5   1}   ;# MRS
+set size(window_source)       {1.0    1.0   1}   ;# MWU, four of them
+set size(window_steer_p)      {4.0    0.13  1}   ;# MWS1 MWS3
+set size(window_steer_n)      {2.0    0.13  1}   ;# MWS2 MWS4
+set size(window_dump)         {4.0    0.5   1}   ;# MWK
+set size(window_drain)        {0.5    1.0   1}   ;# MWD
 
 # resistors: width, length; capacitors: side
-array set size {
-    r_bias          {0.5    5.5}
-    r_vcm_top       {0.5    40.6}
-    r_vcm_bottom    {0.5    13.5}
-    c_couple        5.5
-    c_hold          6.3
-    c_vcm           25.0
-    c_dump          36.5
-    c_ramp          5.5
-    c_window        25.8
-}
+set size(r_bias_a)            {0.5    5.5}       ;# RBAP RBAN
+set size(r_bias_b)            {0.5    5.5}       ;# RBBP RBBN
+set size(r_vcm_top)           {0.5    40.6}      ;# RVT
+set size(r_vcm_bottom)        {0.5    13.5}      ;# RVB
+set size(c_couple_a)          5.5                ;# CCAP CCAN
+set size(c_couple_b)          5.5                ;# CCBP CCBN
+set size(c_hold_a)            6.3                ;# CHAP CHAN
+set size(c_hold_b)            6.3                ;# CHBP CHBN
+set size(c_vcm)               25.0               ;# CVCM
+set size(c_dump_a)            36.5               ;# CDA
+set size(c_dump_b)            36.5               ;# CDB
+set size(c_ramp)              5.5                ;# CR
+set size(c_window)            25.8               ;# CW
 
 # ==============================================================================
 # Drawing rules used by the wiring
@@ -101,16 +110,28 @@ mos bias_n   nmos bias_n 1 {pbias vss ib_sspd vss ib_sspd vss ib_sspd vss ib_ssp
 mos bias_p   pmos bias_p 3 {pbias vdda pbias} {pbias pbias}
 
 # samplers: switch MS between dummy MD fingers, bias resistor RB, caps CC and CH
+proc alternate {first second fingers} {
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} { lappend strips [expr {$k % 2 ? $second : $first}] }
+    return $strips
+}
+
 foreach {tag phase other} {ap refb ref an refb ref bp ref refb bn ref refb} {
-    mos sw_$tag  nmos switch 4 [list x$tag hold_$tag x$tag hold_$tag x$tag] [lrepeat 4 $phase]
-    mos dm_$tag  nmos dummy 4 [list hold_$tag hold_$tag hold_$tag] [list $other $other]
-    res rb_$tag  rppd r_bias 4 vcm x$tag
-    cap cc_$tag  c_couple 4 [expr {[string index $tag 1] eq "p" ? "tankp" : "tankn"}] x$tag
-    cap ch_$tag  c_hold 4 hold_$tag vss
+    set s [string index $tag 0]
+    set fingers [lindex $size(switch_$s) 2]
+    mos sw_$tag  nmos switch_$s 4 [alternate x$tag hold_$tag $fingers] [lrepeat $fingers $phase]
+    set fingers [lindex $size(dummy_$s) 2]
+    mos dm_$tag  nmos dummy_$s 4 [lrepeat [expr {$fingers + 1}] hold_$tag] [lrepeat $fingers $other]
+    res rb_$tag  rppd r_bias_$s 4 vcm x$tag
+    cap cc_$tag  c_couple_$s 4 [expr {[string index $tag 1] eq "p" ? "tankp" : "tankn"}] x$tag
+    cap ch_$tag  c_hold_$s 4 hold_$tag vss
 }
 
 # pumps: input pair and mirrors common-centroid, steering switches, dump buffer
 foreach p {a b} P {A B} out {vcp vdll} {
+    foreach key {in dump_in_n dump_in_p} {
+        if {[lindex $size(pump_${p}_$key) 2] != 2} { error "pump_${p}_$key is drawn ABBA and needs two fingers" }
+    }
     # the transistor that the p-side hold drives sits inside, in both pumps
     if {$p eq "a"} {
         mos pair_a pmos pump_a_in 3 {load_a1 tail_a load_a2 tail_a load_a1} {hold_an hold_ap hold_ap hold_an}
@@ -128,21 +149,21 @@ foreach p {a b} P {A B} out {vcp vdll} {
     }
     mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \
         [lrepeat 4 mirror_$p]
-    mos tail_$p      pmos pump_${p}_tail 3 [lrange [list vdda tail_${p}_sw vdda tail_${p}_sw vdda] \
-        0 [lindex $size(pump_${p}_tail) 2]] [lrepeat [lindex $size(pump_${p}_tail) 2] pbias]
-    mos enable_$p    pmos pump_${p}_enable 3 [lrange [list tail_$p tail_${p}_sw tail_$p tail_${p}_sw tail_$p] \
-        0 [lindex $size(pump_${p}_enable) 2]] [lrepeat [lindex $size(pump_${p}_enable) 2] en_${p}_n]
+    set fingers [lindex $size(pump_${p}_tail) 2]
+    mos tail_$p      pmos pump_${p}_tail 3 [alternate vdda tail_${p}_sw $fingers] [lrepeat $fingers pbias]
+    set fingers [lindex $size(pump_${p}_enable) 2]
+    mos enable_$p    pmos pump_${p}_enable 3 [alternate tail_$p tail_${p}_sw $fingers] [lrepeat $fingers en_${p}_n]
     mos out_n_$p     nmos pump_${p}_steer_n 1 [list $out pump_$p] [list pulse_$p]
     mos dump_n_$p    nmos pump_${p}_steer_n 1 [list pump_$p dump_$p] [list pulse_${p}_n]
     mos out_p_$p     pmos pump_${p}_steer_p 3 [list $out pump_$p] [list pulse_${p}_n]
     mos dump_p_$p    pmos pump_${p}_steer_p 3 [list pump_$p dump_$p] [list pulse_$p]
-    mos dump_in_n_$p nmos dump_in_n 1 [list bn_$P bnt_$P dump_$p bnt_$P bn_$P] [list $out dump_$p dump_$p $out]
-    mos dump_ld_p_$p pmos dump_load_p 3 [list bn_$P vdda dump_$p] [list bn_$P bn_$P]
-    mos dump_tl_n_$p nmos dump_tail_n 1 [list bnt_$P vss] [list ib_sspd]
-    mos dump_in_p_$p pmos dump_in_p 3 [list bp_$P bpt_$P dump_$p bpt_$P bp_$P] [list $out dump_$p dump_$p $out]
-    mos dump_ld_n_$p nmos dump_load_n 1 [list bp_$P vss dump_$p] [list bp_$P bp_$P]
-    mos dump_tl_p_$p pmos dump_tail_p 3 [list bpt_$P vdda] [list pbias]
-    cap cd_$p c_dump 5 dump_$p vss
+    mos dump_in_n_$p nmos pump_${p}_dump_in_n 1 [list bn_$P bnt_$P dump_$p bnt_$P bn_$P] [list $out dump_$p dump_$p $out]
+    mos dump_ld_p_$p pmos pump_${p}_dump_load_p 3 [list bn_$P vdda dump_$p] [list bn_$P bn_$P]
+    mos dump_tl_n_$p nmos pump_${p}_dump_tail_n 1 [list bnt_$P vss] [list ib_sspd]
+    mos dump_in_p_$p pmos pump_${p}_dump_in_p 3 [list bp_$P bpt_$P dump_$p bpt_$P bp_$P] [list $out dump_$p dump_$p $out]
+    mos dump_ld_n_$p nmos pump_${p}_dump_load_n 1 [list bp_$P vss dump_$p] [list bp_$P bp_$P]
+    mos dump_tl_p_$p pmos pump_${p}_dump_tail_p 3 [list bpt_$P vdda] [list pbias]
+    cap cd_$p c_dump_$p 5 dump_$p vss
 }
 
 # vcm divider
