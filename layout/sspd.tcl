@@ -256,7 +256,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via {layers x y {side 0.29}} {
+proc via {layers x y {side ""}} {
+    if {$side eq ""} { set side $::via_side }
     set x [expr {round($x * 200.0) / 200.0}]
     set y [expr {round($y * 200.0) / 200.0}]
     set half [expr {$side / 2.0}]
@@ -327,7 +328,6 @@ proc generate {library params} {
 
 drc off
 gds readonly true
-gds flatglob *
 gds read $pdk/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 set markers {}
@@ -346,10 +346,11 @@ foreach name $devices {
             set params [list w $width l $length m 1 bar 0 guard 1]
             lassign [generate $type $params] cell bbox ports
             set half [expr {$length / 2.0 + 0.61}]
-            set rects [list [list 111 0 -0.43 -$half 0.43 $half]]
-            if {$type eq "rhigh"} { lappend rects [list 7 0 -0.43 -$half 0.43 $half] }
-            dict set markers mark_${type}_[string map {. p} $length] $rects
-            set marker($name) mark_${type}_[string map {. p} $length]
+            set across [expr {$width / 2.0 + 0.18}]
+            set rects [list [list 111 0 -$across -$half $across $half]]
+            if {$type eq "rhigh"} { lappend rects [list 7 0 -$across -$half $across $half] }
+            set marker($name) [string map {. p} mark_${type}_${width}_$length]
+            dict set markers $marker($name) $rects
         }
         cap {
             set side $size($key)
@@ -370,7 +371,7 @@ gds read $outdir/sspd_markers.gds
 # ==============================================================================
 # Placement in x and pins of every device
 # ==============================================================================
-# A pin is {net x y direction from}: direction u climbs in Metal2 to the channel
+# A pin is {row net x y direction from}: direction u climbs in Metal2 to the channel
 # above the row, d drops in Metal4 to the channel below; from is the layer that
 # the device already has at the pin.
 
