@@ -554,19 +554,32 @@ proc apart {channel a b} {
     return [expr {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1}]
 }
 
-# rows of one channel, twins together where their extents are apart
+# rows of one channel in the order the nets appear: a net takes the first row
+# whose tracks all stand clear of it, and its twin goes with it
 proc auto_rows {channel names} {
     set rows {}
     set done {}
     foreach net $names {
         if {$net in $done} continue
-        lappend done $net
+        set group [list $net]
         if {[info exists ::twin($net)] && $::twin($net) in $names && $::twin($net) ni $done
                 && [apart $channel $net $::twin($net)]} {
-            lappend done $::twin($net)
-            lappend rows [list $net $::twin($net)]
+            lappend group $::twin($net)
+        }
+        lappend done {*}$group
+        set index 0
+        foreach row $rows {
+            set clear 1
+            foreach member $row {
+                foreach other $group { if {![apart $channel $member $other]} { set clear 0 } }
+            }
+            if {$clear} break
+            incr index
+        }
+        if {$index < [llength $rows]} {
+            lset rows $index [concat [lindex $rows $index] $group]
         } else {
-            lappend rows [list $net]
+            lappend rows $group
         }
     }
     return $rows
