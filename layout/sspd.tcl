@@ -528,24 +528,72 @@ foreach pin $pins {
     dict lappend net_xs $net $x
 }
 
-# spine side of every net in several channels
+# Metal4 spines: a net in several channels climbs at the free column nearest
+# the middle of its pins. Level 2c is channel c and level 2r - 1 is row r; a
+# Metal4 stub blocks its column in its row and in the channel below, and a
+# spine in every level it crosses. No spine crosses the samplers' row or the
+# channel below it, where it would load one sampler's nodes and not the other's.
+set walls(6) [list [list [expr {$row_end(4,left) - 0.5}] [expr {$row_end(4,right) + 0.5}]]]
+set walls(7) $walls(6)
+foreach pin $pins {
+    lassign $pin row net x y dir
+    if {$dir eq "d"} {
+        lappend blocked([expr {2 * $row - 1}]) $x
+        lappend blocked([expr {2 * $row - 2}]) $x
+    }
+}
+
+proc free_column {from to centre} {
+    set spans {}
+    for {set level $from} {$level <= $to} {incr level} {
+        if {![info exists ::blocked($level)]} continue
+        foreach x $::blocked($level) { lappend spans [list [expr {$x - 0.5}] [expr {$x + 0.5}]] }
+    }
+    for {set level $from} {$level <= $to} {incr level} {
+        if {[info exists ::walls($level)]} { lappend spans {*}$::walls($level) }
+    }
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span lo hi
+        if {[llength $merged] && $lo <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max($hi, [lindex $merged end 1])}]
+        } else {
+            lappend merged $span
+        }
+    }
+    set candidates [list $centre]
+    foreach span $merged {
+        lappend candidates [expr {[lindex $span 0] - 0.01}] [expr {[lindex $span 1] + 0.01}]
+    }
+    set best {}
+    foreach x $candidates {
+        set x [expr {round($x * 200.0) / 200.0}]
+        set free 1
+        foreach span $merged {
+            if {$x >= [lindex $span 0] && $x <= [lindex $span 1]} { set free 0; break }
+        }
+        if {$free && ($best eq "" || abs($x - $centre) < abs($best - $centre))} { set best $x }
+    }
+    return $best
+}
+
 dict for {net channels} $net_channels {
     set channels [lsort -unique -integer $channels]
     dict set net_channels $net $channels
     if {[llength $channels] > 1} {
-        set xs [dict get $net_xs $net]
-        set spine_side($net) [expr {[tcl::mathop::+ {*}$xs] < 0 ? "left" : "right"}]
+        set xs [lsort -real [dict get $net_xs $net]]
+        set centre [lindex $xs [expr {[llength $xs] / 2}]]
+        set from [expr {2 * [lindex $channels 0]}]
+        set to [expr {2 * [lindex $channels end]}]
+        set spine_x($net) [free_column $from $to $centre]
+        for {set level $from} {$level <= $to} {incr level} { lappend blocked($level) $spine_x($net) }
     }
 }
 
 proc extent {channel net} {
     set xs $::span($channel,$net)
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    if {[info exists ::spine_side($net)]} {
-        if {$::spine_side($net) eq "left"} { set x1 -1e9 } else { set x2 1e9 }
-    }
-    return [list $x1 $x2]
+    if {[info exists ::spine_x($net)]} { lappend xs $::spine_x($net) }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
 proc apart {channel a b} {
@@ -724,16 +772,10 @@ foreach pin $pins {
 set xs [concat {*}[dict values $net_xs]]
 set x_min [tcl::mathfunc::min {*}$xs]
 set x_max [tcl::mathfunc::max {*}$xs]
-set spine_next(left)  [expr {min(0, $x_min) - $spine_gap}]
-set spine_next(right) [expr {$x_max + $spine_gap}]
 set half [expr {$track_width / 2.0}]
 dict for {net channels} $net_channels {
     set spine {}
-    if {[info exists spine_side($net)]} {
-        set spine $spine_next($spine_side($net))
-        set step [expr {$spine_side($net) eq "left" ? -$track_pitch : $track_pitch}]
-        set spine_next($spine_side($net)) [expr {$spine + $step}]
-    }
+    if {[info exists spine_x($net)]} { set spine $spine_x($net) }
     set ys {}
     foreach channel $channels {
         set xs $span($channel,$net)
@@ -791,7 +833,7 @@ foreach net {tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss}
 }
 
 foreach channel $channel_list { puts "channel $channel: $channel_rows($channel)" }
-foreach net [lsort [array names spine_side]] { puts "spine $net $spine_side($net)" }
+foreach net [lsort [array names spine_x]] { puts "spine $net $spine_x($net)" }
 select top cell
 puts "sspd: [box values]"
 gds write $outdir/sspd.gds
