@@ -168,7 +168,7 @@ foreach p {a b} P {A B} out {vcp vdll} {
 
 # vcm divider
 res rvt  rhigh r_vcm_top 5 vdda vcm
-res rvb  rhigh r_vcm_bottom 5 vcm vss
+res rvb  rhigh r_vcm_bottom 5 vss vcm
 cap cvcm c_vcm 5 vcm vss
 
 # window ramp
