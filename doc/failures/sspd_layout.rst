@@ -102,6 +102,28 @@ were made:
   cap of another net.
 
 The sampling nodes now match to 1 aF, and the hold nodes differ by 0.31 fF
-(p side) and 0.34 fF (n side). The difference is set by the input pairs of
+(p side) and 0.35 fF (n side). The difference is set by the input pairs of
 pumps A and B (16.2 um and 12 um), whose fingers carry fringe capacitance in
 proportion to their width.
+
+10. Long wires to spines at the sides
+=====================================
+
+In the first layouts every net that reached more than one channel climbed on
+a Metal4 spine at the left or right edge of the block, so its tracks ran out
+to the edge in every channel. The extraction gave 2.12 pF of wiring, and the
+mirror and load nodes of the pumps carried about 100 fF each. A net now climbs
+at the free column nearest the median of its pins, clear of every Metal4 stub
+and spine in the rows and channels that it crosses. The wiring fell to
+1.09 pF and the area from 19,600 um2 to 16,000 um2.
+
+11. Spines across the samplers
+==============================
+
+With the spines moved inward, some of them crossed the sampler row and the
+channel below it on one side only. The sampling nodes then differed by
+0.36 fF (p side) and 0.69 fF (n side), through couplings such as xan to ramp
+(0.77 fF) and xbp to vdda (0.75 fF) that had no twin. Spines are now kept out
+of the sampler row and the channel below it over the whole width of the row.
+The sampling nodes match to 1 aF again, and the wiring is 1.47 pF.
+
