@@ -62,7 +62,8 @@ def render(gds, png, cell=None, width=1600):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: layout_plot.py LAYOUT.gds OUT.png [CELL]")
-    bbox = render(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else None)
+    args = sys.argv[1:] or ["build/layout/sspd.gds", "doc/plots/sspd_layout.png", "sspd"]
+    if len(args) < 2:
+        raise SystemExit("usage: layout_plot.py [LAYOUT.gds OUT.png [CELL]]")
+    bbox = render(args[0], args[1], args[2] if len(args) > 2 else None)
     print(f"{bbox.width():.2f} x {bbox.height():.2f} um = {bbox.width() * bbox.height():.0f} um2")
