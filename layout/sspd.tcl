@@ -532,9 +532,17 @@ foreach pin $pins {
 # the middle of its pins. Level 2c is channel c and level 2r - 1 is row r; a
 # Metal4 stub blocks its column in its row and in the channel below, and a
 # spine in every level it crosses. No spine crosses the samplers' row or the
-# channel below it, where it would load one sampler's nodes and not the other's.
-set walls(6) [list [list [expr {$row_end(4,left) - 0.5}] [expr {$row_end(4,right) + 0.5}]]]
-set walls(7) $walls(6)
+# hold and sampling tracks, where it would load one sampler's nodes and not the
+# other's; one that ends low in channel 3 keeps off the input pairs instead.
+set sampler_wall [list [expr {$row_end(4,left) - 0.5}] [expr {$row_end(4,right) + 0.5}]]
+set pair_wall {}
+foreach name {pair_a pair_b} {
+    lassign [dict get $place $name] row origin flip lift
+    lassign [lindex $info($name) 1] x1 y1 x2 y2
+    lappend pair_wall {*}[expr {$flip ? [list [expr {$origin - $x2}] [expr {$origin - $x1}]] \
+        : [list [expr {$origin + $x1}] [expr {$origin + $x2}]]}]
+}
+set pair_wall [list [expr {[tcl::mathfunc::min {*}$pair_wall] - 1.0}] [expr {[tcl::mathfunc::max {*}$pair_wall] + 1.0}]]
 foreach pin $pins {
     lassign $pin row net x y dir
     if {$dir eq "d"} {
@@ -543,14 +551,14 @@ foreach pin $pins {
     }
 }
 
-proc free_column {from to centre} {
+proc free_column {from to centre walls} {
     set spans {}
     for {set level $from} {$level <= $to} {incr level} {
         if {![info exists ::blocked($level)]} continue
         foreach x $::blocked($level) { lappend spans [list [expr {$x - 0.5}] [expr {$x + 0.5}]] }
     }
-    for {set level $from} {$level <= $to} {incr level} {
-        if {[info exists ::walls($level)]} { lappend spans {*}$::walls($level) }
+    dict for {level wall} $walls {
+        if {$level >= $from && $level <= $to} { lappend spans $wall }
     }
     set merged {}
     foreach span [lsort -real -index 0 $spans] {
@@ -585,7 +593,11 @@ dict for {net channels} $net_channels {
         set centre [lindex $xs [expr {[llength $xs] / 2}]]
         set from [expr {2 * [lindex $channels 0]}]
         set to [expr {2 * [lindex $channels end]}]
-        set spine_x($net) [free_column $from $to $centre]
+        set walls [dict create 6 $sampler_wall 7 $sampler_wall]
+        if {$to == 6 && "d" ni $dirs(3,$net) && $net ni [concat {*}$channel_order(3)]} {
+            set walls [dict create 5 $pair_wall 6 $pair_wall]
+        }
+        set spine_x($net) [free_column $from $to $centre $walls]
         for {set level $from} {$level <= $to} {incr level} { lappend blocked($level) $spine_x($net) }
     }
 }

@@ -125,5 +125,7 @@ channel below it on one side only. The sampling nodes then differed by
 0.36 fF (p side) and 0.69 fF (n side), through couplings such as xan to ramp
 (0.77 fF) and xbp to vdda (0.75 fF) that had no twin. Spines are now kept out
 of the sampler row and the channel below it over the whole width of the row.
-The sampling nodes match to 1 aF again, and the wiring is 1.47 pF.
+A spine that ends on a pump gate track at the foot of that channel, below the
+hold tracks, only keeps off the two input pairs. The sampling nodes match to
+1 aF again, the wiring is 1.16 pF and the area 15,900 um2.
 
