@@ -78,7 +78,6 @@ set track_width  0.29
 set track_pitch  0.5
 set channel_edge 0.8
 set device_gap   1.0
-set spine_gap    2.0
 
 # ==============================================================================
 # Devices
@@ -212,16 +211,25 @@ array set cell_width {
     sg13g2_inv_1 1.44  sg13g2_and2_1 2.4  sg13g2_buf_1 1.92
     sg13g2_nand2_1 1.92  sg13g2_nor3_1 2.4  sg13g2_dlygate4sd3_1 4.32
 }
+
+# nor3 pin B drops, because its via has no room beside the output's
 array set cell_pin {
-    sg13g2_inv_1,A   {0.47  1.685 u}   sg13g2_inv_1,Y   {0.97  2.5   u}
-    sg13g2_and2_1,A  {0.44  0.68  u}   sg13g2_and2_1,B  {0.975 1.65  u}
-    sg13g2_and2_1,X  {2.025 2.6   u}
-    sg13g2_buf_1,A   {0.48  2.095 u}   sg13g2_buf_1,X   {1.45  2.6   u}
-    sg13g2_nand2_1,A {1.435 1.685 u}   sg13g2_nand2_1,B {0.475 1.685 u}
-    sg13g2_nand2_1,Y {0.96  2.5   u}
-    sg13g2_nor3_1,A  {0.48  1.68  u}   sg13g2_nor3_1,B  {1.45  1.68  d}
-    sg13g2_nor3_1,C  {1.95  1.68  u}   sg13g2_nor3_1,Y  {1.09  2.52  u}
-    sg13g2_dlygate4sd3_1,A {0.6 1.745 u}  sg13g2_dlygate4sd3_1,X {3.84 2.6 u}
+    sg13g2_inv_1,A          {0.47   1.685  u}
+    sg13g2_inv_1,Y          {0.97   2.5    u}
+    sg13g2_and2_1,A         {0.44   0.68   u}
+    sg13g2_and2_1,B         {0.975  1.65   u}
+    sg13g2_and2_1,X         {2.025  2.6    u}
+    sg13g2_buf_1,A          {0.48   2.095  u}
+    sg13g2_buf_1,X          {1.45   2.6    u}
+    sg13g2_nand2_1,A        {1.435  1.685  u}
+    sg13g2_nand2_1,B        {0.475  1.685  u}
+    sg13g2_nand2_1,Y        {0.96   2.5    u}
+    sg13g2_nor3_1,A         {0.48   1.68   u}
+    sg13g2_nor3_1,B         {1.45   1.68   d}
+    sg13g2_nor3_1,C         {1.95   1.68   u}
+    sg13g2_nor3_1,Y         {1.09   2.52   u}
+    sg13g2_dlygate4sd3_1,A  {0.6    1.745  u}
+    sg13g2_dlygate4sd3_1,X  {3.84   2.6    u}
 }
 
 # ==============================================================================
@@ -718,6 +726,7 @@ foreach name $devices {
     if {[info exists marker($name)]} {
         getcell $marker($name) child 0 0 parent [um $origin] [um $y]
     }
+    # top plate down in TopMetal1 to a Metal5 island under the cap's edge
     if {[lindex $device($name) 0] eq "cap" && [lindex $device($name) 4] ni {tankp tankn}} {
         set half [expr {$size([lindex $device($name) 2]) / 2.0 + 0.6}]
         set island [expr {$y - $half - 1.1}]
@@ -780,7 +789,7 @@ foreach pin $pins {
     }
 }
 
-# tracks, and Metal4 spines at the side for nets in several channels
+# tracks, and the Metal4 spine of every net in several channels
 set xs [concat {*}[dict values $net_xs]]
 set x_min [tcl::mathfunc::min {*}$xs]
 set x_max [tcl::mathfunc::max {*}$xs]
