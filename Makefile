@@ -56,8 +56,8 @@ layout: build/layout/sspd.gds
 build/layout/sspd.gds: layout/sspd.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl > build/layout/magic.log 2>&1 \
-	    || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q '^sspd: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	    || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+	@grep -q '^sspd: ' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
 # ==============================================================================
 # Tests and sign-off
