@@ -512,9 +512,11 @@ foreach side {left right} sign {-1 1} {
 # Channel k lies above row k and takes the u pins of row k and the d pins of
 # row k+1. A net has one track in each channel it reaches, and a Metal4 spine
 # at the side of its pins when it reaches several. Twins of samplers and pumps
-# A and B share a track row, so their wiring is a mirror image; channel 3
-# holds the hold and sampling nodes between Metal3 tracks of vss, with an
-# empty row beside each to halve their coupling.
+# A and B share a track row, so their wiring is a mirror image. In channel 3
+# the sampling nodes and, nearest the samplers, the hold nodes lie on either
+# side of a vss track, with an empty row beside each. The hold stubs then stay
+# short beside the sampling stubs, which limits the feedthrough of an open
+# switch.
 
 set twins {
     xap xbp  xan xbn  hold_ap hold_bp  hold_an hold_bn  load_a2 load_b1  load_a1 load_b2
@@ -523,7 +525,7 @@ set twins {
     bp_A bp_B  bpt_A bpt_B
 }
 foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
-set channel_order(3) {below vss* {} {hold_ap hold_bp} {} {hold_an hold_bn} {} {xap xbp} {} {xan xbn} {} vss above}
+set channel_order(3) {below vss* {} {xap xbp} {} {xan xbn} {} vss {} {hold_ap hold_bp} {} {hold_an hold_bn} above}
 
 foreach pin $pins {
     lassign $pin row net x y dir

@@ -129,3 +129,15 @@ A spine that ends on a pump gate track at the foot of that channel, below the
 hold tracks, only keeps off the two input pairs. The sampling nodes match to
 1 aF again, the wiring is 1.16 pF and the area 15,900 um2.
 
+12. Feedthrough from the sampling node to the hold node
+=======================================================
+
+With the hold tracks below the sampling tracks in channel 3, the Metal4 stubs
+of the two nodes ran side by side from the switch down to the hold tracks,
+and xap coupled 7.97 fF to hold_ap and 1.63 fF to hold_an, against a hold
+cap of about 60 fF. The hold tracks now lie nearest the samplers, above a vss
+track and the sampling tracks. The couplings fell to 7.33 fF and 0.25 fF. Of
+the rest, about 3.3 fF lies between the drain and source strips of the
+switch itself (0.83 fF for each pair of 3 um strips, by Magic extraction of
+the switch alone).
+
