@@ -347,6 +347,8 @@ foreach name $devices {
             set nf [llength [lindex $device($name) 5]]
             set finger [expr {$width / $fingers}]
             set params [list w $finger l $length nf $nf m 1 guard 1 topc 1 botc 1]
+            # shorter Metal2 on the sampling switch strips, for less feedthrough
+            if {[string match switch_* $key]} { lappend params viasrc 40 viadrn 40 }
             lassign [generate sg13_lv_$type $params] cell bbox ports
         }
         res {

@@ -136,8 +136,10 @@ With the hold tracks below the sampling tracks in channel 3, the Metal4 stubs
 of the two nodes ran side by side from the switch down to the hold tracks,
 and xap coupled 7.97 fF to hold_ap and 1.63 fF to hold_an, against a hold
 cap of about 60 fF. The hold tracks now lie nearest the samplers, above a vss
-track and the sampling tracks. The couplings fell to 7.33 fF and 0.25 fF. Of
-the rest, about 3.3 fF lies between the drain and source strips of the
-switch itself (0.83 fF for each pair of 3 um strips, by Magic extraction of
-the switch alone).
+track and the sampling tracks, which brought the couplings to 7.33 fF and
+0.25 fF. The drain and source strips of the switch itself coupled 0.83 fF for
+each pair of 3 um strips (Magic extraction of the switch alone), because the
+generator covers each strip with Metal2 over its whole length. The switch is
+now drawn with vias on 40% of each strip, which gives 0.59 fF a pair, and
+xap couples 6.36 fF to hold_ap.
 
