@@ -816,14 +816,14 @@ dict for {net channels} $net_channels {
     }
     if {$spine ne ""} {
         foreach channel $channel_list {
-            set index [lsearch -exact $channel_rows($channel) "$net*"]
-            if {$index < 0} continue
-            set yt [row_y $channel $index]
-            lappend ys $yt
-            set x1 [expr {min($x_min, $spine)}]
-            set x2 [expr {max($x_max, $spine)}]
-            rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
-            via via3 $spine $yt
+            foreach index [lsearch -all -exact $channel_rows($channel) "$net*"] {
+                set yt [row_y $channel $index]
+                lappend ys $yt
+                set x1 [expr {min($x_min, $spine)}]
+                set x2 [expr {max($x_max, $spine)}]
+                rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
+                via via3 $spine $yt
+            }
         }
         rect metal4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] \
             [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
