@@ -94,8 +94,8 @@ were made:
 - tankp is drawn in TopMetal1 between the two inner coupling caps and tankn
   in TopMetal2 between the two outer ones, as mirror images.
 - the nets of samplers and pumps A and B share one track row, so their wiring
-  is mirrored, and the hold and sampling rows lie between vss tracks with
-  an empty row beside each.
+  is mirrored. The sampling and hold rows lie above a vss track and are
+  parted by another, with an empty row beside each.
 - the transistor rows hang from their top edge, so the gate stubs of the two
   input pairs are equally long although the pairs differ in width.
 - the large caps moved to a row of their own, so no hold cap sits beside a
@@ -126,7 +126,7 @@ channel below it on one side only. The sampling nodes then differed by
 (0.77 fF) and xbp to vdda (0.75 fF) that had no twin. Spines are now kept out
 of the sampler row and the channel below it over the whole width of the row.
 A spine that ends on a pump gate track at the foot of that channel, below the
-hold tracks, only keeps off the two input pairs. The sampling nodes match to
+sampling and hold tracks, only keeps off the two input pairs. The sampling nodes match to
 1 aF again, the wiring is 1.16 pF and the area 15,900 um2.
 
 12. Feedthrough from the sampling node to the hold node
