@@ -34,7 +34,7 @@ set size(pump_a_dump_tail_p)  {1.0    1.0   1}   ;# MB10A
 set size(pump_b_tail)         {4.0    1.0   2}   ;# MPTB
 set size(pump_b_enable)       {4.0    0.13  2}   ;# MPEB
 set size(pump_b_in)           {12.0   0.35  2}   ;# MP1B MP2B
-set size(pump_b_mirror_n)     {1.2    0.3   1}   ;# MN1B MN2B MN3B MN4B
+set size(pump_b_mirror_n)     {1.2    0.3   2}   ;# MN1B MN2B MN3B MN4B
 set size(pump_b_mirror_p)     {2.4    0.3   2}   ;# MP3B MP4B
 set size(pump_b_steer_n)      {1.0    0.13  1}   ;# MTOB MTDB
 set size(pump_b_steer_p)      {2.0    0.13  1}   ;# MTOPB MTDPB
@@ -442,8 +442,9 @@ foreach row $rows {
                         set xk [expr {$origin + $mirror * ($xd + $k * $pitch)}]
                         lappend pins [list $row $net $xk [expr {$yd + $lift}] d m2]
                         if {$finger < 0.86} {
-                            set ear [expr {min(0.3, ($pitch - 0.22) / 2.0)}]
-                            lappend ears [list $row $xk [expr {$yd + $lift}] $ear]
+                            set reach [expr {$mirror * min(0.5, $pitch - 0.355)}]
+                            set band [expr {min(0.165, $yg - $yd - 0.355)}]
+                            lappend ears [list $row $xk [expr {$yd + $lift}] $reach $band]
                         }
                         incr k
                     }
@@ -763,11 +764,12 @@ foreach extension $extensions {
     rect metal2 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]
 }
 
-# short strips get their Metal2 area across the gate, clear of the gate contacts
+# short strips get their Metal2 area from an arm across the next gate, below
+# its contacts and clear of the next strip's via
 foreach ear $ears {
-    lassign $ear row x y half
+    lassign $ear row x y reach band
     set y [expr {$row_base($row) + $y}]
-    rect metal2 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.1 * ($reach > 0 ? 1 : -1)}] [expr {$y - $band}] [expr {$x + $reach}] [expr {$y + $band}]
 }
 
 # stubs from every pin to its track

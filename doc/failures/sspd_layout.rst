@@ -37,11 +37,12 @@ shorter than 0.6 um.
 A stack of 0.29 um vias leaves islands of 0.08 um2 in the middle metals, and
 drain and source strips of fingers narrower than 0.86 um hold too little
 Metal2 (M2.d, M3.d). Every stack now gets a 0.29 by 0.52 um patch in Metal2
-and Metal3. A short strip gets a 0.2 um Metal2 arm along the middle of the
-finger, across the gate and clear of the gate pads. The 0.6 um fingers of the
-pump B NMOS mirror, at 0.3 um length, cannot hold such an arm, so that mirror
-is drawn with one 1.2 um finger a transistor, the two of a pair sharing the
-source, instead of in common centroid.
+and Metal3. A short strip gets a Metal2 arm along the middle of the finger,
+across the next gate, below its contacts and clear of the next strip's via.
+An arm reaching both ways, 0.2 um wide, was too small for the 0.6 um fingers
+of the pump B NMOS mirror at 0.3 um length, which for a while were drawn as
+one 1.2 um finger a transistor. The one-sided arm, as tall as the strip, holds
+0.155 um2 there, and that mirror is common-centroid like the one of pump A.
 
 4. Off-grid wires from the centre of point labels
 =================================================
