@@ -442,9 +442,14 @@ foreach row $rows {
                         set xk [expr {$origin + $mirror * ($xd + $k * $pitch)}]
                         lappend pins [list $row $net $xk [expr {$yd + $lift}] d m2]
                         if {$finger < 0.86} {
-                            set reach [expr {$mirror * min(0.5, $pitch - 0.355)}]
+                            set reach [expr {min(0.5, $pitch - 0.355)}]
+                            if {$k == 0 || $k == [llength $gates]} {
+                                set reach [expr {$k == 0 ? -0.5 : 0.5}]
+                            } elseif {$reach < 0.3} {
+                                error "$name: inner strips of [format %.2f $finger] um fingers at L $length have no room for their Metal2"
+                            }
                             set band [expr {min(0.165, $yg - $yd - 0.355)}]
-                            lappend ears [list $row $xk [expr {$yd + $lift}] $reach $band]
+                            lappend ears [list $row $xk [expr {$yd + $lift}] [expr {$mirror * $reach}] $band]
                         }
                         incr k
                     }
@@ -764,8 +769,8 @@ foreach extension $extensions {
     rect metal2 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]
 }
 
-# short strips get their Metal2 area from an arm across the next gate, below
-# its contacts and clear of the next strip's via
+# short strips get their Metal2 area from an arm, outwards at the ends of a
+# device and otherwise across the next gate, below its contacts
 foreach ear $ears {
     lassign $ear row x y reach band
     set y [expr {$row_base($row) + $y}]

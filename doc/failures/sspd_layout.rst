@@ -38,7 +38,8 @@ A stack of 0.29 um vias leaves islands of 0.08 um2 in the middle metals, and
 drain and source strips of fingers narrower than 0.86 um hold too little
 Metal2 (M2.d, M3.d). Every stack now gets a 0.29 by 0.52 um patch in Metal2
 and Metal3. A short strip gets a Metal2 arm along the middle of the finger,
-across the next gate, below its contacts and clear of the next strip's via.
+outwards at either end of a device and otherwise across the next gate, below
+its contacts and clear of the next strip's via.
 An arm reaching both ways, 0.2 um wide, was too small for the 0.6 um fingers
 of the pump B NMOS mirror at 0.3 um length, which for a while were drawn as
 one 1.2 um finger a transistor. The one-sided arm, as tall as the strip, holds
