@@ -103,7 +103,7 @@ were made:
 - the large caps moved to a row of their own, so no hold cap sits beside a
   cap of another net.
 
-The sampling nodes now match to 1 aF, and the hold nodes differ by 0.32 fF
+The sampling nodes now match to 1 aF, and the hold nodes differ by 0.31 fF
 (p side) and 0.35 fF (n side). The difference is set by the input pairs of
 pumps A and B (16.2 um and 12 um), whose fingers carry fringe capacitance in
 proportion to their width.
