@@ -253,6 +253,120 @@ set row_left(5)  {cd_a cvcm rvt}
 set row_right(5) {cd_b cw cr rvb}
 
 # ==============================================================================
+# Tracks: rows of every channel, from the bottom
+# ==============================================================================
+# Channel k lies above row k and takes the u pins of row k and the d pins of
+# row k+1. A track runs between the outermost pins of its net, and nets on one
+# row must stand 1 um apart. The twins of samplers and pumps A and B share a
+# row, so their wiring is a mirror image. In channel 3 the sampling nodes and,
+# nearest the samplers, the hold nodes lie on either side of a vss track, with
+# an empty row beside each. The hold stubs then stay short beside the sampling
+# stubs, which limits the feedthrough of an open switch. A starred net runs
+# across the whole block and meets only its spine.
+
+set tracks(0) {
+    {pump_a pump_b   bn_A bn_B   wdump   ramp}
+    {vss}
+    {load_a1 load_b2   load_a2 load_b1   vcp vdll   bnt_A bnt_B   bp_A bp_B   vw   ib_sspd}
+    {mirror_a mirror_b   dump_a dump_b}
+    {wsrc   pbias}
+    {starve}
+}
+
+set tracks(1) {
+    {load_a1 load_b2   load_a2 load_b1   pulse_a pulse_b   wdump   vw}
+    {pulse_a_n pulse_b_n}
+    {vcp vdll   bp_A bp_B}
+    {dump_a dump_b}
+    {ib_sspd}
+    {ref_d}
+    {ref_in}
+    {vss}
+}
+
+set tracks(2) {
+    {ss_en   ref_d   dll_en   refb_d}
+    {en_a_n en_b_n   refb_late}
+    {ref   win}
+    {ref_en   pulse_a_n pulse_b_n   refb_d1   refb_d2}
+    {ref_in   late   win_n}
+    {pulse_a pulse_b}
+    {late_n   refb_d_n}
+    {refb}
+    {vdda}
+    {ramp   load_a1 load_b2   pbias}
+    {tail_a tail_b   dump_a dump_b}
+    {load_a2 load_b1   pump_a pump_b   bn_A bn_B   wsrc}
+    {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B   vw}
+    {vcp vdll   bpt_A bpt_B}
+    {wdump}
+}
+
+set tracks(3) {
+    {mirror_a mirror_b   pulse_a_n pulse_b_n}
+    {pbias}
+    {en_a_n en_b_n   pulse_a pulse_b}
+    {bn_A bn_B}
+    {vcp vdll}
+    {dump_a dump_b}
+    {ref_d}
+    {vss*}
+    {}
+    {xap xbp}
+    {}
+    {xan xbn}
+    {}
+    {vss}
+    {}
+    {hold_ap hold_bp}
+    {}
+    {hold_an hold_bn}
+}
+
+set tracks(4) {
+    {ref}
+    {refb}
+    {vcm}
+    {dump_a dump_b}
+    {vss}
+    {vw}
+    {ramp}
+}
+
+set tracks(5) {
+    {vdda   vss}
+}
+
+# ==============================================================================
+# Spines: Metal4 column of every net in several channels, in um from the centre
+# ==============================================================================
+# Columns stay clear of every Metal4 stub in the rows and channels they cross.
+# None crosses the sampler row or the channel below it, where it would load one
+# sampler's nodes and not the other's; columns that end on the pump tracks at
+# the foot of channel 3 keep off the two input pairs. The columns do not follow
+# a resize, so a pin moved onto one shows up in DRC or LVS.
+
+array set spine {
+    pump_a      -10.560     pump_b       13.815
+    mirror_a    -11.070     mirror_b     10.560
+    load_a1      -4.900     load_b2       6.120
+    load_a2      -6.120     load_b1       4.900
+    en_a_n      -19.400     en_b_n       11.275
+    pulse_a     -30.905     pulse_b      21.220
+    pulse_a_n   -15.240     pulse_b_n    15.240
+    vcp         -18.000     vdll         17.680
+    dump_a      -58.880     dump_b       58.370
+    bn_A        -36.195     bn_B         42.600
+    bp_A        -28.875     bp_B         32.740
+    ib_sspd      41.200     pbias        11.785
+    ramp        -61.745     ref          58.880
+    ref_d       -11.980     ref_in       20.220
+    refb        -62.765     vdda        -62.255
+    vss         -58.370     vw          -59.390
+    wdump       -43.460     wsrc        -52.080
+}
+
+# ==============================================================================
 # Helpers
 # ==============================================================================
 
@@ -517,189 +631,25 @@ foreach side {left right} sign {-1 1} {
 # ==============================================================================
 # Channels and rows in y
 # ==============================================================================
-# Channel k lies above row k and takes the u pins of row k and the d pins of
-# row k+1. A net has one track in each channel it reaches, and a Metal4 spine
-# at the side of its pins when it reaches several. Twins of samplers and pumps
-# A and B share a track row, so their wiring is a mirror image. In channel 3
-# the sampling nodes and, nearest the samplers, the hold nodes lie on either
-# side of a vss track, with an empty row beside each. The hold stubs then stay
-# short beside the sampling stubs, which limits the feedthrough of an open
-# switch.
-
-set twins {
-    xap xbp  xan xbn  hold_ap hold_bp  hold_an hold_bn  load_a2 load_b1  load_a1 load_b2
-    tail_a tail_b  tail_a_sw tail_b_sw  en_a_n en_b_n  mirror_a mirror_b  pump_a pump_b
-    dump_a dump_b  vcp vdll  pulse_a pulse_b  pulse_a_n pulse_b_n  bn_A bn_B  bnt_A bnt_B
-    bp_A bp_B  bpt_A bpt_B
-}
-foreach {a b} $twins { set twin($a) $b; set twin($b) $a }
-set channel_order(3) {below vss* {} {xap xbp} {} {xan xbn} {} vss {} {hold_ap hold_bp} {} {hold_an hold_bn} above}
 
 foreach pin $pins {
     lassign $pin row net x y dir
     set channel [expr {$dir eq "u" ? $row : $row - 1}]
-    if {![info exists nets($channel)]} { set nets($channel) {} }
-    if {$net ni $nets($channel)} { lappend nets($channel) $net }
     lappend span($channel,$net) $x
-    lappend dirs($channel,$net) $dir
     dict lappend net_channels $net $channel
-    dict lappend net_xs $net $x
 }
-
-# Metal4 spines: a net in several channels climbs at the free column nearest
-# the middle of its pins. Level 2c is channel c and level 2r - 1 is row r; a
-# Metal4 stub blocks its column in its row and in the channel below, and a
-# spine in every level it crosses. No spine crosses the samplers' row or the
-# hold and sampling tracks, where it would load one sampler's nodes and not the
-# other's; one that ends low in channel 3 keeps off the input pairs instead.
-set sampler_wall [list [expr {$row_end(4,left) - 0.5}] [expr {$row_end(4,right) + 0.5}]]
-set pair_wall {}
-foreach name {pair_a pair_b} {
-    lassign [dict get $place $name] row origin flip lift
-    lassign [lindex $info($name) 1] x1 y1 x2 y2
-    lappend pair_wall {*}[expr {$flip ? [list [expr {$origin - $x2}] [expr {$origin - $x1}]] \
-        : [list [expr {$origin + $x1}] [expr {$origin + $x2}]]}]
-}
-set pair_wall [list [expr {[tcl::mathfunc::min {*}$pair_wall] - 1.0}] [expr {[tcl::mathfunc::max {*}$pair_wall] + 1.0}]]
-foreach pin $pins {
-    lassign $pin row net x y dir
-    if {$dir eq "d"} {
-        lappend blocked([expr {2 * $row - 1}]) $x
-        lappend blocked([expr {2 * $row - 2}]) $x
-    }
-}
-
-proc free_column {from to centre walls} {
-    set spans {}
-    for {set level $from} {$level <= $to} {incr level} {
-        if {![info exists ::blocked($level)]} continue
-        foreach x $::blocked($level) { lappend spans [list [expr {$x - 0.5}] [expr {$x + 0.5}]] }
-    }
-    dict for {level wall} $walls {
-        if {$level >= $from && $level <= $to} { lappend spans $wall }
-    }
-    set merged {}
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span lo hi
-        if {[llength $merged] && $lo <= [lindex $merged end 1]} {
-            lset merged end 1 [expr {max($hi, [lindex $merged end 1])}]
-        } else {
-            lappend merged $span
-        }
-    }
-    set candidates [list $centre]
-    foreach span $merged {
-        lappend candidates [expr {[lindex $span 0] - 0.01}] [expr {[lindex $span 1] + 0.01}]
-    }
-    set best {}
-    foreach x $candidates {
-        set x [expr {round($x * 200.0) / 200.0}]
-        set free 1
-        foreach span $merged {
-            if {$x >= [lindex $span 0] && $x <= [lindex $span 1]} { set free 0; break }
-        }
-        if {$free && ($best eq "" || abs($x - $centre) < abs($best - $centre))} { set best $x }
-    }
-    return $best
-}
-
 dict for {net channels} $net_channels {
     set channels [lsort -unique -integer $channels]
     dict set net_channels $net $channels
-    if {[llength $channels] > 1} {
-        set xs [lsort -real [dict get $net_xs $net]]
-        set centre [lindex $xs [expr {[llength $xs] / 2}]]
-        set from [expr {2 * [lindex $channels 0]}]
-        set to [expr {2 * [lindex $channels end]}]
-        set walls [dict create 6 $sampler_wall 7 $sampler_wall]
-        if {$to == 6 && "d" ni $dirs(3,$net) && $net ni [concat {*}$channel_order(3)]} {
-            set walls [dict create 5 $pair_wall 6 $pair_wall]
-        }
-        set spine_x($net) [free_column $from $to $centre $walls]
-        for {set level $from} {$level <= $to} {incr level} { lappend blocked($level) $spine_x($net) }
+    if {[llength $channels] > 1 && ![info exists spine($net)]} {
+        error "$net reaches channels $channels and has no spine"
     }
-}
-
-proc extent {channel net} {
-    set xs $::span($channel,$net)
-    if {[info exists ::spine_x($net)]} { lappend xs $::spine_x($net) }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-}
-
-proc apart {channel a b} {
-    lassign [extent $channel $a] a1 a2
-    lassign [extent $channel $b] b1 b2
-    return [expr {$a2 + 1.0 < $b1 || $b2 + 1.0 < $a1}]
-}
-
-# rows of one channel in the order the nets appear: a net takes the first row
-# whose tracks all stand clear of it, and its twin goes with it
-proc auto_rows {channel names} {
-    set rows {}
-    set done {}
-    foreach net $names {
-        if {$net in $done} continue
-        set group [list $net]
-        if {[info exists ::twin($net)] && $::twin($net) in $names && $::twin($net) ni $done
-                && [apart $channel $net $::twin($net)]} {
-            lappend group $::twin($net)
-        }
-        lappend done {*}$group
-        set index 0
-        foreach row $rows {
-            set clear 1
-            foreach member $row {
-                foreach other $group { if {![apart $channel $member $other]} { set clear 0 } }
-            }
-            if {$clear} break
-            incr index
-        }
-        if {$index < [llength $rows]} {
-            lset rows $index [concat [lindex $rows $index] $group]
-        } else {
-            lappend rows $group
-        }
-    }
-    return $rows
-}
-
-foreach channel $channel_list {
-    if {![info exists nets($channel)]} { set nets($channel) {} }
-    set order [expr {[info exists channel_order($channel)] ? $channel_order($channel) : "below above"}]
-    set listed [concat {*}$order]
-    set below {}
-    set above {}
-    foreach net $nets($channel) {
-        if {$net in $listed} continue
-        if {"d" ni $dirs($channel,$net)} { lappend below $net } else { lappend above $net }
-    }
-    set track_rows {}
-    foreach entry $order {
-        switch $entry {
-            below   { lappend track_rows {*}[auto_rows $channel $below] }
-            above   { lappend track_rows {*}[auto_rows $channel $above] }
-            default {
-                foreach net $entry {
-                    if {[string index $net end] ne "*" && [info exists span($channel,$net)]} {
-                        set others [lsearch -all -inline -not -exact $entry $net]
-                        foreach other $others {
-                            if {[info exists span($channel,$other)] && ![apart $channel $net $other]} {
-                                error "$net and $other overlap in channel $channel"
-                            }
-                        }
-                    }
-                }
-                lappend track_rows $entry
-            }
-        }
-    }
-    set channel_rows($channel) $track_rows
 }
 
 set y 0.0
 foreach channel $channel_list {
     set channel_base($channel) $y
-    set y [expr {$y + 2 * $channel_edge + [llength $channel_rows($channel)] * $track_pitch}]
+    set y [expr {$y + 2 * $channel_edge + [llength $tracks($channel)] * $track_pitch}]
     set row [expr {$channel + 1}]
     if {$row in $rows} {
         set row_base($row) $y
@@ -713,7 +663,7 @@ proc row_y {channel index} {
 
 proc track_y {channel net} {
     set index 0
-    foreach row $::channel_rows($channel) {
+    foreach row $::tracks($channel) {
         if {$net in $row} { return [row_y $channel $index] }
         incr index
     }
@@ -801,40 +751,35 @@ foreach pin $pins {
 }
 
 # tracks, and the Metal4 spine of every net in several channels
-set xs [concat {*}[dict values $net_xs]]
+set xs [lmap pin $pins {lindex $pin 2}]
 set x_min [tcl::mathfunc::min {*}$xs]
 set x_max [tcl::mathfunc::max {*}$xs]
 set half [expr {$track_width / 2.0}]
 dict for {net channels} $net_channels {
-    set spine {}
-    if {[info exists spine_x($net)]} { set spine $spine_x($net) }
+    set column [expr {[info exists spine($net)] ? $spine($net) : ""}]
     set ys {}
     foreach channel $channels {
-        set xs $span($channel,$net)
-        if {$spine ne ""} { lappend xs $spine }
+        set xs [concat $span($channel,$net) $column]
         set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
         set yt [track_y $channel $net]
         lappend ys $yt
         rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
-        if {$spine ne ""} { via via3 $spine $yt }
+        if {$column ne ""} { via via3 $column $yt }
         if {![info exists track_at($net)]} { set track_at($net) [list metal3 $x1 $yt] }
     }
-    if {$spine ne ""} {
-        foreach channel $channel_list {
-            foreach index [lsearch -all -exact $channel_rows($channel) "$net*"] {
-                set yt [row_y $channel $index]
-                lappend ys $yt
-                set x1 [expr {min($x_min, $spine)}]
-                set x2 [expr {max($x_max, $spine)}]
-                rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
-                via via3 $spine $yt
-            }
+    if {$column eq ""} continue
+    foreach channel $channel_list {
+        foreach index [lsearch -all -exact $tracks($channel) "$net*"] {
+            set yt [row_y $channel $index]
+            lappend ys $yt
+            rect metal3 [expr {min($x_min, $column) - $half}] [expr {$yt - $half}] \
+                [expr {max($x_max, $column) + $half}] [expr {$yt + $half}]
+            via via3 $column $yt
         }
-        rect metal4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] \
-            [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
     }
+    rect metal4 [expr {$column - $half}] [tcl::mathfunc::min {*}$ys] \
+        [expr {$column + $half}] [tcl::mathfunc::max {*}$ys]
 }
 
 # tank nets over the coupling caps: tankp in TopMetal1 between the inner pair,
@@ -864,8 +809,6 @@ foreach net {tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss}
     incr index
 }
 
-foreach channel $channel_list { puts "channel $channel: $channel_rows($channel)" }
-foreach net [lsort [array names spine_x]] { puts "spine $net $spine_x($net)" }
 select top cell
 puts "sspd: [box values]"
 gds write $outdir/sspd.gds
