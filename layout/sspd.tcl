@@ -512,9 +512,7 @@ foreach row $rows {
 
 set place {}
 set pins {}
-set bars {}
-set extensions {}
-set ears {}
+set shapes {}
 foreach row $rows {
     foreach side {left right} sign {-1 1} {
         set x [expr {$row == 2 ? 0.0 : $sign * $device_gap / 2.0}]
@@ -563,7 +561,9 @@ foreach row $rows {
                                 error "$name: inner strips of [format %.2f $finger] um fingers at L $length have no room for their Metal2"
                             }
                             set band [expr {min(0.165, $yg - $yd - 0.355)}]
-                            lappend ears [list $row $xk [expr {$yd + $lift}] [expr {$mirror * $reach}] $band]
+                            set reach [expr {$mirror * $reach}]
+                            lappend shapes [list metal2 $row [expr {$xk - ($reach > 0 ? 0.1 : -0.1)}] \
+                                [expr {$yd + $lift - $band}] [expr {$xk + $reach}] [expr {$yd + $lift + $band}]]
                         }
                         incr k
                     }
@@ -573,11 +573,14 @@ foreach row $rows {
                         set xk [expr {$origin + $mirror * ($xg + $k * $pitch)}]
                         lappend pins [list $row $net $xk [expr {$yg + $lift}] u m2]
                         if {$length < 0.6} {
-                            lappend extensions [list $row $xk [expr {$lift - $yg - 0.225}] 0.37]
+                            set y [expr {$lift - $yg - 0.225}]
+                            lappend shapes [list metal2 $row [expr {$xk - 0.1}] [expr {$y - 0.37}] \
+                                [expr {$xk + 0.1}] [expr {$y + 0.37}]]
                         }
                         if {$net eq $last} {
-                            foreach yk [list $yg [expr {-$yg}]] {
-                                lappend bars [list $row [expr {$xk - $mirror * $pitch}] $xk [expr {$yk + $lift}]]
+                            foreach y [list [expr {$lift + $yg}] [expr {$lift - $yg}]] {
+                                lappend shapes [list metal1 $row [expr {$xk - $mirror * $pitch}] \
+                                    [expr {$y - 0.105}] $xk [expr {$y + 0.105}]]
                             }
                         }
                         set last $net
@@ -623,7 +626,7 @@ foreach row $rows {
 # rails of the logic row: Metal1 extended past each end
 foreach side {left right} sign {-1 1} {
     set end [expr {$row_end(2,$side) + $sign * 1.2}]
-    set rail($side) [list $row_end(2,$side) $end]
+    lappend shapes [list metal1 2 $row_end(2,$side) 0.0 $end 0.44] [list metal1 2 $row_end(2,$side) 3.78 $end 4.22]
     lappend pins [list 2 vss [expr {$end - $sign * 0.4}] 0.22 d m1]
     lappend pins [list 2 vdda [expr {$end - $sign * 0.4}] 4.0 u m1]
 }
@@ -696,35 +699,13 @@ foreach name $devices {
     }
 }
 
-foreach side {left right} {
-    lassign $rail($side) x1 x2
-    set base $row_base(2)
-    rect metal1 $x1 $base $x2 [expr {$base + 0.44}]
-    rect metal1 $x1 [expr {$base + 3.78}] $x2 [expr {$base + 4.22}]
-}
-
-# gate contacts of one net joined in Metal1, since the pads of 0.13 um fingers
-# stand closer than the Metal1 space
-foreach bar $bars {
-    lassign $bar row x1 x2 y
-    set y [expr {$row_base($row) + $y}]
-    rect metal1 $x1 [expr {$y - 0.105}] $x2 [expr {$y + 0.105}]
-}
-
-# Metal2 of short drain and source strips and of the lower gate contacts
-# lengthened to the minimum area
-foreach extension $extensions {
-    lassign $extension row x y half
-    set y [expr {$row_base($row) + $y}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - $half}] [expr {$x + 0.1}] [expr {$y + $half}]
-}
-
-# short strips get their Metal2 area from an arm, outwards at the ends of a
-# device and otherwise across the next gate, below its contacts
-foreach ear $ears {
-    lassign $ear row x y reach band
-    set y [expr {$row_base($row) + $y}]
-    rect metal2 [expr {$x - 0.1 * ($reach > 0 ? 1 : -1)}] [expr {$y - $band}] [expr {$x + $reach}] [expr {$y + $band}]
+# Metal1 of rails and of gate contacts joined on one net, since the pads of
+# 0.13 um fingers stand closer than the Metal1 space. Metal2 of short strips and
+# of the lower gate contacts, made up to the minimum area.
+foreach shape $shapes {
+    lassign $shape layer row x1 y1 x2 y2
+    set base $row_base($row)
+    rect $layer $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]
 }
 
 # stubs from every pin to its track
