@@ -86,22 +86,14 @@ set device_gap   1.0
 # Strips go down to the channel below the row and gates up to the channel above.
 
 set devices {}
-proc mos {name type key row strips gates} {
+proc declare {name args} {
     lappend ::devices $name
-    set ::device($name) [list mos $type $key $row $strips $gates]
+    set ::device($name) $args
 }
-proc res {name type key row top bottom} {
-    lappend ::devices $name
-    set ::device($name) [list res $type $key $row $top $bottom]
-}
-proc cap {name key row top bottom} {
-    lappend ::devices $name
-    set ::device($name) [list cap cap_cmim $key $row $top $bottom]
-}
-proc std {name cell row pins} {
-    lappend ::devices $name
-    set ::device($name) [list std $cell {} $row $pins]
-}
+proc mos {name type key row strips gates} { declare $name mos $type $key $row $strips $gates }
+proc res {name type key row top bottom}   { declare $name res $type $key $row $top $bottom }
+proc cap {name key row top bottom}        { declare $name cap cap_cmim $key $row $top $bottom }
+proc std {name cell row pins}             { declare $name std $cell {} $row $pins }
 
 # bias mirror (MNB eight fingers between the two of MNM, MPB)
 mos bias_n   nmos bias_n 1 {pbias vss ib_sspd vss ib_sspd vss ib_sspd vss ib_sspd vss pbias} \
