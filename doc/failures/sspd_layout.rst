@@ -13,6 +13,11 @@ showed the failure, its cause and the change that was made. The checks are
 Magic extraction with netgen, capacitance only) and ``signoff extract
 signoff/sspd.toml``. Every capacitance below comes from that extracted layout.
 
+The track rows of every channel and the Metal4 column of every net that
+reaches several channels are written as tables in the script. The columns
+stay where they are when a device is resized, so a pin that moves onto one
+makes DRC or LVS fail, and the column is then moved in the table.
+
 1. Gate contacts of 0.13 um fingers closer than the Metal1 space
 ================================================================
 
@@ -115,8 +120,9 @@ In the first layouts every net that reached more than one channel climbed on
 a Metal4 spine at the left or right edge of the block, so its tracks ran out
 to the edge in every channel. The extraction gave 2.12 pF of wiring, and the
 mirror and load nodes of the pumps carried about 100 fF each. A net now climbs
-at the free column nearest the median of its pins, clear of every Metal4 stub
-and spine in the rows and channels that it crosses. The wiring fell to
+on a column near the median of its pins, clear of every Metal4 stub and spine
+in the rows and channels that it crosses, as given in the spine table of the
+script. The wiring fell to
 1.09 pF and the area from 19,600 um2 to 16,000 um2.
 
 11. Spines across the samplers
