@@ -723,7 +723,8 @@ foreach pin $pins {
     }
 }
 
-# tracks, and the Metal4 spine of every net in several channels
+# tracks, and the Metal4 spine of every net in several channels. Nets that share
+# a row must keep 1 um apart, which the tables may lose after a resize.
 set xs [lmap pin $pins {lindex $pin 2}]
 set x_min [tcl::mathfunc::min {*}$xs]
 set x_max [tcl::mathfunc::max {*}$xs]
@@ -734,9 +735,15 @@ dict for {net channels} $net_channels {
     foreach channel $channels {
         set xs [concat $span($channel,$net) $column]
         set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
+        set x2 [tcl::mathfunc::max {*}$xs]
         set yt [track_y $channel $net]
         lappend ys $yt
+        foreach other [expr {[info exists taken($yt)] ? $taken($yt) : {}}] {
+            lassign $other name o1 o2
+            if {$x1 < $o2 + 1.0 && $o1 < $x2 + 1.0} { error "tracks of $net and $name overlap in channel $channel" }
+        }
+        lappend taken($yt) [list $net $x1 $x2]
+        set x2 [expr {max($x2, $x1 + 0.6)}]
         rect metal3 [expr {$x1 - $half}] [expr {$yt - $half}] [expr {$x2 + $half}] [expr {$yt + $half}]
         if {$column ne ""} { via via3 $column $yt }
         if {![info exists track_at($net)]} { set track_at($net) [list metal3 $x1 $yt] }
