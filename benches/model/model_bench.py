@@ -51,6 +51,7 @@ LOCK_SHARE    = 0.05
 # pulse A's width servo, where sspd has one, settles from its guess on a still tank
 SERVO_GUESS   = 0.55
 SERVO_CYCLES  = 25
+SERVO_RUNS    = 4
 SERVO_STEP    = 20e-12
 SERVO_DRIFT   = 2e-3
 
@@ -298,11 +299,12 @@ class Sampler:
         self.half = half
 
     def settle(self):
-        """Settled level of pulse A's width servo, from its guess over SERVO_CYCLES.
+        """Settled level of pulse A's width servo, from its guess in runs of SERVO_CYCLES.
 
-        The tank is still for this run, so the step can follow the reference edges.
+        The tank is still for this run, so the step can follow the reference edges. A
+        servo that starts far from its level takes more than one run, so each run starts
+        where the last ended, SERVO_RUNS at most.
         """
-        self.count += 1
         stop = FIRST_EDGE + SERVO_CYCLES * REF_PERIOD
         last = (stop - REF_PERIOD, stop)
         earlier = (stop - 6 * REF_PERIOD, stop - 5 * REF_PERIOD)
@@ -311,11 +313,17 @@ class Sampler:
                  f"meas tran servo_end avg v(xsspd.vw) from={last[0]:.4e} to={last[1]:.4e}",
                  f"meas tran servo_before avg v(xsspd.vw) from={earlier[0]:.4e} to={earlier[1]:.4e}",
                  "echo RESULT servo $&servo_end $&servo_before"]
-        tokens = dict(self.tokens, SERVO=f".ic v(xsspd.vw)={SERVO_GUESS}", RUNS="\n".join(lines))
-        end, before = one(results(simulate(self.corner, SAMPLER, tokens, f"sampler{self.count}")), "servo", 2)
-        if abs(end - before) > SERVO_DRIFT:
+        level = SERVO_GUESS
+        for _ in range(SERVO_RUNS):
+            self.count += 1
+            tokens = dict(self.tokens, SERVO=f".ic v(xsspd.vw)={level:.5f}", RUNS="\n".join(lines))
+            end, before = one(results(simulate(self.corner, SAMPLER, tokens, f"sampler{self.count}")), "servo", 2)
+            level = end
+            if abs(end - before) <= SERVO_DRIFT:
+                break
+        else:
             raise ValueError(f"pulse A's width servo still moves {abs(end - before) * 1e3:.1f} mV "
-                             f"over five cycles after {SERVO_CYCLES}")
+                             f"over five cycles after {SERVO_RUNS} runs of {SERVO_CYCLES}")
         self.tokens["SERVO"] = f".ic v(xsspd.vw)={end:.5f}"
         return end
 
