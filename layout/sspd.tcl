@@ -33,8 +33,8 @@ set size(pump_a_dump_load_n)  {0.5    0.5   1}   ;# MB8A MB9A
 set size(pump_a_dump_tail_p)  {1.0    1.0   1}   ;# MB10A
 set size(pump_b_tail)         {4.0    1.0   2}   ;# MPTB
 set size(pump_b_enable)       {4.0    0.13  2}   ;# MPEB
-set size(pump_b_in)           {12.0   0.35  2}   ;# MP1B MP2B
-set size(pump_b_mirror_n)     {1.2    0.3   2}   ;# MN1B MN2B MN3B MN4B
+set size(pump_b_in)           {16.2   0.35  2}   ;# MP1B MP2B
+set size(pump_b_mirror_n)     {1.2    0.3   2}   ;# MN1B MN2B MN4B, MN3B 1.8
 set size(pump_b_mirror_p)     {2.4    0.3   2}   ;# MP3B MP4B
 set size(pump_b_steer_n)      {1.0    0.13  1}   ;# MTOB MTDB
 set size(pump_b_steer_p)      {2.0    0.13  1}   ;# MTOPB MTDPB
@@ -57,7 +57,7 @@ set size(window_drain)        {0.5    1.0   1}   ;# MWD
 set size(r_bias_a)            {0.5    5.5}       ;# RBAP RBAN
 set size(r_bias_b)            {0.5    5.5}       ;# RBBP RBBN
 set size(r_vcm_top)           {0.5    40.6}      ;# RVT
-set size(r_vcm_bottom)        {0.5    13.5}      ;# RVB
+set size(r_vcm_bottom)        {0.5    5.8}        ;# RVB
 set size(c_couple_a)          5.5                ;# CCAP CCAN
 set size(c_couple_b)          5.5                ;# CCBP CCBN
 set size(c_hold_a)            6.3                ;# CHAP CHAN
@@ -120,7 +120,7 @@ foreach {tag phase other} {ap refb ref an refb ref bp ref refb bn ref refb} {
 
 # pumps: input pair and mirrors common-centroid, steering switches, dump buffer
 foreach p {a b} P {A B} out {vcp vdll} {
-    foreach key {in dump_in_n dump_in_p} {
+    foreach key {in mirror_n dump_in_n dump_in_p} {
         if {[lindex $size(pump_${p}_$key) 2] != 2} { error "pump_${p}_$key is drawn ABBA and needs two fingers" }
     }
     # the transistor that the p-side hold drives sits inside, in both pumps
@@ -129,15 +129,13 @@ foreach p {a b} P {A B} out {vcp vdll} {
     } else {
         mos pair_b pmos pump_b_in 3 {load_b2 tail_b load_b1 tail_b load_b2} {hold_bn hold_bp hold_bp hold_bn}
     }
-    if {[lindex $size(pump_${p}_mirror_n) 2] == 2} {
-        mos mirror1_$p nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1 vss pump_$p] \
-            [lrepeat 4 load_${p}1]
-        mos mirror2_$p nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] \
-            [lrepeat 4 load_${p}2]
+    if {$p eq "a"} {
+        mos mirror1_a nmos pump_a_mirror_n 1 {pump_a vss load_a1 vss pump_a} [lrepeat 4 load_a1]
     } else {
-        mos mirror1_$p nmos pump_${p}_mirror_n 1 [list pump_$p vss load_${p}1] [lrepeat 2 load_${p}1]
-        mos mirror2_$p nmos pump_${p}_mirror_n 1 [list load_${p}2 vss mirror_$p] [lrepeat 2 load_${p}2]
+        # MN3B takes three fingers to the two of MN1B, the offset of pump B
+        mos mirror1_b nmos pump_b_mirror_n 1 {pump_b vss load_b1 vss pump_b vss} [lrepeat 5 load_b1]
     }
+    mos mirror2_$p nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] [lrepeat 4 load_${p}2]
     mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \
         [lrepeat 4 mirror_$p]
     set fingers [lindex $size(pump_${p}_tail) 2]
@@ -259,10 +257,10 @@ set row_right(5) {cd_b cw cr rvb}
 set tracks(0) {
     {pump_a pump_b   bn_A bn_B   wdump   ramp}
     {vss}
-    {load_a1 load_b2   load_a2 load_b1   vcp vdll   bnt_A bnt_B   bp_A bp_B   vw   ib_sspd}
+    {load_a1 load_b2   load_a2 load_b1   bnt_A bnt_B   bp_A bp_B   vw   ib_sspd}
     {mirror_a mirror_b   dump_a dump_b}
     {wsrc   pbias}
-    {starve}
+    {starve   vcp vdll}
 }
 
 set tracks(1) {
@@ -339,17 +337,17 @@ set tracks(5) {
 # a resize, so a pin moved onto one shows up in DRC or LVS.
 
 array set spine {
-    pump_a      -10.560     pump_b       13.815
+    pump_a      -10.560     pump_b       13.985
     mirror_a    -11.070     mirror_b     10.560
     load_a1      -4.900     load_b2       6.120
-    load_a2      -6.120     load_b1       4.900
+    load_a2      -6.120     load_b1       2.855
     en_a_n      -19.400     en_b_n       11.275
     pulse_a     -30.905     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
-    vcp         -18.000     vdll         17.680
+    vcp         -18.000     vdll         24.750
     dump_a      -58.880     dump_b       58.370
-    bn_A        -36.195     bn_B         42.600
-    bp_A        -28.875     bp_B         32.740
+    bn_A        -36.195     bn_B         43.295
+    bp_A        -28.875     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
     ramp        -61.745     ref          58.880
     ref_d       -11.980     ref_in       20.220
