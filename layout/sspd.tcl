@@ -171,7 +171,7 @@ mos win_on_n    nmos window_steer_n 1 {vw wsrc} {pulse_a}
 mos win_off_n   nmos window_steer_n 1 {wsrc wdump} {pulse_a_n}
 mos win_dump    nmos window_dump 1 {wdump vss} {wdump}
 mos win_drain   nmos window_drain 1 {vw vss} {ib_sspd}
-cap cr c_ramp 5 ramp vss
+cap cr c_ramp 3 ramp vss
 cap cw c_window 5 vw vss
 
 # logic: pins are {pin net}
@@ -229,18 +229,18 @@ array set cell_pin {
 
 set rows {1 2 3 4 5}
 set channel_list {0 1 2 3 4 5}
-set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a dump_in_n_a dump_tl_n_a dump_ld_n_a
-                  win_on_n win_off_n win_dump win_drain ramp_n ramp_s}
+set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a win_on_n win_off_n ramp_n ramp_s win_dump win_drain
+                  dump_in_n_a dump_tl_n_a dump_ld_n_a}
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
 set row_left(2)  {ena ra sa na ia l1 l2 wn wi}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
-set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a dump_ld_p_a dump_in_p_a dump_tl_p_a
-                  win_src win_on_p win_off_p ramp_p}
+set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr win_src
+                  dump_ld_p_a dump_in_p_a dump_tl_p_a}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
 set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an}
 set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn}
-set row_left(5)  {cd_a cvcm rvt}
-set row_right(5) {cd_b cw cr rvb}
+set row_left(5)  {cd_a cw rvt}
+set row_right(5) {cd_b cvcm rvb}
 
 # ==============================================================================
 # Tracks: rows of every channel, from the bottom
@@ -255,17 +255,20 @@ set row_right(5) {cd_b cw cr rvb}
 # across the whole block and meets only its spine.
 
 set tracks(0) {
-    {pump_a pump_b   bn_A bn_B   wdump   ramp}
+    {pump_a pump_b   bn_A bn_B   wdump}
+    {ramp}
     {vss}
-    {load_a1 load_b2   load_a2 load_b1   bnt_A bnt_B   bp_A bp_B   vw   ib_sspd}
-    {mirror_a mirror_b   dump_a dump_b}
-    {wsrc   pbias}
-    {starve   vcp vdll}
+    {load_a1 load_b2   load_a2 load_b1   bnt_A bnt_B   bp_A bp_B   ib_sspd}
+    {vw   mirror_a mirror_b   pbias}
+    {dump_a dump_b}
+    {wsrc}
+    {starve}
+    {vcp vdll}
 }
 
 set tracks(1) {
-    {load_a1 load_b2   load_a2 load_b1   pulse_a pulse_b   wdump   vw}
-    {pulse_a_n pulse_b_n}
+    {load_a1 load_b2   load_a2 load_b1   pulse_a pulse_b   wdump}
+    {vw   pulse_a_n pulse_b_n}
     {vcp vdll   bp_A bp_B}
     {dump_a dump_b}
     {ib_sspd}
@@ -287,16 +290,17 @@ set tracks(2) {
     {ramp   load_a1 load_b2   pbias}
     {tail_a tail_b   dump_a dump_b}
     {load_a2 load_b1   pump_a pump_b   bn_A bn_B   wsrc}
-    {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B   vw}
-    {vcp vdll   bpt_A bpt_B}
-    {wdump}
+    {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B}
+    {vw   bpt_A bpt_B}
+    {vcp vdll}
+    {wdump   vss}
 }
 
 set tracks(3) {
     {mirror_a mirror_b   pulse_a_n pulse_b_n}
     {pbias}
-    {en_a_n en_b_n   pulse_a pulse_b}
-    {bn_A bn_B}
+    {en_a_n en_b_n}
+    {pulse_a pulse_b   bn_A bn_B}
     {vcp vdll}
     {dump_a dump_b}
     {ref_d}
@@ -320,7 +324,6 @@ set tracks(4) {
     {dump_a dump_b}
     {vss}
     {vw}
-    {ramp}
 }
 
 set tracks(5) {
@@ -342,18 +345,18 @@ array set spine {
     load_a1      -4.900     load_b2       6.120
     load_a2      -6.120     load_b1       2.855
     en_a_n      -19.400     en_b_n       11.275
-    pulse_a     -30.905     pulse_b      21.220
+    pulse_a     -20.170     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
-    vcp         -18.000     vdll         24.750
-    dump_a      -58.880     dump_b       58.370
-    bn_A        -36.195     bn_B         43.295
-    bp_A        -28.875     bp_B         34.295
+    vcp         -47.000     vdll         24.750
+    dump_a      -63.400     dump_b       58.370
+    bn_A        -60.055     bn_B         43.295
+    bp_A        -56.210     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
-    ramp        -61.745     ref          58.880
+    ramp        -31.880     ref          58.880
     ref_d       -11.980     ref_in       20.220
     refb        -62.765     vdda        -62.255
-    vss         -58.370     vw          -59.390
-    wdump       -43.460     wsrc        -52.080
+    vss         -58.370     vw          -57.855
+    wdump       -35.465     wsrc        -38.370
 }
 
 # ==============================================================================
