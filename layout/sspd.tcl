@@ -280,12 +280,12 @@ set tracks(1) {
 set tracks(2) {
     {ss_en   ref_d   dll_en   refb_d}
     {en_a_n en_b_n   refb_late}
-    {ref   win}
-    {ref_en   pulse_a_n pulse_b_n   refb_d1   refb_d2}
+    {ref}
+    {win   refb_d1   refb_d2}
+    {ref_en   pulse_a_n pulse_b_n}
     {ref_in   late   win_n}
     {pulse_a pulse_b}
-    {late_n   refb_d_n}
-    {refb}
+    {late_n   refb_d_n   refb}
     {vdda}
     {ramp   load_a1 load_b2   pbias}
     {tail_a tail_b   dump_a dump_b}
@@ -319,10 +319,10 @@ set tracks(3) {
 
 set tracks(4) {
     {ref}
-    {refb}
-    {vcm}
-    {dump_a dump_b}
     {vss}
+    {refb}
+    {dump_a dump_b}
+    {vcm}
     {vw}
 }
 
@@ -352,9 +352,9 @@ array set spine {
     bn_A        -60.055     bn_B         43.295
     bp_A        -56.210     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
-    ramp        -31.880     ref          58.880
+    ramp        -31.880     ref          -5.510
     ref_d       -11.980     ref_in       20.220
-    refb        -62.765     vdda        -62.255
+    refb          5.510     vdda        -62.255
     vss         -58.370     vw          -57.855
     wdump       -35.465     wsrc        -38.370
 }
