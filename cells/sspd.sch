@@ -340,19 +340,19 @@ C {lab_pin.sym} -460 2180 0 0 {name=l199 lab=ref}
 C {lab_pin.sym} -460 2220 0 0 {name=l200 lab=vdda}
 C {lab_pin.sym} -340 2200 0 0 {name=l201 lab=ref_en}
 T {matches XRB's load on refb, the width servo runs with ss_en low} -330 2190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} -400 2300 0 0 {name=XSA VDD=vdda VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} -400 2300 0 0 {name=XSA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -440 2300 0 0 {name=l202 lab=ref_en}
 C {lab_pin.sym} -360 2300 0 0 {name=l203 lab=ref_d}
-T {with XRA, 0.15 ns start guard at the fast corner} -330 2290 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -100 2200 0 0 {name=XNA VDD=vdda VSS=vss prefix=sg13g2_}
+T {with XRA, 0.15 ns start guard at the fast corner, x4 for the ramp gate wiring} -330 2290 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} -100 2200 0 0 {name=XNA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -160 2180 0 0 {name=n1 lab=win}
 C {lab_pin.sym} -160 2220 0 0 {name=n2 lab=ref_in}
 C {lab_pin.sym} -40 2200 0 0 {name=n3 lab=pulse_a_n}
-T {ref_in cuts pulse A only while the width servo settles, ss_en acts on MPEA} -30 2190 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 2200 0 0 {name=XIA VDD=vdda VSS=vss prefix=sg13g2_}
+T {ref_in cuts pulse A only while the width servo settles, ss_en acts on MPEA, x2 drives XIA} -30 2190 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 2200 0 0 {name=XIA VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 160 2200 0 0 {name=l207 lab=pulse_a_n}
 C {lab_pin.sym} 240 2200 0 0 {name=l208 lab=pulse_a}
-T {drives both TG pairs} 270 2190 0 0 0.2 0.2 {}
+T {x4 drives both TG pairs and their wiring} 270 2190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -400 2400 0 0 {name=XRB VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -460 2380 0 0 {name=l209 lab=refb}
 C {lab_pin.sym} -460 2420 0 0 {name=l210 lab=dll_en}
@@ -383,7 +383,7 @@ T {ref_in rising cuts pulse B short when the delay cells are slow} 1170 2390 0 0
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1400 2400 0 0 {name=XIB VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1360 2400 0 0 {name=l224 lab=pulse_b}
 C {lab_pin.sym} 1440 2400 0 0 {name=l225 lab=pulse_b_n}
-T {same as XIA} 1470 2390 0 0 0.2 0.2 {}
+T {as XIA was, pulse B's wiring stays short} 1470 2390 0 0 0.2 0.2 {}
 T {Pulse A width, locked to a quarter of the reference period} -400 2600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 2700 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 2670 0 0 {name=n4 lab=vdda}

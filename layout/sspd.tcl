@@ -178,9 +178,9 @@ cap cw c_window 5 vw vss
 std ena  sg13g2_inv_1          2 {A ss_en Y en_a_n}
 std enb  sg13g2_inv_1          2 {A dll_en Y en_b_n}
 std ra   sg13g2_and2_1         2 {A ref B vdda X ref_en}
-std sa   sg13g2_buf_1          2 {A ref_en X ref_d}
-std na   sg13g2_nand2_1        2 {A win B ref_in Y pulse_a_n}
-std ia   sg13g2_inv_1          2 {A pulse_a_n Y pulse_a}
+std sa   sg13g2_buf_4          2 {A ref_en X ref_d}
+std na   sg13g2_nand2_2        2 {A win B ref_in Y pulse_a_n}
+std ia   sg13g2_inv_4          2 {A pulse_a_n Y pulse_a}
 std rb   sg13g2_and2_1         2 {A refb B dll_en X refb_d}
 std db1  sg13g2_dlygate4sd3_1  2 {A refb_d X refb_d1}
 std db2  sg13g2_dlygate4sd3_1  2 {A refb_d1 X refb_d2}
@@ -200,9 +200,10 @@ std wi   sg13g2_inv_1          2 {A win_n Y win}
 array set cell_width {
     sg13g2_inv_1 1.44  sg13g2_and2_1 2.4  sg13g2_buf_1 1.92
     sg13g2_nand2_1 1.92  sg13g2_nor3_1 2.4  sg13g2_dlygate4sd3_1 4.32
+    sg13g2_buf_4 3.84  sg13g2_nand2_2 2.88  sg13g2_inv_4 2.88
 }
 
-# nor3 pin B drops, because its via has no room beside the output's
+# Pin B of nor3 and nand2_2 drops, because its via has no room beside the output's
 array set cell_pin {
     sg13g2_inv_1,A          {0.47   1.685  u}
     sg13g2_inv_1,Y          {0.97   2.5    u}
@@ -220,6 +221,13 @@ array set cell_pin {
     sg13g2_nor3_1,Y         {1.09   2.52   u}
     sg13g2_dlygate4sd3_1,A  {0.6    1.745  u}
     sg13g2_dlygate4sd3_1,X  {3.84   2.6    u}
+    sg13g2_buf_4,A          {2.925  1.68   u}
+    sg13g2_buf_4,X          {1.895  2.6    u}
+    sg13g2_nand2_2,A        {1.92   2.0    u}
+    sg13g2_nand2_2,B        {0.96   1.67   d}
+    sg13g2_nand2_2,Y        {0.98   2.83   u}
+    sg13g2_inv_4,A          {1.24   1.71   u}
+    sg13g2_inv_4,Y          {1.925  2.7    u}
 }
 
 # ==============================================================================
@@ -283,7 +291,7 @@ set tracks(2) {
     {ref}
     {win   refb_d1   refb_d2}
     {ref_en   pulse_a_n pulse_b_n}
-    {ref_in   late   win_n}
+    {late   win_n}
     {pulse_a pulse_b}
     {late_n   refb_d_n   refb}
     {vdda}
@@ -345,7 +353,7 @@ array set spine {
     load_a1      -4.900     load_b2       6.120
     load_a2      -6.120     load_b1       2.855
     en_a_n      -19.400     en_b_n       11.275
-    pulse_a     -20.170     pulse_b      21.220
+    pulse_a     -17.965     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
     vcp         -47.000     vdll         24.750
     dump_a      -63.400     dump_b       58.370
@@ -353,7 +361,7 @@ array set spine {
     bp_A        -56.210     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
     ramp        -31.880     ref          -5.510
-    ref_d       -11.980     ref_in       20.220
+    ref_d       -11.980
     refb          5.510     vdda        -62.255
     vss         -58.370     vw          -57.855
     wdump       -35.465     wsrc        -38.370
