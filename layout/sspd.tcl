@@ -234,15 +234,17 @@ array set cell_pin {
 # Floorplan: rows from the bottom, each a list out from the centre line
 # ==============================================================================
 # Sampler A and pump A go left and their B twins right, in mirrored order.
+# Pump A's ramp and window sit beside its steering switches, next to the
+# logic that drives them, and the ramp cap sits in the PMOS row beside the ramp.
 
 set rows {1 2 3 4 5}
 set channel_list {0 1 2 3 4 5}
 set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a win_on_n win_off_n ramp_n ramp_s win_dump win_drain
                   dump_in_n_a dump_tl_n_a dump_ld_n_a}
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
-set row_left(2)  {ena ra sa na ia l1 l2 wn wi}
+set row_left(2)  {ena ra sa na ia wi wn l2 l1}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
-set row_left(3)  {pair_a mirrorp_a tail_a enable_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr win_src
+set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a tail_a enable_a win_on_p win_off_p ramp_p cr win_src
                   dump_ld_p_a dump_in_p_a dump_tl_p_a}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
 set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an}
@@ -260,7 +262,8 @@ set row_right(5) {cd_b cvcm rvb}
 # nearest the samplers, the hold nodes lie on either side of a vss track, with
 # an empty row beside each. The hold stubs then stay short beside the sampling
 # stubs, which limits the feedthrough of an open switch. A starred net runs
-# across the whole block and meets only its spine.
+# across the whole block and meets only its spine. In channel 4 a vss track
+# parts ref from refb, whose coupling the reference buffer would see twice.
 
 set tracks(0) {
     {pump_a pump_b   bn_A bn_B   wdump}
@@ -296,8 +299,9 @@ set tracks(2) {
     {late_n   refb_d_n   refb}
     {vdda}
     {ramp   load_a1 load_b2   pbias}
-    {tail_a tail_b   dump_a dump_b}
-    {load_a2 load_b1   pump_a pump_b   bn_A bn_B   wsrc}
+    {tail_a tail_b}
+    {dump_a dump_b   load_a2 load_b1}
+    {pump_a pump_b   bn_A bn_B   wsrc}
     {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B}
     {vw   bpt_A bpt_B}
     {vcp vdll}
@@ -344,7 +348,9 @@ set tracks(5) {
 # Columns stay clear of every Metal4 stub in the rows and channels they cross.
 # None crosses the sampler row or the channel below it, where it would load one
 # sampler's nodes and not the other's; columns that end on the pump tracks at
-# the foot of channel 3 keep off the two input pairs. The columns do not follow
+# the foot of channel 3 keep off the two input pairs. Only ref and refb climb
+# through the sampler row, under the inner coupling caps as mirror images, so
+# each sampling node couples to its own dummy clock alike. The columns do not follow
 # a resize, so a pin moved onto one shows up in DRC or LVS.
 
 array set spine {
@@ -352,7 +358,7 @@ array set spine {
     mirror_a    -11.070     mirror_b     10.560
     load_a1      -4.900     load_b2       6.120
     load_a2      -6.120     load_b1       2.855
-    en_a_n      -19.400     en_b_n       11.275
+    en_a_n      -26.630     en_b_n       11.275
     pulse_a     -17.965     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
     vcp         -47.000     vdll         24.750
@@ -361,7 +367,7 @@ array set spine {
     bp_A        -56.210     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
     ramp        -31.880     ref          -5.510
-    ref_d       -11.980
+    ref_d       -21.950
     refb          5.510     vdda        -62.255
     vss         -58.370     vw          -57.855
     wdump       -35.465     wsrc        -38.370
