@@ -244,7 +244,7 @@ set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a win_on_n win_off_n ramp_n
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
 set row_left(2)  {ena ra sa na ia wi wn l2 l1}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
-set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a tail_a enable_a win_on_p win_off_p ramp_p cr win_src
+set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr tail_a enable_a win_src
                   dump_ld_p_a dump_in_p_a dump_tl_p_a}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
 set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an}
@@ -279,8 +279,8 @@ set tracks(0) {
 
 set tracks(1) {
     {load_a1 load_b2   load_a2 load_b1   pulse_a pulse_b   wdump}
-    {vw   pulse_a_n pulse_b_n}
     {vcp vdll   bp_A bp_B}
+    {vw   pulse_a_n pulse_b_n}
     {dump_a dump_b}
     {ib_sspd}
     {ref_d}
@@ -305,7 +305,8 @@ set tracks(2) {
     {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B}
     {vw   bpt_A bpt_B}
     {vcp vdll}
-    {wdump   vss}
+    {wdump}
+    {vss}
 }
 
 set tracks(3) {
@@ -358,19 +359,19 @@ array set spine {
     mirror_a    -11.070     mirror_b     10.560
     load_a1      -4.900     load_b2       6.120
     load_a2      -6.120     load_b1       2.855
-    en_a_n      -26.630     en_b_n       11.275
+    en_a_n      -44.680     en_b_n       11.275
     pulse_a     -17.965     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
-    vcp         -47.000     vdll         24.750
+    vcp         -49.150     vdll         24.750
     dump_a      -63.400     dump_b       58.370
     bn_A        -60.055     bn_B         43.295
     bp_A        -56.210     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
-    ramp        -31.880     ref          -5.510
+    ramp        -28.420     ref          -5.510
     ref_d       -21.950
     refb          5.510     vdda        -62.255
     vss         -58.370     vw          -57.855
-    wdump       -35.465     wsrc        -38.370
+    wdump       -35.465     wsrc        -24.875
 }
 
 # ==============================================================================
