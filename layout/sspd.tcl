@@ -242,7 +242,7 @@ set channel_list {0 1 2 3 4 5}
 set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a win_on_n win_off_n ramp_n ramp_s win_dump win_drain
                   dump_in_n_a dump_tl_n_a dump_ld_n_a}
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
-set row_left(2)  {ena ra sa na ia wi wn l2 l1}
+set row_left(2)  {ena ra sa wn wi na ia l2 l1}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
 set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr tail_a enable_a win_src
                   dump_ld_p_a dump_in_p_a dump_tl_p_a}
