@@ -151,3 +151,119 @@ generator covers each strip with Metal2 over its whole length. The switch is
 now drawn with vias on 40% of each strip, which gives 0.59 fF a pair, and
 xap couples 6.36 fF to hold_ap.
 
+
+13. Wiring load on the pulse, ramp and clock nets
+=================================================
+
+After pump B and the vcm divider were resized, the extraction still carried
+1,152 fF of wiring, because every net ran along a channel track to its column
+and the local nets of pump A's pulser were spread over the block. The ramp
+and window transistors sat at the outer end of pump A's rows, the ramp and
+window caps at the far end of the cap row on the B side, and the ref and refb
+columns at the two edges of the block. Pump A's K_PD fell to 0.83 of the
+schematic's and pulse A started 0.56 ns late. The following changes were made:
+
+- the ramp and window transistors are placed beside pump A's steering
+  switches, the ramp cap CR in the PMOS row beside MRP, and the window cap
+  CW on pump A's side of the cap row. The pulse logic is ordered along its
+  path (XSA, XWN, XWI, XNA, XIA, then the ramp inverters).
+- the ref and refb columns climb through the sampler row under the two inner
+  coupling caps, as mirror images, and a vss track parts their top tracks.
+  Side by side those tracks had coupled 24.4 fF, which the reference buffer
+  drives in antiphase.
+- pulse_a and pulse_a_n no longer share neighbouring rows in channel 1.
+- XSA, XNA and XIA are drawn as sg13g2_buf_4, sg13g2_nand2_2 and
+  sg13g2_inv_4 in the schematic, so that the wiring of ref_d, pulse_a_n and
+  pulse_a adds less delay to the start of pulse A.
+
+The table below gives pump A's K_PD and pulse A at each step. Each figure is
+from ``sampler_fits`` of the model bench at the loop's tt swing (0.4398 V),
+vctrl 0.7296 V and 50 % duty, with the sspd netlist named in the first
+column (schematic, or the extracted layout from ``signoff extract``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sspd netlist
+     - K_PD (uA/rad)
+     - Pulse A start after ref (ns)
+     - Pulse A width (ns)
+   * - schematic, x1 pulse cells
+     - 15.24
+     - 0.432
+     - 0.965
+   * - extracted, before the changes
+     - 12.71
+     - 0.994
+     - 1.236
+   * - extracted, ramp and window moved
+     - 13.12
+     - 0.797
+     - 1.211
+   * - extracted, ref and refb columns moved
+     - 15.61
+     - 0.789
+     - 1.216
+   * - schematic, x4, x2 and x4 pulse cells
+     - 16.29
+     - 0.374
+     - 1.008
+   * - extracted, final layout
+     - 16.39
+     - 0.476
+     - 1.292
+
+The wiring capacitance of the largest nets, coupling counted on both nets,
+is given below (extraction before and after the changes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - vdda
+     - 234.1
+     - 215.0
+   * - dump_a, dump_b
+     - 116.5, 92.5
+     - 90.4, 74.2
+   * - vw
+     - 98.0
+     - 69.5
+   * - pbias
+     - 89.0
+     - 78.6
+   * - ramp
+     - 83.2
+     - 22.2
+   * - ref, refb
+     - 55.0, 82.5
+     - 36.7, 44.6
+   * - ref_d
+     - 40.8
+     - 15.5
+   * - pulse_a_n, pulse_a
+     - 34.2, 27.0
+     - 13.7, 11.6
+   * - pump_a, tail_a
+     - 47.3, 34.8
+     - 41.3, 43.3
+   * - all wiring
+     - 1,152
+     - 997
+
+The extracted K_PD is now 1.006 times the schematic's. Pulse A starts
+0.101 ns after the schematic's, at the limit of the 0.1 ns wanted, and is
+0.28 ns wider. The remaining delay is spread over the five gates from XSA to
+XIA (16 to 24 ps each, a hand run of one sampler deck with the edges of the
+intermediate nets measured), and the width follows the ramp and the width
+servo, which were not changed further.
+
+The sampling nodes still match (xap and xbp 16.59 fF, xan and xbn 14.54 fF),
+and with the input pairs of both pumps now 16.2 um wide the hold nodes differ
+by less than 0.05 fF (hold_ap and hold_bp 21.25 fF, hold_an 20.63 fF and
+hold_bn 20.60 fF). The tank nets carry 3.23 fF (tankp) and 4.79 fF (tankn).
+The tail node of pump A grew by 8.5 fF, because the enable switch moved out
+beyond the window switches. The block measures 142.0 by 111.5 um (15,836 um2,
+against 15,896 um2 before).
