@@ -121,11 +121,12 @@ class Bench:
     bench holds, for each run, the differential peak (amplitudes), the one-side peak
     (swings), the most forward base-collector voltage of the pair (forward) and the
     chunks it took (chunks). temp runs the decks at another temperature than the
-    corner's header.
+    corner's header, and tank_load adds that capacitance from each tank node to vss.
     """
 
-    def __init__(self, corner, jobs=1, temp=None):
+    def __init__(self, corner, jobs=1, temp=None, tank_load=None):
         self.corner = corner
+        self.tank_load = tank_load
         self.jobs = max(1, jobs)
         self.count = 0
         self.header = corner.header
@@ -191,6 +192,8 @@ class Bench:
         holds = ""
         if hold is not None:
             holds = f"vhold xvco.gate{hold} 0 0\nvholdb xvco.gateb{hold} 0 0"
+        if self.tank_load:
+            holds += f"\ncloadedp tankp vss {self.tank_load:.4e}\ncloadedn tankn vss {self.tank_load:.4e}"
         starts = ""
         if self.settled:
             starts = ".ic " + " ".join(f"v({node})={{{parameter}}}" for node, parameter in START.items())
