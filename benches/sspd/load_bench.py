@@ -10,11 +10,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
 from meas import tank_load  # noqa: E402
-from meas.crossing import rising_crossings  # noqa: E402
+from meas.crossing import falling_crossings, rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -80,12 +82,12 @@ def complete_netlist(corner, cells):
 # Runs
 # ==============================================================================
 
-def tokens(corner, fit, duty, tzero, stop, out):
+def tokens(corner, fit, duty, tzero, stop, out, vdll=VDLL_CENTRE):
     return {
         "HEADER": f'.include "{corner.header}"', "CELLS": f'.include "{STDCELLS}"\n{corner.netlist_text.strip()}',
         "TEDGE": f"{FIRST_EDGE:.4e}", "PERIOD": f"{REF_PERIOD:.4e}", "DUTY": f"{duty / 100:.4f}",
         "SWING": f"{fit['swing']:.5f}", "FREQUENCY": f"{TARGET:.6e}", "TZERO": f"{tzero:.6e}",
-        "VCP": f"{fit['vctrl']:.5f}", "VDLL": f"{VDLL_CENTRE:.4f}",
+        "VCP": f"{fit['vctrl']:.5f}", "VDLL": f"{vdll:.4f}",
         "TSTEP": f"{STEP:.3e}", "TSTOP": f"{stop:.5e}", "OUT": out,
     }
 
@@ -98,10 +100,10 @@ def simulate(corner, name, values):
     return read_wrdata(corner.folder / values["OUT"]), (time.time() - started) / 60
 
 
-def buffer_delay(corner, fit):
+def buffer_delay(corner, fit, vdll=VDLL_CENTRE):
     """ref_in to ref rising delay, so the tank crosses zero on the sampling edge as in lock."""
     stop = FIRST_EDGE + ALIGN_CYCLES * REF_PERIOD
-    data, _ = simulate(corner, "load_align", tokens(corner, fit, 50, FIRST_EDGE, stop, "load_align.dat"))
+    data, _ = simulate(corner, "load_align", tokens(corner, fit, 50, FIRST_EDGE, stop, "load_align.dat", vdll))
     half = corner.vdd / 2
     ref_in = rising_crossings(data["time"], data["v(ref_in)"], half)
     ref = rising_crossings(data["time"], data["v(ref)"], half)
@@ -110,11 +112,11 @@ def buffer_delay(corner, fit):
     return float(ref[0] - ref_in[0])
 
 
-def duty_loads(corner, fit, duty, tzero):
+def duty_loads(corner, fit, duty, tzero, vdll=VDLL_CENTRE):
     """Per-side phase loads of one duty, from whole phases after the settling cycles."""
     stop = FIRST_EDGE + (SETTLE_CYCLES + LOAD_CYCLES) * REF_PERIOD
     name = f"load_{duty}"
-    data, minutes = simulate(corner, name, tokens(corner, fit, duty, tzero, stop, f"{name}.dat"))
+    data, minutes = simulate(corner, name, tokens(corner, fit, duty, tzero, stop, f"{name}.dat", vdll))
 
     # cut inside the low phase before the first measured cycle, so only whole phases remain
     keep = data["time"] >= FIRST_EDGE + SETTLE_CYCLES * REF_PERIOD - 0.25 * REF_PERIOD
@@ -126,7 +128,15 @@ def duty_loads(corner, fit, duty, tzero):
         if not (high > 0 and low > 0):
             raise ValueError(f"tank{side} load is not capacitive at {duty}% duty: {high:.4g} F, {low:.4g} F")
         loads[side] = (high, low)
-    return loads, minutes
+
+    # sampler B's edge against the nearest tank zero crossing, which the SSDLL would null in lock
+    falls = falling_crossings(t, ref, corner.vdd / 2)
+    zeros = np.sort(np.concatenate([crossing(t, data["v(tankp)"][keep] - data["v(tankn)"][keep])
+                                    for crossing in (rising_crossings, falling_crossings)]))
+    if falls.size == 0 or zeros.size == 0:
+        raise ValueError(f"no ref falling edge or no tank crossing at {duty}% duty")
+    offsets = [fall - zeros[np.argmin(np.abs(zeros - fall))] for fall in falls]
+    return loads, float(np.mean(offsets)), minutes
 
 
 # ==============================================================================
@@ -155,6 +165,7 @@ def main():
     parser.add_argument("--duties", default=",".join(str(duty) for duty in DUTIES))
     parser.add_argument("--pulling", action="store_true", help="also run the oscillator with added tank load")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--vdll", type=float, default=VDLL_CENTRE, help="hand runs: SSDLL control held here")
     options = parser.parse_args()
 
     try:
@@ -172,18 +183,19 @@ def main():
         figure("fit_frequency_ghz", float(fit["frequency"] * 1e-9), digits=6)
         figure("fit_swing", float(fit["swing"]))
 
-        delay = buffer_delay(corner, fit)
+        delay = buffer_delay(corner, fit, options.vdll)
         figure("ref_buffer_delay_ps", delay * 1e12)
         with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-            found = dict(zip(duties, pool.map(lambda duty: duty_loads(corner, fit, duty, FIRST_EDGE + delay),
-                                              duties)))
+            found = dict(zip(duties, pool.map(
+                lambda duty: duty_loads(corner, fit, duty, FIRST_EDGE + delay, options.vdll), duties)))
 
         steps = {}
-        for duty, (loads, minutes) in found.items():
+        for duty, (loads, fall, minutes) in found.items():
             steps[duty] = tank_load.load_step([loads["p"], loads["n"]])
             figure(f"step_{duty}_ff", steps[duty] * 1e15)
+            figure(f"ref_fall_to_tank_{duty}_ps", fall * 1e12)
             figure(f"load_{duty}_run_minutes", minutes)
-        loads, _ = found[50]
+        loads, _, _ = found[50]
         for side in ("p", "n"):
             figure(f"high_{side}_ff", loads[side][0] * 1e15)
             figure(f"low_{side}_ff", loads[side][1] * 1e15)

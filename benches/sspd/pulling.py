@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from benches.common import Corner, figure, processor_minutes  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 
-# 20 fF a side moves the tank about 55 MHz, over a hundred times the settling
-# criterion's 0.2 MHz, and the slope at 10 fF agrees within 1% (see the failure notes).
+# 20 fF a side moves the tank about 54 MHz at tt, over two hundred times the
+# 0.2 MHz that the settling criterion leaves, and 10 fF gave the same slope within 0.2%.
 ADDED_LOAD = 20e-15
 
 
