@@ -22,6 +22,7 @@ from meas.waveform import read_wrdata  # noqa: E402
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
 OSCILLATOR_CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16", "bias"]
 TEMPLATE = ROOT / "benches/sspd/load.sp"
+NETLISTS = ROOT / "build/netlist"
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -69,7 +70,7 @@ def complete_netlist(corner, cells):
     for cell in cells:
         if cell in defined:
             continue
-        path = ROOT / "build/netlist" / f"{cell}.spice"
+        path = NETLISTS / f"{cell}.spice"
         if not path.is_file():
             raise FileNotFoundError(f"no netlist of {cell}: {path} is missing, run make netlists")
         added.append(f'.include "{path}"')
