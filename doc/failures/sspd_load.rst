@@ -1,0 +1,187 @@
+.. ----------------------------------------------------------------------------
+.. sspd_load.rst   tank load of the sampler pair through the reference cycle
+.. ----------------------------------------------------------------------------
+
+==============================
+sspd tank load failures
+==============================
+
+1. Testbench and measurement
+============================
+
+Exactly one sampler of each pair tracks the tank in each reference phase
+(sampler B while ref is high, sampler A while it is low), so the tank should
+see the same load in both phases. A difference switches the oscillator
+frequency at the reference rate and puts a spur beside the carrier. The
+sign-off row of the drawn sspd limits the magnitude of the difference to
+0.6 fF (load.step_ff).
+
+The load testbench (benches/sspd/load_bench.py with benches/sspd/load.sp)
+holds the sspd alone with the bias cell, dll_delay and ref_buffer on
+transistors as the loop has them. The tank pins are driven differentially at
+8.0 GHz with the swing of the oscillator fitted at the corner, loaded by the
+sspd under test, through zero-volt sources that carry the pin currents. ref_in
+comes from a 50 Ohm source with 50 ps edges at 45%, 50% and 55% duty, and the
+tank rises through zero on the ref rising edge. ss_en and dll_en are high,
+vcp is held at the fitted vctrl and vdll at 0.6 V. One reference cycle settles
+and three are measured. When the netlist given to the bench defines the sspd
+alone (an extracted block), every other cell comes from the schematic
+netlists in build/netlist.
+
+The load of one tank node in one phase is the imaginary part of the pin
+admittance at 8.0 GHz over omega. Voltage and current phasors are fitted by
+weighted least squares (offset, drift, cosine and sine) over a whole number
+of oscillator cycles. A phase runs from one ref crossing of vdd/2 to the
+next, the window starts two oscillator cycles after the crossing and ends at
+least two cycles before the next one, and partial phases at the ends of the
+record are dropped. On a synthetic record with edge spikes and settling tails
+the rule returns the set loads within 0.01%, and without the guards it reads
+1% low.
+
+The bench prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - step_ff
+     - Worst over the duties of the magnitude of the mean over both tank nodes
+       of the ref-high load minus the ref-low load, in fF
+   * - step_45_ff, step_50_ff, step_55_ff
+     - The same at each duty
+   * - high_p_ff, low_p_ff, high_n_ff, low_n_ff
+     - Load of each tank node in each ref phase at 50% duty, in fF
+   * - ref_fall_to_tank_50_ps
+     - ref falling edge after the nearest tank zero crossing
+   * - pulling_mhz_per_ff, step_shift_mhz
+     - With --pulling, the oscillator's pulling per fF added on each tank node
+       and the frequency step that step_ff gives
+   * - run_minutes
+     - Processor minutes of the ngspice runs
+
+2. Load step of the schematic
+=============================
+
+The hand runs below use the schematic netlists without mismatch, at the three
+sign-off corners. The typical run is build/load_tt. The slow and fast runs
+(build/load_slow, build/load_fast) were given the sspd netlist alone, as the
+analog configuration will, and took the other cells from build/netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt, 1.20 V, 27 C
+     - slow, 1.14 V, 125 C
+     - fast, 1.26 V, -40 C
+   * - Fitted band, vctrl
+     - 8, 0.730 V
+     - 12, 0.650 V
+     - 4, 0.780 V
+   * - Fitted swing a side
+     - 0.440 V
+     - 0.356 V
+     - 0.535 V
+   * - high_p_ff, low_p_ff
+     - 40.40, 41.63
+     - 41.92, 43.30
+     - 37.93, 39.23
+   * - high_n_ff, low_n_ff
+     - 40.32, 41.50
+     - 42.19, 42.65
+     - 37.85, 39.20
+   * - step at 45, 50, 55% (fF)
+     - 1.210, 1.208, 1.219
+     - 0.909, 0.920, 0.904
+     - 1.333, 1.328, 1.299
+   * - step_ff
+     - 1.219
+     - 0.920
+     - 1.333
+   * - Pulling a side
+     - -2.676 MHz/fF
+     - -2.826 MHz/fF
+     - -2.534 MHz/fF
+   * - Frequency step
+     - 3.26 MHz
+     - 2.60 MHz
+     - 3.38 MHz
+   * - run_minutes (wall)
+     - 15.6 (12.4)
+     - 16.3 (11.8)
+     - 22.4 (16.9)
+
+The tank load is higher while sampler A tracks at every corner, and step_ff
+misses the 0.6 fF limit by a factor of 1.5 to 2.2 before any mismatch. The
+duty moves the step by under 0.035 fF. Moving vdll from 0.6 V to 0.5 V at tt
+moved the ref falling edge from 30.1 ps to 25.7 ps after a tank crossing and
+the step from 1.208 fF to 1.203 fF, so the fixed vdll does not hide the step.
+The oscillator fit takes about 80% of the run time.
+
+3. Failures
+===========
+
+3.1 Sampler A loads the tank more than sampler B
+------------------------------------------------
+
+The hold node of sampler A carries the gate of pump A's input pmos
+(16.2 um, L 0.35 um, on a tail of 21.6 um), and the hold node of sampler B
+the gate of pump B's (12 um on a tail of 4 um). The tracking sampler puts its
+coupling capacitor (46 fF) in series with the hold node on the tank, so the
+larger gate capacitance of pump A's pair reaches the tank while sampler A
+tracks. Through that series connection a change of hold-node capacitance
+reaches the tank pin reduced about fifteen times (0.8 fF for the 12 fF of the
+6.9 um trial below).
+
+Trial netlists (copies of build/netlist/sspd.spice under build/load_trial,
+run at tt with the typical fit at 50% duty) gave the steps below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Trial
+     - step_ff
+   * - As drawn (6.3 um hold capacitors)
+     - 1.208
+   * - Pump B's input pair widened to 16.2 um
+     - 0.799
+   * - Sampler B's hold capacitors at 6.9 um
+     - 0.412
+   * - Sampler B's hold capacitors at 7.2 um
+     - 0.034 (slow 0.268, fast 0.286, worst duty)
+
+The hold capacitors of sampler B at 7.2 um would bring the schematic's step
+to 0.29 fF or less at every corner. The MIM capacitor and the gate capacitance
+do not track, so the step changes sign between the slow corner (high-phase
+load larger) and the fast corner. The larger capacitor lowers sampler B's held
+slope, and with it the SSDLL's loop gain, by roughly a tenth. cells/sspd.sch is
+not changed yet, because the SSDLL's settling and the dll_edge row must be run
+with the larger capacitor first, and the 0.3 fF left is all the margin that
+mismatch and layout will get.
+
+4. Pulling and spur
+===================
+
+The pulling runs (benches/sspd/pulling.py) add the same capacitor from each
+tank node to vss in the oscillator bench's deck at the fitted band and vctrl,
+and compare its settled frequency with the fit's own centre run. At tt,
+10 fF and 20 fF a side gave -2.679 and -2.676 MHz/fF (build/pull_tt_10 and
+build/pull_tt_20), so 20 fF (a 54 MHz shift) is linear and far above the
+frequency measurement's resolution.
+
+A load step of dC on both tank nodes switches the oscillator by pulling times
+dC at the reference rate. The carrier's spur is then that of a square-wave
+frequency modulation, whose fundamental has a peak deviation of 2/pi times the
+step. The steps of section 2 give 2.08 MHz (-47.6 dBc) at tt, 1.66 MHz
+(-49.6 dBc) at slow and 2.15 MHz (-47.3 dBc) at fast. A step of 0.6 fF at tt
+gives 1.02 MHz (-53.8 dBc).
+
+Note that the pulling above is a side, for a load from each tank node to
+ground, which is how the samplers load the tank. A capacitor across the tank
+pulls twice as hard a fF (5.35 MHz/fF at tt). The design review's R2-2 figure
+of 6.7 MHz for 1.2 fF matches the second, so for the samplers it is about
+twice the step that the schematic shows.
