@@ -121,6 +121,11 @@ moved the ref falling edge from 30.1 ps to 25.7 ps after a tank crossing and
 the step from 1.208 fF to 1.203 fF, so the fixed vdll does not hide the step.
 The oscillator fit takes about 80% of the run time.
 
+One mismatch sample was run at tt (build/load_tt_seed1), with the kit's
+mismatch libraries and seed 1 in the header. It gave 40.47 and 41.73 fF on
+tankp, 40.26 and 41.48 fF on tankn, and a step_ff of 1.252 fF at 55% duty,
+0.033 fF above the run without mismatch, in 12.0 processor minutes.
+
 3. Failures
 ===========
 
