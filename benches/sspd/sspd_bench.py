@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sspd_bench.py   sampler pair closed on the fitted oscillator
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
+from benches.loop import loop_bench  # noqa: E402
+from benches.model import model_bench  # noqa: E402
+from meas import sspd  # noqa: E402
+from meas.waveform import read_wrdata  # noqa: E402
+
+CELLS = loop_bench.CELLS
+DECK_CELLS = ["sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"]
+TEMPLATE = ROOT / "benches/sspd/sspd.sp"
+TANK_LOAD = ROOT / "meas/tank_load.py"
+PULLING = ROOT / "benches/sspd/pulling.py"
+
+# ==============================================================================
+# Settings, every length a count of reference cycles or steps
+# ==============================================================================
+REF_PERIOD    = 4e-9
+RATIO         = 32
+TANK_PERIOD   = REF_PERIOD / RATIO
+FIRST_EDGE    = 1e-9
+STEP          = 2.5e-12
+MAX_STEP      = 5e-12
+DUTIES        = (45, 50, 55)
+JOBS          = 2
+
+# open runs, one reference cycle each with vcp and vdll held
+SWEEP_POINTS  = 8
+VDLL_PRESET   = 0.6
+VDLL_SPAN     = 0.1
+VDLL_RANGE    = (0.25, 0.95)
+REFINE_LAG    = 2e-12
+HELD          = 1.0
+FREE          = 1e12
+
+# closed runs
+CLOSED_CYCLES = 40
+SPUR_CYCLES   = 32
+EDGE_CYCLES   = 16
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def deck_cells(corner, fitted):
+    """Kit cells, the corner's netlists that define the deck's cells, then the fitted oscillator.
+
+    The corner's cell list is read as include lines. Any other line fails, so a list in
+    another form is never half read.
+    """
+    lines = [f'.include "{STDCELLS}"']
+    found = set()
+    for line in corner.netlist_text.splitlines():
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = re.fullmatch(r'(?i)\.include\s+"?([^"\s]+)"?', text)
+        if not match:
+            raise ValueError(f"unparsed line in the cell list: {line!r}")
+        names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(match.group(1)).read_text()))
+        if names & set(DECK_CELLS):
+            if "vco" in names:
+                raise ValueError(f"{match.group(1)} defines vco beside the deck's cells")
+            lines.append(text)
+            found |= names
+    missing = set(DECK_CELLS) - found
+    if missing:
+        raise ValueError(f"the cell list has no netlist for {sorted(missing)}")
+    lines.append(f'.include "{fitted}"')
+    return "\n".join(lines)
+
+
+class Deck:
+    """Runs of the sampler-pair deck at one corner, in one netlist, so every run sees one mismatch."""
+
+    def __init__(self, corner, fit, fitted, servo):
+        self.corner = corner
+        self.count = 0
+        self.vdd = corner.vdd
+        band = int(fit["band"])
+        self.tokens = {
+            "HEADER": f'.include "{corner.header}"', "CELLS": deck_cells(corner, fitted),
+            "PERIOD": f"{REF_PERIOD:.4e}", "TREF": f"{FIRST_EDGE:.4e}", "VCP": "0.6",
+            "VDLL": f"{VDLL_PRESET:.4f}", "RHOLD": f"{HELD:g}",
+            "SERVO": "" if servo is None else f".ic v(xsspd.vw)={servo:.5f}",
+        }
+        for bit in range(4):
+            self.tokens[f"BAND{bit}"] = f"{self.vdd * (band >> bit & 1):.4f}"
+
+    def simulate(self, name, tokens, runs):
+        self.count += 1
+        path = self.corner.folder / f"{name}.sp"
+        path.write_text(fill(TEMPLATE, dict(self.tokens, **tokens, RUNS="\n".join(runs))))
+        started = time.time()
+        text = run_ngspice(path, self.corner.folder / f"{name}.log")
+        return text, (time.time() - started) / 60
+
+    def open_runs(self, name, vcp, runs):
+        """Charge of pump A into vcp and of pump B into vdll over the first reference cycle, and
+        the ref edges, for each (tank lag, vdll, duty). vcp and vdll are held.
+
+        The lag is the first ref_in rising edge's time after the tank's rising crossing at
+        FIRST_EDGE, so the tank crossing sits FIRST_EDGE - tref after the ref_in edge.
+        """
+        half = self.vdd / 2
+        lines = []
+        for index, (lag, vdll, duty) in enumerate(runs):
+            tref = FIRST_EDGE + lag
+            stop = tref + REF_PERIOD + 0.1e-9
+            lines += [f"alterparam tref = {tref:.6e}", f"alterparam vdll_level = {vdll:.5f}",
+                      f"alterparam duty = {duty / 100:.4f}", f"alterparam vcp_level = {vcp:.5f}",
+                      f"alterparam rhold = {HELD:g}", "reset",
+                      f"tran {STEP:.3e} {stop:.5e} 0 {MAX_STEP:.3e}",
+                      f"meas tran qa_{index} integ i(vpump_a) from={tref:.5e} to={tref + REF_PERIOD:.5e}",
+                      f"meas tran qb_{index} integ i(vpump_b) from={tref:.5e} to={tref + REF_PERIOD:.5e}",
+                      f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={tref - 0.2e-9:.5e}",
+                      f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={tref:.5e}",
+                      f"echo RESULT open_{index} $&qa_{index} $&qb_{index} $&rise_{index} $&fall_{index}"]
+        text, _ = self.simulate(name, {"VCP": f"{vcp:.5f}"}, lines)
+        found = model_bench.results(text)
+        out = []
+        for index, (lag, _, _) in enumerate(runs):
+            charge_a, charge_b, rise, fall = model_bench.one(found, f"open_{index}", 4)
+            out.append({"qa": charge_a, "qb": charge_b, "rise": rise - (FIRST_EDGE + lag),
+                        "fall": fall - (FIRST_EDGE + lag)})
+        return out
+
+    def closed_run(self, name, lag, vcp, vdll, duty):
+        """CLOSED_CYCLES reference cycles with vcp and vdll free, from their lock values."""
+        tref = FIRST_EDGE + lag
+        stop = tref + CLOSED_CYCLES * REF_PERIOD
+        out = f"{name}.dat"
+        columns = ("v(tankp) v(tankn) i(vtankp) i(vtankn) v(ref) v(refb) v(ref_in) v(vcp) v(vctrl) v(vdll) "
+                   "v(xsspd.vw) i(vpump_a) i(vpump_b) i(vibsspd)")
+        lines = [f"alterparam duty = {duty / 100:.4f}", "reset",
+                 f"tran {STEP:.3e} {stop:.5e} 0 {MAX_STEP:.3e}", f"wrdata {out} {columns}"]
+        tokens = {"TREF": f"{tref:.6e}", "VCP": f"{vcp:.5f}", "VDLL": f"{vdll:.5f}", "RHOLD": f"{FREE:g}"}
+        _, minutes = self.simulate(name, tokens, lines)
+        return read_wrdata(self.corner.folder / out), minutes
+
+
+# ==============================================================================
+# Lock point from the open runs
+# ==============================================================================
+
+def lock_point(deck, vcp):
+    """Tank lag of sampler A's lock and vdll of sampler B's lock at each duty.
+
+    A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
+    Pump A's stable zero falls with the lag, because a later ref edge finds the tank
+    crossing early. Pump B's zero is placed by the delay slope at the preset, measured
+    by two runs either side of it. A secant pair at each duty then settles vdll.
+    """
+    lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
+    runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
+                                                       (0.0, VDLL_PRESET + VDLL_SPAN, 50)]
+    half = len(runs) // 2
+    with ThreadPoolExecutor(JOBS) as pool:
+        parts = list(pool.map(lambda part: deck.open_runs(*part),
+                              [("open_sweep_a", vcp, runs[:half]), ("open_sweep_b", vcp, runs[half:])]))
+    measured = parts[0] + parts[1]
+    sweep, (low, high) = measured[:SWEEP_POINTS], measured[SWEEP_POINTS:]
+    slope = (high["fall"] - low["fall"]) / (2 * VDLL_SPAN)
+    if not slope < 0:
+        raise ValueError(f"the ref falling edge does not move earlier with vdll ({slope * 1e12:.1f} ps/V)")
+
+    lag_a = sspd.stable_zero(lags, [run["qa"] for run in sweep], TANK_PERIOD, rising=False)
+    # A positive charge into vdll moves the falling edge earlier, so B's stable zero rises with the lag.
+    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=True)
+    fall = float(np.mean([run["fall"] for run in sweep]))
+
+    # secant on pump A at 50% duty
+    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET, 50), (lag_a + REFINE_LAG, VDLL_PRESET, 50)])
+    early, late = pair[0]["qa"], pair[1]["qa"]
+    if not early > late:
+        raise ValueError("pump A's charge does not fall with the lag about its zero")
+    lag_a = lag_a - REFINE_LAG + 2 * REFINE_LAG * early / (early - late)
+
+    # vdll at each duty that puts the falling edge where the sweep found B's zero
+    guesses = {}
+    for duty in DUTIES:
+        shift = lag_b - lag_a + (0.5 - duty / 100) * REF_PERIOD
+        shifts = shift + TANK_PERIOD * np.arange(-RATIO, RATIO + 1)
+        levels = VDLL_PRESET + shifts / slope
+        level = float(levels[np.argmin(np.abs(levels - VDLL_PRESET))])
+        if not VDLL_RANGE[0] <= level <= VDLL_RANGE[1]:
+            raise ValueError(f"vdll of B's lock at {duty}% duty is {level:.3f} V, outside {VDLL_RANGE}")
+        guesses[duty] = level
+
+    runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in DUTIES for sign in (-1, 1)]
+    half = len(runs) // 2
+    with ThreadPoolExecutor(JOBS) as pool:
+        parts = list(pool.map(lambda part: deck.open_runs(*part),
+                              [("open_b1", vcp, runs[:half]), ("open_b2", vcp, runs[half:])]))
+    measured = parts[0] + parts[1]
+    levels = {}
+    for index, duty in enumerate(DUTIES):
+        below, above = measured[2 * index], measured[2 * index + 1]
+        v_below, v_above = runs[2 * index][1], runs[2 * index + 1][1]
+        if not above["qb"] < below["qb"]:
+            raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
+        levels[duty] = v_below + (v_above - v_below) * below["qb"] / (below["qb"] - above["qb"])
+    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels,
+            "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
+
+
+# ==============================================================================
+# Figures of one closed run
+# ==============================================================================
+
+def load_step(data, threshold):
+    """Per-side tank load while ref is high less while it is low, mean of the two sides, or None."""
+    if not TANK_LOAD.is_file():
+        return None
+    from meas import tank_load
+
+    t = data["time"]
+    start, _ = sspd.last_cycles(t, REF_PERIOD, SPUR_CYCLES)
+    keep = t >= start
+    steps = []
+    for side in ("p", "n"):
+        high, low = tank_load.phase_loads(t[keep], data[f"v(tank{side})"][keep], data[f"i(vtank{side})"][keep],
+                                          data["v(ref)"][keep], threshold, RATIO / REF_PERIOD)
+        steps.append(high - low)
+    return float(np.mean(steps))
+
+
+def closed_figures(data, fit, threshold, pulling):
+    t = data["time"]
+    tank = data["v(tankp)"] - data["v(tankn)"]
+    found = {}
+
+    magnitude, mean, drift = sspd.dll_edge(t, tank, data["v(ref)"], threshold, TANK_PERIOD, EDGE_CYCLES)
+    found["dll_edge_ps"] = magnitude * 1e12
+    found["dll_edge_signed_ps"] = mean * 1e12
+    if drift is None:
+        raise ValueError("the closed run is too short for the edge drift")
+    found["dll_edge_drift_ps"] = drift * 1e12
+
+    start, end = sspd.last_cycles(t, REF_PERIOD, SPUR_CYCLES)
+    found["vctrl_ripple_mv"] = abs(sspd.fourier(t, data["v(vctrl)"], 1 / REF_PERIOD, start, end)) * 1e3
+    deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"])
+    found["ripple_spur_dbc"], _ = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
+
+    step = load_step(data, threshold)
+    if step is not None and pulling is not None:
+        found["load_step_ff"] = step * 1e15
+        deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"], data["v(ref)"], threshold, step, pulling)
+        found["ref_spur_dbc"], peak = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
+        found["deviation_mhz"] = peak * 1e-6
+
+    # lock held: sampler A's phase and the held nodes over the run
+    edges, offsets = sspd.rising_offsets(t, tank, data["v(ref)"], threshold)
+    if offsets.size < 2 * EDGE_CYCLES:
+        raise ValueError(f"only {offsets.size} ref rising edges in the closed run")
+    found["phase_drift_ps"] = (np.mean(offsets[-EDGE_CYCLES:]) - np.mean(offsets[:EDGE_CYCLES])) * 1e12
+    last = t >= start
+    found["vctrl_mean"] = float(np.mean(data["v(vctrl)"][last]))
+    found["vdll_start"] = float(data["v(vdll)"][0])
+    found["vdll_end"] = float(np.mean(data["v(vdll)"][t >= end - REF_PERIOD]))
+    found["servo_drift_mv"] = (np.mean(data["v(xsspd.vw)"][t >= end - REF_PERIOD])
+                               - np.mean(data["v(xsspd.vw)"][t < t[0] + REF_PERIOD])) * 1e3
+    found["bias_current_ua"] = float(np.mean(data["i(vibsspd)"][last])) * 1e6
+    return found
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--name", default="sspd")
+    parser.add_argument("--fit", default=None, help="hand runs: take the oscillator fit from this JSON file")
+    options = parser.parse_args()
+
+    started = time.time()
+    corner = Corner(options.name, CELLS)
+    threshold = corner.vdd / 2
+
+    # oscillator fit at this corner and sample
+    if options.fit:
+        fit = json.loads(Path(options.fit).read_text())
+        print(f"note: hand run, oscillator fit read from {options.fit}")
+        fit_minutes = 0.0
+    else:
+        fit_started = time.time()
+        fit = loop_bench.fit_oscillator(corner)
+        fit_minutes = (time.time() - fit_started) / 60
+    figure("fit_minutes", fit_minutes)
+    figure("fit_band", fit["band"])
+    figure("fit_vctrl", fit["vctrl"])
+    figure("fit_frequency_ghz", fit["frequency"] * 1e-9, digits=6)
+    figure("fit_gain_mhz_per_v", fit["gain"] * 1e-6)
+    figure("fit_swing", fit["swing"])
+    fitted = loop_bench.fitted_models(corner, fit)
+    vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
+    figure("lock_vctrl", vcp)
+
+    # pulse A's servo from the model's sampler deck, and the pulling where it is built
+    pulling = None
+    with ThreadPoolExecutor(2) as pool:
+        servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
+        if PULLING.is_file():
+            from benches.sspd import pulling as pulling_module
+            pulling = pool.submit(pulling_module.pulling, corner, fit)
+        servo = servo.result()
+        if pulling is not None:
+            pulling = pulling.result()
+    if servo is not None:
+        figure("servo_start", servo)
+    if pulling is not None:
+        figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
+
+    # lock point from open runs
+    open_started = time.time()
+    deck = Deck(corner, fit, fitted, servo)
+    lock = lock_point(deck, vcp)
+    figure("open_run_minutes", (time.time() - open_started) / 60)
+    figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
+    figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
+    figure("dll_slope_ps_per_v", lock["slope"] * 1e12)
+    for duty in DUTIES:
+        figure(f"lock_vdll_{duty}", lock["vdll"][duty])
+
+    # closed runs, one a duty
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = {duty: pool.submit(deck.closed_run, f"closed_{duty}", lock["lag_a"], vcp, lock["vdll"][duty], duty)
+                for duty in DUTIES}
+        results = {duty: run.result() for duty, run in runs.items()}
+    per_duty = {}
+    for duty, (data, minutes) in results.items():
+        found = closed_figures(data, fit, threshold, pulling)
+        found["run_minutes"] = minutes
+        per_duty[duty] = found
+        for key, value in found.items():
+            figure(f"duty{duty}_{key}", value)
+
+    # worst over the duties
+    for key in ("dll_edge_ps", "vctrl_ripple_mv", "bias_current_ua"):
+        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
+        figure(key, value)
+    for key in ("ripple_spur_dbc", "ref_spur_dbc"):
+        values = {duty: found[key] for duty, found in per_duty.items() if key in found}
+        if values and len(values) != len(DUTIES):
+            raise ValueError(f"{key} is missing at some duty")
+        if values:
+            label, value = sspd.worst(values, key=lambda spur: spur)
+            figure(key, value)
+            figure(f"{key}_duty", label)
+    if "ref_spur_dbc" not in per_duty[DUTIES[0]]:
+        print("note: the tank load step between the reference phases is not measured yet, "
+              "so ref_spur_dbc is not printed and ripple_spur_dbc holds the control ripple alone")
+    figure("closed_run_minutes", sum(found["run_minutes"] for found in per_duty.values()))
+    figure("core_minutes", float(processor_minutes()))
+    figure("run_minutes", (time.time() - started) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, RuntimeError) as error:
+        sys.stderr.write(f"sspd bench: {error}\n")
+        sys.exit(1)
