@@ -164,7 +164,7 @@ def lock_point(deck, vcp):
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
-    by two runs either side of it. A secant pair at each duty then settles vdll.
+    by two runs either side of it. A secant pair at each duty then places vdll.
     """
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
@@ -176,12 +176,13 @@ def lock_point(deck, vcp):
     measured = parts[0] + parts[1]
     sweep, (low, high) = measured[:SWEEP_POINTS], measured[SWEEP_POINTS:]
     slope = (high["fall"] - low["fall"]) / (2 * VDLL_SPAN)
-    if not slope < 0:
-        raise ValueError(f"the ref falling edge does not move earlier with vdll ({slope * 1e12:.1f} ps/V)")
+    if slope == 0 or not np.isfinite(slope):
+        raise ValueError("the ref falling edge does not move with vdll")
 
+    # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
+    # falls with the lag where the delay grows with vdll.
     lag_a = sspd.stable_zero(lags, [run["qa"] for run in sweep], TANK_PERIOD, rising=False)
-    # A positive charge into vdll moves the falling edge earlier, so B's stable zero rises with the lag.
-    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=True)
+    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
     fall = float(np.mean([run["fall"] for run in sweep]))
 
     # secant on pump A at 50% duty
@@ -352,7 +353,8 @@ def main():
             figure(f"duty{duty}_{key}", value)
 
     # worst over the duties
-    for key in ("dll_edge_ps", "vctrl_ripple_mv", "bias_current_ua"):
+    figure("bias_current_ua", per_duty[50]["bias_current_ua"])
+    for key in ("dll_edge_ps", "vctrl_ripple_mv"):
         label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
         figure(key, value)
     for key in ("ripple_spur_dbc", "ref_spur_dbc"):
