@@ -1,0 +1,68 @@
+.. ----------------------------------------------------------------------------
+.. sspd_bench.rst   failures met by the closed sampler-pair bench
+.. ----------------------------------------------------------------------------
+
+===========================
+sspd bench failures
+===========================
+
+The sspd bench closes sampler A, pump A and the loop filter, and sampler B,
+pump B and the SSDLL delay, on the oscillator fitted at the corner (frequency,
+gain and swing from the loaded transistor oscillator, behavioural in the
+closed deck). ref_in comes through 50 Ohm with 50 ps edges, the bias comes
+from the bias cell, and ss_en and dll_en are high. Each run starts with vctrl,
+vcp and vdll at their lock values, found by open runs of the same deck with
+vcp and vdll held, and lasts 40 reference cycles at 45, 50 and 55% input
+duty. Every figure below is from the schematic.
+
+1. SSDLL edge far outside 5 ps
+==============================
+
+In the typical hand run of the bench of commit 10ff476 on the cells of
+commit e6cbfa0 (no mismatch, fit of band 8 at 0.730 V, 352 MHz/V, 0.440 V a
+side) the 50% point of the ref falling edge at
+the sampler gates sits 17.7 ps (45% duty), 18.0 ps (50%) and 17.9 ps (55%)
+after the falling zero crossing of the tank, against the specification's
+5 ps. The SSDLL settles where pump B's charge is zero, which puts the instant
+at which sampler B's switch opens near the crossing. The switch opens while
+its gate is still a threshold above the sampler's 0.3 V common mode, and the
+ref falling edge at the sspd pin takes 47 ps from 80% to 20%, so the gate
+passes 0.75 V 9.3 ps and 0.9 V 20.3 ps before its 50% point. Sampler A shows
+the same lead on the rising edge (the ref rising 50% point sits 12.6 ps after
+the tank's rising crossing), which only moves the loop's lock phase.
+
+Not mended. The offset must be cancelled in sampler B or pump B (a faster
+ref falling edge at the sampler gates, a dummy or threshold match, or an
+offset current in pump B), as the design review's SSDLL finding asks. The
+dll_edge row stays on the pending list.
+
+2. Delay slope of the opposite sign to the first guess
+======================================================
+
+The first cut of the lock search assumed that a higher vdll shortens the
+delay and chose pump B's zero by that sign. The open runs at tt show the
+falling edge moving later by 854 ps/V, so the search stopped. The stable
+zero of pump B is now taken from the sign of the measured slope, and the
+secant at each duty checks that pump B's charge falls as vdll rises.
+
+3. Ripple alone leaves the spur to the load step
+================================================
+
+The control ripple at 250 MHz is 0.20 mV in the same run, which with
+352 MHz/V is a spur of -77 dBc. The reference spur is therefore set by the
+difference of the tank load between the two reference phases, which the
+bench takes from the tank pin currents once the load measurement and the
+pulling of the loaded tank are built. Until then the bench prints
+ripple_spur_dbc and no ref_spur_dbc, so the ref_spur row fails.
+
+4. Run time over the budget
+===========================
+
+A sample takes about 33 core-minutes against the 8 a sample that the CI
+budget allows (120 core-minutes for 15 samples). The typical hand run took
+11 core-minutes for the oscillator fit (8.8 minutes on two cores), 1.5 for
+pulse A's servo level, 4 for the open runs and 17 for the three closed runs
+of 40 reference cycles (5.5 to 5.7 minutes each, at the 5 ps step of the
+loop's fitted runs). Fifteen samples take about 500 core-minutes. The fit is
+the loop bench's own oscillator search, and the closed runs are fixed by
+their count of cycles and duties, so neither can be cut inside this bench.
