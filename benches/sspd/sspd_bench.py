@@ -191,6 +191,7 @@ def lock_point(deck, vcp):
     if not early > late:
         raise ValueError("pump A's charge does not fall with the lag about its zero")
     lag_a = lag_a - REFINE_LAG + 2 * REFINE_LAG * early / (early - late)
+    kpd = (early - late) / REF_PERIOD / (2 * np.pi * 2 * REFINE_LAG / TANK_PERIOD)
 
     # vdll at each duty that puts the falling edge where the sweep found B's zero
     guesses = {}
@@ -216,7 +217,7 @@ def lock_point(deck, vcp):
         if not above["qb"] < below["qb"]:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
         levels[duty] = v_below + (v_above - v_below) * below["qb"] / (below["qb"] - above["qb"])
-    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels,
+    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels, "kpd": kpd,
             "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
 
 
@@ -336,6 +337,7 @@ def main():
     figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
     figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
     figure("dll_slope_ps_per_v", lock["slope"] * 1e12)
+    figure("kpd_ua_per_rad", lock["kpd"] * 1e6)
     for duty in DUTIES:
         figure(f"lock_vdll_{duty}", lock["vdll"][duty])
 
@@ -368,6 +370,9 @@ def main():
     if "ref_spur_dbc" not in per_duty[DUTIES[0]]:
         print("note: the tank load step between the reference phases is not measured yet, "
               "so ref_spur_dbc is not printed and ripple_spur_dbc holds the control ripple alone")
+    print(f"note: dll_edge_ps is the mean magnitude over the last {EDGE_CYCLES} ref falling edges of "
+          f"{CLOSED_CYCLES}; the runs start at the SSDLL's lock, and the cycles before carry the main loop's "
+          "start, so dll_edge_drift_ps compares them with the edges before")
     figure("closed_run_minutes", sum(found["run_minutes"] for found in per_duty.values()))
     figure("core_minutes", float(processor_minutes()))
     figure("run_minutes", (time.time() - started) / 60)
