@@ -13,7 +13,9 @@ closed deck). ref_in comes through 50 Ohm with 50 ps edges, the bias comes
 from the bias cell, and ss_en and dll_en are high. Each run starts with vctrl,
 vcp and vdll at their lock values, found by open runs of the same deck with
 vcp and vdll held, and lasts 40 reference cycles at 45, 50 and 55% input
-duty. Every figure below is from the schematic.
+duty. The PFD, FLL pump and clock divider that also load ref_in, and the
+varactor and window comparators on vctrl, are left out of the deck. Every
+figure below is from the schematic.
 
 1. SSDLL edge far outside 5 ps
 ==============================
@@ -30,6 +32,10 @@ ref falling edge at the sspd pin takes 47 ps from 80% to 20%, so the gate
 passes 0.75 V 9.3 ps and 0.9 V 20.3 ps before its 50% point. Sampler A shows
 the same lead on the rising edge (the ref rising 50% point sits 12.6 ps after
 the tank's rising crossing), which only moves the loop's lock phase.
+
+The sign-off run of the same bench at tt, mismatch sample 2 (seed 2, fit of
+band 8 at 0.754 V, 335 MHz/V, 0.456 V a side), gives 16.0, 16.3 and 16.1 ps
+at 45, 50 and 55% duty.
 
 Not mended. The offset must be cancelled in sampler B or pump B (a faster
 ref falling edge at the sampler gates, a dummy or threshold match, or an
@@ -48,8 +54,8 @@ secant at each duty checks that pump B's charge falls as vdll rises.
 3. Ripple alone leaves the spur to the load step
 ================================================
 
-The control ripple at 250 MHz is 0.20 mV in the same run, which with
-352 MHz/V is a spur of -77 dBc. The reference spur is therefore set by the
+The control ripple at 250 MHz is 0.20 mV in the typical hand run, which
+with 352 MHz/V is a spur of -77 dBc (0.22 mV and -76.7 dBc in tt sample 2). The reference spur is therefore set by the
 difference of the tank load between the two reference phases, which the
 bench takes from the tank pin currents once the load measurement and the
 pulling of the loaded tank are built. Until then the bench prints
