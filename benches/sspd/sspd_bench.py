@@ -44,6 +44,8 @@ VDLL_PRESET   = 0.6
 VDLL_SPAN     = 0.1
 VDLL_RANGE    = (0.25, 0.95)
 REFINE_LAG    = 2e-12
+B_STEPS       = 4
+B_SHARE       = 0.02
 HELD          = 1.0
 FREE          = 1e12
 
@@ -164,7 +166,8 @@ def lock_point(deck, vcp):
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
-    by two runs either side of it. A secant pair at each duty then places vdll.
+    by two runs either side of it. Secant steps at each duty then place vdll until pump B's
+    charge is within B_SHARE of the sweep's span of zero.
     """
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
@@ -204,21 +207,44 @@ def lock_point(deck, vcp):
             raise ValueError(f"vdll of B's lock at {duty}% duty is {level:.3f} V, outside {VDLL_RANGE}")
         guesses[duty] = level
 
+    # secant on pump B at each duty, from a pair about the guess
     runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in DUTIES for sign in (-1, 1)]
-    half = len(runs) // 2
-    with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda part: deck.open_runs(*part),
-                              [("open_b1", vcp, runs[:half]), ("open_b2", vcp, runs[half:])]))
-    measured = parts[0] + parts[1]
-    levels = {}
-    for index, duty in enumerate(DUTIES):
-        below, above = measured[2 * index], measured[2 * index + 1]
-        v_below, v_above = runs[2 * index][1], runs[2 * index + 1][1]
-        if not above["qb"] < below["qb"]:
+    measured = split_runs(deck, "open_b", vcp, runs)
+    points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]["qb"]) for side in (0, 1)]
+              for index, duty in enumerate(DUTIES)}
+    for duty, ((v_below, q_below), (v_above, q_above)) in points.items():
+        if not q_above < q_below:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
-        levels[duty] = v_below + (v_above - v_below) * below["qb"] / (below["qb"] - above["qb"])
+    tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep])
+    largest = TANK_PERIOD / 4 / abs(slope)
+    for step in range(B_STEPS + 1):
+        open_duties = [duty for duty in DUTIES if min(abs(q) for _, q in points[duty]) >= tolerance]
+        if not open_duties:
+            break
+        if step == B_STEPS:
+            raise ValueError(f"pump B's charge not within {tolerance * 1e15:.2f} fC of zero after {B_STEPS} "
+                             f"steps at {open_duties}% duty: {points}")
+        runs = []
+        for duty in open_duties:
+            (v1, q1), (v2, q2) = sorted(points[duty], key=lambda point: abs(point[1]))[:2]
+            if q1 == q2:
+                raise ValueError(f"pump B's charge does not move with vdll at {duty}% duty")
+            level = v1 - q1 * (v2 - v1) / (q2 - q1)
+            runs.append((lag_a, float(np.clip(level, v1 - largest, v1 + largest)), duty))
+        for (_, level, duty), run in zip(runs, split_runs(deck, f"open_b{step + 2}_", vcp, runs)):
+            points[duty].append((level, run["qb"]))
+    levels = {duty: min(points[duty], key=lambda point: abs(point[1]))[0] for duty in DUTIES}
     return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels, "kpd": kpd,
             "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
+
+
+def split_runs(deck, name, vcp, runs):
+    """Open runs shared over JOBS decks of one netlist, in their order."""
+    size = -(-len(runs) // JOBS)
+    parts = [runs[index:index + size] for index in range(0, len(runs), size)]
+    with ThreadPoolExecutor(JOBS) as pool:
+        found = list(pool.map(lambda item: deck.open_runs(f"{name}{item[0] + 1}", vcp, item[1]), enumerate(parts)))
+    return [run for part in found for run in part]
 
 
 # ==============================================================================
