@@ -312,10 +312,13 @@ def closed_figures(data, fit, threshold, pulling):
 # ==============================================================================
 
 def main():
+    global JOBS
     parser = argparse.ArgumentParser()
     parser.add_argument("--name", default="sspd")
     parser.add_argument("--fit", default=None, help="hand runs: take the oscillator fit from this JSON file")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     options = parser.parse_args()
+    JOBS = max(1, options.jobs)
 
     started = time.time()
     corner = Corner(options.name, CELLS)
@@ -342,7 +345,7 @@ def main():
 
     # pulse A's servo from the model's sampler deck, and the pulling where it is built
     pulling = None
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
         if PULLING.is_file():
             from benches.sspd import pulling as pulling_module

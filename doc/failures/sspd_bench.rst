@@ -42,14 +42,23 @@ ref falling edge at the sampler gates, a dummy or threshold match, or an
 offset current in pump B), as the design review's SSDLL finding asks. The
 dll_edge row stays on the pending list.
 
-2. Delay slope of the opposite sign to the first guess
-======================================================
+2. Lock search of the SSDLL
+===========================
 
 The first cut of the lock search assumed that a higher vdll shortens the
 delay and chose pump B's zero by that sign. The open runs at tt show the
 falling edge moving later by 854 ps/V, so the search stopped. The stable
 zero of pump B is now taken from the sign of the measured slope, and the
 secant at each duty checks that pump B's charge falls as vdll rises.
+
+At slow (sign-off run, mismatch sample 2) a single secant pair about the
+first guess left vdll 13 mV (45% duty) and 9 mV (55%) from pump B's zero,
+because both points of the pair lay on the flat part of pump B's curve. The
+closed runs then walked from 38.8 and 36.3 ps toward the 25.0 ps that the 50%
+run held from its start, and were still moving by 1.5 to 2.9 ps over the last
+32 cycles. The search now takes up to four more secant steps at each duty
+until pump B's charge is within 2% of the sweep's span of zero, and fails
+the bench if it does not get there.
 
 3. Ripple alone leaves the spur to the load step
 ================================================
