@@ -38,7 +38,8 @@ MAX_STEP      = 5e-12
 DUTIES        = (45, 50, 55)
 JOBS          = 2
 
-# open runs, one reference cycle each with vcp and vdll held
+# open runs, vcp and vdll held, the last of OPEN_CYCLES measured
+OPEN_CYCLES   = 2
 SWEEP_POINTS  = 8
 VDLL_PRESET   = 0.6
 VDLL_SPAN     = 0.1
@@ -113,33 +114,36 @@ class Deck:
         return text, (time.time() - started) / 60
 
     def open_runs(self, name, vcp, runs):
-        """Charge of pump A into vcp and of pump B into vdll over the first reference cycle, and
-        the ref edges, for each (tank lag, vdll, duty). vcp and vdll are held.
+        """Charge of pump A into vcp and of pump B into vdll over the second reference cycle, and
+        its ref edges, for each (tank lag, vdll, duty). vcp and vdll are held.
 
         The lag is the first ref_in rising edge's time after the tank's rising crossing at
-        FIRST_EDGE, so the tank crossing sits FIRST_EDGE - tref after the ref_in edge.
+        FIRST_EDGE, so the tank crossing sits FIRST_EDGE - tref after the ref_in edge. The
+        delay's first falling edge after the operating point comes 5 to 17 ps early, so the
+        second cycle is taken.
         """
         half = self.vdd / 2
         lines = []
         for index, (lag, vdll, duty) in enumerate(runs):
             tref = FIRST_EDGE + lag
-            stop = tref + REF_PERIOD + 0.1e-9
+            start = tref + (OPEN_CYCLES - 1) * REF_PERIOD
+            stop = start + REF_PERIOD + 0.1e-9
             lines += [f"alterparam tref = {tref:.6e}", f"alterparam vdll_level = {vdll:.5f}",
                       f"alterparam duty = {duty / 100:.4f}", f"alterparam vcp_level = {vcp:.5f}",
                       f"alterparam rhold = {HELD:g}", "reset",
                       f"tran {STEP:.3e} {stop:.5e} 0 {MAX_STEP:.3e}",
-                      f"meas tran qa_{index} integ i(vpump_a) from={tref:.5e} to={tref + REF_PERIOD:.5e}",
-                      f"meas tran qb_{index} integ i(vpump_b) from={tref:.5e} to={tref + REF_PERIOD:.5e}",
-                      f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={tref - 0.2e-9:.5e}",
-                      f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={tref:.5e}",
+                      f"meas tran qa_{index} integ i(vpump_a) from={start:.5e} to={start + REF_PERIOD:.5e}",
+                      f"meas tran qb_{index} integ i(vpump_b) from={start:.5e} to={start + REF_PERIOD:.5e}",
+                      f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={start - 0.2e-9:.5e}",
+                      f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={start:.5e}",
                       f"echo RESULT open_{index} $&qa_{index} $&qb_{index} $&rise_{index} $&fall_{index}"]
         text, _ = self.simulate(name, {"VCP": f"{vcp:.5f}"}, lines)
         found = model_bench.results(text)
         out = []
         for index, (lag, _, _) in enumerate(runs):
             charge_a, charge_b, rise, fall = model_bench.one(found, f"open_{index}", 4)
-            out.append({"qa": charge_a, "qb": charge_b, "rise": rise - (FIRST_EDGE + lag),
-                        "fall": fall - (FIRST_EDGE + lag)})
+            start = FIRST_EDGE + lag + (OPEN_CYCLES - 1) * REF_PERIOD
+            out.append({"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start})
         return out
 
     def closed_run(self, name, lag, vcp, vdll, duty):
@@ -312,13 +316,17 @@ def closed_figures(data, fit, threshold, pulling):
 # ==============================================================================
 
 def main():
-    global JOBS
+    global JOBS, DUTIES
     parser = argparse.ArgumentParser()
     parser.add_argument("--name", default="sspd")
     parser.add_argument("--fit", default=None, help="hand runs: take the oscillator fit from this JSON file")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--duties", default=None, help="hand runs: these duties in percent, with commas")
     options = parser.parse_args()
     JOBS = max(1, options.jobs)
+    if options.duties:
+        DUTIES = tuple(int(duty) for duty in options.duties.split(","))
+        print(f"note: hand run at {options.duties}% duty only")
 
     started = time.time()
     corner = Corner(options.name, CELLS)
@@ -384,7 +392,7 @@ def main():
             figure(f"duty{duty}_{key}", value)
 
     # worst over the duties
-    figure("bias_current_ua", per_duty[50]["bias_current_ua"])
+    figure("bias_current_ua", per_duty[DUTIES[len(DUTIES) // 2]]["bias_current_ua"])
     for key in ("dll_edge_ps", "vctrl_ripple_mv"):
         label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
         figure(key, value)
