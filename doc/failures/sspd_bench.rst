@@ -56,9 +56,17 @@ first guess left vdll 13 mV (45% duty) and 9 mV (55%) from pump B's zero,
 because both points of the pair lay on the flat part of pump B's curve. The
 closed runs then walked from 38.8 and 36.3 ps toward the 25.0 ps that the 50%
 run held from its start, and were still moving by 1.5 to 2.9 ps over the last
-32 cycles. The search now takes up to four more secant steps at each duty
-until pump B's charge is within 2% of the sweep's span of zero, and fails
-the bench if it does not get there.
+32 cycles. Two causes were found. The secant pair had both points on the
+flat part of pump B's curve, so the search now takes up to four more secant
+steps at each duty until pump B's charge is within 2% of the sweep's span of
+zero, and fails the bench if it does not get there. The steps alone moved
+vdll by 1.3 mV only, because the open runs measured the first reference
+cycle after the operating point, in which dll_delay's falling edge comes
+early. In the closed runs at slow the delay from ref_in falling to ref
+falling was 547.9, 596.3 and 522.1 ps in the first cycle and 564.8, 601.1
+and 536.9 ps from the second on (45, 50 and 55% duty), and pump B's charge
+went from about zero to -12.3, -2.6 and -7.3 fC a cycle. The open runs now
+last two reference cycles and take the second.
 
 3. Ripple alone leaves the spur to the load step
 ================================================
