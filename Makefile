@@ -18,7 +18,7 @@ all: netlists
 # ==============================================================================
 # Python packages the benches and tests import, and xschem's folder in HOME.
 # The kit's tools (ngspice, xschem, Icarus, Yosys, signoff) must already be on PATH.
-TOOLS := ngspice xschem iverilog vvp yosys signoff
+TOOLS := ngspice xschem magic iverilog vvp yosys signoff
 
 setup: build/setup.stamp
 
@@ -68,8 +68,9 @@ test: setup netlists
 logic: setup
 	$(PYTHON) benches/logic/logic_bench.py
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run signoff/munsspll.toml
+	signoff run signoff/sspd.toml
 
 # ==============================================================================
 # Longer runs, results recorded in doc
