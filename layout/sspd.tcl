@@ -57,7 +57,7 @@ set size(window_drain)        {0.5    1.0   1}   ;# MWD
 set size(r_bias_a)            {0.5    5.5}       ;# RBAP RBAN
 set size(r_bias_b)            {0.5    5.5}       ;# RBBP RBBN
 set size(r_vcm_top)           {0.5    40.6}      ;# RVT
-set size(r_vcm_bottom)        {0.5    13.5}       ;# RVB
+set size(r_vcm_bottom)        {0.5    13.5}      ;# RVB
 set size(c_couple_a)          5.5                ;# CCAP CCAN
 set size(c_couple_b)          5.5                ;# CCBP CCBN
 set size(c_hold_a)            6.3                ;# CHAP CHAN
