@@ -327,10 +327,14 @@ at 0.440 V in CI run 3, and the lowest bandwidth over the window fell to
 (start 431.9 ps, width 965.1 ps, against 431.1 and 964.8 ps in the typical
 parameter case of the model tests). At its own 0.50 V swing the sspd
 testbench at tt gave a held slope of 0.2035 V/rad and a pump gm of 449 uS at
-50% duty, with no run of the same bench before the change. A pump A tail 15%
+50% duty. A pump A tail 15%
 wider (MPTA and MPEA 24.8 um) lowered K_PD further to 15.02 uA/rad in the
 model bench's sampler fit at tt, so the loss does not come from a lack of
-pump current, and its cause is open. RVB went back to 13.5 um.
+pump current. The same fit of the cell before the change, at the same swing
+and vcp, gave 17.22 uA/rad, so the loss comes from the lower common mode,
+while the sspd testbench at 0.50 V swing shows K_PD 1.5% higher (21.23
+against 20.90 uA/rad at 50% duty). The cause is open. RVB went back to
+13.5 um.
 
 15. Edge left with the pump B offset
 ====================================
