@@ -352,6 +352,26 @@ at vcm 0.30 V. It leaves the edge below, which still misses the 5 ps limit.
    fast    +7.9        -1.29
    ======  ==========  ======================
 
+Pump A is unchanged. The model bench's sampler fit at tt (0.446 V swing,
+vcp 0.737 V) gave K_PD 17.22 uA/rad before and after, pulse A starting at
+431.2 and 431.3 ps and lasting 964.8 and 964.7 ps. The sspd testbench at tt
+gave the figures below for the committed cell. No run of that bench was made
+on the cell before the change.
+
+.. table:: Pump A of the committed cell (sspd run at tt, 0.50 V swing, schematic)
+
+   =========================  =======================
+   Figure                     Value
+   =========================  =======================
+   K_PD at 45/50/55% duty     20.37/20.90/21.41 uA/rad
+   K_PD at vcp 0.3/0.9 V      23.38/21.53 uA/rad
+   Held slope at 50% duty     0.1987 V/rad
+   Pump gm at 50% duty        450 uS
+   Pulse A 50% width          0.961 ns
+   Window at 45/50/55% duty   0.928/0.935/0.940 ns
+   Servo level vw             0.535 V
+   =========================  =======================
+
 Closing the rest needs the switches to open at ref's 50% point. A lower vcm
 does that, together with a pump A that gets its gain back at the lower hold
 common mode. A steeper ref falling edge would also do it, but it must come
