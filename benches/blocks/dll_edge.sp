@@ -4,6 +4,7 @@ munsspll SSDLL edge testbench
 * ==============================================================================
 
 * corner: tt; the runner swaps this block for slow and fast
+* swing a side and vctrl are the loop bench's 8.0 GHz fit of CI run 3
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
