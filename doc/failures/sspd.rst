@@ -327,10 +327,14 @@ at 0.440 V in CI run 3, and the lowest bandwidth over the window fell to
 (start 431.9 ps, width 965.1 ps, against 431.1 and 964.8 ps in the typical
 parameter case of the model tests). At its own 0.50 V swing the sspd
 testbench at tt gave a held slope of 0.2035 V/rad and a pump gm of 449 uS at
-50% duty, with no run of the same bench before the change. A pump A tail 15%
+50% duty. A pump A tail 15%
 wider (MPTA and MPEA 24.8 um) lowered K_PD further to 15.02 uA/rad in the
 model bench's sampler fit at tt, so the loss does not come from a lack of
-pump current, and its cause is open. RVB went back to 13.5 um.
+pump current. The same fit of the cell before the change, at the same swing
+and vcp, gave 17.22 uA/rad, so the loss comes from the lower common mode,
+while the sspd testbench at 0.50 V swing shows K_PD 1.5% higher (21.23
+against 20.90 uA/rad at 50% duty). The cause is open. RVB went back to
+13.5 um.
 
 15. Edge left with the pump B offset
 ====================================
@@ -347,6 +351,26 @@ at vcm 0.30 V. It leaves the edge below, which still misses the 5 ps limit.
    slow    +15.9       -0.93
    fast    +7.9        -1.29
    ======  ==========  ======================
+
+Pump A is unchanged. The model bench's sampler fit at tt (0.446 V swing,
+vcp 0.737 V) gave K_PD 17.22 uA/rad before and after, pulse A starting at
+431.2 and 431.3 ps and lasting 964.8 and 964.7 ps. The sspd testbench at tt
+gave the figures below for the committed cell. No run of that bench was made
+on the cell before the change.
+
+.. table:: Pump A of the committed cell (sspd run at tt, 0.50 V swing, schematic)
+
+   =========================  =======================
+   Figure                     Value
+   =========================  =======================
+   K_PD at 45/50/55% duty     20.37/20.90/21.41 uA/rad
+   K_PD at vcp 0.3/0.9 V      23.38/21.53 uA/rad
+   Held slope at 50% duty     0.1987 V/rad
+   Pump gm at 50% duty        450 uS
+   Pulse A 50% width          0.961 ns
+   Window at 45/50/55% duty   0.928/0.935/0.940 ns
+   Servo level vw             0.535 V
+   =========================  =======================
 
 Closing the rest needs the switches to open at ref's 50% point. A lower vcm
 does that, together with a pump A that gets its gain back at the lower hold
