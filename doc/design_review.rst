@@ -117,7 +117,13 @@ table below gives what this project holds for each.
      - high
      - The sspd bench must measure the tank load through the reference cycle with
        mismatch, convert it with the vco bench's pulling per fF and add it to the ripple.
-     - sspd bench, not yet built. The transistor loop's output spur includes it.
+       The load bench measured 1.22, 0.92 and 1.33 fF at tt, slow and fast on the
+       schematic before pump B's pair was widened, and a pulling of 2.68 MHz/fF a side at
+       tt. The samplers load each tank node to ground, where a fF pulls half as hard as
+       one across the tank, so 1.2 fF gives about -47.6 dBc rather than -41 dBc.
+     - The load bench (load.step_ff of the drawn sspd) and the sspd bench are built and
+       run by hand. Neither is in CI yet, for their processor time (see the pending list).
+       The transistor loop's output spur includes the load step.
    * - R2-3
      - Input duty and vctrl are lasting conditions, so their spreads add linearly and the
        bandwidth can leave 9 to 16 MHz.
@@ -180,8 +186,13 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-12
      - The SSDLL locks the falling edge 6 to 7 ps late.
      - high
-     - Not mended yet.
-     - dll_edge row of the sspd bench with mismatch, not built yet (pending).
+     - Measured again on the open SSDLL it was 16.0, 24.6 and 10.5 ps at tt, slow and
+       fast, because sampler B's switch opens near vcm plus Vt while ref is still near
+       0.85 V. Pump B's pair now equals pump A's and its mirror sinks 1.5 times, which
+       leaves 11.7, 15.9 and 7.9 ps. A sampler common mode of 0.15 V gave 2.3 ps or less
+       at every corner but cost pump A a tenth of its gain, so it was not kept. Not mended.
+     - benches/blocks/dll_edge.sp at every corner (schematic), and the dll_edge row of the
+       sspd bench, which runs by hand and not yet in CI (pending).
    * - DR-13
      - The logic could not time raw up and dn, and a 1 ns rule tripped on the PFD's own reset
        pulse.
@@ -262,5 +273,10 @@ A cover whose figure is not met names the pending row that holds it.
      - The CPU budget was three to five times low.
      - high
      - Benches start from settled states found by short runs, the dump return and the pump
-       offsets are checked by short block runs, and each bench prints its minutes.
+       offsets are checked by short block runs, and each bench prints its minutes. The
+       8 GHz band search jumps to the code that the tank's f^-2 line predicts (30 settled
+       runs for the three corners' fits instead of 44). The sspd bench still takes about
+       33 core-minutes a sample (11 for the oscillator fit, 17 for the three closed runs)
+       and the load bench about 15 (four fifths of it the fit), against 8 in the plan, so
+       neither runs in CI yet.
      - core_minutes and run_minutes of the benches, and CI's wall time in the README.
