@@ -71,6 +71,13 @@ def parse(text):
     return values
 
 
+def worst_edge(found):
+    """Largest edge magnitude over the corners' figures."""
+    if not found:
+        raise ValueError("no corner gave an edge")
+    return max(abs(values["dll_edge_ps"]) for values in found)
+
+
 def run(name, swing, vctrl, netlists, vdll, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -108,8 +115,7 @@ def main():
     for name, values in zip(names, found):
         for key, value in values.items():
             figure(f"{name}.{key}", value)
-    worst = max(abs(values["dll_edge_ps"]) for values in found)
-    figure("dll_edge_ps", worst)
+    figure("dll_edge_ps", worst_edge(found))
 
 
 if __name__ == "__main__":
