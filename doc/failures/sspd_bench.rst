@@ -33,9 +33,24 @@ passes 0.75 V 9.3 ps and 0.9 V 20.3 ps before its 50% point. Sampler A shows
 the same lead on the rising edge (the ref rising 50% point sits 12.6 ps after
 the tank's rising crossing), which only moves the loop's lock phase.
 
-The sign-off run of the same bench at tt, mismatch sample 2 (seed 2, fit of
-band 8 at 0.754 V, 335 MHz/V, 0.456 V a side), gives 16.0, 16.3 and 16.1 ps
-at 45, 50 and 55% duty.
+The table below gives the edge at each corner for mismatch sample 2 (seed 2),
+each from the oscillator fitted in that sample. The slow and fast closed runs
+are hand runs of the bench with the header of the sign-off run and its fit.
+
+.. table:: SSDLL edge, ref falling 50% point after the falling tank crossing
+
+   ======  =========================  ==========  ==========  ==========  ==============================
+   Corner  Fit (band, vctrl, gain)    45% duty    50% duty    55% duty    Run
+   ======  =========================  ==========  ==========  ==========  ==============================
+   tt      8, 0.754 V, 335 MHz/V      16.0 ps     16.3 ps     16.1 ps     sign-off run, commit 10ff476
+   slow    12, 0.668 V, 432 MHz/V     25.4 ps     25.0 ps     (32.8 ps)   45%: hand run, commit 4363e34;
+                                                                          50, 55%: sign-off run, cb0a254
+   fast    4, 0.820 V, 223 MHz/V      10.0 ps     10.2 ps     10.0 ps     hand run, commit b54749e
+   ======  =========================  ==========  ==========  ==========  ==============================
+
+The slow 55% figure comes from a run that started 9 mV of vdll from pump B's
+lock (section 2) and was still moving, so it is not a settled figure. Every
+other run held its edge within 0.7 ps over its last 32 cycles.
 
 Not mended. The offset must be cancelled in sampler B or pump B (a faster
 ref falling edge at the sampler gates, a dummy or threshold match, or an
@@ -72,7 +87,9 @@ last two reference cycles and take the second.
 ================================================
 
 The control ripple at 250 MHz is 0.20 mV in the typical hand run, which
-with 352 MHz/V is a spur of -77 dBc (0.22 mV and -76.7 dBc in tt sample 2). The reference spur is therefore set by the
+with 352 MHz/V is a spur of -77 dBc. In sample 2 the worst over the duties is
+-76.7 dBc at tt, -75.0 dBc at slow and -80.1 dBc at fast (0.22, 0.21 and
+0.22 mV), all at 45% duty. The reference spur is therefore set by the
 difference of the tank load between the two reference phases, which the
 bench takes from the tank pin currents once the load measurement and the
 pulling of the loaded tank are built. Until then the bench prints
@@ -81,11 +98,14 @@ ripple_spur_dbc and no ref_spur_dbc, so the ref_spur row fails.
 4. Run time over the budget
 ===========================
 
-A sample takes about 33 core-minutes against the 8 a sample that the CI
-budget allows (120 core-minutes for 15 samples). The typical hand run took
-11 core-minutes for the oscillator fit (8.8 minutes on two cores), 1.5 for
-pulse A's servo level, 4 for the open runs and 17 for the three closed runs
-of 40 reference cycles (5.5 to 5.7 minutes each, at the 5 ps step of the
-loop's fitted runs). Fifteen samples take about 500 core-minutes. The fit is
+A sample takes 31 to 33 core-minutes against the 8 a sample that the CI
+budget allows (120 core-minutes for 15 samples). The sign-off runs of sample
+2 took 31.2 core-minutes at tt and 32.6 at slow (22 minutes on two cores),
+of which the oscillator fit took 6.4, 8.7 and 11.6 minutes at tt, slow and
+fast on two cores. The rest goes to pulse A's servo level (1.5 core-minutes),
+the open runs (4) and the three closed runs of 40 reference cycles (4.4 to
+6.2 minutes each, at the 5 ps step of the loop's fitted runs). Since the open
+runs last two cycles they take about 2 core-minutes more. Fifteen samples
+take about 500 core-minutes. The fit is
 the loop bench's own oscillator search, and the closed runs are fixed by
 their count of cycles and duties, so neither can be cut inside this bench.
