@@ -3,15 +3,16 @@ munsspll sspd dump return testbench
 * sspd_dump.sp   charge into vcp and vdll outside the pulses
 * ==============================================================================
 
-* corner: tt; slow is mos_ss res_wcs cap_wcs hbt_wcs 1.14 V 125 C swing 0.33,
-* fast is mos_ff res_bcs cap_bcs hbt_bcs 1.26 V -40 C swing 0.61
+* corner: tt; slow is mos_ss res_wcs cap_wcs hbt_wcs 1.14 V 125 C swing 0.356,
+* fast is mos_ff res_bcs cap_bcs hbt_bcs 1.26 V -40 C swing 0.535. Each swing is
+* the tank swing a side that the loop bench fitted at that corner in CI run 3.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
 .lib cornerCAP.lib   cap_typ
 .temp 27
 .param supply = 1.2
-.param swing  = 0.50
+.param swing  = 0.440
 * end of corner
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

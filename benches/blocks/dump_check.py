@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# dump_check.py   sspd charge outside the pulses at tt
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.common import KIT, PDK_ROOT, ROOT, run_ngspice  # noqa: E402
+
+DECK = ROOT / "benches/blocks/sspd_dump.sp"
+CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
+FOLDER = ROOT / "build/dump_check"
+
+# The committed schematic keeps the charge between pulses under 1% (pump A)
+# and 2.3% (pump B) of the pulse's charge at tt, slow and fast. The bound
+# leaves room above both for the swing and the corner.
+BOUND_PCT = 5.0
+
+FIGURES = (
+    "charge_a_in_pulse_fc",
+    "charge_a_outside_fc",
+    "outside_over_in_a_pct",
+    "charge_b_in_pulse_fc",
+    "charge_b_outside_fc",
+    "outside_over_in_b_pct",
+    "dump_a_minus_vcp_mv",
+    "dump_b_minus_vdll_mv",
+)
+
+PUMPS = {"A": "a", "B": "b"}
+
+
+# ==============================================================================
+# Log and verdict
+# ==============================================================================
+
+def parse(text):
+    """Every figure of the deck's log, once each and finite, or ValueError."""
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise ValueError(f"{name} missing or repeated in the log")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def outside_share(values, pump):
+    """Charge between pulses over the charge in them, in percent."""
+    inside = values[f"charge_{PUMPS[pump]}_in_pulse_fc"]
+    outside = values[f"charge_{PUMPS[pump]}_outside_fc"]
+    if inside == 0:
+        raise ValueError(f"pump {pump} put no charge out in its pulse")
+    return 100 * abs(outside / inside)
+
+
+def failures(values, bound=BOUND_PCT):
+    """One message for each pump whose charge between pulses is above the bound."""
+    found = []
+    for pump in PUMPS:
+        share = outside_share(values, pump)
+        if share > bound:
+            found.append(f"dump check failed: pump {pump} charge outside its pulse "
+                         f"is {share:.3g}% of the charge in it, above {bound:g}%")
+    return found
+
+
+# ==============================================================================
+# Run
+# ==============================================================================
+
+def deck_text():
+    """The plain deck at its tt corner, reading this tree's netlists."""
+    text = DECK.read_text()
+    if not re.search(r"(?m)^\.lib cornerMOSlv\.lib mos_tt$", text):
+        raise ValueError(f"{DECK} is not set to the tt corner")
+    for cell in CELLS:
+        text, count = re.subn(rf"(?m)^\.include build/netlist/{cell}\.spice$",
+                              f'.include "{ROOT / "build/netlist" / (cell + ".spice")}"', text)
+        if count != 1:
+            raise ValueError(f"{DECK} does not include {cell} once")
+    return text
+
+
+def main():
+    try:
+        for cell in CELLS:
+            if not (ROOT / "build/netlist" / (cell + ".spice")).is_file():
+                raise ValueError(f"build/netlist/{cell}.spice missing, run make netlists")
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", FOLDER / ".spiceinit")
+        deck = FOLDER / "sspd_dump.sp"
+        deck.write_text(deck_text())
+    except (OSError, ValueError) as error:
+        sys.exit(f"dump check could not run: {error}")
+
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ["PDK_ROOT"] = str(PDK_ROOT)
+    text = run_ngspice(deck, FOLDER / "sspd_dump.log")
+
+    try:
+        values = parse(text)
+        found = failures(values)
+    except ValueError as error:
+        sys.exit(f"dump check could not run: {error}")
+    for name in FIGURES:
+        print(f"{name:<24}= {values[name]:.4g}")
+    if found:
+        print("\n".join(found))
+        sys.exit(1)
+    print(f"dump check passed: both pumps under {BOUND_PCT:g}% outside their pulses")
+
+
+if __name__ == "__main__":
+    main()
