@@ -88,7 +88,7 @@ the last column says.
 | K_PD of pump A at 50% duty, loop's own swing   | 18.85 uA/rad      | 11.05 uA/rad      | 24.65 uA/rad      | schematic, sspd block bench (swing 0.50, 0.33, 0.61 V) |
 | Pulse A window over 45 to 55% duty             | 1.1 %             | 0.5 %             | 1.4 %             | schematic, sspd block bench |
 | Pulse A window                                 | 0.949 ns          | 1.054 ns          | 0.860 ns          | schematic, sspd block bench |
-| Dump charge outside the pulse, pump A / B      | 0.95 / 0.30 %     | 0.87 / 1.04 %     | 0.98 / 2.28 %     | schematic, sspd_dump block run |
+| Dump charge outside the pulse, pump A / B      | 0.95 / 0.30 %     | 0.87 / 1.04 %     | 0.98 / 2.28 %     | schematic, sspd_dump block run at 0.50 V, before the pump B change; 0.78 / 0.64 % at tt at the loop's 0.440 V on the committed cell (`benches/blocks/dump_check.py`) |
 | FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
 | phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
 
@@ -143,13 +143,73 @@ toward each other in the first cycle and close the phase gap between them to und
 in the loop integration notes under `doc/failures/`.
 
 `signoff run` also plants three faults in the logic, each a patch in `tests/faults/` applied to a
-copy, caught by the logic bench's cold start and by the reset test. A fourth patch draws pump A's
+copy, caught by the logic bench's cold start and by the reset test, and one in the sspd
+schematic, where pump A's dump pair drives vcp in place of its dump node. The dump check
+(`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
+between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
+The sspd configuration plants a layout fault, caught by LVS. A further patch draws pump A's
 tail source in the sspd schematic at half its width. The lock point check
 (`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz, no lower
 than 15% below it nor above 16 MHz, and at least 60 deg, catches it: K_PD falls from 17.0 to
 13.5 uA/rad and the bandwidth from 11.7 to 8.9 MHz (typical hand runs, schematic). That fault is
 not yet in the configuration, because its two runs would come after every bench and take CI too
 close to its time limit.
+
+### 2.4 Sampler pair, drawn and judged by hand
+
+The sspd is drawn by one Magic Tcl script, `layout/sspd.tcl`, from the kit's generated
+transistors, resistors and MIM capacitors and its standard cells. Samplers A and B and their
+pumps are mirror images about the centre line, each pump's input pair is interdigitated and its
+mirrors are common-centroid, and the tank nodes run as one bar each between the two samplers.
+The second configuration, `signoff/sspd.toml`, judges the block alone. Its figures below are
+from `signoff run signoff/sspd.toml` in CI run 4 and from `signoff extract` on the same commit
+(capacitance only).
+
+| Figure                                   | Value                                   | Kind      |
+|------------------------------------------|-----------------------------------------|-----------|
+| Area                                     | 142.0 x 111.5 um, 15,836 um2            | layout    |
+| DRC in the kit's KLayout deck, LVS       | no errors, 158 devices and 12 ports match | layout  |
+| Wiring capacitance, all nets             | 998 fF                                  | extracted |
+| tankp, tankn wiring                      | 3.23, 4.79 fF, equal couplings to A and B | extracted |
+| Sampling nodes, A / B                    | 16.59 / 16.59 fF (p), 14.54 / 14.54 fF (n) | extracted |
+| Hold nodes, A / B                        | 21.25 / 21.25 fF (p), 20.63 / 20.60 fF (n) | extracted |
+| Layout fault (sampler B's coupling capacitors on the exchanged tank nodes) | caught by LVS | layout |
+
+The first drawing cost the detector a fifth of its gain, because every net ran through a routing
+channel and the pulse A gates drove long wires from the smallest cells. The pulse logic, the
+ramp and the width servo now sit beside pump A's switches, ref and refb no longer run side by
+side, and ref_d, pulse_a_n and pulse_a come from x4, x2 and x4 cells (`doc/failures/sspd_layout.rst`).
+The table below compares pump A's detector fit on both netlists. These are hand runs at tt of
+the model bench's sampler fit at the loop's typical swing (0.440 V a side) and vctrl (0.730 V)
+at 50% duty, on the committed cell. The loop and model benches still simulate the schematic.
+
+| Figure                       | Schematic  | Extracted  |
+|------------------------------|------------|------------|
+| K_PD of pump A               | 18.17 uA/rad | 18.65 uA/rad |
+| Pulse A start after ref      | 0.374 ns   | 0.475 ns   |
+| Pulse A width                | 1.008 ns   | 1.291 ns   |
+
+The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
+filter and the SSDLL delay on the oscillator fitted at the corner, from the lock values, for
+40 reference cycles at 45, 50 and 55% duty. The load bench (`benches/sspd/load_bench.py`)
+measures the tank load in each reference phase from the tank pin currents. Both are run by hand
+only, because a sample takes about 31 and 15 core-minutes and the rows ask for 15 samples each.
+Their figures are schematic hand runs, given with their runs in `doc/failures/sspd_bench.rst`,
+`doc/failures/sspd_load.rst` and `doc/failures/sspd.rst`, and summed up below.
+
+| Figure                                         | tt        | slow      | fast      | Run |
+|------------------------------------------------|-----------|-----------|-----------|-----|
+| SSDLL edge, closed bench, worst duty           | 16.3 ps   | 25.0 ps   | 10.2 ps   | sspd bench, mismatch sample 2, cell before the pump B change |
+| SSDLL edge, open SSDLL                         | 11.7 ps   | 15.9 ps   | 7.9 ps    | `benches/blocks/dll_edge.py`, committed cell, no mismatch |
+| Spur from the vctrl ripple alone               | -76.7 dBc | -75.0 dBc | -80.1 dBc | sspd bench, mismatch sample 2 |
+| Tank load step between reference phases        | 1.22 fF   | 0.92 fF   | 1.33 fF   | load bench, no mismatch, cell before the pump B change |
+| Pulling a side                                 | -2.68 MHz/fF | -2.83 MHz/fF | -2.53 MHz/fF | `benches/sspd/pulling.py` |
+
+The SSDLL edge misses its 5 ps at every corner, because sampler B's switch opens near vcm plus
+Vt while ref is still well above its 50% point. The load step misses its 0.6 fF, because pump A's
+input pair loaded sampler A's hold nodes more than pump B's loaded sampler B's. Pump B's pair now
+equals pump A's, which took a trial copy from 1.21 to 0.80 fF at tt. Both rows stay pending with
+their attempts.
 
 ## 3. Running it
 
@@ -158,15 +218,19 @@ On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus,
 
 ```
 make test       # installs the Python packages, builds the netlists and passes the tests
-make signoff    # runs the sign-off check
+make layout     # draws the sspd with Magic into build/layout/sspd.gds
+make signoff    # runs both sign-off configurations
 make logic      # runs the logic bench alone
 ```
+
+Magic is needed for the layout. `signoff/munsspll.toml` judges the loop, its model and the
+logic, and `signoff/sspd.toml` judges the drawn sampler pair alone.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the
-netlists, runs `make test` and `signoff run` on each configuration in `signoff/`, and fails on
-`SIGNOFF FAIL`.
+netlists and the layout, runs `make test` and `signoff run` on each configuration in `signoff/`,
+and fails on `SIGNOFF FAIL`.
 
 ## 4. Repository
 
@@ -177,6 +241,8 @@ netlists, runs `make test` and `signoff run` on each configuration in `signoff/`
 | `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench, lock point check |
 | `benches/model/`   | block fits at the corner for the loop model                      |
 | `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
+| `benches/sspd/`    | sampler pair closed on the fitted oscillator, tank load, pulling |
+| `layout/`          | Magic Tcl script of the sspd layout                              |
 | `rtl/`             | control logic and APB3 registers (SystemVerilog)                 |
 | `model/`           | real-number model, its runner, the numpy loop and parameter file |
 | `benches/blocks/`  | one short ngspice deck per block, run by `make blocks`           |
@@ -189,11 +255,12 @@ The plots in `doc/plots/` are generated by `doc/plots/plots.py` from the typical
 
 ## 5. Not yet built
 
-The noise budget, the sampler bench with mismatch, the layout of the sampler pair, the logic's
-flow, the bring-up code, the second circuit fault, the layout fault, the crossings and the
-datasheet are not built yet. Each stands in `signoff/pending`, with every row of the specification that is not
+The noise budget, the logic's flow, the bring-up code, the crossings and the datasheet are not
+built yet. The sspd bench and the load bench are built but run by hand only, and the loop does
+not yet run on the extracted sspd. Each stands in `signoff/pending`, with every row of the specification that is not
 met. The register map is in `doc/registers.rst` and the model's parameter file in
 `doc/model_parameters.rst`.
 
 ![Tuning curves](doc/plots/tuning.png)
+![sspd layout](doc/plots/sspd_layout.png)
 ![Lock transient](doc/plots/lock_transient.png)
