@@ -67,34 +67,58 @@ def spur_dbc(deviation, reference):
     return 20 * np.log10(deviation / reference / 2)
 
 
-def load_deviation(t, ref, threshold, step, pulling):
-    """Frequency deviation from a tank load that is `step` larger (F a side) while ref is high.
-
-    pulling is the oscillator's frequency change per farad of added per-side load (Hz/F).
-    """
-    t, ref = _record(t, ref)
-    if not (np.isfinite(step) and np.isfinite(pulling)):
-        raise ValueError("load step and pulling must be finite")
-    return np.where(ref >= threshold, step * pulling, 0.0)
-
-
-def deviation_record(t, vctrl, gain, ref=None, threshold=None, load_step=None, pulling=None):
-    """Oscillator frequency deviation: gain x (vctrl - its mean), plus the load step where given."""
+def deviation_record(t, vctrl, gain):
+    """Oscillator frequency deviation from the control ripple, gain x (vctrl - its mean)."""
     t, vctrl = _record(t, vctrl)
     if not (np.isfinite(gain) and gain > 0):
         raise ValueError("the oscillator gain must be finite and positive")
-    deviation = gain * (vctrl - np.mean(vctrl))
-    if load_step is not None:
-        if ref is None or threshold is None or pulling is None:
-            raise ValueError("a load step needs ref, its threshold and the pulling")
-        deviation = deviation + load_deviation(t, ref, threshold, load_step, pulling)
-    return deviation
+    return gain * (vctrl - np.mean(vctrl))
 
 
 def reference_spur(t, deviation, reference, cycles):
     """Spur in dBc and peak deviation in Hz at `reference`, over the last whole reference cycles."""
     t, deviation = _record(t, deviation)
     start, end = last_cycles(t, 1 / reference, cycles)
+    amplitude = abs(fourier(t, deviation, reference, start, end))
+    return spur_dbc(amplitude, reference), amplitude
+
+
+def _window_mean(t, x, start, end):
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, x)
+    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start)
+
+
+def ref_spur(t, vctrl, ref, threshold, gain, loads, pulling, reference, cycles):
+    """Reference spur in dBc and peak deviation in Hz from the control ripple and the tank load.
+
+    Over the last `cycles` whole reference cycles the deviation is
+    gain x (vctrl - mean) + pulling x (load of the present ref phase - mean load),
+    with loads = (c_ref_high, c_ref_low) in F a side and pulling in Hz/F (negative).
+    A gain of zero gives the load step's spur alone. Each sideband is beta / 2, with
+    beta the deviation's component at `reference` over `reference`.
+    """
+    t, vctrl, ref = _record(t, vctrl, ref)
+    try:
+        threshold, gain, pulling, reference = (float(value) for value in (threshold, gain, pulling, reference))
+        loads = np.asarray(loads, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("threshold, gain, loads, pulling and reference must be numbers") from None
+    if not all(np.isfinite([threshold, gain, pulling, reference])):
+        raise ValueError("threshold, gain, pulling and reference must be finite")
+    if gain < 0 or not reference > 0:
+        raise ValueError("the gain must not be negative and the reference must be positive")
+    if loads.shape != (2,) or not np.all(np.isfinite(loads)):
+        raise ValueError("loads must be one finite (c_ref_high, c_ref_low) pair")
+    start, end = last_cycles(t, 1 / reference, cycles)
+    window = (t >= start) & (t <= end)
+    if not (np.any(ref[window] >= threshold) and np.any(ref[window] < threshold)):
+        raise ValueError("ref does not cross its threshold in the spur window")
+
+    load = np.where(ref >= threshold, loads[0], loads[1])
+    deviation = (gain * (vctrl - _window_mean(t, vctrl, start, end))
+                 + pulling * (load - _window_mean(t, load, start, end)))
     amplitude = abs(fourier(t, deviation, reference, start, end))
     return spur_dbc(amplitude, reference), amplitude
 

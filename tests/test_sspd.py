@@ -49,30 +49,63 @@ def test_spur_follows_the_gain():
     assert double - single == pytest.approx(6.02, abs=0.01)
 
 
+def flat(t):
+    return np.full(t.size, 0.6)
+
+
+def test_ref_spur_of_a_tone_is_exact():
+    t = record()
+    ref = clock(t, 0.5 / F_REF, edge=1e-13)
+    deviation = 4e6
+    vctrl = 0.6 + deviation / GAIN * np.cos(2 * np.pi * F_REF * t + 0.7)
+    spur, peak = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (3e-15, 3e-15), -5e21, F_REF, 32)
+    assert peak == pytest.approx(deviation, rel=1e-3)
+    assert spur == pytest.approx(-41.94, abs=0.01)
+
+
 @pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
 def test_load_step_gives_the_square_wave_first_harmonic(duty):
     t = record()
     ref = clock(t, duty / F_REF, delay=0.4e-9, edge=1e-13)
-    step, pulling = 1.2e-15, -5.6e21
-    vctrl = np.full(t.size, 0.6)
-    deviation = sspd.deviation_record(t, vctrl, GAIN, ref, 0.6, step, pulling)
-    spur, peak = sspd.reference_spur(t, deviation, F_REF, 32)
-    expected = 2 / np.pi * abs(step * pulling) * np.sin(np.pi * duty)
+    high, low, pulling = 4.2e-15, 3.0e-15, -5.6e21
+    spur, peak = sspd.ref_spur(t, flat(t), ref, 0.6, GAIN, (high, low), pulling, F_REF, 32)
+    expected = 2 / np.pi * abs((high - low) * pulling) * np.sin(np.pi * duty)
     assert peak == pytest.approx(expected, rel=2e-3)
     assert spur == pytest.approx(20 * np.log10(expected / F_REF / 2), abs=0.02)
 
 
-def test_ripple_and_load_step_add_in_phase():
+def test_load_step_spur_at_half_duty_is_two_over_pi_of_the_step():
     t = record()
     ref = clock(t, 0.5 / F_REF, edge=1e-13)
-    step, pulling = 1e-15, -5e21
-    square = 2 / np.pi * abs(step * pulling)
-    # the square's fundamental, high from 0 to half a period, is a sine; a ripple that
-    # pulls the same way doubles it
-    vctrl = 0.6 - square / GAIN * np.sin(2 * np.pi * F_REF * t)
-    deviation = sspd.deviation_record(t, vctrl, GAIN, ref, 0.6, step, pulling)
-    _, peak = sspd.reference_spur(t, deviation, F_REF, 32)
-    assert peak == pytest.approx(2 * square, rel=5e-3)
+    _, peak = sspd.ref_spur(t, flat(t), ref, 0.6, 0.0, (2e-15, 1e-15), -5e21, F_REF, 32)
+    assert peak == pytest.approx(2 / np.pi * 5e6, rel=2e-3)
+    assert peak != pytest.approx(4 / np.pi * 5e6, rel=0.1)
+    assert peak != pytest.approx(1 / np.pi * 5e6, rel=0.1)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 5e6), (-1, 1e6)])
+def test_ripple_and_load_step_add_as_phasors(sign, expected):
+    t = record()
+    ref = clock(t, 0.5 / F_REF, edge=1e-13)
+    pulling = -5e21
+    step = 3e6 * np.pi / 2 / 5e21
+    # ref high over the first half period makes the load's fundamental a sine; with a
+    # negative pulling a ripple of -sin pulls the same way
+    vctrl = 0.6 - sign * 2e6 / GAIN * np.sin(2 * np.pi * F_REF * t)
+    _, peak = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15 + step, 1e-15), pulling, F_REF, 32)
+    assert peak == pytest.approx(expected, rel=5e-3)
+
+
+def test_ref_spur_swapped_phases_flip_the_step():
+    t = record()
+    ref = clock(t, 0.5 / F_REF, edge=1e-13)
+    pulling = -5e21
+    step = 3e6 * np.pi / 2 / 5e21
+    vctrl = 0.6 - 2e6 / GAIN * np.sin(2 * np.pi * F_REF * t)
+    _, same = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15 + step, 1e-15), pulling, F_REF, 32)
+    _, swapped = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15, 1e-15 + step), pulling, F_REF, 32)
+    assert same == pytest.approx(5e6, rel=5e-3)
+    assert swapped == pytest.approx(1e6, rel=2e-2)
 
 
 def test_fourier_needs_whole_periods():
@@ -202,8 +235,37 @@ def test_zero_deviation_and_bad_gain_fail():
     t = record(cycles=2)
     with pytest.raises(ValueError):
         sspd.deviation_record(t, np.full(t.size, 0.6), -GAIN)
+
+
+@pytest.mark.parametrize("change", ["loads_none", "loads_single", "loads_nan", "pulling_none", "pulling_text",
+                                    "gain_negative", "ref_short", "ref_flat", "vctrl_nan", "too_few_cycles"])
+def test_ref_spur_rejects_missing_or_garbled_input(change):
+    t = record()
+    arguments = {"t": t, "vctrl": 0.6 + 1e-3 * np.sin(2 * np.pi * F_REF * t), "ref": clock(t, 0.5 / F_REF),
+                 "threshold": 0.6, "gain": GAIN, "loads": (2e-15, 1e-15), "pulling": -5e21,
+                 "reference": F_REF, "cycles": 32}
+    if change == "loads_none":
+        arguments["loads"] = None
+    elif change == "loads_single":
+        arguments["loads"] = (1e-15,)
+    elif change == "loads_nan":
+        arguments["loads"] = (np.nan, 1e-15)
+    elif change == "pulling_none":
+        arguments["pulling"] = None
+    elif change == "pulling_text":
+        arguments["pulling"] = "fast"
+    elif change == "gain_negative":
+        arguments["gain"] = -GAIN
+    elif change == "ref_short":
+        arguments["ref"] = arguments["ref"][:-1]
+    elif change == "ref_flat":
+        arguments["ref"] = np.full(t.size, 1.2)
+    elif change == "vctrl_nan":
+        arguments["vctrl"][7] = np.nan
+    elif change == "too_few_cycles":
+        arguments["cycles"] = 41
     with pytest.raises(ValueError):
-        sspd.deviation_record(t, np.full(t.size, 0.6), GAIN, load_step=1e-15)
+        sspd.ref_spur(**arguments)
 
 
 def test_unparsed_cell_list_line_fails(tmp_path):

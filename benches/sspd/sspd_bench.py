@@ -17,14 +17,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
 from benches.loop import loop_bench  # noqa: E402
 from benches.model import model_bench  # noqa: E402
-from meas import sspd  # noqa: E402
+from benches.sspd.pulling import pulling as oscillator_pulling  # noqa: E402
+from meas import sspd, tank_load  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
 CELLS = loop_bench.CELLS
 DECK_CELLS = ["sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"]
 TEMPLATE = ROOT / "benches/sspd/sspd.sp"
-TANK_LOAD = ROOT / "meas/tank_load.py"
-PULLING = ROOT / "benches/sspd/pulling.py"
 
 # ==============================================================================
 # Settings, every length a count of reference cycles or steps
@@ -255,21 +254,20 @@ def split_runs(deck, name, vcp, runs):
 # Figures of one closed run
 # ==============================================================================
 
-def load_step(data, threshold):
-    """Per-side tank load while ref is high less while it is low, mean of the two sides, or None."""
-    if not TANK_LOAD.is_file():
-        return None
-    from meas import tank_load
-
+def phase_loads(data, threshold):
+    """Tank load (F a side) while ref is high and while it is low, the mean of the two sides, and
+    the signed step, high less low, over the spur's cycles."""
     t = data["time"]
     start, _ = sspd.last_cycles(t, REF_PERIOD, SPUR_CYCLES)
     keep = t >= start
-    steps = []
-    for side in ("p", "n"):
-        high, low = tank_load.phase_loads(t[keep], data[f"v(tank{side})"][keep], data[f"i(vtank{side})"][keep],
-                                          data["v(ref)"][keep], threshold, RATIO / REF_PERIOD)
-        steps.append(high - low)
-    return float(np.mean(steps))
+    sides = [tank_load.phase_loads(t[keep], data[f"v(tank{side})"][keep], data[f"i(vtank{side})"][keep],
+                                   data["v(ref)"][keep], threshold, RATIO / REF_PERIOD)
+             for side in ("p", "n")]
+    high, low = np.mean(sides, axis=0)
+    step = float(high - low)
+    if abs(abs(step) - tank_load.load_step(sides)) > 1e-6 * abs(step) + 1e-21:
+        raise ValueError("the signed load step disagrees with the tank load measurement's")
+    return (float(high), float(low)), step, sides
 
 
 def closed_figures(data, fit, threshold, pulling):
@@ -289,12 +287,16 @@ def closed_figures(data, fit, threshold, pulling):
     deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"])
     found["ripple_spur_dbc"], _ = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
 
-    step = load_step(data, threshold)
-    if step is not None and pulling is not None:
-        found["load_step_ff"] = step * 1e15
-        deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"], data["v(ref)"], threshold, step, pulling)
-        found["ref_spur_dbc"], peak = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
-        found["deviation_mhz"] = peak * 1e-6
+    # tank load step between the ref phases, and the spur of ripple and step together
+    loads, step, sides = phase_loads(data, threshold)
+    found["load_high_ff"], found["load_low_ff"] = loads[0] * 1e15, loads[1] * 1e15
+    for side, (high, low) in zip("pn", sides):
+        found[f"load_step_{side}_ff"] = (high - low) * 1e15
+    found["load_step_ff"] = step * 1e15
+    spur = (t, data["v(vctrl)"], data["v(ref)"], threshold)
+    found["ref_spur_dbc"], peak = sspd.ref_spur(*spur, fit["gain"], loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
+    found["deviation_mhz"] = peak * 1e-6
+    found["step_spur_dbc"], _ = sspd.ref_spur(*spur, 0.0, loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
 
     # lock held: sampler A's phase and the held nodes over the run
     edges, offsets = sspd.rising_offsets(t, tank, data["v(ref)"], threshold)
@@ -351,20 +353,14 @@ def main():
     vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
     figure("lock_vctrl", vcp)
 
-    # pulse A's servo from the model's sampler deck, and the pulling where it is built
-    pulling = None
+    # pulse A's servo from the model's sampler deck, and the oscillator's pulling
     with ThreadPoolExecutor(JOBS) as pool:
         servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
-        if PULLING.is_file():
-            from benches.sspd import pulling as pulling_module
-            pulling = pool.submit(pulling_module.pulling, corner, fit)
-        servo = servo.result()
-        if pulling is not None:
-            pulling = pulling.result()
+        pulling = pool.submit(oscillator_pulling, corner, fit)
+        servo, pulling = servo.result(), pulling.result()
     if servo is not None:
         figure("servo_start", servo)
-    if pulling is not None:
-        figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
+    figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
 
     # lock point from open runs
     open_started = time.time()
@@ -396,17 +392,13 @@ def main():
     for key in ("dll_edge_ps", "vctrl_ripple_mv"):
         label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
         figure(key, value)
-    for key in ("ripple_spur_dbc", "ref_spur_dbc"):
-        values = {duty: found[key] for duty, found in per_duty.items() if key in found}
-        if values and len(values) != len(DUTIES):
-            raise ValueError(f"{key} is missing at some duty")
-        if values:
-            label, value = sspd.worst(values, key=lambda spur: spur)
-            figure(key, value)
-            figure(f"{key}_duty", label)
-    if "ref_spur_dbc" not in per_duty[DUTIES[0]]:
-        print("note: the tank load step between the reference phases is not measured yet, "
-              "so ref_spur_dbc is not printed and ripple_spur_dbc holds the control ripple alone")
+    for key in ("ripple_spur_dbc", "step_spur_dbc", "ref_spur_dbc"):
+        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()}, key=lambda spur: spur)
+        figure(key, value)
+        figure(f"{key}_duty", label)
+    label, value = sspd.worst({duty: found["load_step_ff"] for duty, found in per_duty.items()})
+    figure("load_step_ff", value)
+    figure("load_step_ff_duty", label)
     print(f"note: dll_edge_ps is the mean magnitude over the last {EDGE_CYCLES} ref falling edges of "
           f"{CLOSED_CYCLES}; the runs start at the SSDLL's lock, and the cycles before carry the main loop's "
           "start, so dll_edge_drift_ps compares them with the edges before")
