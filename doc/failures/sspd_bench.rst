@@ -83,17 +83,59 @@ and 536.9 ps from the second on (45, 50 and 55% duty), and pump B's charge
 went from about zero to -12.3, -2.6 and -7.3 fC a cycle. The open runs now
 last two reference cycles and take the second.
 
-3. Ripple alone leaves the spur to the load step
-================================================
+3. Reference spur set by the tank load step
+===========================================
 
-The control ripple at 250 MHz is 0.20 mV in the typical hand run, which
-with 352 MHz/V is a spur of -77 dBc. In sample 2 the worst over the duties is
--76.7 dBc at tt, -75.0 dBc at slow and -80.1 dBc at fast (0.22, 0.21 and
-0.22 mV), all at 45% duty. The reference spur is therefore set by the
-difference of the tank load between the two reference phases, which the
-bench takes from the tank pin currents once the load measurement and the
-pulling of the loaded tank are built. Until then the bench prints
-ripple_spur_dbc and no ref_spur_dbc, so the ref_spur row fails.
+The control ripple at 250 MHz alone is a small spur. In sample 2 the worst
+over the duties is -76.7 dBc at tt, -75.0 dBc at slow and -80.1 dBc at fast
+(0.22, 0.21 and 0.22 mV, all at 45% duty). The spur is set instead by the
+difference of the tank load between the two reference phases. Each closed
+run records the current into both tank pins, and the load of each side in
+each phase is taken over the last 32 reference cycles (those of the SSDLL
+edge and its drift). The frequency deviation over those cycles is the
+oscillator gain times the ripple plus the pulling of the tank times the load
+of the present phase, each less its mean, and its 250 MHz component gives
+the spur as a narrow-band sideband. The pulling is measured once a sample by
+one run of the fitted oscillator with 20 fF added on each tank node.
+
+The typical hand run of the bench of commit 5613f87 on the cells of commit
+d452ca7 (no mismatch, run folder build/spur_tt, fit of band 8 at 0.730 V,
+352 MHz/V, 0.440 V a side) gives the figures in the table below. Every
+figure is from the schematic.
+
+.. table:: Reference spur in the typical hand run
+
+   ==========================  ==========  ==========  ==========
+   Figure                      45% duty    50% duty    55% duty
+   ==========================  ==========  ==========  ==========
+   Ref duty at the sspd pin    54.7%       57.9%       64.1%
+   Load, ref high / low        40.78 /     40.78 /     40.78 /
+                               41.59 fF    41.59 fF    41.58 fF
+   Load step, tankp / tankn    -0.806 /    -0.797 /    -0.790 /
+                               -0.813 fF   -0.815 fF   -0.808 fF
+   Control ripple              0.186 mV    0.185 mV    0.182 mV
+   Ripple alone                -77.7 dBc   -77.7 dBc   -77.9 dBc
+   Load step alone             -51.3 dBc   -51.5 dBc   -52.2 dBc
+   Peak deviation              1.30 MHz    1.27 MHz    1.18 MHz
+   ref_spur_dbc                -51.7 dBc   -51.9 dBc   -52.5 dBc
+   SSDLL edge                  13.7 ps     14.1 ps     13.7 ps
+   ==========================  ==========  ==========  ==========
+
+The pulling is -2.677 MHz/fF a side. The tank sees 0.81 fF less a side while
+ref is high, so the oscillator runs faster in that phase. The ripple lies
+nearly in antiphase with the step and takes 0.4 dB off the spur. The worst,
+-51.7 dBc at 45% duty, meets the specification's -42 dBc and its -45 dBc
+stretch row in this run. The 55% run has the lowest spur because the SSDLL
+widens the duty at the sspd pin to 64%, which weakens the square wave's
+fundamental. The run took 21.4 minutes on two cores (31.4 core-minutes),
+of which the closed runs took 4.6 to 5.1 minutes each.
+
+The typical run of the open load bench (sspd load failures, section 2) found
+1.21 fF with the tank pins driven, against 0.81 fF here on the closed
+oscillator. The two runs differ in drive and in the duty at the sspd pin, and
+the cell revision of the open run was not checked, so no cause is drawn from
+the difference. The mismatch samples and the slow and fast corners of the
+spur have not been run.
 
 4. Run time over the budget
 ===========================
