@@ -52,6 +52,10 @@ The slow 55% figure comes from a run that started 9 mV of vdll from pump B's
 lock (section 2) and was still moving, so it is not a settled figure. Every
 other run held its edge within 0.7 ps over its last 32 cycles.
 
+In the typical hand run of section 3, on the cells with pump B's input pair
+at 16.2 um and MN3B at 1.8 um, the edge is 13.7, 14.1 and 13.7 ps (45, 50
+and 55% duty).
+
 Not mended. The offset must be cancelled in sampler B or pump B (a faster
 ref falling edge at the sampler gates, a dummy or threshold match, or an
 offset current in pump B), as the design review's SSDLL finding asks. The
