@@ -201,15 +201,19 @@ Their figures are schematic hand runs, given with their runs in `doc/failures/ss
 |------------------------------------------------|-----------|-----------|-----------|-----|
 | SSDLL edge, closed bench, worst duty           | 16.3 ps   | 25.0 ps   | 10.2 ps   | sspd bench, mismatch sample 2, cell before the pump B change |
 | SSDLL edge, open SSDLL                         | 11.7 ps   | 15.9 ps   | 7.9 ps    | `benches/blocks/dll_edge.py`, committed cell, no mismatch |
-| Spur from the vctrl ripple alone               | -76.7 dBc | -75.0 dBc | -80.1 dBc | sspd bench, mismatch sample 2 |
+| Spur from the vctrl ripple alone               | -76.7 dBc | -75.0 dBc | -80.1 dBc | sspd bench, mismatch sample 2, cell before the pump B change |
+| Reference spur, ripple and load step, worst duty | -51.7 dBc | not run | not run | sspd bench, committed cell, no mismatch |
+| Tank load step in the closed bench, worst duty | -0.81 fF  | not run   | not run   | sspd bench, committed cell, no mismatch |
+| SSDLL edge, closed bench, worst duty           | 14.1 ps   | not run   | not run   | sspd bench, committed cell, no mismatch |
 | Tank load step between reference phases        | 1.22 fF   | 0.92 fF   | 1.33 fF   | load bench, no mismatch, cell before the pump B change |
 | Pulling a side                                 | -2.68 MHz/fF | -2.83 MHz/fF | -2.53 MHz/fF | `benches/sspd/pulling.py` |
 
 The SSDLL edge misses its 5 ps at every corner, because sampler B's switch opens near vcm plus
 Vt while ref is still well above its 50% point. The load step misses its 0.6 fF, because pump A's
 input pair loaded sampler A's hold nodes more than pump B's loaded sampler B's. Pump B's pair now
-equals pump A's, which took a trial copy from 1.21 to 0.80 fF at tt. Both rows stay pending with
-their attempts.
+equals pump A's, which brought the step to 0.81 fF at tt in the closed bench. The tt spur of
+-51.7 dBc meets the specification's -42 dBc on that one run, but the rows ask for mismatch
+samples at every corner. All three rows stay pending with their attempts.
 
 ## 3. Running it
 
