@@ -34,41 +34,43 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 ### 2.1 Figures of this revision
 
 The table below gives the loop, model and oscillator figures of this revision, from a
-clean-clone run of `.ci/run` on commit 01dbf43 (CI run 3). Hand runs of the loop and model
-benches with `signoff sim` on commit d2da614, which carries the same cells, gave the same loop
-and model figures, and the model's lock time and ramp were first run on their parameter files
-with the logic of commit c6dba76, which ends ACQUIRE on a held run as well. All are schematic
+clean-clone run of `.ci/run` on commit 1a4aaa4 (CI run 4, 100 minutes on 8 cores, about 630
+core-minutes, both configurations SIGNOFF OPEN). Its sspd carries pump B's widened pair and
+offset and the stronger pulse A gates, so K_PD at tt rose from 17.0 uA/rad (CI run 3) to 18.2.
+The model's lock time and ramp were first run on their parameter files with the logic of commit
+c6dba76, which ends ACQUIRE on a held run as well. All are schematic
 figures, and the loop's settling run has the oscillator and dividers fitted.
 
 | Figure                                       | tt                 | slow               | fast               | Kind and run |
 |----------------------------------------------|--------------------|--------------------|--------------------|--------------|
-| VCO range, GHz, at -40 / 125 C               | 7.232 to 8.844 / 7.166 to 8.759 | 6.913 to 8.556 / 6.844 to 8.466 | 7.593 to 9.151 / 7.504 to 9.056 | vco bench, CI run 3 |
-| Least band overlap, at -40 / 125 C           | 44.1 / 44.7 %      | 52.7 / 48.9 %      | 36.2 / 43.3 %      | vco bench, CI run 3 |
+| VCO range, GHz, at -40 / 125 C               | 7.232 to 8.843 / 7.166 to 8.759 | 6.913 to 8.556 / 6.844 to 8.466 | 7.593 to 9.151 / 7.504 to 9.057 | vco bench, CI run 4 |
+| Least band overlap, at -40 / 125 C           | 44.1 / 44.7 %      | 52.7 / 48.9 %      | 36.2 / 43.3 %      | vco bench, CI run 4 |
 | 8 GHz band, gain, one-side swing, at -40 C   | 8, 382 MHz/V, 0.430 V | 11, 453 MHz/V, 0.340 V | 4, 253 MHz/V, 0.534 V | vco bench, CI run 1, before pump A was resized |
 | 8 GHz band, gain, one-side swing, at 125 C   | 9, 324 MHz/V, 0.444 V | 12, 433 MHz/V, 0.356 V | 5, 265 MHz/V, 0.545 V | vco bench, CI run 1, before pump A was resized |
 | Swing times gain, spread over 0.3 to 0.9 V, at -40 / 125 C | 62.7 / 54.6 % | 57.4 / 54.4 % | 64.9 / 56.4 % | vco bench, CI run 1, before pump A was resized |
 | Most forward HBT base-collector voltage, at -40 / 125 C | 0.64 / 0.53 V | 0.50 / 0.40 V | 0.75 / 0.62 V | vco bench, CI run 1, before pump A was resized (0.4 V taken as the edge of saturation) |
 | Slow band step, duration, at -40 / 125 C     | 92 / 58 us         | 152 / 87 us        | 64 / 39 us         | vco bench, CI run 1, before pump A was resized |
-| Loop fit: band, vctrl, gain, one-side swing   | 8, 0.730 V, 352 MHz/V, 0.440 V | 12, 0.650 V, 444 MHz/V, 0.356 V | 4, 0.780 V, 244 MHz/V, 0.535 V | loop bench, CI run 3 |
-| K_PD of pump A at 50% duty, fitted swing      | 17.0 uA/rad        | 10.3 uA/rad        | 25.6 uA/rad        | loop bench, CI run 3 |
-| Settling run: ratio error, phase spread over cycles 32 to 48 | 5.67 ppm, 0.21 ps | 4.59 ppm, 0.19 ps | 8.20 ppm, 0.31 ps | loop bench, CI run 3 |
-| Settling run: start error from lock, final offset | -20.3, -12.0 ps | -10.6, -21.2 ps  | -24.3, -7.8 ps     | loop bench, CI run 3 |
-| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 29.9 to -0.3 ps | every cycle, 29.9 to -0.7 ps | every cycle, 30.3 to 1.8 ps | loop bench, CI run 3 |
-| Check runs: free tank against 8.0 GHz at the fitted vctrl | +2.39 MHz | -0.45 MHz        | +3.83 MHz          | loop bench, CI run 3 |
-| Supply power, output spur (late check run)   | 19.6 mW, -45.1 dBc | 19.7 mW, -44.7 dBc | 20.8 mW, -44.8 dBc | loop bench, CI run 3 |
-| Model step against the settling run          | 5.7 %              | 9.9 %              | 11.0 %             | loop bench, CI run 3 |
-| loop.locked                                  | 1                  | 1                  | 1                  | loop bench, CI run 3 |
-| Model: bandwidth at the 8 GHz point, lowest and highest over the window | 11.69; 9.33, 12.07 MHz | 9.84; 6.88, 10.02 MHz | 10.88; 9.02, 11.24 MHz | model from schematic fits, model bench, CI run 3 |
-| Model: phase margin at the 8 GHz point, worst over the window | 74.2, 74.0 deg | 73.9, 73.8 deg | 75.6, 75.5 deg | model from schematic fits, model bench, CI run 3 |
-| Model: lock time from reset release, worst of four start phases | 4.39 us | 3.79 us       | 4.59 us            | model from schematic fits, model bench, CI run 3 |
-| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0  | 0, 1, 0            | 0, 1, 0            | model from schematic fits, model bench, CI run 3 |
-| Processor time: vco at -40 / 125 C, model, loop | 43.3 / 35.6, 52.9, 85.0 min | 34.9 / 32.6, 49.6, 79.2 min | 44.6 / 39.4, 65.3, 113.3 min | CI run 3, 680 core-minutes in all, 106 minutes on 8 cores |
+| Loop fit: band, vctrl, gain, one-side swing  | 8, 0.730 V, 352 MHz/V, 0.440 V | 12, 0.651 V, 446 MHz/V, 0.357 V | 4, 0.778 V, 245 MHz/V, 0.534 V | loop bench, CI run 4 |
+| Oscillator fit: settled runs, processor time | 8, 7.9 min         | 10, 8.1 min        | 12, 13.8 min       | loop bench, CI run 4 |
+| K_PD of pump A at 50% duty, fitted swing     | 18.2 uA/rad        | 10.8 uA/rad        | 27.3 uA/rad        | loop bench, CI run 4 |
+| Settling run: ratio error, phase spread over cycles 32 to 48 | 5.46 ppm, 0.21 ps  | 4.57 ppm, 0.18 ps  | 8.28 ppm, 0.30 ps  | loop bench, CI run 4 |
+| Settling run: start error from lock, final offset | -20.5, -11.9 ps    | -10.9, -21.0 ps    | -24.4, -7.8 ps     | loop bench, CI run 4 |
+| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 29.9 to -0.9 ps | every cycle, 29.9 to -1.0 ps | every cycle, 30.3 to 1.1 ps | loop bench, CI run 4 |
+| Check runs: free tank against 8.0 GHz at the fitted vctrl | +2.40 MHz          | -0.43 MHz          | +3.72 MHz          | loop bench, CI run 4 |
+| Supply power, output spur (late check run)   | 19.6 mW, -47.1 dBc | 19.7 mW, -47.4 dBc | 20.8 mW, -46.5 dBc | loop bench, CI run 4 |
+| Model step against the settling run          | 5.8 %              | 9.5 %              | 11.2 %             | loop bench, CI run 4 |
+| loop.locked                                  | 1                  | 1                  | 1                  | loop bench, CI run 4 |
+| Model: bandwidth at the 8 GHz point, lowest and highest over the window | 12.64; 10.05, 13.05 MHz | 10.36; 7.23, 10.55 MHz | 11.75; 9.69, 12.08 MHz | model from schematic fits, model bench, CI run 4 |
+| Model: phase margin at the 8 GHz point, worst over the window | 73.8, 73.6 deg     | 73.7, 73.6 deg     | 75.3, 75.2 deg     | model from schematic fits, model bench, CI run 4 |
+| Model: lock time from reset release, worst of four start phases | 4.39 us            | 3.79 us            | 4.59 us            | model from schematic fits, model bench, CI run 4 |
+| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0            | 0, 1, 0            | 0, 1, 0            | model from schematic fits, model bench, CI run 4 |
+| Processor time: vco at -40 / 125 C, model, loop | 40.2 / 33.2, 51.0, 79.8 min | 33.6 / 30.6, 46.9, 70.9 min | 41.8 / 36.0, 61.3, 107.2 min | CI run 4 |
 
-The loop locks at every corner in CI run 3. The settling tail of the loop's zero, which kept
+The loop locks at every corner in CI run 4. The settling tail of the loop's zero, which kept
 the first resized loop above 10 ppm at tt and fast, is gone with C1 at 180 pF, and the check runs
 start at 8.0 GHz on their own tank and straddle the sampler's lock point. The bandwidth still
-misses at slow, where pump A gives 0.61 of its typical gain and the lowest case sits at the low
-comparator threshold. The loop integration and loop model notes under `doc/failures/` give both
+misses at slow (7.23 MHz in the lowest case), where pump A gives 0.59 of its typical gain and
+the lowest case sits at the low comparator threshold. The loop integration and loop model notes under `doc/failures/` give both
 in full. The logic bench, on the model with the hand-written nominal parameter file, runs 13
 cases with no failed check and no unknown output after reset.
 
