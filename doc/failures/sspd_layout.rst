@@ -213,6 +213,12 @@ column (schematic, or the extracted layout from ``signoff extract``).
      - 0.476
      - 1.292
 
+These runs were made on a cell whose sampler common mode had been lowered to
+0.15 V, a change that was later taken back (sspd failures, section 14). On the
+committed cell, with the common mode at 0.30 V, the same fit gives 18.17 uA/rad
+on the schematic and 18.65 uA/rad on the extraction, with pulse A starting at
+0.374 and 0.475 ns and lasting 1.008 and 1.291 ns (hand runs at tt).
+
 The wiring capacitance of the largest nets, coupling counted on both nets,
 is given below (extraction before and after the changes).
 
