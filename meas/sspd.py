@@ -137,10 +137,7 @@ def edge_offsets(t, tank, ref, threshold, tank_period):
     edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
     if edges.size == 0:
         raise ValueError("no ref falling edge between tank crossings")
-    index = np.clip(np.searchsorted(crossings, edges), 1, crossings.size - 1)
-    before = edges - crossings[index - 1]
-    after = edges - crossings[index]
-    offsets = np.where(np.abs(before) <= np.abs(after), before, after)
+    offsets = _nearest(edges, crossings)
     if np.any(np.abs(offsets) > 0.5 * tank_period * 1.001):
         raise ValueError("tank crossings further apart than the tank period")
     return edges, offsets
@@ -170,10 +167,15 @@ def rising_offsets(t, tank, ref, threshold):
     if crossings.size < 2:
         raise ValueError("too few tank crossings")
     edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
+    return edges, _nearest(edges, crossings)
+
+
+def _nearest(edges, crossings):
+    """Each edge less the crossing nearest to it; edges lie inside the crossings' span."""
     index = np.clip(np.searchsorted(crossings, edges), 1, crossings.size - 1)
     before = edges - crossings[index - 1]
     after = edges - crossings[index]
-    return edges, np.where(np.abs(before) <= np.abs(after), before, after)
+    return np.where(np.abs(before) <= np.abs(after), before, after)
 
 
 def worst(values, key=abs):

@@ -151,6 +151,14 @@ def test_edge_on_a_rising_crossing_is_half_a_period_off():
     assert magnitude == pytest.approx(T_VCO / 2, abs=0.1e-12)
 
 
+def test_rising_edge_is_taken_on_the_rising_crossing_with_its_sign():
+    for offset in (30e-12, -5e-12):
+        t, tank, ref = edge_run(3e-12, offset)
+        edges, offsets = sspd.rising_offsets(t, tank, ref, 0.6)
+        assert edges.size > 30
+        assert offsets == pytest.approx(np.full(edges.size, offset), abs=0.05e-12)
+
+
 def test_edge_needs_enough_cycles():
     t, tank, ref = edge_run(3e-12, 0.0, cycles=10)
     with pytest.raises(ValueError):
