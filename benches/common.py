@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # common.py   run folder, corner header and ngspice runner
 # ------------------------------------------------------------------------------
+import math
 import os
 import re
 import resource
@@ -77,6 +78,23 @@ def processor_minutes():
     """Processor time of the bench's finished child runs (ngspice with its Icarus), in minutes."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (used.ru_utime + used.ru_stime) / 60
+
+
+def read_figures(text, names):
+    """Each named `name = number` line of a log, once each and finite, or ValueError."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise ValueError(f"{name} missing or repeated in the log")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {found[0]!r}")
+        values[name] = value
+    return values
 
 
 def figure(name, value, digits=4):

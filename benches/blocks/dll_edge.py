@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import KIT, ROOT, figure, run_ngspice  # noqa: E402
+from benches.common import KIT, ROOT, figure, read_figures, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches/blocks/dll_edge.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -61,14 +61,8 @@ def deck_text(name, swing, vctrl, netlists, vdll):
 
 
 def parse(text):
-    """Named figures of the deck's log; a missing or unreadable one fails."""
-    values = {}
-    for name in FIGURES:
-        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if len(match) != 1:
-            raise ValueError(f"figure {name} missing or repeated in the log")
-        values[name] = float(match[0])
-    return values
+    """Named figures of the deck's log; a missing, repeated or unreadable one fails."""
+    return read_figures(text, FIGURES)
 
 
 def worst_edge(found):

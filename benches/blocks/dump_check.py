@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # dump_check.py   sspd charge outside the pulses at tt
 # ------------------------------------------------------------------------------
-import math
 import os
 import re
 import shutil
@@ -11,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import KIT, PDK_ROOT, ROOT, run_ngspice  # noqa: E402
+from benches.common import KIT, PDK_ROOT, ROOT, read_figures, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches/blocks/sspd_dump.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -42,19 +41,7 @@ PUMPS = {"A": "a", "B": "b"}
 
 def parse(text):
     """Every figure of the deck's log, once each and finite, or ValueError."""
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise ValueError(f"{name} missing or repeated in the log")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {found[0]!r}")
-        values[name] = value
-    return values
+    return read_figures(text, FIGURES)
 
 
 def outside_share(values, pump):
