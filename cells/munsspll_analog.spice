@@ -39,11 +39,10 @@ xclkdiv  ref_in clk_ctrl vddd vss                                      cmos_div2
 * ==============================================================================
 * Wire loads, estimated
 * ==============================================================================
-* The tank runs to five loads across the oscillator's floor plan.
+* The tank runs to five loads across the oscillator's floor plan. ref and refb take
+* their wiring from sspd's extraction.
 cwtankp  tankp  vss  4f
 cwtankn  tankn  vss  4f
-cwref    ref    vss  3f
-cwrefb   refb   vss  3f
 cwvctrl  vctrl  vss  5f
 cwvcp    vcp    vss  5f
 cwfb     fb     vss  3f

@@ -40,8 +40,6 @@ vvdll    vdll        0  {vdll_level}
 xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
 xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda vss              dll_delay
 xrefbuf  ref_in ref_dly ref refb vdda vss                                   ref_buffer
-cwref    ref   0  3f
-cwrefb   refb  0  3f
 cwvcp    vcp   0  5f
 @SERVO@
 

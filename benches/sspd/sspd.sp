@@ -75,8 +75,6 @@ xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda 0   dll_delay
 xrefbuf  ref_in ref_dly ref refb vdda 0                         ref_buffer
 
 * wire loads, as in the analog top
-Cwref    ref    0  3f
-Cwrefb   refb   0  3f
 Cwvctrl  vctrl  0  5f
 Cwvcp    vcp    0  5f
 
