@@ -208,8 +208,11 @@ class Loop:
 # Oscillator fit
 # ==============================================================================
 
-def fit_oscillator(corner):
-    """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz."""
+def fit_oscillator(corner, gain=True):
+    """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz.
+
+    With gain False the two runs across the point are left out and the gain is None.
+    """
     from benches.vco import vco_bench
     from meas import vco
 
@@ -217,12 +220,17 @@ def fit_oscillator(corner):
     started = processor_minutes()
     bench = vco_bench.Bench(corner, 2)
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
-    span = vco_bench.GAIN_SPAN / 2
-    runs = [(band, vctrl - span), (band, vctrl), (band, vctrl + span)]
-    (f_minus, _), (f_centre, _), (f_plus, _) = bench.oscillate(runs)
-    gain = vco.gain(vctrl - span, f_minus, vctrl + span, f_plus)
-    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": gain,
-           "swing": bench.amplitudes[1] / 2, "start": None}
+    if gain:
+        span = vco_bench.GAIN_SPAN / 2
+        runs = [(band, vctrl - span), (band, vctrl), (band, vctrl + span)]
+        (f_minus, _), (f_centre, _), (f_plus, _) = bench.oscillate(runs)
+        slope = vco.gain(vctrl - span, f_minus, vctrl + span, f_plus)
+        swing = bench.amplitudes[1] / 2
+    else:
+        (f_centre, _), = bench.oscillate([(band, vctrl)])
+        slope, swing = None, bench.amplitudes[0] / 2
+    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope,
+           "swing": swing, "start": None}
 
     # bias-node means and kick of the settled run at the fitted point, where the bench keeps them
     if hasattr(bench, "start"):
