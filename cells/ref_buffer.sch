@@ -53,12 +53,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l26 lab=xt}
 C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
 T {30 fF of sampler gates in about 40 ps} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MR2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MR2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=l29 lab=ref}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=xt}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=vdda}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vdda}
-T {2x W for symmetric edges} 440 240 0 0 0.2 0.2 {}
+T {2x W for symmetric edges, 2 fingers of 6u, since the kit's Vt rises with finger width above 10u} 440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MB1 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l33 lab=xb}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=x}
@@ -77,9 +77,9 @@ C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=xb}
 C {lab_pin.sym} 1620 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=vss}
 T {same as MR1} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MB4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MB4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l45 lab=refb}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=xb}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=vdda}
-T {same as MR2} 2040 240 0 0 0.2 0.2 {}
+T {same as MR2, 2 fingers of 6u, since the kit's Vt rises with finger width above 10u} 2040 240 0 0 0.2 0.2 {}

@@ -157,18 +157,18 @@ C {lab_pin.sym} 2520 830 0 0 {name=l77 lab=hold_bn}
 C {lab_pin.sym} 2520 800 0 0 {name=l78 lab=vss}
 T {half-size dummy, cancels the switch charge} 2570 790 0 0 0.2 0.2 {}
 T {Pump A, steered into vcp during pulse_a} -400 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=21.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MPTA l=1u w=21.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1430 0 0 {name=l79 lab=tail_a_sw}
 C {lab_pin.sym} -420 1400 0 0 {name=l80 lab=pbias}
 C {lab_pin.sym} -380 1370 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} -380 1400 0 0 {name=l82 lab=vdda}
-T {tail 135 uA, 10.8x MPB, K_PD 17 uA/rad at typical, 11.7 MHz with the filter} -330 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=21.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 10.8x MPB in width, 4 fingers of 5.4u as drawn, since the kit's Vt rises with finger width above 10u} -330 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=MPEA l=0.13u w=21.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1430 0 0 {name=l83 lab=tail_a}
 C {lab_pin.sym} -120 1400 0 0 {name=l84 lab=en_a_n}
 C {lab_pin.sym} -80 1370 0 0 {name=l85 lab=tail_a_sw}
 C {lab_pin.sym} -80 1400 0 0 {name=l86 lab=vdda}
-T {enable switch, minimum L for headroom} -30 1390 0 0 0.2 0.2 {}
+T {enable switch, minimum L for headroom, 4 fingers of 5.4u as drawn, since the kit's Vt rises with finger width above 10u} -30 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1600 0 0 {name=MP1A l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1630 0 0 {name=l87 lab=load_a1}
 C {lab_pin.sym} -420 1600 0 0 {name=l88 lab=hold_an}
@@ -181,42 +181,42 @@ C {lab_pin.sym} -120 1600 0 0 {name=l92 lab=hold_ap}
 C {lab_pin.sym} -80 1570 0 0 {name=l93 lab=tail_a}
 C {lab_pin.sym} -80 1600 0 0 {name=l94 lab=vdda}
 T {matched to MP1} -30 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1800 0 0 {name=MN1A l=0.3u w=6.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1770 0 0 {name=l95 lab=load_a1}
 C {lab_pin.sym} -420 1800 0 0 {name=l96 lab=load_a1}
 C {lab_pin.sym} -380 1830 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} -380 1800 0 0 {name=l98 lab=vss}
-T {diode load, short L so the mirrors settle before the pulse} -330 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, short L so the mirrors settle before the pulse, 2 fingers of 3.24u as drawn} -330 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1800 0 0 {name=MN2A l=0.3u w=6.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1770 0 0 {name=l99 lab=load_a2}
 C {lab_pin.sym} -120 1800 0 0 {name=l100 lab=load_a2}
 C {lab_pin.sym} -80 1830 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} -80 1800 0 0 {name=l102 lab=vss}
-T {matched to MN1} -30 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MN1, 2 fingers of 3.24u as drawn} -30 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MN3A l=0.3u w=6.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l103 lab=pump_a}
 C {lab_pin.sym} 180 1800 0 0 {name=l104 lab=load_a1}
 C {lab_pin.sym} 220 1830 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l106 lab=vss}
-T {sinks I1 from the output} 270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=6.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks I1 from the output, 2 fingers of 3.24u as drawn} 270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MN4A l=0.3u w=6.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l107 lab=mirror_a}
 C {lab_pin.sym} 480 1800 0 0 {name=l108 lab=load_a2}
 C {lab_pin.sym} 520 1830 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 520 1800 0 0 {name=l110 lab=vss}
-T {copies I2 to the PMOS mirror} 570 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=12.96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies I2 to the PMOS mirror, 2 fingers of 3.24u as drawn} 570 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=MP3A l=0.3u w=12.96u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1430 0 0 {name=l111 lab=mirror_a}
 C {lab_pin.sym} 480 1400 0 0 {name=l112 lab=mirror_a}
 C {lab_pin.sym} 520 1370 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 520 1400 0 0 {name=l114 lab=vdda}
-T {PMOS diode, 2x W for mobility} 570 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=12.96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode, 2x W for mobility, 2 fingers of 6.48u as drawn, since the kit's Vt rises with finger width above 10u} 570 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP4A l=0.3u w=12.96u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l115 lab=pump_a}
 C {lab_pin.sym} 180 1400 0 0 {name=l116 lab=mirror_a}
 C {lab_pin.sym} 220 1370 0 0 {name=l117 lab=vdda}
 C {lab_pin.sym} 220 1400 0 0 {name=l118 lab=vdda}
-T {sources I2 into the output} 270 1390 0 0 0.2 0.2 {}
+T {sources I2 into the output, 2 fingers of 6.48u as drawn, since the kit's Vt rises with finger width above 10u} 270 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MTOA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 0 {name=l119 lab=pump_a}
 C {lab_pin.sym} 780 1400 0 0 {name=l120 lab=pulse_a}
@@ -246,18 +246,18 @@ C {lab_pin.sym} 800 1770 0 0 {name=l135 lab=dump_a}
 C {lab_pin.sym} 800 1830 0 0 {name=l136 lab=vss}
 T {2 pF, smooths the steered current for the dump buffer} 870 1790 0 0 0.2 0.2 {}
 T {Pump B, steered into vdll during pulse_b} 1600 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MPTB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MPTB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1430 0 0 {name=l139 lab=tail_b_sw}
 C {lab_pin.sym} 1580 1400 0 0 {name=l140 lab=pbias}
 C {lab_pin.sym} 1620 1370 0 0 {name=l141 lab=vdda}
 C {lab_pin.sym} 1620 1400 0 0 {name=l142 lab=vdda}
-T {tail 25 uA, 2x MPB} 1670 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1400 0 0 {name=MPEB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 25 uA, 2x MPB, 2 fingers of 2u as drawn} 1670 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1400 0 0 {name=MPEB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 1430 0 0 {name=l143 lab=tail_b}
 C {lab_pin.sym} 1880 1400 0 0 {name=l144 lab=en_b_n}
 C {lab_pin.sym} 1920 1370 0 0 {name=l145 lab=tail_b_sw}
 C {lab_pin.sym} 1920 1400 0 0 {name=l146 lab=vdda}
-T {enable switch, minimum L for headroom} 1970 1390 0 0 0.2 0.2 {}
+T {enable switch, minimum L for headroom, 2 fingers of 2u as drawn} 1970 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MP1B l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1630 0 0 {name=l147 lab=load_b1}
 C {lab_pin.sym} 1580 1600 0 0 {name=l148 lab=hold_bp}
@@ -270,42 +270,42 @@ C {lab_pin.sym} 1880 1600 0 0 {name=l152 lab=hold_bn}
 C {lab_pin.sym} 1920 1570 0 0 {name=l153 lab=tail_b}
 C {lab_pin.sym} 1920 1600 0 0 {name=l154 lab=vdda}
 T {matched to MP1} 1970 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MN1B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MN1B l=0.3u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l155 lab=load_b1}
 C {lab_pin.sym} 1580 1800 0 0 {name=l156 lab=load_b1}
 C {lab_pin.sym} 1620 1830 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l158 lab=vss}
-T {diode load, short L so the mirrors settle before the pulse} 1670 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1800 0 0 {name=MN2B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode load, short L so the mirrors settle before the pulse, 2 fingers of 0.6u as drawn} 1670 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1800 0 0 {name=MN2B l=0.3u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 1770 0 0 {name=l159 lab=load_b2}
 C {lab_pin.sym} 1880 1800 0 0 {name=l160 lab=load_b2}
 C {lab_pin.sym} 1920 1830 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1920 1800 0 0 {name=l162 lab=vss}
-T {matched to MN1} 1970 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1800 0 0 {name=MN3B l=0.3u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MN1, 2 fingers of 0.6u as drawn} 1970 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1800 0 0 {name=MN3B l=0.3u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1770 0 0 {name=l163 lab=pump_b}
 C {lab_pin.sym} 2180 1800 0 0 {name=l164 lab=load_b1}
 C {lab_pin.sym} 2220 1830 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 2220 1800 0 0 {name=l166 lab=vss}
-T {sinks 1.5 I1, an offset that moves the SSDLL zero toward the ref 50% point} 2270 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=MN4B l=0.3u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 1.5 I1, an offset that moves the SSDLL zero toward the ref 50% point, 3 fingers of 0.6u as drawn} 2270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=MN4B l=0.3u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 1770 0 0 {name=l167 lab=mirror_b}
 C {lab_pin.sym} 2480 1800 0 0 {name=l168 lab=load_b2}
 C {lab_pin.sym} 2520 1830 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 2520 1800 0 0 {name=l170 lab=vss}
-T {copies I2 to the PMOS mirror} 2570 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1400 0 0 {name=MP3B l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies I2 to the PMOS mirror, 2 fingers of 0.6u as drawn} 2570 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1400 0 0 {name=MP3B l=0.3u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 1430 0 0 {name=l171 lab=mirror_b}
 C {lab_pin.sym} 2480 1400 0 0 {name=l172 lab=mirror_b}
 C {lab_pin.sym} 2520 1370 0 0 {name=l173 lab=vdda}
 C {lab_pin.sym} 2520 1400 0 0 {name=l174 lab=vdda}
-T {PMOS diode, 2x W for mobility} 2570 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MP4B l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS diode, 2x W for mobility, 2 fingers of 1.2u as drawn} 2570 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=MP4B l=0.3u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1430 0 0 {name=l175 lab=pump_b}
 C {lab_pin.sym} 2180 1400 0 0 {name=l176 lab=mirror_b}
 C {lab_pin.sym} 2220 1370 0 0 {name=l177 lab=vdda}
 C {lab_pin.sym} 2220 1400 0 0 {name=l178 lab=vdda}
-T {sources I2 into the output} 2270 1390 0 0 0.2 0.2 {}
+T {sources I2 into the output, 2 fingers of 1.2u as drawn} 2270 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1400 0 0 {name=MTOB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 0 {name=l179 lab=pump_b}
 C {lab_pin.sym} 2780 1400 0 0 {name=l180 lab=pulse_b}
@@ -471,18 +471,18 @@ C {lab_pin.sym} 1400 2970 0 0 {name=n55 lab=vw}
 C {lab_pin.sym} 1400 3030 0 0 {name=n56 lab=vss}
 T {1 pF, 24 mV ripple, settles in about 4 cycles} 1470 2990 0 0 0.2 0.2 {}
 T {dump_a buffer, follows vcp with a complementary input pair} -400 3400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 3500 0 0 {name=MB1A l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3500 0 0 {name=MB1A l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3470 0 0 {name=n57 lab=bn_A}
 C {lab_pin.sym} -420 3500 0 0 {name=n58 lab=vcp}
 C {lab_pin.sym} -380 3530 0 0 {name=n59 lab=bnt_A}
 C {lab_pin.sym} -380 3500 0 0 {name=n60 lab=vss}
-T {input, weak inversion, works above 0.55 V} -330 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 3500 0 0 {name=MB2A l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input, weak inversion, works above 0.55 V, 2 fingers of 3u as drawn} -330 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 3500 0 0 {name=MB2A l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 3470 0 0 {name=n61 lab=dump_a}
 C {lab_pin.sym} -120 3500 0 0 {name=n62 lab=dump_a}
 C {lab_pin.sym} -80 3530 0 0 {name=n63 lab=bnt_A}
 C {lab_pin.sym} -80 3500 0 0 {name=n64 lab=vss}
-T {matched to MB1, unity feedback} -30 3490 0 0 0.2 0.2 {}
+T {matched to MB1, unity feedback, 2 fingers of 3u as drawn} -30 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3500 0 0 {name=MB3A l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3470 0 0 {name=n65 lab=vdda}
 C {lab_pin.sym} 180 3500 0 0 {name=n66 lab=bn_A}
@@ -501,18 +501,18 @@ C {lab_pin.sym} 780 3500 0 0 {name=n74 lab=ib_sspd}
 C {lab_pin.sym} 820 3530 0 0 {name=n75 lab=vss}
 C {lab_pin.sym} 820 3500 0 0 {name=n76 lab=vss}
 T {6.25 uA tail, 1/8 of MNB} 870 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 3700 0 0 {name=MB6A l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 3700 0 0 {name=MB6A l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 3670 0 0 {name=n77 lab=bpt_A}
 C {lab_pin.sym} -420 3700 0 0 {name=n78 lab=vcp}
 C {lab_pin.sym} -380 3730 0 0 {name=n79 lab=bp_A}
 C {lab_pin.sym} -380 3700 0 0 {name=n80 lab=vdda}
-T {input, weak inversion, works below 0.65 V} -330 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 3700 0 0 {name=MB7A l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input, weak inversion, works below 0.65 V, 2 fingers of 6u as drawn, since the kit's Vt rises with finger width above 10u} -330 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 3700 0 0 {name=MB7A l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 3670 0 0 {name=n81 lab=bpt_A}
 C {lab_pin.sym} -120 3700 0 0 {name=n82 lab=dump_a}
 C {lab_pin.sym} -80 3730 0 0 {name=n83 lab=dump_a}
 C {lab_pin.sym} -80 3700 0 0 {name=n84 lab=vdda}
-T {matched to MB6, unity feedback} -30 3690 0 0 0.2 0.2 {}
+T {matched to MB6, unity feedback, 2 fingers of 6u as drawn, since the kit's Vt rises with finger width above 10u} -30 3690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3700 0 0 {name=MB8A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3670 0 0 {name=n85 lab=bp_A}
 C {lab_pin.sym} 180 3700 0 0 {name=n86 lab=bp_A}
@@ -532,18 +532,18 @@ C {lab_pin.sym} 820 3730 0 0 {name=n95 lab=bpt_A}
 C {lab_pin.sym} 820 3700 0 0 {name=n96 lab=vdda}
 T {6.25 uA tail, half of MPB} 870 3690 0 0 0.2 0.2 {}
 T {dump_b buffer, follows vdll with a complementary input pair} 1600 3400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3500 0 0 {name=MB1B l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3500 0 0 {name=MB1B l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3470 0 0 {name=n97 lab=bn_B}
 C {lab_pin.sym} 1580 3500 0 0 {name=n98 lab=vdll}
 C {lab_pin.sym} 1620 3530 0 0 {name=n99 lab=bnt_B}
 C {lab_pin.sym} 1620 3500 0 0 {name=n100 lab=vss}
-T {input, weak inversion, works above 0.55 V} 1670 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3500 0 0 {name=MB2B l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input, weak inversion, works above 0.55 V, 2 fingers of 3u as drawn} 1670 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3500 0 0 {name=MB2B l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 3470 0 0 {name=n101 lab=dump_b}
 C {lab_pin.sym} 1880 3500 0 0 {name=n102 lab=dump_b}
 C {lab_pin.sym} 1920 3530 0 0 {name=n103 lab=bnt_B}
 C {lab_pin.sym} 1920 3500 0 0 {name=n104 lab=vss}
-T {matched to MB1, unity feedback} 1970 3490 0 0 0.2 0.2 {}
+T {matched to MB1, unity feedback, 2 fingers of 3u as drawn} 1970 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3500 0 0 {name=MB3B l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 3470 0 0 {name=n105 lab=vdda}
 C {lab_pin.sym} 2180 3500 0 0 {name=n106 lab=bn_B}
@@ -562,18 +562,18 @@ C {lab_pin.sym} 2780 3500 0 0 {name=n114 lab=ib_sspd}
 C {lab_pin.sym} 2820 3530 0 0 {name=n115 lab=vss}
 C {lab_pin.sym} 2820 3500 0 0 {name=n116 lab=vss}
 T {6.25 uA tail, 1/8 of MNB} 2870 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3700 0 0 {name=MB6B l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3700 0 0 {name=MB6B l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3670 0 0 {name=n117 lab=bpt_B}
 C {lab_pin.sym} 1580 3700 0 0 {name=n118 lab=vdll}
 C {lab_pin.sym} 1620 3730 0 0 {name=n119 lab=bp_B}
 C {lab_pin.sym} 1620 3700 0 0 {name=n120 lab=vdda}
-T {input, weak inversion, works below 0.65 V} 1670 3690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3700 0 0 {name=MB7B l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input, weak inversion, works below 0.65 V, 2 fingers of 6u as drawn, since the kit's Vt rises with finger width above 10u} 1670 3690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3700 0 0 {name=MB7B l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 3670 0 0 {name=n121 lab=bpt_B}
 C {lab_pin.sym} 1880 3700 0 0 {name=n122 lab=dump_b}
 C {lab_pin.sym} 1920 3730 0 0 {name=n123 lab=dump_b}
 C {lab_pin.sym} 1920 3700 0 0 {name=n124 lab=vdda}
-T {matched to MB6, unity feedback} 1970 3690 0 0 0.2 0.2 {}
+T {matched to MB6, unity feedback, 2 fingers of 6u as drawn, since the kit's Vt rises with finger width above 10u} 1970 3690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3700 0 0 {name=MB8B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 3670 0 0 {name=n125 lab=bp_B}
 C {lab_pin.sym} 2180 3700 0 0 {name=n126 lab=bp_B}
