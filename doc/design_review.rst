@@ -280,3 +280,30 @@ A cover whose figure is not met names the pending row that holds it.
        and the load bench about 15 (four fifths of it the fit), against 8 in the plan, so
        neither runs in CI yet.
      - core_minutes and run_minutes of the benches, and CI's wall time in the README.
+   * - DR-24
+     - Pump A's tail was one 21.6 um finger in the schematic and four in the layout, and
+       the kit's threshold rises with finger width above about 10 um, so the schematic's
+       pump had less gain than the drawn one.
+     - high
+     - Every MOS of sspd carries its layout's finger count, and every MOS wider than 10 um
+       a finger in any cell is drawn in fingers, with the total width kept. K_PD at tt rose
+       from 18.42 to 21.10 uA/rad on the schematic, and the extraction gives 19.72. The
+       typical lock point on the first-cycle fit moved from 12.8 to 15.2 MHz, inside the
+       window. Pump A was not resized.
+     - tests/test_fingers.py on every built netlist, with a planted netlist that must fail;
+       LVS of sspd; the schematic and extracted fits side by side in the sspd failure notes
+       (hand runs at tt).
+   * - DR-25
+     - At slow the sspd block testbench gave about 14 uA/rad and the model bench's sampler
+       fit 10.8, at one swing, vctrl and duty.
+     - high
+     - Found on one header and one netlist: the sampler fit integrates the first reference
+       period after the operating point, where the hold nodes start from the DC level. That
+       cycle gives 0.71 of the gain of the next two at slow and 0.93 at tt. The block
+       testbench already takes the second and third cycles and now runs at the loop's swing
+       and vctrl. The sampler fit is not yet changed, so the loop model's K_PD stays 0.72
+       (slow) and 0.91 (tt) of the gain over the cycles seen in lock, and on that gain the
+       typical lock point would be 17.2 MHz, above the window. Open.
+     - Hand runs at slow of both decks and of the fit's deck over 32 cycles and from a
+       settled state, recorded with the cause in the sspd failure notes. The 5% agreement
+       at every corner is not yet shown (5.9% at slow over the second and third cycles).

@@ -3,15 +3,17 @@ munsspll sspd block testbench
 * sspd.sp   detector gain and pulse A charge at the loop's drive
 * ==============================================================================
 
-* corner: tt; slow is mos_ss res_wcs cap_wcs hbt_wcs 1.14 V 125 C swing 0.33,
-* fast is mos_ff res_bcs cap_bcs hbt_bcs 1.26 V -40 C swing 0.61
+* corner: tt; slow is mos_ss res_wcs cap_wcs hbt_wcs 1.14 V 125 C swing 0.357
+* vcp 0.651, fast is mos_ff res_bcs cap_bcs hbt_bcs 1.26 V -40 C swing 0.534 vcp 0.778.
+* Swing and vcp are the loop bench's fit at each corner (CI run 4).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
 .lib cornerCAP.lib   cap_typ
 .temp 27
-.param supply = 1.2
-.param swing  = 0.50
+.param supply    = 1.2
+.param swing     = 0.440
+.param vcp_level = 0.730
 * end of corner
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -29,7 +31,6 @@ munsspll sspd block testbench
 .param duty       = 0.5
 .param period     = 4n
 .param edge       = 50p
-.param vcp_level  = 0.6
 .param vdll_level = 0.6
 .param vw_start   = 0.55
 
@@ -169,7 +170,9 @@ echo "zero_a_deg       = $&zero_a"
 * ------------------------------------------------------------------------------
 * Detector gain, held slope and pump gm at each duty
 * ------------------------------------------------------------------------------
-* The secant spans +-10 degrees about the zero. The held difference and the
+* The secant spans +-10 degrees about the zero. Its charge is taken over the
+* second and third cycles, because in the first the hold nodes start from the
+* operating point and not from a sample. The held difference and the
 * pump's plateau current are read in the middle of the second pulse. The
 * window is the cycle's charge over the plateau current, the pulse A width
 * that the charge sees.

@@ -376,3 +376,106 @@ Closing the rest needs the switches to open at ref's 50% point. A lower vcm
 does that, together with a pump A that gets its gain back at the lower hold
 common mode. A steeper ref falling edge would also do it, but it must come
 from the ref_dly edge, since a stronger ref_buffer alone gained only 1.2 ps.
+
+16. Wide transistors drawn as one finger
+========================================
+
+The kit model's threshold rises with finger width above about 10 um, so a
+wide device drawn as one finger carries less current than the same width in
+fingers. Pump A's tail MPTA and its enable switch MPEA were single 21.6 um
+fingers in the schematic and four 5.4 um fingers in the layout, and the
+schematic's pump therefore had less gain than the drawn one. Every MOS of
+sspd now carries the layout's finger count (ng), with the total widths
+unchanged, and MR2 and MB4 of ref_buffer (12 um, not drawn) take two
+fingers. LVS still matches (158 devices and 12 ports, `signoff run
+signoff/sspd.toml --only lvs`). The layout did not change, so DRC was not
+run again. The fingers test reads every built netlist and fails on a MOS
+finger wider than 10 um.
+
+The table below gives pump A's detector fit before and after the change and
+on the extraction. Each figure is a hand run of ``sampler_fits`` of the model
+bench at tt, at the loop's typical swing (0.440 V a side), vctrl 0.730 V and
+50% duty. The bandwidth and phase margin are those of the model at this
+lock point, with the oscillator gain of CI run 4 (352 MHz/V) and the filter
+fitted at tt by ``window_fits`` on the same branch.
+
+.. table:: Pump A at tt, first-cycle fit (hand runs on branch fingers)
+
+   =====================  ===========  ==========  ==========  =========  =======
+   sspd netlist           K_PD         Pulse A     Pulse A     Bandwidth  Margin
+                          (uA/rad)     start (ns)  width (ns)  (MHz)      (deg)
+   =====================  ===========  ==========  ==========  =========  =======
+   schematic, cc5284c     18.42        0.373       1.008       12.84      73.7
+   schematic, fingers     21.10        0.373       1.007       15.18      72.4
+   extracted              19.72        0.474       1.290       14.28      72.2
+   =====================  ===========  ==========  ==========  =========  =======
+
+The fingers raised the schematic's K_PD by 14.5%, and the extraction now
+gives 0.93 of the schematic's, with pulse A starting 0.10 ns later and
+lasting 0.28 ns longer. The extraction is of the unchanged layout, with the
+fingered ref_buffer beside it. On this fit the typical lock point stays
+inside the lock point check's window (10.2 to 16 MHz, at least 60 deg), but
+the fit takes the first cycle after the operating point, which section 17
+shows to be low. With the tt gain of that section (23.26 uA/rad) the same
+lock point gives 17.18 MHz and 71.3 deg, above the 16 MHz limit. Pump A was
+not resized for this, because its gain is to be set against the measured
+loop product.
+
+17. Detector gain taken from the first cycle after the operating point
+======================================================================
+
+At slow the sspd block testbench gave pump A about 14 uA/rad while the
+model bench's sampler fit gave 10.8 uA/rad, at one swing (0.357 V a side),
+vctrl (0.651 V) and duty (50%). Both decks were run by hand on one header
+(ss, 1.14 V, 125 C, res, cap and hbt wcs) and one netlist (the fingered
+schematic of section 16), and the model bench's deck was then run over more
+cycles. Its lock point and the ±3 ps secant are those of the fit. The
+table below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge.
+
+.. table:: K_PD of pump A by reference cycle (hand runs, schematic)
+
+   ====================================================  ===========  ============  ============
+   Run                                                   1st cycle    2nd and 3rd   later
+   ====================================================  ===========  ============  ============
+   slow, ``sampler_fits``                                11.46        not run       not run
+   slow, fit's deck from the operating point             11.46        15.91, 16.31  16.70 (8th), 16.89 (22nd to 32nd)
+   slow, fit's deck from 24 cycles settled at lock       14.50        15.85, 16.10  not run
+   slow, fit's deck with the block testbench's drive     10.96        15.40, 15.80  not run
+   slow, block testbench (±10 deg about its zero)        14.00        15.21         not run
+   tt, ``sampler_fits``                                  21.10        not run       not run
+   tt, fit's deck from the operating point               21.09        22.37, 22.77  23.98 (8th)
+   tt, fit's deck from 24 cycles settled at lock         21.61        23.06, 23.46  not run
+   ====================================================  ===========  ============  ============
+
+The sampler fit integrates pump A's charge over the first reference period
+after the operating point. There the hold nodes start from the DC level and
+not from a sample, and they keep part of their last level through the one
+nanosecond of tracking before the first edge. The first pulse therefore sees
+0.71 of the gain of the second and third cycles at slow and 0.93 at tt,
+because the switch is slower at slow. Started from a state settled at the
+lock point, the first cycle after the ±3 ps step still gives 0.90 (slow) and
+0.92 (tt) of the third, so the detector carries about one cycle of memory of
+the previous sample. A slower rise over about 20 cycles follows at a held
+phase error, while vcm and dump_a settle (vcm from 0.264 to 0.282 V at slow).
+It is absent from the settled start over three cycles, so it only raises the
+gain for phase errors held longer than about 20 reference cycles. The zero
+of the settled runs lies 2.9 ps before the fit's lock point at slow and
+3.4 ps after it at tt.
+
+Over the second and third cycles the two decks differ by 5.9% (16.11
+against 15.21 uA/rad at slow). The block testbench's drive (25 Ohm and 4 fF a
+side on the tank, 3 fF on ref and refb, diode receivers on the unused bias
+outputs) accounts for 3.2% of it, and the rest is taken to be the secant,
+which the block testbench spans over ±10 deg about the zero of its second
+cycle. That last share was not separated.
+
+The block testbench already leaves out the first cycle. It now drives the
+samplers at the loop bench's swing and vctrl of CI run 4 (0.440 V and
+0.730 V at tt) in place of the first loop's 0.50 V and 0.6 V. The model
+bench's sampler fit still takes the first cycle, so its K_PD is 0.72 of the
+gain that the loop sees at slow and 0.91 at tt, and every loop figure that
+rests on it (bandwidth, phase margin, lock point) carries that error. With
+the gain of the second and third cycles from the settled start (15.97 and
+23.26 uA/rad) the model's lock point gives 17.5 MHz and 69.0 deg at slow
+(oscillator gain 446 MHz/V) and 17.2 MHz and 71.3 deg at tt (352 MHz/V),
+against 11.5 and 15.2 MHz on the first-cycle fit.

@@ -218,6 +218,10 @@ These runs were made on a cell whose sampler common mode had been lowered to
 committed cell, with the common mode at 0.30 V, the same fit gives 18.17 uA/rad
 on the schematic and 18.65 uA/rad on the extraction, with pulse A starting at
 0.374 and 0.475 ns and lasting 1.008 and 1.291 ns (hand runs at tt).
+Those schematic runs drew pump A's tail as one 21.6 um finger against the
+layout's four. With every device in the layout's fingers (sspd failures,
+section 16) the schematic gives 21.10 uA/rad and the extraction 19.72 uA/rad,
+so the extraction now loses 7% of the schematic's gain.
 
 The wiring capacitance of the largest nets, coupling counted on both nets,
 is given below (extraction before and after the changes).
