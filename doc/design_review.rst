@@ -305,5 +305,6 @@ A cover whose figure is not met names the pending row that holds it.
        (slow) and 0.91 (tt) of the gain over the cycles seen in lock, and on that gain the
        typical lock point would be 17.2 MHz, above the window. Open.
      - Hand runs at slow of both decks and of the fit's deck over 32 cycles and from a
-       settled state, recorded with the cause in the sspd failure notes. The 5% agreement
-       at every corner is not yet shown (5.9% at slow over the second and third cycles).
+       settled state, recorded with the cause in the sspd failure notes. Over the second
+       and third cycles the two decks agree within 0.7% at tt and 5.9% at slow, and fast
+       was not run, so the 5% agreement at every corner is not yet shown.

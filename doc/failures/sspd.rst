@@ -394,7 +394,8 @@ finger wider than 10 um.
 
 The table below gives pump A's detector fit before and after the change and
 on the extraction. Each figure is a hand run of ``sampler_fits`` of the model
-bench at tt, at the loop's typical swing (0.440 V a side), vctrl 0.730 V and
+bench on branch fingers, with the netlists of commit cc5284c before the change
+and of commit a960d25 after it and for the extraction, at tt, at the loop's typical swing (0.440 V a side), vctrl 0.730 V and
 50% duty. The bandwidth and phase margin are those of the model at this
 lock point, with the oscillator gain of CI run 4 (352 MHz/V) and the filter
 fitted at tt by ``window_fits`` on the same branch.
@@ -421,6 +422,11 @@ lock point gives 17.18 MHz and 71.3 deg, above the 16 MHz limit. Pump A was
 not resized for this, because its gain is to be set against the measured
 loop product.
 
+The planted fault that draws MPTA at half its width (two fingers of 5.4 um)
+gives 15.30 uA/rad and 10.30 MHz on the same first-cycle fit (hand run,
+schematic). That is inside the lock point check's window by 0.1 MHz, so the
+check would no longer catch it on this fit.
+
 17. Detector gain taken from the first cycle after the operating point
 ======================================================================
 
@@ -429,31 +435,33 @@ model bench's sampler fit gave 10.8 uA/rad, at one swing (0.357 V a side),
 vctrl (0.651 V) and duty (50%). Both decks were run by hand on one header
 (ss, 1.14 V, 125 C, res, cap and hbt wcs) and one netlist (the fingered
 schematic of section 16), and the model bench's deck was then run over more
-cycles. Its lock point and the ±3 ps secant are those of the fit. The
-table below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge.
+cycles. Its lock point and its secant, 3 ps either side, are those of the fit. The
+table below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge
+(hand runs on branch fingers at commit a960d25).
 
 .. table:: K_PD of pump A by reference cycle (hand runs, schematic)
 
-   ====================================================  ===========  ============  ============
+   ====================================================  ===========  ============  =================================
    Run                                                   1st cycle    2nd and 3rd   later
-   ====================================================  ===========  ============  ============
+   ====================================================  ===========  ============  =================================
    slow, ``sampler_fits``                                11.46        not run       not run
    slow, fit's deck from the operating point             11.46        15.91, 16.31  16.70 (8th), 16.89 (22nd to 32nd)
    slow, fit's deck from 24 cycles settled at lock       14.50        15.85, 16.10  not run
    slow, fit's deck with the block testbench's drive     10.96        15.40, 15.80  not run
-   slow, block testbench (±10 deg about its zero)        14.00        15.21         not run
+   slow, block testbench (10 deg either side of zero)    14.00        15.21         not run
    tt, ``sampler_fits``                                  21.10        not run       not run
    tt, fit's deck from the operating point               21.09        22.37, 22.77  23.98 (8th)
    tt, fit's deck from 24 cycles settled at lock         21.61        23.06, 23.46  not run
-   ====================================================  ===========  ============  ============
+   ====================================================  ===========  ============  =================================
 
 The sampler fit integrates pump A's charge over the first reference period
 after the operating point. There the hold nodes start from the DC level and
 not from a sample, and they keep part of their last level through the one
 nanosecond of tracking before the first edge. The first pulse therefore sees
-0.71 of the gain of the second and third cycles at slow and 0.93 at tt,
-because the switch is slower at slow. Started from a state settled at the
-lock point, the first cycle after the ±3 ps step still gives 0.90 (slow) and
+0.71 of the gain of the second and third cycles at slow and 0.93 at tt.
+The larger share at slow is taken to follow the slower switch, which was not
+separated. Started from a state settled at the
+lock point, the first cycle after the 3 ps step still gives 0.90 (slow) and
 0.92 (tt) of the third, so the detector carries about one cycle of memory of
 the previous sample. A slower rise over about 20 cycles follows at a held
 phase error, while vcm and dump_a settle (vcm from 0.264 to 0.282 V at slow).
@@ -466,8 +474,27 @@ Over the second and third cycles the two decks differ by 5.9% (16.11
 against 15.21 uA/rad at slow). The block testbench's drive (25 Ohm and 4 fF a
 side on the tank, 3 fF on ref and refb, diode receivers on the unused bias
 outputs) accounts for 3.2% of it, and the rest is taken to be the secant,
-which the block testbench spans over ±10 deg about the zero of its second
+which the block testbench spans over 10 deg either side of the zero of its second
 cycle. That last share was not separated.
+
+At tt the block testbench, at the loop's swing and vctrl on the fingered
+schematic, gives the figures below (hand run at commit a960d25, 8.6
+processor minutes). Its 22.42 uA/rad at 50% duty lies 0.7% below the fit's
+deck over the same cycles (22.57 uA/rad).
+
+.. table:: Pump A at tt, 0.440 V swing, vcp 0.730 V (sspd block testbench, schematic)
+
+   =========================  =========================
+   Figure                     Value
+   =========================  =========================
+   K_PD at 45/50/55% duty     21.87/22.42/23.06 uA/rad
+   K_PD at vcp 0.3/0.9 V      24.38/23.34 uA/rad
+   Held slope at 50% duty     0.1831 V/rad
+   Pump gm at 50% duty        500 uS
+   Pulse A 50% width          1.000 ns
+   Window at 45/50/55% duty   0.973/0.980/0.984 ns
+   Servo level vw             0.531 V
+   =========================  =========================
 
 The block testbench already leaves out the first cycle. It now drives the
 samplers at the loop bench's swing and vctrl of CI run 4 (0.440 V and
