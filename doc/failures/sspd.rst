@@ -430,14 +430,15 @@ check would no longer catch it on this fit.
 17. Detector gain taken from the first cycle after the operating point
 ======================================================================
 
-At slow the sspd block testbench gave pump A about 14 uA/rad while the
-model bench's sampler fit gave 10.8 uA/rad, at one swing (0.357 V a side),
-vctrl (0.651 V) and duty (50%). Both decks were run by hand on one header
-(ss, 1.14 V, 125 C, res, cap and hbt wcs) and one netlist (the fingered
-schematic of section 16), and the model bench's deck was then run over more
-cycles. Its lock point and its secant, 3 ps either side, are those of the fit. The
-table below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge
-(hand runs on branch fingers at commit a960d25).
+At slow the sspd block testbench gave pump A about 14 uA/rad while the model
+bench's sampler fit gave 10.8 uA/rad, at one swing (0.357 V a side), vctrl
+(0.651 V) and duty (50%). Both decks were run by hand on one header (ss,
+1.14 V, 125 C, res, cap and hbt wcs) and one netlist (the fingered schematic
+of section 16), and again at fast (ff, 1.26 V, -40 C, bcs, with 0.534 V and
+0.778 V), and the model bench's deck was then run over more cycles. Its lock
+point and its secant, 3 ps either side, are those of the fit. The table
+below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge (hand
+runs on branch fingers at commit a960d25).
 
 .. table:: K_PD of pump A by reference cycle (hand runs, schematic)
 
@@ -452,30 +453,32 @@ table below gives K_PD in uA/rad, cycle by cycle from the first ref_in edge
    tt, ``sampler_fits``                                  21.10        not run       not run
    tt, fit's deck from the operating point               21.09        22.37, 22.77  23.98 (8th)
    tt, fit's deck from 24 cycles settled at lock         21.61        23.06, 23.46  not run
+   fast, ``sampler_fits``                                31.46        not run       not run
+   fast, fit's deck from the operating point             31.45        29.43, 29.82  not run
+   fast, block testbench (10 deg either side of zero)    27.65        29.23         not run
    ====================================================  ===========  ============  =================================
 
 The sampler fit integrates pump A's charge over the first reference period
-after the operating point. There the hold nodes start from the DC level and
-not from a sample, and they keep part of their last level through the one
-nanosecond of tracking before the first edge. The first pulse therefore sees
-0.71 of the gain of the second and third cycles at slow and 0.93 at tt.
-The larger share at slow is taken to follow the slower switch, which was not
-separated. Started from a state settled at the
-lock point, the first cycle after the 3 ps step still gives 0.90 (slow) and
-0.92 (tt) of the third, so the detector carries about one cycle of memory of
-the previous sample. A slower rise over about 20 cycles follows at a held
-phase error, while vcm and dump_a settle (vcm from 0.264 to 0.282 V at slow).
-It is absent from the settled start over three cycles, so it only raises the
-gain for phase errors held longer than about 20 reference cycles. The zero
-of the settled runs lies 2.9 ps before the fit's lock point at slow and
-3.4 ps after it at tt.
+after the operating point, which gives 0.71 of the gain of the second and
+third cycles at slow, 0.93 at tt and 1.06 at fast. In that cycle the hold
+nodes start from the DC level and not from a sample, after one nanosecond of
+tracking. Why the first cycle runs high at fast was not separated. Started
+from a state settled at the lock point, the first cycle after the 3 ps step
+still gives 0.90 (slow) and 0.92 (tt) of the third, so the detector carries
+about one cycle of memory of the previous sample. A slower rise over about
+20 cycles follows at a held phase error, while vcm and dump_a settle (vcm
+from 0.264 to 0.282 V at slow). It is absent from the settled start over
+three cycles, so it only raises the gain for phase errors held longer than
+about 20 reference cycles. The zero of the settled runs lies 2.9 ps before
+the fit's lock point at slow and 3.4 ps after it at tt.
 
-Over the second and third cycles the two decks differ by 5.9% (16.11
-against 15.21 uA/rad at slow). The block testbench's drive (25 Ohm and 4 fF a
-side on the tank, 3 fF on ref and refb, diode receivers on the unused bias
-outputs) accounts for 3.2% of it, and the rest is taken to be the secant,
-which the block testbench spans over 10 deg either side of the zero of its second
-cycle. That last share was not separated.
+Over the second and third cycles the two decks differ by 5.9% at slow (16.11
+against 15.21 uA/rad) and 1.4% at fast (29.63 against 29.23). At slow the
+block testbench's drive (25 Ohm and 4 fF a side on the tank, 3 fF on ref and
+refb, diode receivers on the unused bias outputs) accounts for 3.2%, and the
+rest is taken to be the secant, which the block testbench spans over 10 deg
+either side of the zero of its second cycle. That last share was not
+separated.
 
 At tt the block testbench, at the loop's swing and vctrl on the fingered
 schematic, gives the figures below (hand run at commit a960d25, 8.6
@@ -497,12 +500,17 @@ deck over the same cycles (22.57 uA/rad).
    =========================  =========================
 
 The block testbench already leaves out the first cycle. It now drives the
-samplers at the loop bench's swing and vctrl of CI run 4 (0.440 V and
-0.730 V at tt) in place of the first loop's 0.50 V and 0.6 V. The model
-bench's sampler fit still takes the first cycle, so its K_PD is 0.72 of the
-gain that the loop sees at slow and 0.91 at tt, and every loop figure that
-rests on it (bandwidth, phase margin, lock point) carries that error. With
-the gain of the second and third cycles from the settled start (15.97 and
-23.26 uA/rad) the model's lock point gives 17.5 MHz and 69.0 deg at slow
-(oscillator gain 446 MHz/V) and 17.2 MHz and 71.3 deg at tt (352 MHz/V),
-against 11.5 and 15.2 MHz on the first-cycle fit.
+samplers at the loop bench's swing and vctrl of CI run 4 (0.440 V and 0.730
+V at tt) in place of the first loop's 0.50 V and 0.6 V. The model bench's
+sampler fit still takes the first cycle, so its K_PD is 0.72 of the gain
+that the loop sees at slow, 0.91 at tt and about 1.06 at fast, and every
+loop figure that rests on it (bandwidth, phase margin, lock point) carries
+that error. With the gain of the second and third cycles from the settled
+start (15.97 and 23.26 uA/rad) the model's lock point gives 17.5 MHz and
+69.0 deg at slow (oscillator gain 446 MHz/V) and 17.2 MHz and 71.3 deg at tt
+(352 MHz/V), against 11.5 and 15.2 MHz on the first-cycle fit. At fast the
+second and third cycles from the operating point (29.63 uA/rad) give 12.5
+MHz against 13.4 MHz (245 MHz/V). Against tt, K_PD spans 0.54 to 1.49 on the
+first-cycle fit and 0.71 to 1.31 over the second and third cycles from the
+operating point, so the corner spread of the loop gain is smaller than the
+loop model shows.
