@@ -299,12 +299,12 @@ A cover whose figure is not met names the pending row that holds it.
      - high
      - Found on one header and one netlist: the sampler fit integrates the first reference
        period after the operating point, where the hold nodes start from the DC level. That
-       cycle gives 0.71 of the gain of the next two at slow, 0.93 at tt and 1.06 at fast. The block
-       testbench already takes the second and third cycles and now runs at the loop's swing
-       and vctrl. The sampler fit is not yet changed, so the loop model's K_PD stays 0.72
-       (slow) and 0.91 (tt) of the gain over the cycles seen in lock, and on that gain the
-       typical lock point would be 17.2 MHz, above the window. Open.
-     - Hand runs at slow of both decks and of the fit's deck over 32 cycles and from a
-       settled state, recorded with the cause in the sspd failure notes. Over the second
+       cycle gives 0.71 of the gain of the next two at slow, 0.93 at tt and 1.06 at fast.
+       The block testbench already takes the second and third cycles and now runs at the
+       loop's swing and vctrl. The sampler fit is not yet changed, so the loop model's K_PD
+       stays 0.72 (slow) and 0.91 (tt) of the gain over the cycles seen in lock, and on
+       that gain the typical lock point would be 17.2 MHz, above the window. Open.
+     - Hand runs of both decks at tt, slow and fast, and at slow of the fit's deck over 32
+       cycles and from a settled state, recorded with the cause in the sspd failure notes. Over the second
        and third cycles the two decks agree within 0.7% at tt and 1.4% at fast but differ
        by 5.9% at slow, so the 5% agreement at every corner is not yet shown.

@@ -387,18 +387,19 @@ fingers in the schematic and four 5.4 um fingers in the layout, and the
 schematic's pump therefore had less gain than the drawn one. Every MOS of
 sspd now carries the layout's finger count (ng), with the total widths
 unchanged, and MR2 and MB4 of ref_buffer (12 um, not drawn) take two
-fingers. LVS still matches (158 devices and 12 ports, `signoff run
-signoff/sspd.toml --only lvs`). The layout did not change, so DRC was not
+fingers. LVS still matches (158 devices and 12 ports, ``signoff run
+signoff/sspd.toml --only lvs``). The layout did not change, so DRC was not
 run again. The fingers test reads every built netlist and fails on a MOS
 finger wider than 10 um.
 
 The table below gives pump A's detector fit before and after the change and
-on the extraction. Each figure is a hand run of ``sampler_fits`` of the model
-bench on branch fingers, with the netlists of commit cc5284c before the change
-and of commit a960d25 after it and for the extraction, at tt, at the loop's typical swing (0.440 V a side), vctrl 0.730 V and
-50% duty. The bandwidth and phase margin are those of the model at this
-lock point, with the oscillator gain of CI run 4 (352 MHz/V) and the filter
-fitted at tt by ``window_fits`` on the same branch.
+on the extraction. Each figure is a hand run of ``sampler_fits`` of the
+model bench on branch fingers, with the netlists of commit cc5284c before
+the change and of commit a960d25 after it and for the extraction, at tt, at
+the loop's typical swing (0.440 V a side), vctrl 0.730 V and 50% duty. The
+bandwidth and phase margin are those of the model at this lock point, with
+the oscillator gain of CI run 4 (352 MHz/V) and the filter fitted at tt by
+``window_fits`` on the same branch.
 
 .. table:: Pump A at tt, first-cycle fit (hand runs on branch fingers)
 
