@@ -201,56 +201,51 @@ def choose_band(codes, v_low, f_low, v_high, f_high, target):
     return code, v_low + position * (v_high - v_low)
 
 
-def band_estimate(code, f_low, f_high, target, codes, drop):
-    """Code whose band centre lies nearest target, predicted from one code's two ends.
+def inverse_square_line(first, second):
+    """Offset and slope a code of f^-2, through two runs (code, frequency) at one vctrl.
 
-    Each code takes a fixed unit of capacitance off the tank, so f^-2 falls linearly
-    with the code, by `drop` of its code-0 value a code. The band centre is taken
-    where f^-2 lies midway between the two ends. The result is clipped to codes.
+    Every cell of the bank takes one unit of capacitance off the tank, so f^-2 is a
+    straight line in the code.
     """
+    (code_a, f_a), (code_b, f_b) = first, second
+    _finite("band runs", [code_a, f_a, code_b, f_b], 4)
+    if f_a <= 0 or f_b <= 0:
+        raise ValueError("frequencies must be positive")
+    if code_a == code_b:
+        raise ValueError("the line needs two different codes")
+    if f_a == f_b:
+        raise ValueError("the two codes have one frequency")
+    slope = (f_b ** -2 - f_a ** -2) / (code_b - code_a)
+    return float(f_a ** -2 - slope * code_a), float(slope)
+
+
+def code_offset(code, frequency, target, line):
+    """Codes from a run of `code` to target, on the slope of the f^-2 line.
+
+    The offset is positive where target lies toward higher codes, whichever way the
+    bank runs in frequency.
+    """
+    _finite("run and target", [code, frequency, target], 3)
+    _finite("line", line, 2)
+    if frequency <= 0 or target <= 0:
+        raise ValueError("frequencies must be positive")
+    slope = line[1]
+    if slope == 0:
+        raise ValueError("the line has no slope")
+    return float((target ** -2 - frequency ** -2) / slope)
+
+
+def line_band(line, target, codes):
+    """Code whose frequency on the f^-2 line lies nearest target, clipped to codes."""
     codes = list(codes)
     if not codes or codes != list(range(codes[0], codes[0] + len(codes))):
         raise ValueError("the codes must run up in steps of one")
-    if code not in codes:
-        raise ValueError(f"code {code} is not one of the codes")
-    values = _finite("band ends and target", [f_low, f_high, target], 3)
-    if np.any(values <= 0):
-        raise ValueError("frequencies must be positive")
-    if f_low == f_high:
-        raise ValueError("the band has no span")
-    if not np.isfinite(drop) or not 0 < drop * max(abs(codes[0]), abs(codes[-1])) < 1:
-        raise ValueError("the drop a code must be positive and leave f^-2 positive at every code")
-
-    centre = (f_low ** -2 + f_high ** -2) / 2
-    zero = centre / (1 - drop * code)
-    estimate = (1 - target ** -2 / zero) / drop
-    return int(np.clip(np.rint(estimate), codes[0], codes[-1]))
-
-
-def band_ends(code, f_low, f_high, other, drop):
-    """Both ends of band `other`, from code's ends on the f^-2 line of band_estimate.
-
-    `drop` is the f^-2 fall a code as a share of its code-0 value, or a pair
-    (code, f_low, f_high) of a second measured band, whose own slope is then taken.
-    """
-    values = _finite("band ends", [f_low, f_high], 2)
-    if np.any(values <= 0) or f_low == f_high:
-        raise ValueError("band ends must be positive and differ")
-    ends = values ** -2
-    if isinstance(drop, tuple):
-        second, second_low, second_high = drop
-        seconds = _finite("second band ends", [second_low, second_high], 2)
-        if np.any(seconds <= 0) or second == code:
-            raise ValueError("the second band must be another code with positive ends")
-        slopes = (seconds ** -2 - ends) / (second - code)
-    else:
-        if not np.isfinite(drop) or not 0 < drop * max(abs(code), abs(other)) < 1:
-            raise ValueError("the drop a code must be positive and leave f^-2 positive")
-        slopes = -drop * ends / (1 - drop * code)
-    predicted = ends + slopes * (other - code)
-    if np.any(predicted <= 0):
-        raise ValueError(f"the f^-2 line leaves no frequency at code {other}")
-    return tuple(float(value) for value in predicted ** -0.5)
+    offset, slope = _finite("line", line, 2)
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError("the target must be a positive frequency")
+    if slope == 0:
+        raise ValueError("the line has no slope")
+    return int(np.clip(np.rint((target ** -2 - offset) / slope), codes[0], codes[-1]))
 
 
 def secant(points, target):

@@ -212,33 +212,27 @@ def fit_oscillator(corner, gain=True):
     """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz.
 
     With gain False the two runs across the point are left out and the gain is None.
+    fit_runs and fit_core_minutes count the fit's own runs, so the caller must run no
+    other simulation beside it.
     """
     from benches.vco import vco_bench
     from meas import vco
 
-    # two workers, because the band search runs both ends of a band at once
     started = processor_minutes()
     bench = vco_bench.Bench(corner, 2)
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
+
+    # the fitted point first, so the runs either side start from it
+    (f_centre, _), = bench.oscillate([(band, vctrl)])
+    swing = bench.amplitudes[0] / 2
+    slope = None
     if gain:
         span = vco_bench.GAIN_SPAN / 2
-        runs = [(band, vctrl - span), (band, vctrl), (band, vctrl + span)]
-        (f_minus, _), (f_centre, _), (f_plus, _) = bench.oscillate(runs)
+        (f_minus, _), (f_plus, _) = bench.oscillate([(band, vctrl - span), (band, vctrl + span)])
         slope = vco.gain(vctrl - span, f_minus, vctrl + span, f_plus)
-        swing = bench.amplitudes[1] / 2
-    else:
-        (f_centre, _), = bench.oscillate([(band, vctrl)])
-        slope, swing = None, bench.amplitudes[0] / 2
-    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope,
-           "swing": swing, "start": None}
-
-    # bias-node means and kick of the settled run at the fitted point, where the bench keeps them
-    if hasattr(bench, "start"):
-        fit["start"] = bench.start((band, vctrl))
-
-    # processor time of the fit's own runs, for CI's budget
-    figure("fit_runs", int(bench.count))
-    figure("fit_core_minutes", float(processor_minutes() - started))
+    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope, "swing": swing,
+           "start": bench.start((band, vctrl)), "fit_runs": int(bench.count),
+           "fit_core_minutes": float(processor_minutes() - started)}
     return fit
 
 
@@ -330,6 +324,8 @@ def main():
     # oscillator fit at this corner
     if options.transistor is None or "vco" in options.transistor.split(","):
         fit = fit_oscillator(corner)
+        figure("fit_runs", fit["fit_runs"])
+        figure("fit_core_minutes", fit["fit_core_minutes"])
     else:
         fit = {"band": 8, "vctrl": 0.6, "frequency": 8.0e9, "gain": 280e6, "swing": 0.5}
     figure("fit_band", fit["band"])

@@ -7,6 +7,21 @@ munsspll oscillator, loaded tank at one band code and control voltage
 .options method=trap
 
 * ==============================================================================
+* Sampler pair
+* ==============================================================================
+* The kit draws mismatch in instance order, so sspd comes first here as in every
+* deck of a sample, and takes the same devices in each.
+* sampler A tracks and B holds, pumps and SSDLL off
+xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
+vref     ref     0  0
+vrefb    refb    0  {vdd}
+vrefin   ref_in  0  0
+vssen    ss_en   0  0
+vdllen   dll_en  0  0
+vvcp     vcp     0  0.6
+vvdll    vdll    0  0.6
+
+* ==============================================================================
 * Supplies and bias
 * ==============================================================================
 vvddvco  vddvco  0  {vdd}
@@ -61,16 +76,6 @@ xvco     tankp tankn vctrl band0 band1 band2 band3 band_slow ib_vco vddvco vss  
 * the analog top's estimated tank wire loads, so the fit matches the loop deck
 cwtankp  tankp  vss  4f
 cwtankn  tankn  vss  4f
-
-* sampler A tracks and B holds, pumps and SSDLL off
-xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
-vref     ref     0  0
-vrefb    refb    0  {vdd}
-vrefin   ref_in  0  0
-vssen    ss_en   0  0
-vdllen   dll_en  0  0
-vvcp     vcp     0  0.6
-vvdll    vdll    0  0.6
 
 xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss  cml_buffer
 cloadp   clk_out_p  0  150f

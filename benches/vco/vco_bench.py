@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# vco_bench.py   loaded oscillator range, gain, swing and slow band step
+# vco_bench.py   loaded oscillator range, band overlap and 8 GHz point
 # ------------------------------------------------------------------------------
 import argparse
 import re
@@ -22,22 +22,15 @@ OSCILLATOR = ROOT / "benches/vco/vco.sp"
 DRIVE = ROOT / "benches/vco/drive.sp"
 
 CODES = range(16)
-USUAL_CODE = 8
 TARGET = 8.0e9
 MARGIN = 0.2
 STEP = 2.5e-12
 GAIN_SPAN = 0.1
-NINE = np.linspace(0.3, 0.9, 9)
 
-# Each code takes a unit of capacitance off the tank, so f^-2 falls by this share of its
-# code-0 value a code. The model bench's band tables give 0.019 at fast, 0.020 at tt and
-# 0.021 at slow, which puts a jump from the usual band within half a code of the best one.
-CODE_DROP = 0.020
-
-# A neighbouring band is run only when the line places 8.0 GHz in it no more than this
-# share of a band further from the middle than in the band found. The line misses by
-# about 0.05 of a band at most (a 5% error in the drop and 2.5 MHz of settling).
-NEIGHBOUR_MARGIN = 0.1
+# First guess of the gain, for the run that places vctrl in the 8.0 GHz band. The
+# secant through that run and the band's check run replaces it.
+GUESS_GAIN = 350e6
+LEAST_GUESS = 0.05
 
 # A run has settled once its envelope moves less than SETTLE, and vctrl less than
 # VCTRL_SETTLE (0.2 MHz at the steepest gain), from one chunk of four cycles to the next.
@@ -52,12 +45,7 @@ KICK = 0.025
 START = {"xvco.vbias": "s_vbias", "ib_vco": "s_ib", "xvco.tail": "s_tail",
          "xvco.basep": "s_basep", "xvco.basen": "s_basen", "vctrl": "s_vctrl"}
 
-# The HBT counts as out of saturation while its base-collector junction stays below
-# this forward voltage over the cycle. At 125 C and 6 mA the junction takes 0.1% of
-# the emitter current at 0.55 V and 1% at 0.7 V, so 0.4 V keeps 0.15 V from the onset.
-VBC_LIMIT = 0.4
-
-# slow step, times in seconds
+# slow step drive for the model bench, times in seconds
 STEP_AT = 1e-6
 STEP_BACK = 500e-6
 DRIVE_STOP = 1000e-6
@@ -285,144 +273,84 @@ class Bench:
 
 
 # ==============================================================================
-# Range, overlap and 8 GHz
+# Range and overlap
 # ==============================================================================
 
 def sweep(bench):
     low, high = MARGIN, bench.corner.vdd - MARGIN
     runs = [(code, vctrl) for code in CODES for vctrl in (low, high)]
-    found = [frequency for frequency, _ in bench.oscillate(runs)]
+    found = frequencies(bench, runs)
     return low, high, np.array(found[0::2]), np.array(found[1::2])
 
 
-def search(bench, low, high, f_low, f_high):
-    """Band and vctrl for 8.0 GHz, and the gain there, from the sweep's band table."""
-    band, guess = vco.choose_band(CODES, low, f_low, high, f_high, TARGET)
-    points = [(low, f_low[band]), (high, f_high[band])]
-    (frequency, _), = bench.oscillate([(band, guess)])
-    points.append((guess, frequency))
-    guess = float(np.clip(vco.secant(points, TARGET), low, high))
+def frequencies(bench, runs):
+    """Frequency of each run, or ValueError for a missing or unusable result."""
+    runs = list(runs)
+    results = list(bench.oscillate(runs))
+    if len(results) != len(runs):
+        raise ValueError(f"{len(runs)} oscillator runs gave {len(results)} results")
+    found = []
+    for run, result in zip(runs, results):
+        try:
+            frequency = float(result[0])
+        except (TypeError, ValueError, IndexError):
+            raise ValueError(f"code {run[0]} at {run[1]:.3f} V gave no frequency: {result!r}") from None
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"code {run[0]} at {run[1]:.3f} V gave {frequency!r} Hz")
+        found.append(frequency)
+    return found
 
-    # gain across the operating point, whose two runs also place it
-    sides = [float(np.clip(guess + sign * GAIN_SPAN, low, high)) for sign in (-1, 1)]
-    (f_minus, current_minus), (f_plus, current_plus) = bench.oscillate([(band, side) for side in sides])
-    slope = vco.gain(sides[0], f_minus, sides[1], f_plus)
-    points += [(sides[0], f_minus), (sides[1], f_plus)]
-    vctrl = float(np.clip(vco.secant(points, TARGET), low, high))
-    return band, vctrl, slope, (current_minus + current_plus) / 2
 
+# ==============================================================================
+# 8 GHz point
+# ==============================================================================
 
 def find_8ghz(corner, jobs=1, bench=None):
-    """Band and vctrl for 8.0 GHz for other benches, by a jump from the usual band and a walk."""
+    """Band and vctrl for 8.0 GHz, from the f^-2 line of the bank and one check run.
+
+    Both end codes are run at the middle of the control range, and the line through
+    them names the band. A run of that band checks it, and only where 8.0 GHz lies
+    more than half a code from the check does the search walk one code at a time.
+    A run off the middle then places vctrl by the secant.
+    """
     bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
-    ends = {}
+    middle = (low + high) / 2
+    found = {}
 
-    def measure(code):
-        if code not in ends:
-            (f_low, _), (f_high, _) = bench.oscillate([(code, low), (code, high)])
-            ends[code] = (f_low, f_high)
-        return ends[code]
+    def offset(code):
+        if code not in found:
+            found[code], = frequencies(bench, [(code, middle)])
+        return vco.code_offset(code, found[code], TARGET, line)
 
-    # jump to the predicted code, then walk one code at a time until a band holds 8.0 GHz
-    code = vco.band_estimate(USUAL_CODE, *measure(USUAL_CODE), TARGET, CODES, CODE_DROP)
-    direction = 0
-    for _ in CODES:
-        f_low, f_high = measure(code)
-        if TARGET > max(f_low, f_high):
-            step = 1
-        elif TARGET < min(f_low, f_high):
-            step = -1
-        else:
+    # line through both ends of the bank
+    ends = (CODES[0], CODES[-1])
+    found.update(zip(ends, frequencies(bench, [(code, middle) for code in ends])))
+    line = vco.inverse_square_line(*((code, found[code]) for code in ends))
+
+    # check run, and a walk only where the line missed
+    code = vco.line_band(line, TARGET, CODES)
+    previous = None
+    while abs(offset(code)) > 0.5:
+        nearer = code + (1 if offset(code) > 0 else -1)
+        if nearer not in CODES:
             break
-        if direction == -step or code + step not in CODES:
-            raise ValueError("no band reaches 8.0 GHz")
-        direction = step
-        code += step
-    else:
-        raise ValueError(f"the band walk has not ended within {len(CODES)} codes")
+        if nearer == previous:
+            code = min(code, nearer, key=lambda each: abs(offset(each)))
+            break
+        previous, code = code, nearer
 
-    # The neighbour may hold 8.0 GHz nearer the middle of the control range. It is run
-    # unless the f^-2 line, through the nearest other code run, puts it clearly further off.
-    position = (TARGET - f_low) / (f_high - f_low)
-    neighbour = code - 1 if position < 0.5 else code + 1
-    if neighbour in CODES and neighbour not in ends:
-        others = [other for other in ends if other != code]
-        line = CODE_DROP
-        if others:
-            other = min(others, key=lambda each: abs(each - code))
-            line = (other, *ends[other])
-        next_low, next_high = vco.band_ends(code, f_low, f_high, neighbour, line)
-        next_position = (TARGET - next_low) / (next_high - next_low)
-        if abs(next_position - 0.5) - abs(position - 0.5) < NEIGHBOUR_MARGIN:
-            measure(neighbour)
-    table_low = np.zeros(len(CODES))
-    table_high = np.zeros(len(CODES))
-    for each in (code, neighbour):
-        if each in ends:
-            table_low[each], table_high[each] = ends[each]
-    band, vctrl, _, _ = search(bench, low, high, table_low, table_high)
-    return band, vctrl
-
-
-def nine_points(bench, band):
-    """Frequency and one-side swing at nine settled points over 0.3 to 0.9 V."""
-    results = bench.oscillate([(band, float(vctrl)) for vctrl in NINE])
-    return [float(vctrl) for vctrl in NINE], [f for f, _ in results], list(bench.swings)
-
-
-def window_point(vctrl, frequency, currents):
-    """vctrl for 8.0 GHz from the nine points, with the gain across it and the current there."""
-    points = list(zip(vctrl, frequency))
-    position = float(np.clip(vco.secant(points, TARGET), vctrl[0], vctrl[-1]))
-    sides = np.clip([position - GAIN_SPAN, position + GAIN_SPAN], vctrl[0], vctrl[-1])
-    f_sides = np.interp(sides, vctrl, frequency)
-    slope = vco.gain(sides[0], f_sides[0], sides[1], f_sides[1])
-    return position, slope, float(np.interp(position, vctrl, currents))
-
-
-# ==============================================================================
-# Slow band step
-# ==============================================================================
-
-def slow_step(bench, band, vctrl):
-    """Worst df/dt, delay and duration of a slow step from band to band+1 and back.
-
-    The held run that matches band and vctrl is the 8.0 GHz point, whose swing and
-    base-collector voltage are left in bench.check_swing and bench.check_forward.
-    """
-    vdd = bench.corner.vdd
-    code = min(band, max(CODES) - 1)
-    cell = code + 1
-    t, gate, gateb = bench.drive(code, cell, vctrl)
-
-    # static runs along the falling gate of the upward step
-    up = (t >= STEP_AT) & (t < STEP_BACK)
-    order = np.argsort(gate[up])
-
-    def along(level):
-        return float(np.interp(level, gate[up][order], gateb[up][order]))
-
-    levels = [0.0, vdd] + [fraction * vdd for fraction in COARSE]
-    frequencies = [f for f, _ in bench.oscillate([(code, vctrl, v, along(v)) for v in levels], hold=cell)]
-    check = 0 if band == cell else 1
-    bench.check_swing, bench.check_forward = bench.swings[check], bench.forward[check]
-
-    # two more runs inside the coarse step that moves most
-    pairs = sorted(zip(levels, frequencies))
-    moves = [abs(b[1] - a[1]) for a, b in zip(pairs, pairs[1:])]
-    left, right = pairs[int(np.argmax(moves))][0], pairs[int(np.argmax(moves)) + 1][0]
-    extra = [left + (right - left) / 3, left + 2 * (right - left) / 3]
-    frequencies += [f for f, _ in bench.oscillate([(code, vctrl, v, along(v)) for v in extra], hold=cell)]
-    levels += extra
-
-    # upward and downward steps, the worse of each figure
-    steps = []
-    for start, stop in ((STEP_AT, STEP_BACK), (STEP_BACK, DRIVE_STOP)):
-        inside = (t >= start - DRIVE_STEP) & (t <= stop)
-        steps.append(vco.slow_step(t[inside], gate[inside], levels, frequencies, start)[:3])
-    worst = [max(pair) for pair in zip(*steps)]
-    return worst, frequencies[check]
+    # vctrl from the check run and one run toward 8.0 GHz
+    move = (TARGET - found[code]) / GUESS_GAIN
+    if abs(move) < LEAST_GUESS:
+        move = LEAST_GUESS if move >= 0 else -LEAST_GUESS
+    guess = float(np.clip(middle + move, low, high))
+    f_guess, = frequencies(bench, [(code, guess)])
+    vctrl = vco.secant([(middle, found[code]), (guess, f_guess)], TARGET)
+    if not low <= vctrl <= high:
+        raise ValueError(f"no band reaches 8.0 GHz inside {low:.2f} to {high:.2f} V: "
+                         f"band {code} needs {vctrl:.3f} V")
+    return code, float(vctrl)
 
 
 # ==============================================================================
@@ -440,14 +368,6 @@ def main():
     try:
         low, high, f_low, f_high = sweep(bench)
         overlap = vco.band_overlap(f_low, f_high)
-        band, _ = vco.choose_band(CODES, low, f_low, high, f_high, TARGET)
-        nine_v, nine_f, nine_swing = nine_points(bench, band)
-        nine_current = [result[1] for _, _, result, *_ in bench.history[-len(NINE):]]
-        vctrl, slope, current = window_point(nine_v, nine_f, nine_current)
-        gains = vco.point_gains(nine_v, nine_f)
-        products = np.array(nine_swing) * gains / 1e6
-        spread = vco.spread_pct(products)
-        (dfdt, delay, duration), f_check = slow_step(bench, band, vctrl)
     except ValueError as error:
         sys.stderr.write(f"vco bench: {error}\n")
         sys.exit(1)
@@ -455,40 +375,19 @@ def main():
     table = corner.folder / f"tuning{bench.label.replace('osc', '')}.csv"
     rows = [f"{code},{f_low[code]:.6e},{f_high[code]:.6e}" for code in CODES]
     table.write_text(f"code,f_at_{low:.2f}v,f_at_{high:.2f}v\n" + "\n".join(rows) + "\n")
-    window = corner.folder / f"window{bench.label.replace('osc', '')}.csv"
-    rows = [f"{v:.4f},{f:.6e},{s:.5f},{g:.5e}" for v, f, s, g in zip(nine_v, nine_f, nine_swing, gains)]
-    window.write_text(f"vctrl,frequency,swing,gain band {band}\n" + "\n".join(rows) + "\n")
 
     figure("fmin_ghz", float(min(f_low[0], f_high[0]) / 1e9))
     figure("fmax_ghz", float(max(f_low[-1], f_high[-1]) / 1e9))
     figure("overlap_pct", float(overlap))
-    figure("gain_mhz_per_v", float(slope / 1e6))
-    figure("band_8g", int(band))
-    figure("vctrl_8g", float(vctrl))
-    figure("f_8g_ghz", float(f_check / 1e9), digits=6)
-    figure("slow_dfdt_mhz_per_us", float(dfdt / 1e12))
-    figure("slow_delay_us", float(delay * 1e6))
-    figure("slow_duration_us", float(duration * 1e6))
-    figure("supply_ma", float(current * 1e3))
 
-    # nine points over the window at the 8 GHz band
-    for index, (swing, point_gain) in enumerate(zip(nine_swing, gains)):
-        figure(f"swing_{index}_v", float(swing))
-        figure(f"gain_{index}_mhz_per_v", float(point_gain / 1e6))
-    figure("swing_gain_mid_mhz", float((products.max() + products.min()) / 2))
-    figure("swing_gain_spread_pct", float(spread))
-    figure("swing_8g_v", float(bench.check_swing))
-
-    # saturation, judged against VBC_LIMIT
-    figure("hbt_vbc_max_v", float(bench.check_forward))
-    figure("hbt_vbc_margin_v", float(VBC_LIMIT - bench.check_forward))
+    # saturation and settling over the band-end runs
     figure("hbt_vbc_worst_v", float(max(entry[4] for entry in bench.history)))
-    # settling from the operating point (first run) and from a settled neighbour
     figure("settle_first_ns", float(bench.history[0][5] * CHUNK * 1e9))
     figure("settle_chunks_max", int(max(entry[5] for entry in bench.history[1:])))
+    figure("runs", int(bench.count))
 
     # ngspice's own processor time, so the figure counts core-minutes
-    figure("run_minutes", float(processor_minutes()))
+    figure("core_minutes", float(processor_minutes()))
 
 
 if __name__ == "__main__":
