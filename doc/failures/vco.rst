@@ -139,16 +139,17 @@ run that gave it.
        first hold the range rows, the swing and the gain at every corner and both
        temperature ends.
    * - V-8
-     - The testbench exceeds its CPU budget of about 15 core-minutes.
-     - A bench run makes 48 settled oscillator runs and one drive transient. At
-       tt, -40 C it took 35.0 minutes of processor time (run_minutes) and 24.6 minutes
-       of wall time with two workers, 42.9 and 46.3 minutes at fast, -40 C, and 31.2
-       and 34.3 minutes at slow, 125 C, with one worker, on a machine loaded by other
-       runs. The first run settles from
-       the operating point, and the others start from a settled neighbour and take
-       2 to 17 chunks (median 6 to 7), plus about 5 s of operating point each
-       (section 3). A faster tail mirror (V-13) would let every run settle
-       in two or three chunks.
+     - The testbench exceeded its CPU line of about 23 core-minutes a run (140 for
+       three corners at both temperature ends).
+     - A bench run made 48 settled oscillator runs and one drive transient, 31.6 and
+       25.8 core-minutes at tt, -40 and 125 C on the extracted sspd (section 4). It
+       now makes the 32 band-end runs alone, 20.8 and 18.0 core-minutes at tt. The
+       fast corner took 42.9 core-minutes at -40 C with the earlier bench (section 3),
+       and it and the slow corner have not been run since the cut, so the line is not
+       yet shown at every corner. The first run settles from the operating point, and
+       the others start from a settled neighbour and take 2 to 18 chunks, plus about
+       5 s of operating point each. A faster tail mirror (V-13) would let every run
+       settle in two or three chunks.
    * - V-9
      - The oscillator gain at 8.0 GHz spreads far beyond the 15% that the loop
        budget gives it.
@@ -489,3 +490,123 @@ figures above replace them.
 The ss runs are at 1.14 V with res, cap and hbt at wcs, and the ff runs at 1.26 V with
 bcs. The held run at band_8g and vctrl_8g lands within 2 MHz of 8.0 GHz in every run.
 
+
+4. Cost of the bench and of the oscillator fit
+==============================================
+
+4.1 Runs
+--------
+
+The bench makes the 32 band-end runs at each temperature that fmin_ghz, fmax_ghz and
+overlap_pct need, codes 0 to 15 at 0.2 and 1.0 V. The first run settles from the
+operating point, and every other run starts from the nearest settled run, one code
+away at the same end of the control range. The bench also prints, over those runs,
+the most forward base-collector voltage (hbt_vbc_worst_v), the settling of the first
+run and the most chunks of any other, the run count and core_minutes.
+
+The 8.0 GHz curve and the slow band step are made by the model bench, which is
+where the model reads them, so the vco bench no longer prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Figures left out of the vco bench
+     - Where they are made now
+   * - gain_mhz_per_v, band_8g, vctrl_8g, f_8g_ghz, swing_8g_v, the nine
+       swing_N_v and gain_N_mhz_per_v, swing_gain_mid_mhz, swing_gain_spread_pct
+     - model bench (band table, nine-point curve at the 8.0 GHz band, gain and swing
+       at both temperature ends), and the oscillator fit of the loop, sspd and load
+       benches at their corner
+   * - slow_dfdt_mhz_per_us, slow_delay_us, slow_duration_us
+     - model bench (slow-step curve, slow_up_90_us and slow_down_90_us)
+   * - supply_ma, hbt_vbc_max_v and hbt_vbc_margin_v at the 8.0 GHz point
+     - not made by any bench (power is the loop bench's figure, and
+       hbt_vbc_worst_v over the band-end runs stays in the vco bench)
+   * - run_minutes
+     - printed as core_minutes
+
+The oscillator fit that the loop, sspd and load benches share finds the band from
+the inverse-square law of the bank. Codes 0 and 15 are run at the middle of the
+control range (0.6 V at 1.2 V). Each cell takes one unit of capacitance off the tank,
+so f^-2 falls on a straight line in the code, and the line through the two runs names
+the band. One run of that band at the middle checks it. Only where 8.0 GHz lies more
+than half a code from the check, on the line's slope, does the search walk one code
+at a time. A run toward 8.0 GHz (a first guess of 350 MHz/V, at least 0.05 V from
+the middle) then places vctrl by the secant. The fit runs the point found, and for
+the gain a run 0.05 V either side of it. This makes 7 runs with the gain and 5
+without, one more for each code walked. The band-end runs of the bench at tt
+(section 4.2) lie off the line through codes 0 and 15 by at most 0.14 of a code, at
+both temperatures and both ends of the control range, so the check misses only where
+8.0 GHz falls within about 0.14 of a code of the midpoint between two bands.
+
+4.2 Before and after
+--------------------
+
+The table below compares the bench and the fit before the cut (commit cc5284c) and
+after it (commit 809a3c4), at tt with Magic's extraction of sspd and the schematics
+of the other cells. The bench figures come from ``signoff sim signoff/munsspll.toml
+vco --corner tt -j 1`` (one temperature at a time, two workers each as in sign-off),
+the one before in a copy of the tree at cc5284c. The fit figures come from hand runs
+at 27 C that call ``fit_oscillator`` from Python on the bench's header and netlist,
+with two workers. Processor time rose by up to two times with the load that other
+runs put on the machine (the same first fit run took 63 s once and 113 s another
+time), so the simulated time of the runs is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Before
+     - After
+   * - vco fmin_ghz, -40 / 125 C
+     - 7.200 / 7.134
+     - 7.200 / 7.134
+   * - vco fmax_ghz, -40 / 125 C
+     - 8.781 / 8.702
+     - 8.781 / 8.702
+   * - vco overlap_pct, -40 / 125 C
+     - 43.75 / 44.94
+     - 43.75 / 44.94
+   * - vco runs, simulated time, -40 / 125 C
+     - 48 and the drive, 177.0 / 161.5 ns
+     - 32, 102.5 / 99.0 ns
+   * - vco core_minutes, -40 / 125 C
+     - 31.59 / 25.82 (run_minutes)
+     - 20.78 / 18.04
+   * - fit band, vctrl, frequency
+     - 9, 0.5836 V, 7.99928 GHz
+     - 9, 0.5844 V, 7.99980 GHz
+   * - fit gain, one-side swing
+     - 359.5 MHz/V, 0.4311 V
+     - 365.7 MHz/V, 0.4278 V
+   * - fit with gain: runs, simulated time, core-minutes
+     - 10, 46.0 ns, 6.58
+     - 7, 39.5 ns, 6.02
+   * - fit without gain: runs, simulated time, core-minutes
+     - 8, 39.0 ns, 6.89
+     - 5, 32.0 ns, 2.93
+
+The 32 band-end frequencies agree within 1 kHz at -40 C and exactly at 125 C, so
+moving the sspd instance to the top of the deck, which renumbers its nodes, moved
+none of the rows. The bench is 0.66 and 0.70 of its processor time before, in line
+with two thirds of the runs.
+
+The fit's figures moved by the spread that the start of each run leaves. Each run
+stops at the settling rule of V-13, so a point reached from another settled run
+comes out slightly elsewhere. At equal vctrl, once the 0.74 mV shift of the point
+is taken out at the fitted gain, the two fits' runs of band 9 differ by 0.01 to
+0.34 MHz in frequency and 1.8 to 3.3 mV in swing, and these differences make up the
+whole move of the gain (1.7%) and of the swing (0.8%). A rerun of the new search with
+the gain runs in the earlier order gave the same figures to the last digit, because
+each run started from the same neighbour, so the move comes from the search path and
+not from the order. The cut was kept on this reading.
+
+The fit without the gain, which the load bench calls, fell from 8 runs to 5. With the
+gain the fit fell from 10 runs to 7, but its simulated time only from 46.0 to 39.5 ns.
+The run from the operating point at code 0 and 0.6 V took 12.5 ns, where the earlier
+first run at code 8 and 0.2 V took 2.0 ns, and the step from code 0 to code 15 took
+9.5 ns, so these two runs are more than half of the fit. The processor time of the fit
+with the gain (6.58 before, 6.02 and 5.51 in two runs after) is not resolved against
+the load spread.
