@@ -317,6 +317,23 @@ def closed_figures(data, fit, threshold, pulling):
 # Bench
 # ==============================================================================
 
+def fit_oscillator(corner):
+    """The loop bench's oscillator fit with its oscillator runs held to JOBS at once."""
+    from benches.vco import vco_bench
+
+    original = vco_bench.Bench
+
+    class Held(original):
+        def __init__(self, corner, jobs=1, **options):
+            super().__init__(corner, min(jobs, JOBS), **options)
+
+    vco_bench.Bench = Held
+    try:
+        return loop_bench.fit_oscillator(corner)
+    finally:
+        vco_bench.Bench = original
+
+
 def main():
     global JOBS, DUTIES
     parser = argparse.ArgumentParser()
@@ -341,7 +358,7 @@ def main():
         fit_minutes = 0.0
     else:
         fit_started = time.time()
-        fit = loop_bench.fit_oscillator(corner)
+        fit = fit_oscillator(corner)
         fit_minutes = (time.time() - fit_started) / 60
     figure("fit_minutes", fit_minutes)
     figure("fit_band", fit["band"])
