@@ -83,44 +83,100 @@ def reference_spur(t, deviation, reference, cycles):
     return spur_dbc(amplitude, reference), amplitude
 
 
-def _window_mean(t, x, start, end):
-    inside = (t > start) & (t < end)
-    times = np.concatenate(([start], t[inside], [end]))
-    values = np.interp(times, t, x)
-    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start)
+def tank_phase(t, tank):
+    """Tank phase in radians at each time point from the first to the last rising zero crossing.
 
-
-def ref_spur(t, vctrl, ref, threshold, gain, loads, pulling, reference, cycles):
-    """Reference spur in dBc and peak deviation in Hz from the control ripple and the tank load.
-
-    Over the last `cycles` whole reference cycles the deviation is
-    gain x (vctrl - mean) + pulling x (load of the present ref phase - mean load),
-    with loads = (c_ref_high, c_ref_low) in F a side and pulling in Hz/F (negative).
-    A gain of zero gives the load step's spur alone. Each sideband is beta / 2, with
-    beta the deviation's component at `reference` over `reference`.
+    The phase is zero at every rising crossing of the differential tank voltage and
+    linear in time between crossings. Returns the inside mask, the phase there and the
+    crossings.
     """
-    t, vctrl, ref = _record(t, vctrl, ref)
-    try:
-        threshold, gain, pulling, reference = (float(value) for value in (threshold, gain, pulling, reference))
-        loads = np.asarray(loads, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("threshold, gain, loads, pulling and reference must be numbers") from None
-    if not all(np.isfinite([threshold, gain, pulling, reference])):
-        raise ValueError("threshold, gain, pulling and reference must be finite")
-    if gain < 0 or not reference > 0:
-        raise ValueError("the gain must not be negative and the reference must be positive")
-    if loads.shape != (2,) or not np.all(np.isfinite(loads)):
-        raise ValueError("loads must be one finite (c_ref_high, c_ref_low) pair")
-    start, end = last_cycles(t, 1 / reference, cycles)
-    window = (t >= start) & (t <= end)
-    if not (np.any(ref[window] >= threshold) and np.any(ref[window] < threshold)):
-        raise ValueError("ref does not cross its threshold in the spur window")
+    t, tank = _record(t, tank)
+    crossings = rising_crossings(t, tank, 0.0)
+    if crossings.size < 2:
+        raise ValueError("the tank shows fewer than two rising zero crossings")
+    inside = (t >= crossings[0]) & (t <= crossings[-1])
+    times = t[inside]
+    index = np.clip(np.searchsorted(crossings, times, side="right") - 1, 0, crossings.size - 2)
+    fraction = (times - crossings[index]) / (crossings[index + 1] - crossings[index])
+    return inside, 2 * np.pi * (index + fraction), crossings
 
-    load = np.where(ref >= threshold, loads[0], loads[1])
-    deviation = (gain * (vctrl - _window_mean(t, vctrl, start, end))
-                 + pulling * (load - _window_mean(t, load, start, end)))
-    amplitude = abs(fourier(t, deviation, reference, start, end))
-    return spur_dbc(amplitude, reference), amplitude
+
+def injected_deviation(t, tank, current_p, current_n, capacitance):
+    """Oscillator frequency deviation in Hz that the tank pin currents inject, over whole tank cycles.
+
+    current_p and current_n flow out of tankp and tankn into the pins, and capacitance is
+    the tank's own capacitance on each node (F). A charge q into the tank moves the phase
+    of tank = A sin(psi) by q cos(psi) / (C A), with A the fundamental amplitude of the
+    differential tank voltage, so a load capacitance on both pins gives its mean pulling
+    of -f C_load / (2 C). Returns the time points from the first to the last rising tank
+    crossing, the deviation there, the amplitude A and the crossings.
+    """
+    t, tank, current_p, current_n = _record(t, tank, current_p, current_n)
+    try:
+        capacitance = float(capacitance)
+    except (TypeError, ValueError):
+        raise ValueError("the tank capacitance must be a number") from None
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise ValueError("the tank capacitance must be finite and positive")
+    inside, phase, crossings = tank_phase(t, tank)
+    times = t[inside]
+    dt = np.diff(times)
+    weight = np.sin(phase) * tank[inside]
+    amplitude = np.sum((weight[1:] + weight[:-1]) * dt) / (times[-1] - times[0])
+    if not amplitude > 0:
+        raise ValueError("the tank has no fundamental amplitude")
+    into = -(current_p[inside] - current_n[inside])
+    deviation = into * np.cos(phase) / (capacitance * amplitude) / (2 * np.pi)
+    return times, deviation, float(amplitude), crossings
+
+
+def injected_spur(t, tank, current_p, current_n, capacitance, reference, cycles, vctrl=None, gain=None,
+                  end=None):
+    """Reference spur in dBc of the phase the samplers inject, with the control ripple added as a phasor.
+
+    The window is the last `cycles` reference cycles that end on a rising tank crossing at or
+    before `end` (the record's end by default), so it holds whole tank cycles with every edge
+    in them. Returns the spur and the two deviation phasors at `reference` in Hz, injected
+    and ripple (zero without vctrl). The ripple is gain x vctrl, gain in Hz/V.
+    """
+    times, deviation, _, crossings = injected_deviation(t, tank, current_p, current_n, capacitance)
+    try:
+        reference = float(reference)
+    except (TypeError, ValueError):
+        raise ValueError("the reference frequency must be a number") from None
+    if not (np.isfinite(reference) and reference > 0) or int(cycles) != cycles or cycles < 1:
+        raise ValueError("need a positive reference frequency and a whole count of cycles")
+    limit = times[-1] if end is None else min(float(end), times[-1])
+    stops = crossings[crossings <= limit]
+    if stops.size == 0:
+        raise ValueError("no tank crossing closes the spur window")
+    stop = stops[-1]
+    start = stop - cycles / reference
+    if start < times[0]:
+        raise ValueError(f"the record holds fewer than {cycles} whole reference cycles of tank")
+    injected = fourier(times, deviation, reference, start, stop)
+    ripple = 0j
+    if vctrl is not None:
+        t, vctrl = _record(t, vctrl)
+        try:
+            gain = float(gain)
+        except (TypeError, ValueError):
+            raise ValueError("the oscillator gain must be a number") from None
+        if not (np.isfinite(gain) and gain > 0):
+            raise ValueError("the oscillator gain must be finite and positive")
+        ripple = gain * fourier(t, vctrl, reference, start, stop)
+    return spur_dbc(abs(injected + ripple), reference), complex(injected), complex(ripple)
+
+
+def tank_capacitance(frequency, pulling):
+    """Tank capacitance on each node (F) from its frequency and its pulling per added load a side (Hz/F)."""
+    try:
+        frequency, pulling = float(frequency), float(pulling)
+    except (TypeError, ValueError):
+        raise ValueError("frequency and pulling must be numbers") from None
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(pulling) and pulling < 0):
+        raise ValueError("need a positive frequency and a negative pulling")
+    return -frequency / (2 * pulling)
 
 
 def edge_offsets(t, tank, ref, threshold, tank_period):

@@ -53,59 +53,160 @@ def flat(t):
     return np.full(t.size, 0.6)
 
 
-def test_ref_spur_of_a_tone_is_exact():
-    t = record()
-    ref = clock(t, 0.5 / F_REF, edge=1e-13)
-    deviation = 4e6
-    vctrl = 0.6 + deviation / GAIN * np.cos(2 * np.pi * F_REF * t + 0.7)
-    spur, peak = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (3e-15, 3e-15), -5e21, F_REF, 32)
-    assert peak == pytest.approx(deviation, rel=1e-3)
-    assert spur == pytest.approx(-41.94, abs=0.01)
+# ==============================================================================
+# Phase injected by the tank pin currents
+# ==============================================================================
+
+AMPLITUDE = 0.88
+TANK_C = 1.5e-12
+
+
+def tank_run(cycles=40, step=0.5e-12, delay=37e-12):
+    """Differential tank A sin(psi) at 8 GHz and its slope, the first rising crossing at `delay`."""
+    t = record(cycles, step)
+    tank = AMPLITUDE * np.sin(2 * np.pi * F_VCO * (t - delay))
+    slope = AMPLITUDE * 2 * np.pi * F_VCO * np.cos(2 * np.pi * F_VCO * (t - delay))
+    return t, tank, slope
+
+
+def load_currents(slope, load, where=True):
+    """Pin currents of `load` on each tank node, out of the tank, where `where` holds."""
+    current = np.where(where, load * slope / 2, 0.0)
+    return current, -current
+
+
+def test_load_on_both_pins_slows_the_tank_by_the_pulling():
+    t, tank, slope = tank_run(cycles=4)
+    pulling = -2.7e21
+    capacitance = sspd.tank_capacitance(F_VCO, pulling)
+    assert capacitance == pytest.approx(F_VCO / 2 / 2.7e21)
+    _, deviation, amplitude, _ = sspd.injected_deviation(t, tank, *load_currents(slope, 1e-15), capacitance)
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+    assert np.mean(deviation) == pytest.approx(pulling * 1e-15, rel=2e-3)
 
 
 @pytest.mark.parametrize("duty", [0.45, 0.5, 0.55])
-def test_load_step_gives_the_square_wave_first_harmonic(duty):
-    t = record()
+def test_load_in_one_ref_phase_gives_the_square_wave_first_harmonic(duty):
+    t, tank, slope = tank_run()
     ref = clock(t, duty / F_REF, delay=0.4e-9, edge=1e-13)
-    high, low, pulling = 4.2e-15, 3.0e-15, -5.6e21
-    spur, peak = sspd.ref_spur(t, flat(t), ref, 0.6, GAIN, (high, low), pulling, F_REF, 32)
-    expected = 2 / np.pi * abs((high - low) * pulling) * np.sin(np.pi * duty)
-    assert peak == pytest.approx(expected, rel=2e-3)
-    assert spur == pytest.approx(20 * np.log10(expected / F_REF / 2), abs=0.02)
+    pulling = -2.7e21
+    currents = load_currents(slope, 0.8e-15, ref > 0.6)
+    spur, injected, ripple = sspd.injected_spur(t, tank, *currents, sspd.tank_capacitance(F_VCO, pulling),
+                                                F_REF, 32)
+    expected = 2 / np.pi * 0.8e-15 * 2.7e21 * np.sin(np.pi * duty)
+    assert ripple == 0
+    assert abs(injected) == pytest.approx(expected, rel=5e-3)
+    assert spur == pytest.approx(20 * np.log10(expected / F_REF / 2), abs=0.05)
 
 
-def test_load_step_spur_at_half_duty_is_two_over_pi_of_the_step():
-    t = record()
-    ref = clock(t, 0.5 / F_REF, edge=1e-13)
-    _, peak = sspd.ref_spur(t, flat(t), ref, 0.6, 0.0, (2e-15, 1e-15), -5e21, F_REF, 32)
-    assert peak == pytest.approx(2 / np.pi * 5e6, rel=2e-3)
-    assert peak != pytest.approx(4 / np.pi * 5e6, rel=0.1)
-    assert peak != pytest.approx(1 / np.pi * 5e6, rel=0.1)
+def area(t, x):
+    return float(np.sum((x[1:] + x[:-1]) * np.diff(t)) / 2)
 
 
-@pytest.mark.parametrize("sign, expected", [(1, 5e6), (-1, 1e6)])
-def test_ripple_and_load_step_add_as_phasors(sign, expected):
-    t = record()
-    ref = clock(t, 0.5 / F_REF, edge=1e-13)
-    pulling = -5e21
-    step = 3e6 * np.pi / 2 / 5e21
-    # ref high over the first half period makes the load's fundamental a sine; with a
-    # negative pulling a ripple of -sin pulls the same way
-    vctrl = 0.6 - sign * 2e6 / GAIN * np.sin(2 * np.pi * F_REF * t)
-    _, peak = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15 + step, 1e-15), pulling, F_REF, 32)
-    assert peak == pytest.approx(expected, rel=5e-3)
+def kick(t, centre, charge, width=4e-12):
+    """Raised-cosine pin current that takes `charge` into the tank node about `centre`, once a ref cycle."""
+    phase = np.mod(t - centre + width / 2, 1 / F_REF)
+    return np.where(phase < width, -charge / width * (1 - np.cos(2 * np.pi * phase / width)), 0.0)
 
 
-def test_ref_spur_swapped_phases_flip_the_step():
-    t = record()
-    ref = clock(t, 0.5 / F_REF, edge=1e-13)
-    pulling = -5e21
-    step = 3e6 * np.pi / 2 / 5e21
-    vctrl = 0.6 - 2e6 / GAIN * np.sin(2 * np.pi * F_REF * t)
-    _, same = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15 + step, 1e-15), pulling, F_REF, 32)
-    _, swapped = sspd.ref_spur(t, vctrl, ref, 0.6, GAIN, (1e-15, 1e-15 + step), pulling, F_REF, 32)
-    assert same == pytest.approx(5e6, rel=5e-3)
-    assert swapped == pytest.approx(1e6, rel=2e-2)
+@pytest.mark.parametrize("node, sign", [("p", 1), ("n", -1)])
+def test_charge_at_the_rising_crossing_moves_the_phase_by_q_over_c_a(node, sign):
+    delay = 37e-12
+    t, tank, _ = tank_run(cycles=40, step=0.25e-12, delay=delay)
+    charge = 3e-15
+    pulse = kick(t, delay + 10 * T_VCO, charge)
+    zero = np.zeros(t.size)
+    currents = (pulse, zero) if node == "p" else (zero, pulse)
+    times, deviation, _, _ = sspd.injected_deviation(t, tank, *currents, TANK_C)
+    window = (times > 5 * T_VCO) & (times < 20 * T_VCO)
+    phase = 2 * np.pi * area(times[window], deviation[window])
+    assert phase == pytest.approx(sign * charge / (TANK_C * AMPLITUDE), rel=2e-3)
+
+    # a kick at the tank's peak leaves the phase alone
+    pulse = kick(t, delay + 10.25 * T_VCO, charge)
+    currents = (pulse, zero) if node == "p" else (zero, pulse)
+    times, deviation, _, _ = sspd.injected_deviation(t, tank, *currents, TANK_C)
+    window = (times > 5 * T_VCO) & (times < 20 * T_VCO)
+    assert abs(2 * np.pi * area(times[window], deviation[window])) < 1e-3 * charge / (TANK_C * AMPLITUDE)
+
+
+def test_known_injected_phase_gives_its_spur():
+    # one kick a ref cycle of phase step p: the deviation's first harmonic is f_ref p / pi,
+    # so the sideband is p / (2 pi)
+    delay = 37e-12
+    t, tank, _ = tank_run(step=0.25e-12, delay=delay)
+    charge = 2e-15
+    step = charge / (TANK_C * AMPLITUDE)
+    pulse = kick(t, delay, charge)
+    spur, injected, _ = sspd.injected_spur(t, tank, pulse, np.zeros(t.size), TANK_C, F_REF, 32)
+    assert abs(injected) == pytest.approx(F_REF * step / np.pi, rel=2e-3)
+    assert spur == pytest.approx(20 * np.log10(step / (2 * np.pi)), abs=0.02)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 0.0), (-1, 2.0)])
+def test_kicks_at_both_ref_edges_add_as_phasors(sign, expected):
+    delay = 37e-12
+    t, tank, _ = tank_run(step=0.25e-12, delay=delay)
+    charge = 2e-15
+    zero = np.zeros(t.size)
+    single = kick(t, delay, charge)
+    both = single + sign * kick(t, delay + 0.5 / F_REF, charge)
+    _, alone, _ = sspd.injected_spur(t, tank, single, zero, TANK_C, F_REF, 32)
+    _, pair, _ = sspd.injected_spur(t, tank, both, zero, TANK_C, F_REF, 32)
+    assert abs(pair) == pytest.approx(expected * abs(alone), rel=2e-3, abs=1e-3 * abs(alone))
+
+
+@pytest.mark.parametrize("share, expected", [(0.5, 1.5), (-0.5, 0.5), (-1.0, 0.0)])
+def test_ripple_adds_to_the_injected_phase_as_a_phasor(share, expected):
+    t, tank, slope = tank_run()
+    ref = clock(t, 0.5 / F_REF, delay=0.4e-9, edge=1e-13)
+    currents = load_currents(slope, 0.8e-15, ref > 0.6)
+    _, injected, _ = sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 32)
+    vctrl = 0.6 + share * abs(injected) / GAIN * np.cos(2 * np.pi * F_REF * t + np.angle(injected))
+    if expected == 0:
+        _, alone, ripple = sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 32, vctrl=vctrl, gain=GAIN)
+        assert abs(alone + ripple) < 1e-3 * abs(injected)
+        return
+    spur, alone, ripple = sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 32, vctrl=vctrl, gain=GAIN)
+    assert alone == pytest.approx(injected)
+    assert abs(ripple) == pytest.approx(abs(share) * abs(injected), rel=2e-3)
+    assert spur == pytest.approx(sspd.spur_dbc(expected * abs(injected), F_REF), abs=0.02)
+
+
+def test_spur_window_ends_on_a_tank_crossing_before_its_end():
+    t, tank, slope = tank_run()
+    ref = clock(t, 0.5 / F_REF, delay=0.4e-9, edge=1e-13)
+    currents = load_currents(slope, 0.8e-15, ref > 0.6)
+    _, late, _ = sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 4)
+    _, early, _ = sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 4, end=20.3 / F_REF)
+    assert abs(early) == pytest.approx(abs(late), rel=2e-3)
+    with pytest.raises(ValueError):
+        sspd.injected_spur(t, tank, *currents, TANK_C, F_REF, 4, end=3.5 / F_REF)
+
+
+def open_run(fall_offset, load, duty=0.5):
+    """Two reference cycles and a tail of an open run, ref falling fall_offset after a falling
+    tank crossing and `load` on each tank pin while ref is high."""
+    start = 1.0e-9 + 4 * T_VCO + sspd_bench.REF_PERIOD
+    t = np.arange(0, start + sspd_bench.REF_PERIOD + sspd_bench.OPEN_TAIL, 0.25e-12)
+    tank = AMPLITUDE * np.sin(2 * np.pi * F_VCO * t)
+    slope = AMPLITUDE * 2 * np.pi * F_VCO * np.cos(2 * np.pi * F_VCO * t)
+    rise = 1.0e-9 + 4 * T_VCO + 20e-12
+    fall = rise + round(duty * 32) * T_VCO - 20e-12 + T_VCO / 2 + fall_offset
+    ref = clock(t, fall - rise, delay=rise - 1e-12, edge=2e-12)
+    current_p, current_n = load_currents(slope, load, ref > 0.6)
+    data = {"time": t, "v(tankp)": tank / 2, "v(tankn)": -tank / 2, "i(vtankp)": current_p,
+            "i(vtankn)": current_n, "v(ref)": ref}
+    return {"data": data, "start": start}
+
+
+@pytest.mark.parametrize("offset", [3e-12, -4e-12])
+def test_open_run_gives_its_cycle_edge_and_injected_phase(offset):
+    pulling = -2.7e21
+    run = open_run(offset, 0.8e-15)
+    edge, injected = sspd_bench.open_figures(run, 0.6, sspd.tank_capacitance(F_VCO, pulling))
+    assert edge == pytest.approx(offset, abs=0.05e-12)
+    assert abs(injected) == pytest.approx(2 / np.pi * 0.8e-15 * 2.7e21, rel=1e-2)
 
 
 def test_fourier_needs_whole_periods():
@@ -180,6 +281,48 @@ def test_worst_spur_in_both_orders():
     assert sspd.worst({55: -45.0, 50: -47.0, 45: -40.0}, key=highest) == (45, -40.0)
 
 
+def judge(open_edges, closed_edge, open_spurs, closed_spur, ripple=0.0):
+    """The bench's judgement from edges in s, spurs as deviation magnitudes in Hz."""
+    closed = {"dll_edge_ps": closed_edge * 1e12, "ref_spur_dbc": sspd.spur_dbc(closed_spur, F_REF)}
+    return sspd_bench.judged(open_edges, {duty: complex(value) for duty, value in open_spurs.items()}, 50,
+                             closed, ripple)
+
+
+def test_judged_edge_is_the_largest_of_open_and_closed_in_both_orders():
+    spurs = {45: 1e5, 55: 1e5}
+    (label, edge), _ = judge({45: 3e-12, 55: -5e-12}, 4e-12, spurs, 1e5)
+    assert (label, edge) == (("open", 55), pytest.approx(-5.0))
+    (label, edge), _ = judge({55: -5e-12, 45: 3e-12}, 4e-12, spurs, 1e5)
+    assert (label, edge) == (("open", 55), pytest.approx(-5.0))
+    (label, edge), _ = judge({45: 3e-12, 55: -2e-12}, -4e-12, spurs, 1e5)
+    assert (label, edge) == (("closed", 50), pytest.approx(-4.0))
+
+
+def test_judged_spur_is_the_highest_with_the_ripple_bound_in_both_orders():
+    edges = {45: 1e-12, 55: 1e-12}
+    _, (label, spur) = judge(edges, 1e-12, {45: 1.0e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
+    assert label == ("closed", 50)
+    _, (label, spur) = judge(edges, 1e-12, {55: 0.5e6, 45: 1.15e6}, 1.2e6, ripple=0.1e6)
+    assert label == ("open", 45)
+    assert spur == pytest.approx(sspd.spur_dbc(1.25e6, F_REF))
+    _, (label, spur) = judge(edges, 1e-12, {45: 1.15e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
+    assert label == ("open", 45)
+
+
+def test_secant_zero_takes_the_bracketing_pair_in_any_order():
+    points = [(0.50, {"qb": 3e-15}), (0.52, {"qb": -1e-15}), (0.51, {"qb": 0.5e-15})]
+    for order in (points, points[::-1]):
+        level, (first, second, weight) = sspd_bench.secant_zero(order)
+        assert level == pytest.approx(0.51 + 0.01 * 0.5 / 1.5)
+        assert (first["qb"], second["qb"]) == (0.5e-15, -1e-15)
+        assert weight == pytest.approx(1 / 3)
+
+
+def test_secant_zero_rejects_a_flat_charge():
+    with pytest.raises(ValueError):
+        sspd_bench.secant_zero([(0.50, {"qb": 1e-15}), (0.52, {"qb": 1e-15})])
+
+
 def test_worst_rejects_a_missing_value():
     with pytest.raises(ValueError):
         sspd.worst({45: -40.0, 50: float("nan")})
@@ -245,35 +388,50 @@ def test_zero_deviation_and_bad_gain_fail():
         sspd.deviation_record(t, np.full(t.size, 0.6), -GAIN)
 
 
-@pytest.mark.parametrize("change", ["loads_none", "loads_single", "loads_nan", "pulling_none", "pulling_text",
-                                    "gain_negative", "ref_short", "ref_flat", "vctrl_nan", "too_few_cycles"])
-def test_ref_spur_rejects_missing_or_garbled_input(change):
-    t = record()
-    arguments = {"t": t, "vctrl": 0.6 + 1e-3 * np.sin(2 * np.pi * F_REF * t), "ref": clock(t, 0.5 / F_REF),
-                 "threshold": 0.6, "gain": GAIN, "loads": (2e-15, 1e-15), "pulling": -5e21,
-                 "reference": F_REF, "cycles": 32}
-    if change == "loads_none":
-        arguments["loads"] = None
-    elif change == "loads_single":
-        arguments["loads"] = (1e-15,)
-    elif change == "loads_nan":
-        arguments["loads"] = (np.nan, 1e-15)
-    elif change == "pulling_none":
-        arguments["pulling"] = None
-    elif change == "pulling_text":
-        arguments["pulling"] = "fast"
+@pytest.mark.parametrize("change", ["capacitance_none", "capacitance_zero", "capacitance_text", "current_short",
+                                    "current_nan", "tank_flat", "tank_nan", "gain_negative", "gain_missing",
+                                    "vctrl_short", "reference_zero", "too_few_cycles", "cycles_fraction"])
+def test_injected_spur_rejects_missing_or_garbled_input(change):
+    t, tank, slope = tank_run(cycles=8)
+    current_p, current_n = load_currents(slope, 1e-15, clock(t, 0.5 / F_REF) > 0.6)
+    arguments = {"t": t, "tank": tank, "current_p": current_p, "current_n": current_n, "capacitance": TANK_C,
+                 "reference": F_REF, "cycles": 4, "vctrl": 0.6 + 1e-3 * np.sin(2 * np.pi * F_REF * t),
+                 "gain": GAIN}
+    if change == "capacitance_none":
+        arguments["capacitance"] = None
+    elif change == "capacitance_zero":
+        arguments["capacitance"] = 0.0
+    elif change == "capacitance_text":
+        arguments["capacitance"] = "large"
+    elif change == "current_short":
+        arguments["current_p"] = current_p[:-1]
+    elif change == "current_nan":
+        arguments["current_n"][11] = np.nan
+    elif change == "tank_flat":
+        arguments["tank"] = np.full(t.size, 0.2)
+    elif change == "tank_nan":
+        arguments["tank"][3] = np.nan
     elif change == "gain_negative":
         arguments["gain"] = -GAIN
-    elif change == "ref_short":
-        arguments["ref"] = arguments["ref"][:-1]
-    elif change == "ref_flat":
-        arguments["ref"] = np.full(t.size, 1.2)
-    elif change == "vctrl_nan":
-        arguments["vctrl"][7] = np.nan
+    elif change == "gain_missing":
+        arguments["gain"] = None
+    elif change == "vctrl_short":
+        arguments["vctrl"] = arguments["vctrl"][:-2]
+    elif change == "reference_zero":
+        arguments["reference"] = 0.0
     elif change == "too_few_cycles":
-        arguments["cycles"] = 41
+        arguments["cycles"] = 8
+    elif change == "cycles_fraction":
+        arguments["cycles"] = 2.5
     with pytest.raises(ValueError):
-        sspd.ref_spur(**arguments)
+        sspd.injected_spur(**arguments)
+
+
+@pytest.mark.parametrize("frequency, pulling", [(8e9, 2.7e21), (8e9, 0.0), (0.0, -2.7e21), (8e9, None),
+                                                (float("nan"), -2.7e21)])
+def test_tank_capacitance_rejects_a_bad_pulling(frequency, pulling):
+    with pytest.raises(ValueError):
+        sspd.tank_capacitance(frequency, pulling)
 
 
 def test_unparsed_cell_list_line_fails(tmp_path):

@@ -24,6 +24,16 @@ munsspll sampler pair, SSDLL and loop filter on the fitted oscillator
 .param period=@PERIOD@  edge=50p
 
 * ==============================================================================
+* Sampler pair
+* ==============================================================================
+* The kit draws each device's mismatch in instance order, so sspd's instance
+* comes first here as in the oscillator decks of the sample, which gives it the
+* same devices in every deck of one seed.
+xsspd    tankp_pin tankn_pin ref refb ref_in ss_en dll_en vcp_pin vdll_pin ib_sspd vdda 0  sspd
+Vpump_a  vcp_pin   vcp   0
+Vpump_b  vdll_pin  vdll  0
+
+* ==============================================================================
 * Supplies and bias
 * ==============================================================================
 Vvdda    vdda    0  {vdd}
@@ -60,16 +70,13 @@ Vref     ref_source  0  pulse(0 {vdd} {tref-edge/2} {edge} {edge} {duty*period-e
 Rref     ref_source  ref_in  50
 
 * ==============================================================================
-* Sampler pair, SSDLL, reference buffer and loop filter
+* SSDLL, reference buffer and loop filter
 * ==============================================================================
 Vss_en        ss_en         0  {vdd}
 Vdll_en       dll_en        0  {vdd}
 Vdll_preset   dll_preset    0  0
 Vvctrl_preset vctrl_preset  0  0
 
-xsspd    tankp_pin tankn_pin ref refb ref_in ss_en dll_en vcp_pin vdll_pin ib_sspd vdda 0  sspd
-Vpump_a  vcp_pin   vcp   0
-Vpump_b  vdll_pin  vdll  0
 xfilter  vcp vctrl vctrl_preset vdda 0                          loop_filter
 xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda 0   dll_delay
 xrefbuf  ref_in ref_dly ref refb vdda 0                         ref_buffer

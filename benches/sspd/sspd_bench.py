@@ -39,7 +39,9 @@ JOBS          = 2
 
 # open runs, vcp and vdll held, the last of OPEN_CYCLES measured
 OPEN_CYCLES   = 2
-SWEEP_POINTS  = 8
+OPEN_TAIL     = 0.1e-9
+OPEN_LEAD     = 0.2e-9
+SWEEP_POINTS  = 6
 VDLL_PRESET   = 0.6
 VDLL_SPAN     = 0.1
 VDLL_RANGE    = (0.25, 0.95)
@@ -49,10 +51,10 @@ B_SHARE       = 0.02
 HELD          = 1.0
 FREE          = 1e12
 
-# closed runs
-CLOSED_CYCLES = 40
-SPUR_CYCLES   = 32
-EDGE_CYCLES   = 16
+# one closed run, at the duty of the open runs' largest injected phase
+CLOSED_CYCLES = 16
+SPUR_CYCLES   = 12
+EDGE_CYCLES   = 6
 
 
 # ==============================================================================
@@ -112,21 +114,22 @@ class Deck:
         text = run_ngspice(path, self.corner.folder / f"{name}.log")
         return text, (time.time() - started) / 60
 
-    def open_runs(self, name, vcp, runs):
+    def open_runs(self, name, vcp, runs, record=False):
         """Charge of pump A into vcp and of pump B into vdll over the second reference cycle, and
         its ref edges, for each (tank lag, vdll, duty). vcp and vdll are held.
 
         The lag is the first ref_in rising edge's time after the tank's rising crossing at
         FIRST_EDGE, so the tank crossing sits FIRST_EDGE - tref after the ref_in edge. The
         delay's first falling edge after the operating point comes 5 to 17 ps early, so the
-        second cycle is taken.
+        second cycle is taken. With record, each run also writes the tank, its pin currents
+        and ref, read back as "data".
         """
         half = self.vdd / 2
         lines = []
         for index, (lag, vdll, duty) in enumerate(runs):
             tref = FIRST_EDGE + lag
             start = tref + (OPEN_CYCLES - 1) * REF_PERIOD
-            stop = start + REF_PERIOD + 0.1e-9
+            stop = start + REF_PERIOD + OPEN_TAIL
             lines += [f"alterparam tref = {tref:.6e}", f"alterparam vdll_level = {vdll:.5f}",
                       f"alterparam duty = {duty / 100:.4f}", f"alterparam vcp_level = {vcp:.5f}",
                       f"alterparam rhold = {HELD:g}", "reset",
@@ -136,13 +139,18 @@ class Deck:
                       f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={start - 0.2e-9:.5e}",
                       f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={start:.5e}",
                       f"echo RESULT open_{index} $&qa_{index} $&qb_{index} $&rise_{index} $&fall_{index}"]
+            if record:
+                lines.append(f"wrdata {name}_{index}.dat v(tankp) v(tankn) i(vtankp) i(vtankn) v(ref)")
         text, _ = self.simulate(name, {"VCP": f"{vcp:.5f}"}, lines)
         found = model_bench.results(text)
         out = []
         for index, (lag, _, _) in enumerate(runs):
             charge_a, charge_b, rise, fall = model_bench.one(found, f"open_{index}", 4)
             start = FIRST_EDGE + lag + (OPEN_CYCLES - 1) * REF_PERIOD
-            out.append({"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start})
+            run = {"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start, "start": start}
+            if record:
+                run["data"] = read_wrdata(self.corner.folder / f"{name}_{index}.dat")
+            out.append(run)
         return out
 
     def closed_run(self, name, lag, vcp, vdll, duty):
@@ -170,7 +178,8 @@ def lock_point(deck, vcp):
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
     by two runs either side of it. Secant steps at each duty then place vdll until pump B's
-    charge is within B_SHARE of the sweep's span of zero.
+    charge is within B_SHARE of the sweep's span of zero, and every run of pump B is kept
+    for the figures at lock.
     """
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
@@ -210,49 +219,93 @@ def lock_point(deck, vcp):
             raise ValueError(f"vdll of B's lock at {duty}% duty is {level:.3f} V, outside {VDLL_RANGE}")
         guesses[duty] = level
 
-    # secant on pump B at each duty, from a pair about the guess
+    # secant on pump B at each duty, from a pair about the guess, every run recorded
     runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in DUTIES for sign in (-1, 1)]
     measured = split_runs(deck, "open_b", vcp, runs)
-    points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]["qb"]) for side in (0, 1)]
+    points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]) for side in (0, 1)]
               for index, duty in enumerate(DUTIES)}
-    for duty, ((v_below, q_below), (v_above, q_above)) in points.items():
-        if not q_above < q_below:
+    for duty, ((_, below), (_, above)) in points.items():
+        if not above["qb"] < below["qb"]:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
     tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep])
     largest = TANK_PERIOD / 4 / abs(slope)
     for step in range(B_STEPS + 1):
-        open_duties = [duty for duty in DUTIES if min(abs(q) for _, q in points[duty]) >= tolerance]
+        open_duties = [duty for duty in DUTIES if min(abs(run["qb"]) for _, run in points[duty]) >= tolerance]
         if not open_duties:
             break
         if step == B_STEPS:
+            charges = {duty: [(level, run["qb"]) for level, run in points[duty]] for duty in open_duties}
             raise ValueError(f"pump B's charge not within {tolerance * 1e15:.2f} fC of zero after {B_STEPS} "
-                             f"steps at {open_duties}% duty: {points}")
+                             f"steps at {open_duties}% duty: {charges}")
         runs = []
         for duty in open_duties:
-            (v1, q1), (v2, q2) = sorted(points[duty], key=lambda point: abs(point[1]))[:2]
-            if q1 == q2:
-                raise ValueError(f"pump B's charge does not move with vdll at {duty}% duty")
-            level = v1 - q1 * (v2 - v1) / (q2 - q1)
-            runs.append((lag_a, float(np.clip(level, v1 - largest, v1 + largest)), duty))
+            level, _ = secant_zero(points[duty])
+            nearest = min(points[duty], key=lambda point: abs(point[1]["qb"]))[0]
+            runs.append((lag_a, float(np.clip(level, nearest - largest, nearest + largest)), duty))
         for (_, level, duty), run in zip(runs, split_runs(deck, f"open_b{step + 2}_", vcp, runs)):
-            points[duty].append((level, run["qb"]))
-    levels = {duty: min(points[duty], key=lambda point: abs(point[1]))[0] for duty in DUTIES}
-    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels, "kpd": kpd,
+            points[duty].append((level, run))
+    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "points": points, "kpd": kpd,
             "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
 
 
+def secant_zero(points):
+    """vdll of pump B's zero and the two open runs it lies between, from (vdll, run) points.
+
+    The nearest run to zero is taken with the nearest of the opposite sign where there is
+    one, else with the next nearest, and the zero is placed on the line through them, so
+    the closed run starts at B's lock rather than at the nearest run. Returns the vdll,
+    the two runs and the weight of the second.
+    """
+    ordered = sorted(points, key=lambda point: abs(point[1]["qb"]))
+    first = ordered[0]
+    opposite = [point for point in ordered[1:] if np.sign(point[1]["qb"]) != np.sign(first[1]["qb"])]
+    second = opposite[0] if opposite else ordered[1]
+    (v1, run1), (v2, run2) = first, second
+    if run1["qb"] == run2["qb"]:
+        raise ValueError("pump B's charge does not move with vdll")
+    weight = run1["qb"] / (run1["qb"] - run2["qb"])
+    return v1 + weight * (v2 - v1), (run1, run2, weight)
+
+
 def split_runs(deck, name, vcp, runs):
-    """Open runs shared over JOBS decks of one netlist, in their order."""
+    """Recorded open runs shared over JOBS decks of one netlist, in their order."""
     size = -(-len(runs) // JOBS)
     parts = [runs[index:index + size] for index in range(0, len(runs), size)]
     with ThreadPoolExecutor(JOBS) as pool:
-        found = list(pool.map(lambda item: deck.open_runs(f"{name}{item[0] + 1}", vcp, item[1]), enumerate(parts)))
+        found = list(pool.map(lambda item: deck.open_runs(f"{name}{item[0] + 1}", vcp, item[1], record=True),
+                              enumerate(parts)))
     return [run for part in found for run in part]
 
 
 # ==============================================================================
-# Figures of one closed run
+# Figures at lock
 # ==============================================================================
+
+def open_figures(run, threshold, capacitance):
+    """SSDLL edge and injected deviation phasor (Hz) of one recorded open run's measured cycle.
+
+    The spur window is one reference period that starts in the quiet low phase OPEN_LEAD
+    before the measured cycle's ref_in edge, so it holds that cycle's two edges.
+    """
+    data = run["data"]
+    t = data["time"]
+    tank = data["v(tankp)"] - data["v(tankn)"]
+    edges, offsets = sspd.edge_offsets(t, tank, data["v(ref)"], threshold, TANK_PERIOD)
+    measured = offsets[edges > run["start"]]
+    if measured.size != 1:
+        raise ValueError(f"the open run shows {measured.size} ref falling edges in its measured cycle, not one")
+    end = run["start"] - OPEN_LEAD + REF_PERIOD + TANK_PERIOD
+    _, injected, _ = sspd.injected_spur(t, tank, data["i(vtankp)"], data["i(vtankn)"], capacitance,
+                                        1 / REF_PERIOD, 1, end=end)
+    return float(measured[0]), injected
+
+
+def at_lock(points, threshold, capacitance):
+    """vdll, SSDLL edge and injected phasor at pump B's zero, on the line through its two runs."""
+    level, (first, second, weight) = secant_zero(points)
+    (edge1, injected1), (edge2, injected2) = (open_figures(run, threshold, capacitance) for run in (first, second))
+    return level, edge1 + weight * (edge2 - edge1), injected1 + weight * (injected2 - injected1)
+
 
 def phase_loads(data, threshold):
     """Tank load (F a side) while ref is high and while it is low, the mean of the two sides, and
@@ -270,7 +323,7 @@ def phase_loads(data, threshold):
     return (float(high), float(low)), step, sides
 
 
-def closed_figures(data, fit, threshold, pulling):
+def closed_figures(data, fit, threshold, capacitance):
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     found = {}
@@ -282,27 +335,32 @@ def closed_figures(data, fit, threshold, pulling):
         raise ValueError("the closed run is too short for the edge drift")
     found["dll_edge_drift_ps"] = drift * 1e12
 
+    # injected phase with the ripple added, and the ripple alone
+    spur, injected, ripple = sspd.injected_spur(t, tank, data["i(vtankp)"], data["i(vtankn)"], capacitance,
+                                                1 / REF_PERIOD, SPUR_CYCLES, vctrl=data["v(vctrl)"],
+                                                gain=fit["gain"])
+    found["ref_spur_dbc"] = spur
+    found["injected_spur_dbc"] = sspd.spur_dbc(abs(injected), 1 / REF_PERIOD)
+    found["injected_mhz"] = abs(injected) * 1e-6
+    found["ripple_mhz"] = abs(ripple) * 1e-6
+    found["deviation_mhz"] = abs(injected + ripple) * 1e-6
     start, end = sspd.last_cycles(t, REF_PERIOD, SPUR_CYCLES)
     found["vctrl_ripple_mv"] = abs(sspd.fourier(t, data["v(vctrl)"], 1 / REF_PERIOD, start, end)) * 1e3
     deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"])
     found["ripple_spur_dbc"], _ = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
 
-    # tank load step between the ref phases, and the spur of ripple and step together
+    # tank load step between the ref phases, a side figure
     loads, step, sides = phase_loads(data, threshold)
     found["load_high_ff"], found["load_low_ff"] = loads[0] * 1e15, loads[1] * 1e15
     for side, (high, low) in zip("pn", sides):
         found[f"load_step_{side}_ff"] = (high - low) * 1e15
     found["load_step_ff"] = step * 1e15
-    spur = (t, data["v(vctrl)"], data["v(ref)"], threshold)
-    found["ref_spur_dbc"], peak = sspd.ref_spur(*spur, fit["gain"], loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
-    found["deviation_mhz"] = peak * 1e-6
-    found["step_spur_dbc"], _ = sspd.ref_spur(*spur, 0.0, loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
 
     # lock held: sampler A's phase and the held nodes over the run
     edges, offsets = sspd.rising_offsets(t, tank, data["v(ref)"], threshold)
     if offsets.size < 2 * EDGE_CYCLES:
         raise ValueError(f"only {offsets.size} ref rising edges in the closed run")
-    found["phase_drift_ps"] = (np.mean(offsets[-EDGE_CYCLES:]) - np.mean(offsets[:EDGE_CYCLES])) * 1e12
+    found["phase_drift_ps"] = (np.mean(offsets[-EDGE_CYCLES:]) - np.mean(offsets[-2 * EDGE_CYCLES:-EDGE_CYCLES])) * 1e12
     last = t >= start
     found["vctrl_mean"] = float(np.mean(data["v(vctrl)"][last]))
     found["vdll_start"] = float(data["v(vdll)"][0])
@@ -310,7 +368,24 @@ def closed_figures(data, fit, threshold, pulling):
     found["servo_drift_mv"] = (np.mean(data["v(xsspd.vw)"][t >= end - REF_PERIOD])
                                - np.mean(data["v(xsspd.vw)"][t < t[0] + REF_PERIOD])) * 1e3
     found["bias_current_ua"] = float(np.mean(data["i(vibsspd)"][last])) * 1e6
-    return found
+    return found, ripple
+
+
+def judged(open_edges, open_injected, closed_duty, closed, ripple):
+    """dll_edge and ref_spur over every duty, each with the duty and run kind that set it.
+
+    The closed run's own figures stand at its duty. At every duty the open run at lock also
+    gives the edge, and its injected phasor with the closed run's ripple added in magnitude,
+    an upper bound, because the ripple's phase at another duty is not simulated.
+    """
+    edges = {("open", duty): edge * 1e12 for duty, edge in open_edges.items()}
+    edges[("closed", closed_duty)] = closed["dll_edge_ps"]
+    spurs = {("open", duty): sspd.spur_dbc(abs(injected) + abs(ripple), 1 / REF_PERIOD)
+             for duty, injected in open_injected.items()}
+    spurs[("closed", closed_duty)] = closed["ref_spur_dbc"]
+    edge = sspd.worst(edges)
+    spur = sspd.worst(spurs, key=lambda value: value)
+    return edge, spur
 
 
 # ==============================================================================
@@ -370,7 +445,8 @@ def main():
     vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
     figure("lock_vctrl", vcp)
 
-    # pulse A's servo from the model's sampler deck, and the oscillator's pulling
+    # pulse A's servo from the model's sampler deck, the oscillator's pulling and the tank's capacitance
+    side_started = processor_minutes()
     with ThreadPoolExecutor(JOBS) as pool:
         servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
         pulling = pool.submit(oscillator_pulling, corner, fit)
@@ -378,48 +454,52 @@ def main():
     if servo is not None:
         figure("servo_start", servo)
     figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
+    capacitance = sspd.tank_capacitance(fit["frequency"], pulling)
+    figure("tank_capacitance_pf", capacitance * 1e12)
+    figure("servo_pulling_core_minutes", float(processor_minutes() - side_started))
 
-    # lock point from open runs
-    open_started = time.time()
+    # lock point and figures at lock from open runs at every duty
+    open_started = processor_minutes()
     deck = Deck(corner, fit, fitted, servo)
     lock = lock_point(deck, vcp)
-    figure("open_run_minutes", (time.time() - open_started) / 60)
     figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
     figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
     figure("dll_slope_ps_per_v", lock["slope"] * 1e12)
     figure("kpd_ua_per_rad", lock["kpd"] * 1e6)
+    levels, open_edges, open_injected = {}, {}, {}
     for duty in DUTIES:
-        figure(f"lock_vdll_{duty}", lock["vdll"][duty])
+        levels[duty], open_edges[duty], open_injected[duty] = at_lock(lock["points"][duty], threshold, capacitance)
+        figure(f"lock_vdll_{duty}", levels[duty])
+        figure(f"open{duty}_dll_edge_ps", open_edges[duty] * 1e12)
+        figure(f"open{duty}_injected_spur_dbc", sspd.spur_dbc(abs(open_injected[duty]), 1 / REF_PERIOD))
+    figure("open_runs", deck.count)
+    figure("open_core_minutes", float(processor_minutes() - open_started))
 
-    # closed runs, one a duty
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = {duty: pool.submit(deck.closed_run, f"closed_{duty}", lock["lag_a"], vcp, lock["vdll"][duty], duty)
-                for duty in DUTIES}
-        results = {duty: run.result() for duty, run in runs.items()}
-    per_duty = {}
-    for duty, (data, minutes) in results.items():
-        found = closed_figures(data, fit, threshold, pulling)
-        found["run_minutes"] = minutes
-        per_duty[duty] = found
-        for key, value in found.items():
-            figure(f"duty{duty}_{key}", value)
+    # one closed run, at the duty whose open run injects the most
+    duty = max(DUTIES, key=lambda each: abs(open_injected[each]))
+    figure("closed_duty", duty)
+    closed_started = processor_minutes()
+    data, _ = deck.closed_run(f"closed_{duty}", lock["lag_a"], vcp, levels[duty], duty)
+    figure("closed_core_minutes", float(processor_minutes() - closed_started))
+    closed, ripple = closed_figures(data, fit, threshold, capacitance)
+    for key, value in closed.items():
+        figure(f"closed_{key}", value)
+    figure("closed_open_injected_db", 20 * np.log10(closed["injected_mhz"] * 1e6 / abs(open_injected[duty])))
 
-    # worst over the duties
-    figure("bias_current_ua", per_duty[DUTIES[len(DUTIES) // 2]]["bias_current_ua"])
-    for key in ("dll_edge_ps", "vctrl_ripple_mv"):
-        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
-        figure(key, value)
-    for key in ("ripple_spur_dbc", "step_spur_dbc", "ref_spur_dbc"):
-        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()}, key=lambda spur: spur)
-        figure(key, value)
-        figure(f"{key}_duty", label)
-    label, value = sspd.worst({duty: found["load_step_ff"] for duty, found in per_duty.items()})
-    figure("load_step_ff", value)
-    figure("load_step_ff_duty", label)
-    print(f"note: dll_edge_ps is the mean magnitude over the last {EDGE_CYCLES} ref falling edges of "
-          f"{CLOSED_CYCLES}; the runs start at the SSDLL's lock, and the cycles before carry the main loop's "
-          "start, so dll_edge_drift_ps compares them with the edges before")
-    figure("closed_run_minutes", sum(found["run_minutes"] for found in per_duty.values()))
+    # worst over the duties and the two kinds of run
+    ((kind, edge_duty), edge), ((kind_spur, spur_duty), spur) = judged(open_edges, open_injected, duty, closed, ripple)
+    figure("dll_edge_ps", abs(edge))
+    figure("dll_edge_duty", edge_duty)
+    figure("dll_edge_closed", int(kind == "closed"))
+    figure("ref_spur_dbc", spur)
+    figure("ref_spur_duty", spur_duty)
+    figure("ref_spur_closed", int(kind_spur == "closed"))
+    figure("ripple_spur_dbc", closed["ripple_spur_dbc"])
+    figure("load_step_ff", closed["load_step_ff"])
+    figure("bias_current_ua", closed["bias_current_ua"])
+    print(f"note: ref_spur_dbc is the phase injected by the tank pin currents with the control ripple added, "
+          f"the worst of the closed run at {duty}% duty and the open runs at lock at every duty (each with the "
+          "ripple's magnitude added); load_step_ff and ripple_spur_dbc are side figures, never added to it")
     figure("core_minutes", float(processor_minutes()))
     figure("run_minutes", (time.time() - started) / 60)
 
