@@ -453,3 +453,29 @@ def test_missing_cell_fails(tmp_path):
 def test_unreadable_result_line_fails():
     with pytest.raises(ValueError):
         sspd_bench.model_bench.results("RESULT open_0 1e-15 2e-15 qa_3 4e-9\n")
+
+
+def inline_cells(names):
+    return "* cells\n" + "".join(f".subckt {name} a b\nr1 a b 1k\n.ends {name}\n" for name in names)
+
+
+def test_inline_cell_list_keeps_every_cell_but_the_oscillator(tmp_path):
+    names = ["sspd", "vco", "loop_filter", "ref_buffer", "dll_delay", "bias", "coil"]
+    corner = types.SimpleNamespace(netlist_text=inline_cells(names), folder=tmp_path)
+    text = sspd_bench.deck_cells(corner, tmp_path / "fitted.spice")
+    kept = (tmp_path / "deck_cells.spice").read_text()
+    assert ".subckt vco" not in kept
+    assert all(f".subckt {name} " in kept for name in names if name != "vco")
+    assert text.index("deck_cells.spice") < text.index("fitted.spice")
+    assert ".subckt sspd a b" in sspd_bench.sspd_text(corner)
+
+
+def test_inline_cell_list_without_ends_or_with_a_stray_line_fails(tmp_path):
+    names = ["sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"]
+    for text in (inline_cells(names) + ".subckt open a b\nr1 a b 1k\n", inline_cells(names) + "r9 a b 1k\n"):
+        corner = types.SimpleNamespace(netlist_text=text, folder=tmp_path)
+        with pytest.raises(ValueError):
+            sspd_bench.deck_cells(corner, tmp_path / "fitted.spice")
+    corner = types.SimpleNamespace(netlist_text=inline_cells(["bias"]), folder=tmp_path)
+    with pytest.raises(ValueError, match="no subcircuit sspd"):
+        sspd_bench.sspd_text(corner)

@@ -61,32 +61,76 @@ EDGE_CYCLES   = 6
 # Deck
 # ==============================================================================
 
-def deck_cells(corner, fitted):
-    """Kit cells, the corner's netlists that define the deck's cells, then the fitted oscillator.
+def cell_list(corner):
+    """Include paths and inline subcircuits (name, lines) of the corner's cell list.
 
-    The corner's cell list is read as include lines. Any other line fails, so a list in
-    another form is never half read.
+    signoff hands the cells inline and hand runs include them. Any line outside a
+    subcircuit that is not an include fails, so a list in another form is never half read.
     """
-    lines = [f'.include "{STDCELLS}"']
-    found = set()
+    includes, blocks, block = [], [], None
     for line in corner.netlist_text.splitlines():
         text = line.strip()
+        if block is not None:
+            block[1].append(line)
+            if re.match(r"(?i)\.ends\b", text):
+                blocks.append(block)
+                block = None
+            continue
         if not text or text.startswith("*"):
+            continue
+        match = re.match(r"(?i)\.subckt\s+(\S+)", text)
+        if match:
+            block = (match.group(1).lower(), [line])
             continue
         match = re.fullmatch(r'(?i)\.include\s+"?([^"\s]+)"?', text)
         if not match:
             raise ValueError(f"unparsed line in the cell list: {line!r}")
-        names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(match.group(1)).read_text()))
+        includes.append(match.group(1))
+    if block is not None:
+        raise ValueError(f"subcircuit {block[0]} in the cell list has no .ends")
+    return includes, blocks
+
+
+def deck_cells(corner, fitted):
+    """Kit cells, the corner's definitions of the deck's cells, then the fitted oscillator.
+
+    An included netlist is taken when it defines a deck cell and must not define vco beside
+    them. Inline subcircuits are all taken but vco, which the fitted file gives.
+    """
+    lines = [f'.include "{STDCELLS}"']
+    found = set()
+    includes, blocks = cell_list(corner)
+    for path in includes:
+        names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text()))
         if names & set(DECK_CELLS):
             if "vco" in names:
-                raise ValueError(f"{match.group(1)} defines vco beside the deck's cells")
-            lines.append(text)
+                raise ValueError(f"{path} defines vco beside the deck's cells")
+            lines.append(f'.include "{path}"')
             found |= names
+    kept = [block for block in blocks if block[0] != "vco"]
+    if kept:
+        path = Path(corner.folder) / "deck_cells.spice"
+        path.write_text("".join("\n".join(text) + "\n" for _, text in kept))
+        lines.append(f'.include "{path}"')
+        found |= {name for name, _ in kept}
     missing = set(DECK_CELLS) - found
     if missing:
         raise ValueError(f"the cell list has no netlist for {sorted(missing)}")
     lines.append(f'.include "{fitted}"')
     return "\n".join(lines)
+
+
+def sspd_text(corner):
+    """Definition of sspd in the corner's cell list."""
+    includes, blocks = cell_list(corner)
+    for name, text in blocks:
+        if name == "sspd":
+            return "\n".join(text)
+    for path in includes:
+        match = re.search(r"(?ims)^\.subckt\s+sspd\b.*?^\.ends\b", Path(path).read_text())
+        if match:
+            return match.group(0)
+    raise ValueError("the cell list has no subcircuit sspd")
 
 
 class Deck:
@@ -95,6 +139,7 @@ class Deck:
     def __init__(self, corner, fit, fitted, servo):
         self.corner = corner
         self.count = 0
+        self.runs = 0
         self.vdd = corner.vdd
         band = int(fit["band"])
         self.tokens = {
@@ -125,6 +170,7 @@ class Deck:
         and ref, read back as "data".
         """
         half = self.vdd / 2
+        self.runs += len(runs)
         lines = []
         for index, (lag, vdll, duty) in enumerate(runs):
             tref = FIRST_EDGE + lag
@@ -168,6 +214,47 @@ class Deck:
 
 
 # ==============================================================================
+# Pulse A's width servo
+# ==============================================================================
+
+def settle_servo(corner, deck, fitted, vcp):
+    """Settled level of pulse A's width servo on the still tank of this deck, or None without a servo.
+
+    As in the model's sampler deck, each run of SERVO_CYCLES starts where the last ended,
+    SERVO_RUNS at most. It runs in this deck, so the servo sees the sspd devices of the
+    sample's other runs.
+    """
+    if not re.search(r"\bvw\b", sspd_text(corner)):
+        return None
+    text, count = re.subn(r"(?m)^\.param swing=\S+", ".param swing=0", Path(fitted).read_text())
+    if count != 1:
+        raise ValueError("the fitted oscillator's swing parameter was not found")
+    still = corner.folder / "still.spice"
+    still.write_text(text)
+
+    stop = FIRST_EDGE + model_bench.SERVO_CYCLES * REF_PERIOD
+    last = (stop - REF_PERIOD, stop)
+    earlier = (stop - 6 * REF_PERIOD, stop - 5 * REF_PERIOD)
+    lines = [f"tran {model_bench.SERVO_STEP:.3e} {stop:.4e} 0 {model_bench.SERVO_STEP:.3e}",
+             f"meas tran servo_end avg v(xsspd.vw) from={last[0]:.4e} to={last[1]:.4e}",
+             f"meas tran servo_before avg v(xsspd.vw) from={earlier[0]:.4e} to={earlier[1]:.4e}",
+             "echo RESULT servo $&servo_end $&servo_before"]
+    tokens = {"CELLS": deck_cells(corner, still), "VCP": f"{vcp:.5f}"}
+    level = model_bench.SERVO_GUESS
+    for run in range(model_bench.SERVO_RUNS):
+        text, _ = deck.simulate(f"servo{run + 1}", dict(tokens, SERVO=f".ic v(xsspd.vw)={level:.5f}"), lines)
+        end, before = model_bench.one(model_bench.results(text), "servo", 2)
+        level = end
+        if abs(end - before) <= model_bench.SERVO_DRIFT:
+            break
+    else:
+        raise ValueError(f"pulse A's width servo still moves {abs(end - before) * 1e3:.1f} mV over five "
+                         f"cycles after {model_bench.SERVO_RUNS} runs of {model_bench.SERVO_CYCLES}")
+    deck.tokens["SERVO"] = f".ic v(xsspd.vw)={level:.5f}"
+    return level
+
+
+# ==============================================================================
 # Lock point from the open runs
 # ==============================================================================
 
@@ -177,36 +264,36 @@ def lock_point(deck, vcp):
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
-    by two runs either side of it. Secant steps at each duty then place vdll until pump B's
+    by pump A's secant pair. Secant steps at each duty then place vdll until pump B's
     charge is within B_SHARE of the sweep's span of zero, and every run of pump B is kept
     for the figures at lock.
     """
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
-    runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
-                                                       (0.0, VDLL_PRESET + VDLL_SPAN, 50)]
+    runs = [(lag, VDLL_PRESET, 50) for lag in lags]
     half = len(runs) // 2
     with ThreadPoolExecutor(JOBS) as pool:
         parts = list(pool.map(lambda part: deck.open_runs(*part),
                               [("open_sweep_a", vcp, runs[:half]), ("open_sweep_b", vcp, runs[half:])]))
-    measured = parts[0] + parts[1]
-    sweep, (low, high) = measured[:SWEEP_POINTS], measured[SWEEP_POINTS:]
-    slope = (high["fall"] - low["fall"]) / (2 * VDLL_SPAN)
-    if slope == 0 or not np.isfinite(slope):
-        raise ValueError("the ref falling edge does not move with vdll")
-
-    # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
-    # falls with the lag where the delay grows with vdll.
+    sweep = parts[0] + parts[1]
     lag_a = sspd.stable_zero(lags, [run["qa"] for run in sweep], TANK_PERIOD, rising=False)
-    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
     fall = float(np.mean([run["fall"] for run in sweep]))
 
-    # secant on pump A at 50% duty
-    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET, 50), (lag_a + REFINE_LAG, VDLL_PRESET, 50)])
+    # Secant on pump A at 50% duty. Pump A's charge follows the rising edge alone, so the
+    # pair also takes vdll either side of its preset for the delay slope.
+    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET - VDLL_SPAN, 50),
+                                          (lag_a + REFINE_LAG, VDLL_PRESET + VDLL_SPAN, 50)])
     early, late = pair[0]["qa"], pair[1]["qa"]
     if not early > late:
         raise ValueError("pump A's charge does not fall with the lag about its zero")
     lag_a = lag_a - REFINE_LAG + 2 * REFINE_LAG * early / (early - late)
     kpd = (early - late) / REF_PERIOD / (2 * np.pi * 2 * REFINE_LAG / TANK_PERIOD)
+    slope = (pair[1]["fall"] - pair[0]["fall"]) / (2 * VDLL_SPAN)
+    if slope == 0 or not np.isfinite(slope):
+        raise ValueError("the ref falling edge does not move with vdll")
+
+    # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
+    # falls with the lag where the delay grows with vdll.
+    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
 
     # vdll at each duty that puts the falling edge where the sweep found B's zero
     guesses = {}
@@ -445,14 +532,13 @@ def main():
     vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
     figure("lock_vctrl", vcp)
 
-    # pulse A's servo from the model's sampler deck, the oscillator's pulling and the tank's capacitance
+    # pulse A's servo in the sampler-pair deck, the oscillator's pulling and the tank's capacitance
     side_started = processor_minutes()
-    with ThreadPoolExecutor(JOBS) as pool:
-        servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
-        pulling = pool.submit(oscillator_pulling, corner, fit)
-        servo, pulling = servo.result(), pulling.result()
+    deck = Deck(corner, fit, fitted, None)
+    servo = settle_servo(corner, deck, fitted, vcp)
     if servo is not None:
         figure("servo_start", servo)
+    pulling = oscillator_pulling(corner, fit)
     figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
     capacitance = sspd.tank_capacitance(fit["frequency"], pulling)
     figure("tank_capacitance_pf", capacitance * 1e12)
@@ -460,7 +546,6 @@ def main():
 
     # lock point and figures at lock from open runs at every duty
     open_started = processor_minutes()
-    deck = Deck(corner, fit, fitted, servo)
     lock = lock_point(deck, vcp)
     figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
     figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
@@ -472,7 +557,7 @@ def main():
         figure(f"lock_vdll_{duty}", levels[duty])
         figure(f"open{duty}_dll_edge_ps", open_edges[duty] * 1e12)
         figure(f"open{duty}_injected_spur_dbc", sspd.spur_dbc(abs(open_injected[duty]), 1 / REF_PERIOD))
-    figure("open_runs", deck.count)
+    figure("open_runs", deck.runs)
     figure("open_core_minutes", float(processor_minutes() - open_started))
 
     # one closed run, at the duty whose open run injects the most
