@@ -299,13 +299,14 @@ def test_judged_edge_is_the_largest_of_open_and_closed_in_both_orders():
 
 
 def test_judged_spur_is_the_highest_with_the_ripple_bound_in_both_orders():
-    edges = {45: 1e-12, 55: 1e-12}
-    _, (label, spur) = judge(edges, 1e-12, {45: 1.0e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
+    edges = {45: 1e-12, 50: 1e-12, 55: 1e-12}
+    _, (label, spur) = judge(edges, 1e-12, {45: 1.0e6, 50: 2.0e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
     assert label == ("closed", 50)
-    _, (label, spur) = judge(edges, 1e-12, {55: 0.5e6, 45: 1.15e6}, 1.2e6, ripple=0.1e6)
+    assert spur == pytest.approx(sspd.spur_dbc(1.2e6, F_REF))
+    _, (label, spur) = judge(edges, 1e-12, {55: 0.5e6, 50: 2.0e6, 45: 1.15e6}, 1.2e6, ripple=0.1e6)
     assert label == ("open", 45)
     assert spur == pytest.approx(sspd.spur_dbc(1.25e6, F_REF))
-    _, (label, spur) = judge(edges, 1e-12, {45: 1.15e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
+    _, (label, spur) = judge(edges, 1e-12, {45: 1.15e6, 50: 2.0e6, 55: 0.5e6}, 1.2e6, ripple=0.1e6)
     assert label == ("open", 45)
 
 

@@ -226,11 +226,14 @@ def settle_servo(corner, deck, fitted, vcp):
     """
     if not re.search(r"\bvw\b", sspd_text(corner)):
         return None
-    text, count = re.subn(r"(?m)^\.param swing=\S+", ".param swing=0", Path(fitted).read_text())
-    if count != 1:
+    text = Path(fitted).read_text()
+    start = text.find(".subckt vco ")
+    end = text.find(".ends vco", start)
+    block, count = re.subn(r"(?m)^\.param swing=\S+", ".param swing=0", text[start:end])
+    if start < 0 or end < 0 or count != 1:
         raise ValueError("the fitted oscillator's swing parameter was not found")
     still = corner.folder / "still.spice"
-    still.write_text(text)
+    still.write_text(text[:start] + block + text[end:])
 
     stop = FIRST_EDGE + model_bench.SERVO_CYCLES * REF_PERIOD
     last = (stop - REF_PERIOD, stop)
@@ -459,16 +462,17 @@ def closed_figures(data, fit, threshold, capacitance):
 
 
 def judged(open_edges, open_injected, closed_duty, closed, ripple):
-    """dll_edge and ref_spur over every duty, each with the duty and run kind that set it.
+    """dll_edge and ref_spur over every duty, each with the run kind and duty that set it.
 
-    The closed run's own figures stand at its duty. At every duty the open run at lock also
-    gives the edge, and its injected phasor with the closed run's ripple added in magnitude,
-    an upper bound, because the ripple's phase at another duty is not simulated.
+    The edge is the largest of the open runs at lock at every duty and of the closed run.
+    The spur is the closed run's at its duty, where the ripple is simulated with the
+    injected phase, and at every other duty the open run's injected phasor with the closed
+    run's ripple added in magnitude, an upper bound.
     """
     edges = {("open", duty): edge * 1e12 for duty, edge in open_edges.items()}
     edges[("closed", closed_duty)] = closed["dll_edge_ps"]
     spurs = {("open", duty): sspd.spur_dbc(abs(injected) + abs(ripple), 1 / REF_PERIOD)
-             for duty, injected in open_injected.items()}
+             for duty, injected in open_injected.items() if duty != closed_duty}
     spurs[("closed", closed_duty)] = closed["ref_spur_dbc"]
     edge = sspd.worst(edges)
     spur = sspd.worst(spurs, key=lambda value: value)
@@ -583,7 +587,7 @@ def main():
     figure("load_step_ff", closed["load_step_ff"])
     figure("bias_current_ua", closed["bias_current_ua"])
     print(f"note: ref_spur_dbc is the phase injected by the tank pin currents with the control ripple added, "
-          f"the worst of the closed run at {duty}% duty and the open runs at lock at every duty (each with the "
+          f"the worst of the closed run at {duty}% duty and the open runs at lock at the other duties (each with the "
           "ripple's magnitude added); load_step_ff and ripple_spur_dbc are side figures, never added to it")
     figure("core_minutes", float(processor_minutes()))
     figure("run_minutes", (time.time() - started) / 60)
