@@ -10,12 +10,18 @@ The sspd bench closes sampler A, pump A and the loop filter, and sampler B,
 pump B and the SSDLL delay, on the oscillator fitted at the corner (frequency,
 gain and swing from the loaded transistor oscillator, behavioural in the
 closed deck). ref_in comes through 50 Ohm with 50 ps edges, the bias comes
-from the bias cell, and ss_en and dll_en are high. Each run starts with vctrl,
-vcp and vdll at their lock values, found by open runs of the same deck with
-vcp and vdll held, and lasts 40 reference cycles at 45, 50 and 55% input
-duty. The PFD, FLL pump and clock divider that also load ref_in, and the
-varactor and window comparators on vctrl, are left out of the deck. Every
-figure below is from the schematic.
+from the bias cell, and ss_en and dll_en are high. Pulse A's width servo is
+settled on a still tank in the same deck, and the oscillator's pulling is
+measured once a sample. Open runs of the deck with vcp and vdll held find
+the lock values of vctrl and vdll at 45, 50 and 55% input duty, and one
+closed run of 16 reference cycles starts from them at the duty whose open
+run injects the largest phase into the tank (section 5). The PFD, FLL pump
+and clock divider that also load ref_in, and the varactor and window
+comparators on vctrl, are left out of the deck.
+
+Sections 1 to 4 were met on the schematic with the earlier form of the
+bench, which made three closed runs of 40 reference cycles, one a duty.
+Sections 5 to 8 were met on Magic's extraction of sspd with mismatch.
 
 1. SSDLL edge far outside 5 ps
 ==============================
@@ -155,3 +161,169 @@ runs last two cycles they take about 2 core-minutes more. Fifteen samples
 take about 500 core-minutes. The fit is
 the loop bench's own oscillator search, and the closed runs are fixed by
 their count of cycles and duties, so neither can be cut inside this bench.
+Section 5 gives the bench as it was cut since.
+
+5. Run time cut to one closed run
+=================================
+
+A sample took about 30 core-minutes against the 8 that the bench's line of
+120 core-minutes gives to 15 samples (5 mismatch samples at 3 corners). The
+three closed runs of 40 cycles took 13.7 of them and the oscillator fit 7.6
+to 8.4 in the typical runs of the table below.
+
+The spur is set by the duty whose ref duty at the sspd pin lies nearest
+50%, because the SSDLL widens ref (54.7, 57.9 and 64.1% at the pin for 45,
+50 and 55% input, section 3) and a phase-to-phase difference has its
+largest fundamental at half duty. The 45% input duty set the spur in every
+earlier run. The kicks at the two ref edges add or cancel with the pin
+duty, and in the run below the 50% duty injects 7 dB less than 45 and 55%,
+so the order no longer follows the load step alone (section 6). The SSDLL
+places the falling edge at pump B's zero whatever the duty, and the duty
+moves the edge by under 1 ps through vdll and the delay cell's edge rate.
+The worst edge came at 50% duty at tt and fast and at 45% at slow (section
+1). The worst duty of both rows can therefore differ between corners and
+samples, so the open runs are kept at every duty and only the closed run is
+cut to one.
+
+The bench now runs as follows.
+
+* Open runs, each two reference cycles with vcp and vdll held: a sweep of
+  six tank lags at 50% duty (eight before), pump A's secant pair, which
+  also takes vdll either side of its preset for the delay slope (the two
+  slope runs are gone), and pump B's secant at each duty, every run of it
+  recorded. Pump B's lock is placed on the line through the run nearest to
+  zero charge and the nearest of the opposite sign, and the edge and the
+  injected phase at lock are taken on the same line, so the closed run
+  starts at B's zero and not at the nearest run.
+* One closed run of 16 reference cycles at the duty whose open run injects
+  the largest phase, from sampler A's lock lag, the lock vctrl and that
+  vdll. Its edge is the mean over its last 6 falling edges, with the drift
+  against the 6 before, and its spur is taken over its last 12 cycles.
+* dll_edge is the largest of the open runs' edges at lock at every duty and
+  the closed run's edge. ref_spur is the closed run's at its duty, and at
+  each other duty the open run's injected phasor with the closed run's
+  ripple added in magnitude, an upper bound, because the ripple's phase at
+  that duty is not simulated.
+* The oscillator fit is the loop bench's, with its oscillator runs held to
+  the bench's count of runs at once (one in sign-off).
+
+The table below gives the typical sample 1 (seed 1) on the extracted sspd,
+before and after the cut. Both are hand runs on branch sspd with the
+header and cell list that `signoff sim` hands the bench, one ngspice run at
+a time, because `signoff sim` takes no single sample. Before is the bench of
+commit b9a9a3c, with the cell list split into include files because that
+bench reads only include lines, and after is the bench of commit 9025766
+with the servo fix of the next commit. Both read the fit of a first attempt
+at each commit from a file, and the fit's processor time is that attempt's.
+
+.. table:: Typical sample 1 on the extracted sspd, before and after
+
+   ===============================  ==========================  ==========================
+   Figure                           Before                      After
+   ===============================  ==========================  ==========================
+   Fit (band, vctrl, gain, swing)   9, 0.5885 V, 371.9 MHz/V,   the same
+                                    0.423 V
+   ref_spur_dbc                     -56.83 dBc (45%, ripple     -59.07 dBc (45%, open run
+                                    and load step)              with the ripple bound)
+   Closed run's spur                -56.83, -57.08, -57.82 dBc  -62.11 dBc at 45%
+   dll_edge_ps                      21.58 ps (50%)              18.12 ps (closed, 45%)
+   Edge at lock, open runs          not made                    16.74, 18.04, 16.88 ps
+   Load step (side figure)          -0.443 fF (45%)             -0.475 fF (45%)
+   Ripple alone (side figure)       -78.15 dBc (45%)            -75.27 dBc (45%)
+   K_PD at 50% duty                 23.13 uA/rad                22.32 uA/rad
+   Lock vctrl                       0.5911 V                    0.5911 V
+   Lock vdll at 45, 50, 55%         0.6407, 0.5534, 0.6148 V    0.6377, 0.5510, 0.6120 V
+   Servo level                      0.5374 V (model deck)       0.5453 V (this deck)
+   Fit                              7.56 core-minutes           8.42 core-minutes
+   Servo and pulling                2.9 core-minutes            2.61 core-minutes
+   Open runs                        5.55 (20 runs)              5.30 (16 runs)
+   Closed runs                      13.66 (3 of 40 cycles)      1.81 (1 of 16 cycles)
+   Sample in all                    29.7 core-minutes           18.1 core-minutes
+   ===============================  ==========================  ==========================
+
+The before column's duties are 45, 50 and 55% in that order. The before
+open and closed minutes are the bench's wall minutes at one run at a time.
+The pulling in both hand runs started from rest, because the fit file holds
+no settled start.
+
+Not mended. A sample still takes about 18 core-minutes, about 270 for the
+15 samples against 120. An open run costs about 20 s of one core (about 5 s
+of it the operating point), so the 16 open runs cost three times the closed
+run, and the fit is the loop bench's own search. The rows at slow and fast
+and the other four samples are not run here.
+
+6. Spur from the phase the samplers inject
+==========================================
+
+The spur of section 3 was the ripple plus the pulling times the tank load
+step between the ref phases. The load step is taken two tank cycles after
+each ref edge, so it leaves out the charge that a switch takes when it
+closes, and adding it to a phase that already holds the edges would count
+the step twice. ref_spur now takes the phase that the tank pin currents
+inject over whole tank cycles, every edge included, and adds the control
+ripple as a phasor.
+
+For a differential tank A sin(psi), with psi linear between the rising zero
+crossings, a charge q into the tank moves its phase by q cos(psi) / (C A).
+C is the tank's capacitance on each node, -f / (2 x pulling), from the
+pulling run (1.429 pF at tt, sample 1). The injected frequency deviation is
+that rate over 2 pi, and its 250 MHz phasor is taken over whole reference
+cycles that end on a tank crossing, the last 12 of the closed run and one
+in each open run. The load step and the ripple alone are printed as side
+figures and never added to ref_spur. As a check, the mean injected
+deviation over the closed run is -158.4 MHz, against the pulling times the
+pins' mean load, -2.798 MHz/fF times 56.9 fF, or -159.2 MHz.
+
+In the after run of section 5 the open runs inject -60.53, -67.78 and
+-62.10 dBc at 45, 50 and 55% duty, and the closed run at 45% injects
+-60.62 dBc, 0.09 dB from its open run. The ripple alone is -75.27 dBc and
+lies nearly in antiphase, so the closed run gives -62.11 dBc. Setting the
+two tank cycles after each ref edge to their phase's mean deviation in the
+closed run's record gives -58.74 dBc, so in this sample the edge cycles take
+about 2 dB off the steady load's spur rather than adding to it (a hand
+analysis of the record). The comparison with the transistor loop's output
+spur in one mode belongs to the loop's check run in LOCKED and is not made
+here.
+
+7. One chip a sample
+====================
+
+ngspice draws each device's mismatch in instance order, so the decks of a
+sample see the same sspd only where sspd's instance comes first. sspd.sp
+now places it first, and pulse A's servo is settled in this deck and no
+longer in the model's sampler deck, where the bias cell comes first. The
+oscillator fit and the pulling run on the oscillator deck, which in this
+revision places sspd after the bias cell, the coil and the oscillator.
+
+A hand run on branch sspd with the typical sample 1 header printed two
+sspd devices of the extraction (X0, NMOS 3 by 0.13 um, and X1, PMOS 2 by
+1 um) after an operating point in this bench's deck and in the fit's
+oscillator deck, as written and with sspd's instance moved first. The table
+below gives the drawn threshold shift (delvto) and the threshold at each
+deck's own operating point.
+
+.. table:: Threshold of two sspd devices in two decks of seed 1
+
+   ===============================  ==================  ==================
+   Deck                             X0 delvto, vth      X1 delvto, vth
+   ===============================  ==================  ==================
+   sspd bench, sspd first           4.969 mV, 454.8 mV  -0.846 mV, 352.4 mV
+   oscillator, as written           2.347 mV, 479.6 mV  0.988 mV, 354.3 mV
+   oscillator, sspd first           4.969 mV, 479.9 mV  -0.846 mV, 352.5 mV
+   ===============================  ==================  ==================
+
+The draws agree once sspd comes first in both decks, and differ with the
+oscillator deck as written. The thresholds of X0 differ by the operating
+point, not the draw. Until the oscillator deck places sspd first, the fit
+and the pulling of a sample see another set of sspd devices than the servo,
+the open runs and the closed run.
+
+8. Cell list read inline
+========================
+
+Under `signoff sim` the bench stopped with "no subcircuit sspd in the
+corner's netlists". signoff hands the cells inline, and the bench and the
+model bench's servo look-up read only include lines. The bench now reads
+both forms. It keeps every inline subcircuit but the transistor oscillator,
+which the fitted file replaces, and any other line outside a subcircuit
+still fails.
