@@ -168,8 +168,8 @@ Section 5 gives the bench as it was cut since.
 
 A sample took about 30 core-minutes against the 8 that the bench's line of
 120 core-minutes gives to 15 samples (5 mismatch samples at 3 corners). The
-three closed runs of 40 cycles took 13.7 of them and the oscillator fit 7.6
-to 8.4 in the typical runs of the table below.
+three closed runs of 40 cycles took 13.7 of them in the typical run of the
+table below, and the oscillator fit most of the rest.
 
 The spur is set by the duty whose ref duty at the sspd pin lies nearest
 50%, because the SSDLL widens ref (54.7, 57.9 and 64.1% at the pin for 45,
@@ -178,12 +178,13 @@ largest fundamental at half duty. The 45% input duty set the spur in every
 earlier run. The kicks at the two ref edges add or cancel with the pin
 duty, and in the run below the 50% duty injects 7 dB less than 45 and 55%,
 so the order no longer follows the load step alone (section 6). The SSDLL
-places the falling edge at pump B's zero whatever the duty, and the duty
-moves the edge by under 1 ps through vdll and the delay cell's edge rate.
-The worst edge came at 50% duty at tt and fast and at 45% at slow (section
-1). The worst duty of both rows can therefore differ between corners and
-samples, so the open runs are kept at every duty and only the closed run is
-cut to one.
+places the falling edge at pump B's zero whatever the duty, and at tt the
+duty moves the edge by under 1.5 ps through vdll and the delay cell's edge
+rate. The worst edge came at 50% duty at tt and fast and at 45% at slow in
+section 1, and at 50% against 55% for the spur in the slow sample below,
+where the edge at lock runs from 6.9 to 20.0 ps over the duties. The worst
+duty of both rows therefore differs between corners and samples, so the
+open runs are kept at every duty and only the closed run is cut to one.
 
 The bench now runs as follows.
 
@@ -207,50 +208,54 @@ The bench now runs as follows.
 * The oscillator fit is the loop bench's, with its oscillator runs held to
   the bench's count of runs at once (one in sign-off).
 
-The table below gives the typical sample 1 (seed 1) on the extracted sspd,
-before and after the cut. Both are hand runs on branch sspd with the
-header and cell list that `signoff sim` hands the bench, one ngspice run at
-a time, because `signoff sim` takes no single sample. Before is the bench of
-commit b9a9a3c, with the cell list split into include files because that
-bench reads only include lines, and after is the bench of commit 9025766
-with the servo fix of the next commit. Both read the fit of a first attempt
-at each commit from a file, and the fit's processor time is that attempt's.
+The table below gives mismatch sample 1 (seed 1) on the extracted sspd,
+at tt before and after the cut and at slow after it. Each is a hand run on
+branch sspd with the header and cell list that `signoff sim` hands the
+bench, one ngspice run at a time, because `signoff sim` takes no single
+sample. Before is the bench of commit b9a9a3c with the cell list split into
+include files, because that bench reads only include lines (section 8), and
+with the fit of its first attempt read from a file, so its pulling started
+from rest. After is the bench of commit 8a5a1f7, fit included. The same ten
+fit runs at tt took 7.56, 8.42 and 5.56 core-minutes in three attempts on
+the shared machine, so the fit's cost is known to about 30%.
 
-.. table:: Typical sample 1 on the extracted sspd, before and after
+.. table:: Sample 1 on the extracted sspd, before and after the cut
 
-   ===============================  ==========================  ==========================
-   Figure                           Before                      After
-   ===============================  ==========================  ==========================
-   Fit (band, vctrl, gain, swing)   9, 0.5885 V, 371.9 MHz/V,   the same
-                                    0.423 V
-   ref_spur_dbc                     -56.83 dBc (45%, ripple     -59.07 dBc (45%, open run
-                                    and load step)              with the ripple bound)
-   Closed run's spur                -56.83, -57.08, -57.82 dBc  -62.11 dBc at 45%
-   dll_edge_ps                      21.58 ps (50%)              18.12 ps (closed, 45%)
-   Edge at lock, open runs          not made                    16.74, 18.04, 16.88 ps
-   Load step (side figure)          -0.443 fF (45%)             -0.475 fF (45%)
-   Ripple alone (side figure)       -78.15 dBc (45%)            -75.27 dBc (45%)
-   K_PD at 50% duty                 23.13 uA/rad                22.32 uA/rad
-   Lock vctrl                       0.5911 V                    0.5911 V
-   Lock vdll at 45, 50, 55%         0.6407, 0.5534, 0.6148 V    0.6377, 0.5510, 0.6120 V
-   Servo level                      0.5374 V (model deck)       0.5453 V (this deck)
-   Fit                              7.56 core-minutes           8.42 core-minutes
-   Servo and pulling                2.9 core-minutes            2.61 core-minutes
-   Open runs                        5.55 (20 runs)              5.30 (16 runs)
-   Closed runs                      13.66 (3 of 40 cycles)      1.81 (1 of 16 cycles)
-   Sample in all                    29.7 core-minutes           18.1 core-minutes
-   ===============================  ==========================  ==========================
+   ============================  ======================  ======================  ======================
+   Figure                        tt, before              tt, after               slow, after
+   ============================  ======================  ======================  ======================
+   Fit: band, vctrl              9, 0.5885 V             9, 0.5885 V             12, 0.7612 V
+   Fit: gain, one-side swing     371.9 MHz/V, 0.423 V    371.9 MHz/V, 0.423 V    400.3 MHz/V, 0.371 V
+   ref_spur_dbc                  -56.83 dBc, 45%,        -60.53 dBc, 55%,        -49.28 dBc, 55%,
+                                 ripple and load step    open run and bound      closed run
+   Closed run's spur             -56.83, -57.08, -57.82  -62.32 dBc at 45%       -49.28 dBc at 55%
+   Open runs' injected phase     not made                -60.71, -67.96, -62.29  -63.67, -56.36, -49.96
+   dll_edge_ps                   21.58 ps, 50%           18.13 ps, closed, 45%   19.99 ps, open, 50%
+   Edge at lock, open runs       not made                16.74, 18.04, 16.88 ps  16.75, 19.99, 6.89 ps
+   Load step, side figure        -0.443 fF, 45%          -0.475 fF, 45%          -0.372 fF, 55%
+   Ripple alone, side figure     -78.15 dBc, 45%         -75.31 dBc, 45%         -70.95 dBc, 55%
+   K_PD at 50% duty              23.13 uA/rad            22.32 uA/rad            12.86 uA/rad
+   Lock vctrl                    0.5911 V                0.5911 V                0.7590 V
+   Lock vdll                     0.6407, 0.5534, 0.6148  0.6377, 0.5510, 0.6120  0.6700, 0.5836, 0.6295
+   Servo level                   0.5374 V, model deck    0.5453 V, this deck     0.5654 V, this deck
+   Fit, core-minutes             7.56                    5.56                    8.36
+   Servo and pulling             2.9                     1.10                    1.44
+   Open runs                     5.55, 20 runs           4.81, 16 runs           5.37, 18 runs
+   Closed runs                   13.66, 3 of 40 cycles   1.56, 1 of 16 cycles    2.57, 1 of 16 cycles
+   Sample in all                 29.7                    13.03                   17.74
+   ============================  ======================  ======================  ======================
 
-The before column's duties are 45, 50 and 55% in that order. The before
-open and closed minutes are the bench's wall minutes at one run at a time.
-The pulling in both hand runs started from rest, because the fit file holds
-no settled start.
+Figures in dBc and ps without a unit are at 45, 50 and 55% duty, and vdll
+is in volts at the same duties. The before open and closed minutes are the
+bench's wall minutes at one run at a time. dll_edge misses its 5 ps in both
+samples, and ref_spur meets -42 dBc and its -45 dBc stretch row at tt and
+slow in this sample.
 
-Not mended. A sample still takes about 18 core-minutes, about 270 for the
-15 samples against 120. An open run costs about 20 s of one core (about 5 s
-of it the operating point), so the 16 open runs cost three times the closed
-run, and the fit is the loop bench's own search. The rows at slow and fast
-and the other four samples are not run here.
+Not mended. A sample takes 13 to 18 core-minutes, about 230 for 15 samples
+against 120. An open run costs about 18 s of one core, about 5 s of it the
+operating point, so the 16 to 18 open runs cost two to three times the
+closed run, and the fit is the loop bench's own search. The fast corner and
+the other four samples at each corner are not run here.
 
 6. Spur from the phase the samplers inject
 ==========================================
@@ -266,22 +271,23 @@ ripple as a phasor.
 For a differential tank A sin(psi), with psi linear between the rising zero
 crossings, a charge q into the tank moves its phase by q cos(psi) / (C A).
 C is the tank's capacitance on each node, -f / (2 x pulling), from the
-pulling run (1.429 pF at tt, sample 1). The injected frequency deviation is
+pulling run (1.459 pF at tt, sample 1). The injected frequency deviation is
 that rate over 2 pi, and its 250 MHz phasor is taken over whole reference
 cycles that end on a tank crossing, the last 12 of the closed run and one
 in each open run. The load step and the ripple alone are printed as side
 figures and never added to ref_spur. As a check, the mean injected
-deviation over the closed run is -158.4 MHz, against the pulling times the
-pins' mean load, -2.798 MHz/fF times 56.9 fF, or -159.2 MHz.
+deviation over the typical closed run is -154.5 MHz, against the pulling
+times the pins' mean load, -2.741 MHz/fF times 56.89 fF, or -155.9 MHz.
 
-In the after run of section 5 the open runs inject -60.53, -67.78 and
--62.10 dBc at 45, 50 and 55% duty, and the closed run at 45% injects
--60.62 dBc, 0.09 dB from its open run. The ripple alone is -75.27 dBc and
-lies nearly in antiphase, so the closed run gives -62.11 dBc. Setting the
-two tank cycles after each ref edge to their phase's mean deviation in the
-closed run's record gives -58.74 dBc, so in this sample the edge cycles take
-about 2 dB off the steady load's spur rather than adding to it (a hand
-analysis of the record). The comparison with the transistor loop's output
+In the typical after run of section 5 the closed run at 45% injects
+-60.80 dBc, 0.09 dB from its open run, and at slow the two agree within
+0.01 dB. The ripple alone is -75.31 dBc and lies nearly in antiphase, so
+the typical closed run gives -62.32 dBc. Setting the two tank cycles after
+each ref edge to their phase's mean deviation in that record gives
+-58.90 dBc, so in this sample the edge cycles take about 2 dB off the
+steady load's spur rather than adding to it (a hand analysis of the
+record). The pulling from the fit's settled start was -2.741 MHz/fF, and
+from rest -2.798 MHz/fF. The comparison with the transistor loop's output
 spur in one mode belongs to the loop's check run in LOCKED and is not made
 here.
 
@@ -295,11 +301,11 @@ longer in the model's sampler deck, where the bias cell comes first. The
 oscillator fit and the pulling run on the oscillator deck, which in this
 revision places sspd after the bias cell, the coil and the oscillator.
 
-A hand run on branch sspd with the typical sample 1 header printed two
-sspd devices of the extraction (X0, NMOS 3 by 0.13 um, and X1, PMOS 2 by
-1 um) after an operating point in this bench's deck and in the fit's
-oscillator deck, as written and with sspd's instance moved first. The table
-below gives the drawn threshold shift (delvto) and the threshold at each
+A hand run on branch sspd at commit 9025766, on the decks that the bench
+wrote for the typical sample 1, printed two sspd devices of the extraction
+(X0, NMOS 3 by 0.13 um, and X1, PMOS 2 by 1 um) after an operating point in
+this bench's deck and in the fit's oscillator deck, as written and with
+sspd's instance moved first. The table below gives the drawn threshold shift (delvto) and the threshold at each
 deck's own operating point.
 
 .. table:: Threshold of two sspd devices in two decks of seed 1
@@ -327,3 +333,15 @@ model bench's servo look-up read only include lines. The bench now reads
 both forms. It keeps every inline subcircuit but the transistor oscillator,
 which the fitted file replaces, and any other line outside a subcircuit
 still fails.
+
+9. Pulse A's servo off its level at slow
+========================================
+
+The servo is settled at 50% duty on a still tank. In the slow sample of
+section 5 the closed run at 55% duty moved it by 27.4 mV over 16 cycles
+(1.0 mV at tt), and the run's edge drifted 1.2 ps between its last two
+groups of 6 edges. The closed run's edge, 9.45 ps, differs from its open
+run's 6.89 ps by about that motion. The bench judges the larger of the
+two, and the edge at 50% duty sets the row at slow in any case. Not
+mended: settling the servo at the closed run's duty and on the swinging
+tank would cost one more servo run.
