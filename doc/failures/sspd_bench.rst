@@ -216,8 +216,8 @@ sample. Before is the bench of commit b9a9a3c with the cell list split into
 include files, because that bench reads only include lines (section 8), and
 with the fit of its first attempt read from a file, so its pulling started
 from rest. After is the bench of commit 8a5a1f7, fit included. The same ten
-fit runs at tt took 7.56, 8.42 and 5.56 core-minutes in three attempts on
-the shared machine, so the fit's cost is known to about 30%.
+fit runs at tt took 7.56, 8.42 and 5.56 core-minutes in three attempts, as
+the load of the machine varied, so the fit's cost is known to about 30%.
 
 .. table:: Sample 1 on the extracted sspd, before and after the cut
 
