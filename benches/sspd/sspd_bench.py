@@ -39,7 +39,9 @@ JOBS          = 2
 
 # open runs, vcp and vdll held, the last of OPEN_CYCLES measured
 OPEN_CYCLES   = 2
-SWEEP_POINTS  = 8
+OPEN_TAIL     = 0.1e-9
+OPEN_LEAD     = 0.2e-9
+SWEEP_POINTS  = 6
 VDLL_PRESET   = 0.6
 VDLL_SPAN     = 0.1
 VDLL_RANGE    = (0.25, 0.95)
@@ -49,42 +51,86 @@ B_SHARE       = 0.02
 HELD          = 1.0
 FREE          = 1e12
 
-# closed runs
-CLOSED_CYCLES = 40
-SPUR_CYCLES   = 32
-EDGE_CYCLES   = 16
+# one closed run, at the duty of the open runs' largest injected phase
+CLOSED_CYCLES = 16
+SPUR_CYCLES   = 12
+EDGE_CYCLES   = 6
 
 
 # ==============================================================================
 # Deck
 # ==============================================================================
 
-def deck_cells(corner, fitted):
-    """Kit cells, the corner's netlists that define the deck's cells, then the fitted oscillator.
+def cell_list(corner):
+    """Include paths and inline subcircuits (name, lines) of the corner's cell list.
 
-    The corner's cell list is read as include lines. Any other line fails, so a list in
-    another form is never half read.
+    signoff hands the cells inline and hand runs include them. Any line outside a
+    subcircuit that is not an include fails, so a list in another form is never half read.
     """
-    lines = [f'.include "{STDCELLS}"']
-    found = set()
+    includes, blocks, block = [], [], None
     for line in corner.netlist_text.splitlines():
         text = line.strip()
+        if block is not None:
+            block[1].append(line)
+            if re.match(r"(?i)\.ends\b", text):
+                blocks.append(block)
+                block = None
+            continue
         if not text or text.startswith("*"):
+            continue
+        match = re.match(r"(?i)\.subckt\s+(\S+)", text)
+        if match:
+            block = (match.group(1).lower(), [line])
             continue
         match = re.fullmatch(r'(?i)\.include\s+"?([^"\s]+)"?', text)
         if not match:
             raise ValueError(f"unparsed line in the cell list: {line!r}")
-        names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(match.group(1)).read_text()))
+        includes.append(match.group(1))
+    if block is not None:
+        raise ValueError(f"subcircuit {block[0]} in the cell list has no .ends")
+    return includes, blocks
+
+
+def deck_cells(corner, fitted):
+    """Kit cells, the corner's definitions of the deck's cells, then the fitted oscillator.
+
+    An included netlist is taken when it defines a deck cell and must not define vco beside
+    them. Inline subcircuits are all taken but vco, which the fitted file gives.
+    """
+    lines = [f'.include "{STDCELLS}"']
+    found = set()
+    includes, blocks = cell_list(corner)
+    for path in includes:
+        names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text()))
         if names & set(DECK_CELLS):
             if "vco" in names:
-                raise ValueError(f"{match.group(1)} defines vco beside the deck's cells")
-            lines.append(text)
+                raise ValueError(f"{path} defines vco beside the deck's cells")
+            lines.append(f'.include "{path}"')
             found |= names
+    kept = [block for block in blocks if block[0] != "vco"]
+    if kept:
+        path = Path(corner.folder) / "deck_cells.spice"
+        path.write_text("".join("\n".join(text) + "\n" for _, text in kept))
+        lines.append(f'.include "{path}"')
+        found |= {name for name, _ in kept}
     missing = set(DECK_CELLS) - found
     if missing:
         raise ValueError(f"the cell list has no netlist for {sorted(missing)}")
     lines.append(f'.include "{fitted}"')
     return "\n".join(lines)
+
+
+def sspd_text(corner):
+    """Definition of sspd in the corner's cell list."""
+    includes, blocks = cell_list(corner)
+    for name, text in blocks:
+        if name == "sspd":
+            return "\n".join(text)
+    for path in includes:
+        match = re.search(r"(?ims)^\.subckt\s+sspd\b.*?^\.ends\b", Path(path).read_text())
+        if match:
+            return match.group(0)
+    raise ValueError("the cell list has no subcircuit sspd")
 
 
 class Deck:
@@ -93,6 +139,7 @@ class Deck:
     def __init__(self, corner, fit, fitted, servo):
         self.corner = corner
         self.count = 0
+        self.runs = 0
         self.vdd = corner.vdd
         band = int(fit["band"])
         self.tokens = {
@@ -112,21 +159,23 @@ class Deck:
         text = run_ngspice(path, self.corner.folder / f"{name}.log")
         return text, (time.time() - started) / 60
 
-    def open_runs(self, name, vcp, runs):
+    def open_runs(self, name, vcp, runs, record=False):
         """Charge of pump A into vcp and of pump B into vdll over the second reference cycle, and
         its ref edges, for each (tank lag, vdll, duty). vcp and vdll are held.
 
         The lag is the first ref_in rising edge's time after the tank's rising crossing at
         FIRST_EDGE, so the tank crossing sits FIRST_EDGE - tref after the ref_in edge. The
         delay's first falling edge after the operating point comes 5 to 17 ps early, so the
-        second cycle is taken.
+        second cycle is taken. With record, each run also writes the tank, its pin currents
+        and ref, read back as "data".
         """
         half = self.vdd / 2
+        self.runs += len(runs)
         lines = []
         for index, (lag, vdll, duty) in enumerate(runs):
             tref = FIRST_EDGE + lag
             start = tref + (OPEN_CYCLES - 1) * REF_PERIOD
-            stop = start + REF_PERIOD + 0.1e-9
+            stop = start + REF_PERIOD + OPEN_TAIL
             lines += [f"alterparam tref = {tref:.6e}", f"alterparam vdll_level = {vdll:.5f}",
                       f"alterparam duty = {duty / 100:.4f}", f"alterparam vcp_level = {vcp:.5f}",
                       f"alterparam rhold = {HELD:g}", "reset",
@@ -136,13 +185,18 @@ class Deck:
                       f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={start - 0.2e-9:.5e}",
                       f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={start:.5e}",
                       f"echo RESULT open_{index} $&qa_{index} $&qb_{index} $&rise_{index} $&fall_{index}"]
+            if record:
+                lines.append(f"wrdata {name}_{index}.dat v(tankp) v(tankn) i(vtankp) i(vtankn) v(ref)")
         text, _ = self.simulate(name, {"VCP": f"{vcp:.5f}"}, lines)
         found = model_bench.results(text)
         out = []
         for index, (lag, _, _) in enumerate(runs):
             charge_a, charge_b, rise, fall = model_bench.one(found, f"open_{index}", 4)
             start = FIRST_EDGE + lag + (OPEN_CYCLES - 1) * REF_PERIOD
-            out.append({"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start})
+            run = {"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start, "start": start}
+            if record:
+                run["data"] = read_wrdata(self.corner.folder / f"{name}_{index}.dat")
+            out.append(run)
         return out
 
     def closed_run(self, name, lag, vcp, vdll, duty):
@@ -160,6 +214,50 @@ class Deck:
 
 
 # ==============================================================================
+# Pulse A's width servo
+# ==============================================================================
+
+def settle_servo(corner, deck, fitted, vcp):
+    """Settled level of pulse A's width servo on the still tank of this deck, or None without a servo.
+
+    As in the model's sampler deck, each run of SERVO_CYCLES starts where the last ended,
+    SERVO_RUNS at most. It runs in this deck, so the servo sees the sspd devices of the
+    sample's other runs.
+    """
+    if not re.search(r"\bvw\b", sspd_text(corner)):
+        return None
+    text = Path(fitted).read_text()
+    start = text.find(".subckt vco ")
+    end = text.find(".ends vco", start)
+    block, count = re.subn(r"(?m)^\.param swing=\S+", ".param swing=0", text[start:end])
+    if start < 0 or end < 0 or count != 1:
+        raise ValueError("the fitted oscillator's swing parameter was not found")
+    still = corner.folder / "still.spice"
+    still.write_text(text[:start] + block + text[end:])
+
+    stop = FIRST_EDGE + model_bench.SERVO_CYCLES * REF_PERIOD
+    last = (stop - REF_PERIOD, stop)
+    earlier = (stop - 6 * REF_PERIOD, stop - 5 * REF_PERIOD)
+    lines = [f"tran {model_bench.SERVO_STEP:.3e} {stop:.4e} 0 {model_bench.SERVO_STEP:.3e}",
+             f"meas tran servo_end avg v(xsspd.vw) from={last[0]:.4e} to={last[1]:.4e}",
+             f"meas tran servo_before avg v(xsspd.vw) from={earlier[0]:.4e} to={earlier[1]:.4e}",
+             "echo RESULT servo $&servo_end $&servo_before"]
+    tokens = {"CELLS": deck_cells(corner, still), "VCP": f"{vcp:.5f}"}
+    level = model_bench.SERVO_GUESS
+    for run in range(model_bench.SERVO_RUNS):
+        text, _ = deck.simulate(f"servo{run + 1}", dict(tokens, SERVO=f".ic v(xsspd.vw)={level:.5f}"), lines)
+        end, before = model_bench.one(model_bench.results(text), "servo", 2)
+        level = end
+        if abs(end - before) <= model_bench.SERVO_DRIFT:
+            break
+    else:
+        raise ValueError(f"pulse A's width servo still moves {abs(end - before) * 1e3:.1f} mV over five "
+                         f"cycles after {model_bench.SERVO_RUNS} runs of {model_bench.SERVO_CYCLES}")
+    deck.tokens["SERVO"] = f".ic v(xsspd.vw)={level:.5f}"
+    return level
+
+
+# ==============================================================================
 # Lock point from the open runs
 # ==============================================================================
 
@@ -169,35 +267,36 @@ def lock_point(deck, vcp):
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
-    by two runs either side of it. Secant steps at each duty then place vdll until pump B's
-    charge is within B_SHARE of the sweep's span of zero.
+    by pump A's secant pair. Secant steps at each duty then place vdll until pump B's
+    charge is within B_SHARE of the sweep's span of zero, and every run of pump B is kept
+    for the figures at lock.
     """
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
-    runs = [(lag, VDLL_PRESET, 50) for lag in lags] + [(0.0, VDLL_PRESET - VDLL_SPAN, 50),
-                                                       (0.0, VDLL_PRESET + VDLL_SPAN, 50)]
+    runs = [(lag, VDLL_PRESET, 50) for lag in lags]
     half = len(runs) // 2
     with ThreadPoolExecutor(JOBS) as pool:
         parts = list(pool.map(lambda part: deck.open_runs(*part),
                               [("open_sweep_a", vcp, runs[:half]), ("open_sweep_b", vcp, runs[half:])]))
-    measured = parts[0] + parts[1]
-    sweep, (low, high) = measured[:SWEEP_POINTS], measured[SWEEP_POINTS:]
-    slope = (high["fall"] - low["fall"]) / (2 * VDLL_SPAN)
-    if slope == 0 or not np.isfinite(slope):
-        raise ValueError("the ref falling edge does not move with vdll")
-
-    # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
-    # falls with the lag where the delay grows with vdll.
+    sweep = parts[0] + parts[1]
     lag_a = sspd.stable_zero(lags, [run["qa"] for run in sweep], TANK_PERIOD, rising=False)
-    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
     fall = float(np.mean([run["fall"] for run in sweep]))
 
-    # secant on pump A at 50% duty
-    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET, 50), (lag_a + REFINE_LAG, VDLL_PRESET, 50)])
+    # Secant on pump A at 50% duty. Pump A's charge follows the rising edge alone, so the
+    # pair also takes vdll either side of its preset for the delay slope.
+    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET - VDLL_SPAN, 50),
+                                          (lag_a + REFINE_LAG, VDLL_PRESET + VDLL_SPAN, 50)])
     early, late = pair[0]["qa"], pair[1]["qa"]
     if not early > late:
         raise ValueError("pump A's charge does not fall with the lag about its zero")
     lag_a = lag_a - REFINE_LAG + 2 * REFINE_LAG * early / (early - late)
     kpd = (early - late) / REF_PERIOD / (2 * np.pi * 2 * REFINE_LAG / TANK_PERIOD)
+    slope = (pair[1]["fall"] - pair[0]["fall"]) / (2 * VDLL_SPAN)
+    if slope == 0 or not np.isfinite(slope):
+        raise ValueError("the ref falling edge does not move with vdll")
+
+    # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
+    # falls with the lag where the delay grows with vdll.
+    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
 
     # vdll at each duty that puts the falling edge where the sweep found B's zero
     guesses = {}
@@ -210,49 +309,93 @@ def lock_point(deck, vcp):
             raise ValueError(f"vdll of B's lock at {duty}% duty is {level:.3f} V, outside {VDLL_RANGE}")
         guesses[duty] = level
 
-    # secant on pump B at each duty, from a pair about the guess
+    # secant on pump B at each duty, from a pair about the guess, every run recorded
     runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in DUTIES for sign in (-1, 1)]
     measured = split_runs(deck, "open_b", vcp, runs)
-    points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]["qb"]) for side in (0, 1)]
+    points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]) for side in (0, 1)]
               for index, duty in enumerate(DUTIES)}
-    for duty, ((v_below, q_below), (v_above, q_above)) in points.items():
-        if not q_above < q_below:
+    for duty, ((_, below), (_, above)) in points.items():
+        if not above["qb"] < below["qb"]:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
     tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep])
     largest = TANK_PERIOD / 4 / abs(slope)
     for step in range(B_STEPS + 1):
-        open_duties = [duty for duty in DUTIES if min(abs(q) for _, q in points[duty]) >= tolerance]
+        open_duties = [duty for duty in DUTIES if min(abs(run["qb"]) for _, run in points[duty]) >= tolerance]
         if not open_duties:
             break
         if step == B_STEPS:
+            charges = {duty: [(level, run["qb"]) for level, run in points[duty]] for duty in open_duties}
             raise ValueError(f"pump B's charge not within {tolerance * 1e15:.2f} fC of zero after {B_STEPS} "
-                             f"steps at {open_duties}% duty: {points}")
+                             f"steps at {open_duties}% duty: {charges}")
         runs = []
         for duty in open_duties:
-            (v1, q1), (v2, q2) = sorted(points[duty], key=lambda point: abs(point[1]))[:2]
-            if q1 == q2:
-                raise ValueError(f"pump B's charge does not move with vdll at {duty}% duty")
-            level = v1 - q1 * (v2 - v1) / (q2 - q1)
-            runs.append((lag_a, float(np.clip(level, v1 - largest, v1 + largest)), duty))
+            level, _ = secant_zero(points[duty])
+            nearest = min(points[duty], key=lambda point: abs(point[1]["qb"]))[0]
+            runs.append((lag_a, float(np.clip(level, nearest - largest, nearest + largest)), duty))
         for (_, level, duty), run in zip(runs, split_runs(deck, f"open_b{step + 2}_", vcp, runs)):
-            points[duty].append((level, run["qb"]))
-    levels = {duty: min(points[duty], key=lambda point: abs(point[1]))[0] for duty in DUTIES}
-    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "vdll": levels, "kpd": kpd,
+            points[duty].append((level, run))
+    return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "points": points, "kpd": kpd,
             "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
 
 
+def secant_zero(points):
+    """vdll of pump B's zero and the two open runs it lies between, from (vdll, run) points.
+
+    The nearest run to zero is taken with the nearest of the opposite sign where there is
+    one, else with the next nearest, and the zero is placed on the line through them, so
+    the closed run starts at B's lock rather than at the nearest run. Returns the vdll,
+    the two runs and the weight of the second.
+    """
+    ordered = sorted(points, key=lambda point: abs(point[1]["qb"]))
+    first = ordered[0]
+    opposite = [point for point in ordered[1:] if np.sign(point[1]["qb"]) != np.sign(first[1]["qb"])]
+    second = opposite[0] if opposite else ordered[1]
+    (v1, run1), (v2, run2) = first, second
+    if run1["qb"] == run2["qb"]:
+        raise ValueError("pump B's charge does not move with vdll")
+    weight = run1["qb"] / (run1["qb"] - run2["qb"])
+    return v1 + weight * (v2 - v1), (run1, run2, weight)
+
+
 def split_runs(deck, name, vcp, runs):
-    """Open runs shared over JOBS decks of one netlist, in their order."""
+    """Recorded open runs shared over JOBS decks of one netlist, in their order."""
     size = -(-len(runs) // JOBS)
     parts = [runs[index:index + size] for index in range(0, len(runs), size)]
     with ThreadPoolExecutor(JOBS) as pool:
-        found = list(pool.map(lambda item: deck.open_runs(f"{name}{item[0] + 1}", vcp, item[1]), enumerate(parts)))
+        found = list(pool.map(lambda item: deck.open_runs(f"{name}{item[0] + 1}", vcp, item[1], record=True),
+                              enumerate(parts)))
     return [run for part in found for run in part]
 
 
 # ==============================================================================
-# Figures of one closed run
+# Figures at lock
 # ==============================================================================
+
+def open_figures(run, threshold, capacitance):
+    """SSDLL edge and injected deviation phasor (Hz) of one recorded open run's measured cycle.
+
+    The spur window is one reference period that starts in the quiet low phase OPEN_LEAD
+    before the measured cycle's ref_in edge, so it holds that cycle's two edges.
+    """
+    data = run["data"]
+    t = data["time"]
+    tank = data["v(tankp)"] - data["v(tankn)"]
+    edges, offsets = sspd.edge_offsets(t, tank, data["v(ref)"], threshold, TANK_PERIOD)
+    measured = offsets[edges > run["start"]]
+    if measured.size != 1:
+        raise ValueError(f"the open run shows {measured.size} ref falling edges in its measured cycle, not one")
+    end = run["start"] - OPEN_LEAD + REF_PERIOD + TANK_PERIOD
+    _, injected, _ = sspd.injected_spur(t, tank, data["i(vtankp)"], data["i(vtankn)"], capacitance,
+                                        1 / REF_PERIOD, 1, end=end)
+    return float(measured[0]), injected
+
+
+def at_lock(points, threshold, capacitance):
+    """vdll, SSDLL edge and injected phasor at pump B's zero, on the line through its two runs."""
+    level, (first, second, weight) = secant_zero(points)
+    (edge1, injected1), (edge2, injected2) = (open_figures(run, threshold, capacitance) for run in (first, second))
+    return level, edge1 + weight * (edge2 - edge1), injected1 + weight * (injected2 - injected1)
+
 
 def phase_loads(data, threshold):
     """Tank load (F a side) while ref is high and while it is low, the mean of the two sides, and
@@ -270,7 +413,7 @@ def phase_loads(data, threshold):
     return (float(high), float(low)), step, sides
 
 
-def closed_figures(data, fit, threshold, pulling):
+def closed_figures(data, fit, threshold, capacitance):
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     found = {}
@@ -282,27 +425,32 @@ def closed_figures(data, fit, threshold, pulling):
         raise ValueError("the closed run is too short for the edge drift")
     found["dll_edge_drift_ps"] = drift * 1e12
 
+    # injected phase with the ripple added, and the ripple alone
+    spur, injected, ripple = sspd.injected_spur(t, tank, data["i(vtankp)"], data["i(vtankn)"], capacitance,
+                                                1 / REF_PERIOD, SPUR_CYCLES, vctrl=data["v(vctrl)"],
+                                                gain=fit["gain"])
+    found["ref_spur_dbc"] = spur
+    found["injected_spur_dbc"] = sspd.spur_dbc(abs(injected), 1 / REF_PERIOD)
+    found["injected_mhz"] = abs(injected) * 1e-6
+    found["ripple_mhz"] = abs(ripple) * 1e-6
+    found["deviation_mhz"] = abs(injected + ripple) * 1e-6
     start, end = sspd.last_cycles(t, REF_PERIOD, SPUR_CYCLES)
     found["vctrl_ripple_mv"] = abs(sspd.fourier(t, data["v(vctrl)"], 1 / REF_PERIOD, start, end)) * 1e3
     deviation = sspd.deviation_record(t, data["v(vctrl)"], fit["gain"])
     found["ripple_spur_dbc"], _ = sspd.reference_spur(t, deviation, 1 / REF_PERIOD, SPUR_CYCLES)
 
-    # tank load step between the ref phases, and the spur of ripple and step together
+    # tank load step between the ref phases, a side figure
     loads, step, sides = phase_loads(data, threshold)
     found["load_high_ff"], found["load_low_ff"] = loads[0] * 1e15, loads[1] * 1e15
     for side, (high, low) in zip("pn", sides):
         found[f"load_step_{side}_ff"] = (high - low) * 1e15
     found["load_step_ff"] = step * 1e15
-    spur = (t, data["v(vctrl)"], data["v(ref)"], threshold)
-    found["ref_spur_dbc"], peak = sspd.ref_spur(*spur, fit["gain"], loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
-    found["deviation_mhz"] = peak * 1e-6
-    found["step_spur_dbc"], _ = sspd.ref_spur(*spur, 0.0, loads, pulling, 1 / REF_PERIOD, SPUR_CYCLES)
 
     # lock held: sampler A's phase and the held nodes over the run
     edges, offsets = sspd.rising_offsets(t, tank, data["v(ref)"], threshold)
     if offsets.size < 2 * EDGE_CYCLES:
         raise ValueError(f"only {offsets.size} ref rising edges in the closed run")
-    found["phase_drift_ps"] = (np.mean(offsets[-EDGE_CYCLES:]) - np.mean(offsets[:EDGE_CYCLES])) * 1e12
+    found["phase_drift_ps"] = (np.mean(offsets[-EDGE_CYCLES:]) - np.mean(offsets[-2 * EDGE_CYCLES:-EDGE_CYCLES])) * 1e12
     last = t >= start
     found["vctrl_mean"] = float(np.mean(data["v(vctrl)"][last]))
     found["vdll_start"] = float(data["v(vdll)"][0])
@@ -310,12 +458,47 @@ def closed_figures(data, fit, threshold, pulling):
     found["servo_drift_mv"] = (np.mean(data["v(xsspd.vw)"][t >= end - REF_PERIOD])
                                - np.mean(data["v(xsspd.vw)"][t < t[0] + REF_PERIOD])) * 1e3
     found["bias_current_ua"] = float(np.mean(data["i(vibsspd)"][last])) * 1e6
-    return found
+    return found, ripple
+
+
+def judged(open_edges, open_injected, closed_duty, closed, ripple):
+    """dll_edge and ref_spur over every duty, each with the run kind and duty that set it.
+
+    The edge is the largest of the open runs at lock at every duty and of the closed run.
+    The spur is the closed run's at its duty, where the ripple is simulated with the
+    injected phase, and at every other duty the open run's injected phasor with the closed
+    run's ripple added in magnitude, an upper bound.
+    """
+    edges = {("open", duty): edge * 1e12 for duty, edge in open_edges.items()}
+    edges[("closed", closed_duty)] = closed["dll_edge_ps"]
+    spurs = {("open", duty): sspd.spur_dbc(abs(injected) + abs(ripple), 1 / REF_PERIOD)
+             for duty, injected in open_injected.items() if duty != closed_duty}
+    spurs[("closed", closed_duty)] = closed["ref_spur_dbc"]
+    edge = sspd.worst(edges)
+    spur = sspd.worst(spurs, key=lambda value: value)
+    return edge, spur
 
 
 # ==============================================================================
 # Bench
 # ==============================================================================
+
+def fit_oscillator(corner):
+    """The loop bench's oscillator fit with its oscillator runs held to JOBS at once."""
+    from benches.vco import vco_bench
+
+    original = vco_bench.Bench
+
+    class Held(original):
+        def __init__(self, corner, jobs=1, **options):
+            super().__init__(corner, min(jobs, JOBS), **options)
+
+    vco_bench.Bench = Held
+    try:
+        return loop_bench.fit_oscillator(corner)
+    finally:
+        vco_bench.Bench = original
+
 
 def main():
     global JOBS, DUTIES
@@ -341,7 +524,7 @@ def main():
         fit_minutes = 0.0
     else:
         fit_started = time.time()
-        fit = loop_bench.fit_oscillator(corner)
+        fit = fit_oscillator(corner)
         fit_minutes = (time.time() - fit_started) / 60
     figure("fit_minutes", fit_minutes)
     figure("fit_band", fit["band"])
@@ -353,56 +536,59 @@ def main():
     vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
     figure("lock_vctrl", vcp)
 
-    # pulse A's servo from the model's sampler deck, and the oscillator's pulling
-    with ThreadPoolExecutor(JOBS) as pool:
-        servo = pool.submit(lambda: model_bench.Sampler(corner, fit["swing"], vcp).servo)
-        pulling = pool.submit(oscillator_pulling, corner, fit)
-        servo, pulling = servo.result(), pulling.result()
+    # pulse A's servo in the sampler-pair deck, the oscillator's pulling and the tank's capacitance
+    side_started = processor_minutes()
+    deck = Deck(corner, fit, fitted, None)
+    servo = settle_servo(corner, deck, fitted, vcp)
     if servo is not None:
         figure("servo_start", servo)
+    pulling = oscillator_pulling(corner, fit)
     figure("pulling_mhz_per_ff", pulling * 1e-6 * 1e-15)
+    capacitance = sspd.tank_capacitance(fit["frequency"], pulling)
+    figure("tank_capacitance_pf", capacitance * 1e12)
+    figure("servo_pulling_core_minutes", float(processor_minutes() - side_started))
 
-    # lock point from open runs
-    open_started = time.time()
-    deck = Deck(corner, fit, fitted, servo)
+    # lock point and figures at lock from open runs at every duty
+    open_started = processor_minutes()
     lock = lock_point(deck, vcp)
-    figure("open_run_minutes", (time.time() - open_started) / 60)
     figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
     figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
     figure("dll_slope_ps_per_v", lock["slope"] * 1e12)
     figure("kpd_ua_per_rad", lock["kpd"] * 1e6)
+    levels, open_edges, open_injected = {}, {}, {}
     for duty in DUTIES:
-        figure(f"lock_vdll_{duty}", lock["vdll"][duty])
+        levels[duty], open_edges[duty], open_injected[duty] = at_lock(lock["points"][duty], threshold, capacitance)
+        figure(f"lock_vdll_{duty}", levels[duty])
+        figure(f"open{duty}_dll_edge_ps", open_edges[duty] * 1e12)
+        figure(f"open{duty}_injected_spur_dbc", sspd.spur_dbc(abs(open_injected[duty]), 1 / REF_PERIOD))
+    figure("open_runs", deck.runs)
+    figure("open_core_minutes", float(processor_minutes() - open_started))
 
-    # closed runs, one a duty
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = {duty: pool.submit(deck.closed_run, f"closed_{duty}", lock["lag_a"], vcp, lock["vdll"][duty], duty)
-                for duty in DUTIES}
-        results = {duty: run.result() for duty, run in runs.items()}
-    per_duty = {}
-    for duty, (data, minutes) in results.items():
-        found = closed_figures(data, fit, threshold, pulling)
-        found["run_minutes"] = minutes
-        per_duty[duty] = found
-        for key, value in found.items():
-            figure(f"duty{duty}_{key}", value)
+    # one closed run, at the duty whose open run injects the most
+    duty = max(DUTIES, key=lambda each: abs(open_injected[each]))
+    figure("closed_duty", duty)
+    closed_started = processor_minutes()
+    data, _ = deck.closed_run(f"closed_{duty}", lock["lag_a"], vcp, levels[duty], duty)
+    figure("closed_core_minutes", float(processor_minutes() - closed_started))
+    closed, ripple = closed_figures(data, fit, threshold, capacitance)
+    for key, value in closed.items():
+        figure(f"closed_{key}", value)
+    figure("closed_open_injected_db", 20 * np.log10(closed["injected_mhz"] * 1e6 / abs(open_injected[duty])))
 
-    # worst over the duties
-    figure("bias_current_ua", per_duty[DUTIES[len(DUTIES) // 2]]["bias_current_ua"])
-    for key in ("dll_edge_ps", "vctrl_ripple_mv"):
-        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()})
-        figure(key, value)
-    for key in ("ripple_spur_dbc", "step_spur_dbc", "ref_spur_dbc"):
-        label, value = sspd.worst({duty: found[key] for duty, found in per_duty.items()}, key=lambda spur: spur)
-        figure(key, value)
-        figure(f"{key}_duty", label)
-    label, value = sspd.worst({duty: found["load_step_ff"] for duty, found in per_duty.items()})
-    figure("load_step_ff", value)
-    figure("load_step_ff_duty", label)
-    print(f"note: dll_edge_ps is the mean magnitude over the last {EDGE_CYCLES} ref falling edges of "
-          f"{CLOSED_CYCLES}; the runs start at the SSDLL's lock, and the cycles before carry the main loop's "
-          "start, so dll_edge_drift_ps compares them with the edges before")
-    figure("closed_run_minutes", sum(found["run_minutes"] for found in per_duty.values()))
+    # worst over the duties and the two kinds of run
+    ((kind, edge_duty), edge), ((kind_spur, spur_duty), spur) = judged(open_edges, open_injected, duty, closed, ripple)
+    figure("dll_edge_ps", abs(edge))
+    figure("dll_edge_duty", edge_duty)
+    figure("dll_edge_closed", int(kind == "closed"))
+    figure("ref_spur_dbc", spur)
+    figure("ref_spur_duty", spur_duty)
+    figure("ref_spur_closed", int(kind_spur == "closed"))
+    figure("ripple_spur_dbc", closed["ripple_spur_dbc"])
+    figure("load_step_ff", closed["load_step_ff"])
+    figure("bias_current_ua", closed["bias_current_ua"])
+    print(f"note: ref_spur_dbc is the phase injected by the tank pin currents with the control ripple added, "
+          f"the worst of the closed run at {duty}% duty and the open runs at lock at the other duties (each with the "
+          "ripple's magnitude added); load_step_ff and ripple_spur_dbc are side figures, never added to it")
     figure("core_minutes", float(processor_minutes()))
     figure("run_minutes", (time.time() - started) / 60)
 

@@ -10,12 +10,18 @@ The sspd bench closes sampler A, pump A and the loop filter, and sampler B,
 pump B and the SSDLL delay, on the oscillator fitted at the corner (frequency,
 gain and swing from the loaded transistor oscillator, behavioural in the
 closed deck). ref_in comes through 50 Ohm with 50 ps edges, the bias comes
-from the bias cell, and ss_en and dll_en are high. Each run starts with vctrl,
-vcp and vdll at their lock values, found by open runs of the same deck with
-vcp and vdll held, and lasts 40 reference cycles at 45, 50 and 55% input
-duty. The PFD, FLL pump and clock divider that also load ref_in, and the
-varactor and window comparators on vctrl, are left out of the deck. Every
-figure below is from the schematic.
+from the bias cell, and ss_en and dll_en are high. Pulse A's width servo is
+settled on a still tank in the same deck, and the oscillator's pulling is
+measured once a sample. Open runs of the deck with vcp and vdll held find
+the lock values of vctrl and vdll at 45, 50 and 55% input duty, and one
+closed run of 16 reference cycles starts from them at the duty whose open
+run injects the largest phase into the tank (section 5). The PFD, FLL pump
+and clock divider that also load ref_in, and the varactor and window
+comparators on vctrl, are left out of the deck.
+
+Sections 1 to 4 were met on the schematic with the earlier form of the
+bench, which made three closed runs of 40 reference cycles, one a duty.
+Sections 5 to 8 were met on Magic's extraction of sspd with mismatch.
 
 1. SSDLL edge far outside 5 ps
 ==============================
@@ -155,3 +161,187 @@ runs last two cycles they take about 2 core-minutes more. Fifteen samples
 take about 500 core-minutes. The fit is
 the loop bench's own oscillator search, and the closed runs are fixed by
 their count of cycles and duties, so neither can be cut inside this bench.
+Section 5 gives the bench as it was cut since.
+
+5. Run time cut to one closed run
+=================================
+
+A sample took about 30 core-minutes against the 8 that the bench's line of
+120 core-minutes gives to 15 samples (5 mismatch samples at 3 corners). The
+three closed runs of 40 cycles took 13.7 of them in the typical run of the
+table below, and the oscillator fit most of the rest.
+
+The spur is set by the duty whose ref duty at the sspd pin lies nearest
+50%, because the SSDLL widens ref (54.7, 57.9 and 64.1% at the pin for 45,
+50 and 55% input, section 3) and a phase-to-phase difference has its
+largest fundamental at half duty. The 45% input duty set the spur in every
+earlier run. The kicks at the two ref edges add or cancel with the pin
+duty, and in the run below the 50% duty injects 7 dB less than 45 and 55%,
+so the order no longer follows the load step alone (section 6). The SSDLL
+places the falling edge at pump B's zero whatever the duty, and at tt the
+duty moves the edge by under 1.5 ps through vdll and the delay cell's edge
+rate. The worst edge came at 50% duty at tt and fast and at 45% at slow in
+section 1, and at 50% against 55% for the spur in the slow sample below,
+where the edge at lock runs from 6.9 to 20.0 ps over the duties. The worst
+duty of both rows therefore differs between corners and samples, so the
+open runs are kept at every duty and only the closed run is cut to one.
+
+The bench now runs as follows.
+
+* Open runs, each two reference cycles with vcp and vdll held: a sweep of
+  six tank lags at 50% duty (eight before), pump A's secant pair, which
+  also takes vdll either side of its preset for the delay slope (the two
+  slope runs are gone), and pump B's secant at each duty, every run of it
+  recorded. Pump B's lock is placed on the line through the run nearest to
+  zero charge and the nearest of the opposite sign, and the edge and the
+  injected phase at lock are taken on the same line, so the closed run
+  starts at B's zero and not at the nearest run.
+* One closed run of 16 reference cycles at the duty whose open run injects
+  the largest phase, from sampler A's lock lag, the lock vctrl and that
+  vdll. Its edge is the mean over its last 6 falling edges, with the drift
+  against the 6 before, and its spur is taken over its last 12 cycles.
+* dll_edge is the largest of the open runs' edges at lock at every duty and
+  the closed run's edge. ref_spur is the closed run's at its duty, and at
+  each other duty the open run's injected phasor with the closed run's
+  ripple added in magnitude, an upper bound, because the ripple's phase at
+  that duty is not simulated.
+* The oscillator fit is the loop bench's, with its oscillator runs held to
+  the bench's count of runs at once (one in sign-off).
+
+The table below gives mismatch sample 1 (seed 1) on the extracted sspd,
+at tt before and after the cut and at slow after it. Each is a hand run on
+branch sspd with the header and cell list that `signoff sim` hands the
+bench, one ngspice run at a time, because `signoff sim` takes no single
+sample. Before is the bench of commit b9a9a3c with the cell list split into
+include files, because that bench reads only include lines (section 8), and
+with the fit of its first attempt read from a file, so its pulling started
+from rest. After is the bench of commit 8a5a1f7, fit included. The same ten
+fit runs at tt took 7.56, 8.42 and 5.56 core-minutes in three attempts, as
+the load of the machine varied, so the fit's cost is known to about 30%.
+
+.. table:: Sample 1 on the extracted sspd, before and after the cut
+
+   ============================  ======================  ======================  ======================
+   Figure                        tt, before              tt, after               slow, after
+   ============================  ======================  ======================  ======================
+   Fit: band, vctrl              9, 0.5885 V             9, 0.5885 V             12, 0.7612 V
+   Fit: gain, one-side swing     371.9 MHz/V, 0.423 V    371.9 MHz/V, 0.423 V    400.3 MHz/V, 0.371 V
+   ref_spur_dbc                  -56.83 dBc, 45%,        -60.53 dBc, 55%,        -49.28 dBc, 55%,
+                                 ripple and load step    open run and bound      closed run
+   Closed run's spur             -56.83, -57.08, -57.82  -62.32 dBc at 45%       -49.28 dBc at 55%
+   Open runs' injected phase     not made                -60.71, -67.96, -62.29  -63.67, -56.36, -49.96
+   dll_edge_ps                   21.58 ps, 50%           18.13 ps, closed, 45%   19.99 ps, open, 50%
+   Edge at lock, open runs       not made                16.74, 18.04, 16.88 ps  16.75, 19.99, 6.89 ps
+   Load step, side figure        -0.443 fF, 45%          -0.475 fF, 45%          -0.372 fF, 55%
+   Ripple alone, side figure     -78.15 dBc, 45%         -75.31 dBc, 45%         -70.95 dBc, 55%
+   K_PD at 50% duty              23.13 uA/rad            22.32 uA/rad            12.86 uA/rad
+   Lock vctrl                    0.5911 V                0.5911 V                0.7590 V
+   Lock vdll                     0.6407, 0.5534, 0.6148  0.6377, 0.5510, 0.6120  0.6700, 0.5836, 0.6295
+   Servo level                   0.5374 V, model deck    0.5453 V, this deck     0.5654 V, this deck
+   Fit, core-minutes             7.56                    5.56                    8.36
+   Servo and pulling             2.9                     1.10                    1.44
+   Open runs                     5.55, 20 runs           4.81, 16 runs           5.37, 18 runs
+   Closed runs                   13.66, 3 of 40 cycles   1.56, 1 of 16 cycles    2.57, 1 of 16 cycles
+   Sample in all                 29.7                    13.03                   17.74
+   ============================  ======================  ======================  ======================
+
+Figures in dBc and ps without a unit are at 45, 50 and 55% duty, and vdll
+is in volts at the same duties. The before open and closed minutes are the
+bench's wall minutes at one run at a time. dll_edge misses its 5 ps in both
+samples, and ref_spur meets -42 dBc and its -45 dBc stretch row at tt and
+slow in this sample.
+
+Not mended. A sample takes 13 to 18 core-minutes, about 230 for 15 samples
+against 120. An open run costs about 18 s of one core, about 5 s of it the
+operating point, so the 16 to 18 open runs cost two to three times the
+closed run, and the fit is the loop bench's own search. The fast corner and
+the other four samples at each corner are not run here.
+
+6. Spur from the phase the samplers inject
+==========================================
+
+The spur of section 3 was the ripple plus the pulling times the tank load
+step between the ref phases. The load step is taken two tank cycles after
+each ref edge, so it leaves out the charge that a switch takes when it
+closes, and adding it to a phase that already holds the edges would count
+the step twice. ref_spur now takes the phase that the tank pin currents
+inject over whole tank cycles, every edge included, and adds the control
+ripple as a phasor.
+
+For a differential tank A sin(psi), with psi linear between the rising zero
+crossings, a charge q into the tank moves its phase by q cos(psi) / (C A).
+C is the tank's capacitance on each node, -f / (2 x pulling), from the
+pulling run (1.459 pF at tt, sample 1). The injected frequency deviation is
+that rate over 2 pi, and its 250 MHz phasor is taken over whole reference
+cycles that end on a tank crossing, the last 12 of the closed run and one
+in each open run. The load step and the ripple alone are printed as side
+figures and never added to ref_spur. As a check, the mean injected
+deviation over the typical closed run is -154.5 MHz, against the pulling
+times the pins' mean load, -2.741 MHz/fF times 56.89 fF, or -155.9 MHz.
+
+In the typical after run of section 5 the closed run at 45% injects
+-60.80 dBc, 0.09 dB from its open run, and at slow the two agree within
+0.01 dB. The ripple alone is -75.31 dBc and lies nearly in antiphase, so
+the typical closed run gives -62.32 dBc. Setting the two tank cycles after
+each ref edge to their phase's mean deviation in that record gives
+-58.90 dBc, so in this sample the edge cycles take about 2 dB off the
+steady load's spur rather than adding to it (a hand analysis of the
+record). The pulling from the fit's settled start was -2.741 MHz/fF, and
+from rest -2.798 MHz/fF. The comparison with the transistor loop's output
+spur in one mode belongs to the loop's check run in LOCKED and is not made
+here.
+
+7. One chip a sample
+====================
+
+ngspice draws each device's mismatch in instance order, so the decks of a
+sample see the same sspd only where sspd's instance comes first. sspd.sp
+now places it first, and pulse A's servo is settled in this deck and no
+longer in the model's sampler deck, where the bias cell comes first. The
+oscillator fit and the pulling run on the oscillator deck, which in this
+revision places sspd after the bias cell, the coil and the oscillator.
+
+A hand run on branch sspd at commit 9025766, on the decks that the bench
+wrote for the typical sample 1, printed two sspd devices of the extraction
+(X0, NMOS 3 by 0.13 um, and X1, PMOS 2 by 1 um) after an operating point in
+this bench's deck and in the fit's oscillator deck, as written and with
+sspd's instance moved first. The table below gives the drawn threshold shift (delvto) and the threshold at each
+deck's own operating point.
+
+.. table:: Threshold of two sspd devices in two decks of seed 1
+
+   ===============================  ==================  ==================
+   Deck                             X0 delvto, vth      X1 delvto, vth
+   ===============================  ==================  ==================
+   sspd bench, sspd first           4.969 mV, 454.8 mV  -0.846 mV, 352.4 mV
+   oscillator, as written           2.347 mV, 479.6 mV  0.988 mV, 354.3 mV
+   oscillator, sspd first           4.969 mV, 479.9 mV  -0.846 mV, 352.5 mV
+   ===============================  ==================  ==================
+
+The draws agree once sspd comes first in both decks, and differ with the
+oscillator deck as written. The thresholds of X0 differ by the operating
+point, not the draw. Until the oscillator deck places sspd first, the fit
+and the pulling of a sample see another set of sspd devices than the servo,
+the open runs and the closed run.
+
+8. Cell list read inline
+========================
+
+Under `signoff sim` the bench stopped with "no subcircuit sspd in the
+corner's netlists". signoff hands the cells inline, and the bench and the
+model bench's servo look-up read only include lines. The bench now reads
+both forms. It keeps every inline subcircuit but the transistor oscillator,
+which the fitted file replaces, and any other line outside a subcircuit
+still fails.
+
+9. Pulse A's servo off its level at slow
+========================================
+
+The servo is settled at 50% duty on a still tank. In the slow sample of
+section 5 the closed run at 55% duty moved it by 27.4 mV over 16 cycles
+(1.0 mV at tt), and the run's edge drifted 1.2 ps between its last two
+groups of 6 edges. The closed run's edge, 9.45 ps, differs from its open
+run's 6.89 ps by about that motion. The bench judges the larger of the
+two, and the edge at 50% duty sets the row at slow in any case. Not
+mended: settling the servo at the closed run's duty and on the swinging
+tank would cost one more servo run.
