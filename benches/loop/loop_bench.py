@@ -208,8 +208,8 @@ class Loop:
 # Oscillator fit
 # ==============================================================================
 
-def fit_oscillator(corner, gain=True):
-    """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz.
+def fit_oscillator(corner, gain=True, jobs=2):
+    """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz, `jobs` runs at once.
 
     With gain False the two runs across the point are left out and the gain is None.
     fit_runs and fit_core_minutes count the fit's own runs, so the caller must run no
@@ -219,7 +219,7 @@ def fit_oscillator(corner, gain=True):
     from meas import vco
 
     started = processor_minutes()
-    bench = vco_bench.Bench(corner, 2)
+    bench = vco_bench.Bench(corner, jobs)
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
 
     # the fitted point first, so the runs either side start from it

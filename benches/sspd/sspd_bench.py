@@ -483,23 +483,6 @@ def judged(open_edges, open_injected, closed_duty, closed, ripple):
 # Bench
 # ==============================================================================
 
-def fit_oscillator(corner):
-    """The loop bench's oscillator fit with its oscillator runs held to JOBS at once."""
-    from benches.vco import vco_bench
-
-    original = vco_bench.Bench
-
-    class Held(original):
-        def __init__(self, corner, jobs=1, **options):
-            super().__init__(corner, min(jobs, JOBS), **options)
-
-    vco_bench.Bench = Held
-    try:
-        return loop_bench.fit_oscillator(corner)
-    finally:
-        vco_bench.Bench = original
-
-
 def main():
     global JOBS, DUTIES
     parser = argparse.ArgumentParser()
@@ -524,8 +507,10 @@ def main():
         fit_minutes = 0.0
     else:
         fit_started = time.time()
-        fit = fit_oscillator(corner)
+        fit = loop_bench.fit_oscillator(corner, jobs=JOBS)
         fit_minutes = (time.time() - fit_started) / 60
+        figure("fit_runs", fit["fit_runs"])
+        figure("fit_core_minutes", fit["fit_core_minutes"])
     figure("fit_minutes", fit_minutes)
     figure("fit_band", fit["band"])
     figure("fit_vctrl", fit["vctrl"])
