@@ -48,10 +48,11 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
      - ends of the control range used for the band table (0.2 V and vdd - 0.2 V)
    * - ``osc_f_lo_0`` .. ``osc_f_lo_15``
      - Hz
-     - oscillator frequency of each band at ``osc_v_lo``
+     - oscillator frequency of each band at ``osc_v_lo``, run at the codes that the model bench
+       names and from the bank's f^-2 law at the others
    * - ``osc_f_hi_0`` .. ``osc_f_hi_15``
      - Hz
-     - oscillator frequency of each band at ``osc_v_hi``
+     - oscillator frequency of each band at ``osc_v_hi``, likewise
    * - ``osc_band_8g``
      -
      - band that holds 8.0 GHz nearest the middle of the control range
@@ -69,10 +70,11 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
      - frequency change with temperature at ``osc_band_8g`` near 8.0 GHz, from runs at -40 and 125 C
    * - ``osc_gain_cold``, ``osc_gain_hot``
      - Hz/V
-     - oscillator gain at 8.0 GHz at -40 C and at 125 C
+     - oscillator gain at -40 C and at 125 C at ``osc_band_8g`` and the control voltage of 8.0 GHz
+       at ``temp_c``
    * - ``osc_swing_cold``, ``osc_swing_hot``
      - V
-     - tank swing, one side, peak, at 8.0 GHz at -40 C and at 125 C
+     - tank swing, one side, peak, at -40 C and at 125 C at that band and control voltage
    * - ``pd_gain_45``, ``pd_gain_50``, ``pd_gain_55``
      - A/rad
      - pump A's mean current over a reference period for one radian of oscillator phase, at 45, 50

@@ -152,3 +152,71 @@ def test_results_rejected(text):
 def test_results_garbled_rejected():
     with pytest.raises(ValueError):
         model_bench.results("RESULT comp 0.9 x 2e-7\n")
+
+
+# ==============================================================================
+# Band table from the bank's law
+# ==============================================================================
+# f^-2 of each end a quadratic in the code, the low end 7.22 to 8.63 GHz
+CODES = list(range(16))
+
+
+def bank(code, vctrl, bend=0.0):
+    base = 7.225e9 if vctrl < 0.6 else 7.398e9
+    inverse = base ** -2 * (1 - 0.0205 * code + 4e-5 * code ** 2)
+    if code >= 9:
+        inverse *= 1 - bend
+    return inverse ** -0.5
+
+
+class FakeBench:
+    def __init__(self, bend=0.0):
+        self.corner = type("Corner", (), {"vdd": 1.2})()
+        self.bend = bend
+        self.runs = []
+
+    def oscillate(self, runs):
+        self.runs += runs
+        return [(bank(code, vctrl, self.bend), 6e-3) for code, vctrl in runs]
+
+
+def test_law_table_known():
+    ends = {code: (bank(code, 0.2), bank(code, 1.0)) for code in (0, 8, 15, 9, 10)}
+    low, high, miss = model_bench.law_table(ends, CODES)
+    assert miss < 1e3
+    for code in CODES:
+        assert low[code] == pytest.approx(bank(code, 0.2), abs=1e3)
+        assert high[code] == pytest.approx(bank(code, 1.0), abs=1e3)
+
+
+def test_law_table_reports_its_miss():
+    ends = {code: (bank(code, 0.2, 0.004), bank(code, 1.0, 0.004)) for code in (0, 7, 8, 9, 15)}
+    _, _, miss = model_bench.law_table(ends, CODES)
+    assert miss > model_bench.LAW_MISS
+
+
+@pytest.mark.parametrize("ends", [{8: (7.9e9, 8.1e9)}, {0: (7.2e9, 7.4e9), 8: (-1.0, 8.1e9)},
+                                  {0: (7.2e9, 7.4e9), 8: (float("nan"), 8.1e9)}])
+def test_law_table_rejects(ends):
+    with pytest.raises(ValueError):
+        model_bench.law_table(ends, CODES)
+
+
+def test_band_table_runs_few_codes():
+    bench = FakeBench()
+    low, high, f_low, f_high, run, _ = model_bench.band_table(bench)
+    full_low = np.array([bank(code, low) for code in CODES])
+    full_high = np.array([bank(code, high) for code in CODES])
+    band, _ = model_bench.vco.choose_band(CODES, low, f_low, high, f_high, 8e9)
+    assert band == model_bench.vco.choose_band(CODES, low, full_low, high, full_high, 8e9)[0]
+    assert {band - 1, band, band + 1} <= set(run)
+    assert len(bench.runs) == 2 * len(run) < 2 * len(CODES) / 2
+    assert np.max(np.abs(f_low - full_low)) < 1e5
+
+
+def test_band_table_runs_every_code_when_the_law_misses():
+    bench = FakeBench(bend=0.004)
+    _, _, f_low, _, run, _ = model_bench.band_table(bench)
+    assert run == CODES
+    assert f_low[13] == bank(13, 0.2, 0.004)
+    assert len(bench.runs) == 2 * len(CODES)

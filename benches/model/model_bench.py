@@ -38,6 +38,12 @@ CURVE         = np.linspace(0.3, 0.9, params.CURVE_POINTS)
 TEMPERATURES  = (-40.0, 125.0)
 TEMP_SPAN     = 0.05
 
+# The band table's law is a quadratic in the code through f^-2. Against a table of
+# 32 runs it misses by far less than the 31 MHz that one count of the band search
+# resolves, and a miss above LAW_MISS at a code run sends the bench back to every code.
+LAW_DEGREE    = 2
+LAW_MISS      = 3e6
+
 # sampler runs integrate the first reference period, because the samplers track
 # from the operating point for a nanosecond before its edge
 FIRST_EDGE    = 1e-9
@@ -45,8 +51,8 @@ PHASE_LAG     = 3e-12
 SAMPLER_STEP  = 2.5e-12
 VDLL_SPAN     = 0.1
 VDLL_CENTRE   = 0.6
-LOCK_STEPS    = 5
-LOCK_SHARE    = 0.05
+LOCK_STEPS    = 10
+LOCK_TOLERANCE = 0.3e-12
 
 # pulse A's width servo, where sspd has one, settles from its guess on a still tank
 SERVO_GUESS   = 0.55
@@ -159,11 +165,78 @@ def simulate(corner, template, tokens, name):
 # Oscillator
 # ==============================================================================
 
-def band_table(bench):
+def measure_ends(bench, codes, ends):
+    """Both band ends of each code not yet in ends, added to it."""
     low, high = vco_bench.MARGIN, bench.corner.vdd - vco_bench.MARGIN
-    runs = [(code, vctrl) for code in vco_bench.CODES for vctrl in (low, high)]
+    codes = [code for code in dict.fromkeys(codes) if code not in ends]
+    runs = [(code, vctrl) for code in codes for vctrl in (low, high)]
     found = [frequency for frequency, _ in bench.oscillate(runs)]
-    return low, high, np.array(found[0::2]), np.array(found[1::2])
+    for index, code in enumerate(codes):
+        ends[code] = (found[2 * index], found[2 * index + 1])
+
+
+def law_table(ends, codes=vco_bench.CODES, degree=LAW_DEGREE):
+    """Both ends of every code, as run where run and from the bank's f^-2 law elsewhere.
+
+    Each code takes a unit of capacitance off the tank, so f^-2 falls about linearly
+    with the code, and the switches' own capacitance bends the line a little. A
+    polynomial in the code is fitted to f^-2 of the runs by least squares, of
+    `degree` or one below the count of codes run. Returns f_low, f_high and the
+    law's largest miss at a code run, in Hz.
+    """
+    codes = list(codes)
+    measured = sorted(code for code in ends if code in codes)
+    if len(measured) < 2:
+        raise ValueError("the band law needs the ends of two codes")
+    values = np.array([ends[code] for code in measured], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"band ends must be positive and finite: {ends}")
+    order = min(degree, len(measured) - 1)
+    tables, miss = [], 0.0
+    for side in range(2):
+        fit = np.polyfit(measured, values[:, side] ** -2.0, order)
+        predicted = np.polyval(fit, codes)
+        if np.any(predicted <= 0):
+            raise ValueError("the band law leaves no frequency at some code")
+        table = predicted ** -0.5
+        miss = max(miss, float(np.max(np.abs(table[[codes.index(code) for code in measured]] - values[:, side]))))
+        for code, value in zip(measured, values[:, side]):
+            table[codes.index(code)] = value
+        tables.append(table)
+    return tables[0], tables[1], miss
+
+
+def band_table(bench):
+    """Band ends of every code, and the codes run, from a few runs and the bank's law.
+
+    The usual band and both ends of the bank are run, and then the band that the
+    law gives for 8.0 GHz and its two neighbours, until the band chosen on the table
+    has both neighbours run. Where the law misses a run by more than LAW_MISS, every
+    code is run.
+    """
+    low, high = vco_bench.MARGIN, bench.corner.vdd - vco_bench.MARGIN
+    codes = list(vco_bench.CODES)
+    ends = {}
+    measure_ends(bench, [vco_bench.USUAL_CODE], ends)
+    measure_ends(bench, [codes[0], codes[-1]], ends)
+    for _ in codes:
+        f_low, f_high, miss = law_table(ends, codes)
+        if miss > LAW_MISS and len(ends) < len(codes):
+            measure_ends(bench, codes, ends)
+            continue
+        band, _ = vco.choose_band(codes, low, f_low, high, f_high, TARGET)
+        wanted = [code for code in (band - 1, band, band + 1) if code in codes and code not in ends]
+        if not wanted:
+            return low, high, f_low, f_high, sorted(ends), miss
+        measure_ends(bench, wanted, ends)
+    raise ValueError(f"the band table has not settled after {len(codes)} rounds")
+
+
+def seeded(corner, name, bench):
+    """A one-worker bench in its own folder whose first run starts from bench's settled runs."""
+    other = vco_bench.Bench(variant(corner, name))
+    other.settled = list(bench.settled)
+    return other
 
 
 def swings(bench):
@@ -188,25 +261,15 @@ def crossing_voltage(voltages, frequencies, target=TARGET):
 
 
 def temperature_point(corner, band, vctrl, temp):
-    """Frequency at vctrl, and gain and swing at 8.0 GHz, on one band at `temp`."""
-    low, high = vco_bench.MARGIN, corner.vdd - vco_bench.MARGIN
+    """Frequency, gain and swing at vctrl on one band at `temp`, from two runs across it."""
     bench = vco_bench.Bench(variant(corner, f"osc_{temp:+.0f}c", temp))
     sides = [vctrl - TEMP_SPAN, vctrl + TEMP_SPAN]
     (f_minus, _), (f_plus, _) = bench.oscillate([(band, v) for v in sides])
-    at_vctrl = (f_minus + f_plus) / 2
-    guess = float(np.clip(vco.secant([(sides[0], f_minus), (sides[1], f_plus)], TARGET),
-                          low + TEMP_SPAN, high - TEMP_SPAN))
-    sides = [guess - TEMP_SPAN, guess + TEMP_SPAN]
-    (f_minus, _), (f_plus, _) = bench.oscillate([(band, v) for v in sides])
-    gain = vco.gain(sides[0], f_minus, sides[1], f_plus)
-    swing = float(np.mean(swings(bench)))
-    reached = min(f_minus, f_plus) - abs(gain) * TEMP_SPAN <= TARGET <= max(f_minus, f_plus) + abs(gain) * TEMP_SPAN
-    return at_vctrl, gain, swing, reached
+    return (f_minus + f_plus) / 2, vco.gain(sides[0], f_minus, sides[1], f_plus), float(np.mean(swings(bench)))
 
 
-def slow_curve(corner, band, vctrl):
+def slow_curve(bench, band, vctrl):
     """Share of a slow band step against time after band_slow steps up, and after the step back."""
-    bench = vco_bench.Bench(variant(corner, "slow_step"))
     vdd = corner.vdd
     code = min(band, max(vco_bench.CODES) - 1)
     cell = code + 1
@@ -264,14 +327,11 @@ def step_shares(times, frequency):
 
 
 def temperature_fits(corner, band, vctrl):
-    (f_cold, gain_cold, swing_cold, cold_ok), (f_hot, gain_hot, swing_hot, hot_ok) = [
+    (f_cold, gain_cold, swing_cold), (f_hot, gain_hot, swing_hot) = [
         temperature_point(corner, band, vctrl, temp) for temp in TEMPERATURES]
-    values = {"osc_tc": (f_hot - f_cold) / (TEMPERATURES[1] - TEMPERATURES[0]),
-              "osc_gain_cold": gain_cold, "osc_gain_hot": gain_hot,
-              "osc_swing_cold": swing_cold, "osc_swing_hot": swing_hot}
-    notes = [f"8.0 GHz lies outside band {band}'s control range at {temp:g} C; gain and swing taken at its end"
-             for temp, reached in zip(TEMPERATURES, (cold_ok, hot_ok)) if not reached]
-    return values, notes
+    return {"osc_tc": (f_hot - f_cold) / (TEMPERATURES[1] - TEMPERATURES[0]),
+            "osc_gain_cold": gain_cold, "osc_gain_hot": gain_hot,
+            "osc_swing_cold": swing_cold, "osc_swing_hot": swing_hot}
 
 
 # ==============================================================================
@@ -381,24 +441,12 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
     (_, edges), = sampler.simulate([(50, 0.0, FIRST_EDGE + 0.4e-9, VDLL_CENTRE)])[0]
     buffer_delay = edges["ref_rise"] - edges["ref_in_rise"]
 
-    # secant on pump A's charge, from a pair about the guess; the pump saturates within
-    # about half a radian, so the first step can land well short
-    pair, found = sampler.simulate([(50, buffer_delay + PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE),
-                                    (50, buffer_delay - PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])
+    # lock point from a pair about the guess
+    pair, found = sampler.simulate([(50, buffer_delay - PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE),
+                                    (50, buffer_delay + PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])
     values = {"bias_current": one(found, "bias_current")}
-    points = [(buffer_delay + PHASE_LAG, pair[0][0]), (buffer_delay - PHASE_LAG, pair[1][0])]
-    tolerance = abs(pair[0][0] - pair[1][0]) * LOCK_SHARE
-    for _ in range(LOCK_STEPS):
-        (o1, q1), (o2, q2) = sorted(points, key=lambda point: abs(point[1]))[:2]
-        if q1 == q2:
-            raise ValueError("pump A's charge does not move with the tank offset")
-        offset = o1 - q1 * (o2 - o1) / (q2 - q1)
-        points.append((offset, sampler.charge(50, offset)))
-        if abs(points[-1][1]) < tolerance:
-            break
-    else:
-        raise ValueError(f"no lock point of sampler A within {LOCK_STEPS} steps: {points}")
-    lock_point = points[-1][0]
+    points = [(buffer_delay - PHASE_LAG, pair[0][0]), (buffer_delay + PHASE_LAG, pair[1][0])]
+    lock_point, points = lock_search(lambda offset: sampler.charge(50, offset), points)
 
     # opposite offsets about the lock point at each duty, then the SSDLL delay
     runs = [(duty, lock_point + sign * PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)
@@ -427,6 +475,89 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
         values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
                     "lock_steps": len(points) - 2, "servo": sampler.servo}
+
+
+def lock_search(charge, points, period=1 / TARGET, tolerance=LOCK_TOLERANCE, steps=LOCK_STEPS):
+    """Tank offset at which charge(offset) crosses zero rising, and every (offset, charge) run.
+
+    points holds the runs already made. A run with a negative charge lies below the next
+    rising zero and one with a positive charge above the last, so the walk follows the
+    sign until it changes. Its step is the secant's where the charge rises with the offset
+    and a quarter of the tank period where it does not, so it can never pass a whole lobe.
+    Regula falsi with the Illinois weight then narrows the bracket, which it never leaves.
+    The search ends once the charge is within `tolerance` of lag of zero on the bracket's
+    slope, and fails after `steps` runs or a tank period without a sign change.
+    """
+    points = [(float(offset), float(value)) for offset, value in points]
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise ValueError("the lock point search needs two finite runs to start")
+    reach = period / 4
+
+    def run(offset):
+        value = float(charge(offset))
+        if not np.isfinite(value):
+            raise ValueError(f"pump A's charge at {offset * 1e12:.2f} ps is not finite")
+        points.append((offset, value))
+        return value
+
+    def bracket():
+        ordered = sorted(points)
+        found = [(low, high) for low, high in zip(ordered, ordered[1:])
+                 if low[1] < 0 < high[1] and high[0] - low[0] <= reach]
+        return min(found, key=lambda pair: pair[1][0] - pair[0][0]) if found else None
+
+    # walk in the direction that the charge's sign gives
+    used = 0
+    ordered = sorted(points)
+    if ordered[-1][1] < 0 or (ordered[0][1] > 0 > ordered[-1][1]):
+        direction, last, before = 1, ordered[-1], ordered[-2]
+    else:
+        direction, last, before = -1, ordered[0], ordered[1]
+    start = last[0]
+    while bracket() is None and not any(value == 0 for _, value in points):
+        if used >= steps:
+            raise ValueError(f"no sign change of pump A's charge within {steps} runs: {points}")
+        if abs(last[0] - start) > period:
+            raise ValueError(f"pump A's charge keeps one sign over a tank period: {points}")
+        direction = 1 if last[1] < 0 else -1
+        slope = (last[1] - before[1]) / (last[0] - before[0])
+        step = reach
+        if slope > 0:
+            step = float(np.clip(abs(last[1] / slope), tolerance, reach))
+        offset = last[0] + direction * step
+        before, last = last, (offset, run(offset))
+        used += 1
+
+    exact = [offset for offset, value in points if value == 0]
+    if exact:
+        return exact[0], points
+
+    # regula falsi inside the bracket, Illinois weight on an end kept twice
+    (low, q_low), (high, q_high) = bracket()
+    weight_low = weight_high = 1.0
+    kept = 0
+    while True:
+        slope = (q_high - q_low) / (high - low)
+        if high - low <= 2 * tolerance:
+            return low - q_low * (high - low) / (q_high - q_low), points
+        if used >= steps:
+            raise ValueError(f"no lock point of sampler A within {steps} runs: {points}")
+        a, b = q_low * weight_low, q_high * weight_high
+        offset = low - a * (high - low) / (b - a)
+        value = run(offset)
+        used += 1
+        if abs(value) <= slope * tolerance:
+            return offset, points
+        if value < 0:
+            low, q_low = offset, value
+            weight_low = 1.0
+            weight_high = weight_high / 2 if kept == 1 else 1.0
+            kept = 1
+        else:
+            high, q_high = offset, value
+            weight_high = 1.0
+            weight_low = weight_low / 2 if kept == -1 else 1.0
+            kept = -1
 
 
 # ==============================================================================
@@ -569,9 +700,9 @@ def run(corner, model=True):
     values = {"temp_c": corner.temp, "vdd": corner.vdd, "ref_period": REF_PERIOD, "ratio": RATIO}
     notes = []
 
-    # band table on two processes, then two runs at a time
+    # band table on two processes, every later oscillator run from a settled neighbour
     bench = vco_bench.Bench(variant(corner, "osc_bands"), JOBS)
-    low, high, f_low, f_high = band_table(bench)
+    low, high, f_low, f_high, codes_run, law_miss = band_table(bench)
     band, guess = vco.choose_band(vco_bench.CODES, low, f_low, high, f_high, TARGET)
     values.update(osc_v_lo=low, osc_v_hi=high, osc_band_8g=band)
     for code in vco_bench.CODES:
@@ -580,9 +711,8 @@ def run(corner, model=True):
 
     with ThreadPoolExecutor(JOBS) as pool:
         helpers = pool.submit(block_fits, corner, guess)
-        curve = pool.submit(nine_points, vco_bench.Bench(variant(corner, "osc_curve")), band)
-        frequencies, swings = curve.result()
-        helper_values, helper_extra = helpers.result()
+        curve_bench = seeded(corner, "osc_curve", bench)
+        frequencies, swings = pool.submit(nine_points, curve_bench, band).result()
         for index, point in enumerate(CURVE):
             values[f"osc_curve_v_{index}"] = float(point)
             values[f"osc_curve_f_{index}"] = frequencies[index]
@@ -590,30 +720,42 @@ def run(corner, model=True):
         vctrl = crossing_voltage(CURVE, frequencies)
         swing = float(np.interp(vctrl, CURVE, swings))
 
+        # the sampler waits for the helper decks, so two processes run at a time
+        helper_values, helper_extra = helpers.result()
         sampler = pool.submit(sampler_fits, corner, swing, vctrl)
-        oscillator = pool.submit(lambda: (temperature_fits(corner, band, vctrl), slow_curve(corner, band, vctrl)))
+        slow_bench = seeded(corner, "slow_step", curve_bench)
+        oscillator = pool.submit(lambda: (slow_curve(slow_bench, band, vctrl),
+                                          temperature_fits(corner, band, vctrl)))
         sampler_values, sampler_extra = sampler.result()
-        (temperature_values, temperature_notes), curves = oscillator.result()
+        curves, temperature_values = oscillator.result()
 
     values.update(sampler_values)
     values.update(helper_values)
     values.update(temperature_values)
-    notes += temperature_notes
     for direction, (times, shares) in curves.items():
         for index, (moment, share) in enumerate(zip(times, shares)):
             values[f"slow_{direction}_t_{index}"] = moment
             values[f"slow_{direction}_frac_{index}"] = share
+    oscillator_runs = {"bands": bench.count, "curve": curve_bench.count, "slow": slow_bench.count,
+                       "temperature": 2 * len(TEMPERATURES)}
 
     path = corner.folder / f"model_{corner.corner}.params"
     params.write(path, values, corner.corner)
     values = params.read(path)
     found = figures(values, band, vctrl, sampler_extra, helper_extra, notes)
+    found["band_codes_run"] = len(codes_run)
+    found["band_law_miss_mhz"] = law_miss / 1e6
+    for part, count in oscillator_runs.items():
+        found[f"osc_runs_{part}"] = count
+    found["lock_search_runs"] = sampler_extra["lock_steps"]
+    found["notes"].append("band ends run at codes " + " ".join(str(code) for code in codes_run)
+                          + ", the others from the bank's f^-2 law")
     if model:
         if (ROOT / "model/sv_model.py").is_file():
             found.update(model_runs(path, corner.folder / "sv_model"))
         else:
             found["notes"].append("the real-number model runner is not there, so no lock or ramp figures")
-    found["run_minutes"] = (time.time() - started) / 60
+    found["wall_minutes"] = (time.time() - started) / 60
     return path, found
 
 
