@@ -220,3 +220,33 @@ def test_band_table_runs_every_code_when_the_law_misses():
     assert run == CODES
     assert f_low[13] == bank(13, 0.2, 0.004)
     assert len(bench.runs) == 2 * len(CODES)
+
+
+# ==============================================================================
+# Subcircuits of the corner's netlist
+# ==============================================================================
+INLINE = """* sspd, extracted
+.subckt sspd tankp tankn ref
++ vcp vss
+X0 vw ref vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def corner_with(tmp_path, text):
+    included = tmp_path / "pfd.spice"
+    included.write_text(".subckt pfd ref fb up dn vddd vss\nX1 up ref vss vss sg13_lv_nmos\n.ends\n")
+    return type("Corner", (), {"netlist_text": text + f'.include "{included}"\n'})()
+
+
+def test_subcircuit_inline_and_included(tmp_path):
+    corner = corner_with(tmp_path, INLINE)
+    ports, body = model_bench.subcircuit(corner, "sspd")
+    assert ports == ["tankp", "tankn", "ref", "vcp", "vss"]
+    assert "vw" in body and "X1" not in body
+    assert model_bench.subcircuit_ports(corner, "pfd") == ["ref", "fb", "up", "dn", "vddd", "vss"]
+
+
+def test_subcircuit_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_bench.subcircuit(corner_with(tmp_path, INLINE), "fll_pump")

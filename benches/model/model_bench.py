@@ -110,10 +110,13 @@ def cells_text(corner):
 
 
 def subcircuit(corner, cell):
-    """Port names and body of a cell, read from the netlists that the corner includes."""
+    """Port names and body of a cell, from the corner's netlist or a netlist that it includes.
+
+    signoff writes a drawn cell's extraction into the corner's netlist itself, and
+    the first definition is the one that ngspice keeps.
+    """
     paths = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', corner.netlist_text)
-    for path in paths:
-        text = Path(path).read_text()
+    for text in [corner.netlist_text] + [Path(path).read_text() for path in paths]:
         match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
         if match:
             body = text[match.end():text.find(".ends", match.end())]
