@@ -210,7 +210,7 @@ def test_band_table_runs_few_codes():
     band, _ = model_bench.vco.choose_band(CODES, low, f_low, high, f_high, 8e9)
     assert band == model_bench.vco.choose_band(CODES, low, full_low, high, full_high, 8e9)[0]
     assert {band - 1, band, band + 1} <= set(run)
-    assert len(bench.runs) == 2 * len(run) < 2 * len(CODES) / 2
+    assert len(bench.runs) == 2 * len(run) + 1 < len(CODES)
     assert np.max(np.abs(f_low - full_low)) < 1e5
 
 
@@ -219,7 +219,7 @@ def test_band_table_runs_every_code_when_the_law_misses():
     _, _, f_low, _, run, _ = model_bench.band_table(bench)
     assert run == CODES
     assert f_low[13] == bank(13, 0.2, 0.004)
-    assert len(bench.runs) == 2 * len(CODES)
+    assert len(bench.runs) == 2 * len(CODES) + 1
 
 
 # ==============================================================================

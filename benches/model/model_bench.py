@@ -212,7 +212,7 @@ def law_table(ends, codes=vco_bench.CODES, degree=LAW_DEGREE):
 def band_table(bench):
     """Band ends of every code, and the codes run, from a few runs and the bank's law.
 
-    The usual band and both ends of the bank are run, and then the band that the
+    Both ends of the bank and the usual band are run, and then the band that the
     law gives for 8.0 GHz and its two neighbours, until the band chosen on the table
     has both neighbours run. Where the law misses a run by more than LAW_MISS, every
     code is run.
@@ -220,8 +220,13 @@ def band_table(bench):
     low, high = vco_bench.MARGIN, bench.corner.vdd - vco_bench.MARGIN
     codes = list(vco_bench.CODES)
     ends = {}
-    measure_ends(bench, [vco_bench.USUAL_CODE], ends)
-    measure_ends(bench, [codes[0], codes[-1]], ends)
+
+    # A run from the operating point can pass the settling test with its bias still
+    # drifting (12 MHz low at code 8 at tt), and every later run inherits its start,
+    # so the first run of the bank's first code only gives the others their start.
+    bench.oscillate([(codes[0], low)])
+    measure_ends(bench, [codes[0]], ends)
+    measure_ends(bench, [vco_bench.USUAL_CODE, codes[-1]], ends)
     for _ in codes:
         f_low, f_high, miss = law_table(ends, codes)
         if miss > LAW_MISS and len(ends) < len(codes):
