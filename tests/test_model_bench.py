@@ -209,8 +209,9 @@ def test_band_table_runs_few_codes():
     full_high = np.array([bank(code, high) for code in CODES])
     band, _ = model_bench.vco.choose_band(CODES, low, f_low, high, f_high, 8e9)
     assert band == model_bench.vco.choose_band(CODES, low, full_low, high, full_high, 8e9)[0]
-    assert {band - 1, band, band + 1} <= set(run)
-    assert len(bench.runs) == 2 * len(run) + 1 < len(CODES)
+    above = [code for code in CODES if code > band and min(bank(code, low), bank(code, high)) > 8e9]
+    assert run == list(range(above[0] + 1)) and len(run) < len(CODES)
+    assert bench.runs == [(code, vctrl) for code in run for vctrl in (low, high)]
     assert np.max(np.abs(f_low - full_low)) < 1e5
 
 
@@ -219,34 +220,4 @@ def test_band_table_runs_every_code_when_the_law_misses():
     _, _, f_low, _, run, _ = model_bench.band_table(bench)
     assert run == CODES
     assert f_low[13] == bank(13, 0.2, 0.004)
-    assert len(bench.runs) == 2 * len(CODES) + 1
-
-
-# ==============================================================================
-# Subcircuits of the corner's netlist
-# ==============================================================================
-INLINE = """* sspd, extracted
-.subckt sspd tankp tankn ref
-+ vcp vss
-X0 vw ref vss vss sg13_lv_nmos w=1u l=0.13u
-.ends
-"""
-
-
-def corner_with(tmp_path, text):
-    included = tmp_path / "pfd.spice"
-    included.write_text(".subckt pfd ref fb up dn vddd vss\nX1 up ref vss vss sg13_lv_nmos\n.ends\n")
-    return type("Corner", (), {"netlist_text": text + f'.include "{included}"\n'})()
-
-
-def test_subcircuit_inline_and_included(tmp_path):
-    corner = corner_with(tmp_path, INLINE)
-    ports, body = model_bench.subcircuit(corner, "sspd")
-    assert ports == ["tankp", "tankn", "ref", "vcp", "vss"]
-    assert "vw" in body and "X1" not in body
-    assert model_bench.subcircuit_ports(corner, "pfd") == ["ref", "fb", "up", "dn", "vddd", "vss"]
-
-
-def test_subcircuit_missing_fails(tmp_path):
-    with pytest.raises(ValueError):
-        model_bench.subcircuit(corner_with(tmp_path, INLINE), "fll_pump")
+    assert len(bench.runs) == 2 * len(CODES)

@@ -40,7 +40,7 @@ TEMP_SPAN     = 0.05
 
 # The band table's law is a quadratic in the code through f^-2. Against a table of
 # 32 runs it misses by far less than the 31 MHz that one count of the band search
-# resolves, and a miss above LAW_MISS at a code run sends the bench back to every code.
+# resolves, and a miss above LAW_MISS at a code run sends the walk on to every code.
 LAW_DEGREE    = 2
 LAW_MISS      = 3e6
 
@@ -210,34 +210,35 @@ def law_table(ends, codes=vco_bench.CODES, degree=LAW_DEGREE):
 
 
 def band_table(bench):
-    """Band ends of every code, and the codes run, from a few runs and the bank's law.
+    """Band ends of every code, and the codes run, from a walk up the bank and its law.
 
-    Both ends of the bank and the usual band are run, and then the band that the
-    law gives for 8.0 GHz and its two neighbours, until the band chosen on the table
-    has both neighbours run. Where the law misses a run by more than LAW_MISS, every
-    code is run.
+    The walk runs both ends of one code at a time, each from the last code's run at
+    the same vctrl, and stops at the first code above the band chosen for 8.0 GHz
+    that lies wholly above it, since no higher code can then hold 8.0 GHz. The codes
+    above come from the bank's law. A jump of several codes is never taken, because
+    such a run passes the oscillator bench's settling test up to 5 MHz off at tt.
+    Where the law misses a run by more than LAW_MISS, the walk goes on to the last code.
     """
     low, high = vco_bench.MARGIN, bench.corner.vdd - vco_bench.MARGIN
     codes = list(vco_bench.CODES)
     ends = {}
-
-    # A run from the operating point can pass the settling test with its bias still
-    # drifting (12 MHz low at code 8 at tt), and every later run inherits its start,
-    # so the first run of the bank's first code only gives the others their start.
-    bench.oscillate([(codes[0], low)])
-    measure_ends(bench, [codes[0]], ends)
-    measure_ends(bench, [vco_bench.USUAL_CODE, codes[-1]], ends)
-    for _ in codes:
-        f_low, f_high, miss = law_table(ends, codes)
-        if miss > LAW_MISS and len(ends) < len(codes):
-            measure_ends(bench, codes, ends)
+    for code in codes:
+        measure_ends(bench, [code], ends)
+        if len(ends) < 2:
             continue
-        band, _ = vco.choose_band(codes, low, f_low, high, f_high, TARGET)
-        wanted = [code for code in (band - 1, band, band + 1) if code in codes and code not in ends]
-        if not wanted:
-            return low, high, f_low, f_high, sorted(ends), miss
-        measure_ends(bench, wanted, ends)
-    raise ValueError(f"the band table has not settled after {len(codes)} rounds")
+        f_low, f_high, miss = law_table(ends, codes)
+        run = sorted(ends)
+        try:
+            band, _ = vco.choose_band(run, low, [ends[each][0] for each in run],
+                                      high, [ends[each][1] for each in run], TARGET)
+        except ValueError:
+            continue
+        if code > band and min(ends[code]) > TARGET and miss <= LAW_MISS:
+            return low, high, f_low, f_high, run, miss
+    if len(ends) != len(codes):
+        raise ValueError("the band walk ended before the last code")
+    f_low, f_high, miss = law_table(ends, codes)
+    return low, high, f_low, f_high, sorted(ends), miss
 
 
 def seeded(corner, name, bench):

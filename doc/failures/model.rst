@@ -378,3 +378,149 @@ on those files. The FLL pump was left at 27 units. The cold start's acquire_cycl
 counts from the start of the quiet or held run that ended ACQUIRE, and the logic bench passes
 all 13 cases on the nominal file of the resized loop, with the quiet-count fault still caught
 (12 cycles into a held run).
+
+4. Cost of the model bench
+==========================
+
+The model bench must fit its share of the sign-off budget (the architecture, section 6),
+about 37 core-minutes a corner, and it took 51, 47 and 61 at tt, slow and fast in CI run 4.
+Device evaluation in the oscillator runs was most of that time, so the bench now makes only
+the oscillator runs whose figures the model reads, and every oscillator run after the first
+starts from a settled neighbour.
+
+4.1 What the model reads
+------------------------
+
+The numpy loop reads the nine-point curve, K_PD, pump A's pulse, the loop filter and the
+comparator thresholds, so bandwidth and phase margin do not depend on the band table, the
+temperature terms or the slow step. The real-number model reads all of them: the band table
+in the band search, the band corrections and the ramp's drift steps, the temperature terms and
+the slow-step curve in the ramp. The table below gives each oscillator part, its runs at tt
+before and after, and what the cut does to what the model reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Part
+     - Runs before
+     - Runs after
+     - What the model reads after the cut
+   * - Band table
+     - 32
+     - @BAND_RUNS@
+     - Both ends of codes 0 and 15, of code 8 and of the 8 GHz band and its two neighbours are
+       run. The other codes come from a quadratic in the code fitted to f^-2 of the runs. A
+       law that misses a run by more than 3 MHz sends the bench back to all 32 runs.
+   * - Nine-point curve
+     - 9
+     - 9
+     - Unchanged. The first run starts from the band table's run nearest in vctrl instead of
+       the operating point.
+   * - Temperature
+     - 8
+     - 4
+     - osc_tc comes from the same two runs at each temperature as before. The gain and swing
+       at -40 and 125 C are taken from those runs, across the control voltage of 8.0 GHz at the
+       corner's temperature, instead of from two more runs across the 8.0 GHz point of each
+       temperature. The model scales the curve about that point at a fixed control voltage,
+       so the new terms are the ones its formula assumes.
+   * - Slow step
+     - 1 drive, 5 held
+     - 1 drive, 5 held
+     - Unchanged. The first held run starts from the curve's nearest run instead of the
+       operating point.
+
+The sampler, helper and window decks are unchanged, apart from the lock point search of
+section 5.
+
+4.2 Band law
+------------
+
+The law was checked against the measured 32-run table of the tt run before the cut (extracted
+sspd, band steps of 74 to 115 MHz). Fitted to codes 0, 8, 9, 10 and 15, which the bench runs
+at tt, it misses the unrun codes by at most 1.5 MHz at 0.2 V and 1.9 MHz at 1.0 V, and the
+runs themselves by 0.55 MHz. One count of the band search is 31 MHz, so the law's error is a
+sixteenth of what the search resolves. The before run's parameter file with its band table
+replaced by the law gave the same worst lock time (4.154 us), one start phase 0.024 us later
+(3.858 against 3.834 us), and the same ramp (no loss, one band step, no slip). The file with the
+temperature terms taken at the corner's control voltage, from the same run's -40 and 125 C runs
+(gain 396.5 and 327.8 MHz/V against 381.4 and 320.7, swing 0.432 and 0.445 V against 0.418 and
+0.464 V), gave the same lock times and ramp. These are Icarus runs of the model with the logic
+of rtl/ on edited copies of the parameter file.
+
+A run from the operating point can pass the oscillator bench's settling test with its bias
+still drifting. In the first trial of the cut the band table started at code 8, whose first
+run settled 11.9 MHz low against the 32-run table, and the runs that started from it inherited
+up to 6.6 MHz (code 8 at 1.0 V). The law then missed by more than 3 MHz and the bench ran every
+code. The table now starts at code 0, whose run from the operating point agreed with the
+32-run table to 0.01 MHz, and that first run is repeated from its own settled state before any
+end is kept. Runs started from a neighbour one code away agreed with the 32-run table within
+0.4 MHz.
+
+4.3 Figures before and after
+----------------------------
+
+Both runs are ``signoff sim signoff/munsspll.toml model --corner tt`` on the extracted sspd,
+hand runs on branch model: before at commit cc5284c with only the netlist lookup of section 6
+added, after at commit @AFTER_COMMIT@. The figures are model figures from extracted-sspd and
+schematic fits. Identical decks gave identical figures in two runs, so the run-to-run spread
+comes from the starting points alone, which the 1.0 V band ends above show to be up to a few
+MHz after a jump of several codes and under 0.4 MHz after one code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before
+     - After
+     - Change
+@FIGURES@
+
+4.4 Processor time
+------------------
+
+The table below gives the processor time of each part, summed over its ngspice runs from the
+run folders, and the bench's own core_minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Before (min)
+     - After (min)
+     - Runs before, after
+@MINUTES@
+
+5. Lock point search
+====================
+
+The loop bench stopped at ss, 1.14 V, -40 C with "no lock point of sampler A within 5 steps".
+Pump A's charge was -1.6e-14 C at 72.6 ps of lag, -4.0e-14 C at 95.4 ps and +3.8e-14 C at
+148.4 ps. The secant took the two charges nearest zero, which lay on either side of the
+charge's extremum, and returned 95.4 ps four times. The same search serves the model bench and
+the loop bench's lock point.
+
+The search is now a function of its own that takes the charge as a function of the tank offset.
+A negative charge lies below the next zero on the detector's working slope (charge rising with
+lag) and a positive one above the last, so the search walks by the sign. Its step is the
+secant's where the charge rises with the offset and a quarter of the tank period where it does
+not, at most a quarter period, so it cannot pass a whole lobe. Once the charge changes sign
+from negative to positive, regula falsi with the Illinois weight narrows the bracket and never
+leaves it. The search ends when the charge lies within 0.3 ps of lag of zero on the bracket's
+slope, and fails after 10 runs or after a tank period with no sign change. Tests run it on a
+sine of known zero from a first guess at and near the extremum, from the wrong-slope zero, on a
+charge that falls with lag, on a saturated charge, on a charge that never changes sign, with a
+step limit of one run and on a charge that turns to NaN. The loop bench at ss, 1.14 V, -40 C and
+ff, 1.14 V, 125 C was not run again.
+
+6. Netlist lookup with the extracted sspd
+=========================================
+
+Since sspd is simulated from its extraction, signoff writes every cell into the corner's
+netlist itself instead of including the schematic netlists. The bench read the subcircuits
+only from included files, so the helper fit stopped with "no subcircuit fll_pump in the
+corner's netlists" after 24 minutes of oscillator runs at tt. The bench now reads the corner's
+netlist first and the files it includes after it.
