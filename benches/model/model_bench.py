@@ -279,7 +279,7 @@ def temperature_point(corner, band, vctrl, temp):
 
 def slow_curve(bench, band, vctrl):
     """Share of a slow band step against time after band_slow steps up, and after the step back."""
-    vdd = corner.vdd
+    vdd = bench.corner.vdd
     code = min(band, max(vco_bench.CODES) - 1)
     cell = code + 1
     t, gate, gateb = bench.drive(code, cell, vctrl)

@@ -409,9 +409,10 @@ before and after, and what the cut does to what the model reads.
    * - Band table
      - 32
      - @BAND_RUNS@
-     - Both ends of codes 0 and 15, of code 8 and of the 8 GHz band and its two neighbours are
-       run. The other codes come from a quadratic in the code fitted to f^-2 of the runs. A
-       law that misses a run by more than 3 MHz sends the bench back to all 32 runs.
+     - The walk up the bank runs both ends of each code as before, each from the last
+       code's run, and stops at the first code above the 8 GHz band that lies wholly above
+       8.0 GHz. The codes above it come from a quadratic in the code fitted to f^-2 of the
+       codes run. A law that misses a run by more than 3 MHz sends the walk on to code 15.
    * - Nine-point curve
      - 9
      - 9
@@ -437,26 +438,26 @@ section 5.
 4.2 Band law
 ------------
 
-The law was checked against the measured 32-run table of the tt run before the cut (extracted
-sspd, band steps of 74 to 115 MHz). Fitted to codes 0, 8, 9, 10 and 15, which the bench runs
-at tt, it misses the unrun codes by at most 1.5 MHz at 0.2 V and 1.9 MHz at 1.0 V, and the
-runs themselves by 0.55 MHz. One count of the band search is 31 MHz, so the law's error is a
-sixteenth of what the search resolves. The before run's parameter file with its band table
-replaced by the law gave the same worst lock time (4.154 us), one start phase 0.024 us later
-(3.858 against 3.834 us), and the same ramp (no loss, one band step, no slip). The file with the
-temperature terms taken at the corner's control voltage, from the same run's -40 and 125 C runs
-(gain 396.5 and 327.8 MHz/V against 381.4 and 320.7, swing 0.432 and 0.445 V against 0.418 and
-0.464 V), gave the same lock times and ramp. These are Icarus runs of the model with the logic
-of rtl/ on edited copies of the parameter file.
+No code can hold 8.0 GHz once a code lies wholly above it, so only the band search and the
+ramp read the codes above the walk, and they read them far from the output frequency. The law
+was checked against the measured 32-run table of the tt run before the cut (extracted sspd,
+band steps of 74 to 115 MHz). Fitted to codes 0 to 10, which the walk runs at tt, it misses
+the runs by at most 0.72 MHz and gives codes 11 to 15 within 1.2, 2.5, 4.3, 7.2 and 10.3 MHz.
+Code 11, the next above the walk, is 125 MHz above 8.0 GHz at its low end, and one count of
+the band search is 31 MHz. The before run's parameter file with its band table replaced by the
+walk and the law gave the same worst lock time (4.154 us), one start phase 0.032 us earlier
+(3.802 against 3.834 us) because the fb phase at handover follows the frequencies visited
+during the search, and the same ramp (no loss, one band step, no slip). The file with the
+temperature terms taken at the corner's control voltage, from the same run's -40 and 125 C
+runs (gain 396.5 and 327.8 MHz/V against 381.4 and 320.7, swing 0.432 and 0.445 V against
+0.418 and 0.464 V), gave the same lock times and ramp. These are Icarus runs of the model with
+the logic of rtl/ on edited copies of the parameter file.
 
-A run from the operating point can pass the oscillator bench's settling test with its bias
-still drifting. In the first trial of the cut the band table started at code 8, whose first
-run settled 11.9 MHz low against the 32-run table, and the runs that started from it inherited
-up to 6.6 MHz (code 8 at 1.0 V). The law then missed by more than 3 MHz and the bench ran every
-code. The table now starts at code 0, whose run from the operating point agreed with the
-32-run table to 0.01 MHz, and that first run is repeated from its own settled state before any
-end is kept. Runs started from a neighbour one code away agreed with the 32-run table within
-0.4 MHz.
+A law fitted to a few far codes was tried first and dropped. Its runs jump seven or eight
+codes from their starting neighbour, and such a run passed the oscillator bench's settling
+test 3 to 5 MHz off the 32-run table at tt (code 8 at 0.2 V 4.9 MHz low after a jump from code
+0, code 15 at 1.0 V 4.6 MHz low). A run from the operating point at code 8 settled 11.9 MHz low.
+The runs of the walk are the runs of the 32-run table, so they give the same band ends.
 
 4.3 Figures before and after
 ----------------------------
