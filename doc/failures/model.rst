@@ -408,7 +408,7 @@ before and after, and what the cut does to what the model reads.
      - What the model reads after the cut
    * - Band table
      - 32
-     - @BAND_RUNS@
+     - 22
      - The walk up the bank runs both ends of each code as before, each from the last
        code's run, and stops at the first code above the 8 GHz band that lies wholly above
        8.0 GHz. The codes above it come from a quadratic in the code fitted to f^-2 of the
@@ -464,10 +464,12 @@ The runs of the walk are the runs of the 32-run table, so they give the same ban
 
 Both runs are ``signoff sim signoff/munsspll.toml model --corner tt`` on the extracted sspd,
 hand runs on branch model: before at commit cc5284c with only the netlist lookup of section 6
-added, after at commit @AFTER_COMMIT@. The figures are model figures from extracted-sspd and
-schematic fits. Identical decks gave identical figures in two runs, so the run-to-run spread
-comes from the starting points alone, which the 1.0 V band ends above show to be up to a few
-MHz after a jump of several codes and under 0.4 MHz after one code.
+added, after at commit 1d955c2. The figures are model figures from extracted-sspd and
+schematic fits. Two runs of the unchanged bench gave identical band tables of 32 runs, so
+the spread between runs comes from the starting points alone. The walk's runs start as before,
+and the curve's first point, which started from the operating point before and from a settled
+neighbour after, moved 1.05 MHz, while the other eight points moved at most 0.22 MHz. The table
+below gives every printed figure that the cuts could move.
 
 .. list-table::
    :header-rows: 1
@@ -477,13 +479,123 @@ MHz after a jump of several codes and under 0.4 MHz after one code.
      - Before
      - After
      - Change
-@FIGURES@
+   * - Bandwidth, lowest case (MHz)
+     - 10.51
+     - 10.52
+     - +0.01
+   * - Bandwidth, highest case (MHz)
+     - 13.84
+     - 13.79
+     - -0.05
+   * - Bandwidth, typical (MHz)
+     - 13.08
+     - 13.08
+     - +0
+   * - Phase margin, worst (deg)
+     - 72.47
+     - 72.5
+     - +0.03
+   * - Phase margin, typical (deg)
+     - 72.9
+     - 72.9
+     - +0
+   * - Lock time, worst of four phases (us)
+     - 4.154
+     - 4.154
+     - +0
+   * - Ramp losses of lock
+     - 0
+     - 0
+     - +0
+   * - Ramp band steps
+     - 1
+     - 1
+     - +0
+   * - Ramp slips
+     - 0
+     - 0
+     - +0
+   * - band_8g
+     - 9
+     - 9
+     - +0
+   * - vctrl_8g (V)
+     - 0.5855
+     - 0.5851
+     - -0.0004
+   * - Gain at vctrl_8g (MHz/V)
+     - 351.8
+     - 352.1
+     - +0.3
+   * - Swing at vctrl_8g (V)
+     - 0.4318
+     - 0.4311
+     - -0.0007
+   * - K_PD at 45% (uA/rad)
+     - 18.25
+     - 18.23
+     - -0.02
+   * - K_PD at 50% (uA/rad)
+     - 18.39
+     - 18.38
+     - -0.01
+   * - K_PD at 55% (uA/rad)
+     - 18.44
+     - 18.42
+     - -0.02
+   * - pd_offset (ps)
+     - 24.45
+     - 24.47
+     - +0.02
+   * - osc_tc (MHz/C)
+     - -0.5461
+     - -0.5437
+     - +0.0024
+   * - Gain at -40 C (MHz/V)
+     - 381.4
+     - 396
+     - +14.6
+   * - Gain at 125 C (MHz/V)
+     - 320.7
+     - 325.2
+     - +4.5
+   * - Swing at -40 C (V)
+     - 0.4182
+     - 0.4319
+     - +0.0137
+   * - Swing at 125 C (V)
+     - 0.4638
+     - 0.4436
+     - -0.0202
+   * - Slow step up to 90% (us)
+     - 29.34
+     - 29.87
+     - +0.53
+   * - Slow step down to 90% (us)
+     - 81.98
+     - 81.71
+     - -0.27
+   * - core_minutes
+     - 44.64
+     - 31.97
+     - -12.67
+   * - Wall minutes
+     - 33.48
+     - 22.03
+     - -11.45
+
+The temperature terms moved because they are now taken at the corner's control voltage
+(section 4.1), by the amounts that the before run's own runs predicted (396.5 and 327.8 MHz/V,
+0.432 and 0.445 V). The slow step's 90% times moved 0.53 and 0.27 us, under 2%, because its
+first held run started from the curve instead of the operating point. The highest bandwidth
+moved 0.05 MHz with the curve points of 4.3. The ramp, the lock time and every sampler figure
+did not move. The after run made 3 runs in the lock point search, as the secant did before.
 
 4.4 Processor time
 ------------------
 
-The table below gives the processor time of each part, summed over its ngspice runs from the
-run folders, and the bench's own core_minutes.
+The table below gives the processor time of each part, the run times of its single-threaded
+ngspice runs summed from the run folders, and the bench's own core_minutes.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +605,44 @@ run folders, and the bench's own core_minutes.
      - Before (min)
      - After (min)
      - Runs before, after
-@MINUTES@
+   * - Band table
+     - 17.4
+     - 10.9
+     - 32, 22
+   * - Nine-point curve
+     - 6.3
+     - 4.7
+     - 9, 9
+   * - Temperature
+     - 9.7
+     - 5.6
+     - 8, 4
+   * - Slow step
+     - 4.9
+     - 3.2
+     - 5, 5
+   * - Sampler and pump A
+     - 4.5
+     - 4.8
+     - 
+   * - Helper and window
+     - 1.9
+     - 1.9
+     - 
+   * - Model runs in Icarus and the bench itself
+     - under 0.1
+     - 0.8
+     -
+   * - core_minutes
+     - 44.64
+     - 31.97
+     -
+
+The core_minutes of the bench fell from 44.6 to 32.0 at tt. The walk runs codes 0 to the first
+code wholly above 8.0 GHz, so it saves most at fast, whose 8 GHz band was 4 in CI run 4, and
+least at slow (band 12). At fast the law reaches codes ten above the walk, and on the tt table a
+walk to code 5 gave the law's largest error as 35 MHz at code 15, more than 600 MHz from 8.0 GHz.
+The slow and fast corners were not run.
 
 5. Lock point search
 ====================
