@@ -378,3 +378,299 @@ on those files. The FLL pump was left at 27 units. The cold start's acquire_cycl
 counts from the start of the quiet or held run that ended ACQUIRE, and the logic bench passes
 all 13 cases on the nominal file of the resized loop, with the quiet-count fault still caught
 (12 cycles into a held run).
+
+4. Cost of the model bench
+==========================
+
+The model bench must fit its share of the sign-off budget (the architecture, section 6),
+about 37 core-minutes a corner, and it took 51, 47 and 61 at tt, slow and fast in CI run 4.
+Device evaluation in the oscillator runs was most of that time, so the bench now makes only
+the oscillator runs whose figures the model reads, and every oscillator run after the first
+starts from a settled neighbour.
+
+4.1 What the model reads
+------------------------
+
+The numpy loop reads the nine-point curve, K_PD, pump A's pulse, the loop filter and the
+comparator thresholds, so bandwidth and phase margin do not depend on the band table, the
+temperature terms or the slow step. The real-number model reads all of them: the band table
+in the band search, the band corrections and the ramp's drift steps, the temperature terms and
+the slow-step curve in the ramp. The table below gives each oscillator part, its runs at tt
+before and after, and what the cut does to what the model reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Part
+     - Runs before
+     - Runs after
+     - What the model reads after the cut
+   * - Band table
+     - 32
+     - 22
+     - The walk up the bank runs both ends of each code as before, each from the last
+       code's run, and stops at the first code above the 8 GHz band that lies wholly above
+       8.0 GHz. The codes above it come from a quadratic in the code fitted to f^-2 of the
+       codes run. A law that misses a run by more than 3 MHz sends the walk on to code 15.
+   * - Nine-point curve
+     - 9
+     - 9
+     - Unchanged. The first run starts from the band table's run nearest in vctrl instead of
+       the operating point.
+   * - Temperature
+     - 8
+     - 4
+     - osc_tc comes from the same two runs at each temperature as before. The gain and swing
+       at -40 and 125 C are taken from those runs, across the control voltage of 8.0 GHz at the
+       corner's temperature, instead of from two more runs across the 8.0 GHz point of each
+       temperature. The model scales the curve about that point at a fixed control voltage,
+       so the new terms are the ones its formula assumes.
+   * - Slow step
+     - 1 drive, 5 held
+     - 1 drive, 5 held
+     - Unchanged. The first held run starts from the curve's nearest run instead of the
+       operating point.
+
+The sampler, helper and window decks are unchanged, apart from the lock point search of
+section 5.
+
+4.2 Band law
+------------
+
+No code can hold 8.0 GHz once a code lies wholly above it, so only the band search and the
+ramp read the codes above the walk, and they read them far from the output frequency. The law
+was checked against the measured 32-run table of the tt run before the cut (extracted sspd,
+band steps of 74 to 115 MHz). Fitted to codes 0 to 10, which the walk runs at tt, it misses
+the runs by at most 0.72 MHz and gives codes 11 to 15 within 1.2, 2.5, 4.3, 7.2 and 10.3 MHz.
+Code 11, the next above the walk, is 125 MHz above 8.0 GHz at its low end, and one count of
+the band search is 31 MHz. The before run's parameter file with its band table replaced by the
+walk and the law gave the same worst lock time (4.154 us), one start phase 0.032 us earlier
+(3.802 against 3.834 us) because the fb phase at handover follows the frequencies visited
+during the search, and the same ramp (no loss, one band step, no slip). The file with the
+temperature terms taken at the corner's control voltage, from the same run's -40 and 125 C
+runs (gain 396.5 and 327.8 MHz/V against 381.4 and 320.7, swing 0.432 and 0.445 V against
+0.418 and 0.464 V), gave the same lock times and ramp. These are Icarus runs of the model with
+the logic of rtl/ on edited copies of the parameter file.
+
+A law fitted to a few far codes was tried first and dropped. Its runs jump seven or eight
+codes from their starting neighbour, and such a run passed the oscillator bench's settling
+test 3 to 5 MHz off the 32-run table at tt (code 8 at 0.2 V 4.9 MHz low after a jump from code
+0, code 15 at 1.0 V 4.6 MHz low). A run from the operating point at code 8 settled 11.9 MHz low.
+The runs of the walk are the runs of the 32-run table, so they give the same band ends.
+
+4.3 Figures before and after
+----------------------------
+
+Both runs are ``signoff sim signoff/munsspll.toml model --corner tt`` on the extracted sspd,
+hand runs on branch model: before at commit cc5284c with only the netlist lookup of section 6
+added, after at commit 1d955c2. The figures are model figures from extracted-sspd and
+schematic fits. Two runs of the unchanged bench gave identical band tables of 32 runs, so
+the spread between runs comes from the starting points alone. The walk's runs start as before,
+and the curve's first point, which started from the operating point before and from a settled
+neighbour after, moved 1.05 MHz, while the other eight points moved at most 0.22 MHz. The table
+below gives every printed figure that the cuts could move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before
+     - After
+     - Change
+   * - Bandwidth, lowest case (MHz)
+     - 10.51
+     - 10.52
+     - +0.01
+   * - Bandwidth, highest case (MHz)
+     - 13.84
+     - 13.79
+     - -0.05
+   * - Bandwidth, typical (MHz)
+     - 13.08
+     - 13.08
+     - +0
+   * - Phase margin, worst (deg)
+     - 72.47
+     - 72.5
+     - +0.03
+   * - Phase margin, typical (deg)
+     - 72.9
+     - 72.9
+     - +0
+   * - Lock time, worst of four phases (us)
+     - 4.154
+     - 4.154
+     - +0
+   * - Ramp losses of lock
+     - 0
+     - 0
+     - +0
+   * - Ramp band steps
+     - 1
+     - 1
+     - +0
+   * - Ramp slips
+     - 0
+     - 0
+     - +0
+   * - band_8g
+     - 9
+     - 9
+     - +0
+   * - vctrl_8g (V)
+     - 0.5855
+     - 0.5851
+     - -0.0004
+   * - Gain at vctrl_8g (MHz/V)
+     - 351.8
+     - 352.1
+     - +0.3
+   * - Swing at vctrl_8g (V)
+     - 0.4318
+     - 0.4311
+     - -0.0007
+   * - K_PD at 45% (uA/rad)
+     - 18.25
+     - 18.23
+     - -0.02
+   * - K_PD at 50% (uA/rad)
+     - 18.39
+     - 18.38
+     - -0.01
+   * - K_PD at 55% (uA/rad)
+     - 18.44
+     - 18.42
+     - -0.02
+   * - pd_offset (ps)
+     - 24.45
+     - 24.47
+     - +0.02
+   * - osc_tc (MHz/C)
+     - -0.5461
+     - -0.5437
+     - +0.0024
+   * - Gain at -40 C (MHz/V)
+     - 381.4
+     - 396
+     - +14.6
+   * - Gain at 125 C (MHz/V)
+     - 320.7
+     - 325.2
+     - +4.5
+   * - Swing at -40 C (V)
+     - 0.4182
+     - 0.4319
+     - +0.0137
+   * - Swing at 125 C (V)
+     - 0.4638
+     - 0.4436
+     - -0.0202
+   * - Slow step up to 90% (us)
+     - 29.34
+     - 29.87
+     - +0.53
+   * - Slow step down to 90% (us)
+     - 81.98
+     - 81.71
+     - -0.27
+   * - core_minutes
+     - 44.64
+     - 31.97
+     - -12.67
+   * - Wall minutes
+     - 33.48
+     - 22.03
+     - -11.45
+
+The temperature terms moved because they are now taken at the corner's control voltage
+(section 4.1), by the amounts that the before run's own runs predicted (396.5 and 327.8 MHz/V,
+0.432 and 0.445 V). The slow step's 90% times moved 0.53 and 0.27 us, under 2%, because its
+first held run started from the curve instead of the operating point. The highest bandwidth
+moved 0.05 MHz with the curve points of 4.3. The ramp, the lock time and every sampler figure
+did not move. The after run made 3 runs in the lock point search, as the secant did before.
+
+4.4 Processor time
+------------------
+
+The table below gives the processor time of each part, the run times of its single-threaded
+ngspice runs summed from the run folders, and the bench's own core_minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part
+     - Before (min)
+     - After (min)
+     - Runs before, after
+   * - Band table
+     - 17.4
+     - 10.9
+     - 32, 22
+   * - Nine-point curve
+     - 6.3
+     - 4.7
+     - 9, 9
+   * - Temperature
+     - 9.7
+     - 5.6
+     - 8, 4
+   * - Slow step
+     - 4.9
+     - 3.2
+     - 5, 5
+   * - Sampler and pump A
+     - 4.5
+     - 4.8
+     - 
+   * - Helper and window
+     - 1.9
+     - 1.9
+     - 
+   * - Model runs in Icarus and the bench itself
+     - under 0.1
+     - 0.8
+     -
+   * - core_minutes
+     - 44.64
+     - 31.97
+     -
+
+The core_minutes of the bench fell from 44.6 to 32.0 at tt. The walk runs codes 0 to the first
+code wholly above 8.0 GHz, so it saves most at fast, whose 8 GHz band was 4 in CI run 4, and
+least at slow (band 12). At fast the law reaches codes ten above the walk, and on the tt table a
+walk to code 5 gave the law's largest error as 35 MHz at code 15, more than 600 MHz from 8.0 GHz.
+The slow and fast corners were not run.
+
+5. Lock point search
+====================
+
+The loop bench stopped at ss, 1.14 V, -40 C with "no lock point of sampler A within 5 steps".
+Pump A's charge was -1.6e-14 C at 72.6 ps of lag, -4.0e-14 C at 95.4 ps and +3.8e-14 C at
+148.4 ps. The secant took the two charges nearest zero, which lay on either side of the
+charge's extremum, and returned 95.4 ps four times. The same search serves the model bench and
+the loop bench's lock point.
+
+The search is now a function of its own that takes the charge as a function of the tank offset.
+A negative charge lies below the next zero on the detector's working slope (charge rising with
+lag) and a positive one above the last, so the search walks by the sign. Its step is the
+secant's where the charge rises with the offset and a quarter of the tank period where it does
+not, at most a quarter period, so it cannot pass a whole lobe. Once the charge changes sign
+from negative to positive, regula falsi with the Illinois weight narrows the bracket and never
+leaves it. The search ends when the charge lies within 0.3 ps of lag of zero on the bracket's
+slope, and fails after 10 runs or after a tank period with no sign change. Tests run it on a
+sine of known zero from a first guess at and near the extremum, from the wrong-slope zero, on a
+charge that falls with lag, on a saturated charge, on a charge that never changes sign, with a
+step limit of one run and on a charge that turns to NaN. The loop bench at ss, 1.14 V, -40 C and
+ff, 1.14 V, 125 C was not run again.
+
+6. Netlist lookup with the extracted sspd
+=========================================
+
+Since sspd is simulated from its extraction, signoff writes every cell into the corner's
+netlist itself instead of including the schematic netlists. The bench read the subcircuits
+only from included files, so the helper fit stopped with "no subcircuit fll_pump in the
+corner's netlists" after 24 minutes of oscillator runs at tt. The bench now reads the corner's
+netlist first and the files it includes after it.
