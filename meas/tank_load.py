@@ -76,14 +76,7 @@ def phase_windows(t, ref, threshold, frequency, guard_cycles=GUARD_CYCLES):
     return windows
 
 
-def phase_loads(t, tank, current, ref, threshold, frequency, guard_cycles=GUARD_CYCLES):
-    """Capacitance (F) that one tank node sees while ref is above and below threshold.
-
-    `current` flows from the tank node into the block's pin. In every whole phase
-    (see phase_windows) the admittance is the current's phasor over the voltage's at
-    the oscillator frequency, and its imaginary part over omega is the capacitance.
-    The phases of each kind are averaged. Returns (c_ref_high, c_ref_low).
-    """
+def _checked(t, tank, current, ref, threshold, frequency, guard_cycles):
     t = _array("time", t)
     tank = _array("tank voltage", tank)
     current = _array("tank current", current)
@@ -98,17 +91,58 @@ def phase_loads(t, tank, current, ref, threshold, frequency, guard_cycles=GUARD_
         raise ValueError("the oscillator frequency must be positive")
     if guard_cycles < 0:
         raise ValueError("the guard must not be negative")
+    return t, tank, current, ref, threshold, frequency
 
+
+def window_loads(t, tank, current, ref, threshold, frequency, guard_cycles=GUARD_CYCLES):
+    """(crossing, high, capacitance) of every whole ref phase, in time order.
+
+    `crossing` is the ref crossing that opens the phase. `current` flows from the
+    tank node into the block's pin. The admittance is the current's phasor over the
+    voltage's at the oscillator frequency, and its imaginary part over omega is the
+    capacitance.
+    """
+    t, tank, current, ref, threshold, frequency = _checked(t, tank, current, ref, threshold,
+                                                           frequency, guard_cycles)
     omega = 2 * np.pi * frequency
-    loads = {True: [], False: []}
+    loads = []
     for start, stop, high in phase_windows(t, ref, threshold, frequency, guard_cycles):
         voltage = phasor(t, tank, frequency, start, stop)
         if abs(voltage) < 1e-6:
             raise ValueError(f"no tank swing at {frequency * 1e-9:.3f} GHz in the phase at {start * 1e9:.3f} ns")
-        loads[high].append((phasor(t, current, frequency, start, stop) / voltage).imag / omega)
+        load = (phasor(t, current, frequency, start, stop) / voltage).imag / omega
+        loads.append((start - guard_cycles / frequency, high, load))
+    return loads
+
+
+def phase_loads(t, tank, current, ref, threshold, frequency, guard_cycles=GUARD_CYCLES):
+    """Capacitance (F) that one tank node sees while ref is above and below threshold.
+
+    Every whole phase (see phase_windows and window_loads) gives one load, and the
+    phases of each kind are averaged. Returns (c_ref_high, c_ref_low).
+    """
+    loads = {True: [], False: []}
+    for _, high, load in window_loads(t, tank, current, ref, threshold, frequency, guard_cycles):
+        loads[high].append(load)
     if not loads[True] or not loads[False]:
         raise ValueError("the record holds no whole ref-high phase or no whole ref-low phase")
     return float(np.mean(loads[True])), float(np.mean(loads[False]))
+
+
+def cycle_loads(t, tank, current, ref, threshold, frequency, guard_cycles=GUARD_CYCLES):
+    """(rise, c_ref_high, c_ref_low) of every whole reference cycle, rise to rise.
+
+    A cycle is a whole ref-high phase and the whole ref-low phase after it, so a low
+    phase at the start of the record and a high phase at its end are dropped.
+    """
+    windows = window_loads(t, tank, current, ref, threshold, frequency, guard_cycles)
+    cycles = []
+    for (rise, high, first), (_, low, second) in zip(windows, windows[1:]):
+        if high and not low:
+            cycles.append((float(rise), float(first), float(second)))
+    if not cycles:
+        raise ValueError("the record holds no whole reference cycle")
+    return cycles
 
 
 def load_step(sides):
@@ -119,3 +153,13 @@ def load_step(sides):
     if not np.all(np.isfinite(sides)):
         raise ValueError("a phase load is not finite")
     return float(abs(np.mean(sides[:, 0] - sides[:, 1])))
+
+
+def worst(steps):
+    """Key of the largest magnitude among named steps."""
+    if not steps:
+        raise ValueError("no step to choose from")
+    magnitudes = {}
+    for key, step in steps.items():
+        magnitudes[key] = abs(_number(f"step {key}", step))
+    return max(magnitudes, key=magnitudes.get)

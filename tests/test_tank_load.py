@@ -204,6 +204,113 @@ def test_no_swing():
 
 
 # ==============================================================================
+# Loads cycle by cycle
+# ==============================================================================
+
+
+def cycles_record(loads, duties, first=0.2e-9, tzero=0.13e-9, seed=5):
+    """Tank node, pin current and ref with one (high, low) load and one duty a ref cycle.
+
+    The record ends just after one more rising edge, as the load bench's runs do.
+    """
+    generator = np.random.default_rng(seed)
+    stop = first + len(duties) * PERIOD + 0.4e-9
+    steps = generator.uniform(1.0e-12, 2.5e-12, size=int(stop / 1.75e-12) + 100)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < stop]
+    omega = 2 * np.pi * FREQUENCY
+    tank = VDD + SWING * np.sin(omega * (t - tzero))
+    slope = SWING * omega * np.cos(omega * (t - tzero))
+
+    rises = first + PERIOD * np.arange(len(duties) + 1)
+    falls = rises[:-1] + np.asarray(duties) * PERIOD
+    ref = np.zeros_like(t)
+    load = np.full_like(t, loads[0][1])
+    for rise, fall, (high, low) in zip(rises, falls, loads):
+        ref += VDD * np.clip((t - rise) / 30e-12 + 0.5, 0, 1) - VDD * np.clip((t - fall) / 30e-12 + 0.5, 0, 1)
+        load = np.where((t >= rise) & (t < fall), high, load)
+        load = np.where(t >= fall, low, load)
+    ref += VDD * np.clip((t - rises[-1]) / 30e-12 + 0.5, 0, 1)
+
+    current = load * slope + 0.2e-3 * (tank - VDD)
+    for edge in np.concatenate((rises, falls)):
+        current += 0.5e-3 * np.exp(-(((t - edge) / 8e-12) ** 2))
+    return t, tank, current, ref
+
+
+def test_cycle_loads_known_answers():
+    loads = [(30e-15, 33e-15), (36e-15, 30e-15), (31e-15, 31e-15)]
+    cycles = tank_load.cycle_loads(*cycles_record(loads, [0.5, 0.45, 0.55]), VDD / 2, FREQUENCY)
+    assert len(cycles) == 3
+    for (rise, high, low), (set_high, set_low), index in zip(cycles, loads, range(3)):
+        assert rise == pytest.approx(0.2e-9 + index * PERIOD, abs=5e-12)
+        assert high == pytest.approx(set_high, rel=0.01)
+        assert low == pytest.approx(set_low, rel=0.01)
+
+
+def test_cycle_loads_keep_each_cycle_apart():
+    # a step of 0.3 fF in one cycle only, between cycles without a step
+    loads = [(30e-15, 30e-15), (30.3e-15, 30e-15), (30e-15, 30e-15)]
+    cycles = tank_load.cycle_loads(*cycles_record(loads, [0.5, 0.45, 0.55]), VDD / 2, FREQUENCY)
+    steps = [high - low for _, high, low in cycles]
+    assert steps == pytest.approx([0, 0.3e-15, 0], abs=0.03e-15)
+
+
+def test_cycle_loads_drop_partial_cycles():
+    # the record starts in a high phase, so its first whole phase is a low one
+    t, tank, current, ref = cycles_record([(30e-15, 33e-15), (36e-15, 30e-15), (34e-15, 31e-15)], [0.5, 0.5, 0.5])
+    inside = t > 1.0e-9
+    cycles = tank_load.cycle_loads(t[inside], tank[inside], current[inside], ref[inside], VDD / 2, FREQUENCY)
+    assert len(cycles) == 2
+    assert cycles[0][1] == pytest.approx(36e-15, rel=0.01)
+    assert cycles[1][2] == pytest.approx(31e-15, rel=0.01)
+
+
+def test_cycle_loads_without_whole_cycle():
+    # a whole high phase, then a low phase that the record cuts
+    t, tank, current, ref = cycles_record([(30e-15, 33e-15), (30e-15, 33e-15)], [0.5, 0.5])
+    inside = t < 0.2e-9 + 0.9 * PERIOD
+    with pytest.raises(ValueError):
+        tank_load.cycle_loads(t[inside], tank[inside], current[inside], ref[inside], VDD / 2, FREQUENCY)
+
+
+@pytest.mark.parametrize("garble", ["nan", "text", "short"])
+def test_cycle_loads_garbled(garble):
+    t, tank, current, ref = cycles_record([(30e-15, 33e-15), (30e-15, 33e-15)], [0.5, 0.5])
+    if garble == "nan":
+        tank[50] = np.nan
+    elif garble == "text":
+        ref = ["high"] * len(t)
+    else:
+        current = current[:-3]
+    with pytest.raises(ValueError):
+        tank_load.cycle_loads(t, tank, current, ref, VDD / 2, FREQUENCY)
+
+
+# ==============================================================================
+# Worst of the steps
+# ==============================================================================
+
+
+def test_worst_both_orders():
+    assert tank_load.worst({45: 0.3e-15, 55: 0.5e-15}) == 55
+    assert tank_load.worst({55: 0.5e-15, 45: 0.3e-15}) == 55
+    assert tank_load.worst({45: 0.5e-15, 55: 0.3e-15}) == 45
+    assert tank_load.worst({55: 0.3e-15, 45: 0.5e-15}) == 45
+
+
+def test_worst_by_magnitude():
+    assert tank_load.worst({45: 0.3e-15, 55: -0.5e-15}) == 55
+    assert tank_load.worst({55: -0.5e-15, 45: 0.3e-15}) == 55
+
+
+@pytest.mark.parametrize("steps", [{}, {45: float("nan"), 55: 0.3e-15}, {45: "big"}, {45: None}])
+def test_worst_rejects_bad_input(steps):
+    with pytest.raises(ValueError):
+        tank_load.worst(steps)
+
+
+# ==============================================================================
 # Cells of the load bench
 # ==============================================================================
 
