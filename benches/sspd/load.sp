@@ -6,13 +6,29 @@ munsspll sampler pair, tank pin load through the reference cycle
 @CELLS@
 
 * ==============================================================================
+* Sampler pair in lock, SSDLL at a fixed control
+* ==============================================================================
+* The kit draws mismatch instance by instance in deck order, so sspd comes first
+* here as in the oscillator fit's decks, and one sample is one chip in both.
+xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
+xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda vss              dll_delay
+xrefbuf  ref_in ref_dly ref refb vdda vss                                   ref_buffer
+vssen    ss_en       0  {vdd}
+vdllen   dll_en      0  {vdd}
+vpreset  dll_preset  0  0
+vvcp     vcp         0  @VCP@
+vvdll    vdll        0  @VDLL@
+cwvcp    vcp   0  5f
+cdlleor  dll_eor  0  5f
+
+* ==============================================================================
 * Supplies, bias and reference
 * ==============================================================================
 vvdda    vdda        0  {vdd}
 vvss     vss         0  0
 
-* ref_in as the loop deck gives it, 50 ps edges behind 50 Ohm
-vref     ref_source  0  pulse(0 {vdd} {@TEDGE@-25p} 50p 50p {@DUTY@*@PERIOD@-50p} @PERIOD@)
+* ref_in as the loop deck gives it, 50 ps edges behind 50 Ohm, one duty a cycle
+vref     ref_source  0  pwl(@REFERENCE@)
 rref     ref_source  ref_in  50
 
 * the blocks fed here hold their own mirrors, the rest end in resistors
@@ -32,20 +48,6 @@ btankp   drivep  0  V={vdd+@SWING@*sin(2*pi*@FREQUENCY@*(time-@TZERO@))}
 btankn   driven  0  V={vdd-@SWING@*sin(2*pi*@FREQUENCY@*(time-@TZERO@))}
 vitankp  drivep  tankp  0
 vitankn  driven  tankn  0
-
-* ==============================================================================
-* Sampler pair in lock, SSDLL at a fixed control
-* ==============================================================================
-vssen    ss_en       0  {vdd}
-vdllen   dll_en      0  {vdd}
-vpreset  dll_preset  0  0
-vvcp     vcp         0  @VCP@
-vvdll    vdll        0  @VDLL@
-xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
-xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda vss              dll_delay
-xrefbuf  ref_in ref_dly ref refb vdda vss                                   ref_buffer
-cwvcp    vcp   0  5f
-cdlleor  dll_eor  0  5f
 
 * The hold and dump nodes float while their switches are open, so the deck takes
 * the loop deck's shunts and KLU. The 1 nS shunt on a tank pin is under 1e-6 of its

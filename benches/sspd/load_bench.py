@@ -6,8 +6,6 @@ import argparse
 import json
 import re
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,15 +26,16 @@ NETLISTS = ROOT / "build/netlist"
 # Run lengths, as counts of reference cycles
 # ==============================================================================
 REF_PERIOD    = 4e-9
+REF_EDGE      = 50e-12
 TARGET        = 8.0e9
 FIRST_EDGE    = 1e-9
 STEP          = 2.5e-12
 SETTLE_CYCLES = 1
-LOAD_CYCLES   = 3
+SETTLE_DUTY   = 50
+DUTIES        = (45, 50, 55)
 ALIGN_CYCLES  = 0.25
-DUTIES        = (50, 45, 55)
+TAIL_CYCLES   = 0.1
 VDLL_CENTRE   = 0.6
-JOBS          = 2
 
 
 # ==============================================================================
@@ -83,10 +82,23 @@ def complete_netlist(corner, cells):
 # Runs
 # ==============================================================================
 
-def tokens(corner, fit, duty, tzero, stop, out, vdll=VDLL_CENTRE):
+def reference(duties, vdd):
+    """PWL of ref_in: one cycle a duty in percent from FIRST_EDGE, then one more rising edge."""
+    points = [(0.0, 0.0)]
+    for index, duty in enumerate(duties):
+        rise = FIRST_EDGE + index * REF_PERIOD
+        fall = rise + duty / 100 * REF_PERIOD
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    last = FIRST_EDGE + len(duties) * REF_PERIOD
+    points += [(last - REF_EDGE / 2, 0.0), (last + REF_EDGE / 2, vdd)]
+    return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+
+
+def tokens(corner, fit, duties, tzero, stop, out, vdll=VDLL_CENTRE):
     return {
         "HEADER": f'.include "{corner.header}"', "CELLS": f'.include "{STDCELLS}"\n{corner.netlist_text.strip()}',
-        "TEDGE": f"{FIRST_EDGE:.4e}", "PERIOD": f"{REF_PERIOD:.4e}", "DUTY": f"{duty / 100:.4f}",
+        "REFERENCE": reference(duties, corner.vdd),
         "SWING": f"{fit['swing']:.5f}", "FREQUENCY": f"{TARGET:.6e}", "TZERO": f"{tzero:.6e}",
         "VCP": f"{fit['vctrl']:.5f}", "VDLL": f"{vdll:.4f}",
         "TSTEP": f"{STEP:.3e}", "TSTOP": f"{stop:.5e}", "OUT": out,
@@ -96,48 +108,60 @@ def tokens(corner, fit, duty, tzero, stop, out, vdll=VDLL_CENTRE):
 def simulate(corner, name, values):
     path = corner.folder / f"{name}.sp"
     path.write_text(fill(TEMPLATE, values))
-    started = time.time()
+    started = processor_minutes()
     run_ngspice(path, corner.folder / f"{name}.log")
-    return read_wrdata(corner.folder / values["OUT"]), (time.time() - started) / 60
+    return read_wrdata(corner.folder / values["OUT"]), processor_minutes() - started
 
 
 def buffer_delay(corner, fit, vdll=VDLL_CENTRE):
     """ref_in to ref rising delay, so the tank crosses zero on the sampling edge as in lock."""
     stop = FIRST_EDGE + ALIGN_CYCLES * REF_PERIOD
-    data, _ = simulate(corner, "load_align", tokens(corner, fit, 50, FIRST_EDGE, stop, "load_align.dat", vdll))
+    data, minutes = simulate(corner, "load_align",
+                             tokens(corner, fit, [SETTLE_DUTY], FIRST_EDGE, stop, "load_align.dat", vdll))
     half = corner.vdd / 2
     ref_in = rising_crossings(data["time"], data["v(ref_in)"], half)
     ref = rising_crossings(data["time"], data["v(ref)"], half)
     if ref_in.size != 1 or ref.size != 1:
         raise ValueError(f"alignment run shows {ref_in.size} ref_in and {ref.size} ref rising edges, not one each")
-    return float(ref[0] - ref_in[0])
+    return float(ref[0] - ref_in[0]), minutes
 
 
-def duty_loads(corner, fit, duty, tzero, vdll=VDLL_CENTRE):
-    """Per-side phase loads of one duty, from whole phases after the settling cycles."""
-    stop = FIRST_EDGE + (SETTLE_CYCLES + LOAD_CYCLES) * REF_PERIOD
-    name = f"load_{duty}"
-    data, minutes = simulate(corner, name, tokens(corner, fit, duty, tzero, stop, f"{name}.dat", vdll))
+def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE):
+    """Per-side loads and ref fall offset of each measured duty, one cycle each in one run.
 
-    # cut inside the low phase before the first measured cycle, so only whole phases remain
-    keep = data["time"] >= FIRST_EDGE + SETTLE_CYCLES * REF_PERIOD - 0.25 * REF_PERIOD
-    t, ref = data["time"][keep], data["v(ref)"][keep]
-    loads = {}
-    for side in ("p", "n"):
-        high, low = tank_load.phase_loads(t, data[f"v(tank{side})"][keep], data[f"i(vitank{side})"][keep],
-                                          ref, corner.vdd / 2, TARGET)
-        if not (high > 0 and low > 0):
-            raise ValueError(f"tank{side} load is not capacitive at {duty}% duty: {high:.4g} F, {low:.4g} F")
-        loads[side] = (high, low)
+    The settling cycles come first. Each measured cycle runs from one ref rise to the
+    next, so its high phase has the cycle's duty.
+    """
+    cycles = [SETTLE_DUTY] * SETTLE_CYCLES + list(duties)
+    stop = FIRST_EDGE + (len(cycles) + TAIL_CYCLES) * REF_PERIOD
+    data, minutes = simulate(corner, "load", tokens(corner, fit, cycles, FIRST_EDGE + delay, stop, "load.dat", vdll))
+    t, ref, half = data["time"], data["v(ref)"], corner.vdd / 2
 
-    # sampler B's edge against the nearest tank zero crossing, which the SSDLL would null in lock
-    falls = falling_crossings(t, ref, corner.vdd / 2)
-    zeros = np.sort(np.concatenate([crossing(t, data["v(tankp)"][keep] - data["v(tankn)"][keep])
+    sides = {side: tank_load.cycle_loads(t, data[f"v(tank{side})"], data[f"i(vitank{side})"], ref, half, TARGET)
+             for side in ("p", "n")}
+    zeros = np.sort(np.concatenate([crossing(t, data["v(tankp)"] - data["v(tankn)"])
                                     for crossing in (rising_crossings, falling_crossings)]))
-    if falls.size == 0 or zeros.size == 0:
-        raise ValueError(f"no ref falling edge or no tank crossing at {duty}% duty")
-    offsets = [fall - zeros[np.argmin(np.abs(zeros - fall))] for fall in falls]
-    return loads, float(np.mean(offsets)), minutes
+    falls = falling_crossings(t, ref, half)
+    found = {}
+    for index, duty in enumerate(duties, start=SETTLE_CYCLES):
+        rise = FIRST_EDGE + index * REF_PERIOD + delay
+        loads = {}
+        for side, measured in sides.items():
+            match = [(high, low) for start, high, low in measured if abs(start - rise) < 0.1 * REF_PERIOD]
+            if len(match) != 1:
+                raise ValueError(f"{len(match)} whole cycles of tank{side} start near {rise * 1e9:.3f} ns, not one")
+            high, low = match[0]
+            if not (high > 0 and low > 0):
+                raise ValueError(f"tank{side} load is not capacitive at {duty}% duty: {high:.4g} F, {low:.4g} F")
+            loads[side] = (high, low)
+
+        # sampler B's edge against the nearest tank zero crossing, which the SSDLL would null in lock
+        fall = falls[(falls > rise) & (falls < rise + REF_PERIOD)]
+        if fall.size != 1 or zeros.size == 0:
+            raise ValueError(f"{fall.size} ref falling edges in the {duty}% cycle, or no tank crossing")
+        offset = float(fall[0] - zeros[np.argmin(np.abs(zeros - fall[0]))])
+        found[duty] = (loads, offset)
+    return found, minutes
 
 
 # ==============================================================================
@@ -145,12 +169,15 @@ def duty_loads(corner, fit, duty, tzero, vdll=VDLL_CENTRE):
 # ==============================================================================
 
 def oscillator_fit(corner, saved=None):
-    """The loaded oscillator's fit at this corner, or a fit saved by an earlier hand run."""
+    """Band, vctrl, frequency and swing of the loaded oscillator at this corner, or a saved fit.
+
+    The load bench reads no gain, so the fit leaves out its two gain runs.
+    """
     if saved is not None:
         return json.loads(Path(saved).read_text())
     from benches.loop.loop_bench import fit_oscillator
 
-    fit = fit_oscillator(corner)
+    fit = fit_oscillator(corner, gain=False)
     (corner.folder / "load_fit.json").write_text(json.dumps(fit, indent=1, default=float))
     return fit
 
@@ -165,44 +192,43 @@ def main():
     parser.add_argument("--fit", default=None, help="hand runs: take the oscillator fit from this file")
     parser.add_argument("--duties", default=",".join(str(duty) for duty in DUTIES))
     parser.add_argument("--pulling", action="store_true", help="also run the oscillator with added tank load")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--vdll", type=float, default=VDLL_CENTRE, help="hand runs: SSDLL control held here")
     options = parser.parse_args()
 
     try:
         duties = [int(duty) for duty in options.duties.split(",") if duty]
-        if not duties or 50 not in duties:
-            raise ValueError("the duties must include 50")
+        if not duties or len(set(duties)) != len(duties) or not all(40 <= duty <= 60 for duty in duties):
+            raise ValueError(f"the duties must be distinct and within 40 to 60%: {options.duties}")
         corner = Corner(options.name, CELLS)
         corner.netlist_text, added = complete_netlist(corner, list(dict.fromkeys(CELLS + OSCILLATOR_CELLS)))
         if added:
             print(f"note: schematic netlists of {', '.join(added)} beside the given sspd")
 
+        started = processor_minutes()
         fit = oscillator_fit(corner, options.fit)
+        fit_minutes = processor_minutes() - started
         figure("fit_band", int(fit["band"]))
         figure("fit_vctrl", float(fit["vctrl"]))
         figure("fit_frequency_ghz", float(fit["frequency"] * 1e-9), digits=6)
         figure("fit_swing", float(fit["swing"]))
 
-        delay = buffer_delay(corner, fit, options.vdll)
+        delay, align_minutes = buffer_delay(corner, fit, options.vdll)
         figure("ref_buffer_delay_ps", delay * 1e12)
-        with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-            found = dict(zip(duties, pool.map(
-                lambda duty: duty_loads(corner, fit, duty, FIRST_EDGE + delay, options.vdll), duties)))
+        found, load_minutes = duty_loads(corner, fit, duties, delay, options.vdll)
 
         steps = {}
-        for duty, (loads, fall, minutes) in found.items():
+        for duty, (loads, fall) in found.items():
             steps[duty] = tank_load.load_step([loads["p"], loads["n"]])
             figure(f"step_{duty}_ff", steps[duty] * 1e15)
             figure(f"ref_fall_to_tank_{duty}_ps", fall * 1e12)
-            figure(f"load_{duty}_run_minutes", minutes)
-        loads, _, _ = found[50]
+        worst = tank_load.worst(steps)
+        loads, _ = found[worst]
         for side in ("p", "n"):
             figure(f"high_{side}_ff", loads[side][0] * 1e15)
             figure(f"low_{side}_ff", loads[side][1] * 1e15)
-        worst = max(steps, key=steps.get)
         figure("step_worst_duty", worst)
         figure("step_ff", steps[worst] * 1e15)
+        figure("load_core_minutes", float(align_minutes + load_minutes))
 
         if options.pulling:
             from benches.sspd.pulling import pulling
@@ -214,8 +240,10 @@ def main():
         sys.stderr.write(f"load bench: {error}\n")
         sys.exit(1)
 
-    # ngspice's own processor time, so the figure counts core-minutes
-    figure("run_minutes", float(processor_minutes()))
+    # ngspice's own processor time, so the figures count core-minutes
+    total = float(processor_minutes())
+    figure("fit_share_pct", 100 * fit_minutes / total if total > 0 else 0.0)
+    figure("core_minutes", total)
 
 
 if __name__ == "__main__":
