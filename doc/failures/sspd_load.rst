@@ -20,13 +20,20 @@ The load testbench (benches/sspd/load_bench.py with benches/sspd/load.sp)
 holds the sspd alone with the bias cell, dll_delay and ref_buffer on
 transistors as the loop has them. The tank pins are driven differentially at
 8.0 GHz with the swing of the oscillator fitted at the corner, loaded by the
-sspd under test, through zero-volt sources that carry the pin currents. ref_in
-comes from a 50 Ohm source with 50 ps edges at 45%, 50% and 55% duty, and the
-tank rises through zero on the ref rising edge. ss_en and dll_en are high,
-vcp is held at the fitted vctrl and vdll at 0.6 V. One reference cycle settles
-and three are measured. When the netlist given to the bench defines the sspd
-alone (an extracted block), every other cell comes from the schematic
-netlists in build/netlist.
+sspd under test, through zero-volt sources that carry the pin currents. ss_en
+and dll_en are high, vcp is held at the fitted vctrl and vdll at 0.6 V. The
+oscillator fit (the loop testbench's, without its two gain runs) gives band,
+vctrl and swing. A short alignment run gives the delay from ref_in to ref, so
+the tank rises through zero on the ref rising edge. One load run then drives
+ref_in from a 50 Ohm source with 50 ps edges: one settling cycle at 50% duty,
+then one cycle each at 45%, 50% and 55%, and a last rising edge. When the
+netlist given to the bench defines the sspd alone (an extracted block), every
+other cell comes from the schematic netlists in build/netlist, and the
+oscillator fit sees the same sspd netlist.
+
+The kit draws mismatch instance by instance in deck order, so the sspd
+instance is placed first in the load deck, as in the oscillator fit's decks.
+One mismatch sample is then one chip in both.
 
 The load of one tank node in one phase is the imaginary part of the pin
 admittance at 8.0 GHz over omega. Voltage and current phasors are fitted by
@@ -34,7 +41,8 @@ weighted least squares (offset, drift, cosine and sine) over a whole number
 of oscillator cycles. A phase runs from one ref crossing of vdd/2 to the
 next, the window starts two oscillator cycles after the crossing and ends at
 least two cycles before the next one, and partial phases at the ends of the
-record are dropped. On a synthetic record with edge spikes and settling tails
+record are dropped. A cycle is a ref-high phase and the ref-low phase after
+it, and the step of each duty comes from its own cycle. On a synthetic record with edge spikes and settling tails
 the rule returns the set loads within 0.01%, and without the guards it reads
 1% low.
 
@@ -50,22 +58,31 @@ The bench prints the following figures.
      - Worst over the duties of the magnitude of the mean over both tank nodes
        of the ref-high load minus the ref-low load, in fF
    * - step_45_ff, step_50_ff, step_55_ff
-     - The same at each duty
+     - The same in the cycle at each duty
+   * - step_worst_duty
+     - Duty of the cycle that gives step_ff
    * - high_p_ff, low_p_ff, high_n_ff, low_n_ff
-     - Load of each tank node in each ref phase at 50% duty, in fF
-   * - ref_fall_to_tank_50_ps
+     - Load of each tank node in each ref phase of that cycle, in fF
+   * - ref_fall_to_tank_45_ps (and 50, 55)
      - ref falling edge after the nearest tank zero crossing
+   * - fit_band, fit_vctrl, fit_swing, fit_frequency_ghz
+     - The oscillator fit at the corner, swing on one side
+   * - fit_runs, fit_core_minutes
+     - Oscillator runs of the fit and their processor minutes
+   * - load_core_minutes
+     - Processor minutes of the alignment and load runs
+   * - fit_share_pct, core_minutes
+     - The fit's share of the processor minutes, and the bench's total
    * - pulling_mhz_per_ff, step_shift_mhz
      - With --pulling, the oscillator's pulling per fF added on each tank node
        and the frequency step that step_ff gives
-   * - run_minutes
-     - Processor minutes of the ngspice runs
 
 2. Load step of the schematic
 =============================
 
 The hand runs below use the schematic netlists without mismatch, at the three
-sign-off corners. The typical run is build/load_tt. The slow and fast runs
+sign-off corners, with the earlier form of the testbench (the fit with its gain
+runs, and one run of one settling and three measured cycles at each duty). The typical run is build/load_tt. The slow and fast runs
 (build/load_slow, build/load_fast) were given the sspd netlist alone, as the
 analog configuration will, and took the other cells from build/netlist.
 
@@ -109,7 +126,7 @@ analog configuration will, and took the other cells from build/netlist.
      - 3.26 MHz
      - 2.60 MHz
      - 3.38 MHz
-   * - run_minutes (wall)
+   * - Processor minutes (wall)
      - 15.6 (12.4)
      - 16.3 (11.8)
      - 22.4 (16.9)
@@ -190,3 +207,103 @@ ground, which is how the samplers load the tank. A capacitor across the tank
 pulls twice as hard a fF (5.35 MHz/fF at tt). The design review's R2-2 figure
 of 6.7 MHz for 1.2 fF matches the second, so for the samplers it is about
 twice the step that the schematic shows.
+
+5. Sign-off runs on the extracted sspd
+=====================================
+
+The load_step row is judged in the drawn sampler pair's sign-off on Magic's
+extraction of sspd (parasitics "c") with 5 mismatch samples at each corner.
+The runs below were made with `signoff sim signoff/sspd.toml load --corner
+CORNER --samples 2`, because signoff sim takes no single sample. Sample 1 is
+given. The earlier form ran at commit cc5284c with the bench added to
+signoff/sspd.toml. Its second sample stopped on a load template edited while
+it ran, so only sample 1 holds. The present form ran at commit af87195.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, tt sample 1
+     - Earlier form
+     - Present form
+     - Present, sample 2
+   * - Fitted band, vctrl, swing a side
+     - 9, 0.589 V, 0.424 V
+     - 9, 0.589 V, 0.424 V
+     - 9, 0.604 V, 0.448 V
+   * - Oscillator runs, fit_core_minutes
+     - 10, 6.87
+     - 8, 6.09
+     - 8, 5.61
+   * - step at 45, 50, 55% (fF)
+     - 0.394, 0.382, 0.378
+     - 0.394, 0.393, 0.355
+     - 0.353, 0.350, 0.335
+   * - step_ff
+     - 0.394 (45%)
+     - 0.394 (45%)
+     - 0.353 (45%)
+   * - high_p_ff, low_p_ff
+     - 56.03, 56.43 (50%)
+     - 56.02, 56.59 (45%)
+     - 56.09, 56.46 (45%)
+   * - high_n_ff, low_n_ff
+     - 56.88, 57.24 (50%)
+     - 57.16, 57.38 (45%)
+     - 56.94, 57.27 (45%)
+   * - Load runs, processor minutes
+     - 1.91
+     - 0.76
+     - 0.80
+   * - Bench, processor minutes
+     - 8.78
+     - 6.85
+     - 6.41
+   * - Fit's share
+     - 78%
+     - 89%
+     - 88%
+
+The extracted sspd passes the row at tt in both samples. Its tank pins carry
+about 56 fF a side (about 40 fF in the schematic runs of section 2, on the
+earlier cell), and the step is 0.35 to 0.39 fF, with the tank load again
+higher while sampler A tracks. The present cell's schematic (0.81 fF in the
+sspd testbench) was not run on this bench. The earlier form's load runs are
+its bench minutes less its fit minutes.
+
+The earlier and present forms do not hold the same chip. With sspd first,
+the load deck's sspd takes other draws than it did behind the bias cell, so
+the steps differ by the sample and not only by the form. A parse of three
+decks of tt sample 1 printed the delvto of sspd's devices x0, x1 and x4. The
+load deck and an oscillator deck with sspd placed first gave 4.97, -0.85
+and -1.00 mV alike, and the oscillator deck as benches/vco/vco.sp still
+builds it (sspd behind the bias cell, coil and vco) gave 2.35, 0.99 and
+0.35 mV. The fit and the load run draw one chip only once the oscillator
+deck also places sspd first.
+
+5.1 Run lengths
+---------------
+
+The first reference cycle of every run reads 0.11 to 0.12 fF below the
+later ones, and the second and third cycles agree within 0.003 fF (earlier
+form, tt sample 1, each duty). One settling cycle is therefore kept and one
+cycle a duty is measured.
+
+The duty moves the step by up to 0.04 fF. Because vdll is held, a duty
+changes both the phase lengths and the place where ref's falling edge lands
+on the tank (13, 26 and -24 ps after a zero crossing at 45, 50 and 55% in
+the present run). 45% gave the worst step in the three
+runs at tt above, while the schematic runs of section 2 gave 55%, 50% and
+45% at tt, slow and fast. No duty can be left out, so the load run holds one
+cycle of each after the settling cycle (4.1 cycles against 12 in three runs
+before). Run with the duties in reverse order (hand run on branch load at
+commit af87195, tt sample 1), the steps at 55, 50 and 45% were 0.355, 0.387
+and 0.396 fF, within 0.006 fF of the forward order, so a cycle keeps
+little of the cycle before it.
+
+The oscillator fit still takes nearly nine tenths of the bench. The sign-off
+line of 3 processor minutes a sample is not met by this bench alone. It
+needs the cheaper fit (runs started from a settled neighbour, the band from
+the bank's inverse-square law), and the load runs alone take 0.76 to 1.16
+processor minutes a sample, depending on the machine's load.
+
