@@ -12,6 +12,7 @@ from meas.crossing import falling_crossings, rising_crossings
 VDD = 1.2
 SWING = 0.44
 DELAY = 60e-12
+SETTLING = [(40e-15, 41e-15)] * load_bench.SETTLE_CYCLES
 
 
 def points(text):
@@ -84,8 +85,8 @@ def bench(tmp_path, monkeypatch):
 
 def test_each_duty_gets_its_own_cycle(bench):
     corner, fit, simulate, runs = bench
-    # settling cycle, then 45% with a 0.2 fF step and 55% with -0.5 fF
-    simulate([(40e-15, 41e-15), (40.2e-15, 40e-15), (40e-15, 40.5e-15)])
+    # settling cycles, then 45% with a 0.2 fF step and 55% with -0.5 fF
+    simulate(SETTLING + [(40.2e-15, 40e-15), (40e-15, 40.5e-15)])
     found, minutes = load_bench.duty_loads(corner, fit, [45, 55], DELAY)
     assert runs == ["load"] and minutes == 0.5
     assert sorted(found) == [45, 55]
@@ -97,7 +98,7 @@ def test_each_duty_gets_its_own_cycle(bench):
 
 def test_duties_swapped_in_the_run(bench):
     corner, fit, simulate, _ = bench
-    simulate([(40e-15, 41e-15), (40e-15, 40.5e-15), (40.2e-15, 40e-15)])
+    simulate(SETTLING + [(40e-15, 40.5e-15), (40.2e-15, 40e-15)])
     found, _ = load_bench.duty_loads(corner, fit, [55, 45], DELAY)
     assert found[45][0]["p"] == pytest.approx((40.2e-15, 40e-15), rel=2e-3)
     assert found[55][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3)
@@ -105,14 +106,22 @@ def test_duties_swapped_in_the_run(bench):
 
 def test_negative_load_fails(bench):
     corner, fit, simulate, _ = bench
-    simulate([(40e-15, 41e-15), (-40e-15, 40e-15), (40e-15, 40.5e-15)])
+    simulate(SETTLING + [(-40e-15, 40e-15), (40e-15, 40.5e-15)])
     with pytest.raises(ValueError):
         load_bench.duty_loads(corner, fit, [45, 55], DELAY)
 
 
+def test_settling_cycles_skipped(bench):
+    corner, fit, simulate, _ = bench
+    # one settling cycle more than the bench is told of would be read as the 45% cycle
+    simulate(SETTLING + [(40.2e-15, 40e-15), (40e-15, 40.5e-15)])
+    found, _ = load_bench.duty_loads(corner, fit, [45, 55], DELAY, settle=load_bench.SETTLE_CYCLES + 1)
+    assert found[45][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3)
+
+
 def test_record_too_short_fails(bench, monkeypatch):
     corner, fit, simulate, _ = bench
-    simulate([(40e-15, 41e-15), (40.2e-15, 40e-15), (40e-15, 40.5e-15)])
+    simulate(SETTLING + [(40.2e-15, 40e-15), (40e-15, 40.5e-15)])
     # the run stops before the rising edge that closes the last measured cycle
     monkeypatch.setattr(load_bench, "TAIL_CYCLES", -0.2)
     with pytest.raises(ValueError):

@@ -30,7 +30,7 @@ REF_EDGE      = 50e-12
 TARGET        = 8.0e9
 FIRST_EDGE    = 1e-9
 STEP          = 2.5e-12
-SETTLE_CYCLES = 1
+SETTLE_CYCLES = 2
 SETTLE_DUTY   = 50
 DUTIES        = (45, 50, 55)
 ALIGN_CYCLES  = 0.25
@@ -126,13 +126,13 @@ def buffer_delay(corner, fit, vdll=VDLL_CENTRE):
     return float(ref[0] - ref_in[0]), minutes
 
 
-def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE):
+def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE, settle=SETTLE_CYCLES):
     """Per-side loads and ref fall offset of each measured duty, one cycle each in one run.
 
     The settling cycles come first. Each measured cycle runs from one ref rise to the
     next, so its high phase has the cycle's duty.
     """
-    cycles = [SETTLE_DUTY] * SETTLE_CYCLES + list(duties)
+    cycles = [SETTLE_DUTY] * settle + list(duties)
     stop = FIRST_EDGE + (len(cycles) + TAIL_CYCLES) * REF_PERIOD
     data, minutes = simulate(corner, "load", tokens(corner, fit, cycles, FIRST_EDGE + delay, stop, "load.dat", vdll))
     t, ref, half = data["time"], data["v(ref)"], corner.vdd / 2
@@ -143,7 +143,7 @@ def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE):
                                     for crossing in (rising_crossings, falling_crossings)]))
     falls = falling_crossings(t, ref, half)
     found = {}
-    for index, duty in enumerate(duties, start=SETTLE_CYCLES):
+    for index, duty in enumerate(duties, start=settle):
         rise = FIRST_EDGE + index * REF_PERIOD + delay
         loads = {}
         for side, measured in sides.items():
@@ -193,12 +193,15 @@ def main():
     parser.add_argument("--duties", default=",".join(str(duty) for duty in DUTIES))
     parser.add_argument("--pulling", action="store_true", help="also run the oscillator with added tank load")
     parser.add_argument("--vdll", type=float, default=VDLL_CENTRE, help="hand runs: SSDLL control held here")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="hand runs: settling cycles at 50%%")
     options = parser.parse_args()
 
     try:
         duties = [int(duty) for duty in options.duties.split(",") if duty]
         if not duties or len(set(duties)) != len(duties) or not all(40 <= duty <= 60 for duty in duties):
             raise ValueError(f"the duties must be distinct and within 40 to 60%: {options.duties}")
+        if options.settle < 1:
+            raise ValueError("at least one settling cycle must come first")
         corner = Corner(options.name, CELLS)
         corner.netlist_text, added = complete_netlist(corner, list(dict.fromkeys(CELLS + OSCILLATOR_CELLS)))
         if added:
@@ -214,7 +217,7 @@ def main():
 
         delay, align_minutes = buffer_delay(corner, fit, options.vdll)
         figure("ref_buffer_delay_ps", delay * 1e12)
-        found, load_minutes = duty_loads(corner, fit, duties, delay, options.vdll)
+        found, load_minutes = duty_loads(corner, fit, duties, delay, options.vdll, options.settle)
 
         steps = {}
         for duty, (loads, fall) in found.items():
