@@ -8,8 +8,8 @@ munsspll sampler pair, tank pin load through the reference cycle
 * ==============================================================================
 * Sampler pair in lock, SSDLL at a fixed control
 * ==============================================================================
-* The kit draws mismatch instance by instance in deck order, so sspd comes first
-* here as in the oscillator fit's decks, and one sample is one chip in both.
+* The kit draws mismatch instance by instance in deck order, so sspd comes first.
+* An oscillator deck that places it first too gives a sample the same sspd.
 xsspd    tankp tankn ref refb ref_in ss_en dll_en vcp vdll ib_sspd vdda vss  sspd
 xdelay   ref_in vdll dll_preset ref_dly dll_eor ib_dll vdda vss              dll_delay
 xrefbuf  ref_in ref_dly ref refb vdda vss                                   ref_buffer

@@ -25,15 +25,15 @@ and dll_en are high, vcp is held at the fitted vctrl and vdll at 0.6 V. The
 oscillator fit (the loop testbench's, without its two gain runs) gives band,
 vctrl and swing. A short alignment run gives the delay from ref_in to ref, so
 the tank rises through zero on the ref rising edge. One load run then drives
-ref_in from a 50 Ohm source with 50 ps edges: one settling cycle at 50% duty,
+ref_in from a 50 Ohm source with 50 ps edges: two settling cycles at 50% duty,
 then one cycle each at 45%, 50% and 55%, and a last rising edge. When the
 netlist given to the bench defines the sspd alone (an extracted block), every
 other cell comes from the schematic netlists in build/netlist, and the
 oscillator fit sees the same sspd netlist.
 
 The kit draws mismatch instance by instance in deck order, so the sspd
-instance is placed first in the load deck, as in the oscillator fit's decks.
-One mismatch sample is then one chip in both.
+instance is placed first in the load deck. An oscillator deck that places it
+first as well gives a mismatch sample the same sspd devices (section 5).
 
 The load of one tank node in one phase is the imaginary part of the pin
 admittance at 8.0 GHz over omega. Voltage and current phasors are fitted by
@@ -209,101 +209,197 @@ of 6.7 MHz for 1.2 fF matches the second, so for the samplers it is about
 twice the step that the schematic shows.
 
 5. Sign-off runs on the extracted sspd
-=====================================
+======================================
 
 The load_step row is judged in the drawn sampler pair's sign-off on Magic's
 extraction of sspd (parasitics "c") with 5 mismatch samples at each corner.
 The runs below were made with `signoff sim signoff/sspd.toml load --corner
-CORNER --samples 2`, because signoff sim takes no single sample. Sample 1 is
-given. The earlier form ran at commit cc5284c with the bench added to
-signoff/sspd.toml. Its second sample stopped on a load template edited while
-it ran, so only sample 1 holds. The present form ran at commit af87195.
+CORNER --samples 2`, because signoff sim takes no single sample, and sample 1
+is given unless a column says otherwise. Three forms of the bench were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Form
+     - Runs
+   * - Earlier
+     - Commit cc5284c with the bench added to signoff/sspd.toml: the fit with
+       its gain runs, an alignment run and one run a duty of one settling and
+       three measured cycles. Its second sample stopped on a load template
+       edited while it ran, so only sample 1 holds.
+   * - One settling cycle
+     - Commit af87195: the fit without its gain runs, an alignment run and one
+       load run of one settling cycle and one cycle at each duty.
+   * - Two settling cycles
+     - Commit 51a3ee7, the committed form: as above with two settling cycles.
+
+The table below gives tt.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure, tt sample 1
-     - Earlier form
-     - Present form
-     - Present, sample 2
+   * - Figure, tt
+     - Earlier
+     - One settling cycle
+     - Two settling cycles
    * - Fitted band, vctrl, swing a side
      - 9, 0.589 V, 0.424 V
      - 9, 0.589 V, 0.424 V
-     - 9, 0.604 V, 0.448 V
+     - 9, 0.589 V, 0.424 V
    * - Oscillator runs, fit_core_minutes
      - 10, 6.87
      - 8, 6.09
-     - 8, 5.61
+     - 8, 5.41
    * - step at 45, 50, 55% (fF)
      - 0.394, 0.382, 0.378
      - 0.394, 0.393, 0.355
-     - 0.353, 0.350, 0.335
+     - 0.396, 0.392, 0.354
    * - step_ff
      - 0.394 (45%)
      - 0.394 (45%)
-     - 0.353 (45%)
+     - 0.396 (45%)
    * - high_p_ff, low_p_ff
      - 56.03, 56.43 (50%)
      - 56.02, 56.59 (45%)
-     - 56.09, 56.46 (45%)
+     - 56.00, 56.57 (45%)
    * - high_n_ff, low_n_ff
      - 56.88, 57.24 (50%)
      - 57.16, 57.38 (45%)
-     - 56.94, 57.27 (45%)
+     - 57.13, 57.35 (45%)
    * - Load runs, processor minutes
      - 1.91
      - 0.76
-     - 0.80
+     - 1.09
    * - Bench, processor minutes
      - 8.78
      - 6.85
-     - 6.41
+     - 6.51
    * - Fit's share
      - 78%
      - 89%
-     - 88%
+     - 83%
 
-The extracted sspd passes the row at tt in both samples. Its tank pins carry
-about 56 fF a side (about 40 fF in the schematic runs of section 2, on the
-earlier cell), and the step is 0.35 to 0.39 fF, with the tank load again
-higher while sampler A tracks. The present cell's schematic (0.81 fF in the
-sspd testbench) was not run on this bench. The earlier form's load runs are
-its bench minutes less its fit minutes.
+Sample 2 at tt gave a step_ff of 0.353 fF (45%) in 6.41 processor minutes
+with one settling cycle, and 0.354 fF (45%) in 6.84 with two. The earlier
+form's load runs are its bench minutes less its fit minutes. The same eight
+oscillator runs took 6.09 and 5.41 processor minutes in two runs of the
+bench, so the machine's load moves these minutes by about a tenth.
 
-The earlier and present forms do not hold the same chip. With sspd first,
-the load deck's sspd takes other draws than it did behind the bias cell, so
-the steps differ by the sample and not only by the form. A parse of three
-decks of tt sample 1 printed the delvto of sspd's devices x0, x1 and x4. The
-load deck and an oscillator deck with sspd placed first gave 4.97, -0.85
-and -1.00 mV alike, and the oscillator deck as benches/vco/vco.sp still
-builds it (sspd behind the bias cell, coil and vco) gave 2.35, 0.99 and
-0.35 mV. The fit and the load run draw one chip only once the oscillator
-deck also places sspd first.
+The table below gives slow and fast with one settling cycle, both samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - slow, 1
+     - slow, 2
+     - fast, 1
+     - fast, 2
+   * - Fitted band, vctrl
+     - 12, 0.761 V
+     - 13, 0.488 V
+     - 5, 0.621 V
+     - 5, 0.667 V
+   * - Fitted swing a side
+     - 0.371 V
+     - 0.360 V
+     - 0.514 V
+     - 0.547 V
+   * - step at 45, 50, 55% (fF)
+     - 0.246, 0.228, 0.242
+     - 0.195, 0.159, 0.155
+     - 0.502, 0.519, 0.505
+     - 0.502, 0.523, 0.494
+   * - step_ff
+     - 0.246
+     - 0.195
+     - 0.519
+     - 0.523
+   * - Oscillator runs, fit_core_minutes
+     - 10, 7.10
+     - 10, 6.53
+     - 8, 7.85
+     - 8, 8.88
+   * - Load runs, processor minutes
+     - 1.09
+     - 0.97
+     - 0.95
+     - 0.99
+   * - Bench, processor minutes
+     - 8.20
+     - 7.50
+     - 8.81
+     - 9.87
+
+The extracted sspd meets the row in these six samples. The fast corner comes
+closest, at 0.52 fF against 0.6, and the tank load is higher while sampler A
+tracks at every corner. The tank pins carry 53 to 59 fF a side (about 40 fF
+in the schematic runs of section 2, on the earlier cell). The present cell's
+schematic (0.81 fF at tt in the sspd testbench) was not run on this bench.
+
+The forms do not hold the same chip. With sspd first, the load deck's sspd
+takes other draws than it did behind the bias cell, so the earlier and later
+steps differ by the sample and not only by the form. A parse of three decks of
+tt sample 1 printed the delvto of sspd's devices x0, x1 and x4. The load deck
+and an oscillator deck with sspd placed first gave 4.97, -0.85 and -1.00 mV
+alike, and the oscillator deck as benches/vco/vco.sp still builds it (sspd
+behind the bias cell, coil and vco) gave 2.35, 0.99 and 0.35 mV. The fit and
+the load run draw one chip only once the oscillator deck also places sspd
+first.
 
 5.1 Run lengths
 ---------------
 
-The first reference cycle of every run reads 0.11 to 0.12 fF below the
-later ones, and the second and third cycles agree within 0.003 fF (earlier
-form, tt sample 1, each duty). One settling cycle is therefore kept and one
-cycle a duty is measured.
+The first reference cycle of a run reads off at every corner, and the step
+settles within one more cycle. The table below gives the mean over both tank
+nodes of the ref-high load minus the ref-low load (fF) in the 50% cycles of
+hand runs with more settling cycles, on the saved fit of sample 1 (branch
+load, code of commit 51a3ee7 with --settle 6 at slow and 4 at fast), and at
+tt in the earlier form's 50% run.
 
-The duty moves the step by up to 0.04 fF. Because vdll is held, a duty
-changes both the phase lengths and the place where ref's falling edge lands
-on the tank (13, 26 and -24 ps after a zero crossing at 45, 50 and 55% in
-the present run). 45% gave the worst step in the three
-runs at tt above, while the schematic runs of section 2 gave 55%, 50% and
-45% at tt, slow and fast. No duty can be left out, so the load run holds one
-cycle of each after the settling cycle (4.1 cycles against 12 in three runs
-before). Run with the duties in reverse order (hand run on branch load at
-commit af87195, tt sample 1), the steps at 55, 50 and 45% were 0.355, 0.387
-and 0.396 fF, within 0.006 fF of the forward order, so a cycle keeps
-little of the cycle before it.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
 
-The oscillator fit still takes nearly nine tenths of the bench. The sign-off
-line of 3 processor minutes a sample is not met by this bench alone. It
-needs the cheaper fit (runs started from a settled neighbour, the band from
-the bank's inverse-square law), and the load runs alone take 0.76 to 1.16
-processor minutes a sample, depending on the machine's load.
+   * - Cycle
+     - tt
+     - slow
+     - fast
+   * - 1
+     - -0.260
+     - +0.072
+     - -0.479
+   * - 2
+     - -0.371
+     - -0.207
+     - -0.516
+   * - 3 and later
+     - -0.373
+     - -0.219 (3 to 6)
+     - -0.518 (3 and 4)
 
+Two settling cycles are therefore kept. With one, the 45% cycle at slow read
+0.246 fF, against 0.261 and 0.263 fF after three and six settling cycles, and
+fast moved by 0.002 fF or less.
+
+The duty moves the step by up to 0.04 fF at tt and slow and 0.03 fF at
+fast. Because vdll is held, a duty changes both the phase lengths and the
+place where ref's falling edge lands on the tank (13, 26 and -24 ps after a
+zero crossing at 45, 50 and 55% at tt, one settling cycle). 45% gave the worst
+step at tt and slow and 50% at fast, and the schematic runs of section 2 gave
+55%, 50% and 45% at tt, slow and fast. No duty can be left out, so the load
+run holds one cycle of each after the settling cycles, 5.1 cycles in one run
+against 12 in three runs before. With the duties in reverse order (hand run
+on branch load at commit af87195, tt sample 1), the steps at 55, 50 and 45%
+were 0.355, 0.387 and 0.396 fF, within 0.006 fF of the forward order, so a
+cycle keeps little of the cycle before it.
+
+The oscillator fit still takes nearly nine tenths of the bench, 6 to 9
+processor minutes a sample. The sign-off line of 3 processor minutes a sample
+is not met by this bench alone. It needs the cheaper fit (runs started from a
+settled neighbour, the band from the bank's inverse-square law). The load
+runs alone take 0.8 to 1.1 processor minutes a sample with one settling cycle
+and 1.1 to 1.3 with two.
