@@ -42,9 +42,9 @@ of oscillator cycles. A phase runs from one ref crossing of vdd/2 to the
 next, the window starts two oscillator cycles after the crossing and ends at
 least two cycles before the next one, and partial phases at the ends of the
 record are dropped. A cycle is a ref-high phase and the ref-low phase after
-it, and the step of each duty comes from its own cycle. On a synthetic record with edge spikes and settling tails
-the rule returns the set loads within 0.01%, and without the guards it reads
-1% low.
+it, and the step of each duty comes from its own cycle. On a synthetic record
+with edge spikes and settling tails the rule returns the set loads within
+0.01%, and without the guards it reads 1% low.
 
 The bench prints the following figures.
 
@@ -343,7 +343,7 @@ schematic (0.81 fF at tt in the sspd testbench) was not run on this bench.
 The forms do not hold the same chip. With sspd first, the load deck's sspd
 takes other draws than it did behind the bias cell, so the earlier and later
 steps differ by the sample and not only by the form. A parse of three decks of
-tt sample 1 printed the delvto of sspd's devices x0, x1 and x4. The load deck
+tt sample 1 (hand run on the decks of the run at commit af87195) printed the delvto of sspd's devices x0, x1 and x4. The load deck
 and an oscillator deck with sspd placed first gave 4.97, -0.85 and -1.00 mV
 alike, and the oscillator deck as benches/vco/vco.sp still builds it (sspd
 behind the bias cell, coil and vco) gave 2.35, 0.99 and 0.35 mV. The fit and
@@ -353,8 +353,8 @@ first.
 5.1 Run lengths
 ---------------
 
-The first reference cycle of a run reads off at every corner, and the step
-settles within one more cycle. The table below gives the mean over both tank
+The first reference cycle of a run reads off at every corner, and from the
+third cycle on the step holds within 0.002 fF. The table below gives the mean over both tank
 nodes of the ref-high load minus the ref-low load (fF) in the 50% cycles of
 hand runs with more settling cycles, on the saved fit of sample 1 (branch
 load, code of commit 51a3ee7 with --settle 6 at slow and 4 at fast), and at
@@ -397,8 +397,8 @@ on branch load at commit af87195, tt sample 1), the steps at 55, 50 and 45%
 were 0.355, 0.387 and 0.396 fF, within 0.006 fF of the forward order, so a
 cycle keeps little of the cycle before it.
 
-The oscillator fit still takes nearly nine tenths of the bench, 6 to 9
-processor minutes a sample. The sign-off line of 3 processor minutes a sample
+The oscillator fit still takes four fifths to nine tenths of the bench, 5.4
+to 8.9 processor minutes a sample. The sign-off line of 3 processor minutes a sample
 is not met by this bench alone. It needs the cheaper fit (runs started from a
 settled neighbour, the band from the bank's inverse-square law). The load
 runs alone take 0.8 to 1.1 processor minutes a sample with one settling cycle
