@@ -383,7 +383,10 @@ tt in the earlier form's 50% run.
 
 Two settling cycles are therefore kept. With one, the 45% cycle at slow read
 0.246 fF, against 0.261 and 0.263 fF after three and six settling cycles, and
-fast moved by 0.002 fF or less.
+fast moved by 0.002 fF or less. The committed form at slow (commit 51a3ee7,
+the sign-off command with two samples) gave a step_ff of 0.260 and 0.211 fF
+(45% in both), against 0.246 and 0.195 fF with one settling cycle, in 7.80 and
+7.43 processor minutes, 85% of them the fit's.
 
 The duty moves the step by up to 0.04 fF at tt and slow and 0.03 fF at
 fast. Because vdll is held, a duty changes both the phase lengths and the
