@@ -44,9 +44,12 @@ TEMP_SPAN     = 0.05
 LAW_DEGREE    = 2
 LAW_MISS      = 3e6
 
-# sampler runs integrate the first reference period, because the samplers track
-# from the operating point for a nanosecond before its edge
+# Sampler runs integrate pump A's charge over the second reference period. The
+# first starts with the hold nodes at their DC level and gives 0.71 of the settled
+# gain at slow, 0.93 at tt and 1.06 at fast, while the second gives 0.94 at slow.
 FIRST_EDGE    = 1e-9
+CHARGE_FROM   = FIRST_EDGE + REF_PERIOD
+CHARGE_TO     = FIRST_EDGE + 2 * REF_PERIOD
 PHASE_LAG     = 3e-12
 SAMPLER_STEP  = 2.5e-12
 VDLL_SPAN     = 0.1
@@ -406,7 +409,7 @@ class Sampler:
         return names
 
     def simulate(self, runs):
-        """Charge into vcp over the first reference period and the edge times of each run."""
+        """Charge into vcp over the second reference period and the edge times of each run."""
         self.count += 1
         lines = []
         for index, (duty, offset, stop, vdll) in enumerate(runs):
@@ -414,8 +417,8 @@ class Sampler:
                       f"alterparam duty = {duty / 100:.4f}", f"alterparam offset = {offset:.6e}",
                       f"alterparam vdll_level = {vdll:.4f}", "reset",
                       f"tran {SAMPLER_STEP:.3e} {stop:.4e} 0 {SAMPLER_STEP:.3e}"]
-            if stop >= FIRST_EDGE + REF_PERIOD:
-                lines += [f"meas tran charge integ i(vvcp) from={FIRST_EDGE:.4e} to={FIRST_EDGE + REF_PERIOD:.4e}",
+            if stop >= CHARGE_TO:
+                lines += [f"meas tran charge integ i(vvcp) from={CHARGE_FROM:.4e} to={CHARGE_TO:.4e}",
                           f"echo RESULT charge_{index} $&charge"]
             measured = self.reached(duty, stop)
             for name, node, sense in self.edges:
@@ -427,7 +430,7 @@ class Sampler:
         found = results(text)
         out = []
         for index, (duty, offset, stop, vdll) in enumerate(runs):
-            charge = one(found, f"charge_{index}") if stop >= FIRST_EDGE + REF_PERIOD else None
+            charge = one(found, f"charge_{index}") if stop >= CHARGE_TO else None
             rows = found.get(f"edges_{index}")
             if not rows or len(rows) != 1:
                 raise ValueError(f"sampler run {index} gave no edges")
@@ -438,7 +441,7 @@ class Sampler:
         return out, found
 
     def charge(self, duty, offset):
-        return self.simulate([(duty, offset, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])[0][0][0]
+        return self.simulate([(duty, offset, CHARGE_TO, VDLL_CENTRE)])[0][0][0]
 
 
 def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
@@ -451,14 +454,14 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
     buffer_delay = edges["ref_rise"] - edges["ref_in_rise"]
 
     # lock point from a pair about the guess
-    pair, found = sampler.simulate([(50, buffer_delay - PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE),
-                                    (50, buffer_delay + PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)])
+    pair, found = sampler.simulate([(50, buffer_delay - PHASE_LAG, CHARGE_TO, VDLL_CENTRE),
+                                    (50, buffer_delay + PHASE_LAG, CHARGE_TO, VDLL_CENTRE)])
     values = {"bias_current": one(found, "bias_current")}
     points = [(buffer_delay - PHASE_LAG, pair[0][0]), (buffer_delay + PHASE_LAG, pair[1][0])]
     lock_point, points = lock_search(lambda offset: sampler.charge(50, offset), points)
 
     # opposite offsets about the lock point at each duty, then the SSDLL delay
-    runs = [(duty, lock_point + sign * PHASE_LAG, FIRST_EDGE + REF_PERIOD, VDLL_CENTRE)
+    runs = [(duty, lock_point + sign * PHASE_LAG, CHARGE_TO, VDLL_CENTRE)
             for duty in duties for sign in (1, -1)]
     if dll:
         runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)

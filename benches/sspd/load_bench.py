@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -21,6 +22,10 @@ CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
 OSCILLATOR_CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16", "bias"]
 TEMPLATE = ROOT / "benches/sspd/load.sp"
 NETLISTS = ROOT / "build/netlist"
+
+# Mismatch samples give way to the loop bench, whose settling run is the longest
+# run of sign-off. Priority moves no figure.
+SAMPLE_NICE = 10
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -177,7 +182,7 @@ def oscillator_fit(corner, saved=None):
         return json.loads(Path(saved).read_text())
     from benches.loop.loop_bench import fit_oscillator
 
-    fit = fit_oscillator(corner, gain=False)
+    fit = fit_oscillator(corner, gain=False, jobs=1)
     (corner.folder / "load_fit.json").write_text(json.dumps(fit, indent=1, default=float))
     return fit
 
@@ -195,6 +200,7 @@ def main():
     parser.add_argument("--vdll", type=float, default=VDLL_CENTRE, help="hand runs: SSDLL control held here")
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="hand runs: settling cycles at 50%%")
     options = parser.parse_args()
+    os.nice(SAMPLE_NICE)
 
     try:
         duties = [int(duty) for duty in options.duties.split(",") if duty]
