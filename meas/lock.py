@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# lock.py   lock, phase error and SSDLL edge of the loop run
+# lock.py   lock, phase error and correction of the loop runs
 # ------------------------------------------------------------------------------
 import numpy as np
 
@@ -74,16 +74,6 @@ def lock_figures(t, tank, ref, threshold, ratio=RATIO, window=WINDOW, stop=None)
     }
 
 
-def dll_edge(t, tank, ref, threshold, window=WINDOW):
-    """Largest distance from the ref falling edge to a tank zero crossing over the last window."""
-    edges = falling_crossings(t, ref, threshold)
-    crossings = np.sort(np.concatenate([rising_crossings(t, tank, 0.0), falling_crossings(t, tank, 0.0)]))
-    edges = edges[(edges > crossings[0]) & (edges < crossings[-1])]
-    if edges.size < window:
-        raise ValueError(f"only {edges.size} ref falling edges, need {window}")
-    return float(np.max(np.abs(nearest_offset(edges[-window:], crossings))))
-
-
 def cycle_counts(t, tank, ref, fb, threshold):
     """Oscillator cycles and fb rising edges in each reference cycle.
 
@@ -101,24 +91,27 @@ def cycle_counts(t, tank, ref, fb, threshold):
             for a, b, start, stop in zip(nearest[:-1], nearest[1:], edges[:-1], edges[1:])]
 
 
-def correction(late_error, early_error):
-    """Gap between a late and an early start, first and last sample, and whether the correction is right.
+def correction(error, target, offset):
+    """Distance from the lock point at the first and last sample, and whether the correction is right.
 
-    The runs start with the reference after and before lock, so the early run's error
-    lies above the late run's. A correction of the right sign moves each run toward the
-    other in the first reference cycle and closes the gap to under half its start. A loop
-    with 60 deg of margin overshoots by about a tenth, so the gap may end with either sign.
+    The run starts `offset` from the lock point, whose sampled error is `target`. A
+    correction of the right sign moves the error toward the lock point in the first
+    reference cycle and closes the distance to under half its start. A loop with 60 deg
+    of margin overshoots by about a tenth, so the distance may end with either sign.
     """
-    late_error = np.asarray(late_error, dtype=float)
-    early_error = np.asarray(early_error, dtype=float)
-    if late_error.size < 2 or early_error.size < 2:
-        raise ValueError("each run needs two sampled phase errors")
-    start = early_error[0] - late_error[0]
-    end = early_error[-1] - late_error[-1]
-    if start <= 0:
-        raise ValueError("the early run does not start above the late run")
-    toward = early_error[1] < early_error[0] and late_error[1] > late_error[0]
-    return start, end, bool(toward and abs(end) < start / 2)
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 2 or not np.all(np.isfinite(error)):
+        raise ValueError("the run needs two finite sampled phase errors")
+    if not (np.isfinite(target) and np.isfinite(offset) and offset != 0):
+        raise ValueError("lock point or start offset is not finite and nonzero")
+    start = error[0] - target
+    end = error[-1] - target
+
+    # a start on the far side, or far short of the offset, means the run was placed wrong
+    if start * offset <= 0 or abs(start) < abs(offset) / 2:
+        raise ValueError(f"the run starts {start * 1e12:.2f} ps from the lock point, not about {offset * 1e12:.2f} ps")
+    toward = (error[1] - error[0]) * start < 0
+    return start, end, bool(toward and abs(end) < abs(start) / 2)
 
 
 # ==============================================================================

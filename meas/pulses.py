@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pulses.py   pump pulse guard times against the sampling phases
+# pulses.py   pump pulse guard times and activity
 # ------------------------------------------------------------------------------
 import numpy as np
 
@@ -62,3 +62,12 @@ def guard_times(t, ref, pulse_a, pulse_b, threshold):
         guards["b_start"] = _phase_guard(edges["b_rise"], ref_fall, ref_rise, forward=False)
         guards["b_end"] = _phase_guard(edges["b_fall"], ref_fall, ref_rise, forward=True)
     return guards
+
+
+def activity(t, pulse, threshold):
+    """Peak of a pump pulse and the number of its rising edges through threshold."""
+    t = np.asarray(t, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if t.ndim != 1 or t.size < 2 or pulse.shape != t.shape or not np.all(np.isfinite(pulse)):
+        raise ValueError("pulse and time must be finite and of one length")
+    return {"peak": float(np.max(pulse)), "count": int(rising_crossings(t, pulse, threshold).size)}

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_loop_bench.py   known answers for the loop bench's start
 # ------------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,3 +33,65 @@ def test_lock_vctrl_rejects_a_bad_gain(gain):
 def test_lock_vctrl_needs_the_fit():
     with pytest.raises(KeyError):
         loop_bench.lock_vctrl({"vctrl": 0.7}, 8e9)
+
+
+# ==============================================================================
+# Start states
+# ==============================================================================
+
+BENCH = """`timescale 1ns/1ps
+module start_bench;
+  logic clk = 1'b0;
+  logic [11:0] to_analog;
+  logic_cosim #(.BAND(4'd9), .START(3'd@STATE@)) wrapper (.from_analog({clk, 6'd0}), .to_analog(to_analog));
+  always #4 clk = ~clk;
+  initial begin
+    #0.5 $display("OUT %b %0d", to_analog, wrapper.dut.state);
+    repeat (5) @(posedge clk);
+    #0.1 $display("OUT %b %0d", to_analog, wrapper.dut.state);
+    $finish;
+  end
+endmodule
+"""
+
+
+def start_levels(tmp_path, mode):
+    """Outputs of the wrapped logic 0.5 ns and five clk_ctrl cycles after a start in `mode`."""
+    bench = tmp_path / "start_bench.sv"
+    bench.write_text(BENCH.replace("@STATE@", str(loop_bench.MODES[mode]["STATE"])))
+    sources = [str(bench), str(loop_bench.WRAPPER)] + sorted(str(path) for path in (loop_bench.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "start.vvp")] + sources, check=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "start.vvp")], capture_output=True, text=True, check=True).stdout
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("OUT ")]
+    assert len(rows) == 2
+    names = ["band3", "band2", "band1", "band0", "band_slow", "fll_en", "ss_en", "dll_en",
+             "vctrl_preset", "dll_preset", "lock", "fail"]
+    return [(dict(zip(names, (int(bit) for bit in bits))), int(state)) for bits, state in rows]
+
+
+@pytest.mark.parametrize("mode, levels", [
+    ("LOCKED", {"band_slow": 1, "fll_en": 0, "ss_en": 1, "dll_en": 1, "vctrl_preset": 0, "dll_preset": 0,
+                "lock": 1, "fail": 0}),
+    ("HANDOVER", {"band_slow": 0, "fll_en": 1, "ss_en": 1, "dll_en": 0, "vctrl_preset": 0, "dll_preset": 1,
+                  "lock": 0, "fail": 0}),
+])
+def test_logic_starts_and_stays_in_its_mode(tmp_path, mode, levels):
+    for outputs, state in start_levels(tmp_path, mode):
+        assert state == loop_bench.MODES[mode]["STATE"]
+        assert {name: outputs[name] for name in levels} == levels
+        assert [outputs[f"band{bit}"] for bit in (3, 2, 1, 0)] == [1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("mode", ["HANDOVER", "LOCKED"])
+def test_buffer_levels_match_the_logic(tmp_path, mode):
+    # the levels the deck holds until the logic's own arrive are the logic's first outputs
+    outputs, _ = start_levels(tmp_path, mode)[0]
+    for token, name in (("FLL_EN0", "fll_en"), ("DLL_EN0", "dll_en"), ("DLL_PRESET0", "dll_preset"),
+                        ("BAND_SLOW0", "band_slow")):
+        assert loop_bench.MODES[mode][token] == outputs[name]
+
+
+def test_settling_run_lengths():
+    # 16 cycles to settle, 16 judged, about 24 after the step
+    assert loop_bench.STEP_AT - loop_bench.LOCK_FROM == loop_bench.WINDOW
+    assert loop_bench.SETTLE_CYCLES - loop_bench.STEP_AT == 24

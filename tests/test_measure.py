@@ -88,14 +88,6 @@ def test_nearest_offset_sign():
     assert lock.nearest_offset([100e-12], [0.0, 95e-12, 230e-12])[0] == pytest.approx(-5e-12)
 
 
-def test_dll_edge_known():
-    t = np.arange(0, 24e-9, STEP)
-    tank = np.sin(2 * np.pi * F_VCO * t)
-    # ref starts falling 2.004 ns after it rises at 1 ns and is halfway 0.5 ps later
-    ref = square(t, 4e-9, 2.004e-9, delay=1e-9, edge=1e-12)
-    assert lock.dll_edge(t, tank, ref, 0.6, window=4) * 1e12 == pytest.approx(4.5, abs=0.05)
-
-
 def test_lock_rejects_short_run():
     t, tank, ref = loop_run(cycles=8)
     with pytest.raises(ValueError):
@@ -197,14 +189,6 @@ def test_spur_takes_larger_sideband(upper, lower):
     assert spectrum.spur_dbc(t, v, F_VCO, F_REF, 0.0, 64e-9) == pytest.approx(-40.0, abs=0.2)
 
 
-@pytest.mark.parametrize("early, late", [(2e-12, 6e-12), (6e-12, 2e-12)])
-def test_dll_edge_takes_worst(early, late):
-    t = np.arange(0, 16e-9, STEP)
-    tank = np.sin(2 * np.pi * F_VCO * t)
-    ref = square(t, 8e-9, 2e-9 + early, delay=1e-9, edge=1e-12) + square(t, 8e-9, 2e-9 + late, delay=5e-9, edge=1e-12)
-    assert lock.dll_edge(t, tank, ref, 0.6, window=2) * 1e12 == pytest.approx(6.5, abs=0.05)
-
-
 # ==============================================================================
 # Counts, correction and power
 # ==============================================================================
@@ -221,24 +205,40 @@ def test_cycle_counts_see_a_wrong_ratio():
     assert {tank for tank, _ in lock.cycle_counts(t, tank, ref, fb, 0.6)} == {31}
 
 
-@pytest.mark.parametrize("late, early, closed", [
-    ([-15, -9, -4], [15, 9, 4], True),
-    ([-15, -20, -30], [15, 20, 30], False),
-    ([-15, 5, 10], [15, -5, -10], False),
-    ([-15, -5, 1], [15, 5, -1], True),
-    ([-15, -16, -2], [15, 16, 2], False),
-    ([-15, -9, -4], [15, 16, 4], False),
-    ([-15, -12, -8], [15, 12, 8], False),
+@pytest.mark.parametrize("error, closed", [
+    ([-27, -21, -16], True),
+    ([-27, -30, -40], False),
+    ([-27, 5, 10], False),
+    ([-27, -18, -11], True),
+    ([-27, -28, -13], False),
+    ([-27, -21, -20], False),
 ])
-def test_correction_sign(late, early, closed):
-    start, end, right = lock.correction(np.array(late) * 1e-12, np.array(early) * 1e-12)
-    assert start == pytest.approx(30e-12)
+def test_correction_of_a_late_start(error, closed):
+    # lock point at -12 ps, run started 15 ps late of it
+    start, end, right = lock.correction(np.array(error) * 1e-12, -12e-12, -15e-12)
+    assert start == pytest.approx(-15e-12)
+    assert end == pytest.approx((error[-1] + 12) * 1e-12)
     assert right is closed
 
 
-def test_correction_rejects_swapped_runs():
+@pytest.mark.parametrize("error, closed", [([3, -3, -8], True), ([3, 6, -8], False), ([3, -3, 0], False)])
+def test_correction_of_an_early_start(error, closed):
+    start, end, right = lock.correction(np.array(error) * 1e-12, -12e-12, 15e-12)
+    assert start == pytest.approx(15e-12)
+    assert right is closed
+
+
+@pytest.mark.parametrize("error, target, offset", [
+    ([3e-12, -3e-12], -12e-12, -15e-12),
+    ([-19e-12, -15e-12], -12e-12, -15e-12),
+    ([-27e-12], -12e-12, -15e-12),
+    ([-27e-12, float("nan")], -12e-12, -15e-12),
+    ([-27e-12, -20e-12], float("nan"), -15e-12),
+    ([-27e-12, -20e-12], -12e-12, 0.0),
+])
+def test_correction_rejects_a_misplaced_or_garbled_run(error, target, offset):
     with pytest.raises(ValueError):
-        lock.correction([15e-12, 9e-12], [-15e-12, -9e-12])
+        lock.correction(error, target, offset)
 
 
 def test_power_known():
@@ -339,3 +339,39 @@ def test_step_trajectory_rejects_short_lead():
     t, tank, ref, step_time = stepped_run(at=6)
     with pytest.raises(ValueError):
         lock.step_trajectory(t, tank, ref, 0.6, step_time)
+
+
+# ==============================================================================
+# Pulse activity
+# ==============================================================================
+
+def test_activity_known():
+    t = np.arange(0, 40e-9, STEP)
+    # ten 0.9 V pulses, one a reference cycle
+    pulse = 0.9 / 1.2 * square(t, 4e-9, 0.3e-9, delay=2.5e-9, edge=10e-12)
+    found = pulses.activity(t, pulse, 0.6)
+    assert found["count"] == 10
+    assert found["peak"] == pytest.approx(0.9)
+
+
+def test_activity_of_an_idle_pump():
+    t = np.arange(0, 40e-9, STEP)
+    found = pulses.activity(t, np.full(t.size, 0.01), 0.6)
+    assert found == {"peak": pytest.approx(0.01), "count": 0}
+
+
+def test_activity_does_not_count_pulses_below_threshold():
+    t = np.arange(0, 40e-9, STEP)
+    pulse = 0.5 / 1.2 * square(t, 4e-9, 0.3e-9, delay=2.5e-9, edge=10e-12)
+    assert pulses.activity(t, pulse, 0.6)["count"] == 0
+
+
+@pytest.mark.parametrize("t, pulse", [
+    ([0.0, 1e-9, 2e-9], [0.0, 1.2]),
+    ([0.0, 1e-9], [0.0, float("nan")]),
+    ([0.0], [0.0]),
+    ([0.0, 1e-9, 1e-9], [0.0, 1.2, 0.0]),
+])
+def test_activity_rejects_garbled(t, pulse):
+    with pytest.raises(ValueError):
+        pulses.activity(t, pulse, 0.6)

@@ -4,13 +4,15 @@
 `timescale 1ns/1ps
 
 module logic_cosim #(
-  parameter logic [3:0] BAND = 4'd8
+  parameter logic [3:0] BAND   = 4'd8,
+  parameter logic [2:0] START  = 3'd3
 ) (
   input  logic [6:0]  from_analog,
   output logic [11:0] to_analog
 );
 
   localparam logic [2:0] HANDOVER = 3'd3;
+  localparam logic [2:0] LOCKED   = 3'd4;
 
   logic        clk_ctrl, fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor;
   logic        rst_n;
@@ -34,25 +36,39 @@ module logic_cosim #(
   );
 
   // ===========================================================================
-  // Start in HANDOVER
+  // Start state
   // ===========================================================================
   // The reset clears every register at time 0, and 1 ps later the state, the
-  // band, the reset synchroniser and the analog controls are set to what
-  // HANDOVER drives. A zero delay is not enough, because the reset's
-  // nonblocking assignments would land after it. The bench holds the HANDOVER
+  // band, the reset synchroniser and the analog controls are set to what the
+  // start state drives. A zero delay is not enough, because the reset's
+  // nonblocking assignments would land after it. The bench holds the same
   // levels at the buffers for the first 40 ps. state_last keeps its reset
-  // value, so the first clk_ctrl edge counts as the entry into HANDOVER.
+  // value, so the first clk_ctrl edge counts as the entry into the state.
+  //
+  // LOCKED starts with lock already reported, as after its two good windows,
+  // so the SSDLL runs from the first edge. Its harmonic window ends 32 clk_ctrl
+  // cycles after entry, beyond any run that starts here.
   initial begin
     rst_n = 1'b0;
     #0.001;
     rst_n = 1'b1;
     dut.reset_sync.meta    = 1'b1;
     dut.reset_sync.reset_n = 1'b1;
-    dut.state              = HANDOVER;
     dut.band               = BAND;
     dut.vctrl_preset       = 1'b0;
-    dut.fll_en             = 1'b1;
     dut.ss_en              = 1'b1;
+    if (START == LOCKED) begin
+      dut.state        = LOCKED;
+      dut.lock         = 1'b1;
+      dut.lock_seen    = 1'b1;
+      dut.fll_en       = 1'b0;
+      dut.band_slow    = 1'b1;
+      dut.dll_en       = 1'b1;
+      dut.dll_preset   = 1'b0;
+    end else begin
+      dut.state        = HANDOVER;
+      dut.fll_en       = 1'b1;
+    end
   end
 
 endmodule

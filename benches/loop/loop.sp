@@ -1,4 +1,4 @@
-munsspll closed loop from HANDOVER
+munsspll closed loop
 * ------------------------------------------------------------------------------
 * loop.sp   closed-loop testbench template of munsspll
 * ------------------------------------------------------------------------------
@@ -34,16 +34,17 @@ Rref     ref_source  ref_in  50
 * ==============================================================================
 * Logic
 * ==============================================================================
-* The logic runs in Icarus through d_cosim, starting in HANDOVER with the
-* fitted band. Inputs come back through bridges at vdd/2 and outputs reach the
-* IP through kit buffers on the digital supply. d_cosim gives its outputs only
-* after the operating point, so each buffer input holds the HANDOVER level
-* through the operating point and the first 40 ps, by when the logic's own
-* level has risen to it.
+* The logic runs in Icarus through d_cosim, starting in HANDOVER or LOCKED with
+* the fitted band. Inputs come back through bridges at vdd/2 and outputs reach
+* the IP through kit buffers on the digital supply. d_cosim gives its outputs
+* only after the operating point, so each buffer input holds the start state's
+* level through the operating point and the first 40 ps, by when the logic's
+* own level has risen to it.
 .model logic_top      d_cosim simulation="ivlng" sim_args=["@LOGIC@"] delay=10p
 .model logic_in       adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model logic_out      dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .param tstart=40p
+.param fll_en0=@FLL_EN0@  dll_en0=@DLL_EN0@  dll_preset0=@DLL_PRESET0@  band_slow0=@BAND_SLOW0@
 
 Alogic_in   [clk_ctrl fb fll_active phase_far comp_hi comp_lo dll_eor]
 +           [clk_ctrl_d fb_d fll_active_d phase_far_d comp_hi_d comp_lo_d dll_eor_d]  logic_in
@@ -59,12 +60,12 @@ Bband0         band0_level         0  V={time < tstart ? @BAND0@*vdd : v(band0_l
 Bband1         band1_level         0  V={time < tstart ? @BAND1@*vdd : v(band1_logic)}
 Bband2         band2_level         0  V={time < tstart ? @BAND2@*vdd : v(band2_logic)}
 Bband3         band3_level         0  V={time < tstart ? @BAND3@*vdd : v(band3_logic)}
-Bband_slow     band_slow_level     0  V={time < tstart ? 0 : v(band_slow_logic)}
-Bfll_en        fll_en_level        0  V={time < tstart ? vdd : v(fll_en_logic)}
+Bband_slow     band_slow_level     0  V={time < tstart ? band_slow0*vdd : v(band_slow_logic)}
+Bfll_en        fll_en_level        0  V={time < tstart ? fll_en0*vdd : v(fll_en_logic)}
 Bss_en         ss_en_level         0  V={time < tstart ? vdd : v(ss_en_logic)}
-Bdll_en        dll_en_level        0  V={time < tstart ? 0 : v(dll_en_logic)}
+Bdll_en        dll_en_level        0  V={time < tstart ? dll_en0*vdd : v(dll_en_logic)}
 Bvctrl_preset  vctrl_preset_level  0  V={time < tstart ? 0 : v(vctrl_preset_logic)}
-Bdll_preset    dll_preset_level    0  V={time < tstart ? vdd : v(dll_preset_logic)}
+Bdll_preset    dll_preset_level    0  V={time < tstart ? dll_preset0*vdd : v(dll_preset_logic)}
 
 xband0         band0         band0_level         vbench  0  sg13g2_buf_1
 xband1         band1         band1_level         vbench  0  sg13g2_buf_1
@@ -95,7 +96,7 @@ Ccomp_lo    comp_lo    0  5f
 Cdll_eor    dll_eor    0  5f
 
 * ==============================================================================
-* Start in HANDOVER
+* Start
 * ==============================================================================
 * The tank is held near a zero crossing at t = 0. The behavioural oscillator
 * starts there at full swing, rising, and the behavioural dividers are preset
@@ -105,6 +106,7 @@ Cdll_eor    dll_eor    0  5f
 * series resistance, sized for the fitted swing, with its bias nodes at the
 * fitted run's settled means where the oscillator bench gives them. Pulse A's
 * width servo starts at the level its own block run settles to at this swing.
+* vdll starts at its preset in HANDOVER and at the SSDLL's lock in LOCKED.
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
 .ic v(x1.tankp)={vdd+@KICK@}  v(x1.tankn)={vdd-@KICK@}
 @START@
@@ -125,7 +127,7 @@ Cdll_eor    dll_eor    0  5f
 .options klu
 .save v(x1.tankp) v(x1.tankn) v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl)
 +     v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b)
-+     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n) v(lock) v(fail) v(fll_en) v(ss_en)
++     i(vvdda) i(vvddvco) i(vvddd) v(clk_out_p) v(clk_out_n) v(lock) v(fail) v(fll_en) v(ss_en) v(dll_en)
 
 .control
 set num_threads=1
@@ -138,7 +140,7 @@ let clk_out = v(clk_out_p)-v(clk_out_n)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out v(lock) v(fail) v(fll_en) v(ss_en)
+wrdata @OUT@ tank v(ref_in) v(x1.ref) v(x1.refb) v(x1.vcp) v(x1.vctrl) v(x1.vdll) v(fb) v(fll_active) v(phase_far) v(x1.xsspd.pulse_a) v(x1.xsspd.pulse_b) i(vvdda) i(vvddvco) i(vvddd) clk_out v(lock) v(fail) v(fll_en) v(ss_en) v(dll_en)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop_bench.py   closed loop from handover to lock, two runs
+# loop_bench.py   closed loop from handover to lock, and a locked check
 # ------------------------------------------------------------------------------
 import argparse
 import os
@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -51,9 +51,9 @@ RATIO         = 32
 REF_EDGE      = 50e-12
 STEP          = 2.5e-12
 FITTED_STEP   = 5e-12
-SETTLE_CYCLES = 80
-LOCK_FROM     = 32
-STEP_AT       = 48
+SETTLE_CYCLES = 56
+LOCK_FROM     = 16
+STEP_AT       = 32
 PHASE_STEP    = 10e-12
 CHECK_CYCLES  = 10
 GUARD_CYCLES  = 6
@@ -61,12 +61,19 @@ PHASE_ERROR   = 30e-12
 CHECK_ERROR   = 15e-12
 SPUR_CYCLES   = 8
 WINDOW        = lock.WINDOW
-JOBS          = 3
+JOBS          = 2
 
 # The settling run is CI's longest run, so on a loaded machine the check runs and the
 # whole model bench give way to it. Priority moves no figure.
 CHECK_NICE    = 5
 MODEL_NICE    = 10
+
+# start states of the logic, with the levels each buffer holds until the logic's own arrive
+MODES = {
+    "HANDOVER": {"STATE": 3, "FLL_EN0": 1, "DLL_EN0": 0, "DLL_PRESET0": 1, "BAND_SLOW0": 0},
+    "LOCKED":   {"STATE": 4, "FLL_EN0": 0, "DLL_EN0": 1, "DLL_PRESET0": 0, "BAND_SLOW0": 1},
+}
+VDLL_PRESET   = 0.6
 
 # coil model: differential inductance, series resistance of one half at 27 C and its tc1
 COIL_L        = 0.55e-9
@@ -91,15 +98,42 @@ def reference(first, cycles, vdd, duty=0.5, step_at=None, step=0.0):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def compile_logic(corner, band):
-    """Icarus image of the logic in its wrapper, started in HANDOVER on `band`."""
-    name = f"logic_band{band}.vvp"
+def compile_logic(corner, band, mode="HANDOVER"):
+    """Icarus image of the logic in its wrapper, started in `mode` on `band`."""
+    name = f"logic_{mode.lower()}_band{band}.vvp"
     sources = [str(WRAPPER)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", f"-Plogic_cosim.BAND={band}", "-o", name] + sources,
+    result = subprocess.run(["iverilog", "-g2012", f"-Plogic_cosim.BAND={band}",
+                             f"-Plogic_cosim.START={MODES[mode]['STATE']}", "-o", name] + sources,
                             cwd=corner.folder, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise RuntimeError(f"iverilog failed on the logic:\n{result.stdout}{result.stderr}")
     return name
+
+
+def mode_tokens(corner, band, mode):
+    """Deck tokens of a start in `mode`: the logic image and the buffers' start levels."""
+    tokens = {key: value for key, value in MODES[mode].items() if key != "STATE"}
+    return dict(tokens, LOGIC=compile_logic(corner, band, mode))
+
+
+def run_timed(path, log_path, nice=0):
+    """ngspice batch run as run_ngspice makes it, returning the run's own processor minutes.
+
+    Runs go side by side in threads, so the bench's child total cannot split them, and
+    the run's own usage is taken when it is reaped.
+    """
+    command = ["ngspice", "-b", str(path.name)]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = Path(log_path).read_text(errors="replace")
+    if process.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
+        sys.stderr.write(f"ngspice failed on {path}, see {log_path}\n")
+        sys.exit(1)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def lock_vctrl(fit, frequency, vctrl=None):
@@ -128,6 +162,50 @@ def oscillator_start(fit):
     return ".ic " + " ".join(f"v({name})={means[node]:.5f}" for node, name in nodes.items())
 
 
+def split_cells(corner, cells=CELLS):
+    """Netlist file of each cell, with the corner's list made include lines to them.
+
+    signoff hands the cells over in one file, each under a comment line that names the
+    cell (with the words of its view after a comma). The model's decks read cells through
+    include lines and the settling deck takes some cells only, so each section is written
+    to a file of its own. A list that is already include lines is kept.
+    """
+    lines = corner.netlist_text.splitlines()
+    included = [re.fullmatch(r'(?i)\s*\.include\s+"?([^"\s]+)"?\s*', line) for line in lines]
+    if all(match or not line.strip() or line.startswith("*") for match, line in zip(included, lines)):
+        files = {}
+        for match in filter(None, included):
+            names = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(match.group(1)).read_text()))
+            for cell in names & set(cells):
+                files.setdefault(cell, Path(match.group(1)))
+    else:
+        sections = {}
+        name = None
+        for line in lines:
+            header = re.fullmatch(r"\*\s+(\w+)\s*(,.*)?", line.strip())
+            if header and header.group(1) in cells:
+                name = header.group(1)
+                if name in sections:
+                    raise ValueError(f"cell {name} appears twice in the corner's netlist")
+                sections[name] = []
+            if name is not None:
+                sections[name].append(line)
+        folder = corner.folder / "cells"
+        folder.mkdir(exist_ok=True)
+        files = {}
+        for name, body in sections.items():
+            if not re.search(rf"(?im)^\.subckt\s+{name}\s", "\n".join(body)):
+                raise ValueError(f"the section of cell {name} does not define it")
+            files[name] = folder / f"{name}.spice"
+            files[name].write_text("\n".join(body) + "\n")
+        corner.netlist_text = "".join(f'.include "{path}"\n' for path in files.values())
+    missing = [cell for cell in cells if cell not in files]
+    if missing:
+        raise ValueError(f"the corner's netlist has no cell {missing}")
+    corner.cell_files = files
+    return files
+
+
 def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     """The loop deck with the given cells on transistors and the rest behavioural."""
     cells = [f'.include "{STDCELLS}"']
@@ -135,8 +213,8 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
         cells.append(corner.netlist_text.strip())
     else:
         # ngspice keeps the first definition of a subcircuit, so transistors go first
-        cells += [f'.include "{ROOT}/build/netlist/{cell}.spice"' for cell in transistor]
-        cells += [f'.include "{behavioural}"', f'.include "{ROOT}/build/netlist/coil.spice"']
+        cells += [f'.include "{corner.cell_files[cell]}"' for cell in transistor]
+        cells += [f'.include "{behavioural}"', f'.include "{corner.cell_files["coil"]}"']
     cells.append(f'.include "{TOP}"')
     preset = [PRESET[cell] for cell in transistor if cell in PRESET]
     tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS="\n".join(cells),
@@ -159,6 +237,7 @@ class Loop:
         self.behavioural = behavioural
         self.tag = tag
         self.max_step = max_step
+        self.minutes = {}
 
     def simulate(self, name, tokens):
         name = self.tag + name
@@ -166,8 +245,9 @@ class Loop:
         tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
         path.write_text(deck(self.corner, tokens, self.transistor, self.behavioural))
         started = time.time()
-        run_ngspice(path, self.corner.folder / f"{name}.log", self.nice)
-        return read_wrdata(self.corner.folder / f"{name}.dat"), (time.time() - started) / 60
+        core = run_timed(path, self.corner.folder / f"{name}.log", self.nice)
+        self.minutes[name] = (core, (time.time() - started) / 60)
+        return read_wrdata(self.corner.folder / f"{name}.dat"), self.minutes[name][1]
 
     def align(self, tokens, threshold, error):
         """First ref_in edge that puts ref `error` after a tank rising crossing, fb inside the dead zone.
@@ -319,6 +399,7 @@ def main():
     options = parser.parse_args()
 
     corner = Corner(options.name, CELLS)
+    split_cells(corner)
     threshold = corner.vdd / 2
 
     if options.model:
@@ -340,10 +421,11 @@ def main():
     figure("fit_settled_start", int(bool(fit.get("start"))))
     band = fit["band"]
     tokens = {
-        "VCTRL0": f"{lock_vctrl(fit, fit['frequency']):.5f}", "VDLL0": f"{0.6:.3f}", "KICK": f"{kick(corner, fit):.4f}",
+        "VCTRL0": f"{lock_vctrl(fit, fit['frequency']):.5f}", "VDLL0": f"{VDLL_PRESET:.3f}",
+        "KICK": f"{kick(corner, fit):.4f}",
         "BAND0": band & 1, "BAND1": band >> 1 & 1, "BAND2": band >> 2 & 1, "BAND3": band >> 3 & 1,
-        "TSTEP": f"{STEP:.3e}", "LOGIC": compile_logic(corner, band), "START": oscillator_start(fit),
-        "SERVO": "",
+        "TSTEP": f"{STEP:.3e}", "START": oscillator_start(fit), "SERVO": "",
+        **mode_tokens(corner, band, "HANDOVER"),
     }
 
     if options.transistor is not None:
@@ -361,88 +443,136 @@ def main():
     filtered = ThreadPoolExecutor(1)
     filter_values = filtered.submit(filter_fits, corner, fit)
     step_values, servo = detector_fits(corner, fit)
+
+    # the filter fit ends before the loop runs start, to keep to the bench's share of processes
+    step_values.update(filter_values.result(), ref_period=REF_PERIOD, ratio=RATIO)
+    filtered.shutdown()
     if servo is not None:
         tokens["SERVO"] = f".ic v(x1.xsspd.vw)={servo:.5f}"
         figure("servo_start", servo)
 
-    # settling run on the fitted oscillator and dividers, the two checks on transistors
+    # settling run on the fitted oscillator and dividers, the check on transistors
     # The fitted oscillator is an ideal source, so its runs can take 5 ps steps. The transistor
     # tank keeps the oscillator bench's 2.5 ps, because the trapezoidal rule's frequency error
     # grows with the step and the fit carries the bench's own.
-    settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted_models(corner, fit), "settle_",
-                  max_step=FITTED_STEP)
+    fitted = fitted_models(corner, fit)
+    settle = Loop(corner, [cell for cell in CELLS if cell not in FITTED], fitted, "settle_", max_step=FITTED_STEP)
     whole = Loop(corner, list(CELLS), tag="transistor_", nice=CHECK_NICE)
     vdd = corner.vdd
+    locked_tokens = dict(tokens, **mode_tokens(corner, band, "LOCKED"))
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-        first = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
-        second = pool.submit(whole.align, tokens, threshold, step_values["pd_offset"])
-        settle_tref, _ = first.result()
-        check_tref, buffer_delay = second.result()
-
-        # The transistor tank runs a few MHz off the oscillator bench's fit, so the checks
-        # start at the vctrl of 8.0 GHz on their own tank, and the two runs straddle the
-        # sampler's lock point.
-        check_tokens = dict(tokens, VCTRL0=f"{lock_vctrl(fit, whole.free['frequency'], tokens['VCTRL0']):.5f}")
-
-        def check(name, tref):
-            return whole.simulate(name, dict(check_tokens, REFERENCE=reference(tref, CHECK_CYCLES, vdd),
-                                             TSTOP=f"{tref + CHECK_CYCLES * REF_PERIOD:.5e}"))
-
+        aligned = pool.submit(settle.align, tokens, threshold, PHASE_ERROR)
+        checked = pool.submit(check_run, whole, locked_tokens, fit, fitted, servo, threshold)
+        settle_tref, _ = aligned.result()
         settled = pool.submit(settle_run, settle, tokens, settle_tref, threshold, options.cycles)
-        late = pool.submit(check, "late", check_tref + CHECK_ERROR)
-        early = pool.submit(check, "early", check_tref - CHECK_ERROR)
         guards = pool.submit(guard_run, settle, tokens, settle_tref, threshold)
         settled, step_data = settled.result()
-        (late, late_minutes), (early, early_minutes) = late.result(), early.result()
+        checked, check_data = checked.result()
         guards = guards.result()
 
-    figure("ref_buffer_delay_ps", buffer_delay * 1e12)
-    figure("check_free_frequency_ghz", whole.free["frequency"] * 1e-9, digits=6)
-    figure("check_free_offset_mhz", (whole.free["frequency"] - RATIO / REF_PERIOD) * 1e-6)
-    figure("check_free_swing", whole.free["swing"])
-    figure("check_vctrl", float(check_tokens["VCTRL0"]))
     for key, value in settled.items():
         figure(key, value)
     for key, value in guards.items():
         figure(key, value)
+    for key, value in checked.items():
+        figure(key, value, digits=6 if key == "check_free_frequency_ghz" else 4)
 
-    # count and correction on transistors
-    counts = []
-    errors = []
-    for data in (late, early):
-        t = data["time"]
-        counts += lock.cycle_counts(t, data["tank"], data["v(x1.ref)"], data["v(fb)"], threshold)
-        errors.append(lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)[1])
-    count_right = all(tank == 32 and fb == 1 for tank, fb in counts)
-    spread_start, spread_end, correction_right = lock.correction(*errors)
-    figure("check_count_right", int(count_right))
-    figure("check_phase_spread_start_ps", spread_start * 1e12)
-    figure("check_phase_spread_end_ps", spread_end * 1e12)
-    figure("check_correction_right", int(correction_right))
-    for name, data in (("late", late), ("early", early)):
-        t = data["time"]
-        last = t >= t[-1] - REF_PERIOD
-        figure(f"check_{name}_end_swing", float(np.max(np.abs(data["tank"][last]))) / 2)
-    figure("check_late_run_minutes", late_minutes)
-    figure("check_early_run_minutes", early_minutes)
-
-    end = late["time"][-1]
+    # output spur and power of the locked mode, over the check run's last cycles
+    end = check_data["time"][-1]
     start = end - SPUR_CYCLES * REF_PERIOD
-    figure("ref_spur_dbc", spectrum.spur_dbc(late["time"], late["clk_out"], 8e9, 1 / REF_PERIOD, start, end))
-    currents = [late[column] for column in ("i(vvdda)", "i(vvddvco)", "i(vvddd)")]
-    figure("power_mw", power.supply_power(late["time"], currents, vdd, start) * 1e3)
+    figure("ref_spur_dbc", spectrum.spur_dbc(check_data["time"], check_data["clk_out"], 8e9, 1 / REF_PERIOD,
+                                             start, end))
+    currents = [check_data[column] for column in ("i(vvdda)", "i(vvddvco)", "i(vvddd)")]
+    figure("power_mw", power.supply_power(check_data["time"], currents, vdd, start) * 1e3)
 
     # phase step against the model
     data, step_time = step_data
     measured = lock.step_trajectory(data["time"], data["tank"], data["v(x1.ref)"], threshold, step_time)
-    step_values.update(filter_values.result(), ref_period=REF_PERIOD, ratio=RATIO)
-    filtered.shutdown()
     figure("kpd_ua_per_rad", step_values["pd_gain_50"] * 1e6)
+    figure("pd_offset_ps", step_values["pd_offset"] * 1e12)
     model = model_step(step_values, fit, measured.size)
     figure("step_error_pct", lock.step_error_pct(measured, model, PHASE_STEP))
     figure("step_cycles", int(measured.size))
-    figure("locked", int(settled["settle_locked"] == 1 and count_right and correction_right))
+
+    # processor and wall minutes of each loop run
+    for loop in (settle, whole):
+        for name, (core, wall) in loop.minutes.items():
+            figure(f"{name}_core_minutes", core)
+            figure(f"{name}_wall_minutes", wall)
+    figure("locked", int(settled["settle_locked"] == 1 and checked["check_count_right"] == 1
+                         and checked["check_correction_right"] == 1))
     core_minutes()
+
+
+# ==============================================================================
+# Check in LOCKED
+# ==============================================================================
+
+def dll_lock(corner, fit, fitted, servo):
+    """vdll of the SSDLL's lock and sampler A's lock offset at 50% duty, from the sspd bench's open runs.
+
+    The sspd bench's own search is run on its sampler-pair deck, at the one duty of the
+    loop and one run at a time, so it can go beside the settling run. The offset is the
+    time from a tank rising crossing to the ref rising edge at lock.
+    """
+    from benches.sspd import sspd_bench
+
+    sspd_bench.DUTIES = (50,)
+    sspd_bench.JOBS = 1
+    started = time.time()
+    found = sspd_bench.lock_point(sspd_bench.Deck(corner, fit, fitted, servo), lock_vctrl(fit, fit["frequency"]))
+    tank_period = REF_PERIOD / RATIO
+    offset = (found["lag_a"] + found["buffer_delay"] + tank_period / 2) % tank_period - tank_period / 2
+    return {"vdll": found["vdll"][50], "offset": offset, "slope": found["slope"],
+            "minutes": (time.time() - started) / 60}
+
+
+def check_run(loop, tokens, fit, fitted, servo, threshold):
+    """One run of the whole loop on transistors, started in LOCKED with vdll at the SSDLL's lock.
+
+    The reference starts CHECK_ERROR after sampler A's lock point, so the run shows the
+    count in every cycle and a correction toward the lock point.
+    """
+    vdd = loop.corner.vdd
+    dll = dll_lock(loop.corner, fit, fitted, servo)
+    tokens = dict(tokens, VDLL0=f"{dll['vdll']:.5f}")
+    tref, buffer_delay = loop.align(tokens, threshold, dll["offset"])
+
+    # The transistor tank runs a few MHz off the oscillator bench's fit, so the check starts
+    # at the vctrl of 8.0 GHz on its own tank.
+    tokens["VCTRL0"] = f"{lock_vctrl(fit, loop.free['frequency'], tokens['VCTRL0']):.5f}"
+    data, _ = loop.simulate("check", dict(tokens, REFERENCE=reference(tref + CHECK_ERROR, CHECK_CYCLES, vdd),
+                                          TSTOP=f"{tref + CHECK_ERROR + CHECK_CYCLES * REF_PERIOD:.5e}"))
+    t = data["time"]
+
+    counts = lock.cycle_counts(t, data["tank"], data["v(x1.ref)"], data["v(fb)"], threshold)
+    error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)[1]
+    gap_start, gap_end, right = lock.correction(error, -dll["offset"], -CHECK_ERROR)
+    activity = pulses.activity(t, data["v(x1.xsspd.pulse_b)"], threshold)
+    last = t >= t[-1] - REF_PERIOD
+    found = {
+        "check_dll_search_minutes": dll["minutes"],
+        "check_dll_slope_ps_per_v": dll["slope"] * 1e12,
+        "check_lock_offset_ps": dll["offset"] * 1e12,
+        "ref_buffer_delay_ps": buffer_delay * 1e12,
+        "check_free_frequency_ghz": loop.free["frequency"] * 1e-9,
+        "check_free_offset_mhz": (loop.free["frequency"] - RATIO / REF_PERIOD) * 1e-6,
+        "check_free_swing": loop.free["swing"],
+        "check_vctrl": float(tokens["VCTRL0"]),
+        "check_count_right": int(all(tank == RATIO and fb == 1 for tank, fb in counts)),
+        "check_cycles": len(counts),
+        "check_gap_start_ps": gap_start * 1e12,
+        "check_gap_end_ps": gap_end * 1e12,
+        "check_correction_right": int(right),
+        "check_pulse_b_peak": activity["peak"],
+        "check_pulse_b_count": activity["count"],
+        "check_vdll_lock": dll["vdll"],
+        "check_vdll_start": float(data["v(x1.vdll)"][0]),
+        "check_vdll_end": float(np.mean(data["v(x1.vdll)"][last])),
+        "check_dll_en_low_ns": float(np.sum(np.diff(t)[data["v(dll_en)"][1:] < vdd / 2]) * 1e9),
+        "check_end_swing": float(np.max(np.abs(data["tank"][last]))) / 2,
+    }
+    return found, data
 
 
 def core_minutes():
@@ -450,10 +580,13 @@ def core_minutes():
 
 
 def settle_run(loop, tokens, tref, threshold, cycles):
-    """Settling run from handover, lock judged before the phase step, and the step's data."""
+    """Settling run from handover, lock judged before the phase step, and the step's data.
+
+    The logic holds the SSDLL in preset through this run, so no SSDLL figure comes from it.
+    """
     vdd = loop.corner.vdd
     step_at = STEP_AT if cycles > STEP_AT else None
-    data, minutes = loop.simulate("settle", dict(
+    data, _ = loop.simulate("run", dict(
         tokens, REFERENCE=reference(tref, cycles, vdd, step_at=step_at, step=PHASE_STEP),
         TSTOP=f"{tref + cycles * REF_PERIOD:.5e}"))
     t, tank, ref = data["time"], data["tank"], data["v(x1.ref)"]
@@ -464,23 +597,20 @@ def settle_run(loop, tokens, tref, threshold, cycles):
     window = STEP_AT - LOCK_FROM if step_at is not None else WINDOW
     results = {f"settle_{key}": value
                for key, value in lock.lock_figures(t, tank, ref, threshold, window=window, stop=stop).items()}
-    results["settle_dll_edge_ps"] = lock.dll_edge(t, tank, ref, threshold) * 1e12
     fll_off = rising_crossings(t, vdd - data["v(fll_en)"], vdd / 2)
     results["settle_fll_off_cycle"] = float((fll_off[0] - tref) / REF_PERIOD) if fll_off.size else float("nan")
-    results["settle_run_minutes"] = minutes
     return results, (data, step_time)
 
 
 def guard_run(loop, tokens, tref, threshold):
     """Guard times of the pump pulses at the widest input duty."""
     vdd = loop.corner.vdd
-    data, minutes = loop.simulate("guard", dict(
+    data, _ = loop.simulate("guard", dict(
         tokens, REFERENCE=reference(tref, GUARD_CYCLES, vdd, duty=0.55),
         TSTOP=f"{tref + GUARD_CYCLES * REF_PERIOD:.5e}"))
     # the logic holds the SSDLL in preset until lock, so pump B does not run here
     guards = pulses.guard_times(data["time"], data["v(x1.ref)"], data["v(x1.xsspd.pulse_a)"], None, threshold)
     results = {f"guard_{key}_ps": value * 1e12 for key, value in guards.items()}
-    results["guard_run_minutes"] = minutes
     return results
 
 

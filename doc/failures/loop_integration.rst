@@ -244,29 +244,32 @@ place at every corner. The settling run has every cell on transistors except the
 the dividers, which are behavioural. The oscillator is fitted at that corner by the vco bench's
 own runs (the band and vctrl for 8.0 GHz, the frequency there, the gain across 25 mV and the tank
 swing). The dividers are ideal counters, because fb only has to fall inside the FLL dead zone and
-the alignment run places the reference by the measured fb edge. The second run is the whole loop
-on transistors for ten reference cycles, started near lock twice: once with the reference 15 ps
-late and once 15 ps early. It must count 32 oscillator cycles and one fb edge in every reference
-cycle, and the phase errors of the two runs must move towards each other, which shows a
-correction of the right sign. The loop counts as locked only when both runs pass.
+the alignment run places the reference by the measured fb edge. The check run is the whole loop
+on transistors for ten reference cycles, started in LOCKED as the product runs there (section 9),
+with the reference 15 ps after sampler A's lock point. It must count 32 oscillator cycles and one
+fb edge in every reference cycle, and its phase error must move toward the lock point in the
+first reference cycle and end less than half its start away from it, which shows a correction of
+the right sign. The loop counts as locked only when both runs pass.
 
 5. Logic, lock window and phase step
 ====================================
 
 Every loop run has the logic in it, compiled by Icarus and run through d_cosim. A wrapper
 (``benches/loop/logic_cosim.sv``) gives the logic one input vector and one output vector, ties
-the register bus off and starts the logic in HANDOVER on the fitted band. Its inputs come back
-through bridges at vdd/2 with 10 ps delays, and each output drives the analog top through a kit
-buffer (sg13g2_buf_1) on the bench's digital supply. In HANDOVER the logic keeps the FLL pump
-on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in preset, and it moves to LOCKED
-after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole 80-cycle settling run.
+the register bus off and starts the logic in HANDOVER or LOCKED on the fitted band. Its inputs
+come back through bridges at vdd/2 with 10 ps delays, and each output drives the analog top
+through a kit buffer (sg13g2_buf_1) on the bench's digital supply. In HANDOVER the logic keeps
+the FLL pump on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in preset, and it
+moves to LOCKED after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole settling
+run and no SSDLL figure is taken from it.
 
-The settling run judges lock over reference cycles 32 to 48 (within 10 ppm and 2 ps). From
-cycle 48 on every reference edge comes 10 ps later, and the run goes on to cycle 80. The
+The settling run judges lock over reference cycles 16 to 32 (within 10 ppm and 2 ps). From
+cycle 32 on every reference edge comes 10 ps later, and the run goes on to cycle 56. The
 transistor trajectory is the phase error at each reference edge after the step (the ref 50%
-point minus the nearest tank rising crossing), less its mean over cycles 32 to 48. The model
+point minus the nearest tank rising crossing), less its mean over cycles 16 to 32. The model
 takes the same step with the corner's parameter file, and ``step_error_pct`` is the largest
-difference of the two trajectories in any reference cycle, in percent of the step.
+difference of the two trajectories in any reference cycle, in percent of the step. Up to
+section 8 the run was 80 cycles long, with lock judged over cycles 32 to 48 and the step at 48.
 
 6. Results
 ==========
