@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -92,6 +93,47 @@ def test_buffer_levels_match_the_logic(tmp_path, mode):
 
 
 def test_settling_run_lengths():
-    # 16 cycles to settle, 16 judged, about 24 after the step
+    # 16 cycles judged before the step, 24 after it
     assert loop_bench.STEP_AT - loop_bench.LOCK_FROM == loop_bench.WINDOW
     assert loop_bench.SETTLE_CYCLES - loop_bench.STEP_AT == 24
+
+
+# ==============================================================================
+# Cell files
+# ==============================================================================
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def corner_with(tmp_path, text):
+    return types.SimpleNamespace(netlist_text=text, folder=tmp_path)
+
+
+def test_split_cells_of_one_file(tmp_path):
+    corner = corner_with(tmp_path, (CASES / "inline_cells.spice").read_text())
+    files = loop_bench.split_cells(corner, ["coil", "vco", "sspd"])
+    assert list(files) == ["sspd", "coil", "vco"]
+    assert "sg13_lv_nmos" in files["sspd"].read_text() and "coil" not in files["sspd"].read_text()
+    assert "sg13g2_inv_1" in files["vco"].read_text() and ".ends vco" in files["vco"].read_text()
+    assert corner.netlist_text.splitlines() == [f'.include "{files[cell]}"' for cell in ("sspd", "coil", "vco")]
+    assert corner.cell_files == files
+
+
+def test_split_cells_keeps_include_lines(tmp_path):
+    (tmp_path / "a.spice").write_text(".subckt coil a b c\n.ends coil\n.subckt vco a b\n.ends vco\n")
+    text = f'* cells\n.include "{tmp_path / "a.spice"}"\n'
+    corner = corner_with(tmp_path, text)
+    files = loop_bench.split_cells(corner, ["coil", "vco"])
+    assert files == {"coil": tmp_path / "a.spice", "vco": tmp_path / "a.spice"}
+    assert corner.netlist_text == text
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("* vco\n", ""),
+    lambda text: text.replace(".subckt vco tankp tankn vss\n.ends vco\n", ""),
+    lambda text: text + "* coil\n.subckt coil a b c\n.ends coil\n",
+])
+def test_split_cells_rejects_a_missing_or_repeated_cell(tmp_path, edit):
+    corner = corner_with(tmp_path, edit((CASES / "inline_cells.spice").read_text()))
+    with pytest.raises(ValueError):
+        loop_bench.split_cells(corner, ["coil", "vco", "sspd"])

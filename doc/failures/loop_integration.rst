@@ -263,13 +263,14 @@ the FLL pump on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in pr
 moves to LOCKED after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole settling
 run and no SSDLL figure is taken from it.
 
-The settling run judges lock over reference cycles 16 to 32 (within 10 ppm and 2 ps). From
-cycle 32 on every reference edge comes 10 ps later, and the run goes on to cycle 56. The
+The settling run judges lock over reference cycles 32 to 48 (within 10 ppm and 2 ps). From
+cycle 48 on every reference edge comes 10 ps later, and the run goes on to cycle 72. The
 transistor trajectory is the phase error at each reference edge after the step (the ref 50%
-point minus the nearest tank rising crossing), less its mean over cycles 16 to 32. The model
+point minus the nearest tank rising crossing), less its mean over cycles 32 to 48. The model
 takes the same step with the corner's parameter file, and ``step_error_pct`` is the largest
-difference of the two trajectories in any reference cycle, in percent of the step. Up to
-section 8 the run was 80 cycles long, with lock judged over cycles 32 to 48 and the step at 48.
+difference of the two trajectories in any of the 24 reference cycles after the step, in
+percent of the step. Up to section 8 the run went on to cycle 80. Section 9 gives why lock
+is not judged sooner.
 
 6. Results
 ==========
