@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
-from meas.crossing import falling_crossings, rising_crossings
+from meas.crossing import rising_crossings
 
 RATIO = 32
 WINDOW = 16

@@ -515,3 +515,23 @@ start and C1 at 180 pF, gave the figures below. The loop locked at every corner.
      - 5.7 %
      - 9.9 %
      - 11.0 %
+
+9. Check run in LOCKED and a shorter settling run
+=================================================
+
+Every loop run used to start the logic in HANDOVER with dll_en low and vdll at its 0.6 V
+preset, so neither the SSDLL nor pump B's load on sampler B's hold nodes ever acted in a loop
+run, and the output spur was taken in that mode. The check run now starts as the product runs
+in lock. The wrapper sets the logic to LOCKED with lock already reported, which drives
+dll_en high, dll_preset low, fll_en low and band_slow high from the first clk_ctrl edge, and
+vdll starts at the SSDLL's lock value. That value is found by the sspd bench's own open-run
+search on its sampler-pair deck (fitted oscillator, vcp and vdll held), at 50% duty and one
+run at a time, beside the settling run. The same search gives sampler A's lock point, the
+time from a tank rising crossing to the ref rising edge at which pump A's charge is zero,
+and the check run starts with the reference 15 ps after it. One run replaces the two runs
+that straddled the lock point. Its correction is right when the phase error moves toward the
+lock point in the first reference cycle and ends less than half its start away from it.
+The settling run keeps the logic in HANDOVER, where the SSDLL is held in preset, and no longer
+prints an SSDLL edge.
+
+@TABLE@
