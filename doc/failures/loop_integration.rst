@@ -234,7 +234,17 @@ The failures below were found while closing the loop.
      - The logic holds the SSDLL in preset from HANDOVER until it reports lock, which comes
        after the six guard cycles and after the 80 settling cycles too.
      - The guard run judges pump A alone. Pump B's guards need a run that starts the logic
-       in LOCKED, which is not built.
+       in LOCKED. The check run now starts there (section 9), but the guard run still
+       starts in HANDOVER.
+   * - I-14
+     - Under ``signoff sim`` with the extracted sspd the loop bench stopped at its sampler
+       fit (no subcircuit sspd in the corner's netlists).
+     - signoff hands the cells over in one file, each under a comment line naming it, and
+       the model's decks read cells through include lines. The settling deck included the
+       schematic netlists of build/netlist, so it would not have seen the extraction either.
+     - The loop bench writes each cell's section to a file of its own in the run folder and
+       gives the model's decks include lines to them. The settling deck takes its cells
+       from the same files.
 
 4. Two-run form
 ===============
@@ -534,4 +544,137 @@ lock point in the first reference cycle and ends less than half its start away f
 The settling run keeps the logic in HANDOVER, where the SSDLL is held in preset, and no longer
 prints an SSDLL edge.
 
-@TABLE@
+The table below compares three ``signoff sim`` runs of the loop bench at tt, each on Magic's
+extraction of sspd and the schematics of the other cells, side by side with at most two
+ngspice runs at once. The first is the bench of commit cc5284c with only the cell-file split
+of I-14 added (hand run on branch loop). The second is commit f175fef, whose settling run
+judged lock over cycles 16 to 32 and stepped at 32 (56 cycles). The third is commit 7e67028,
+the form kept. Processor minutes are the ngspice run's own, and wall minutes are its elapsed
+time. The first run's bench printed wall minutes only, and its pulse B and vdll figures were
+read from its late check run's data afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - cc5284c, two checks in HANDOVER
+     - f175fef, 56 cycles
+     - 7e67028, 72 cycles
+   * - loop.locked
+     - 1
+     - 0 (settling run not locked)
+     - 1
+   * - Settling run: ratio error, phase spread
+     - 5.07 ppm, 0.198 ps (cycles 32 to 48)
+     - 13.57 ppm, 0.453 ps (cycles 16 to 32)
+     - 5.07 ppm, 0.198 ps (cycles 32 to 48)
+   * - step_error_pct
+     - 8.04 % over 32 cycles
+     - 8.16 % over 24 cycles, step at 32
+     - 8.04 % over 24 cycles
+   * - K_PD of pump A, 50% duty
+     - 18.39 uA/rad
+     - 18.39 uA/rad
+     - 18.39 uA/rad
+   * - Supply power (loop.power_mw)
+     - 19.72 mW, late check in HANDOVER
+     - 19.55 mW, check in LOCKED
+     - 19.55 mW, check in LOCKED
+   * - Output spur (loop.ref_spur_dbc)
+     - -50.04 dBc, late check in HANDOVER
+     - -62.05 dBc, check in LOCKED
+     - -62.05 dBc, check in LOCKED
+   * - Check: 32 cycles and one fb edge a cycle
+     - every cycle of both runs
+     - every cycle (9 cycles)
+     - every cycle (9 cycles)
+   * - Check: correction
+     - right, gap 29.6 to -1.66 ps
+     - right, -17.5 to 3.5 ps from the lock point
+     - right, -17.5 to 3.5 ps from the lock point
+   * - Check: pulse B peak and pulses
+     - 0.014 V, none (late run)
+     - 1.225 V, 10 in 10 cycles
+     - 1.225 V, 10 in 10 cycles
+   * - Check: vdll at start and end
+     - 0.600 to 0.586 V (late run)
+     - 0.5616 to 0.5605 V (lock value 0.5616 V)
+     - 0.5616 to 0.5605 V (lock value 0.5616 V)
+   * - Check: free tank against 8.0 GHz
+     - +1.62 MHz (HANDOVER)
+     - -0.50 MHz (LOCKED)
+     - -0.50 MHz (LOCKED)
+   * - Oscillator fit
+     - 8.1 processor minutes
+     - 6.9 processor minutes
+     - 5.9 processor minutes
+   * - Settling run
+     - 28.2 wall minutes
+     - 18.1 processor, 18.5 wall minutes
+     - 23.5 processor, 23.8 wall minutes
+   * - Check runs
+     - 12.9 and 12.1 wall minutes
+     - 10.3 processor, 11.0 wall minutes
+     - 11.0 processor, 11.1 wall minutes
+   * - SSDLL lock search and check alignment run
+     - none
+     - 4.4 wall minutes, then 1.0 processor, 1.2 wall minutes
+     - 4.0 wall minutes, then 1.3 processor, 1.4 wall minutes
+   * - Guard run
+     - 2.0 wall minutes
+     - 2.1 processor, 2.1 wall minutes
+     - 2.4 processor, 2.4 wall minutes
+   * - Whole bench
+     - 66.0 processor, 44.5 wall minutes
+     - 45.4 processor, 26.7 wall minutes
+     - 51.9 processor, 32.1 wall minutes
+
+The 56-cycle run did not lock, and that cut was not kept. Its settling run followed the
+80-cycle run exactly up to cycle 32, and the 80-cycle run's own data give the ratio error
+of each 16-cycle window below. The tail of the loop's zero decays by about a third every
+8 cycles, so at tt lock can be judged from cycle 24 at the earliest. At fast the window of
+cycles 32 to 48 already gave 8.28 ppm in CI run 4, about 1.5 times the typical, so any earlier
+window would fail there. Lock is therefore still judged over cycles 32 to 48, and the cut is
+made after the step, where the model comparison keeps 24 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Window (reference cycles)
+     - Ratio error
+     - Phase spread
+   * - 16 to 32
+     - 13.57 ppm
+     - 0.453 ps
+   * - 20 to 36
+     - 10.20 ppm
+     - 0.311 ps
+   * - 24 to 40
+     - 8.55 ppm
+     - 0.251 ps
+   * - 28 to 44
+     - 6.90 ppm
+     - 0.239 ps
+   * - 32 to 48
+     - 5.07 ppm
+     - 0.198 ps
+
+Three figures moved by more than the run-to-run spread, and each follows from the mode of the
+check run. The output spur fell from -50.0 to -62.1 dBc. In HANDOVER pump B's tail is off, so
+its pair no longer loads sampler B's hold nodes as in lock and the tank load steps between the
+reference phases (the design review's finding on the spur comparison), while in LOCKED pump B
+fired every cycle and vdll moved by about 1 mV. The loop deck does not save the tank pin
+currents, so the load step itself was not measured here. The free tank before the first fb
+edge moved from +1.62 to -0.50 MHz against 8.0 GHz at the same vctrl, which at the sspd
+bench's -2.68 MHz/fF is about 0.8 fF a side of added tank load in LOCKED. Power fell by
+0.17 mW, under 1%. The step comparison, K_PD and the settling figures up to the
+step come from identical decks and did not move. The largest step difference lies within the
+first 24 cycles after the step, so the shorter run gives the same 8.04 %.
+
+The sspd deck places sampler A's lock 19.98 ps after a tank rising crossing, against 24.5 ps
+from the model's sampler fit (pd_offset). The transistor check run ended 16.5 ps after the
+crossing and still moving, so the lock point estimate is a few picoseconds off the whole
+loop's, and the check's end distance of 3.5 ps against a limit of 8.8 ps holds that error.
+The guard run is kept, at 2.1 to 2.4 processor minutes.
