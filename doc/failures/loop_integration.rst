@@ -234,7 +234,17 @@ The failures below were found while closing the loop.
      - The logic holds the SSDLL in preset from HANDOVER until it reports lock, which comes
        after the six guard cycles and after the 80 settling cycles too.
      - The guard run judges pump A alone. Pump B's guards need a run that starts the logic
-       in LOCKED, which is not built.
+       in LOCKED. The check run now starts there (section 9), but the guard run still
+       starts in HANDOVER.
+   * - I-14
+     - Under ``signoff sim`` with the extracted sspd the loop bench stopped at its sampler
+       fit (no subcircuit sspd in the corner's netlists).
+     - signoff hands the cells over in one file, each under a comment line naming it, and
+       the model's decks read cells through include lines. The settling deck included the
+       schematic netlists of build/netlist, so it would not have seen the extraction either.
+     - The loop bench writes each cell's section to a file of its own in the run folder and
+       gives the model's decks include lines to them. The settling deck takes its cells
+       from the same files.
 
 4. Two-run form
 ===============
@@ -244,29 +254,33 @@ place at every corner. The settling run has every cell on transistors except the
 the dividers, which are behavioural. The oscillator is fitted at that corner by the vco bench's
 own runs (the band and vctrl for 8.0 GHz, the frequency there, the gain across 25 mV and the tank
 swing). The dividers are ideal counters, because fb only has to fall inside the FLL dead zone and
-the alignment run places the reference by the measured fb edge. The second run is the whole loop
-on transistors for ten reference cycles, started near lock twice: once with the reference 15 ps
-late and once 15 ps early. It must count 32 oscillator cycles and one fb edge in every reference
-cycle, and the phase errors of the two runs must move towards each other, which shows a
-correction of the right sign. The loop counts as locked only when both runs pass.
+the alignment run places the reference by the measured fb edge. The check run is the whole loop
+on transistors for ten reference cycles, started in LOCKED as the product runs there (section 9),
+with the reference 15 ps after sampler A's lock point. It must count 32 oscillator cycles and one
+fb edge in every reference cycle, and its phase error must move toward the lock point in the
+first reference cycle and end less than half its start away from it, which shows a correction of
+the right sign. The loop counts as locked only when both runs pass.
 
 5. Logic, lock window and phase step
 ====================================
 
 Every loop run has the logic in it, compiled by Icarus and run through d_cosim. A wrapper
 (``benches/loop/logic_cosim.sv``) gives the logic one input vector and one output vector, ties
-the register bus off and starts the logic in HANDOVER on the fitted band. Its inputs come back
-through bridges at vdd/2 with 10 ps delays, and each output drives the analog top through a kit
-buffer (sg13g2_buf_1) on the bench's digital supply. In HANDOVER the logic keeps the FLL pump
-on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in preset, and it moves to LOCKED
-after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole 80-cycle settling run.
+the register bus off and starts the logic in HANDOVER or LOCKED on the fitted band. Its inputs
+come back through bridges at vdd/2 with 10 ps delays, and each output drives the analog top
+through a kit buffer (sg13g2_buf_1) on the bench's digital supply. In HANDOVER the logic keeps
+the FLL pump on for 16 clk_ctrl cycles (32 reference cycles) and the SSDLL in preset, and it
+moves to LOCKED after 31 clk_ctrl cycles, so the SSDLL stays in preset for the whole settling
+run and no SSDLL figure is taken from it.
 
 The settling run judges lock over reference cycles 32 to 48 (within 10 ppm and 2 ps). From
-cycle 48 on every reference edge comes 10 ps later, and the run goes on to cycle 80. The
+cycle 48 on every reference edge comes 10 ps later, and the run goes on to cycle 72. The
 transistor trajectory is the phase error at each reference edge after the step (the ref 50%
 point minus the nearest tank rising crossing), less its mean over cycles 32 to 48. The model
 takes the same step with the corner's parameter file, and ``step_error_pct`` is the largest
-difference of the two trajectories in any reference cycle, in percent of the step.
+difference of the two trajectories in any of the 24 reference cycles after the step, in
+percent of the step. Up to section 8 the run went on to cycle 80. Section 9 gives why lock
+is not judged sooner.
 
 6. Results
 ==========
@@ -511,3 +525,156 @@ start and C1 at 180 pF, gave the figures below. The loop locked at every corner.
      - 5.7 %
      - 9.9 %
      - 11.0 %
+
+9. Check run in LOCKED and a shorter settling run
+=================================================
+
+Every loop run used to start the logic in HANDOVER with dll_en low and vdll at its 0.6 V
+preset, so neither the SSDLL nor pump B's load on sampler B's hold nodes ever acted in a loop
+run, and the output spur was taken in that mode. The check run now starts as the product runs
+in lock. The wrapper sets the logic to LOCKED with lock already reported, which drives
+dll_en high, dll_preset low, fll_en low and band_slow high from the first clk_ctrl edge, and
+vdll starts at the SSDLL's lock value. That value is found by the sspd bench's own open-run
+search on its sampler-pair deck (fitted oscillator, vcp and vdll held), at 50% duty and one
+run at a time, beside the settling run. The same search gives sampler A's lock point, the
+time from a tank rising crossing to the ref rising edge at which pump A's charge is zero,
+and the check run starts with the reference 15 ps after it. One run replaces the two runs
+that straddled the lock point. Its correction is right when the phase error moves toward the
+lock point in the first reference cycle and ends less than half its start away from it.
+The settling run keeps the logic in HANDOVER, where the SSDLL is held in preset, and no longer
+prints an SSDLL edge.
+
+The table below compares three ``signoff sim`` runs of the loop bench at tt, each on Magic's
+extraction of sspd and the schematics of the other cells, side by side with at most two
+ngspice runs at once. The first is the bench of commit cc5284c with only the cell-file split
+of I-14 added (hand run on branch loop). The second is commit f175fef, whose settling run
+judged lock over cycles 16 to 32 and stepped at 32 (56 cycles). The third is commit 7e67028,
+the form kept. Processor minutes are the ngspice run's own, and wall minutes are its elapsed
+time. The first run's bench printed wall minutes only, and its pulse B and vdll figures were
+read from its late check run's data afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - cc5284c, two checks in HANDOVER
+     - f175fef, 56 cycles
+     - 7e67028, 72 cycles
+   * - loop.locked
+     - 1
+     - 0 (settling run not locked)
+     - 1
+   * - Settling run: ratio error, phase spread
+     - 5.07 ppm, 0.198 ps (cycles 32 to 48)
+     - 13.57 ppm, 0.453 ps (cycles 16 to 32)
+     - 5.07 ppm, 0.198 ps (cycles 32 to 48)
+   * - step_error_pct
+     - 8.04 % over 32 cycles
+     - 8.16 % over 24 cycles, step at 32
+     - 8.04 % over 24 cycles
+   * - K_PD of pump A, 50% duty
+     - 18.39 uA/rad
+     - 18.39 uA/rad
+     - 18.39 uA/rad
+   * - Supply power (loop.power_mw)
+     - 19.72 mW, late check in HANDOVER
+     - 19.55 mW, check in LOCKED
+     - 19.55 mW, check in LOCKED
+   * - Output spur (loop.ref_spur_dbc)
+     - -50.04 dBc, late check in HANDOVER
+     - -62.05 dBc, check in LOCKED
+     - -62.05 dBc, check in LOCKED
+   * - Check: 32 cycles and one fb edge a cycle
+     - every cycle of both runs
+     - every cycle (9 cycles)
+     - every cycle (9 cycles)
+   * - Check: correction
+     - right, gap 29.6 to -1.66 ps
+     - right, -17.5 to 3.5 ps from the lock point
+     - right, -17.5 to 3.5 ps from the lock point
+   * - Check: pulse B peak and pulses
+     - 0.014 V, none (late run)
+     - 1.225 V, 10 in 10 cycles
+     - 1.225 V, 10 in 10 cycles
+   * - Check: vdll at start and end
+     - 0.600 to 0.586 V (late run)
+     - 0.5616 to 0.5605 V (lock value 0.5616 V)
+     - 0.5616 to 0.5605 V (lock value 0.5616 V)
+   * - Check: free tank against 8.0 GHz
+     - +1.62 MHz (HANDOVER)
+     - -0.50 MHz (LOCKED)
+     - -0.50 MHz (LOCKED)
+   * - Oscillator fit
+     - 8.1 processor minutes
+     - 6.9 processor minutes
+     - 5.9 processor minutes
+   * - Settling run
+     - 28.2 wall minutes
+     - 18.1 processor, 18.5 wall minutes
+     - 23.5 processor, 23.8 wall minutes
+   * - Check runs
+     - 12.9 and 12.1 wall minutes
+     - 10.3 processor, 11.0 wall minutes
+     - 11.0 processor, 11.1 wall minutes
+   * - SSDLL lock search and check alignment run
+     - none
+     - 4.4 wall minutes, then 1.0 processor, 1.2 wall minutes
+     - 4.0 wall minutes, then 1.3 processor, 1.4 wall minutes
+   * - Guard run
+     - 2.0 wall minutes
+     - 2.1 processor, 2.1 wall minutes
+     - 2.4 processor, 2.4 wall minutes
+   * - Whole bench
+     - 66.0 processor, 44.5 wall minutes
+     - 45.4 processor, 26.7 wall minutes
+     - 51.9 processor, 32.1 wall minutes
+
+The 56-cycle run did not lock, and that cut was not kept. Its settling run followed the
+80-cycle run exactly up to cycle 32, and the 80-cycle run's own data give the ratio error
+of each 16-cycle window below. The tail of the loop's zero decays by about a third every
+8 cycles, so at tt lock can be judged from cycle 24 at the earliest. At fast the window of
+cycles 32 to 48 already gave 8.28 ppm in CI run 4, about 1.5 times the typical, so any earlier
+window would fail there. Lock is therefore still judged over cycles 32 to 48, and the cut is
+made after the step, where the model comparison keeps 24 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Window (reference cycles)
+     - Ratio error
+     - Phase spread
+   * - 16 to 32
+     - 13.57 ppm
+     - 0.453 ps
+   * - 20 to 36
+     - 10.20 ppm
+     - 0.311 ps
+   * - 24 to 40
+     - 8.55 ppm
+     - 0.251 ps
+   * - 28 to 44
+     - 6.90 ppm
+     - 0.239 ps
+   * - 32 to 48
+     - 5.07 ppm
+     - 0.198 ps
+
+Three figures moved by more than the run-to-run spread, and each follows from the mode of the
+check run. The output spur fell from -50.0 to -62.1 dBc. In HANDOVER pump B's tail is off, so
+its pair no longer loads sampler B's hold nodes as in lock and the tank load steps between the
+reference phases (the design review's finding on the spur comparison), while in LOCKED pump B
+fired every cycle and vdll moved by about 1 mV. The loop deck does not save the tank pin
+currents, so the load step itself was not measured here. The free tank before the first fb
+edge moved from +1.62 to -0.50 MHz against 8.0 GHz at the same vctrl, which at the sspd
+bench's -2.68 MHz/fF is about 0.8 fF a side of added tank load in LOCKED. Power fell by
+0.17 mW, under 1%. The step comparison, K_PD and the settling figures up to the
+step come from identical decks and did not move. The largest step difference lies within the
+first 24 cycles after the step, so the shorter run gives the same 8.04 %.
+
+The sspd deck places sampler A's lock 19.98 ps after a tank rising crossing, against 24.5 ps
+from the model's sampler fit (pd_offset). The transistor check run ended 16.5 ps after the
+crossing and still moving, so the lock point estimate is a few picoseconds off the whole
+loop's, and the check's end distance of 3.5 ps against a limit of 8.8 ps holds that error.
+The guard run is kept, at 2.1 to 2.4 processor minutes.
