@@ -674,3 +674,50 @@ netlist itself instead of including the schematic netlists. The bench read the s
 only from included files, so the helper fit stopped with "no subcircuit fll_pump in the
 corner's netlists" after 24 minutes of oscillator runs at tt. The bench now reads the corner's
 netlist first and the files it includes after it.
+
+7. Pump A's gain over the second reference period
+=================================================
+
+The sampler fit integrated pump A's charge over the first reference period after the
+operating point. In that period sampler A's hold nodes start from their DC level, so the fit
+gave 0.71 of the gain that the loop sees in lock at slow, 0.93 at tt and 1.06 at fast (sspd
+failure notes, the K_PD disagreement at slow). Every sampler run now lasts two reference
+periods and the charge is integrated over the second, the first being left to settle the hold
+nodes. The lock point search runs on the same charge, so the lock point follows.
+
+The table below compares the fit on both periods. Both are hand runs of sampler_fits at tt on
+the extracted sspd, at the oscillator point of the tt model run above (0.4311 V a side,
+vctrl 0.5851 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - First period (model run above)
+     - Second period (this change)
+   * - K_PD at 45, 50 and 55% duty
+     - 18.23, 18.38, 18.42 uA/rad
+     - 22.57, 23.32, 23.87 uA/rad
+   * - Lock point offset
+     - not printed by that run
+     - 17.41 ps
+   * - Pulse A start and width
+     - 0.474, 1.291 ns
+     - 0.474, 1.291 ns
+   * - Processor time of the fit
+     - 4.8 min
+     - 5.5 min
+
+The sspd bench's open runs, which measure the second period as well, gave 23.13 and
+22.32 uA/rad at tt on the extraction for mismatch sample 1 (sspd bench notes, section 9), so
+the two decks now agree within 4%.
+
+The loop bench compares the settling run's step response with the model. The step trajectory
+of the tt settling run on the extraction (loop integration notes, section 9) was compared
+again offline with the model's linear loop at three values of K_PD, with the filter at its
+design values. The error was 7.7% at 18.39 uA/rad, 4.1% at 20.0 and 8.7% at 23.32, so the
+settling run behaves like a detector of about 20 uA/rad and the change keeps the model's
+agreement well inside its 20%. Slow and fast were not run again. The loop's bandwidth at tt
+rises with the gain, to about 17 MHz by the loop's gain-to-the-1.2 rule, above the
+specification's 16 MHz, which the bandwidth row now shows at tt as well as at slow.
