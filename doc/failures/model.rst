@@ -710,7 +710,7 @@ vctrl 0.5851 V).
      - 5.5 min
 
 The sspd bench's open runs, which measure the second period as well, gave 23.13 and
-22.32 uA/rad at tt on the extraction for mismatch sample 1 (sspd bench notes, section 9), so
+22.32 uA/rad at tt on the extraction for mismatch sample 1 (sspd bench notes, section 5), so
 the two decks now agree within 4%.
 
 The loop bench compares the settling run's step response with the model. The step trajectory
