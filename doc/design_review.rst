@@ -297,14 +297,98 @@ A cover whose figure is not met names the pending row that holds it.
      - At slow the sspd block testbench gave about 14 uA/rad and the model bench's sampler
        fit 10.8, at one swing, vctrl and duty.
      - high
-     - Found on one header and one netlist: the sampler fit integrates the first reference
+     - Found on one header and one netlist: the sampler fit integrated the first reference
        period after the operating point, where the hold nodes start from the DC level. That
        cycle gives 0.71 of the gain of the next two at slow, 0.93 at tt and 1.06 at fast.
-       The block testbench already takes the second and third cycles and now runs at the
-       loop's swing and vctrl. The sampler fit is not yet changed, so the loop model's K_PD
-       stays 0.72 (slow) and 0.91 (tt) of the gain over the cycles seen in lock, and on
-       that gain the typical lock point would be 17.2 MHz, above the window. Open.
+       The block testbench takes the second and third cycles and now runs at the loop's
+       swing and vctrl. The sampler fit now integrates the second reference period, which
+       gives 23.32 uA/rad at tt on the extraction against 18.38 on the first, and 23.13 in
+       the sspd bench's open runs. The typical loop then sits near 17 MHz, above the
+       window, which the bandwidth row shows.
      - Hand runs of both decks at tt, slow and fast, and at slow of the fit's deck over 32
-       cycles and from a settled state, recorded with the cause in the sspd failure notes. Over the second
-       and third cycles the two decks agree within 0.7% at tt and 1.4% at fast but differ
-       by 5.9% at slow, so the 5% agreement at every corner is not yet shown.
+       cycles and from a settled state, recorded with the cause in the sspd failure notes;
+       the fit on both periods at tt in the model failure notes. At slow the two decks still
+       differ by 5.9% over the second and third cycles, so the 5% agreement at every corner
+       is not yet shown.
+   * - DR-26
+     - Sign-off with the sampler rows would not fit CI: about 1,325 core-minutes against
+       CI's 120 minutes on 8 cores.
+     - high
+     - Each bench makes only the runs its figures need. The vco bench keeps its 32
+       band-end runs a temperature, the fit finds the band from the bank's inverse-square
+       line, the model bench walks the band table only up to the 8 GHz band, the loop
+       bench makes one transistor check run, the sspd bench one closed run of 16 cycles and
+       the load bench one load run. Both configurations start at once. The sspd bench still
+       takes 13 to 18 core-minutes a sample against 8, so it runs as make sspd-samples
+       outside CI, and ref_spur and dll_edge stay pending.
+     - core_minutes of every bench, and CI's wall time and core-minutes in the README.
+   * - DR-27
+     - The spur bench left out the kick at each reference edge.
+     - medium
+     - ref_spur takes the phase that the tank pin currents inject over whole tank cycles,
+       edges included, with the control ripple added as a phasor.
+     - Tests of the injected phase in tests/test_sspd.py; hand runs at tt and slow in the
+       sspd bench notes.
+   * - DR-28
+     - A mismatch sample was not one chip across the decks of a bench.
+     - medium
+     - sspd's instance comes first in the oscillator, sspd and load decks. One seed gave
+       the same threshold shift of two sspd devices (4.969 and -0.846 mV) in the sspd deck
+       and in the oscillator deck with sspd first, and different ones (2.347 and 0.988 mV)
+       before. The loop's analog top still places the bias first.
+     - Hand runs recorded in the sspd bench and load bench notes.
+   * - DR-32
+     - The bench lines were set below the benches' least cost.
+     - high
+     - As DR-26. Every bench prints core_minutes.
+     - The README's table of CI's processor minutes by bench.
+   * - DR-33
+     - The critical path was the fast corner's loop fit and settling run, about 70 minutes.
+     - high
+     - Both configurations start at once, the fit is cheaper, the settling run is 72 cycles
+       (lock is still judged over cycles 32 to 48, because cycles 16 to 32 gave 13.6 ppm at
+       tt against 10), and the mismatch-sample benches run at a lower priority.
+     - CI's wall time in the README.
+   * - DR-36
+     - The spur comparison mixed two modes, and the pin-current phase counted the load step
+       twice.
+     - medium
+     - The injected phase replaces the load-step term. The loop's output spur now comes
+       from its check run in LOCKED (-62.1 dBc at tt, against -50.0 dBc in HANDOVER), beside
+       the sspd bench's -60.5 dBc at tt for one sample.
+     - Loop integration notes, section 9; sspd bench notes, section 5.
+   * - DR-37
+     - The lock point search stalled when its first guess landed near the charge's
+       extremum.
+     - medium
+     - The search walks by the charge's sign on the working slope, at most a quarter tank
+       period a step, then narrows the bracket by regula falsi.
+     - tests/test_lock_search.py. The loop bench at the two crossings was not run again.
+   * - DR-38
+     - The loop never ran in its locked mode on transistors.
+     - medium
+     - The check run starts with the logic in LOCKED, dll_en high and vdll at the SSDLL's
+       lock value from the sspd deck's open runs, and prints pulse B's activity and vdll. At
+       tt pulse B fired in 10 of 10 cycles with vdll held at 0.5616 to 0.5605 V. The
+       settling run no longer prints an SSDLL edge.
+     - loop bench at every corner; loop integration notes, section 9.
+   * - DR-29, DR-34
+     - The loop gain spans about 1.7 over corners, duties and the control window, against
+       1.54 for 9 to 16 MHz.
+     - high
+     - Open. Pulse A's window is to be held within 3% over the corners and pump A's gm set
+       from the measured loop product, after the specification is built.
+     - The bandwidth row at every corner, pending.
+   * - DR-30, DR-35
+     - Pump B's mirror offset moves the SSDLL edge, and pump B's pair loads sampler B's hold
+       nodes unlike pump A's.
+     - medium
+     - Open. The lower sampler common mode and pump B as a copy of pump A come after the
+       specification is built.
+     - dll_edge (pending) and load_step on the extraction.
+   * - DR-31
+     - The model's detector is kinder than pump A at a band step.
+     - low
+     - Open. The model is to take pump A's measured transfer curve and the measured peak
+       df/dt.
+     - ramp_lock_losses at every corner.
