@@ -513,13 +513,14 @@ def dll_lock(corner, fit, fitted, servo):
     """
     from benches.sspd import sspd_bench
 
-    sspd_bench.DUTIES = (50,)
     sspd_bench.JOBS = 1
     started = time.time()
-    found = sspd_bench.lock_point(sspd_bench.Deck(corner, fit, fitted, servo), lock_vctrl(fit, fit["frequency"]))
+    found = sspd_bench.lock_point(sspd_bench.Deck(corner, fit, fitted, servo), lock_vctrl(fit, fit["frequency"]),
+                                  duties=(50,))
+    vdll, _ = sspd_bench.secant_zero(found["points"][50])
     tank_period = REF_PERIOD / RATIO
     offset = (found["lag_a"] + found["buffer_delay"] + tank_period / 2) % tank_period - tank_period / 2
-    return {"vdll": found["vdll"][50], "offset": offset, "slope": found["slope"],
+    return {"vdll": vdll, "offset": offset, "slope": found["slope"],
             "minutes": (time.time() - started) / 60}
 
 

@@ -266,8 +266,8 @@ def settle_servo(corner, deck, fitted, vcp):
 # Lock point from the open runs
 # ==============================================================================
 
-def lock_point(deck, vcp):
-    """Tank lag of sampler A's lock and vdll of sampler B's lock at each duty.
+def lock_point(deck, vcp, duties=None):
+    """Tank lag of sampler A's lock and vdll of sampler B's lock at each duty (DUTIES unless given).
 
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
@@ -276,6 +276,7 @@ def lock_point(deck, vcp):
     charge is within B_SHARE of the sweep's span of zero, and every run of pump B is kept
     for the figures at lock.
     """
+    duties = DUTIES if duties is None else tuple(duties)
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
     runs = [(lag, VDLL_PRESET, 50) for lag in lags]
     half = len(runs) // 2
@@ -305,7 +306,7 @@ def lock_point(deck, vcp):
 
     # vdll at each duty that puts the falling edge where the sweep found B's zero
     guesses = {}
-    for duty in DUTIES:
+    for duty in duties:
         shift = lag_b - lag_a + (0.5 - duty / 100) * REF_PERIOD
         shifts = shift + TANK_PERIOD * np.arange(-RATIO, RATIO + 1)
         levels = VDLL_PRESET + shifts / slope
@@ -315,17 +316,17 @@ def lock_point(deck, vcp):
         guesses[duty] = level
 
     # secant on pump B at each duty, from a pair about the guess, every run recorded
-    runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in DUTIES for sign in (-1, 1)]
+    runs = [(lag_a, guesses[duty] + sign * REFINE_LAG / abs(slope), duty) for duty in duties for sign in (-1, 1)]
     measured = split_runs(deck, "open_b", vcp, runs)
     points = {duty: [(runs[2 * index + side][1], measured[2 * index + side]) for side in (0, 1)]
-              for index, duty in enumerate(DUTIES)}
+              for index, duty in enumerate(duties)}
     for duty, ((_, below), (_, above)) in points.items():
         if not above["qb"] < below["qb"]:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
     tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep])
     largest = TANK_PERIOD / 4 / abs(slope)
     for step in range(B_STEPS + 1):
-        open_duties = [duty for duty in DUTIES if min(abs(run["qb"]) for _, run in points[duty]) >= tolerance]
+        open_duties = [duty for duty in duties if min(abs(run["qb"]) for _, run in points[duty]) >= tolerance]
         if not open_duties:
             break
         if step == B_STEPS:
