@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -22,10 +21,6 @@ CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
 OSCILLATOR_CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16", "bias"]
 TEMPLATE = ROOT / "benches/sspd/load.sp"
 NETLISTS = ROOT / "build/netlist"
-
-# Mismatch samples give way to the loop bench, whose settling run is the longest
-# run of sign-off. Priority moves no figure.
-SAMPLE_NICE = 10
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -200,7 +195,6 @@ def main():
     parser.add_argument("--vdll", type=float, default=VDLL_CENTRE, help="hand runs: SSDLL control held here")
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="hand runs: settling cycles at 50%%")
     options = parser.parse_args()
-    os.nice(SAMPLE_NICE)
 
     try:
         duties = [int(duty) for duty in options.duties.split(",") if duty]

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import os
 import re
 import sys
 import time
@@ -25,10 +24,6 @@ from meas.waveform import read_wrdata  # noqa: E402
 CELLS = loop_bench.CELLS
 DECK_CELLS = ["sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"]
 TEMPLATE = ROOT / "benches/sspd/sspd.sp"
-
-# Mismatch samples give way to the loop bench, whose settling run is the longest
-# run of sign-off. Priority moves no figure.
-SAMPLE_NICE = 10
 
 # ==============================================================================
 # Settings, every length a count of reference cycles or steps
@@ -497,7 +492,6 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--duties", default=None, help="hand runs: these duties in percent, with commas")
     options = parser.parse_args()
-    os.nice(SAMPLE_NICE)
     JOBS = max(1, options.jobs)
     if options.duties:
         DUTIES = tuple(int(duty) for duty in options.duties.split(","))

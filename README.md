@@ -157,15 +157,17 @@ than 15% below it nor above 16 MHz, and at least 60 deg, catches it: K_PD falls 
 not yet in the configuration, because its two runs would come after every bench and take CI too
 close to its time limit.
 
-### 2.4 Sampler pair, drawn and judged by hand
+### 2.4 Sampler pair, drawn and extracted
 
 The sspd is drawn by one Magic Tcl script, `layout/sspd.tcl`, from the kit's generated
 transistors, resistors and MIM capacitors and its standard cells. Samplers A and B and their
 pumps are mirror images about the centre line, each pump's input pair is interdigitated and its
 mirrors are common-centroid, and the tank nodes run as one bar each between the two samplers.
-The second configuration, `signoff/sspd.toml`, judges the block alone. Its figures below are
-from `signoff run signoff/sspd.toml` in CI run 4 and from `signoff extract` on the same commit
-(capacitance only).
+Every bench of both configurations simulates Magic's extraction of it (capacitance only), and
+the schematic keeps the layout's finger count for every transistor. The second configuration,
+`signoff/sspd.toml`, judges the block alone. The layout figures below are from
+`signoff run signoff/sspd.toml` in CI run 4 and from `signoff extract` on the same commit. The
+layout has not changed since.
 
 | Figure                                   | Value                                   | Kind      |
 |------------------------------------------|-----------------------------------------|-----------|
@@ -177,75 +179,73 @@ from `signoff run signoff/sspd.toml` in CI run 4 and from `signoff extract` on t
 | Hold nodes, A / B                        | 21.25 / 21.25 fF (p), 20.63 / 20.60 fF (n) | extracted |
 | Layout fault (sampler B's coupling capacitors on the exchanged tank nodes) | caught by LVS | layout |
 
-The first drawing cost the detector a fifth of its gain, because every net ran through a routing
-channel and the pulse A gates drove long wires from the smallest cells. The pulse logic, the
-ramp and the width servo now sit beside pump A's switches, ref and refb no longer run side by
-side, and ref_d, pulse_a_n and pulse_a come from x4, x2 and x4 cells (`doc/failures/sspd_layout.rst`).
-The table below compares pump A's detector fit on both netlists. These are hand runs at tt of
-the model bench's sampler fit at the loop's typical swing (0.440 V a side) and vctrl (0.730 V)
-at 50% duty, on the committed cell. The loop and model benches still simulate the schematic.
+The table below sets the schematic and the extraction side by side at tt. The first four rows
+are hand runs of the model bench's sampler fit at 50% duty on the committed cell; the sspd and
+load bench rows are hand runs with the kit's mismatch, one sample unless a range is given. The
+schematic column keeps the figures of the last schematic runs, which were made before the
+sspd bench took the injected phase (DR-27) and before pump A's gain was fitted over the second
+reference period (DR-25), as its notes say.
 
-| Figure                       | Schematic  | Extracted  |
-|------------------------------|------------|------------|
-| K_PD of pump A               | 18.17 uA/rad | 18.65 uA/rad |
-| Pulse A start after ref      | 0.374 ns   | 0.475 ns   |
-| Pulse A width                | 1.008 ns   | 1.291 ns   |
+| Figure at tt                          | Schematic                          | Extracted                          | Runs |
+|---------------------------------------|------------------------------------|------------------------------------|------|
+| K_PD of pump A, first period after the operating point | 21.10 uA/rad (18.42 before the fingers) | 19.72 uA/rad           | sampler fit at 0.440 V and 0.730 V, sspd failure notes, section 16 |
+| K_PD of pump A, second period         | not run                            | 23.32 uA/rad                       | sampler fit at 0.431 V and 0.585 V, model failure notes, section 7 |
+| Pulse A start after ref, width        | 0.373 ns, 1.007 ns                 | 0.474 ns, 1.290 ns                 | same runs as the first row |
+| Lock point, ref edge after the tank crossing | not run                     | 17.41 ps                           | sampler fit, second period |
+| Reference spur, worst duty            | -51.7 dBc (ripple and load step, no mismatch) | -60.5 dBc (injected phase and ripple) | sspd bench, sspd bench notes, sections 3 and 5 |
+| SSDLL edge, worst duty                | 14.1 ps (no mismatch)              | 18.1 ps                            | sspd bench, same notes |
+| Tank load step, worst duty            | 0.81 fF (closed bench, no mismatch) | 0.28 to 0.40 fF over 5 samples    | sspd bench; load bench (`signoff sim`, commit 35f0e8f) |
+
+The load bench (`benches/sspd/load_bench.py`) measures the tank load of each reference phase
+from the tank pin currents, cycle by cycle, after two settling cycles at 50% duty and one
+cycle each at 45, 50 and 55%, on the oscillator fitted at the corner and sample. It runs in
+`signoff/sspd.toml` at every corner with five mismatch samples. Hand runs of it with
+`signoff sim` on commit 35f0e8f gave 0.28 to 0.40 fF at tt, 0.07 to 0.26 fF at slow and 0.46 to
+0.55 fF at fast, so load_step is met, with the least margin at fast. The sign-off figures are
+in section 2.1.
 
 The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
-filter and the SSDLL delay on the oscillator fitted at the corner, from the lock values, for
-40 reference cycles at 45, 50 and 55% duty. The load bench (`benches/sspd/load_bench.py`)
-measures the tank load in each reference phase from the tank pin currents. Both are run by hand
-only, because a sample takes about 31 and 15 core-minutes and the rows ask for 15 samples each.
-Their figures are schematic hand runs, given with their runs in `doc/failures/sspd_bench.rst`,
-`doc/failures/sspd_load.rst` and `doc/failures/sspd.rst`, and summed up below.
-
-| Figure                                         | tt        | slow      | fast      | Run |
-|------------------------------------------------|-----------|-----------|-----------|-----|
-| SSDLL edge, closed bench, worst duty           | 16.3 ps   | 25.0 ps   | 10.2 ps   | sspd bench, mismatch sample 2, cell before the pump B change |
-| SSDLL edge, open SSDLL                         | 11.7 ps   | 15.9 ps   | 7.9 ps    | `benches/blocks/dll_edge.py`, committed cell, no mismatch |
-| Spur from the vctrl ripple alone               | -76.7 dBc | -75.0 dBc | -80.1 dBc | sspd bench, mismatch sample 2, cell before the pump B change |
-| Reference spur, ripple and load step, worst duty | -51.7 dBc | not run | not run | sspd bench, committed cell, no mismatch |
-| Tank load step in the closed bench, worst duty | -0.81 fF  | not run   | not run   | sspd bench, committed cell, no mismatch |
-| SSDLL edge, closed bench, worst duty           | 14.1 ps   | not run   | not run   | sspd bench, committed cell, no mismatch |
-| Tank load step between reference phases        | 1.22 fF   | 0.92 fF   | 1.33 fF   | load bench, no mismatch, cell before the pump B change |
-| Pulling a side                                 | -2.68 MHz/fF | -2.83 MHz/fF | -2.53 MHz/fF | `benches/sspd/pulling.py` |
-
-The SSDLL edge misses its 5 ps at every corner, because sampler B's switch opens near vcm plus
-Vt while ref is still well above its 50% point. The load step misses its 0.6 fF, because pump A's
-input pair loaded sampler A's hold nodes more than pump B's loaded sampler B's. Pump B's pair now
-equals pump A's, which brought the step to 0.81 fF at tt in the closed bench. The tt spur of
--51.7 dBc meets the specification's -42 dBc on that one run, but the rows ask for mismatch
-samples at every corner. All three rows stay pending with their attempts.
+filter, the reference buffer and the SSDLL delay on the oscillator fitted at the corner and
+sample. Open runs find the lock of both samplers at 45, 50 and 55% duty, and one closed run of 16
+reference cycles starts from them at the duty that injects most. The spur is the phase that the
+tank pin currents inject over whole tank cycles, with the control ripple added. A sample takes
+13 to 18 processor minutes, so the 15 runs of ref_spur and dll_edge would take CI past its
+time. They run outside CI as `make sspd-samples`, and both rows stay pending. Hand runs of
+mismatch sample 1 on the extraction gave -60.5 dBc and 18.1 ps at tt and -49.3 dBc and 20.0 ps
+at slow (sspd bench notes, section 5). The SSDLL edge misses its 5 ps, because sampler B's
+switch opens near vcm plus Vt while ref is still well above its 50% point.
 
 ## 3. Running it
 
-On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus, Yosys and
-`signoff`:
+On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus, Yosys
+and `signoff`:
 
 ```
-make test       # installs the Python packages, builds the netlists and passes the tests
-make layout     # draws the sspd with Magic into build/layout/sspd.gds
-make signoff    # runs both sign-off configurations
-make logic      # runs the logic bench alone
+make test          # installs the Python packages, builds the netlists and passes the tests
+make layout        # draws the sspd with Magic into build/layout/sspd.gds
+make signoff       # runs both sign-off configurations
+make logic         # runs the logic bench alone
+make sspd-samples  # ref_spur and dll_edge at every corner with five mismatch samples
 ```
 
-Magic is needed for the layout. `signoff/munsspll.toml` judges the loop, its model and the
-logic, and `signoff/sspd.toml` judges the drawn sampler pair alone.
+`signoff/munsspll.toml` judges the oscillator, the loop, its model and the logic, and
+`signoff/sspd.toml` judges the drawn sampler pair alone. `signoff/sweeps/` holds the
+configuration of the longer sspd sweep, which CI does not run.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the
-netlists and the layout, runs `make test` and `signoff run` on each configuration in `signoff/`,
-and fails on `SIGNOFF FAIL`.
+netlists and the layout, runs `make test`, starts `signoff run` on both configurations in
+`signoff/` at once, and fails unless each ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## 4. Repository
 
 | Path               | Contents                                                         |
 |--------------------|------------------------------------------------------------------|
 | `cells/`           | leaf schematics, the coil model and the analog top               |
-| `benches/vco/`     | loaded VCO bench: range, overlap, gain, 8 GHz point, slow step   |
+| `benches/vco/`     | loaded VCO bench: band-end range and overlap at both temperature ends, and the shared 8 GHz search |
 | `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench, lock point check |
-| `benches/model/`   | block fits at the corner for the loop model                      |
+| `benches/model/`   | block fits at the corner for the loop model, the 8 GHz curve and the slow step |
 | `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
 | `benches/sspd/`    | sampler pair closed on the fitted oscillator, tank load, pulling |
 | `layout/`          | Magic Tcl script of the sspd layout                              |
@@ -253,19 +253,21 @@ and fails on `SIGNOFF FAIL`.
 | `model/`           | real-number model, its runner, the numpy loop and parameter file |
 | `benches/blocks/`  | one short ngspice deck per block, run by `make blocks`           |
 | `meas/`            | measurements used by the benches, tested by `make test`          |
-| `signoff/`         | sign-off configuration, the locked limits and the pending list   |
+| `signoff/`         | sign-off configurations, the locked limits, the pending list and the sspd sweep |
 | `doc/`             | design review, registers, model parameters, failures and plots   |
 
-The plots in `doc/plots/` are generated by `doc/plots/plots.py` from the typical hand runs
-(`python3 benches/vco/vco_bench.py`, then `python3 benches/loop/loop_bench.py`).
+The plots in `doc/plots/` were generated by `doc/plots/plots.py` from the typical hand runs of
+an earlier revision. The vco bench no longer writes the nine-point curve that the tuning plot's
+right-hand panel reads, so the generator cannot draw that plot again until it reads the model
+bench's curve.
 
 ## 5. Not yet built
 
 The noise budget, the logic's flow, the bring-up code, the crossings and the datasheet are not
-built yet. The sspd bench and the load bench are built but run by hand only, and the loop does
-not yet run on the extracted sspd. Each stands in `signoff/pending`, with every row of the specification that is not
-met. The register map is in `doc/registers.rst` and the model's parameter file in
-`doc/model_parameters.rst`.
+built yet. The sspd bench runs outside CI, the pump tail fault is built but not in the
+configuration, and the sspd schematic is still to be redrawn with wires. Each stands in
+`signoff/pending`, with every row of the specification that is not met. The register map is
+in `doc/registers.rst` and the model's parameter file in `doc/model_parameters.rst`.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![sspd layout](doc/plots/sspd_layout.png)
