@@ -33,46 +33,27 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ### 2.1 Figures of this revision
 
-The table below gives the loop, model and oscillator figures of this revision, from a
-clean-clone run of `.ci/run` on commit 1a4aaa4 (CI run 4, 100 minutes on 8 cores, about 630
-core-minutes, both configurations SIGNOFF OPEN). Its sspd carries pump B's widened pair and
-offset and the stronger pulse A gates, so K_PD at tt rose from 17.0 uA/rad (CI run 3) to 18.2.
-The model's lock time and ramp were first run on their parameter files with the logic of commit
-c6dba76, which ends ACQUIRE on a held run as well. All are schematic
-figures, and the loop's settling run has the oscillator and dividers fitted.
+The table below gives the figures of this revision from CI run 6, a clean-clone run of
+`.ci/run` on commit 6a85a2f (@WALL@ minutes of wall time on 8 cores, @CORE@ processor minutes in
+the vco, model, loop and load benches, munsspll @VERDICT_M@, sspd @VERDICT_S@). Every bench simulates Magic's
+extraction of sspd and the schematics of the other cells, pump A's gain is fitted over the
+second reference period of each sampler run, and the loop's settling run has the oscillator
+and dividers fitted.
 
-| Figure                                       | tt                 | slow               | fast               | Kind and run |
-|----------------------------------------------|--------------------|--------------------|--------------------|--------------|
-| VCO range, GHz, at -40 / 125 C               | 7.232 to 8.843 / 7.166 to 8.759 | 6.913 to 8.556 / 6.844 to 8.466 | 7.593 to 9.151 / 7.504 to 9.057 | vco bench, CI run 4 |
-| Least band overlap, at -40 / 125 C           | 44.1 / 44.7 %      | 52.7 / 48.9 %      | 36.2 / 43.3 %      | vco bench, CI run 4 |
-| 8 GHz band, gain, one-side swing, at -40 C   | 8, 382 MHz/V, 0.430 V | 11, 453 MHz/V, 0.340 V | 4, 253 MHz/V, 0.534 V | vco bench, CI run 1, before pump A was resized |
-| 8 GHz band, gain, one-side swing, at 125 C   | 9, 324 MHz/V, 0.444 V | 12, 433 MHz/V, 0.356 V | 5, 265 MHz/V, 0.545 V | vco bench, CI run 1, before pump A was resized |
-| Swing times gain, spread over 0.3 to 0.9 V, at -40 / 125 C | 62.7 / 54.6 % | 57.4 / 54.4 % | 64.9 / 56.4 % | vco bench, CI run 1, before pump A was resized |
-| Most forward HBT base-collector voltage, at -40 / 125 C | 0.64 / 0.53 V | 0.50 / 0.40 V | 0.75 / 0.62 V | vco bench, CI run 1, before pump A was resized (0.4 V taken as the edge of saturation) |
-| Slow band step, duration, at -40 / 125 C     | 92 / 58 us         | 152 / 87 us        | 64 / 39 us         | vco bench, CI run 1, before pump A was resized |
-| Loop fit: band, vctrl, gain, one-side swing  | 8, 0.730 V, 352 MHz/V, 0.440 V | 12, 0.651 V, 446 MHz/V, 0.357 V | 4, 0.778 V, 245 MHz/V, 0.534 V | loop bench, CI run 4 |
-| Oscillator fit: settled runs, processor time | 8, 7.9 min         | 10, 8.1 min        | 12, 13.8 min       | loop bench, CI run 4 |
-| K_PD of pump A at 50% duty, fitted swing     | 18.2 uA/rad        | 10.8 uA/rad        | 27.3 uA/rad        | loop bench, CI run 4 |
-| Settling run: ratio error, phase spread over cycles 32 to 48 | 5.46 ppm, 0.21 ps  | 4.57 ppm, 0.18 ps  | 8.28 ppm, 0.30 ps  | loop bench, CI run 4 |
-| Settling run: start error from lock, final offset | -20.5, -11.9 ps    | -10.9, -21.0 ps    | -24.4, -7.8 ps     | loop bench, CI run 4 |
-| Check runs: 32 cycles and one fb edge a cycle, phase gap first to last | every cycle, 29.9 to -0.9 ps | every cycle, 29.9 to -1.0 ps | every cycle, 30.3 to 1.1 ps | loop bench, CI run 4 |
-| Check runs: free tank against 8.0 GHz at the fitted vctrl | +2.40 MHz          | -0.43 MHz          | +3.72 MHz          | loop bench, CI run 4 |
-| Supply power, output spur (late check run)   | 19.6 mW, -47.1 dBc | 19.7 mW, -47.4 dBc | 20.8 mW, -46.5 dBc | loop bench, CI run 4 |
-| Model step against the settling run          | 5.8 %              | 9.5 %              | 11.2 %             | loop bench, CI run 4 |
-| loop.locked                                  | 1                  | 1                  | 1                  | loop bench, CI run 4 |
-| Model: bandwidth at the 8 GHz point, lowest and highest over the window | 12.64; 10.05, 13.05 MHz | 10.36; 7.23, 10.55 MHz | 11.75; 9.69, 12.08 MHz | model from schematic fits, model bench, CI run 4 |
-| Model: phase margin at the 8 GHz point, worst over the window | 73.8, 73.6 deg     | 73.7, 73.6 deg     | 75.3, 75.2 deg     | model from schematic fits, model bench, CI run 4 |
-| Model: lock time from reset release, worst of four start phases | 4.39 us            | 3.79 us            | 4.59 us            | model from schematic fits, model bench, CI run 4 |
-| Model: losses of lock, band steps and slips over the ramp | 0, 1, 0            | 0, 1, 0            | 0, 1, 0            | model from schematic fits, model bench, CI run 4 |
-| Processor time: vco at -40 / 125 C, model, loop | 40.2 / 33.2, 51.0, 79.8 min | 33.6 / 30.6, 46.9, 70.9 min | 41.8 / 36.0, 61.3, 107.2 min | CI run 4 |
+@TABLE@
 
-The loop locks at every corner in CI run 4. The settling tail of the loop's zero, which kept
-the first resized loop above 10 ppm at tt and fast, is gone with C1 at 180 pF, and the check runs
-start at 8.0 GHz on their own tank and straddle the sampler's lock point. The bandwidth still
-misses at slow (7.23 MHz in the lowest case), where pump A gives 0.59 of its typical gain and
-the lowest case sits at the low comparator threshold. The loop integration and loop model notes under `doc/failures/` give both
-in full. The logic bench, on the model with the hand-written nominal parameter file, runs 13
-cases with no failed check and no unknown output after reset.
+The loop locks at every corner, and its check run now starts in LOCKED with the SSDLL at its
+lock, so pulse B fires and pump B loads sampler B's hold nodes as in the product. The bandwidth
+row misses on both sides: with pump A's gain taken over the cycles the loop sees in lock, the
+typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the control
+window. The loop integration, loop model and model notes under `doc/failures/` give the runs in
+full.
+
+The table below gives the processor minutes of each bench in CI run 6, summed over its
+corners, temperatures and samples, beside the plan's line. The oscillator fit is part of the
+loop and load benches' own figures.
+
+@COST@
 
 ### 2.2 Block figures from hand runs
 
