@@ -678,3 +678,15 @@ from the model's sampler fit (pd_offset). The transistor check run ended 16.5 ps
 crossing and still moving, so the lock point estimate is a few picoseconds off the whole
 loop's, and the check's end distance of 3.5 ps against a limit of 8.8 ps holds that error.
 The guard run is kept, at 2.1 to 2.4 processor minutes.
+
+10. Lock vdll of the check run after the sspd bench changed
+===========================================================
+
+The check run takes the SSDLL's lock vdll from the sspd bench's open-run search. The sspd bench
+was changed at the same time to return the runs at each duty instead of a vdll, so the merged
+loop bench stopped at slow with a KeyError on "vdll" before its check run (hand run of commit
+35f0e8f). The loop bench now places vdll with the sspd bench's own secant on pump B's runs at
+50% duty, and the search takes its duties as an argument instead of from a module setting. A
+hand run of the search alone at slow gave 0.5975 V and a lock offset of 31.0 ps in 2.2
+processor minutes. In CI run 6 the check run started in LOCKED at every corner, with pulse B
+firing in 10 of 10 cycles.

@@ -406,3 +406,14 @@ is not met by this bench alone. It needs the cheaper fit (runs started from a
 settled neighbour, the band from the bank's inverse-square law). The load
 runs alone take 0.8 to 1.1 processor minutes a sample with one settling cycle
 and 1.1 to 1.3 with two.
+
+6. Time-out of a niced sample in CI
+===================================
+
+The first clean-clone CI run with the load bench in sign-off (commit a910796) failed in
+signoff/sspd.toml: tt sample 3 had not finished after the bench's 30 minutes. The sample
+benches ran at nice 10 so as not to slow the loop bench, and with both configurations started
+at once the machine carried about 16 runnable simulations, so the niced sample got a small
+share of a core. Its oscillator fit took 28 minutes of wall time for about 5 processor
+minutes. The nice is removed and the bound is 60 minutes. In CI run 6 (commit 6a85a2f) the
+five tt samples took 5.6 to 6.0 processor minutes each and gave 0.282 to 0.399 fF.
