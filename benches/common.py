@@ -62,16 +62,26 @@ class Corner:
 
 def run_ngspice(deck_path, log_path, nice=0):
     """Batch run in the deck's folder, at a lower priority by `nice`; a failed run stops the bench."""
+    return run_ngspice_timed(deck_path, log_path, nice)[0]
+
+
+def run_ngspice_timed(deck_path, log_path, nice=0):
+    """run_ngspice's log text and the run's own processor minutes, taken when it is reaped.
+
+    Runs may go side by side in threads, where the bench's child total cannot split them.
+    """
+    command = ["ngspice", "-b", str(deck_path.name)]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
     with open(log_path, "w") as log:
-        command = ["ngspice", "-b", str(deck_path.name)]
-        if nice:
-            command = ["nice", "-n", str(nice)] + command
-        result = subprocess.run(command, cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
+    if process.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
         sys.stderr.write(f"ngspice failed on {deck_path}, see {log_path}\n")
         sys.exit(1)
-    return text
+    return text, (usage.ru_utime + usage.ru_stime) / 60
 
 
 def processor_minutes():

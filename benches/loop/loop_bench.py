@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice_timed  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -114,26 +114,6 @@ def mode_tokens(corner, band, mode):
     """Deck tokens of a start in `mode`: the logic image and the buffers' start levels."""
     tokens = {key: value for key, value in MODES[mode].items() if key != "STATE"}
     return dict(tokens, LOGIC=compile_logic(corner, band, mode))
-
-
-def run_timed(path, log_path, nice=0):
-    """ngspice batch run as run_ngspice makes it, returning the run's own processor minutes.
-
-    Runs go side by side in threads, so the bench's child total cannot split them, and
-    the run's own usage is taken when it is reaped.
-    """
-    command = ["ngspice", "-b", str(path.name)]
-    if nice:
-        command = ["nice", "-n", str(nice)] + command
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = Path(log_path).read_text(errors="replace")
-    if process.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text:
-        sys.stderr.write(f"ngspice failed on {path}, see {log_path}\n")
-        sys.exit(1)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def lock_vctrl(fit, frequency, vctrl=None):
@@ -245,7 +225,7 @@ class Loop:
         tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
         path.write_text(deck(self.corner, tokens, self.transistor, self.behavioural))
         started = time.time()
-        core = run_timed(path, self.corner.folder / f"{name}.log", self.nice)
+        _, core = run_ngspice_timed(path, self.corner.folder / f"{name}.log", self.nice)
         self.minutes[name] = (core, (time.time() - started) / 60)
         return read_wrdata(self.corner.folder / f"{name}.dat"), self.minutes[name][1]
 
