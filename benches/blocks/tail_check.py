@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tail_check.py   pump A's tail current against its design at tt
+# ------------------------------------------------------------------------------
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.common import KIT, PDK_ROOT, ROOT, figure, processor_minutes, read_figures, run_ngspice  # noqa: E402
+
+DECK = ROOT / "benches/blocks/sspd_tail.sp"
+CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
+FOLDER = ROOT / "build/tail_check"
+
+# MPTA is drawn 21.6 um wide against MPB's 2 x 1 um. The ratio is held here and
+# never read from the netlist, because a tail drawn at the wrong width would
+# otherwise set its own design.
+TAIL_RATIO = 10.8
+
+# The committed schematic's tail carries 0.81 of its design at tt, because MPTA
+# has only about 0.27 V across it while pulse A steers the tail and leaves
+# saturation. The bounds leave room on both sides of that.
+BOUNDS = (0.6, 1.4)
+
+FIGURES = (
+    "pulse_a_ns",
+    "tail_a_ua",
+    "mpb_ua",
+    "ib_sspd_ua",
+    "charge_a_fc",
+)
+
+
+# ==============================================================================
+# Log and verdict
+# ==============================================================================
+
+def parse(text):
+    """Every figure of the deck's log, once each and finite, or ValueError."""
+    values = read_figures(text, FIGURES)
+    if values["pulse_a_ns"] <= 0:
+        raise ValueError("pulse A never rose in the measured cycles")
+    if values["mpb_ua"] <= 0:
+        raise ValueError(f"MPB carries no current ({values['mpb_ua']:g} uA)")
+    return values
+
+
+def tail_over_design(values):
+    """Tail current over TAIL_RATIO times MPB's current."""
+    return values["tail_a_ua"] / (TAIL_RATIO * values["mpb_ua"])
+
+
+def failures(values, bounds=BOUNDS):
+    """A message if the tail is outside its bounds, else nothing."""
+    share = tail_over_design(values)
+    low, high = bounds
+    if low <= share <= high:
+        return []
+    return [f"pump A tail check failed: the tail carries {values['tail_a_ua']:.4g} uA, "
+            f"{share:.3g} of {TAIL_RATIO:g} times MPB's {values['mpb_ua']:.4g} uA, "
+            f"outside {low:g} to {high:g}"]
+
+
+# ==============================================================================
+# Run
+# ==============================================================================
+
+def deck_text():
+    """The plain deck at its tt corner, reading this tree's netlists."""
+    text = DECK.read_text()
+    if not re.search(r"(?m)^\.lib cornerMOSlv\.lib mos_tt$", text):
+        raise ValueError(f"{DECK} is not set to the tt corner")
+    for cell in CELLS:
+        text, count = re.subn(rf"(?m)^\.include build/netlist/{cell}\.spice$",
+                              f'.include "{ROOT / "build/netlist" / (cell + ".spice")}"', text)
+        if count != 1:
+            raise ValueError(f"{DECK} does not include {cell} once")
+    return text
+
+
+def main():
+    try:
+        for cell in CELLS:
+            if not (ROOT / "build/netlist" / (cell + ".spice")).is_file():
+                raise ValueError(f"build/netlist/{cell}.spice missing, run make netlists")
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", FOLDER / ".spiceinit")
+        deck = FOLDER / "sspd_tail.sp"
+        deck.write_text(deck_text())
+    except (OSError, ValueError) as error:
+        sys.exit(f"pump A tail check could not run: {error}")
+
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ["PDK_ROOT"] = str(PDK_ROOT)
+    text = run_ngspice(deck, FOLDER / "sspd_tail.log")
+
+    try:
+        values = parse(text)
+        found = failures(values)
+    except ValueError as error:
+        sys.exit(f"pump A tail check could not run: {error}")
+    for name in FIGURES:
+        figure(name, values[name])
+    figure("tail_over_design", tail_over_design(values))
+    figure("core_minutes", processor_minutes(), digits=3)
+    if found:
+        print("\n".join(found))
+        sys.exit(1)
+    print(f"pump A tail check passed: the tail carries {BOUNDS[0]:g} to {BOUNDS[1]:g} of its design")
+
+
+if __name__ == "__main__":
+    main()
