@@ -515,3 +515,68 @@ MHz against 13.4 MHz (245 MHz/V). Against tt, K_PD spans 0.54 to 1.49 on the
 first-cycle fit and 0.71 to 1.31 over the second and third cycles from the
 operating point, so the corner spread of the loop gain is smaller than the
 loop model shows.
+
+18. Half-width tail not caught by the loop's bandwidth
+======================================================
+
+The planted fault that draws MPTA at half its width was guarded by the lock
+point check, which fits the typical loop and holds its bandwidth between
+10.2 and 16 MHz. With pump A's gain taken over the second reference period,
+as the loop sees it in lock, the clean typical loop sits near 17 MHz, above
+that window, while the faulted loop gave 10.30 MHz on the first-cycle fit
+of section 16. A lower tail moves the typical loop toward the middle of the
+bandwidth window, so no bandwidth window can tell the fault from the clean
+cell.
+
+The tail check (``benches/blocks/tail_check.py`` with the ``sspd_tail``
+testbench) now guards it. It runs at tt on the schematic netlists, averages
+MPTA's drain current over the time pulse A is above half the supply in
+reference cycles 2 to 4, and sets it against 10.8 times the current of MPB,
+which carries a quarter of ib_sspd from the bias cell. The tail must carry
+0.6 to 1.4 of that design. The ratio of 10.8 is a constant of the check and
+is not read from the netlist, and a test holds it to the widths in the
+schematic. The samplers are driven as at the typical lock of CI run 6.
+
+.. table:: Drive of the sspd_tail testbench
+
+   ===========================  ==========  ==========================================
+   Input                        Value       Source
+   ===========================  ==========  ==========================================
+   Tank swing a side            0.428 V     loop fit at tt, CI run 6
+   vcp                          0.584 V     vctrl of the same fit
+   vdll                         0.563 V     check run in LOCKED at tt, CI run 6
+   ref_in duty and edges        50%, 50 ps  loop deck, through 50 Ohm
+   ib_sspd, ib_dll              bias cell   bias cell at tt
+   Tank phase theta             84 deg      zero of pump A's charge at this drive
+   ===========================  ==========  ==========================================
+
+The tank phase came from single runs of the testbench with theta set to 60,
+80, 84, 95 and 150 deg, which gave pump A a charge of +36.4, +6.57, +0.47,
+-16.1 and -71.8 fC per cycle. The tail current moves little with the phase
+(109.9 uA at 60 deg, 112.5 uA at 150 deg). The table below gives the check
+on the clean cell and on a copy with the fault patch applied (tt, hand runs
+of ``tail_check.py`` at commit 1f574d2 on branch pumpcheck, schematic).
+
+.. table:: Pump A tail check at tt (schematic)
+
+   ==========================  ==========  ==========
+   Figure                      Clean       Half width
+   ==========================  ==========  ==========
+   Tail current in pulse A     110.5 uA    57.33 uA
+   MPB current                 12.59 uA    12.56 uA
+   ib_sspd                     50.84 uA    50.84 uA
+   Tail over its design        0.813       0.423
+   Pulse A high, per cycle     1.002 ns    1.001 ns
+   Pump A charge per cycle     +0.47 fC    +1.90 fC
+   Processor minutes           0.31        0.31
+   Verdict                     passed      failed
+   ==========================  ==========  ==========
+
+The clean tail carries 0.81 of its design, 110 uA against 136 uA. MPTA and
+MPB have thresholds within 3 mV of each other at the testbench's operating
+point, but MPTA has 0.29 V across it there against MPB's 0.72 V, below its
+saturation voltage of 0.31 V in the kit model. In a run of the testbench
+that also averaged tail_a_sw, the node sat at 0.935 V during pulse A, which
+leaves 0.27 V across MPTA. The tail current therefore follows the common
+mode of pump A's input pair. This is left open, because pump A's gain is to
+be set against the measured loop product.

@@ -157,12 +157,12 @@ schematic, where pump A's dump pair drives vcp in place of its dump node. The du
 (`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
 between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
 The sspd configuration plants a layout fault, caught by LVS. A further patch draws pump A's
-tail source in the sspd schematic at half its width. The lock point check
-(`benches/loop/lock_point.py`), which holds the typical loop to its design of 12 MHz, no lower
-than 15% below it nor above 16 MHz, and at least 60 deg, catches it: K_PD falls from 17.0 to
-13.5 uA/rad and the bandwidth from 11.7 to 8.9 MHz (typical hand runs, schematic). That fault is
-not yet in the configuration, because its two runs would come after every bench and take CI too
-close to its time limit.
+tail source in the sspd schematic at half its width, which the typical loop's bandwidth can no
+longer tell from the clean cell (sspd failure notes, section 18). The tail check
+(`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
+carries 0.42 of its design of 10.8 times MPB's current, against 0.81 on the clean cell and
+bounds of 0.6 to 1.4 (hand runs at commit 1f574d2, schematic, 0.31 processor minutes each).
+That fault is not yet in the configuration.
 
 ### 2.4 Sampler pair, drawn and extracted
 
