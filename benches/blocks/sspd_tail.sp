@@ -3,8 +3,8 @@ munsspll sspd pump A tail testbench
 * sspd_tail.sp   pump A's tail current during pulse A
 * ==============================================================================
 
-* corner: tt only. The drive is the typical lock of CI run 6 (loop fit: swing
-* 0.428 V a side, vctrl 0.584 V; check run in LOCKED: vdll 0.564 to 0.563 V).
+* corner: tt only. The swing and vcp are those of the loop fit at tt in CI
+* run 6, and vdll is that of its check run in LOCKED.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
