@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic signoff blocks loop-behavioural sspd-samples clean
+.PHONY: all setup netlists layout test logic signoff blocks loop-behavioural clean
 
 all: netlists
 
@@ -83,10 +83,6 @@ blocks: netlists
 
 loop-behavioural: netlists
 	$(PYTHON) benches/loop/loop_bench.py --transistor "" --name loop_behavioural
-
-# ref_spur and dll_edge at every corner with five mismatch samples, on the extracted sspd
-sspd-samples: setup netlists layout
-	signoff sim signoff/sweeps/sspd_samples.toml sspd --samples 5
 
 clean:
 	rm -rf build

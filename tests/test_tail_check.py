@@ -126,3 +126,12 @@ def test_deck_reads_this_trees_netlists_at_tt():
         assert f'.include "{tail_check.ROOT}/build/netlist/{cell}.spice"' in text
     assert "\n.include build/netlist/" not in text
     assert ".lib cornerMOSlv.lib mos_tt" in text
+
+
+def test_drive_reads_the_deck_once():
+    assert tail_check.drive(".param swing  = 0.428\n.param vcp_level  = 0.584\n") == (0.428, 0.584)
+    assert tail_check.drive(tail_check.DECK.read_text()) == (0.428, 0.584)
+    with pytest.raises(ValueError):
+        tail_check.drive(".param swing = 0.428\n")
+    with pytest.raises(ValueError):
+        tail_check.drive(".param swing = 0.4\n.param swing = 0.5\n.param vcp_level = 0.6\n")

@@ -10,7 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import KIT, PDK_ROOT, ROOT, figure, processor_minutes, read_figures, run_ngspice  # noqa: E402
+from benches.common import KIT, PDK_ROOT, ROOT, Corner, figure, processor_minutes, read_figures, run_ngspice  # noqa: E402
+from benches.loop import loop_bench  # noqa: E402
+from benches.model import model_bench  # noqa: E402
 
 DECK = ROOT / "benches/blocks/sspd_tail.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -82,6 +84,17 @@ def deck_text():
     return text
 
 
+def drive(text):
+    """Swing a side and vcp that the deck drives, so the sampler fit runs at the same point."""
+    found = {}
+    for name in ("swing", "vcp_level"):
+        match = re.findall(rf"(?m)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text)
+        if len(match) != 1:
+            raise ValueError(f"the deck sets {name} {len(match)} times, not once")
+        found[name] = float(match[0])
+    return found["swing"], found["vcp_level"]
+
+
 def main():
     try:
         for cell in CELLS:
@@ -106,6 +119,17 @@ def main():
     for name in FIGURES:
         figure(name, values[name])
     figure("tail_over_design", tail_over_design(values))
+
+    # The model's pump A gain at the same drive, so a tail slip shows in the
+    # figure that the loop's bandwidth row rests on. It is printed, not judged.
+    try:
+        swing, vcp = drive(DECK.read_text())
+        fit, _ = model_bench.sampler_fits(Corner("tail_check_fit", loop_bench.CELLS), swing, vcp,
+                                          duties=(50,), dll=False)
+    except ValueError as error:
+        sys.exit(f"pump A tail check could not run: {error}")
+    figure("kpd_50_ua_per_rad", fit["pd_gain_50"] * 1e6)
+    figure("pulse_a_width_ns", fit["pulse_a_width"] * 1e9)
     figure("core_minutes", processor_minutes(), digits=3)
     if found:
         print("\n".join(found))

@@ -580,3 +580,11 @@ that also averaged tail_a_sw, the node sat at 0.935 V during pulse A, which
 leaves 0.27 V across MPTA. The tail current therefore follows the common
 mode of pump A's input pair. This is left open, because pump A's gain is to
 be set against the measured loop product.
+
+The check then runs the model bench's sampler fit at the same swing and vcp
+at 50% duty, on the schematic at tt, and prints pump A's gain over the
+second reference period. It is printed and not judged, and it shows that the
+fault moves the figure that the model's bandwidth row rests on. Hand runs of
+the check on main after the merge (1.84 and 1.86 processor minutes, the fit
+included) gave 22.95 uA/rad clean and 16.54 uA/rad with the half-width tail,
+with the same tail figures as the table above.

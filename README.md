@@ -156,13 +156,15 @@ copy, caught by the logic bench's cold start and by the reset test, and one in t
 schematic, where pump A's dump pair drives vcp in place of its dump node. The dump check
 (`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
 between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
-The sspd configuration plants a layout fault, caught by LVS. A further patch draws pump A's
-tail source in the sspd schematic at half its width, which the typical loop's bandwidth can no
-longer tell from the clean cell (sspd failure notes, section 18). The tail check
+The sspd configuration plants a layout fault, caught by LVS. The fourth fault draws pump A's
+tail source in the sspd schematic at half its width. It lowers the model's pump A gain at tt
+from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic), but
+that pulls the typical loop toward the middle of its bandwidth window, so the bandwidth cannot
+tell it from the clean cell (sspd failure notes, section 18). The tail check
 (`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
 carries 0.42 of its design of 10.8 times MPB's current, against 0.81 on the clean cell and
-bounds of 0.6 to 1.4 (hand runs at commit 1f574d2, schematic, 0.31 processor minutes each).
-That fault is not yet in the configuration.
+bounds of 0.6 to 1.4 (hand runs of the check, schematic, 1.9 processor minutes each with the
+sampler fit).
 
 ### 2.4 Sampler pair, drawn and extracted
 
@@ -251,7 +253,7 @@ netlists and the layout, runs `make test`, starts `signoff run` on both configur
 |--------------------|------------------------------------------------------------------|
 | `cells/`           | leaf schematics, the coil model and the analog top               |
 | `benches/vco/`     | loaded VCO bench: band-end range and overlap at both temperature ends, and the shared 8 GHz search |
-| `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench, lock point check |
+| `benches/loop/`    | loop testbench template, behavioural cells, logic wrapper, loop and model bench |
 | `benches/model/`   | block fits at the corner for the loop model, the 8 GHz curve and the slow step |
 | `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
 | `benches/sspd/`    | sampler pair closed on the fitted oscillator, tank load, pulling |
