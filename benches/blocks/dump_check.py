@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import KIT, PDK_ROOT, ROOT, read_figures, run_ngspice  # noqa: E402
+from benches.common import KIT, PDK_ROOT, ROOT, processor_minutes, read_figures, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches/blocks/sspd_dump.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -104,6 +104,7 @@ def main():
         sys.exit(f"dump check could not run: {error}")
     for name in FIGURES:
         print(f"{name:<24}= {values[name]:.4g}")
+    print(f"{'core_minutes':<24}= {processor_minutes():.3g}")
     if found:
         print("\n".join(found))
         sys.exit(1)
