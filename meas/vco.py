@@ -171,6 +171,21 @@ def gain(v1, f1, v2, f2):
     return (f2 - f1) / (v2 - v1)
 
 
+def local_gain(points, centre, reach):
+    """Least-squares slope of frequency on vctrl over the (vctrl, frequency) runs within reach of centre.
+
+    Returns the slope and the span in vctrl of the runs it rests on.
+    """
+    points = np.array([(float(v), float(f)) for v, f in points], dtype=float).reshape(-1, 2)
+    if not np.all(np.isfinite(points)) or not np.isfinite(centre) or not reach > 0:
+        raise ValueError("the local gain needs finite runs, centre and reach")
+    near = points[np.abs(points[:, 0] - centre) <= reach * (1 + 1e-9)]
+    if near.shape[0] < 2 or np.ptp(near[:, 0]) == 0:
+        raise ValueError(f"the local gain needs two runs at different vctrl within {reach:g} V of {centre:.3f} V")
+    slope = np.polyfit(near[:, 0], near[:, 1], 1)[0]
+    return float(slope), float(np.ptp(near[:, 0]))
+
+
 # ==============================================================================
 # 8 GHz search
 # ==============================================================================

@@ -268,18 +268,27 @@ class Loop:
 # Oscillator fit
 # ==============================================================================
 
-def fit_oscillator(corner, gain=True, jobs=2):
+def fit_oscillator(corner, gain=True, jobs=2, band_chunks=None):
     """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz, `jobs` runs at once.
 
     With gain False the two runs across the point are left out and the gain is None.
-    fit_runs and fit_core_minutes count the fit's own runs, so the caller must run no
-    other simulation beside it.
+    With band_chunks, the runs that only choose the band last that many chunks (see
+    find_8ghz), the centre and gain runs still settle, and the gain comes from the
+    band's settled runs near the centre (see settled_centre), over gain_span. fit_runs and
+    fit_core_minutes count the fit's own runs, so the caller must run no other
+    simulation beside it.
     """
     from benches.vco import vco_bench
     from meas import vco
 
     started = processor_minutes()
     bench = vco_bench.Bench(corner, jobs)
+    if band_chunks is not None:
+        band, vctrl = vco_bench.find_8ghz(corner, bench=bench, band_chunks=band_chunks)
+        vctrl, f_centre, swing, slope, span = vco_bench.settled_centre(bench, band, vctrl, gain)
+        return {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope, "swing": swing,
+                "gain_span": span, "start": bench.start((band, vctrl)), "fit_runs": int(bench.count),
+                "fit_core_minutes": float(processor_minutes() - started)}
     band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
 
     # the fitted point first, so the runs either side start from it

@@ -171,13 +171,15 @@ def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE, settle=SETTLE_CYCLE
 def oscillator_fit(corner, saved=None):
     """Band, vctrl, frequency and swing of the loaded oscillator at this corner, or a saved fit.
 
-    The load bench reads no gain, so the fit leaves out its two gain runs.
+    The load bench reads no gain, so the fit leaves out its gain runs, and the runs that
+    only choose the band are short.
     """
     if saved is not None:
         return json.loads(Path(saved).read_text())
     from benches.loop.loop_bench import fit_oscillator
+    from benches.vco.vco_bench import BAND_CHUNKS
 
-    fit = fit_oscillator(corner, gain=False, jobs=1)
+    fit = fit_oscillator(corner, gain=False, jobs=1, band_chunks=BAND_CHUNKS)
     (corner.folder / "load_fit.json").write_text(json.dumps(fit, indent=1, default=float))
     return fit
 
@@ -214,6 +216,8 @@ def main():
         figure("fit_vctrl", float(fit["vctrl"]))
         figure("fit_frequency_ghz", float(fit["frequency"] * 1e-9), digits=6)
         figure("fit_swing", float(fit["swing"]))
+        if "fit_runs" in fit:
+            figure("fit_runs", int(fit["fit_runs"]))
 
         delay, align_minutes = buffer_delay(corner, fit, options.vdll)
         figure("ref_buffer_delay_ps", delay * 1e12)

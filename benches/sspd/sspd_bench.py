@@ -18,6 +18,7 @@ from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minut
 from benches.loop import loop_bench  # noqa: E402
 from benches.model import model_bench  # noqa: E402
 from benches.sspd.pulling import pulling as oscillator_pulling  # noqa: E402
+from benches.vco import vco_bench  # noqa: E402
 from meas import sspd, tank_load  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
@@ -508,10 +509,11 @@ def main():
         fit_minutes = 0.0
     else:
         fit_started = time.time()
-        fit = loop_bench.fit_oscillator(corner, jobs=JOBS)
+        fit = loop_bench.fit_oscillator(corner, jobs=JOBS, band_chunks=vco_bench.BAND_CHUNKS)
         fit_minutes = (time.time() - fit_started) / 60
         figure("fit_runs", fit["fit_runs"])
         figure("fit_core_minutes", fit["fit_core_minutes"])
+        figure("fit_gain_span_v", fit["gain_span"])
     figure("fit_minutes", fit_minutes)
     figure("fit_band", fit["band"])
     figure("fit_vctrl", fit["vctrl"])

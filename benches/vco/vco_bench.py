@@ -39,6 +39,15 @@ SETTLE = 0.0015
 VCTRL_SETTLE = 0.5e-3
 MOST_CHUNKS = 40
 
+# Runs that only choose the band stop after BAND_CHUNKS chunks, with the frequency taken
+# over all but the first. In the typical sample at tt that frequency lay within 6 MHz of
+# the settled run's at both end codes and the check, against 94 MHz between bands.
+BAND_CHUNKS = 3
+
+# After band-finding runs, a centre run more than CENTRE_ERROR from 8.0 GHz is moved once
+# by a secant through settled runs, because the check run's error places vctrl.
+CENTRE_ERROR = 2e6
+
 # The kick that starts the tank, and the bias nodes that start at a settled run's
 # means, with the parameter of each in vco.sp.
 KICK = 0.025
@@ -101,6 +110,34 @@ def settle_commands(name):
     ]
 
 
+def fixed_commands(name, chunks):
+    """Transient of a fixed count of chunks, then its table."""
+    return [
+        f"tran {STEP:.3e} {CHUNK * chunks:.4e} 0 {STEP:.3e}",
+        "let tank = v(tankp) - v(tankn)",
+        f"wrdata {name}.dat tank v(tankp) v(tankn) " + " ".join(f"v({node})" for node in START) + " i(vvddvco)",
+        "destroy all",
+        "delete all",
+    ]
+
+
+def band_frequency(t, tank, chunks):
+    """Frequency of a band-finding run of `chunks` chunks over all of them but the first.
+
+    A tank whose last chunk swings less than half its first is dying, and gives no
+    usable frequency.
+    """
+    if chunks < 2:
+        raise ValueError("a band-finding run needs at least two chunks")
+    envelopes = vco.chunk_envelopes(t, tank, CHUNK)
+    if envelopes.size != chunks:
+        raise ValueError(f"the band-finding run holds {envelopes.size} chunks, not {chunks}")
+    if not envelopes[-1] >= 0.5 * envelopes[0]:
+        raise ValueError(f"the tank dies out: {envelopes[0]:.3f} V to {envelopes[-1]:.3f} V over the run")
+    frequency = vco.tank_frequency(t, tank, 0.999 * (chunks - 1) * CHUNK)
+    return float(frequency), envelopes
+
+
 def cycle_mean(t, tank, v):
     """Time average of v over the whole cycles of the tank, so the ripple leaves no offset."""
     edges = rising_crossings(t, tank)
@@ -120,6 +157,11 @@ class Bench:
     (swings), the most forward base-collector voltage of the pair (forward) and the
     chunks it took (chunks). temp runs the decks at another temperature than the
     corner's header, and tank_load adds that capacitance from each tank node to vss.
+
+    Runs given a count of chunks stop there unsettled, and their frequency serves only
+    to choose the band. Until a run has settled, the next run starts from the nearest
+    of them. In the typical sample at tt the first settled run took 17 chunks so and
+    22 from the operating point.
     """
 
     def __init__(self, corner, jobs=1, temp=None, tank_load=None):
@@ -140,13 +182,17 @@ class Bench:
         self.amplitudes, self.swings, self.forward, self.chunks = [], [], [], []
         self.history = []
         self.settled = []
+        self.unsettled = []
+        self.frequencies = []
 
     def start(self, run):
         """Kick and bias-node means of the settled run nearest to this one, or None.
 
-        Nearest is first in vctrl, which moves the tail node most, then in code.
+        Nearest is first in vctrl, which moves the tail node most, then in code. With
+        no run settled, the nearest band-finding run stands in.
         """
-        if not self.settled:
+        pool = self.settled or self.unsettled
+        if not pool:
             return None
         code, vctrl = run[0], run[1]
         hold = run[2] if len(run) > 2 else None
@@ -155,33 +201,34 @@ class Bench:
             other, means, _ = entry
             held = other[2] if len(other) > 2 else None
             return (round(abs(other[1] - vctrl), 3), held != hold, abs(other[0] - code))
-        _, means, kick = min(self.settled, key=distance)
+        _, means, kick = min(pool, key=distance)
         return dict(means, vctrl=vctrl + means["vctrl"]), kick
 
-    def oscillate(self, runs, hold=None):
+    def oscillate(self, runs, hold=None, chunks=None):
         """Frequency and mean vddvco current of each (code, vctrl[, gate, gateb]) run.
 
         The runs go in groups of `jobs`, so each starts from the nearest run already
         settled. With none settled yet, the first run goes alone from the operating point.
+        With chunks, each run lasts that many chunks and is not settled.
         """
         runs = [tuple(run) for run in runs]
         groups = []
         rest = list(runs)
-        if not self.settled:
+        if not self.settled and chunks is None:
             groups.append(rest[:1])
             rest = rest[1:]
         groups += [rest[index:index + self.jobs] for index in range(0, len(rest), self.jobs)]
-        results, amplitudes, swings, forward, chunks = [], [], [], [], []
+        results, amplitudes, swings, forward, chunks_taken = [], [], [], [], []
         for group in groups:
-            results += self.group(group, hold)
+            results += self.group(group, hold, chunks)
             amplitudes += self.amplitudes
             swings += self.swings
             forward += self.forward
-            chunks += self.chunks
-        self.amplitudes, self.swings, self.forward, self.chunks = amplitudes, swings, forward, chunks
+            chunks_taken += self.chunks
+        self.amplitudes, self.swings, self.forward, self.chunks = amplitudes, swings, forward, chunks_taken
         return results
 
-    def group(self, runs, hold):
+    def group(self, runs, hold, chunks=None):
         """One deck a run, all at once."""
         vdd = self.corner.vdd
         names = []
@@ -192,9 +239,7 @@ class Bench:
             holds = f"vhold xvco.gate{hold} 0 0\nvholdb xvco.gateb{hold} 0 0"
         if self.tank_load:
             holds += f"\ncloadedp tankp vss {self.tank_load:.4e}\ncloadedn tankn vss {self.tank_load:.4e}"
-        starts = ""
-        if self.settled:
-            starts = ".ic " + " ".join(f"v({node})={{{parameter}}}" for node, parameter in START.items())
+        initial = ".ic " + " ".join(f"v({node})={{{parameter}}}" for node, parameter in START.items())
         for run in runs:
             self.count += 1
             name = f"{self.label}{self.count:03d}"
@@ -212,10 +257,11 @@ class Bench:
             if hold is not None:
                 commands += [f"alter vslow dc = {vdd:.4f}",
                              f"alter vhold dc = {run[2]:.5f}", f"alter vholdb dc = {run[3]:.5f}"]
-            commands += settle_commands(name)
+            commands += settle_commands(name) if chunks is None else fixed_commands(name, chunks)
             path = self.corner.folder / f"{name}.sp"
             path.write_text(fill(OSCILLATOR, dict(common_tokens(self.corner, self.header), HOLD=holds,
-                                                  START=starts, RUNS="\n".join(commands))))
+                                                  START="" if start is None else initial,
+                                                  RUNS="\n".join(commands))))
             decks.append(path)
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(lambda path: run_ngspice(path, path.with_suffix(".log")), decks))
@@ -225,10 +271,26 @@ class Bench:
         for name, run, kick in zip(names, runs, kicks):
             data = read_wrdata(self.corner.folder / f"{name}.dat")
             t = data["time"]
+            if chunks is not None:
+                try:
+                    frequency, envelopes = band_frequency(t, data["tank"], chunks)
+                except ValueError as error:
+                    raise ValueError(f"{name}, code {run[0]} at {run[1]:.3f} V: {error}") from None
+                current = -np.mean(data["i(vvddvco)"][t >= t[-1] - (chunks - 1) * CHUNK])
+                self.amplitudes.append(float(envelopes[-1]))
+                self.swings.append(float(envelopes[-1] / 2))
+                self.forward.append(vco.most_forward(data["v(xvco.basep)"], data["v(tankp)"],
+                                                     data["v(xvco.basen)"], data["v(tankn)"]))
+                self.chunks.append(chunks)
+                results.append((frequency, current))
+                self.unsettled.append((run, self.means(t, data, run, t >= t[-1] - (chunks - 1) * CHUNK),
+                                       self.scaled_kick(kick, t, data["tank"], envelopes)))
+                continue
+
             envelopes = vco.chunk_envelopes(t, data["tank"], CHUNK)
             levels = vco.chunk_means(t, data["v(vctrl)"], CHUNK)
             try:
-                chunks = vco.settled_chunk(envelopes, SETTLE, MOST_CHUNKS, levels, VCTRL_SETTLE)
+                settled = vco.settled_chunk(envelopes, SETTLE, MOST_CHUNKS, levels, VCTRL_SETTLE)
             except ValueError as error:
                 raise ValueError(f"{name}, code {run[0]} at {run[1]:.3f} V: {error}") from None
 
@@ -240,17 +302,32 @@ class Bench:
             self.swings.append(float(envelopes[-1] / 2))
             self.forward.append(vco.most_forward(data["v(xvco.basep)"][last], data["v(tankp)"][last],
                                                  data["v(xvco.basen)"][last], data["v(tankn)"][last]))
-            self.chunks.append(chunks)
+            self.chunks.append(settled)
             results.append((frequency, current))
 
             # the next runs start from this one, with the kick scaled to its swing
-            means = {node: cycle_mean(t[last], data["tank"][last], data[f"v({node})"][last]) for node in START}
-            means["vctrl"] -= run[1]
-            early = t <= t[0] + 0.25e-9
-            scaled = kick * envelopes[-1] / (np.ptp(data["tank"][early]) / 2)
-            self.settled.append((run, means, float(np.clip(scaled, 0.5 * KICK, 2 * KICK))))
+            self.settled.append((run, self.means(t, data, run, last), self.scaled_kick(kick, t, data["tank"], envelopes)))
+            self.frequencies.append((run, frequency))
         self.history += list(zip(names, runs, results, self.swings, self.forward, self.chunks))
         return results
+
+    def settled_points(self, code):
+        """(vctrl, frequency) of every settled run of `code` with no gate held."""
+        return [(run[1], frequency) for run, frequency in self.frequencies if run[0] == code and len(run) == 2]
+
+    @staticmethod
+    def means(t, data, run, window):
+        """Bias-node means over the window's whole tank cycles, vctrl as its offset from the run's."""
+        means = {node: cycle_mean(t[window], data["tank"][window], data[f"v({node})"][window]) for node in START}
+        means["vctrl"] -= run[1]
+        return means
+
+    @staticmethod
+    def scaled_kick(kick, t, tank, envelopes):
+        """Kick that gives a run's last swing, from the swing that `kick` gave at its start."""
+        early = t <= t[0] + 0.25e-9
+        scaled = kick * envelopes[-1] / (np.ptp(tank[early]) / 2)
+        return float(np.clip(scaled, 0.5 * KICK, 2 * KICK))
 
     def drive(self, code, cell, vctrl):
         """Gate and gate-bar of `cell` while the code steps to code+1 and back."""
@@ -283,10 +360,13 @@ def sweep(bench):
     return low, high, np.array(found[0::2]), np.array(found[1::2])
 
 
-def frequencies(bench, runs):
-    """Frequency of each run, or ValueError for a missing or unusable result."""
+def frequencies(bench, runs, chunks=None):
+    """Frequency of each run, or ValueError for a missing or unusable result.
+
+    With chunks, the runs are band-finding runs of that many chunks.
+    """
     runs = list(runs)
-    results = list(bench.oscillate(runs))
+    results = list(bench.oscillate(runs) if chunks is None else bench.oscillate(runs, chunks=chunks))
     if len(results) != len(runs):
         raise ValueError(f"{len(runs)} oscillator runs gave {len(results)} results")
     found = []
@@ -305,13 +385,14 @@ def frequencies(bench, runs):
 # 8 GHz point
 # ==============================================================================
 
-def find_8ghz(corner, jobs=1, bench=None):
+def find_8ghz(corner, jobs=1, bench=None, band_chunks=None):
     """Band and vctrl for 8.0 GHz, from the f^-2 line of the bank and one check run.
 
     Both end codes are run at the middle of the control range, and the line through
     them names the band. A run of that band checks it, and only where 8.0 GHz lies
     more than half a code from the check does the search walk one code at a time.
-    A run off the middle then places vctrl by the secant.
+    A run off the middle then places vctrl by the secant. With band_chunks, every run
+    at the middle lasts that many chunks unsettled, and only the run off the middle settles.
     """
     bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
@@ -320,12 +401,12 @@ def find_8ghz(corner, jobs=1, bench=None):
 
     def offset(code):
         if code not in found:
-            found[code], = frequencies(bench, [(code, middle)])
+            found[code], = frequencies(bench, [(code, middle)], band_chunks)
         return vco.code_offset(code, found[code], TARGET, line)
 
     # line through both ends of the bank
     ends = (CODES[0], CODES[-1])
-    found.update(zip(ends, frequencies(bench, [(code, middle) for code in ends])))
+    found.update(zip(ends, frequencies(bench, [(code, middle) for code in ends], band_chunks)))
     line = vco.inverse_square_line(*((code, found[code]) for code in ends))
 
     # check run, and a walk only where the line missed
@@ -351,6 +432,37 @@ def find_8ghz(corner, jobs=1, bench=None):
         raise ValueError(f"no band reaches 8.0 GHz inside {low:.2f} to {high:.2f} V: "
                          f"band {code} needs {vctrl:.3f} V")
     return code, float(vctrl)
+
+
+def settled_centre(bench, band, vctrl, gain=True):
+    """Settled centre run at the band's 8.0 GHz point after a search with band-finding runs.
+
+    The search's secant runs through the short check run, so a centre more than
+    CENTRE_ERROR from 8.0 GHz is moved once by a secant through the band's settled runs.
+    The gain is the least-squares slope over the band's settled runs within GAIN_SPAN of
+    the centre, with one run GAIN_SPAN / 2 from it added where they span less than that.
+    Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
+    vctrl of the runs that give the gain.
+    """
+    corner = bench.corner
+    frequency, = frequencies(bench, [(band, vctrl)])
+    swing = bench.amplitudes[0] / 2
+    if abs(frequency - TARGET) > CENTRE_ERROR:
+        vctrl = float(vco.secant(bench.settled_points(band), TARGET))
+        if not MARGIN <= vctrl <= corner.vdd - MARGIN:
+            raise ValueError(f"band {band} needs {vctrl:.3f} V for 8.0 GHz, outside the control range")
+        frequency, = frequencies(bench, [(band, vctrl)])
+        swing = bench.amplitudes[0] / 2
+    if not gain:
+        return vctrl, frequency, swing, None, None
+
+    near = [level for level, _ in bench.settled_points(band) if abs(level - vctrl) <= GAIN_SPAN]
+    if np.ptp(near) < GAIN_SPAN / 2:
+        farthest = max(near, key=lambda level: abs(level - vctrl))
+        side = -1.0 if farthest > vctrl else 1.0
+        frequencies(bench, [(band, vctrl + side * GAIN_SPAN / 2)])
+    slope, span = vco.local_gain(bench.settled_points(band), vctrl, GAIN_SPAN)
+    return vctrl, frequency, swing, slope, span
 
 
 # ==============================================================================

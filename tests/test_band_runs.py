@@ -1,0 +1,245 @@
+# ------------------------------------------------------------------------------
+# test_band_runs.py   short band-finding runs of the oscillator fit
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.loop import loop_bench  # noqa: E402
+from benches.vco import vco_bench  # noqa: E402
+from meas import vco  # noqa: E402
+
+STEP = 2.5e-12
+
+
+def tank(frequencies, amplitudes, chunk=vco_bench.CHUNK):
+    """Differential tank with one frequency and one amplitude a chunk."""
+    t = np.arange(0, len(frequencies) * chunk + STEP / 2, STEP)
+    index = np.minimum((t / chunk).astype(int), len(frequencies) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[index]) * STEP
+    return t, np.asarray(amplitudes)[index] * np.sin(phase)
+
+
+# ==============================================================================
+# Frequency of a band-finding run
+# ==============================================================================
+
+def test_band_frequency_leaves_out_the_first_chunk():
+    # 7.0 GHz in the first chunk would pull the mean of all three to 7.67 GHz
+    t, v = tank([7.0e9, 8.0e9, 8.0e9], [0.7, 0.72, 0.73])
+    frequency, envelopes = vco_bench.band_frequency(t, v, 3)
+    assert frequency == pytest.approx(8.0e9, rel=1e-3)
+    assert envelopes == pytest.approx([0.7, 0.72, 0.73], rel=2e-3)
+
+
+def test_band_frequency_known_at_half_rate():
+    t, v = tank([4.0e9] * 3, [0.7] * 3)
+    assert vco_bench.band_frequency(t, v, 3)[0] == pytest.approx(4.0e9, rel=1e-3)
+
+
+def test_band_frequency_of_a_dying_tank_fails():
+    t, v = tank([8.0e9] * 3, [0.7, 0.4, 0.3])
+    with pytest.raises(ValueError, match="dies"):
+        vco_bench.band_frequency(t, v, 3)
+
+
+@pytest.mark.parametrize("chunks", [1, 4])
+def test_band_frequency_wrong_length_fails(chunks):
+    t, v = tank([8.0e9] * 3, [0.7] * 3)
+    with pytest.raises(ValueError):
+        vco_bench.band_frequency(t, v, chunks)
+
+
+def test_band_frequency_garbled_record_fails():
+    t, v = tank([8.0e9] * 3, [0.7] * 3)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        vco_bench.band_frequency(t, v, 3)
+    with pytest.raises(ValueError):
+        vco_bench.band_frequency(t, np.zeros_like(v), 3)
+
+
+# ==============================================================================
+# Bench runs
+# ==============================================================================
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """Oscillator bench whose ngspice runs write a tank at 8.0 GHz plus 10 MHz a code."""
+    corner = SimpleNamespace(folder=tmp_path, header=tmp_path / "header.spice", header_text="",
+                             netlist_text="", vdd=1.2, temp=27.0)
+    decks = []
+
+    def run(path, log):
+        text = path.read_text()
+        decks.append(text)
+        code = sum(int(float(value) > 0.6) << int(bit)
+                   for bit, value in __import__("re").findall(r"alter vband(\d) dc = (\S+)", text))
+        chunks = 3 if "while" not in text else 8
+        t, v = tank([8.0e9 + 10e6 * code] * chunks, [0.8] * chunks)
+        columns = {"tank": v, "v(tankp)": 1.2 + v / 2, "v(tankn)": 1.2 - v / 2}
+        # bias nodes at 0.5 V in short runs and 0.7 V in settled ones, to tell the starts apart
+        columns.update({f"v({node})": np.full_like(t, 0.5 if chunks == 3 else 0.7) for node in vco_bench.START})
+        columns["i(vvddvco)"] = np.full_like(t, -5e-3)
+        names = list(columns)
+        rows = np.column_stack([t] + [columns[name] for name in names])
+        np.savetxt(path.with_suffix(".dat"), rows, header=" ".join(["time"] + names), comments="")
+        return ""
+
+    monkeypatch.setattr(vco_bench, "run_ngspice", run)
+    found = vco_bench.Bench(corner)
+    found.decks = decks
+    return found
+
+
+def test_short_run_gives_its_frequency_and_starts_the_first_settled_run(bench):
+    (frequency, current), = bench.oscillate([(3, 0.6)], chunks=3)
+    assert frequency == pytest.approx(8.03e9, rel=1e-3)
+    assert current == pytest.approx(5e-3)
+    assert "while" not in bench.decks[-1] and "tran 2.500e-12 1.5000e-09" in bench.decks[-1]
+    assert bench.settled == [] and bench.settled_points(3) == []
+
+    # the first settled run starts from the short run's means, the next from its own
+    bench.oscillate([(3, 0.65)])
+    assert "while" in bench.decks[-1] and "alterparam s_tail = 0.50000" in bench.decks[-1]
+    assert bench.settled_points(3) == [(0.65, pytest.approx(8.03e9, rel=1e-3))]
+    bench.oscillate([(3, 0.6)])
+    assert "alterparam s_tail = 0.70000" in bench.decks[-1]
+
+
+def test_first_run_without_any_start_begins_at_the_operating_point(bench):
+    bench.oscillate([(3, 0.6)], chunks=3)
+    assert "{s_vbias}" not in bench.decks[-1] and "alterparam" not in bench.decks[-1]
+
+
+# ==============================================================================
+# Search and fit with band-finding runs
+# ==============================================================================
+
+class Table:
+    """Linear bands 100 MHz apart spanning 160 MHz over 0.2 to 1.0 V, each run's count of chunks kept."""
+
+    def __init__(self, start=7.15e9):
+        self.corner = SimpleNamespace(vdd=1.2)
+        self.start_frequency = start
+        self.runs, self.kinds = [], []
+        self.count = 0
+        self.amplitudes = []
+
+    def frequency(self, code, vctrl):
+        return self.start_frequency + code * 100e6 + 160e6 * (vctrl - 0.2) / 0.8
+
+    def oscillate(self, runs, chunks=None):
+        self.runs += runs
+        self.kinds += [chunks] * len(runs)
+        self.count += len(runs)
+        self.amplitudes = [2 * (0.40 + 0.1 * (vctrl - 0.2)) for _, vctrl in runs]
+        return [(self.frequency(code, vctrl), 5e-3) for code, vctrl in runs]
+
+    def start(self, run):
+        return ({"vctrl": run[1]}, 0.03)
+
+    def settled_points(self, code):
+        return [(vctrl, self.frequency(code, vctrl)) for (each, vctrl), kind in zip(self.runs, self.kinds)
+                if each == code and kind is None]
+
+
+CORNER = SimpleNamespace(vdd=1.2)
+
+
+def test_search_runs_only_the_middle_runs_short():
+    table = Table()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    assert band == 8 and table.frequency(band, vctrl) == pytest.approx(8.0e9, abs=1e6)
+    short = [run for run, kind in zip(table.runs, table.kinds) if kind == 3]
+    settled = [run for run, kind in zip(table.runs, table.kinds) if kind is None]
+    # the line misses on linear bands, so the walk's runs are short as well
+    assert short[:2] == [(0, 0.6), (15, 0.6)] and short[-1] == (8, 0.6)
+    assert all(vctrl == 0.6 for _, vctrl in short)
+    assert len(settled) == 1 and settled[0][1] != 0.6
+
+
+def test_search_without_the_option_settles_every_run():
+    table = Table()
+    assert vco_bench.find_8ghz(CORNER, bench=table) == vco_bench.find_8ghz(CORNER, bench=Table(), band_chunks=3)
+    assert set(table.kinds) == {None}
+
+
+def test_fit_settles_the_centre_and_gain_runs(monkeypatch):
+    made = []
+    monkeypatch.setattr(vco_bench, "Bench", lambda corner, jobs: made.append(Table()) or made[-1])
+    fit = loop_bench.fit_oscillator(CORNER, band_chunks=3)
+    table = made[0]
+    settled = table.kinds.index(None)
+    assert settled >= 3 and all(kind is None for kind in table.kinds[settled:])
+    assert fit["gain"] == pytest.approx(200e6)
+    assert 0.05 <= fit["gain_span"] <= 0.2
+    assert fit["frequency"] == pytest.approx(8.0e9, abs=1e6)
+    assert fit["swing"] == pytest.approx(0.40 + 0.1 * (fit["vctrl"] - 0.2))
+
+
+class Bent(Table):
+    """Short runs read 30 MHz low, and the settled bands bend, so the search's secant misses 8.0 GHz."""
+
+    def frequency(self, code, vctrl):
+        return super().frequency(code, vctrl) + 20e6 * (vctrl - 0.6) ** 2
+
+    def oscillate(self, runs, chunks=None):
+        found = super().oscillate(runs, chunks)
+        return [(frequency - (30e6 if chunks else 0.0), current) for frequency, current in found]
+
+
+def test_centre_moved_by_a_settled_secant_when_off():
+    table = Bent()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    assert abs(table.frequency(band, vctrl) - 8.0e9) > vco_bench.CENTRE_ERROR
+    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl)
+    assert frequency == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
+    assert table.runs[-1][1] == centre or abs(table.runs[-1][1] - centre) == pytest.approx(0.05)
+    assert slope == pytest.approx(200e6, rel=0.05) and span >= 0.05
+
+
+def test_centre_gain_left_out_without_gain():
+    table = Table()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    count = table.count
+    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl, gain=False)
+    assert slope is None and span is None and table.count == count + 1
+
+
+# ==============================================================================
+# Local gain
+# ==============================================================================
+
+def test_local_gain_known_in_both_orders():
+    points = [(0.55, 7.98e9), (0.60, 8.0e9), (0.65, 8.02e9), (0.9, 9.0e9)]
+    for order in (points, points[::-1]):
+        slope, span = vco.local_gain(order, 0.6, 0.1)
+        assert slope == pytest.approx(400e6) and span == pytest.approx(0.1)
+
+
+def test_local_gain_keeps_its_sign():
+    slope, _ = vco.local_gain([(0.5, 8.02e9), (0.6, 8.0e9)], 0.6, 0.1)
+    assert slope == pytest.approx(-200e6)
+
+
+@pytest.mark.parametrize("points", [[(0.6, 8.0e9)], [(0.6, 8.0e9), (0.6, 8.01e9)], [(0.6, 8.0e9), (0.9, 9.0e9)],
+                                    [(0.6, 8.0e9), (0.65, float("nan"))], []])
+def test_local_gain_missing_or_garbled_fails(points):
+    with pytest.raises(ValueError):
+        vco.local_gain(points, 0.6, 0.1)
+
+
+def test_short_run_without_a_frequency_fails_the_search():
+    class Silent(Table):
+        def oscillate(self, runs, chunks=None):
+            found = super().oscillate(runs, chunks)
+            return [(float("nan") if chunks else frequency, current) for frequency, current in found]
+
+    with pytest.raises(ValueError):
+        vco_bench.find_8ghz(CORNER, bench=Silent(), band_chunks=3)
