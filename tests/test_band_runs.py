@@ -111,6 +111,10 @@ def test_short_run_gives_its_frequency_and_starts_the_first_settled_run(bench):
     bench.oscillate([(3, 0.6)])
     assert "alterparam s_tail = 0.70000" in bench.decks[-1]
 
+    # only the run that started warm may carry a gain
+    assert [level for level, _ in bench.settled_points(3)] == [0.65, 0.6]
+    assert [level for level, _ in bench.settled_points(3, warm=True)] == [0.6]
+
 
 def test_first_run_without_any_start_begins_at_the_operating_point(bench):
     bench.oscillate([(3, 0.6)], chunks=3)
@@ -144,9 +148,9 @@ class Table:
     def start(self, run):
         return ({"vctrl": run[1]}, 0.03)
 
-    def settled_points(self, code):
-        return [(vctrl, self.frequency(code, vctrl)) for (each, vctrl), kind in zip(self.runs, self.kinds)
-                if each == code and kind is None]
+    def settled_points(self, code, warm=False):
+        settled = [(each, vctrl) for (each, vctrl), kind in zip(self.runs, self.kinds) if kind is None]
+        return [(vctrl, self.frequency(code, vctrl)) for each, vctrl in settled[1 if warm else 0:] if each == code]
 
 
 CORNER = SimpleNamespace(vdd=1.2)
@@ -201,7 +205,23 @@ def test_centre_moved_by_a_settled_secant_when_off():
     centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl)
     assert frequency == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
     assert table.runs[-1][1] == centre or abs(table.runs[-1][1] - centre) == pytest.approx(0.05)
-    assert slope == pytest.approx(200e6, rel=0.05) and span >= 0.05
+    assert slope == pytest.approx(200e6, rel=0.05) and span >= 0.05 - 1e-9
+
+
+def test_gain_leaves_out_the_first_settled_run():
+    class Drifting(Table):
+        """The first settled run reads 5 MHz low, which would turn the gain by a quarter."""
+
+        def settled_points(self, code, warm=False):
+            points = super().settled_points(code, warm)
+            if not warm and points:
+                points[0] = (points[0][0], points[0][1] - 5e6)
+            return points
+
+    table = Drifting()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    _, _, _, slope, span = vco_bench.settled_centre(table, band, vctrl)
+    assert slope == pytest.approx(200e6, rel=1e-3) and span >= 0.05 - 1e-9
 
 
 def test_centre_gain_left_out_without_gain():

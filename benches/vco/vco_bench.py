@@ -233,6 +233,7 @@ class Bench:
         vdd = self.corner.vdd
         names = []
         kicks = []
+        warm = bool(self.settled)
         decks = []
         holds = ""
         if hold is not None:
@@ -307,13 +308,19 @@ class Bench:
 
             # the next runs start from this one, with the kick scaled to its swing
             self.settled.append((run, self.means(t, data, run, last), self.scaled_kick(kick, t, data["tank"], envelopes)))
-            self.frequencies.append((run, frequency))
+            self.frequencies.append((run, frequency, warm))
         self.history += list(zip(names, runs, results, self.swings, self.forward, self.chunks))
         return results
 
-    def settled_points(self, code):
-        """(vctrl, frequency) of every settled run of `code` with no gate held."""
-        return [(run[1], frequency) for run, frequency in self.frequencies if run[0] == code and len(run) == 2]
+    def settled_points(self, code, warm=False):
+        """(vctrl, frequency) of every settled run of `code` with no gate held.
+
+        With warm, only the runs that started from a settled run. The first settled run
+        after band-finding runs passes the envelope test with its frequency still drifting,
+        2.3 MHz low in the typical sample at tt, so a gain must not rest on it.
+        """
+        return [(run[1], frequency) for run, frequency, started in self.frequencies
+                if run[0] == code and len(run) == 2 and (started or not warm)]
 
     @staticmethod
     def means(t, data, run, window):
@@ -439,8 +446,9 @@ def settled_centre(bench, band, vctrl, gain=True):
 
     The search's secant runs through the short check run, so a centre more than
     CENTRE_ERROR from 8.0 GHz is moved once by a secant through the band's settled runs.
-    The gain is the least-squares slope over the band's settled runs within GAIN_SPAN of
-    the centre, with one run GAIN_SPAN / 2 from it added where they span less than that.
+    The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
+    centre that started from a settled run, with one run GAIN_SPAN / 2 from the centre
+    added where they span less than that.
     Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
     vctrl of the runs that give the gain.
     """
@@ -456,12 +464,12 @@ def settled_centre(bench, band, vctrl, gain=True):
     if not gain:
         return vctrl, frequency, swing, None, None
 
-    near = [level for level, _ in bench.settled_points(band) if abs(level - vctrl) <= GAIN_SPAN]
+    near = [level for level, _ in bench.settled_points(band, warm=True) if abs(level - vctrl) <= GAIN_SPAN]
     if np.ptp(near) < GAIN_SPAN / 2:
         farthest = max(near, key=lambda level: abs(level - vctrl))
         side = -1.0 if farthest > vctrl else 1.0
         frequencies(bench, [(band, vctrl + side * GAIN_SPAN / 2)])
-    slope, span = vco.local_gain(bench.settled_points(band), vctrl, GAIN_SPAN)
+    slope, span = vco.local_gain(bench.settled_points(band, warm=True), vctrl, GAIN_SPAN)
     return vctrl, frequency, swing, slope, span
 
 
