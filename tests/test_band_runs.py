@@ -208,6 +208,47 @@ def test_centre_moved_by_a_settled_secant_when_off():
     assert slope == pytest.approx(200e6, rel=0.05) and span >= 0.05 - 1e-9
 
 
+class Cold(Table):
+    """Fast-corner case: 256 MHz/V, short runs 33 MHz low and the first settled run 2.3 MHz low."""
+
+    def frequency(self, code, vctrl):
+        return 7.55e9 + code * 90e6 + 256e6 * (vctrl - 0.2)
+
+    def reading(self, index, code, vctrl):
+        kind = self.kinds[index]
+        first = kind is None and self.kinds.index(None) == index
+        return self.frequency(code, vctrl) - (33e6 if kind else 2.3e6 if first else 0.0)
+
+    def oscillate(self, runs, chunks=None):
+        super().oscillate(runs, chunks)
+        base = len(self.runs) - len(runs)
+        return [(self.reading(base + index, code, vctrl), 5e-3) for index, (code, vctrl) in enumerate(runs)]
+
+    def settled_points(self, code, warm=False):
+        settled = [index for index, kind in enumerate(self.kinds) if kind is None][1 if warm else 0:]
+        return [(self.runs[index][1], self.reading(index, *self.runs[index])) for index in settled
+                if self.runs[index][0] == code]
+
+
+def test_centre_reaches_8ghz_past_a_cold_first_run():
+    table = Cold()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl)
+    assert table.frequency(band, centre) == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
+    assert slope == pytest.approx(256e6, rel=1e-3)
+
+
+def test_centre_that_never_reaches_8ghz_fails():
+    class Wandering(Cold):
+        def reading(self, index, code, vctrl):
+            return super().reading(index, code, vctrl) + (-1) ** index * 6e6
+
+    table = Wandering()
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    with pytest.raises(ValueError, match="secant steps"):
+        vco_bench.settled_centre(table, band, vctrl)
+
+
 def test_gain_leaves_out_the_first_settled_run():
     class Drifting(Table):
         """The first settled run reads 5 MHz low, which would turn the gain by a quarter."""

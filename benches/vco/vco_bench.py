@@ -44,9 +44,11 @@ MOST_CHUNKS = 40
 # the settled run's at both end codes and the check, against 94 MHz between bands.
 BAND_CHUNKS = 3
 
-# After band-finding runs, a centre run more than CENTRE_ERROR from 8.0 GHz is moved once
-# by a secant through settled runs, because the check run's error places vctrl.
+# After band-finding runs, a centre run more than CENTRE_ERROR from 8.0 GHz is moved by
+# secants through settled runs, at most CENTRE_STEPS times, because the short check run's
+# error places vctrl. At fast (sample 2) that error was 33 MHz.
 CENTRE_ERROR = 2e6
+CENTRE_STEPS = 3
 
 # The kick that starts the tank, and the bias nodes that start at a settled run's
 # means, with the parameter of each in vco.sp.
@@ -445,7 +447,8 @@ def settled_centre(bench, band, vctrl, gain=True):
     """Settled centre run at the band's 8.0 GHz point after a search with band-finding runs.
 
     The search's secant runs through the short check run, so a centre more than
-    CENTRE_ERROR from 8.0 GHz is moved once by a secant through the band's settled runs.
+    CENTRE_ERROR from 8.0 GHz is moved by secants through the band's settled runs, those
+    that started from a settled run once there are two, and fails after CENTRE_STEPS.
     The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
     centre that started from a settled run, with one run GAIN_SPAN / 2 from the centre
     added where they span less than that.
@@ -455,8 +458,14 @@ def settled_centre(bench, band, vctrl, gain=True):
     corner = bench.corner
     frequency, = frequencies(bench, [(band, vctrl)])
     swing = bench.amplitudes[0] / 2
-    if abs(frequency - TARGET) > CENTRE_ERROR:
-        vctrl = float(vco.secant(bench.settled_points(band), TARGET))
+    for step in range(CENTRE_STEPS + 1):
+        if abs(frequency - TARGET) <= CENTRE_ERROR:
+            break
+        if step == CENTRE_STEPS:
+            raise ValueError(f"band {band} at {vctrl:.4f} V is still {(frequency - TARGET) * 1e-6:+.2f} MHz "
+                             f"from 8.0 GHz after {CENTRE_STEPS} secant steps")
+        warm = bench.settled_points(band, warm=True)
+        vctrl = float(vco.secant(warm if len(warm) >= 2 else bench.settled_points(band), TARGET))
         if not MARGIN <= vctrl <= corner.vdd - MARGIN:
             raise ValueError(f"band {band} needs {vctrl:.3f} V for 8.0 GHz, outside the control range")
         frequency, = frequencies(bench, [(band, vctrl)])
