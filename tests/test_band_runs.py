@@ -156,16 +156,21 @@ class Table:
 CORNER = SimpleNamespace(vdd=1.2)
 
 
-def test_search_runs_only_the_middle_runs_short():
+def test_search_runs_only_the_end_codes_short():
     table = Table()
     band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
     assert band == 8 and table.frequency(band, vctrl) == pytest.approx(8.0e9, abs=1e6)
-    short = [run for run, kind in zip(table.runs, table.kinds) if kind == 3]
-    settled = [run for run, kind in zip(table.runs, table.kinds) if kind is None]
-    # the line misses on linear bands, so the walk's runs are short as well
-    assert short[:2] == [(0, 0.6), (15, 0.6)] and short[-1] == (8, 0.6)
-    assert all(vctrl == 0.6 for _, vctrl in short)
-    assert len(settled) == 1 and settled[0][1] != 0.6
+    assert table.kinds[:2] == [3, 3] and table.runs[:2] == [(0, 0.6), (15, 0.6)]
+    assert set(table.kinds[2:]) == {None}
+    assert table.runs[-1][1] != 0.6
+
+
+def test_search_reruns_an_end_code_settled_when_it_is_the_check():
+    # 8.0 GHz inside code 15, which the short end run alone must not choose
+    table = Table(start=6.45e9)
+    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
+    assert band == 15
+    assert (15, 0.6) in [run for run, kind in zip(table.runs, table.kinds) if kind is None]
 
 
 def test_search_without_the_option_settles_every_run():
@@ -179,37 +184,15 @@ def test_fit_settles_the_centre_and_gain_runs(monkeypatch):
     monkeypatch.setattr(vco_bench, "Bench", lambda corner, jobs: made.append(Table()) or made[-1])
     fit = loop_bench.fit_oscillator(CORNER, band_chunks=3)
     table = made[0]
-    settled = table.kinds.index(None)
-    assert settled >= 3 and all(kind is None for kind in table.kinds[settled:])
+    assert table.kinds[:2] == [3, 3] and set(table.kinds[2:]) == {None}
     assert fit["gain"] == pytest.approx(200e6)
     assert 0.05 <= fit["gain_span"] <= 0.2
     assert fit["frequency"] == pytest.approx(8.0e9, abs=1e6)
     assert fit["swing"] == pytest.approx(0.40 + 0.1 * (fit["vctrl"] - 0.2))
 
 
-class Bent(Table):
-    """Short runs read 30 MHz low, and the settled bands bend, so the search's secant misses 8.0 GHz."""
-
-    def frequency(self, code, vctrl):
-        return super().frequency(code, vctrl) + 20e6 * (vctrl - 0.6) ** 2
-
-    def oscillate(self, runs, chunks=None):
-        found = super().oscillate(runs, chunks)
-        return [(frequency - (30e6 if chunks else 0.0), current) for frequency, current in found]
-
-
-def test_centre_moved_by_a_settled_secant_when_off():
-    table = Bent()
-    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
-    assert abs(table.frequency(band, vctrl) - 8.0e9) > vco_bench.CENTRE_ERROR
-    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl)
-    assert frequency == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
-    assert table.runs[-1][1] == centre or abs(table.runs[-1][1] - centre) == pytest.approx(0.05)
-    assert slope == pytest.approx(200e6, rel=0.05) and span >= 0.05 - 1e-9
-
-
 class Cold(Table):
-    """Fast-corner case: 256 MHz/V, short runs 33 MHz low and the first settled run 2.3 MHz low."""
+    """256 MHz/V as at fast, short runs 5 MHz low and the first settled run 8 MHz low."""
 
     def frequency(self, code, vctrl):
         return 7.55e9 + code * 90e6 + 256e6 * (vctrl - 0.2)
@@ -217,7 +200,7 @@ class Cold(Table):
     def reading(self, index, code, vctrl):
         kind = self.kinds[index]
         first = kind is None and self.kinds.index(None) == index
-        return self.frequency(code, vctrl) - (33e6 if kind else 2.3e6 if first else 0.0)
+        return self.frequency(code, vctrl) - (5e6 if kind else 8e6 if first else 0.0)
 
     def oscillate(self, runs, chunks=None):
         super().oscillate(runs, chunks)
@@ -230,23 +213,35 @@ class Cold(Table):
                 if self.runs[index][0] == code]
 
 
+def searched(table):
+    """The search's runs by hand: short ends, a settled check that reads low, a guess and their secant."""
+    table.oscillate([(0, 0.6), (15, 0.6)], chunks=3)
+    (f_check, _), = table.oscillate([(4, 0.6)])
+    (f_guess, _), = table.oscillate([(4, 0.65)])
+    return vco.secant([(0.6, f_check), (0.65, f_guess)], 8.0e9)
+
+
 def test_centre_reaches_8ghz_past_a_cold_first_run():
     table = Cold()
-    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
-    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, band, vctrl)
-    assert table.frequency(band, centre) == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
+    vctrl = searched(table)
+    assert abs(table.frequency(4, vctrl) - 8.0e9) > vco_bench.CENTRE_ERROR
+    centre, frequency, swing, slope, span = vco_bench.settled_centre(table, 4, vctrl)
+    assert table.frequency(4, centre) == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
+    assert frequency == pytest.approx(8.0e9, abs=vco_bench.CENTRE_ERROR)
     assert slope == pytest.approx(256e6, rel=1e-3)
 
 
 def test_centre_that_never_reaches_8ghz_fails():
     class Wandering(Cold):
         def reading(self, index, code, vctrl):
-            return super().reading(index, code, vctrl) + (-1) ** index * 6e6
+            # settled runs after the search's two alternate 6 MHz either side
+            settled = [each for each, kind in enumerate(self.kinds) if kind is None]
+            late = index in settled[2:]
+            return super().reading(index, code, vctrl) + (late and (-1) ** index * 6e6)
 
     table = Wandering()
-    band, vctrl = vco_bench.find_8ghz(CORNER, bench=table, band_chunks=3)
     with pytest.raises(ValueError, match="secant steps"):
-        vco_bench.settled_centre(table, band, vctrl)
+        vco_bench.settled_centre(table, 4, searched(table))
 
 
 def test_gain_leaves_out_the_first_settled_run():

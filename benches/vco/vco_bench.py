@@ -39,14 +39,15 @@ SETTLE = 0.0015
 VCTRL_SETTLE = 0.5e-3
 MOST_CHUNKS = 40
 
-# Runs that only choose the band stop after BAND_CHUNKS chunks, with the frequency taken
-# over all but the first. In the typical sample at tt that frequency lay within 6 MHz of
-# the settled run's at both end codes and the check, against 94 MHz between bands.
+# The end runs, which only name the code of the check run, stop after BAND_CHUNKS chunks
+# with the frequency taken over all but the first. Started from rest and from each other
+# they read 5 to 24 MHz off their settled frequency at tt (94 MHz between bands), and a
+# check run as short read 33 MHz low at fast, so the check run settles.
 BAND_CHUNKS = 3
 
 # After band-finding runs, a centre run more than CENTRE_ERROR from 8.0 GHz is moved by
-# secants through settled runs, at most CENTRE_STEPS times, because the short check run's
-# error places vctrl. At fast (sample 2) that error was 33 MHz.
+# secants through settled runs, at most CENTRE_STEPS times, because the first settled
+# run read 2.3 MHz low at tt while its envelope had passed the settling test.
 CENTRE_ERROR = 2e6
 CENTRE_STEPS = 3
 
@@ -400,21 +401,24 @@ def find_8ghz(corner, jobs=1, bench=None, band_chunks=None):
     Both end codes are run at the middle of the control range, and the line through
     them names the band. A run of that band checks it, and only where 8.0 GHz lies
     more than half a code from the check does the search walk one code at a time.
-    A run off the middle then places vctrl by the secant. With band_chunks, every run
-    at the middle lasts that many chunks unsettled, and only the run off the middle settles.
+    A run off the middle then places vctrl by the secant. With band_chunks, the two end
+    runs last that many chunks unsettled, so they only name the code of the check run,
+    and every run that chooses the band or places vctrl settles as without.
     """
     bench = bench or Bench(corner, jobs)
     low, high = MARGIN, corner.vdd - MARGIN
     middle = (low + high) / 2
     found = {}
+    ends = (CODES[0], CODES[-1])
+    short = set(ends) if band_chunks is not None else set()
 
     def offset(code):
-        if code not in found:
-            found[code], = frequencies(bench, [(code, middle)], band_chunks)
+        if code not in found or code in short:
+            found[code], = frequencies(bench, [(code, middle)])
+            short.discard(code)
         return vco.code_offset(code, found[code], TARGET, line)
 
     # line through both ends of the bank
-    ends = (CODES[0], CODES[-1])
     found.update(zip(ends, frequencies(bench, [(code, middle) for code in ends], band_chunks)))
     line = vco.inverse_square_line(*((code, found[code]) for code in ends))
 
@@ -446,9 +450,9 @@ def find_8ghz(corner, jobs=1, bench=None, band_chunks=None):
 def settled_centre(bench, band, vctrl, gain=True):
     """Settled centre run at the band's 8.0 GHz point after a search with band-finding runs.
 
-    The search's secant runs through the short check run, so a centre more than
-    CENTRE_ERROR from 8.0 GHz is moved by secants through the band's settled runs, those
-    that started from a settled run once there are two, and fails after CENTRE_STEPS.
+    A centre more than CENTRE_ERROR from 8.0 GHz is moved by secants through the band's
+    settled runs, those that started from a settled run once there are two, and fails
+    after CENTRE_STEPS.
     The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
     centre that started from a settled run, with one run GAIN_SPAN / 2 from the centre
     added where they span less than that.
