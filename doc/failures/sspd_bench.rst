@@ -345,3 +345,78 @@ run's 6.89 ps by about that motion. The bench judges the larger of the
 two, and the edge at 50% duty sets the row at slow in any case. Not
 mended: settling the servo at the closed run's duty and on the swinging
 tank would cost one more servo run.
+
+10. Oscillator fit cut
+======================
+
+The oscillator fit took 2.7 to 2.9 of the 7.3 to 7.5 processor minutes of a sample at tt in
+the before runs below. The bench now calls it with short end runs, as the load bench does
+(sspd load failures, section 7, which give the runs and why the check run still settles). The
+centre run still settles at 8.0 GHz within 2 MHz. The gain is the least-squares slope over
+the band's runs within 0.1 V of the centre that started from a settled run, with one run
+50 mV from the centre added where those span less than 50 mV, and fit_gain_span_v prints
+their span in vctrl. The two runs 50 mV either side of the centre are gone, because the run
+off the middle and the centre already bracket or flank the 8 GHz point. The gain only turns
+the control ripple into frequency, and the ripple alone lies at -75 to -80 dBc.
+
+The table below gives mismatch samples 1 and 2 at tt on the extracted sspd, before (commit
+e0ab77e) and after (commit 334a448), each from ``signoff sim
+signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the bench's own
+``--jobs 1``, on a machine shared with other work.
+
+.. table:: Samples 1 and 2 at tt before and after the fit cut
+
+   ============================  ================  ================  ================  ================
+   Figure                        1, before         1, after          2, before         2, after
+   ============================  ================  ================  ================  ================
+   Fit: band, vctrl              9, 0.5964 V       9, 0.6004 V       9, 0.5736 V       9, 0.5736 V
+   Fit: frequency                8.0000 GHz        8.0013 GHz        8.0001 GHz        8.0001 GHz
+   Fit: gain                     367.4 MHz/V       361.2 MHz/V       390.3 MHz/V       393.6 MHz/V
+   Gain runs' span               0.100 V           0.100 V           0.100 V           0.074 V
+   Fit: one-side swing           0.4346 V          0.4379 V          0.3988 V          0.4006 V
+   Fit runs                      7                 6                 7                 6
+   K_PD at 50% duty              23.00 uA/rad      23.13 uA/rad      22.55 uA/rad      22.63 uA/rad
+   Lock vdll, 45 / 50 / 55%      0.6383, 0.5518,   0.6383, 0.5518,   0.6407, 0.5574,   0.6408, 0.5574,
+                                 0.6127 V          0.6128 V          0.6159 V          0.6159 V
+   Edge at lock, open runs       16.42, 17.64,     16.42, 17.63,     14.06, 15.41,     14.08, 15.42,
+                                 16.55 ps          16.55 ps          14.14 ps          14.15 ps
+   Open runs' injected phase     -60.23, -66.05,   -60.19, -65.96,   -60.59, -66.37,   -60.61, -66.40,
+                                 -62.82 dBc        -62.92 dBc        -60.48 dBc        -60.55 dBc
+   Closed run: duty, edge        45%, 17.79 ps     45%, 17.79 ps     55%, 15.19 ps     55%, 15.21 ps
+   Closed run's spur             -61.85 dBc        -61.77 dBc        -58.89 dBc        -58.95 dBc
+   Ripple alone                  -75.33 dBc        -75.44 dBc        -80.07 dBc        -79.93 dBc
+   dll_edge_ps                   17.79, closed     17.79, closed     15.41, open 50%   15.42, open 50%
+   ref_spur_dbc                  -60.97, open 55%  -61.07, open 55%  -58.89, closed    -58.95, closed
+   Fit, processor minutes        2.86              1.89              2.68              1.67
+   Servo and pulling             0.73              0.67              0.73              0.67
+   Open runs                     2.79, 17 runs     2.76, 17 runs     2.65, 16 runs     2.55, 16 runs
+   Closed run                    1.15              1.08              1.19              1.09
+   Sample in all                 7.53              6.40              7.26              5.99
+   ============================  ================  ================  ================  ================
+
+dll_edge moves by 0.01 ps and ref_spur by 0.1 dB. The gain moves by 1.7 and 0.8%, and the
+swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. A sample costs
+15 to 17% less, all of it in the fit.
+
+A first form of the cut (commit 3be6c79) also took the gain from the first settled run,
+which passes the envelope test with its frequency still drifting, and gave 327.1 MHz/V in
+sample 1, 11% low. Its ref_spur moved by 0.2 dB only. In sample 2 of that form the open runs
+at 45 and 55% injected -60.55 dBc alike, so the closed run went to 45%, and ref_spur became
+the bound of the open run at 55% (-59.59 dBc) in place of the closed run at 55% (-58.89 dBc),
+which injected 0.86 dB more than its own open run. Two open runs within 0.1 dB of each other
+can therefore move ref_spur by 0.7 dB with any small change of the fit. Not mended, because
+a closed run at each of the two duties would cost 1.1 processor minutes more.
+
+The open runs were not cut. Taking every other lag of the recorded six-lag sweeps (three
+lags) moved the zero of pump B by up to 8.2 ps in sample 1 and 14.0 ps in sample 2 (9 and
+16 mV of vdll), against the 0.4 to 4.7 mV by which the six-lag guesses already missed over
+the six duties of both samples, so fewer lags would buy back their saving in pump B's secant
+steps. Pump B's pair lies 2.3 mV either side of its guess, outside the tolerance (2% of the
+sweep's span, 0.5 to 0.7 fC, about 0.8 mV), so a third run at a duty is normal. A pair that
+starts at the guess would have saved one run of the 33 above (sample 2 at 55%, 0.4 mV off).
+Neither cut was run.
+
+At this machine load the bench meets its line of 8 processor minutes a sample at tt. The
+load bench took twice its minutes here in CI run 6, where both configurations ran at once,
+so in CI the bench may take about 12 processor minutes a sample and 180 for 15 samples
+against 120. That is an estimate from the load bench, not a CI run of this bench.

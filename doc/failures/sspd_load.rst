@@ -417,3 +417,127 @@ at once the machine carried about 16 runnable simulations, so the niced sample g
 share of a core. Its oscillator fit took 28 minutes of wall time for about 5 processor
 minutes. The nice is removed and the bound is 60 minutes. In CI run 6 (commit 6a85a2f) the
 five tt samples took 5.6 to 6.0 processor minutes each and gave 0.282 to 0.399 fF.
+
+7. Oscillator fit with short end runs
+=====================================
+
+The fit took four fifths of the bench. Its first two runs, codes 0 and 15 at mid control,
+only place the inverse-square line that names the code of the check run, yet they settled
+from rest in 12 and 8 ns, which the slow amplitude settling of the bias network sets. The
+load and sspd benches now call the fit with short end runs (``band_chunks``). Both end runs
+stop after three chunks of 0.5 ns, and their frequency is taken over the last two. The check
+run, any walk to a neighbouring code, the run off the middle and the centre run settle as
+before, so the band and vctrl still rest on settled runs. While no run has settled, a run
+starts from the bias means of the nearest short run. A centre run more than 2 MHz from
+8.0 GHz is moved by up to three secants through the band's settled runs, and the bench fails
+if it is still off. The loop and model benches call the fit without the option and keep it
+unchanged.
+
+The table below gives what the short runs read against the settled runs of the same sample
+before the change, at tt (commit e0ab77e for settled, branch cost for short, both under
+``signoff sim signoff/sspd.toml load --corner tt --samples 2``). Both samples are from the
+oscillator schematic with the extracted sspd and mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run at 0.63 V (tt: 0.60 V)
+     - Started from
+     - Sample 1
+     - Sample 2
+   * - Code 0, three chunks
+     - operating point
+     - +4.3 MHz
+     - +5.3 MHz
+   * - Code 15, three chunks
+     - code 0's short run
+     - -23.5 MHz
+     - -18.9 MHz
+   * - Check run (code 9), three chunks
+     - code 15's short run
+     - -5.0 MHz
+     - -0.9 MHz
+
+Bands lie about 94 MHz apart at tt, so the end runs move the line by a quarter of a code at
+most, and a line that names the wrong code costs one settled walk run. A first form of the
+change also ran the check run short. At fast it read about 33 MHz low in sample 2 (against
+the band's settled runs) and about 38 MHz low in sample 1, where the secant then asked band 6
+for 1.115 V and the bench failed (``signoff sim signoff/sspd.toml load --corner fast
+--samples 2`` on commit 3be6c79), so the check run settles again.
+
+The first settled run starts either from rest or from a short run. In hand runs of the fit
+alone on the header and cell list of tt sample 1 (branch cost before commit 3be6c79, with the
+guess run the first to settle), it took 22 chunks from the operating point and 17 from the
+short check run, so the short runs hand their bias means on. That first settled run passes
+the envelope test while its frequency still drifts. It read 2.3 MHz low against the
+neighbouring runs in the same hand run, so the centre secant prefers runs that started from
+a settled run, and the fit's gain (sspd bench only) rests on those alone.
+
+The table below gives the bench before (commit e0ab77e) and after (commit 334a448) at tt,
+both with ``signoff sim signoff/sspd.toml load --corner tt --samples 2``, one ngspice run at
+a time on a machine shared with other work. Every figure is from the extracted sspd with
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, tt
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 9, 0.5964 V
+     - 9, 0.6004 V
+     - 9, 0.5736 V
+     - 9, 0.5736 V
+   * - Fitted frequency, swing a side
+     - 8.0000 GHz, 0.4346 V
+     - 8.0013 GHz, 0.4379 V
+     - 8.0001 GHz, 0.3988 V
+     - 8.0001 GHz, 0.4006 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 62
+     - 5, 44
+     - 5, 59
+     - 5, 37
+   * - step at 45, 50, 55% (fF)
+     - 0.3992, 0.3941, 0.3527
+     - 0.3999, 0.3947, 0.3531
+     - 0.3572, 0.3516, 0.3414
+     - 0.3576, 0.3519, 0.3418
+   * - step_ff
+     - 0.3992 (45%)
+     - 0.3999 (45%)
+     - 0.3572 (45%)
+     - 0.3576 (45%)
+   * - Fit, processor minutes
+     - 2.24
+     - 1.67
+     - 2.12
+     - 1.41
+   * - Load runs, processor minutes
+     - 0.63
+     - 0.61
+     - 0.63
+     - 0.61
+   * - Bench, processor minutes
+     - 2.87
+     - 2.28
+     - 2.74
+     - 2.02
+
+The fit costs a quarter to a third less and the bench a fifth to a quarter less. The step
+moves by 0.0007 fF at most. The swing moves by 0.8% in sample 1 and 0.5% in sample 2. Part
+of it is the centre's own place (4 mV higher in sample 1, inside the 2 MHz allowed), and the
+rest is the envelope test, which stops a run once its envelope moves less than 0.15% a chunk.
+The check run, at the same code and vctrl in both forms, rose to its level before and fell to
+it after, and stopped at 0.869 and 0.880 V (sample 1) and 0.804 and 0.821 V (sample 2) of
+differential peak. The later runs, each started from the one before, bring the centre's
+swing within 0.8%, which is the fit's own resolution rather than a change of the oscillator.
+
+The processor minutes depend on the machine's load. The same bench took 5.6 to 6.0 processor
+minutes a sample in CI run 6 with both configurations running, against 2.7 to 2.9 here, so
+minutes are compared only within one table.
