@@ -41,7 +41,7 @@ MOST_CHUNKS = 40
 
 # The end runs, which only name the code of the check run, stop after BAND_CHUNKS chunks
 # with the frequency taken over all but the first. Started from rest and from each other
-# they read 5 to 24 MHz off their settled frequency at tt (94 MHz between bands), and a
+# they read 4 to 24 MHz off their settled frequency at tt (94 MHz between bands), and a
 # check run as short read 33 MHz low at fast, so the check run settles.
 BAND_CHUNKS = 3
 
@@ -163,8 +163,8 @@ class Bench:
 
     Runs given a count of chunks stop there unsettled, and their frequency serves only
     to choose the band. Until a run has settled, the next run starts from the nearest
-    of them. In the typical sample at tt the first settled run took 17 chunks so and
-    22 from the operating point.
+    of them, because in sample 1 at tt a first settled run took 17 chunks from a short
+    run and 22 from the operating point.
     """
 
     def __init__(self, corner, jobs=1, temp=None, tank_load=None):
