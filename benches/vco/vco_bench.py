@@ -47,7 +47,7 @@ BAND_CHUNKS = 3
 
 # After band-finding runs, a centre run more than CENTRE_ERROR from 8.0 GHz is moved by
 # secants through settled runs, at most CENTRE_STEPS times, because the first settled
-# run read 2.3 MHz low at tt while its envelope had passed the settling test.
+# run read 1.5 to 2.3 MHz low at tt while its envelope had passed the settling test.
 CENTRE_ERROR = 2e6
 CENTRE_STEPS = 3
 
@@ -320,7 +320,7 @@ class Bench:
 
         With warm, only the runs that started from a settled run. The first settled run
         after band-finding runs passes the envelope test with its frequency still drifting,
-        2.3 MHz low in the typical sample at tt, so a gain must not rest on it.
+        1.5 to 2.3 MHz low in sample 1 at tt, so a gain must not rest on it.
         """
         return [(run[1], frequency) for run, frequency, started in self.frequencies
                 if run[0] == code and len(run) == 2 and (started or not warm)]
@@ -452,8 +452,7 @@ def settled_centre(bench, band, vctrl, gain=True):
 
     A centre more than CENTRE_ERROR from 8.0 GHz is moved by secants through the band's
     settled runs, those that started from a settled run once there are two, and fails
-    after CENTRE_STEPS.
-    The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
+    after CENTRE_STEPS. The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
     centre that started from a settled run, with one run GAIN_SPAN / 2 from the centre
     added where they span less than that.
     Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
