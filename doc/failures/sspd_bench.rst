@@ -355,8 +355,9 @@ the before runs below. The bench now calls it with short end runs, as the load b
 centre run still settles at 8.0 GHz within 2 MHz. The gain is the least-squares slope over
 the band's runs within 0.1 V of the centre that started from a settled run, with one run
 50 mV from the centre added where those span less than 50 mV, and fit_gain_span_v prints
-their span in vctrl. The two runs 50 mV either side of the centre are gone, because the run
-off the middle and the centre already bracket or flank the 8 GHz point. The gain only turns
+their span in vctrl. Of the two runs 50 mV either side of the centre, one is left out,
+because the run off the middle already lies near one side. The other was added in both
+samples below, where the settled runs spanned 49.6 and 24 mV. The gain only turns
 the control ripple into frequency, and the ripple alone lies at -75 to -80 dBc.
 
 The table below gives mismatch samples 1 and 2 at tt on the extracted sspd, before (commit
@@ -396,7 +397,8 @@ signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the be
 
 dll_edge moves by 0.01 ps and ref_spur by 0.1 dB. The gain moves by 1.7 and 0.8%, and the
 swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. A sample costs
-15 to 17% less, all of it in the fit.
+15 to 18% less, most of it in the fit. The servo, open and closed runs, which did not
+change, moved by up to 9% with the machine's load.
 
 A first form of the cut (commit 3be6c79) also took the gain from the first settled run,
 which passes the envelope test with its frequency still drifting, and gave 327.1 MHz/V in
@@ -418,5 +420,5 @@ Neither cut was run.
 
 At this machine load the bench meets its line of 8 processor minutes a sample at tt. The
 load bench took twice its minutes here in CI run 6, where both configurations ran at once,
-so in CI the bench may take about 12 processor minutes a sample and 180 for 15 samples
-against 120. That is an estimate from the load bench, not a CI run of this bench.
+so in CI the bench may take 12 to 13 processor minutes a sample and 180 to 190 for 15
+samples against 120. That is an estimate from the load bench, not a CI run of this bench.

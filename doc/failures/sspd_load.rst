@@ -442,7 +442,7 @@ oscillator schematic with the extracted sspd and mismatch.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Run at 0.63 V (tt: 0.60 V)
+   * - Run at 0.60 V, tt
      - Started from
      - Sample 1
      - Sample 2
@@ -454,25 +454,28 @@ oscillator schematic with the extracted sspd and mismatch.
      - code 0's short run
      - -23.5 MHz
      - -18.9 MHz
-   * - Check run (code 9), three chunks
+   * - Check run (code 9), three chunks, first form
      - code 15's short run
      - -5.0 MHz
      - -0.9 MHz
 
 Bands lie about 94 MHz apart at tt, so the end runs move the line by a quarter of a code at
-most, and a line that names the wrong code costs one settled walk run. A first form of the
+most, and a line that names the wrong code costs one settled walk run. That happened at fast
+in sample 1, where the line named code 6 and the settled check run walked to code 5. A first form of the
 change also ran the check run short. At fast it read about 33 MHz low in sample 2 (against
 the band's settled runs) and about 38 MHz low in sample 1, where the secant then asked band 6
 for 1.115 V and the bench failed (``signoff sim signoff/sspd.toml load --corner fast
 --samples 2`` on commit 3be6c79), so the check run settles again.
 
-The first settled run starts either from rest or from a short run. In hand runs of the fit
-alone on the header and cell list of tt sample 1 (branch cost before commit 3be6c79, with the
-guess run the first to settle), it took 22 chunks from the operating point and 17 from the
-short check run, so the short runs hand their bias means on. That first settled run passes
-the envelope test while its frequency still drifts. It read 2.3 MHz low against the
-neighbouring runs in the same hand run, so the centre secant prefers runs that started from
-a settled run, and the fit's gain (sspd bench only) rests on those alone.
+The first settled run starts either from rest or from a short run. In tt sample 1 the check
+run took 26 chunks from the operating point (a hand run of the fit alone on the sign-off
+header and cell list, code of commit 2e1313b) and 23 from code 15's short run (the after run
+below). In the first form the run off the middle took 22 and 17 chunks (hand runs alike). The
+short runs therefore hand their bias means on. That first settled run passes the envelope
+test while its frequency still drifts. The check run read 1.5 MHz below the same run of the
+before form, and the first form's 2.3 MHz below the before form's runs interpolated to its
+vctrl. The centre secant therefore prefers runs that started from a settled run, and the
+fit's gain (sspd bench only) rests on those alone.
 
 The table below gives the bench before (commit e0ab77e) and after (commit 334a448) at tt,
 both with ``signoff sim signoff/sspd.toml load --corner tt --samples 2``, one ngspice run at
