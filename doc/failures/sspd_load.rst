@@ -541,6 +541,58 @@ it after, and stopped at 0.869 and 0.880 V (sample 1) and 0.804 and 0.821 V (sam
 differential peak. The later runs, each started from the one before, bring the centre's
 swing within 0.8%, which is the fit's own resolution rather than a change of the oscillator.
 
+The table below gives the fast corner, before (commit e0ab77e, from an export of that
+commit) and after (commit 334a448), each with ``signoff sim signoff/sspd.toml load --corner
+fast --samples 2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, fast
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 5, 0.6550 V
+     - 5, 0.6523 V
+     - 5, 0.5859 V
+     - 5, 0.5877 V
+   * - Fitted frequency, swing a side
+     - 8.0007 GHz, 0.5348 V
+     - 7.9999 GHz, 0.5348 V
+     - 8.0002 GHz, 0.4869 V
+     - 8.0006 GHz, 0.4875 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 65
+     - 6, 56
+     - 5, 63
+     - 5, 43
+   * - step at 45, 50, 55% (fF)
+     - 0.5109, 0.5270, 0.5115
+     - 0.5109, 0.5270, 0.5115
+     - 0.4833, 0.5018, 0.4768
+     - 0.4836, 0.5021, 0.4770
+   * - step_ff
+     - 0.5270 (50%)
+     - 0.5270 (50%)
+     - 0.5018 (50%)
+     - 0.5021 (50%)
+   * - Fit, processor minutes
+     - 3.07
+     - 2.61
+     - 2.94
+     - 2.23
+   * - Bench, processor minutes
+     - 3.72
+     - 3.23
+     - 3.58
+     - 2.85
+
+In sample 1 the extra run is the walk from code 6 to code 5. The fast corner, closest to
+the row's 0.6 fF, keeps its steps within 0.0003 fF.
+
 The processor minutes depend on the machine's load. The same bench took 5.6 to 6.0 processor
 minutes a sample in CI run 6 with both configurations running, against 2.7 to 2.9 here, so
 minutes are compared only within one table.
