@@ -171,19 +171,26 @@ def gain(v1, f1, v2, f2):
     return (f2 - f1) / (v2 - v1)
 
 
-def local_gain(points, centre, reach):
-    """Least-squares slope of frequency on vctrl over the (vctrl, frequency) runs within reach of centre.
+def flanking_gain(points, centre, least, most):
+    """Slope between a run below and a run above centre, each least to most away in vctrl.
 
-    Returns the slope and the span in vctrl of the runs it rests on.
+    points are (vctrl, frequency) runs. On each side the run farthest from centre within
+    most is taken, so the slope spans the centre as a central difference does. Returns the
+    slope and the span in vctrl of the two runs.
     """
     points = np.array([(float(v), float(f)) for v, f in points], dtype=float).reshape(-1, 2)
-    if not np.all(np.isfinite(points)) or not np.isfinite(centre) or not reach > 0:
-        raise ValueError("the local gain needs finite runs, centre and reach")
-    near = points[np.abs(points[:, 0] - centre) <= reach * (1 + 1e-9)]
-    if near.shape[0] < 2 or np.ptp(near[:, 0]) == 0:
-        raise ValueError(f"the local gain needs two runs at different vctrl within {reach:g} V of {centre:.3f} V")
-    slope = np.polyfit(near[:, 0], near[:, 1], 1)[0]
-    return float(slope), float(np.ptp(near[:, 0]))
+    if not np.all(np.isfinite(points)) or not np.isfinite(centre) or not 0 < least < most:
+        raise ValueError("the gain needs finite runs and centre, and 0 < least < most")
+    pair = []
+    for side in (-1, 1):
+        away = side * (points[:, 0] - centre)
+        inside = points[(away >= least * (1 - 1e-9)) & (away <= most * (1 + 1e-9))]
+        if inside.shape[0] == 0:
+            raise ValueError(f"no run {least * 1e3:.0f} to {most * 1e3:.0f} mV {'above' if side > 0 else 'below'} "
+                             f"{centre:.4f} V for the gain")
+        pair.append(inside[np.argmax(np.abs(inside[:, 0] - centre))])
+    (v1, f1), (v2, f2) = pair
+    return float(gain(v1, f1, v2, f2)), float(v2 - v1)
 
 
 # ==============================================================================

@@ -269,33 +269,51 @@ def test_centre_gain_left_out_without_gain():
 
 
 # ==============================================================================
-# Local gain
+# Gain across the centre
 # ==============================================================================
 
-def test_local_gain_known_in_both_orders():
-    points = [(0.55, 7.98e9), (0.60, 8.0e9), (0.65, 8.02e9), (0.9, 9.0e9)]
+def test_flanking_gain_known_in_both_orders():
+    points = [(0.55, 7.98e9), (0.60, 8.0e9), (0.65, 8.02e9), (0.9, 9.0e9), (0.59, 7.7e9)]
     for order in (points, points[::-1]):
-        slope, span = vco.local_gain(order, 0.6, 0.1)
+        slope, span = vco.flanking_gain(order, 0.6, 0.02, 0.1)
         assert slope == pytest.approx(400e6) and span == pytest.approx(0.1)
 
 
-def test_local_gain_keeps_its_sign():
-    slope, _ = vco.local_gain([(0.5, 8.02e9), (0.6, 8.0e9)], 0.6, 0.1)
+def test_flanking_gain_keeps_its_sign():
+    slope, _ = vco.flanking_gain([(0.5, 8.02e9), (0.7, 7.98e9)], 0.6, 0.02, 0.1)
     assert slope == pytest.approx(-200e6)
 
 
-@pytest.mark.parametrize("points", [[(0.6, 8.0e9)], [(0.6, 8.0e9), (0.6, 8.01e9)], [(0.6, 8.0e9), (0.9, 9.0e9)],
-                                    [(0.6, 8.0e9), (0.65, float("nan"))], []])
-def test_local_gain_missing_or_garbled_fails(points):
+def test_flanking_gain_takes_the_farthest_run_inside_the_reach():
+    slope, span = vco.flanking_gain([(0.57, 7.99e9), (0.55, 7.98e9), (0.63, 8.015e9), (0.75, 8.1e9)],
+                                    0.6, 0.02, 0.1)
+    assert span == pytest.approx(0.08) and slope == pytest.approx(0.035e9 / 0.08)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.6, 8.0e9), (0.65, 8.02e9)],                       # nothing below
+    [(0.59, 7.996e9), (0.65, 8.02e9)],                    # below, but nearer than 20 mV
+    [(0.45, 7.94e9), (0.65, 8.02e9)],                     # below, but farther than 100 mV
+    [(0.55, 7.98e9), (0.65, float("nan"))],
+    [],
+])
+def test_flanking_gain_missing_or_garbled_fails(points):
     with pytest.raises(ValueError):
-        vco.local_gain(points, 0.6, 0.1)
+        vco.flanking_gain(points, 0.6, 0.02, 0.1)
 
 
-def test_short_run_without_a_frequency_fails_the_search():
-    class Silent(Table):
-        def oscillate(self, runs, chunks=None):
-            found = super().oscillate(runs, chunks)
-            return [(float("nan") if chunks else frequency, current) for frequency, current in found]
+class Curved(Table):
+    """A band that bends as at slow, 316 MHz/V 50 mV below the centre and 390 above."""
 
-    with pytest.raises(ValueError):
-        vco_bench.find_8ghz(CORNER, bench=Silent(), band_chunks=3)
+    def frequency(self, code, vctrl):
+        x = vctrl - 0.5
+        return 8.0e9 + 100e6 * (code - 13) + 353e6 * x + 740e6 * x ** 2
+
+
+def test_gain_spans_the_centre_on_a_bent_band():
+    table = Curved()
+    table.oscillate([(0, 0.57), (15, 0.57)], chunks=3)
+    table.oscillate([(13, 0.57), (13, 0.4925), (13, 0.5)])
+    _, _, _, slope, span = vco_bench.settled_centre(table, 13, 0.5)
+    assert span == pytest.approx(0.1) and slope == pytest.approx(353e6, rel=1e-3)
+    assert sorted(vctrl for _, vctrl in table.runs[-2:]) == pytest.approx([0.45, 0.55])

@@ -51,6 +51,11 @@ BAND_CHUNKS = 3
 CENTRE_ERROR = 2e6
 CENTRE_STEPS = 3
 
+# The gain after band-finding runs takes a run on each side of the centre, at least
+# GAIN_LEAST from it, because the curve bends. At slow (sample 1) 50 mV below and above
+# the centre gave 316 and 390 MHz/V.
+GAIN_LEAST = 0.02
+
 # The kick that starts the tank, and the bias nodes that start at a settled run's
 # means, with the parameter of each in vco.sp.
 KICK = 0.025
@@ -452,10 +457,9 @@ def settled_centre(bench, band, vctrl, gain=True):
 
     A centre more than CENTRE_ERROR from 8.0 GHz is moved by secants through the band's
     settled runs, those that started from a settled run once there are two, and fails
-    after CENTRE_STEPS. The gain is the least-squares slope over the band's runs within GAIN_SPAN of the
-    centre that started from a settled run, with one run GAIN_SPAN / 2 from the centre
-    added where they span less than that.
-    Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
+    after CENTRE_STEPS. The gain runs between a run below and a run above the centre,
+    each GAIN_LEAST to GAIN_SPAN from it and started from a settled run, and a side
+    without one gets a run GAIN_SPAN / 2 from the centre. Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
     vctrl of the runs that give the gain.
     """
     corner = bench.corner
@@ -476,12 +480,13 @@ def settled_centre(bench, band, vctrl, gain=True):
     if not gain:
         return vctrl, frequency, swing, None, None
 
-    near = [level for level, _ in bench.settled_points(band, warm=True) if abs(level - vctrl) <= GAIN_SPAN]
-    if np.ptp(near) < GAIN_SPAN / 2:
-        farthest = max(near, key=lambda level: abs(level - vctrl))
-        side = -1.0 if farthest > vctrl else 1.0
-        frequencies(bench, [(band, vctrl + side * GAIN_SPAN / 2)])
-    slope, span = vco.local_gain(bench.settled_points(band, warm=True), vctrl, GAIN_SPAN)
+    # a side without a run 20 to 100 mV from the centre gets the run of the full fit's pair
+    warm = bench.settled_points(band, warm=True)
+    missing = [side for side in (-1.0, 1.0)
+               if not any(GAIN_LEAST <= side * (level - vctrl) <= GAIN_SPAN for level, _ in warm)]
+    if missing:
+        frequencies(bench, [(band, vctrl + side * GAIN_SPAN / 2) for side in missing])
+    slope, span = vco.flanking_gain(bench.settled_points(band, warm=True), vctrl, GAIN_LEAST, GAIN_SPAN)
     return vctrl, frequency, swing, slope, span
 
 
