@@ -422,3 +422,19 @@ At this machine load the bench meets its line of 8 processor minutes a sample at
 load bench took twice its minutes here in CI run 6, where both configurations ran at once,
 so in CI the bench may take 12 to 13 processor minutes a sample and 180 to 190 for 15
 samples against 120. That is an estimate from the load bench, not a CI run of this bench.
+
+11. No zero of pump B in the sweep at slow
+==========================================
+
+At slow, mismatch sample 2, the bench of commit e0ab77e stopped after the six-lag sweep with
+"0 downward zeros over one period, need one" (``signoff sim signoff/sweeps/sspd_samples.toml
+sspd --corner slow --samples 2``, run from an export of that commit), and the same with the
+fit cut (commit 334a448, fit of band 13 at 0.4778 V). Pump B's charge stayed negative at
+every lag (-9.8, -17.0, -15.8, -7.7, -0.7 and -1.6 fC at the vdll preset of 0.6 V), so the
+sweep holds no zero of B to start its search from. Pump A's charge crossed zero as usual.
+The figures above are from the run before the cut (fit of band 13 at 0.4752 V, 0.327 V a
+side).
+
+Not mended. The search must widen the sweep in vdll, or take B's zero from its least charge,
+where the sweep holds no crossing. Until then the bench fails in this sample, and in any
+sample whose pump B curve lies wholly on one side at the preset.
