@@ -352,18 +352,19 @@ tank would cost one more servo run.
 The oscillator fit took 2.7 to 2.9 of the 7.3 to 7.5 processor minutes of a sample at tt in
 the before runs below. The bench now calls it with short end runs, as the load bench does
 (sspd load failures, section 7, which give the runs and why the check run still settles). The
-centre run still settles at 8.0 GHz within 2 MHz. The gain is the least-squares slope over
-the band's runs within 0.1 V of the centre that started from a settled run, with one run
-50 mV from the centre added where those span less than 50 mV, and fit_gain_span_v prints
-their span in vctrl. Of the two runs 50 mV either side of the centre, one is left out,
-because the run off the middle already lies near one side. The other was added in both
-samples below, where the settled runs spanned 49.6 and 24 mV. The gain only turns
-the control ripple into frequency, and the ripple alone lies at -75 to -80 dBc.
+centre run still settles at 8.0 GHz within 2 MHz. The gain is the slope between a run below
+and a run above the centre, each 20 to 100 mV from it and started from a settled run, and a
+side without one gets a run 50 mV from the centre, as in the full fit. fit_gain_span_v prints
+the two runs' distance in vctrl. At tt the run off the middle serves one side, so one of the
+full fit's two gain runs is left out. The gain only turns the control ripple into frequency,
+and the ripple alone lies at -75 to -80 dBc.
 
 The table below gives mismatch samples 1 and 2 at tt on the extracted sspd, before (commit
-e0ab77e) and after (commit 334a448), each from ``signoff sim
+e0ab77e) and after (commit 9b6bc54), each from ``signoff sim
 signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the bench's own
-``--jobs 1``, on a machine shared with other work.
+``--jobs 1``, on a machine shared with other work. The minutes in parentheses are an earlier
+after run (commit 334a448) that made the same oscillator runs, and show how far the machine's
+load moves them.
 
 .. table:: Samples 1 and 2 at tt before and after the fit cut
 
@@ -372,10 +373,10 @@ signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the be
    ============================  ================  ================  ================  ================
    Fit: band, vctrl              9, 0.5964 V       9, 0.6004 V       9, 0.5736 V       9, 0.5736 V
    Fit: frequency                8.0000 GHz        8.0013 GHz        8.0001 GHz        8.0001 GHz
-   Fit: gain                     367.4 MHz/V       361.2 MHz/V       390.3 MHz/V       393.6 MHz/V
-   Gain runs' span               0.100 V           0.100 V           0.100 V           0.074 V
+   Fit: gain                     367.4 MHz/V       361.2 MHz/V       390.3 MHz/V       392.2 MHz/V
+   Gain runs' distance           0.100 V           0.100 V           0.100 V           0.074 V
    Fit: one-side swing           0.4346 V          0.4379 V          0.3988 V          0.4006 V
-   Fit runs                      7                 6                 7                 6
+   Fit runs, chunks of 0.5 ns    7, 77             6, 50             7, 73             6, 44
    K_PD at 50% duty              23.00 uA/rad      23.13 uA/rad      22.55 uA/rad      22.63 uA/rad
    Lock vdll, 45 / 50 / 55%      0.6383, 0.5518,   0.6383, 0.5518,   0.6407, 0.5574,   0.6408, 0.5574,
                                  0.6127 V          0.6128 V          0.6159 V          0.6159 V
@@ -385,20 +386,20 @@ signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the be
                                  -62.82 dBc        -62.92 dBc        -60.48 dBc        -60.55 dBc
    Closed run: duty, edge        45%, 17.79 ps     45%, 17.79 ps     55%, 15.19 ps     55%, 15.21 ps
    Closed run's spur             -61.85 dBc        -61.77 dBc        -58.89 dBc        -58.95 dBc
-   Ripple alone                  -75.33 dBc        -75.44 dBc        -80.07 dBc        -79.93 dBc
+   Ripple alone                  -75.33 dBc        -75.44 dBc        -80.07 dBc        -79.96 dBc
    dll_edge_ps                   17.79, closed     17.79, closed     15.41, open 50%   15.42, open 50%
    ref_spur_dbc                  -60.97, open 55%  -61.07, open 55%  -58.89, closed    -58.95, closed
-   Fit, processor minutes        2.86              1.89              2.68              1.67
-   Servo and pulling             0.73              0.67              0.73              0.67
-   Open runs                     2.79, 17 runs     2.76, 17 runs     2.65, 16 runs     2.55, 16 runs
-   Closed run                    1.15              1.08              1.19              1.09
-   Sample in all                 7.53              6.40              7.26              5.99
+   Fit, processor minutes        2.86              2.28 (1.89)       2.68              2.21 (1.67)
+   Servo and pulling             0.73              0.67 (0.67)       0.73              0.64 (0.67)
+   Open runs                     2.79, 17 runs     2.69 (2.76)       2.65, 16 runs     2.51 (2.55)
+   Closed run                    1.15              1.02 (1.08)       1.19              1.01 (1.09)
+   Sample in all                 7.53              6.66 (6.40)       7.26              6.36 (5.99)
    ============================  ================  ================  ================  ================
 
-dll_edge moves by 0.01 ps and ref_spur by 0.1 dB. The gain moves by 1.7 and 0.8%, and the
-swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. A sample costs
-15 to 18% less, most of it in the fit. The servo, open and closed runs, which did not
-change, moved by up to 9% with the machine's load.
+dll_edge moves by 0.01 ps and ref_spur by 0.1 dB. The gain moves by 1.7 and 0.5%, and the
+swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. The fit makes
+35 and 40% fewer chunks. The same runs took 1.67 to 2.28 processor minutes in the two after
+runs, so the machine moves these minutes by a quarter, and a sample costs 12 to 18% less.
 
 A first form of the cut (commit 3be6c79) also took the gain from the first settled run,
 which passes the envelope test with its frequency still drifting, and gave 327.1 MHz/V in
@@ -407,7 +408,11 @@ at 45 and 55% injected -60.55 dBc alike, so the closed run went to 45%, and ref_
 the bound of the open run at 55% (-59.59 dBc) in place of the closed run at 55% (-58.89 dBc),
 which injected 0.86 dB more than its own open run. Two open runs within 0.1 dB of each other
 can therefore move ref_spur by 0.7 dB with any small change of the fit. Not mended, because
-a closed run at each of the two duties would cost 1.1 processor minutes more.
+a closed run at each of the two duties would cost 1.0 to 1.2 processor minutes more. A second
+form (commit 334a448) took a least-squares gain over the runs within 100 mV of the centre,
+with runs on one side only where they spanned 50 mV. At slow the band bends (316 MHz/V over
+the 50 mV below the centre and 390 over the 50 mV above, sample 1 before the cut), and that
+form read 364.2 MHz/V in sample 2 against 307.5 before, so the gain now spans the centre.
 
 The open runs were not cut. Taking every other lag of the recorded six-lag sweeps (three
 lags) moved the zero of pump B by up to 8.2 ps in sample 1 and 14.0 ps in sample 2 (9 and

@@ -218,8 +218,8 @@ reference cycles starts from them at the duty that injects most. The spur is the
 tank pin currents inject over whole tank cycles, with the control ripple added. A sample took
 13 to 18 processor minutes in the hand runs of the sspd bench notes, section 5, on a busy
 machine. Since the oscillator fit runs its two end codes short, samples 1 and 2 at tt take
-6.4 and 6.0 processor minutes, against 7.5 and 7.3 before on the same machine (section 10 of
-the same notes), and the load bench's fit is cut alike. The 15 runs of ref_spur and dll_edge
+6.4 to 6.7 and 6.0 to 6.4 processor minutes, against 7.5 and 7.3 before on the same machine
+(section 10 of the same notes), and the load bench's fit is cut alike. The 15 runs of ref_spur and dll_edge
 run outside CI as `make sspd-samples`, and both rows stay pending. Hand runs of
 mismatch sample 1 on the extraction gave -60.5 dBc and 18.1 ps at tt and -49.3 dBc and 20.0 ps
 at slow (sspd bench notes, section 5). The SSDLL edge misses its 5 ps, because sampler B's
