@@ -401,6 +401,35 @@ swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. The
 35 and 40% fewer chunks. The same runs took 1.67 to 2.28 processor minutes in the two after
 runs, so the machine moves these minutes by a quarter, and a sample costs 12 to 18% less.
 
+The table below gives slow, sample 1, before (commit e0ab77e, from an export of that commit)
+and after (commit 9b6bc54), each from ``signoff sim signoff/sweeps/sspd_samples.toml sspd
+--corner slow --samples 2``. Sample 2 stops in both (section 11).
+
+.. table:: Sample 1 at slow before and after the fit cut
+
+   ============================  ========================  ========================
+   Figure                        Before                    After
+   ============================  ========================  ========================
+   Fit: band, vctrl, frequency   13, 0.4984 V, 7.9997 GHz  13, 0.4984 V, 7.9997 GHz
+   Fit: gain, runs' distance     352.9 MHz/V, 0.100 V      353.6 MHz/V, 0.100 V
+   Fit: one-side swing           0.3537 V                  0.3542 V
+   Fit runs, chunks of 0.5 ns    7, 60                     7, 50
+   Edge at lock, open runs       17.08, 20.16, 9.83 ps     17.09, 20.17, 9.87 ps
+   Closed run: duty, edge        55%, 11.10 ps             55%, 11.14 ps
+   dll_edge_ps                   20.16, open 50%           20.17, open 50%
+   ref_spur_dbc                  -49.94, closed 55%        -49.93, closed 55%
+   Fit, processor minutes        2.29                      1.96
+   Servo and pulling             1.04                      1.11
+   Open runs                     2.73, 17 runs             2.97, 17 runs
+   Closed run                    1.02                      1.06
+   Sample in all                 7.07                      7.09
+   ============================  ========================  ========================
+
+At slow, code 0 settled from rest in 4 chunks before the cut, so the short end runs save
+less, and the run off the middle lay 7.5 mV from the centre, so both gain runs were made.
+The fit's saving of 0.33 processor minutes is lost in the machine's spread of the other runs,
+which made exactly the runs they made before.
+
 A first form of the cut (commit 3be6c79) also took the gain from the first settled run,
 which passes the envelope test with its frequency still drifting, and gave 327.1 MHz/V in
 sample 1, 11% low. Its ref_spur moved by 0.2 dB only. In sample 2 of that form the open runs
