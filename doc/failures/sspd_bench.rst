@@ -452,10 +452,13 @@ sweep's span, 0.5 to 0.7 fC, about 0.8 mV), so a third run at a duty is normal. 
 starts at the guess would have saved one run of the 33 above (sample 2 at 55%, 0.4 mV off).
 Neither cut was run.
 
-At this machine load the bench meets its line of 8 processor minutes a sample at tt. The
-load bench took twice its minutes here in CI run 6, where both configurations ran at once,
-so in CI the bench may take 12 to 13 processor minutes a sample and 180 to 190 for 15
-samples against 120. That is an estimate from the load bench, not a CI run of this bench.
+On this machine the bench meets its line of 8 processor minutes a sample at tt and in the
+slow sample, before the cut and after it. The load bench took twice its minutes here in CI
+run 6, where both configurations ran at once, so in CI this bench may take 12 to 14
+processor minutes a sample and about 200 for 15 samples against 120. That is an estimate
+from the load bench, not a CI run of this bench. What is left is the open runs (2.5 to 3.0
+processor minutes here), the fit (1.7 to 2.3), the closed run (1.0 to 1.2) and the servo and
+pulling (0.6 to 1.1).
 
 11. No zero of pump B in the sweep at slow
 ==========================================
