@@ -52,7 +52,7 @@ CENTRE_ERROR = 2e6
 CENTRE_STEPS = 3
 
 # The gain after band-finding runs takes a run on each side of the centre, at least
-# GAIN_LEAST from it, because the curve bends. At slow (sample 1) 50 mV below and above
+# GAIN_LEAST from it, because the band bends. At slow (sample 1) the 50 mV below and above
 # the centre gave 316 and 390 MHz/V.
 GAIN_LEAST = 0.02
 
@@ -459,8 +459,8 @@ def settled_centre(bench, band, vctrl, gain=True):
     settled runs, those that started from a settled run once there are two, and fails
     after CENTRE_STEPS. The gain runs between a run below and a run above the centre,
     each GAIN_LEAST to GAIN_SPAN from it and started from a settled run, and a side
-    without one gets a run GAIN_SPAN / 2 from the centre. Returns vctrl, frequency, one-side swing, gain (None without gain) and the span in
-    vctrl of the runs that give the gain.
+    without one gets a run GAIN_SPAN / 2 from the centre. Returns vctrl, frequency,
+    one-side swing, gain (None without gain) and the span in vctrl of the two gain runs.
     """
     corner = bench.corner
     frequency, = frequencies(bench, [(band, vctrl)])
