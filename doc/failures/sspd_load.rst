@@ -590,8 +590,58 @@ fast --samples 2``.
      - 3.58
      - 2.85
 
-In sample 1 the extra run is the walk from code 6 to code 5. The fast corner, closest to
-the row's 0.6 fF, keeps its steps within 0.0003 fF.
+The table below gives the slow corner in the same way (``--corner slow``, after on commit
+d5f96a5, whose fit runs as on commit 334a448 where no gain is asked for).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, slow
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 13, 0.4984 V
+     - 13, 0.4984 V
+     - 13, 0.4752 V
+     - 13, 0.4778 V
+   * - Fitted frequency, swing a side
+     - 7.9997 GHz, 0.3537 V
+     - 7.9997 GHz, 0.3542 V
+     - 7.9995 GHz, 0.3273 V
+     - 8.0002 GHz, 0.3279 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 46
+     - 5, 36
+     - 5, 46
+     - 5, 37
+   * - step at 45, 50, 55% (fF)
+     - 0.2612, 0.2296, 0.2393
+     - 0.2611, 0.2295, 0.2392
+     - 0.2180, 0.1674, 0.1541
+     - 0.2179, 0.1673, 0.1540
+   * - step_ff
+     - 0.2612 (45%)
+     - 0.2611 (45%)
+     - 0.2180 (45%)
+     - 0.2179 (45%)
+   * - Fit, processor minutes
+     - 1.79
+     - 1.43
+     - 1.79
+     - 1.52
+   * - Bench, processor minutes
+     - 2.41
+     - 2.01
+     - 2.37
+     - 2.11
+
+At fast, the extra run of sample 1 is the walk from code 6 to code 5. The fast corner,
+closest to the row's 0.6 fF, keeps its steps within 0.0003 fF, and slow within 0.0001 fF.
+Every sample at every corner now takes 2.0 to 3.2 processor minutes on this machine, against
+2.4 to 3.7 before.
 
 The processor minutes depend on the machine's load. The same bench took 5.6 to 6.0 processor
 minutes a sample in CI run 6 with both configurations running, against 2.7 to 2.9 here, so
