@@ -345,3 +345,133 @@ run's 6.89 ps by about that motion. The bench judges the larger of the
 two, and the edge at 50% duty sets the row at slow in any case. Not
 mended: settling the servo at the closed run's duty and on the swinging
 tank would cost one more servo run.
+
+10. Oscillator fit cut
+======================
+
+The oscillator fit took 2.7 to 2.9 of the 7.3 to 7.5 processor minutes of a sample at tt in
+the before runs below. The bench now calls it with short end runs, as the load bench does
+(sspd load failures, section 7, which give the runs and why the check run still settles). The
+centre run still settles at 8.0 GHz within 2 MHz. The gain is the slope between a run below
+and a run above the centre, each 20 to 100 mV from it and started from a settled run, and a
+side without one gets a run 50 mV from the centre, as in the full fit. fit_gain_span_v prints
+the two runs' distance in vctrl. At tt the run off the middle serves one side, so one of the
+full fit's two gain runs is left out. The gain only turns the control ripple into frequency,
+and the ripple alone lies at -75 to -80 dBc.
+
+The table below gives mismatch samples 1 and 2 at tt on the extracted sspd, before (commit
+e0ab77e) and after (commit 9b6bc54), each from ``signoff sim
+signoff/sweeps/sspd_samples.toml sspd --corner tt --samples 2 -j 2`` with the bench's own
+``--jobs 1``, on a machine shared with other work. The minutes in parentheses are an earlier
+after run (commit 334a448) that made the same oscillator runs, and show how far the machine's
+load moves them.
+
+.. table:: Samples 1 and 2 at tt before and after the fit cut
+
+   ============================  ================  ================  ================  ================
+   Figure                        1, before         1, after          2, before         2, after
+   ============================  ================  ================  ================  ================
+   Fit: band, vctrl              9, 0.5964 V       9, 0.6004 V       9, 0.5736 V       9, 0.5736 V
+   Fit: frequency                8.0000 GHz        8.0013 GHz        8.0001 GHz        8.0001 GHz
+   Fit: gain                     367.4 MHz/V       361.2 MHz/V       390.3 MHz/V       392.2 MHz/V
+   Gain runs' distance           0.100 V           0.100 V           0.100 V           0.074 V
+   Fit: one-side swing           0.4346 V          0.4379 V          0.3988 V          0.4006 V
+   Fit runs, chunks of 0.5 ns    7, 77             6, 50             7, 73             6, 44
+   K_PD at 50% duty              23.00 uA/rad      23.13 uA/rad      22.55 uA/rad      22.63 uA/rad
+   Lock vdll, 45 / 50 / 55%      0.6383, 0.5518,   0.6383, 0.5518,   0.6407, 0.5574,   0.6408, 0.5574,
+                                 0.6127 V          0.6128 V          0.6159 V          0.6159 V
+   Edge at lock, open runs       16.42, 17.64,     16.42, 17.63,     14.06, 15.41,     14.08, 15.42,
+                                 16.55 ps          16.55 ps          14.14 ps          14.15 ps
+   Open runs' injected phase     -60.23, -66.05,   -60.19, -65.96,   -60.59, -66.37,   -60.61, -66.40,
+                                 -62.82 dBc        -62.92 dBc        -60.48 dBc        -60.55 dBc
+   Closed run: duty, edge        45%, 17.79 ps     45%, 17.79 ps     55%, 15.19 ps     55%, 15.21 ps
+   Closed run's spur             -61.85 dBc        -61.77 dBc        -58.89 dBc        -58.95 dBc
+   Ripple alone                  -75.33 dBc        -75.44 dBc        -80.07 dBc        -79.96 dBc
+   dll_edge_ps                   17.79, closed     17.79, closed     15.41, open 50%   15.42, open 50%
+   ref_spur_dbc                  -60.97, open 55%  -61.07, open 55%  -58.89, closed    -58.95, closed
+   Fit, processor minutes        2.86              2.28 (1.89)       2.68              2.21 (1.67)
+   Servo and pulling             0.73              0.67 (0.67)       0.73              0.64 (0.67)
+   Open runs                     2.79, 17 runs     2.69 (2.76)       2.65, 16 runs     2.51 (2.55)
+   Closed run                    1.15              1.02 (1.08)       1.19              1.01 (1.09)
+   Sample in all                 7.53              6.66 (6.40)       7.26              6.36 (5.99)
+   ============================  ================  ================  ================  ================
+
+dll_edge moves by 0.01 ps and ref_spur by 0.1 dB. The gain moves by 1.7 and 0.5%, and the
+swing by 0.8 and 0.5% for the reasons given in the load failures, section 7. The fit makes
+35 and 40% fewer chunks. The same runs took 1.67 to 2.28 processor minutes in the two after
+runs, so the machine moves these minutes by a quarter, and a sample costs 12 to 18% less.
+
+The table below gives slow, sample 1, before (commit e0ab77e, from an export of that commit)
+and after (commit 9b6bc54), each from ``signoff sim signoff/sweeps/sspd_samples.toml sspd
+--corner slow --samples 2``. Sample 2 stops in both (section 11).
+
+.. table:: Sample 1 at slow before and after the fit cut
+
+   ============================  ========================  ========================
+   Figure                        Before                    After
+   ============================  ========================  ========================
+   Fit: band, vctrl, frequency   13, 0.4984 V, 7.9997 GHz  13, 0.4984 V, 7.9997 GHz
+   Fit: gain, runs' distance     352.9 MHz/V, 0.100 V      353.6 MHz/V, 0.100 V
+   Fit: one-side swing           0.3537 V                  0.3542 V
+   Fit runs, chunks of 0.5 ns    7, 60                     7, 50
+   Edge at lock, open runs       17.08, 20.16, 9.83 ps     17.09, 20.17, 9.87 ps
+   Closed run: duty, edge        55%, 11.10 ps             55%, 11.14 ps
+   dll_edge_ps                   20.16, open 50%           20.17, open 50%
+   ref_spur_dbc                  -49.94, closed 55%        -49.93, closed 55%
+   Fit, processor minutes        2.29                      1.96
+   Servo and pulling             1.04                      1.11
+   Open runs                     2.73, 17 runs             2.97, 17 runs
+   Closed run                    1.02                      1.06
+   Sample in all                 7.07                      7.09
+   ============================  ========================  ========================
+
+At slow, code 0 settled from rest in 4 chunks before the cut, so the short end runs save
+less, and the run off the middle lay 7.5 mV from the centre, so both gain runs were made.
+The fit's saving of 0.33 processor minutes is lost in the machine's spread of the other runs,
+which made exactly the runs they made before.
+
+A first form of the cut (commit 3be6c79) also took the gain from the first settled run,
+which passes the envelope test with its frequency still drifting, and gave 327.1 MHz/V in
+sample 1, 11% low. Its ref_spur moved by 0.2 dB only. In sample 2 of that form the open runs
+at 45 and 55% injected -60.55 dBc alike, so the closed run went to 45%, and ref_spur became
+the bound of the open run at 55% (-59.59 dBc) in place of the closed run at 55% (-58.89 dBc),
+which injected 0.86 dB more than its own open run. Two open runs within 0.1 dB of each other
+can therefore move ref_spur by 0.7 dB with any small change of the fit. Not mended, because
+a closed run at each of the two duties would cost 1.0 to 1.2 processor minutes more. A second
+form (commit 334a448) took a least-squares gain over the runs within 100 mV of the centre,
+with runs on one side only where they spanned 50 mV. At slow the band bends (316 MHz/V over
+the 50 mV below the centre and 390 over the 50 mV above, sample 1 before the cut), and that
+form read 364.2 MHz/V in sample 2 against 307.5 before, so the gain now spans the centre.
+
+The open runs were not cut. Taking every other lag of the recorded six-lag sweeps (three
+lags) moved the zero of pump B by up to 8.2 ps in sample 1 and 14.0 ps in sample 2 (9 and
+16 mV of vdll), against the 0.4 to 4.7 mV by which the six-lag guesses already missed over
+the six duties of both samples, so fewer lags would buy back their saving in pump B's secant
+steps. Pump B's pair lies 2.3 mV either side of its guess, outside the tolerance (2% of the
+sweep's span, 0.5 to 0.7 fC, about 0.8 mV), so a third run at a duty is normal. A pair that
+starts at the guess would have saved one run of the 33 above (sample 2 at 55%, 0.4 mV off).
+Neither cut was run.
+
+On this machine the bench meets its line of 8 processor minutes a sample at tt and in the
+slow sample, before the cut and after it. The load bench took twice its minutes here in CI
+run 6, where both configurations ran at once, so in CI this bench may take 12 to 14
+processor minutes a sample and about 200 for 15 samples against 120. That is an estimate
+from the load bench, not a CI run of this bench. What is left is the open runs (2.5 to 3.0
+processor minutes here), the fit (1.7 to 2.3), the closed run (1.0 to 1.2) and the servo and
+pulling (0.6 to 1.1).
+
+11. No zero of pump B in the sweep at slow
+==========================================
+
+At slow, mismatch sample 2, the bench of commit e0ab77e stopped after the six-lag sweep with
+"0 downward zeros over one period, need one" (``signoff sim signoff/sweeps/sspd_samples.toml
+sspd --corner slow --samples 2``, run from an export of that commit), and the same with the
+fit cut (commit 334a448, fit of band 13 at 0.4778 V). Pump B's charge stayed negative at
+every lag (-9.8, -17.0, -15.8, -7.7, -0.7 and -1.6 fC at the vdll preset of 0.6 V), so the
+sweep holds no zero of B to start its search from. Pump A's charge crossed zero as usual.
+The figures above are from the run before the cut (fit of band 13 at 0.4752 V, 0.327 V a
+side).
+
+Not mended. The search must widen the sweep in vdll, or take B's zero from its least charge,
+where the sweep holds no crossing. Until then the bench fails in this sample, and in any
+sample whose pump B curve lies wholly on one side at the preset.

@@ -417,3 +417,232 @@ at once the machine carried about 16 runnable simulations, so the niced sample g
 share of a core. Its oscillator fit took 28 minutes of wall time for about 5 processor
 minutes. The nice is removed and the bound is 60 minutes. In CI run 6 (commit 6a85a2f) the
 five tt samples took 5.6 to 6.0 processor minutes each and gave 0.282 to 0.399 fF.
+
+7. Oscillator fit with short end runs
+=====================================
+
+The fit took four fifths of the bench. Its first two runs, codes 0 and 15 at mid control,
+only place the inverse-square line that names the code of the check run, yet they settled
+from rest in 12 and 8 ns, which the slow amplitude settling of the bias network sets. The
+load and sspd benches now call the fit with short end runs (``band_chunks``). Both end runs
+stop after three chunks of 0.5 ns, and their frequency is taken over the last two. The check
+run, any walk to a neighbouring code, the run off the middle and the centre run settle as
+before, so the band and vctrl still rest on settled runs. While no run has settled, a run
+starts from the bias means of the nearest short run. A centre run more than 2 MHz from
+8.0 GHz is moved by up to three secants through the band's settled runs, and the bench fails
+if it is still off. The loop and model benches call the fit without the option and keep it
+unchanged.
+
+The table below gives what the short runs read against the settled runs of the same sample
+before the change, at tt (commit e0ab77e for settled, branch cost for short, both under
+``signoff sim signoff/sspd.toml load --corner tt --samples 2``). Both samples are from the
+oscillator schematic with the extracted sspd and mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run at 0.60 V, tt
+     - Started from
+     - Sample 1
+     - Sample 2
+   * - Code 0, three chunks
+     - operating point
+     - +4.3 MHz
+     - +5.3 MHz
+   * - Code 15, three chunks
+     - code 0's short run
+     - -23.5 MHz
+     - -18.9 MHz
+   * - Check run (code 9), three chunks, first form
+     - code 15's short run
+     - -5.0 MHz
+     - -0.9 MHz
+
+Bands lie about 94 MHz apart at tt, so the end runs move the line by a quarter of a code at
+most, and a line that names the wrong code costs one settled walk run. That happened at fast
+in sample 1, where the line named code 6 and the settled check run walked to code 5. A first form of the
+change also ran the check run short. At fast it read about 33 MHz low in sample 2 (against
+the band's settled runs) and about 38 MHz low in sample 1, where the secant then asked band 6
+for 1.115 V and the bench failed (``signoff sim signoff/sspd.toml load --corner fast
+--samples 2`` on commit 3be6c79), so the check run settles again.
+
+The first settled run starts either from rest or from a short run. In tt sample 1 the check
+run took 26 chunks from the operating point (a hand run of the fit alone on the sign-off
+header and cell list, code of commit 2e1313b) and 23 from code 15's short run (the after run
+below). In the first form the run off the middle took 22 and 17 chunks (hand runs alike). The
+short runs therefore hand their bias means on. That first settled run passes the envelope
+test while its frequency still drifts. The check run read 1.5 MHz below the same run of the
+before form, and the first form's 2.3 MHz below the before form's runs interpolated to its
+vctrl. The centre secant therefore prefers runs that started from a settled run, and the
+fit's gain (sspd bench only) rests on those alone.
+
+The table below gives the bench before (commit e0ab77e) and after (commit 334a448) at tt,
+both with ``signoff sim signoff/sspd.toml load --corner tt --samples 2``, one ngspice run at
+a time on a machine shared with other work. Every figure is from the extracted sspd with
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, tt
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 9, 0.5964 V
+     - 9, 0.6004 V
+     - 9, 0.5736 V
+     - 9, 0.5736 V
+   * - Fitted frequency, swing a side
+     - 8.0000 GHz, 0.4346 V
+     - 8.0013 GHz, 0.4379 V
+     - 8.0001 GHz, 0.3988 V
+     - 8.0001 GHz, 0.4006 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 62
+     - 5, 44
+     - 5, 59
+     - 5, 37
+   * - step at 45, 50, 55% (fF)
+     - 0.3992, 0.3941, 0.3527
+     - 0.3999, 0.3947, 0.3531
+     - 0.3572, 0.3516, 0.3414
+     - 0.3576, 0.3519, 0.3418
+   * - step_ff
+     - 0.3992 (45%)
+     - 0.3999 (45%)
+     - 0.3572 (45%)
+     - 0.3576 (45%)
+   * - Fit, processor minutes
+     - 2.24
+     - 1.67
+     - 2.12
+     - 1.41
+   * - Load runs, processor minutes
+     - 0.63
+     - 0.61
+     - 0.63
+     - 0.61
+   * - Bench, processor minutes
+     - 2.87
+     - 2.28
+     - 2.74
+     - 2.02
+
+The fit costs a quarter to a third less and the bench a fifth to a quarter less. The step
+moves by 0.0007 fF at most. The swing moves by 0.8% in sample 1 and 0.5% in sample 2. Part
+of it is the centre's own place (4 mV higher in sample 1, inside the 2 MHz allowed), and the
+rest is the envelope test, which stops a run once its envelope moves less than 0.15% a chunk.
+The check run, at the same code and vctrl in both forms, rose to its level before and fell to
+it after, and stopped at 0.869 and 0.880 V (sample 1) and 0.804 and 0.821 V (sample 2) of
+differential peak. The later runs, each started from the one before, bring the centre's
+swing within 0.8%, which is the fit's own resolution rather than a change of the oscillator.
+
+The table below gives the fast corner, before (commit e0ab77e, from an export of that
+commit) and after (commit 334a448), each with ``signoff sim signoff/sspd.toml load --corner
+fast --samples 2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, fast
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 5, 0.6550 V
+     - 5, 0.6523 V
+     - 5, 0.5859 V
+     - 5, 0.5877 V
+   * - Fitted frequency, swing a side
+     - 8.0007 GHz, 0.5348 V
+     - 7.9999 GHz, 0.5348 V
+     - 8.0002 GHz, 0.4869 V
+     - 8.0006 GHz, 0.4875 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 65
+     - 6, 56
+     - 5, 63
+     - 5, 43
+   * - step at 45, 50, 55% (fF)
+     - 0.5109, 0.5270, 0.5115
+     - 0.5109, 0.5270, 0.5115
+     - 0.4833, 0.5018, 0.4768
+     - 0.4836, 0.5021, 0.4770
+   * - step_ff
+     - 0.5270 (50%)
+     - 0.5270 (50%)
+     - 0.5018 (50%)
+     - 0.5021 (50%)
+   * - Fit, processor minutes
+     - 3.07
+     - 2.61
+     - 2.94
+     - 2.23
+   * - Bench, processor minutes
+     - 3.72
+     - 3.23
+     - 3.58
+     - 2.85
+
+The table below gives the slow corner in the same way (``--corner slow``, after on commit
+d5f96a5, whose fit runs as on commit 334a448 where no gain is asked for).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, slow
+     - Sample 1, before
+     - Sample 1, after
+     - Sample 2, before
+     - Sample 2, after
+   * - Fitted band, vctrl
+     - 13, 0.4984 V
+     - 13, 0.4984 V
+     - 13, 0.4752 V
+     - 13, 0.4778 V
+   * - Fitted frequency, swing a side
+     - 7.9997 GHz, 0.3537 V
+     - 7.9997 GHz, 0.3542 V
+     - 7.9995 GHz, 0.3273 V
+     - 8.0002 GHz, 0.3279 V
+   * - Oscillator runs, chunks of 0.5 ns
+     - 5, 46
+     - 5, 36
+     - 5, 46
+     - 5, 37
+   * - step at 45, 50, 55% (fF)
+     - 0.2612, 0.2296, 0.2393
+     - 0.2611, 0.2295, 0.2392
+     - 0.2180, 0.1674, 0.1541
+     - 0.2179, 0.1673, 0.1540
+   * - step_ff
+     - 0.2612 (45%)
+     - 0.2611 (45%)
+     - 0.2180 (45%)
+     - 0.2179 (45%)
+   * - Fit, processor minutes
+     - 1.79
+     - 1.43
+     - 1.79
+     - 1.52
+   * - Bench, processor minutes
+     - 2.41
+     - 2.01
+     - 2.37
+     - 2.11
+
+At fast, the extra run of sample 1 is the walk from code 6 to code 5. The fast corner,
+closest to the row's 0.6 fF, keeps its steps within 0.0003 fF, and slow within 0.0001 fF.
+Every sample at every corner now takes 2.0 to 3.2 processor minutes on this machine, against
+2.4 to 3.7 before.
+
+The processor minutes depend on the machine's load. The same bench took 5.6 to 6.0 processor
+minutes a sample in CI run 6 with both configurations running, against 2.7 to 2.9 here, so
+minutes are compared only within one table.
