@@ -353,6 +353,77 @@ def test_stable_zero_rejects_two_zeros():
         sspd.stable_zero(points, values, T_VCO, rising=True)
 
 
+KPD = 15e-6
+ZERO_A = 103e-12
+DELAY_SLOPE = 740e-12
+
+
+class PumpDeck:
+    """Open runs of a sampler pair whose pump A charge is a triangle in the lag, falling
+    through ZERO_A at KPD, plus `vdll_charge` for each volt of vdll off the preset. The
+    ref falling edge moves by DELAY_SLOPE with vdll, and pump B's charge is a sine of the
+    tank phase at that edge."""
+
+    def __init__(self, vdll_charge, sign=1, broken=None):
+        self.vdll_charge = vdll_charge
+        self.sign = sign
+        self.broken = broken
+        self.calls = []
+
+    def open_runs(self, name, vcp, runs, record=False):
+        out = []
+        omega = 2 * np.pi / T_VCO
+        for lag, vdll, duty in runs:
+            self.calls.append((name, lag, vdll, duty))
+            offset = (lag - ZERO_A + T_VCO / 2) % T_VCO - T_VCO / 2
+            triangle = offset if abs(offset) <= T_VCO / 4 else np.sign(offset) * T_VCO / 2 - offset
+            qa = -self.sign * KPD * 4e-9 * omega * triangle + self.vdll_charge * (vdll - sspd_bench.VDLL_PRESET)
+            fall = duty / 100 * 4e-9 + 0.55e-9 + DELAY_SLOPE * (vdll - sspd_bench.VDLL_PRESET)
+            qb = -20e-15 * np.sin(omega * (lag + fall))
+            if self.broken == name:
+                qa = float("nan")
+            out.append({"qa": qa, "qb": qb, "rise": 170e-12, "fall": fall, "start": 5e-9 + lag})
+        return out
+
+
+@pytest.mark.parametrize("vdll_charge", [0.0, 10e-15, -10e-15])
+def test_pump_a_gain_is_taken_at_one_vdll(vdll_charge):
+    deck = PumpDeck(vdll_charge)
+    lock = sspd_bench.lock_point(deck, 0.6, duties=(50,))
+    assert lock["kpd"] == pytest.approx(KPD, rel=1e-6)
+    assert lock["lag_a"] == pytest.approx(ZERO_A, abs=1e-16)
+    assert lock["slope"] == pytest.approx(DELAY_SLOPE, rel=1e-6)
+    pair = [call for call in deck.calls if call[0] == "open_a"]
+    assert len(pair) == 2 and {call[2] for call in pair} == {sspd_bench.VDLL_PRESET}
+
+
+def test_pump_a_gain_doubles_with_the_charge():
+    single = sspd_bench.lock_point(PumpDeck(5e-15), 0.6, duties=(50,))["kpd"]
+    double_deck = PumpDeck(5e-15)
+    original = PumpDeck.open_runs
+
+    def doubled(self, name, vcp, runs, record=False):
+        found = original(self, name, vcp, runs, record)
+        for run in found:
+            run["qa"] *= 2
+        return found
+
+    double_deck.open_runs = types.MethodType(doubled, double_deck)
+    assert sspd_bench.lock_point(double_deck, 0.6, duties=(50,))["kpd"] == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_pump_a_charge_rising_with_the_lag_moves_the_lock_half_a_tank_period():
+    lock = sspd_bench.lock_point(PumpDeck(10e-15, sign=-1), 0.6, duties=(50,))
+    assert lock["lag_a"] == pytest.approx(ZERO_A - T_VCO / 2, abs=1e-16)
+    assert lock["kpd"] == pytest.approx(KPD, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["open_sweep_a", "open_a"])
+def test_pump_a_charge_not_a_number_fails(name):
+    with pytest.raises(ValueError):
+        sspd_bench.lock_point(PumpDeck(0.0, broken=name), 0.6, duties=(50,))
+
+
 # ==============================================================================
 # Missing or garbled input
 # ==============================================================================

@@ -267,9 +267,9 @@ def lock_point(deck, vcp, duties=None):
     A sweep of the lag over one tank period at the vdll preset gives both pumps' charge.
     Pump A's stable zero falls with the lag, because a later ref edge finds the tank
     crossing early. Pump B's zero is placed by the delay slope at the preset, measured
-    by pump A's secant pair. Secant steps at each duty then place vdll until pump B's
-    charge is within B_SHARE of the sweep's span of zero, and every run of pump B is kept
-    for the figures at lock.
+    by two runs at vdll either side of it. Secant steps at each duty then place vdll until
+    pump B's charge is within B_SHARE of the sweep's span of zero, and every run of pump B
+    is kept for the figures at lock.
     """
     duties = DUTIES if duties is None else tuple(duties)
     lags = [index * TANK_PERIOD / SWEEP_POINTS for index in range(SWEEP_POINTS)]
@@ -282,16 +282,19 @@ def lock_point(deck, vcp, duties=None):
     lag_a = sspd.stable_zero(lags, [run["qa"] for run in sweep], TANK_PERIOD, rising=False)
     fall = float(np.mean([run["fall"] for run in sweep]))
 
-    # Secant on pump A at 50% duty. Pump A's charge follows the rising edge alone, so the
-    # pair also takes vdll either side of its preset for the delay slope.
-    pair = deck.open_runs("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET - VDLL_SPAN, 50),
-                                          (lag_a + REFINE_LAG, VDLL_PRESET + VDLL_SPAN, 50)])
+    # Secant on pump A at 50% duty and the preset, beside two runs either side of it for the
+    # delay slope. Pump A's charge also moves with vdll (1.1 fC from 0.6 to 0.7 V at slow,
+    # against 12 fC over the secant), so its pair must hold vdll.
+    with ThreadPoolExecutor(JOBS) as pool:
+        pair, spread = pool.map(lambda part: deck.open_runs(*part), [
+            ("open_a", vcp, [(lag_a - REFINE_LAG, VDLL_PRESET, 50), (lag_a + REFINE_LAG, VDLL_PRESET, 50)]),
+            ("open_slope", vcp, [(lag_a, VDLL_PRESET - VDLL_SPAN, 50), (lag_a, VDLL_PRESET + VDLL_SPAN, 50)])])
     early, late = pair[0]["qa"], pair[1]["qa"]
     if not early > late:
         raise ValueError("pump A's charge does not fall with the lag about its zero")
     lag_a = lag_a - REFINE_LAG + 2 * REFINE_LAG * early / (early - late)
     kpd = (early - late) / REF_PERIOD / (2 * np.pi * 2 * REFINE_LAG / TANK_PERIOD)
-    slope = (pair[1]["fall"] - pair[0]["fall"]) / (2 * VDLL_SPAN)
+    slope = (spread[1]["fall"] - spread[0]["fall"]) / (2 * VDLL_SPAN)
     if slope == 0 or not np.isfinite(slope):
         raise ValueError("the ref falling edge does not move with vdll")
 
