@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_bench.py   known answers for the model bench's block fits
 # ------------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -221,3 +222,60 @@ def test_band_table_runs_every_code_when_the_law_misses():
     assert run == CODES
     assert f_low[13] == bank(13, 0.2, 0.004)
     assert len(bench.runs) == 2 * len(CODES)
+
+
+# ==============================================================================
+# Sampler runs
+# ==============================================================================
+
+def sampler_stub(monkeypatch, log):
+    """A Sampler without its servo run, whose deck returns `log` and keeps the run lines."""
+    sampler = object.__new__(model_bench.Sampler)
+    sampler.corner, sampler.count, sampler.swing, sampler.half = None, 0, 0.37, 0.57
+    sampler.tokens, sampler.servo = {}, None
+    sampler.edges = [("ref_rise", "v(ref)", "rise"), ("ref_in_rise", "v(ref_in)", "rise"),
+                     ("pulse_rise", "v(xsspd.pulse_a)", "rise"), ("pulse_fall", "v(xsspd.pulse_a)", "fall"),
+                     ("ref_in_fall", "v(ref_in)", "fall"), ("ref_fall", "v(ref)", "fall")]
+    decks = []
+
+    def simulate(corner, template, tokens, name):
+        decks.append(tokens["RUNS"])
+        return log
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    return sampler, decks
+
+
+def numbers(text, key):
+    return [float(value) for value in re.findall(rf"\b{key}=(\S+)", text)]
+
+
+def test_sampler_run_moves_ref_and_its_windows_back_by_the_offset(monkeypatch):
+    edges = " 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
+    log = f"RESULT charge_0 4e-15\nRESULT edges_0{edges}RESULT charge_1 -7e-15\nRESULT edges_1{edges}"
+    sampler, decks = sampler_stub(monkeypatch, log)
+    offsets = (150e-12, -20e-12)
+    out, _ = sampler.simulate([(50, offset, model_bench.CHARGE_TO, 0.6) for offset in offsets])
+    assert [charge for charge, _ in out] == [4e-15, -7e-15]
+
+    runs = decks[0]
+    stops = [float(line.split()[2]) for line in runs.splitlines() if line.startswith("tran ")]
+    assert stops == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
+    assert numbers(runs, "from") == pytest.approx([model_bench.CHARGE_FROM - offset for offset in offsets], abs=1e-16)
+    assert numbers(runs, "to") == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
+    searches = [model_bench.FIRST_EDGE - 0.1e-9 - offset for offset in offsets for _ in range(6)]
+    assert numbers(runs, "td") == pytest.approx(searches, abs=1e-16)
+
+
+def test_sampler_deck_moves_ref_and_keeps_the_tank():
+    text = model_bench.SAMPLER.read_text()
+    source = re.search(r"(?m)^vref\s.*$", text).group(0)
+    tanks = re.findall(r"(?m)^btank[pn]\s.*$", text)
+    assert "-offset-" in source.replace(" ", "")
+    assert len(tanks) == 2 and not any("offset" in tank for tank in tanks)
+
+
+def test_sampler_run_without_its_charge_fails(monkeypatch):
+    sampler, _ = sampler_stub(monkeypatch, "RESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n")
+    with pytest.raises(ValueError):
+        sampler.simulate([(50, 150e-12, model_bench.CHARGE_TO, 0.6)])

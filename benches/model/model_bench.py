@@ -409,22 +409,27 @@ class Sampler:
         return names
 
     def simulate(self, runs):
-        """Charge into vcp over the second reference period and the edge times of each run."""
+        """Charge into vcp over the second reference period and the edge times of each run.
+
+        A run's ref_in edges come `offset` before the tank's crossings at FIRST_EDGE and
+        after, so its stop, charge window and edge search move back by the offset.
+        """
         self.count += 1
         lines = []
         for index, (duty, offset, stop, vdll) in enumerate(runs):
             lines += [f"alterparam swing = {self.swing:.5f}",
                       f"alterparam duty = {duty / 100:.4f}", f"alterparam offset = {offset:.6e}",
                       f"alterparam vdll_level = {vdll:.4f}", "reset",
-                      f"tran {SAMPLER_STEP:.3e} {stop:.4e} 0 {SAMPLER_STEP:.3e}"]
+                      f"tran {SAMPLER_STEP:.3e} {stop - offset:.6e} 0 {SAMPLER_STEP:.3e}"]
             if stop >= CHARGE_TO:
-                lines += [f"meas tran charge integ i(vvcp) from={CHARGE_FROM:.4e} to={CHARGE_TO:.4e}",
+                lines += [f"meas tran charge integ i(vvcp) from={CHARGE_FROM - offset:.6e} "
+                          f"to={CHARGE_TO - offset:.6e}",
                           f"echo RESULT charge_{index} $&charge"]
             measured = self.reached(duty, stop)
             for name, node, sense in self.edges:
                 if name in measured:
                     lines.append(f"meas tran {name} when {node}={self.half:.4f} {sense}=1 "
-                                 f"td={FIRST_EDGE - 0.1e-9:.4e}")
+                                 f"td={FIRST_EDGE - 0.1e-9 - offset:.6e}")
             lines.append(f"echo RESULT edges_{index} " + " ".join(f"$&{name}" for name in measured))
         text = simulate(self.corner, SAMPLER, dict(self.tokens, RUNS="\n".join(lines)), f"sampler{self.count}")
         found = results(text)

@@ -11,7 +11,7 @@ munsspll sampler A and pump A on the fitted tank, SSDLL delay
 .param offset=0  duty=0.5  vdll_level=@VDLL@  swing=@SWING@
 vvdda    vdda        0  {vdd}
 vvss     vss         0  0
-vref     ref_source  0  pulse(0 {vdd} {@TEDGE@-25p} 50p 50p {duty*@PERIOD@-50p} @PERIOD@)
+vref     ref_source  0  pulse(0 {vdd} {@TEDGE@-offset-25p} 50p 50p {duty*@PERIOD@-50p} @PERIOD@)
 rref     ref_source  ref_in  50
 
 xbias    ib_vco ib_sspd_out ib_dll_out ib_cml ib_div ib_fll ib_comp vdda vss  bias
@@ -26,8 +26,11 @@ ricomp   ib_comp  0  10k
 * ==============================================================================
 * Tank at the fitted swing, rising crossing `offset` after each ref_in edge
 * ==============================================================================
-btankp   tankp  0  V={vdd+swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
-btankn   tankn  0  V={vdd-swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@-offset))}
+* The ref_in edge moves and the tank does not, so every run of a secant starts
+* from one operating point. A tank moved by the offset starts each run from its
+* own held level, which the second reference period still remembers.
+btankp   tankp  0  V={vdd+swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@))}
+btankn   tankn  0  V={vdd-swing*sin(2*pi*@FREQUENCY@*(time-@TEDGE@))}
 
 * ==============================================================================
 * Sampler pair, SSDLL delay and reference buffer as in lock
