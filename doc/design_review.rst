@@ -304,12 +304,22 @@ A cover whose figure is not met names the pending row that holds it.
        swing and vctrl. The sampler fit now integrates the second reference period, which
        gives 23.32 uA/rad at tt on the extraction against 18.38 on the first, and 23.13 in
        the sspd bench's open runs. The typical loop then sits near 17 MHz, above the
-       window, which the bandwidth row shows.
+       window, which the bandwidth row shows. Run again on one header and netlist, the
+       benches still differed by 7.7% at slow and 4.9% at tt, from two artefacts. The sspd
+       bench took pump A's secant with vdll moved between its two runs, and pump A's charge
+       moves with vdll, so the pair now holds vdll and two runs of its own give the delay
+       slope. The sampler fit moved the tank by the offset, so each run of its secant
+       started from its own operating point, and its deck now moves ref_in instead. On the
+       extraction the fit then gives 15.34 and 23.70 uA/rad and the sspd bench 15.37 and
+       23.89 at slow and tt.
      - Hand runs of both decks at tt, slow and fast, and at slow of the fit's deck over 32
        cycles and from a settled state, recorded with the cause in the sspd failure notes;
-       the fit on both periods at tt in the model failure notes. At slow the two decks still
-       differ by 5.9% over the second and third cycles, so the 5% agreement at every corner
-       is not yet shown.
+       the fit on both periods at tt in the model failure notes. Runs of both benches on
+       one header, netlist, swing and vctrl at slow and tt, before and after, with the
+       further pairs that separate the causes, in the sspd failure notes (0.2% and 0.8%
+       apart after); tests of both changes in tests/test_sspd.py and
+       tests/test_model_bench.py. Fast was not run again, so the 5% agreement is shown at
+       slow and tt only.
    * - DR-26
      - Sign-off with the sampler rows would not fit CI: about 1,325 core-minutes against
        CI's 120 minutes on 8 cores.

@@ -721,3 +721,19 @@ settling run behaves like a detector of about 20 uA/rad and the change keeps the
 agreement well inside its 20%. Slow and fast were not run again. The loop's bandwidth at tt
 rises with the gain, to about 17 MHz by the loop's gain-to-the-1.2 rule, above the
 specification's 16 MHz, which the bandwidth row now shows at tt as well as at slow.
+
+8. Sampler runs started from their own operating points
+=======================================================
+
+The sampler deck set the tank crossing `offset` after the ref_in edge by moving the tank, so
+the two runs of pump A's secant started from different tank levels and held levels at t = 0.
+The second reference period still remembers that start, which took about 2% off K_PD against
+the sspd bench's open runs, whose two runs share one operating point. The deck now moves the
+ref_in edge back by the offset and keeps the tank, and each run's stop, charge window and edge
+search move with it. The runs, the cause and the figures are in the sspd failure notes (section
+18, detector gain of the two benches on one header). On the extraction the fit gives 15.34
+uA/rad at slow and 23.70 uA/rad at tt at 50% duty, against 15.03 and 23.32 before, and every
+loop figure that rests on the fit (bandwidth, phase margin, the settling run's model step)
+moves with it. These figures come from hand runs of sampler_fits at the model bench's swing
+and vctrl of each corner, on branch kpd at commit 81b452e, and the whole model bench was not
+run again.

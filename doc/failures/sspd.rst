@@ -515,3 +515,95 @@ MHz against 13.4 MHz (245 MHz/V). Against tt, K_PD spans 0.54 to 1.49 on the
 first-cycle fit and 0.71 to 1.31 over the second and third cycles from the
 operating point, so the corner spread of the loop gain is smaller than the
 loop model shows.
+
+18. Detector gain of the two benches on one header
+==================================================
+
+At slow the model bench's sampler fit gave pump A 15.0 uA/rad at 50% duty on
+the extraction in CI run 6, and a hand run of the sspd bench (mismatch sample
+1, its own oscillator fit) gave 12.86 uA/rad. Both benches were run again on
+one header and one netlist, those that `signoff sim` wrote for the model
+bench at slow (ss, 1.14 V, 125 C, res, cap and hbt wcs, no mismatch, sspd
+extracted by Magic), at the model bench's fitted swing (0.3745 V a side) and
+lock vctrl (0.7559 V) and at 50% duty. In place of its own fit the sspd
+bench's deck took a fitted oscillator of exactly 8.0 GHz at that vctrl and
+swing, so both decks held vcp at the same level. Each side ran its bench's own functions (``sampler_fits``, and
+``settle_servo`` with ``lock_point``), and further pairs were run in the
+same decks. Two causes were found, one in each bench.
+
+The sspd bench took pump A's secant with the early lag at vdll 0.5 V and the
+late lag at 0.7 V, so that the same two runs also gave the delay slope. At a
+fixed lag pump A's charge moves with vdll. At the lock lag it was -0.62,
+-0.56 and +0.52 fC at 0.5, 0.6 and 0.7 V, against 12.4 fC over the secant,
+so the pair lost 1.1 fC and K_PD lost 10%. vdll moves ref's falling edge
+(739 ps/V), where sampler A starts to track. The path by which that edge
+reaches pump A's charge in the next cycle was not traced. In lock vdll is
+held, so that charge only moves the lock lag (0.35 ps from 0.6 to 0.7 V)
+and leaves the gain. ``lock_point`` now takes pump A's pair at the sweep's
+vdll (the preset) and the delay slope from two runs at the sweep's zero with
+vdll 0.1 V either side, run beside the pair. That costs two open runs, about
+0.3 processor minutes at slow and no wall time at two runs at once. The
+delay slope moved from 739.25 to 739.10 ps/V.
+
+The model's sampler deck moved the tank by the offset and kept ref_in, so
+each run of its secant started from its own operating point, with the tank
+and the held levels where that offset put them at t = 0. The second
+reference period still remembers that start. In the sspd deck, whose two
+runs share one operating point because ref moves and the tank does not,
+moving the tank's start phase instead (ref fixed, 2 ps either side) gave
+14.72 uA/rad against 15.37. At the model deck's start the tank's value moves
+0.41 times as fast with the offset, which predicts 15.10 uA/rad against the
+15.06 measured over the same span. The sampler deck now moves ref_in back by
+the offset and keeps the tank, which crosses zero at t = 0 as in the sspd
+deck, and the stop, the charge window and the edge search of each run move
+with ref_in.
+
+The table below gives K_PD at 50% duty. Every figure comes from the
+extraction, in runs on branch kpd: the model bench of commit e0ab77e under
+``signoff sim`` (19.7 processor minutes at slow, 17.5 at tt, whole bench),
+the sampler fit and the sspd bench's ``lock_point`` by hand before (commit
+e0ab77e) and after (sspd bench of commit 12252d4, model deck of commit
+81b452e), and the further pairs by hand in the same decks. The tt column
+takes the header and netlist of the model bench's tt run, its swing (0.4311
+V a side) and its vctrl (0.5851 V).
+
+.. table:: K_PD of pump A at 50% duty, one header, netlist, swing and vctrl (extraction)
+
+   ==============================================================  ==========  ==========
+   Run                                                             slow        tt
+   ==============================================================  ==========  ==========
+   model bench before, 3 ps either side of its lock                15.03       23.32
+   model deck before, 2 and 6 ps either side                       15.06,      not run
+                                                                   14.85
+   sspd bench before, 2 ps either side at 0.5 and 0.7 V vdll       13.88       24.46
+   sspd deck, 2 ps either side at 0.5, 0.6 and 0.7 V vdll          15.24,      not run
+                                                                   15.40,
+                                                                   15.45
+   sspd deck at 0.6 V, 3 and 6 ps either side                      15.37,      not run
+                                                                   15.19
+   sspd deck, model deck's tolerances and 2.5 ps step              15.38       not run
+   sspd deck, model deck's servo level (0.5494 against 0.5490 V)   15.40       not run
+   sspd deck, tank's start moved and ref fixed, 2 ps either side   14.72       not run
+   model bench after, 3 ps either side of its lock                 15.34       23.70
+   model deck after, 2 ps either side                              15.37       23.76
+   sspd bench after, 2 ps either side at the preset vdll           15.37       23.89
+   ==============================================================  ==========  ==========
+
+Before, the sspd bench gave 7.7% less than the model bench at slow and 4.9%
+more at tt. After both changes it gives 0.2% more at slow and 0.8% more at
+tt, and over equal spans the two decks agree within 0.1% at slow and 0.5% at
+tt. The sspd bench's open runs took 3.2 processor minutes at slow before
+(its servo and six further runs included), 2.1 after (servo level given),
+and 2.2 and 2.1 at tt. The model's sampler fit alone took 2.3 processor
+minutes at slow before and 2.1 at tt after, and 2.8 at slow after with one
+further pair. The fast corner was not run again, so the agreement is shown
+at slow and tt only.
+
+In the same runs pulse A falls 171 to 172 ps after ref_in at every duty at
+slow (2.973, 3.173 and 3.374 ns against ref_in's 2.802, 3.002 and 3.202 ns
+in the model bench's first cycle), so ref_in and not the servo's window ends
+it.
+Its width (1.125, 1.325 and 1.526 ns) and K_PD (12.43, 15.03 and 17.52
+uA/rad at 45, 50 and 55% duty) follow the input duty in proportion, which
+section 9 expected only while vw settles. At tt the pulse ends 112 ps before
+ref_in falls at 50% duty. This was not pursued here.
