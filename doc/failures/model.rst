@@ -735,5 +735,11 @@ search move with it. The runs, the cause and the figures are in the sspd failure
 uA/rad at slow and 23.70 uA/rad at tt at 50% duty, against 15.03 and 23.32 before, and every
 loop figure that rests on the fit (bandwidth, phase margin, the settling run's model step)
 moves with it. These figures come from hand runs of sampler_fits at the model bench's swing
-and vctrl of each corner, on branch kpd at commit 81b452e, and the whole model bench was not
-run again.
+and vctrl of each corner, on branch kpd at commit 81b452e.
+
+The whole model bench at slow under `signoff sim`, on branch kpd at commit e286e1e with sspd
+extracted, gave 12.68, 15.34 and 17.95 uA/rad at 45, 50 and 55% duty against 12.43, 15.03 and
+17.52 before, the same SSDLL slope (827 ps/V), bandwidths of 8.14 to 19.18 MHz (7.96 to 18.57
+MHz in CI run 6), a phase margin of 67.2 deg and a lock time of 4.46 us, in 19.4 processor
+minutes. The whole bench was not run again at tt or fast, and the loop bench, whose detector
+fit is the same function, was not run.
