@@ -535,11 +535,15 @@ The sspd bench took pump A's secant with the early lag at vdll 0.5 V and the
 late lag at 0.7 V, so that the same two runs also gave the delay slope. At a
 fixed lag pump A's charge moves with vdll. At the lock lag it was -0.62,
 -0.56 and +0.52 fC at 0.5, 0.6 and 0.7 V, against 12.4 fC over the secant,
-so the pair lost 1.1 fC and K_PD lost 10%. vdll moves ref's falling edge
-(739 ps/V), where sampler A starts to track. The path by which that edge
-reaches pump A's charge in the next cycle was not traced. In lock vdll is
-held, so that charge only moves the lock lag (0.35 ps from 0.6 to 0.7 V)
-and leaves the gain. ``lock_point`` now takes pump A's pair at the sweep's
+so the pair lost about 1.2 fC and K_PD 10%. vdll moves ref's falling edge
+(739 ps/V), where sampler A starts to track. A record of the measured
+period at 0.6 and 0.7 V (hand run, 0.3 processor minutes) shows sampler A's
+held difference 1.9 mV lower at 0.7 V from the ref rising edge on, and the
+1.1 fC of difference building up at a constant rate while pulse A is high.
+The later falling edge of the cycle before therefore changes what sampler A
+holds. How it does so (vcm also starts 1.7 mV higher) was not traced. In
+lock vdll is held, so that charge only moves the lock lag (0.35 ps from 0.6
+to 0.7 V) and leaves the gain. ``lock_point`` now takes pump A's pair at the sweep's
 vdll (the preset) and the delay slope from two runs at the sweep's zero with
 vdll 0.1 V either side, run beside the pair. That costs two open runs, about
 0.3 processor minutes at slow and no wall time at two runs at once. The
