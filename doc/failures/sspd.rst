@@ -520,34 +520,35 @@ loop model shows.
 ==================================================
 
 At slow the model bench's sampler fit gave pump A 15.0 uA/rad at 50% duty on
-the extraction in CI run 6, and a hand run of the sspd bench (mismatch sample
-1, its own oscillator fit) gave 12.86 uA/rad. Both benches were run again on
-one header and one netlist, those that `signoff sim` wrote for the model
-bench at slow (ss, 1.14 V, 125 C, res, cap and hbt wcs, no mismatch, sspd
-extracted by Magic), at the model bench's fitted swing (0.3745 V a side) and
-lock vctrl (0.7559 V) and at 50% duty. In place of its own fit the sspd
-bench's deck took a fitted oscillator of exactly 8.0 GHz at that vctrl and
-swing, so both decks held vcp at the same level. Each side ran its bench's own functions (``sampler_fits``, and
-``settle_servo`` with ``lock_point``), and further pairs were run in the
-same decks. Two causes were found, one in each bench.
+the extraction in CI run 6, and a hand run of the sspd bench (mismatch
+sample 1, its own oscillator fit) gave 12.86 uA/rad. Both benches were run
+again on one header and one netlist, those that `signoff sim` wrote for the
+model bench at slow (ss, 1.14 V, 125 C, res, cap and hbt wcs, no mismatch,
+sspd extracted by Magic), at the model bench's fitted swing (0.3745 V a
+side) and lock vctrl (0.7559 V) and at 50% duty. In place of its own fit the
+sspd bench's deck took a fitted oscillator of exactly 8.0 GHz at that vctrl
+and swing, so both decks held vcp at the same level. Each side ran its
+bench's own functions (``sampler_fits``, and ``settle_servo`` with
+``lock_point``), and further pairs were run in the same decks. Two causes
+were found, one in each bench.
 
 The sspd bench took pump A's secant with the early lag at vdll 0.5 V and the
 late lag at 0.7 V, so that the same two runs also gave the delay slope. At a
 fixed lag pump A's charge moves with vdll. At the lock lag it was -0.62,
 -0.56 and +0.52 fC at 0.5, 0.6 and 0.7 V, against 12.4 fC over the secant,
 so the pair lost about 1.2 fC and K_PD 10%. vdll moves ref's falling edge
-(739 ps/V), where sampler A starts to track. A record of the measured
-period at 0.6 and 0.7 V (hand run, 0.3 processor minutes) shows sampler A's
-held difference 1.9 mV lower at 0.7 V from the ref rising edge on, and the
-1.1 fC of difference building up at a constant rate while pulse A is high.
-The later falling edge of the cycle before therefore changes what sampler A
+(739 ps/V), where sampler A starts to track. A record of the measured period
+at 0.6 and 0.7 V (hand run, 0.3 processor minutes) shows sampler A's held
+difference 1.9 mV lower at 0.7 V from the ref rising edge on, and the 1.1 fC
+of difference building up at a constant rate while pulse A is high. The
+later falling edge of the cycle before therefore changes what sampler A
 holds. How it does so (vcm also starts 1.7 mV higher) was not traced. In
 lock vdll is held, so that charge only moves the lock lag (0.35 ps from 0.6
-to 0.7 V) and leaves the gain. ``lock_point`` now takes pump A's pair at the sweep's
-vdll (the preset) and the delay slope from two runs at the sweep's zero with
-vdll 0.1 V either side, run beside the pair. That costs two open runs, about
-0.3 processor minutes at slow and no wall time at two runs at once. The
-delay slope moved from 739.25 to 739.10 ps/V.
+to 0.7 V) and leaves the gain. ``lock_point`` now takes pump A's pair at the
+sweep's vdll (the preset) and the delay slope from two runs at the sweep's
+zero with vdll 0.1 V either side, run beside the pair. That costs two open
+runs, about 0.3 processor minutes at slow and no wall time at two runs at
+once. The delay slope moved from 739.25 to 739.10 ps/V.
 
 The model's sampler deck moved the tank by the offset and kept ref_in, so
 each run of its secant started from its own operating point, with the tank
@@ -606,8 +607,7 @@ at slow and tt only.
 In the same runs pulse A falls 171 to 172 ps after ref_in at every duty at
 slow (2.973, 3.173 and 3.374 ns against ref_in's 2.802, 3.002 and 3.202 ns
 in the model bench's first cycle), so ref_in and not the servo's window ends
-it.
-Its width (1.125, 1.325 and 1.526 ns) and K_PD (12.43, 15.03 and 17.52
+it. Its width (1.125, 1.325 and 1.526 ns) and K_PD (12.43, 15.03 and 17.52
 uA/rad at 45, 50 and 55% duty) follow the input duty in proportion, which
 section 9 expected only while vw settles. At tt the pulse ends 112 ps before
 ref_in falls at 50% duty. This was not pursued here.
