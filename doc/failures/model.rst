@@ -737,9 +737,36 @@ loop figure that rests on the fit (bandwidth, phase margin, the settling run's m
 moves with it. These figures come from hand runs of sampler_fits at the model bench's swing
 and vctrl of each corner, on branch kpd at commit 81b452e.
 
-The whole model bench at slow under `signoff sim`, on branch kpd at commit e286e1e with sspd
-extracted, gave 12.68, 15.34 and 17.95 uA/rad at 45, 50 and 55% duty against 12.43, 15.03 and
-17.52 before, the same SSDLL slope (827 ps/V), bandwidths of 8.14 to 19.18 MHz (7.96 to 18.57
-MHz in CI run 6), a phase margin of 67.2 deg and a lock time of 4.46 us, in 19.4 processor
-minutes. The whole bench was not run again at tt or fast, and the loop bench, whose detector
-fit is the same function, was not run.
+The table below gives the whole model bench after the change under `signoff sim`, with sspd
+extracted, at slow on branch kpd at commit e286e1e and at tt at commit 2cef5b5 (the same bench
+code). Before is the same bench at commit e0ab77e, except the lowest bandwidth, which that run
+did not print and which comes from CI run 6 (the same K_PD at every duty).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - slow, before and after
+     - tt, before and after
+   * - K_PD at 45, 50 and 55% duty (uA/rad)
+     - 12.43, 15.03, 17.52; 12.68, 15.34, 17.95
+     - 22.57, 23.32, 23.87; 22.89, 23.70, 24.34
+   * - Bandwidth, lowest and highest (MHz)
+     - 7.96, 18.57; 8.14, 19.18
+     - 13.65, 19.29; 13.89, 19.78
+   * - Phase margin, worst (deg)
+     - 67.6; 67.2
+     - 69.4; 69.1
+   * - Lock time (us)
+     - 4.46; 4.46
+     - 4.15; 4.15
+   * - SSDLL slope (ps/V)
+     - 827; 827
+     - 851.3; 851.3
+   * - Processor minutes of the bench
+     - 19.7; 19.4
+     - 17.5; 18.5
+
+The fast corner was not run again, and the loop bench, whose detector fit is the same
+function, was not run.
