@@ -738,7 +738,7 @@ moves with it. These figures come from hand runs of sampler_fits at the model be
 and vctrl of each corner, on branch kpd at commit 81b452e.
 
 The table below gives the whole model bench after the change under `signoff sim`, with sspd
-extracted, at slow on branch kpd at commit e286e1e and at tt at commit 2cef5b5 (the same bench
+extracted, at slow on branch kpd at commit e286e1e and at tt at commit 77d52d4 (the same bench
 code). Before is the same bench at commit e0ab77e, except the lowest bandwidth, which that run
 did not print and which comes from CI run 6 (the same K_PD at every duty).
 
