@@ -721,3 +721,52 @@ settling run behaves like a detector of about 20 uA/rad and the change keeps the
 agreement well inside its 20%. Slow and fast were not run again. The loop's bandwidth at tt
 rises with the gain, to about 17 MHz by the loop's gain-to-the-1.2 rule, above the
 specification's 16 MHz, which the bandwidth row now shows at tt as well as at slow.
+
+8. Sampler runs started from their own operating points
+=======================================================
+
+The sampler deck set the tank crossing `offset` after the ref_in edge by moving the tank, so
+the two runs of pump A's secant started from different tank levels and held levels at t = 0.
+The second reference period still remembers that start, which took about 2% off K_PD against
+the sspd bench's open runs, whose two runs share one operating point. The deck now moves the
+ref_in edge back by the offset and keeps the tank, and each run's stop, charge window and edge
+search move with it. The runs, the cause and the figures are in the sspd failure notes (section
+18, detector gain of the two benches on one header). On the extraction the fit gives 15.34
+uA/rad at slow and 23.70 uA/rad at tt at 50% duty, against 15.03 and 23.32 before, and every
+loop figure that rests on the fit (bandwidth, phase margin, the settling run's model step)
+moves with it. These figures come from hand runs of sampler_fits at the model bench's swing
+and vctrl of each corner, on branch kpd at commit 81b452e.
+
+The table below gives the whole model bench after the change under `signoff sim`, with sspd
+extracted, at slow on branch kpd at commit e286e1e and at tt at commit 77d52d4 (the same bench
+code). Before is the same bench at commit e0ab77e, except the lowest bandwidth, which that run
+did not print and which comes from CI run 6 (the same K_PD at every duty).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - slow, before and after
+     - tt, before and after
+   * - K_PD at 45, 50 and 55% duty (uA/rad)
+     - 12.43, 15.03, 17.52; 12.68, 15.34, 17.95
+     - 22.57, 23.32, 23.87; 22.89, 23.70, 24.34
+   * - Bandwidth, lowest and highest (MHz)
+     - 7.96, 18.57; 8.14, 19.18
+     - 13.65, 19.29; 13.89, 19.78
+   * - Phase margin, worst (deg)
+     - 67.6; 67.2
+     - 69.4; 69.1
+   * - Lock time (us)
+     - 4.46; 4.46
+     - 4.15; 4.15
+   * - SSDLL slope (ps/V)
+     - 827; 827
+     - 851.3; 851.3
+   * - Processor minutes of the bench
+     - 19.7; 19.4
+     - 17.5; 18.5
+
+The fast corner was not run again, and the loop bench, whose detector fit is the same
+function, was not run.
