@@ -424,6 +424,61 @@ def test_pump_a_charge_not_a_number_fails(name):
         sspd_bench.lock_point(PumpDeck(0.0, broken=name), 0.6, duties=(50,))
 
 
+class OffsetDeck(PumpDeck):
+    """PumpDeck whose pump B charge has an offset of `b_offset` at the preset, falling by
+    `b_fall` for each volt of vdll."""
+
+    def __init__(self, b_offset, b_fall=100e-15):
+        super().__init__(0.0)
+        self.b_offset = b_offset
+        self.b_fall = b_fall
+
+    def open_runs(self, name, vcp, runs, record=False):
+        found = super().open_runs(name, vcp, runs, record)
+        for run, (_, vdll, _) in zip(found, runs):
+            run["qb"] += self.b_offset - self.b_fall * (vdll - sspd_bench.VDLL_PRESET)
+        return found
+
+
+@pytest.mark.parametrize("charges, step", [
+    ([-9.8, -17.0, -15.8, -7.7, -0.7, -1.6], -0.1),
+    ([9.8, 17.0, 15.8, 7.7, 0.7, 1.6], 0.1),
+    ([-8.7, -0.2, 0.7, -7.0, -15.9, -16.6], 0.0),
+    ([0.7, -0.2, -8.7], 0.0),
+])
+def test_b_preset_moves_toward_a_zero(charges, step):
+    assert sspd_bench.b_preset_move(np.array(charges) * 1e-15) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("charges", [[], [1e-15], [1e-15, float("nan"), -1e-15]])
+def test_b_preset_move_rejects_garbled_sweeps(charges):
+    with pytest.raises(ValueError):
+        sspd_bench.b_preset_move(charges)
+
+
+def test_b_sweep_at_the_preset_when_it_holds_a_zero():
+    deck = OffsetDeck(-5e-15)
+    lock = sspd_bench.lock_point(deck, 0.6, duties=(50,))
+    assert lock["b_preset"] == pytest.approx(sspd_bench.VDLL_PRESET)
+    assert not any(call[0].startswith("open_sweep_2") for call in deck.calls)
+
+
+@pytest.mark.parametrize("offset, preset", [(-25e-15, 0.5), (25e-15, 0.7)])
+def test_b_sweep_moves_its_preset_to_find_a_zero(offset, preset):
+    deck = OffsetDeck(offset)
+    lock = sspd_bench.lock_point(deck, 0.6, duties=(50,))
+    assert lock["b_preset"] == pytest.approx(preset)
+    level, (first, second, weight) = sspd_bench.secant_zero(lock["points"][50])
+    charge = first["qb"] + weight * (second["qb"] - first["qb"])
+    assert abs(charge) < 1e-18
+    assert lock["kpd"] == pytest.approx(KPD, rel=1e-6)
+
+
+def test_b_sweep_with_no_zero_fails():
+    with pytest.raises(ValueError, match="no zero"):
+        sspd_bench.lock_point(OffsetDeck(-45e-15, b_fall=50e-15), 0.6, duties=(50,))
+
+
 # ==============================================================================
 # Missing or garbled input
 # ==============================================================================

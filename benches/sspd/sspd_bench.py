@@ -48,6 +48,8 @@ VDLL_SPAN     = 0.1
 VDLL_RANGE    = (0.25, 0.95)
 REFINE_LAG    = 2e-12
 B_STEPS       = 4
+PRESET_STEP   = 0.1
+PRESET_MOVES  = 2
 B_SHARE       = 0.02
 HELD          = 1.0
 FREE          = 1e12
@@ -301,15 +303,16 @@ def lock_point(deck, vcp, duties=None):
 
     # Charge into vdll moves the falling edge by the slope's sign, so pump B's stable zero
     # falls with the lag where the delay grows with vdll.
-    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep], TANK_PERIOD, rising=slope < 0)
+    preset, sweep_b = b_sweep(deck, vcp, lags, sweep)
+    lag_b = sspd.stable_zero(lags, [run["qb"] for run in sweep_b], TANK_PERIOD, rising=slope < 0)
 
     # vdll at each duty that puts the falling edge where the sweep found B's zero
     guesses = {}
     for duty in duties:
         shift = lag_b - lag_a + (0.5 - duty / 100) * REF_PERIOD
         shifts = shift + TANK_PERIOD * np.arange(-RATIO, RATIO + 1)
-        levels = VDLL_PRESET + shifts / slope
-        level = float(levels[np.argmin(np.abs(levels - VDLL_PRESET))])
+        levels = preset + shifts / slope
+        level = float(levels[np.argmin(np.abs(levels - preset))])
         if not VDLL_RANGE[0] <= level <= VDLL_RANGE[1]:
             raise ValueError(f"vdll of B's lock at {duty}% duty is {level:.3f} V, outside {VDLL_RANGE}")
         guesses[duty] = level
@@ -322,7 +325,7 @@ def lock_point(deck, vcp, duties=None):
     for duty, ((_, below), (_, above)) in points.items():
         if not above["qb"] < below["qb"]:
             raise ValueError(f"pump B's charge does not fall with vdll about its zero at {duty}% duty")
-    tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep])
+    tolerance = B_SHARE * np.ptp([run["qb"] for run in sweep_b])
     largest = TANK_PERIOD / 4 / abs(slope)
     for step in range(B_STEPS + 1):
         open_duties = [duty for duty in duties if min(abs(run["qb"]) for _, run in points[duty]) >= tolerance]
@@ -340,7 +343,51 @@ def lock_point(deck, vcp, duties=None):
         for (_, level, duty), run in zip(runs, split_runs(deck, f"open_b{step + 2}_", vcp, runs)):
             points[duty].append((level, run))
     return {"lag_a": lag_a, "lag_b": lag_b, "slope": slope, "fall": fall, "points": points, "kpd": kpd,
-            "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
+            "b_preset": preset, "buffer_delay": float(np.mean([run["rise"] for run in sweep]))}
+
+
+def b_preset_move(charges):
+    """Step of the vdll preset toward a sweep that holds a zero of pump B, or 0 where it holds one.
+
+    Pump B's charge over the lag sweep is a lobe about an offset that falls as vdll rises
+    (at slow, sample 2, the lobe's top was +2.6, +0.7, -0.7, -2.5 and -4.7 fC at 0.4 to
+    0.8 V), so a sweep wholly below zero moves the preset down and one wholly above moves it up.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise ValueError(f"pump B's sweep holds unusable charges: {charges.tolist()}")
+    if charges.max() > 0 > charges.min():
+        return 0.0
+    return -PRESET_STEP if charges.max() <= 0 else PRESET_STEP
+
+
+def b_sweep(deck, vcp, lags, sweep):
+    """The vdll preset and the lag sweep at it that hold a zero of pump B.
+
+    The sweep at VDLL_PRESET serves where it holds one. Otherwise the lags are swept again
+    at presets PRESET_STEP apart, PRESET_MOVES at most, and a sweep with no zero after them
+    fails the bench, because the SSDLL then has no lock to measure.
+    """
+    preset = VDLL_PRESET
+    for move in range(PRESET_MOVES + 1):
+        step = b_preset_move([run["qb"] for run in sweep])
+        if step == 0:
+            return preset, sweep
+        if move == PRESET_MOVES:
+            break
+        preset = round(preset + step, 6)
+        if not VDLL_RANGE[0] <= preset <= VDLL_RANGE[1]:
+            break
+        runs = [(lag, preset, 50) for lag in lags]
+        half = len(runs) // 2
+        with ThreadPoolExecutor(JOBS) as pool:
+            parts = list(pool.map(lambda part: deck.open_runs(*part),
+                                  [(f"open_sweep_{move + 2}a", vcp, runs[:half]),
+                                   (f"open_sweep_{move + 2}b", vcp, runs[half:])]))
+        sweep = parts[0] + parts[1]
+    charges = ", ".join(f"{run['qb'] * 1e15:.2f}" for run in sweep)
+    raise ValueError(f"pump B's charge has no zero over the lag sweep up to a vdll preset of {preset:.2f} V "
+                     f"({charges} fC), so the SSDLL has no lock")
 
 
 def secant_zero(points):
@@ -545,6 +592,7 @@ def main():
     figure("ref_buffer_delay_ps", lock["buffer_delay"] * 1e12)
     figure("lock_lag_a_ps", lock["lag_a"] * 1e12)
     figure("dll_slope_ps_per_v", lock["slope"] * 1e12)
+    figure("b_sweep_vdll", lock["b_preset"])
     figure("kpd_ua_per_rad", lock["kpd"] * 1e6)
     levels, open_edges, open_injected = {}, {}, {}
     for duty in DUTIES:
