@@ -472,6 +472,33 @@ sweep holds no zero of B to start its search from. Pump A's charge crossed zero 
 The figures above are from the run before the cut (fit of band 13 at 0.4752 V, 0.327 V a
 side).
 
-Not mended. The search must widen the sweep in vdll, or take B's zero from its least charge,
-where the sweep holds no crossing. Until then the bench fails in this sample, and in any
-sample whose pump B curve lies wholly on one side at the preset.
+The lobe of pump B's charge over the lag sweep sits on an offset that falls as vdll rises.
+Hand open runs of the six lags on the same fit, header and extraction (vcp 0.4771 V, 50%
+duty) gave the lobe's top below.
+
+.. table:: Pump B's charge over the six lags at slow, sample 2, by vdll preset
+
+   ==========  ===========================================  ==========
+   vdll        Charge at the six lags, fC                   Zero
+   ==========  ===========================================  ==========
+   0.4 V       -16.5, -17.3, -8.3, +1.6, +2.6, -6.7         yes
+   0.5 V       -8.7, -0.2, +0.7, -7.0, -15.9, -16.6          yes
+   0.6 V       -9.8, -17.1, -15.8, -7.7, -0.7, -1.6          no
+   0.7 V       -2.5, -5.3, -14.1, -19.9, -17.6, -9.7         no
+   0.8 V       -20.7, -10.6, -4.7, -10.2, -20.4, -25.0       no
+   ==========  ===========================================  ==========
+
+The SSDLL can lock in this sample only below about 0.55 V, and there B's lobe clears zero by
+a few fC. Pump B's offset is as large as its signal at slow, which is one more reason for
+the fourth attempt at the SSDLL edge.
+
+Fix: where the sweep at the 0.6 V preset holds no zero of B, the lags are swept again at a
+preset 0.1 V lower (a lobe wholly below zero) or higher (wholly above), twice at most, and
+B's zero and the tolerance of its secant come from that sweep. A sweep with no zero after
+that fails the bench, because the SSDLL then has no lock. Tests in tests/test_sspd.py run the
+lock search on a pair whose pump B offset falls with vdll, in both directions, and with no
+zero at all. ``signoff sim signoff/munsspll.toml sspd --corner slow --samples 2`` on commit
+998ccca then gave sample 1 from the 0.6 V sweep (19 open runs, 7.25 processor minutes,
+dll_edge 20.17 ps, ref_spur -49.93 dBc) and sample 2 from a sweep at 0.5 V (27 open runs,
+8.27 processor minutes, 20.49 ps, -50.88 dBc, vdll at B's lock 0.522, 0.583 and 0.464 V at 45,
+50 and 55% duty).
