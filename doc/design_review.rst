@@ -328,9 +328,10 @@ A cover whose figure is not met names the pending row that holds it.
        band-end runs a temperature, the fit finds the band from the bank's inverse-square
        line, the model bench walks the band table only up to the 8 GHz band, the loop
        bench makes one transistor check run, the sspd bench one closed run of 16 cycles and
-       the load bench one load run. Both configurations start at once. The sspd bench still
-       takes 13 to 18 core-minutes a sample against 8, so it runs as make sspd-samples
-       outside CI, and ref_spur and dll_edge stay pending.
+       the load bench one load run. Both configurations start at once. The sspd and load
+       benches choose the band from short end runs of the oscillator and take its gain
+       from settled runs either side of the 8 GHz point, so the sspd bench runs in the
+       loop configuration with its 15 samples and the load bench at every corner.
      - core_minutes of every bench, and CI's wall time and core-minutes in the README.
    * - DR-27
      - The spur bench left out the kick at each reference edge.
@@ -394,8 +395,10 @@ A cover whose figure is not met names the pending row that holds it.
        nodes unlike pump A's.
      - medium
      - Open. The lower sampler common mode and pump B as a copy of pump A come after the
-       specification is built.
-     - dll_edge (pending) and load_step on the extraction.
+       specification is built. At slow, mismatch sample 2, pump B's offset is as large as
+       its signal, so its charge crosses zero only below about 0.55 V of vdll; the sspd
+       bench sweeps again at a moved vdll preset to find that lock.
+     - dll_edge (pending) and load_step on the extraction; the sspd bench notes, section 11.
    * - DR-31
      - The model's detector is kinder than pump A at a band step.
      - low
