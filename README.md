@@ -101,6 +101,11 @@ the last column says.
 | FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
 | phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
 
+The pulse A window rows are from the schematic. On the extraction at slow, pulse A ends 171 to
+172 ps after ref_in falls at every duty, so its width (1.125, 1.325 and 1.526 ns at 45, 50 and
+55%) and pump A's gain follow the input duty (hand runs of the model bench's sampler fit, sspd
+failure notes, section 19).
+
 The loop filter is now R1 1.47 kOhm, C1 180 pF, C2 1.15 pF, R3 1 kOhm and C3 0.5 pF, with pump A
 at 135 uA, and the window comparators trip at 7/16 and 3/4 of vdda. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
 ss, 1.14 V and -40 C (cml_div16 block bench). The logic bench, on the model with the hand-written
