@@ -193,44 +193,48 @@ layout has not changed since.
 | Hold nodes, A / B                        | 21.25 / 21.25 fF (p), 20.63 / 20.60 fF (n) | extracted |
 | Layout fault (sampler B's coupling capacitors on the exchanged tank nodes) | caught by LVS | layout |
 
-The table below sets the schematic and the extraction side by side at tt. The first four rows
-are hand runs of the model bench's sampler fit at 50% duty on the committed cell; the sspd and
-load bench rows are hand runs with the kit's mismatch, one sample unless a range is given. The
-schematic column keeps the figures of the last schematic runs, which were made before the
-sspd bench took the injected phase (DR-27) and before pump A's gain was fitted over the second
-reference period (DR-25), as its notes say.
+The table below sets the schematic and the extraction side by side at tt. The first five rows
+are hand runs of the model bench's sampler fit, at the one-side swing of 0.4311 V and vcp of
+0.5851 V that the model bench fitted at tt, on the benches of commit 998ccca without mismatch.
+The last three rows are `signoff sim` runs of mismatch samples 1 and 2 (seeds 1 and 2), the
+schematic column with `--schematic` on commit 998ccca and the extracted column on the fit cut
+of commit 9b6bc54 (sspd bench notes, section 10; load bench notes, section 7).
 
-| Figure at tt                          | Schematic                          | Extracted                          | Runs |
-|---------------------------------------|------------------------------------|------------------------------------|------|
-| K_PD of pump A, first period after the operating point | 21.10 uA/rad (18.42 before the fingers) | 19.72 uA/rad           | sampler fit at 0.440 V and 0.730 V, sspd failure notes, section 16 |
-| K_PD of pump A, second period         | not run                            | 23.32 uA/rad                       | sampler fit at 0.431 V and 0.585 V, model failure notes, section 7 |
-| Pulse A start after ref, width        | 0.373 ns, 1.007 ns                 | 0.474 ns, 1.290 ns                 | same runs as the first row |
-| Lock point, ref edge after the tank crossing | not run                     | 17.41 ps                           | sampler fit, second period |
-| Reference spur, worst duty            | -51.7 dBc (ripple and load step, no mismatch) | -60.5 dBc (injected phase and ripple) | sspd bench, sspd bench notes, sections 3 and 5 |
-| SSDLL edge, worst duty                | 14.1 ps (no mismatch)              | 18.1 ps                            | sspd bench, same notes |
-| Tank load step, worst duty            | 0.81 fF (closed bench, no mismatch) | 0.28 to 0.40 fF over 5 samples    | sspd bench; load bench (`signoff sim`, commit 35f0e8f) |
+| Figure at tt                                   | Schematic                | Extracted                |
+|------------------------------------------------|--------------------------|--------------------------|
+| K_PD of pump A at 45 / 50 / 55% duty, second reference period | 22.49 / 23.15 / 23.55 uA/rad | 22.89 / 23.70 / 24.34 uA/rad |
+| Pulse A start after ref, width                 | 0.372 ns, 1.004 ns       | 0.474 ns, 1.288 ns       |
+| Lock point, ref edge after the tank crossing   | 9.93 ps                  | 17.00 ps                 |
+| SSDLL delay slope                              | 852.1 ps/V               | 851.3 ps/V               |
+| Pulse A's servo level                          | 0.5310 V                 | 0.5404 V                 |
+| Reference spur, worst duty, samples 1 / 2      | -54.43 / -53.67 dBc      | -61.07 / -58.95 dBc      |
+| SSDLL edge, worst duty, samples 1 / 2          | 13.06 / 11.37 ps         | 17.79 / 15.42 ps         |
+| Tank load step, worst duty, samples 1 / 2      | 0.72 / 0.79 fF           | 0.40 / 0.36 fF           |
+
+The extraction widens pulse A by 28% and moves the lock point by 7 ps. Its load step is about
+half the schematic's, and only the extraction meets load_step. The cause of that difference
+was not traced.
 
 The load bench (`benches/sspd/load_bench.py`) measures the tank load of each reference phase
 from the tank pin currents, cycle by cycle, after two settling cycles at 50% duty and one
 cycle each at 45, 50 and 55%, on the oscillator fitted at the corner and sample. It runs in
-`signoff/sspd.toml` at every corner with five mismatch samples. Hand runs of it with
-`signoff sim` on commit 35f0e8f gave 0.28 to 0.40 fF at tt, 0.07 to 0.26 fF at slow and 0.46 to
-0.55 fF at fast, so load_step is met, with the least margin at fast. The sign-off figures are
-in section 2.1.
+`signoff/sspd.toml` with five mismatch samples at every corner. The specification's load_step
+names no corners, so signoff judges it at tt alone, and the configuration adds a row of the
+same limit at all three corners.
 
 The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
 filter, the reference buffer and the SSDLL delay on the oscillator fitted at the corner and
 sample. Open runs find the lock of both samplers at 45, 50 and 55% duty, and one closed run of 16
 reference cycles starts from them at the duty that injects most. The spur is the phase that the
-tank pin currents inject over whole tank cycles, with the control ripple added. A sample took
-13 to 18 processor minutes in the hand runs of the sspd bench notes, section 5, on a busy
-machine. Since the oscillator fit runs its two end codes short, samples 1 and 2 at tt take
-6.4 to 6.7 and 6.0 to 6.4 processor minutes, against 7.5 and 7.3 before on the same machine
-(section 10 of the same notes), and the load bench's fit is cut alike. The 15 runs of ref_spur and dll_edge
-run outside CI as `make sspd-samples`, and both rows stay pending. Hand runs of
-mismatch sample 1 on the extraction gave -60.5 dBc and 18.1 ps at tt and -49.3 dBc and 20.0 ps
-at slow (sspd bench notes, section 5). The SSDLL edge misses its 5 ps, because sampler B's
-switch opens near vcm plus Vt while ref is still well above its 50% point.
+tank pin currents inject over whole tank cycles, with the control ripple added. It runs in
+`signoff/munsspll.toml` with five mismatch samples at every corner. The oscillator fit of the
+sspd and load benches runs its two end codes short and takes the gain from settled runs either
+side of the 8 GHz point, so a sample takes about 6 to 8 processor minutes in the sspd bench and
+2 to 3 in the load bench (sspd bench notes, sections 10 and 11; load bench notes, section 7).
+Where pump B's charge has no zero over the lag sweep at the 0.6 V vdll preset, as at slow in
+mismatch sample 2, the lags are swept again at a preset 0.1 V lower or higher. The SSDLL edge
+misses its 5 ps at every corner, because sampler B's switch opens near vcm plus Vt while ref is
+still well above its 50% point, and pump B's offset at slow is as large as its signal.
 
 ## 3. Running it
 
@@ -242,12 +246,11 @@ make test          # installs the Python packages, builds the netlists and passe
 make layout        # draws the sspd with Magic into build/layout/sspd.gds
 make signoff       # runs both sign-off configurations
 make logic         # runs the logic bench alone
-make sspd-samples  # ref_spur and dll_edge at every corner with five mismatch samples
 ```
 
 `signoff/munsspll.toml` judges the oscillator, the loop, its model and the logic, and
-`signoff/sspd.toml` judges the drawn sampler pair alone. `signoff/sweeps/` holds the
-configuration of the longer sspd sweep, which CI does not run.
+`signoff/sspd.toml` judges the drawn sampler pair alone. `signoff sim signoff/munsspll.toml
+sspd --corner slow --samples 2` runs one bench at one corner as sign-off does.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
