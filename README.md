@@ -284,8 +284,7 @@ bench's curve.
 ## 5. Not yet built
 
 The noise budget, the logic's flow, the bring-up code, the crossings and the datasheet are not
-built yet. The sspd bench runs outside CI, the pump tail fault is built but not in the
-configuration, and the sspd schematic is still to be redrawn with wires. Each stands in
+built yet, and the sspd schematic is still to be redrawn with wires. Each stands in
 `signoff/pending`, with every row of the specification that is not met. The register map is
 in `doc/registers.rst` and the model's parameter file in `doc/model_parameters.rst`.
 
