@@ -33,53 +33,61 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ### 2.1 Figures of this revision
 
-The table below gives the figures of this revision from CI run 6, a clean-clone run of
-`.ci/run` on commit 6a85a2f (52 minutes of wall time on 8 cores, 359 processor minutes in
-the vco, model, loop and load benches, munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench simulates Magic's
-extraction of sspd and the schematics of the other cells, pump A's gain is fitted over the
-second reference period of each sampler run, and the loop's settling run has the oscillator
-and dividers fitted.
+The table below gives the figures of this revision from CI run 7, a clean-clone run of
+`.ci/run` on commit 3138ec5 (50 minutes of wall time on 8 cores, 49 of them in sign-off, and
+346 processor minutes in the benches, munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench
+simulates Magic's extraction of sspd and the schematics of the other cells, pump A's gain is
+fitted over the second reference period of each sampler run, and the loop's settling run has
+the oscillator and dividers fitted. The sspd and load rows hold five mismatch samples (seeds 1
+to 5) at each corner.
 
 | Figure | tt | slow | fast | Kind and run |
 |---|---|---|---|---|
 | VCO lowest and highest frequency at -40 / 125 C, GHz | 7.200 to 8.781 / 7.134 to 8.702 | 6.885 to 8.497 / 6.815 to 8.412 | 7.557 to 9.088 / 7.470 to 8.995 | vco bench, schematic oscillator with extracted sspd |
 | Least band overlap at -40 / 125 C | 43.8 / 44.9 % | 52.2 / 48.8 % | 36.2 / 43.9 % | vco bench |
 | Loop fit: band, vctrl, gain, one-side swing | 9, 0.584 V, 366 MHz/V, 0.428 V | 13, 0.487 V, 334 MHz/V, 0.351 V | 5, 0.638 V, 256 MHz/V, 0.525 V | loop bench |
-| Oscillator fit: runs, processor minutes | 7, 6.0 | 7, 4.7 | 7, 7.1 | loop bench |
-| K_PD of pump A at 50% duty, second reference period | 23.2 uA/rad | 14.5 uA/rad | 31.2 uA/rad | loop bench's sampler fit |
+| Oscillator fit: runs, processor minutes | 7, 3.0 | 7, 2.3 | 7, 3.8 | loop bench |
+| K_PD of pump A at 50% duty, second reference period | 23.6 uA/rad | 15.0 uA/rad | 30.9 uA/rad | loop bench's sampler fit |
 | Settling run, cycles 32 to 48: ratio error, phase spread | 5.08 ppm, 0.20 ps | 5.90 ppm, 0.23 ps | 5.67 ppm, 0.22 ps | loop bench, fitted oscillator and dividers |
-| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -17.7 to 3.8 ps | 1, 1, -18.7 to -3.2 ps | 1, 1, -16.8 to 4.4 ps | loop bench, transistors |
-| Check run: pulse B peak and pulses, vdll start and end | 1.23 V, 10; 0.5639 to 0.5627 V | 1.17 V, 10; 0.5976 to 0.5958 V | 1.29 V, 10; 0.4984 to 0.4969 V | loop bench, transistors |
-| Supply power, output spur | 19.5 mW, -62.4 dBc | 19.6 mW, -58.7 dBc | 20.7 mW, -57.1 dBc | loop bench, check run in LOCKED |
-| Model step against the settling run | 8.2 % | 5.9 % | 8.7 % | loop bench |
+| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -17.7 to 3.7 ps | 1, 1, -18.7 to -3.3 ps | 1, 1, -16.8 to 4.3 ps | loop bench, transistors |
+| Check run: pulse B peak and pulses, vdll start and end | 1.23 V, 10; 0.5641 to 0.5628 V | 1.17 V, 10; 0.5977 to 0.5960 V | 1.29 V, 10; 0.4985 to 0.4969 V | loop bench, transistors |
+| Supply power, output spur | 19.5 mW, -62.6 dBc | 19.6 mW, -58.7 dBc | 20.7 mW, -56.6 dBc | loop bench, check run in LOCKED |
+| Model step against the settling run | 8.8 % | 7.1 % | 8.4 % | loop bench |
 | loop.locked | 1 | 1 | 1 | loop bench |
-| Model K_PD at 45 / 50 / 55% duty | 22.6 / 23.3 / 23.9 uA/rad | 12.4 / 15.0 / 17.5 uA/rad | 31.1 / 31.2 / 32.4 uA/rad | model bench's sampler fit |
-| Model bandwidth: 8 GHz point; lowest, highest | 17.74; 13.65, 19.29 MHz | 14.31; 7.96, 18.57 MHz | 13.93; 11.50, 15.50 MHz | model |
-| Model phase margin, worst | 69.4 deg | 67.6 deg | 73.2 deg | model |
+| Model K_PD at 45 / 50 / 55% duty | 22.9 / 23.7 / 24.3 uA/rad | 12.7 / 15.3 / 17.9 uA/rad | 30.9 / 31.0 / 32.0 uA/rad | model bench's sampler fit |
+| Model bandwidth: 8 GHz point; lowest, highest | 18.11; 13.89, 19.78 MHz | 14.70; 8.14, 19.18 MHz | 13.79; 11.41, 15.30 MHz | model |
+| Model phase margin, worst | 69.1 deg | 67.2 deg | 73.3 deg | model |
 | Model lock time, worst of four start phases | 4.15 us | 4.46 us | 4.79 us | model |
 | Model ramp: losses, band steps, slips | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | model |
-| Tank load step, five samples | 0.282 to 0.399 fF | not run by sign-off | not run by sign-off | load bench, extracted sspd, mismatch |
-| Processor minutes: vco at -40 / 125 C, model, loop | 18.2 / 16.6, 27.5, 46.8 | 14.2 / 15.0, 29.6, 43.3 | 21.0 / 17.8, 28.0, 51.4 | CI run |
+| Reference spur, five samples | -61.0 to -57.2 dBc | -50.9 to -47.7 dBc | -57.1 to -55.5 dBc | sspd bench, extracted sspd, mismatch |
+| SSDLL edge, five samples | 15.4 to 20.9 ps | 20.2 to 30.2 ps | 11.3 to 15.1 ps | sspd bench, extracted sspd, mismatch |
+| Tank load step, five samples | 0.282 to 0.400 fF | 0.070 to 0.261 fF | 0.460 to 0.554 fF | load bench, extracted sspd, mismatch |
+| Processor minutes a sample: sspd, load | 6.5 to 7.2, 2.2 to 2.5 | 6.4 to 7.9, 2.1 to 2.2 | 7.8 to 8.3, 3.0 to 3.6 | CI run |
+| Processor minutes: vco at -40 / 125 C, model, loop | 10.7 / 9.3, 18.2, 26.8 | 8.2 / 8.5, 19.6, 24.4 | 11.8 / 10.3, 18.8, 33.2 | CI run |
 
 The loop locks at every corner, and its check run now starts in LOCKED with the SSDLL at its
 lock, so pulse B fires and pump B loads sampler B's hold nodes as in the product. The bandwidth
 row misses on both sides: with pump A's gain taken over the cycles the loop sees in lock, the
 typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the control
-window. The loop integration, loop model and model notes under `doc/failures/` give the runs in
-full.
+window. ref_spur and load_step are met at every corner and sample, with the least margin at
+slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). The SSDLL edge misses its
+5 ps everywhere, worst at slow. The loop integration, loop model, model and sspd bench notes
+under `doc/failures/` give the runs in full.
 
-The table below gives the processor minutes of each bench in CI run 6, summed over its
-corners, temperatures and samples, beside the plan's line. The oscillator fit is part of the
-loop and load benches' own figures.
+The table below gives the processor minutes of each bench in CI run 7, summed over its
+corners, temperatures and samples, beside the plan's line. The oscillator fit is part of each
+bench's own figure. The faults took 218 s of wall time in the loop configuration and 4 s in the
+sspd configuration. Processor minutes move by up to a half with the load of the machine: the
+same benches took 359 minutes without the sspd bench in CI run 6.
 
 | Bench | Runs | Processor minutes | Plan's line |
 |---|---|---|---|
-| vco | 3 corners at -40 and 125 C | 103 | 140 |
-| model | 3 corners | 85 | 110 |
-| loop | 3 corners | 142 | 170 |
-| load | 5 mismatch samples at tt | 29 | 45 |
-| sspd | not run by sign-off | none | 120 |
-| all benches | | 359 | 650 with faults and build |
+| vco | 3 corners at -40 and 125 C | 58.7 | 140 |
+| model | 3 corners | 56.6 | 110 |
+| loop | 3 corners | 84.5 | 170 |
+| sspd | 5 mismatch samples at 3 corners | 107.7 | 120 |
+| load | 5 mismatch samples at 3 corners | 38.7 | 45 |
+| all benches | | 346.2 | 650 with faults and build |
 
 ### 2.2 Block figures from hand runs
 
