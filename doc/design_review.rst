@@ -319,7 +319,8 @@ A cover whose figure is not met names the pending row that holds it.
        further pairs that separate the causes, in the sspd failure notes (0.2% and 0.8%
        apart after); tests of both changes in tests/test_sspd.py and
        tests/test_model_bench.py. Fast was not run again, so the 5% agreement is shown at
-       slow and tt only.
+       slow and tt only. The bandwidth at slow was then taken again in CI run 7: 8.14 to
+       19.18 MHz over duty and the control window, against 7.96 to 18.57 MHz before.
    * - DR-26
      - Sign-off with the sampler rows would not fit CI: about 1,325 core-minutes against
        CI's 120 minutes on 8 cores.
