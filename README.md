@@ -70,7 +70,9 @@ lock, so pulse B fires and pump B loads sampler B's hold nodes as in the product
 row misses on both sides: with pump A's gain taken over the cycles the loop sees in lock, the
 typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the control
 window. ref_spur and load_step are met at every corner and sample, with the least margin at
-slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). The SSDLL edge misses its
+slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). At tt the sspd bench's spur
+(-61.0 to -57.2 dBc over five samples) lies 1.6 to 5.4 dB above the output spur of the loop's
+check run in LOCKED (-62.6 dBc, no mismatch), both with dll_en high and the SSDLL at its lock. The SSDLL edge misses its
 5 ps everywhere, worst at slow. The loop integration, loop model, model and sspd bench notes
 under `doc/failures/` give the runs in full.
 
