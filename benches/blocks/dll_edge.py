@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from benches.blocks import plain_deck  # noqa: E402
 from benches.common import KIT, ROOT, figure, read_figures, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches/blocks/dll_edge.sp"
@@ -49,11 +50,7 @@ def deck_text(name, swing, vctrl, netlists, vdll):
                           lambda _: corner_block(name, swing, vctrl), text)
     if count != 1:
         raise ValueError(f"{DECK} has no single corner block")
-    for cell in CELLS:
-        text, count = re.subn(rf"(?m)^\.include build/netlist/{cell}\.spice$",
-                              f'.include "{netlists / (cell + ".spice")}"', text)
-        if count != 1:
-            raise ValueError(f"{DECK} does not include {cell} once")
+    text = plain_deck.include_netlists(text, DECK, CELLS, netlists)
     text, count = re.subn(r"(?m)^let vdll_base   = \S+$", f"let vdll_base   = {vdll:.4f}", text)
     if count != 1:
         raise ValueError(f"{DECK} has no vdll_base line")

@@ -2,15 +2,13 @@
 # ------------------------------------------------------------------------------
 # dump_check.py   sspd charge outside the pulses at tt
 # ------------------------------------------------------------------------------
-import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import KIT, PDK_ROOT, ROOT, processor_minutes, read_figures, run_ngspice  # noqa: E402
+from benches.blocks import plain_deck  # noqa: E402
+from benches.common import ROOT, processor_minutes, read_figures  # noqa: E402
 
 DECK = ROOT / "benches/blocks/sspd_dump.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
@@ -70,32 +68,14 @@ def failures(values, bound=BOUND_PCT):
 
 def deck_text():
     """The plain deck at its tt corner, reading this tree's netlists."""
-    text = DECK.read_text()
-    if not re.search(r"(?m)^\.lib cornerMOSlv\.lib mos_tt$", text):
-        raise ValueError(f"{DECK} is not set to the tt corner")
-    for cell in CELLS:
-        text, count = re.subn(rf"(?m)^\.include build/netlist/{cell}\.spice$",
-                              f'.include "{ROOT / "build/netlist" / (cell + ".spice")}"', text)
-        if count != 1:
-            raise ValueError(f"{DECK} does not include {cell} once")
-    return text
+    return plain_deck.tt_text(DECK, CELLS)
 
 
 def main():
     try:
-        for cell in CELLS:
-            if not (ROOT / "build/netlist" / (cell + ".spice")).is_file():
-                raise ValueError(f"build/netlist/{cell}.spice missing, run make netlists")
-        FOLDER.mkdir(parents=True, exist_ok=True)
-        shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", FOLDER / ".spiceinit")
-        deck = FOLDER / "sspd_dump.sp"
-        deck.write_text(deck_text())
+        text = plain_deck.run_tt(DECK, CELLS, FOLDER)
     except (OSError, ValueError) as error:
         sys.exit(f"dump check could not run: {error}")
-
-    os.environ["PDK"] = "ihp-sg13g2"
-    os.environ["PDK_ROOT"] = str(PDK_ROOT)
-    text = run_ngspice(deck, FOLDER / "sspd_dump.log")
 
     try:
         values = parse(text)
