@@ -587,7 +587,11 @@ second reference period. It is printed and not judged, and it shows that the
 fault moves the figure that the model's bandwidth row rests on. Hand runs of
 the check on main after the merge (1.84 and 1.86 processor minutes, the fit
 included) gave 22.95 uA/rad clean and 16.54 uA/rad with the half-width tail,
-with the same tail figures as the table above.
+with the same tail figures as the table above. Those runs came before the
+sampler deck moved ref_in in place of the tank (section 19); the clean check
+after that change, with the deck helper shared by the block checks, gave
+23.02 uA/rad and the same tail figures (hand run on main, 1.85 processor
+minutes). The faulted copy was not run again.
 
 19. Detector gain of the two benches on one header
 ==================================================
