@@ -173,7 +173,8 @@ schematic, where pump A's dump pair drives vcp in place of its dump node. The du
 between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
 The sspd configuration plants a layout fault, caught by LVS. The fourth fault draws pump A's
 tail source in the sspd schematic at half its width. It lowers the model's pump A gain at tt
-from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic), but
+from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic,
+before the sampler deck moved ref_in), but
 that pulls the typical loop toward the middle of its bandwidth window, so the bandwidth cannot
 tell it from the clean cell (sspd failure notes, section 18). The tail check
 (`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
