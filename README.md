@@ -91,6 +91,12 @@ same benches took 359 minutes without the sspd bench in CI run 6.
 | load | 5 mismatch samples at 3 corners | 38.7 | 45 |
 | all benches | | 346.2 | 650 with faults and build |
 
+CI run 8, a clean-clone run of `.ci/run` on commit 7404e14, which shares the block checks'
+deck set-up but changes no bench, took 53 minutes of wall time (53 in sign-off) and gave the
+same figures in both configurations' tables. Its benches took 373.3 processor minutes: vco
+67.6, model 56.3, loop 84.7, sspd 120.2 and load 44.5. The sspd bench's 120.2 is just over its
+line of 120, against 107.7 in CI run 7 on the same bench, so it stays the first bench to cut.
+
 ### 2.2 Block figures from hand runs
 
 The table below gives the block figures measured while the blocks were repaired for this
