@@ -10,7 +10,8 @@ module munsspll_edge_counter #(
   input  logic             rst_n,
   input  logic             clk,
   input  logic             reset_n,
-  output logic [WIDTH-1:0] edge_total
+  output logic [WIDTH-1:0] edge_total,
+  output logic [WIDTH-1:0] fall_total
 );
 
   // ===========================================================================
@@ -91,8 +92,13 @@ module munsspll_edge_counter #(
   // Both counters wrap at the same modulus, so their sum wraps consistently
   // and a window count is the difference of two totals modulo 2**WIDTH.
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) edge_total <= '0;
-    else          edge_total <= rise_binary + fall_binary;
+    if (!reset_n) begin
+      edge_total <= '0;
+      fall_total <= '0;
+    end else begin
+      edge_total <= rise_binary + fall_binary;
+      fall_total <= fall_binary;
+    end
   end
 
 endmodule

@@ -54,6 +54,7 @@ module munsspll_logic (
   localparam logic [10:0] LOSS_WINDOW        = 11'd1250; // 10 us
   localparam logic [6:0]  TRACK_HOLD         = 7'd125;  // 1 us
   localparam logic [4:0]  DLL_PRESET_CYCLES  = 5'd16;   // 128 ns
+  localparam logic [5:0]  SHIFT_CYCLES       = 6'd32;   // 256 ns
 
   localparam logic [1:0]  CAUSE_PINNED       = 2'd1;
   localparam logic [1:0]  CAUSE_TIMEOUT      = 2'd2;
@@ -92,10 +93,14 @@ module munsspll_logic (
   // fb edge count
   // ===========================================================================
   logic [9:0] edge_total, edge_mark, window_count;
+  logic [9:0] fall_total, fall_expected, fall_offset;
+  logic [5:0] shift_run, shift_next;
+  logic       shift_lost;
   logic [2:0] state, state_last;
 
   munsspll_edge_counter #(.WIDTH(10)) edge_counter (
-    .fb(fb), .rst_n(rst_n), .clk(clk_ctrl), .reset_n(reset_n), .edge_total(edge_total)
+    .fb(fb), .rst_n(rst_n), .clk(clk_ctrl), .reset_n(reset_n),
+    .edge_total(edge_total), .fall_total(fall_total)
   );
 
   assign window_count = edge_total - edge_mark;
@@ -104,6 +109,7 @@ module munsspll_logic (
   // Registers
   // ===========================================================================
   logic        restart, relock, band_override, track_enable, loss_clear, event_clear;
+  logic        fb_shift;
   logic [3:0]  band_manual;
   logic [15:0] blanking;
   logic        track_limit;
@@ -122,7 +128,8 @@ module munsspll_logic (
     .loss_clear(loss_clear), .event_clear(event_clear),
     .state(state), .lock(lock), .fail(fail), .track_limit(track_limit),
     .band_slow(band_slow), .dll_enable(dll_en), .band(band), .fail_cause(fail_cause),
-    .loss_count(loss_count), .search_band(search_band), .search_count(search_count),
+    .loss_count(loss_count), .fb_shift(fb_shift),
+    .search_band(search_band), .search_count(search_count),
     .harmonic_count(harmonic_count), .drift_steps(drift_steps),
     .dll_represets(dll_represets), .lock_time(lock_time),
     .inputs({dll_eor_sync, comp_lo_sync, comp_hi_sync, far_late, active_late}),
@@ -220,6 +227,7 @@ module munsspll_logic (
       track_limit      <= 1'b0;
       loss_recent      <= 11'd0;
       loss_count       <= 8'd0;
+      fb_shift         <= 1'b0;
       drift_steps      <= 8'd0;
       blank_count      <= 16'd0;
       search_band      <= 4'd0;
@@ -381,12 +389,15 @@ module munsspll_logic (
                 end
               end
 
-            end else if (far_lost || (age == WINDOW_SHORT && !window_good)) begin
+            // A lasting shift of fb is a loss too, because the output has then
+            // gained or lost whole reference periods against the reference.
+            end else if (far_lost || shift_lost || (age == WINDOW_SHORT && !window_good)) begin
               lock        <= 1'b0;
               corrections <= 2'd0;
               blank_count <= 16'd0;
               loss_recent <= LOSS_WINDOW;
               if (loss_count != 8'hFF) loss_count <= loss_count + 8'd1;
+              if (shift_lost) fb_shift <= 1'b1;
               state <= (loss_recent != 11'd0) ? SEARCH : ACQUIRE;
 
             end else if (track_enable && !band_override) begin
@@ -450,8 +461,34 @@ module munsspll_logic (
 
       if (band_override) band <= band_manual;
 
-      if (loss_clear)  loss_count  <= 8'd0;
+      if (loss_clear) begin
+        loss_count <= 8'd0;
+        fb_shift   <= 1'b0;
+      end
       if (event_clear) drift_steps <= 8'd0;
+    end
+  end
+
+  // ===========================================================================
+  // fb shift monitor
+  // ===========================================================================
+  // In lock the rising edges of fb sit at the clk_ctrl edge, so their count
+  // may be sampled one off, while the falling edges sit half an fb period
+  // away. The falling-edge count alone is therefore compared with two a cycle
+  // from its value at LOCKED entry, and a difference that holds for
+  // SHIFT_CYCLES in a row is a shift of fb by at least half a period.
+  assign fall_offset = fall_total - fall_expected;
+  assign shift_next  = (state != LOCKED || entry || fall_offset == 10'd0) ? 6'd0
+                     : (shift_run == SHIFT_CYCLES) ? shift_run : shift_run + 6'd1;
+  assign shift_lost  = (shift_next == SHIFT_CYCLES);
+
+  always_ff @(posedge clk_ctrl or negedge reset_n) begin
+    if (!reset_n) begin
+      fall_expected <= 10'd0;
+      shift_run     <= 6'd0;
+    end else begin
+      fall_expected <= (entry ? fall_total : fall_expected) + 10'd2;
+      shift_run     <= shift_next;
     end
   end
 

@@ -31,6 +31,7 @@ module munsspll_registers (
   input  logic [3:0]  band,
   input  logic [1:0]  fail_cause,
   input  logic [7:0]  loss_count,
+  input  logic        fb_shift,
   input  logic [3:0]  search_band,
   input  logic [9:0]  search_count,
   input  logic [9:0]  harmonic_count,
@@ -115,7 +116,7 @@ module munsspll_registers (
       ADDR_CONTROL:   read_value = {8'd0, band_manual, track_enable, band_override, 2'b00};
       ADDR_STATUS:    read_value = {2'b00, fail_cause, band, dll_enable, band_slow,
                                     track_limit, fail, lock, state};
-      ADDR_LOSSES:    read_value = {8'd0, loss_count};
+      ADDR_LOSSES:    read_value = {7'd0, fb_shift, loss_count};
       ADDR_BLANKING:  read_value = blanking;
       ADDR_SEARCH:    read_value = {2'b00, search_count, search_band};
       ADDR_HARMONIC:  read_value = {6'd0, harmonic_count};

@@ -12,6 +12,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.common import processor_minutes  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 MODEL = ROOT / "model" / "munsspll_model.sv"
 TYPICAL = ROOT / "tests" / "cases" / "model_typical.params"
@@ -37,6 +41,8 @@ CASES = [
     ("dead_zone_edge_slow", "dead_zone_450", 60),
     ("forced_loss",     "typical",        80),
     ("harmonic_loss",   "typical",        60),
+    ("fb_shift",        "typical",        60),
+    ("fb_shift_short",  "typical",        60),
     ("drift",           "typical",      2000),
     ("ssdll_end",       "typical",        60),
     ("no_band",         "typical",        60),
@@ -209,6 +215,7 @@ def main():
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
     print(f"run_minutes = {(time.time() - start) / 60:.2f}")
+    print(f"core_minutes = {processor_minutes():.2f}")
     if options.case and failures + unknowns:
         sys.exit(f"logic bench failed: {', '.join(misses) or 'reset test'}")
 

@@ -44,6 +44,9 @@ module logic_bench;
   localparam int LOSS_BOUND    = 12;    // eight reference cycles and the synchroniser
   localparam int BLANK_DEFAULT = 31250; // 250 us
   localparam int TRACK_HOLD    = 125;   // 1 us
+  localparam int SHIFT_HOLD    = 32;    // 256 ns, the fb shift monitor's rule
+  localparam int WINDOW_SHORT  = 32;    // 256 ns harmonic window
+  localparam int FAR_CYCLES    = 8;     // reference cycles of phase_far for a loss
 
   // specified temperature range, crossed in no less than 1 ms
   localparam real TEMP_LOW     = -40.0;
@@ -379,6 +382,140 @@ module logic_bench;
     check("relock", waited >= 0, $sformatf("lock %0d cycles after the delay", cycle - start));
   endtask
 
+  // Longest run of reference edges with phase_far high, and the counts of the
+  // harmonic windows that end in LOCKED, both kept while watch is set.
+  bit watch;
+  int far_run, far_longest;
+  int windows [$];
+
+  always @(posedge model.ref_in) begin
+    #0.1;
+    if (watch && phase_far === 1'b1) far_run++;
+    else far_run = 0;
+    if (far_run > far_longest) far_longest = far_run;
+  end
+
+  // read between edges, so the count is the one the next edge takes
+  always @(negedge clk_ctrl) begin
+    if (watch && dut.state == LOCKED && dut.age == WINDOW_SHORT) windows.push_back(dut.window_count);
+  end
+
+  // A one-period shift in equal kicks at SHIFT_EDGES reference edges in a
+  // row puts fb beyond phase_far for fewer than 8 reference cycles. Started
+  // SHIFT_LEAD cycles before a window ends, it adds or drops one edge in each
+  // of two windows.
+  localparam int SHIFT_EDGES = 4;
+  localparam int SHIFT_LEAD  = 3;
+
+  task automatic window_end_wait();
+    wait (dut.state == LOCKED && dut.age_count == WINDOW_SHORT - SHIFT_LEAD);
+  endtask
+
+  task automatic shift_fb(real osc_cycles);
+    for (int i = 0; i < SHIFT_EDGES; i++) begin
+      model.phase_kick(osc_cycles / SHIFT_EDGES);
+      @(posedge model.ref_in);
+    end
+  endtask
+
+  task automatic start_watch();
+    watch       = 1;
+    far_run     = 0;
+    far_longest = 0;
+    windows.delete();
+  endtask
+
+  function automatic bit windows_good();
+    foreach (windows[i]) if (windows[i] < 127 || windows[i] > 129) return 0;
+    return windows.size() > 0;
+  endfunction
+
+  function automatic string window_list();
+    string text = "";
+    foreach (windows[i]) text = {text, $sformatf(" %0d", windows[i])};
+    return text;
+  endfunction
+
+  // one lasting shift, flagged as a loss and relocked
+  task automatic shift_and_relock(string name, real osc_cycles, int expect_state, int expect_losses);
+    int start, fell, waited;
+    logic [15:0] value;
+    start_watch();
+    window_end_wait();
+    start = cycle;
+    shift_fb(osc_cycles);
+    fell = -1;
+    for (int i = 0; i < 2 * SHIFT_HOLD && fell < 0; i++) begin
+      @(posedge clk_ctrl);
+      #0.1;
+      if (lock !== 1'b1) fell = cycle - start;
+    end
+    watch = 0;
+    check($sformatf("%0s_missed", name), far_longest < FAR_CYCLES && windows_good(),
+          $sformatf("phase_far high for %0d reference cycles, windows%0s", far_longest, window_list()));
+    check($sformatf("%0s_flagged", name), fell >= SHIFT_HOLD && fell <= SHIFT_HOLD + 10,
+          $sformatf("lock fell %0d cycles after the shift began, expected %0d to %0d",
+                    fell, SHIFT_HOLD, SHIFT_HOLD + 10));
+    wait_state(expect_state, 4, waited);
+    apb_read(LOSSES, value);
+    check($sformatf("%0s_loss", name), waited >= 0 && value[7:0] == expect_losses && value[8],
+          $sformatf("state %0d, losses %0d, shift bit %b", dut.state, value[7:0], value[8]));
+    wait_lock(expect_state == SEARCH ? LOCK_BOUND : RELOCK_BOUND, waited);
+    check($sformatf("%0s_relock", name), waited >= 0,
+          $sformatf("lock %0d cycles after the shift began", cycle - start));
+  endtask
+
+  // one period early, relock, one period late within 10 us, relock, clear
+  task automatic case_fb_shift();
+    int waited, slips;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+    wait_cycles(40);
+    slips = model.slips;
+    shift_and_relock("early", 32.0, ACQUIRE, 1);
+    check("slips_seen", model.slips > slips, $sformatf("%0d slipped reference cycles", model.slips - slips));
+    wait_cycles(250);
+    check("relock_held", lock === 1'b1 && entries[ACQUIRE] == 2,
+          $sformatf("lock %b, ACQUIRE entered %0d times", lock, entries[ACQUIRE]));
+    shift_and_relock("late", -32.0, SEARCH, 2);
+    apb_write(LOSSES, 16'd0);
+    apb_read(LOSSES, value);
+    check("cleared", value == 0, $sformatf("0x%04h", value));
+  endtask
+
+  // a one-period shift that returns 8 cycles inside the rule, then a lasting
+  // one of 6 cycles toward the reference edge
+  task automatic case_fb_shift_short();
+    int waited, start, slips;
+    real rest;
+    logic [15:0] value;
+    release_reset();
+    cold_lock(waited);
+    fb_position(rest);
+    start_watch();
+    slips = model.slips;
+    window_end_wait();
+    start = cycle;
+    shift_fb(32.0);
+    wait_cycles(SHIFT_HOLD - 8);
+    shift_fb(-32.0);
+    $display("fb_shift_short returned %0d cycles after the shift began", cycle - start);
+    wait_cycles(2 * SHIFT_HOLD);
+    watch = 0;
+    check("returned", lock === 1'b1 && far_longest < FAR_CYCLES && windows_good(),
+          $sformatf("lock %b, phase_far high for %0d reference cycles, windows%0s",
+                    lock, far_longest, window_list()));
+    model.phase_kick(rest > 0 ? 6.0 : -6.0);
+    wait_cycles(400);
+    fb_position(rest);
+    check("small_shift", lock === 1'b1 && dut.state == LOCKED && entries[ACQUIRE] == 1,
+          $sformatf("fb at %.0f ps, lock %b, state %0d, ACQUIRE entered %0d times",
+                    rest * 1e12, lock, dut.state, entries[ACQUIRE]));
+    apb_read(LOSSES, value);
+    check("no_loss", value == 0, $sformatf("0x%04h, %0d slipped reference cycles", value, model.slips - slips));
+  endtask
+
   // temperature at which a band needs vctrl at v for 8.0 GHz, by bisection
   // over the specified range; found is 0 where the band never gets there
   task automatic drift_temperature(int code, real v, output real temperature, output bit found);
@@ -591,6 +728,7 @@ module logic_bench;
     for (int i = 0; i < 8; i++) begin entered[i] = -1; entries[i] = 0; end
     handovers = 0;
     handovers_far = 0;
+    watch = 0;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME given");
     if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "no +limit_us=N given");
     #1;
@@ -603,6 +741,8 @@ module logic_bench;
     else if (case_name == "dead_zone_edge_slow") case_dead_zone_edge();
     else if (case_name == "forced_loss")     case_forced_loss();
     else if (case_name == "harmonic_loss")   case_harmonic_loss();
+    else if (case_name == "fb_shift")        case_fb_shift();
+    else if (case_name == "fb_shift_short")  case_fb_shift_short();
     else if (case_name == "drift")           case_drift();
     else if (case_name == "ssdll_end")       case_ssdll_end();
     else if (case_name == "no_band")         case_no_band();
