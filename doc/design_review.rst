@@ -138,8 +138,12 @@ table below gives what this project holds for each.
      - The ramp bench must count oscillator cycles against 32 a reference cycle, and the
        phase monitor must flag a lasting one-period shift of fb from its phase at lock.
      - ramp_lock_losses of the model bench counts every slip against 32 oscillator cycles a
-       reference cycle. The logic flags phase_far at 1 ns, so a lasting one-period shift of
-       fb is not flagged by the logic yet.
+       reference cycle. The logic's fb shift monitor counts a lasting shift of fb by about
+       half an fb period (16 oscillator cycles) or more from its phase at LOCKED entry as a
+       loss of lock, and phase_far flags fb more than 1 ns from the reference edge (cases
+       fb_shift and fb_shift_short of the logic bench, model only). A lasting slip that
+       leaves fb within 1 ns of the reference edge, R2-4's three cycles among them, is
+       still seen by the model alone.
 
 3. Review of the first closed loop and of the third plan
 ========================================================

@@ -128,6 +128,27 @@ loss clears lock, adds one to the loss counter and sends the sequencer to ACQUIR
 1250 cycles (10 us) of the one before sends it to SEARCH instead. fll_active plays no part in
 LOCKED, so fb may rest at or beyond the edge of the dead zone.
 
+A lasting shift of fb from its phase at LOCKED entry is a loss of lock as well. A shift of a
+whole fb period (32 oscillator cycles, 4 ns) escapes both rules above, because the PFD then
+sees fb on a reference edge again, and a shift that straddles two windows moves each count by
+one only. The fb shift monitor counts the falling edges of fb alone. In lock the rising edges
+of fb arrive with the clk_ctrl edge, so their count can be sampled one off, while the falling
+edges arrive half an fb period (2 ns) away from it. On entry to LOCKED the monitor takes the
+falling-edge count as its anchor and from then on expects two more counts a cycle. A count
+that differs from the expected one in 32 cycles in a row (256 ns) means that fb has moved by
+about half an fb period or more. Once lock is asserted this is handled as any other loss, and it
+also sets the SHIFT bit of LOSSES. A count one off for fewer than 32 cycles, as from a
+metastable sample or a slip that returns, is not flagged. The relock takes a new anchor, so a
+shift is reported once.
+
+The shift is counted as a loss because the output has then gained or lost whole reference
+periods against the reference, as any slip that the ramp row of the specification counts.
+phase_far flags fb between 1 and 3 ns from the reference edge, so with the monitor every
+lasting shift that leaves fb more than 1 ns from the reference edge is flagged. The present
+inputs give no finer resolution. fll_active cannot serve, because fb may rest at or beyond the
+edge of the dead zone in a good lock. The anchor is not taken again after an SSDLL re-preset,
+which moves only the falling edge of the reference, while fb follows its rising edge.
+
 5. Drift tracking and SSDLL
 ===========================
 
@@ -176,7 +197,7 @@ addresses read as zero and ignore writes.
      - LOSSES
      - R, write clears
      - 0x0000
-     - loss of lock count
+     - loss of lock count and fb shift flag
    * - 0x10
      - BLANKING
      - R/W
@@ -281,6 +302,10 @@ The fields of each register are given in the table below. Bits not listed read a
      - 7:0
      - LOSSES
      - losses of lock, saturating at 255
+   * - LOSSES
+     - 8
+     - SHIFT
+     - a loss of lock came from the fb shift monitor; kept until LOSSES is written
    * - BLANKING
      - 15:0
      - BLANKING
@@ -394,6 +419,17 @@ table below, with the parameter file each one uses.
      - fb delayed by 8 ns in LOCKED; the next window reads 124 and lock falls within 70
        cycles with phase_far high at no more than two clk_ctrl edges; one loss counted,
        relock within 375 cycles
+   * - fb_shift
+     - typical
+     - fb moved one period early by kicks of 8 oscillator cycles at four reference edges,
+       starting 3 cycles before a window ends; phase_far high for fewer than 8 reference
+       cycles and every window 127 to 129, lock falls 32 to 42 cycles after the first kick,
+       one loss with SHIFT set, relock within 375 cycles; the same one period late within
+       10 us, two losses, relock within 625 cycles; a write clears LOSSES
+   * - fb_shift_short
+     - typical
+     - fb moved one period early and back 24 cycles later, then 6 oscillator cycles toward
+       the reference edge for 400 cycles; lock held, no loss, SHIFT clear
    * - drift
      - typical
      - from 27 C the die heats at 165 C/ms and the band steps up 125 to 131 cycles after
@@ -414,9 +450,9 @@ table below, with the parameter file each one uses.
        restart to lock within 625 cycles, relock bit without a loss counted
 
 The bench prints ``failures`` (failed checks, cases that did not end and Yosys warnings and
-errors), ``cases`` (cases that ran to their end) and ``reset_unknowns`` (output bits seen as x
+errors), ``cases`` (cases that ran to their end), ``reset_unknowns`` (output bits seen as x
 or z in reset, after release, after reads of every address and after a second reset asserted
-between clock edges).
+between clock edges) and ``core_minutes``.
 
 Three planted faults are kept in ``tests/faults/logic_*.patch`` and are applied with
 ``patch -p1`` to a copy of the tree. Each turns checks that pass on a clean tree into failures,

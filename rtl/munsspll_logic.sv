@@ -476,7 +476,7 @@ module munsspll_logic (
   // may be sampled one off, while the falling edges sit half an fb period
   // away. The falling-edge count alone is therefore compared with two a cycle
   // from its value at LOCKED entry, and a difference that holds for
-  // SHIFT_CYCLES in a row is a shift of fb by at least half a period.
+  // SHIFT_CYCLES in a row is a shift of fb by about half a period or more.
   assign fall_offset = fall_total - fall_expected;
   assign shift_next  = (state != LOCKED || entry || fall_offset == 10'd0) ? 6'd0
                      : (shift_run == SHIFT_CYCLES) ? shift_run : shift_run + 6'd1;

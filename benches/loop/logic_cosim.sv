@@ -47,7 +47,9 @@ module logic_cosim #(
   //
   // LOCKED starts with lock already reported, as after its two good windows,
   // so the SSDLL runs from the first edge. Its harmonic window ends 32 clk_ctrl
-  // cycles after entry, beyond any run that starts here.
+  // cycles after entry, beyond any run that starts here. The fb shift monitor
+  // takes its anchor while the edge counter is still in reset, but it cannot
+  // flag within 32 cycles of entry either.
   initial begin
     rst_n = 1'b0;
     #0.001;

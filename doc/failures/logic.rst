@@ -183,3 +183,26 @@ only) passes every check of the case: comp_lo rises 17760 cycles (142 us) after 
 inside the blanking time, and the step down follows 31375 cycles after the first step, exactly
 at the end of blanking and hold. Lock is held with no slip and two steps are counted. The logic
 was not changed for this.
+
+7. fb shift cases that the old rules caught
+===========================================
+
+The first fb_shift case moved fb one period early by kicks of 4 oscillator cycles at eight
+reference edges in a row, 12 cycles before a harmonic window ended. The whole shift fell
+inside one window, which read 130, so the window rule took the loss before the fb shift
+monitor could. A slip that the old rules miss straddles two windows, so the shift now starts
+3 cycles before a window ends and each window gains or loses one count (129 and 129 early,
+127 late). With eight kicks the late shift also held phase_far for 7 reference cycles, one
+short of a loss, which was too close to show that phase_far misses it. Kicks of 8 cycles at
+four edges hold it for 2 reference cycles early and 5 late.
+
+The first fb_shift_short case waited for the next window end before it moved fb back, so fb
+stayed shifted for 31 cycles, one under the monitor's rule of 32. A pass there would not have
+shown that a halved rule fails. fb is now moved back 24 cycles after the shift ends, and the
+count stays off for 25 cycles in a row.
+
+The figures above come from hand runs of the logic bench on branch logicmon, on the model with
+the typical file, the final cases at commit b276233.
+The model's ramp scenario (``model/sv_model.py``, function ``ramp``) was run by hand with the
+monitor on the parameter files of CI run 8 at tt, slow and fast. Each gave no lock fall, no
+slip and one band step, as in CI run 8, in 0.57, 0.65 and 0.64 processor minutes.
