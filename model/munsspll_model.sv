@@ -761,12 +761,26 @@ module munsspll_model (
     if (delay_to < 0) delay_to = 0.0;
   endfunction
 
+`ifdef VERILATOR
+  // A delayed non-blocking assignment holds one pending value in Verilator,
+  // so the two fb edges of a cycle are scheduled in processes of their own.
+  task automatic fb_at(input real delay, input logic value);
+    fork
+      #(delay) fb <= value;
+    join_none
+  endtask
+`endif
+
   // an fb toggle at the crossing of threshold, found between two points
   task fb_toggle(input real t_low, input real t_high, input real p_low, input real p_high);
     if (threshold <= p_low || p_high == p_low) edge_time = t_low;
     else edge_time = t_low + (t_high - t_low) * (threshold - p_low) / (p_high - p_low);
     rising = divider_next == 2.0 * $floor(divider_next / 2.0);
+`ifdef VERILATOR
+    fb_at(delay_to(edge_time), rising);
+`else
     fb <= #(delay_to(edge_time)) rising;
+`endif
     if (rising) begin
       pfd_to(edge_time);
       pfd_edge(1'b0, edge_time, fll);
@@ -972,7 +986,10 @@ module munsspll_model (
   // ==========================================================================
   // Start and reference clock
   // ==========================================================================
-  initial begin : reference
+  // The block never leaves its loop, so it runs once. It is an always block
+  // because Verilator runs a delayed non-blocking assignment inside an
+  // initial block as a blocking one, which would stall the cycle.
+  always begin : reference
     real rise, period;
     read_parameters();
     build_shape();
