@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic signoff blocks loop-behavioural clean
+.PHONY: all setup netlists layout test logic bringup signoff blocks loop-behavioural clean
 
 all: netlists
 
@@ -17,8 +17,8 @@ all: netlists
 # Set-up of a fresh machine
 # ==============================================================================
 # Python packages the benches and tests import, and xschem's folder in HOME.
-# The kit's tools (ngspice, xschem, Icarus, Yosys, signoff) must already be on PATH.
-TOOLS := ngspice xschem magic iverilog vvp yosys signoff
+# The kit's tools (ngspice, xschem, Icarus, Yosys, Verilator, signoff) must already be on PATH.
+TOOLS := ngspice xschem magic iverilog vvp yosys verilator signoff
 
 setup: build/setup.stamp
 
@@ -67,6 +67,10 @@ test: setup netlists
 
 logic: setup
 	$(PYTHON) benches/logic/logic_bench.py
+
+# C bring-up code in Verilator against the model, failing unless every scenario passes
+bringup: setup
+	$(PYTHON) benches/bringup/bringup_bench.py --check
 
 signoff: setup netlists layout
 	signoff run signoff/munsspll.toml
