@@ -335,7 +335,7 @@ static int temperature_ramp(void) {
                    MUNSSPLL_EVENTS_DRIFT_STEPS(events), status);
 
   bench_temperature(NOMINAL_MC, 0);
-  return verdict(1, "lock held from -40 to 125 C in 1 ms, band %u to %u in %u drift steps, "
+  return verdict(1, "lock held from -40 to 125 C in 1 ms, band %u to %u, drift steps %u, "
                  "0 losses, 0 slips", first_band, band, band_steps);
 }
 
