@@ -57,34 +57,27 @@ static uint16_t status_read(void) {
   return apb_read(MUNSSPLL_STATUS);
 }
 
-/* Polls STATUS until lock or fail is set. Returns the cycles waited, or -1
- * when neither came within limit. */
-static long wait_lock_or_fail(uint32_t limit, uint16_t *status) {
+/* Polls STATUS until one of the mask bits is set (set = 1) or all are clear
+ * (set = 0). Returns the cycles waited, or -1 when limit passed first. */
+static long wait_status(uint16_t mask, int set, uint32_t limit, uint16_t *status) {
   uint64_t start = timer_cycles();
   for (;;) {
     *status = status_read();
-    if (*status & (MUNSSPLL_STATUS_LOCK | MUNSSPLL_STATUS_FAIL))
-      return (long)(timer_cycles() - start);
+    if (((*status & mask) != 0) == set) return (long)(timer_cycles() - start);
     if (timer_cycles() - start > limit) return -1;
   }
+}
+
+static long wait_lock_or_fail(uint32_t limit, uint16_t *status) {
+  return wait_status(MUNSSPLL_STATUS_LOCK | MUNSSPLL_STATUS_FAIL, 1, limit, status);
 }
 
 static long wait_lock_lost(uint32_t limit, uint16_t *status) {
-  uint64_t start = timer_cycles();
-  for (;;) {
-    *status = status_read();
-    if (!(*status & MUNSSPLL_STATUS_LOCK)) return (long)(timer_cycles() - start);
-    if (timer_cycles() - start > limit) return -1;
-  }
+  return wait_status(MUNSSPLL_STATUS_LOCK, 0, limit, status);
 }
 
 static long wait_fail(uint32_t limit, uint16_t *status) {
-  uint64_t start = timer_cycles();
-  for (;;) {
-    *status = status_read();
-    if (*status & MUNSSPLL_STATUS_FAIL) return (long)(timer_cycles() - start);
-    if (timer_cycles() - start > limit) return -1;
-  }
+  return wait_status(MUNSSPLL_STATUS_FAIL, 1, limit, status);
 }
 
 static int locked(uint16_t status) {
