@@ -200,7 +200,7 @@ with the failures.
 6. Results
 ==========
 
-The table below gives the figures of a hand run on branch bringup at commit c4bc4bb
+The table below gives the figures of a hand run on branch bringup at commit 3f0b15f
 (``signoff sim signoff/munsspll.toml bringup --corner tt``, a clean build), model only, with
 the nominal parameter file.
 
@@ -228,7 +228,7 @@ the nominal parameter file.
      - 0, 4
    * - all
      - processor minutes, build included
-     - 0.61
+     - 0.65
 
 The Icarus runs of the same logic and model agree with these figures. A hand run of the logic
 bench on branch bringup at commit 95868c4 (model only) gave a LOCK_TIME of 469 cycles in
