@@ -17,9 +17,7 @@ from benches.common import ROOT, figure, processor_minutes  # noqa: E402
 CODE = ROOT / "bringup"
 MODEL = ROOT / "model" / "munsspll_model.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_typical.params"
-RTL = [ROOT / "rtl" / name for name in
-       ["munsspll_sync.sv", "munsspll_reset_sync.sv", "munsspll_edge_counter.sv",
-        "munsspll_registers.sv", "munsspll_logic.sv"]]
+RTL = ROOT / "rtl"
 TOP = "bringup_top"
 PROGRAM = f"V{TOP}"
 
@@ -97,7 +95,11 @@ def build(folder):
     for tool in ("verilator", "gcc", "make"):
         if shutil.which(tool) is None:
             raise BringupError(f"{tool} not found")
-    sources = [CODE / "bringup.c", CODE / "main.cpp", CODE / "bringup_top.sv", MODEL] + RTL
+    # every logic source, so that a module added to the logic is built too
+    logic = sorted(RTL.glob("*.sv"))
+    if not logic:
+        raise BringupError(f"no logic sources in {RTL}")
+    sources = [CODE / "bringup.c", CODE / "main.cpp", CODE / "bringup_top.sv", MODEL] + logic
     missing = [str(path) for path in sources + [PARAMS] if not path.is_file()]
     if missing:
         raise BringupError(f"missing {', '.join(missing)}")
