@@ -688,3 +688,38 @@ it. Its width (1.125, 1.325 and 1.526 ns) and K_PD (12.43, 15.03 and 17.52
 uA/rad at 45, 50 and 55% duty) follow the input duty in proportion, which
 section 9 expected only while vw settles. At tt the pulse ends 112 ps before
 ref_in falls at 50% duty. This was not pursued here.
+
+20. Schematic joined by labels alone
+====================================
+
+The sspd schematic was a grid of its 105 devices joined by 354 net labels and
+no wire, so neither the signal flow nor the pairing of the two halves could be
+read from it. It was drawn again with wires. Signal flows from the tank inputs
+on the left through the coupling capacitors, switches and hold capacitors to
+the pump pairs, the steering gates and the dump buffers, with vcp and vdll on
+the right. Sampler A and pump A lie above the bias row and their B twins below
+it, in the same columns, with the order of the tank paths and of the pulsers
+mirrored about that row. Every device stays upright with vdda above vss, so
+the mirror is of the groups and not of the symbols, whereas the layout
+mirrors the halves about a vertical centre line. Labels are kept for the
+supplies, the bias lines, the clocks, pulses, enables and hold nodes between
+groups, and every wired net carries its former name on a wire label.
+
+The redraw changed no device, size or connection. It was checked at commit
+ec2e1de as follows.
+
+* ``make netlists``, and the new netlist's instance lines compared with those
+  of the netlist before the redraw: the same 105 lines, net names included,
+  in another order.
+* ``netgen -batch lvs`` of the two netlists with the kit's setup file:
+  "Circuits match uniquely", 105 devices on either side.
+* ``signoff run signoff/sspd.toml --only lvs`` against the drawn layout: 2 of 2
+  items passed.
+* The two fault patches on the schematic were written again for the new
+  drawing. Netlisted on copies, each gives the same instance lines as the
+  former patch on the former schematic (the dump pair's outputs on vcp, and
+  MPTA at 10.8 um in two fingers). Applied to a copy of the tree, each fails its check at tt: the
+  dump check gives pump A 160% of its pulse's charge outside the pulse
+  (bound 5%), and the tail check a tail of 0.423 of its design (0.6 to 1.4).
+  On the redrawn schematic itself both checks pass, with 0.71% and 0.61%
+  outside the pulses of pumps A and B and a tail of 0.813 of its design.
