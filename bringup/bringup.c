@@ -91,14 +91,7 @@ static void control_pulse(uint16_t control) {
   wait_cycles(CONTROL_DELAY);
 }
 
-/* A restart in LOCKED sets the new band one cycle before band_slow falls, so
- * the band would start a slow step of up to 500 us. RELOCK with the CONTROL
- * bits unchanged leaves LOCKED first. */
 static void restart(uint16_t control) {
-  if (status_read() & MUNSSPLL_STATUS_BAND_SLOW) {
-    uint16_t current = apb_read(MUNSSPLL_CONTROL);
-    control_pulse(current | MUNSSPLL_CONTROL_RELOCK);
-  }
   control_pulse(control | MUNSSPLL_CONTROL_RESTART);
 }
 

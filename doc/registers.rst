@@ -248,7 +248,8 @@ The fields of each register are given in the table below. Bits not listed read a
      - 0
      - RESTART
      - writing 1 returns the sequencer to BIAS and clears fail, lock and the lock time;
-       reads 0
+       band_slow falls on the same edge and the band is set a cycle later, on the BIAS
+       entry; reads 0
    * - CONTROL
      - 1
      - RELOCK

@@ -257,6 +257,7 @@ module munsspll_logic (
         hold_high    <= 7'd0;
         hold_low     <= 7'd0;
         good_windows <= 2'd0;
+        if (state == BIAS) band <= 4'd8;
         if (state == SEARCH) begin
           band       <= 4'b1000;
           search_bit <= 2'd3;
@@ -448,7 +449,6 @@ module munsspll_logic (
       if (restart) begin
         state            <= BIAS;
         state_last       <= NONE;
-        band             <= 4'd8;
         lock             <= 1'b0;
         fail             <= 1'b0;
         fail_cause       <= 2'd0;
@@ -459,7 +459,9 @@ module munsspll_logic (
         lock_seen        <= 1'b0;
       end
 
-      if (band_override) band <= band_manual;
+      // A restart leaves LOCKED with band_slow still high, so the band waits for
+      // the BIAS entry, a cycle after band_slow has fallen, to avoid a slow step.
+      if (band_override && !restart) band <= band_manual;
 
       if (loss_clear) begin
         loss_count <= 8'd0;
@@ -537,7 +539,7 @@ module munsspll_logic (
       vctrl_preset <= (state == BIAS) || (state == SEARCH);
       fll_en       <= (state == ACQUIRE) || (state == HANDOVER && age < HANDOVER_BOTH);
       ss_en        <= (state == HANDOVER) || (state == LOCKED);
-      band_slow    <= (state == LOCKED);
+      band_slow    <= (state == LOCKED) && !restart && !relock;
     end
   end
 

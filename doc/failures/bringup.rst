@@ -54,21 +54,21 @@ Each failure met while the code and its harness were built is listed in the tabl
        STATUS in its setup phase.
      - The code waits two cycles after a write of RESTART or RELOCK.
 
-3. Open failures
-================
+3. Restart from LOCKED in slow mode
+===================================
 
-B-5, restart from LOCKED in slow mode. In the first run of band_search, band 8 was forced and
-locked, then band 4 was forced with a restart written in LOCKED. The sequencer locked "in band
-4" within 625 cycles, although band 4 ends at 7.72 GHz. A trace of the run showed the model's
-oscillator still at 7.966 GHz at the preset, the frequency of band 8. The logic sets the band on
-the edge at which RESTART leaves LOCKED, while band_slow follows the state one cycle later, so
-the model took the change as a slow step (2% of it in the first 43 us). The model also carries a
-slow step on after band_slow falls. What the oscillator cell does when band_slow falls in the
-middle of a slow step was not simulated.
+B-5. In the first run of band_search, band 8 was forced and locked, then band 4 was forced with
+a restart written in LOCKED. The sequencer locked "in band 4" within 625 cycles, although band
+4 ends at 7.72 GHz. A trace of the run showed the model's oscillator still at 7.966 GHz at the
+preset, the frequency of band 8. The logic set the band on the edge at which RESTART left
+LOCKED, while band_slow followed the state one cycle later, so the model took the change as a
+slow step (2% of it in the first 43 us). The model also carries a slow step on after band_slow
+falls. What the oscillator cell does when band_slow falls in the middle of a slow step was not
+simulated.
 
-The code works around it by writing RELOCK first, with the CONTROL bits unchanged, and RESTART
-two cycles later, once band_slow is low. Band 4 then fails on two time-outs as it must. The
-same path would make a plain restart from LOCKED in a band other than 8 start its search with
-the band still moving, which was not run. The fix belongs in the logic (band_slow cleared, or
-the band held, on the cycle of a restart) and is not made here, because the logic is not part
-of the bring-up code.
+The logic was mended. band_slow now falls on the edge at which RESTART or RELOCK leaves
+LOCKED, and a restart no longer sets the band itself: the BIAS entry sets band 8 one cycle
+later, and a manual band is applied from then on. The bring-up code writes a plain RESTART.
+On the mended logic band_search passes (band 4 fails on two time-outs, the new search finds
+band 8 and locks in 460 cycles). On the logic before the mend, the same code fails band_search
+("band 4 forced: STATUS 0x04cc"). Both are hand runs of ``make bringup``, model.
