@@ -130,12 +130,8 @@ A write of CONTROL with RESTART or RELOCK reaches the sequencer two cycles after
 the code waits two cycles before it reads STATUS again. A read at once still returns the
 state before the write.
 
-A restart from LOCKED must not be written at once. The logic sets the new band on the edge at
-which it leaves LOCKED, while band_slow follows the state one cycle later, so the band change is
-made in slow mode and the model moves the band over the slow step of up to 500 us. When
-STATUS shows BAND_SLOW, the code therefore writes RELOCK first, with the other CONTROL bits as
-they are, which leaves LOCKED with the band unchanged, and writes RESTART two cycles later. The failure notes of the
-bring-up code give the run that showed it.
+A restart may be written in any state. band_slow falls on the edge at which the restart
+leaves LOCKED, and the band moves a cycle later, so the band change is made in fast mode.
 
 4. Scenarios
 ============
@@ -202,7 +198,8 @@ with the failures.
 
 The table below gives the figures of a hand run on branch bringup at commit 3f0b15f
 (``signoff sim signoff/munsspll.toml bringup --corner tt``, a clean build), model only, with
-the nominal parameter file.
+the nominal parameter file. The search after the forced band 4 took 460 cycles in a hand run
+of ``make bringup`` on the mended restart of commit dc0598d, with the other figures unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +213,7 @@ the nominal parameter file.
      - 470 cycles (3.76 us), band 8, 258, 128, pass
    * - band_search
      - lock with band 8 forced, band 4 forced, search again
-     - 280 cycles, FAIL on two time-outs, band 8 in 448 cycles, pass
+     - 280 cycles, FAIL on two time-outs, band 8 in 460 cycles, pass
    * - forced_loss
      - relock through ACQUIRE, through SEARCH, after RELOCK, in cycles from the kick or write
      - 228, 432, 192, two losses counted, pass
