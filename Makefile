@@ -68,6 +68,10 @@ test: setup netlists
 logic: setup
 	$(PYTHON) benches/logic/logic_bench.py
 
+.PHONY: flow
+flow: setup
+	$(PYTHON) flow/flow.py
+
 signoff: setup netlists layout
 	signoff run signoff/munsspll.toml
 	signoff run signoff/sspd.toml
