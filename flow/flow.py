@@ -84,14 +84,14 @@ def figures(reports, logs):
     route = json.loads((logs / "5_2_route.json").read_text())
     finish = json.loads((logs / "6_report.json").read_text())
     return {
-        "flow.setup_slack_slow_ns": corners["slow"]["setup"],
-        "flow.hold_slack_slow_ns":  corners["slow"]["hold"],
-        "flow.setup_slack_fast_ns": corners["fast"]["setup"],
-        "flow.hold_slack_fast_ns":  corners["fast"]["hold"],
-        "flow.route_violations":    metric(route, "detailedroute__route__drc_errors", integer=True),
-        "flow.area_um2":            metric(finish, "finish__design__core__area"),
-        "flow.cells":               metric(finish, "finish__design__instance__count__stdcell", integer=True),
-        "flow.power_mw":            max(corner["power"] for corner in corners.values()) * 1e3,
+        "setup_slack_slow_ns": corners["slow"]["setup"],
+        "hold_slack_slow_ns":  corners["slow"]["hold"],
+        "setup_slack_fast_ns": corners["fast"]["setup"],
+        "hold_slack_fast_ns":  corners["fast"]["hold"],
+        "route_violations":    metric(route, "detailedroute__route__drc_errors", integer=True),
+        "area_um2":            metric(finish, "finish__design__core__area"),
+        "cells":               metric(finish, "finish__design__instance__count__stdcell", integer=True),
+        "power_mw":            max(corner["power"] for corner in corners.values()) * 1e3,
     }
 
 

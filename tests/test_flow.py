@@ -45,21 +45,21 @@ def section(name):
 # ==============================================================================
 def test_known_figures(tmp_path):
     values = flow.figures(*stage_folders(tmp_path))
-    assert values["flow.setup_slack_slow_ns"] == pytest.approx(0.8163)
-    assert values["flow.hold_slack_slow_ns"] == pytest.approx(-0.0125)
-    assert values["flow.setup_slack_fast_ns"] == pytest.approx(2.4258)
-    assert values["flow.hold_slack_fast_ns"] == pytest.approx(0.0493)
-    assert values["flow.route_violations"] == 3
-    assert values["flow.area_um2"] == pytest.approx(74985.5)
-    assert values["flow.cells"] == 1956
-    assert values["flow.power_mw"] == pytest.approx(7.145252)
+    assert values["setup_slack_slow_ns"] == pytest.approx(0.8163)
+    assert values["hold_slack_slow_ns"] == pytest.approx(-0.0125)
+    assert values["setup_slack_fast_ns"] == pytest.approx(2.4258)
+    assert values["hold_slack_fast_ns"] == pytest.approx(0.0493)
+    assert values["route_violations"] == 3
+    assert values["area_um2"] == pytest.approx(74985.5)
+    assert values["cells"] == 1956
+    assert values["power_mw"] == pytest.approx(7.145252)
 
 
 def test_corner_order(tmp_path):
     swapped = section("fast") + section("slow")
     values = flow.figures(*stage_folders(tmp_path, corners=swapped))
-    assert values["flow.setup_slack_slow_ns"] == pytest.approx(0.8163)
-    assert values["flow.hold_slack_fast_ns"] == pytest.approx(0.0493)
+    assert values["setup_slack_slow_ns"] == pytest.approx(0.8163)
+    assert values["hold_slack_fast_ns"] == pytest.approx(0.0493)
 
 
 @pytest.mark.parametrize("slow_total, fast_total, worst", [
