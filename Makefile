@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic bringup signoff blocks loop-behavioural clean
+.PHONY: all setup netlists layout test logic bringup flow signoff blocks loop-behavioural clean
 
 all: netlists
 
@@ -18,7 +18,7 @@ all: netlists
 # ==============================================================================
 # Python packages the benches and tests import, and xschem's folder in HOME.
 # The kit's tools (ngspice, xschem, Icarus, Yosys, Verilator, signoff) must already be on PATH.
-TOOLS := ngspice xschem magic iverilog vvp yosys verilator signoff
+TOOLS := ngspice xschem magic iverilog vvp yosys verilator openroad signoff
 
 setup: build/setup.stamp
 
@@ -71,6 +71,9 @@ logic: setup
 # C bring-up code in Verilator against the model, failing unless every scenario passes
 bringup: setup
 	$(PYTHON) benches/bringup/bringup_bench.py --check
+
+flow: setup
+	$(PYTHON) flow/flow.py
 
 signoff: setup netlists layout
 	signoff run signoff/munsspll.toml
