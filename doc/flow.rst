@@ -63,8 +63,9 @@ sg13g2_buf_4 driving every input and 10 fF on every output.
      - 3.5 ns, the oscillator's highest frequency (9.09 GHz at fast) divided by 32, with both
        edges used by the edge counter
    * - clk_ctrl and fb
-     - asynchronous clock groups, because fb reaches clk_ctrl only as Gray-coded counts through
-       two-flip-flop synchronisers
+     - fb reaches clk_ctrl only as Gray-coded counts through two-flip-flop synchronisers, so
+       paths between the clocks are bounded at 3.0 ns without clock latency, under one fb
+       period, and have no hold check
    * - APB inputs (paddr, psel, penable, pwrite, pwdata)
      - 2.0 ns maximum and 0.2 ns minimum after clk_ctrl
    * - APB outputs and analog controls (prdata, pready, band, band_slow, fll_en, ss_en,
@@ -127,49 +128,58 @@ input gates a clock and the stock report ends.
 4. Figures
 ==========
 
-The table below gives the figures of a hand run on branch flow at commit d80aafc, taken on the
-routed netlist with OpenRCX parasitics (``signoff sim signoff/munsspll.toml flow``). Power is
-that of the fast corner, with every input toggling at 0.1 of its clock rate and 50% duty, and
-clk_ctrl at 125 MHz and fb at its constrained 286 MHz.
+The table below gives the figures of a hand run of ``make flow`` on the main line at commit
+38a44b9 with the bounded crossing of section 2, which holds the fb shift monitor and the
+restart's band_slow change. They are taken on the routed netlist with OpenRCX parasitics.
+Power is that of each corner, with every input toggling at 0.1 of its clock rate and 50% duty,
+and clk_ctrl at 125 MHz and fb at its constrained 286 MHz. The last column gives the first
+run, on branch flow at commit d80aafc, before the monitor and with clock groups in place of
+the bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
      - slow
      - fast
+     - first run, slow / fast
    * - Worst setup slack
-     - 0.816 ns
-     - 2.426 ns
+     - 0.598 ns
+     - 2.430 ns
+     - 0.816 / 2.426 ns
    * - Worst hold slack
-     - 0.157 ns
-     - 0.113 ns
+     - 0.163 ns
+     - 0.115 ns
+     - 0.157 / 0.113 ns
    * - Total power
-     - 4.61 mW
-     - 7.07 mW
+     - 4.89 mW
+     - 7.49 mW
+     - 4.61 / 7.07 mW
    * - Violations after detailed routing
      - 0
      -
-   * - Core area, die area
-     - 59,570 um², 79,431 um²
+     - 0
+   * - Core area
+     - 65,159 um²
      -
-   * - Standard cells, of which flip-flops
-     - 1,965, 325
+     - 59,570 um²
+   * - Standard cells
+     - 2,075
      -
+     - 1,965
    * - Processor minutes
-     - 5.5
+     - 5.7
      -
+     - 5.5
 
-The worst setup path at slow runs from a falling-edge synchroniser of fll_active to the blanking
-counter in half a clk_ctrl period. The worst hold path at fast runs from the blanking register
-to the blanking counter, and at slow from pwrite to prdata's register.
+The worst setup path at slow runs from a falling-edge synchroniser of fll_active to the band
+register in half a clk_ctrl period. The crossing's worst path, from an fb counter bit to its
+first synchroniser stage, meets its 3.0 ns bound with 2.45 ns to spare at slow.
 
 5. Limits
 =========
 
-The clock groups leave the skew of the Gray-coded bus between the fb counters and their
-synchronisers unbounded in the constraints. It is held short by the block's size alone. The
-port delays do not follow the clock tree's latency, so they are not a budget for the analog top
-or the APB master. Layout checks (DRC, LVS, antenna beyond the flow's own repair) are not part
-of this flow.
+The port delays do not follow the clock tree's latency, so they are not a budget for the analog
+top or the APB master. Layout checks (DRC, LVS, antenna beyond the flow's own repair) are not
+part of this flow.

@@ -18,8 +18,13 @@ set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
 # fb reaches clk_ctrl only through the Gray-coded edge counts and their
-# synchronisers, and clk_ctrl never reaches fb
-set_clock_groups -asynchronous -group [get_clocks clk_ctrl] -group [get_clocks fb]
+# synchronisers. The bus keeps a bound under one fb period, so a sample never
+# sees two of its bits in flight; the hold check between the clocks is false.
+set crossing_bound 3.0
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ctrl]
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks clk_ctrl] -to [get_clocks fb]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ctrl]
+set_false_path -hold -from [get_clocks clk_ctrl] -to [get_clocks fb]
 
 # ==============================================================================
 # Derates
