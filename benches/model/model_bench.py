@@ -767,6 +767,12 @@ def run(corner, model=True):
     found["lock_search_runs"] = sampler_extra["lock_steps"]
     found["notes"].append("band ends run at codes " + " ".join(str(code) for code in codes_run)
                           + ", the others from the bank's f^-2 law")
+
+    # noise budget, after every oscillator file of the corner is written
+    from benches.model import noise_budget
+    noise_figures, noise_notes = noise_budget.budget(corner, values, vctrl)
+    found.update(noise_figures)
+    found["notes"] += noise_notes
     if model:
         if (ROOT / "model/sv_model.py").is_file():
             found.update(model_runs(path, corner.folder / "sv_model"))
