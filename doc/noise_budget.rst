@@ -1,0 +1,187 @@
+.. ----------------------------------------------------------------------------
+.. noise_budget.rst   phase noise and jitter budget of the loop
+.. ----------------------------------------------------------------------------
+
+=====================
+Noise budget
+=====================
+
+1. Method
+=========
+
+ngspice has no periodic noise analysis and its devices are silent in transient,
+so the jitter of munsspll is an estimate. The model bench runs short .noise decks
+of the blocks at their bias points in lock, turns each source into a single-sided
+phase noise density S_phi(f) in rad²/Hz where the loop adds it, shapes it by the
+numpy loop of the corner, and integrates the output density from 10 kHz to
+100 MHz. The rms jitter is the square root of that integral over 2 pi f0, with
+f0 = 8.0 GHz. Every figure in this document is a model estimate.
+
+The loop is model/loop.py's linear loop at the 8 GHz control voltage, with the
+corner's fitted filter, oscillator gain, swing and K_PD. A source referred to the
+detector's input is passed by \|H\|², the oscillator's free-running noise by
+\|1 - H\|², and the filter resistors by their own transfer to vctrl, then Kvco/s
+and 1/(1 + L). The budget is taken at 45, 50 and 55% input duty, each with its own
+K_PD, and the duty with the largest total is reported (55% at every corner so
+far, because the widest loop passes the most reference noise).
+
+2. Sources
+==========
+
+The sources and the way each is referred are listed below. A sampled source is a
+white sequence at 250 MHz, so its density is its variance over 125 MHz, folded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Source
+     - Referral
+   * - oscillator
+     - read from ``oscillator_noise.csv`` in the bench's run folder (columns
+       ``offset_hz`` and ``s_phi_rad2_per_hz``, 10 kHz to 100 MHz). Without a
+       readable file the bench prints a note and leaves out ``jitter_ps`` and
+       ``jitter_osc_ps``, so the jitter row fails.
+   * - sampler kT/C
+     - sampler A tracking (ref_in low), the differential hold-node noise of one
+       .noise run integrated from 1 kHz to 1 THz, over the tank-to-hold gain at
+       8 GHz times twice the tank swing. It is sampled once a period.
+   * - pump A
+     - pulse A held on and the hold nodes held at their level, the current noise
+       into vcp (held at vctrl through a sense source) times pulse A's duty
+       (width over period), over K_PD². Flicker is scaled by the duty rather than
+       its square, which overstates it.
+   * - reference buffer edge
+     - each stage of sampler A's edge (x, xb, refb) swept at its input until its
+       output sits at half supply, with the stage before held by a source. The
+       output noise is divided by the output slew, with the stage's small-signal
+       gain capped at its ratio of output to input slew (section 3), folded, and
+       times (2 pi f0)². The slews come from a transient of one ref_in edge
+       (50 Ohm, 50 ps).
+   * - reference input
+     - a floor of -150 dBc/Hz at 250 MHz, times 32².
+   * - bias
+     - the bias cell's share of pump A's output noise, over K_PD².
+   * - R1, R3
+     - 4kTR of the fitted values at the corner's temperature.
+
+The dll_delay cell sets only the ref falling edge, at which sampler B holds, and
+sampler B's pump drives vdll and not vctrl. Pulse A ends at the undelayed ref_in
+falling edge. The dll_delay noise therefore reaches the output only through the
+tank-load difference between the two phases, and it is not counted. In the edge
+runs ref_dly is held at its level at x's crossing (about -0.12 V at tt, from the
+transient), because at DC dll_delay would pull x low at a lower ref_in than the
+NOR gate's own threshold.
+
+3. Hazards of the method
+========================
+
+A gate held at its switching point amplifies slow noise by its full DC gain,
+while a 20 ps edge passes it with no more than the ratio of output to input slew.
+The output-referred estimate put the reference buffer edge at -102 dBc/Hz at
+10 kHz and 0.069 ps at tt. With the gain capped at the slew ratio, slow noise
+becomes threshold noise over the input slew, and the same runs give 0.014 ps.
+The white part still sees the stage's bandwidth at its DC bias point, which is
+longer than the edge, so the edge figure stays an upper estimate.
+
+KLU stays off in both noise decks, because it breaks .noise. The decks shunt
+every node with 1 GOhm and hold a gmin of 1 nS, as the sampler decks do, because
+the dump and servo nodes float at DC.
+
+4. Budget by source
+===================
+
+The table below compares each group with its share of the plan's 0.66 ps root
+sum of squares. The figures come from hand runs of benches/model/noise_budget.py
+on branch budget at commit f6273bb, with the parameter file, corner header and
+cells (Magic's extraction of sspd, schematics of the rest) of the model bench of
+CI run 8, and from the .noise runs of the extracted sspd and the schematic
+reference buffer, dll_delay and bias. The oscillator row is not a product figure:
+it comes from a hand-written stand-in file (-112 dBc/Hz at 1 MHz falling at
+20 dB a decade, with a 1/f³ corner at 300 kHz), because the oscillator's own
+noise file is not built on this branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Group, ps rms
+     - Plan
+     - tt
+     - slow
+     - fast
+   * - oscillator (stand-in file)
+     - 0.35
+     - 0.029
+     - 0.031
+     - 0.030
+   * - samplers (kT/C) and pumps
+     - 0.35
+     - 0.032
+     - 0.043
+     - 0.023
+   * - reference buffer at sampler A's edge
+     - 0.35
+     - 0.014
+     - 0.022
+     - 0.008
+   * - loop filter resistors
+     - 0.20
+     - 0.017
+     - 0.024
+     - 0.011
+   * - bias and reference input
+     - 0.15
+     - 0.137
+     - 0.132
+     - 0.124
+   * - root sum of squares
+     - 0.66
+     - 0.145
+     - 0.146
+     - 0.131
+   * - without the oscillator
+     -
+     - 0.142
+     - 0.143
+     - 0.127
+
+The parts of the two mixed groups are given below from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Part, ps rms
+     - tt
+     - slow
+     - fast
+   * - sampler A kT/C
+     - 0.014
+     - 0.017
+     - 0.010
+   * - pump A
+     - 0.029
+     - 0.039
+     - 0.020
+   * - reference input floor
+     - 0.137
+     - 0.132
+     - 0.124
+   * - processor minutes of the noise runs
+     - 0.59
+     - 0.58
+     - 0.50
+
+One run of ``signoff sim signoff/munsspll.toml model --corner tt`` on commit
+2093c3b, with the same stand-in file placed in its run folder by hand, refitted
+every block and gave the same figures to the printed digit (jitter_ps 0.1448,
+noise_minutes 0.59, the bench's core_minutes 18.93 against 18.19 in CI run 8).
+
+The reference input floor sets the in-band noise. Of the parts that the IP owns,
+pump A's flicker is the largest at low offsets, and the sampler's kT/C, the
+reference buffer and the filter resistors lie near -140 dBc/Hz in band. The
+figure below gives the typical spectra by source from that run, drawn by
+doc/plots/phase_noise.py from the bench's phase_noise.csv.
+
+.. image:: plots/phase_noise.png
