@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import shutil
+from collections import namedtuple
 import sys
 from pathlib import Path
 
@@ -24,7 +25,8 @@ SPECTRA_FILE = "phase_noise.csv"
 VDLL_LOCK     = 0.6
 EDGE_AT       = 1e-9
 EDGE_STEP     = 1e-12
-EDGE_STOP     = 2.2e-9
+EDGE_STOP     = 5e-9
+EDGE_HIGH     = 2e-9
 DUTIES        = (45, 50, 55)
 HELD_BAND     = (1e3, 1e12)
 PUMP_BAND     = (1e3, 1e9)
@@ -36,15 +38,25 @@ MIDDLE_MISS   = 0.05
 SLEW_SPAN     = 0.2
 SUM_MISS      = 0.02
 
-# Stages of sampler A's edge: ref_in rises, x falls, xb rises, refb falls and opens
-# the switches. Each stage is swept at its input to the level that puts its output at
-# half supply, with the stage before held by a source, so only its own devices count.
-STAGES = (
-    ("x",    "fall", "ref_in",       "xrefbuf.x"),
-    ("xb",   "rise", "xrefbuf.x",    "xrefbuf.xb"),
-    ("refb", "fall", "xrefbuf.xb",   "refb"),
+# Stages of the sampling edges, each swept at its input until its output sits at half
+# supply, with the stage before held by a source, so only its own devices count. At
+# sampler A's edge ref_in rises, x falls, xb rises and refb falls. At sampler B's edge
+# ref_in falls, dll_delay's ramp rises, ref_dly falls, x rises and ref falls.
+Stage = namedtuple("Stage", "name sense driver probe ref_in")
+
+RISING = (
+    Stage("ref_in", "rise", None,          "ref_in",      None),
+    Stage("x",      "fall", "ref_in",      "xrefbuf.x",   None),
+    Stage("xb",     "rise", "xrefbuf.x",   "xrefbuf.xb",  "high"),
+    Stage("refb",   "fall", "xrefbuf.xb",  "refb",        "high"),
 )
-EDGE_INPUT = ("ref_in", "rise", None, "ref_in")
+FALLING = (
+    Stage("ref_in_fall", "fall", None,          "ref_in",       None),
+    Stage("ramp",        "rise", "ref_in",      "xdelay.ramp",  None),
+    Stage("dly",         "fall", "xdelay.ramp", "ref_dly",      "low"),
+    Stage("xr",          "rise", "ref_dly",     "xrefbuf.x",    "low"),
+    Stage("ref",         "fall", "xrefbuf.x",   "ref",          "low"),
+)
 
 # devices of the bench itself: the reference source resistance and the bias loads
 BENCH_DEVICES = ("rref", "rivco", "ricml", "ridiv", "rifll", "ricomp")
@@ -215,25 +227,26 @@ def pump_noise(decks, hold):
 
 
 def edge_slews(decks):
-    """Slew of each stage's output at half supply, and ref_dly's level as x crosses."""
+    """Slew of every node of both edges at half supply, and ref_dly's level as x falls."""
     half = decks.vdd / 2
-    source = f"pulse(0 {decks.vdd:.4f} {EDGE_AT - 25e-12:.4e} 50p 50p 2n 4n)"
+    source = f"pulse(0 {decks.vdd:.4f} {EDGE_AT - 25e-12:.4e} 50p 50p {EDGE_HIGH - 50e-12:.4e} 4n)"
     lines = [f"tran {EDGE_STEP:.1e} {EDGE_STOP:.4e} 0 {EDGE_STEP:.1e}"]
-    start = f"td={EDGE_AT - 0.1e-9:.4e}"
-    for node, sense, _, probe in (EDGE_INPUT,) + STAGES:
-        for name, share in (("low", 0.5 - SLEW_SPAN / 2), ("high", 0.5 + SLEW_SPAN / 2)):
-            lines.append(f"meas tran {node}_{name} when v({probe})={share * decks.vdd:.4f} {sense}=1 {start}")
-        lines.append(f"echo RESULT slew_{node} $&{node}_low $&{node}_high")
-    lines.append(f"meas tran dly_level find v(ref_dly) when v(xrefbuf.x)={half:.4f} fall=1 {start}")
+    for stages, at in ((RISING, EDGE_AT), (FALLING, EDGE_AT + EDGE_HIGH)):
+        for stage in stages:
+            for name, share in (("low", 0.5 - SLEW_SPAN / 2), ("high", 0.5 + SLEW_SPAN / 2)):
+                lines.append(f"meas tran {stage.name}_{name} when v({stage.probe})={share * decks.vdd:.4f} "
+                             f"{stage.sense}=1 td={at - 0.1e-9:.4e}")
+            lines.append(f"echo RESULT slew_{stage.name} $&{stage.name}_low $&{stage.name}_high")
+    lines.append(f"meas tran dly_level find v(ref_dly) when v(xrefbuf.x)={half:.4f} fall=1 td={EDGE_AT - 0.1e-9:.4e}")
     lines.append("echo RESULT dly_level $&dly_level")
     tokens = {"SOURCE": source, "TANK": tank(decks), "FORCE": "", "RUNS": "\n".join(lines)}
     found = decks.run(EDGE_DECK, tokens, "edge")
     slews = {}
-    for node, *_ in (EDGE_INPUT,) + STAGES:
-        low, high = need(found, f"slew_{node}", 2)
+    for stage in RISING + FALLING:
+        low, high = need(found, f"slew_{stage.name}", 2)
         if low == high:
-            raise ValueError(f"stage {node} of sampler A's edge shows no slew")
-        slews[node] = SLEW_SPAN * decks.vdd / abs(high - low)
+            raise ValueError(f"node {stage.probe} shows no slew at its edge")
+        slews[stage.name] = SLEW_SPAN * decks.vdd / abs(high - low)
     return slews, need(found, "dly_level")
 
 
@@ -243,38 +256,53 @@ def tank(decks):
 
 
 def stage_noise(decks, stage, dly_level):
-    """Output noise density of one stage at the input level that puts its output at half supply."""
-    node, sense, driver, probe = stage
+    """Output noise density of one stage at the input level that puts its output at half supply.
+
+    ref_dly is held at its level at sampler A's edge while ref_in is swept for x, because
+    at DC dll_delay would pull x low at a lower ref_in than the gate's own threshold.
+    """
     half = decks.vdd / 2
-    if driver == "ref_in":
-        source, force, sweep = "dc {level} ac 1", f"vdly     ref_dly  0  {dly_level:.5f}", "vref"
+    if stage.driver == "ref_in":
+        source, sweep = "dc {level} ac 1", "vref"
+        force = f"vdly     ref_dly  0  {dly_level:.5f}" if stage.name == "x" else ""
     else:
-        source = f"{decks.vdd:.4f}"
-        force, sweep = f"vforce   {driver}  0  dc {{forced}} ac 1", "vforce"
+        source = f"{decks.vdd:.4f}" if stage.ref_in == "high" else "0"
+        force, sweep = f"vforce   {stage.driver}  0  dc {{forced}} ac 1", "vforce"
     lines = [
         f"dc {sweep} 0 {decks.vdd:.4f} {COARSE_STEP:.1e}",
-        f"meas dc coarse when v({probe})={half:.4f} cross=1",
+        f"meas dc coarse when v({stage.probe})={half:.4f} cross=1",
         f"let low = $&coarse - {FINE_SPAN / 2:.1e}",
         f"let high = $&coarse + {FINE_SPAN / 2:.1e}",
         f"dc {sweep} $&low $&high {FINE_STEP:.1e}",
-        f"meas dc middle when v({probe})={half:.4f} cross=1",
+        f"meas dc middle when v({stage.probe})={half:.4f} cross=1",
         "set middle = $&middle",
         f"alter {sweep} dc = $middle",
         "op",
-        f"echo RESULT level $middle $&v({probe})",
-        f"noise v({probe}) {sweep} dec 10 {EDGE_BAND[0]:.0e} {EDGE_BAND[1]:.0e} 1",
+        f"echo RESULT level $middle $&v({stage.probe})",
+        f"noise v({stage.probe}) {sweep} dec 10 {EDGE_BAND[0]:.0e} {EDGE_BAND[1]:.0e} 1",
         "setplot previous",
-        f"write stage_{node}.raw all",
+        f"write stage_{stage.name}.raw all",
     ]
     tokens = {"SOURCE": source, "TANK": tank(decks), "FORCE": force, "RUNS": "\n".join(lines)}
-    found = decks.run(EDGE_DECK, tokens, f"stage_{node}")
+    found = decks.run(EDGE_DECK, tokens, f"stage_{stage.name}")
     level, output = need(found, "level", 2)
     if abs(output - half) > MIDDLE_MISS * decks.vdd:
-        raise ValueError(f"stage {node} sits at {output:.3f} V, not half supply, at input {level:.4f} V")
-    vectors = read_raw(decks.folder / f"stage_{node}.raw")
+        raise ValueError(f"stage {stage.name} sits at {output:.3f} V, not half supply, at input {level:.4f} V")
+    vectors = read_raw(decks.folder / f"stage_{stage.name}.raw")
     groups = grouped(vectors, {"reference": ("xrefbuf", "xdelay", "xsspd"), "bias": ("xbias",)})
     gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
     return vectors["frequency"], groups, gain
+
+
+def edge_noise(decks, stages, slews, dly_level, rate):
+    """Folded edge-time density in s^2/Hz of a chain of stages, by group."""
+    total = {"reference": np.zeros_like(noise.GRID), "bias": np.zeros_like(noise.GRID)}
+    for stage, before in zip(stages[1:], stages):
+        frequency, groups, gain = stage_noise(decks, stage, dly_level)
+        scale = edge_scale(gain, slews[before.name], slews[stage.name])
+        for name in total:
+            total[name] += noise.fold(frequency, groups[name] * scale, rate)
+    return total
 
 
 def edge_scale(gain, slew_in, slew_out):
@@ -311,18 +339,15 @@ def referred_sources(decks, values, vctrl):
     pump = {name: noise.on_grid(frequency, density) * duty for name, density in groups.items()}
     figures["pump_noise_pa_rthz_1mhz"] = math.sqrt(np.interp(6.0, np.log10(noise.GRID), pump["pump"] / duty)) * 1e12
 
-    # sampler A's edge through the reference buffer
+    # sampler A's edge through the reference buffer, and sampler B's through dll_delay
     slews, dly_level = edge_slews(decks)
-    edge = np.zeros_like(noise.GRID)
-    bias_edge = np.zeros_like(noise.GRID)
-    inputs = [EDGE_INPUT[0]] + [stage[0] for stage in STAGES]
-    for stage, before in zip(STAGES, inputs):
-        frequency, groups, gain = stage_noise(decks, stage, dly_level)
-        scale = (2 * math.pi * carrier) ** 2 * edge_scale(gain, slews[before], slews[stage[0]])
-        edge += noise.fold(frequency, groups["reference"] * scale, rate)
-        bias_edge += noise.fold(frequency, groups["bias"] * scale, rate)
-    for node in inputs:
-        figures[f"edge_slew_{node}_v_per_ns"] = slews[node] * 1e-9
+    omega = 2 * math.pi * carrier
+    rising = edge_noise(decks, RISING, slews, dly_level, rate)
+    edge, bias_edge = rising["reference"] * omega ** 2, rising["bias"] * omega ** 2
+    falling = edge_noise(decks, FALLING, slews, dly_level, rate)
+    figures["dll_edge_jitter_ps"] = math.sqrt(noise.integrate(noise.GRID, falling["reference"] + falling["bias"])) * 1e12
+    for stage in RISING + FALLING:
+        figures[f"edge_slew_{stage.name}_v_per_ns"] = slews[stage.name] * 1e-9
     referred["reference_edge"] = edge
     referred["reference_input"] = noise.reference_floor(values)
     return referred, pump, bias_edge, figures
