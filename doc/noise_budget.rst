@@ -68,10 +68,14 @@ white sequence at 250 MHz, so its density is its variance over 125 MHz, folded.
 The dll_delay cell sets only the ref falling edge, at which sampler B holds, and
 sampler B's pump drives vdll and not vctrl. Pulse A ends at the undelayed ref_in
 falling edge. The dll_delay noise therefore reaches the output only through the
-tank-load difference between the two phases, and it is not counted. In the edge
-runs ref_dly is held at its level at x's crossing (about -0.12 V at tt, from the
-transient), because at DC dll_delay would pull x low at a lower ref_in than the
-NOR gate's own threshold.
+tank-load difference between the two phases, and it is not counted in
+``jitter_ps``. Its edge is estimated by the same stage method (ramp, ref_dly, x,
+ref) and printed as ``dll_edge_jitter_ps``, the rms jitter of the ref falling
+edge itself from 10 kHz to 100 MHz, before any loop shaping (section 4).
+
+In the runs of sampler A's edge, ref_dly is held at its level at x's crossing
+(about -0.12 V at tt, from the transient), because at DC dll_delay would pull x
+low at a lower ref_in than the NOR gate's own threshold.
 
 3. Hazards of the method
 ========================
@@ -93,12 +97,12 @@ the dump and servo nodes float at DC.
 
 The table below compares each group with its share of the plan's 0.66 ps root
 sum of squares. The figures come from hand runs of benches/model/noise_budget.py
-on branch budget at commit f6273bb, with the parameter file, corner header and
-cells (Magic's extraction of sspd, schematics of the rest) of the model bench of
-CI run 8, and from the .noise runs of the extracted sspd and the schematic
-reference buffer, dll_delay and bias. The oscillator row is not a product figure:
-it comes from a hand-written stand-in file (-112 dBc/Hz at 1 MHz falling at
-20 dB a decade, with a 1/f³ corner at 300 kHz), because the oscillator's own
+on branch budget at commit 9f2b378, with the parameter file, corner header and
+cells of the model bench of CI run 8 (Magic's extraction of sspd, schematics of
+the rest). Every figure but sampler B's edge and the processor minutes was the
+same to the printed digit at commit f6273bb. The oscillator row is not a product
+figure. It comes from a hand-written stand-in file (-112 dBc/Hz at 1 MHz falling
+at 20 dB a decade, with a 1/f³ corner at 300 kHz), because the oscillator's own
 noise file is not built on this branch.
 
 .. list-table::
@@ -146,7 +150,8 @@ noise file is not built on this branch.
      - 0.143
      - 0.127
 
-The parts of the two mixed groups are given below from the same runs.
+The parts of the two mixed groups and sampler B's edge are given below from the
+same runs.
 
 .. list-table::
    :header-rows: 1
@@ -168,15 +173,25 @@ The parts of the two mixed groups are given below from the same runs.
      - 0.137
      - 0.132
      - 0.124
+   * - sampler B's edge (dll_delay), unshaped, not in the total
+     - 0.210
+     - 0.291
+     - 0.139
    * - processor minutes of the noise runs
-     - 0.59
-     - 0.58
-     - 0.50
+     - 1.36
+     - 1.59
+     - 1.18
+
+Sampler B's edge is set by dll_delay's starved ramp, which slews at only 1.1 to
+1.8 V/ns. Its unshaped figure already lies below the plan's 0.35 ps line, and
+the loop's \|H\|² peaks by at most 0.51 dB (fast) over the three duties, so it
+would stay near that line even if it acted at sampler A's input.
 
 One run of ``signoff sim signoff/munsspll.toml model --corner tt`` on commit
 2093c3b, with the same stand-in file placed in its run folder by hand, refitted
 every block and gave the same figures to the printed digit (jitter_ps 0.1448,
-noise_minutes 0.59, the bench's core_minutes 18.93 against 18.19 in CI run 8).
+noise_minutes 0.59 before sampler B's edge was added, the bench's core_minutes
+18.93 against 18.19 in CI run 8).
 
 The reference input floor sets the in-band noise. Of the parts that the IP owns,
 pump A's flicker is the largest at low offsets, and the sampler's kT/C, the
