@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise, params
+from model import loop, noise, params
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/model"))
 
@@ -258,3 +258,44 @@ def test_edge_scale(order):
     gain = np.array([400.0, 0.25])[::order]
     found = noise_budget.edge_scale(gain, slew_in, slew_out)[::order]
     assert found == pytest.approx([1 / (400 * slew_in ** 2), 1 / slew_out ** 2], abs=0)
+
+
+# ==============================================================================
+# Budget figures
+# ==============================================================================
+
+def flat_sources(level=1e-14):
+    flat = np.full(noise.GRID.size, level)
+    referred = {"sampler_ktc": flat, "reference_edge": flat, "reference_input": flat}
+    pump = {"pump": flat * 1e-12, "bias": flat * 1e-14}
+    return referred, pump, flat * 0
+
+
+def test_no_oscillator_no_jitter():
+    values = params.read(CASES / "model_typical.params")
+    referred, pump, bias_edge = flat_sources()
+    figures, _, _ = noise_budget.assemble(values, loop.operating_point(values), referred, pump, bias_edge, None)
+    assert "jitter_ps" not in figures and "jitter_osc_ps" not in figures
+    assert figures["jitter_sampler_ps"] > 0
+
+
+def test_jitter_is_root_sum_of_groups():
+    values = params.read(CASES / "model_typical.params")
+    referred, pump, bias_edge = flat_sources()
+    oscillator = noise.on_grid(*noise.read_oscillator(CASES / "oscillator_noise.csv"))
+    figures, _, _ = noise_budget.assemble(values, loop.operating_point(values), referred, pump, bias_edge, oscillator)
+    groups = [figures[f"jitter_{name}_ps"] for name in noise_budget.GROUPS]
+    assert figures["jitter_ps"] == pytest.approx(noise.rss(groups), rel=1e-9, abs=0)
+    assert figures["jitter_osc_ps"] > 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_duty(order):
+    """The pump's share falls with K_PD, so the duty of the lowest K_PD is the worst."""
+    values = params.read(CASES / "model_typical.params")
+    gains = [values["pd_gain_50"] * 0.5, values["pd_gain_50"] * 1.02][::order]
+    values["pd_gain_45"], values["pd_gain_55"] = gains
+    referred, pump, bias_edge = flat_sources(1e-18)
+    pump["pump"] = np.full(noise.GRID.size, 1e-20)
+    _, _, duty = noise_budget.assemble(values, loop.operating_point(values), referred, pump, bias_edge, None)
+    assert duty == (45 if order == 1 else 55)

@@ -377,6 +377,32 @@ def jitters(values, out):
     return {name: noise.jitter(noise.GRID, density, carrier) for name, density in out.items()}
 
 
+def assemble(values, vctrl, referred, pump, bias_edge, oscillator):
+    """Jitter figures, output densities and duty of the worst of DUTIES by the sum of every source.
+
+    With no oscillator density jitter_ps and jitter_osc_ps are left out, never zero.
+    """
+    cases = []
+    for duty in DUTIES:
+        sources = duty_sources(values, referred, pump, bias_edge, duty, vctrl)
+        out = noise.output_densities(values, sources, oscillator, duty, vctrl)
+        cases.append((noise.rss(jitters(values, out).values()), duty, out))
+    _, duty, out = max(cases, key=lambda case: case[0])
+    each = jitters(values, out)
+
+    figures = {}
+    if oscillator is not None:
+        figures["jitter_ps"] = noise.rss(each.values()) * 1e12
+    for group, members in GROUPS.items():
+        present = [each[name] for name in members if name in each]
+        if present:
+            figures[f"jitter_{group}_ps"] = noise.rss(present) * 1e12
+    for name in ("sampler_ktc", "pump", "reference_input"):
+        figures[f"jitter_{name}_ps"] = each[name] * 1e12
+    figures["noise_duty"] = duty
+    return figures, out, duty
+
+
 def budget(corner, values, vctrl):
     """Jitter figures and notes at the corner; the spectra go to phase_noise.csv.
 
@@ -394,24 +420,8 @@ def budget(corner, values, vctrl):
     except ValueError as error:
         notes.append(f"no jitter_ps: {error}")
 
-    # worst duty by the sum of every source
-    cases = []
-    for duty in DUTIES:
-        sources = duty_sources(values, referred, pump, bias_edge, duty, vctrl)
-        out = noise.output_densities(values, sources, oscillator, duty, vctrl)
-        cases.append((noise.rss(jitters(values, out).values()), duty, out))
-    _, duty, out = max(cases, key=lambda case: case[0])
-    each = jitters(values, out)
-
-    if oscillator is not None:
-        figures["jitter_ps"] = noise.rss(each.values()) * 1e12
-    for group, members in GROUPS.items():
-        present = [each[name] for name in members if name in each]
-        if present:
-            figures[f"jitter_{group}_ps"] = noise.rss(present) * 1e12
-    for name in ("sampler_ktc", "pump", "reference_input"):
-        figures[f"jitter_{name}_ps"] = each[name] * 1e12
-    figures["noise_duty"] = duty
+    found, out, duty = assemble(values, vctrl, referred, pump, bias_edge, oscillator)
+    figures.update(found)
     figures["noise_minutes"] = decks.minutes
     write_spectra(corner.folder / SPECTRA_FILE, out, oscillator)
     notes.append(f"noise budget at {duty}% duty, the worst of {', '.join(str(d) for d in DUTIES)}, "
