@@ -73,6 +73,11 @@ tank-load difference between the two phases, and it is not counted in
 ref) and printed as ``dll_edge_jitter_ps``, the rms jitter of the ref falling
 edge itself from 10 kHz to 100 MHz, before any loop shaping (section 4).
 
+Every noise deck holds vdll at 0.6 V, the sampler deck's centre, because the
+model bench does not find the SSDLL's lock value. The loop bench's check runs
+lock it at 0.50 to 0.60 V over the corners, and vdll moves only dll_delay's
+ramp. The tank sits at its common mode in the noise decks, with no swing.
+
 In the runs of sampler A's edge, ref_dly is held at its level at x's crossing
 (about -0.12 V at tt, from the transient), because at DC dll_delay would pull x
 low at a lower ref_in than the NOR gate's own threshold.

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 import shutil
-from collections import namedtuple
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np

@@ -7,8 +7,8 @@ Noise budget failures
 =====================
 
 The noise budget runs two short decks of the sampler pair (benches/model/
-noise_sampler.sp) and four of sampler A's edge (benches/model/noise_edge.sp) at
-each corner, then the numpy budget (model/noise.py). The failures below were met
+noise_sampler.sp) and eight of the two sampling edges (benches/model/
+noise_edge.sp) at each corner, then the numpy budget (model/noise.py). The failures below were met
 in hand runs on branch budget with the parameter files, corner headers and cells
 of the model bench of CI run 8, before commit f6273bb.
 
