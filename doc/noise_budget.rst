@@ -192,16 +192,17 @@ Sampler B's edge is set by dll_delay's starved ramp, which slews at only 1.1 to
 the loop's \|H\|² peaks by at most 0.51 dB (fast) over the three duties, so it
 would stay near that line even if it acted at sampler A's input.
 
-One run of ``signoff sim signoff/munsspll.toml model --corner tt`` on commit
-2093c3b, with the same stand-in file placed in its run folder by hand, refitted
-every block and gave the same figures to the printed digit (jitter_ps 0.1448,
-noise_minutes 0.59 before sampler B's edge was added, the bench's core_minutes
-18.93 against 18.19 in CI run 8).
+Two runs of ``signoff sim signoff/munsspll.toml model --corner tt``, on commits
+2093c3b and c117631, each with the same stand-in file placed in its run folder
+by hand, refitted every block and gave the same figures as the hand runs to the
+printed digit (jitter_ps 0.1448). The second, with sampler B's edge, gave
+noise_minutes 1.38 and the bench's core_minutes 18.93, against 18.19 in CI run 8,
+in 12.96 minutes of wall time.
 
 The reference input floor sets the in-band noise. Of the parts that the IP owns,
 pump A's flicker is the largest at low offsets, and the sampler's kT/C, the
 reference buffer and the filter resistors lie near -140 dBc/Hz in band. The
-figure below gives the typical spectra by source from that run, drawn by
+figure below gives the typical spectra by source from the second run, drawn by
 doc/plots/phase_noise.py from the bench's phase_noise.csv.
 
 .. image:: plots/phase_noise.png
