@@ -78,7 +78,7 @@ def test_line_names_the_band(centre, band):
 def test_line_ends_in_either_order():
     tank = Tank(11.3)
     line = vco.inverse_square_line((15, tank.middle(15)), (0, tank.middle(0)))
-    assert line == pytest.approx(line_of(tank), rel=1e-12)
+    assert line == pytest.approx(line_of(tank), rel=1e-12, abs=0)
     assert vco.line_band(line, TARGET, CODES) == 11
 
 
@@ -99,8 +99,8 @@ def test_line_of_a_falling_bank():
 def test_line_slope_and_offset_known():
     tank = Tank(11.3)
     offset, slope = line_of(tank)
-    assert offset == pytest.approx(tank.zero, rel=1e-12)
-    assert slope == pytest.approx(-tank.drop * tank.zero, rel=1e-9)
+    assert offset == pytest.approx(tank.zero, rel=1e-12, abs=0)
+    assert slope == pytest.approx(-tank.drop * tank.zero, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("code, offset", [(10, 1.3), (12, -0.7), (11, 0.3), (0, 11.3)])

@@ -38,7 +38,7 @@ def test_reference_duties_in_order():
 def test_reference_edges():
     t, v = points(load_bench.reference([50], VDD))
     assert v[0] == 0 and v[-1] == VDD
-    assert np.diff(t)[1] == pytest.approx(load_bench.REF_EDGE)
+    assert np.diff(t)[1] == pytest.approx(load_bench.REF_EDGE, rel=1e-6, abs=0)
 
 
 # ==============================================================================
@@ -91,17 +91,17 @@ def test_each_duty_gets_its_own_cycle(bench):
     assert runs == ["load"] and minutes == 0.5
     assert sorted(found) == [45, 55]
     high, low = found[45][0]["p"]
-    assert (high, low) == pytest.approx((40.2e-15, 40e-15), rel=2e-3)
+    assert (high, low) == pytest.approx((40.2e-15, 40e-15), rel=2e-3, abs=0)
     high, low = found[55][0]["n"]
-    assert (high, low) == pytest.approx((40e-15, 40.5e-15), rel=2e-3)
+    assert (high, low) == pytest.approx((40e-15, 40.5e-15), rel=2e-3, abs=0)
 
 
 def test_duties_swapped_in_the_run(bench):
     corner, fit, simulate, _ = bench
     simulate(SETTLING + [(40e-15, 40.5e-15), (40.2e-15, 40e-15)])
     found, _ = load_bench.duty_loads(corner, fit, [55, 45], DELAY)
-    assert found[45][0]["p"] == pytest.approx((40.2e-15, 40e-15), rel=2e-3)
-    assert found[55][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3)
+    assert found[45][0]["p"] == pytest.approx((40.2e-15, 40e-15), rel=2e-3, abs=0)
+    assert found[55][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3, abs=0)
 
 
 def test_negative_load_fails(bench):
@@ -116,7 +116,7 @@ def test_settling_cycles_skipped(bench):
     # one settling cycle more than the bench is told of would be read as the 45% cycle
     simulate(SETTLING + [(40.2e-15, 40e-15), (40e-15, 40.5e-15)])
     found, _ = load_bench.duty_loads(corner, fit, [45, 55], DELAY, settle=load_bench.SETTLE_CYCLES + 1)
-    assert found[45][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3)
+    assert found[45][0]["p"] == pytest.approx((40e-15, 40.5e-15), rel=2e-3, abs=0)
 
 
 def test_record_too_short_fails(bench, monkeypatch):

@@ -178,13 +178,13 @@ def test_step_response_follows_textbook():
     t = np.arange(200) * 4e-9
     wd = wn * np.sqrt(1 - zeta ** 2)
     expected = 10e-12 * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
-    assert errors[0] == pytest.approx(10e-12)
+    assert errors[0] == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert np.max(np.abs(errors - expected)) < 0.03 * 10e-12
 
 
 def test_step_response_sign_and_settling():
     errors = loop.step_response(second_order(**SMALL_POLES), -10e-12, 300, vctrl=0.6)
-    assert errors[0] == pytest.approx(-10e-12)
+    assert errors[0] == pytest.approx(-10e-12, rel=1e-6, abs=0)
     assert abs(errors[-1]) < 1e-15
 
 

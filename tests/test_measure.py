@@ -84,8 +84,8 @@ def test_frequency_sign():
 
 def test_nearest_offset_sign():
     # crossing 5 ps after the edge is +5 ps, 5 ps before is -5 ps
-    assert lock.nearest_offset([100e-12], [0.0, 105e-12, 230e-12])[0] == pytest.approx(5e-12)
-    assert lock.nearest_offset([100e-12], [0.0, 95e-12, 230e-12])[0] == pytest.approx(-5e-12)
+    assert lock.nearest_offset([100e-12], [0.0, 105e-12, 230e-12])[0] == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert lock.nearest_offset([100e-12], [0.0, 95e-12, 230e-12])[0] == pytest.approx(-5e-12, rel=1e-6, abs=0)
 
 
 def test_lock_rejects_short_run():
@@ -216,15 +216,15 @@ def test_cycle_counts_see_a_wrong_ratio():
 def test_correction_of_a_late_start(error, closed):
     # lock point at -12 ps, run started 15 ps late of it
     start, end, right = lock.correction(np.array(error) * 1e-12, -12e-12, -15e-12)
-    assert start == pytest.approx(-15e-12)
-    assert end == pytest.approx((error[-1] + 12) * 1e-12)
+    assert start == pytest.approx(-15e-12, rel=1e-6, abs=0)
+    assert end == pytest.approx((error[-1] + 12) * 1e-12, rel=1e-6, abs=0)
     assert right is closed
 
 
 @pytest.mark.parametrize("error, closed", [([3, -3, -8], True), ([3, 6, -8], False), ([3, -3, 0], False)])
 def test_correction_of_an_early_start(error, closed):
     start, end, right = lock.correction(np.array(error) * 1e-12, -12e-12, 15e-12)
-    assert start == pytest.approx(15e-12)
+    assert start == pytest.approx(15e-12, rel=1e-6, abs=0)
     assert right is closed
 
 

@@ -29,8 +29,8 @@ def test_dead_zone_known(reverse):
     if reverse:
         found = dict(reversed(list(found.items())))
     sides = model_bench.dead_zone(found)
-    assert sides[1] == pytest.approx((UP, LATE_ZONE), rel=1e-9)
-    assert sides[-1] == pytest.approx((DOWN, EARLY_ZONE), rel=1e-9)
+    assert sides[1] == pytest.approx((UP, LATE_ZONE), rel=1e-9, abs=0)
+    assert sides[-1] == pytest.approx((DOWN, EARLY_ZONE), rel=1e-9, abs=0)
 
 
 def test_dead_zone_needs_both_sides():
@@ -65,15 +65,15 @@ def test_filter_fit_known():
     fitted = model_bench.fit_filter(filter_nodes(2e3, 45e-12, 1.2e-12, 1e3, 0.5e-12, frequency))
     expected = {"lf_r1": 2e3, "lf_c1": 45e-12, "lf_c2": 1.2e-12, "lf_r3": 1e3, "lf_c3": 0.5e-12}
     for name, value in expected.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=0), name
 
 
 def test_filter_fit_keeps_c2_and_c3_apart():
     # swapping C2 and C3 must show in the fit
     frequency = np.logspace(4, 9.3, 54)
     fitted = model_bench.fit_filter(filter_nodes(2e3, 45e-12, 0.5e-12, 1e3, 1.2e-12, frequency))
-    assert fitted["lf_c2"] == pytest.approx(0.5e-12, rel=1e-6)
-    assert fitted["lf_c3"] == pytest.approx(1.2e-12, rel=1e-6)
+    assert fitted["lf_c2"] == pytest.approx(0.5e-12, rel=1e-6, abs=0)
+    assert fitted["lf_c3"] == pytest.approx(1.2e-12, rel=1e-6, abs=0)
 
 
 def test_filter_fit_rejects_nonsense():

@@ -29,7 +29,7 @@ def written(tmp_path):
 # ==============================================================================
 
 def test_round_trip(written):
-    assert params.read(written) == pytest.approx(values(), rel=1e-9)
+    assert params.read(written) == pytest.approx(values(), rel=1e-9, abs=0)
 
 
 def test_banner_names_corner(written):

@@ -79,7 +79,7 @@ def test_load_on_both_pins_slows_the_tank_by_the_pulling():
     t, tank, slope = tank_run(cycles=4)
     pulling = -2.7e21
     capacitance = sspd.tank_capacitance(F_VCO, pulling)
-    assert capacitance == pytest.approx(F_VCO / 2 / 2.7e21)
+    assert capacitance == pytest.approx(F_VCO / 2 / 2.7e21, rel=1e-6, abs=0)
     _, deviation, amplitude, _ = sspd.injected_deviation(t, tank, *load_currents(slope, 1e-15), capacitance)
     assert amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
     assert np.mean(deviation) == pytest.approx(pulling * 1e-15, rel=2e-3)
@@ -392,7 +392,7 @@ def test_pump_a_gain_is_taken_at_one_vdll(vdll_charge):
     lock = sspd_bench.lock_point(deck, 0.6, duties=(50,))
     assert lock["kpd"] == pytest.approx(KPD, rel=1e-6)
     assert lock["lag_a"] == pytest.approx(ZERO_A, abs=1e-16)
-    assert lock["slope"] == pytest.approx(DELAY_SLOPE, rel=1e-6)
+    assert lock["slope"] == pytest.approx(DELAY_SLOPE, rel=1e-6, abs=0)
     pair = [call for call in deck.calls if call[0] == "open_a"]
     assert len(pair) == 2 and {call[2] for call in pair} == {sspd_bench.VDLL_PRESET}
 

@@ -123,7 +123,7 @@ def test_step_first_cycle_known(model_only):
     values = parameter_file.read(TYPICAL)
     errors = sv_model.step(TYPICAL, model_only, cycles_before=8, cycles_after=4)
     assert errors[0] == pytest.approx(STEP, abs=1e-15)
-    assert errors[0] - errors[1] == pytest.approx(first_correction(values, STEP), rel=0.02)
+    assert errors[0] - errors[1] == pytest.approx(first_correction(values, STEP), rel=0.02, abs=0)
 
 
 def test_step_follows_detector_gain(model_only, tmp_path):
@@ -180,7 +180,7 @@ def test_fll_pump_charge_beyond_dead_zone(model_only, offset):
     values = parameter_file.read(TYPICAL)
     late = offset - values["pd_offset"]
     expected = np.sign(late) * values["fll_current"] * (abs(late) - values["fll_dead_zone"])
-    assert sv_model.fll_charge(TYPICAL, model_only, offset) == pytest.approx(expected, rel=0.01)
+    assert sv_model.fll_charge(TYPICAL, model_only, offset) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 # ==============================================================================

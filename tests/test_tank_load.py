@@ -50,22 +50,22 @@ def record(c_high, c_low, cycles=4, duty=0.5, conductance=0.2e-3, seed=3):
 
 def test_known_loads():
     high, low = tank_load.phase_loads(*record(30e-15, 33e-15), VDD / 2, FREQUENCY)
-    assert high == pytest.approx(30e-15, rel=0.02)
-    assert low == pytest.approx(33e-15, rel=0.02)
+    assert high == pytest.approx(30e-15, rel=0.02, abs=0)
+    assert low == pytest.approx(33e-15, rel=0.02, abs=0)
 
 
 def test_phases_not_swapped():
     # the larger load in the high phase comes back in the high phase
     high, low = tank_load.phase_loads(*record(36e-15, 30e-15), VDD / 2, FREQUENCY)
-    assert high == pytest.approx(36e-15, rel=0.02)
-    assert low == pytest.approx(30e-15, rel=0.02)
+    assert high == pytest.approx(36e-15, rel=0.02, abs=0)
+    assert low == pytest.approx(30e-15, rel=0.02, abs=0)
 
 
 def test_inverted_ref_swaps_phases():
     t, tank, current, ref = record(30e-15, 33e-15)
     high, low = tank_load.phase_loads(t, tank, current, VDD - ref, VDD / 2, FREQUENCY)
-    assert high == pytest.approx(33e-15, rel=0.02)
-    assert low == pytest.approx(30e-15, rel=0.02)
+    assert high == pytest.approx(33e-15, rel=0.02, abs=0)
+    assert low == pytest.approx(30e-15, rel=0.02, abs=0)
 
 
 def test_small_step_resolved():
@@ -76,14 +76,14 @@ def test_small_step_resolved():
 
 def test_unequal_duty():
     high, low = tank_load.phase_loads(*record(30e-15, 33e-15, duty=0.45), VDD / 2, FREQUENCY)
-    assert high == pytest.approx(30e-15, rel=0.02)
-    assert low == pytest.approx(33e-15, rel=0.02)
+    assert high == pytest.approx(30e-15, rel=0.02, abs=0)
+    assert low == pytest.approx(33e-15, rel=0.02, abs=0)
 
 
 def test_conductance_not_taken_as_capacitance():
     high, low = tank_load.phase_loads(*record(30e-15, 30e-15, conductance=2e-3), VDD / 2, FREQUENCY)
-    assert high == pytest.approx(30e-15, rel=0.02)
-    assert low == pytest.approx(30e-15, rel=0.02)
+    assert high == pytest.approx(30e-15, rel=0.02, abs=0)
+    assert low == pytest.approx(30e-15, rel=0.02, abs=0)
 
 
 def test_current_sign():
@@ -109,13 +109,13 @@ def test_windows_whole_cycles_inside_guards():
 
 
 def test_step_both_orders():
-    assert tank_load.load_step([(33e-15, 30e-15), (33e-15, 30e-15)]) == pytest.approx(3e-15)
-    assert tank_load.load_step([(30e-15, 33e-15), (30e-15, 33e-15)]) == pytest.approx(3e-15)
+    assert tank_load.load_step([(33e-15, 30e-15), (33e-15, 30e-15)]) == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert tank_load.load_step([(30e-15, 33e-15), (30e-15, 33e-15)]) == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 def test_step_mean_of_unequal_sides():
-    assert tank_load.load_step([(32e-15, 30e-15), (30e-15, 34e-15)]) == pytest.approx(1e-15)
-    assert tank_load.load_step([(30e-15, 34e-15), (32e-15, 30e-15)]) == pytest.approx(1e-15)
+    assert tank_load.load_step([(32e-15, 30e-15), (30e-15, 34e-15)]) == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert tank_load.load_step([(30e-15, 34e-15), (32e-15, 30e-15)]) == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("sides", [[], [(1e-15,)], [(1e-15, float("nan"))], [("a", "b")]])
@@ -244,8 +244,8 @@ def test_cycle_loads_known_answers():
     assert len(cycles) == 3
     for (rise, high, low), (set_high, set_low), index in zip(cycles, loads, range(3)):
         assert rise == pytest.approx(0.2e-9 + index * PERIOD, abs=5e-12)
-        assert high == pytest.approx(set_high, rel=0.01)
-        assert low == pytest.approx(set_low, rel=0.01)
+        assert high == pytest.approx(set_high, rel=0.01, abs=0)
+        assert low == pytest.approx(set_low, rel=0.01, abs=0)
 
 
 def test_cycle_loads_keep_each_cycle_apart():
@@ -262,8 +262,8 @@ def test_cycle_loads_drop_partial_cycles():
     inside = t > 1.0e-9
     cycles = tank_load.cycle_loads(t[inside], tank[inside], current[inside], ref[inside], VDD / 2, FREQUENCY)
     assert len(cycles) == 2
-    assert cycles[0][1] == pytest.approx(36e-15, rel=0.01)
-    assert cycles[1][2] == pytest.approx(31e-15, rel=0.01)
+    assert cycles[0][1] == pytest.approx(36e-15, rel=0.01, abs=0)
+    assert cycles[1][2] == pytest.approx(31e-15, rel=0.01, abs=0)
 
 
 def test_cycle_loads_without_whole_cycle():
