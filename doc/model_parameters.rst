@@ -96,7 +96,12 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
      - FLL pump current beyond the dead zone
    * - ``fll_dead_zone``
      - s
-     - half width of the FLL dead zone, the error at which fll_active is asserted
+     - half width of the FLL dead zone, the error at which the pump's charge, extrapolated
+       from errors of 600 and 900 ps, falls to zero
+   * - ``fll_flag_late``, ``fll_flag_early``
+     - s
+     - error at which fll_active is asserted, with fb late (up pulses) and with fb early (dn
+       pulses), found by halving a 128 ps bracket on the flag's catch flip-flop
    * - ``phase_far``
      - s
      - error at which phase_far is asserted

@@ -45,7 +45,7 @@ module munsspll_model (
   // ==========================================================================
   // Parameter file
   // ==========================================================================
-  localparam integer NAMES = 156;
+  localparam integer NAMES = 158;
 
   string  names [0:NAMES-1];
   real    values[0:NAMES-1];
@@ -60,7 +60,7 @@ module munsspll_model (
   real pd_gain_45, pd_gain_50, pd_gain_55, pd_swing, pd_offset;
   real pulse_a_start, pulse_a_width;
   real lf_r1, lf_c1, lf_c2, lf_r3, lf_c3;
-  real fll_current, fll_dead_zone, phase_far_limit, pfd_min_pulse;
+  real fll_current, fll_dead_zone, fll_flag_late, fll_flag_early, phase_far_limit, pfd_min_pulse;
   real comp_hi_limit, comp_lo_limit, comp_delay, dll_slope, bias_current;
   real slow_up_t[0:15], slow_up_frac[0:15], slow_down_t[0:15], slow_down_frac[0:15];
 
@@ -91,7 +91,8 @@ module munsspll_model (
     add_name("pd_swing");    add_name("pd_offset");
     add_name("pulse_a_start"); add_name("pulse_a_width");
     add_name("lf_r1"); add_name("lf_c1"); add_name("lf_c2"); add_name("lf_r3"); add_name("lf_c3");
-    add_name("fll_current"); add_name("fll_dead_zone"); add_name("phase_far");
+    add_name("fll_current"); add_name("fll_dead_zone");
+    add_name("fll_flag_late"); add_name("fll_flag_early"); add_name("phase_far");
     add_name("pfd_min_pulse");
     add_name("comp_hi");     add_name("comp_lo");     add_name("comp_delay");
     add_name("dll_slope");
@@ -238,6 +239,8 @@ module munsspll_model (
     lf_c3           = value("lf_c3");
     fll_current     = value("fll_current");
     fll_dead_zone   = value("fll_dead_zone");
+    fll_flag_late   = value("fll_flag_late");
+    fll_flag_early  = value("fll_flag_early");
     phase_far_limit = value("phase_far");
     pfd_min_pulse   = value("pfd_min_pulse");
     comp_hi_limit   = value("comp_hi");
@@ -645,19 +648,21 @@ module munsspll_model (
   // Three-state PFD on the rising edges of ref_in (up) and fb (dn), times in
   // seconds. The error that the pump and both flags see is a state of up and
   // not dn, or dn and not up. The pump passes only its part beyond
-  // fll_dead_zone, and the PFD runs on while fll_en is low.
+  // fll_dead_zone, and the PFD runs on while fll_en is low. fll_active has its
+  // own gate, which trips beyond fll_flag_late with fb late (up) and beyond
+  // fll_flag_early with fb early (dn).
   bit  pfd_up, pfd_dn;
   real pfd_time;                // the PFD has been run up to here
   real pfd_reset_at;            // negative while no reset is pending
   int  only_sign;               // +1 up and not dn, -1 dn and not up
   real only_start;
-  bit  flag_dead_zone, flag_far;
+  bit  flag_active, flag_far;
   real fll_charge;
 
   task pfd_hold(input real b, input bit pump_on);
     real from;
     if (only_sign != 0 && b > pfd_time) begin
-      if (b - only_start > fll_dead_zone)   flag_dead_zone = 1;
+      if (b - only_start > (only_sign > 0 ? fll_flag_late : fll_flag_early)) flag_active = 1;
       if (b - only_start > phase_far_limit) flag_far       = 1;
       from = only_start + fll_dead_zone;
       if (from < pfd_time) from = pfd_time;
@@ -737,9 +742,9 @@ module munsspll_model (
   task pfd_to(input real t);
     if (!latched && t >= latch_time) begin
       pfd_advance(latch_time, fll);
-      fll_active <= #(delay_to(latch_time)) flag_dead_zone;
+      fll_active <= #(delay_to(latch_time)) flag_active;
       phase_far  <= #(delay_to(latch_time)) flag_far;
-      flag_dead_zone = 0;
+      flag_active    = 0;
       flag_far       = 0;
       latched        = 1;
     end
@@ -1008,7 +1013,7 @@ module munsspll_model (
     pfd_reset_at  = -1.0;
     pfd_time      = 0.0;
     only_sign     = 0;
-    flag_dead_zone = 0;
+    flag_active    = 0;
     flag_far       = 0;
     latch_time     = 0.0;
     latched        = 1;

@@ -24,7 +24,7 @@ NAMES = (
        "pd_gain_45", "pd_gain_50", "pd_gain_55", "pd_swing", "pd_offset",
        "pulse_a_start", "pulse_a_width",
        "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
-       "fll_current", "fll_dead_zone", "phase_far", "pfd_min_pulse",
+       "fll_current", "fll_dead_zone", "fll_flag_late", "fll_flag_early", "phase_far", "pfd_min_pulse",
        "comp_hi", "comp_lo", "comp_delay", "dll_slope"]
     + _indexed("slow_up_t", SLOW_POINTS) + _indexed("slow_up_frac", SLOW_POINTS)
     + _indexed("slow_down_t", SLOW_POINTS) + _indexed("slow_down_frac", SLOW_POINTS)

@@ -46,6 +46,57 @@ def test_dead_zone_rejects_flat_charge():
 
 
 # ==============================================================================
+# fll_active threshold
+# ==============================================================================
+# searches started at 271 ps late and 310 ps early, brackets 4 ps wide
+
+def flag_results(late=(271e-12, 327e-12), early=(310e-12, 362e-12)):
+    found = {"fll_flag_start": [], "fll_flag": []}
+    for side, (start, low) in ((1, late), (-1, early)):
+        found["fll_flag_start"].append([side, start])
+        found["fll_flag"].append([side, low, low + model_bench.FLAG_SPAN / 2 ** model_bench.FLAG_HALVINGS])
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_flag_threshold_known(reverse):
+    found = flag_results()
+    if reverse:
+        found = {name: rows[::-1] for name, rows in found.items()}
+    thresholds = model_bench.flag_threshold(found)
+    assert thresholds[1] == pytest.approx(329e-12, abs=1e-16)
+    assert thresholds[-1] == pytest.approx(364e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("late", [(271e-12, 271e-12), (271e-12, 271e-12 + 124e-12)])
+def test_flag_threshold_at_the_bracket_end_rejected(late):
+    with pytest.raises(ValueError):
+        model_bench.flag_threshold(flag_results(late=late))
+
+
+@pytest.mark.parametrize("cut", ["fll_flag_start", "fll_flag"])
+def test_flag_threshold_needs_both_sides(cut):
+    found = flag_results()
+    found[cut] = found[cut][:1]
+    with pytest.raises(ValueError):
+        model_bench.flag_threshold(found)
+
+
+def test_flag_threshold_garbled_rejected():
+    found = flag_results()
+    found["fll_flag"][0] = found["fll_flag"][0][:2]
+    with pytest.raises(ValueError):
+        model_bench.flag_threshold(found)
+
+
+def test_helper_deck_takes_the_flag_runs():
+    text = model_bench.HELPER.read_text()
+    assert "@FLAG_RUNS@" in text
+    for node in ("xfll.active_b", "xfll.activequiet", "@ONLY@"):
+        assert node in model_bench.FLAG_RUN
+
+
+# ==============================================================================
 # Loop filter fit
 # ==============================================================================
 

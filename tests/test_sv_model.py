@@ -159,19 +159,33 @@ def test_slips_counted(model_only, step, slips):
 # ==============================================================================
 # PFD flags
 # ==============================================================================
-# fb rests pd_offset (11.6 ps) ahead of the reference in lock, so an offset of
-# +255 ps leaves 243 ps, inside the 250 ps dead zone, and -255 ps gives 267 ps.
+# fb rests pd_offset (14.75 ps) ahead of the reference in lock. The typical file
+# puts fll_active at 327.3 ps with fb late and 378.9 ps with fb early, so an error
+# of 350 ps raises it on the late side alone, and the two sides cannot be swapped.
 
-@pytest.mark.parametrize("offset, expected", [
+@pytest.mark.parametrize("error, expected", [
     (0.0, (0, 0)),
-    (255e-12, (0, 0)),
-    (-255e-12, (32, 0)),
+    (320e-12, (0, 0)),
+    (335e-12, (32, 0)),
+    (-350e-12, (0, 0)),
+    (-370e-12, (0, 0)),
+    (-386e-12, (32, 0)),
     (600e-12, (32, 0)),
     (1.2e-9, (32, 32)),
     (-1.2e-9, (32, 32)),
 ])
-def test_flags_against_dead_zone_and_far_limit(model_only, offset, expected):
+def test_flags_against_own_thresholds_and_far_limit(model_only, error, expected):
+    offset = error + parameter_file.read(TYPICAL)["pd_offset"]
     assert sv_model.flags(TYPICAL, model_only, offset, cycles=32) == expected
+
+
+def test_flag_apart_from_dead_zone(model_only):
+    # the pump charges beyond its dead zone while fll_active stays low
+    late = 300e-12
+    values = parameter_file.read(TYPICAL)
+    assert values["fll_dead_zone"] < late < values["fll_flag_late"]
+    assert sv_model.flags(TYPICAL, model_only, late + values["pd_offset"], cycles=32) == (0, 0)
+    assert sv_model.fll_charge(TYPICAL, model_only, late + values["pd_offset"]) > 0
 
 
 @pytest.mark.parametrize("offset", [500e-12, -500e-12])

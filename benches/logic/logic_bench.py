@@ -21,10 +21,11 @@ TYPICAL = ROOT / "tests" / "cases" / "model_typical.params"
 # ==============================================================================
 # Each case runs in its own simulation with the typical parameter file or a
 # variant of it, and a limit in simulated microseconds.
+# The dead zone variants put fll_active at the pump's dead zone on both sides.
 VARIANTS = {
     "typical":       {},
-    "dead_zone_450": {"fll_dead_zone": "450e-12"},
-    "dead_zone_200": {"fll_dead_zone": "200e-12"},
+    "dead_zone_450": {"fll_dead_zone": "450e-12", "fll_flag_late": "450e-12", "fll_flag_early": "450e-12"},
+    "dead_zone_200": {"fll_dead_zone": "200e-12", "fll_flag_late": "200e-12", "fll_flag_early": "200e-12"},
 }
 
 CASES = [

@@ -292,14 +292,15 @@ module logic_bench;
     if (position > model.ref_period / 2) position -= model.ref_period;
   endtask
 
-  // fb resting 30 ps beyond the dead zone and 600 ps late, then 600 ps
-  // early, in LOCKED (parameter files with fll_dead_zone 200 ps and 450 ps)
+  // fb resting 30 ps beyond the fll_active threshold and 600 ps late, then
+  // 600 ps early, in LOCKED (parameter files with the dead zone and the flag
+  // at 200 ps and at 450 ps)
   task automatic case_dead_zone_edge();
     int waited, active;
     real offsets [0:2];
     real rest;
     logic [15:0] value;
-    offsets[0] = model.fll_dead_zone + 30e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
+    offsets[0] = model.fll_flag_late + 30e-12; offsets[1] = 600e-12; offsets[2] = -600e-12;
     release_reset();
     cold_lock(waited);
 

@@ -1,6 +1,6 @@
 munsspll FLL pump and PFD at the reference edges
 * ------------------------------------------------------------------------------
-* helper.sp   FLL pump charge, dead zone, phase_far and PFD pulse
+* helper.sp   FLL pump charge, dead zone, flags and PFD pulse
 * ------------------------------------------------------------------------------
 @HEADER@
 @CELLS@
@@ -47,14 +47,9 @@ op
 let fll_bias = i(vibfll)
 echo RESULT bias_current $&fll_bias
 
-* pump charge over the second reference period at each fb lag
-foreach lag @LAGS@
-  alterparam fb_lag = $lag
-  reset
-  tran @TSTEP@ @TSTOP@ 0 @TSTEP@
-  meas tran charge integ i(vvcp) from=@FROM@ to=@TO@
-  echo RESULT fll_charge $lag $&charge
-end
+* pump charge over the second reference period at each fb lag, then the
+* fll_active threshold on each side
+@FLAG_RUNS@
 
 @FAR@
 

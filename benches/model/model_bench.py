@@ -84,6 +84,46 @@ meas tran either_fall when v(xfll.either)=@HALF@ fall=1 td=$&either_rise
 meas tran far_rise when v(xfll.far)=@HALF@ rise=1 td=$&either_rise
 echo RESULT far $&either_rise $&either_fall $&far_rise"""
 
+# The flag gate's output falls a fixed delay into an exclusive pulse that lasts,
+# and that delay plus the pulse's shortfall against the lag starts a search for
+# the fll_active threshold after the pump's runs. The gate's output is slow, so
+# the catch flip-flop is reset only some tens of ps beyond the start (64 ps fb
+# late and 50 ps fb early at tt), and the bracket is halved on the flip-flop.
+FLAG_SPAN     = 128e-12
+FLAG_HALVINGS = 5
+FLAG_RUN = """* side @SIDE@, pump charge and flag gate timing at each lag
+foreach lag @LAGS@
+  alterparam fb_lag = $lag
+  reset
+  tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+  meas tran charge integ i(vvcp) from=@FROM@ to=@TO@
+  echo RESULT fll_charge $lag $&charge
+  meas tran only_rise when v(@ONLY@)=@HALF@ rise=1 td=@FROM@
+  meas tran only_fall when v(@ONLY@)=@HALF@ fall=1 td=$&only_rise
+  meas tran gate_fall when v(xfll.active_b)=@HALF@ fall=1 td=$&only_rise
+  echo RESULT fll_flag_gate $lag $&only_rise $&only_fall $&gate_fall
+  let start = abs($lag) - (only_fall - only_rise) + (gate_fall - only_rise)
+  set low = $&start
+end
+echo RESULT fll_flag_start @SIDE@ $low
+let high = $low + @SPAN@
+set high = $&high
+repeat @HALVINGS@
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  let trial = @SIDE@*$middle
+  alterparam fb_lag = $&trial
+  reset
+  tran @TSTEP@ @FLAG_STOP@ 0 @TSTEP@
+  meas tran quiet min v(xfll.activequiet) from=@FLAG_FROM@ to=@FLAG_STOP@
+  let beyond = quiet lt @HALF@
+  let low = beyond*$low + (1 - beyond)*$middle
+  let high = beyond*$middle + (1 - beyond)*$high
+  set low = $&low
+  set high = $&high
+end
+echo RESULT fll_flag @SIDE@ $low $high"""
+
 # shares of the slow step at which its curve is sampled
 SLOW_SHARES = (0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.995)
 
@@ -625,8 +665,36 @@ def dead_zone(charges):
     return sides
 
 
+def flag_threshold(found):
+    """fll_active threshold on each side, {+1: s, -1: s}, from the halved brackets.
+
+    A bracket that stays at either end of its span leaves the threshold outside it.
+    """
+    starts = {}
+    for row in found.get("fll_flag_start", []):
+        if len(row) != 2 or row[0] not in (-1, 1) or row[0] in starts:
+            raise ValueError(f"unreadable fll_active start: {row}")
+        starts[row[0]] = row[1]
+    width = FLAG_SPAN / 2 ** FLAG_HALVINGS
+    thresholds = {}
+    for row in found.get("fll_flag", []):
+        if len(row) != 3 or row[0] not in starts or row[0] in thresholds:
+            raise ValueError(f"unreadable fll_active bracket: {row}")
+        side, low, high = int(row[0]), row[1], row[2]
+        start, name = starts[side], "fb late" if side > 0 else "fb early"
+        if not start <= low < high <= low + 1.01 * width:
+            raise ValueError(f"fll_active bracket {low:.4g} to {high:.4g} s {name} does not follow its start")
+        if low < start + width / 2 or high > start + FLAG_SPAN - width / 2:
+            raise ValueError(f"the fll_active threshold {name} lies outside "
+                             f"{start * 1e12:.1f} to {(start + FLAG_SPAN) * 1e12:.1f} ps")
+        thresholds[side] = (low + high) / 2
+    if sorted(thresholds) != [-1, 1]:
+        raise ValueError(f"the fll_active threshold needs a bracket on each side, got {sorted(thresholds)}")
+    return thresholds
+
+
 def helper_fits(corner, vctrl):
-    """FLL pump current and dead zone, phase_far and the PFD's reset pulse."""
+    """FLL pump current, dead zone and fll_active threshold, phase_far and the PFD's reset pulse."""
     folder = variant(corner, "helper")
     half = corner.vdd / 2
     nodes = {name: name for name in ("up", "dn", "ref_in", "fll_en", "vcp", "fll_active", "phase_far",
@@ -638,10 +706,16 @@ def helper_fits(corner, vctrl):
         far = FAR_RUN.replace("@LAG@", f"{FAR_LAG:.4e}").replace(
             "@SECOND@", f"{FIRST_EDGE + REF_PERIOD - 0.2e-9:.4e}").replace(
             "@FAR_STOP@", f"{FIRST_EDGE + REF_PERIOD + FAR_LAG + 1.5e-9:.4e}")
+    flag_runs = []
+    for side, only in ((1, "xfll.upflagonly"), (-1, "xfll.dnflagonly")):
+        lags = " ".join(f"{lag:.4e}" for lag in FLL_LAGS if np.sign(lag) == side)
+        flag_runs.append(FLAG_RUN.replace("@SIDE@", str(side)).replace("@LAGS@", lags).replace("@ONLY@", only))
     tokens = {
         "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}", "VCP": f"{vctrl:.4f}",
         "FLL": instance(corner, "xfll", "fll_pump", nodes), "FAR": far,
-        "LAGS": " ".join(f"{lag:.4e}" for lag in FLL_LAGS), "TSTEP": f"{HELPER_STEP:.3e}",
+        "FLAG_RUNS": "\n\n".join(flag_runs), "SPAN": f"{FLAG_SPAN:.4e}", "HALVINGS": str(FLAG_HALVINGS),
+        "FLAG_FROM": f"{FIRST_EDGE + 0.75 * REF_PERIOD:.4e}", "FLAG_STOP": f"{FIRST_EDGE + REF_PERIOD + 1e-9:.4e}",
+        "TSTEP": f"{HELPER_STEP:.3e}",
         "TSTOP": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "FROM": f"{FIRST_EDGE + 0.5 * REF_PERIOD:.4e}",
         "TO": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "HALF": f"{half:.4f}",
     }
@@ -651,9 +725,12 @@ def helper_fits(corner, vctrl):
     if len(charges) != len(FLL_LAGS):
         raise ValueError("the helper deck gave no FLL charges")
     sides = dead_zone(charges)
+    flags = flag_threshold(found)
     values = {
         "fll_current": (sides[-1][0] + sides[1][0]) / 2,
         "fll_dead_zone": (sides[-1][1] + sides[1][1]) / 2,
+        "fll_flag_late": flags[1],
+        "fll_flag_early": flags[-1],
         "phase_far": PHASE_FAR_DESIGN,
     }
     if far:
@@ -803,6 +880,8 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
     found["fll_dead_zone_ps"] = values["fll_dead_zone"] * 1e12
     found["fll_dead_zone_late_ps"] = helper_extra["fll_dead_zone_late"] * 1e12
     found["fll_dead_zone_early_ps"] = helper_extra["fll_dead_zone_early"] * 1e12
+    found["fll_flag_late_ps"] = values["fll_flag_late"] * 1e12
+    found["fll_flag_early_ps"] = values["fll_flag_early"] * 1e12
     found["pfd_min_pulse_ps"] = values["pfd_min_pulse"] * 1e12
     found["comp_hi_v"] = values["comp_hi"]
     found["comp_lo_v"] = values["comp_lo"]
