@@ -26,6 +26,10 @@ class ModelError(RuntimeError):
     """A build or run of the model that gave no result."""
 
 
+class LockMissed(ModelError):
+    """A lock run that ended without lock, or locked at the wrong frequency."""
+
+
 def rtl_files(folder=ROOT / "rtl"):
     """The logic's sources, every .sv file of the folder."""
     files = sorted(Path(folder).glob("*.sv"))
@@ -81,7 +85,8 @@ def _run(params, folder, scenario, options=()):
     (folder / f"{scenario}.log").write_text(output)
     if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
         tail = "\n".join(output.splitlines()[-10:])
-        raise ModelError(f"{scenario} run failed (exit {result.returncode}):\n{tail}")
+        missed = scenario == "lock" and "no lock within" in output
+        raise (LockMissed if missed else ModelError)(f"{scenario} run failed (exit {result.returncode}):\n{tail}")
 
     figures = {}
     for line in result.stdout.splitlines():
@@ -124,7 +129,7 @@ def lock_times(params, folder, phases=START_PHASES):
         figures = _run(params, folder, "lock", [f"+start_cycles={start}"])
         time_us, frequency = _need(figures, "lock_time_us", "lock_frequency_hz")
         if abs(frequency - target) > target * LOCK_FREQUENCY_PPM * 1e-6:
-            raise ModelError(f"lock at {frequency:.1f} Hz, not {target:.1f} Hz, "
+            raise LockMissed(f"lock at {frequency:.1f} Hz, not {target:.1f} Hz, "
                              f"fb started {start} cycles off")
         times.append(time_us)
     return times
