@@ -85,6 +85,16 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``pd_offset``
      - s
      - stable point of sampler A and pump A, after the tank's rising zero crossing
+   * - ``pd_curve_phase_0`` .. ``pd_curve_phase_9``
+     - rad
+     - tank phase behind the stable point, rising from -pi to pi, at which pump A's transfer
+       curve is measured at 50% duty and ``pd_swing``. Two points are the runs of ``pd_gain_50``
+       and one run at pi gives both ends
+   * - ``pd_curve_out_0`` .. ``pd_curve_out_9``
+     - rad
+     - pump A's mean current over a reference period at those phases, over ``pd_gain_50``. The
+       model's detector is linear between the points and scaled by ``pd_gain`` at the input duty
+       and by the swing
    * - ``pulse_a_start``, ``pulse_a_width``
      - s
      - pump A's pulse after the ref rising edge, and its width, at 50% duty

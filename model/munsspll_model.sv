@@ -45,7 +45,7 @@ module munsspll_model (
   // ==========================================================================
   // Parameter file
   // ==========================================================================
-  localparam integer NAMES = 158;
+  localparam integer NAMES = 178;
 
   string  names [0:NAMES-1];
   real    values[0:NAMES-1];
@@ -58,6 +58,7 @@ module munsspll_model (
   real osc_curve_v[0:8], osc_curve_f[0:8], osc_curve_swing[0:8];
   real osc_tc, osc_gain_cold, osc_gain_hot, osc_swing_cold, osc_swing_hot;
   real pd_gain_45, pd_gain_50, pd_gain_55, pd_swing, pd_offset;
+  real pd_curve_phase[0:9], pd_curve_out[0:9];
   real pulse_a_start, pulse_a_width;
   real lf_r1, lf_c1, lf_c2, lf_r3, lf_c3;
   real fll_current, fll_dead_zone, fll_flag_late, fll_flag_early, phase_far_limit, pfd_min_pulse;
@@ -89,6 +90,8 @@ module munsspll_model (
     add_name("osc_swing_cold"); add_name("osc_swing_hot");
     add_name("pd_gain_45");  add_name("pd_gain_50");  add_name("pd_gain_55");
     add_name("pd_swing");    add_name("pd_offset");
+    add_indexed("pd_curve_phase", 10);
+    add_indexed("pd_curve_out", 10);
     add_name("pulse_a_start"); add_name("pulse_a_width");
     add_name("lf_r1"); add_name("lf_c1"); add_name("lf_c2"); add_name("lf_r3"); add_name("lf_c3");
     add_name("fll_current"); add_name("fll_dead_zone");
@@ -230,6 +233,10 @@ module munsspll_model (
     pd_gain_55      = value("pd_gain_55");
     pd_swing        = value("pd_swing");
     pd_offset       = value("pd_offset");
+    for (int i = 0; i < 10; i++) begin
+      pd_curve_phase[i] = indexed("pd_curve_phase", i);
+      pd_curve_out[i]   = indexed("pd_curve_out", i);
+    end
     pulse_a_start   = value("pulse_a_start");
     pulse_a_width   = value("pulse_a_width");
     lf_r1           = value("lf_r1");
@@ -272,6 +279,11 @@ module munsspll_model (
     for (int i = 1; i < 16; i++)
       if (slow_up_t[i] <= slow_up_t[i-1] || slow_down_t[i] <= slow_down_t[i-1])
         $fatal(1, "%s: slow step times must rise", file);
+    if (pd_curve_phase[0] > -PI + 1e-6 || pd_curve_phase[9] < PI - 1e-6)
+      $fatal(1, "%s: pd_curve_phase must run from -pi to pi", file);
+    for (int i = 1; i < 10; i++)
+      if (pd_curve_phase[i] <= pd_curve_phase[i-1])
+        $fatal(1, "%s: pd_curve_phase must rise", file);
     if (osc_f_hi[band_8g] == osc_f_lo[band_8g])
       $fatal(1, "%s: band %0d has no tuning range", file, band_8g);
   endfunction
@@ -751,6 +763,15 @@ module munsspll_model (
     pfd_advance(t, fll);
   endtask
 
+  // pump A's measured transfer, linear between its points, at a tank phase
+  // that lags the stable point by x (rad, -pi to pi)
+  function real pd_curve(input real x);
+    integer i;
+    i = 0;
+    while (i < 8 && x > pd_curve_phase[i+1]) i = i + 1;
+    pd_curve = interpolate(x, pd_curve_phase[i], pd_curve_phase[i+1], pd_curve_out[i], pd_curve_out[i+1]);
+  endfunction
+
   function real pd_gain(input real duty);
     if (duty < 0.50) pd_gain = interpolate(duty, 0.45, 0.50, pd_gain_45, pd_gain_50);
     else             pd_gain = interpolate(duty, 0.50, 0.55, pd_gain_50, pd_gain_55);
@@ -860,7 +881,7 @@ module munsspll_model (
 
     // sampler A holds at the edge, pump A drives during its pulse
     theta     = 2.0 * PI * (phase - f0 * pd_offset - index);
-    current_a = ss ? -pd_gain(ref_duty) * (swing / pd_swing) * $sin(theta) * ref_period / pulse_a_width
+    current_a = ss ? pd_gain(ref_duty) * (swing / pd_swing) * pd_curve(-theta) * ref_period / pulse_a_width
                    : 0.0;
 
     // this edge into the PFD, the flags latched at the falling edge

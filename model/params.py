@@ -8,6 +8,7 @@ from pathlib import Path
 BANDS = 16
 CURVE_POINTS = 9
 SLOW_POINTS = 16
+PD_POINTS = 10
 
 
 def _indexed(stem, count):
@@ -21,8 +22,9 @@ NAMES = (
     + _indexed("osc_curve_v", CURVE_POINTS) + _indexed("osc_curve_f", CURVE_POINTS)
     + _indexed("osc_curve_swing", CURVE_POINTS)
     + ["osc_tc", "osc_gain_cold", "osc_gain_hot", "osc_swing_cold", "osc_swing_hot",
-       "pd_gain_45", "pd_gain_50", "pd_gain_55", "pd_swing", "pd_offset",
-       "pulse_a_start", "pulse_a_width",
+       "pd_gain_45", "pd_gain_50", "pd_gain_55", "pd_swing", "pd_offset"]
+    + _indexed("pd_curve_phase", PD_POINTS) + _indexed("pd_curve_out", PD_POINTS)
+    + ["pulse_a_start", "pulse_a_width",
        "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
        "fll_current", "fll_dead_zone", "fll_flag_late", "fll_flag_early", "phase_far", "pfd_min_pulse",
        "comp_hi", "comp_lo", "comp_delay", "dll_slope"]

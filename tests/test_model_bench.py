@@ -97,6 +97,43 @@ def test_helper_deck_takes_the_flag_runs():
 
 
 # ==============================================================================
+# Pump A's transfer curve
+# ==============================================================================
+# a detector of 20 uA/rad that saturates at 12 uA, sampled at the bench's phases
+GAIN = 20e-6
+PHASES = [0.15, -0.15, -1.6, -0.8, -0.4, 0.4, 0.8, 1.6, np.pi]
+
+
+def saturating(phase):
+    return np.clip(GAIN * np.sin(phase), -12e-6, 12e-6) * model_bench.REF_PERIOD
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_transfer_curve_known(reverse):
+    phases = PHASES[::-1] if reverse else PHASES
+    found = model_bench.transfer_curve(phases, [saturating(phase) for phase in phases], GAIN)
+    points = [(found[f"pd_curve_phase_{index}"], found[f"pd_curve_out_{index}"]) for index in range(10)]
+    assert [phase for phase, _ in points] == pytest.approx([-np.pi, -1.6, -0.8, -0.4, -0.15, 0.15, 0.4, 0.8, 1.6, np.pi])
+    assert points[4][1] == pytest.approx(np.sin(-0.15))
+    assert points[7][1] == pytest.approx(0.6) and points[2][1] == pytest.approx(-0.6)
+    assert points[0][1] == pytest.approx(points[-1][1]) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("phases", [PHASES[:-1] + [3.0], PHASES[:-2] + [np.pi, np.pi], PHASES[:-2] + [np.pi]])
+def test_transfer_curve_needs_its_points(phases):
+    with pytest.raises(ValueError):
+        model_bench.transfer_curve(phases, [saturating(phase) for phase in phases], GAIN)
+
+
+@pytest.mark.parametrize("gain, charge", [(0.0, 0.0), (GAIN, float("nan"))])
+def test_transfer_curve_rejects_garbled(gain, charge):
+    charges = [saturating(phase) for phase in PHASES]
+    charges[3] = charge if np.isnan(charge) else charges[3]
+    with pytest.raises(ValueError):
+        model_bench.transfer_curve(PHASES, charges, gain)
+
+
+# ==============================================================================
 # Loop filter fit
 # ==============================================================================
 
@@ -165,6 +202,42 @@ def test_step_shares_flat_rejected():
     times = np.arange(0, 100e-6, 0.2e-6)
     with pytest.raises(ValueError):
         model_bench.step_shares(times, np.full(times.size, 8e9))
+
+
+def slow_values(band=9):
+    """Bands 100 MHz apart at both ends, a step up whose share rises 0.1 a us from 2 to 12 us,
+    and a step down at half that rate."""
+    values = {}
+    for code in range(16):
+        values[f"osc_f_lo_{code}"] = 7.2e9 + 100e6 * code
+        values[f"osc_f_hi_{code}"] = 7.6e9 + 100e6 * code
+    times = np.concatenate([[0.0], np.linspace(2e-6, 12e-6, 14), [50e-6]])
+    shares = np.concatenate([[0.0], np.linspace(0.0, 1.0, 14), [1.0]])
+    for index in range(16):
+        values[f"slow_up_t_{index}"] = times[index]
+        values[f"slow_up_frac_{index}"] = shares[index]
+        values[f"slow_down_t_{index}"] = 2 * times[index]
+        values[f"slow_down_frac_{index}"] = shares[index]
+    return values
+
+
+def test_slow_peak_known():
+    values = slow_values()
+    assert model_bench.slow_peak(values, 9, "up") == pytest.approx(10e12, rel=1e-6)
+    assert model_bench.slow_peak(values, 9, "down") == pytest.approx(5e12, rel=1e-6)
+
+
+def test_slow_peak_needs_a_neighbour():
+    with pytest.raises(ValueError):
+        model_bench.slow_peak(slow_values(), 15, "up")
+
+
+def test_model_slow_peak_known():
+    times = np.arange(1, 41) * 0.5e-6
+    positions = 9 + np.clip((times - 2e-6) / 10e-6, 0, 1)
+    assert model_bench.model_slow_peak(slow_values(), 9, times, positions) == pytest.approx(10e12, rel=1e-6)
+    with pytest.raises(ValueError):
+        model_bench.model_slow_peak(slow_values(), 9, times[::-1], positions)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -82,8 +82,8 @@ def test_typical_file_is_read(model_only):
 def first_correction(values, step):
     """Error taken out in the first cycle after a reference step, from the filter's equations.
 
-    The held sample is the swing times sin(2 pi f step), and pump A's charge is spread over
-    its pulse. The filter is integrated by RK4 at 1 ps, and the oscillator gain is the slope
+    The held sample gives pump A's measured transfer curve at the phase 2 pi f step, linear
+    between its points and scaled by the swing, and pump A's charge is spread over its pulse. The filter is integrated by RK4 at 1 ps, and the oscillator gain is the slope
     of the nine-point curve's segment that holds 8.0 GHz.
     """
     r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]
@@ -97,7 +97,10 @@ def first_correction(values, step):
     gain = (frequencies[segment + 1] - frequencies[segment]) / (voltages[segment + 1] - voltages[segment])
     swing = np.interp(v_lock, voltages, swings)
 
-    charge = values["pd_gain_50"] * swing / values["pd_swing"] * np.sin(2 * np.pi * carrier * step) * period
+    phases = [values[f"pd_curve_phase_{i}"] for i in range(10)]
+    outputs = [values[f"pd_curve_out_{i}"] for i in range(10)]
+    shape = np.interp(2 * np.pi * carrier * step, phases, outputs)
+    charge = values["pd_gain_50"] * swing / values["pd_swing"] * shape * period
     current = -charge / values["pulse_a_width"]
     start, end = values["pulse_a_start"], values["pulse_a_start"] + values["pulse_a_width"]
 

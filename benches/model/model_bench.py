@@ -57,6 +57,10 @@ VDLL_CENTRE   = 0.6
 LOCK_STEPS    = 10
 LOCK_TOLERANCE = 0.3e-12
 
+# pump A's transfer curve at 50% duty: tank phases behind the stable point
+# (rad), besides the two runs of the gain, with one run at pi for both ends
+CURVE_PHASES  = (-2.2, -1.2, -0.5, 0.5, 1.2, 2.2, np.pi)
+
 # pulse A's width servo, where sspd has one, settles from its guess on a still tank
 SERVO_GUESS   = 0.55
 SERVO_CYCLES  = 25
@@ -123,6 +127,10 @@ repeat @HALVINGS@
   set high = $&high
 end
 echo RESULT fll_flag @SIDE@ $low $high"""
+
+# the model's own slow step up in lock, sampled every 0.2 us for 40 us
+SLOW_CYCLES   = 10000
+SLOW_INTERVAL = 50
 
 # shares of the slow step at which its curve is sampled
 SLOW_SHARES = (0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.995)
@@ -489,8 +497,37 @@ class Sampler:
         return self.simulate([(duty, offset, CHARGE_TO, VDLL_CENTRE)])[0][0][0]
 
 
-def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
-    """K_PD at each duty, lock point, pulse A and the SSDLL slope, at the fitted swing."""
+def transfer_curve(phases, charges, gain):
+    """pd_curve_* points from pump A's charge of one reference period at tank phases.
+
+    phases (rad) lag the stable point and charges (C) are taken there, the run at pi
+    serving both ends. Each output is the mean current over gain (A/rad), in rad.
+    """
+    phases, charges = np.asarray(phases, dtype=float), np.asarray(charges, dtype=float)
+    if phases.shape != charges.shape or not np.all(np.isfinite(phases)) or not np.all(np.isfinite(charges)):
+        raise ValueError("the transfer curve needs one finite charge a phase")
+    if not gain > 0:
+        raise ValueError(f"the transfer curve needs a positive gain, not {gain}")
+    ends = np.isclose(phases, np.pi)
+    if ends.sum() != 1 or np.any(np.abs(phases[~ends]) >= np.pi):
+        raise ValueError("the transfer curve needs one run at pi and the rest inside it")
+    outputs = charges / REF_PERIOD / gain
+    phases = np.concatenate([[-np.pi], phases[~ends], [np.pi]])
+    outputs = np.concatenate([outputs[ends], outputs[~ends], outputs[ends]])
+    order = np.argsort(phases, kind="stable")
+    phases, outputs = phases[order], outputs[order]
+    if len(phases) != params.PD_POINTS or np.any(np.diff(phases) <= 0):
+        raise ValueError(f"the transfer curve needs {params.PD_POINTS} distinct phases, got {phases}")
+    return ({f"pd_curve_phase_{index}": float(value) for index, value in enumerate(phases)}
+            | {f"pd_curve_out_{index}": float(value) for index, value in enumerate(outputs)})
+
+
+def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
+    """K_PD at each duty, lock point, pulse A and the SSDLL slope, at the fitted swing.
+
+    With curve set, pump A's transfer curve at 50% duty too, whose runs are placed
+    about the searched lock point and read against the one the gain runs give.
+    """
     sampler = Sampler(corner, swing, vctrl)
     omega = 2 * np.pi * TARGET
 
@@ -508,6 +545,9 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
     # opposite offsets about the lock point at each duty, then the SSDLL delay
     runs = [(duty, lock_point + sign * PHASE_LAG, CHARGE_TO, VDLL_CENTRE)
             for duty in duties for sign in (1, -1)]
+    searched = lock_point
+    if curve:
+        runs += [(50, searched + phase / omega, CHARGE_TO, VDLL_CENTRE) for phase in CURVE_PHASES]
     if dll:
         runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
                  for sign in (-1, 1)]
@@ -526,6 +566,16 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True):
     values["pd_swing"] = swing
     # a tank crossing lock_point after the ref_in edge leaves the ref edge this long after it
     values["pd_offset"] = buffer_delay - lock_point
+
+    if curve:
+        index = duties.index(50)
+        (late, _), (early, _) = measured[2 * index], measured[2 * index + 1]
+        start = 2 * len(duties)
+        shift = omega * (searched - lock_point)
+        phases = [omega * PHASE_LAG + shift, -omega * PHASE_LAG + shift]
+        phases += [phase + shift for phase in CURVE_PHASES[:-1]] + [np.pi]
+        charges = [late, early] + [charge for charge, _ in measured[start:start + len(CURVE_PHASES)]]
+        values.update(transfer_curve(phases, charges, values["pd_gain_50"]))
 
     if dll:
         delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
@@ -778,9 +828,15 @@ def model_runs(path, folder):
     with ThreadPoolExecutor(2) as pool:
         lock = pool.submit(sv_model.lock_time, path, folder)
         ramp = pool.submit(sv_model.ramp, path, folder)
+        slow = pool.submit(sv_model.slow_step, path, folder, SLOW_CYCLES, SLOW_INTERVAL)
         losses, steps, slips = ramp.result()
+        times, positions, slow_slips = slow.result()
+        values = params.read(path)
+        band = int(values["osc_band_8g"])
         return {"lock_time_us": lock.result(), "ramp_lock_losses": losses,
-                "ramp_band_steps": steps, "ramp_slips": slips}
+                "ramp_band_steps": steps, "ramp_slips": slips,
+                "model_slow_up_peak_mhz_per_us": model_slow_peak(values, band, times, positions) / 1e12,
+                "model_slow_up_slips": slow_slips}
 
 
 def run(corner, model=True):
@@ -816,7 +872,7 @@ def run(corner, model=True):
 
         # the sampler waits for the helper decks, so two processes run at a time
         helper_values, helper_extra = helpers.result()
-        sampler = pool.submit(sampler_fits, corner, swing, vctrl)
+        sampler = pool.submit(sampler_fits, corner, swing, vctrl, curve=True)
         slow_bench = seeded(corner, "slow_step", curve_bench)
         oscillator = pool.submit(lambda: (slow_curve(slow_bench, band, vctrl),
                                           temperature_fits(corner, band, vctrl)))
@@ -864,6 +920,11 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
     for duty in DUTIES:
         found[f"kpd_ua_rad_{duty}"] = values[f"pd_gain_{duty}"] * 1e6
     found["pd_offset_ps"] = values["pd_offset"] * 1e12
+    outputs = [values[f"pd_curve_out_{index}"] for index in range(params.PD_POINTS)]
+    phases = [values[f"pd_curve_phase_{index}"] for index in range(params.PD_POINTS)]
+    for name, index in (("late", int(np.argmax(outputs))), ("early", int(np.argmin(outputs)))):
+        found[f"pd_curve_{name}_peak_rad"] = outputs[index]
+        found[f"pd_curve_{name}_peak_at_rad"] = phases[index]
     found["pulse_a_start_ps"] = values["pulse_a_start"] * 1e12
     found["pulse_a_width_ps"] = values["pulse_a_width"] * 1e12
     found["ref_buffer_delay_ps"] = sampler_extra["buffer_delay"] * 1e12
@@ -894,6 +955,8 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
     found["lf_c3_pf"] = values["lf_c3"] * 1e12
     found["slow_up_90_us"] = slow_time(values, "up", 0.9) * 1e6
     found["slow_down_90_us"] = slow_time(values, "down", 0.9) * 1e6
+    for direction in ("up", "down"):
+        found[f"slow_{direction}_peak_mhz_per_us"] = slow_peak(values, band, direction) / 1e12
     found["bias_current_ua"] = values["bias_current"] * 1e6
 
     # numpy loop at the operating point and the worst cases
@@ -916,6 +979,36 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
                      "because the FLL pump has no phase_far output yet")
     found["notes"] = notes
     return found
+
+
+def slow_move(values, band, direction):
+    """Frequency move (Hz) of a one-code step from band, up or down, at its 8.0 GHz point."""
+    other = band + 1 if direction == "up" else band - 1
+    if other not in vco_bench.CODES:
+        raise ValueError(f"band {band} has no neighbour {direction}")
+    share = (TARGET - values[f"osc_f_lo_{band}"]) / (values[f"osc_f_hi_{band}"] - values[f"osc_f_lo_{band}"])
+    return ((values[f"osc_f_lo_{other}"] - values[f"osc_f_lo_{band}"]) * (1 - share)
+            + (values[f"osc_f_hi_{other}"] - values[f"osc_f_hi_{band}"]) * share)
+
+
+def slow_peak(values, band, direction):
+    """Peak |df/dt| (Hz/s) of a slow one-code step from band on its measured curve.
+
+    The model moves the frequency linearly with the band position, so this is the
+    peak that its ramp meets in a band step.
+    """
+    times = np.array([values[f"slow_{direction}_t_{index}"] for index in range(params.SLOW_POINTS)])
+    shares = np.array([values[f"slow_{direction}_frac_{index}"] for index in range(params.SLOW_POINTS)])
+    return abs(slow_move(values, band, direction)) * float(np.max(np.diff(shares) / np.diff(times)))
+
+
+def model_slow_peak(values, band, times, positions):
+    """Peak |df/dt| (Hz/s) of the model's own slow step up from band, sampled at times (s)."""
+    times = np.concatenate([[0.0], np.asarray(times, dtype=float)])
+    positions = np.concatenate([[band], np.asarray(positions, dtype=float)])
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("the model's slow step times must rise")
+    return abs(slow_move(values, band, "up")) * float(np.max(np.diff(positions) / np.diff(times)))
 
 
 def slow_time(values, direction, share):
