@@ -128,7 +128,9 @@ repeat @HALVINGS@
 end
 echo RESULT fll_flag @SIDE@ $low $high"""
 
-# the model's own slow step up in lock, sampled every 0.2 us for 40 us
+# The model's own slow step up from the 8.0 GHz point, sampled every 0.2 us for
+# 40 us. Its slips are not read, because the band above can lie wholly above 8.0
+# GHz (8.026 GHz at its low end at tt).
 SLOW_CYCLES   = 10000
 SLOW_INTERVAL = 50
 
@@ -830,13 +832,12 @@ def model_runs(path, folder):
         ramp = pool.submit(sv_model.ramp, path, folder)
         slow = pool.submit(sv_model.slow_step, path, folder, SLOW_CYCLES, SLOW_INTERVAL)
         losses, steps, slips = ramp.result()
-        times, positions, slow_slips = slow.result()
+        times, positions, _ = slow.result()
         values = params.read(path)
         band = int(values["osc_band_8g"])
         return {"lock_time_us": lock.result(), "ramp_lock_losses": losses,
                 "ramp_band_steps": steps, "ramp_slips": slips,
-                "model_slow_up_peak_mhz_per_us": model_slow_peak(values, band, times, positions) / 1e12,
-                "model_slow_up_slips": slow_slips}
+                "model_slow_up_peak_mhz_per_us": model_slow_peak(values, band, times, positions) / 1e12}
 
 
 def run(corner, model=True):
