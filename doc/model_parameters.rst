@@ -142,3 +142,25 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``bias_current``
      - A
      - output of the bias cell at the corner
+
+3. Detector curve and flag thresholds
+=====================================
+
+The table below gives the parameters of pump A's transfer curve and of the fll_active gate at
+tt, from ``signoff sim`` of the model bench on branch modelfit at commit 4ba6b25 (sspd
+extracted, the other blocks schematic). Before that commit the model took a sine for the
+curve and the pump's dead zone (199.0 ps fb late, 216.8 ps fb early, 207.9 ps in the file)
+for fll_active.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - tt
+   * - ``pd_curve_phase_0`` .. ``pd_curve_phase_9`` (rad)
+     - -3.142, -2.189, -1.189, -0.489, -0.140, 0.161, 0.511, 1.211, 2.211, 3.142
+   * - ``pd_curve_out_0`` .. ``pd_curve_out_9`` (rad)
+     - 0.041, -0.813, -0.880, -0.464, -0.140, 0.161, 0.494, 0.941, 0.788, 0.041
+   * - ``fll_flag_late``, ``fll_flag_early`` (ps)
+     - 329.3, 364.2

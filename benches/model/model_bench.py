@@ -93,6 +93,8 @@ echo RESULT far $&either_rise $&either_fall $&far_rise"""
 # the fll_active threshold after the pump's runs. The gate's output is slow, so
 # the catch flip-flop is reset only some tens of ps beyond the start (64 ps fb
 # late and 50 ps fb early at tt), and the bracket is halved on the flip-flop.
+# The flip-flop is read up to just before the ref_in fall sets it again, because
+# at slow the up pulse starts 0.59 ns after the ref_in edge.
 FLAG_SPAN     = 128e-12
 FLAG_HALVINGS = 5
 FLAG_RUN = """* side @SIDE@, pump charge and flag gate timing at each lag
@@ -766,7 +768,7 @@ def helper_fits(corner, vctrl):
         "TEDGE": f"{FIRST_EDGE:.4g}", "PERIOD": f"{REF_PERIOD:.4g}", "VCP": f"{vctrl:.4f}",
         "FLL": instance(corner, "xfll", "fll_pump", nodes), "FAR": far,
         "FLAG_RUNS": "\n\n".join(flag_runs), "SPAN": f"{FLAG_SPAN:.4e}", "HALVINGS": str(FLAG_HALVINGS),
-        "FLAG_FROM": f"{FIRST_EDGE + 0.75 * REF_PERIOD:.4e}", "FLAG_STOP": f"{FIRST_EDGE + REF_PERIOD + 1e-9:.4e}",
+        "FLAG_FROM": f"{FIRST_EDGE + 0.75 * REF_PERIOD:.4e}", "FLAG_STOP": f"{FIRST_EDGE + 1.5 * REF_PERIOD - 0.1e-9:.4e}",
         "TSTEP": f"{HELPER_STEP:.3e}",
         "TSTOP": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "FROM": f"{FIRST_EDGE + 0.5 * REF_PERIOD:.4e}",
         "TO": f"{FIRST_EDGE + 1.5 * REF_PERIOD:.4e}", "HALF": f"{half:.4f}",

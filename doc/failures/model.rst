@@ -770,3 +770,114 @@ did not print and which comes from CI run 6 (the same K_PD at every duty).
 
 The fast corner was not run again, and the loop bench, whose detector fit is the same
 function, was not run.
+
+9. fll_active on its own threshold
+==================================
+
+The model raised fll_active at the FLL pump's dead zone, which the model bench fits as the
+error at which the pump's charge, extrapolated from 600 and 900 ps, falls to zero. In CI run 8
+that gave 199 ps with fb late and 217 ps with fb early at tt, 345 and 423 ps at slow and 90 and
+80 ps at fast. The flag has its own gate in fll_pump, and the fll_pump block testbench puts it
+at 327.3 ps (fb late) and 378.9 ps (fb early) at tt on the schematic, by bisection on the
+latched flag to within 2.3 ps, while the pump's first 10 fC comes at 313.3 and 360.2 ps (hand
+run of ``benches/blocks/fll_pump.sp`` on branch modelfit at commit f765b11). The model
+therefore raised the flag some 130 ps early, and the FLL could not rest between the two
+errors without keeping ACQUIRE open.
+
+The helper deck now finds the flag's threshold on each side. On the pump's own runs at 600 and
+900 ps the flag gate's output falls a fixed delay into the exclusive pulse, and that delay plus
+the pulse's shortfall against the lag gave 271 ps and 310 ps at tt. The gate's output falls
+slowly, though. A hand run of the same deck at lags of 240 to 390 ps saw it reach half the
+supply from about 292 ps fb late, and the catch flip-flop was reset only between 330 and 340 ps
+fb late and between 350 and 370 ps fb early. The timing therefore starts a search of 128 ps
+that is halved five times on the catch flip-flop, ten runs in all, and the model raises
+fll_active beyond ``fll_flag_late`` or ``fll_flag_early`` apart from the pump's dead zone. The
+helper fit took 130 s of one core at tt on the schematic, against 55 s before.
+
+The table below compares the runs at tt. Before is CI run 8 (commit 7404e14) and after is
+``signoff sim`` of the model bench on branch modelfit at commit 4ba6b25, both with sspd
+extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at tt
+     - Before
+     - After
+   * - Pump dead zone, fb late and early (ps)
+     - 199.0, 216.8
+     - 199.0, 216.8
+   * - fll_active threshold, fb late and early (ps)
+     - 199.0, 216.8 (the dead zone)
+     - 329.3, 364.2
+   * - Model lock time, worst of four start phases (us)
+     - 4.154
+     - 4.586
+   * - Processor minutes of the bench
+     - 18.19
+     - 20.88
+
+The lock time grows because fb now rests up to 365 ps from the reference without fll_active,
+so the quiet count of ACQUIRE runs longer. With the after run's parameter file and both flag
+thresholds set back to the mean dead zone of 207.9 ps, the model gives 4.154 us again (Icarus
+runs of the lock scenario, 3.714 to 4.154 us over the start phases, against 3.538 to 4.586 us).
+The nominal file gives 4.234 us worst with the block testbench's thresholds and 3.778 us with
+the flag at its dead zone of 242 ps. The logic bench's two dead zone variants put the flag at
+the dead zone, and its edge case rests fb 30 ps beyond the flag, and all 13 cases pass.
+
+10. Pump A's transfer curve and the slow band step
+==================================================
+
+The model's detector was a sine scaled by K_PD, while the review of the model found pump A
+saturating near 0.5 rad, so a band step that leaves a tracking error of 0.5 to 0.8 rad could
+be kinder in the model than in the circuit. The sampler fit now runs pump A at 50% duty at
+tank phases of plus and minus 0.5, 1.2 and 2.2 rad and at pi about the searched lock point,
+seven runs beside the two of the gain, and the model interpolates the ten points linearly.
+A hand run of the same deck at 17 phases (tt, extracted sspd, the swing and vctrl of CI run 8)
+found no saturation at tt. The curve follows a sine within 7% out to 1 rad and peaks at 23.2
+uA near 1.5 rad against 23.7 uA/rad of K_PD. It leaves 0.97 uA at pi, where a sine gives
+none. Linear interpolation between ten points understates a sine by up to 12% beyond 1.2 rad,
+so the model's restoring current at large errors is the smaller one.
+
+The slow band step's measured curve gives a peak df/dt of 6.52 MHz/us stepping up and 2.53
+MHz/us stepping down from band 9 at tt, far below the review's bound of 20 MHz/us. The model
+bench also runs the model's own slow step up in lock, sampled every 0.2 us, and its peak
+(``model_slow_up_peak_mhz_per_us``) is 6.52 MHz/us too, so the ramp's band step follows the
+measured curve at its peak and needed no mending. That step's slips are not read, because
+band 10 starts at 8.026 GHz at tt and cannot hold 8.0 GHz.
+
+The table below gives the detector's figures of the same two runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at tt
+     - Before (sine)
+     - After (measured curve)
+   * - Detector output at 1.21 and -1.19 rad, over K_PD (rad)
+     - 0.936, -0.928
+     - 0.941, -0.881
+   * - Ramp: losses, band steps, slips
+     - 0, 1, 0
+     - 0, 1, 0
+   * - Model lock time (us)
+     - 4.154
+     - 4.586, all from the flag threshold (the same with the sine at the ten phases)
+   * - Bandwidth lowest, highest and phase margin
+     - 13.89, 19.78 MHz, 69.1 deg
+     - 13.89, 19.78 MHz, 69.1 deg
+
+The numpy loop reads K_PD alone, so bandwidth and phase margin do not move. The loop bench's
+model step (``step_error_pct``) comes from the numpy loop too and was not run again.
+
+11. A loop filter slip that the lock time catches
+=================================================
+
+R1 of the loop filter drawn 0.54 um long instead of 5.4 um fits at 208.7 Ohm against 1457 Ohm
+(window deck of the model bench at tt on the schematic). With the fitted filter in the nominal
+parameter file, the model's worst lock time is 5.73 us against 4.23 us with the clean cell, so
+``benches/blocks/model_row_check.py`` fails the specification's 5 us on the slip and passes
+without it. Each run took about 5 s of wall time and 0.07 processor minutes of its children
+(hand runs on branch modelfit at commit f76c29c, the slip applied to a copy of the tree).
