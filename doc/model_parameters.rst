@@ -147,20 +147,32 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
 =====================================
 
 The table below gives the parameters of pump A's transfer curve and of the fll_active gate at
-tt, from ``signoff sim`` of the model bench on branch modelfit at commit 4ba6b25 (sspd
-extracted, the other blocks schematic). Before that commit the model took a sine for the
-curve and the pump's dead zone (199.0 ps fb late, 216.8 ps fb early, 207.9 ps in the file)
-for fll_active.
+each corner, from ``signoff sim`` of the model bench on branch modelfit (sspd extracted, the
+other blocks schematic), at commit 4ba6b25 for tt and a1dc3b5 for slow and fast. Before these
+the model took a sine for the curve and the pump's dead zone for fll_active (207.9, 383.8 and
+84.8 ps at tt, slow and fast in CI run 8).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 25 25 25 25
 
    * - Parameter
      - tt
-   * - ``pd_curve_phase_0`` .. ``pd_curve_phase_9`` (rad)
-     - -3.142, -2.189, -1.189, -0.489, -0.140, 0.161, 0.511, 1.211, 2.211, 3.142
-   * - ``pd_curve_out_0`` .. ``pd_curve_out_9`` (rad)
-     - 0.041, -0.813, -0.880, -0.464, -0.140, 0.161, 0.494, 0.941, 0.788, 0.041
+     - slow
+     - fast
+   * - ``pd_curve_phase_1`` .. ``pd_curve_phase_8`` (rad)
+     - -2.189, -1.189, -0.489, -0.140, 0.161, 0.511, 1.211, 2.211
+     - -2.203, -1.203, -0.503, -0.154, 0.148, 0.497, 1.197, 2.197
+     - -2.197, -1.197, -0.497, -0.148, 0.153, 0.503, 1.203, 2.203
+   * - ``pd_curve_out_0`` (at -pi and pi, rad)
+     - 0.041
+     - -0.431
+     - 0.072
+   * - ``pd_curve_out_1`` .. ``pd_curve_out_8`` (rad)
+     - -0.813, -0.880, -0.464, -0.140, 0.161, 0.494, 0.941, 0.788
+     - -1.152, -1.020, -0.494, -0.154, 0.148, 0.468, 0.833, 0.447
+     - -0.731, -0.796, -0.453, -0.148, 0.153, 0.488, 0.882, 0.778
    * - ``fll_flag_late``, ``fll_flag_early`` (ps)
      - 329.3, 364.2
+     - 470.7, 517.1
+     - 237.1, 264.1

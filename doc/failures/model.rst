@@ -794,34 +794,54 @@ that is halved five times on the catch flip-flop, ten runs in all, and the model
 fll_active beyond ``fll_flag_late`` or ``fll_flag_early`` apart from the pump's dead zone. The
 helper fit took 130 s of one core at tt on the schematic, against 55 s before.
 
-The table below compares the runs at tt. Before is CI run 8 (commit 7404e14) and after is
-``signoff sim`` of the model bench on branch modelfit at commit 4ba6b25, both with sspd
-extracted and the other blocks schematic.
+The first slow run of the bench with the search stopped because the threshold fb late lay
+beyond its bracket of 384.7 to 512.7 ps. At slow the up pulse starts 0.59 ns after the ref_in
+edge, so near 500 ps of lag the catch flip-flop was reset after the end of its read window,
+1 ns after that edge. The flip-flop is now read up to 0.1 ns before the ref_in fall sets it
+again. A hand run of the helper fit on CI run 8's slow header and netlist then gave 470.7 ps
+fb late and 517.1 ps fb early, against a pump dead zone of 343.8 and 425.4 ps, and the fll_pump
+block testbench's notes put the flag 14 to 28 ps beyond its 10 fC points of 435 and 510 ps.
+
+The table below compares the runs at each corner. Before is CI run 8 (commit 7404e14). After is
+``signoff sim`` of the model bench on branch modelfit, at commit 4ba6b25 for tt and a1dc3b5 for
+slow and fast, whose only change to the fit is the flip-flop's read window. All runs hold the
+extracted sspd and the other blocks as schematics. Each cell gives before, then after.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
-   * - Figure at tt
-     - Before
-     - After
+   * - Figure
+     - tt
+     - slow
+     - fast
    * - Pump dead zone, fb late and early (ps)
-     - 199.0, 216.8
-     - 199.0, 216.8
+     - 199.0, 216.8; the same
+     - 344.8, 422.7; the same
+     - 90.0, 79.6; the same
    * - fll_active threshold, fb late and early (ps)
-     - 199.0, 216.8 (the dead zone)
-     - 329.3, 364.2
+     - the dead zone; 329.3, 364.2
+     - the dead zone; 470.7, 517.1
+     - the dead zone; 237.1, 264.1
    * - Model lock time, worst of four start phases (us)
-     - 4.154
-     - 4.586
+     - 4.154; 4.586
+     - 4.458; 4.722
+     - 4.794; 5.082
    * - Processor minutes of the bench
-     - 18.19
-     - 20.88
+     - 18.19; 20.88
+     - 19.59; 21.90
+     - 18.77; 21.70
 
-The lock time grows because fb now rests up to 365 ps from the reference without fll_active,
-so the quiet count of ACQUIRE runs longer. With the after run's parameter file and both flag
-thresholds set back to the mean dead zone of 207.9 ps, the model gives 4.154 us again (Icarus
-runs of the lock scenario, 3.714 to 4.154 us over the start phases, against 3.538 to 4.586 us).
+The lock time grows at every corner, and at fast it now misses the specification's 5 us. The
+whole change comes from the flag. With each after run's parameter file and both thresholds set
+back to the mean dead zone, the model gives the before figure again at every corner (Icarus
+runs of the lock scenario: 4.154, 4.458 and 4.794 us), and the transfer curve of section 10
+moves no lock time. At fast the four start phases give 5.082, 3.602, 4.050 and 4.226 us with
+the measured thresholds, against 4.794, 3.738, 3.786 and 3.890 us. With the flag wider the FLL
+goes quiet for the 180 cycles that end ACQUIRE further from the reference, and the start with
+fb aligned to the reference needs longer after it. The lock time row at fast is left to the
+FLL and the logic, which were not changed here.
+
 The nominal file gives 4.234 us worst with the block testbench's thresholds and 3.778 us with
 the flag at its dead zone of 242 ps. The logic bench's two dead zone variants put the flag at
 the dead zone, and its edge case rests fb 30 ps beyond the flag, and all 13 cases pass.
@@ -841,43 +861,67 @@ none. Linear interpolation between ten points understates a sine by up to 12% be
 so the model's restoring current at large errors is the smaller one.
 
 The slow band step's measured curve gives a peak df/dt of 6.52 MHz/us stepping up and 2.53
-MHz/us stepping down from band 9 at tt, far below the review's bound of 20 MHz/us. The model
-bench also runs the model's own slow step up in lock, sampled every 0.2 us, and its peak
-(``model_slow_up_peak_mhz_per_us``) is 6.52 MHz/us too, so the ramp's band step follows the
-measured curve at its peak and needed no mending. That step's slips are not read, because
-band 10 starts at 8.026 GHz at tt and cannot hold 8.0 GHz.
+MHz/us stepping down from band 9 at tt, 7.85 and 3.06 MHz/us at slow and 7.08 and 2.74 MHz/us
+at fast, far below the review's bound of 20 MHz/us. The model bench also runs the model's own
+slow step up in lock, sampled every 0.2 us, and its peak (``model_slow_up_peak_mhz_per_us``)
+equals the curve's at every corner, so the ramp's band step follows the measured curve at its
+peak and needed no mending. The peak is taken over the curve's points, whose widest steep
+interval is a tenth of the step, and the drive's own waveform was not differentiated. The
+model's step slips are not read, because band 10 starts at 8.026 GHz at tt and cannot hold
+8.0 GHz.
 
-The table below gives the detector's figures of the same two runs at tt.
+At slow the curve is far from a sine. Its late side peaks at 0.83 rad near 1.2 rad and falls
+to 0.45 at 2.2 rad, its early side reaches -1.15 at -2.2 rad, and it leaves -0.43 at pi. A
+band step that pushed the oscillator's phase more than about 2 rad late would therefore slip
+sooner than the sine said. The table below gives the detector's figures and the rows that rest
+on them, from the same runs as section 9 (before, then after).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
-   * - Figure at tt
-     - Before (sine)
-     - After (measured curve)
-   * - Detector output at 1.21 and -1.19 rad, over K_PD (rad)
-     - 0.936, -0.928
-     - 0.941, -0.881
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Detector output near 1.2 and 2.2 rad, over K_PD (rad)
+     - 0.936, 0.802; 0.941, 0.788
+     - 0.931, 0.809; 0.833, 0.447
+     - 0.933, 0.807; 0.882, 0.778
+   * - Detector output near -1.2 and -2.2 rad and at pi (rad)
+     - -0.928, -0.815, 0; -0.880, -0.813, 0.041
+     - -0.933, -0.806, 0; -1.020, -1.152, -0.431
+     - -0.931, -0.810, 0; -0.796, -0.731, 0.072
+   * - Peak df/dt of the slow step up, measured curve and model (MHz/us)
+     - not printed; 6.52, 6.52
+     - not printed; 7.85, 7.85
+     - not printed; 7.08, 7.08
    * - Ramp: losses, band steps, slips
-     - 0, 1, 0
-     - 0, 1, 0
-   * - Model lock time (us)
-     - 4.154
-     - 4.586, all from the flag threshold (the same with the sine at the ten phases)
-   * - Bandwidth lowest, highest and phase margin
-     - 13.89, 19.78 MHz, 69.1 deg
-     - 13.89, 19.78 MHz, 69.1 deg
+     - 0, 1, 0; 0, 1, 0
+     - 0, 1, 0; 0, 1, 0
+     - 0, 1, 0; 0, 1, 0
+   * - Bandwidth lowest and highest (MHz), phase margin (deg)
+     - 13.89, 19.78, 69.1; the same
+     - 8.14, 19.18, 67.2; the same
+     - 11.41, 15.30, 73.3; the same
 
-The numpy loop reads K_PD alone, so bandwidth and phase margin do not move. The loop bench's
-model step (``step_error_pct``) comes from the numpy loop too and was not run again.
+ramp_lock_losses holds at zero with the measured curve at every corner, and the ramp gives the
+same losses, band steps and slips with a sine at the ten phases (Icarus runs of the ramp
+scenario on each after run's parameter file). The numpy loop reads K_PD alone, so bandwidth and
+phase margin do not move. The loop bench's model step (``step_error_pct``) comes from the numpy
+loop too and was not run again. The curve's seven runs and the flag's ten runs added 2.3 to 2.9
+processor minutes a corner, against the 3 minutes that the bench's line leaves.
 
 11. A loop filter slip that the lock time catches
 =================================================
 
 R1 of the loop filter drawn 0.54 um long instead of 5.4 um fits at 208.7 Ohm against 1457 Ohm
-(window deck of the model bench at tt on the schematic). With the fitted filter in the nominal
-parameter file, the model's worst lock time is 5.73 us against 4.23 us with the clean cell, so
-``benches/blocks/model_row_check.py`` fails the specification's 5 us on the slip and passes
-without it. Each run took about 5 s of wall time and 0.07 processor minutes of its children
-(hand runs on branch modelfit at commit f76c29c, the slip applied to a copy of the tree).
+(window deck of the model bench at tt on the schematic). ``benches/blocks/model_row_check.py``
+puts the fitted filter into the nominal parameter file and runs the model's lock scenario at
+its four start phases. With the clean cell the worst lock time is 4.234 us. With the slip, the
+logic asserts lock with the oscillator at 7.998 GHz when fb starts 8 cycles off, and the check
+fails it as a missed lock, so it fails the specification's 5 us on the slip and passes without
+it. Before the model took pump A's measured curve, the same slip gave a lock time of 5.73 us.
+Each run took about 5 s of wall time and 0.07 processor minutes of its children (hand runs on
+branch modelfit at commit a1dc3b5, the slip applied to a copy of the tree with
+``make netlists``). The fault was not run under ``signoff run``.
