@@ -41,8 +41,9 @@ def test_banner_names_corner(written):
 def test_names_match_document():
     # every name of the document's table, ranges such as x_0 .. x_8 expanded
     text = (ROOT / "doc/model_parameters.rst").read_text()
+    names = re.split(r"(?m)^3\. ", text[text.index("2. Names"):])[0]
     documented = []
-    for row in re.findall(r"^   \* - (.+)$", text[text.index("2. Names"):], re.M)[1:]:
+    for row in re.findall(r"^   \* - (.+)$", names, re.M)[1:]:
         for stem, last in re.findall(r"``([a-z0-9_]+)_0`` \.\. ``\1_(\d+)``", row):
             documented += [f"{stem}_{index}" for index in range(int(last) + 1)]
         row = re.sub(r"``[a-z0-9_]+_0`` \.\. ``[a-z0-9_]+``", "", row)
