@@ -801,6 +801,7 @@ edge, so near 500 ps of lag the catch flip-flop was reset after the end of its r
 again. A hand run of the helper fit on CI run 8's slow header and netlist then gave 470.7 ps
 fb late and 517.1 ps fb early, against a pump dead zone of 343.8 and 425.4 ps, and the fll_pump
 block testbench's notes put the flag 14 to 28 ps beyond its 10 fC points of 435 and 510 ps.
+The same hand run at tt gives 329.3 and 364.2 ps, as the tt bench run before the change.
 
 The table below compares the runs at each corner. Before is CI run 8 (commit 7404e14). After is
 ``signoff sim`` of the model bench on branch modelfit, at commit 4ba6b25 for tt and a1dc3b5 for
@@ -910,7 +911,8 @@ same losses, band steps and slips with a sine at the ten phases (Icarus runs of 
 scenario on each after run's parameter file). The numpy loop reads K_PD alone, so bandwidth and
 phase margin do not move. The loop bench's model step (``step_error_pct``) comes from the numpy
 loop too and was not run again. The curve's seven runs and the flag's ten runs added 2.3 to 2.9
-processor minutes a corner, against the 3 minutes that the bench's line leaves.
+processor minutes a corner, against about 3 minutes a corner that the plan's 110 for the
+model bench leaves once the noise budget is in.
 
 11. A loop filter slip that the lock time catches
 =================================================
