@@ -85,6 +85,16 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``pd_offset``
      - s
      - stable point of sampler A and pump A, after the tank's rising zero crossing
+   * - ``pd_curve_phase_0`` .. ``pd_curve_phase_9``
+     - rad
+     - tank phase behind the stable point, rising from -pi to pi, at which pump A's transfer
+       curve is measured at 50% duty and ``pd_swing``. Two points are the runs of ``pd_gain_50``
+       and one run at pi gives both ends
+   * - ``pd_curve_out_0`` .. ``pd_curve_out_9``
+     - rad
+     - pump A's mean current over a reference period at those phases, over ``pd_gain_50``. The
+       model's detector is linear between the points and scaled by ``pd_gain`` at the input duty
+       and by the swing
    * - ``pulse_a_start``, ``pulse_a_width``
      - s
      - pump A's pulse after the ref rising edge, and its width, at 50% duty
@@ -96,7 +106,12 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
      - FLL pump current beyond the dead zone
    * - ``fll_dead_zone``
      - s
-     - half width of the FLL dead zone, the error at which fll_active is asserted
+     - half width of the FLL dead zone, the error at which the pump's charge, extrapolated
+       from errors of 600 and 900 ps, falls to zero
+   * - ``fll_flag_late``, ``fll_flag_early``
+     - s
+     - error at which fll_active is asserted, with fb late (up pulses) and with fb early (dn
+       pulses), found by halving a 128 ps bracket on the flag's catch flip-flop
    * - ``phase_far``
      - s
      - error at which phase_far is asserted
@@ -127,3 +142,37 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``bias_current``
      - A
      - output of the bias cell at the corner
+
+3. Detector curve and flag thresholds
+=====================================
+
+The table below gives the parameters of pump A's transfer curve and of the fll_active gate at
+each corner, from ``signoff sim`` of the model bench on branch modelfit (sspd extracted, the
+other blocks schematic), at commit 4ba6b25 for tt and a1dc3b5 for slow and fast. Before these
+the model took a sine for the curve and the pump's dead zone for fll_active (207.9, 383.8 and
+84.8 ps at tt, slow and fast in CI run 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - ``pd_curve_phase_1`` .. ``pd_curve_phase_8`` (rad)
+     - -2.189, -1.189, -0.489, -0.140, 0.161, 0.511, 1.211, 2.211
+     - -2.203, -1.203, -0.503, -0.154, 0.148, 0.497, 1.197, 2.197
+     - -2.197, -1.197, -0.497, -0.148, 0.153, 0.503, 1.203, 2.203
+   * - ``pd_curve_out_0`` (at -pi and pi, rad)
+     - 0.041
+     - -0.431
+     - 0.072
+   * - ``pd_curve_out_1`` .. ``pd_curve_out_8`` (rad)
+     - -0.813, -0.880, -0.464, -0.140, 0.161, 0.494, 0.941, 0.788
+     - -1.152, -1.020, -0.494, -0.154, 0.148, 0.468, 0.833, 0.447
+     - -0.731, -0.796, -0.453, -0.148, 0.153, 0.488, 0.882, 0.778
+   * - ``fll_flag_late``, ``fll_flag_early`` (ps)
+     - 329.3, 364.2
+     - 470.7, 517.1
+     - 237.1, 264.1

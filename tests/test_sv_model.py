@@ -82,8 +82,8 @@ def test_typical_file_is_read(model_only):
 def first_correction(values, step):
     """Error taken out in the first cycle after a reference step, from the filter's equations.
 
-    The held sample is the swing times sin(2 pi f step), and pump A's charge is spread over
-    its pulse. The filter is integrated by RK4 at 1 ps, and the oscillator gain is the slope
+    The held sample gives pump A's measured transfer curve at 2 pi f step from the curve's
+    zero, linear between its points and scaled by the swing, and pump A's charge is spread over its pulse. The filter is integrated by RK4 at 1 ps, and the oscillator gain is the slope
     of the nine-point curve's segment that holds 8.0 GHz.
     """
     r1, c1, c2 = values["lf_r1"], values["lf_c1"], values["lf_c2"]
@@ -97,7 +97,14 @@ def first_correction(values, step):
     gain = (frequencies[segment + 1] - frequencies[segment]) / (voltages[segment + 1] - voltages[segment])
     swing = np.interp(v_lock, voltages, swings)
 
-    charge = values["pd_gain_50"] * swing / values["pd_swing"] * np.sin(2 * np.pi * carrier * step) * period
+    phases = [values[f"pd_curve_phase_{i}"] for i in range(10)]
+    outputs = [values[f"pd_curve_out_{i}"] for i in range(10)]
+    # the loop rests on the curve's zero, and a late reference edge moves the held
+    # phase to the zero minus 2 pi f step
+    rising = next(i for i in range(9) if outputs[i] <= 0 < outputs[i + 1])
+    zero = np.interp(0.0, outputs[rising:rising + 2], phases[rising:rising + 2])
+    shape = -np.interp(zero - 2 * np.pi * carrier * step, phases, outputs)
+    charge = values["pd_gain_50"] * swing / values["pd_swing"] * shape * period
     current = -charge / values["pulse_a_width"]
     start, end = values["pulse_a_start"], values["pulse_a_start"] + values["pulse_a_width"]
 
@@ -159,19 +166,33 @@ def test_slips_counted(model_only, step, slips):
 # ==============================================================================
 # PFD flags
 # ==============================================================================
-# fb rests pd_offset (11.6 ps) ahead of the reference in lock, so an offset of
-# +255 ps leaves 243 ps, inside the 250 ps dead zone, and -255 ps gives 267 ps.
+# fb rests pd_offset (14.75 ps) ahead of the reference in lock. The typical file
+# puts fll_active at 327.3 ps with fb late and 378.9 ps with fb early, so an error
+# of 350 ps raises it on the late side alone, and the two sides cannot be swapped.
 
-@pytest.mark.parametrize("offset, expected", [
+@pytest.mark.parametrize("error, expected", [
     (0.0, (0, 0)),
-    (255e-12, (0, 0)),
-    (-255e-12, (32, 0)),
+    (320e-12, (0, 0)),
+    (335e-12, (32, 0)),
+    (-350e-12, (0, 0)),
+    (-370e-12, (0, 0)),
+    (-386e-12, (32, 0)),
     (600e-12, (32, 0)),
     (1.2e-9, (32, 32)),
     (-1.2e-9, (32, 32)),
 ])
-def test_flags_against_dead_zone_and_far_limit(model_only, offset, expected):
+def test_flags_against_own_thresholds_and_far_limit(model_only, error, expected):
+    offset = error + parameter_file.read(TYPICAL)["pd_offset"]
     assert sv_model.flags(TYPICAL, model_only, offset, cycles=32) == expected
+
+
+def test_flag_apart_from_dead_zone(model_only):
+    # the pump charges beyond its dead zone while fll_active stays low
+    late = 300e-12
+    values = parameter_file.read(TYPICAL)
+    assert values["fll_dead_zone"] < late < values["fll_flag_late"]
+    assert sv_model.flags(TYPICAL, model_only, late + values["pd_offset"], cycles=32) == (0, 0)
+    assert sv_model.fll_charge(TYPICAL, model_only, late + values["pd_offset"]) > 0
 
 
 @pytest.mark.parametrize("offset", [500e-12, -500e-12])
