@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import KIT, ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
+from benches.model import oscillator_noise  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 from meas import vco  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -765,6 +766,10 @@ def run(corner, model=True):
     for part, count in oscillator_runs.items():
         found[f"osc_runs_{part}"] = count
     found["lock_search_runs"] = sampler_extra["lock_steps"]
+
+    # free-running phase noise at the 8 GHz point, from the curve's settled runs
+    found.update(oscillator_noise.phase_noise_at(variant(corner, "osc_noise"), band, vctrl, curve_bench,
+                                                 corner.folder / oscillator_noise.TABLE)[2])
     found["notes"].append("band ends run at codes " + " ".join(str(code) for code in codes_run)
                           + ", the others from the bank's f^-2 law")
     if model:

@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# test_phase_noise.py   known answers for the oscillator phase noise
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.model import oscillator_noise
+from meas import phase_noise
+from meas.crossing import rising_crossings
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 125e-12
+
+
+# ==============================================================================
+# Phase step of each kick
+# ==============================================================================
+
+def kicked_sine(jumps, drift=0.0):
+    """Sampled sine whose phase jumps by each of `jumps` at the kick times, then drifts."""
+    kicks = (8.3 + 12 * np.arange(len(jumps))) * PERIOD
+    t = np.arange(0, kicks[-1] + 14 * PERIOD, 0.5e-12)
+    phase = 2 * np.pi * t / PERIOD
+    for kick, jump in zip(kicks, jumps):
+        later = t > kick
+        phase[later] += jump + drift * (t[later] - kick) / PERIOD
+    return t, np.sin(phase), kicks
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+def test_kick_steps_known_jump(sign):
+    jumps = sign * np.array([0.010, 0.004, -0.006])
+    t, v, kicks = kicked_sine(jumps)
+    steps, phases, periods = phase_noise.kick_steps(rising_crossings(t, v), kicks, 5, 5, 5)
+    assert steps == pytest.approx(jumps, abs=2e-5)
+    # each kick lands later in the cycle by the jumps before it
+    assert phases == pytest.approx(2 * np.pi * 0.3 + np.concatenate([[0], np.cumsum(jumps[:-1])]), abs=1e-4)
+    assert periods == pytest.approx(np.full(3, PERIOD), rel=1e-4)
+
+
+def test_kick_steps_leave_out_a_slow_drift():
+    t, v, kicks = kicked_sine([0.01, -0.01], drift=2e-4)
+    steps, _, _ = phase_noise.kick_steps(rising_crossings(t, v), kicks, 5, 5, 5)
+    assert steps == pytest.approx([0.01, -0.01], abs=2e-5)
+
+
+def test_kick_steps_reject_crowded_kicks():
+    t, v, kicks = kicked_sine([0.01, 0.01])
+    with pytest.raises(ValueError, match="too closely"):
+        phase_noise.kick_steps(rising_crossings(t, v), kicks, 8, 6, 5)
+
+
+def test_kick_steps_reject_missing_crossings():
+    t, v, kicks = kicked_sine([0.01])
+    with pytest.raises(ValueError, match="lacks crossings"):
+        phase_noise.kick_steps(rising_crossings(t, v), kicks, 5, 5, 12)
+
+
+# ==============================================================================
+# Impulse sensitivity function
+# ==============================================================================
+
+def test_isf_figures_known():
+    x = np.linspace(0, 2 * np.pi, 24, endpoint=False) + 0.1
+    coefficients = phase_noise.fourier_fit(x, 0.2 + np.cos(x) - 0.5 * np.sin(2 * x), 4)
+    mean, rms = phase_noise.isf_figures(coefficients)
+    assert mean == pytest.approx(0.2, abs=1e-9)
+    assert rms == pytest.approx(np.sqrt(0.04 + 0.5 + 0.125), rel=1e-9)
+    assert phase_noise.fourier_value(coefficients, [0.0]) == pytest.approx([1.2])
+
+
+def test_fourier_fit_needs_samples():
+    with pytest.raises(ValueError):
+        phase_noise.fourier_fit(np.arange(8.0), np.ones(8), 6)
+
+
+# ==============================================================================
+# Phase noise
+# ==============================================================================
+
+def test_white_phase_noise_known():
+    # Gamma = cos x over q_max, white density d: S_phi = 0.5 (1/q)^2 d / (2 pi f)^2
+    x = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    q_max, density = 0.6e-12, 1e-22
+    offsets = np.array([1e6, 2e6])
+    s_phi = phase_noise.white_phase_noise(offsets, np.cos(x) / q_max, np.full(64, density))
+    expected = 0.5 * density / q_max ** 2 / (2 * np.pi * offsets) ** 2
+    assert s_phi == pytest.approx(expected, rel=1e-9)
+    assert s_phi[0] / s_phi[1] == pytest.approx(4.0)
+
+
+def test_single_sideband_known():
+    assert phase_noise.single_sideband_dbc([2e-10]) == pytest.approx([-100.0])
+    with pytest.raises(ValueError):
+        phase_noise.single_sideband_dbc([0.0])
+
+
+@pytest.mark.parametrize("shift", (0.3, -0.3))
+def test_flicker_phase_noise_known(shift):
+    # a square-wave share at `shift` from a cosine ISF leaves a mean of -(2/pi) sin(shift)
+    x = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    offsets = np.array([1e5, 1e6])
+    amplitude = 1e-10 * np.sqrt(1e5 / offsets)
+    source = np.sign(np.sin(x - shift))[:, None] * amplitude[None, :]
+    s_phi = phase_noise.flicker_phase_noise(offsets, np.cos(x), source[None])
+    mean = -2 / np.pi * np.sin(shift)
+    assert s_phi == pytest.approx((mean * amplitude) ** 2 / (2 * np.pi * offsets) ** 2, rel=2e-3)
+    assert s_phi[0] / s_phi[1] == pytest.approx(1000.0, rel=1e-6)
+
+
+def test_flicker_phase_noise_cancels_in_quadrature():
+    x = np.linspace(0, 2 * np.pi, 512, endpoint=False) + np.pi / 512
+    source = np.sign(np.sin(x))[None, :, None] * np.ones((1, 1, 2))
+    s_phi = phase_noise.flicker_phase_noise(np.array([1e5, 1e6]), np.cos(x), source)
+    assert np.all(s_phi < 1e-30)
+
+
+def test_flicker_phase_noise_rejects_wrong_shape():
+    with pytest.raises(ValueError):
+        phase_noise.flicker_phase_noise(np.array([1e5]), np.ones(8), np.ones((1, 7, 1)))
+
+
+@pytest.mark.parametrize("corner", (3e5, 3e3, 3e8))
+def test_corner_frequency_known(corner):
+    offsets = np.logspace(4, 8, 81)
+    white = 1e-8 / offsets ** 2
+    assert phase_noise.corner_frequency(offsets, white, white * corner / offsets) == pytest.approx(corner, rel=1e-6)
+
+
+def test_corner_frequency_needs_flicker():
+    offsets = np.logspace(4, 8, 5)
+    with pytest.raises(ValueError):
+        phase_noise.corner_frequency(offsets, np.ones(5), np.zeros(5))
+
+
+# ==============================================================================
+# Noise output of ngspice
+# ==============================================================================
+
+def test_read_raw_known():
+    plot = phase_noise.read_raw(CASES / "noise_mos.raw")[0]
+    assert plot["frequency"] == pytest.approx([1e4, 1e5, 1e6])
+    assert plot["onoise_n.xm.nsg13_lv_nmos_flicker#2"][0] == pytest.approx(2.701405198602315e-10)
+    assert "onoise_n.xm.nsg13_lv_nmos_flicker" in plot
+    total = plot["onoise_spectrum"] ** 2
+    parts = sum(value ** 2 for name, value in plot.items()
+                if name.startswith("onoise_n.xm.nsg13_lv_nmos_"))
+    assert parts == pytest.approx(total, rel=1e-6)
+
+
+def test_read_raw_rejects_truncated(tmp_path):
+    text = (CASES / "noise_mos.raw").read_text().splitlines()
+    path = tmp_path / "cut.raw"
+    path.write_text("\n".join(text[:-5]) + "\n")
+    with pytest.raises(ValueError):
+        phase_noise.read_raw(path)
+
+
+def test_read_raw_rejects_garbled(tmp_path):
+    text = (CASES / "noise_mos.raw").read_text().replace("2.701405198602315e-10", "2.70x", 1)
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        phase_noise.read_raw(path)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(OSError):
+        phase_noise.read_raw(tmp_path / "none.raw")
+
+
+# ==============================================================================
+# Bench parts
+# ==============================================================================
+
+def test_coil_inductance_known():
+    text = (Path(__file__).resolve().parents[1] / "cells/coil.spice").read_text()
+    assert oscillator_noise.coil_inductance(text) == pytest.approx(0.55e-9, rel=1e-3)
+
+
+def test_read_signs_needs_every_instant():
+    log = "RESULT sign 0 t -2.0\nRESULT sign 0 p 1.0\nRESULT sign 0 n 0.5\n"
+    assert oscillator_noise.read_signs(log, 1) == {(0, "t"): -1.0, (0, "p"): 1.0, (0, "n"): 1.0}
+    with pytest.raises(ValueError):
+        oscillator_noise.read_signs(log, 2)
+    with pytest.raises(ValueError):
+        oscillator_noise.read_signs(log.replace("0.5", "nan"), 1)
+
+
+def noise_table(carrier=8e9, total_scale=1.0):
+    frequency = np.array([8e3, 1e6, 1e8, carrier])
+    flicker = 1e-10 * np.sqrt(8e3 / frequency)
+    thermal = np.full(4, 2e-12)
+    return {"frequency": frequency,
+            "onoise_q.xvco.xq1.qnpn13g2": np.sqrt(flicker ** 2 + thermal ** 2),
+            "onoise_q.xvco.xq1.qnpn13g2_1overfbe": flicker,
+            "onoise_q.xvco.xq1.qnpn13g2_ic": thermal,
+            "onoise_r.xcoil.r1": thermal,
+            "onoise_spectrum": total_scale * np.sqrt(flicker ** 2 + 2 * thermal ** 2)}
+
+
+def test_instant_noise_groups_and_signs():
+    offsets = np.array([1e4, 1e6])
+    signs = {(0, "t"): 1.0, (0, "p"): -1.0, (0, "n"): 1.0}
+    white, amplitudes, names, unsigned = oscillator_noise.instant_noise([noise_table()], signs, offsets)
+    assert white["pair"] == pytest.approx([4e-24])
+    assert white["coil"] == pytest.approx([4e-24])
+    assert names == ["onoise_q.xvco.xq1.qnpn13g2_1overfbe"] and not unsigned
+    assert amplitudes[0, 0] == pytest.approx(-1e-10 * np.sqrt(8e3 / offsets), rel=1e-6)
+
+
+def test_instant_noise_rejects_bad_tables():
+    offsets = np.array([1e4, 1e6])
+    signs = {(0, "t"): 1.0, (0, "p"): 1.0, (0, "n"): 1.0}
+    with pytest.raises(ValueError, match="carrier"):
+        oscillator_noise.instant_noise([noise_table(carrier=7e9)], signs, offsets)
+    with pytest.raises(ValueError, match="sum"):
+        oscillator_noise.instant_noise([noise_table(total_scale=2.0)], signs, offsets)
