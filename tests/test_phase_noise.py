@@ -180,13 +180,22 @@ def test_coil_inductance_known():
     assert oscillator_noise.coil_inductance(text) == pytest.approx(0.55e-9, rel=1e-3)
 
 
-def test_read_signs_needs_every_instant():
-    log = "RESULT sign 0 t -2.0\nRESULT sign 0 p 1.0\nRESULT sign 0 n 0.5\n"
-    assert oscillator_noise.read_signs(log, 1) == {(0, "t"): -1.0, (0, "p"): 1.0, (0, "n"): 1.0}
+def test_share_signs_follow_the_bases():
+    t = np.linspace(0, PERIOD, 101)
+    data = {"time": t, "v(xvco.basep)": 0.9 + 0.2 * np.sin(2 * np.pi * t / PERIOD + 0.1),
+            "v(xvco.basen)": 0.9 - 0.2 * np.sin(2 * np.pi * t / PERIOD + 0.1)}
+    moments = np.array([0.1, 0.45, 0.55, 0.9]) * PERIOD
+    signs = oscillator_noise.share_signs(data, moments)
+    assert [signs[(point, "t")] for point in range(4)] == [1.0, 1.0, -1.0, -1.0]
+    assert {signs[(point, "p")] for point in range(4)} == {1.0}
+    assert {signs[(point, "n")] for point in range(4)} == {-1.0}
+
+
+def test_share_signs_need_a_crossing():
+    t = np.linspace(0, PERIOD, 11)
+    data = {"time": t, "v(xvco.basep)": np.full(11, 1.0), "v(xvco.basen)": np.full(11, 0.9)}
     with pytest.raises(ValueError):
-        oscillator_noise.read_signs(log, 2)
-    with pytest.raises(ValueError):
-        oscillator_noise.read_signs(log.replace("0.5", "nan"), 1)
+        oscillator_noise.share_signs(data, t[:4])
 
 
 def noise_table(carrier=8e9, total_scale=1.0):

@@ -41,7 +41,6 @@ INSTANTS        = 32
 FINE            = 16
 SWEEP_DECADES   = 6
 SWEEP_POINTS    = 4
-SIGN_FREQUENCY  = 1e5
 HOLD_INDUCTANCE = 1e3
 OFFSETS         = np.logspace(4, 8, 81)
 
@@ -55,7 +54,7 @@ GROUPS = (("pair", r"xvco\.xq[12]\."), ("tail", r"(xvco\.xm[12]\.|xbias\.)"),
           ("bank", r"xvco\."), ("coil", r"xcoil\."), ("sspd", r"xsspd\."),
           ("loads", r"(xoutbuf|xdiv16)\."))
 
-# the flicker generators whose sign comes from an injection, by instance path
+# flicker generators with a known sign pattern over the cycle, by instance path
 SIGNED = (("p", r"xvco\.xq1\."), ("n", r"xvco\.xq2\."), ("t", r"(xvco\.xm[12]\.|xbias\.)"))
 
 
@@ -167,7 +166,7 @@ def instants(data, times, period):
 
 
 def noise_run(corner, band, vctrl, data, moments, name):
-    """One deck, one .noise and three signed transfers at each frozen instant."""
+    """One deck with one .noise at each frozen instant; returns the noise plots and minutes."""
     t = data["time"]
     holds = []
     for index, node in enumerate(HELD):
@@ -182,42 +181,35 @@ def noise_run(corner, band, vctrl, data, moments, name):
                      for index, column in enumerate(HELD.values())]
         commands += [f"noise v(out) vholdp dec {SWEEP_POINTS} {bottom:.6e} {top:.6e} 1",
                      "setplot noise1", f"write {name}_{point:02d}.raw", "destroy all"]
-        # the tail and Q1's junction in one run, in quadrature, as the transfers are real at SIGN_FREQUENCY
-        commands += ["alter @iinjt[acmag] = 1", "alter @iinjp[acmag] = 1", "alter @iinjp[acphase] = 90",
-                     f"ac lin 1 {SIGN_FREQUENCY:g} {SIGN_FREQUENCY:g}",
-                     "let transfer = real(v(out))", f"echo RESULT sign {point} t $&transfer",
-                     "let transfer = imag(v(out))", f"echo RESULT sign {point} p $&transfer",
-                     "alter @iinjt[acmag] = 0", "alter @iinjp[acmag] = 0", "alter @iinjn[acmag] = 1", "destroy all",
-                     f"ac lin 1 {SIGN_FREQUENCY:g} {SIGN_FREQUENCY:g}",
-                     "let transfer = real(v(out))", f"echo RESULT sign {point} n $&transfer",
-                     "alter @iinjn[acmag] = 0", "destroy all"]
     vdd = corner.vdd
     tokens = {"HEADER": f'.include "{corner.header}"', "CELLS": vco_bench.common_tokens(corner)["CELLS"],
               "VCTRL": f"{vctrl:.5f}", "HOLDS": "\n".join(holds), "RUNS": "\n".join(commands)}
     tokens.update({f"BAND{bit}": f"{vdd * (band >> bit & 1):.4f}" for bit in range(4)})
     deck = corner.folder / f"{name}.sp"
     deck.write_text(fill(NOISE_DECK, tokens))
-    log, minutes = run_ngspice_timed(deck, deck.with_suffix(".log"))
-    signs = read_signs(log, len(moments))
+    _, minutes = run_ngspice_timed(deck, deck.with_suffix(".log"))
     tables = [phase_noise.read_raw(corner.folder / f"{name}_{point:02d}.raw")[0] for point in range(len(moments))]
-    return tables, signs, minutes
+    return tables, minutes
 
 
-def read_signs(log, count):
-    """Sign of each injection's transfer at each instant, from the RESULT sign lines."""
+def share_signs(data, moments):
+    """Sign of each flicker source's differential current at each instant.
+
+    The tail's current goes to the side whose base is higher, so a tail or bias
+    source changes sign where the bases cross. A junction of the pair feeds its
+    own collector, so its sign holds over the cycle, and only its size changes.
+    """
+    t = data["time"]
+    difference = np.interp(moments, t, data["v(xvco.basep)"]) - np.interp(moments, t, data["v(xvco.basen)"])
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("the base voltages are not finite at the instants")
+    if np.all(difference > 0) or np.all(difference < 0):
+        raise ValueError("the bases never cross over the cycle")
     signs = {}
-    for line in log.splitlines():
-        if line.startswith("RESULT sign "):
-            fields = line.split()
-            if len(fields) != 5:
-                raise ValueError(f"garbled sign line {line!r}")
-            value = float(fields[4])
-            if not np.isfinite(value):
-                raise ValueError(f"non-finite transfer in {line!r}")
-            signs[(int(fields[2]), fields[3])] = 1.0 if value >= 0 else -1.0
-    expected = {(point, injection) for point in range(count) for injection in "tpn"}
-    if set(signs) != expected:
-        raise ValueError(f"the noise deck gave {len(signs)} of {len(expected)} transfer signs")
+    for point, value in enumerate(difference):
+        signs[(point, "t")] = 1.0 if value >= 0 else -1.0
+        signs[(point, "p")] = 1.0
+        signs[(point, "n")] = -1.0
     return signs
 
 
@@ -359,7 +351,8 @@ def phase_noise_at(corner, band, vctrl, bench, table=None, label="osc_noise"):
     isf_mean, isf_rms = phase_noise.isf_figures(coefficients * q_max)
 
     moments, phases = instants(data, times, period)
-    tables, signs, noise_minutes = noise_run(corner, band, vctrl, data, moments, f"{label}_points")
+    tables, noise_minutes = noise_run(corner, band, vctrl, data, moments, f"{label}_points")
+    signs = share_signs(data, moments)
     white, amplitudes, names, unsigned = instant_noise(tables, signs, OFFSETS)
     total, white_total, flicker, groups = phase_noise_spectrum(coefficients, phases, white, amplitudes, names, unsigned)
     write_table(Path(table or corner.folder / TABLE), total, white_total, flicker, groups)

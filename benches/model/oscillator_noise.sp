@@ -64,11 +64,6 @@ hout     out    half  vholdn  -0.5
 * through 1 kH, so each is free at the noise frequencies.
 @HOLDS@
 
-* signed transfer of the tail and of each base-emitter junction, one at a time
-iinjt    xvco.tail  0           dc 0 ac 0
-iinjp    xvco.tail  xvco.basep  dc 0 ac 0
-iinjn    xvco.tail  xvco.basen  dc 0 ac 0
-
 * ==============================================================================
 * Loads
 * ==============================================================================
