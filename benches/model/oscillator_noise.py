@@ -82,7 +82,7 @@ def coil_inductance(text):
 
 def netlist_text(corner):
     paths = re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', corner.netlist_text)
-    return "\n".join([corner.netlist_text] + [Path(path).read_text() for path in paths if Path(path).is_file()])
+    return "\n".join([corner.netlist_text] + [Path(path).read_text() for path in paths])
 
 
 # ==============================================================================
@@ -242,8 +242,9 @@ def first_match(pairs, path):
 def instant_noise(tables, signs, offsets, carrier_index=-1):
     """White density by group at the carrier, and signed flicker amplitudes at the offsets.
 
-    Returns ({group: density per instant}, flicker amplitudes of shape (sources,
-    instants, offsets), the count of flicker sources whose sign is taken from the ISF).
+    Returns {group: density per instant}, the flicker amplitudes with shape (sources,
+    instants, offsets), the flicker sources' names, and the names of those with no
+    known sign pattern.
     """
     white = {}
     flicker_rows = {}
@@ -262,9 +263,9 @@ def instant_noise(tables, signs, offsets, carrier_index=-1):
             if is_flicker:
                 if not np.any(density[:-1] > 0):
                     continue
-                injection = first_match(SIGNED, path)
-                sign = signs[(point, injection)] if injection else 1.0
-                if injection is None:
+                pattern = first_match(SIGNED, path)
+                sign = signs[(point, pattern)] if pattern else 1.0
+                if pattern is None:
                     unsigned.add(name)
                 row = flicker_rows.setdefault(name, np.zeros((len(tables), offsets.size)))
                 amplitude = np.exp(np.interp(np.log(offsets), np.log(frequency),
@@ -299,7 +300,7 @@ def phase_noise_spectrum(sensitivity_coefficients, phases, white, amplitudes, na
     The frozen-instant densities are interpolated linearly between the instants,
     because the tail's differential share is nearly a square wave, and where it
     changes sign against the ISF sets the flicker upconversion. A flicker source
-    with no injection of its own takes the sign of the ISF at each instant, which
+    with no known sign pattern takes the sign of the ISF at each instant, which
     bounds its upconversion from above.
     """
     grid, _ = fine_grid(phases, np.zeros(phases.size))
