@@ -71,38 +71,58 @@ the total, white and flicker S_phi, and the white S_phi of each group, at 81 off
 2. Results
 ==========
 
-The table below gives the figures of hand runs on branch oscnoise. Every figure comes from the
-schematic oscillator with Magic's extraction of sspd (the decks of CI run 8 at each corner),
-at the 8 GHz point of that run. The hand runs started the kick transient from a settled run of
-the vco bench's Bench at band 9 and 0.5851 V (tt) and band 12 and 0.7559 V (slow). They ran
-the decks of commit 3898fc2, whose .noise deck also held AC runs for the signs (case N-7), and
-the figures were read again from the same output by the code of commit 76761a9.
+The table below gives the figures at tt from ``signoff sim signoff/munsspll.toml model
+--corner tt`` on commit 76761a9, beside hand runs on branch oscnoise at tt and slow. Every
+figure comes from the schematic oscillator with Magic's extraction of sspd, at the 8 GHz
+point of that corner's model bench fit (band 9 and 0.5851 V at tt, band 12 and 0.7559 V at
+slow, as in CI run 8). The model bench starts the kick transient from its curve's settled run
+at 0.6 V. The hand runs started it from a settled run at the point itself and used the decks
+and headers of CI run 8. They ran the decks of commit 3898fc2, whose .noise deck also held AC
+runs for the signs (case N-7), and the figures were read again from the same output by the
+code of commit 76761a9.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
-     - tt
-     - slow
+     - tt, model bench
+     - tt, hand run
+     - slow, hand run
    * - Frequency, differential peak
+     - 7.999 GHz, 0.860 V
      - 7.999 GHz, 0.865 V
      - 7.999 GHz, 0.754 V
    * - ISF rms, mean
+     - 0.705, -0.0002
      - 0.712, 0.0014
      - 0.717, -0.0031
-   * - L(1 MHz): total, white, flicker
-     - -111.9, -113.5, -117.2 dBc/Hz
-     - -102.1, -110.1, -102.8 dBc/Hz
+   * - L(1 MHz)
+     - -112.3 dBc/Hz
+     - -111.9 dBc/Hz
+     - -102.1 dBc/Hz
+   * - L(1 MHz), white and flicker parts
+     -
+     - -113.5, -117.2 dBc/Hz
+     - -110.1, -102.8 dBc/Hz
    * - L(10 MHz)
+     - -133.4 dBc/Hz
      - -133.3 dBc/Hz
      - -128.8 dBc/Hz
    * - Flicker corner
+     - 334 kHz
      - 425 kHz
      - 4.66 MHz
    * - Processor minutes, kick transient and .noise
+     - 3.07
      - 4.05
      - 4.63
+
+The model bench took 20.6 processor minutes in all at tt with the oscillator noise, against
+18.2 in CI run 8 without it, and every other figure it printed equals CI run 8's. The hand runs' minutes include the AC runs of case N-7, about
+a minute at each corner. The two tt columns differ by 0.4 dB at 1 MHz and by a quarter in the
+flicker corner, which is the spread to expect from the start of the kick transient and from
+where the bases cross between two instants.
 
 The white part at tt and 1 MHz splits as follows (dBc/Hz): tail and bias -118.9, pair
 -118.7, coil -120.5, base bias -122.5, varactor -126.0, band bank -129.9, sspd -132.8, CML
