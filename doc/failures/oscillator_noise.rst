@@ -71,58 +71,73 @@ the total, white and flicker S_phi, and the white S_phi of each group, at 81 off
 2. Results
 ==========
 
-The table below gives the figures at tt from ``signoff sim signoff/munsspll.toml model
---corner tt`` on commit 76761a9, beside hand runs on branch oscnoise at tt and slow. Every
-figure comes from the schematic oscillator with Magic's extraction of sspd, at the 8 GHz
-point of that corner's model bench fit (band 9 and 0.5851 V at tt, band 12 and 0.7559 V at
-slow, as in CI run 8). The model bench starts the kick transient from its curve's settled run
-at 0.6 V. The hand runs started it from a settled run at the point itself and used the decks
-and headers of CI run 8. They ran the decks of commit 3898fc2, whose .noise deck also held AC
-runs for the signs (case N-7), and the figures were read again from the same output by the
-code of commit 76761a9.
+The table below gives the figures of ``signoff sim signoff/munsspll.toml model --corner C``,
+run at tt on commit 76761a9 and at slow on commit 847383a, which measure alike. Every figure
+comes from the schematic oscillator with Magic's extraction of sspd, at the 8 GHz point of the
+model bench's own fit (band 9 and 0.5851 V at tt, band 12 and 0.7559 V at slow), and every
+other figure that the bench printed equals CI run 8's. The kick transient starts from the
+curve's settled run at 0.6 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 30 30
 
    * - Figure
-     - tt, model bench
-     - tt, hand run
-     - slow, hand run
+     - tt
+     - slow
    * - Frequency, differential peak
      - 7.999 GHz, 0.860 V
-     - 7.999 GHz, 0.865 V
-     - 7.999 GHz, 0.754 V
+     - 7.999 GHz, 0.747 V
    * - ISF rms, mean
      - 0.705, -0.0002
-     - 0.712, 0.0014
-     - 0.717, -0.0031
+     - 0.709, 0.0033
    * - L(1 MHz)
      - -112.3 dBc/Hz
-     - -111.9 dBc/Hz
      - -102.1 dBc/Hz
-   * - L(1 MHz), white and flicker parts
-     -
-     - -113.5, -117.2 dBc/Hz
-     - -110.1, -102.8 dBc/Hz
    * - L(10 MHz)
      - -133.4 dBc/Hz
-     - -133.3 dBc/Hz
      - -128.8 dBc/Hz
    * - Flicker corner
      - 334 kHz
-     - 425 kHz
-     - 4.66 MHz
+     - 4.62 MHz
    * - Processor minutes, kick transient and .noise
      - 3.07
+     - 3.09
+   * - Processor minutes, whole model bench (CI run 8 without the noise)
+     - 20.6 (18.2)
+     - 22.0 (19.6)
+
+The hand runs below were made on branch oscnoise before the bench took the noise in. They used
+the decks and headers of CI run 8, started the kick transient from a settled run at the point
+itself, and ran the decks of commit 3898fc2, whose .noise deck also held AC runs for the signs
+(case N-7). Their figures were read again from the same output by the code of commit 76761a9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, hand run
+     - tt
+     - slow
+   * - ISF rms, mean
+     - 0.712, 0.0014
+     - 0.717, -0.0031
+   * - L(1 MHz): total, white, flicker
+     - -111.9, -113.5, -117.2 dBc/Hz
+     - -102.1, -110.1, -102.8 dBc/Hz
+   * - L(10 MHz)
+     - -133.3 dBc/Hz
+     - -128.8 dBc/Hz
+   * - Flicker corner
+     - 425 kHz
+     - 4.66 MHz
+   * - Processor minutes, with the AC runs
      - 4.05
      - 4.63
 
-The model bench took 20.6 processor minutes in all at tt with the oscillator noise, against
-18.2 in CI run 8 without it, and every other figure it printed equals CI run 8's. The hand runs' minutes include the AC runs of case N-7, about
-a minute at each corner. The two tt columns differ by 0.4 dB at 1 MHz and by a quarter in the
-flicker corner, which is the spread to expect from the start of the kick transient and from
-where the bases cross between two instants.
+The two tt runs differ by 0.4 dB at 1 MHz and by a quarter in the flicker corner, which is
+the spread to expect from the start of the kick transient and from where the bases cross
+between two instants.
 
 The white part at tt and 1 MHz splits as follows (dBc/Hz): tail and bias -118.9, pair
 -118.7, coil -120.5, base bias -122.5, varactor -126.0, band bank -129.9, sspd -132.8, CML
@@ -202,5 +217,6 @@ tank and the fast nodes, so a source's transfer has no memory of the cycle. Self
 not settled in any oscillator run (the thermal node of Q1 rose from 3.2 to 4.2 K over 4 ns of
 a kick run at tt), so the frequency drifts by about 0.3 fs of period a cycle, which the two
 lines of each kick take out. The kick transient reads the ISF five cycles after each kick, so
-slower returns of amplitude to frequency (vctrl, the bias node) are left out. The fast corner
-was not run.
+slower returns of amplitude to frequency (vctrl, the bias node) are left out. Each instant's
+noise plot is kept as an ASCII raw file of about 6 MB in the bench's folder, about 200 MB a
+corner.
