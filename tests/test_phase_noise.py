@@ -186,9 +186,8 @@ def test_share_signs_follow_the_bases():
             "v(xvco.basen)": 0.9 - 0.2 * np.sin(2 * np.pi * t / PERIOD + 0.1)}
     moments = np.array([0.1, 0.45, 0.55, 0.9]) * PERIOD
     signs = oscillator_noise.share_signs(data, moments)
-    assert [signs[(point, "t")] for point in range(4)] == [1.0, 1.0, -1.0, -1.0]
-    assert {signs[(point, "p")] for point in range(4)} == {1.0}
-    assert {signs[(point, "n")] for point in range(4)} == {-1.0}
+    assert list(signs["t"]) == [1.0, 1.0, -1.0, -1.0]
+    assert list(signs["p"]) == [1.0] * 4 and list(signs["n"]) == [-1.0] * 4
 
 
 def test_share_signs_need_a_crossing():
@@ -210,20 +209,34 @@ def noise_table(carrier=8e9, total_scale=1.0):
             "onoise_spectrum": total_scale * np.sqrt(flicker ** 2 + 2 * thermal ** 2)}
 
 
-def test_instant_noise_groups_and_signs():
+def test_instant_noise_groups_and_patterns():
     offsets = np.array([1e4, 1e6])
-    signs = {(0, "t"): 1.0, (0, "p"): -1.0, (0, "n"): 1.0}
-    white, amplitudes, names, unsigned = oscillator_noise.instant_noise([noise_table()], signs, offsets)
+    white, amplitudes, names, patterns = oscillator_noise.instant_noise([noise_table()], offsets)
     assert white["pair"] == pytest.approx([4e-24])
     assert white["coil"] == pytest.approx([4e-24])
-    assert names == ["onoise_q.xvco.xq1.qnpn13g2_1overfbe"] and not unsigned
-    assert amplitudes[0, 0] == pytest.approx(-1e-10 * np.sqrt(8e3 / offsets), rel=1e-6)
+    assert names == ["onoise_q.xvco.xq1.qnpn13g2_1overfbe"] and patterns == ["p"]
+    assert amplitudes[0, 0] == pytest.approx(1e-10 * np.sqrt(8e3 / offsets), rel=1e-6)
 
 
 def test_instant_noise_rejects_bad_tables():
     offsets = np.array([1e4, 1e6])
-    signs = {(0, "t"): 1.0, (0, "p"): 1.0, (0, "n"): 1.0}
     with pytest.raises(ValueError, match="carrier"):
-        oscillator_noise.instant_noise([noise_table(carrier=7e9)], signs, offsets)
+        oscillator_noise.instant_noise([noise_table(carrier=7e9)], offsets)
     with pytest.raises(ValueError, match="sum"):
-        oscillator_noise.instant_noise([noise_table(total_scale=2.0)], signs, offsets)
+        oscillator_noise.instant_noise([noise_table(total_scale=2.0)], offsets)
+
+
+@pytest.mark.parametrize("shift", (0.2, -0.2))
+def test_spectrum_places_the_tail_sign_on_the_fine_grid(shift):
+    # Gamma = cos x, a tail source of one size whose sign flips at `shift` from the
+    # crossings: the mean is -(2/pi) sin(shift) even between two of the instants
+    phases = 2 * np.pi * np.arange(32) / 32
+    coefficients = np.array([0.0, 1.0, 0.0])
+    grid, _ = oscillator_noise.fine_grid(phases, np.zeros(32))
+    signs = {"t": np.where(np.sin(grid - shift) >= 0, 1.0, -1.0)}
+    amplitudes = np.full((1, 32, oscillator_noise.OFFSETS.size), 1e-10)
+    white = {"pair": np.full(32, 1e-24)}
+    _, _, flicker, _ = oscillator_noise.phase_noise_spectrum(coefficients, phases, white, amplitudes, ["t"], signs)
+    mean = -2 / np.pi * np.sin(shift) * 1e-10
+    expected = mean ** 2 / (2 * np.pi * oscillator_noise.OFFSETS) ** 2
+    assert flicker == pytest.approx(expected, rel=0.02)

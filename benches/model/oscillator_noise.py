@@ -193,11 +193,12 @@ def noise_run(corner, band, vctrl, data, moments, name):
 
 
 def share_signs(data, moments):
-    """Sign of each flicker source's differential current at each instant.
+    """Sign of each flicker pattern's differential current at each of `moments`.
 
     The tail's current goes to the side whose base is higher, so a tail or bias
-    source changes sign where the bases cross. A junction of the pair feeds its
-    own collector, so its sign holds over the cycle, and only its size changes.
+    source changes sign where the bases cross. The pair switches within a fraction
+    of an instant, so this sign is taken from the transient at every point of the
+    fine grid. A junction of the pair feeds its own collector, so its sign holds.
     """
     t = data["time"]
     difference = np.interp(moments, t, data["v(xvco.basep)"]) - np.interp(moments, t, data["v(xvco.basen)"])
@@ -205,12 +206,8 @@ def share_signs(data, moments):
         raise ValueError("the base voltages are not finite at the instants")
     if np.all(difference > 0) or np.all(difference < 0):
         raise ValueError("the bases never cross over the cycle")
-    signs = {}
-    for point, value in enumerate(difference):
-        signs[(point, "t")] = 1.0 if value >= 0 else -1.0
-        signs[(point, "p")] = 1.0
-        signs[(point, "n")] = -1.0
-    return signs
+    ones = np.ones(len(moments))
+    return {"t": np.where(difference >= 0, 1.0, -1.0), "p": ones, "n": -ones}
 
 
 def generators(table):
@@ -239,16 +236,16 @@ def first_match(pairs, path):
     return None
 
 
-def instant_noise(tables, signs, offsets, carrier_index=-1):
-    """White density by group at the carrier, and signed flicker amplitudes at the offsets.
+def instant_noise(tables, offsets, carrier_index=-1):
+    """White density by group at the carrier, and flicker densities at the offsets.
 
-    Returns {group: density per instant}, the flicker amplitudes with shape (sources,
-    instants, offsets), the flicker sources' names, and the names of those with no
-    known sign pattern.
+    Returns {group: density per instant}, the flicker sources' amplitudes (A/sqrt(Hz))
+    with shape (sources, instants, offsets), their names, and the sign pattern of
+    each (a key of SIGNED, or None where none is known).
     """
     white = {}
     flicker_rows = {}
-    unsigned = set()
+    patterns = {}
     for point, table in enumerate(tables):
         frequency = table["frequency"]
         if frequency.size < 2 or abs(frequency[carrier_index] / TARGET - 1) > 1e-6:
@@ -263,14 +260,10 @@ def instant_noise(tables, signs, offsets, carrier_index=-1):
             if is_flicker:
                 if not np.any(density[:-1] > 0):
                     continue
-                pattern = first_match(SIGNED, path)
-                sign = signs[(point, pattern)] if pattern else 1.0
-                if pattern is None:
-                    unsigned.add(name)
+                patterns[name] = first_match(SIGNED, path)
                 row = flicker_rows.setdefault(name, np.zeros((len(tables), offsets.size)))
-                amplitude = np.exp(np.interp(np.log(offsets), np.log(frequency),
-                                             np.log(np.maximum(density, 1e-300))))
-                row[point] = sign * amplitude
+                row[point] = np.exp(np.interp(np.log(offsets), np.log(frequency),
+                                              np.log(np.maximum(density, 1e-300))))
                 continue
             group = first_match(GROUPS, path) or "other"
             white.setdefault(group, np.zeros(len(tables)))[point] += density[carrier_index] ** 2
@@ -278,7 +271,7 @@ def instant_noise(tables, signs, offsets, carrier_index=-1):
             raise ValueError(f"noise plot {point}: generators sum to {parts:.4e}, total {total:.4e}")
     names = sorted(flicker_rows)
     amplitudes = np.array([flicker_rows[name] for name in names]) if names else np.zeros((0, len(tables), offsets.size))
-    return white, amplitudes, names, unsigned
+    return white, amplitudes, names, [patterns[name] for name in names]
 
 
 # ==============================================================================
@@ -294,14 +287,14 @@ def fine_grid(phases, values):
     return grid, np.stack([np.interp(grid, phases, row, period=2 * np.pi) for row in values])
 
 
-def phase_noise_spectrum(sensitivity_coefficients, phases, white, amplitudes, names, unsigned):
+def phase_noise_spectrum(sensitivity_coefficients, phases, white, amplitudes, patterns, signs):
     """Total, white and flicker S_phi at OFFSETS, with the white part of each group.
 
-    The frozen-instant densities are interpolated linearly between the instants,
-    because the tail's differential share is nearly a square wave, and where it
-    changes sign against the ISF sets the flicker upconversion. A flicker source
-    with no known sign pattern takes the sign of the ISF at each instant, which
-    bounds its upconversion from above.
+    The frozen-instant densities are interpolated linearly onto the fine grid, and
+    signs holds each pattern's sign at every point of that grid. Where the tail's
+    share changes sign against the ISF sets its flicker upconversion. A flicker
+    source with no known pattern takes the sign of the ISF, which bounds its
+    upconversion from above.
     """
     grid, _ = fine_grid(phases, np.zeros(phases.size))
     values = phase_noise.fourier_value(sensitivity_coefficients, grid)
@@ -311,9 +304,11 @@ def phase_noise_spectrum(sensitivity_coefficients, phases, white, amplitudes, na
     if not amplitudes.shape[0]:
         raise ValueError("the noise plots hold no flicker generator")
     fine = np.stack([fine_grid(phases, source.T)[1].T for source in amplitudes])
-    for index, name in enumerate(names):
-        if name in unsigned:
-            fine[index] = np.abs(fine[index]) * np.sign(values)[:, None]
+    for index, pattern in enumerate(patterns):
+        sign = np.sign(values) if pattern is None else np.asarray(signs[pattern], dtype=float)
+        if sign.shape != grid.shape:
+            raise ValueError(f"the sign of pattern {pattern} does not cover the fine grid")
+        fine[index] *= sign[:, None]
     flicker = phase_noise.flicker_phase_noise(OFFSETS, values, fine)
     return white_total + flicker, white_total, flicker, groups
 
@@ -353,9 +348,10 @@ def phase_noise_at(corner, band, vctrl, bench, table=None, label="osc_noise"):
 
     moments, phases = instants(data, times, period)
     tables, noise_minutes = noise_run(corner, band, vctrl, data, moments, f"{label}_points")
-    signs = share_signs(data, moments)
-    white, amplitudes, names, unsigned = instant_noise(tables, signs, OFFSETS)
-    total, white_total, flicker, groups = phase_noise_spectrum(coefficients, phases, white, amplitudes, names, unsigned)
+    white, amplitudes, names, patterns = instant_noise(tables, OFFSETS)
+    grid, _ = fine_grid(phases, np.zeros(phases.size))
+    signs = share_signs(data, moments[0] + grid / (2 * np.pi) * (moments[1] - moments[0]) * INSTANTS)
+    total, white_total, flicker, groups = phase_noise_spectrum(coefficients, phases, white, amplitudes, patterns, signs)
     write_table(Path(table or corner.folder / TABLE), total, white_total, flicker, groups)
 
     dbc = phase_noise.single_sideband_dbc(np.exp(np.interp(np.log([1e6, 1e7]), np.log(OFFSETS), np.log(total))))
@@ -371,5 +367,5 @@ def phase_noise_at(corner, band, vctrl, bench, table=None, label="osc_noise"):
         "osc_noise_minutes": kick_minutes + noise_minutes,
     }
     extra = {"per_charge": per_charge, "kick_phases": kick_phases, "coefficients": coefficients,
-             "q_max": q_max, "white": white, "flicker_names": names, "unsigned": unsigned, "groups": groups}
+             "q_max": q_max, "white": white, "flicker_names": names, "patterns": patterns, "groups": groups}
     return OFFSETS.copy(), total, figures, extra
