@@ -45,9 +45,11 @@ The phase noise has two parts, both single-sided in rad²/Hz.
   linearly onto a grid 16 times finer.
 * Flicker. Each flicker generator is taken at the offset itself, with its sign over the cycle.
   A tail or bias source feeds the side whose base is higher, so its sign changes where the bases
-  cross, and a junction of the pair feeds its own collector with one sign. S_phi is the sum
-  over sources of mean(Gamma i)² / (q_max² (2 pi f)²). A source with neither pattern (loads,
-  sspd, bank) takes the ISF's sign, which bounds it from above.
+  cross. The pair switches within a fraction of an instant, so that sign is read from the
+  transient at every point of the fine grid, and only the size comes from the instants. A
+  junction of the pair feeds its own collector with one sign. S_phi is the sum over sources of
+  mean(Gamma i)² / (q_max² (2 pi f)²). A source with neither pattern (loads, sspd, bank) takes
+  the ISF's sign, which bounds it from above.
 
 The bench writes the table ``oscillator_noise.csv`` into its folder, with the offset in Hz,
 the total, white and flicker S_phi, and the white S_phi of each group, at 81 offsets from
@@ -71,46 +73,60 @@ the total, white and flicker S_phi, and the white S_phi of each group, at 81 off
 2. Results
 ==========
 
-The table below gives the figures of ``signoff sim signoff/munsspll.toml model --corner C``,
-run at tt on commit 76761a9 and at slow on commit 847383a, which measure alike. Every figure
-comes from the schematic oscillator with Magic's extraction of sspd, at the 8 GHz point of the
-model bench's own fit (band 9 and 0.5851 V at tt, band 12 and 0.7559 V at slow), and every
-other figure that the bench printed equals CI run 8's. The kick transient starts from the
-curve's settled run at 0.6 V.
+The table below gives the figures of ``signoff sim signoff/munsspll.toml model --corner C``.
+Every figure comes from the schematic oscillator with Magic's extraction of sspd, at the
+8 GHz point of the model bench's own fit (band 9 and 0.5851 V at tt, band 12 and 0.7559 V at
+slow, band 5 and 0.6343 V at fast), and every other figure that the bench printed equals CI
+run 8's. The kick transient starts from the curve's settled run at 0.6 V. The tt run is on
+commit cffdb6f. The slow and fast runs are on commit 847383a, which took the tail's sign at
+the instants alone (case N-8), and the fast run's output was read again by the code of
+commit cffdb6f, as the last row gives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - slow
+     - fast
    * - Frequency, differential peak
-     - 7.999 GHz, 0.860 V
+     - @TT_AMP@
      - 7.999 GHz, 0.747 V
+     - 8.000 GHz, 1.052 V
    * - ISF rms, mean
-     - 0.705, -0.0002
+     - @TT_ISF@
      - 0.709, 0.0033
+     - 0.741, 0.0164
    * - L(1 MHz)
-     - -112.3 dBc/Hz
+     - @TT_1M@
      - -102.1 dBc/Hz
+     - -97.3 dBc/Hz
    * - L(10 MHz)
-     - -133.4 dBc/Hz
+     - @TT_10M@
      - -128.8 dBc/Hz
+     - -128.3 dBc/Hz
    * - Flicker corner
-     - 334 kHz
+     - @TT_CORNER@
      - 4.62 MHz
+     - 26.6 MHz
    * - Processor minutes, kick transient and .noise
-     - 3.07
+     - @TT_MIN@
      - 3.09
+     - 4.51
    * - Processor minutes, whole model bench (CI run 8 without the noise)
-     - 20.6 (18.2)
+     - @TT_CORE@ (18.2)
      - 22.0 (19.6)
+     - 23.1 (18.8)
+   * - Fast output read by commit cffdb6f: L(1 MHz), white, flicker, corner
+     -
+     -
+     - -97.9, -116.6, -98.0 dBc/Hz, 25.1 MHz
 
 The hand runs below were made on branch oscnoise before the bench took the noise in. They used
 the decks and headers of CI run 8, started the kick transient from a settled run at the point
 itself, and ran the decks of commit 3898fc2, whose .noise deck also held AC runs for the signs
-(case N-7). Their figures were read again from the same output by the code of commit 76761a9.
+(case N-7). Their figures were read again from the same output by the code of commit cffdb6f.
 
 .. list-table::
    :header-rows: 1
@@ -123,37 +139,38 @@ itself, and ran the decks of commit 3898fc2, whose .noise deck also held AC runs
      - 0.712, 0.0014
      - 0.717, -0.0031
    * - L(1 MHz): total, white, flicker
-     - -111.9, -113.5, -117.2 dBc/Hz
-     - -102.1, -110.1, -102.8 dBc/Hz
+     - -112.8, -113.5, -121.1 dBc/Hz
+     - -102.2, -110.1, -103.0 dBc/Hz
    * - L(10 MHz)
-     - -133.3 dBc/Hz
+     - -133.4 dBc/Hz
      - -128.8 dBc/Hz
    * - Flicker corner
-     - 425 kHz
-     - 4.66 MHz
+     - 174 kHz
+     - 4.55 MHz
    * - Processor minutes, with the AC runs
      - 4.05
      - 4.63
 
-The two tt runs differ by 0.4 dB at 1 MHz and by a quarter in the flicker corner, which is
-the spread to expect from the start of the kick transient and from where the bases cross
-between two instants.
-
-The white part at tt and 1 MHz splits as follows (dBc/Hz): tail and bias -118.9, pair
--118.7, coil -120.5, base bias -122.5, varactor -126.0, band bank -129.9, sspd -132.8, CML
-loads -141.3. The flicker part comes almost all from the tail current, that is the bias
-cell's and the mirror's flicker multiplied by the mirror's 120, with the pair's base flicker
-next. The sources with no sign pattern give -156.5 dBc/Hz at 1 MHz at tt. At slow the tail
-flicker sets L(1 MHz), and the pair's white noise rises by 5 dB. The ISF's series with 4, 6
-and 8 harmonics gives L(1 MHz) of -112.3, -111.9 and -111.8 dBc/Hz at tt.
+The white part at tt and 1 MHz splits as follows in the hand run (dBc/Hz): tail and bias
+-118.9, pair -118.7, coil -120.5, base bias -122.5, varactor -126.0, band bank -129.9, sspd
+-132.8, CML loads -141.3. The flicker part comes almost all from the tail current, that is
+the bias cell's and the mirror's flicker multiplied by the mirror's 120, with the pair's base
+flicker next. The sources with no sign pattern give -156.5 dBc/Hz at 1 MHz at tt. At slow the
+tail flicker sets L(1 MHz) and the pair's white noise rises by 5 dB, and at fast the tail
+flicker lies 18 dB above the white part at 1 MHz. The ISF's series with 4, 6 and 8 harmonics
+gives L(1 MHz) of -113.0, -112.8 and -112.7 dBc/Hz and flicker corners of 112, 174 and
+195 kHz in the tt hand run.
 
 The tail's flicker reaches the phase because the bases cross about 6 degrees before the tank
-does (6.3 degrees at tt, 5.8 at slow), so the tail's differential share is not in quadrature with the ISF. A filter on the
-mirror's gate (ib_vco) would cut this part, and the cells were not changed here.
+does (6.3 degrees at tt, 5.8 at slow), so the tail's differential share is not in quadrature
+with the ISF. The figure rests on where the share changes sign, and moved by 4 dB at tt
+between reading that sign at the instants and on the fine grid, so the flicker part is the
+least certain part of the estimate. A filter on the mirror's gate (ib_vco) would cut it, and
+the cells were not changed here.
 
-A kick of 2% against 1% (8 kicks of one sign, 30 cycles apart, tt) gave the same ISF within 3%
-where its size is above 0.6, once the common phase error of case N-4 is allowed for, so 1% is
-linear.
+Kicks of 1% and 2% (24 alternating kicks each, hand runs at tt on commit 0ff3e82's settings)
+gave ISF series that agree within 0.021 at every phase, with rms 0.712 and 0.714 and mean
+0.0014 and -0.0006, so 1% is linear. Each kick transient took 2.4 processor minutes.
 
 3. Failures met and mended
 ==========================
@@ -205,8 +222,15 @@ linear.
      - Not traced. The quadrature pairing of two injections in one AC run was wrong where
        the pair's thermal pole makes the transfers complex, and separate runs still broke
        the symmetry.
-     - The sign comes from where the bases cross, as in section 1, and the deck runs no AC
-       analysis.
+     - The sign comes from where the bases cross, and the deck runs no AC analysis.
+   * - N-8
+     - With the tail's sign taken at the 32 instants, the zero of its share fell midway
+       between the two instants around the bases' crossing, 1.5 degrees from the crossing
+       itself at fast.
+     - The pair switches within a fraction of an instant, so the linear interpolation
+       between instants of opposite sign placed the zero by the sizes on either side.
+     - The sign is read from the transient at every point of the fine grid. L(1 MHz) at tt
+       moved from -111.9 to -112.8 dBc/Hz, and the flicker corner from 425 to 174 kHz.
 
 4. Limits of the estimate
 =========================
