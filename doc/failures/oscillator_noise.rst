@@ -91,31 +91,35 @@ commit cffdb6f, as the last row gives.
      - slow
      - fast
    * - Frequency, differential peak
-     - @TT_AMP@
+     - 7.999 GHz, 0.860 V
      - 7.999 GHz, 0.747 V
      - 8.000 GHz, 1.052 V
    * - ISF rms, mean
-     - @TT_ISF@
+     - 0.705, -0.0002
      - 0.709, 0.0033
      - 0.741, 0.0164
    * - L(1 MHz)
-     - @TT_1M@
+     - -113.0 dBc/Hz
      - -102.1 dBc/Hz
      - -97.3 dBc/Hz
+   * - L(1 MHz): white and flicker parts, from the table
+     - -113.5, -122.5 dBc/Hz
+     - -110.1, -102.9 dBc/Hz
+     - -116.6, -97.4 dBc/Hz
    * - L(10 MHz)
-     - @TT_10M@
+     - -133.5 dBc/Hz
      - -128.8 dBc/Hz
      - -128.3 dBc/Hz
    * - Flicker corner
-     - @TT_CORNER@
+     - 127 kHz
      - 4.62 MHz
      - 26.6 MHz
    * - Processor minutes, kick transient and .noise
-     - @TT_MIN@
+     - 2.89
      - 3.09
      - 4.51
    * - Processor minutes, whole model bench (CI run 8 without the noise)
-     - @TT_CORE@ (18.2)
+     - 20.4 (18.2)
      - 22.0 (19.6)
      - 23.1 (18.8)
    * - Fast output read by commit cffdb6f: L(1 MHz), white, flicker, corner
@@ -229,8 +233,9 @@ gave ISF series that agree within 0.021 at every phase, with rms 0.712 and 0.714
        itself at fast.
      - The pair switches within a fraction of an instant, so the linear interpolation
        between instants of opposite sign placed the zero by the sizes on either side.
-     - The sign is read from the transient at every point of the fine grid. L(1 MHz) at tt
-       moved from -111.9 to -112.8 dBc/Hz, and the flicker corner from 425 to 174 kHz.
+     - The sign is read from the transient at every point of the fine grid. L(1 MHz) of the tt
+       hand run moved from -111.9 to -112.8 dBc/Hz, and its flicker corner from 425 to
+       174 kHz.
 
 4. Limits of the estimate
 =========================
