@@ -407,6 +407,9 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-31
      - The model's detector is kinder than pump A at a band step.
      - low
-     - Open. The model is to take pump A's measured transfer curve and the measured peak
-       df/dt.
-     - ramp_lock_losses at every corner.
+     - The model bench's sampler fit runs pump A at seven more phase offsets (out to pi) and
+       writes the curve as ten points, which the model's detector interpolates. The slow band
+       step's peak df/dt is printed from its measured curve (6.5, 7.9 and 7.1 MHz/us at tt,
+       slow and fast in hand runs of the model bench) and the model's own step gives the same
+       peaks, so the ramp was left as it was.
+     - ramp_lock_losses at every corner, on the measured curve.
