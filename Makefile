@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic signoff blocks loop-behavioural clean
+.PHONY: all setup netlists layout test logic signoff blocks crossings loop-behavioural clean
 
 all: netlists
 
@@ -80,6 +80,12 @@ blocks: netlists
 	for bench in benches/blocks/*.sp; do \
 	    ngspice -b $$bench > build/blocks/$$(basename $$bench .sp).log 2>&1 || exit 1; \
 	done
+
+# block decks, the oscillator and the model bench's helper decks at the crossings,
+# one ngspice run at a time, with the extracted sspd on the tank
+crossings: netlists layout
+	signoff extract signoff/munsspll.toml sspd
+	$(PYTHON) benches/blocks/crossings.py
 
 loop-behavioural: netlists
 	$(PYTHON) benches/loop/loop_bench.py --transistor "" --name loop_behavioural
