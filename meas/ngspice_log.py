@@ -45,25 +45,30 @@ def one(found, name, index=0):
     return values[index]
 
 
-def rows(text, heading, columns):
-    """Numeric rows of `columns` fields echoed after the line that starts with `heading`.
+def rows(text, heading, columns, end):
+    """Numeric rows of `columns` fields echoed between the line that starts with `heading`
+    and the next that starts with `end`.
 
-    The rows end at the first line that is not such a row. A missing heading, no rows
-    or a row with a field that is not a number raises ValueError.
+    ngspice writes its own lines between the rows of a deck that runs a transient for
+    each, so lines that do not start with a number are passed over. A missing heading
+    or end, no rows, or a row that starts with a number but is not `columns` finite
+    numbers raises ValueError.
     """
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().startswith(heading)]
     if len(starts) != 1:
         raise ValueError(f"heading {heading!r} found {len(starts)} times, not once")
+    stops = [index for index, line in enumerate(lines) if index > starts[0] and line.strip().startswith(end)]
+    if not stops:
+        raise ValueError(f"no line starts with {end!r} after {heading!r}")
     table = []
-    for line in lines[starts[0] + 1:]:
+    for line in lines[starts[0] + 1:stops[0]]:
         fields = line.split()
-        if len(fields) != columns or not re.fullmatch(NUMBER, fields[0]):
-            break
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"unreadable row under {heading!r}: {line.strip()!r}") from None
+        if not fields or not re.fullmatch(NUMBER, fields[0]):
+            continue
+        if len(fields) != columns or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise ValueError(f"unreadable row under {heading!r}: {line.strip()!r}")
+        values = [float(field) for field in fields]
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"non-finite row under {heading!r}: {line.strip()!r}")
         table.append(values)

@@ -48,14 +48,20 @@ def test_garbled_value_fails():
 
 
 def test_echoed_rows():
-    table = ngspice_log.rows(LOG, "vdll_V", 4)
+    table = ngspice_log.rows(LOG, "vdll_V", 4, "floor_ps")
     assert [row[1] for row in table] == pytest.approx([170.4, 181.9, 199.6])
+    spaced = LOG.replace("0.25 181.9", "Doing analysis at TEMP = -40.000000\n0.25 181.9")
+    assert len(ngspice_log.rows(spaced, "vdll_V", 4, "floor_ps")) == 3
     with pytest.raises(ValueError, match="found 0 times"):
-        ngspice_log.rows(LOG, "duty  kpd", 9)
+        ngspice_log.rows(LOG, "duty  kpd", 9, "width_spread")
     with pytest.raises(ValueError, match="unreadable row"):
-        ngspice_log.rows(LOG.replace("0.2 170.4", "0.2 x"), "vdll_V", 4)
+        ngspice_log.rows(LOG.replace("0.2 170.4", "0.2 x"), "vdll_V", 4, "floor_ps")
+    with pytest.raises(ValueError, match="unreadable row"):
+        ngspice_log.rows(LOG.replace("0.2 170.4 95.2", "0.2 170.4"), "vdll_V", 4, "floor_ps")
     with pytest.raises(ValueError, match="no rows"):
-        ngspice_log.rows(LOG, "division ratio", 4)
+        ngspice_log.rows(LOG, "division ratio", 4, "swing_diff")
+    with pytest.raises(ValueError, match="no line starts"):
+        ngspice_log.rows(LOG, "vdll_V", 4, "eor_low")
 
 
 def test_cmos_div2_figures_from_log():

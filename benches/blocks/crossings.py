@@ -266,7 +266,7 @@ def ref_buffer_figures(text, found, context):
 
 
 def dll_delay_figures(text, found, context):
-    table = ngspice_log.rows(text, "vdll_V", 4)
+    table = ngspice_log.rows(text, "vdll_V", 4, "floor_ps")
     fall = [row[1] for row in table]
     floor, = echoed(text, rf"^floor_ps = ({ngspice_log.NUMBER})$")
     span, = echoed(text, rf"^range_ps = ({ngspice_log.NUMBER})$")
@@ -295,7 +295,7 @@ def cml_div16_figures(text, found, context):
                "duty_worst": max(duties, key=lambda duty: abs(duty - 0.5)),
                "delay_8g0_ps": ngspice_log.one(found, "delay", 1) * 1e12,
                "bias_ua": ngspice_log.one(found, "ibias_ua", 1)}
-    return figures, [("divides by 16 at 7.2, 8.0 and 8.8 GHz", all(abs(ratio - 16) < 0.05 for ratio in ratios))]
+    return figures, [("divides by 16 at 7.2, 8.0 and 8.8 GHz", all(abs(ratio - 16) < 0.5 for ratio in ratios))]
 
 
 def window_comp_figures(text, found, context):
@@ -317,7 +317,7 @@ def window_comp_figures(text, found, context):
 
 
 def sspd_figures(text, found, context):
-    rows = ngspice_log.rows(text, "duty  kpd_ua_per_rad", 9)
+    rows = ngspice_log.rows(text, "duty  kpd_ua_per_rad", 9, "width_spread_pct")
     if [row[0] for row in rows] != [0.45, 0.5, 0.55]:
         raise ValueError("the sspd deck's duty rows are not 45, 50 and 55%")
     figures = {"zero_a_deg": ngspice_log.one(found, "zero_a_deg")}

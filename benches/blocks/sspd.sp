@@ -22,7 +22,9 @@ munsspll sspd block testbench
 .include build/netlist/dll_delay.spice
 .include build/netlist/bias.spice
 
-.options method=trap
+* At ss, 1.14 V and -40 C the operating point failed without rshunt, as in
+* the dll_delay testbench.
+.options method=trap rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Operating point

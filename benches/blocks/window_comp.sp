@@ -55,7 +55,10 @@ xloadlo loadlo comp_lo vdda 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-option method=trap
+option method=trap rshunt=1e12
+
+* At ss, 1.14 V and -40 C the falling ramp stopped on too small a timestep at
+* the bias cell's nbias without rshunt.
 op
 let current = -i(vdda)
 let bias = i(vbiasmeter)
