@@ -178,9 +178,20 @@ def test_helper_checks_pick_the_wider_side():
     figures = {"dead_zone_late_ps": 300.0, "dead_zone_early_ps": 470.0, "phase_far_ps": 1000.0,
                "fll_current_ua": 2000.0, "comp_lo_v": 0.52, "comp_hi_v": 0.9, "pfd_min_pulse_ps": 450.0}
     for late, early in ((300.0, 470.0), (470.0, 300.0)):
-        checks = dict(crossings.helper_checks(dict(figures, dead_zone_late_ps=late, dead_zone_early_ps=early), 1.2))
+        checks = dict(crossings.helper_checks(dict(figures, dead_zone_late_ps=late, dead_zone_early_ps=early),
+                                              1.2, {}))
         assert checks["FLL dead zone at most 450 ps"] is False
         assert checks["phase_far at least 175 ps beyond the dead zone"] is True
-    checks = dict(crossings.helper_checks(dict(figures, dead_zone_early_ps=400.0, phase_far_ps=500.0), 1.2))
+    checks = dict(crossings.helper_checks(dict(figures, dead_zone_early_ps=400.0, phase_far_ps=500.0), 1.2, {}))
     assert checks["FLL dead zone at most 450 ps"] is True
     assert checks["phase_far at least 175 ps beyond the dead zone"] is False
+
+
+def test_fll_gain_against_the_model_sweep():
+    figures = {"dead_zone_late_ps": 200.0, "dead_zone_early_ps": 230.0, "phase_far_ps": 460.0,
+               "fll_current_ua": 2716.0, "comp_lo_v": 0.50, "comp_hi_v": 0.83, "pfd_min_pulse_ps": 417.0}
+    checks = crossings.helper_checks(figures, 1.14, {"gain_mhz_per_v": 288.2})
+    assert figures["fll_gain_mhz_ma_per_v"] == pytest.approx(782.7, rel=1e-3)
+    assert all(passed for _, passed in checks)
+    checks = dict(crossings.helper_checks(dict(figures, fll_current_ua=2716.0), 1.14, {"gain_mhz_per_v": 369.0}))
+    assert checks["FLL current times oscillator gain at most 922.5 MHz mA/V"] is False

@@ -215,6 +215,10 @@ def helper_and_window(name, vctrl):
 # ==============================================================================
 # The bounds are the blocks' own design figures, from their failure notes and the
 # start-up sequence. Each check is (text, passed).
+#
+# The model's sweep of the FLL current timed ACQUIRE out above 2.5 mA at the typical
+# oscillator gain of 369 MHz/V, so the FLL is judged on the product of the two.
+MOST_FLL_GAIN   = 2.5 * 369.0
 LEAST_BIAS_UA   = 32.0
 LEAST_CML_SWING = 0.4
 SKEW_PS         = 5.0
@@ -222,7 +226,7 @@ LEAST_DLL_RANGE = 125.0
 PRESET_NS       = 300.0
 WIDEST_DEAD_PS  = 450.0
 FAR_MARGIN_PS   = 175.0
-MOST_FLL_UA     = 2500.0
+LEAST_HYST_MV   = 5.0
 MARGIN_V        = 0.2
 
 
@@ -307,7 +311,8 @@ def window_comp_figures(text, found, context):
                "hysteresis_hi_mv": hysteresis_high * 1e3, "hysteresis_lo_mv": hysteresis_low * 1e3}
     vdd = context["vdd"]
     checks = [("thresholds inside the control range", MARGIN_V <= low < high <= vdd - MARGIN_V),
-              ("both comparators switch back", hysteresis_high > 0 and hysteresis_low > 0)]
+              (f"both comparators keep {LEAST_HYST_MV:g} mV of hysteresis",
+               min(figures["hysteresis_hi_mv"], figures["hysteresis_lo_mv"]) >= LEAST_HYST_MV)]
     oscillator = context.get("oscillator")
     if oscillator:
         span = (high - low) * oscillator["gain_mhz_per_v"]
@@ -337,15 +342,20 @@ def oscillator_checks(figures, vdd):
              MARGIN_V <= figures["vctrl_8g"] <= vdd - MARGIN_V and abs(figures["f_centre_ghz"] - 8.0) < 0.002)]
 
 
-def helper_checks(figures, vdd):
+def helper_checks(figures, vdd, oscillator):
     widest = max(figures["dead_zone_late_ps"], figures["dead_zone_early_ps"])
-    return [(f"FLL dead zone at most {WIDEST_DEAD_PS:g} ps", widest <= WIDEST_DEAD_PS),
-            (f"phase_far at least {FAR_MARGIN_PS:g} ps beyond the dead zone",
-             figures["phase_far_ps"] >= widest + FAR_MARGIN_PS),
-            (f"FLL pump at most {MOST_FLL_UA / 1e3:g} mA", figures["fll_current_ua"] <= MOST_FLL_UA),
-            ("comparator thresholds inside the control range",
-             MARGIN_V <= figures["comp_lo_v"] < figures["comp_hi_v"] <= vdd - MARGIN_V),
-            ("PFD resets within half a reference period", 0 < figures["pfd_min_pulse_ps"] < 2000)]
+    checks = [(f"FLL dead zone at most {WIDEST_DEAD_PS:g} ps", widest <= WIDEST_DEAD_PS),
+              (f"phase_far at least {FAR_MARGIN_PS:g} ps beyond the dead zone",
+               figures["phase_far_ps"] >= widest + FAR_MARGIN_PS),
+              ("comparator thresholds inside the control range",
+               MARGIN_V <= figures["comp_lo_v"] < figures["comp_hi_v"] <= vdd - MARGIN_V),
+              ("PFD resets within half a reference period", 0 < figures["pfd_min_pulse_ps"] < 2000)]
+    if oscillator:
+        product = figures["fll_current_ua"] / 1e3 * oscillator["gain_mhz_per_v"]
+        figures["fll_gain_mhz_ma_per_v"] = product
+        checks.append((f"FLL current times oscillator gain at most {MOST_FLL_GAIN:g} MHz mA/V",
+                       product <= MOST_FLL_GAIN))
+    return checks
 
 
 FIGURES = {
@@ -415,8 +425,34 @@ def crossing(name, decks):
         results[deck] = block(name, deck, drive, context)
 
     figures, error, minutes = fitted(helper_and_window, name, vctrl)
-    checks = helper_checks(figures, vdd) if figures else [(f"helper and window decks: {error}", False)]
+    checks = (helper_checks(figures, vdd, context["oscillator"]) if figures
+              else [(f"helper and window decks: {error}", False)])
     results["model_decks"] = {"minutes": minutes, "figures": figures, "checks": checks}
+    return results
+
+
+def rejudge(name, results):
+    """Figures and checks made again from the logs and stored figures of a crossing's runs.
+
+    A deck whose run failed keeps its failure.
+    """
+    vdd = CROSSINGS[name][6]
+    oscillator = results.get("oscillator", {}).get("figures", {})
+    context = {"vdd": vdd, "oscillator": oscillator}
+    if oscillator:
+        results["oscillator"]["checks"] = oscillator_checks(oscillator, vdd)
+    for deck, entry in results.items():
+        ran = not any(text.startswith(("deck ran", "not run")) for text, _ in entry["checks"])
+        log = FOLDER / name / deck / f"{deck}.log"
+        if deck in FIGURES and ran and log.is_file():
+            text = log.read_text(errors="replace")
+            try:
+                entry["figures"], entry["checks"] = FIGURES[deck](text, ngspice_log.measurements(text), context)
+            except ValueError as error:
+                entry["figures"], entry["checks"] = {}, [(f"figures read from the log: {error}", False)]
+    model = results.get("model_decks", {})
+    if model.get("figures"):
+        model["checks"] = helper_checks(model["figures"], vdd, oscillator)
     return results
 
 
@@ -426,7 +462,7 @@ def table(names):
     for name in names:
         path = FOLDER / name / "figures.json"
         if path.is_file():
-            runs[name] = json.loads(path.read_text())
+            runs[name] = rejudge(name, json.loads(path.read_text()))
     if not runs:
         raise ValueError("no crossing has run")
     columns = list(runs)
