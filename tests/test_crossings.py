@@ -86,6 +86,7 @@ DECK = """* deck
 .param swing = 0.50
 Iib1 vdda ib1 50u
 .control
+foreach freq 7.2e9 8.0e9 8.8e9
 meas tran skew trig v(refb) val=0.6 fall=3 targ v(ref) val=0.6 rise=3
 meas tran edge trig v(ref) val=0.24 rise=3 targ v(ref) val=0.96 rise=3
 meas tran hiset find v(vctrl) when v(comp_hi)=0.6 rise=1
@@ -94,7 +95,9 @@ meas tran hiset find v(vctrl) when v(comp_hi)=0.6 rise=1
 
 
 def test_deck_takes_the_crossing():
-    text = crossings.at_crossing(DECK, "deck", "fast_hot_low", {"swing": "0.5256", ".50u": "47.10u"})
+    text = crossings.at_crossing(DECK, "deck", "fast_hot_low", {
+        "swing": "0.5256", ".50u": "47.10u", ":foreach freq 7.2e9 8.0e9 8.8e9": "foreach freq 7.48e9 8.0e9 9.0e9"})
+    assert "foreach freq 7.48e9 8.0e9 9.0e9" in text and "7.2e9" not in text
     assert "mos_tt" not in text and "res_typ" not in text and ".temp 27" not in text
     assert "cornerMOSlv.lib mos_ff" in text and "cornerRES.lib res_bcs" in text
     assert "cornerCAP.lib cap_bcs" in text and "cornerHBT.lib hbt_bcs" in text

@@ -70,8 +70,9 @@ CORNER_LINE = re.compile(r"(?im)^\.(?:lib\s+corner\w+\.lib\s+\w+|temp\s+\S+|para
 def at_crossing(text, deck, name, drive):
     """The deck's text with its corner lines replaced by the crossing's header.
 
-    drive maps a deck parameter (swing, vcp_level) or the text of an ideal bias
-    source's value to its value at the crossing. The fixed measure levels of the
+    drive maps a deck parameter (swing, vcp_level), the text of an ideal bias
+    source's value after a dot, or a whole line after a colon, to its value at the
+    crossing. The fixed measure levels of the
     decks (0.6 V, and 0.24 and 0.96 V for 20 and 80%) follow the supply.
     """
     vdd = CROSSINGS[name][6]
@@ -88,7 +89,9 @@ def at_crossing(text, deck, name, drive):
 
     # drive at the crossing
     for key, value in drive.items():
-        if key.startswith("."):
+        if key.startswith(":"):
+            text, count = re.subn(rf"(?m)^(\s*){re.escape(key[1:])}\s*$", rf"\g<1>{value}", text)
+        elif key.startswith("."):
             text, count = re.subn(rf"(?m)^(\w+\s+\w+\s+\w+\s+){re.escape(key[1:])}\s*$", rf"\g<1>{value}", text)
         else:
             text, count = re.subn(rf"(?m)^(\.param\s+{key}\s*=\s*)\S+", rf"\g<1>{value}", text)
@@ -295,11 +298,11 @@ def cml_buffer_figures(text, found, context):
 def cml_div16_figures(text, found, context):
     ratios = [ngspice_log.one(found, "ratio", index) for index in range(3)]
     duties = [ngspice_log.one(found, "duty", index) for index in range(3)]
-    figures = {"ratio_7g2": ratios[0], "ratio_8g0": ratios[1], "ratio_8g8": ratios[2],
+    figures = {"ratio_low": ratios[0], "ratio_8g0": ratios[1], "ratio_high": ratios[2],
                "duty_worst": max(duties, key=lambda duty: abs(duty - 0.5)),
                "delay_8g0_ps": ngspice_log.one(found, "delay", 1) * 1e12,
                "bias_ua": ngspice_log.one(found, "ibias_ua", 1)}
-    return figures, [("divides by 16 at 7.2, 8.0 and 8.8 GHz", all(abs(ratio - 16) < 0.5 for ratio in ratios))]
+    return figures, [("divides by 16 at both band ends and 8.0 GHz", all(abs(ratio - 16) < 0.5 for ratio in ratios))]
 
 
 def window_comp_figures(text, found, context):
@@ -394,19 +397,25 @@ def fitted(function, *arguments):
         return {}, str(error) or "ngspice failed", processor_minutes() - before
 
 
-def crossing(name, decks):
+def crossing(name, decks, reuse=False):
+    """Runs of one crossing. With reuse, the bias, oscillator and helper figures of
+    its last run stand, and only the named decks run again."""
     vdd = CROSSINGS[name][6]
-    results = {}
-    context = {"vdd": vdd}
-
-    # bias first, because two decks take its current in place of their ideal source
-    results["bias"] = block(name, "bias", {}, context)
+    path = FOLDER / name / "figures.json"
+    if reuse:
+        if not path.is_file():
+            raise ValueError(f"{name} has no run to reuse")
+        results = json.loads(path.read_text())
+    else:
+        results = {}
+        # bias first, because two decks take its current in place of their ideal source
+        results["bias"] = block(name, "bias", {}, {"vdd": vdd})
+        found, error, minutes = fitted(oscillator, name)
+        checks = oscillator_checks(found, vdd) if found else [(f"oscillator runs: {error}", False)]
+        results["oscillator"] = {"minutes": minutes, "figures": found, "checks": checks}
     bias_ua = results["bias"]["figures"].get("out_ua", 50.0)
-
-    figures, error, minutes = fitted(oscillator, name)
-    checks = oscillator_checks(figures, vdd) if figures else [(f"oscillator runs: {error}", False)]
-    results["oscillator"] = {"minutes": minutes, "figures": figures, "checks": checks}
-    context["oscillator"] = figures
+    figures = results["oscillator"]["figures"]
+    context = {"vdd": vdd, "oscillator": figures}
     swing = figures.get("swing_v")
     vctrl = figures.get("vctrl_8g", vdd / 2)
 
@@ -420,14 +429,18 @@ def crossing(name, decks):
                                  "checks": [("not run, the oscillator gave no swing", False)]}
                 continue
             drive = {"swing": f"{swing:.4f}"}
+            if deck == "cml_div16":
+                drive[":foreach freq 7.2e9 8.0e9 8.8e9"] = (f"foreach freq {figures['f_low_ghz']:.4f}e9 8.0e9 "
+                                                           f"{figures['f_high_ghz']:.4f}e9")
             if deck == "sspd":
                 drive["vcp_level"] = f"{vctrl:.4f}"
         results[deck] = block(name, deck, drive, context)
 
-    figures, error, minutes = fitted(helper_and_window, name, vctrl)
-    checks = (helper_checks(figures, vdd, context["oscillator"]) if figures
-              else [(f"helper and window decks: {error}", False)])
-    results["model_decks"] = {"minutes": minutes, "figures": figures, "checks": checks}
+    if not reuse:
+        found, error, minutes = fitted(helper_and_window, name, vctrl)
+        checks = (helper_checks(found, vdd, figures) if found
+                  else [(f"helper and window decks: {error}", False)])
+        results["model_decks"] = {"minutes": minutes, "figures": found, "checks": checks}
     return results
 
 
@@ -493,6 +506,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("crossings", nargs="*", default=list(CROSSINGS), help="crossings to run")
     parser.add_argument("--decks", default=",".join(DECKS), help="block decks after bias, comma separated")
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the bias, oscillator and helper figures of the last run, run the decks again")
     parser.add_argument("--table", action="store_true", help="print the table of the runs made, run nothing")
     options = parser.parse_args()
     unknown = [name for name in options.crossings if name not in CROSSINGS]
@@ -505,7 +520,7 @@ def main():
 
     if not options.table:
         for name in options.crossings:
-            results = crossing(name, decks)
+            results = crossing(name, decks, options.reuse)
             (FOLDER / name / "figures.json").write_text(json.dumps(results, indent=1))
     misses = table(options.crossings)
     print(f"core_minutes = {processor_minutes():.4g}")
