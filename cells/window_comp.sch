@@ -149,7 +149,7 @@ C {lab_pin.sym} 80 -300 0 0 {name=l52 lab=loadhi}
 C {lab_pin.sym} 120 -330 0 1 {name=l53 lab=vdda}
 C {lab_pin.sym} 120 -300 0 1 {name=l54 lab=vdda}
 T {mirror load, output side} 150 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPgainhi l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MPgainhi l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l55 lab=stage2hi}
 C {lab_pin.sym} 280 -300 0 0 {name=l56 lab=outhi}
 C {lab_pin.sym} 320 -330 0 1 {name=l57 lab=vdda}

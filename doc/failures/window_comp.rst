@@ -205,7 +205,8 @@ stage then need 0.73 V of source-gate voltage. Their drains sat 0.07 V above
 the tail node at the trip point, so the NMOS input pair worked in triode.
 The sign-off slow corner already had only 4.8 mV. The loads MPloadhi and
 MPmirrorhi were widened from 2 um to 8 um and the gain stage MPgainhi from
-4 um to 16 um, which keeps the current density of the two stages equal.
+4 um to 16 um in two fingers, which keeps the current density of the two
+stages equal.
 
 The table below gives the filtered-node thresholds and the hysteresis of
 comp_hi and comp_lo after the change, from hand runs of the testbench on
@@ -218,17 +219,17 @@ through the same deck rewriting).
    ============  =========  ============  =========  ============
    Corner        comp_hi    Hysteresis    comp_lo    Hysteresis
    ============  =========  ============  =========  ============
-   tt            0.8928 V   14.5 mV       0.5314 V   13.0 mV
-   slow          0.8451 V   18.6 mV       0.5079 V   17.0 mV
-   fast          0.9387 V   13.2 mV       0.5567 V   11.8 mV
-   slow_cold     0.8509 V   8.5 mV        0.5030 V   9.3 mV
-   fast_hot_low  0.8423 V   23.9 mV       0.5095 V   19.5 mV
-   ss_bcs        0.8438 V   20.4 mV       0.5105 V   20.0 mV
-   ff_wcs        0.9391 V   12.5 mV       0.5563 V   10.8 mV
+   tt            0.8933 V   14.3 mV       0.5314 V   13.0 mV
+   slow          0.8458 V   18.6 mV       0.5081 V   17.2 mV
+   fast          0.9391 V   12.9 mV       0.5568 V   11.8 mV
+   slow_cold     0.8513 V   8.7 mV        0.5030 V   9.4 mV
+   fast_hot_low  0.8431 V   24.0 mV       0.5095 V   19.3 mV
+   ss_bcs        0.8446 V   20.1 mV       0.5105 V   20.0 mV
+   ff_wcs        0.9395 V   12.3 mV       0.5563 V   10.8 mV
    ============  =========  ============  =========  ============
 
 Before the change the same runs gave comp_hi 0.8916 V and 10.9 mV at tt,
 0.8328 V and 4.8 mV at slow, and 0.9387 V and 11.6 mV at fast. The model
 bench's window deck moves comp_hi at tt from 0.8972 V (CI run 8) to
-0.9017 V, which it reads at the rising edge. The model's loop figures were
+0.9021 V, which it reads at the rising edge. The model's loop figures were
 not run again with the new cell.
