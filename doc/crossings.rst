@@ -2,9 +2,9 @@
 .. crossings.rst   blocks at the crossings of the corner ranges
 .. ----------------------------------------------------------------------------
 
-====================================
+======================================
 Blocks at the crossings of the corners
-====================================
+======================================
 
 The sign-off corners move process, supply, temperature and the passives
 together: tt (mos_tt, 1.20 V, 27 C, typical passives), slow (mos_ss, 1.14 V,
@@ -82,14 +82,15 @@ and settled runs of code 0 at 0.2 V and code 15 at 0.2 V below the supply.
 The band step at 8.0 GHz is read from the bank's f^-2 line through the two
 end runs. The sspd block deck and every other block are schematic netlists.
 
-The pfd and fll_pump block decks were not run at the crossings. The
-fll_pump deck takes about 70 transients for its threshold bisection, half
-an hour a crossing on one core. The model bench's helper deck stands in for
-both, with the FLL pump current and dead zone fitted from the charge at two
-lags on each side, phase_far from the ramp behind a 1.5 ns one-sided pulse
-with the pump on, and the PFD's reset pulse. The loop filter has no block
-deck, and the model bench's window deck gives its R1, C1, C2, R3 and C3
-from an AC run, next to the comparator thresholds.
+The pfd block deck was not run at the crossings, and the fll_pump block
+deck only at ss_bcs and fast_hot_low (section 4.4), because its threshold
+bisection takes about 70 transients. The model bench's helper deck stands
+in for both at every crossing. It fits the FLL pump current and dead zone
+from the charge at two lags on each side, takes phase_far from the ramp
+behind a 1.5 ns one-sided pulse with the pump on, and gives the PFD's reset
+pulse. The loop filter has no block deck, and the model bench's window deck
+gives its R1, C1, C2, R3 and C3 from an AC run, next to the comparator
+thresholds.
 
 3. Checks
 =========
@@ -128,9 +129,10 @@ sequence names it.
 ==========
 
 Every figure below is a hand run of ``benches/blocks/crossings.py`` on
-branch crossings, with the netlists and decks of commit cac8c46. The
+branch crossings, with the netlists and decks of commit 06d378c. The
 window_comp rows and the helper and window rows were run after the
-window_comp change of section 5, the others before it on the same netlists.
+window_comp change of section 5, the others before it on the same netlists
+of every other cell.
 The oscillator figures simulate Magic's extraction of sspd and the schematic
 of every other cell. Every other figure is from the schematic.
 
@@ -252,6 +254,29 @@ window span is the threshold difference times the oscillator gain.
                                        0.503     0.552      0.454         0.454     0.552
    ==================================  ========  =========  ============  ========  ========
 
+The fll_pump block deck was run by hand at the two crossings where the
+helper deck put phase_far nearest the dead zone, through the same deck
+rewriting. It takes the dead zone and fll_active where a cycle's charge
+passes 10 fC and the flag rises, and phase_far with the pump off as in
+lock, each by bisection. The table below gives its thresholds, fb late /
+fb early, and the pump current 1.7 ns into a 1.9 ns pulse at vcp 0.6 V.
+
+.. table:: fll_pump block deck, schematic
+
+   ==================================  =============  ==============
+   Figure                              ss_bcs         fast_hot_low
+   ==================================  =============  ==============
+   Dead zone, ps                       435 / 510      290 / 337
+   fll_active, ps                      454 / 538      309 / 346
+   phase_far with the pump off, ps     789 / 830      586 / 607
+   Pump source / sink, mA              2.02 / 2.18    2.57 / 2.39
+   Processor minutes                   7.3            5.1
+   ==================================  =============  ==============
+
+The dead zone at ss_bcs is that of the slow corner in the block figures of
+the munsspll overview (section 2.2, 435 / 510 ps), because the gates that
+set it see the same MOS section, supply and temperature.
+
 4.5 Processor minutes
 ---------------------
 
@@ -264,8 +289,8 @@ the change 0.40 and the helper and window decks after it 4.9.
 5. Misses and changes
 =====================
 
-Two checks miss at the crossings and stand as found. Neither was mended,
-for the reasons given.
+The checks below miss at the crossings and stand as found. None was
+mended, for the reasons given.
 
 .. table:: Misses
 
@@ -275,10 +300,12 @@ for the reasons given.
    slow_cold     ref_buffer   ref falls 5.92 ps before refb rises, against 5 ps  a retrim of the refb path moves both sampling
                               (the rising edge 2.20 ps)                          edges at every corner, and the sspd, load and
                                                                                  loop benches that carry them were not run here
-   ss_bcs        helper deck  phase_far 605 ps, 174 ps beyond the 431 ps dead    the threshold follows the bias current (77 uA)
-                              zone with fb early, against 175 ps                 while the dead zone follows the slow gates, so
-                                                                                 the mend is a phase_far delay that does not
-                                                                                 follow the bias (fll_pump failures, section 8)
+   ss_bcs        helper deck  phase_far 605 ps with the pump on, 174 ps beyond   the fll_pump block deck, with the pump off as
+                              the 431 ps fitted dead zone, against 175 ps        in lock, gives 789 / 830 ps against its own
+                                                                                 dead zone of 435 / 510 ps and passes
+   ss_bcs        fll_pump     dead zone 510 ps with fb early, against the        the slow corner gives the same figure, so it
+                              450 ps that the start-up sequence takes as the     is no crossing's own, and the helper fit that
+                              widest                                             the model reads gives 431 ps
    ============  ===========  =================================================  ==============================================
 
 Two testbenches and one cell were changed on the way.
@@ -302,7 +329,8 @@ and are listed for the corners' closure.
   2.72 mA, above the 2.5 mA at which the model's ACQUIRE timed out, but the
   oscillator gain there is 288 MHz/V, and the product of the two stays below
   that case. The CML output buffer draws 12.1 mA against its 8 mA.
-* phase_far lies 228 ps beyond the dead zone at fast_hot_low.
+* phase_far lies 228 ps beyond the fitted dead zone at fast_hot_low in the
+  helper deck, and 270 ps beyond it in the fll_pump block deck.
 * The CML output buffer gives 419 mV at slow_cold, 19 mV above the clk_out
   minimum, at the oscillator's swing there and the bias cell's 32.3 uA.
 * The least pulse guard of the sspd deck is 94 ps at slow_cold and 98 ps
@@ -318,8 +346,9 @@ and are listed for the corners' closure.
 
 The following were not run at the crossings.
 
-* The pfd and fll_pump block decks, because of their run time. The helper
-  deck of the model bench stands in for both (section 2).
+* The pfd block deck anywhere, and the fll_pump block deck at tt,
+  slow_cold and ff_wcs, because of their run time. The helper deck of the
+  model bench stands in for both (section 2).
 * The sign-off benches themselves (vco with its band overlap over all 16
   codes, model, loop, sspd and load), mismatch samples, and the model with
   the crossings' fits, so no row of the specification is judged here.
