@@ -688,3 +688,14 @@ it. Its width (1.125, 1.325 and 1.526 ns) and K_PD (12.43, 15.03 and 17.52
 uA/rad at 45, 50 and 55% duty) follow the input duty in proportion, which
 section 9 expected only while vw settles. At tt the pulse ends 112 ps before
 ref_in falls at 50% duty. This was not pursued here.
+
+20. Block testbench without an operating point at slow and cold
+================================================================
+
+The sspd block testbench, run at mos_ss, res_wcs, 1.14 V and -40 C, found
+no operating point (gmin and source stepping failed, with trouble reported
+at the bias cell's nbias), and every later run read the empty first one.
+The deck includes dll_delay, whose shunt capacitor node has no DC path
+while its switch is off (dll_delay failures, section 5). The testbench now
+sets rshunt to 1e12 Ohm like the dll_delay and ref_buffer testbenches, and
+then runs at that crossing. The cell is unchanged.

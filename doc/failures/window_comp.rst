@@ -196,6 +196,11 @@ with either window, because the FLL acquisition sets it.
 3. No hysteresis on comp_hi at the hot crossings
 ================================================
 
+The window_comp testbench first stopped at mos_ss, res_wcs, 1.14 V and
+-40 C on too small a timestep at the bias cell's nbias, 54 us into the
+falling ramp. It now sets rshunt to 1e12 Ohm, as the dll_delay testbench
+does, and then runs there with the comparators switching both ways.
+
 The window_comp testbench, run at the crossings of the corner ranges with
 the bias from the bias cell, gave comp_hi 0.2 mV of hysteresis at mos_ff,
 res_bcs, 1.14 V and 125 C, and 0.8 mV at mos_ss, res_bcs, 1.14 V and
