@@ -58,22 +58,22 @@ to the crossing's supply.
 
 .. table:: Drive of each testbench at a crossing
 
-   =====================  ====================================================  ===========================================
-   Testbench              Taken from the crossing                               Fixed stimulus kept from the deck
-   =====================  ====================================================  ===========================================
-   bias                   supply                                                1 us supply ramp, NMOS diode on each output
-   oscillator             vco bench runs with Magic's extraction of sspd         none
-   cmos_div2              supply                                                500 MHz from a kit buffer, 50 ps source edges
-   ref_buffer, dll_delay  bias current of the bias deck at the crossing in       ref_in at 250 MHz, 50 ps edges, 50 and 55%
-                          place of the deck's ideal 50 uA                       duty; vdll held at 0.6 V or swept
-   cml_buffer             tank swing at 8.0 GHz from the oscillator runs,        7.2, 8.0 and 8.8 GHz
+   =====================  ===================================================  =============================================
+   Testbench              Taken from the crossing                              Fixed stimulus kept from the deck
+   =====================  ===================================================  =============================================
+   bias                   supply                                               1 us supply ramp, NMOS diode on each output
+   oscillator             vco bench runs with Magic's extraction of sspd       none
+   cmos_div2              supply                                               500 MHz from a kit buffer, 50 ps source edges
+   ref_buffer, dll_delay  bias current of the bias deck at the crossing in     ref_in at 250 MHz, 50 ps edges, 50 and 55%
+                          place of the deck's ideal 50 uA                      duty, vdll held at 0.6 V or swept
+   cml_buffer             tank swing at 8.0 GHz from the oscillator runs,      7.2, 8.0 and 8.8 GHz
                           bias cell
-   cml_div16              tank swing at 8.0 GHz, the oscillator's lowest and    none
+   cml_div16              tank swing at 8.0 GHz, the oscillator's lowest and   none
                           highest frequency and 8.0 GHz, bias cell
-   window_comp            bias cell                                             vctrl ramp 0.1 to 1.1 V at 25 mV/us
-   sspd                   tank swing and vctrl (as vcp) at 8.0 GHz, bias cell    vdll at 0.6 V, estimated wire loads
-   helper and window      vcp at the oscillator's 8.0 GHz vctrl, bias cell      reference lags of the model bench
-   =====================  ====================================================  ===========================================
+   window_comp            bias cell                                            vctrl ramp 0.1 to 1.1 V at 25 mV/us
+   sspd                   tank swing and vctrl (as vcp) at 8.0 GHz, bias cell  vdll at 0.6 V, estimated wire loads
+   helper and window      vcp at the oscillator's 8.0 GHz vctrl, bias cell     reference lags of the model bench
+   =====================  ===================================================  =============================================
 
 The oscillator runs are those of the vco bench at the crossing: two short
 runs of the end codes at mid-range to name the 8.0 GHz band, settled runs
@@ -121,20 +121,20 @@ sequence names it.
                 and B inside their reference phases
    helper       FLL dead zone at most 450 ps, phase_far at least 175 ps   start-up sequence (widest dead zone, 75 ps of
                 beyond it, FLL current times oscillator gain at most      handover and 100 ps of drift), the model's sweep of
-                2.5 mA times 369 MHz/V, comparator thresholds inside the  the FLL current (logic failures, third entry), PFD
+                2.5 mA times 369 MHz/V, comparator thresholds inside the  the FLL current (logic failures, section 5), PFD
                 control range, PFD reset pulse under 2 ns                 reset inside a reference half period
    ===========  ========================================================  =====================================================
 
 4. Results
 ==========
 
-Every figure below is a hand run of ``benches/blocks/crossings.py`` on
-branch crossings, with the netlists and decks of commit 06d378c. The
-window_comp rows and the helper and window rows were run after the
-window_comp change of section 5, the others before it on the same netlists
-of every other cell.
-The oscillator figures simulate Magic's extraction of sspd and the schematic
-of every other cell. Every other figure is from the schematic.
+Every figure below comes from hand runs on branch crossings, through
+``benches/blocks/crossings.py`` or, for the fll_pump deck, its deck
+rewriting, with the netlists and decks of commit 06d378c. The window_comp
+rows and the helper and window rows were run after the window_comp change
+of section 5, the others before it on the same netlists of every other
+cell. The oscillator figures simulate Magic's extraction of sspd and the
+schematic of every other cell. Every other figure is from the schematic.
 
 4.1 Bias, oscillator and dividers
 ---------------------------------
@@ -148,8 +148,8 @@ current is one output into its NMOS diode.
    Figure                              tt        slow_cold  fast_hot_low  ss_bcs    ff_wcs
    ==================================  ========  =========  ============  ========  ========
    Bias output, uA                     50.9      32.3       82.5          77.1      37.4
-   Lowest band at 0.2 V, GHz           7.183     6.883      7.483         7.464     6.903
-   Highest band at vdd less 0.2 V, GHz 8.765     8.498      8.999         9.040     8.476
+   Lowest band, 0.2 V, GHz             7.183     6.883      7.483         7.464     6.903
+   Highest band, vdd less 0.2 V, GHz   8.765     8.498      8.999         9.040     8.476
    Band and vctrl at 8.0 GHz           9, 0.588  12, 0.537  6, 0.592      6, 0.563  12, 0.596
    Gain at 8.0 GHz, MHz/V              360       509        288           347       355
    One-side swing at 8.0 GHz, V        0.432     0.329      0.501         0.433     0.419
@@ -221,8 +221,8 @@ pulse and the edge of its reference phase over the three duties.
 The product of K_PD at 50%, the oscillator gain and R1 (from section 4.4)
 is 0.97 of tt's at slow_cold, 0.77 at fast_hot_low, 0.69 at ss_bcs and 1.16
 at ff_wcs. The loop bandwidth goes about as this product to the power 1.2.
-These are block figures at one vdll and the third reference cycle, not the
-model bench's fit, and no model was run at the crossings.
+These are block figures at one vdll over the second and third reference
+cycles, not the model bench's fit, and no model was run at the crossings.
 
 4.4 FLL helper, comparators and loop filter
 -------------------------------------------
@@ -245,7 +245,8 @@ window span is the threshold difference times the oscillator gain.
                                        0.524     0.497      0.499         0.500     0.550
    comp_hi, comp_lo (block deck), V    0.893,    0.851,     0.843,        0.845,    0.940,
                                        0.531     0.503      0.510         0.511     0.556
-   Hysteresis hi / lo, mV              14.3/13.0 8.7/9.4    24.0/19.3     20.1/20.0 12.3/10.8
+   Hysteresis of comp_hi, mV           14.3      8.7        24.0          20.1      12.3
+   Hysteresis of comp_lo, mV           13.0      9.4        19.3          20.0      10.8
    Window span, MHz                    130       177        96            116       136
    R1, kOhm; C1, pF                    1.457,    1.586,     1.337,        1.338,    1.586,
                                        180.2     198.1      162.3         162.3     198.1
@@ -325,19 +326,19 @@ Some figures pass with little room or move far from the sign-off corners,
 and are listed for the corners' closure.
 
 * The bias cell gives 82.5 uA at fast_hot_low and 77.1 uA at ss_bcs, above
-  the 32 to 59 uA that the sign-off corners span. The FLL pump then gives
+  the 48 to 59 uA of the sign-off corners. The FLL pump then gives
   2.72 mA, above the 2.5 mA at which the model's ACQUIRE timed out, but the
   oscillator gain there is 288 MHz/V, and the product of the two stays below
   that case. The CML output buffer draws 12.1 mA against its 8 mA.
 * phase_far lies 228 ps beyond the fitted dead zone at fast_hot_low in the
-  helper deck, and 270 ps beyond it in the fll_pump block deck.
+  helper deck, and at least 270 ps beyond it in the fll_pump block deck.
 * The CML output buffer gives 419 mV at slow_cold, 19 mV above the clk_out
   minimum, at the oscillator's swing there and the bias cell's 32.3 uA.
 * The least pulse guard of the sspd deck is 94 ps at slow_cold and 98 ps
   at ss_bcs, against about 0.3 ns at tt.
 * The loop product of section 4.3 spans 0.69 to 1.16 of tt's over the
-  crossings, more than the 1.54 that the bandwidth window allows over all
-  cases, with ss_bcs at the low end.
+  crossings, a ratio of 1.68 between ss_bcs and ff_wcs at 50% duty alone,
+  against the 1.54 that the bandwidth window allows over every case.
 * The HBTs' most forward base-collector voltage reaches 0.80 V at ff_wcs,
   as at the fast corner (vco failures, V-7).
 
