@@ -198,3 +198,18 @@ def test_fll_gain_against_the_model_sweep():
     assert all(passed for _, passed in checks)
     checks = dict(crossings.helper_checks(dict(figures, fll_current_ua=2716.0), 1.14, {"gain_mhz_per_v": 369.0}))
     assert checks["FLL current times oscillator gain at most 922.5 MHz mA/V"] is False
+
+
+def test_deck_without_its_drive_is_a_miss(monkeypatch):
+    monkeypatch.setattr(crossings, "block", lambda *arguments: pytest.fail("a deck ran without its drive"))
+    stored = {"bias": {"minutes": 0.0, "figures": {}, "checks": [["deck ran to its end (exit 1)", False]]},
+              "oscillator": {"minutes": 0.0, "figures": {}, "checks": [["oscillator runs: died", False]]}}
+
+    path = crossings.FOLDER / "tt" / "figures.json"
+    monkeypatch.setattr(crossings.json, "loads", lambda text: stored)
+    monkeypatch.setattr(type(path), "is_file", lambda self: True)
+    monkeypatch.setattr(type(path), "read_text", lambda self, **keywords: "{}")
+    results = crossings.crossing("tt", ["ref_buffer", "cml_div16", "sspd"], reuse=True)
+    for deck in ("ref_buffer", "cml_div16", "sspd"):
+        assert results[deck]["checks"][0][0].startswith("not run")
+        assert results[deck]["checks"][0][1] is False

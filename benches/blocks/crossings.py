@@ -413,20 +413,23 @@ def crossing(name, decks, reuse=False):
         found, error, minutes = fitted(oscillator, name)
         checks = oscillator_checks(found, vdd) if found else [(f"oscillator runs: {error}", False)]
         results["oscillator"] = {"minutes": minutes, "figures": found, "checks": checks}
-    bias_ua = results["bias"]["figures"].get("out_ua", 50.0)
+    bias_ua = results["bias"]["figures"].get("out_ua")
     figures = results["oscillator"]["figures"]
     context = {"vdd": vdd, "oscillator": figures}
     swing = figures.get("swing_v")
-    vctrl = figures.get("vctrl_8g", vdd / 2)
+    vctrl = figures.get("vctrl_8g")
 
+    # a deck whose drive is missing is a miss, never a run at a stand-in value
     for deck in decks:
         drive = {}
         if deck in ("ref_buffer", "dll_delay"):
+            if bias_ua is None:
+                results[deck] = skipped("the bias deck gave no current")
+                continue
             drive = {".50u": f"{bias_ua:.2f}u"}
         if deck in ("cml_buffer", "cml_div16", "sspd"):
             if swing is None:
-                results[deck] = {"minutes": 0.0, "figures": {},
-                                 "checks": [("not run, the oscillator gave no swing", False)]}
+                results[deck] = skipped("the oscillator gave no swing")
                 continue
             drive = {"swing": f"{swing:.4f}"}
             if deck == "cml_div16":
@@ -437,11 +440,18 @@ def crossing(name, decks, reuse=False):
         results[deck] = block(name, deck, drive, context)
 
     if not reuse:
+        if vctrl is None:
+            results["model_decks"] = skipped("the oscillator gave no vctrl")
+            return results
         found, error, minutes = fitted(helper_and_window, name, vctrl)
         checks = (helper_checks(found, vdd, figures) if found
                   else [(f"helper and window decks: {error}", False)])
         results["model_decks"] = {"minutes": minutes, "figures": found, "checks": checks}
     return results
+
+
+def skipped(reason):
+    return {"minutes": 0.0, "figures": {}, "checks": [(f"not run, {reason}", False)]}
 
 
 def rejudge(name, results):
