@@ -285,7 +285,12 @@ Each crossing took 9.6 to 11.1 processor minutes in one run (tt 9.7,
 slow_cold 10.8, fast_hot_low 9.8, ss_bcs 9.6, ff_wcs 11.1), of which the
 oscillator took 2.6 to 3.8 and the sspd deck 4.3 to 4.5. The cml_div16 runs
 at the band ends took 2.2 minutes for all five, the window_comp runs after
-the change 0.40 and the helper and window decks after it 4.9.
+the change 0.40 and the helper and window decks after it 4.9. Besides these,
+a first timing run of the tt decks was stopped in the pfd deck, a first run
+of slow_cold gave the two testbench failures of section 5 (10.0 minutes),
+and single hand runs tried rshunt in the sspd deck at slow_cold
+(4.6 minutes) and the wider comp_hi loads in the window_comp deck at every
+crossing, slow and fast (under 0.1 minutes each).
 
 5. Misses and changes
 =====================
