@@ -83,8 +83,8 @@ The band step at 8.0 GHz is read from the bank's f^-2 line through the two
 end runs. The sspd block deck and every other block are schematic netlists.
 
 The pfd block deck was not run at the crossings, and the fll_pump block
-deck only at ss_bcs and fast_hot_low (section 4.4), because its threshold
-bisection takes about 70 transients. The model bench's helper deck stands
+deck only at slow_cold, ss_bcs and fast_hot_low (section 4.4), because its
+threshold bisection takes about 70 transients. The model bench's helper deck stands
 in for both at every crossing. It fits the FLL pump current and dead zone
 from the charge at two lags on each side, takes phase_far from the ramp
 behind a 1.5 ns one-sided pulse with the pump on, and gives the PFD's reset
@@ -256,27 +256,28 @@ window span is the threshold difference times the oscillator gain.
    ==================================  ========  =========  ============  ========  ========
 
 The fll_pump block deck was run by hand at the two crossings where the
-helper deck put phase_far nearest the dead zone, through the same deck
-rewriting. It takes the dead zone and fll_active where a cycle's charge
+helper deck put phase_far nearest the dead zone, and at slow_cold, where
+the bias is lowest, through the same deck rewriting. It takes the dead zone and fll_active where a cycle's charge
 passes 10 fC and the flag rises, and phase_far with the pump off as in
 lock, each by bisection. The table below gives its thresholds, fb late /
 fb early, and the pump current 1.7 ns into a 1.9 ns pulse at vcp 0.6 V.
 
 .. table:: fll_pump block deck, schematic
 
-   ==================================  =============  ==============
-   Figure                              ss_bcs         fast_hot_low
-   ==================================  =============  ==============
-   Dead zone, ps                       435 / 510      290 / 337
-   fll_active, ps                      454 / 538      309 / 346
-   phase_far with the pump off, ps     789 / 830      586 / 607
-   Pump source / sink, mA              2.02 / 2.18    2.57 / 2.39
-   Processor minutes                   7.3            5.1
-   ==================================  =============  ==============
+   ==================================  =============  =============  ==============
+   Figure                              slow_cold      ss_bcs         fast_hot_low
+   ==================================  =============  =============  ==============
+   Dead zone, ps                       426 / 505      435 / 510      290 / 337
+   fll_active, ps                      435 / 520      454 / 538      309 / 346
+   phase_far with the pump off, ps     1724 / 1734    789 / 830      586 / 607
+   Pump source / sink, mA              1.26 / 1.16    2.02 / 2.18    2.57 / 2.39
+   Processor minutes                   6.1            7.3            5.1
+   ==================================  =============  =============  ==============
 
 The dead zone at ss_bcs is that of the slow corner in the block figures of
 the munsspll overview (section 2.2, 435 / 510 ps), because the gates that
-set it see the same MOS section, supply and temperature.
+set it see the same MOS section, supply and temperature. phase_far at
+slow_cold is the open case of the fll_pump failures (section 8), unchanged.
 
 4.5 Processor minutes
 ---------------------
@@ -295,8 +296,7 @@ crossing, slow and fast (under 0.1 minutes each).
 5. Misses and changes
 =====================
 
-The checks below miss at the crossings and stand as found. None was
-mended, for the reasons given.
+The misses below stand as found. None was mended, for the reasons given.
 
 .. table:: Misses
 
@@ -309,9 +309,11 @@ mended, for the reasons given.
    ss_bcs        helper deck  phase_far 605 ps with the pump on, 174 ps beyond   the fll_pump block deck, with the pump off as
                               the 431 ps fitted dead zone, against 175 ps        in lock, gives 789 / 830 ps against its own
                                                                                  dead zone of 435 / 510 ps and passes
-   ss_bcs        fll_pump     dead zone 510 ps with fb early, against the        the slow corner gives the same figure, so it
-                              450 ps that the start-up sequence takes as the     is no crossing's own, and the helper fit that
-                              widest                                             the model reads gives 431 ps
+   ss_bcs,       fll_pump     dead zone 510 and 505 ps with fb early, against    the slow corner gives 510 ps, so it is no
+   slow_cold                  the 450 ps that the start-up sequence takes as     crossing's own, and the helper fit that the
+                              the widest                                         model reads gives 431 and 378 ps
+   slow_cold     fll_pump     phase_far 1724 / 1734 ps, above the 1.5 ns aimed   a phase_far delay that does not follow the
+                              at (no check of section 3)                         bias (fll_pump failures, section 8)
    ============  ===========  =================================================  ==============================================
 
 Two testbenches and one cell were changed on the way.
@@ -352,8 +354,8 @@ and are listed for the corners' closure.
 
 The following were not run at the crossings.
 
-* The pfd block deck anywhere, and the fll_pump block deck at tt,
-  slow_cold and ff_wcs, because of their run time. The helper deck of the
+* The pfd block deck anywhere, and the fll_pump block deck at tt and
+  ff_wcs, because of their run time. The helper deck of the
   model bench stands in for both (section 2).
 * The sign-off benches themselves (vco with its band overlap over all 16
   codes, model, loop, sspd and load), mismatch samples, and the model with
