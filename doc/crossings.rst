@@ -309,9 +309,9 @@ The misses below stand as found. None was mended, for the reasons given.
    ss_bcs        helper deck  phase_far 605 ps with the pump on, 174 ps beyond   the fll_pump block deck, with the pump off as
                               the 431 ps fitted dead zone, against 175 ps        in lock, gives 789 / 830 ps against its own
                                                                                  dead zone of 435 / 510 ps and passes
-   ss_bcs,       fll_pump     dead zone 510 and 505 ps with fb early, against    the slow corner gives 510 ps, so it is no
-   slow_cold                  the 450 ps that the start-up sequence takes as     crossing's own, and the helper fit that the
-                              the widest                                         model reads gives 431 and 378 ps
+   ss_bcs        fll_pump     dead zone 510 ps with fb early (505 ps at          the slow corner gives 510 ps, so it is no
+                              slow_cold), against the 450 ps that the start-up   crossing's own, and the helper fit that the
+                              sequence takes as the widest                       model reads gives 431 ps (378 ps)
    slow_cold     fll_pump     phase_far 1724 / 1734 ps, above the 1.5 ns aimed   a phase_far delay that does not follow the
                               at (no check of section 3)                         bias (fll_pump failures, section 8)
    ============  ===========  =================================================  ==============================================
