@@ -690,7 +690,7 @@ section 9 expected only while vw settles. At tt the pulse ends 112 ps before
 ref_in falls at 50% duty. This was not pursued here.
 
 20. Schematic joined by labels alone
-====================================
+=============================
 
 The sspd schematic was a grid of its 105 devices joined by 354 net labels and
 no wire, so neither the signal flow nor the pairing of the two halves could be
@@ -723,3 +723,14 @@ ec2e1de as follows.
   (bound 5%), and the tail check a tail of 0.423 of its design (0.6 to 1.4).
   On the redrawn schematic itself both checks pass, with 0.71% and 0.61%
   outside the pulses of pumps A and B and a tail of 0.813 of its design.
+=======
+21. Block testbench without an operating point at slow and cold
+================================================================
+
+The sspd block testbench, run at mos_ss, res_wcs, 1.14 V and -40 C, found
+no operating point (gmin and source stepping failed, with trouble reported
+at the bias cell's nbias), and every later run read the empty first one.
+The deck includes dll_delay, whose shunt capacitor node has no DC path
+while its switch is off (dll_delay failures, section 5). The testbench now
+sets rshunt to 1e12 Ohm like the dll_delay and ref_buffer testbenches, and
+then runs at that crossing. The cell is unchanged.

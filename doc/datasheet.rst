@@ -1,0 +1,326 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   munsspll 8.0 GHz sub-sampling PLL datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+munsspll, 8.0 GHz integer-N sub-sampling PLL
+=====================================================
+
+1. Design
+=========
+
+munsspll is a hard clock source for an 8 GS/s ADC on IHP SG13G2. A 250 MHz reference
+samples an LC oscillator directly at a ratio of 32, so the detector and pump noise reach the
+output without the N² gain of a divider loop. Two identical samplers on complementary
+reference phases keep the tank's load the same in both halves of the reference cycle, and
+each drives a current-steering pump with a dump capacitor. A sub-sampling DLL (SSDLL) delays
+the reference falling edge until it lands on an oscillator zero crossing. A frequency-locked
+helper (CML divide-by-16, CMOS divide-by-2, three-state PFD and pump) brings the oscillator to
+the 32nd harmonic first and hands over to the sampler loop at its dead zone.
+
+The oscillator is a cross-coupled npn13G2 pair with capacitively coupled bases, a MOS varactor
+and a 4-bit thermometer bank, on a 0.55 nH coil modelled with a Q of 11 at 8 GHz. The control
+logic, clocked at 125 MHz from the halved reference, runs the start-up sequence, the binary
+band search, the handover, lock and loss-of-lock detection, drift tracking through window
+comparators on vctrl, and an APB3 register block.
+
+Every figure below names the run that made it and says whether it comes from the model, from
+schematics, or from the extracted layout of the sampler pair. Ranges are the least and the
+greatest over the corners of table 6.1.
+
+2. Block diagram
+================
+
+The blocks and their signals are shown below. Each analog block is an xschem leaf cell on
+kit devices, and the sampler pair (sspd) is also drawn.
+
+::
+
+    ref_in -+-> dll_delay --ref_dly--> ref_buffer -+- ref --> sampler A -> pump A --> loop_filter -+- vctrl -> vco
+            |      ^ vdll                           +- refb -> sampler B -> pump B --+             +-> window_comp
+            |      +---------------------------------------------------------------+
+            +-> cmos_div2 -> clk_ctrl (125 MHz)
+    coil + vco (tankp/tankn) -> sampler A and B, cml_buffer -> clk_out_p/n
+                             -> cml_div16 -> cmos_div2 -> fb -> pfd (against ref_in) -> fll_pump -> vcp
+    bias -> every block          logic (rtl/) <-> band, presets, enables, fb, flags, APB3
+
+3. Ports
+========
+
+The IP has the ports below. Its three supplies are separate pins and each is 1.2 V within 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda, vddvco, vddd
+     - supply
+     - analog, oscillator, dividers and logic
+   * - vss
+     - ground
+     - one substrate ground
+   * - ref_in
+     - input
+     - 250 MHz CMOS clock, 45 to 55% duty, 50 ps edges
+   * - rst_n
+     - input
+     - asynchronous reset, active low, synchronised inside
+   * - clk_out_p, clk_out_n
+     - output
+     - 8.0 GHz CML, at least 400 mV differential peak-peak
+   * - clk_ctrl
+     - output
+     - 125 MHz, the register port's clock
+   * - paddr[5:0], psel, penable, pwrite, pwdata[15:0]
+     - input
+     - APB3 register port
+   * - prdata[15:0], pready
+     - output
+     - APB3 register port
+   * - lock
+     - output
+     - lock flag
+
+4. Register map
+===============
+
+The registers are 16 bits wide at word addresses and are reached through APB3 with pready
+always high. The map is given in the table below. The fields of each register are listed in
+the register document (doc/registers.rst, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 10 50
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - IDENT
+     - R
+     - 0x5301
+     - identification
+   * - 0x04
+     - CONTROL
+     - R/W
+     - 0x0088
+     - restart, relock, manual band, tracking enable
+   * - 0x08
+     - STATUS
+     - R
+     - 0x0800
+     - state, lock, fail, band and failure cause
+   * - 0x0C
+     - LOSSES
+     - R, write clears
+     - 0x0000
+     - loss of lock count
+   * - 0x10
+     - BLANKING
+     - R/W
+     - 0x7A12
+     - blanking time after a drift step, in clk_ctrl cycles
+   * - 0x14
+     - SEARCHED
+     - R
+     - 0x0000
+     - result of the last band search
+   * - 0x18
+     - HARMONIC
+     - R
+     - 0x0000
+     - fb edge count of the last 256 ns window in LOCKED
+   * - 0x1C
+     - EVENTS
+     - R, write clears
+     - 0x0000
+     - drift steps and SSDLL re-presets
+   * - 0x20
+     - LOCK_TIME
+     - R
+     - 0x0000
+     - clk_ctrl cycles from reset release or restart to the first lock
+   * - 0x24
+     - INPUTS
+     - R
+     - 0x0000
+     - synchronised analog flags
+   * - 0x28
+     - ACQUIRE
+     - R
+     - 0x0000
+     - band corrections and failed acquisitions
+
+5. Start-up sequence and timing
+===============================
+
+After rst_n is released the sequencer steps through the states below, each wait a count of
+clk_ctrl cycles (8 ns). No register write is needed to reach lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - State
+     - Action
+     - Wait
+   * - BIAS
+     - bias and oscillator start, vctrl and vdll preset, band 8
+     - 38 cycles (304 ns)
+   * - SEARCH
+     - binary band search, fb edges counted over 256 ns for bits 3 and 2 and 512 ns for
+       bits 1 and 0
+     - 216 cycles (1.728 us)
+   * - ACQUIRE
+     - FLL on until fll_active has rested for 180 reference cycles, up to two band
+       corrections
+     - time-out 255 cycles (2.04 us)
+   * - HANDOVER
+     - sampler pump on beside the FLL, then the FLL pump off
+     - 31 cycles (248 ns)
+   * - LOCKED
+     - two good harmonic windows assert lock, then the SSDLL and drift tracking run
+     - 64 cycles (512 ns)
+   * - FAIL
+     - a band end still pins a comparator, or acquisition failed twice
+     - until reset or restart
+
+A loss of lock (phase_far for eight reference cycles, or a harmonic window outside 127 to
+129) clears lock and returns to ACQUIRE, or to SEARCH when it follows another loss within
+10 us. Drift tracking steps the band by one thermometer cell in slow mode after a comparator
+has been tripped for 1 us, and then ignores the comparators for the blanking time.
+
+6. Electrical characteristics
+=============================
+
+6.1 Conditions
+--------------
+
+Figures are given at the three corners of the sign-off below. Where a bench also runs the
+temperature ends, the column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 12 12 48
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBTs
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.14 V
+     - 125 C
+     - wcs
+   * - fast
+     - ff
+     - 1.26 V
+     - -40 C
+     - bcs
+
+6.2 Characteristics
+-------------------
+
+DATASHEET_TABLE
+
+7. Plots
+========
+
+The plots below are committed with their generators in doc/plots/.
+
+DATASHEET_PLOTS
+
+8. Area
+=======
+
+The area of each part is given in the table below. The sampler pair is drawn and the logic
+is routed. The rest is not drawn, and its area is an estimate: the sum of the kit device areas
+(MIM capacitors, resistors and transistors, from the schematic netlists) times 1.3 for spacing
+and wiring, and the coil at 200 by 200 um with its keep-out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Area
+     - Kind
+   * - Sampler pair with pulsers and pumps (sspd)
+     - 15,836 um² (142.0 by 111.5 um)
+     - drawn, Magic Tcl layout (layout/sspd.tcl)
+   * - Control logic and registers
+     - 65,159 um² core
+     - routed by the OpenROAD flow (doc/flow.rst, section 4)
+   * - Oscillator without its coil (MIM 149,907 um², resistors 33,125 um²)
+     - 238,000 um²
+     - estimate
+   * - Coil
+     - 40,000 um²
+     - estimate
+   * - Loop filter (MIM 120,950 um²)
+     - 157,000 um²
+     - estimate
+   * - SSDLL delay (MIM 15,009 um²)
+     - 19,600 um²
+     - estimate
+   * - Bias, CML buffer and divider, FLL pump, window comparators, reference buffer,
+       CMOS divider and PFD
+     - 5,000 um²
+     - estimate
+   * - Total
+     - about 0.54 mm²
+     - estimate
+
+
+9. What was and was not simulated
+=================================
+
+The figures of this datasheet come from the runs below. Each analog block is a transistor
+schematic on the kit's devices, simulated in ngspice with junction areas and estimated wire
+loads, except the sampler pair, which every bench simulates as Magic's capacitance extraction
+of its layout.
+
+- The oscillator's range and band overlap were simulated on transistors at every corner, at
+  -40 and 125 C.
+- The closed loop was simulated at every corner in two runs: a settling run with the
+  oscillator and dividers behavioural, fitted to their transistor runs at that corner, with
+  every other block on transistors and the logic acting through ngspice's d_cosim, and a check
+  run of ten reference cycles with every block on transistors, started in LOCKED. Power and the
+  output spur come from the check run.
+- The sampler pair's spur, SSDLL edge and tank load step were simulated on transistors with
+  five mismatch samples at every corner, on the oscillator fitted at that corner and sample.
+- Bandwidth, phase margin, lock time, the temperature ramp and jitter come from the model,
+  whose parameters are fitted to transistor runs at each corner. The model's phase step agrees
+  with the settling run within the step_error figure of table 6.2.
+- Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices
+  are silent in a transient, so the oscillator's noise is taken from the impulse sensitivity
+  function of charge kicks in one transient and from .noise at 32 instants of the cycle, and
+  the other sources from .noise at their bias points. No noisy transient was run, and the
+  jitter of a noiseless run is not random jitter.
+- The logic was simulated at register-transfer level in Icarus (self-checking bench and reset
+  test) and in Verilator (bring-up code), and routed by the OpenROAD flow, whose slack and power
+  come from its own timing of the routed netlist at the slow and fast Liberty corners.
+- Each block's shortest bench was run once at the crossings of the specification's ranges
+  (doc/crossings.rst).
+
+The following were not simulated:
+
+- start-up from power-up on transistors (the model covers cold start, and every transistor run
+  starts from a settled state);
+- the whole loop on transistors for more than ten reference cycles;
+- the analog top's layout other than the sampler pair, its supply and substrate coupling, and
+  the coil's field (the coil is a pi model with a Q of 11);
+- the logic's gates against the analog blocks at transistor level, and its layout's DRC and LVS
+  (the flow's make lvs fails as installed);
+- electrostatic discharge, ageing and supply ramps other than the benches' own.
