@@ -239,7 +239,25 @@ DATASHEET_TABLE
 
 The plots below are committed with their generators in doc/plots/.
 
-DATASHEET_PLOTS
+The tuning curves of the oscillator's sixteen bands at tt come from an earlier revision's
+vco bench runs (schematic).
+
+.. image:: plots/tuning.png
+
+The lock transient shows the loop's settling run at tt from an earlier revision (schematic
+blocks, fitted oscillator and dividers).
+
+.. image:: plots/lock_transient.png
+
+The phase noise at the output by source at tt is the model's estimate (doc/noise_budget.rst),
+drawn by doc/plots/phase_noise.py from the model bench's phase_noise.csv.
+
+.. image:: plots/phase_noise.png
+
+The layout of the sampler pair is drawn by doc/plots/layout_plot.py from the GDS that
+layout/sspd.tcl writes.
+
+.. image:: plots/sspd_layout.png
 
 8. Area
 =======
