@@ -186,7 +186,11 @@ tell it from the clean cell (sspd failure notes, section 18). The tail check
 (`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
 carries 0.42 of its design of 10.8 times MPB's current, against 0.81 on the clean cell and
 bounds of 0.6 to 1.4 (hand runs of the check, schematic, 1.9 processor minutes each with the
-sampler fit).
+sampler fit). The fifth fault draws the loop filter's R1 at a tenth of its length. The model
+row check (`benches/blocks/model_row_check.py`) fits the filter at tt, puts the fitted values
+into the nominal parameter file and runs the model's lock time, which misses: the logic
+asserts lock at 7.998 GHz with R1 at 209 Ohm. On the clean filter it locks in 4.23 us (hand
+runs of the check, about 0.07 processor minutes each).
 
 ### 2.4 Sampler pair, drawn and extracted
 
@@ -253,16 +257,54 @@ mismatch sample 2, the lags are swept again at a preset 0.1 V lower or higher. T
 misses its 5 ps at every corner, because sampler B's switch opens near vcm plus Vt while ref is
 still well above its 50% point, and pump B's offset at slow is as large as its signal.
 
+### 2.5 Logic flow and bring-up
+
+`flow/flow.py` takes the logic in `rtl/` through the stock OpenROAD-flow-scripts of the
+ihp-sg13g2 platform at the slow and fast Liberty corners, with a 5% derate and the crossing of
+the fb counts bounded at 3.0 ns. The table below gives a hand run of `make flow` on commit
+38a44b9, from the routed netlist with OpenRCX parasitics (`doc/flow.rst`).
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup / hold slack | 0.598 / 0.163 ns | 2.430 / 0.115 ns |
+| Power at 125 MHz, inputs at 0.1 activity | 4.89 mW | 7.49 mW |
+| Violations after detailed routing | 0 | |
+| Core area, cells | 65,159 um², 2,075 | |
+
+The C bring-up code in `bringup/` drives the APB3 registers through a Verilator build of the
+logic and the model at the nominal parameter file. A hand run of `make bringup` on commit
+a555a34 passed all four scenarios: cold start with lock in 3.76 us, a forced band and a band
+that cannot reach 8.0 GHz (FAIL after two time-outs, then a new search), forced losses of lock
+with relock through ACQUIRE and SEARCH, and the -40 to 125 C ramp in 1 ms with one drift step
+and no loss (`doc/bringup.rst`). The bring-up code found that a restart written in LOCKED moved
+the band one cycle before band_slow fell, so the model took it as a slow step. The logic now
+drops band_slow on the restart edge and sets the band on the BIAS entry.
+
+The logic also flags a lasting shift of fb of half an fb period or more from its phase at
+LOCKED entry, and counts it as a loss of lock (`doc/registers.rst`, section 4).
+
+### 2.6 Crossings
+
+Each block's shortest bench was run once at four crossings of the specification's ranges
+(ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives, ff devices with
+wcs passives), by `make crossings` on branch crossings (`doc/crossings.rst`). Every block
+worked at every crossing, and 8.0 GHz stays inside the oscillator's control range at each.
+The window comparator's comp_hi lost its hysteresis at two crossings and was widened. Four
+misses against the blocks' own design figures remain and are listed in `signoff/pending`.
+
 ## 3. Running it
 
-On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus, Yosys
-and `signoff`:
+On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus, Yosys,
+Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`:
 
 ```
 make test          # installs the Python packages, builds the netlists and passes the tests
 make layout        # draws the sspd with Magic into build/layout/sspd.gds
 make signoff       # runs both sign-off configurations
 make logic         # runs the logic bench alone
+make flow          # routes the logic through the stock OpenROAD flow at slow and fast
+make bringup       # runs the C bring-up code in Verilator against the model, must show lock
+make crossings     # runs each block's shortest bench at the crossings (about 50 processor minutes)
 ```
 
 `signoff/munsspll.toml` judges the oscillator, the loop, its model and the logic, and
@@ -287,23 +329,28 @@ netlists and the layout, runs `make test`, starts `signoff run` on both configur
 | `benches/sspd/`    | sampler pair closed on the fitted oscillator, tank load, pulling |
 | `layout/`          | Magic Tcl script of the sspd layout                              |
 | `rtl/`             | control logic and APB3 registers (SystemVerilog)                 |
-| `model/`           | real-number model, its runner, the numpy loop and parameter file |
+| `model/`           | real-number model, its runner, the numpy loop and noise budget, and the parameter file |
 | `benches/blocks/`  | one short ngspice deck per block, run by `make blocks`           |
 | `meas/`            | measurements used by the benches, tested by `make test`          |
-| `signoff/`         | sign-off configurations, the locked limits, the pending list and the sspd sweep |
-| `doc/`             | design review, registers, model parameters, failures and plots   |
+| `flow/`            | OpenROAD flow script of the logic, its configuration and SDC     |
+| `bringup/`         | C bring-up code, its register header and the Verilator harness   |
+| `benches/bringup/` | command bench that builds and runs the bring-up code             |
+| `signoff/`         | sign-off configurations, the locked limits and the pending list  |
+| `doc/`             | datasheet, design review, registers, model parameters, noise budget, flow, bring-up, crossings, failures and plots |
 
 The plots in `doc/plots/` were generated by `doc/plots/plots.py` from the typical hand runs of
 an earlier revision. The vco bench no longer writes the nine-point curve that the tuning plot's
 right-hand panel reads, so the generator cannot draw that plot again until it reads the model
 bench's curve.
 
-## 5. Not yet built
+## 5. Open items
 
-The noise budget, the logic's flow, the bring-up code, the crossings and the datasheet are not
-built yet, and the sspd schematic is still to be redrawn with wires. Each stands in
-`signoff/pending`, with every row of the specification that is not met. The register map is
-in `doc/registers.rst` and the model's parameter file in `doc/model_parameters.rst`.
+Three rows of the specification are not met, and each stands in `signoff/pending` with its best
+figure and its analysis: the SSDLL edge, the loop bandwidth over corners, duties and the control
+window, and the lock time at fast, which the model now gives over 5 us because it takes the
+measured fll_active threshold. The crossings of the specification's ranges left four misses
+against the blocks' own design figures, listed at the foot of the pending list and in
+`doc/crossings.rst`, section 5. Every part of the specification is built.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![sspd layout](doc/plots/sspd_layout.png)
