@@ -232,7 +232,202 @@ temperature ends, the column says so.
 6.2 Characteristics
 -------------------
 
-DATASHEET_TABLE
+The characteristics over the corners of table 6.1 are given in the table below. Min and
+max are taken over the three corners (and over both temperature ends and the five mismatch
+samples where the bench runs them), and typ is the tt figure (for mismatch rows, the median of
+tt's five samples). Every figure comes from CI run 9, a clean-clone run of commit e74256a.
+Rows that miss the specification say so and stand in the pending list with their analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Kind and run
+   * - VCO lowest frequency, every band end
+     - 6.815
+     - 7.200
+     - 7.557
+     - GHz
+     - vco bench, transistors, -40 and 125 C, CI run 9
+   * - VCO highest frequency
+     - 8.412
+     - 8.781
+     - 9.088
+     - GHz
+     - vco bench, transistors, -40 and 125 C, CI run 9
+   * - Least band overlap
+     - 36.2
+     - 43.8
+     - -
+     - %
+     - vco bench, transistors, CI run 9
+   * - Oscillator gain at 8.0 GHz
+     - 252
+     - 352
+     - 398
+     - MHz/V
+     - model bench fit, transistors, CI run 9
+   * - Tank swing at 8.0 GHz, one side
+     - 0.374
+     - 0.431
+     - 0.526
+     - V
+     - model bench fit, transistors, CI run 9
+   * - Free-running phase noise at 1 MHz
+     - -113.0
+     - -113.0
+     - -97.9
+     - dBc/Hz
+     - model bench, estimate from ISF and .noise, CI run 9
+   * - K_PD of pump A at 50% duty
+     - 15.3
+     - 23.7
+     - 31.0
+     - uA/rad
+     - model bench fit, extracted sspd, CI run 9
+   * - Loop bandwidth over duty and control window (limit 9 to 16, unmet)
+     - 8.14
+     - 18.11
+     - 19.78
+     - MHz
+     - model, CI run 9
+   * - Phase margin, worst case (limit 55 min)
+     - 67.2
+     - 69.1
+     - -
+     - deg
+     - model, CI run 9
+   * - Lock time from reset release, worst start phase (limit 5 max, unmet at fast)
+     - 4.59
+     - 4.59
+     - 5.08
+     - us
+     - model, CI run 9
+   * - Integrated jitter, 10 kHz to 100 MHz (limit 1.2 max)
+     - 0.140
+     - 0.144
+     - 0.151
+     - ps rms
+     - model, estimate, CI run 9
+   * - Losses of lock over -40 to 125 C in 1 ms
+     - 0
+     - 0
+     - 0
+     - count
+     - model, CI run 9
+   * - Reference spur, five mismatch samples (limit -42 max)
+     - -61.0
+     - -59.0
+     - -47.7
+     - dBc
+     - sspd bench, extracted sspd, CI run 9
+   * - SSDLL edge from the oscillator crossing (limit 5 max, unmet)
+     - 11.3
+     - 17.9
+     - 30.2
+     - ps
+     - sspd bench, extracted sspd, CI run 9
+   * - Tank load step between reference phases (limit 0.6 max)
+     - 0.070
+     - 0.358
+     - 0.554
+     - fF
+     - load bench, extracted sspd, CI run 9
+   * - Analog supply power in lock (limit 55 max at tt)
+     - 19.5
+     - 19.5
+     - 20.7
+     - mW
+     - loop bench, transistors, CI run 9
+   * - Output spur in the transistor check run
+     - -62.4
+     - -62.4
+     - -57.7
+     - dBc
+     - loop bench, transistors, CI run 9
+   * - FLL pump dead zone
+     - 85
+     - 208
+     - 384
+     - ps
+     - model bench fit, transistors, CI run 9
+   * - fll_active threshold, fb late
+     - 237
+     - 329
+     - 471
+     - ps
+     - model bench fit, transistors, CI run 9
+   * - fll_active threshold, fb early
+     - 264
+     - 364
+     - 517
+     - ps
+     - model bench fit, transistors, CI run 9
+   * - Bias reference current
+     - 48.4
+     - 50.9
+     - 59.2
+     - uA
+     - model bench fit, transistors, CI run 9
+   * - Window comparator, low threshold
+     - 0.499
+     - 0.524
+     - 0.550
+     - V
+     - model bench fit, transistors, CI run 9
+   * - Window comparator, high threshold
+     - 0.857
+     - 0.902
+     - 0.947
+     - V
+     - model bench fit, transistors, CI run 9
+   * - Slow band step to 90%, up
+     - 22.6
+     - 29.9
+     - 31.3
+     - us
+     - model bench fit, transistors, CI run 9
+   * - Slow band step to 90%, down
+     - 65.6
+     - 81.7
+     - 90.6
+     - us
+     - model bench fit, transistors, CI run 9
+
+The logic and the output buffer are given in the table below, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 12 20
+
+   * - Parameter
+     - slow
+     - fast
+     - Unit
+     - Kind and run
+   * - Logic power at 125 MHz, inputs at 0.1 activity
+     - 4.89
+     - 7.49
+     - mW
+     - routed netlist, OpenROAD flow, CI run 9
+   * - Logic worst setup / hold slack, 5% derate
+     - 0.598 / 0.163
+     - 2.430 / 0.115
+     - ns
+     - routed netlist, OpenROAD flow, CI run 9
+   * - clk_out differential swing at 8 GHz, into 150 fF a side
+     - 419 (ss, 1.14 V, -40 C)
+     - 877 (ff, 1.14 V, 125 C)
+     - mV peak-peak
+     - schematic, cml_buffer block bench at the crossings (doc/crossings.rst); 653 mV at tt
+
+The analog supply power of table 6.2 leaves out the logic, which the flow puts at 4.9 to
+7.5 mW, so the whole IP draws about 24 to 28 mW against the limit of 55 mW at tt.
 
 7. Plots
 ========

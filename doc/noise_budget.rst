@@ -101,14 +101,12 @@ the dump and servo nodes float at DC.
 ===================
 
 The table below compares each group with its share of the plan's 0.66 ps root
-sum of squares. The figures come from hand runs of benches/model/noise_budget.py
-on branch budget at commit 9f2b378, with the parameter file, corner header and
-cells of the model bench of CI run 8 (Magic's extraction of sspd, schematics of
-the rest). Every figure but sampler B's edge and the processor minutes was the
-same to the printed digit at commit f6273bb. The oscillator row is not a product
-figure. It comes from a hand-written stand-in file (-112 dBc/Hz at 1 MHz falling
-at 20 dB a decade, with a 1/f³ corner at 300 kHz), because the oscillator's own
-noise file is not built on this branch.
+sum of squares. The figures are model estimates from the model bench of CI run 9,
+a clean-clone run of commit e74256a, with every block fitted at the corner on
+Magic's extraction of sspd and the schematics of the rest, and the oscillator's
+own noise from its impulse sensitivity and .noise (oscillator noise failure
+notes). The worst of 45, 50 and 55% duty is taken, and it was 55% at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +117,11 @@ noise file is not built on this branch.
      - tt
      - slow
      - fast
-   * - oscillator (stand-in file)
+   * - oscillator
      - 0.35
-     - 0.029
-     - 0.031
-     - 0.030
+     - 0.024
+     - 0.049
+     - 0.059
    * - samplers (kT/C) and pumps
      - 0.35
      - 0.032
@@ -144,65 +142,62 @@ noise file is not built on this branch.
      - 0.137
      - 0.132
      - 0.124
-   * - root sum of squares
+   * - root sum of squares (``jitter_ps``)
      - 0.66
-     - 0.145
-     - 0.146
-     - 0.131
-   * - without the oscillator
-     -
-     - 0.142
-     - 0.143
-     - 0.127
+     - 0.144
+     - 0.151
+     - 0.140
 
-The parts of the two mixed groups and sampler B's edge are given below from the
-same runs.
+The parts of the two mixed groups, the oscillator's free-running noise and
+sampler B's edge are given below from the same runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 12 12 12
 
-   * - Part, ps rms
+   * - Part
      - tt
      - slow
      - fast
-   * - sampler A kT/C
+   * - sampler A kT/C, ps rms
      - 0.014
      - 0.017
      - 0.010
-   * - pump A
+   * - pump A, ps rms
      - 0.029
      - 0.039
      - 0.020
-   * - reference input floor
+   * - reference input floor, ps rms
      - 0.137
      - 0.132
      - 0.124
-   * - sampler B's edge (dll_delay), unshaped, not in the total
+   * - free-running oscillator at 1 MHz / 10 MHz, dBc/Hz
+     - -113.0 / -133.5
+     - -102.2 / -128.8
+     - -97.9 / -128.8
+   * - oscillator flicker corner
+     - 127 kHz
+     - 4.5 MHz
+     - 25 MHz
+   * - sampler B's edge (dll_delay), unshaped, not in the total, ps rms
      - 0.210
      - 0.291
      - 0.139
-   * - processor minutes of the noise runs
-     - 1.36
-     - 1.59
-     - 1.18
+   * - processor minutes of the oscillator noise and of the budget
+     - 2.90, 1.31
+     - 3.08, 1.39
+     - 3.82, 1.04
 
 Sampler B's edge is set by dll_delay's starved ramp, which slews at only 1.1 to
 1.8 V/ns. Its unshaped figure already lies below the plan's 0.35 ps line, and
 the loop's \|H\|² peaks by at most 0.51 dB (fast) over the three duties, so it
 would stay near that line even if it acted at sampler A's input.
 
-Two runs of ``signoff sim signoff/munsspll.toml model --corner tt``, on commits
-2093c3b and c117631, each with the same stand-in file placed in its run folder
-by hand, refitted every block and gave the same figures as the hand runs to the
-printed digit (jitter_ps 0.1448). The second, with sampler B's edge, gave
-noise_minutes 1.38 and the bench's core_minutes 18.93, against 18.19 in CI run 8,
-in 12.96 minutes of wall time.
-
-The reference input floor sets the in-band noise. Of the parts that the IP owns,
-pump A's flicker is the largest at low offsets, and the sampler's kT/C, the
-reference buffer and the filter resistors lie near -140 dBc/Hz in band. The
-figure below gives the typical spectra by source from the second run, drawn by
-doc/plots/phase_noise.py from the bench's phase_noise.csv.
+The reference input floor sets the in-band noise and nearly the whole total. Of
+the parts that the IP owns, pump A's flicker is the largest at low offsets, and
+the oscillator's flicker through its tail sets its share at slow and fast, where
+the flicker corner moves to 4.5 and 25 MHz. The figure below gives the typical
+spectra by source from CI run 9, drawn by doc/plots/phase_noise.py from the
+bench's phase_noise.csv.
 
 .. image:: plots/phase_noise.png

@@ -6,8 +6,12 @@ phase detector and pump noise is not multiplied by N². Two identical samplers o
 reference phases keep the tank load constant, and each drives a current-steering pump with a
 dump capacitor. A sub-sampling DLL (SSDLL) delays the reference falling edge until it lands on
 an oscillator zero crossing. A frequency-locked helper (CML divide-by-16, CMOS divide-by-2,
-three-state PFD and a pump with a 250 ps dead zone) brings the oscillator to the right harmonic
-before the sampler loop takes over.
+three-state PFD and a pump whose dead zone measures 208 ps at tt, 384 ps at slow and 85 ps at
+fast in the model bench's fit, CI run 9) brings the oscillator to the right harmonic before the
+sampler loop takes over.
+
+The datasheet, `doc/datasheet.rst`, gives the ports, registers, start-up, characteristics over
+the corners, area, and what was and was not simulated.
 
 The technique follows X. Gao, E. A. M. Klumperink, G. Socci, M. Bohsali and B. Nauta,
 "Spur-Reduction Techniques for PLLs Using Sub-Sampling Phase Detection", IEEE ISSCC 2010,
@@ -33,69 +37,67 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ### 2.1 Figures of this revision
 
-The table below gives the figures of this revision from CI run 7, a clean-clone run of
-`.ci/run` on commit 3138ec5 (50 minutes of wall time on 8 cores, 49 of them in sign-off, and
-346 processor minutes in the benches, munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench
+The table below gives the figures of this revision from CI run 9, a clean-clone run of
+`.ci/run` on commit e74256a (56 minutes of wall time on 8 cores, 55 of them in sign-off, and
+373 processor minutes in the benches, munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench
 simulates Magic's extraction of sspd and the schematics of the other cells, pump A's gain is
 fitted over the second reference period of each sampler run, and the loop's settling run has
 the oscillator and dividers fitted. The sspd and load rows hold five mismatch samples (seeds 1
-to 5) at each corner.
+to 5) at each corner. Phase noise and jitter are estimates of the model
+(`doc/noise_budget.rst`).
 
 | Figure | tt | slow | fast | Kind and run |
 |---|---|---|---|---|
 | VCO lowest and highest frequency at -40 / 125 C, GHz | 7.200 to 8.781 / 7.134 to 8.702 | 6.885 to 8.497 / 6.815 to 8.412 | 7.557 to 9.088 / 7.470 to 8.995 | vco bench, schematic oscillator with extracted sspd |
 | Least band overlap at -40 / 125 C | 43.8 / 44.9 % | 52.2 / 48.8 % | 36.2 / 43.9 % | vco bench |
 | Loop fit: band, vctrl, gain, one-side swing | 9, 0.584 V, 366 MHz/V, 0.428 V | 13, 0.487 V, 334 MHz/V, 0.351 V | 5, 0.638 V, 256 MHz/V, 0.525 V | loop bench |
-| Oscillator fit: runs, processor minutes | 7, 3.0 | 7, 2.3 | 7, 3.8 | loop bench |
+| Oscillator fit: runs, processor minutes | 7, 2.8 | 7, 2.1 | 7, 3.7 | loop bench |
 | K_PD of pump A at 50% duty, second reference period | 23.6 uA/rad | 15.0 uA/rad | 30.9 uA/rad | loop bench's sampler fit |
 | Settling run, cycles 32 to 48: ratio error, phase spread | 5.08 ppm, 0.20 ps | 5.90 ppm, 0.23 ps | 5.67 ppm, 0.22 ps | loop bench, fitted oscillator and dividers |
-| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -17.7 to 3.7 ps | 1, 1, -18.7 to -3.3 ps | 1, 1, -16.8 to 4.3 ps | loop bench, transistors |
+| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -17.7 to 3.7 ps | 1, 1, -18.7 to -3.3 ps | 1, 1, -16.8 to 4.4 ps | loop bench, transistors |
 | Check run: pulse B peak and pulses, vdll start and end | 1.23 V, 10; 0.5641 to 0.5628 V | 1.17 V, 10; 0.5977 to 0.5960 V | 1.29 V, 10; 0.4985 to 0.4969 V | loop bench, transistors |
-| Supply power, output spur | 19.5 mW, -62.6 dBc | 19.6 mW, -58.7 dBc | 20.7 mW, -56.6 dBc | loop bench, check run in LOCKED |
+| Supply power, output spur | 19.5 mW, -62.4 dBc | 19.6 mW, -58.7 dBc | 20.7 mW, -57.7 dBc | loop bench, check run in LOCKED |
 | Model step against the settling run | 8.8 % | 7.1 % | 8.4 % | loop bench |
 | loop.locked | 1 | 1 | 1 | loop bench |
 | Model K_PD at 45 / 50 / 55% duty | 22.9 / 23.7 / 24.3 uA/rad | 12.7 / 15.3 / 17.9 uA/rad | 30.9 / 31.0 / 32.0 uA/rad | model bench's sampler fit |
-| Model bandwidth: 8 GHz point; lowest, highest | 18.11; 13.89, 19.78 MHz | 14.70; 8.14, 19.18 MHz | 13.79; 11.41, 15.30 MHz | model |
+| Model bandwidth: 8 GHz point; lowest, highest | 18.11; 13.81, 19.78 MHz | 14.70; 8.14, 19.18 MHz | 13.79; 11.42, 15.30 MHz | model |
 | Model phase margin, worst | 69.1 deg | 67.2 deg | 73.3 deg | model |
-| Model lock time, worst of four start phases | 4.15 us | 4.46 us | 4.79 us | model |
+| Model lock time, worst of four start phases | 4.59 us | 4.72 us | 5.08 us | model |
+| Model FLL dead zone; fll_active threshold, fb late / early | 208; 329 / 364 ps | 384; 471 / 517 ps | 85; 237 / 264 ps | model bench's helper fit |
+| Free-running oscillator at 1 / 10 MHz; flicker corner | -113.0 / -133.5 dBc/Hz; 126 kHz | -102.2 / -128.8 dBc/Hz; 4505 kHz | -97.9 / -128.8 dBc/Hz; 25090 kHz | model bench, estimate from ISF and .noise |
+| Jitter, 10 kHz to 100 MHz: total; oscillator, samplers and pumps, reference input | 0.144; 0.024, 0.032, 0.137 ps | 0.151; 0.049, 0.043, 0.132 ps | 0.140; 0.059, 0.023, 0.124 ps | model, estimate |
 | Model ramp: losses, band steps, slips | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | model |
 | Reference spur, five samples | -61.0 to -57.2 dBc | -50.9 to -47.7 dBc | -57.1 to -55.5 dBc | sspd bench, extracted sspd, mismatch |
 | SSDLL edge, five samples | 15.4 to 20.9 ps | 20.2 to 30.2 ps | 11.3 to 15.1 ps | sspd bench, extracted sspd, mismatch |
 | Tank load step, five samples | 0.282 to 0.400 fF | 0.070 to 0.261 fF | 0.460 to 0.554 fF | load bench, extracted sspd, mismatch |
-| Processor minutes a sample: sspd, load | 6.5 to 7.2, 2.2 to 2.5 | 6.4 to 7.9, 2.1 to 2.2 | 7.8 to 8.3, 3.0 to 3.6 | CI run |
-| Processor minutes: vco at -40 / 125 C, model, loop | 10.7 / 9.3, 18.2, 26.8 | 8.2 / 8.5, 19.6, 24.4 | 11.8 / 10.3, 18.8, 33.2 | CI run |
+| Processor minutes a sample: sspd, load | 6.4 to 7.1, 2.2 to 2.5 | 6.2 to 7.7, 2.1 to 2.2 | 7.5 to 8.1, 3.1 to 3.7 | CI run |
+| Processor minutes: vco at -40 / 125 C, model, loop | 10.6 / 9.4, 25.4, 26.8 | 8.3 / 8.7, 26.9, 24.0 | 11.8 / 10.3, 26.6, 33.0 | CI run |
 
-The loop locks at every corner, and its check run now starts in LOCKED with the SSDLL at its
-lock, so pulse B fires and pump B loads sampler B's hold nodes as in the product. The bandwidth
-row misses on both sides: with pump A's gain taken over the cycles the loop sees in lock, the
-typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the control
-window. ref_spur and load_step are met at every corner and sample, with the least margin at
-slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). At tt the sspd bench's spur
-(-61.0 to -57.2 dBc over five samples) lies 1.6 to 5.4 dB above the output spur of the loop's
-check run in LOCKED (-62.6 dBc, no mismatch), both with dll_en high and the SSDLL at its lock. The SSDLL edge misses its
-5 ps everywhere, worst at slow. The loop integration, loop model, model and sspd bench notes
-under `doc/failures/` give the runs in full.
+The loop locks at every corner, and its check run starts in LOCKED with the SSDLL at its lock,
+so pulse B fires and pump B loads sampler B's hold nodes as in the product. Three rows miss.
+The bandwidth misses on both sides: with pump A's gain taken over the cycles the loop sees in
+lock, the typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the
+control window. The SSDLL edge misses its 5 ps everywhere, worst at slow. The lock time at fast
+is 5.08 us, because the model now raises fll_active at its measured threshold, apart from the
+pump's dead zone, and the FLL's phase transient at ACQUIRE entry rings for 1.3 us at the worst
+start phase. ref_spur, load_step and jitter are met at every corner and sample, with the least
+margin at slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). The jitter
+estimate, 0.140 to 0.151 ps, is almost all the -150 dBc/Hz reference floor multiplied by 32².
 
-The table below gives the processor minutes of each bench in CI run 7, summed over its
-corners, temperatures and samples, beside the plan's line. The oscillator fit is part of each
-bench's own figure. The faults took 218 s of wall time in the loop configuration and 4 s in the
-sspd configuration. Processor minutes move by up to a half with the load of the machine: the
-same benches took 359 minutes without the sspd bench in CI run 6.
+The table below gives the processor minutes of each bench in CI run 9, summed over its
+corners, temperatures and samples, beside the plan's line. The faults took 216 s of wall time
+in the loop configuration and 5 s in the sspd configuration. Processor minutes move by up to a
+half with the load of the machine.
 
 | Bench | Runs | Processor minutes | Plan's line |
 |---|---|---|---|
-| vco | 3 corners at -40 and 125 C | 58.7 | 140 |
-| model | 3 corners | 56.6 | 110 |
-| loop | 3 corners | 84.5 | 170 |
-| sspd | 5 mismatch samples at 3 corners | 107.7 | 120 |
-| load | 5 mismatch samples at 3 corners | 38.7 | 45 |
-| all benches | | 346.2 | 650 with faults and build |
-
-CI run 8, a clean-clone run of `.ci/run` on commit 7404e14, which shares the block checks'
-deck set-up but changes no bench, took 53 minutes of wall time (53 in sign-off) and gave the
-same figures in both configurations' tables. Its benches took 373.3 processor minutes: vco
-67.6, model 56.3, loop 84.7, sspd 120.2 and load 44.5. The sspd bench's 120.2 is just over its
-line of 120, against 107.7 in CI run 7 on the same bench, so it stays the first bench to cut.
+| vco | 3 corners at -40 and 125 C | 59.0 | 140 |
+| model | 3 corners, with the noise budget | 78.9 | 110 |
+| loop | 3 corners | 83.8 | 170 |
+| sspd | 5 mismatch samples at 3 corners | 105.1 | 120 |
+| load | 5 mismatch samples at 3 corners | 39.1 | 45 |
+| logic, flow, bring-up | once | 6.9 | 15 |
+| all benches | | 372.8 | 650 with faults and build |
 
 ### 2.2 Block figures from hand runs
 
