@@ -414,7 +414,7 @@ The logic and the output buffer are given in the table below, from the runs name
      - 4.89
      - 7.49
      - mW
-     - routed netlist, OpenROAD flow, CI run 9
+     - routed netlist, OpenROAD flow of CI run 9 (its report of both corners)
    * - Logic worst setup / hold slack, 5% derate
      - 0.598 / 0.163
      - 2.430 / 0.115
@@ -435,7 +435,8 @@ The analog supply power of table 6.2 leaves out the logic, which the flow puts a
 The plots below are committed with their generators in doc/plots/.
 
 The tuning curves of the oscillator's sixteen bands at tt come from an earlier revision's
-vco bench runs (schematic).
+vco bench runs (schematic). Their generator, doc/plots/plots.py, reads a curve file that the
+vco bench no longer writes, so this plot cannot be drawn again from today's benches.
 
 .. image:: plots/tuning.png
 
