@@ -927,3 +927,21 @@ it. Before the model took pump A's measured curve, the same slip gave a lock tim
 Each run took about 5 s of wall time and 0.07 processor minutes of its children (hand runs on
 branch modelfit at commit a1dc3b5, the slip applied to a copy of the tree with
 ``make netlists``). The fault was not run under ``signoff run``.
+
+12. Lock time at fast over 5 us
+===============================
+
+The model bench of CI run 9 (commit e74256a) gives the worst lock time at fast as 5.082 us,
+against the specification's 5 us, with tt at 4.586 and slow at 4.722 us. A trace of the
+logic's state in an Icarus run of the lock scenario on that run's fast parameter file, with fb
+started in phase (start 0), shows SEARCH ending at 2.076 us in band 5 within 1.1 MHz of
+8.0 GHz. ACQUIRE is then entered with phase_far high, and the 2 mA FLL pump takes vctrl to
+0 V, then up to 1.0 V, and back to 0.55 V before fll_active stays low, so ACQUIRE lasts
+2.27 us. With fb started 8 cycles later it lasts 0.79 us. The cause is the FLL's phase
+transient from the phase at which ACQUIRE happens to be entered.
+
+The FLL pump current was scaled to 0.75, 0.5 and 0.35 in copies of the same parameter file.
+The worst start at fast then took 5.16, 5.28 and 5.39 us, and slow's worst rose to 5.07 us at
+0.5, so a smaller pump makes the transient longer. The row stands in the pending list. A PFD
+that restarts on the ACQUIRE entry, so that the FLL starts from a small phase error, was not
+tried.
