@@ -926,7 +926,8 @@ fails it as a missed lock, so it fails the specification's 5 us on the slip and 
 it. Before the model took pump A's measured curve, the same slip gave a lock time of 5.73 us.
 Each run took about 5 s of wall time and 0.07 processor minutes of its children (hand runs on
 branch modelfit at commit a1dc3b5, the slip applied to a copy of the tree with
-``make netlists``). The fault was not run under ``signoff run``.
+``make netlists``). In CI run 9 (commit e74256a) ``signoff run`` planted it and the check
+caught it, with the other five faults of the configuration.
 
 12. Lock time at fast over 5 us
 ===============================
