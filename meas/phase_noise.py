@@ -6,14 +6,7 @@
 # III and IV, with every spectrum single-sided.
 import numpy as np
 
-
-def _finite(name, values, least=1):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < least:
-        raise ValueError(f"{name} needs a 1-D array of at least {least} values")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds a non-finite value")
-    return values
+from meas.arrays import finite
 
 
 # ==============================================================================
@@ -29,8 +22,8 @@ def kick_steps(edges, kicks, before, gap, after):
     amplitude has recovered. The step is their difference at the kick, so a slow
     drift that the kick starts (the control node, the bias node) is left out. A kick that advances the waveform gives a positive step.
     """
-    edges = _finite("crossing times", edges, 3)
-    kicks = _finite("kick times", kicks)
+    edges = finite("crossing times", edges, 3)
+    kicks = finite("kick times", kicks)
     if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
         raise ValueError("crossing and kick times must rise")
     if before < 2 or after < 2 or gap < 1:
@@ -68,8 +61,8 @@ def fourier_fit(phases, values, harmonics):
 
     Returns an array [a0, a1, b1, a2, b2, ...] with value = a0 + sum(a_k cos kx + b_k sin kx).
     """
-    phases = _finite("phases", phases)
-    values = _finite("values", values)
+    phases = finite("phases", phases)
+    values = finite("values", values)
     if phases.shape != values.shape:
         raise ValueError("phases and values differ in length")
     if phases.size < 2 * harmonics + 2:
@@ -79,7 +72,7 @@ def fourier_fit(phases, values, harmonics):
 
 
 def fourier_value(coefficients, phases):
-    coefficients = _finite("coefficients", coefficients, 1)
+    coefficients = finite("coefficients", coefficients, 1)
     harmonics = (coefficients.size - 1) // 2
     return _basis(np.asarray(phases, dtype=float), harmonics) @ coefficients
 
@@ -93,7 +86,7 @@ def _basis(phases, harmonics):
 
 def isf_figures(coefficients):
     """Mean and rms of an ISF from its Fourier coefficients."""
-    coefficients = _finite("coefficients", coefficients, 1)
+    coefficients = finite("coefficients", coefficients, 1)
     mean = coefficients[0]
     rms = np.sqrt(mean ** 2 + np.sum(coefficients[1:] ** 2) / 2)
     return float(mean), float(rms)
@@ -178,9 +171,9 @@ def white_phase_noise(offsets, sensitivity, density):
     current's single-sided density (A^2/Hz), both at evenly spread phases of one
     cycle. S_phi = mean(sensitivity^2 * density) / (2 pi offset)^2.
     """
-    offsets = _finite("offsets", offsets)
-    sensitivity = _finite("sensitivity", sensitivity, 2)
-    density = _finite("density", density, 2)
+    offsets = finite("offsets", offsets)
+    sensitivity = finite("sensitivity", sensitivity, 2)
+    density = finite("density", density, 2)
     if sensitivity.shape != density.shape:
         raise ValueError("sensitivity and density differ in length")
     if np.any(density < 0) or np.any(offsets <= 0):
@@ -196,8 +189,8 @@ def flicker_phase_noise(offsets, sensitivity, amplitudes):
     so its shape is (sources, phases, offsets). S_phi = sum over sources of
     mean(sensitivity * amplitude)^2 / (2 pi offset)^2.
     """
-    offsets = _finite("offsets", offsets)
-    sensitivity = _finite("sensitivity", sensitivity, 2)
+    offsets = finite("offsets", offsets)
+    sensitivity = finite("sensitivity", sensitivity, 2)
     amplitudes = np.asarray(amplitudes, dtype=float)
     if amplitudes.ndim != 3 or amplitudes.shape[1:] != (sensitivity.size, offsets.size):
         raise ValueError("amplitudes must be sources by phases by offsets")
@@ -221,9 +214,9 @@ def corner_frequency(offsets, white, flicker):
     Inside the offsets it is found by log interpolation. Outside them the flicker
     part is taken to fall as 1/f against the white part from the nearest end.
     """
-    offsets = _finite("offsets", offsets, 2)
-    white = _finite("white", white, 2)
-    flicker = _finite("flicker", flicker, 2)
+    offsets = finite("offsets", offsets, 2)
+    white = finite("white", white, 2)
+    flicker = finite("flicker", flicker, 2)
     if offsets.shape != white.shape or offsets.shape != flicker.shape:
         raise ValueError("offsets, white and flicker differ in length")
     if np.any(white <= 0) or np.any(flicker < 0) or np.any(np.diff(offsets) <= 0):

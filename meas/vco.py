@@ -4,15 +4,7 @@
 import numpy as np
 
 from meas import crossing
-
-
-def _finite(name, values, least=1):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < least:
-        raise ValueError(f"{name} needs a 1-D array of at least {least} values")
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} holds a non-finite value")
-    return values
+from meas.arrays import finite
 
 
 # ==============================================================================
@@ -21,7 +13,7 @@ def _finite(name, values, least=1):
 
 def tank_frequency(t, v, window):
     """Mean frequency of the differential tank voltage over the last `window` seconds."""
-    t = _finite("time", t, 2)
+    t = finite("time", t, 2)
     return crossing.frequency(t, v, start=t[-1] - window)
 
 
@@ -31,8 +23,8 @@ def tank_frequency(t, v, window):
 
 def chunk_envelopes(t, v, chunk):
     """Half the peak-to-peak of v in each whole chunk of `chunk` seconds from t[0]."""
-    t = _finite("time", t, 3)
-    v = _finite("value", v, 3)
+    t = finite("time", t, 3)
+    v = finite("value", v, 3)
     if t.shape != v.shape:
         raise ValueError("time and value differ in length")
     if np.any(np.diff(t) <= 0):
@@ -54,8 +46,8 @@ def chunk_envelopes(t, v, chunk):
 
 def chunk_means(t, v, chunk):
     """Time average of v in each whole chunk of `chunk` seconds from t[0]."""
-    t = _finite("time", t, 3)
-    v = _finite("value", v, 3)
+    t = finite("time", t, 3)
+    v = finite("value", v, 3)
     if t.shape != v.shape:
         raise ValueError("time and value differ in length")
     if np.any(np.diff(t) <= 0):
@@ -85,13 +77,13 @@ def settled_chunk(envelopes, fraction, most, levels=None, tolerance=None):
     `tolerance` of the chunk before. A record that has not settled by chunk `most`
     (counted from 1) raises.
     """
-    envelopes = _finite("envelopes", envelopes, 1)
+    envelopes = finite("envelopes", envelopes, 1)
     if not 0 < fraction < 1:
         raise ValueError("the fraction must lie between 0 and 1")
     if np.any(envelopes <= 0):
         raise ValueError("an envelope is not positive")
     if levels is not None:
-        levels = _finite("levels", levels, 1)
+        levels = finite("levels", levels, 1)
         if levels.shape != envelopes.shape:
             raise ValueError("levels and envelopes differ in length")
         if tolerance is None or not tolerance > 0:
@@ -107,7 +99,7 @@ def settled_chunk(envelopes, fraction, most, levels=None, tolerance=None):
 
 def most_forward(base_p, collector_p, base_n, collector_n):
     """Most forward base-collector voltage of either HBT over the samples given."""
-    values = [_finite(name, values, 2) for name, values in (
+    values = [finite(name, values, 2) for name, values in (
         ("base_p", base_p), ("collector_p", collector_p), ("base_n", base_n), ("collector_n", collector_n))]
     if len({value.size for value in values}) != 1:
         raise ValueError("the four waveforms differ in length")
@@ -116,8 +108,8 @@ def most_forward(base_p, collector_p, base_n, collector_n):
 
 def point_gains(vctrl, frequency):
     """Slope of frequency against vctrl at each point, central where both sides exist."""
-    vctrl = _finite("vctrl", vctrl, 3)
-    frequency = _finite("frequency", frequency, 3)
+    vctrl = finite("vctrl", vctrl, 3)
+    frequency = finite("frequency", frequency, 3)
     if vctrl.shape != frequency.shape:
         raise ValueError("vctrl and frequency differ in length")
     if np.any(np.diff(vctrl) <= 0):
@@ -127,7 +119,7 @@ def point_gains(vctrl, frequency):
 
 def spread_pct(values):
     """Half the range of `values` in percent of its centre, (max - min) / (max + min)."""
-    values = _finite("values", values, 2)
+    values = finite("values", values, 2)
     if np.any(values <= 0) and np.any(values >= 0):
         raise ValueError("the values change sign or touch zero")
     high, low = np.max(np.abs(values)), np.min(np.abs(values))
@@ -146,8 +138,8 @@ def band_overlap(low, high):
     in frequency; of each neighbouring pair the band with the lower centre is
     taken as the lower band.
     """
-    low = _finite("low", low, 2)
-    high = _finite("high", high, 2)
+    low = finite("low", low, 2)
+    high = finite("high", high, 2)
     if low.shape != high.shape:
         raise ValueError("low and high need one value per code")
     bottom, top = np.minimum(low, high), np.maximum(low, high)
@@ -203,8 +195,8 @@ def choose_band(codes, v_low, f_low, v_high, f_high, target):
     f_low and f_high hold every code's frequency at v_low and v_high.
     """
     codes = list(codes)
-    f_low = _finite("f_low", f_low)
-    f_high = _finite("f_high", f_high)
+    f_low = finite("f_low", f_low)
+    f_high = finite("f_high", f_high)
     if not (len(codes) == f_low.size == f_high.size):
         raise ValueError("codes and frequencies differ in length")
     if v_high <= v_low:
@@ -230,7 +222,7 @@ def inverse_square_line(first, second):
     straight line in the code.
     """
     (code_a, f_a), (code_b, f_b) = first, second
-    _finite("band runs", [code_a, f_a, code_b, f_b], 4)
+    finite("band runs", [code_a, f_a, code_b, f_b], 4)
     if f_a <= 0 or f_b <= 0:
         raise ValueError("frequencies must be positive")
     if code_a == code_b:
@@ -247,8 +239,8 @@ def code_offset(code, frequency, target, line):
     The offset is positive where target lies toward higher codes, whichever way the
     bank runs in frequency.
     """
-    _finite("run and target", [code, frequency, target], 3)
-    _finite("line", line, 2)
+    finite("run and target", [code, frequency, target], 3)
+    finite("line", line, 2)
     if frequency <= 0 or target <= 0:
         raise ValueError("frequencies must be positive")
     slope = line[1]
@@ -262,7 +254,7 @@ def line_band(line, target, codes):
     codes = list(codes)
     if not codes or codes != list(range(codes[0], codes[0] + len(codes))):
         raise ValueError("the codes must run up in steps of one")
-    offset, slope = _finite("line", line, 2)
+    offset, slope = finite("line", line, 2)
     if not np.isfinite(target) or target <= 0:
         raise ValueError("the target must be a positive frequency")
     if slope == 0:
@@ -304,10 +296,10 @@ def slow_step(t, gate, gate_static, f_static, start):
     df/dt is df/dVg times dVg/dt. Delay and duration run from `start` until the
     frequency has made 10% and 90% of its move. Returns (Hz/s, s, s, move in Hz).
     """
-    t = _finite("time", t, 3)
-    gate = _finite("gate", gate, 3)
-    gate_static = _finite("static gate", gate_static, 3)
-    f_static = _finite("static frequency", f_static, 3)
+    t = finite("time", t, 3)
+    gate = finite("gate", gate, 3)
+    gate_static = finite("static gate", gate_static, 3)
+    f_static = finite("static frequency", f_static, 3)
     if t.shape != gate.shape or gate_static.shape != f_static.shape:
         raise ValueError("curves differ in length")
     if np.any(np.diff(t) <= 0):
