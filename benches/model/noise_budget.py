@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import KIT, ROOT, STDCELLS, fill, run_ngspice_timed  # noqa: E402
+from meas import phase_noise  # noqa: E402
 from model import loop, noise  # noqa: E402
 
 SAMPLER_DECK = ROOT / "benches/model/noise_sampler.sp"
@@ -68,30 +69,10 @@ BENCH_DEVICES = ("rref", "rivco", "ricml", "ridiv", "rifll", "ricomp")
 
 def read_raw(path):
     """Vectors of an ASCII raw file holding one real plot, name -> array."""
-    text = Path(path).read_text()
-    head, separator, body = text.partition("Values:")
-    if not separator:
-        raise ValueError(f"{path}: no values")
-    names, count, points = [], None, None
-    lines = iter(head.splitlines())
-    for line in lines:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            for _ in range(count or 0):
-                fields = next(lines).split()
-                names.append(fields[1])
-    if not names or count is None or points is None or len(names) != count:
-        raise ValueError(f"{path}: unreadable header")
-    fields = body.split()
-    if len(fields) != points * (count + 1):
-        raise ValueError(f"{path}: {len(fields)} fields for {points} points of {count} vectors")
-    table = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    plots = phase_noise.read_raw(path)
+    if len(plots) != 1:
+        raise ValueError(f"{path}: {len(plots)} plots, expected one")
+    return plots[0]
 
 
 def device_totals(vectors):
