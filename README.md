@@ -99,6 +99,12 @@ half with the load of the machine.
 | logic, flow, bring-up | once | 6.9 | 15 |
 | all benches | | 372.8 | 650 with faults and build |
 
+CI run 10, a clean-clone run of `.ci/run` on commit fece235, which shares one raw-file reader
+and one array check between the noise measurements but changes no figure, took 57 minutes of
+wall time (56 in sign-off) and gave the same figures in both configurations' tables. Its
+benches took 374.8 processor minutes: vco 58.3, model 81.0, loop 84.7, sspd 105.0, load 38.7,
+flow 5.9, bring-up 0.7 and logic 0.5. Its faults took 230 s in the loop configuration.
+
 ### 2.2 Block figures from hand runs
 
 The table below gives the block figures measured while the blocks were repaired for this
