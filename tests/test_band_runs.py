@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.loop import loop_bench  # noqa: E402
+from benches import fits  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 from meas import vco  # noqa: E402
 
@@ -182,7 +182,7 @@ def test_search_without_the_option_settles_every_run():
 def test_fit_settles_the_centre_and_gain_runs(monkeypatch):
     made = []
     monkeypatch.setattr(vco_bench, "Bench", lambda corner, jobs: made.append(Table()) or made[-1])
-    fit = loop_bench.fit_oscillator(CORNER, band_chunks=3)
+    fit = fits.fit_oscillator(CORNER, band_chunks=3)
     table = made[0]
     assert table.kinds[:2] == [3, 3] and set(table.kinds[2:]) == {None}
     assert fit["gain"] == pytest.approx(200e6)

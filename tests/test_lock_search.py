@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches/model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import model_bench  # noqa: E402
+from benches import fits  # noqa: E402
 
 PERIOD = 125e-12
 ZERO = 100e-12
@@ -35,7 +35,7 @@ def search(charge, guess, reverse=False, **options):
     pair = [(guess - LAG, charge(guess - LAG)), (guess + LAG, charge(guess + LAG))]
     if reverse:
         pair.reverse()
-    found, points = model_bench.lock_search(counted, pair, period=PERIOD, **options)
+    found, points = fits.lock_search(counted, pair, period=PERIOD, **options)
     return found, points, calls
 
 
@@ -106,4 +106,4 @@ def test_garbled_charge_fails():
 
 def test_one_run_is_not_enough():
     with pytest.raises(ValueError):
-        model_bench.lock_search(sine, [(ZERO, sine(ZERO))], period=PERIOD)
+        fits.lock_search(sine, [(ZERO, sine(ZERO))], period=PERIOD)

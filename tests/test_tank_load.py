@@ -324,39 +324,39 @@ class Given:
 
 @pytest.fixture
 def schematics(tmp_path, monkeypatch):
-    from benches.sspd import load_bench
+    from benches import fits
 
     folder = tmp_path / "netlist"
     folder.mkdir()
     for cell in ("sspd", "vco", "bias"):
         (folder / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
-    monkeypatch.setattr(load_bench, "NETLISTS", folder)
-    return load_bench, folder
+    monkeypatch.setattr(fits, "NETLISTS", folder)
+    return fits, folder
 
 
 def test_given_sspd_kept_and_others_added(schematics, tmp_path):
-    load_bench, folder = schematics
+    fits, folder = schematics
     (tmp_path / "extracted.spice").write_text(".SUBCKT sspd tankp tankn\n.ends\n")
     given = Given(tmp_path, f'.include "{tmp_path / "extracted.spice"}"\n')
-    text, added = load_bench.complete_netlist(given, ["sspd", "vco", "bias"])
+    text, added = fits.complete_netlist(given, ["sspd", "vco", "bias"])
     assert added == ["vco", "bias"]
     assert str(folder / "sspd.spice") not in text
     assert str(folder / "vco.spice") in text
 
 
 def test_netlist_without_sspd(schematics, tmp_path):
-    load_bench, _ = schematics
+    fits, _ = schematics
     with pytest.raises(ValueError):
-        load_bench.complete_netlist(Given(tmp_path, ".subckt vco a b\n.ends\n"), ["sspd", "vco"])
+        fits.complete_netlist(Given(tmp_path, ".subckt vco a b\n.ends\n"), ["sspd", "vco"])
 
 
 def test_missing_include(schematics, tmp_path):
-    load_bench, _ = schematics
+    fits, _ = schematics
     with pytest.raises(FileNotFoundError):
-        load_bench.complete_netlist(Given(tmp_path, '.include "nowhere.spice"\n'), ["sspd"])
+        fits.complete_netlist(Given(tmp_path, '.include "nowhere.spice"\n'), ["sspd"])
 
 
 def test_missing_schematic_netlist(schematics, tmp_path):
-    load_bench, _ = schematics
+    fits, _ = schematics
     with pytest.raises(FileNotFoundError):
-        load_bench.complete_netlist(Given(tmp_path, ".subckt sspd a b\n.ends\n"), ["sspd", "coil"])
+        fits.complete_netlist(Given(tmp_path, ".subckt sspd a b\n.ends\n"), ["sspd", "coil"])

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.loop import loop_bench  # noqa: E402
+from benches import fits  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 
 
@@ -109,7 +109,7 @@ def test_fit_point_and_run_count(monkeypatch, gain, extra):
     vco_bench.find_8ghz(CORNER, bench=search)
     made = []
     monkeypatch.setattr(vco_bench, "Bench", lambda corner, jobs: made.append(FitTable()) or made[-1])
-    fit = loop_bench.fit_oscillator(CORNER, gain=gain)
+    fit = fits.fit_oscillator(CORNER, gain=gain)
     table = made[0]
     assert fit["band"] == 8
     assert fit["frequency"] == pytest.approx(8.0e9, abs=1e6)
@@ -136,4 +136,4 @@ def test_fit_garbled_run_rejected(monkeypatch):
 
     monkeypatch.setattr(vco_bench, "Bench", lambda corner, jobs: Garbled())
     with pytest.raises(ValueError):
-        loop_bench.fit_oscillator(CORNER, gain=False)
+        fits.fit_oscillator(CORNER, gain=False)

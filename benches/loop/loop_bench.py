@@ -16,15 +16,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice_timed  # noqa: E402
+from benches.fits import BEHAVIOURAL, CELLS, fit_oscillator, fitted_models, lock_vctrl  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
-CELLS = ["coil", "vco", "sspd", "loop_filter", "ref_buffer", "dll_delay", "bias",
-         "cml_buffer", "cml_div16", "cmos_div2", "pfd", "fll_pump", "window_comp"]
 FITTED = ["vco", "cml_div16", "cmos_div2"]
 TEMPLATE = ROOT / "benches/loop/loop.sp"
-BEHAVIOURAL = ROOT / "benches/loop/behavioural.spice"
 TOP = ROOT / "cells/munsspll_analog.spice"
 WRAPPER = ROOT / "benches/loop/logic_cosim.sv"
 
@@ -114,14 +112,6 @@ def mode_tokens(corner, band, mode):
     """Deck tokens of a start in `mode`: the logic image and the buffers' start levels."""
     tokens = {key: value for key, value in MODES[mode].items() if key != "STATE"}
     return dict(tokens, LOGIC=compile_logic(corner, band, mode))
-
-
-def lock_vctrl(fit, frequency, vctrl=None):
-    """vctrl that moves an oscillator running at `frequency` to 8.0 GHz, on the fitted gain."""
-    vctrl = fit["vctrl"] if vctrl is None else float(vctrl)
-    if not fit["gain"] > 0:
-        raise ValueError("the fitted oscillator gain is not positive")
-    return vctrl + (RATIO / REF_PERIOD - frequency) / fit["gain"]
 
 
 def kick(corner, fit):
@@ -263,63 +253,6 @@ class Loop:
                      "swing": float(np.max(np.abs(data["tank"][inside]))) / 2}
         return crossing + error - buffer_delay, buffer_delay
 
-
-# ==============================================================================
-# Oscillator fit
-# ==============================================================================
-
-def fit_oscillator(corner, gain=True, jobs=2, band_chunks=None):
-    """Band, vctrl, frequency, gain and swing of the loaded oscillator at 8.0 GHz, `jobs` runs at once.
-
-    With gain False the two runs across the point are left out and the gain is None.
-    With band_chunks, the runs that only choose the band last that many chunks (see
-    find_8ghz), the centre and gain runs still settle, and the gain comes from the
-    band's settled runs near the centre (see settled_centre), over gain_span. fit_runs and
-    fit_core_minutes count the fit's own runs, so the caller must run no other
-    simulation beside it.
-    """
-    from benches.vco import vco_bench
-    from meas import vco
-
-    started = processor_minutes()
-    bench = vco_bench.Bench(corner, jobs)
-    if band_chunks is not None:
-        band, vctrl = vco_bench.find_8ghz(corner, bench=bench, band_chunks=band_chunks)
-        vctrl, f_centre, swing, slope, span = vco_bench.settled_centre(bench, band, vctrl, gain)
-        return {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope, "swing": swing,
-                "gain_span": span, "start": bench.start((band, vctrl)), "fit_runs": int(bench.count),
-                "fit_core_minutes": float(processor_minutes() - started)}
-    band, vctrl = vco_bench.find_8ghz(corner, bench=bench)
-
-    # the fitted point first, so the runs either side start from it
-    (f_centre, _), = bench.oscillate([(band, vctrl)])
-    swing = bench.amplitudes[0] / 2
-    slope = None
-    if gain:
-        span = vco_bench.GAIN_SPAN / 2
-        (f_minus, _), (f_plus, _) = bench.oscillate([(band, vctrl - span), (band, vctrl + span)])
-        slope = vco.gain(vctrl - span, f_minus, vctrl + span, f_plus)
-    fit = {"band": band, "vctrl": vctrl, "frequency": f_centre, "gain": slope, "swing": swing,
-           "start": bench.start((band, vctrl)), "fit_runs": int(bench.count),
-           "fit_core_minutes": float(processor_minutes() - started)}
-    return fit
-
-
-def fitted_models(corner, fit):
-    """Behavioural cells with the oscillator set to this corner's fit."""
-    text = BEHAVIOURAL.read_text()
-    start = text.index(".subckt vco ")
-    end = text.index(".ends vco", start)
-    block = text[start:end]
-    parameters = (f".param fcentre={fit['frequency']:.6e}  vcentre={fit['vctrl']:.5f}  "
-                  f"kvco={fit['gain']:.5e}  fcell=0  ccentre={fit['band']}")
-    block, count = re.subn(r"(?m)^\.param fcentre=.*$", parameters, block)
-    block, swing = re.subn(r"(?m)^\.param swing=\S+", f".param swing={fit['swing']:.4f}", block)
-    if count != 1 or swing != 1:
-        raise ValueError("behavioural oscillator parameters not found")
-    path = corner.folder / "fitted.spice"
-    path.write_text(text[:start] + block + text[end:])
-    return path
 
 
 # ==============================================================================

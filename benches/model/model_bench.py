@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import KIT, ROOT, STDCELLS, Corner, figure, fill, run_ngspice  # noqa: E402
+from benches.fits import lock_search  # noqa: E402
 from benches.model import oscillator_noise  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 from meas import vco  # noqa: E402
@@ -55,8 +56,6 @@ PHASE_LAG     = 3e-12
 SAMPLER_STEP  = 2.5e-12
 VDLL_SPAN     = 0.1
 VDLL_CENTRE   = 0.6
-LOCK_STEPS    = 10
-LOCK_TOLERANCE = 0.3e-12
 
 # pump A's transfer curve at 50% duty: tank phases behind the stable point
 # (rad), besides the two runs of the gain, with one run at pi for both ends
@@ -587,89 +586,6 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
                     "lock_steps": len(points) - 2, "servo": sampler.servo}
-
-
-def lock_search(charge, points, period=1 / TARGET, tolerance=LOCK_TOLERANCE, steps=LOCK_STEPS):
-    """Tank offset at which charge(offset) crosses zero rising, and every (offset, charge) run.
-
-    points holds the runs already made. A run with a negative charge lies below the next
-    rising zero and one with a positive charge above the last, so the walk follows the
-    sign until it changes. Its step is the secant's where the charge rises with the offset
-    and a quarter of the tank period where it does not, so it can never pass a whole lobe.
-    Regula falsi with the Illinois weight then narrows the bracket, which it never leaves.
-    The search ends once the charge is within `tolerance` of lag of zero on the bracket's
-    slope, and fails after `steps` runs or a tank period without a sign change.
-    """
-    points = [(float(offset), float(value)) for offset, value in points]
-    if len(points) < 2 or not np.all(np.isfinite(points)):
-        raise ValueError("the lock point search needs two finite runs to start")
-    reach = period / 4
-
-    def run(offset):
-        value = float(charge(offset))
-        if not np.isfinite(value):
-            raise ValueError(f"pump A's charge at {offset * 1e12:.2f} ps is not finite")
-        points.append((offset, value))
-        return value
-
-    def bracket():
-        ordered = sorted(points)
-        found = [(low, high) for low, high in zip(ordered, ordered[1:])
-                 if low[1] < 0 < high[1] and high[0] - low[0] <= reach]
-        return min(found, key=lambda pair: pair[1][0] - pair[0][0]) if found else None
-
-    # walk in the direction that the charge's sign gives
-    used = 0
-    ordered = sorted(points)
-    if ordered[-1][1] < 0 or (ordered[0][1] > 0 > ordered[-1][1]):
-        direction, last, before = 1, ordered[-1], ordered[-2]
-    else:
-        direction, last, before = -1, ordered[0], ordered[1]
-    start = last[0]
-    while bracket() is None and not any(value == 0 for _, value in points):
-        if used >= steps:
-            raise ValueError(f"no sign change of pump A's charge within {steps} runs: {points}")
-        if abs(last[0] - start) > period:
-            raise ValueError(f"pump A's charge keeps one sign over a tank period: {points}")
-        direction = 1 if last[1] < 0 else -1
-        slope = (last[1] - before[1]) / (last[0] - before[0])
-        step = reach
-        if slope > 0:
-            step = float(np.clip(abs(last[1] / slope), tolerance, reach))
-        offset = last[0] + direction * step
-        before, last = last, (offset, run(offset))
-        used += 1
-
-    exact = [offset for offset, value in points if value == 0]
-    if exact:
-        return exact[0], points
-
-    # regula falsi inside the bracket, Illinois weight on an end kept twice
-    (low, q_low), (high, q_high) = bracket()
-    weight_low = weight_high = 1.0
-    kept = 0
-    while True:
-        slope = (q_high - q_low) / (high - low)
-        if high - low <= 2 * tolerance:
-            return low - q_low * (high - low) / (q_high - q_low), points
-        if used >= steps:
-            raise ValueError(f"no lock point of sampler A within {steps} runs: {points}")
-        a, b = q_low * weight_low, q_high * weight_high
-        offset = low - a * (high - low) / (b - a)
-        value = run(offset)
-        used += 1
-        if abs(value) <= slope * tolerance:
-            return offset, points
-        if value < 0:
-            low, q_low = offset, value
-            weight_low = 1.0
-            weight_high = weight_high / 2 if kept == 1 else 1.0
-            kept = 1
-        else:
-            high, q_high = offset, value
-            weight_high = 1.0
-            weight_low = weight_low / 2 if kept == -1 else 1.0
-            kept = -1
 
 
 # ==============================================================================

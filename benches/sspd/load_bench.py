@@ -3,8 +3,6 @@
 # load_bench.py   sspd tank load in each reference phase
 # ------------------------------------------------------------------------------
 import argparse
-import json
-import re
 import sys
 from pathlib import Path
 
@@ -13,14 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
+from benches.fits import OSCILLATOR_CELLS, complete_netlist, oscillator_fit  # noqa: E402
 from meas import tank_load  # noqa: E402
 from meas.crossing import falling_crossings, rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
-OSCILLATOR_CELLS = ["coil", "vco", "sspd", "cml_buffer", "cml_div16", "bias"]
 TEMPLATE = ROOT / "benches/sspd/load.sp"
-NETLISTS = ROOT / "build/netlist"
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -36,46 +33,6 @@ DUTIES        = (45, 50, 55)
 ALIGN_CYCLES  = 0.25
 TAIL_CYCLES   = 0.1
 VDLL_CENTRE   = 0.6
-
-
-# ==============================================================================
-# Cells
-# ==============================================================================
-
-def defined_subcircuits(text, folder, seen=None):
-    """Names of the subcircuits that a netlist defines, through its .include lines."""
-    seen = set() if seen is None else seen
-    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    for path in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", text):
-        path = Path(path) if Path(path).is_absolute() else folder / path
-        if path in seen:
-            continue
-        seen.add(path)
-        if not path.is_file():
-            raise FileNotFoundError(f"included netlist {path} not found")
-        names |= defined_subcircuits(path.read_text(), path.parent, seen)
-    return names
-
-
-def complete_netlist(corner, cells):
-    """The corner's netlist, with the schematic netlist of every listed cell it lacks.
-
-    A configuration that lists the sspd alone hands over its netlist only, so the
-    oscillator, reference path and bias come from the schematic netlists.
-    """
-    text = corner.netlist_text
-    defined = defined_subcircuits(text, corner.netlist.parent)
-    added = []
-    for cell in cells:
-        if cell in defined:
-            continue
-        path = NETLISTS / f"{cell}.spice"
-        if not path.is_file():
-            raise FileNotFoundError(f"no netlist of {cell}: {path} is missing, run make netlists")
-        added.append(f'.include "{path}"')
-    if "sspd" not in defined:
-        raise ValueError(f"the netlist {corner.netlist} defines no sspd")
-    return text + "".join(line + "\n" for line in added), [cell for cell in cells if cell not in defined]
 
 
 # ==============================================================================
@@ -162,26 +119,6 @@ def duty_loads(corner, fit, duties, delay, vdll=VDLL_CENTRE, settle=SETTLE_CYCLE
         offset = float(fall[0] - zeros[np.argmin(np.abs(zeros - fall[0]))])
         found[duty] = (loads, offset)
     return found, minutes
-
-
-# ==============================================================================
-# Oscillator fit
-# ==============================================================================
-
-def oscillator_fit(corner, saved=None):
-    """Band, vctrl, frequency and swing of the loaded oscillator at this corner, or a saved fit.
-
-    The load bench reads no gain, so the fit leaves out its gain runs, and the runs that
-    only choose the band are short.
-    """
-    if saved is not None:
-        return json.loads(Path(saved).read_text())
-    from benches.loop.loop_bench import fit_oscillator
-    from benches.vco.vco_bench import BAND_CHUNKS
-
-    fit = fit_oscillator(corner, gain=False, jobs=1, band_chunks=BAND_CHUNKS)
-    (corner.folder / "load_fit.json").write_text(json.dumps(fit, indent=1, default=float))
-    return fit
 
 
 # ==============================================================================

@@ -52,7 +52,7 @@ def main():
     parser.add_argument("--loads", default=f"{ADDED_LOAD * 1e15:g}", help="added loads a side, fF")
     options = parser.parse_args()
 
-    from benches.sspd.load_bench import OSCILLATOR_CELLS, complete_netlist, oscillator_fit
+    from benches.fits import OSCILLATOR_CELLS, complete_netlist, oscillator_fit
 
     try:
         corner = Corner(options.name, OSCILLATOR_CELLS)

@@ -15,14 +15,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice  # noqa: E402
-from benches.loop import loop_bench  # noqa: E402
+from benches import fits  # noqa: E402
 from benches.model import model_bench  # noqa: E402
 from benches.sspd.pulling import pulling as oscillator_pulling  # noqa: E402
 from benches.vco import vco_bench  # noqa: E402
 from meas import sspd, tank_load  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
-CELLS = loop_bench.CELLS
+CELLS = fits.CELLS
 DECK_CELLS = ["sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"]
 TEMPLATE = ROOT / "benches/sspd/sspd.sp"
 
@@ -559,7 +559,7 @@ def main():
         fit_minutes = 0.0
     else:
         fit_started = time.time()
-        fit = loop_bench.fit_oscillator(corner, jobs=JOBS, band_chunks=vco_bench.BAND_CHUNKS)
+        fit = fits.fit_oscillator(corner, jobs=JOBS, band_chunks=vco_bench.BAND_CHUNKS)
         fit_minutes = (time.time() - fit_started) / 60
         figure("fit_runs", fit["fit_runs"])
         figure("fit_core_minutes", fit["fit_core_minutes"])
@@ -570,8 +570,8 @@ def main():
     figure("fit_frequency_ghz", fit["frequency"] * 1e-9, digits=6)
     figure("fit_gain_mhz_per_v", fit["gain"] * 1e-6)
     figure("fit_swing", fit["swing"])
-    fitted = loop_bench.fitted_models(corner, fit)
-    vcp = loop_bench.lock_vctrl(fit, fit["frequency"])
+    fitted = fits.fitted_models(corner, fit)
+    vcp = fits.lock_vctrl(fit, fit["frequency"])
     figure("lock_vctrl", vcp)
 
     # pulse A's servo in the sampler-pair deck, the oscillator's pulling and the tank's capacitance
