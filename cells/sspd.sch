@@ -58,14 +58,35 @@ C {lab_pin.sym} 700 630 0 0 {name=lb10 lab=vss}
 T {120k, vcm about vdda/4 at 7.5 uA} 720 450 0 0 0.2 0.2 {}
 T {40k, lower leg of vcm divider} 560 660 0 0 0.2 0.2 {}
 T {0.94 pF, holds vcm against sampler kicks} 870 600 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 480 0 0 {name=XENA VDD=vdda VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1260 480 0 0 {name=lb11 lab=ss_en}
-C {lab_pin.sym} 1340 480 0 1 {name=lb12 lab=en_a_n}
-T {pump A enable, active low} 1260 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 620 0 0 {name=XENB VDD=vdda VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1260 620 0 0 {name=lb13 lab=dll_en}
 C {lab_pin.sym} 1340 620 0 1 {name=lb14 lab=en_b_n}
 T {pump B enable, active low} 1260 660 0 0 0.2 0.2 {}
+T {pump A tail bias} 2000 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=MPTR l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -530 0 1 {name=ltb1 lab=vdda}
+N 2120 -500 2120 -530 {}
+N 2080 -500 2060 -500 {}
+N 2060 -500 2060 -440 {}
+N 2060 -440 2120 -440 {}
+N 2120 -470 2120 -440 {}
+N 2120 -440 2120 -420 {}
+T {tail unit, one finger of MPTA} 1900 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -390 0 0 {name=MNT l=1u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 2080 -390 2040 -390 {}
+C {lab_pin.sym} 2040 -390 0 0 {name=ltb2 lab=ib_sspd}
+N 2120 -390 2120 -360 {}
+C {lab_pin.sym} 2120 -360 0 1 {name=ltb3 lab=vss}
+T {12.5 uA, two units of MNB, sets the tail} 2150 -380 0 0 0.2 0.2 {}
+N 2120 -440 2280 -440 {}
+C {lab_wire.sym} 2200 -440 0 0 {name=ltb4 lab=pbias_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -500 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -530 0 1 {name=ltb5 lab=vdda}
+N 2280 -500 2280 -530 {}
+N 2240 -500 2200 -500 {}
+C {lab_pin.sym} 2200 -500 0 0 {name=ltb6 lab=ss_en}
+N 2280 -470 2280 -440 {}
+T {pump A off: the tail gate goes to vdda with ss_en low} 2320 -500 0 0 0.2 0.2 {}
 T {Pump A sinks gm x (hold_ap - hold_an) from vcp, so the loop locks on a rising crossing of tankp - tankn} 1700 470 0 0 0.3 0.3 {}
 T {Pump B sources gm x (hold_bp - hold_bn) into vdll, so the ref falling edge locks on a falling crossing} 1700 510 0 0 0.3 0.3 {}
 T {Sampler A, tracks while refb is high} 0 -450 0 0 0.3 0.3 {}
@@ -133,20 +154,13 @@ N 1460 -300 1460 -240 {}
 N 1460 -240 1400 -240 {}
 N 1400 -270 1400 130 {}
 C {lab_wire.sym} 1400 -100 0 0 {name=lwpa1 lab=mirror_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -180 0 0 {name=MPTA l=1u w=21.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -180 0 0 {name=MPTA l=0.5u w=58.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -210 0 1 {name=lpa4 lab=vdda}
 N 1700 -180 1700 -210 {}
 N 1660 -180 1620 -180 {}
-C {lab_pin.sym} 1620 -180 0 0 {name=lpa6 lab=pbias}
-T {tail, 10.8x MPB in width, 4 fingers of 5.4u as drawn, since the kit's Vt rises with finger width above 10u} 1740 -200 0 0 0.2 0.2 {}
-N 1700 -150 1700 -110 {}
-C {lab_wire.sym} 1700 -130 0 0 {name=lwpa2 lab=tail_a_sw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -80 0 0 {name=MPEA l=0.13u w=21.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 -80 0 1 {name=lpa7 lab=vdda}
-N 1660 -80 1620 -80 {}
-C {lab_pin.sym} 1620 -80 0 0 {name=lpa8 lab=en_a_n}
-T {enable switch, minimum L for headroom, 4 fingers of 5.4u as drawn, since the kit's Vt rises with finger width above 10u} 1720 -60 0 0 0.2 0.2 {}
-N 1700 -50 1700 -10 {}
+C {lab_pin.sym} 1620 -180 0 0 {name=lpa6 lab=pbias_a}
+T {tail, 13 units of MPTR, Vdsat about 0.2 V, 13 fingers of 4.5u as drawn} 1740 -200 0 0 0.2 0.2 {}
+N 1700 -150 1700 -10 {}
 N 1600 -10 1800 -10 {}
 C {lab_wire.sym} 1650 -10 0 0 {name=lwpa3 lab=tail_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 20 0 0 {name=MP2A l=0.35u w=16.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -288,7 +302,7 @@ N 4520 -100 4520 -160 {}
 N 4520 -160 4460 -160 {}
 N 4460 -70 4660 -70 {}
 C {lab_pin.sym} 4460 -70 0 0 {name=lba16 lab=vss}
-T {Pulse A from ref rising + 0.15 ns for a quarter of the reference period, pulse B 1 ns from ref falling + 0.15 ns} 0 -1320 0 0 0.3 0.3 {}
+T {Pulse A from ref rising + 0.15 ns to the ramp crossing, pulse B 1 ns from ref falling + 0.15 ns} 0 -1320 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 100 -1000 0 0 {name=XRA VDD=vdda VSS=vss prefix=sg13g2_}
 N 40 -1020 0 -1020 {}
 C {lab_pin.sym} 0 -1020 0 0 {name=lpl1 lab=ref}
@@ -313,9 +327,13 @@ N 460 -1080 440 -1080 {}
 N 440 -1080 440 -960 {}
 N 440 -960 460 -960 {}
 N 440 -1180 440 -1080 {}
-N 440 -1180 940 -1180 {}
-N 940 -1180 940 -1020 {}
-N 940 -1020 980 -1020 {}
+N 440 -1180 1360 -1180 {}
+N 1360 -1180 1360 -1000 {}
+N 1360 -1000 1380 -1000 {}
+N 900 -1000 1000 -1000 {}
+N 1000 -1000 1000 -960 {}
+N 1000 -960 1380 -960 {}
+C {lab_wire.sym} 1200 -960 0 0 {name=lwpl8 lab=win}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -860 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 500 -930 500 -890 {}
 C {lab_wire.sym} 500 -910 0 0 {name=lwpl3 lab=starve}
@@ -333,37 +351,25 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -1020 0 0 {name=XL1 VDD=vdda VSS=vss pr
 T {ramp threshold} 650 -1070 0 0 0.2 0.2 {}
 N 720 -1020 780 -1020 {}
 C {lab_wire.sym} 750 -1020 0 0 {name=lwpl5 lab=late}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 820 -1020 0 0 {name=XL2 VDD=vdda VSS=vss prefix=sg13g2_}
-T {drives the window gate} 780 -1090 0 0 0.2 0.2 {}
-N 860 -1020 900 -1020 {}
-N 900 -1020 900 -980 {}
-N 900 -980 980 -980 {}
-C {lab_wire.sym} 920 -980 0 0 {name=lwpl6 lab=late_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1040 -1000 0 0 {name=XWN VDD=vdda VSS=vss prefix=sg13g2_}
-T {window from ref_d to the ramp crossing} 980 -1060 0 0 0.2 0.2 {}
-N 1100 -1000 1200 -1000 {}
-C {lab_wire.sym} 1150 -1000 0 0 {name=lwpl7 lab=win_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1240 -1000 0 0 {name=XWI VDD=vdda VSS=vss prefix=sg13g2_}
-T {window for pulse A and its replica} 1160 -1100 0 0 0.2 0.2 {}
-N 1280 -1000 1380 -1000 {}
-C {lab_wire.sym} 1330 -1000 0 0 {name=lwpl8 lab=win}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 840 -1000 0 0 {name=XL2 VDD=vdda VSS=vss prefix=sg13g2_}
+N 780 -980 760 -980 {}
+C {lab_pin.sym} 760 -980 0 0 {name=lpl13 lab=ref_in}
+T {window ends on the ramp, ref_in only guards it} 720 -1090 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1440 -980 0 0 {name=XNA VDD=vdda VSS=vss prefix=sg13g2_}
-N 1380 -960 1340 -960 {}
-C {lab_pin.sym} 1340 -960 0 0 {name=lpl10 lab=ref_in}
-T {ref_in cuts pulse A only while the width servo settles, ss_en acts on MPEA, x2 drives XIA} 1380 -1050 0 0 0.2 0.2 {}
+T {ref_d on the fast input, x2 drives XIA} 1380 -1050 0 0 0.2 0.2 {}
 N 1500 -980 1600 -980 {}
 C {lab_wire.sym} 1550 -980 0 0 {name=lwpl9 lab=pulse_a_n}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1640 -980 0 0 {name=XIA VDD=vdda VSS=vss prefix=sg13g2_}
 T {x4 drives both TG pairs and their wiring} 1600 -930 0 0 0.2 0.2 {}
 N 1680 -980 1800 -980 {}
 C {lab_pin.sym} 1800 -980 0 1 {name=lpl11 lab=pulse_a}
-T {Pulse A width, locked to a quarter of the reference period} 700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -820 0 0 {name=MWU l=1u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {Pulse A width, servo charge locked to a sixth of the reference period} 700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -820 0 0 {name=MWU l=1u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -850 0 1 {name=lpl12 lab=vdda}
 N 1300 -820 1300 -850 {}
 N 1260 -820 1230 -820 {}
 C {lab_pin.sym} 1230 -820 0 0 {name=lpl14 lab=pbias}
-T {25 uA, twice MPB in whole units} 1380 -830 0 0 0.2 0.2 {}
+T {37.5 uA, three times MPB in whole units} 1380 -830 0 0 0.2 0.2 {}
 N 1300 -790 1300 -730 {}
 N 1000 -730 1640 -730 {}
 C {lab_wire.sym} 1350 -730 0 0 {name=lwpl10 lab=wsrc}
@@ -398,7 +404,7 @@ N 860 -610 820 -610 {}
 C {lab_pin.sym} 820 -610 0 0 {name=lpl24 lab=ib_sspd}
 C {lab_pin.sym} 900 -580 0 1 {name=lpl25 lab=vss}
 N 900 -610 900 -580 {}
-T {6.25 uA always, one unit of MNB, so pulse A settles to T/4} 760 -545 0 0 0.2 0.2 {}
+T {6.25 uA always, one unit of MNB, so the servo settles at T/6} 760 -545 0 0 0.2 0.2 {}
 N 1500 -670 1780 -670 {}
 C {lab_wire.sym} 1710 -670 0 0 {name=lwpl12 lab=wdump}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -610 0 0 {name=MWK l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

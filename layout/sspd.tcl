@@ -18,8 +18,10 @@ set size(switch_a)            {12.0   0.13  4}   ;# MSAP MSAN
 set size(dummy_a)             {6.0    0.13  2}   ;# MDAP MDAN
 set size(switch_b)            {12.0   0.13  4}   ;# MSBP MSBN
 set size(dummy_b)             {6.0    0.13  2}   ;# MDBP MDBN
-set size(pump_a_tail)         {21.6   1.0   4}   ;# MPTA
-set size(pump_a_enable)       {21.6   0.13  4}   ;# MPEA
+set size(pump_a_tail)         {58.5   0.5   13}  ;# MPTA
+set size(pump_a_tail_ref)     {4.5    0.5   1}   ;# MPTR
+set size(pump_a_tail_set)     {0.5    1.0   1}   ;# MNT, two of them
+set size(pump_a_tail_off)     {1.0    0.13  1}   ;# MPEN
 set size(pump_a_in)           {16.2   0.35  2}   ;# MP1A MP2A
 set size(pump_a_mirror_n)     {6.48   0.3   2}   ;# MN1A MN2A MN3A MN4A
 set size(pump_a_mirror_p)     {12.96  0.3   2}   ;# MP3A MP4A
@@ -47,7 +49,7 @@ set size(pump_b_dump_tail_p)  {1.0    1.0   1}   ;# MB10B
 set size(ramp_p)              {1.0    0.13  1}   ;# MRP
 set size(ramp_n)              {2.0    0.13  1}   ;# MRN
 set size(ramp_starve)         {2.0    0.5   1}   ;# MRS
-set size(window_source)       {1.0    1.0   1}   ;# MWU, four of them
+set size(window_source)       {1.0    1.0   1}   ;# MWU, six of them
 set size(window_steer_p)      {4.0    0.13  1}   ;# MWS1 MWS3
 set size(window_steer_n)      {2.0    0.13  1}   ;# MWS2 MWS4
 set size(window_dump)         {4.0    0.5   1}   ;# MWK
@@ -138,10 +140,15 @@ foreach p {a b} P {A B} out {vcp vdll} {
     mos mirror2_$p nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] [lrepeat 4 load_${p}2]
     mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \
         [lrepeat 4 mirror_$p]
+    # pump A's tail has its own bias and its enable on the gate, pump B's a switch below it
     set fingers [lindex $size(pump_${p}_tail) 2]
-    mos tail_$p      pmos pump_${p}_tail 3 [alternate vdda tail_${p}_sw $fingers] [lrepeat $fingers pbias]
-    set fingers [lindex $size(pump_${p}_enable) 2]
-    mos enable_$p    pmos pump_${p}_enable 3 [alternate tail_$p tail_${p}_sw $fingers] [lrepeat $fingers en_${p}_n]
+    if {$p eq "a"} {
+        mos tail_a   pmos pump_a_tail 3 [alternate vdda tail_a $fingers] [lrepeat $fingers pbias_a]
+    } else {
+        mos tail_b   pmos pump_b_tail 3 [alternate vdda tail_b_sw $fingers] [lrepeat $fingers pbias]
+        set fingers [lindex $size(pump_b_enable) 2]
+        mos enable_b pmos pump_b_enable 3 [alternate tail_b tail_b_sw $fingers] [lrepeat $fingers en_b_n]
+    }
     mos out_n_$p     nmos pump_${p}_steer_n 1 [list $out pump_$p] [list pulse_$p]
     mos dump_n_$p    nmos pump_${p}_steer_n 1 [list pump_$p dump_$p] [list pulse_${p}_n]
     mos out_p_$p     pmos pump_${p}_steer_p 3 [list $out pump_$p] [list pulse_${p}_n]
@@ -155,6 +162,11 @@ foreach p {a b} P {A B} out {vcp vdll} {
     cap cd_$p c_dump_$p 5 dump_$p vss
 }
 
+# pump A's tail bias: diode, current and enable
+mos tail_ref_a   pmos pump_a_tail_ref 3 {pbias_a vdda} {pbias_a}
+mos tail_set_a   nmos pump_a_tail_set 1 {pbias_a vss pbias_a} {ib_sspd ib_sspd}
+mos tail_off_a   pmos pump_a_tail_off 3 {pbias_a vdda} {ss_en}
+
 # vcm divider
 res rvt  rhigh r_vcm_top 5 vdda vcm
 res rvb  rhigh r_vcm_bottom 5 vss vcm
@@ -164,7 +176,7 @@ cap cvcm c_vcm 5 vcm vss
 mos ramp_p      pmos ramp_p 3 {ramp vdda} {ref_d}
 mos ramp_n      nmos ramp_n 1 {ramp starve} {ref_d}
 mos ramp_s      nmos ramp_starve 1 {starve vss} {vw}
-mos win_src     pmos window_source 3 {wsrc vdda wsrc vdda wsrc} {pbias pbias pbias pbias}
+mos win_src     pmos window_source 3 {wsrc vdda wsrc vdda wsrc vdda wsrc} [lrepeat 6 pbias]
 mos win_on_p    pmos window_steer_p 3 {vw wsrc} {pulse_a_n}
 mos win_off_p   pmos window_steer_p 3 {wsrc wdump} {pulse_a}
 mos win_on_n    nmos window_steer_n 1 {vw wsrc} {pulse_a}
@@ -175,11 +187,15 @@ cap cr c_ramp 3 ramp vss
 cap cw c_window 5 vw vss
 
 # logic: pins are {pin net}
-std ena  sg13g2_inv_1          2 {A ss_en Y en_a_n}
+std fa1  sg13g2_fill_2         2 {}
+std fa2  sg13g2_fill_1         2 {}
 std enb  sg13g2_inv_1          2 {A dll_en Y en_b_n}
 std ra   sg13g2_and2_1         2 {A ref B vdda X ref_en}
 std sa   sg13g2_buf_4          2 {A ref_en X ref_d}
-std na   sg13g2_nand2_2        2 {A win B ref_in Y pulse_a_n}
+std fa3  sg13g2_fill_4         2 {}
+std fa4  sg13g2_fill_2         2 {}
+std fa5  sg13g2_fill_1         2 {}
+std na   sg13g2_nand2_2        2 {A ref_d B win Y pulse_a_n}
 std ia   sg13g2_inv_4          2 {A pulse_a_n Y pulse_a}
 std rb   sg13g2_and2_1         2 {A refb B dll_en X refb_d}
 std db1  sg13g2_dlygate4sd3_1  2 {A refb_d X refb_d1}
@@ -189,9 +205,7 @@ std il   sg13g2_inv_1          2 {A refb_d Y refb_d_n}
 std nb   sg13g2_nor3_1         2 {A refb_late B ref_in C refb_d_n Y pulse_b}
 std ib   sg13g2_inv_1          2 {A pulse_b Y pulse_b_n}
 std l1   sg13g2_inv_1          2 {A ramp Y late}
-std l2   sg13g2_inv_1          2 {A late Y late_n}
-std wn   sg13g2_nand2_1        2 {A ref_d B late_n Y win_n}
-std wi   sg13g2_inv_1          2 {A win_n Y win}
+std l2   sg13g2_nor2b_1        2 {A late B_N ref_in Y win}
 
 # ==============================================================================
 # Standard cells: width and pin via {x y direction}
@@ -201,6 +215,7 @@ array set cell_width {
     sg13g2_inv_1 1.44  sg13g2_and2_1 2.4  sg13g2_buf_1 1.92
     sg13g2_nand2_1 1.92  sg13g2_nor3_1 2.4  sg13g2_dlygate4sd3_1 4.32
     sg13g2_buf_4 3.84  sg13g2_nand2_2 2.88  sg13g2_inv_4 2.88
+    sg13g2_nor2b_1 2.4  sg13g2_fill_1 0.48  sg13g2_fill_2 0.96  sg13g2_fill_4 1.92
 }
 
 # Pin B of nor3 and nand2_2 drops, because its via has no room beside the output's
@@ -228,6 +243,9 @@ array set cell_pin {
     sg13g2_nand2_2,Y        {0.98   2.83   u}
     sg13g2_inv_4,A          {1.24   1.71   u}
     sg13g2_inv_4,Y          {1.925  2.7    u}
+    sg13g2_nor2b_1,A        {1.895  1.685  u}
+    sg13g2_nor2b_1,B_N      {0.445  1.685  d}
+    sg13g2_nor2b_1,Y        {1.49   0.9    d}
 }
 
 # ==============================================================================
@@ -240,12 +258,12 @@ array set cell_pin {
 set rows {1 2 3 4 5}
 set channel_list {0 1 2 3 4 5}
 set row_left(1)  {mirror1_a mirror2_a out_n_a dump_n_a win_on_n win_off_n ramp_n ramp_s win_dump win_drain
-                  dump_in_n_a dump_tl_n_a dump_ld_n_a}
+                  dump_in_n_a dump_tl_n_a dump_ld_n_a tail_set_a}
 set row_right(1) {mirror1_b mirror2_b out_n_b dump_n_b dump_in_n_b dump_tl_n_b dump_ld_n_b bias_n}
-set row_left(2)  {ena ra sa wn wi na ia l2 l1}
+set row_left(2)  {fa1 fa2 ra sa fa3 fa4 fa5 na ia l2 l1}
 set row_right(2) {enb rb db1 db2 db3 il nb ib}
-set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr tail_a enable_a win_src
-                  dump_ld_p_a dump_in_p_a dump_tl_p_a}
+set row_left(3)  {pair_a mirrorp_a out_p_a dump_p_a win_on_p win_off_p ramp_p cr tail_a win_src
+                  dump_ld_p_a dump_in_p_a dump_tl_p_a tail_ref_a tail_off_a}
 set row_right(3) {pair_b mirrorp_b tail_b enable_b out_p_b dump_p_b dump_ld_p_b dump_in_p_b dump_tl_p_b bias_p}
 set row_left(4)  {cc_ap cc_an rb_ap rb_an dm_ap sw_ap sw_an dm_an ch_ap ch_an}
 set row_right(4) {cc_bp cc_bn rb_bp rb_bn dm_bp sw_bp sw_bn dm_bn ch_bp ch_bn}
@@ -273,7 +291,7 @@ set tracks(0) {
     {vw   mirror_a mirror_b   pbias}
     {dump_a dump_b}
     {wsrc}
-    {starve}
+    {starve   pbias_a}
     {vcp vdll}
 }
 
@@ -286,33 +304,35 @@ set tracks(1) {
     {ref_d}
     {ref_in}
     {vss}
+    {win}
 }
 
 set tracks(2) {
-    {ss_en   ref_d   dll_en   refb_d}
-    {en_a_n en_b_n   refb_late}
+    {ref_d   dll_en   refb_d}
+    {en_b_n   refb_late}
     {ref}
-    {win   refb_d1   refb_d2}
+    {refb_d1   refb_d2}
     {ref_en   pulse_a_n pulse_b_n}
-    {late   win_n}
+    {late}
     {pulse_a pulse_b}
-    {late_n   refb_d_n   refb}
+    {refb_d_n   refb}
     {vdda}
     {ramp   load_a1 load_b2   pbias}
     {tail_a tail_b}
     {dump_a dump_b   load_a2 load_b1}
-    {pump_a pump_b   bn_A bn_B   wsrc}
-    {mirror_a mirror_b   tail_a_sw tail_b_sw   bp_A bp_B}
+    {pump_a pump_b   bn_B   wsrc}
+    {mirror_a mirror_b   tail_b_sw   bp_A bp_B}
     {vw   bpt_A bpt_B}
-    {vcp vdll}
-    {wdump}
+    {vcp vdll   bn_A}
+    {wdump   pbias_a}
     {vss}
 }
 
 set tracks(3) {
     {mirror_a mirror_b   pulse_a_n pulse_b_n}
     {pbias}
-    {en_a_n en_b_n}
+    {ss_en en_b_n}
+    {pbias_a}
     {pulse_a pulse_b   bn_A bn_B}
     {vcp vdll}
     {dump_a dump_b}
@@ -359,18 +379,18 @@ array set spine {
     mirror_a    -11.070     mirror_b     10.560
     load_a1      -4.900     load_b2       6.120
     load_a2      -6.120     load_b1       2.855
-    en_a_n      -44.680     en_b_n       11.275
-    pulse_a     -17.965     pulse_b      21.220
+    pbias_a     -80.400     en_b_n       11.275
+    pulse_a     -18.210     pulse_b      21.220
     pulse_a_n   -15.240     pulse_b_n    15.240
-    vcp         -49.150     vdll         24.750
-    dump_a      -63.400     dump_b       58.370
-    bn_A        -60.055     bn_B         43.295
-    bp_A        -56.210     bp_B         34.295
+    vcp         -50.340     vdll         24.750
+    dump_a      -65.300     dump_b       58.370
+    bn_A        -59.740     bn_B         43.295
+    bp_A        -53.020     bp_B         34.295
     ib_sspd      41.200     pbias        11.785
     ramp        -28.420     ref_d       -21.950
     ref          -5.510     refb          5.510
-    vdda        -62.255     vss         -58.370
-    vw          -57.855     wsrc        -24.875
+    vdda        -62.255     vss         -58.720
+    vw          -55.660     wsrc        -24.875
     wdump       -35.465
 }
 

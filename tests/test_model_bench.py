@@ -356,7 +356,7 @@ def sampler_stub(monkeypatch, log):
     """A Sampler without its servo run, whose deck returns `log` and keeps the run lines."""
     sampler = object.__new__(model_bench.Sampler)
     sampler.corner, sampler.count, sampler.swing, sampler.half = None, 0, 0.37, 0.57
-    sampler.tokens, sampler.servo = {}, None
+    sampler.tokens, sampler.servo, sampler.guarded = {}, None, False
     sampler.edges = [("ref_rise", "v(ref)", "rise"), ("ref_in_rise", "v(ref_in)", "rise"),
                      ("pulse_rise", "v(xsspd.pulse_a)", "rise"), ("pulse_fall", "v(xsspd.pulse_a)", "fall"),
                      ("ref_in_fall", "v(ref_in)", "fall"), ("ref_fall", "v(ref)", "fall")]
@@ -389,6 +389,21 @@ def test_sampler_run_moves_ref_and_its_windows_back_by_the_offset(monkeypatch):
     assert numbers(runs, "to") == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
     searches = [model_bench.FIRST_EDGE - 0.1e-9 - offset for offset in offsets for _ in range(6)]
     assert numbers(runs, "td") == pytest.approx(searches, abs=1e-16)
+
+
+def test_sampler_run_reads_the_ramp_end_where_sspd_has_one(monkeypatch):
+    log = "RESULT charge_0 4e-15\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9 2.6e-9\n"
+    sampler, decks = sampler_stub(monkeypatch, log)
+    sampler.guarded = True
+    sampler.edges.append(("late_rise", "v(xsspd.late)", "rise"))
+    (_, edges), = sampler.simulate([(50, 0.0, model_bench.CHARGE_TO, 0.6)])[0]
+    assert "meas tran late_rise when v(xsspd.late)" in decks[0]
+    assert edges["ref_in_fall"] - edges["late_rise"] == pytest.approx(0.4e-9)
+    with pytest.raises(ValueError, match="edges"):
+        short = "RESULT charge_0 4e-15\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
+        sampler, _ = sampler_stub(monkeypatch, short)
+        sampler.guarded = True
+        sampler.simulate([(50, 0.0, model_bench.CHARGE_TO, 0.6)])
 
 
 def test_sampler_deck_moves_ref_and_keeps_the_tank():

@@ -28,26 +28,28 @@ def log(**changes):
 
 def test_clean_log_passes():
     values = tail_check.parse(CLEAN)
-    assert values["tail_a_ua"] == pytest.approx(110.466)
-    assert values["mpb_ua"] == pytest.approx(12.5877)
-    assert values["pulse_a_ns"] == pytest.approx(1.00219)
-    assert tail_check.tail_over_design(values) == pytest.approx(0.8126, rel=1e-3)
+    assert values["tail_a_ua"] == pytest.approx(158.566)
+    assert values["mpb_ua"] == pytest.approx(12.4022)
+    assert values["pulse_a_ns"] == pytest.approx(0.885)
+    assert values["tail_vds_v"] == pytest.approx(0.248281)
+    assert values["tail_vdsat_v"] == pytest.approx(0.192569)
+    assert tail_check.tail_over_design(values) == pytest.approx(0.9835, rel=1e-3)
     assert tail_check.failures(values) == []
 
 
 def test_half_width_log_fails():
     values = tail_check.parse(HALF_TAIL)
-    assert tail_check.tail_over_design(values) == pytest.approx(0.4227, rel=1e-3)
+    assert tail_check.tail_over_design(values) == pytest.approx(0.4643, rel=1e-3)
     found = tail_check.failures(values)
     assert len(found) == 1
-    assert found[0].startswith("pump A tail check failed: the tail carries 57.33 uA")
+    assert found[0].startswith("pump A tail check failed: the tail carries 74.86 uA")
 
 
 @pytest.mark.parametrize("tail, mpb", [
-    ("55.233", "12.5877"),
-    ("220.932", "12.5877"),
-    ("110.466", "25.1754"),
-    ("110.466", "6.29385"),
+    ("79.283", "12.4022"),
+    ("317.132", "12.4022"),
+    ("158.566", "24.8044"),
+    ("158.566", "6.2011"),
 ])
 def test_factor_of_two_fails(tail, mpb):
     values = tail_check.parse(log(tail_a_ua=tail, mpb_ua=mpb))
@@ -55,13 +57,13 @@ def test_factor_of_two_fails(tail, mpb):
 
 
 def test_tail_and_bias_swapped_fails():
-    values = tail_check.parse(log(tail_a_ua="12.5877", mpb_ua="110.466"))
-    assert tail_check.tail_over_design(values) == pytest.approx(0.01055, rel=1e-3)
+    values = tail_check.parse(log(tail_a_ua="12.4022", mpb_ua="158.566"))
+    assert tail_check.tail_over_design(values) == pytest.approx(0.006017, rel=1e-3)
     assert len(tail_check.failures(values)) == 1
 
 
 def test_tail_of_the_wrong_sign_fails():
-    values = tail_check.parse(log(tail_a_ua="-110.466"))
+    values = tail_check.parse(log(tail_a_ua="-158.566"))
     assert len(tail_check.failures(values)) == 1
 
 
@@ -84,10 +86,10 @@ def test_missing_line_raises(name):
 
 def test_repeated_line_raises():
     with pytest.raises(ValueError, match="tail_a_ua"):
-        tail_check.parse(CLEAN + "tail_a_ua           = 110.466\n")
+        tail_check.parse(CLEAN + "tail_a_ua           = 158.566\n")
 
 
-@pytest.mark.parametrize("garbled", ["110.4x", "$&tail_ua", "nan", "inf", "--110", ""])
+@pytest.mark.parametrize("garbled", ["158.5x", "$&tail_ua", "nan", "inf", "--158", ""])
 def test_garbled_number_raises(garbled):
     with pytest.raises(ValueError, match="tail_a_ua"):
         tail_check.parse(log(tail_a_ua=garbled))
@@ -103,7 +105,7 @@ def test_no_pulse_raises():
         tail_check.parse(log(pulse_a_ns="0"))
 
 
-@pytest.mark.parametrize("current", ["0", "-12.5877"])
+@pytest.mark.parametrize("current", ["0", "-12.4022"])
 def test_no_bias_raises(current):
     with pytest.raises(ValueError, match="MPB"):
         tail_check.parse(log(mpb_ua=current))
@@ -117,7 +119,8 @@ def test_design_ratio_is_the_schematics():
         assert found, f"{name} not in the sspd schematic"
         return float(found.group(1)) * int(found.group(2))
 
-    assert width("MPTA") / width("MPB") == pytest.approx(tail_check.TAIL_RATIO)
+    ratio = width("MPTA") / width("MPTR") * width("MNT") / width("MNM")
+    assert ratio == pytest.approx(tail_check.TAIL_RATIO)
 
 
 def test_deck_reads_this_trees_netlists_at_tt():

@@ -89,6 +89,7 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 save v(vdda) v(xdut.pulse_a) i(vmeas_a) @n.xdut.xmpta.nsg13_lv_pmos[ids]
 + @n.xdut.xmpb.nsg13_lv_pmos[ids] @n.xdut.xmnb.nsg13_lv_nmos[ids]
++ @n.xdut.xmpta.nsg13_lv_pmos[vds] @n.xdut.xmpta.nsg13_lv_pmos[vdss]
 tran 2.5p 17n 0 2.5p
 meas tran vsup avg v(vdda) from=0 to=1n
 let in_a   = v(xdut.pulse_a) gt 0.5*vsup
@@ -100,15 +101,23 @@ meas tran tail_a_q     integ tail_a from=5n to=17n
 meas tran bias_p_q     integ bias_p from=5n to=17n
 meas tran bias_n_q     integ bias_n from=5n to=17n
 meas tran qa           integ i(vmeas_a) from=5n to=17n
+let vds_a  = abs(@n.xdut.xmpta.nsg13_lv_pmos[vds])*in_a
+let vdss_a = abs(@n.xdut.xmpta.nsg13_lv_pmos[vdss])*in_a
+meas tran vds_q        integ vds_a  from=5n to=17n
+meas tran vdss_q       integ vdss_a from=5n to=17n
 let pulse_a_ns = pulse_a_time*1e9/3
 let tail_ua    = tail_a_q*1e6/pulse_a_time
 let mpb_ua     = bias_p_q*1e6/pulse_a_time
 let ib_ua      = bias_n_q*1e6/pulse_a_time
 let charge_fc  = qa*1e15/3
+let vds_v      = vds_q/pulse_a_time
+let vdsat_v    = vdss_q/pulse_a_time
 echo "pulse_a_ns          = $&pulse_a_ns"
 echo "tail_a_ua           = $&tail_ua"
 echo "mpb_ua              = $&mpb_ua"
 echo "ib_sspd_ua          = $&ib_ua"
 echo "charge_a_fc         = $&charge_fc"
+echo "tail_vds_v          = $&vds_v"
+echo "tail_vdsat_v        = $&vdsat_v"
 .endc
 .end

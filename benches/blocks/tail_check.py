@@ -17,15 +17,13 @@ DECK = ROOT / "benches/blocks/sspd_tail.sp"
 CELLS = ["sspd", "ref_buffer", "dll_delay", "bias"]
 FOLDER = ROOT / "build/tail_check"
 
-# MPTA is drawn 21.6 um wide against MPB's 2 x 1 um. The ratio is held here and
-# never read from the netlist, because a tail drawn at the wrong width would
-# otherwise set its own design.
-TAIL_RATIO = 10.8
+# MPTA is 13 fingers of MPTR's unit, and MNT feeds MPTR the current of MPB (two
+# units of MNB each). The ratio is held here and never read from the netlist,
+# because a tail drawn at the wrong width would otherwise set its own design.
+TAIL_RATIO = 13.0
 
-# The committed schematic's tail carries 0.81 of its design at tt, because MPTA
-# has only about 0.27 V across it while pulse A steers the tail and leaves
-# saturation. The bounds leave room on both sides of that.
-BOUNDS = (0.6, 1.4)
+# MPTA is saturated, so its current stays within a few percent of the mirror's.
+BOUNDS = (0.9, 1.1)
 
 FIGURES = (
     "pulse_a_ns",
@@ -33,6 +31,8 @@ FIGURES = (
     "mpb_ua",
     "ib_sspd_ua",
     "charge_a_fc",
+    "tail_vds_v",
+    "tail_vdsat_v",
 )
 
 

@@ -421,6 +421,10 @@ class Sampler:
         self.edges = [("ref_rise", "v(ref)", "rise"), ("ref_in_rise", "v(ref_in)", "rise"),
                       ("pulse_rise", "v(xsspd.pulse_a)", "rise"), ("pulse_fall", "v(xsspd.pulse_a)", "fall"),
                       ("ref_in_fall", "v(ref_in)", "fall"), ("ref_fall", "v(ref)", "fall")]
+        # the ramp's own end, where sspd has one, against ref_in's fall at the guard gate
+        self.guarded = bool(re.search(r"\blate\b", subcircuit(corner, "sspd")[1]))
+        if self.guarded:
+            self.edges.append(("late_rise", "v(xsspd.late)", "rise"))
         self.half = half
 
     def settle(self):
@@ -458,7 +462,7 @@ class Sampler:
         if stop >= FIRST_EDGE + 1.5e-9:
             names += ["pulse_rise"]
         if stop >= FIRST_EDGE + duty / 100 * REF_PERIOD + 0.6e-9:
-            names += ["pulse_fall", "ref_in_fall", "ref_fall"]
+            names += ["pulse_fall", "ref_in_fall", "ref_fall"] + (["late_rise"] if self.guarded else [])
         return names
 
     def simulate(self, runs):
@@ -557,12 +561,16 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
                  for sign in (-1, 1)]
     measured, _ = sampler.simulate(runs)
+    widths, guards = {}, {}
     for index, duty in enumerate(duties):
         (late, edges_late), (early, _) = measured[2 * index], measured[2 * index + 1]
         gain = (late - early) / 2 / REF_PERIOD / (omega * PHASE_LAG)
         if gain <= 0:
             raise ValueError(f"pump A's charge falls with a later tank crossing at {duty}% duty")
         values[f"pd_gain_{duty}"] = gain
+        widths[duty] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
+        if sampler.guarded:
+            guards[duty] = edges_late["ref_in_fall"] - edges_late["late_rise"]
         if duty == 50:
             values["pulse_a_start"] = edges_late["pulse_rise"] - edges_late["ref_rise"]
             values["pulse_a_width"] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
@@ -586,7 +594,8 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
         values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
-                    "lock_steps": len(points) - 2, "servo": sampler.servo}
+                    "lock_steps": len(points) - 2, "servo": sampler.servo,
+                    "pulse_widths": widths, "guards": guards}
 
 
 def lock_search(charge, points, period=1 / TARGET, tolerance=LOCK_TOLERANCE, steps=LOCK_STEPS):

@@ -153,6 +153,8 @@ class Deck:
         }
         for bit in range(4):
             self.tokens[f"BAND{bit}"] = f"{self.vdd * (band >> bit & 1):.4f}"
+        # pulse A's own end, the ramp crossing, where sspd has one
+        self.guarded = bool(re.search(r"\blate\b", sspd_text(corner)))
 
     def simulate(self, name, tokens, runs):
         self.count += 1
@@ -188,6 +190,10 @@ class Deck:
                       f"meas tran rise_{index} when v(ref)={half:.4f} rise=1 td={start - 0.2e-9:.5e}",
                       f"meas tran fall_{index} when v(ref)={half:.4f} fall=1 td={start:.5e}",
                       f"echo RESULT open_{index} $&qa_{index} $&qb_{index} $&rise_{index} $&fall_{index}"]
+            if self.guarded:
+                lines += [f"meas tran late_{index} when v(xsspd.late)={half:.4f} rise=1 td={start:.5e}",
+                          f"meas tran cut_{index} when v(ref_in)={half:.4f} fall=1 td={start:.5e}",
+                          f"echo RESULT guard_{index} $&late_{index} $&cut_{index}"]
             if record:
                 lines.append(f"wrdata {name}_{index}.dat v(tankp) v(tankn) i(vtankp) i(vtankn) v(ref)")
         text, _ = self.simulate(name, {"VCP": f"{vcp:.5f}"}, lines)
@@ -197,6 +203,9 @@ class Deck:
             charge_a, charge_b, rise, fall = model_bench.one(found, f"open_{index}", 4)
             start = FIRST_EDGE + lag + (OPEN_CYCLES - 1) * REF_PERIOD
             run = {"qa": charge_a, "qb": charge_b, "rise": rise - start, "fall": fall - start, "start": start}
+            if self.guarded:
+                late, cut = model_bench.one(found, f"guard_{index}", 2)
+                run["guard"] = cut - late
             if record:
                 run["data"] = read_wrdata(self.corner.folder / f"{name}_{index}.dat")
             out.append(run)
@@ -602,6 +611,14 @@ def main():
         figure(f"open{duty}_injected_spur_dbc", sspd.spur_dbc(abs(open_injected[duty]), 1 / REF_PERIOD))
     figure("open_runs", deck.runs)
     figure("open_core_minutes", float(processor_minutes() - open_started))
+
+    # Least time from pulse A's own end to the ref_in fall that guards it, over the
+    # runs at B's lock. A negative figure means that ref_in ended pulse A.
+    if deck.guarded:
+        guards = {duty: min(run["guard"] for _, run in lock["points"][duty]) for duty in DUTIES}
+        for duty in DUTIES:
+            figure(f"pulse_a_guard_{duty}_ps", guards[duty] * 1e12)
+        figure("pulse_a_guard_ps", min(guards.values()) * 1e12)
 
     # one closed run, at the duty whose open run injects the most
     duty = max(DUTIES, key=lambda each: abs(open_injected[each]))
