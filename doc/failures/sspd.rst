@@ -690,7 +690,7 @@ section 9 expected only while vw settles. At tt the pulse ends 112 ps before
 ref_in falls at 50% duty. This was not pursued here.
 
 20. Schematic joined by labels alone
-=============================
+====================================
 
 The sspd schematic was a grid of its 105 devices joined by 354 net labels and
 no wire, so neither the signal flow nor the pairing of the two halves could be
@@ -723,7 +723,7 @@ ec2e1de as follows.
   (bound 5%), and the tail check a tail of 0.423 of its design (0.6 to 1.4).
   On the redrawn schematic itself both checks pass, with 0.71% and 0.61%
   outside the pulses of pumps A and B and a tail of 0.813 of its design.
-=======
+
 21. Block testbench without an operating point at slow and cold
 ================================================================
 
@@ -734,3 +734,106 @@ The deck includes dll_delay, whose shunt capacitor node has no DC path
 while its switch is off (dll_delay failures, section 5). The testbench now
 sets rshunt to 1e12 Ohm like the dll_delay and ref_buffer testbenches, and
 then runs at that crossing. The cell is unchanged.
+
+22. Pulse A ended by ref_in on the extraction
+=============================================
+
+On the extraction at slow, pulse A started about 0.10 ns later than on the
+schematic and lasted 0.28 ns longer, so ref_in ended it at every duty and
+pump A's gain followed the duty (12.58, 14.99 and 17.49 uA/rad at 45, 50 and
+55%). Five gates lay between the ramp crossing and pump A's switches, and
+four between ref and the start. XL2 is now a NOR with an inverted input
+(sg13g2_nor2b_1) that passes late while ref_in is high, and XNA takes ref_d
+on its fast input and that window on the other. XWN, XWI and XENA are gone,
+and fill cells hold the rest of the logic row in place. ref_in now acts only
+through XL2, as a guard. The width servo was set to a sixth of the period
+(MWU of six units against MWD's one), because with a quarter the extracted
+window would still have run into ref_in at slow.
+
+The guard is the time from late rising to ref_in falling, both at XL2's
+inputs. It is printed by the model bench's sampler fit and by the sspd bench
+(pulse_a_guard_ps, least over the runs at lock). The table below gives hand
+runs of ``sampler_fits`` on the extraction of commit c93230e at the swing and
+vctrl of CI run 9's loop fits (0.428 V and 0.584 V at tt, 0.351 V and 0.487 V
+at slow, 0.525 V and 0.638 V at fast), one corner at a time, 3.6 to 3.9
+processor minutes each.
+
+.. table:: Pulse A and pump A on the extraction (sampler fit, hand runs)
+
+   ======  ==========  ==========  ===============  ====================  =================
+   Corner  start (ns)  width (ns)  guard at 45%     K_PD at 45/50/55%     servo level vw
+                                   duty (ns)        (uA/rad)              (V)
+   ======  ==========  ==========  ===============  ====================  =================
+   tt      0.348       0.934       0.620            18.67/19.34/19.93     0.594
+   slow    0.497       1.010       0.429            13.06/13.36/13.59     0.669
+   fast    0.253       0.803       0.814            25.34/25.37/26.32     0.545
+   ======  ==========  ==========  ===============  ====================  =================
+
+The start is taken from ref rising at the sampler, and the width between the
+50% points of pulse_a. The guard grows by 0.2 ns for every 5% of duty, so
+ref_in never ends the pulse, and K_PD now moves 4.0% over 45 to 55% duty at
+slow, 6.5% at tt and 3.9% at fast, against 39% at slow before. The window is
+not yet held over the corners: it runs from 0.86 to 1.08 times tt's, because
+the servo still balances its own switches' charge (section 24). The earliest
+start, 0.253 ns at fast, stays above the 0.15 ns guard of section 5.
+
+23. Pump A's tail in triode
+===========================
+
+MPTA carried 0.81 of its design at tt and 0.74 at slow, because it had
+0.24 to 0.27 V across it against a Vdsat of 0.31 to 0.39 V. It was one
+1 um long device on pbias, with the enable MPEA in its drain. MPTA is now
+thirteen fingers of 4.5 um by 0.5 um, mirrored from a diode of one such
+finger (MPTR) that MNT feeds with two units of MNB (12.5 uA). The tail is set
+by one ratio, the finger count of MPTA, and carries 162.5 uA by design. MPEN
+pulls the tail's gate to vdda while ss_en is low, so nothing of the enable
+sits in the drain path, and pbias_a is a node of its own.
+
+The tail check now holds the tail within 0.9 to 1.1 of 13 times MPB's current
+(MNT and MPB carry the same two units) and prints MPTA's |Vds| and the kit
+model's saturation voltage, both averaged while pulse A is high. The table
+below gives the sspd_tail testbench (schematic, hand runs of commit c93230e,
+swing and vcp of the loop fit at each corner).
+
+.. table:: Pump A's tail while pulse A is high (sspd_tail, schematic)
+
+   =============  ==========  ==========  ==============  ===================
+   Corner         |Vds| (V)   Vdsat (V)   tail (uA)       of its design
+   =============  ==========  ==========  ==============  ===================
+   tt, 1.2 V      0.248       0.193       158.6           0.983
+   tt, 1.14 V     0.227       0.190       151.1           0.979
+   slow           0.211       0.242       173.0           0.981
+   =============  ==========  ==========  ==============  ===================
+
+The tail holds 0.98 of its mirror at all three, against 0.74 to 0.81 before,
+but at slow |Vds| is 31 mV below the model's saturation voltage, so the
+margin asked for at slow is not met. A 0.5 um finger at 12.5 uA gives 0.22 V
+of Vdsat at 125 C however wide it is drawn (0.209 V at sixteen fingers), and
+the larger current raised the pair's Vsg. The hold common mode is the
+remaining lever, and it is lowered with pump B's copy. The
+fault that draws MPTA with six fingers gives 0.464 of the design (74.9 uA),
+which the check fails.
+
+Where the plan asks for gm held by a constant-gm reference on the rppd of
+R1, this bias only gives it in part. The tail current is a fixed multiple of
+ib_sspd, which comes from the constant-gm bias cell, so it follows that cell's
+current. Pump A's pair is a PMOS pair in moderate inversion and the bias
+cell's core is NMOS, so the pair's gm does not track the cell's 1/R exactly,
+and the spread of gm times R1 was not measured here.
+
+24. Width servo not yet on pump A's switch
+==========================================
+
+The servo still steers MWU between vw and the diode MWK, near 0.55 to 0.67 V,
+while pump A's switches sit at vcp. A replica of pump A's output switch with
+its node held at vcp was tried on a copied netlist: MWU as a sink into the
+replica switch, a Miller integrator on a complementary amplifier of the dump
+buffer's sizes with CW from its input to vw, and the replica's dump side on
+dump_a with a balancing source. At slow its summing node went to 0.79 V
+against vcp 0.487 V and vw fell to 0.17 V, so the ramp never crossed. The
+summing node has no DC path but current sources, so the operating point puts
+it near a rail, and a servo started from vw alone (as every bench starts it)
+must first drain that charge. A form whose held node has a DC path, such as
+a conveyor through a cascode or a node held by its own buffer, was not
+built. Until it is, the extracted window spans 0.803 to 1.010 ns over the
+corners against a 3% aim.

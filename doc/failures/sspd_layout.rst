@@ -277,3 +277,22 @@ hold_bn 20.60 fF). The tank nets carry 3.23 fF (tankp) and 4.79 fF (tankn).
 The tail node of pump A grew by 8.5 fF, because the enable switch moved out
 beyond the window switches. The block measures 142.0 by 111.5 um (15,836 um2,
 against 15,896 um2 before).
+
+14. Spines struck by the redrawn tail and its bias
+==================================================
+
+Pump A's tail grew from four 1 um fingers to thirteen 0.5 um fingers, its
+enable left the row, its bias (MPTR, MNT, MPEN) and the sixth unit pair of
+MWU were added, and XL2 became a wider NOR. The devices beyond the tail moved
+about 3.7 um outward, and DRC found Metal4 spacing errors where strip stubs
+now stood beside the columns of dump_a, vw, bp_A and vss, with shorts that
+LVS showed on vcp and vdda. The columns of pbias_a (new), pulse_a, vcp,
+dump_a, bn_A, vw, bp_A and vss were moved, each to the nearest place 0.5 um
+clear of every other net's stub and either on or 0.5 um clear of its own.
+bn_A's channel 2 track moved to the row of vcp, beside which it fits. Fill
+cells take the place of XENA, XWN and XWI, so the rest of the logic row keeps
+its pins. ``signoff run signoff/sspd.toml --only drc,lvs`` then passed (DRC
+clean, LVS match), and the layout fault still fails LVS. The block measures
+153.3 by 112.5 um (17,211 um2 in the LVS report, 15,836 um2 before). The
+samplers and pumps keep their mirror image, and the new devices sit at the
+outer end of pump A's rows.
