@@ -606,3 +606,28 @@ def test_inline_cell_list_without_ends_or_with_a_stray_line_fails(tmp_path):
     corner = types.SimpleNamespace(netlist_text=inline_cells(["bias"]), folder=tmp_path)
     with pytest.raises(ValueError, match="no subcircuit sspd"):
         sspd_bench.sspd_text(corner)
+
+
+# ==============================================================================
+# Pulse A's guard in the open runs
+# ==============================================================================
+
+def guard_deck(log):
+    """A Deck whose runs return `log`, with pulse A's ramp end read."""
+    deck = object.__new__(sspd_bench.Deck)
+    deck.vdd, deck.runs, deck.guarded = 1.2, 0, True
+    deck.simulate = lambda name, tokens, lines: (log, 0.0)
+    return deck
+
+
+def test_guard_is_ref_in_fall_less_the_ramp_end():
+    log = ("RESULT open_0 1e-15 -2e-15 1.1e-8 1.3e-8\nRESULT guard_0 1.26e-8 1.28e-8\n"
+           "RESULT open_1 1e-15 -2e-15 1.1e-8 1.3e-8\nRESULT guard_1 1.29e-8 1.28e-8\n")
+    runs = guard_deck(log).open_runs("guard", 0.6, [(0.0, 0.6, 45), (0.0, 0.6, 45)])
+    assert runs[0]["guard"] == pytest.approx(0.2e-9)
+    assert runs[1]["guard"] == pytest.approx(-0.1e-9)
+
+
+def test_missing_guard_fails():
+    with pytest.raises(ValueError, match="guard_0"):
+        guard_deck("RESULT open_0 1e-15 -2e-15 1.1e-8 1.3e-8\n").open_runs("guard", 0.6, [(0.0, 0.6, 45)])

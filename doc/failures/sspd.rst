@@ -741,8 +741,8 @@ then runs at that crossing. The cell is unchanged.
 On the extraction at slow, pulse A started about 0.10 ns later than on the
 schematic and lasted 0.28 ns longer, so ref_in ended it at every duty and
 pump A's gain followed the duty (12.58, 14.99 and 17.49 uA/rad at 45, 50 and
-55%). Five gates lay between the ramp crossing and pump A's switches, and
-four between ref and the start. XL2 is now a NOR with an inverted input
+55%). Six gates lay between the ramp crossing and pump A's switches, and six
+between ref and the start, and each path now has four. XL2 is now a NOR with an inverted input
 (sg13g2_nor2b_1) that passes late while ref_in is high, and XNA takes ref_d
 on its fast input and that window on the other. XWN, XWI and XENA are gone,
 and fill cells hold the rest of the logic row in place. ref_in now acts only
@@ -810,9 +810,11 @@ but at slow |Vds| is 31 mV below the model's saturation voltage, so the
 margin asked for at slow is not met. A 0.5 um finger at 12.5 uA gives 0.22 V
 of Vdsat at 125 C however wide it is drawn (0.209 V at sixteen fingers), and
 the larger current raised the pair's Vsg. The hold common mode is the
-remaining lever, and it is lowered with pump B's copy. The
-fault that draws MPTA with six fingers gives 0.464 of the design (74.9 uA),
-which the check fails.
+remaining lever, and it is lowered with pump B's copy. The whole tail check
+at tt passed with 0.983 of the design and printed K_PD of 19.39 uA/rad at 50%
+duty from its sampler fit (schematic, 2.04 processor minutes). The fault
+that draws MPTA with six fingers gives 0.464 of the design (74.9 uA, its
+deck alone on the patched netlist), which the check's bounds fail.
 
 Where the plan asks for gm held by a constant-gm reference on the rppd of
 R1, this bias only gives it in part. The tail current is a fixed multiple of
