@@ -776,6 +776,11 @@ slow, 6.5% at tt and 3.9% at fast, against 39% at slow before. The window is
 not yet held over the corners: it runs from 0.86 to 1.08 times tt's, because
 the servo still balances its own switches' charge (section 24). The earliest
 start, 0.253 ns at fast, stays above the 0.15 ns guard of section 5.
+``signoff sim signoff/munsspll.toml sspd --corner tt`` on commit 8c549ad
+(five mismatch samples, extracted sspd, 8.7 to 9.2 processor minutes a
+sample) printed pulse_a_guard_ps of 566 to 659 ps, K_PD of 18.1 to 21.5
+uA/rad, a reference spur of -59.5 to -57.4 dBc and an SSDLL edge of 15.3 to
+20.3 ps.
 
 23. Pump A's tail in triode
 ===========================
