@@ -5,6 +5,13 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# The Python packages live in a venv under build/, because a distribution's own
+# Python refuses pip installs (PEP 668). Its bin goes first on PATH for every
+# recipe, so signoff's `python3 ...` bench commands find numpy as well.
+VENV     := build/venv
+PACKAGES := numpy==2.4.6 pytest==9.2.0
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 \
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
@@ -26,8 +33,11 @@ build/setup.stamp:
 	@for tool in $(TOOLS); do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
-	$(PYTHON) -m pip install -q numpy pytest
 	@mkdir -p build $(HOME)/.xschem
+	test -x $(VENV)/bin/python3 || $(PYTHON) -m venv $(VENV) \
+	    || { rm -rf $(VENV); echo "python3 -m venv failed, install python3-venv"; exit 1; }
+	$(VENV)/bin/python3 -m pip install -q $(PACKAGES)
+	$(VENV)/bin/python3 -c 'import numpy, pytest'
 	@touch $@
 
 # ==============================================================================
