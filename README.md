@@ -247,9 +247,8 @@ was not traced.
 The load bench (`benches/sspd/load_bench.py`) measures the tank load of each reference phase
 from the tank pin currents, cycle by cycle, after two settling cycles at 50% duty and one
 cycle each at 45, 50 and 55%, on the oscillator fitted at the corner and sample. It runs in
-`signoff/sspd.toml` with five mismatch samples at every corner. The specification's load_step
-names no corners, so signoff judges it at tt alone, and the configuration adds a row of the
-same limit at all three corners.
+`signoff/sspd.toml` with five mismatch samples at every corner, and the specification's
+load_step names all three corners.
 
 The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
 filter, the reference buffer and the SSDLL delay on the oscillator fitted at the corner and
