@@ -222,29 +222,78 @@ def test_oscillator_file_falling_offsets(tmp_path):
 # ==============================================================================
 # ngspice noise plots
 # ==============================================================================
+# Two MOS devices and a resistor, typed in the ASCII raw form with round
+# densities, so each group's sum of squares is known.
+DEVICES_RAW = """Title: noise of a two-device case
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 10
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xsspd.x1.nsg13_lv_nmos\tvoltage-density
+\t3\tonoise_n.xsspd.x1.nsg13_lv_nmos_flicker\tvoltage-density
+\t4\tonoise_n.xsspd.x1.nsg13_lv_nmos_idid\tvoltage-density
+\t5\tonoise_n.xbias.xmn1.nsg13_lv_nmos\tvoltage-density
+\t6\tonoise_n.xbias.xmn1.nsg13_lv_nmos_idid\tvoltage-density
+\t7\tonoise_rref\tvoltage-density
+\t8\tonoise_rref_thermal\tvoltage-density
+\t9\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0000000e+03
+\t2.0000000e-09
+\t3.0000000e-09
+\t2.5000000e-09
+\t1.6583124e-09
+\t4.0000000e-09
+\t4.0000000e-09
+\t1.0000000e-09
+\t1.0000000e-09
+\t5.0990195e-09
+ 1\t1.0000000e+06
+\t1.0000000e-09
+\t1.5000000e-09
+\t5.0000000e-10
+\t1.4142136e-09
+\t2.0000000e-09
+\t2.0000000e-09
+\t1.0000000e-09
+\t1.0000000e-09
+\t2.6925824e-09
+"""
 
-def test_raw_groups():
-    vectors = noise_budget.read_raw(CASES / "noise_devices.raw")
+
+@pytest.fixture
+def devices_raw(tmp_path):
+    path = tmp_path / "noise_devices.raw"
+    path.write_text(DEVICES_RAW)
+    return path
+
+
+def test_raw_groups(devices_raw):
+    vectors = noise_budget.read_raw(devices_raw)
     found = noise_budget.grouped(vectors, {"pump": ("xsspd",), "bias": ("xbias",)})
     assert found["pump"] == pytest.approx([9e-18, 2.25e-18], rel=1e-6, abs=0)
     assert found["bias"] == pytest.approx([16e-18, 4e-18], rel=1e-6, abs=0)
 
 
-def test_raw_device_outside_groups():
-    vectors = noise_budget.read_raw(CASES / "noise_devices.raw")
+def test_raw_device_outside_groups(devices_raw):
+    vectors = noise_budget.read_raw(devices_raw)
     with pytest.raises(ValueError):
         noise_budget.grouped(vectors, {"pump": ("xsspd",)})
 
 
-def test_raw_sum_mismatch():
-    vectors = noise_budget.read_raw(CASES / "noise_devices.raw")
+def test_raw_sum_mismatch(devices_raw):
+    vectors = noise_budget.read_raw(devices_raw)
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.5
     with pytest.raises(ValueError):
         noise_budget.grouped(vectors, {"pump": ("xsspd",), "bias": ("xbias",)})
 
 
-def test_raw_truncated(tmp_path):
-    text = (CASES / "noise_devices.raw").read_text().splitlines()
+def test_raw_truncated(tmp_path, devices_raw):
+    text = devices_raw.read_text().splitlines()
     path = tmp_path / "cut.raw"
     path.write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(ValueError):

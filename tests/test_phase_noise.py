@@ -1,17 +1,23 @@
 # ------------------------------------------------------------------------------
 # test_phase_noise.py   known answers for the oscillator phase noise
 # ------------------------------------------------------------------------------
+import math
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches.common import KIT, PDK_ROOT
 from benches.model import oscillator_noise
 from meas import phase_noise
 from meas.crossing import rising_crossings
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 125e-12
+BOLTZMANN = 1.380649e-23
 
 
 # ==============================================================================
@@ -139,29 +145,54 @@ def test_corner_frequency_needs_flicker():
 # Noise output of ngspice
 # ==============================================================================
 
-def test_read_raw_known():
-    plot = phase_noise.read_raw(CASES / "noise_mos.raw")[0]
+@pytest.fixture(scope="module")
+def mos_raw(tmp_path_factory):
+    """noise_mos.raw, written by ngspice from its deck in a fresh folder."""
+    folder = tmp_path_factory.mktemp("noise_mos")
+    shutil.copy(CASES / "noise_mos.sp", folder)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "noise_mos.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "noise_mos.raw"
+
+
+def test_read_raw_known(mos_raw):
+    plot = phase_noise.read_raw(mos_raw)[0]
     assert plot["frequency"] == pytest.approx([1e4, 1e5, 1e6])
-    assert plot["onoise_n.xm.nsg13_lv_nmos_flicker#2"][0] == pytest.approx(2.701405198602315e-10)
+
+    # rref sits alone on its node, so its density is sqrt(4kTR) at 27 C
+    thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3)
+    assert plot["onoise_rref"] == pytest.approx(np.full(3, thermal), rel=1e-5)
+
+    # the kit's MOS has two generators named flicker, and the second falls as f^-1/2
     assert "onoise_n.xm.nsg13_lv_nmos_flicker" in plot
-    total = plot["onoise_spectrum"] ** 2
-    parts = sum(value ** 2 for name, value in plot.items()
-                if name.startswith("onoise_n.xm.nsg13_lv_nmos_"))
-    assert parts == pytest.approx(total, rel=1e-6)
+    flicker = plot["onoise_n.xm.nsg13_lv_nmos_flicker#2"]
+    assert flicker[0] / flicker[1] == pytest.approx(math.sqrt(10), rel=1e-6)
+    assert flicker[0] / flicker[2] == pytest.approx(10, rel=1e-6)
+
+    mos = sum(value ** 2 for name, value in plot.items() if name.startswith("onoise_n.xm.nsg13_lv_nmos_"))
+    assert mos == pytest.approx(plot["onoise_n.xm.nsg13_lv_nmos"] ** 2, rel=1e-6)
+    devices = sum(plot[name] ** 2 for name in ("onoise_n.xm.nsg13_lv_nmos", "onoise_rload", "onoise_rref"))
+    assert devices == pytest.approx(plot["onoise_spectrum"] ** 2, rel=1e-6)
 
 
-def test_read_raw_rejects_truncated(tmp_path):
-    text = (CASES / "noise_mos.raw").read_text().splitlines()
+def test_read_raw_rejects_truncated(tmp_path, mos_raw):
+    text = mos_raw.read_text().splitlines()
     path = tmp_path / "cut.raw"
     path.write_text("\n".join(text[:-5]) + "\n")
     with pytest.raises(ValueError):
         phase_noise.read_raw(path)
 
 
-def test_read_raw_rejects_garbled(tmp_path):
-    text = (CASES / "noise_mos.raw").read_text().replace("2.701405198602315e-10", "2.70x", 1)
+def test_read_raw_rejects_garbled(tmp_path, mos_raw):
+    lines = mos_raw.read_text().splitlines()
+    value = lines.index("Values:") + 5
+    lines[value] = lines[value].replace("e-", "x-", 1)
+    assert "x-" in lines[value]
     path = tmp_path / "garbled.raw"
-    path.write_text(text)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         phase_noise.read_raw(path)
 
