@@ -16,7 +16,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic bringup flow signoff blocks crossings loop-behavioural clean
+.PHONY: all setup netlists layout test logic bringup flow signoff blocks crossings plots loop-behavioural clean
 
 all: netlists
 
@@ -27,9 +27,9 @@ all: netlists
 # The kit's tools (ngspice, xschem, Icarus, Yosys, Verilator, signoff) must already be on PATH.
 TOOLS := ngspice xschem magic iverilog vvp yosys verilator openroad signoff
 
-setup: build/setup.stamp
+setup: $(VENV)/setup.stamp
 
-build/setup.stamp:
+$(VENV)/setup.stamp:
 	@for tool in $(TOOLS); do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
@@ -103,6 +103,12 @@ blocks: netlists
 crossings: netlists layout
 	signoff extract signoff/munsspll.toml sspd
 	$(PYTHON) benches/blocks/crossings.py
+
+# datasheet plots from run folders, MODEL=... of a model bench and LOOP=... of a loop bench
+plots: setup
+	$(VENV)/bin/python3 -m pip install -q matplotlib==3.11.2
+	$(PYTHON) doc/plots/plots.py $(if $(MODEL),--model $(MODEL) --model-label "$(MODEL_LABEL)") \
+	    $(if $(LOOP),--loop $(LOOP) --loop-label "$(LOOP_LABEL)")
 
 loop-behavioural: netlists
 	$(PYTHON) benches/loop/loop_bench.py --transistor "" --name loop_behavioural
