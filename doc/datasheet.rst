@@ -432,21 +432,27 @@ The analog supply power of table 6.2 leaves out the logic, which the flow puts a
 7. Plots
 ========
 
-The plots below are committed with their generators in doc/plots/.
+The plots below are drawn by doc/plots/plots.py from the files that the benches write in
+their run folders, and each names its run. They come from hand runs at tt on the revision of
+CI run 9's figures, and are to be drawn again from the run folders of the latest CI run
+(README, section 2.4).
 
-The tuning curves of the oscillator's sixteen bands at tt come from an earlier revision's
-vco bench runs (schematic). Their generator, doc/plots/plots.py, reads a curve file that the
-vco bench no longer writes, so this plot cannot be drawn again from today's benches.
+The tuning plot gives the loaded oscillator's sixteen bands at both ends of the control range
+and the product of swing and gain on the 8.0 GHz band's nine points, from the band table and
+curve of the model bench's parameter file (``signoff sim signoff/munsspll.toml model --corner
+tt`` on commit 1f686ee, schematic oscillator with the extracted sspd, 27 C).
 
 .. image:: plots/tuning.png
 
-The lock transient shows the loop's settling run at tt from an earlier revision (schematic
-blocks, fitted oscillator and dividers).
+The lock transient is the loop bench's settling run at tt (hand run of
+benches/loop/loop_bench.py on commit e827d17, schematic netlists of every cell with the
+oscillator and dividers fitted). It starts in HANDOVER 22 ps from the lock point, and the
+reference steps by 10 ps at cycle 48.
 
 .. image:: plots/lock_transient.png
 
-The phase noise at the output by source at tt is the model's estimate (doc/noise_budget.rst),
-drawn by doc/plots/phase_noise.py from the model bench's phase_noise.csv.
+The phase noise at the output by source is the model's estimate (doc/noise_budget.rst) at tt,
+from the phase_noise.csv of the same model bench run.
 
 .. image:: plots/phase_noise.png
 

@@ -197,7 +197,8 @@ The reference input floor sets the in-band noise and nearly the whole total. Of
 the parts that the IP owns, pump A's flicker is the largest at low offsets, and
 the oscillator's flicker through its tail sets its share at slow and fast, where
 the flicker corner moves to 4.5 and 25 MHz. The figure below gives the typical
-spectra by source from CI run 9, drawn by doc/plots/phase_noise.py from the
-bench's phase_noise.csv.
+spectra by source from a hand run of the model bench at tt (``signoff sim
+signoff/munsspll.toml model --corner tt`` on commit 1f686ee), drawn by
+doc/plots/plots.py from the bench's phase_noise.csv.
 
 .. image:: plots/phase_noise.png
