@@ -35,16 +35,14 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ## 2. Results
 
-### 2.1 Figures of this revision
-
 The table below gives the figures of this revision from CI run 9, a clean-clone run of
-`.ci/run` on commit e74256a (56 minutes of wall time on 8 cores, 55 of them in sign-off, and
-373 processor minutes in the benches, munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench
-simulates Magic's extraction of sspd and the schematics of the other cells, pump A's gain is
-fitted over the second reference period of each sampler run, and the loop's settling run has
-the oscillator and dividers fitted. The sspd and load rows hold five mismatch samples (seeds 1
-to 5) at each corner. Phase noise and jitter are estimates of the model
-(`doc/noise_budget.rst`).
+`.ci/run` on commit e74256a (munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench simulates
+Magic's extraction of sspd and the schematics of the other cells, pump A's gain is fitted over
+the second reference period of each sampler run, and the loop's settling run has the oscillator
+and dividers fitted. The sspd and load rows hold five mismatch samples (seeds 1 to 5) at each
+corner. Phase noise and jitter are estimates of the model (`doc/noise_budget.rst`). CI run 10,
+on commit fece235, changed no figure. The figures of earlier revisions and of the hand runs
+made while the blocks were repaired are kept in `doc/earlier_results.rst`.
 
 | Figure | tt | slow | fast | Kind and run |
 |---|---|---|---|---|
@@ -84,10 +82,165 @@ start phase. ref_spur, load_step and jitter are met at every corner and sample, 
 margin at slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). The jitter
 estimate, 0.140 to 0.151 ps, is almost all the -150 dBc/Hz reference floor multiplied by 32².
 
-The table below gives the processor minutes of each bench in CI run 9, summed over its
-corners, temperatures and samples, beside the plan's line. The faults took 216 s of wall time
-in the loop configuration and 5 s in the sspd configuration. Processor minutes move by up to a
-half with the load of the machine.
+### 2.1 Benches
+
+The vco bench runs the loaded oscillator's sixteen bands at both ends of vctrl at -40 and
+125 C. The model bench fits every block at the corner (band table, the 8 GHz band's nine-point
+curve, pump A's gain and transfer curve, the helper, the window comparators, the loop filter and
+the oscillator's noise), writes the parameter file and runs the numpy loop, the noise budget and
+the real-number model's lock time and temperature ramp on it.
+
+The loop bench makes two kinds of run at every corner. The settling run has the oscillator and
+the dividers behavioural, fitted at that corner by the oscillator's own runs, and every other
+block on transistors, with the logic acting through ngspice's d_cosim (Icarus) and each logic
+output through a kit buffer. It starts in HANDOVER, judges lock over reference cycles 32 to 48,
+steps the reference phase by 10 ps at cycle 48 and runs to cycle 72, and the model's linear loop
+takes the same step with pump A, the filter and the oscillator fitted by the loop bench
+(`loop.step_error_pct`). The check run has every block on transistors for ten reference cycles.
+It starts in LOCKED, with vdll at the SSDLL's lock from the sspd bench's open runs, at the vctrl
+of 8.0 GHz on its own tank, and with the reference 15 ps after sampler A's lock point.
+`loop.locked` is 1 only when the settling run locks and the check run counts 32 oscillator
+cycles and one fb edge in every reference cycle, moves toward the lock point in its first cycle
+and closes the distance to under half. How the loop was closed, block by block, is in the loop
+integration notes under `doc/failures/`.
+
+The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
+filter, the reference buffer and the SSDLL delay on the oscillator fitted at the corner and
+sample. Open runs find the lock of both samplers at 45, 50 and 55% duty, and one closed run of
+16 reference cycles starts from them at the duty that injects most. The spur is the phase that
+the tank pin currents inject over whole tank cycles, with the control ripple added. The load
+bench (`benches/sspd/load_bench.py`) measures the tank load of each reference phase from the
+tank pin currents, cycle by cycle, after two settling cycles at 50% duty and one cycle each at
+45, 50 and 55%. It runs in `signoff/sspd.toml`, whose locked limits judge load_step at all three
+corners. The oscillator fit and sampler A's lock-point search that these benches share are in
+`benches/fits.py`.
+
+The sspd is drawn by one Magic Tcl script, `layout/sspd.tcl`, from the kit's generated
+transistors, resistors and MIM capacitors and its standard cells. Samplers A and B and their
+pumps are mirror images about the centre line, and every bench of both configurations simulates
+Magic's extraction of it (capacitance only).
+
+### 2.2 Planted faults
+
+`signoff run` plants three faults in the logic, each a patch in `tests/faults/` applied to a
+copy, caught by the logic bench's cold start and by the reset test, and one in the sspd
+schematic, where pump A's dump pair drives vcp in place of its dump node. The dump check
+(`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
+between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
+The sspd configuration plants a layout fault, caught by LVS. The fourth fault draws pump A's
+tail source in the sspd schematic at half its width. It lowers the model's pump A gain at tt
+from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic, before
+the sampler deck moved ref_in), but that pulls the typical loop toward the middle of its
+bandwidth window, so the bandwidth cannot tell it from the clean cell (sspd failure notes,
+section 18). The tail check (`benches/blocks/tail_check.py`, tt at the drive of the typical
+lock) catches it: the tail carries 0.42 of its design of 10.8 times MPB's current, against 0.81
+on the clean cell and bounds of 0.6 to 1.4 (hand runs of the check, schematic, 1.9 processor
+minutes each with the sampler fit). The fifth fault draws the loop filter's R1 at a tenth of its
+length. The model row check (`benches/blocks/model_row_check.py`) fits the filter at tt, puts
+the fitted values into the nominal parameter file and runs the model's lock time, which misses:
+the logic asserts lock at 7.998 GHz with R1 at 209 Ohm. On the clean filter it locks in 4.23 us
+(hand runs of the check, about 0.07 processor minutes each).
+
+### 2.3 Logic flow, bring-up and crossings
+
+`flow/flow.py` takes the logic in `rtl/` through the stock OpenROAD-flow-scripts of the
+ihp-sg13g2 platform at the slow and fast Liberty corners, with a 5% derate and the crossing of
+the fb counts bounded at 3.0 ns. A hand run of `make flow` on commit 38a44b9 closed timing at
+both corners with no routing violation (`doc/flow.rst`, which gives its slacks, power and area).
+
+The C bring-up code in `bringup/` drives the APB3 registers through a Verilator build of the
+logic and the model at the nominal parameter file. A hand run of `make bringup` on commit
+a555a34 passed all four scenarios: cold start with lock in 3.76 us, a forced band and a band
+that cannot reach 8.0 GHz (FAIL after two time-outs, then a new search), forced losses of lock
+with relock through ACQUIRE and SEARCH, and the -40 to 125 C ramp in 1 ms with one drift step
+and no loss (`doc/bringup.rst`). The bring-up code found that a restart written in LOCKED moved
+the band one cycle before band_slow fell, so the model took it as a slow step. The logic now
+drops band_slow on the restart edge and sets the band on the BIAS entry.
+
+The logic also flags a lasting shift of fb of half an fb period or more from its phase at
+LOCKED entry, and counts it as a loss of lock (`doc/registers.rst`, section 4).
+
+Each block's shortest bench was run once at four crossings of the specification's ranges
+(ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives, ff devices with
+wcs passives), by `make crossings` on branch crossings (`doc/crossings.rst`). Every block
+worked at every crossing, and 8.0 GHz stays inside the oscillator's control range at each.
+The window comparator's comp_hi lost its hysteresis at two crossings and was widened. Four
+misses against the blocks' own design figures remain and are listed in `signoff/pending`.
+
+### 2.4 Plots
+
+The plots are drawn by `doc/plots/plots.py` from the files that the benches write in their run
+folders: the tuning and phase noise plots from a model bench's folder (the band table and
+nine-point curve of `model_CORNER.params`, and `phase_noise.csv`), and the lock transient from
+a loop bench's folder (`settle_run.dat` of its settling run). The generator fails on a missing
+or garbled file. The committed plots come from hand runs at tt, named below, and are to be drawn
+again from the latest CI run. `signoff run` keeps each bench's run folder in
+`build/signoff/munsspll/spec/BENCH/CORNER` (for example `model/tt` and `loop/tt`), and `signoff
+sim` in `build/signoff/munsspll.sim.BENCH/spec/BENCH/CORNER`, so after a CI run
+
+```
+make plots MODEL=build/signoff/munsspll/spec/model/tt MODEL_LABEL="tt, CI run N" \
+           LOOP=build/signoff/munsspll/spec/loop/tt LOOP_LABEL="tt, CI run N"
+```
+
+redraws them. `make plots` installs matplotlib into the venv first.
+
+The tuning curves are from `signoff sim signoff/munsspll.toml model --corner tt` on commit
+1f686ee (schematic oscillator with the extracted sspd, 27 C).
+
+![Tuning curves](doc/plots/tuning.png)
+
+The lock transient is the settling run of a hand run of `benches/loop/loop_bench.py --jobs 1`
+at tt on commit e827d17, on the schematic netlists of every cell with the oscillator and
+dividers fitted. It locked (`locked = 1`) in 30.6 processor minutes.
+
+![Lock transient](doc/plots/lock_transient.png)
+
+The phase noise by source is the model's estimate from the same model bench run.
+
+![Phase noise](doc/plots/phase_noise.png)
+
+The sspd layout is drawn by `doc/plots/layout_plot.py` from the GDS of `make layout`.
+
+![sspd layout](doc/plots/sspd_layout.png)
+
+## 3. Running it
+
+On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus, Yosys,
+Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`:
+
+```
+make test          # makes the venv, builds the netlists and passes the tests
+make layout        # draws the sspd with Magic into build/layout/sspd.gds
+make signoff       # runs both sign-off configurations
+make logic         # runs the logic bench alone
+make flow          # routes the logic through the stock OpenROAD flow at slow and fast
+make bringup       # runs the C bring-up code in Verilator against the model, must show lock
+make crossings     # runs each block's shortest bench at the crossings (about 50 processor minutes)
+make plots MODEL=... LOOP=...   # draws the plots from a model and a loop bench's run folders
+```
+
+`make setup`, which `make test` runs first, makes a venv in `build/venv` with `python3 -m venv`
+and installs numpy and pytest into it, because a distribution's own Python refuses pip installs
+(PEP 668). On Debian the venv module is the python3-venv package. Every recipe of the Makefile
+runs with the venv's bin first on PATH, and so does `.ci/run`, so the `python3` of signoff's
+bench commands is the venv's. To run a bench or `signoff` by hand, put it first as well
+(`export PATH=$PWD/build/venv/bin:$PATH`).
+
+`signoff/munsspll.toml` judges the oscillator, the loop, its model and the logic, and
+`signoff/sspd.toml` judges the drawn sampler pair alone. `signoff sim signoff/munsspll.toml
+sspd --corner slow --samples 2` runs one bench at one corner as sign-off does.
+
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
+only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the
+netlists and the layout, runs `make test`, starts `signoff run` on both configurations in
+`signoff/` at once, and fails unless each ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+The table below gives the processor minutes of each bench in CI run 9 (56 minutes of wall time
+on 8 cores, 55 of them in sign-off), summed over its corners, temperatures and samples, beside
+the plan's line. The faults took 216 s of wall time in the loop configuration and 5 s in the
+sspd configuration. Processor minutes move by up to a half with the load of the machine.
 
 | Bench | Runs | Processor minutes | Plan's line |
 |---|---|---|---|
@@ -105,225 +258,6 @@ wall time (56 in sign-off) and gave the same figures in both configurations' tab
 benches took 374.8 processor minutes: vco 58.3, model 81.0, loop 84.7, sspd 105.0, load 38.7,
 flow 5.9, bring-up 0.7 and logic 0.5. Its faults took 230 s in the loop configuration.
 
-### 2.2 Block figures from hand runs
-
-The table below gives the block figures measured while the blocks were repaired for this
-landing. They come from hand runs of the block and model benches on the schematic netlists, one
-corner at a time, and each names its bench. Some were taken on netlists that later changed, as
-the last column says.
-
-| Figure                                        | tt                | slow              | fast              | Kind and run |
-|-----------------------------------------------|-------------------|-------------------|-------------------|--------------|
-| VCO range, GHz (vco bench, settled envelope)   | 7.241 to 8.858 (-40 C) | 6.852 to 8.480 (125 C) | 7.603 to 9.169 (-40 C) | schematic, vco bench, before the 4 fF tank wire loads |
-| Gain and swing at 8.0 GHz                      | 391 MHz/V, 0.424 V | 431 MHz/V, 0.353 V | 258 MHz/V, 0.527 V | schematic, vco bench, same runs |
-| Swing times gain, spread over 0.3 to 0.9 V     | 62.8 %            | 54.3 %            | 57.9 %            | schematic, vco bench, same runs |
-| Most forward HBT base-collector voltage        | 0.63 V            | 0.40 V            | 0.74 V            | schematic, vco bench, same runs (0.4 V taken as the edge of saturation) |
-| K_PD of pump A at 50% duty, loop's own swing   | 18.85 uA/rad      | 11.05 uA/rad      | 24.65 uA/rad      | schematic, sspd block bench (swing 0.50, 0.33, 0.61 V) |
-| Pulse A window over 45 to 55% duty             | 1.1 %             | 0.5 %             | 1.4 %             | schematic, sspd block bench |
-| Pulse A window                                 | 0.949 ns          | 1.054 ns          | 0.860 ns          | schematic, sspd block bench |
-| Dump charge outside the pulse, pump A / B      | 0.95 / 0.30 %     | 0.87 / 1.04 %     | 0.98 / 2.28 %     | schematic, sspd_dump block run at 0.50 V, before the pump B change; 0.78 / 0.64 % at tt at the loop's 0.440 V on the committed cell (`benches/blocks/dump_check.py`) |
-| FLL dead zone, fb late / early                 | 313 / 360 ps      | 435 / 510 ps      | 234 / 266 ps      | schematic, fll_pump block bench |
-| phase_far threshold, fb late / early           | 952 / 982 ps      | 1175 / 1064 ps    | 830 / 840 ps      | schematic, fll_pump block bench (1724 / 1734 ps at ss, 1.14 V, -40 C) |
-
-The pulse A window rows are from the schematic. On the extraction at slow, pulse A ends 171 to
-172 ps after ref_in falls at every duty, so its width (1.125, 1.325 and 1.526 ns at 45, 50 and
-55%) and pump A's gain follow the input duty (hand runs of the model bench's sampler fit, sspd
-failure notes, section 19).
-
-The loop filter is now R1 1.47 kOhm, C1 180 pF, C2 1.15 pF, R3 1 kOhm and C3 0.5 pF, with pump A
-at 135 uA, and the window comparators trip at 7/16 and 3/4 of vdda. The CML divide-by-16 divides at 7.2 to 8.8 GHz with 31.5 uA from the bias cell at
-ss, 1.14 V and -40 C (cml_div16 block bench). The logic bench, on the model with the hand-written
-nominal parameter file, gives a lock time of 4.07 us, worst over four fb start phases.
-
-### 2.3 First closed loop
-
-The table below keeps the figures of the first closed loop, from its own landing, for
-comparison. They were made on the first-cut cells, before the repairs above.
-
-| Figure                                   | Value               | Corner            | Kind                          | Run                                   |
-|------------------------------------------|---------------------|-------------------|-------------------------------|---------------------------------------|
-| VCO lowest frequency (vco.fmin_ghz)      | 7.221 / 7.180 GHz   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| VCO highest frequency (vco.fmax_ghz)     | 8.733 / 8.839 GHz   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| Least band overlap (vco.overlap_pct)     | 35.9 / 50.3 %       | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| VCO range, slow and fast corners         | 6.85 to 9.23 GHz    | slow, fast, both temperatures | transistors, schematic | vco bench, `signoff run`          |
-| Gain at 8.0 GHz                          | 235 / 420 MHz/V     | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| Slow band step, peak df/dt               | 6.5 / 10.1 MHz/us   | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| Slow band step, duration to 90%          | 107 / 57 us         | tt, -40 / 125 C   | transistors, schematic        | vco bench, `signoff run`              |
-| Loop locked (loop.locked)                | 1                   | tt                | transistors, schematic        | loop bench, both runs                 |
-| Ratio error, last 16 cycles              | 2.2 ppm             | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
-| Phase spread, last 16 cycles             | 0.085 ps            | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
-| Settling time to 2 ps                    | 138 ns              | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
-| Start error from the lock point          | 20.8 ps (32.4 ps from the tank crossing) | tt | schematic, fitted VCO and dividers | loop bench, settling run |
-| SSDLL edge error after 80 cycles         | 18.2 ps             | tt                | schematic, fitted VCO and dividers | loop bench, settling run         |
-| Pulse guards at 55% duty (A start, A end, B start, B end) | 240, 379, 210, 290 ps | tt | transistors, schematic  | loop bench, guard run                 |
-| Oscillator cycles per reference cycle    | 32 in all 18 cycles | tt                | transistors, schematic        | loop bench, check runs                |
-| Phase gap of the check runs, start to end | 30.7 to 5.7 ps     | tt                | transistors, schematic        | loop bench, check runs                |
-| Supply power (loop.power_mw)             | 19.2 mW             | tt                | transistors, schematic        | loop bench, late check run            |
-| Output reference spur (loop.ref_spur_dbc) | -50.3 dBc          | tt                | transistors, schematic        | loop bench, late check run, last 8 cycles, not settled |
-| Loop run time on one core                | 55 s a reference cycle | tt             | transistors, schematic        | whole-loop trial, 3 cycles            |
-| Loop locked, fast corner                 | 0 (settling run locked at 0.39 ppm, check run slipped) | fast | transistors, schematic | loop bench, both runs      |
-| CI wall time                             | 54 minutes          | all               |                               | `.ci/run` on a clean clone, 8 cores   |
-
-The loop bench uses the two-run form of the plan at every corner. The whole loop on transistors
-ran at about 55 s of one core per reference cycle at tt, so the 80 cycles of settling would take
-about 73 minutes, over the 30 minutes allowed. The settling run therefore has the oscillator and
-the dividers behavioural, fitted at that corner by the vco bench's own runs, and every other
-block on transistors, with the logic acting through ngspice's d_cosim (Icarus) and each logic
-output through a kit buffer. It starts in HANDOVER, judges lock over reference cycles 32 to 48,
-steps the reference phase by 10 ps at cycle 48 and runs to cycle 80, and the model's linear loop
-takes the same step with pump A, the filter and the oscillator fitted by the loop bench at that
-corner (`loop.step_error_pct`). The settling run takes 5 ps steps on its ideal oscillator, and
-the check runs keep the oscillator bench's 2.5 ps. The two
-check runs have every block on transistors for ten reference cycles, started at the vctrl of 8.0 GHz on their
-own tank with the reference 15 ps after the sampler's lock point and again 15 ps before it. `loop.locked` is 1 only when the settling run locks
-and the check runs count 32 oscillator cycles and one fb edge in each reference cycle, move
-toward each other in the first cycle and close the phase gap between them to under half. How the loop was closed, block by block, and what broke on the way is
-in the loop integration notes under `doc/failures/`.
-
-`signoff run` also plants three faults in the logic, each a patch in `tests/faults/` applied to a
-copy, caught by the logic bench's cold start and by the reset test, and one in the sspd
-schematic, where pump A's dump pair drives vcp in place of its dump node. The dump check
-(`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
-between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
-The sspd configuration plants a layout fault, caught by LVS. The fourth fault draws pump A's
-tail source in the sspd schematic at half its width. It lowers the model's pump A gain at tt
-from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic,
-before the sampler deck moved ref_in), but
-that pulls the typical loop toward the middle of its bandwidth window, so the bandwidth cannot
-tell it from the clean cell (sspd failure notes, section 18). The tail check
-(`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
-carries 0.42 of its design of 10.8 times MPB's current, against 0.81 on the clean cell and
-bounds of 0.6 to 1.4 (hand runs of the check, schematic, 1.9 processor minutes each with the
-sampler fit). The fifth fault draws the loop filter's R1 at a tenth of its length. The model
-row check (`benches/blocks/model_row_check.py`) fits the filter at tt, puts the fitted values
-into the nominal parameter file and runs the model's lock time, which misses: the logic
-asserts lock at 7.998 GHz with R1 at 209 Ohm. On the clean filter it locks in 4.23 us (hand
-runs of the check, about 0.07 processor minutes each).
-
-### 2.4 Sampler pair, drawn and extracted
-
-The sspd is drawn by one Magic Tcl script, `layout/sspd.tcl`, from the kit's generated
-transistors, resistors and MIM capacitors and its standard cells. Samplers A and B and their
-pumps are mirror images about the centre line, each pump's input pair is interdigitated and its
-mirrors are common-centroid, and the tank nodes run as one bar each between the two samplers.
-Every bench of both configurations simulates Magic's extraction of it (capacitance only), and
-the schematic keeps the layout's finger count for every transistor. The second configuration,
-`signoff/sspd.toml`, judges the block alone. The layout figures below are from
-`signoff run signoff/sspd.toml` in CI run 4 and from `signoff extract` on the same commit. The
-layout has not changed since.
-
-| Figure                                   | Value                                   | Kind      |
-|------------------------------------------|-----------------------------------------|-----------|
-| Area                                     | 142.0 x 111.5 um, 15,836 um2            | layout    |
-| DRC in the kit's KLayout deck, LVS       | no errors, 158 devices and 12 ports match | layout  |
-| Wiring capacitance, all nets             | 998 fF                                  | extracted |
-| tankp, tankn wiring                      | 3.23, 4.79 fF, equal couplings to A and B | extracted |
-| Sampling nodes, A / B                    | 16.59 / 16.59 fF (p), 14.54 / 14.54 fF (n) | extracted |
-| Hold nodes, A / B                        | 21.25 / 21.25 fF (p), 20.63 / 20.60 fF (n) | extracted |
-| Layout fault (sampler B's coupling capacitors on the exchanged tank nodes) | caught by LVS | layout |
-
-The table below sets the schematic and the extraction side by side at tt. The first five rows
-are hand runs of the model bench's sampler fit, at the one-side swing of 0.4311 V and vcp of
-0.5851 V that the model bench fitted at tt, on the benches of commit 998ccca without mismatch.
-The last three rows are `signoff sim` runs of mismatch samples 1 and 2 (seeds 1 and 2), the
-schematic column with `--schematic` on commit 998ccca and the extracted column on the fit cut
-of commit 9b6bc54 (sspd bench notes, section 10; load bench notes, section 7).
-
-| Figure at tt                                   | Schematic                | Extracted                |
-|------------------------------------------------|--------------------------|--------------------------|
-| K_PD of pump A at 45 / 50 / 55% duty, second reference period | 22.49 / 23.15 / 23.55 uA/rad | 22.89 / 23.70 / 24.34 uA/rad |
-| Pulse A start after ref, width                 | 0.372 ns, 1.004 ns       | 0.474 ns, 1.288 ns       |
-| Lock point, ref edge after the tank crossing   | 9.93 ps                  | 17.00 ps                 |
-| SSDLL delay slope                              | 852.1 ps/V               | 851.3 ps/V               |
-| Pulse A's servo level                          | 0.5310 V                 | 0.5404 V                 |
-| Reference spur, worst duty, samples 1 / 2      | -54.43 / -53.67 dBc      | -61.07 / -58.95 dBc      |
-| SSDLL edge, worst duty, samples 1 / 2          | 13.06 / 11.37 ps         | 17.79 / 15.42 ps         |
-| Tank load step, worst duty, samples 1 / 2      | 0.72 / 0.79 fF           | 0.40 / 0.36 fF           |
-
-The extraction widens pulse A by 28% and moves the lock point by 7 ps. Its load step is about
-half the schematic's, and only the extraction meets load_step. The cause of that difference
-was not traced.
-
-The load bench (`benches/sspd/load_bench.py`) measures the tank load of each reference phase
-from the tank pin currents, cycle by cycle, after two settling cycles at 50% duty and one
-cycle each at 45, 50 and 55%, on the oscillator fitted at the corner and sample. It runs in
-`signoff/sspd.toml` with five mismatch samples at every corner, and the specification's
-load_step names all three corners.
-
-The sspd bench (`benches/sspd/sspd_bench.py`) closes samplers A and B, their pumps, the loop
-filter, the reference buffer and the SSDLL delay on the oscillator fitted at the corner and
-sample. Open runs find the lock of both samplers at 45, 50 and 55% duty, and one closed run of 16
-reference cycles starts from them at the duty that injects most. The spur is the phase that the
-tank pin currents inject over whole tank cycles, with the control ripple added. It runs in
-`signoff/munsspll.toml` with five mismatch samples at every corner. The oscillator fit of the
-sspd and load benches runs its two end codes short and takes the gain from settled runs either
-side of the 8 GHz point, so a sample takes about 6 to 8 processor minutes in the sspd bench and
-2 to 3 in the load bench (sspd bench notes, sections 10 and 11; load bench notes, section 7).
-Where pump B's charge has no zero over the lag sweep at the 0.6 V vdll preset, as at slow in
-mismatch sample 2, the lags are swept again at a preset 0.1 V lower or higher. The SSDLL edge
-misses its 5 ps at every corner, because sampler B's switch opens near vcm plus Vt while ref is
-still well above its 50% point, and pump B's offset at slow is as large as its signal.
-
-### 2.5 Logic flow and bring-up
-
-`flow/flow.py` takes the logic in `rtl/` through the stock OpenROAD-flow-scripts of the
-ihp-sg13g2 platform at the slow and fast Liberty corners, with a 5% derate and the crossing of
-the fb counts bounded at 3.0 ns. The table below gives a hand run of `make flow` on commit
-38a44b9, from the routed netlist with OpenRCX parasitics (`doc/flow.rst`).
-
-| Figure | slow | fast |
-|---|---|---|
-| Worst setup / hold slack | 0.598 / 0.163 ns | 2.430 / 0.115 ns |
-| Power at 125 MHz, inputs at 0.1 activity | 4.89 mW | 7.49 mW |
-| Violations after detailed routing | 0 | |
-| Core area, cells | 65,159 um², 2,075 | |
-
-The C bring-up code in `bringup/` drives the APB3 registers through a Verilator build of the
-logic and the model at the nominal parameter file. A hand run of `make bringup` on commit
-a555a34 passed all four scenarios: cold start with lock in 3.76 us, a forced band and a band
-that cannot reach 8.0 GHz (FAIL after two time-outs, then a new search), forced losses of lock
-with relock through ACQUIRE and SEARCH, and the -40 to 125 C ramp in 1 ms with one drift step
-and no loss (`doc/bringup.rst`). The bring-up code found that a restart written in LOCKED moved
-the band one cycle before band_slow fell, so the model took it as a slow step. The logic now
-drops band_slow on the restart edge and sets the band on the BIAS entry.
-
-The logic also flags a lasting shift of fb of half an fb period or more from its phase at
-LOCKED entry, and counts it as a loss of lock (`doc/registers.rst`, section 4).
-
-### 2.6 Crossings
-
-Each block's shortest bench was run once at four crossings of the specification's ranges
-(ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives, ff devices with
-wcs passives), by `make crossings` on branch crossings (`doc/crossings.rst`). Every block
-worked at every crossing, and 8.0 GHz stays inside the oscillator's control range at each.
-The window comparator's comp_hi lost its hysteresis at two crossings and was widened. Four
-misses against the blocks' own design figures remain and are listed in `signoff/pending`.
-
-## 3. Running it
-
-On a machine with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus, Yosys,
-Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`:
-
-```
-make test          # installs the Python packages, builds the netlists and passes the tests
-make layout        # draws the sspd with Magic into build/layout/sspd.gds
-make signoff       # runs both sign-off configurations
-make logic         # runs the logic bench alone
-make flow          # routes the logic through the stock OpenROAD flow at slow and fast
-make bringup       # runs the C bring-up code in Verilator against the model, must show lock
-make crossings     # runs each block's shortest bench at the crossings (about 50 processor minutes)
-```
-
-`signoff/munsspll.toml` judges the oscillator, the loop, its model and the logic, and
-`signoff/sspd.toml` judges the drawn sampler pair alone. `signoff sim signoff/munsspll.toml
-sspd --corner slow --samples 2` runs one bench at one corner as sign-off does.
-
-`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and
-only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds the
-netlists and the layout, runs `make test`, starts `signoff run` on both configurations in
-`signoff/` at once, and fails unless each ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
-
 ## 4. Repository
 
 | Path               | Contents                                                         |
@@ -334,6 +268,7 @@ netlists and the layout, runs `make test`, starts `signoff run` on both configur
 | `benches/model/`   | block fits at the corner for the loop model, the 8 GHz curve and the slow step |
 | `benches/logic/`   | self-checking logic bench, reset test and its command bench      |
 | `benches/sspd/`    | sampler pair closed on the fitted oscillator, tank load, pulling |
+| `benches/fits.py`  | oscillator fit and sampler A's lock-point search, shared by the benches |
 | `layout/`          | Magic Tcl script of the sspd layout                              |
 | `rtl/`             | control logic and APB3 registers (SystemVerilog)                 |
 | `model/`           | real-number model, its runner, the numpy loop and noise budget, and the parameter file |
@@ -343,12 +278,11 @@ netlists and the layout, runs `make test`, starts `signoff run` on both configur
 | `bringup/`         | C bring-up code, its register header and the Verilator harness   |
 | `benches/bringup/` | command bench that builds and runs the bring-up code             |
 | `signoff/`         | sign-off configurations, the locked limits and the pending list  |
-| `doc/`             | datasheet, design review, registers, model parameters, noise budget, flow, bring-up, crossings, failures and plots |
+| `doc/`             | datasheet, design review, registers, model parameters, noise budget, flow, bring-up, crossings, earlier results, failures and plots |
 
-The plots in `doc/plots/` were generated by `doc/plots/plots.py` from the typical hand runs of
-an earlier revision. The vco bench no longer writes the nine-point curve that the tuning plot's
-right-hand panel reads, so the generator cannot draw that plot again until it reads the model
-bench's curve.
+The plots in `doc/plots/` are drawn by `doc/plots/plots.py` from bench run folders, as section
+2.4 says, and the layout picture by `doc/plots/layout_plot.py` from the GDS of `make layout`.
+
 
 ## 5. Open items
 
@@ -359,6 +293,5 @@ measured fll_active threshold. The crossings of the specification's ranges left 
 against the blocks' own design figures, listed at the foot of the pending list and in
 `doc/crossings.rst`, section 5. Every part of the specification is built.
 
-![Tuning curves](doc/plots/tuning.png)
-![sspd layout](doc/plots/sspd_layout.png)
-![Lock transient](doc/plots/lock_transient.png)
+The results table holds CI run 9's figures and the plots come from hand runs at tt, so both
+are to be taken again from the next clean-clone CI run (section 2.4).
