@@ -376,23 +376,27 @@ def numbers(text, key):
 
 def test_sampler_run_moves_ref_and_its_windows_back_by_the_offset(monkeypatch):
     edges = " 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
-    log = f"RESULT charge_0 4e-15\nRESULT edges_0{edges}RESULT charge_1 -7e-15\nRESULT edges_1{edges}"
+    log = (f"RESULT charge_0 4e-15\nRESULT plateau_0 -4e-6 0.004\nRESULT edges_0{edges}"
+           f"RESULT charge_1 -7e-15\nRESULT plateau_1 7e-6 -0.007\nRESULT edges_1{edges}")
     sampler, decks = sampler_stub(monkeypatch, log)
     offsets = (150e-12, -20e-12)
     out, _ = sampler.simulate([(50, offset, model_bench.CHARGE_TO, 0.6) for offset in offsets])
     assert [charge for charge, _ in out] == [4e-15, -7e-15]
+    assert sampler.plateaus == [[-4e-6, 0.004], [7e-6, -0.007]]
 
     runs = decks[0]
+    assert runs.count("fall=LAST") == 2
+    charges = "\n".join(line for line in runs.splitlines() if line.startswith("meas tran charge "))
     stops = [float(line.split()[2]) for line in runs.splitlines() if line.startswith("tran ")]
     assert stops == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
-    assert numbers(runs, "from") == pytest.approx([model_bench.CHARGE_FROM - offset for offset in offsets], abs=1e-16)
-    assert numbers(runs, "to") == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
+    assert numbers(charges, "from") == pytest.approx([model_bench.CHARGE_FROM - offset for offset in offsets], abs=1e-16)
+    assert numbers(charges, "to") == pytest.approx([model_bench.CHARGE_TO - offset for offset in offsets], abs=1e-16)
     searches = [model_bench.FIRST_EDGE - 0.1e-9 - offset for offset in offsets for _ in range(6)]
     assert numbers(runs, "td") == pytest.approx(searches, abs=1e-16)
 
 
 def test_sampler_run_reads_the_ramp_end_where_sspd_has_one(monkeypatch):
-    log = "RESULT charge_0 4e-15\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9 2.6e-9\n"
+    log = "RESULT charge_0 4e-15\nRESULT plateau_0 -4e-6 0.004\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9 2.6e-9\n"
     sampler, decks = sampler_stub(monkeypatch, log)
     sampler.guarded = True
     sampler.edges.append(("late_rise", "v(xsspd.late)", "rise"))
@@ -400,7 +404,7 @@ def test_sampler_run_reads_the_ramp_end_where_sspd_has_one(monkeypatch):
     assert "meas tran late_rise when v(xsspd.late)" in decks[0]
     assert edges["ref_in_fall"] - edges["late_rise"] == pytest.approx(0.4e-9)
     with pytest.raises(ValueError, match="edges"):
-        short = "RESULT charge_0 4e-15\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
+        short = "RESULT charge_0 4e-15\nRESULT plateau_0 -4e-6 0.004\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
         sampler, _ = sampler_stub(monkeypatch, short)
         sampler.guarded = True
         sampler.simulate([(50, 0.0, model_bench.CHARGE_TO, 0.6)])
@@ -412,6 +416,13 @@ def test_sampler_deck_moves_ref_and_keeps_the_tank():
     tanks = re.findall(r"(?m)^btank[pn]\s.*$", text)
     assert "-offset-" in source.replace(" ", "")
     assert len(tanks) == 2 and not any("offset" in tank for tank in tanks)
+
+
+def test_sampler_run_without_its_plateau_fails(monkeypatch):
+    log = "RESULT charge_0 4e-15\nRESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n"
+    sampler, _ = sampler_stub(monkeypatch, log)
+    with pytest.raises(ValueError, match="plateau"):
+        sampler.simulate([(50, 0.0, model_bench.CHARGE_TO, 0.6)])
 
 
 def test_sampler_run_without_its_charge_fails(monkeypatch):

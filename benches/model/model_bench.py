@@ -68,6 +68,10 @@ SERVO_RUNS    = 4
 SERVO_STEP    = 20e-12
 SERVO_DRIFT   = 2e-3
 
+# Pump A's current is read while pulse A is high in the second reference period,
+# between these times before its fall, after the kick at its start has settled.
+PLATEAU       = (0.25e-9, 0.1e-9)
+
 # helper runs, the second reference period integrated
 FLL_LAGS      = (-900e-12, -600e-12, 600e-12, 900e-12)
 HELPER_STEP   = 4e-12
@@ -480,7 +484,14 @@ class Sampler:
             if stop >= CHARGE_TO:
                 lines += [f"meas tran charge integ i(vvcp) from={CHARGE_FROM - offset:.6e} "
                           f"to={CHARGE_TO - offset:.6e}",
-                          f"echo RESULT charge_{index} $&charge"]
+                          f"echo RESULT charge_{index} $&charge",
+                          f"meas tran held_fall when v(xsspd.pulse_a)={self.half:.4f} fall=LAST",
+                          f"let plateau_from = held_fall - {PLATEAU[0]:.4e}",
+                          f"let plateau_to = held_fall - {PLATEAU[1]:.4e}",
+                          "meas tran plateau avg i(vvcp) from=$&plateau_from to=$&plateau_to",
+                          "let held_difference = v(xsspd.hold_ap) - v(xsspd.hold_an)",
+                          "meas tran held avg held_difference from=$&plateau_from to=$&plateau_to",
+                          f"echo RESULT plateau_{index} $&plateau $&held"]
             measured = self.reached(duty, stop)
             for name, node, sense in self.edges:
                 if name in measured:
@@ -490,8 +501,10 @@ class Sampler:
         text = simulate(self.corner, SAMPLER, dict(self.tokens, RUNS="\n".join(lines)), f"sampler{self.count}")
         found = results(text)
         out = []
+        self.plateaus = []
         for index, (duty, offset, stop, vdll) in enumerate(runs):
             charge = one(found, f"charge_{index}") if stop >= CHARGE_TO else None
+            self.plateaus.append(one(found, f"plateau_{index}", 2) if stop >= CHARGE_TO else None)
             rows = found.get(f"edges_{index}")
             if not rows or len(rows) != 1:
                 raise ValueError(f"sampler run {index} gave no edges")
@@ -530,6 +543,28 @@ def transfer_curve(phases, charges, gain):
             | {f"pd_curve_out_{index}": float(value) for index, value in enumerate(outputs)})
 
 
+def window_and_gm(late, early):
+    """Pump A's window (s) and transconductance (S) from two runs about the lock point.
+
+    Each run gives its charge and its current in mid-pulse as ngspice reads them
+    through the vcp source (C, A), and the held difference hold_ap - hold_an there
+    (V). Pump A sinks gm times that difference from vcp, which reads as a negative
+    current. The window is the change of charge over the change of current.
+    """
+    (charge_late, current_late, held_late), (charge_early, current_early, held_early) = late, early
+    values = (charge_late, current_late, held_late, charge_early, current_early, held_early)
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise ValueError(f"pump A's window needs finite charges, currents and held levels, not {values}")
+    current, held = current_late - current_early, held_late - held_early
+    if current == 0 or held == 0:
+        raise ValueError("pump A's current or held difference does not move between the two runs")
+    window = (charge_late - charge_early) / current
+    gm = -current / held
+    if window <= 0 or gm <= 0:
+        raise ValueError(f"pump A's window {window:.4g} s or gm {gm:.4g} S is not positive")
+    return window, gm
+
+
 def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
     """K_PD at each duty, lock point, pulse A and the SSDLL slope, at the fitted swing.
 
@@ -560,13 +595,15 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
                  for sign in (-1, 1)]
     measured, _ = sampler.simulate(runs)
-    widths, guards = {}, {}
+    plateaus = sampler.plateaus
+    widths, guards, windows, gms = {}, {}, {}, {}
     for index, duty in enumerate(duties):
         (late, edges_late), (early, _) = measured[2 * index], measured[2 * index + 1]
         gain = (late - early) / 2 / REF_PERIOD / (omega * PHASE_LAG)
         if gain <= 0:
             raise ValueError(f"pump A's charge falls with a later tank crossing at {duty}% duty")
         values[f"pd_gain_{duty}"] = gain
+        windows[duty], gms[duty] = window_and_gm((late, *plateaus[2 * index]), (early, *plateaus[2 * index + 1]))
         widths[duty] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
         if sampler.guarded:
             guards[duty] = edges_late["ref_in_fall"] - edges_late["late_rise"]
@@ -594,7 +631,7 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
                     "lock_steps": len(points) - 2, "servo": sampler.servo,
-                    "pulse_widths": widths, "guards": guards}
+                    "pulse_widths": widths, "guards": guards, "windows": windows, "gms": gms}
 
 
 # ==============================================================================
