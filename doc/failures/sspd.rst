@@ -844,3 +844,129 @@ must first drain that charge. A form whose held node has a DC path, such as
 a conveyor through a cascode or a node held by its own buffer, was not
 built. Until it is, the extracted window spans 0.803 to 1.010 ns over the
 corners against a 3% aim.
+
+25. Width servo on a held replica of pump A's switch, two forms not kept
+=========================================================================
+
+Two servos that sense a replica of pump A's output gate with its node (ws)
+held at vcp were built on scratch copies of the schematic netlist. Neither is
+in the cell. Both keep pulse A's logic, ramp and guard, and both steer a
+six-unit NMOS sink (MWU) through gates of MTOA's and MTOPA's sizes, into ws
+during pulse A and into a PMOS diode outside it. The runs below are hand
+transients of the model bench's sampler deck with the tank still, 60
+reference cycles from vw at 0.58 V (0.65 V at slow), 20 ps step, at the swing
+and vcp of CI run 9's loop fits.
+
+In the first form a copy of the dump_a buffer holds ws, a PMOS unit feeds ws
+the reference current, and copies of the buffer's two mirror diodes carry
+half its output current into vw. The operating point finds ws near vcp, but
+the buffer then sinks the reference current, so ws starts 27 to 31 mV above
+vcp against 2.5 to 3.6 mV once settled. The charge that ws's 1 pF gives up on
+the way is about one pulse's worth, and half of it reaches vw in the first
+cycles. In the sampler fit at fast (vw's capacitor at 0.25 pF) pulse A lasted
+0.73 ns in the first reference period and 0.87 ns in the second, where K_PD
+is taken. The error goes as the buffer's output resistance times ws's
+capacitance over the period, and the copies each carry half a tail, so a
+copy mismatch of a few percent of the tail is of the same order in the
+servo's reference. This form was dropped.
+
+In the second form a PMOS (MWH) feeds ws and a complementary OTA of the dump
+buffer's devices drives its gate, so ws is held by an integrating loop and a
+one-unit sink gives it a DC path. A copy of MWH carries the same current into
+vw, where MWD sinks the reference. With the OTA's tails at one unit and a
+Miller capacitor of 0.15 pF between the gate and ws, the two loops rang with
+a period of about eight cycles, ws by up to 190 mV and vw between 0.28 and
+0.98 V at fast. With tails of a quarter unit (4 um long), 0.6 pF and 0.5 pF on
+ws, it settles with a decaying ring over about 40 cycles, against
+about 4 for the servo in the cell. The table gives the settled levels (last
+four cycles of each run).
+
+.. table:: Second form, settled (hand runs, schematic)
+
+   ======  ==========  ===========  ===================  ===================
+   Corner  vw (V)      ws - vcp     ws at the end of     pulse A, 50% width
+                       (mV)         the pulse (mV)       (ns)
+   ======  ==========  ===========  ===================  ===================
+   tt      0.602       -6.0         -26                  0.66
+   slow    0.658       -19.0        -40                  0.76 to 0.78
+   fast    0.534       -3 to +1     -20 to -24           0.63 to 0.64
+   ======  ==========  ===========  ===================  ===================
+
+The 50% width spans -4% to +18% about tt. It is read at the 20 ps step of
+these runs, and pulse A's width is not the window that pump A's charge sees,
+which was not measured on this form, so whether that window holds within 3%
+is open. At slow vcp (0.487 V) lies below the range of the OTA's NMOS half,
+and ws sits 19 mV low. The form was not run through the sampler fit, whose
+settling allows four runs of 25 cycles. What is left: the window of section 27
+read on this form, an inner loop fast enough that the servo settles in a
+few cycles, and then the layout of the 14 devices and two capacitors.
+
+26. Constant-gm reference for pump A, operating-point study
+===========================================================
+
+A PMOS constant-gm reference for pump A's tail was tried in an operating-point
+deck at tt, slow and fast (hand runs, schematic devices), with pump A's pair
+and loads, its hold nodes at vcm, and one R1 of the loop filter (rppd, 1 um
+by 5.4 um) beside it. The reference diode is 2.5 um by 0.35 um, so at 13 tail
+fingers it runs at the pair's length and current density, and its partner has
+four such fingers on the resistor. An NMOS mirror makes the two branch
+currents equal, a copy of it (MNT) feeds MPTR, and a start-up of the bias
+cell's form pulls the diode's gate low. It sits inside sspd rather than in the
+bias cell, because a new bias output would add a port to sspd, the analog top
+and every deck that instantiates the pair, whereas inside it costs only
+layout. None of it is in the cell yet.
+
+.. table:: gm of pump A's pair times R1 (operating point, schematic)
+
+   =========  ======================  =======================
+   Reference  gm x R1 (tt/slow/fast)  tail current (uA)
+   =========  ======================  =======================
+   first      0.884/0.818/0.960       131.8/126.6/147.4
+   second     0.943/0.900/0.991       147.6/150.0/155.6
+   =========  ======================  =======================
+
+The first reference has one rppd of 1 um by 40 um, its partner's bulk on vdda
+and an NMOS mirror of 1 um length, with tail fingers of 4.5 um. The second has
+seven units of R1 in series, its partner's bulk on its own source, a mirror of
+3 um length and tail fingers of 7 um. With units of R1 the resistor ratio is
+exact at every corner, so the second reference's span of 1.10 is its own. Its gm times its resistor reads 1.080, 1.036 and
+1.132, because the diode sits in moderate inversion, between the square law's
+1 and ln 4. gm times R1 is highest at fast, while the swing times the
+oscillator gain of CI run 9 is lowest at slow (117, 157 and 134 V·MHz/V at
+slow, tt and fast). With the window held flat the loop product at the 8 GHz
+point would then span 1.40 over the corners alone, which leaves 1.10 of the
+1.54 for the duties and the control window.
+
+In the same deck MPTA at 13 fingers of 7 um (MPTR 7 um) had 0.227 V across it
+against a Vdsat of 0.206 V at slow, at the hold common mode and not during
+pulse A, so the tail's margin at slow is still short of the aim.
+
+27. Pump A's window read by the sampler fit
+===========================================
+
+Pulse A's 50% width is not the window that pump A's charge sees, so the width
+could not show whether a servo holds that window (section 25). The sampler
+fit now also reads pump A's current through the vcp source and the held
+difference hold_ap - hold_an, both averaged from 0.25 ns to 0.1 ns before the
+last fall of pulse A in each charge run. From the two runs about the lock
+point at each duty it returns the window as the change of charge over the
+change of that current, and gm as the change of current over the change of
+the held difference (``window_and_gm``, with tests). Both go into the fit's
+extra output and none into the model's parameters. The table gives hand runs
+of ``sampler_fits`` on the schematic of the cell as it stands, at the swing and
+vcp of CI run 9's loop fits, 2.6 to 2.9 processor minutes each.
+
+.. table:: Pump A on the schematic at 45/50/55% duty (sampler fit, hand runs)
+
+   ======  ====================  ===================  ==========  ===============
+   Corner  K_PD (uA/rad)         window (ns)          gm (mS)     50% width (ns)
+   ======  ====================  ===================  ==========  ===============
+   tt      18.79/19.39/19.74     0.718/0.723/0.724    0.574       0.734
+   slow    14.30/14.57/14.74     0.858/0.860/0.860    0.474       0.826
+   fast    24.27/24.38/25.01     0.628/0.633/0.637    0.703       0.634
+   ======  ====================  ===================  ==========  ===============
+
+The window moves less than 1.5% over duty at each corner and runs from 0.87 to
+1.19 times tt's over the corners, opposite to gm (0.83 to 1.22 times tt's), so
+gm times the window spans 1.09 over the corners. The same figures on the
+extraction were not run.
