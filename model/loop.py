@@ -10,6 +10,7 @@ from model import params as parameter_file
 DUTIES = (45, 50, 55)
 WORST_DUTIES = (45, 55)
 BANDWIDTH_WINDOW = (9e6, 16e6)
+DESIGN_BANDWIDTH = 12.5e6
 
 # frequency grid for the crossings, refined by bisection
 GRID = np.logspace(3, 10, 2801)
@@ -185,6 +186,89 @@ def nearest_limit(lowest, highest, window=BANDWIDTH_WINDOW):
     """
     bottom, top = window
     return lowest if lowest / bottom <= top / highest else highest
+
+
+# ==============================================================================
+# Loop product
+# ==============================================================================
+
+@dataclass
+class Terms:
+    duty: int
+    vctrl: float
+    gm: float
+    window: float
+    swing: float
+    gain: float
+    r1: float
+    product: float
+
+
+def terms(values, duty, vctrl, window=None):
+    """Pump A's gm, pulse A's window, swing, oscillator gain and R1 at one case, and their product.
+
+    Pump A's mean current for one rad of tank phase is gm times the held step (the swing)
+    times the window's share of the period, so gm is K_PD at the fitted swing over the
+    swing and that share. The window is pulse A's at this duty, or the 50% one. The
+    product, K_PD times the gain times R1, is in Hz/rad.
+    """
+    period = values["ref_period"]
+    window = values["pulse_a_width"] if window is None else float(window)
+    if not (np.isfinite(window) and 0 < window < period):
+        raise ValueError(f"pulse A's window of {window:g} s does not fit in the reference period")
+    gain, swing = oscillator(values, vctrl)
+    gm = values[f"pd_gain_{duty}"] * period / (values["pd_swing"] * window)
+    r1 = values["lf_r1"]
+    return Terms(duty, vctrl, gm, window, swing, gain, r1, gm * window / period * swing * gain * r1)
+
+
+def product_cases(values, windows=None):
+    """terms() over 45 and 55% duty at every window point, with each duty's window if given."""
+    windows = windows or {}
+    return [terms(values, duty, vctrl, windows.get(duty)) for duty in WORST_DUTIES for vctrl in window_points(values)]
+
+
+def centre_product(values, target=DESIGN_BANDWIDTH):
+    """The product K_PD Kvco R1 (Hz/rad) that gives `target` -3 dB bandwidth with the fitted filter.
+
+    The pulse delay and filter are the values' own. The gain is scaled at the fitted
+    swing and 50% duty until the bandwidth brackets the target, then halved in log.
+    """
+    swing, kpd, r1 = values["pd_swing"], values["pd_gain_50"], values["lf_r1"]
+    if not (kpd > 0 and swing > 0 and r1 > 0):
+        raise ValueError("the loop product needs a positive K_PD, swing and R1")
+
+    def bandwidth_at(gain):
+        return bandwidth(values, 50, point=(gain, swing))
+
+    low = high = 300e6
+    for _ in range(40):
+        if bandwidth_at(low) <= target:
+            break
+        low /= 2
+    else:
+        raise ValueError(f"no oscillator gain brings the bandwidth down to {target:g} Hz")
+    for _ in range(40):
+        if bandwidth_at(high) >= target:
+            break
+        high *= 2
+    else:
+        raise ValueError(f"no oscillator gain brings the bandwidth up to {target:g} Hz")
+    for _ in range(BISECTIONS):
+        middle = np.sqrt(low * high)
+        if bandwidth_at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return kpd * np.sqrt(low * high) * r1
+
+
+def gm_ratio(cases, centre):
+    """Scale of pump A's gm that puts the geometric centre of the cases' products on `centre`."""
+    products = [case.product for case in cases]
+    if not products or not all(np.isfinite(product) and product > 0 for product in products):
+        raise ValueError(f"loop products must be positive: {products}")
+    return centre / np.sqrt(min(products) * max(products))
 
 
 # ==============================================================================

@@ -162,6 +162,87 @@ def test_nearest_limit(lowest, highest, expected):
 
 
 # ==============================================================================
+# Loop product
+# ==============================================================================
+
+def test_terms_known():
+    # 15 uA/rad at 0.5 V over a 1 ns window of 4 ns: 120 uS, and the product K_PD Kvco R1
+    values = second_order(pulse_a_width=1e-9)
+    found = loop.terms(values, 45, 0.6)
+    assert found.gm == pytest.approx(120e-6, rel=1e-9)
+    assert (found.window, found.swing, found.r1) == (1e-9, 0.5, R1)
+    assert found.gain == pytest.approx(KVCO, rel=1e-6)
+    assert found.product == pytest.approx(KPD * KVCO * R1, rel=1e-6)
+
+
+def test_terms_follow_window_and_swing():
+    # a window twice as long at one K_PD is half the gm, and half the swing halves the product
+    values = second_order(pulse_a_width=1e-9, **{f"osc_curve_swing_{index}": 0.25 for index in range(9)})
+    found = loop.terms(values, 55, 0.6, window=2e-9)
+    assert found.gm == pytest.approx(60e-6, rel=1e-9)
+    assert found.product == pytest.approx(KPD * KVCO * R1 / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-9, 4e-9, float("nan")])
+def test_terms_reject_a_window_outside_the_period(window):
+    with pytest.raises(ValueError):
+        loop.terms(second_order(pulse_a_width=1e-9), 45, 0.6, window=window)
+
+
+@pytest.mark.parametrize("kpd", [KPD, 2 * KPD])
+def test_centre_product_of_the_textbook_loop(kpd):
+    # the product that gives the textbook bandwidth of K_PD Kvco is that K_PD Kvco R1
+    _, _, f3db, _ = textbook(kpd=kpd)
+    values = second_order()
+    assert loop.centre_product(values, f3db) == pytest.approx(kpd * KVCO * R1, rel=1e-4)
+
+
+def test_centre_product_does_not_follow_the_measured_gain():
+    values = second_order()
+    assert loop.centre_product(second_order(pd_gain_50=3 * KPD)) == pytest.approx(
+        loop.centre_product(values), rel=1e-6)
+
+
+def test_centre_product_rejects_a_dead_detector():
+    with pytest.raises(ValueError):
+        loop.centre_product(second_order(pd_gain_50=0.0))
+
+
+@pytest.mark.parametrize("rising_gain", [True, False])
+@pytest.mark.parametrize("wider_duty", [45, 55])
+def test_product_cases_span_in_both_orders(rising_gain, wider_duty):
+    values = tilted(rising_gain, wider_duty)
+    cases = loop.product_cases(values)
+    top = max(cases, key=lambda case: case.product)
+    bottom = min(cases, key=lambda case: case.product)
+    assert top.duty == wider_duty and bottom.duty == 100 - wider_duty
+    assert (top.vctrl, bottom.vctrl) == ((0.9, 0.3) if rising_gain else (0.3, 0.9))
+    # the product ranks the cases as the bandwidth does
+    lowest, highest, _ = loop.worst(values)
+    assert (lowest.duty, lowest.vctrl) == (bottom.duty, bottom.vctrl)
+    assert (highest.duty, highest.vctrl) == (top.duty, top.vctrl)
+
+
+def test_product_cases_take_each_duty_window():
+    values = second_order(pulse_a_width=1e-9)
+    cases = loop.product_cases(values, {45: 0.8e-9, 55: 1.25e-9})
+    assert {case.duty: round(case.gm * 1e6, 6) for case in cases} == {45: 150.0, 55: 96.0}
+
+
+def test_gm_ratio_known():
+    cases = [loop.Terms(45, 0.3, 0, 0, 0, 0, 0, product) for product in (2.0, 8.0, 5.0)]
+    assert loop.gm_ratio(cases, 8.0) == pytest.approx(2.0)
+    assert loop.gm_ratio(cases[::-1], 2.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("products", [[], [1.0, 0.0], [1.0, float("nan")]])
+def test_gm_ratio_rejects(products):
+    cases = [loop.Terms(45, 0.3, 0, 0, 0, 0, 0, product) for product in products]
+    with pytest.raises(ValueError):
+        loop.gm_ratio(cases, 1.0)
+
+
+# ==============================================================================
 # Phase step
 # ==============================================================================
 # poles above 1 GHz leave the second-order answer, and keep the state matrix sane

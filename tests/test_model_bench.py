@@ -403,3 +403,52 @@ def test_sampler_run_without_its_charge_fails(monkeypatch):
     sampler, _ = sampler_stub(monkeypatch, "RESULT edges_0 1e-9 1.1e-9 1.6e-9 2.9e-9 3e-9 3.5e-9\n")
     with pytest.raises(ValueError):
         sampler.simulate([(50, 150e-12, model_bench.CHARGE_TO, 0.6)])
+
+
+# ==============================================================================
+# Loop product figures
+# ==============================================================================
+
+def product_loop(rising_gain=True):
+    """A loop of R1 and C1 alone, 15 uA/rad at 0.5 V, gain 280 MHz/V at 0.6 V tilted by 300 MHz/V^2."""
+    values = {name: 0.0 for name in model_bench.params.NAMES}
+    values.update(ref_period=4e-9, ratio=32, pd_swing=0.5, pulse_a_start=0.0, pulse_a_width=1e-9,
+                  lf_r1=2e3, lf_c1=45e-12, lf_c2=1e-24, lf_r3=1e-3, lf_c3=1e-24,
+                  pd_gain_45=15e-6, pd_gain_50=15e-6, pd_gain_55=18e-6, comp_lo=0.525, comp_hi=0.9)
+    sign = 1 if rising_gain else -1
+    for index, vctrl in enumerate(np.linspace(0.3, 0.9, 9)):
+        values[f"osc_curve_v_{index}"] = vctrl
+        values[f"osc_curve_f_{index}"] = 8e9 + 280e6 * (vctrl - 0.6) + sign * 300e6 * (vctrl - 0.6) ** 2
+        values[f"osc_curve_swing_{index}"] = 0.5
+    return values
+
+
+@pytest.mark.parametrize("rising_gain", [True, False])
+def test_product_figures_known(rising_gain):
+    values = product_loop(rising_gain)
+    found, notes = {}, []
+    model_bench.product_figures(values, {45: 1.0e-9, 55: 1.2e-9}, found, notes)
+    centre = model_bench.loop.centre_product(values) / 1e6
+    assert found["product_centre_mhz_per_rad"] == pytest.approx(centre)
+    assert found["term_gm_us_45"] == pytest.approx(120.0)
+    assert found["term_gm_us_55"] == pytest.approx(120.0)
+    assert found["term_window_ns_55"] == pytest.approx(1.2)
+
+    # gain at the thresholds 280 +- 600 (v - 0.6) MHz/V, K_PD 15 and 18 uA/rad, R1 2 kOhm
+    gain_lo = 280 + (1 if rising_gain else -1) * 600 * (0.525 - 0.6)
+    gain_hi = 280 + (1 if rising_gain else -1) * 600 * (0.9 - 0.6)
+    assert found["term_gain_mhz_per_v_lo"] == pytest.approx(gain_lo, rel=1e-3)
+    assert found["term_gain_mhz_per_v_hi"] == pytest.approx(gain_hi, rel=1e-3)
+    for duty, kpd in ((45, 15e-6), (55, 18e-6)):
+        for side, gain in (("lo", gain_lo), ("hi", gain_hi)):
+            assert found[f"product_{duty}_{side}"] == pytest.approx(kpd * gain * 2e3 / centre, rel=1e-3)
+    products = [kpd * gain for kpd in (15e-6, 18e-6) for gain in (gain_lo, gain_hi)]
+    assert found["product_span"] == pytest.approx(max(products) / min(products), rel=1e-3)
+    assert found["pump_a_gm_ratio"] == pytest.approx(
+        centre / 2e3 / np.sqrt(min(products) * max(products)), rel=1e-3)
+    assert len(notes) == 5
+
+
+def test_product_figures_need_both_windows():
+    with pytest.raises(ValueError):
+        model_bench.product_figures(product_loop(), {45: 1e-9, 50: 1e-9}, {}, [])

@@ -557,12 +557,14 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         runs += [(50, lock_point, FIRST_EDGE + 0.5 * REF_PERIOD + 0.8e-9, VDLL_CENTRE + sign * VDLL_SPAN)
                  for sign in (-1, 1)]
     measured, _ = sampler.simulate(runs)
+    windows = {}
     for index, duty in enumerate(duties):
         (late, edges_late), (early, _) = measured[2 * index], measured[2 * index + 1]
         gain = (late - early) / 2 / REF_PERIOD / (omega * PHASE_LAG)
         if gain <= 0:
             raise ValueError(f"pump A's charge falls with a later tank crossing at {duty}% duty")
         values[f"pd_gain_{duty}"] = gain
+        windows[duty] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
         if duty == 50:
             values["pulse_a_start"] = edges_late["pulse_rise"] - edges_late["ref_rise"]
             values["pulse_a_width"] = edges_late["pulse_fall"] - edges_late["pulse_rise"]
@@ -586,7 +588,7 @@ def sampler_fits(corner, swing, vctrl, duties=DUTIES, dll=True, curve=False):
         delays = [edges["ref_fall"] - edges["ref_in_fall"] for _, edges in measured[-2:]]
         values["dll_slope"] = (delays[1] - delays[0]) / (2 * VDLL_SPAN)
     return values, {"lock_offset": lock_point, "buffer_delay": buffer_delay,
-                    "lock_steps": len(points) - 2, "servo": sampler.servo}
+                    "lock_steps": len(points) - 2, "servo": sampler.servo, "windows": windows}
 
 
 def lock_search(charge, points, period=1 / TARGET, tolerance=LOCK_TOLERANCE, steps=LOCK_STEPS):
@@ -988,11 +990,50 @@ def figures(values, band, vctrl, sampler_extra, helper_extra, notes):
                      f"bandwidth {case.bandwidth / 1e6:.2f} MHz, margin {case.margin:.1f} deg")
     notes.append(f"bandwidth_mhz is the {'lowest' if nearest == lowest.bandwidth else 'highest'} case, "
                  "the one nearest the 9 to 16 MHz window's edge in proportion")
+    product_figures(values, sampler_extra["windows"], found, notes)
     if not helper_extra["phase_far_port"]:
         notes.append(f"phase_far is the design value {PHASE_FAR_DESIGN * 1e9:g} ns, "
                      "because the FLL pump has no phase_far output yet")
     found["notes"] = notes
     return found
+
+
+def product_figures(values, windows, found, notes):
+    """Each term of the loop product at 45 and 55% duty and both thresholds, against its centre.
+
+    The centre is the product that gives 12.5 MHz with the corner's fitted filter, so the
+    ratios of the three corners can be set side by side. gm is pump A's as the loop sees
+    it, K_PD over the swing and the window's share of the period at each duty.
+    """
+    missing = [duty for duty in loop.WORST_DUTIES if duty not in windows]
+    if missing:
+        raise ValueError(f"no pulse A window at {missing}% duty")
+    centre = loop.centre_product(values)
+    cases = loop.product_cases(values, windows)
+    low, high = sorted((values["comp_lo"], values["comp_hi"]))
+    ends = [case for case in cases if case.vctrl in (low, high)]
+    found["product_centre_mhz_per_rad"] = centre / 1e6
+    for case in ends:
+        side = "lo" if case.vctrl == low else "hi"
+        found[f"term_gm_us_{case.duty}"] = case.gm * 1e6
+        found[f"term_window_ns_{case.duty}"] = case.window * 1e9
+        found[f"term_swing_v_{side}"] = case.swing
+        found[f"term_gain_mhz_per_v_{side}"] = case.gain / 1e6
+    for case in ends:
+        side = "lo" if case.vctrl == low else "hi"
+        found[f"product_{case.duty}_{side}"] = case.product / centre
+    products = [case.product for case in cases]
+    found["product_low"] = min(products) / centre
+    found["product_high"] = max(products) / centre
+    found["product_span"] = max(products) / min(products)
+    found["pump_a_gm_ratio"] = loop.gm_ratio(cases, centre)
+    for case in ends:
+        notes.append(f"product at {case.duty}% duty, vctrl {case.vctrl:.3f} V: gm {case.gm * 1e6:.1f} uS, "
+                     f"window {case.window * 1e9:.3f} ns, swing {case.swing:.3f} V, "
+                     f"gain {case.gain / 1e6:.1f} MHz/V, R1 {case.r1 / 1e3:.3f} kOhm, "
+                     f"{case.product / centre:.3f} of the centre")
+    notes.append(f"loop product centre {centre / 1e6:.1f} MHz/rad (12.5 MHz with the fitted filter); "
+                 f"pump A's gm times {found['pump_a_gm_ratio']:.3f} centres the cases' products on it")
 
 
 def slow_move(values, band, direction):
