@@ -946,3 +946,102 @@ The worst start at fast then took 5.16, 5.28 and 5.39 us, and slow's worst rose 
 0.5, so a smaller pump makes the transient longer. The row stands in the pending list. A PFD
 that restarts on the ACQUIRE entry, so that the FLL starts from a small phase error, was not
 tried.
+
+13. Terms of the loop product
+=============================
+
+The bandwidth goes about as the loop gain to the power 1.2, so the specification's 9 to
+16 MHz allows the product of K_PD, the oscillator gain and R1 to span at most 1.54 over
+the corners, both duties and both comparator thresholds. The model bench now prints each
+term of that product at 45 and 55% duty and at both thresholds. Pump A's gm is taken as
+the loop sees it, K_PD at the fitted swing over that swing and over pulse A's share of
+the period at the same duty, so it holds the sampler's hold step and pump A's pair
+together. It is not the small-signal gm of the pair at its operating point. The product
+is printed as a ratio to the product that gives 12.5 MHz with the corner's fitted filter
+and pulse delay, so the ratios of the three corners can be read side by side. Each corner
+also prints the scale of pump A's gm that puts the geometric centre of its products on
+that centre.
+
+The table below gives the terms from hand runs of ``signoff sim signoff/munsspll.toml model
+--corner CORNER`` on Magic's extraction of sspd and the schematics of the other cells
+(branch loop-product at commit 31e2e21). The bandwidth, margin and K_PD of these runs are
+those of CI run 9 to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, extracted sspd)
+     - tt
+     - slow
+     - fast
+   * - Pump A's gm at 45 / 55% duty (uS)
+     - 167.8 / 175.4
+     - 120.3 / 125.6
+     - 208.1 / 215.5
+   * - Pulse A's window at 45 / 55% duty (ns)
+     - 1.266 / 1.288
+     - 1.125 / 1.526
+     - 1.131 / 1.131
+   * - Thresholds (V)
+     - 0.524, 0.902
+     - 0.499, 0.857
+     - 0.550, 0.947
+   * - Swing at the low / high threshold (V)
+     - 0.422 / 0.479
+     - 0.340 / 0.388
+     - 0.514 / 0.565
+   * - Gain at the low / high threshold (MHz/V)
+     - 320.0 / 266.0
+     - 330.1 / 343.4
+     - 219.6 / 200.9
+   * - R1 (kOhm)
+     - 1.457
+     - 1.621
+     - 1.311
+   * - Product at 45% duty, low / high threshold
+     - 1.150 / 1.084
+     - 0.704 / 0.836
+     - 0.925 / 0.930
+   * - Product at 55% duty, low / high threshold
+     - 1.223 / 1.152
+     - 0.997 / 1.184
+     - 0.957 / 0.963
+   * - Product, lowest and highest over the window
+     - 1.084, 1.430
+     - 0.704, 1.386
+     - 0.925, 1.184
+   * - Span at the corner
+     - 1.319
+     - 1.968
+     - 1.280
+   * - Centre, the product for 12.5 MHz (MHz/rad)
+     - 9.09
+     - 8.74
+     - 9.41
+   * - Scale of pump A's gm that centres the products
+     - 0.803
+     - 1.012
+     - 0.956
+   * - Processor minutes of the bench
+     - 31.7
+     - 30.8
+     - 33.5
+
+The span at each corner splits into the swing times gain over the window and the duty.
+Swing times gain peaks at 0.675 V at tt and slow and 0.75 V at fast, and spans 1.241,
+1.390 and 1.237 between the thresholds. At slow the thresholds follow the 1.14 V supply
+down to 0.499 V while the peak stays at 0.675 V, so the low threshold sits on the steep
+side of the curve. The duty spans 1.063, 1.416 and 1.035. At tt and fast it comes from gm
+more than from the window (at tt the windows differ by 1.7% and gm by 4.5%), while at slow
+pulse A ends at ref_in's fall and its window follows the duty. Between the corners the
+geometric centres of the products lie at 1.245, 0.988 and 1.046 of 12.5 MHz's product, so
+one scale of gm leaves a spread of 1.26 between tt and slow.
+
+Most of the span is in the swing times gain over the window (1.24 to 1.39), next the duty at
+slow (1.42), then the spread between the corners (1.26). The varactor sections tried against
+the first (oscillator failure notes, section 5) did not narrow it. A loop gain calibrated at
+start-up would take out the spread between the corners, but not the window's, because vctrl
+crosses the window in lock as the temperature moves. The nine-point curve ends at 0.9 V, so
+at fast the gain above it (to 0.947 V) is the value at 0.9 V held. The corners were run one
+at a time, so the spread over them is read from this table and is not printed by any run.

@@ -171,6 +171,8 @@ run that gave it.
        125 C), within 9% between corners, so the compensation holds between corners
        but not across the window. The larger swing does not make up for the varactor's
        steep middle, so the varactor's curve must be flattened over 0.3 to 0.9 V.
+       Varactor sections biased below the tank were tried at tt and did not narrow
+       the span between the comparator thresholds, 1.245 as drawn (section 5).
    * - V-10
      - A slow step that switches a cell on takes far longer than one that switches
        it off.
@@ -610,3 +612,73 @@ first run at code 8 and 0.2 V took 2.0 ns, and the step from code 0 to code 15 t
 9.5 ns, so these two runs are more than half of the fit. The processor time of the fit
 with the gain (6.58 before, 6.02 and 5.51 in two runs after) is not resolved against
 the load spread.
+
+5. Varactor sections against the spread over the control window
+===============================================================
+
+The product of swing and gain (V-15) decides how far the loop gain moves while vctrl
+crosses the window between the comparator thresholds (0.524 and 0.902 V at tt). On the
+curve of the 8.0 GHz band it is a hump that peaks between 0.6 and 0.675 V and falls by
+15% toward 0.525 V and by 20% toward 0.9 V, a span of 1.245. The varactor's C-V step
+lies near a gate-source voltage of 0.4 V, so near 0.79 V of vctrl with the gate on the
+tank (1.19 V), and the swing smears it over about 0.55 V either side. The swing also
+rises by 13% from 0.525 to 0.9 V, which takes gain away at the top of the window, so
+the hump sits below the window's centre.
+
+Sections biased at other voltages from kit resistors were tried, each with its gate
+ac-coupled to the tank through a cap_cmim and its bias taken through rhigh. Such a
+section can only be biased below the tank's DC, because no supply lies above vddvco,
+so its hump moves to lower vctrl. The table below compares the oscillator as drawn
+with three trials. Each is a nine-point curve of settled runs (vco_bench.Bench, one
+worker) at band 9, tt and 27 C, on Magic's extraction of sspd and the schematics of
+the other cells, with scratch netlists in which only the varactor lines were replaced
+(branch loop-product at commit 31e2e21). The curve as drawn agrees with the model
+bench's curve of the same corner within 1.3 MHz/V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (schematic, tt, band 9)
+     - As drawn
+     - T1
+     - T2
+     - T3
+   * - Varactor
+     - 18 um, L 0.5 um, gate on the tank
+     - 34.2 um, L 0.3 um, gate on the tank
+     - 13.5 um on the tank, 6.3 um behind 297 fF with its gate at 1.05 V
+     - 13.5 um on the tank, 9 um behind 51 fF with its gate at vddvco
+   * - Swing times gain at 0.525, 0.6, 0.675, 0.75, 0.825, 0.9 V (MHz)
+     - 135.6, 155.9, 158.5, 152.3, 141.5, 127.3
+     - 135.8, 151.8, 152.6, 146.5, 136.0, 123.8
+     - 171.8, 185.0, 183.4, 174.3, 159.0, 141.4
+     - 127.0, 154.3, 171.2, 172.9, 162.4, 145.9
+   * - Span over the window
+     - 1.245
+     - 1.232
+     - 1.308
+     - 1.361
+   * - Frequency at 0.3 and 0.9 V (GHz)
+     - 7.935, 8.104
+     - 7.897, 8.062
+     - 7.886, 8.092
+     - 7.911, 8.085
+   * - vctrl, gain and swing at 8.0 GHz
+     - 0.586 V, 352 MHz/V, 0.432 V
+     - 0.695 V, 337 MHz/V, 0.449 V
+     - 0.647 V, 413 MHz/V, 0.446 V
+     - 0.663 V, 372 MHz/V, 0.452 V
+
+The shorter varactor (T1) has less channel resistance, but the swing still rises by
+the same 13%, so the swing's rise does not come from the varactor's loss. The section
+biased 0.14 V below the tank (T2) adds gain at the bottom of the window and moves the
+peak to 0.6 V, which widens the span. The section behind a small coupling capacitor
+(T3) sees about half the swing, so its hump is narrower and peaks near 0.75 V, and the
+bottom of the window loses gain. Taking T2 and T3 less 0.75 of the drawn curve as the
+shapes of their added sections, the best sum of the three shapes spans 1.218, 2% below
+the drawn varactor, at two to three times its area. A hump that falls at both ends of
+the window cannot be flattened by sections that all peak inside it or below it.
+cells/vco.sch is therefore unchanged, and the range, overlap and swing-gain figures of
+section 3 and of the README stand. The spread over the window is carried into the loop
+budget as measured (model failure notes, the loop product).
