@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt munsspll_analog vdda vddvco vddd vss ref_in clk_out_p clk_out_n clk_ctrl
-+ band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset
++ band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset div_reset
 + fb fll_active phase_far comp_hi comp_lo dll_eor
 
 * ==============================================================================
@@ -29,12 +29,16 @@ xrefbuf  ref_in ref_dly ref refb vdda vss                              ref_buffe
 * Output, dividers and frequency-locked helper
 * ==============================================================================
 xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss               cml_buffer
-xdiv16   tankp tankn div16 ib_div vddd vss                             cml_div16
-xdiv2    div16 fb vddd vss                                             cmos_div2
-xpfd     ref_in fb up dn vddd vss                                      pfd
+xdiv16   tankp tankn div16 ib_div div_hold vddd vss                    cml_div16
+xdiv2    div16 fb div_run vddd vss                                     cmos_div2
+xpfd     ref_in fb div_hold up dn vddd vss                             pfd
 xfll     up dn ref_in fll_en vcp fll_active phase_far ib_fll vddd vdda vss  fll_pump
 xwindow  vctrl comp_hi comp_lo ib_comp vdda vss                        window_comp
-xclkdiv  ref_in clk_ctrl vddd vss                                      cmos_div2
+xclkdiv  ref_in clk_ctrl vddd vddd vss                                 cmos_div2
+
+* The dividers' last CML stage, the CMOS divider and the PFD are held from the
+* ref_in edge after div_reset rises to the ref_in edge after it falls.
+xalign   div_hold div_run ref_in div_reset vddd vddd vss                sg13g2_dfrbp_1
 
 * ==============================================================================
 * Wire loads, estimated

@@ -7,6 +7,7 @@ E {}
 T {pfd.sch   three-state phase-frequency detector, kit flip-flops} -400 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 200 0 0 {name=p2 lab=fb}
+C {ipin.sym} -600 300 0 0 {name=p7 lab=hold}
 C {opin.sym} 700 -200 0 0 {name=p3 lab=up}
 C {opin.sym} 700 200 0 0 {name=p4 lab=dn}
 C {iopin.sym} -600 -500 0 0 {name=p5 lab=vddd}
@@ -25,11 +26,12 @@ C {lab_pin.sym} -390 220 0 0 {name=l8 lab=reset_b}
 C {lab_pin.sym} -210 180 0 1 {name=l9 lab=dnq}
 C {lab_pin.sym} -210 200 0 1 {name=l10 lab=dnqn}
 T {D tied high, set by fb} -360 250 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 0 0 0 {name=xboth VDD=vddd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -60 -20 0 0 {name=l11 lab=upq}
-C {lab_pin.sym} -60 20 0 0 {name=l12 lab=dnq}
-C {lab_pin.sym} 60 0 0 1 {name=l13 lab=both_b}
-T {low while both outputs are high} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 0 0 0 0 {name=xboth VDD=vddd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -80 -40 0 0 {name=l11 lab=upq}
+C {lab_pin.sym} -80 0 0 0 {name=l12 lab=dnq}
+C {lab_pin.sym} -80 40 0 0 {name=l24 lab=hold}
+C {lab_pin.sym} 80 0 0 1 {name=l13 lab=both_b}
+T {low while both outputs are high, or while hold is high} -60 70 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 200 0 0 0 {name=xresetdelay VDD=vddd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 0 0 0 {name=l14 lab=both_b}
 C {lab_pin.sym} 240 0 0 1 {name=l15 lab=reset_b}

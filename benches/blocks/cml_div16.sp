@@ -50,9 +50,25 @@ Vinn  tankn 0 sin({vdd} {-swing} {fin})
 Rinp  tankp inp {rtank}
 Rinn  tankn inn {rtank}
 
+*--- reference and hold ---------------------------------------------------------
+* div_reset as the logic drives it, through a kit buffer, into the analog top's
+* flip-flop on ref_in. With releases at 1 it is high for 8 ns in every 20 ns and
+* changes 0.3 ns after a ref_in edge, as after clk_ctrl.
+.param releases = 0
+vref      ref_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+rref      ref_source ref_in 50
+vlogic    logic_source 0 pulse(0 {vdd*releases} 5.3n 50p 50p 7.95n 20n)
+xlogic    div_reset logic_source vddd 0 sg13g2_buf_1
+xalign    div_hold div_run ref_in div_reset vddd vddd 0 sg13g2_dfrbp_1
+.ic v(xalign.net5)=0
+
 *--- block and load ------------------------------------------------------------
-Xdut  inp inn out ib_div vddd 0 cml_div16
-Xload out fb vload 0 cmos_div2
+* The load is the loop's: cmos_div2 on the same hold, then fb into the PFD's
+* flip-flop and its wire.
+Xdut  inp inn out ib_div div_hold vddd 0 cml_div16
+Xload out fb div_run vload 0 cmos_div2
+xpfdflop pfdq pfdqn fb vddd vddd vddd 0 sg13g2_dfrbp_1
+Cfb   fb 0 3f
 
 .control
 set num_threads=1
@@ -129,5 +145,49 @@ foreach freq 7.2e9 8.0e9 8.8e9
   let cin = (ia*vb - ib*va)/((va*va + vb*vb)*2*pi*$freq)
   print cin
 end
+
+* division at both ends of the tuning range over every corner
+foreach freq 6.8e9 9.2e9
+  alterparam fin = $freq
+  reset
+  let tstep = 1/(50*$freq)
+  tran $&tstep $&tstop
+  echo "fin = $freq"
+  meas tran rise1 when v(out)=0.6 rise=1 td=$&tstart
+  meas tran rise2 when v(out)=0.6 rise=2 td=$&tstart
+  meas tran fall1 when v(out)=0.6 fall=1 td=rise1
+  let range_ratio = (rise2-rise1)*$freq
+  let range_duty = (fall1-rise1)/(rise2-rise1)
+  print range_ratio range_duty
+end
+
+* Release to fb. The tank runs 1/160 above 8.0 GHz, so each of the eight
+* releases 20 ns apart finds the tank a period later against ref_in, and the
+* releases cover one period of the third stage. delta is fb's first rising edge
+* after release less the releasing ref_in edge and 32 tank periods.
+let frelease = 8.0e9*161/160
+alterparam fin = $&frelease
+alterparam releases = 1
+reset
+tran 2.5p 172n
+let frelease = 8.0e9*161/160
+let dmin = 1
+let dmax = -1
+let k = 1
+repeat 8
+  meas tran held when v(div_hold)=0.6 fall=$&k
+  meas tran fb_first when v(fb)=0.6 rise=1 td=$&held
+  meas tran fb_second when v(fb)=0.6 rise=2 td=$&held
+  let edge = 1.025e-9 + 4e-9*floor((held - 1.025e-9)/4e-9)
+  let delta = fb_first - edge - 32/frelease
+  let count = (fb_second - fb_first)*frelease
+  echo "release $&k at $&edge s: delta $&delta s, next fb period $&count tank periods"
+  let dmin = (delta lt dmin)*delta + (delta ge dmin)*dmin
+  let dmax = (delta gt dmax)*delta + (delta le dmax)*dmax
+  let k = k + 1
+end
+let release_delay_min = dmin
+let release_delay_max = dmax
+print release_delay_min release_delay_max
 .endc
 .end

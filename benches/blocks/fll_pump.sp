@@ -58,7 +58,7 @@ venable    fll_en  0  {enable*vdd}
 * ==============================================================================
 * PFD and pump into the loop filter
 * ==============================================================================
-xpfd   ref_in fb up dn vddd 0  pfd
+xpfd   ref_in fb 0 up dn vddd 0  pfd
 xpump  up dn ref_in fll_en pumpout fll_active phase_far ib_fll vddd vdda 0  fll_pump
 vammeter  pumpout  vcp  0
 r1  vcp     c1node  2k

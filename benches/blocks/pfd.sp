@@ -54,7 +54,7 @@ xfbdrive   fb   fbsource   vddd 0 sg13g2_buf_4
 * ==============================================================================
 * PFD loaded by the FLL pump, pump output held at mid-range
 * ==============================================================================
-xpfd  ref fb up dn vddd 0 pfd
+xpfd  ref fb 0 up dn vddd 0 pfd
 xpump up dn ref vddd pumpout fll_active phase_far ib_fll vddd vdda 0 fll_pump
 vheld pumpout 0 0.6
 

@@ -173,8 +173,9 @@ Isupply  vdda    vss  8m
 * count0 presets the divider. With the tank crossing zero rising at t = 0,
 * div16 rises at 0, 2.0 ns and every 2 ns after, and the cmos_div2 preset of 1
 * lets fb first rise on the second of these edges, at 2.0 ns. Each count more
-* in cml_div16 moves fb one tank period earlier.
-.subckt cml_div16 inp inn out ib_div vddd vss
+* in cml_div16 moves fb one tank period earlier. The hold inputs are left
+* unmodelled, because the loop deck starts after ACQUIRE, where they stay low.
+.subckt cml_div16 inp inn out ib_div hold vddd vss
 .param count0=0
 Bsense   sense  vss  V={v(inp,inn)}
 Aslice   [sense]  [tick]  tank_slicer
@@ -187,7 +188,7 @@ Rbias    ib_div  vss  10k
 Isupply  vddd    vss  6m
 .ends cml_div16
 
-.subckt cmos_div2 in out vddd vss
+.subckt cmos_div2 in out reset_b vddd vss
 .param count0=1
 Aslice   [in]  [tick]  logic_slicer
 Adivide  tick  half  divide2
@@ -200,7 +201,7 @@ Isupply  vddd  vss  0.1m
 
 * Reset of the three-state detector is delayed 0.2 ns so that neither output
 * loses a short pulse.
-.subckt pfd ref fb up dn vddd vss
+.subckt pfd ref fb hold up dn vddd vss
 Aslice   [ref fb]  [ref_edge fb_edge]  logic_slicer
 Ahigh    one  logic_high
 Aup      one  ref_edge  zero  reset  up_state  up_bar  flop

@@ -41,7 +41,7 @@ Rfb      fb_source  fb  50
 Vfll_en  fll_en     0   {vdd}
 Vvcp_fll vcp_fll    0   0.6
 Rib_fll  ib_fll     0   10k
-xpfd     ref_in fb up dn vddd 0                  pfd
+xpfd     ref_in fb 0 up dn vddd 0                pfd
 xfll     up dn ref_in fll_en vcp_fll fll_active phase_far ib_fll vddd vdda 0  fll_pump
 
 * ==============================================================================

@@ -38,7 +38,7 @@ PRESET = {
 + v(x1.xdiv16.ck4p)=0.86 v(x1.xdiv16.ck4n)=0.68
 + v(x1.xdiv16.cx)=0.68 v(x1.xdiv16.cy)=0.11 v(x1.xdiv16.cz)=1.2 v(x1.div16)=1.2
 + v(x1.xdiv16.cxr)=0.53 v(x1.xdiv16.cyr)=1.11""",
-    "cmos_div2": ".ic v(x1.xdiv2.xflop.net5)=0 v(x1.xclkdiv.xflop.net5)=0",
+    "cmos_div2": ".ic v(x1.xdiv2.xflop.net5)=1 v(x1.xclkdiv.xflop.net5)=1",
     # both detector flip-flops low, or a state left by the operating point drives the FLL pump
     "pfd": ".ic v(x1.xpfd.xupflop.net5)=0 v(x1.xpfd.xdnflop.net5)=0",
 }

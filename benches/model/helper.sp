@@ -32,7 +32,7 @@ rfb      fb_source   fb  50
 * ==============================================================================
 vfllen   fll_en   0  {vdd}
 vvcp     vcp      0  @VCP@
-xpfd     ref_in fb up dn vddd vss  pfd
+xpfd     ref_in fb vss up dn vddd vss  pfd
 @FLL@
 cwvcp    vcp   0  5f
 
