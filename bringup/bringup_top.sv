@@ -33,17 +33,17 @@ module bringup_top (
   // ===========================================================================
   logic       fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor;
   logic [3:0] band;
-  logic       band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset;
+  logic       band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, div_reset;
 
   munsspll_model model (
-    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset,
+    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset, .div_reset,
     .fb, .fll_active, .phase_far, .comp_hi, .comp_lo, .dll_eor, .clk_ctrl
   );
 
   munsspll_logic logic_top (
     .clk_ctrl, .rst_n, .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
     .fb, .fll_active, .phase_far, .comp_hi, .comp_lo, .dll_eor,
-    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset,
+    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset, .div_reset,
     .lock, .fail
   );
 

@@ -69,7 +69,7 @@ sg13g2_buf_4 driving every input and 10 fF on every output.
    * - APB inputs (paddr, psel, penable, pwrite, pwdata)
      - 2.0 ns maximum and 0.2 ns minimum after clk_ctrl
    * - APB outputs and analog controls (prdata, pready, band, band_slow, fll_en, ss_en,
-       dll_en, vctrl_preset, dll_preset, lock, fail)
+       dll_en, vctrl_preset, dll_preset, div_reset, lock, fail)
      - 2.0 ns maximum and 0.0 ns minimum before clk_ctrl
    * - fll_active, phase_far, comp_hi, comp_lo, dll_eor, rst_n
      - asynchronous into synchronisers, bounded at 4.0 ns without clock latency, no hold check

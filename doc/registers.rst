@@ -75,6 +75,8 @@ The controls follow the state one cycle later, as the table below shows.
      - in LOCKED once lock is asserted, except during an SSDLL re-preset
    * - dll_preset
      - whenever dll_en is low
+   * - div_reset
+     - in the first cycle of every entry to ACQUIRE
    * - lock
      - from the second good harmonic window until a loss of lock
    * - fail
@@ -99,6 +101,15 @@ synchronised to clk_ctrl, decoded and added, and a window count is the differenc
 
 3. Acquisition and handover
 ===========================
+
+Every entry to ACQUIRE, from SEARCH, after a band correction, a loss of lock or the relock
+bit, asserts div_reset for one cycle. A kit flip-flop on ref_in in the analog top holds the
+last CML stage of the divider, the CMOS divider and the PFD from the reference edge after
+div_reset rises until the reference edge after it falls. fb then first rises one reference
+period after that edge, late by the dividers' own delay plus the wait for the third CML stage's
+next edge (at most 1 ns), and the PFD starts from that small error. The flags of the hold and
+of the releasing edge carry no comparison, so both runs below are held at zero until the
+fourth cycle after div_reset falls.
 
 ACQUIRE ends when fll_active has stayed low for 180 reference cycles in a row, or has stayed
 high with phase_far low for 180 cycles in a row, which is where a well damped FLL comes to

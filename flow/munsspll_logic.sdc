@@ -37,7 +37,7 @@ set_timing_derate -late  1.05
 # ==============================================================================
 set apb_inputs    [get_ports {paddr[*] psel penable pwrite pwdata[*]}]
 set apb_outputs   [get_ports {prdata[*] pready}]
-set controls      [get_ports {band[*] band_slow fll_en ss_en dll_en vctrl_preset dll_preset lock fail}]
+set controls      [get_ports {band[*] band_slow fll_en ss_en dll_en vctrl_preset dll_preset div_reset lock fail}]
 set analog_inputs [get_ports {fll_active phase_far comp_hi comp_lo dll_eor}]
 set reset         [get_ports rst_n]
 

@@ -17,6 +17,7 @@ module munsspll_logic (
   input  logic        comp_hi, comp_lo, dll_eor,
   output logic [3:0]  band,
   output logic        band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset,
+  output logic        div_reset,
   output logic        lock, fail
 );
 
@@ -43,6 +44,7 @@ module munsspll_logic (
 
   localparam logic [7:0]  QUIET_REF_CYCLES   = 8'd180;  // 720 ns
   localparam logic [7:0]  ACQUIRE_TIMEOUT    = 8'd255;  // 2.04 us, age saturates here
+  localparam logic [2:0]  ALIGN_CYCLES       = 3'd4;    // div_reset, release and first flags
   localparam logic [6:0]  ACQUIRE_HOLD       = 7'd13;   // 104 ns
   localparam logic [1:0]  CORRECTIONS_MAX    = 2'd2;
   localparam logic [15:0] CORRECTION_WAIT    = 16'd63;  // 504 ns
@@ -148,6 +150,7 @@ module munsspll_logic (
   logic [7:0]  quiet, held;
   logic [3:0]  far_run;
   logic [6:0]  hold_high, hold_low;
+  logic [2:0]  align_count;
   logic        window_good;
   logic [1:0]  good_windows;
   logic [10:0] loss_recent;
@@ -180,13 +183,19 @@ module munsspll_logic (
 
   // reference cycles in a row of fll_active low, of fll_active high with
   // phase_far low, and of phase_far high
+  //
+  // The flags of the divider's hold and of the reference edge that releases
+  // it are low without a comparison, so neither run counts until the first
+  // comparison after the release has come through the synchronisers.
   always_comb begin
-    if (active_late)       quiet_next = 8'd0;
+    if (align_count != 3'd0) quiet_next = 8'd0;
+    else if (active_late)  quiet_next = 8'd0;
     else if (active_early) quiet_next = 8'd1;
     else if (quiet >= 8'd254) quiet_next = 8'd255;
     else                   quiet_next = quiet + 8'd2;
 
-    if (!active_late || far_late)        held_next = 8'd0;
+    if (align_count != 3'd0)             held_next = 8'd0;
+    else if (!active_late || far_late)   held_next = 8'd0;
     else if (!active_early || far_early) held_next = 8'd1;
     else if (held >= 8'd254)             held_next = 8'd255;
     else                                 held_next = held + 8'd2;
@@ -218,6 +227,7 @@ module munsspll_logic (
       far_run          <= 4'd0;
       hold_high        <= 7'd0;
       hold_low         <= 7'd0;
+      align_count      <= 3'd0;
       good_windows     <= 2'd0;
       corrections      <= 2'd0;
       acquire_failures <= 2'd0;
@@ -243,6 +253,7 @@ module munsspll_logic (
       far_run    <= far_next;
       hold_high  <= hold_high_next;
       hold_low   <= hold_low_next;
+      if (align_count != 3'd0) align_count <= align_count - 3'd1;
 
       if (loss_recent != 11'd0) loss_recent <= loss_recent - 11'd1;
       if (blank_count != 16'd0) blank_count <= blank_count - 16'd1;
@@ -257,6 +268,7 @@ module munsspll_logic (
         hold_high    <= 7'd0;
         hold_low     <= 7'd0;
         good_windows <= 2'd0;
+        align_count  <= (state == ACQUIRE) ? ALIGN_CYCLES : 3'd0;
         if (state == BIAS) band <= 4'd8;
         if (state == SEARCH) begin
           band       <= 4'b1000;
@@ -529,17 +541,24 @@ module munsspll_logic (
   // ===========================================================================
   // Analog controls
   // ===========================================================================
+  // div_reset is high for the first clk_ctrl cycle of every entry into
+  // ACQUIRE. A flip-flop on ref_in in the analog top holds the dividers and
+  // the PFD from the reference edge after it rises, and releases them on the
+  // reference edge after it falls, so fb first rises one reference period
+  // and the dividers' own delay after that edge.
   always_ff @(posedge clk_ctrl or negedge reset_n) begin
     if (!reset_n) begin
       vctrl_preset <= 1'b1;
       fll_en       <= 1'b0;
       ss_en        <= 1'b0;
       band_slow    <= 1'b0;
+      div_reset    <= 1'b0;
     end else begin
       vctrl_preset <= (state == BIAS) || (state == SEARCH);
       fll_en       <= (state == ACQUIRE) || (state == HANDOVER && age < HANDOVER_BOTH);
       ss_en        <= (state == HANDOVER) || (state == LOCKED);
       band_slow    <= (state == LOCKED) && !restart && !relock;
+      div_reset    <= (state == ACQUIRE) && entry;
     end
   end
 

@@ -43,7 +43,7 @@ def test_lock_vctrl_needs_the_fit():
 BENCH = """`timescale 1ns/1ps
 module start_bench;
   logic clk = 1'b0;
-  logic [11:0] to_analog;
+  logic [12:0] to_analog;
   logic_cosim #(.BAND(4'd9), .START(3'd@STATE@)) wrapper (.from_analog({clk, 6'd0}), .to_analog(to_analog));
   always #4 clk = ~clk;
   initial begin
@@ -66,15 +66,15 @@ def start_levels(tmp_path, mode):
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith("OUT ")]
     assert len(rows) == 2
     names = ["band3", "band2", "band1", "band0", "band_slow", "fll_en", "ss_en", "dll_en",
-             "vctrl_preset", "dll_preset", "lock", "fail"]
+             "vctrl_preset", "dll_preset", "div_reset", "lock", "fail"]
     return [(dict(zip(names, (int(bit) for bit in bits))), int(state)) for bits, state in rows]
 
 
 @pytest.mark.parametrize("mode, levels", [
     ("LOCKED", {"band_slow": 1, "fll_en": 0, "ss_en": 1, "dll_en": 1, "vctrl_preset": 0, "dll_preset": 0,
-                "lock": 1, "fail": 0}),
+                "div_reset": 0, "lock": 1, "fail": 0}),
     ("HANDOVER", {"band_slow": 0, "fll_en": 1, "ss_en": 1, "dll_en": 0, "vctrl_preset": 0, "dll_preset": 1,
-                  "lock": 0, "fail": 0}),
+                  "div_reset": 0, "lock": 0, "fail": 0}),
 ])
 def test_logic_starts_and_stays_in_its_mode(tmp_path, mode, levels):
     for outputs, state in start_levels(tmp_path, mode):

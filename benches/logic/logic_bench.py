@@ -35,6 +35,7 @@ VARIANTS = {
 CASES = [
     ("cold_start",      "typical",        60),
     ("cold_start_phase", "typical",       60),
+    ("acquire_worst_phase", "typical",    60),
     ("boundary_low",    "typical",        60),
     ("boundary_high",   "typical",        60),
     ("dead_zone_60mhz", "dead_zone_450",  60),

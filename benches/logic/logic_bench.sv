@@ -16,7 +16,7 @@ module logic_bench;
   wire         pready;
   wire         fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor, clk_ctrl;
   wire  [3:0]  band;
-  wire         band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, lock, fail;
+  wire         band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, div_reset, lock, fail;
 
   munsspll_model model (.*);
   munsspll_logic dut (.*);
@@ -74,6 +74,13 @@ module logic_bench;
   // high) or a held run (fll_active low or phase_far high) in ACQUIRE
   int active_last = -1;
   int held_last = -1;
+
+  // The flags of the first comparison after the divider's release reach the
+  // sequencer three clk_ctrl cycles after div_reset falls, so no run starts
+  // before then.
+  int compare_first = -1;
+
+  always @(negedge div_reset) compare_first = cycle + 3;
 
   always @(clk_ctrl) begin
     if (dut.state == ACQUIRE && fll_active === 1'b1) active_last = cycle;
@@ -186,7 +193,9 @@ module logic_bench;
           $sformatf("search took %0d cycles, expected 216", entered[ACQUIRE] - entered[SEARCH]));
     held_run   = active_last > held_last;
     run_start  = held_run ? held_last : active_last;
-    quiet_span = entered[HANDOVER] - (run_start > entered[ACQUIRE] ? run_start : entered[ACQUIRE]);
+    if (run_start < entered[ACQUIRE]) run_start = entered[ACQUIRE];
+    if (run_start < compare_first)    run_start = compare_first;
+    quiet_span = entered[HANDOVER] - run_start;
     check("acquire_cycles", quiet_span >= 90 && quiet_span <= 93,
           $sformatf("ACQUIRE ended %0d cycles into a %0s run, expected 90 to 93",
                     quiet_span, held_run ? "held" : "quiet"));
@@ -293,6 +302,40 @@ module logic_bench;
     @(posedge fb) fb_time = $realtime;
     position = (fb_time - ref_time) * 1e-9;
     if (position > model.ref_period / 2) position -= model.ref_period;
+  endtask
+
+  // The oscillator is moved while the dividers are held, so that the release
+  // comes just before the third CML stage's edge and fb first rises at its
+  // earliest, fb_release_delay and 32 oscillator cycles after the releasing
+  // edge. An early fb is the slower start of the two ends in the model's sweep
+  // of the release delay.
+  task automatic case_acquire_worst_phase();
+    int waited;
+    real rest, expected;
+    realtime released;
+    logic [15:0] value;
+    release_reset();
+    wait (dut.state == ACQUIRE);
+    do @(posedge model.ref_in); while (!(model.held && !model.hold_seen));
+    #1;
+    model.phase_kick(8.0 - (model.phase - 8.0 * $floor(model.phase / 8.0)) - 0.01);
+    @(posedge model.ref_in);
+    released = $realtime;
+    #1;
+    expected = model.fb_release_delay + (model.ratio + 0.01) / model.frequency - model.ref_period;
+    @(posedge fb);
+    rest = ($realtime - released) * 1e-9 - model.ref_period;
+    check("first_fb", rest > expected - 2e-12 && rest < expected + 2e-12,
+          $sformatf("fb first %.1f ps from the reference, expected %.1f ps at %.2f MHz from 8.0 GHz",
+                    rest * 1e12, expected * 1e12, (model.frequency - 8.0e9) / 1e6));
+    wait_lock(LOCK_BOUND - cycle, waited);
+    check("lock_time", lock === 1'b1, $sformatf("lock %b at cycle %0d, bound %0d", lock, cycle, LOCK_BOUND));
+    check("one_acquisition", entries[ACQUIRE] == 1 && dut.corrections == 0,
+          $sformatf("ACQUIRE entered %0d times, %0d corrections", entries[ACQUIRE], dut.corrections));
+    check("handover_error", handovers == 1 && handovers_far == 0,
+          $sformatf("%0d handovers, last %.2f MHz from 8.0 GHz", handovers, handover_error / 1e6));
+    apb_read(LOSSES, value);
+    check("losses", value == 0, $sformatf("%0d", value));
   endtask
 
   // fb resting 30 ps beyond the fll_active threshold and 600 ps late, then
@@ -735,6 +778,7 @@ module logic_bench;
     #1;
     if      (case_name == "cold_start")      case_cold_start();
     else if (case_name == "cold_start_phase") case_cold_start_phase();
+    else if (case_name == "acquire_worst_phase") case_acquire_worst_phase();
     else if (case_name == "boundary_low")    case_band_boundary(1);
     else if (case_name == "boundary_high")   case_band_boundary(0);
     else if (case_name == "dead_zone_60mhz") case_dead_zone_60mhz();

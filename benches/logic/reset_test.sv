@@ -13,7 +13,7 @@ module reset_test;
   wire         pready;
   logic        fll_active, phase_far, comp_hi, comp_lo, dll_eor;
   wire  [3:0]  band;
-  wire         band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, lock, fail;
+  wire         band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, div_reset, lock, fail;
 
   munsspll_logic dut (.*);
 
@@ -33,25 +33,26 @@ module reset_test;
   // ===========================================================================
   // Unknown output bits, collected over every sample
   // ===========================================================================
-  localparam int BITS = 29;
+  localparam int BITS = 30;
 
   logic [BITS-1:0] outputs, unknown;
   string           names [0:BITS-1];
   int              samples;
 
   assign outputs = {prdata, pready, band, band_slow, fll_en, ss_en, dll_en,
-                    vctrl_preset, dll_preset, lock, fail};
+                    vctrl_preset, dll_preset, div_reset, lock, fail};
 
   function automatic void name_bits();
-    for (int i = 0; i < 16; i++) names[13 + i] = $sformatf("prdata[%0d]", i);
-    names[12] = "pready";
-    for (int i = 0; i < 4; i++) names[8 + i] = $sformatf("band[%0d]", i);
-    names[7] = "band_slow";
-    names[6] = "fll_en";
-    names[5] = "ss_en";
-    names[4] = "dll_en";
-    names[3] = "vctrl_preset";
-    names[2] = "dll_preset";
+    for (int i = 0; i < 16; i++) names[14 + i] = $sformatf("prdata[%0d]", i);
+    names[13] = "pready";
+    for (int i = 0; i < 4; i++) names[9 + i] = $sformatf("band[%0d]", i);
+    names[8] = "band_slow";
+    names[7] = "fll_en";
+    names[6] = "ss_en";
+    names[5] = "dll_en";
+    names[4] = "vctrl_preset";
+    names[3] = "dll_preset";
+    names[2] = "div_reset";
     names[1] = "lock";
     names[0] = "fail";
   endfunction

@@ -8,7 +8,7 @@ module logic_cosim #(
   parameter logic [2:0] START  = 3'd3
 ) (
   input  logic [6:0]  from_analog,
-  output logic [11:0] to_analog
+  output logic [12:0] to_analog
 );
 
   localparam logic [2:0] HANDOVER = 3'd3;
@@ -19,11 +19,12 @@ module logic_cosim #(
   logic [15:0] prdata;
   logic        pready;
   logic [3:0]  band;
-  logic        band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, lock, fail;
+  logic        band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, div_reset, lock, fail;
 
   // d_cosim hands vectors over most significant bit first
   assign {clk_ctrl, fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor} = from_analog;
-  assign to_analog = {band, band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, lock, fail};
+  assign to_analog = {band, band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset, div_reset,
+                      lock, fail};
 
   munsspll_logic dut (
     .clk_ctrl(clk_ctrl), .rst_n(rst_n),
@@ -32,7 +33,8 @@ module logic_cosim #(
     .fb(fb), .fll_active(fll_active), .phase_far(phase_far),
     .comp_hi(comp_hi), .comp_lo(comp_lo), .dll_eor(dll_eor),
     .band(band), .band_slow(band_slow), .fll_en(fll_en), .ss_en(ss_en), .dll_en(dll_en),
-    .vctrl_preset(vctrl_preset), .dll_preset(dll_preset), .lock(lock), .fail(fail)
+    .vctrl_preset(vctrl_preset), .dll_preset(dll_preset), .div_reset(div_reset),
+    .lock(lock), .fail(fail)
   );
 
   // ===========================================================================

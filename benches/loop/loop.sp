@@ -50,11 +50,11 @@ Alogic_in   [clk_ctrl fb fll_active phase_far comp_hi comp_lo dll_eor]
 +           [clk_ctrl_d fb_d fll_active_d phase_far_d comp_hi_d comp_lo_d dll_eor_d]  logic_in
 Alogic      [clk_ctrl_d fb_d fll_active_d phase_far_d comp_hi_d comp_lo_d dll_eor_d]
 +           [band3_d band2_d band1_d band0_d band_slow_d fll_en_d ss_en_d dll_en_d
-+            vctrl_preset_d dll_preset_d lock_d fail_d]  logic_top
++            vctrl_preset_d dll_preset_d div_reset_d lock_d fail_d]  logic_top
 Alogic_out  [band3_d band2_d band1_d band0_d band_slow_d fll_en_d ss_en_d dll_en_d
-+            vctrl_preset_d dll_preset_d lock_d fail_d]
++            vctrl_preset_d dll_preset_d div_reset_d lock_d fail_d]
 +           [band3_logic band2_logic band1_logic band0_logic band_slow_logic fll_en_logic
-+            ss_en_logic dll_en_logic vctrl_preset_logic dll_preset_logic lock fail]  logic_out
++            ss_en_logic dll_en_logic vctrl_preset_logic dll_preset_logic div_reset_logic lock fail]  logic_out
 
 Bband0         band0_level         0  V={time < tstart ? @BAND0@*vdd : v(band0_logic)}
 Bband1         band1_level         0  V={time < tstart ? @BAND1@*vdd : v(band1_logic)}
@@ -66,6 +66,7 @@ Bss_en         ss_en_level         0  V={time < tstart ? vdd : v(ss_en_logic)}
 Bdll_en        dll_en_level        0  V={time < tstart ? dll_en0*vdd : v(dll_en_logic)}
 Bvctrl_preset  vctrl_preset_level  0  V={time < tstart ? 0 : v(vctrl_preset_logic)}
 Bdll_preset    dll_preset_level    0  V={time < tstart ? dll_preset0*vdd : v(dll_preset_logic)}
+Bdiv_reset     div_reset_level     0  V={time < tstart ? 0 : v(div_reset_logic)}
 
 xband0         band0         band0_level         vbench  0  sg13g2_buf_1
 xband1         band1         band1_level         vbench  0  sg13g2_buf_1
@@ -77,12 +78,13 @@ xss_en         ss_en         ss_en_level         vbench  0  sg13g2_buf_1
 xdll_en        dll_en        dll_en_level        vbench  0  sg13g2_buf_1
 xvctrl_preset  vctrl_preset  vctrl_preset_level  vbench  0  sg13g2_buf_1
 xdll_preset    dll_preset    dll_preset_level    vbench  0  sg13g2_buf_1
+xdiv_reset     div_reset     div_reset_level     vbench  0  sg13g2_buf_1
 
 * ==============================================================================
 * PLL and loads
 * ==============================================================================
 x1  vdda vddvco vddd 0 ref_in clk_out_p clk_out_n clk_ctrl
-+   band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset
++   band0 band1 band2 band3 band_slow fll_en ss_en dll_en vctrl_preset dll_preset div_reset
 +   fb fll_active phase_far comp_hi comp_lo dll_eor  munsspll_analog
 
 Cclk_out_p  clk_out_p  0  150f
@@ -106,7 +108,9 @@ Cdll_eor    dll_eor    0  5f
 * series resistance, sized for the fitted swing, with its bias nodes at the
 * fitted run's settled means where the oscillator bench gives them. Pulse A's
 * width servo starts at the level its own block run settles to at this swing.
-* vdll starts at its preset in HANDOVER and at the SSDLL's lock in LOCKED.
+* vdll starts at its preset in HANDOVER and at the SSDLL's lock in LOCKED. The
+* divider hold's flip-flop starts released, as the logic leaves it after ACQUIRE.
+.ic v(x1.xalign.net5)=0
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
 .ic v(x1.tankp)={vdd+@KICK@}  v(x1.tankn)={vdd-@KICK@}
 @START@
