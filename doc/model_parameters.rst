@@ -118,6 +118,12 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``pfd_min_pulse``
      - s
      - PFD reset pulse width
+   * - ``fb_release_delay``
+     - s
+     - fb's first rising edge after the divider hold less the releasing ref_in edge and 32
+       oscillator periods, with the release just before the third CML stage's edge (the
+       earliest of eight releases one oscillator period apart); the model adds the wait
+       for that edge, up to 8 oscillator periods
    * - ``comp_hi``, ``comp_lo``
      - V
      - window comparator thresholds on vctrl

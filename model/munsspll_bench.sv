@@ -15,7 +15,7 @@ module munsspll_bench;
   logic [3:0] band, band_logic, band_direct;
   logic       band_slow, fll_en, ss_en, dll_en, vctrl_preset, dll_preset;
   logic       band_slow_logic, fll_en_logic, ss_en_logic, dll_en_logic;
-  logic       vctrl_preset_logic, dll_preset_logic;
+  logic       vctrl_preset_logic, dll_preset_logic, div_reset_logic, div_reset;
   logic       ss_en_direct, fll_en_direct, band_slow_direct;
   logic       fb, fll_active, phase_far, comp_hi, comp_lo, dll_eor, clk_ctrl;
   logic       rst_n, lock, fail;
@@ -31,9 +31,10 @@ module munsspll_bench;
   assign dll_en       = direct ? 1'b0         : dll_en_logic;
   assign vctrl_preset = direct ? 1'b0         : vctrl_preset_logic;
   assign dll_preset   = direct ? 1'b1         : dll_preset_logic;
+  assign div_reset    = direct ? 1'b0         : div_reset_logic;
 
   munsspll_model model (
-    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset,
+    .band, .band_slow, .fll_en, .ss_en, .dll_en, .vctrl_preset, .dll_preset, .div_reset,
     .fb, .fll_active, .phase_far, .comp_hi, .comp_lo, .dll_eor, .clk_ctrl
   );
 
@@ -41,6 +42,7 @@ module munsspll_bench;
   assign band_logic = 4'd0;
   assign {band_slow_logic, fll_en_logic, ss_en_logic, dll_en_logic} = 4'b0;
   assign {vctrl_preset_logic, dll_preset_logic} = 2'b11;
+  assign div_reset_logic = 1'b0;
   assign {lock, fail} = 2'b00;
 `else
   munsspll_logic logic_top (
@@ -50,7 +52,7 @@ module munsspll_bench;
     .fb, .fll_active, .phase_far, .comp_hi, .comp_lo, .dll_eor,
     .band(band_logic), .band_slow(band_slow_logic), .fll_en(fll_en_logic),
     .ss_en(ss_en_logic), .dll_en(dll_en_logic), .vctrl_preset(vctrl_preset_logic),
-    .dll_preset(dll_preset_logic), .lock, .fail
+    .dll_preset(dll_preset_logic), .div_reset(div_reset_logic), .lock, .fail
   );
 `endif
 

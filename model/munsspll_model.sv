@@ -11,6 +11,7 @@ module munsspll_model (
   input  logic       dll_en,
   input  logic       vctrl_preset,
   input  logic       dll_preset,
+  input  logic       div_reset,
   output logic       fb,
   output logic       fll_active,
   output logic       phase_far,
@@ -35,6 +36,11 @@ module munsspll_model (
   // fb toggles every 16 oscillator cycles (cml_div16, then cmos_div2)
   localparam integer FB_HALF = 16;
 
+  // The divider hold keeps the first three CML stages running, and the last
+  // starts on the third stage's next edge, which comes every 8 oscillator
+  // cycles at a phase that is a multiple of 8.
+  localparam integer THIRD_STAGE = 8;
+
   // Values the parameter file does not hold, from cells/dll_delay.sch
   localparam real DLL_LOW  = 0.25;    // end-of-range detector, low trip
   localparam real DLL_HIGH = 0.95;    // end-of-range detector, high trip
@@ -45,7 +51,7 @@ module munsspll_model (
   // ==========================================================================
   // Parameter file
   // ==========================================================================
-  localparam integer NAMES = 178;
+  localparam integer NAMES = 179;
 
   string  names [0:NAMES-1];
   real    values[0:NAMES-1];
@@ -62,6 +68,7 @@ module munsspll_model (
   real pulse_a_start, pulse_a_width;
   real lf_r1, lf_c1, lf_c2, lf_r3, lf_c3;
   real fll_current, fll_dead_zone, fll_flag_late, fll_flag_early, phase_far_limit, pfd_min_pulse;
+  real fb_release_delay;
   real comp_hi_limit, comp_lo_limit, comp_delay, dll_slope, bias_current;
   real slow_up_t[0:15], slow_up_frac[0:15], slow_down_t[0:15], slow_down_frac[0:15];
 
@@ -96,7 +103,7 @@ module munsspll_model (
     add_name("lf_r1"); add_name("lf_c1"); add_name("lf_c2"); add_name("lf_r3"); add_name("lf_c3");
     add_name("fll_current"); add_name("fll_dead_zone");
     add_name("fll_flag_late"); add_name("fll_flag_early"); add_name("phase_far");
-    add_name("pfd_min_pulse");
+    add_name("pfd_min_pulse"); add_name("fb_release_delay");
     add_name("comp_hi");     add_name("comp_lo");     add_name("comp_delay");
     add_name("dll_slope");
     add_indexed("slow_up_t", 16);
@@ -250,6 +257,7 @@ module munsspll_model (
     fll_flag_early  = value("fll_flag_early");
     phase_far_limit = value("phase_far");
     pfd_min_pulse   = value("pfd_min_pulse");
+    fb_release_delay = value("fb_release_delay");
     comp_hi_limit   = value("comp_hi");
     comp_lo_limit   = value("comp_lo");
     comp_delay      = value("comp_delay");
@@ -284,6 +292,8 @@ module munsspll_model (
     for (int i = 1; i < 10; i++)
       if (pd_curve_phase[i] <= pd_curve_phase[i-1])
         $fatal(1, "%s: pd_curve_phase must rise", file);
+    if (fb_release_delay <= -ref_period / 2 || fb_release_delay >= ref_period / 2)
+      $fatal(1, "%s: fb_release_delay must lie within half a reference period", file);
     if (osc_f_hi[band_8g] == osc_f_lo[band_8g])
       $fatal(1, "%s: band %0d has no tuning range", file, band_8g);
   endfunction
@@ -736,6 +746,8 @@ module munsspll_model (
   real  stable_index;           // nearest stable crossing at the last edge
   bit   counting;
   real  divider_next;           // next fb toggle, in half periods of fb
+  real  divider_base;           // oscillator cycles added to every fb toggle
+  bit   held, hold_seen;        // divider and PFD held, div_reset before this edge
   real  vdll;
   real  comp_node;
 
@@ -812,7 +824,7 @@ module munsspll_model (
       pfd_edge(1'b0, edge_time, fll);
     end
     divider_next = divider_next + 1.0;
-    threshold    = divider_next * FB_HALF + offset_cycles;
+    threshold    = divider_next * FB_HALF + offset_cycles + divider_base;
   endtask
 
   // phase at the end of segment boundary, pump A alone
@@ -877,6 +889,7 @@ module munsspll_model (
     if (lock_pending) begin
       phase        = FB_HALF * 2 * $ceil(phase / (FB_HALF * 2)) + f0 * pd_offset;
       divider_next = $floor((phase - fb_offset * ratio / ref_period) / FB_HALF) + 1;
+      divider_base = 0.0;
       stable_index = $floor(phase - f0 * pd_offset + 0.5) - ratio;
       lock_pending = 0;
     end
@@ -898,15 +911,38 @@ module munsspll_model (
     current_a = ss ? pd_gain(ref_duty) * (swing / pd_swing) * pd_curve(-theta) * ref_period / pulse_a_width
                    : 0.0;
 
-    // this edge into the PFD, the flags latched at the falling edge
+    // The release flip-flop takes div_reset at this edge as it stood before
+    // the logic's update on the same edge. While it holds, fb stays high and
+    // the PFD in reset. On release fb first rises one reference period and
+    // fb_release_delay after the third stage's next edge, and the PFD misses
+    // this edge.
+    offset_cycles = fb_offset * ratio / ref_period;
     fll_charge = 0.0;
-    pfd_edge(1'b1, rise, fll);
+    if (hold_seen || held) begin
+      pfd_advance(rise, fll);
+      pfd_up       = 0;
+      pfd_dn       = 0;
+      pfd_reset_at = -1.0;
+      only_sign    = 0;
+      flag_active  = 0;
+      flag_far     = 0;
+    end
+    if (hold_seen) begin
+      if (!held) fb <= 1'b1;
+      divider_base = phase + 1e9;
+    end else if (held) begin
+      divider_next = 2.0 * $floor(divider_next / 2.0) + 1.0;
+      divider_base = THIRD_STAGE * $ceil(phase / THIRD_STAGE) + ratio + f0 * fb_release_delay
+                   - FB_HALF - divider_next * FB_HALF;
+    end else
+      pfd_edge(1'b1, rise, fll);
+    held      = hold_seen;
+    hold_seen = div_reset === 1'b1;
     latch_time = rise + ref_duty * ref_period;
     latched    = 0;
 
     if (period != segments_period) build_segments(period);
-    offset_cycles = fb_offset * ratio / ref_period;
-    threshold     = divider_next * FB_HALF + offset_cycles;
+    threshold     = divider_next * FB_HALF + offset_cycles + divider_base;
     phase_start   = phase;
     x0 = v_c1;
     x1 = vcp;
@@ -1042,6 +1078,9 @@ module munsspll_model (
     band_moving   = 0;
     phase         = 0.25;
     divider_next  = 1.0;
+    divider_base  = 0.0;
+    held          = 0;
+    hold_seen     = 0;
     slips         = 0;
     cycles        = 0;
     counting      = 0;

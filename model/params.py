@@ -27,6 +27,7 @@ NAMES = (
     + ["pulse_a_start", "pulse_a_width",
        "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
        "fll_current", "fll_dead_zone", "fll_flag_late", "fll_flag_early", "phase_far", "pfd_min_pulse",
+       "fb_release_delay",
        "comp_hi", "comp_lo", "comp_delay", "dll_slope"]
     + _indexed("slow_up_t", SLOW_POINTS) + _indexed("slow_up_frac", SLOW_POINTS)
     + _indexed("slow_down_t", SLOW_POINTS) + _indexed("slow_down_frac", SLOW_POINTS)

@@ -25,6 +25,7 @@ CELLS = ["coil", "vco", "sspd", "loop_filter", "ref_buffer", "dll_delay", "bias"
          "cml_buffer", "cml_div16", "cmos_div2", "pfd", "fll_pump", "window_comp"]
 SAMPLER = ROOT / "benches/model/sampler.sp"
 HELPER = ROOT / "benches/model/helper.sp"
+RELEASE = ROOT / "benches/model/release.sp"
 WINDOW = ROOT / "benches/model/window.sp"
 
 # ==============================================================================
@@ -76,6 +77,15 @@ RAMP_TIME     = 10e-6
 RAMP_STEP     = 5e-9
 AC_START      = 1e4
 AC_STOP       = 2e9
+
+# Divider releases, each a tank period later against ref_in, over one period of
+# the third CML stage. The earliest fb gives fb_release_delay, and the model adds
+# the wait for the third stage's next edge.
+RELEASES      = 8
+THIRD_STAGE   = 8
+RELEASE_EVERY = 5 * REF_PERIOD
+RELEASE_TANK  = TARGET * (1 + 1 / (TARGET * RELEASE_EVERY))
+RELEASE_STEP  = 4e-12
 
 # phase_far from the FLL pump's ramp, or its design value while the pump has no such output
 PHASE_FAR_DESIGN = 1e-9
@@ -748,6 +758,54 @@ def flag_threshold(found):
     return thresholds
 
 
+def release_delay(rows, tank=RELEASE_TANK, first_edge=FIRST_EDGE, period=REF_PERIOD):
+    """Earliest and latest delay (s) of fb's first rise after each release, less 32 tank periods.
+
+    rows are (hold fall, first fb rise, second fb rise) of each release. The
+    releasing edge is the ref_in edge before the hold's fall. fb must divide by
+    32 after every release, and the delays must spread over less than one period
+    of the third stage, since the stages before it never stop.
+    """
+    if len(rows) != RELEASES:
+        raise ValueError(f"the release deck gave {len(rows)} releases, not {RELEASES}")
+    deltas = []
+    for number, row in enumerate(rows, start=1):
+        if len(row) != 3 or not np.all(np.isfinite(row)):
+            raise ValueError(f"release {number} is unreadable: {row}")
+        held, first, second = row
+        edge = first_edge + period * np.floor((held - first_edge) / period)
+        if not edge < held < first < second:
+            raise ValueError(f"release {number}: edges out of order: {row}")
+        count = (second - first) * tank
+        if abs(count - RATIO) > 0.5:
+            raise ValueError(f"release {number}: fb's next period is {count:.2f} tank periods, not {RATIO}")
+        deltas.append(first - edge - RATIO / tank)
+    if max(deltas) - min(deltas) > (THIRD_STAGE + 0.5) / tank:
+        raise ValueError(f"the release delays spread over {(max(deltas) - min(deltas)) * 1e12:.0f} ps, "
+                         "more than the third stage's period")
+    return min(deltas), max(deltas)
+
+
+def release_fits(corner, swing):
+    """fb_release_delay, the earliest of the releases, and the latest beside it."""
+    folder = variant(corner, "release")
+    nodes = {"inp": "inp", "inn": "inn", "out": "div16", "ib_div": "ib_div", "hold": "div_hold",
+             "vddd": "vddd", "vss": "vss"}
+    divider = {"in": "div16", "out": "fb", "reset_b": "div_run", "vddd": "vddd", "vss": "vss"}
+    release_first = FIRST_EDGE + 4 * REF_PERIOD
+    tokens = {
+        "SWING": f"{swing:.4f}", "TANK": f"{RELEASE_TANK:.6e}", "TEDGE": f"{FIRST_EDGE:.4g}",
+        "PERIOD": f"{REF_PERIOD:.4g}", "SPACING": f"{RELEASE_EVERY:.4g}",
+        "DIV16": instance(corner, "xdiv16", "cml_div16", nodes),
+        "DIV2": instance(corner, "xdiv2", "cmos_div2", divider),
+        "TSTEP": f"{RELEASE_STEP:.3e}", "RELEASES": str(RELEASES), "HALF": f"{corner.vdd / 2:.4f}",
+        "TSTOP": f"{release_first + (RELEASES - 1) * RELEASE_EVERY + 3 * REF_PERIOD:.4e}",
+    }
+    found = results(simulate(folder, RELEASE, tokens, "release"))
+    earliest, latest = release_delay(found.get("release", []))
+    return {"fb_release_delay": earliest}, {"fb_release_latest": latest}
+
+
 def helper_fits(corner, vctrl):
     """FLL pump current, dead zone and fll_active threshold, phase_far and the PFD's reset pulse."""
     folder = variant(corner, "helper")
@@ -816,9 +874,19 @@ def window_fits(corner, vctrl):
     return values
 
 
-def block_fits(corner, vctrl):
+def walk_swing(bench, band, vctrl):
+    """One-side swing of band at vctrl, linear between the band walk's runs of that band."""
+    points = sorted((run[1], swing) for _, run, _, swing, *_ in bench.history if run[0] == band)
+    if not points:
+        raise ValueError(f"the band walk ran no point of band {band}")
+    voltages, found = zip(*points)
+    return float(np.interp(vctrl, voltages, found))
+
+
+def block_fits(corner, vctrl, swing):
     helper_values, extra = helper_fits(corner, vctrl)
-    return dict(helper_values, **window_fits(corner, vctrl)), extra
+    release_values, release_extra = release_fits(corner, swing)
+    return dict(helper_values, **release_values, **window_fits(corner, vctrl)), dict(extra, **release_extra)
 
 
 # ==============================================================================
@@ -864,7 +932,7 @@ def run(corner, model=True):
         values[f"osc_f_hi_{code}"] = f_high[code]
 
     with ThreadPoolExecutor(JOBS) as pool:
-        helpers = pool.submit(block_fits, corner, guess)
+        helpers = pool.submit(block_fits, corner, guess, walk_swing(bench, band, guess))
         curve_bench = seeded(corner, "osc_curve", bench)
         frequencies, swings = pool.submit(nine_points, curve_bench, band).result()
         for index, point in enumerate(CURVE):
@@ -897,6 +965,8 @@ def run(corner, model=True):
     params.write(path, values, corner.corner)
     values = params.read(path)
     found = figures(values, band, vctrl, sampler_extra, helper_extra, notes)
+    found["fb_release_earliest_ps"] = values["fb_release_delay"] * 1e12
+    found["fb_release_latest_ps"] = helper_extra["fb_release_latest"] * 1e12
     found["band_codes_run"] = len(codes_run)
     found["band_law_miss_mhz"] = law_miss / 1e6
     for part, count in oscillator_runs.items():
