@@ -9,7 +9,6 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} -100 -400 0 0 {name=p3 lab=out}
 C {ipin.sym} -400 -320 0 0 {name=p4 lab=ib_div}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=hold}
 C {iopin.sym} -100 -360 0 0 {name=p5 lab=vddd}
 C {iopin.sym} -100 -320 0 0 {name=p6 lab=vss}
 T {bias mirror} -400 -60 0 0 0.35 0.35 {}
@@ -456,12 +455,6 @@ C {lab_pin.sym} 820 4020 0 0 {name=l264 lab=vbt}
 C {lab_pin.sym} 860 4050 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 860 4020 0 0 {name=l266 lab=vss}
 T {50 uA tail, equal to the diode} 880 3995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4020 0 0 {name=M30 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3990 0 0 {name=l327 lab=m4p}
-C {lab_pin.sym} 1240 4020 0 0 {name=l328 lab=hold}
-C {lab_pin.sym} 1280 4050 0 0 {name=l329 lab=m4c}
-C {lab_pin.sym} 1280 4020 0 0 {name=l330 lab=vss}
-T {hold: takes the tail, m4p low; twice the clock device so it wins at the clock's high level} 1300 3995 0 0 0.2 0.2 {}
 T {stage 4 slave latch (s4p/s4n)} -400 4120 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 4240 0 0 {name=R24 w=0.5e-6 l=11.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4210 0 0 {name=l267 lab=vddd}
@@ -513,12 +506,6 @@ C {lab_pin.sym} 820 4460 0 0 {name=l296 lab=vbt}
 C {lab_pin.sym} 860 4490 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 860 4460 0 0 {name=l298 lab=vss}
 T {50 uA tail, equal to the diode} 880 4435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4460 0 0 {name=M31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4430 0 0 {name=l331 lab=s4n}
-C {lab_pin.sym} 1240 4460 0 0 {name=l332 lab=hold}
-C {lab_pin.sym} 1280 4490 0 0 {name=l333 lab=s4c}
-C {lab_pin.sym} 1280 4460 0 0 {name=l334 lab=vss}
-T {hold: s4n low, so the first toggle after release takes out low} 1300 4435 0 0 0.2 0.2 {}
 T {CML to CMOS converter} -400 4560 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 0 4680 0 0 {name=C9 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4650 0 0 {name=l299 lab=s4p}

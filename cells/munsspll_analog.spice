@@ -29,16 +29,20 @@ xrefbuf  ref_in ref_dly ref refb vdda vss                              ref_buffe
 * Output, dividers and frequency-locked helper
 * ==============================================================================
 xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss               cml_buffer
-xdiv16   tankp tankn div16 ib_div div_hold vddd vss                    cml_div16
+xdiv16   tankp tankn div16 ib_div vddd vss                             cml_div16
 xdiv2    div16 fb div_run vddd vss                                     cmos_div2
 xpfd     ref_in fb div_hold up dn vddd vss                             pfd
 xfll     up dn ref_in fll_en vcp fll_active phase_far ib_fll vddd vdda vss  fll_pump
 xwindow  vctrl comp_hi comp_lo ib_comp vdda vss                        window_comp
 xclkdiv  ref_in clk_ctrl vddd vddd vss                                 cmos_div2
 
-* The dividers' last CML stage, the CMOS divider and the PFD are held from the
-* ref_in edge after div_reset rises to the ref_in edge after it falls.
-xalign   div_hold div_run ref_in div_reset vddd vddd vss                sg13g2_dfrbp_1
+* The PFD is held from the ref_in rising edge after div_reset rises to the
+* rising edge after it falls, and the CMOS divider half a reference period
+* later on each side, so fb first rises 0 to 2 ns after the PFD's first
+* reference edge, never before it.
+xalign   div_hold div_hold_b ref_in div_reset vddd vddd vss             sg13g2_dfrbp_1
+xrefinv  ref_in_b ref_in vddd vss                                       sg13g2_inv_1
+xrelease div_run div_run_b ref_in_b div_hold_b vddd vddd vss            sg13g2_dfrbp_1
 
 * ==============================================================================
 * Wire loads, estimated

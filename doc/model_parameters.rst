@@ -121,9 +121,9 @@ The table below lists every name. An index runs from 0 (``_0``) up to the count 
    * - ``fb_release_delay``
      - s
      - fb's first rising edge after the divider hold less the releasing ref_in edge and 32
-       oscillator periods, with the release just before the third CML stage's edge (the
-       earliest of eight releases one oscillator period apart); the model adds the wait
-       for that edge, up to 8 oscillator periods
+       oscillator periods, with the CMOS divider released just before a rising edge of the
+       CML divider's output (the earliest of eight releases two oscillator periods apart);
+       the model adds the wait for that edge, up to 16 oscillator periods
    * - ``comp_hi``, ``comp_lo``
      - V
      - window comparator thresholds on vctrl

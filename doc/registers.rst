@@ -104,10 +104,10 @@ synchronised to clk_ctrl, decoded and added, and a window count is the differenc
 
 Every entry to ACQUIRE, from SEARCH, after a band correction, a loss of lock or the relock
 bit, asserts div_reset for one cycle. A kit flip-flop on ref_in in the analog top holds the
-last CML stage of the divider, the CMOS divider and the PFD from the reference edge after
-div_reset rises until the reference edge after it falls. fb then first rises one reference
-period after that edge, late by the dividers' own delay plus the wait for the third CML stage's
-next edge (at most 1 ns), and the PFD starts from that small error. The flags of the hold and
+PFD from the reference edge after div_reset rises until the reference edge after it falls,
+and the CMOS divider half a reference period later on each side. fb then first rises one
+reference period after that edge, late by the dividers' own delay plus the wait for the CML
+divider's next rising edge (at most 2 ns), and the PFD starts from that small error. The flags of the hold and
 of the releasing edge carry no comparison, so both runs below are held at zero until the
 fourth cycle after div_reset falls.
 

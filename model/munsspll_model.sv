@@ -36,10 +36,10 @@ module munsspll_model (
   // fb toggles every 16 oscillator cycles (cml_div16, then cmos_div2)
   localparam integer FB_HALF = 16;
 
-  // The divider hold keeps the first three CML stages running, and the last
-  // starts on the third stage's next edge, which comes every 8 oscillator
-  // cycles at a phase that is a multiple of 8.
-  localparam integer THIRD_STAGE = 8;
+  // The divider hold keeps the CML divider running, and the CMOS divider
+  // starts on its output's next rising edge, which comes every 16 oscillator
+  // cycles at a phase that is a multiple of 16.
+  localparam integer CML_PERIOD = 16;
 
   // Values the parameter file does not hold, from cells/dll_delay.sch
   localparam real DLL_LOW  = 0.25;    // end-of-range detector, low trip
@@ -911,11 +911,11 @@ module munsspll_model (
     current_a = ss ? pd_gain(ref_duty) * (swing / pd_swing) * pd_curve(-theta) * ref_period / pulse_a_width
                    : 0.0;
 
-    // The release flip-flop takes div_reset at this edge as it stood before
-    // the logic's update on the same edge. While it holds, fb stays high and
-    // the PFD in reset. On release fb first rises one reference period and
-    // fb_release_delay after the third stage's next edge, and the PFD misses
-    // this edge.
+    // The hold flip-flop takes div_reset at this edge as it stood before the
+    // logic's update on the same edge. While it holds, fb stays high and the
+    // PFD in reset. On release fb first rises one reference period and
+    // fb_release_delay after this edge, later by the wait for the CML output's
+    // next rising edge, and the PFD misses this edge.
     offset_cycles = fb_offset * ratio / ref_period;
     fll_charge = 0.0;
     if (hold_seen || held) begin
@@ -932,7 +932,7 @@ module munsspll_model (
       divider_base = phase + 1e9;
     end else if (held) begin
       divider_next = 2.0 * $floor(divider_next / 2.0) + 1.0;
-      divider_base = THIRD_STAGE * $ceil(phase / THIRD_STAGE) + ratio + f0 * fb_release_delay
+      divider_base = CML_PERIOD * $ceil(phase / CML_PERIOD) + ratio + f0 * fb_release_delay
                    - FB_HALF - divider_next * FB_HALF;
     end else
       pfd_edge(1'b1, rise, fll);

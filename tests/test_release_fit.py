@@ -18,11 +18,11 @@ EARLIEST = -0.28e-9
 
 
 def rows(earliest=EARLIEST, count=32, order=1):
-    """Releases whose fb comes one tank period earlier each time, the last at earliest."""
+    """Releases whose fb comes two tank periods earlier each time, the last at earliest."""
     found = []
     for index in range(model_bench.RELEASES):
         edge = model_bench.FIRST_EDGE + 4 * PERIOD + index * model_bench.RELEASE_EVERY
-        delta = earliest + (model_bench.RELEASES - 1 - index) / TANK
+        delta = earliest + 2 * (model_bench.RELEASES - 1 - index) / TANK
         first = edge + model_bench.RATIO / TANK + delta
         found.append([edge + 180e-12, first, first + count / TANK])
     return found[::order]
@@ -32,7 +32,7 @@ def rows(earliest=EARLIEST, count=32, order=1):
 def test_release_delay_known(order):
     earliest, latest = model_bench.release_delay(rows(order=order))
     assert earliest == pytest.approx(EARLIEST, abs=1e-15)
-    assert latest == pytest.approx(EARLIEST + 7 / TANK, abs=1e-15)
+    assert latest == pytest.approx(EARLIEST + 14 / TANK, abs=1e-15)
 
 
 def test_release_delay_late_fb():
@@ -66,8 +66,8 @@ def test_release_delay_rejects_fb_before_the_release():
 
 def test_release_delay_rejects_a_spread_beyond_the_third_stage():
     found = rows()
-    found[0][1] += 2e-9
-    found[0][2] += 2e-9
+    found[0][1] += 3e-9
+    found[0][2] += 3e-9
     with pytest.raises(ValueError, match="spread"):
         model_bench.release_delay(found)
 

@@ -52,20 +52,23 @@ Rinn  tankn inn {rtank}
 
 *--- reference and hold ---------------------------------------------------------
 * div_reset as the logic drives it, through a kit buffer, into the analog top's
-* flip-flop on ref_in. With releases at 1 it is high for 8 ns in every 20 ns and
-* changes 0.3 ns after a ref_in edge, as after clk_ctrl.
+* flip-flops, which hold cmos_div2 from the ref_in falling edge after it is
+* seen on a rising edge. With releases at 1 it is high for 8 ns in every 20 ns
+* and changes 0.3 ns after a ref_in edge, as after clk_ctrl.
 .param releases = 0
 vref      ref_source 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rref      ref_source ref_in 50
 vlogic    logic_source 0 pulse(0 {vdd*releases} 5.3n 50p 50p 7.95n 20n)
 xlogic    div_reset logic_source vddd 0 sg13g2_buf_1
-xalign    div_hold div_run ref_in div_reset vddd vddd 0 sg13g2_dfrbp_1
-.ic v(xalign.net5)=0
+xalign    div_hold div_hold_b ref_in div_reset vddd vddd 0 sg13g2_dfrbp_1
+xrefinv   ref_in_b ref_in vddd 0 sg13g2_inv_1
+xrelease  div_run div_run_b ref_in_b div_hold_b vddd vddd 0 sg13g2_dfrbp_1
+.ic v(xalign.net5)=0 v(xrelease.net5)={vdd}
 
 *--- block and load ------------------------------------------------------------
-* The load is the loop's: cmos_div2 on the same hold, then fb into the PFD's
+* The load is the loop's: cmos_div2 on the hold, then fb into the PFD's
 * flip-flop and its wire.
-Xdut  inp inn out ib_div div_hold vddd 0 cml_div16
+Xdut  inp inn out ib_div vddd 0 cml_div16
 Xload out fb div_run vload 0 cmos_div2
 xpfdflop pfdq pfdqn fb vddd vddd vddd 0 sg13g2_dfrbp_1
 Cfb   fb 0 3f
@@ -161,16 +164,16 @@ foreach freq 6.8e9 9.2e9
   print range_ratio range_duty
 end
 
-* Release to fb. The tank runs 1/160 above 8.0 GHz, so each of the eight
-* releases 20 ns apart finds the tank a period later against ref_in, and the
-* releases cover one period of the third stage. delta is fb's first rising edge
-* after release less the releasing ref_in edge and 32 tank periods.
-let frelease = 8.0e9*161/160
+* Release to fb. The tank runs 2/160 above 8.0 GHz, so each of the eight
+* releases 20 ns apart finds the tank two periods later against ref_in, and the
+* releases cover one period of the CML output. delta is fb's first rising edge
+* after release less the releasing ref_in rising edge and 32 tank periods.
+let frelease = 8.0e9*162/160
 alterparam fin = $&frelease
 alterparam releases = 1
 reset
 tran 2.5p 172n
-let frelease = 8.0e9*161/160
+let frelease = 8.0e9*162/160
 let dmin = 1
 let dmax = -1
 let k = 1

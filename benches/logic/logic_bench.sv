@@ -304,30 +304,37 @@ module logic_bench;
     if (position > model.ref_period / 2) position -= model.ref_period;
   endtask
 
-  // The oscillator is moved while the dividers are held, so that the release
-  // comes just before the third CML stage's edge and fb first rises at its
-  // earliest, fb_release_delay and 32 oscillator cycles after the releasing
-  // edge. An early fb is the slower start of the two ends in the model's sweep
-  // of the release delay.
+  // The oscillator is moved while the dividers are held, so that the CMOS
+  // divider's release comes just after a rising edge of the CML output and fb
+  // comes at its latest, first falling fb_release_delay and 32 oscillator
+  // cycles after the releasing edge. A late fb is the slower start of the two
+  // ends of the release window in the model's sweep of the release delay. The
+  // fall is checked, because the FLL already moves the oscillator before the
+  // rise.
   task automatic case_acquire_worst_phase();
     int waited;
-    real rest, expected;
+    real fall, rise, expected;
     realtime released;
     logic [15:0] value;
     release_reset();
     wait (dut.state == ACQUIRE);
-    do @(posedge model.ref_in); while (!(model.held && !model.hold_seen));
-    #1;
-    model.phase_kick(8.0 - (model.phase - 8.0 * $floor(model.phase / 8.0)) - 0.01);
+    // the model's phase after the edge before the release is its phase at the release
+    do begin
+      @(posedge model.ref_in);
+      #1;
+    end while (!(model.held && !model.hold_seen));
+    model.phase_kick(16.0 - (model.phase - 16.0 * $floor(model.phase / 16.0)) + 0.01);
     @(posedge model.ref_in);
     released = $realtime;
     #1;
-    expected = model.fb_release_delay + (model.ratio + 0.01) / model.frequency - model.ref_period;
+    expected = model.fb_release_delay + (model.ratio / 2 + 15.99) / model.frequency;
+    @(negedge fb);
+    fall = ($realtime - released) * 1e-9;
     @(posedge fb);
-    rest = ($realtime - released) * 1e-9 - model.ref_period;
-    check("first_fb", rest > expected - 2e-12 && rest < expected + 2e-12,
-          $sformatf("fb first %.1f ps from the reference, expected %.1f ps at %.2f MHz from 8.0 GHz",
-                    rest * 1e12, expected * 1e12, (model.frequency - 8.0e9) / 1e6));
+    rise = ($realtime - released) * 1e-9 - model.ref_period;
+    check("first_fb", fall > expected - 5e-12 && fall < expected + 5e-12,
+          $sformatf("fb falls %.1f ps after the release, expected %.1f ps, and rises %.1f ps after the next edge",
+                    fall * 1e12, expected * 1e12, rise * 1e12));
     wait_lock(LOCK_BOUND - cycle, waited);
     check("lock_time", lock === 1'b1, $sformatf("lock %b at cycle %0d, bound %0d", lock, cycle, LOCK_BOUND));
     check("one_acquisition", entries[ACQUIRE] == 1 && dut.corrections == 0,

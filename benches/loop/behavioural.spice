@@ -173,9 +173,8 @@ Isupply  vdda    vss  8m
 * count0 presets the divider. With the tank crossing zero rising at t = 0,
 * div16 rises at 0, 2.0 ns and every 2 ns after, and the cmos_div2 preset of 1
 * lets fb first rise on the second of these edges, at 2.0 ns. Each count more
-* in cml_div16 moves fb one tank period earlier. The hold inputs are left
-* unmodelled, because the loop deck starts after ACQUIRE, where they stay low.
-.subckt cml_div16 inp inn out ib_div hold vddd vss
+* in cml_div16 moves fb one tank period earlier.
+.subckt cml_div16 inp inn out ib_div vddd vss
 .param count0=0
 Bsense   sense  vss  V={v(inp,inn)}
 Aslice   [sense]  [tick]  tank_slicer
@@ -188,6 +187,8 @@ Rbias    ib_div  vss  10k
 Isupply  vddd    vss  6m
 .ends cml_div16
 
+* reset_b and the PFD's hold are left unmodelled, because the loop deck starts
+* after ACQUIRE, where the logic keeps them released.
 .subckt cmos_div2 in out reset_b vddd vss
 .param count0=1
 Aslice   [in]  [tick]  logic_slicer

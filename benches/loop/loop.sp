@@ -109,8 +109,8 @@ Cdll_eor    dll_eor    0  5f
 * fitted run's settled means where the oscillator bench gives them. Pulse A's
 * width servo starts at the level its own block run settles to at this swing.
 * vdll starts at its preset in HANDOVER and at the SSDLL's lock in LOCKED. The
-* divider hold's flip-flop starts released, as the logic leaves it after ACQUIRE.
-.ic v(x1.xalign.net5)=0
+* divider hold's flip-flops start released, as the logic leaves them after ACQUIRE.
+.ic v(x1.xalign.net5)=0  v(x1.xrelease.net5)={vdd}
 .ic v(x1.vcp)=@VCTRL0@  v(x1.vctrl)=@VCTRL0@  v(x1.vdll)=@VDLL0@
 .ic v(x1.tankp)={vdd+@KICK@}  v(x1.tankn)={vdd-@KICK@}
 @START@

@@ -78,13 +78,13 @@ RAMP_STEP     = 5e-9
 AC_START      = 1e4
 AC_STOP       = 2e9
 
-# Divider releases, each a tank period later against ref_in, over one period of
-# the third CML stage. The earliest fb gives fb_release_delay, and the model adds
-# the wait for the third stage's next edge.
+# Divider releases, each two tank periods later against ref_in, over one period
+# of the CML divider's output. The earliest fb gives fb_release_delay, and the
+# model adds the wait for that output's next rising edge.
 RELEASES      = 8
-THIRD_STAGE   = 8
+OUTPUT_PERIOD = 16
 RELEASE_EVERY = 5 * REF_PERIOD
-RELEASE_TANK  = TARGET * (1 + 1 / (TARGET * RELEASE_EVERY))
+RELEASE_TANK  = TARGET * (1 + 2 / (TARGET * RELEASE_EVERY))
 RELEASE_STEP  = 4e-12
 
 # phase_far from the FLL pump's ramp, or its design value while the pump has no such output
@@ -764,7 +764,7 @@ def release_delay(rows, tank=RELEASE_TANK, first_edge=FIRST_EDGE, period=REF_PER
     rows are (hold fall, first fb rise, second fb rise) of each release. The
     releasing edge is the ref_in edge before the hold's fall. fb must divide by
     32 after every release, and the delays must spread over less than one period
-    of the third stage, since the stages before it never stop.
+    of the CML divider's output, which never stops.
     """
     if len(rows) != RELEASES:
         raise ValueError(f"the release deck gave {len(rows)} releases, not {RELEASES}")
@@ -780,17 +780,16 @@ def release_delay(rows, tank=RELEASE_TANK, first_edge=FIRST_EDGE, period=REF_PER
         if abs(count - RATIO) > 0.5:
             raise ValueError(f"release {number}: fb's next period is {count:.2f} tank periods, not {RATIO}")
         deltas.append(first - edge - RATIO / tank)
-    if max(deltas) - min(deltas) > (THIRD_STAGE + 0.5) / tank:
+    if max(deltas) - min(deltas) > (OUTPUT_PERIOD + 0.5) / tank:
         raise ValueError(f"the release delays spread over {(max(deltas) - min(deltas)) * 1e12:.0f} ps, "
-                         "more than the third stage's period")
+                         "more than the CML output's period")
     return min(deltas), max(deltas)
 
 
 def release_fits(corner, swing):
     """fb_release_delay, the earliest of the releases, and the latest beside it."""
     folder = variant(corner, "release")
-    nodes = {"inp": "inp", "inn": "inn", "out": "div16", "ib_div": "ib_div", "hold": "div_hold",
-             "vddd": "vddd", "vss": "vss"}
+    nodes = {"inp": "inp", "inn": "inn", "out": "div16", "ib_div": "ib_div", "vddd": "vddd", "vss": "vss"}
     divider = {"in": "div16", "out": "fb", "reset_b": "div_run", "vddd": "vddd", "vss": "vss"}
     release_first = FIRST_EDGE + 4 * REF_PERIOD
     tokens = {

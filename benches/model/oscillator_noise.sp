@@ -74,7 +74,7 @@ xoutbuf  tankp tankn clk_out_p clk_out_n ib_cml vdda vss  cml_buffer
 cloadp   clk_out_p  0  150f
 cloadn   clk_out_n  0  150f
 
-xdiv16   tankp tankn div16 ib_div vss vddd vss  cml_div16
+xdiv16   tankp tankn div16 ib_div vddd vss  cml_div16
 cdiv16   div16  0  5f
 
 * ==============================================================================

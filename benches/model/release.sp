@@ -24,9 +24,10 @@ ricomp   ib_comp  0  10k
 * Tank, reference and div_reset
 * ==============================================================================
 * The tank is a sine behind the tank's parallel resistance per side at the
-* fitted swing, @TANK@ Hz, so each release finds it one period later against
+* fitted swing, @TANK@ Hz, so each release finds it two periods later against
 * ref_in. div_reset comes through a kit buffer as from the logic, high for
-* 8 ns from 0.3 ns after a ref_in edge, every @SPACING@ s.
+* 8 ns from 0.3 ns after a ref_in edge, every @SPACING@ s, into the analog
+* top's two flip-flops.
 vtankp   tankp  0  sin({vdd} @SWING@ @TANK@)
 vtankn   tankn  0  sin({vdd} -@SWING@ @TANK@)
 rtankp   tankp  inp  150
@@ -36,8 +37,10 @@ vref     ref_source    0  pulse(0 {vdd} {@TEDGE@-25p} 50p 50p {@PERIOD@/2-50p} @
 rref     ref_source    ref_in  50
 vlogic   logic_source  0  pulse(0 {vdd} {@TEDGE@+@PERIOD@+0.3n} 50p 50p 7.95n @SPACING@)
 xlogic   div_reset  logic_source  vddd vss  sg13g2_buf_1
-xalign   div_hold div_run ref_in div_reset vddd vddd vss  sg13g2_dfrbp_1
-.ic v(xalign.net5)=0
+xalign   div_hold div_hold_b ref_in div_reset vddd vddd vss  sg13g2_dfrbp_1
+xrefinv  ref_in_b ref_in vddd vss  sg13g2_inv_1
+xrelease div_run div_run_b ref_in_b div_hold_b vddd vddd vss  sg13g2_dfrbp_1
+.ic v(xalign.net5)=0 v(xrelease.net5)={vdd}
 
 * ==============================================================================
 * Dividers, loaded as in the loop
