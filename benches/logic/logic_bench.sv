@@ -309,8 +309,8 @@ module logic_bench;
   // comes at its latest, first falling fb_release_delay and 32 oscillator
   // cycles after the releasing edge. A late fb is the slower start of the two
   // ends of the release window in the model's sweep of the release delay. The
-  // fall is checked, because the FLL already moves the oscillator before the
-  // rise.
+  // fall is checked, because the FLL moves the oscillator before the rise, and
+  // with 10 ps of room, because a fall after the PFD's first edge moves too.
   task automatic case_acquire_worst_phase();
     int waited;
     real fall, rise, expected;
@@ -332,7 +332,7 @@ module logic_bench;
     fall = ($realtime - released) * 1e-9;
     @(posedge fb);
     rise = ($realtime - released) * 1e-9 - model.ref_period;
-    check("first_fb", fall > expected - 5e-12 && fall < expected + 5e-12,
+    check("first_fb", fall > expected - 10e-12 && fall < expected + 10e-12,
           $sformatf("fb falls %.1f ps after the release, expected %.1f ps, and rises %.1f ps after the next edge",
                     fall * 1e12, expected * 1e12, rise * 1e12));
     wait_lock(LOCK_BOUND - cycle, waited);
