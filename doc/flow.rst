@@ -177,6 +177,11 @@ The worst setup path at slow runs from a falling-edge synchroniser of fll_active
 register in half a clk_ctrl period. The crossing's worst path, from an fb counter bit to its
 first synchroniser stage, meets its 3.0 ns bound with 2.45 ns to spare at slow.
 
+A hand run of ``make flow`` on branch lock-time at commit ea5f1db, which adds the div_reset
+output and its alignment counter, gave 0.430 ns of setup slack at slow and 2.401 ns at fast,
+0.181 and 0.109 ns of hold slack, no violation after detailed routing, 68,481 um² of core
+area, 2,217 cells and 8.1 processor minutes.
+
 5. Limits
 =========
 

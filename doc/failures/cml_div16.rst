@@ -82,3 +82,24 @@ the operating point, and this offset decays with 2 ns and 10 ns time constants.
 The preset must also set the clock nodes (ck2p to ck4n) to the bias plus or
 minus half the previous stage's swing. With that, the period settles to
 2.000 ns within 5 ns.
+
+8. Stage 4 held at the slow-cold crossing
+-----------------------------------------
+
+To start the FLL from a small phase error, stage 4 was first held through a
+4 um NMOS in each latch that took its 50 uA tail (m4p and s4n low), released on
+a reference edge with the CMOS divider. The block testbench's eight releases,
+one tank period apart, gave fb's first edge 257 ps early to 580 ps late at tt
+and 479 ps early to 373 ps late at fast, but at mos_ss, 1.14 V and -40 C it
+came 3.4 to 5.2 ns late and fb's next periods were 28 to 31 tank periods. The
+converter's input is AC-coupled to s4p and self-biased through 100 kOhm, so it
+drifts to its trip point during the 8 ns hold and sits there once stage 4
+toggles again. At tt the first fb period after a release was already 31.6 to
+31.8 tank periods, and 31.3 to 31.6 at slow. Stage 4 keeps running now, and
+only the CMOS divider and the PFD are held (model failure notes, section 13).
+
+The first runs of the testbench's release section printed no delay. The
+measures searched from ``td=held``, a vector name where ngspice takes a number,
+and the tank frequency was set with ``let`` before the transient, so it lived
+on the earlier plot. The search now starts at ``$&held`` and the frequency is
+set again after the transient.

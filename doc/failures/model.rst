@@ -946,3 +946,112 @@ The worst start at fast then took 5.16, 5.28 and 5.39 us, and slow's worst rose 
 0.5, so a smaller pump makes the transient longer. The row stands in the pending list. A PFD
 that restarts on the ACQUIRE entry, so that the FLL starts from a small phase error, was not
 tried.
+
+13. Dividers and PFD released on a reference edge
+=================================================
+
+The FLL now starts ACQUIRE from a small phase error. Every entry to ACQUIRE asserts div_reset
+for one clk_ctrl cycle. A kit flip-flop on ref_in in the analog top holds the PFD in reset from
+the reference edge after div_reset rises to the edge after it falls, and a second one on the
+inverted ref_in holds the CMOS divider half a reference period later on each side. fb is held
+high, and after the release it falls on the CML divider's next rising edge and rises on the one
+after, so it first rises 0 to 2 ns after the PFD's first reference edge, plus the dividers' own
+delay. The PFD misses the releasing edge and compares the next one with that first fb edge.
+The CML divider runs throughout.
+
+How fine the release must be was found first. The lock scenario was run in Icarus with fb's
+first edge placed at a fixed delay, to the nearest tank period, after the reference edge that
+follows the release, on the fast parameter file of a model bench run of this branch before the
+change (blocks as in CI run 9, extracted sspd, ``signoff sim`` at fast), in a copy of the model
+whose check on the delay's range was removed for delays beyond half a period. The table below
+gives the worst of four start phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - fb's first edge against the reference edge (ns)
+     - Lock time, worst of four start phases (us)
+   * - -3.5, -3.0, -2.5
+     - 5.714, 5.610, 5.474
+   * - -2.4, -2.2, -2.1
+     - 4.226, 4.194, 4.170
+   * - -1.5, -1.0, -0.6, -0.2
+     - 4.066, 3.946, 3.626, 3.570
+   * - 0, 0.4, 1.0, 1.5
+     - 3.570, 3.610, 3.650, 3.834
+   * - 2.1, 3.0, 3.9
+     - 3.962, 4.058, 3.578
+
+An fb edge more than about 2.4 ns early repeats the miss, because the FLL then pumps vctrl down
+to the rail and rings. Every other start locks within 4.23 us, and fb late by up to 3.9 ns is
+safe. The nominal file gives at most 4.31 us at any delay. A PFD that only restarts on
+ACQUIRE entry leaves fb anywhere up to 4 ns early and keeps the miss. Holding the CMOS divider
+on the same edge as the PFD leaves fb up to 2 ns early, 0.4 ns from that edge. Releasing it
+half a period later puts the whole 2 ns window on the late side, which needs no change to the
+CML divider and so costs it no range.
+
+The first design held the last CML stage as well, by a 4 um NMOS in each of its latches that
+took the 50 uA tail, with the CMOS divider on the same edge, for a 1 ns window of fb 0.5 to
+1 ns early. It failed at the slow-cold crossing (cml_div16 failures, section 8), because the
+converter's AC-coupled input drifts to its trip point while stage 4 stands still.
+
+In the circuit, cmos_div2 has a reset_b input and drives out from Q_N, so fb is high while
+held. The PFD's reset gate is an a21oi with hold as its third input. The model does the same.
+fb_release_delay is the earliest of eight releases two tank periods apart in the model bench's
+release deck, and the model adds the wait for the CML output's next rising edge, up to 16 tank
+periods.
+
+The table below gives the cml_div16 block testbench of commit 9292bd2, in which cml_div16 is
+the cell of the main line and cmos_div2 carries its reset. Each run takes the bias cell's
+current at its corner and the one-side tank swing of the loop bench's fit in CI run 9 (tt,
+slow, fast) or of the crossings' oscillator runs, with cmos_div2 on the two flip-flops and fb
+loaded by the PFD's flip-flop and its wire. The ratio is read over one output period 6 ns into
+each run, while the coupling capacitors still settle (cml_div16 failures, section 7). The
+release rows come from eight releases, the tank 2/160 above 8.0 GHz so that each finds it two
+periods later, and give fb's first edge less the releasing edge and 32 tank periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt, slow, fast
+     - slow_cold
+     - fast_hot_low
+   * - Tank swing (V), bias (uA)
+     - 0.428, 0.351, 0.525; 49.9, 56.9, 47.6
+     - 0.329; 31.5
+     - not run
+   * - Ratio at 6.8, 7.2, 8.0, 8.8 and 9.2 GHz
+     - 15.99, 15.99, 15.99, 15.99, 15.99; 15.98, 15.98, 15.98, 16.04, 15.99; 16.00, 16.00,
+       15.99, 15.99, 16.00
+     - 16.16, 16.07, 16.11, 16.14, 16.05
+     - not run
+   * - Delay at 8.0 GHz (ps)
+     - 498, 616, 376
+     - 969
+     - not run
+   * - fb's first edge after release, earliest and latest (ns)
+     - 0.694 to 2.423; 1.036 to 2.765; 0.508 to 2.237
+     - 1.043 to 2.771
+     - not run
+   * - fb's next period after release (tank periods)
+     - 32.00 at every release
+     - 32.00
+     - not run
+
+The model bench at fast (``signoff sim`` of bench model on commit 9292bd2, extracted sspd and
+the schematics of the other cells) fitted fb's first edge at 533.4 to 2262 ps after the
+reference edge and gave a lock time of 3.954 us, 1.046 us inside the specification's 5 us,
+against 5.082 us in CI run 9. Bandwidth (15.30 MHz), phase margin (73.27 deg), the ramp (0
+losses, 1 band step, 0 slips) and jitter (0.140 ps) hold. The bench took 37.6 processor minutes
+and 25.6 minutes of wall time, of which the release deck took 3.1 minutes of one core, after
+the helper deck and before the sampler fit. The tt and slow corners were not run again on the
+model bench. On the nominal file the model locks in 3.650 to 3.706 us over the four start
+phases, and the logic bench's case that releases at the latest phase locks after 505 clk_ctrl
+cycles (4.04 us).
+
+The logic counts no quiet or held cycle until the first comparison after the release has come
+through the synchronisers, so ACQUIRE still ends only after 180 reference cycles of real
+comparisons.
