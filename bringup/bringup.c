@@ -22,8 +22,10 @@
 #define HARMONIC_LOW      127u
 #define HARMONIC_HIGH     129u
 
-/* A kick of 10 oscillator cycles puts fb 1.25 ns off, beyond phase_far. */
-#define KICK_CYCLES       10
+/* A kick of 14 oscillator cycles puts fb 1.75 ns early. fb rests within the
+ * FLL's widest dead zone of 0.45 ns, so it lands 1.3 to 2.2 ns early, beyond
+ * phase_far even where the PFD takes it as late. */
+#define KICK_CYCLES       14
 
 /* -40 to 125 C in 1 ms (250000 reference cycles), then 10 us at 125 C */
 #define RAMP_FROM_MC      (-40000)

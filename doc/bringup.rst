@@ -157,12 +157,13 @@ within 625 cycles.
 4.3 Forced loss of lock and relock
 ----------------------------------
 
-From lock, LOSSES is cleared and the model's phase is kicked by 10 oscillator cycles
-(1.25 ns), beyond phase_far. Lock must fall within 14 cycles with the sequencer in ACQUIRE, and
-lock must return within 375 cycles of the kick with LOSSES at 1. A second kick 100 cycles later
-falls within 10 us of the first loss, so the sequencer must go to SEARCH and lock must return
-within 625 cycles with LOSSES at 2. A write of RELOCK then returns the sequencer to ACQUIRE
-without a loss counted, and lock must return within 375 cycles with LOSSES still at 2.
+From lock, LOSSES is cleared and the model's phase is kicked by 14 oscillator cycles (1.75 ns),
+beyond phase_far from either edge of the dead zone. Lock must fall within 14 cycles with the
+sequencer in ACQUIRE, and lock must return within 375 cycles of the kick with LOSSES at 1. A
+second kick 100 cycles later falls within 10 us of the first loss, so the sequencer must go to
+SEARCH and lock must return within 625 cycles with LOSSES at 2. A write of RELOCK then returns
+the sequencer to ACQUIRE without a loss counted, and lock must return within 375 cycles with
+LOSSES still at 2.
 
 4.4 Temperature ramp
 --------------------

@@ -72,3 +72,15 @@ later, and a manual band is applied from then on. The bring-up code writes a pla
 On the mended logic band_search passes (band 4 fails on two time-outs, the new search finds
 band 8 and locks in 460 cycles). On the logic before the mend, the same code fails band_search
 ("band 4 forced: STATUS 0x04cc"). Both are hand runs of ``make bringup``, model.
+
+4. A forced loss that fell inside phase_far
+===========================================
+
+With the dividers released on a reference edge, the forced_loss scenario's kick of 10
+oscillator cycles left lock in place ("kick 1: lock held for 14 cycles"). fb's first edge after
+the release now comes late, so the FLL settles fb near the late edge of its dead zone (0.24 ns
+in the nominal file), from where the kick moves it about 1.0 ns early, at the nominal
+phase_far of 1.002 ns. Before, fb came early and settled at the early edge. This was read from
+the design, not from a trace. The kick is now 14 cycles (1.75 ns), so fb lands 1.3 to 2.2 ns
+early from anywhere inside the widest dead zone. With it all four scenarios pass (hand run of
+``make bringup`` on branch lock-time, model).
