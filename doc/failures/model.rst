@@ -1022,24 +1022,24 @@ periods later, and give fb's first edge less the releasing edge and 32 tank peri
    * - Tank swing (V), bias (uA)
      - 0.428, 0.351, 0.525; 49.9, 56.9, 47.6
      - 0.329; 31.5
-     - not run
+     - 0.501; 79.6
    * - Ratio at 6.8, 7.2, 8.0, 8.8 and 9.2 GHz
      - 15.99, 15.99, 15.99, 15.99, 15.99; 15.98, 15.98, 15.98, 16.04, 15.99; 16.00, 16.00,
        15.99, 15.99, 16.00
      - 16.16, 16.07, 16.11, 16.14, 16.05
-     - not run
+     - 15.99, 16.00, 16.01, 16.01, 15.98
    * - Delay at 8.0 GHz (ps)
      - 498, 616, 376
      - 969
-     - not run
+     - 340
    * - fb's first edge after release, earliest and latest (ns)
      - 0.694 to 2.423; 1.036 to 2.765; 0.508 to 2.237
      - 1.043 to 2.771
-     - not run
+     - 0.648 to 2.376
    * - fb's next period after release (tank periods)
      - 32.00 at every release
      - 32.00
-     - not run
+     - 32.00
 
 The model bench at fast (``signoff sim`` of bench model on commit 9292bd2, extracted sspd and
 the schematics of the other cells) fitted fb's first edge at 533.4 to 2262 ps after the
