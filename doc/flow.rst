@@ -69,7 +69,7 @@ sg13g2_buf_4 driving every input and 10 fF on every output.
    * - APB inputs (paddr, psel, penable, pwrite, pwdata)
      - 2.0 ns maximum and 0.2 ns minimum after clk_ctrl
    * - APB outputs and analog controls (prdata, pready, band, band_slow, fll_en, ss_en,
-       dll_en, vctrl_preset, dll_preset, lock, fail)
+       dll_en, vctrl_preset, dll_preset, div_reset, lock, fail)
      - 2.0 ns maximum and 0.0 ns minimum before clk_ctrl
    * - fll_active, phase_far, comp_hi, comp_lo, dll_eor, rst_n
      - asynchronous into synchronisers, bounded at 4.0 ns without clock latency, no hold check
@@ -176,6 +176,11 @@ the bound.
 The worst setup path at slow runs from a falling-edge synchroniser of fll_active to the band
 register in half a clk_ctrl period. The crossing's worst path, from an fb counter bit to its
 first synchroniser stage, meets its 3.0 ns bound with 2.45 ns to spare at slow.
+
+A hand run of ``make flow`` on branch lock-time at commit ea5f1db, which adds the div_reset
+output and its alignment counter, gave 0.430 ns of setup slack at slow and 2.401 ns at fast,
+0.181 and 0.109 ns of hold slack, no violation after detailed routing, 68,481 um² of core
+area, 2,217 cells and 8.1 processor minutes.
 
 5. Limits
 =========

@@ -187,7 +187,9 @@ Rbias    ib_div  vss  10k
 Isupply  vddd    vss  6m
 .ends cml_div16
 
-.subckt cmos_div2 in out vddd vss
+* reset_b and the PFD's hold are left unmodelled, because the loop deck starts
+* after ACQUIRE, where the logic keeps them released.
+.subckt cmos_div2 in out reset_b vddd vss
 .param count0=1
 Aslice   [in]  [tick]  logic_slicer
 Adivide  tick  half  divide2
@@ -200,7 +202,7 @@ Isupply  vddd  vss  0.1m
 
 * Reset of the three-state detector is delayed 0.2 ns so that neither output
 * loses a short pulse.
-.subckt pfd ref fb up dn vddd vss
+.subckt pfd ref fb hold up dn vddd vss
 Aslice   [ref fb]  [ref_edge fb_edge]  logic_slicer
 Ahigh    one  logic_high
 Aup      one  ref_edge  zero  reset  up_state  up_bar  flop
