@@ -392,9 +392,14 @@ A cover whose figure is not met names the pending row that holds it.
      - The loop gain spans about 1.7 over corners, duties and the control window, against
        1.54 for 9 to 16 MHz.
      - high
-     - Open. Pulse A's window is to be held within 3% over the corners and pump A's gm set
-       from the measured loop product, after the specification is built.
-     - The bandwidth row at every corner, pending.
+     - Fourth attempt: pulse A on its own edge (the duty term at slow from 1.42 to 1.04),
+       pump A's tail on its own bias, and each term of the product printed at every corner.
+       The product still spans about 1.64 (0.70 to 1.16 of the 12.5 MHz centre), mostly
+       swing times gain over the control window (1.24 to 1.39) and the corners' centres
+       (1.18). Varactor sections, a servo on pump A's switch and a constant-gm reference were
+       tried and not kept. One pump current cannot meet both slow's low case and tt's high
+       case.
+     - The bandwidth row at every corner, pending with its best figure.
    * - DR-30, DR-35
      - Pump B's mirror offset moves the SSDLL edge, and pump B's pair loads sampler B's hold
        nodes unlike pump A's.
@@ -413,3 +418,50 @@ A cover whose figure is not met names the pending row that holds it.
        slow and fast in hand runs of the model bench) and the model's own step gives the same
        peaks, so the ramp was left as it was.
      - ramp_lock_losses at every corner, on the measured curve.
+   * - DR-39
+     - ref_in ended pulse A on the extraction, so K_PD followed the input duty, and the
+       width servo switched a node that pump A's switches never see.
+     - high
+     - Pulse A ends on its own ramp edge, and ref_in acts only through XL2 as a guard whose
+       margin is printed (pulse_a_guard_ps). K_PD now moves 4 to 6.5% over 45 to 55% duty,
+       against 39% at slow before. The servo on a replica of pump A's switch at vcp was not
+       built: two forms failed (sspd notes, sections 24 and 26), and the window's spread over
+       the corners (0.63 to 0.86 ns on the schematic) runs against gm's, so gm times the
+       window spans 1.09 while a flat window alone would leave gm's 1.48.
+     - K_PD at 45, 50 and 55% duty in the model bench at every corner on the extraction;
+       the guard in the sspd bench.
+   * - DR-40
+     - Pump A's tail sat in triode, so its gm followed the common mode and the supply.
+     - high
+     - The tail has its own diode and bias, and its enable is on the gate. It carries 0.98 of
+       its mirror at tt, tt at 1.14 V and slow, but at slow its |Vds| is 31 mV under the
+       kit model's Vdsat. The tail check's bounds are 0.9 to 1.1 of the drawn ratio.
+     - The tail check and its fault; the sspd_tail testbench hand runs in the sspd notes,
+       section 23.
+   * - DR-41
+     - The loop bench stopped at the cold slow crossing.
+     - high
+     - See the loop integration notes and the crossings document, section 6.
+     - ``make loop-crossings``, recorded in the crossings document.
+   * - DR-42
+     - Some spur and edge figures came from records that had not settled.
+     - medium
+     - The check run judges its locked record settled by a stated test and prints the
+       verdict beside its spur.
+     - meas/settle.py and its tests; loop bench at every corner.
+   * - DR-43
+     - A clean machine with a system Python could not run the README's commands, and some
+       records had no generator.
+     - medium
+     - numpy and pytest go into a venv under build/, first on PATH for sign-off. The MOS
+       noise case is built from its deck at test time, the plots are drawn from the run
+       folders of this revision's benches, the oscillator fit and the lock-point search
+       live in one module, and the README opens with this revision's table.
+     - ``.ci/run``; tests/test_bench_imports.py, tests/test_plots.py and tests/test_noise.py.
+   * - DR-44
+     - The fast corner's lock time went past 5 us.
+     - high
+     - Every entry to ACQUIRE asserts div_reset. The PFD is held from a ref_in edge and the
+       CMOS divider half a period later, so fb first rises 0 to 2 ns after the PFD's first
+       reference edge. The 180 quiet cycles count only real comparisons.
+     - lock_time at every corner; the worst-phase logic case.
