@@ -137,3 +137,52 @@ def test_split_cells_rejects_a_missing_or_repeated_cell(tmp_path, edit):
     corner = corner_with(tmp_path, edit((CASES / "inline_cells.spice").read_text()))
     with pytest.raises(ValueError):
         loop_bench.split_cells(corner, ["coil", "vco", "sspd"])
+
+
+# ==============================================================================
+# Divider start levels
+# ==============================================================================
+
+def divider_corner(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(loop_bench, "run_ngspice", lambda deck, log_path: log)
+    return types.SimpleNamespace(folder=tmp_path, header=tmp_path / "header.spice", vdd=1.14,
+                                 cell_files={"bias": tmp_path / "bias.spice", "cml_div16": tmp_path / "div.spice"})
+
+
+def test_divider_start_known(tmp_path, monkeypatch):
+    # self-biased at 0.5726 V, 0.13 V of static swing: 0.7 of its half each way
+    corner = divider_corner(tmp_path, monkeypatch, "RESULT divider 0.5726 0.5726 0.13\n")
+    cx, cxr = loop_bench.divider_start(corner)
+    assert cx == pytest.approx(0.6181, abs=1e-4)
+    assert cxr == pytest.approx(0.5271, abs=1e-4)
+    deck = (tmp_path / "divider_op.sp").read_text()
+    assert "xdiv16  tank tank div16 ib_div vdd 0  cml_div16" in deck and "2 * 1.1400" in deck
+
+
+def test_divider_start_is_kept_for_the_corner(tmp_path, monkeypatch):
+    corner = divider_corner(tmp_path, monkeypatch, "RESULT divider 0.6 0.6 0.2\n")
+    first = loop_bench.divider_start(corner)
+    monkeypatch.setattr(loop_bench, "run_ngspice", lambda deck, log_path: "")
+    assert loop_bench.divider_start(corner) == first == pytest.approx((0.67, 0.53))
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "RESULT divider 0.6 0.6\n",
+    "RESULT divider 0.6 0.6 0.2\nRESULT divider 0.6 0.6 0.2\n",
+    "RESULT divider 0.6 nan 0.2\n",
+    "RESULT divider 0.6 0.6 -0.1\n",
+    "RESULT divider 0.6 0.6 x\n",
+])
+def test_divider_start_rejects_a_garbled_log(tmp_path, monkeypatch, log):
+    corner = divider_corner(tmp_path, monkeypatch, log)
+    with pytest.raises(ValueError):
+        loop_bench.divider_start(corner)
+
+
+def test_preset_has_no_fixed_converter_level():
+    # the converter's levels come from the corner, the latches' from its supply
+    preset = loop_bench.PRESET["cml_div16"]
+    assert "@CX@" in preset and "@CXR@" in preset
+    assert "xdiv16.cy)" not in preset and "v(x1.div16)" not in preset
+    assert "=1.2" not in preset

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice_timed  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice, run_ngspice_timed  # noqa: E402
 from meas import lock, power, pulses, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
@@ -28,20 +28,57 @@ BEHAVIOURAL = ROOT / "benches/loop/behavioural.spice"
 TOP = ROOT / "cells/munsspll_analog.spice"
 WRAPPER = ROOT / "benches/loop/logic_cosim.sv"
 
-# divider states at power-up, so no stage starts between states
+# Divider states at power-up, so no stage starts between states. The CML levels are
+# the typical corner's settled ones, taken from the supply down. The CML-to-CMOS input
+# (cx, cxr) is placed by divider_start at the corner's own self-biased level, because
+# it swings only about 50 mV each way at the cold slow crossing, and the typical level
+# there left its first edge a runt that the divide-by-2 missed.
 PRESET = {
-    "cml_div16": """.ic v(x1.xdiv16.m1p)=1.21 v(x1.xdiv16.m1n)=0.92 v(x1.xdiv16.s1p)=1.21 v(x1.xdiv16.s1n)=0.92
-+ v(x1.xdiv16.m2p)=1.18 v(x1.xdiv16.m2n)=0.94 v(x1.xdiv16.s2p)=1.18 v(x1.xdiv16.s2n)=0.94
-+ v(x1.xdiv16.m3p)=1.18 v(x1.xdiv16.m3n)=0.98 v(x1.xdiv16.s3p)=1.18 v(x1.xdiv16.s3n)=0.98
-+ v(x1.xdiv16.m4p)=1.17 v(x1.xdiv16.m4n)=1.01 v(x1.xdiv16.s4p)=1.17 v(x1.xdiv16.s4n)=1.01
+    "cml_div16": """.ic v(x1.xdiv16.m1p)={vdd+0.01} v(x1.xdiv16.m1n)={vdd-0.28} v(x1.xdiv16.s1p)={vdd+0.01}
++ v(x1.xdiv16.s1n)={vdd-0.28} v(x1.xdiv16.m2p)={vdd-0.02} v(x1.xdiv16.m2n)={vdd-0.26}
++ v(x1.xdiv16.s2p)={vdd-0.02} v(x1.xdiv16.s2n)={vdd-0.26} v(x1.xdiv16.m3p)={vdd-0.02}
++ v(x1.xdiv16.m3n)={vdd-0.22} v(x1.xdiv16.s3p)={vdd-0.02} v(x1.xdiv16.s3n)={vdd-0.22}
++ v(x1.xdiv16.m4p)={vdd-0.03} v(x1.xdiv16.m4n)={vdd-0.19} v(x1.xdiv16.s4p)={vdd-0.03}
++ v(x1.xdiv16.s4n)={vdd-0.19}
 + v(x1.xdiv16.ck2p)=0.89 v(x1.xdiv16.ck2n)=0.64 v(x1.xdiv16.ck3p)=0.88 v(x1.xdiv16.ck3n)=0.65
 + v(x1.xdiv16.ck4p)=0.86 v(x1.xdiv16.ck4n)=0.68
-+ v(x1.xdiv16.cx)=0.68 v(x1.xdiv16.cy)=0.11 v(x1.xdiv16.cz)=1.2 v(x1.div16)=1.2
-+ v(x1.xdiv16.cxr)=0.53 v(x1.xdiv16.cyr)=1.11""",
++ v(x1.xdiv16.cx)=@CX@ v(x1.xdiv16.cxr)=@CXR@""",
     "cmos_div2": ".ic v(x1.xdiv2.xflop.net5)=0 v(x1.xclkdiv.xflop.net5)=0",
     # both detector flip-flops low, or a state left by the operating point drives the FLL pump
     "pfd": ".ic v(x1.xpfd.xupflop.net5)=0 v(x1.xpfd.xdnflop.net5)=0",
 }
+
+# The last latch reaches about 0.7 of its static swing in its 1 ns half period, as the
+# typical corner's settled converter inputs (0.68 and 0.53 V about 0.605 V) show. At the
+# cold slow crossing its first edge was lost with cx 12 mV above its settled peak.
+CONVERTER_STEP = 0.7
+
+# operating point of the divider on the bias cell, for the converter's start levels
+DIVIDER_OP = """divider operating point for the loop's start
+.include "{header}"
+.include "{stdcells}"
+.include "{bias}"
+.include "{divider}"
+Vvdd    vdd  0  {{vdd}}
+Vtank   tank 0  {{vdd}}
+xbias   ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_comp vdd 0  bias
+rivco   ib_vco   0  10k
+risspd  ib_sspd  0  10k
+ridll   ib_dll   0  10k
+ricml   ib_cml   0  10k
+rifll   ib_fll   0  10k
+ricomp  ib_comp  0  10k
+xdiv16  tank tank div16 ib_div vdd 0  cml_div16
+.control
+set num_threads=1
+op
+let cx = v(xdiv16.cx)
+let cxr = v(xdiv16.cxr)
+let drop = 2 * {vdd} - v(xdiv16.s4p) - v(xdiv16.s4n)
+echo RESULT divider $&cx $&cxr $&drop
+.endc
+.end
+"""
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -186,6 +223,30 @@ def split_cells(corner, cells=CELLS):
     return files
 
 
+def divider_start(corner):
+    """Start levels of the divider's converter inputs cx and cxr at this corner.
+
+    Each input sits at its inverter's self-biased level, moved toward the preset state
+    (s4p high) by CONVERTER_STEP of half the last latch's static swing. The operating
+    point of the divider on the bias cell gives both, the swing as the two load drops of
+    the last latch together. The levels are found once a corner.
+    """
+    if getattr(corner, "divider_levels", None) is None:
+        path = corner.folder / "divider_op.sp"
+        path.write_text(DIVIDER_OP.format(header=corner.header, stdcells=STDCELLS, bias=corner.cell_files["bias"],
+                                          divider=corner.cell_files["cml_div16"], vdd=f"{corner.vdd:.4f}"))
+        text = run_ngspice(path, corner.folder / "divider_op.log")
+        rows = [line.split()[2:] for line in text.splitlines() if line.startswith("RESULT divider ")]
+        if len(rows) != 1 or len(rows[0]) != 3:
+            raise ValueError("the divider's operating point gave no level line")
+        cx, cxr, drop = (float(value) for value in rows[0])
+        if not (np.isfinite([cx, cxr, drop]).all() and 0 < drop < corner.vdd and 0 < cxr and cx < corner.vdd):
+            raise ValueError(f"the divider's operating point is not usable: cx {cx}, cxr {cxr}, swing {drop}")
+        step = CONVERTER_STEP * drop / 2
+        corner.divider_levels = (cx + step, cxr - step)
+    return corner.divider_levels
+
+
 def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     """The loop deck with the given cells on transistors and the rest behavioural."""
     cells = [f'.include "{STDCELLS}"']
@@ -197,6 +258,9 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
         cells += [f'.include "{behavioural}"', f'.include "{corner.cell_files["coil"]}"']
     cells.append(f'.include "{TOP}"')
     preset = [PRESET[cell] for cell in transistor if cell in PRESET]
+    if "cml_div16" in transistor:
+        cx, cxr = divider_start(corner)
+        preset = [text.replace("@CX@", f"{cx:.4f}").replace("@CXR@", f"{cxr:.4f}") for text in preset]
     tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS="\n".join(cells),
                   PRESET="\n".join(preset))
     # the behavioural tank is an ideal source, so a tank offset would fight it
