@@ -98,6 +98,12 @@ def test_settling_run_lengths():
     assert loop_bench.SETTLE_CYCLES - loop_bench.STEP_AT == 24
 
 
+def test_check_run_lengths():
+    # the correction is judged on the first ten ref edges, the record is the cycles after them
+    assert loop_bench.CHECK_JUDGED == 10
+    assert loop_bench.CHECK_CYCLES - loop_bench.SPUR_CYCLES == loop_bench.CHECK_JUDGED
+
+
 # ==============================================================================
 # Cell files
 # ==============================================================================

@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice, run_ngspice_timed  # noqa: E402
-from meas import lock, power, pulses, spectrum  # noqa: E402
+from meas import lock, power, pulses, settle, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
@@ -92,11 +92,12 @@ SETTLE_CYCLES = 72
 LOCK_FROM     = 32
 STEP_AT       = 48
 PHASE_STEP    = 10e-12
-CHECK_CYCLES  = 10
+CHECK_CYCLES  = 16
+CHECK_JUDGED  = 10
 GUARD_CYCLES  = 6
 PHASE_ERROR   = 30e-12
 CHECK_ERROR   = 15e-12
-SPUR_CYCLES   = 8
+SPUR_CYCLES   = 6
 WINDOW        = lock.WINDOW
 JOBS          = 2
 
@@ -533,6 +534,9 @@ def main():
                                              start, end))
     currents = [check_data[column] for column in ("i(vvdda)", "i(vvddvco)", "i(vvddd)")]
     figure("power_mw", power.supply_power(check_data["time"], currents, vdd, start) * 1e3)
+    if not checked["check_settled"]:
+        print(f"note: ref_spur_dbc and power_mw come from an unsettled check record (gap step "
+              f"{checked['check_record_gap_step_ps']:.3f} ps a cycle, vdll span {checked['check_record_vdll_span_mv']:.3f} mV)")
 
     # phase step against the model
     data, step_time = step_data
@@ -581,7 +585,9 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
     """One run of the whole loop on transistors, started in LOCKED with vdll at the SSDLL's lock.
 
     The reference starts CHECK_ERROR after sampler A's lock point, so the run shows the
-    count in every cycle and a correction toward the lock point.
+    count in every cycle and, over its first CHECK_JUDGED ref edges, a correction toward
+    the lock point. Its last SPUR_CYCLES cycles are the locked record, whose gap and vdll
+    are judged settled or not.
     """
     vdd = loop.corner.vdd
     dll = dll_lock(loop.corner, fit, fitted, servo)
@@ -596,8 +602,13 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
     t = data["time"]
 
     counts = lock.cycle_counts(t, data["tank"], data["v(x1.ref)"], data["v(fb)"], threshold)
-    error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)[1]
-    gap_start, gap_end, right = lock.correction(error, -dll["offset"], -CHECK_ERROR)
+    edges, error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)
+    gap_start, gap_end, right = lock.correction(error[:CHECK_JUDGED], -dll["offset"], -CHECK_ERROR)
+
+    # locked record: the gap and vdll at the ref edges that bound its last cycles
+    window = slice(-SPUR_CYCLES - 1, None)
+    record = settle.settled(error[window] + dll["offset"], np.interp(edges[window], t, data["v(x1.vdll)"]),
+                            dll["slope"])
     activity = pulses.activity(t, data["v(x1.xsspd.pulse_b)"], threshold)
     last = t >= t[-1] - REF_PERIOD
     found = {
@@ -614,6 +625,13 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
         "check_gap_start_ps": gap_start * 1e12,
         "check_gap_end_ps": gap_end * 1e12,
         "check_correction_right": int(right),
+        "check_settled": record["settled"],
+        "check_record_cycles": record["cycles"],
+        "check_record_gap_first_ps": float(error[window][0] + dll["offset"]) * 1e12,
+        "check_record_gap_last_ps": float(error[-1] + dll["offset"]) * 1e12,
+        "check_record_gap_step_ps": record["gap_step"] * 1e12,
+        "check_record_vdll_span_mv": record["vdll_span"] * 1e3,
+        "check_record_edge_move_ps": record["edge_move"] * 1e12,
         "check_pulse_b_peak": activity["peak"],
         "check_pulse_b_count": activity["count"],
         "check_vdll_lock": dll["vdll"],
