@@ -9,7 +9,7 @@ CELLS    := vco sspd loop_filter ref_buffer dll_delay bias cml_buffer cml_div16 
             cmos_div2 pfd fll_pump window_comp
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) build/netlist/coil.spice
 
-.PHONY: all setup netlists layout test logic bringup flow signoff blocks crossings loop-behavioural clean
+.PHONY: all setup netlists layout test logic bringup flow signoff blocks crossings loop-crossings loop-behavioural clean
 
 all: netlists
 
@@ -93,6 +93,11 @@ blocks: netlists
 crossings: netlists layout
 	signoff extract signoff/munsspll.toml sspd
 	$(PYTHON) benches/blocks/crossings.py
+
+# the loop bench run through at the cold slow and hot fast crossings, one ngspice run at a time
+loop-crossings: netlists layout
+	signoff extract signoff/munsspll.toml sspd
+	$(PYTHON) benches/blocks/crossings.py --loop --jobs 1 slow_cold fast_hot_low
 
 loop-behavioural: netlists
 	$(PYTHON) benches/loop/loop_bench.py --transistor "" --name loop_behavioural

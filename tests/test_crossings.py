@@ -213,3 +213,45 @@ def test_deck_without_its_drive_is_a_miss(monkeypatch):
     for deck in ("ref_buffer", "cml_div16", "sspd"):
         assert results[deck]["checks"][0][0].startswith("not run")
         assert results[deck]["checks"][0][1] is False
+
+
+# ==============================================================================
+# Loop bench at a crossing
+# ==============================================================================
+
+LOOP_LOG = """fit_band = 12
+check_gap_start_ps = -18.52
+note: ref_spur_dbc and power_mw come from an unsettled check record
+ref_spur_dbc = -47.72
+locked = 1
+core_minutes = 39.01
+"""
+
+
+def test_loop_log_known():
+    result = crossings.loop_result(LOOP_LOG, 0)
+    assert result["figures"] == {"fit_band": 12, "check_gap_start_ps": -18.52, "ref_spur_dbc": -47.72,
+                                 "locked": 1, "core_minutes": 39.01}
+    assert result["notes"] == ["ref_spur_dbc and power_mw come from an unsettled check record"]
+    assert all(passed for _, passed in result["checks"])
+
+
+@pytest.mark.parametrize("text, status", [
+    (LOOP_LOG, 1),
+    (LOOP_LOG.replace("locked = 1", "locked = 0"), 0),
+    (LOOP_LOG.replace("locked = 1\n", ""), 0),
+    (LOOP_LOG.replace("locked = 1", "locked = x"), 0),
+    (LOOP_LOG + "ref_spur_dbc = -50.1\n", 0),
+    ("", 0),
+])
+def test_loop_log_miss(text, status):
+    result = crossings.loop_result(text, status)
+    assert not all(passed for _, passed in result["checks"])
+
+
+def test_loop_corner_files_put_the_extraction_first(tmp_path):
+    header, netlist = crossings.corner_files("slow_cold", tmp_path)
+    assert ".temp -40" in header.read_text() and "mos_ss" in header.read_text()
+    lines = netlist.read_text().splitlines()
+    assert lines[0] == f'.include "{crossings.EXTRACTED}"'
+    assert len(lines) == 1 + len(crossings.CELLS) and not any("sspd" in line for line in lines[1:])

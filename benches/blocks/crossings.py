@@ -190,6 +190,64 @@ def oscillator(name):
 
 
 # ==============================================================================
+# Loop bench at a crossing
+# ==============================================================================
+
+def corner_files(name, folder):
+    """Header and cell list of a crossing in the form that signoff hands a command bench."""
+    path = folder / "header.spice"
+    path.write_text(header(name))
+    netlist = folder / "cells.spice"
+    lines = [f'.include "{EXTRACTED}"']
+    lines += [f'.include "{plain_deck.NETLISTS / (cell + ".spice")}"' for cell in CELLS]
+    netlist.write_text("\n".join(lines) + "\n")
+    return path, netlist
+
+
+def loop(name, jobs):
+    """The loop bench run through at a crossing, its figures, notes and processor minutes.
+
+    The bench reads its corner from the same variables that signoff sets, so it runs
+    exactly as at a sign-off corner, with Magic's extraction of sspd first.
+    """
+    folder = FOLDER / name / "loop"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if not EXTRACTED.is_file():
+        raise ValueError(f"{EXTRACTED.relative_to(ROOT)} missing, run signoff extract")
+    header_path, netlist = corner_files(name, folder)
+    temp, vdd = CROSSINGS[name][5:]
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_path),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
+                       SIGNOFF_CORNER=name)
+    log_path = folder / "loop.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([sys.executable, str(ROOT / "benches/loop/loop_bench.py"), "--jobs", str(jobs)],
+                                   cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    result = loop_result(log_path.read_text(errors="replace"), os.waitstatus_to_exitcode(status))
+    return dict(result, minutes=(usage.ru_utime + usage.ru_stime) / 60)
+
+
+def loop_result(text, status):
+    """Figures, notes and checks of a loop bench log. A figure printed twice, an exit
+    status other than 0 or a loop that did not lock is a miss."""
+    figures = {}
+    repeated = []
+    for match in re.finditer(rf"(?m)^(\w+) = ({ngspice_log.NUMBER})$", text):
+        if match.group(1) in figures:
+            repeated.append(match.group(1))
+        figures[match.group(1)] = float(match.group(2))
+    notes = re.findall(r"(?m)^note: (.*)$", text)
+    checks = [(f"bench ran to its end (exit {status})", status == 0),
+              ("loop locked", figures.get("locked") == 1)]
+    if repeated:
+        checks.append((f"figures printed once ({', '.join(repeated)} twice)", False))
+    return {"figures": figures, "notes": notes, "checks": checks}
+
+
+# ==============================================================================
 # Helper and window decks of the model bench
 # ==============================================================================
 
@@ -519,6 +577,9 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="keep the bias, oscillator and helper figures of the last run, run the decks again")
     parser.add_argument("--table", action="store_true", help="print the table of the runs made, run nothing")
+    parser.add_argument("--loop", action="store_true",
+                        help="run the loop bench through at each named crossing in place of the decks")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the loop bench")
     options = parser.parse_args()
     unknown = [name for name in options.crossings if name not in CROSSINGS]
     decks = [deck for deck in options.decks.split(",") if deck and deck != "bias"]
@@ -527,6 +588,22 @@ def main():
         sys.exit(f"unknown crossing or deck: {', '.join(unknown)}")
     os.environ["PDK"] = "ihp-sg13g2"
     os.environ["PDK_ROOT"] = str(PDK_ROOT)
+
+    if options.loop:
+        misses = []
+        for name in options.crossings:
+            result = loop(name, options.jobs)
+            (FOLDER / name / "loop" / "figures.json").write_text(json.dumps(result, indent=1))
+            for key, value in result["figures"].items():
+                print(f"{name} {key} = {value:.6g}")
+            for text in result["notes"]:
+                print(f"{name} note: {text}")
+            print(f"{name} processor_minutes = {result['minutes']:.4g}")
+            misses += [f"{name} loop: {text}" for text, passed in result["checks"] if not passed]
+        for text in misses:
+            print(f"miss: {text}")
+        print(f"misses = {len(misses)}")
+        sys.exit(1 if misses else 0)
 
     if not options.table:
         for name in options.crossings:
