@@ -6,6 +6,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -192,3 +193,42 @@ def test_preset_has_no_fixed_converter_level():
     assert "@CX@" in preset and "@CXR@" in preset
     assert "xdiv16.cy)" not in preset and "v(x1.div16)" not in preset
     assert "=1.2" not in preset
+
+
+# ==============================================================================
+# Alignment run
+# ==============================================================================
+
+def alignment_data(first_fb=1.6e-9, stop=3.9e-9, early=8.0042e9, late=8.0008e9, change=2.0e-9):
+    """A tank that runs at `early` until `change` and at `late` after it, fb and ref edges."""
+    t = np.arange(0.0, stop, 0.5e-12)
+    phase = 2 * np.pi * np.where(t < change, early * t, early * change + late * (t - change))
+    edge = lambda at: 0.6 + 0.6 * np.tanh((t - at) / 10e-12)
+    return {"time": t, "tank": 0.8 * np.sin(phase), "v(fb)": edge(first_fb),
+            "v(ref_in)": edge(3.5e-9), "v(x1.ref)": edge(3.5e-9 + 150e-12)}
+
+
+def aligned(tmp_path, monkeypatch, mode, data):
+    loop = loop_bench.Loop(types.SimpleNamespace(folder=tmp_path, vdd=1.2), [])
+    monkeypatch.setattr(loop, "simulate", lambda name, tokens: (data, 0.1))
+    tref, delay = loop.align(loop_bench.MODES[mode], 0.6, 15e-12)
+    return loop.free["frequency"], delay
+
+
+def test_free_tank_of_a_locked_start_is_taken_before_the_trial_edge(tmp_path, monkeypatch):
+    # the tank still settles over the first 2 ns, and fb rises at 1.6 ns
+    frequency, delay = aligned(tmp_path, monkeypatch, "LOCKED", alignment_data())
+    assert frequency == pytest.approx(8.0008e9, abs=0.05e6)
+    assert delay == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_free_tank_of_a_handover_start_is_taken_before_the_first_fb_edge(tmp_path, monkeypatch):
+    frequency, _ = aligned(tmp_path, monkeypatch, "HANDOVER", alignment_data())
+    assert frequency == pytest.approx(8.0042e9, abs=0.05e6)
+
+
+def test_alignment_without_fb_edge_fails(tmp_path, monkeypatch):
+    data = alignment_data()
+    data["v(fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="no fb or ref edge"):
+        aligned(tmp_path, monkeypatch, "LOCKED", data)

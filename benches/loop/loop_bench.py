@@ -299,7 +299,7 @@ class Loop:
 
         The reference must run from the first fb edge on, because the PFD holds dn
         for as long as fb leads a missing ref_in edge. A short run with a late first
-        edge shows the first fb edge, the free tank before it and the ref buffer's delay.
+        edge shows the first fb edge, the free tank and the ref buffer's delay.
         """
         guess = 0.875 * REF_PERIOD
         data, _ = self.simulate("align", dict(tokens, REFERENCE=reference(guess, 1, self.corner.vdd),
@@ -318,11 +318,14 @@ class Loop:
         # the tank crossing that puts ref_in nearest the first fb edge
         crossing = crossings[np.argmin(np.abs(crossings - (fb[0] + buffer_delay - error)))]
 
-        # free tank frequency and swing over the nanosecond before the first fb edge, while
-        # the FLL pump is still off
-        free = crossings[(crossings > fb[0] - 1e-9) & (crossings < fb[0])]
+        # Free tank frequency and swing over the nanosecond before the FLL pump or pump A can
+        # act. With the FLL off (LOCKED) that is the trial ref_in edge, because the tank still
+        # settles from its start: at ff, 1.14 V, 125 C it ran 4.2 MHz fast over the nanosecond
+        # before a first fb edge at 1.6 ns and 0.8 MHz fast before 3.5 ns.
+        end = guess if int(tokens["FLL_EN0"]) == 0 else fb[0]
+        free = crossings[(crossings > end - 1e-9) & (crossings < end)]
         if free.size < 3:
-            raise ValueError("alignment run shows too few tank crossings before the first fb edge")
+            raise ValueError("alignment run shows too few tank crossings before the first fb or ref_in edge")
         inside = (t > free[0]) & (t < free[-1])
         self.free = {"frequency": (free.size - 1) / (free[-1] - free[0]),
                      "swing": float(np.max(np.abs(data["tank"][inside]))) / 2}
