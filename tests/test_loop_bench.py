@@ -232,3 +232,45 @@ def test_alignment_without_fb_edge_fails(tmp_path, monkeypatch):
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="no fb or ref edge"):
         aligned(tmp_path, monkeypatch, "LOCKED", data)
+
+
+def nudging_loop(tmp_path, monkeypatch, logs):
+    """A loop whose runs fail with the given logs in turn, then pass; the vctrl of each run."""
+    loop = loop_bench.Loop(types.SimpleNamespace(folder=tmp_path, vdd=1.2), [], tag="transistor_")
+    starts = []
+
+    def run(name, tokens):
+        starts.append(tokens.get("VCTRL0"))
+        if len(starts) <= len(logs):
+            (tmp_path / f"transistor_{name}.log").write_text(logs[len(starts) - 1])
+            raise SystemExit(1)
+        return {"time": np.zeros(2)}, 0.1
+    monkeypatch.setattr(loop, "run", run)
+    return loop, starts
+
+
+FAILED_OP = "Warning: True gmin stepping failed\nWarning: source stepping failed\ntran simulation(s) aborted\n"
+
+
+def test_failed_operating_point_runs_once_more_a_tenth_of_a_millivolt_higher(tmp_path, monkeypatch):
+    loop, starts = nudging_loop(tmp_path, monkeypatch, [FAILED_OP])
+    loop.simulate("check", {"VCTRL0": "0.57479"})
+    assert starts == ["0.57479", "0.57489"]
+    assert loop.nudged == {"transistor_check": ("0.57479", "0.57489")}
+
+
+@pytest.mark.parametrize("logs", [
+    ["doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"],
+    [FAILED_OP, FAILED_OP],
+    [""],
+])
+def test_other_failures_stop_the_bench(tmp_path, monkeypatch, logs):
+    loop, _ = nudging_loop(tmp_path, monkeypatch, logs)
+    with pytest.raises(SystemExit):
+        loop.simulate("check", {"VCTRL0": "0.57479"})
+
+
+def test_a_run_without_vctrl_is_not_nudged(tmp_path, monkeypatch):
+    loop, _ = nudging_loop(tmp_path, monkeypatch, [FAILED_OP])
+    with pytest.raises(SystemExit):
+        loop.simulate("check", {"VDLL0": "0.6"})

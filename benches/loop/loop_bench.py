@@ -106,6 +106,11 @@ JOBS          = 2
 CHECK_NICE    = 5
 MODEL_NICE    = 10
 
+# An operating point of the whole deck that fails gmin and source stepping can pass a
+# hair away (ff, 1.14 V, 125 C: vctrl 0.57479 V failed, 0.57469 and 0.57489 V passed), so
+# such a run is made once more with vcp and vctrl this much higher.
+OP_NUDGE      = 1e-4
+
 # start states of the logic, with the levels each buffer holds until the logic's own arrive
 MODES = {
     "HANDOVER": {"STATE": 3, "FLL_EN0": 1, "DLL_EN0": 0, "DLL_PRESET0": 1, "BAND_SLOW0": 0},
@@ -283,8 +288,22 @@ class Loop:
         self.tag = tag
         self.max_step = max_step
         self.minutes = {}
+        self.nudged = {}
 
     def simulate(self, name, tokens):
+        """Data and wall minutes of one run, made once more OP_NUDGE higher where its operating point fails."""
+        try:
+            return self.run(name, tokens)
+        except SystemExit:
+            log = self.corner.folder / f"{self.tag}{name}.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if "source stepping failed" not in text or "VCTRL0" not in tokens:
+                raise
+            nudged = f"{float(tokens['VCTRL0']) + OP_NUDGE:.5f}"
+            self.nudged[self.tag + name] = (tokens["VCTRL0"], nudged)
+            return self.run(name, dict(tokens, VCTRL0=nudged))
+
+    def run(self, name, tokens):
         name = self.tag + name
         path = self.corner.folder / f"{name}.sp"
         tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
@@ -555,6 +574,8 @@ def main():
         for name, (core, wall) in loop.minutes.items():
             figure(f"{name}_core_minutes", core)
             figure(f"{name}_wall_minutes", wall)
+        for name, (first, nudged) in loop.nudged.items():
+            print(f"note: {name} found no operating point with vctrl at {first} V and ran from {nudged} V")
     figure("locked", int(settled["settle_locked"] == 1 and checked["check_count_right"] == 1
                          and checked["check_correction_right"] == 1))
     core_minutes()
