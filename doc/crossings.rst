@@ -358,10 +358,94 @@ The following were not run at the crossings.
   ff_wcs, because of their run time. The helper deck of the
   model bench stands in for both (section 2).
 * The sign-off benches themselves (vco with its band overlap over all 16
-  codes, model, loop, sspd and load), mismatch samples, and the model with
-  the crossings' fits, so no row of the specification is judged here.
+  codes, model, sspd and load), the loop bench at any crossing but
+  slow_cold and fast_hot_low (section 7), mismatch samples, and the model
+  with the crossings' fits, so no row of the specification is judged here.
 * The sspd block deck on Magic's extraction. It simulates the schematic
   with its estimated wire loads.
 * The CML output buffer at the oscillator's band ends (it runs at 7.2, 8.0
   and 8.8 GHz), and the decks' fixed stimuli of section 2 at other values.
 * The dll_edge, dump and tail checks, which are set to the typical corner.
+
+7. Loop bench at slow_cold and fast_hot_low
+===========================================
+
+The sign-off loop bench was run through at the two crossings that the
+specification names for the corners' closure, slow_cold and fast_hot_low.
+``make loop-crossings`` (``crossings.py --loop --jobs 1 slow_cold
+fast_hot_low``) hands the bench each crossing's header and a cell list of
+Magic's extraction of sspd followed by the schematics of the other cells,
+through the same variables that signoff sets at a corner, and runs it in
+``build/crossings/CROSSING/loop/`` with one ngspice run at a time. A bench
+that stops, a figure printed twice or a loop without lock is a miss. No
+row of the specification is judged, because the crossings are no sign-off
+corners.
+
+Before this section's runs the bench stopped at slow_cold in its check
+run's alignment run, and at fast_hot_low its check run ended 8.86 ps from
+the lock point against the 8.44 ps that its correction allows, so the loop
+was reported unlocked there. The causes and mends are given in the loop
+integration failures (sections 11 to 13). The table below gives each
+crossing's run, whose figures come from the schematics with Magic's
+extraction of sspd, except the settling run's, which has the fitted
+oscillator and dividers.
+
+.. table:: Loop bench at the crossings
+
+   ==================================================  ======================  ======================
+   Figure                                              slow_cold               fast_hot_low
+   ==================================================  ======================  ======================
+   Commit of the run                                   b25aa26                 2dfcb31
+   Oscillator fit: band, vctrl, gain                   12, 0.538 V, 510 MHz/V  6, 0.581 V, 293 MHz/V
+   One-side swing of the fit                           0.328 V                 0.496 V
+   K_PD of pump A at 50% duty                          11.85 uA/rad            22.66 uA/rad
+   Settling run, cycles 32 to 48: ratio error, spread  6.53 ppm, 0.211 ps      3.66 ppm, 0.217 ps
+   Model step against the settling run                 7.48 %                  5.99 %
+   Check run: count right, correction right            1, 1                    1, 1
+   Check run: gap at its first and tenth ref edge      -18.52, 2.47 ps         -17.64, 1.54 ps
+   Free tank against 8.0 GHz, check run's vctrl        -2.75 MHz, 0.5417 V     +0.80 MHz, 0.5748 V
+   Pulse B peak and pulses in 16 cycles                1.175 V, 16             1.157 V, 16
+   vdll at the start and end of the check run          0.5865, 0.5859 V        0.4556, 0.4530 V
+   Record, last 6 cycles: gap first and last           2.47, 1.61 ps           1.54, 3.47 ps
+   Record: largest gap step a cycle                    0.277 ps                0.706 ps
+   Record: vdll span, SSDLL edge moved                 0.064 mV, 0.124 ps      1.436 mV, 0.479 ps
+   Record settled                                      no (gap)                no (gap)
+   Supply power over the record                        11.27 mW                28.32 mW
+   Output spur over the record                         -47.72 dBc              -59.41 dBc
+   loop.locked                                         1                       1
+   ==================================================  ======================  ======================
+
+The slow_cold run was made on commit b25aa26, before the check run's free
+tank was taken ahead of the trial ref_in edge and before a deck whose
+operating point fails was run again (loop integration failures, section
+13). Its tank settled by only 0.35 MHz over the alignment run, so on the
+later commit its check run would start about 0.7 mV of vctrl higher. At
+fast_hot_low the check run's first deck found no operating point at
+0.57479 V and ran again from 0.57489 V.
+
+The record is the check run's last six cycles, judged by the test of the
+loop integration failures (section 12). Neither record had settled, so
+their spur and power are printed with a note and are no settled figures.
+At slow_cold the gap still moved toward the settling run's lock point,
+about 2 ps beyond the lock point estimate, and at fast_hot_low the gap's
+first steps in the record were 0.71 and 0.50 ps and its last 0.04 ps,
+while vdll rose 0.27 mV a cycle.
+
+The table below gives the processor minutes of each run, one ngspice run
+at a time. The whole bench includes the sampler and filter fits, the
+divider's operating point and, at fast_hot_low, the failed first check
+deck.
+
+.. table:: Processor minutes of the loop bench at the crossings
+
+   ==================================  ==========  ============
+   Run                                 slow_cold   fast_hot_low
+   ==================================  ==========  ============
+   Oscillator fit                      4.32        4.23
+   SSDLL lock search (sspd deck)       2.95        2.77
+   Check run's alignment run           0.92        0.78
+   Check run, 16 cycles                11.76       10.00
+   Settling run, 72 cycles             14.71       13.32
+   Guard run                           1.27        1.31
+   Whole bench                         39.01       35.62
+   ==================================  ==========  ============

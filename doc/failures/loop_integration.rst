@@ -245,6 +245,25 @@ The failures below were found while closing the loop.
      - The loop bench writes each cell's section to a file of its own in the run folder and
        gives the model's decks include lines to them. The settling deck takes its cells
        from the same files.
+   * - I-15
+     - At ss, 1.14 V, -40 C with wcs passives the check run stopped in its alignment run
+       with "alignment run shows no fb or ref edge" (section 11).
+     - The divider's CML-to-CMOS converter inputs were preset at the typical corner's
+       levels, 55 mV above where the converter settles at that crossing, so its first edge
+       was a runt that the divide-by-2 missed and fb first rose after the alignment run
+       had ended.
+     - The converter inputs start at their own self-biased level at the corner, from an
+       operating point of the divider on the bias cell, and the CML latch levels follow
+       the supply.
+   * - I-16
+     - The check run's output spur was taken over cycles whose phase gap still moved by
+       several picoseconds a cycle (section 12).
+     - The run starts 15 ps off its lock point, so the correction can be told from the
+       lock point estimate's own error, and ten cycles do not reach the end of the
+       loop's slow tail.
+     - The run lasts 16 cycles, and its last six are judged settled or not by a stated
+       test. A spur or power from an unsettled record carries a note. Open at the cold
+       slow crossing.
 
 4. Two-run form
 ===============
@@ -690,3 +709,139 @@ loop bench stopped at slow with a KeyError on "vdll" before its check run (hand 
 hand run of the search alone at slow gave 0.5975 V and a lock offset of 31.0 ps in 2.2
 processor minutes. In CI run 6 the check run started in LOCKED at every corner, with pulse B
 firing in 10 of 10 cycles.
+
+11. Alignment run at the cold slow crossing
+===========================================
+
+The check run's alignment run puts a trial ref_in edge at 3.5 ns, ends 0.4 ns later and takes
+the first fb edge before it. At slow_cold (ss, 1.14 V, -40 C, wcs passives, as in Blocks at
+the crossings of the corners) the loop bench of commit 2d5aa66 passed its oscillator, sampler
+and SSDLL fits (band 12, 0.538 V, 510 MHz/V, 0.328 V one-side swing, K_PD 11.85 uA/rad, vdll
+of B's lock 0.5865 V) and stopped there with "alignment run shows no fb or ref edge" (hand
+run through the crossing's header, Magic's extraction of sspd and the schematics of the other
+cells). The tank swung at 7.997 GHz, ref rose on time and fb never rose in the 3.9 ns.
+
+A 7 ns copy of that alignment deck that also saved the divider's nodes showed all four CML
+latches dividing from the first cycle, and the CML-to-CMOS converter missing its first edge.
+Its output fell at 1.71 ns and rose 60 ps later, a runt that the divide-by-2 did not count, so
+fb first rose at 4.53 ns. The table below gives the first fb edge of the same deck for other
+start levels of the converter inputs cx and cxr (hand runs, same netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Start of cx and cxr
+     - cx, cxr
+     - First fb edge
+   * - Typical corner's preset (with cy, cz and div16)
+     - 0.680, 0.530 V
+     - 4.53 ns
+   * - Half the supply plus 80 mV and less 70 mV (cy, cz and div16 from the operating point)
+     - 0.650, 0.500 V
+     - 4.38 ns
+   * - Self-biased level plus and less half the last latch's static swing
+     - 0.638, 0.507 V
+     - 4.44 ns
+   * - Settled peak and trough of the 7 ns run
+     - 0.626, 0.518 V
+     - 2.38 ns
+   * - Self-biased level plus and less 0.7 of half the static swing (kept)
+     - 0.618, 0.527 V
+     - 2.47 ns
+   * - Self-biased level, every converter node from the operating point
+     - 0.573, 0.573 V
+     - none in 7 ns
+
+At this crossing the bias cell gives 32 uA, the last latch swings about 0.1 V differential, and
+cx swings 0.52 to 0.63 V about the converter's self-biased 0.573 V. Its level settles through
+the feedback resistor and coupling capacitor in about 9 ns, so a start 12 mV or more above its
+settled peak costs the first edge. The typical preset's 0.68 V lay 55 mV above it.
+
+The loop deck now starts cx and cxr at the converter's own self-biased level at the corner,
+moved toward the preset state by 0.7 of half the last latch's static swing. A short operating
+point of cml_div16 on the bias cell gives both, and 0.7 is the ratio that the typical preset
+shows (0.075 V about 0.605 V against a static half swing of 0.105 V), because the latch does not
+reach its static swing in its 1 ns half period. The cy, cz and div16 nodes now follow from the
+operating point, and the CML latch levels are given from the supply down. The levels come to
+0.679 and 0.532 V at tt (0.68 and 0.53 V before), 0.618 and 0.527 V at slow_cold and 0.698 and
+0.462 V at fast_hot_low. With them the alignment run at slow_cold found the first fb edge at
+2.47 ns and the whole loop bench ran through (Blocks at the crossings of the corners,
+section 7).
+
+The converter's margin of about 10 mV on its start level at slow_cold belongs to cml_div16.
+In the product the divider starts from power-up and its converter settles within tens of
+nanoseconds, inside the BIAS state's 0.3 us, so no product run is known to miss an edge. The
+check runs at slow_cold counted 32 oscillator cycles and one fb edge in each of their 15 cycles.
+
+12. Check record judged settled or not
+======================================
+
+The check run used to last ten cycles from a start 15 ps off sampler A's lock point and took
+the output spur and power over its last eight. In CI run 9 its gap still moved from -17.7 to
+3.7 ps and vdll by 1.3 mV in those ten cycles, so the spur came from cycles that had not
+settled, and pulse B firing in every cycle said nothing about the SSDLL's lock.
+
+The check run now lasts 16 cycles. Its count is checked in every cycle and its correction on
+the first ten ref edges, by the same rule as before. Its last six cycles are the locked record,
+over which the spur and power are taken, and ``meas.settle`` judges them from the gap and vdll
+at the seven ref edges that bound them. The record has settled when the gap moves by at most
+0.125 ps from any ref edge to the next (the lock judgement's 2 ps spread over its 16 cycles)
+and vdll's span over the record moves the SSDLL's falling edge by at most 0.5 ps (a tenth of
+the specification's 5 ps, on the slope that the SSDLL lock search measures). The bench prints
+the gap at both ends of the record, its largest step, vdll's span and the edge it moves, and
+the verdict, and a spur or power from an unsettled record carries a note.
+
+The start stays 15 ps off the lock point, because the correction is judged against the sspd
+deck's open-run estimate of that point, which misses the whole loop's lock by a few
+picoseconds. The ten-edge check of CI run 9 ended 3.7, -3.3 and 4.4 ps from it at tt, slow
+and fast, and at slow_cold the settling run locked 2.1 ps from it. A start of 5 ps would have
+to close to under 2.5 ps of an estimate that is itself that far off. Six more cycles cost
+about 4.4 processor minutes a corner (11.76 minutes for the 16-cycle check run at slow_cold),
+and the check run's path (lock search, alignment and check, 15.6 processor minutes at
+slow_cold) is about as long as the settling run's path beside it (16.2).
+
+At slow_cold (section 11) the record was not settled. Its gap went from 2.47 to 1.61 ps with
+steps growing to 0.277 ps a cycle, while vdll moved by 0.064 mV (0.12 ps of edge). The loop's
+slow tail was still on its way from the 2.6 ps overshoot toward the settling run's lock point,
+about 2 ps on the other side of the estimate. Its spur of -47.7 dBc (commit b25aa26) is
+therefore no settled figure. At fast_hot_low (commit 2dfcb31) the record was not settled
+either. Its gap went from 1.54 to 3.47 ps with steps of 0.71, 0.50, 0.34, 0.21, 0.13 and
+0.04 ps, and vdll rose 1.44 mV (0.48 ps of edge, just inside its bound), so its -59.4 dBc is
+no settled figure either.
+
+This is open. A settled record at a 15 ps start needs a longer run or a lock point estimate
+good to about a picosecond, so that the start can be nearer. The settling run's own lock
+point would serve, but it runs beside the check run, and waiting for it would add the check
+run's 14 wall minutes to the bench's critical path.
+
+13. Free tank and operating point of the check run at the hot fast crossing
+===========================================================================
+
+At fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the loop bench of commit b25aa26 ran through
+but reported no lock. Its check run's gap went from -16.88 to 8.86 ps on its first ten ref
+edges, against an end under half the start (8.44 ps), and kept moving to 10.24 ps, while the
+settling run locked 0.03 ps from the lock point estimate. The check run had started at vctrl
+0.5634 V, and its mean vctrl rose to 0.579 V by its last cycle. The alignment run's free tank
+had been taken over the nanosecond before the first fb edge, which came at 1.60 ns, while the
+oscillator still settled from its start. Over successive nanoseconds from 0, 0.5, 1.0, 1.5, 2.0
+and 2.5 ns it ran at 8.0132, 8.0049, 8.0028, 8.0019, 8.0013 and 8.0008 GHz, so the free tank
+read 4.15 MHz fast and the check run started 15 mV of vctrl low. At slow_cold the same
+settling moved the tank by only 0.35 MHz. The old divider preset gave the first fb edge at
+1.65 ns there, so this start came before the divider change of section 11.
+
+In LOCKED the FLL pump is off and pump A acts only after the trial ref_in edge at 3.5 ns, so
+the free tank is now taken over the nanosecond before that edge (0.8 MHz fast at
+fast_hot_low). HANDOVER keeps the nanosecond before the first fb edge, because its FLL pump acts
+from there.
+
+The check run then started at 0.57479 V, and its deck found no operating point (gmin and
+source stepping failed, and the transient aborted at its first time point). The same deck
+found it in about six seconds at 0.57469 and 0.57489 V and at 0.5634 V. A loop deck whose
+operating point fails that way is now run once more with vcp and vctrl 0.1 mV higher (about
+30 kHz at that corner's gain), and the bench prints a note. Any other failure stops the bench
+as before.
+
+With both changes the loop bench of commit 2dfcb31 locked at fast_hot_low. Its check run
+started at 0.57489 V after the retry, and its gap went from -17.64 to 1.54 ps on its first ten
+ref edges (Blocks at the crossings of the corners, section 7).
