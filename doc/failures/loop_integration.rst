@@ -808,7 +808,12 @@ about 2 ps on the other side of the estimate. Its spur of -47.7 dBc (commit b25a
 therefore no settled figure. At fast_hot_low (commit 2dfcb31) the record was not settled
 either. Its gap went from 1.54 to 3.47 ps with steps of 0.71, 0.50, 0.34, 0.21, 0.13 and
 0.04 ps, and vdll rose 1.44 mV (0.48 ps of edge, just inside its bound), so its -59.4 dBc is
-no settled figure either.
+no settled figure either. A ``signoff sim`` of the loop bench at tt on commit 2dfcb31 (one
+ngspice run at a time, Magic's extraction of sspd) locked, with its check gap going from
+-17.99 to 1.93 ps on the first ten edges, and its record was not settled: gap 1.93 to 1.05 ps
+with steps up to 0.226 ps, and vdll's span 0.88 mV (0.74 ps of edge at 843 ps/V). Its spur
+of -62.81 dBc and power of 19.55 mW carry the note. The bench took 31.5 processor minutes
+there (9.06 for the check run), against 26.8 in CI run 9.
 
 This is open. A settled record at a 15 ps start needs a longer run or a lock point estimate
 good to about a picosecond, so that the start can be nearer. The settling run's own lock
@@ -844,4 +849,6 @@ as before.
 
 With both changes the loop bench of commit 2dfcb31 locked at fast_hot_low. Its check run
 started at 0.57489 V after the retry, and its gap went from -17.64 to 1.54 ps on its first ten
-ref edges (Blocks at the crossings of the corners, section 7).
+ref edges (Blocks at the crossings of the corners, section 7). At tt the free tank before the
+trial edge read 1.86 MHz slow and the loop locked as well (section 12). The slow and fast
+sign-off corners were not run with these changes.
