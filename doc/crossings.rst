@@ -395,33 +395,33 @@ oscillator and dividers.
    ==================================================  ======================  ======================
    Figure                                              slow_cold               fast_hot_low
    ==================================================  ======================  ======================
-   Commit of the run                                   b25aa26                 2dfcb31
+   Commit of the run                                   2dfcb31                 2dfcb31
    Oscillator fit: band, vctrl, gain                   12, 0.538 V, 510 MHz/V  6, 0.581 V, 293 MHz/V
    One-side swing of the fit                           0.328 V                 0.496 V
    K_PD of pump A at 50% duty                          11.85 uA/rad            22.66 uA/rad
    Settling run, cycles 32 to 48: ratio error, spread  6.53 ppm, 0.211 ps      3.66 ppm, 0.217 ps
    Model step against the settling run                 7.48 %                  5.99 %
    Check run: count right, correction right            1, 1                    1, 1
-   Check run: gap at its first and tenth ref edge      -18.52, 2.47 ps         -17.64, 1.54 ps
-   Free tank against 8.0 GHz, check run's vctrl        -2.75 MHz, 0.5417 V     +0.80 MHz, 0.5748 V
+   Check run: gap at its first and tenth ref edge      -18.63, 1.85 ps         -17.64, 1.54 ps
+   Free tank against 8.0 GHz, check run's vctrl        -3.11 MHz, 0.5424 V     +0.80 MHz, 0.5748 V
    Pulse B peak and pulses in 16 cycles                1.175 V, 16             1.157 V, 16
    vdll at the start and end of the check run          0.5865, 0.5859 V        0.4556, 0.4530 V
-   Record, last 6 cycles: gap first and last           2.47, 1.61 ps           1.54, 3.47 ps
-   Record: largest gap step a cycle                    0.277 ps                0.706 ps
-   Record: vdll span, SSDLL edge moved                 0.064 mV, 0.124 ps      1.436 mV, 0.479 ps
+   Record, last 6 cycles: gap first and last           1.85, 0.95 ps           1.54, 3.47 ps
+   Record: largest gap step a cycle                    0.275 ps                0.706 ps
+   Record: vdll span, SSDLL edge moved                 0.075 mV, 0.146 ps      1.436 mV, 0.479 ps
    Record settled                                      no (gap)                no (gap)
-   Supply power over the record                        11.27 mW                28.32 mW
-   Output spur over the record                         -47.72 dBc              -59.41 dBc
+   Supply power over the record                        11.26 mW                28.32 mW
+   Output spur over the record                         -47.85 dBc              -59.41 dBc
    loop.locked                                         1                       1
    ==================================================  ======================  ======================
 
-The slow_cold run was made on commit b25aa26, before the check run's free
-tank was taken ahead of the trial ref_in edge and before a deck whose
-operating point fails was run again (loop integration failures, section
-13). Its tank settled by only 0.35 MHz over the alignment run, so on the
-later commit its check run would start about 0.7 mV of vctrl higher. At
-fast_hot_low the check run's first deck found no operating point at
-0.57479 V and ran again from 0.57489 V.
+Both runs were made on commit 2dfcb31. At fast_hot_low the check run's
+first deck found no operating point at 0.57479 V and ran again from
+0.57489 V (loop integration failures, section 13). An earlier run of
+slow_cold on commit b25aa26, with the free tank taken before the first fb
+edge, gave the same fits and settling run, a check gap of -18.52 to
+2.47 ps and an unsettled record with a spur of -47.72 dBc in 39.0
+processor minutes.
 
 The record is the check run's last six cycles, judged by the test of the
 loop integration failures (section 12). Neither record had settled, so
@@ -441,11 +441,11 @@ deck.
    ==================================  ==========  ============
    Run                                 slow_cold   fast_hot_low
    ==================================  ==========  ============
-   Oscillator fit                      4.32        4.23
-   SSDLL lock search (sspd deck)       2.95        2.77
-   Check run's alignment run           0.92        0.78
-   Check run, 16 cycles                11.76       10.00
-   Settling run, 72 cycles             14.71       13.32
-   Guard run                           1.27        1.31
-   Whole bench                         39.01       35.62
+   Oscillator fit                      4.26        4.23
+   SSDLL lock search (sspd deck)       2.74        2.77
+   Check run's alignment run           0.84        0.78
+   Check run, 16 cycles                12.58       10.00
+   Settling run, 72 cycles             15.29       13.32
+   Guard run                           1.36        1.31
+   Whole bench                         41.15       35.62
    ==================================  ==========  ============

@@ -797,16 +797,16 @@ deck's open-run estimate of that point, which misses the whole loop's lock by a 
 picoseconds. The ten-edge check of CI run 9 ended 3.7, -3.3 and 4.4 ps from it at tt, slow
 and fast, and at slow_cold the settling run locked 2.1 ps from it. A start of 5 ps would have
 to close to under 2.5 ps of an estimate that is itself that far off. Six more cycles cost
-about 4.4 processor minutes a corner (11.76 minutes for the 16-cycle check run at slow_cold),
-and the check run's path (lock search, alignment and check, 15.6 processor minutes at
-slow_cold) is about as long as the settling run's path beside it (16.2).
+about 4.4 processor minutes a corner (11.76 minutes for the 16-cycle check run at slow_cold on
+commit b25aa26), and the check run's path (lock search, alignment and check, 15.6 processor
+minutes there) is about as long as the settling run's path beside it (16.2).
 
-At slow_cold (section 11) the record was not settled. Its gap went from 2.47 to 1.61 ps with
-steps growing to 0.277 ps a cycle, while vdll moved by 0.064 mV (0.12 ps of edge). The loop's
-slow tail was still on its way from the 2.6 ps overshoot toward the settling run's lock point,
-about 2 ps on the other side of the estimate. Its spur of -47.7 dBc (commit b25aa26) is
-therefore no settled figure. At fast_hot_low (commit 2dfcb31) the record was not settled
-either. Its gap went from 1.54 to 3.47 ps with steps of 0.71, 0.50, 0.34, 0.21, 0.13 and
+At slow_cold (section 11, commit 2dfcb31) the record was not settled. Its gap went from 1.85
+to 0.95 ps with steps growing to 0.275 ps a cycle, while vdll moved by 0.075 mV (0.15 ps of
+edge). The loop's slow tail was still on its way from the overshoot toward the settling run's
+lock point, about 2 ps on the other side of the estimate. Its spur of -47.85 dBc is therefore
+no settled figure (commit b25aa26 gave 2.47 to 1.61 ps, 0.277 ps and -47.72 dBc). At
+fast_hot_low (commit 2dfcb31) the record was not settled either. Its gap went from 1.54 to 3.47 ps with steps of 0.71, 0.50, 0.34, 0.21, 0.13 and
 0.04 ps, and vdll rose 1.44 mV (0.48 ps of edge, just inside its bound), so its -59.4 dBc is
 no settled figure either. A ``signoff sim`` of the loop bench at tt on commit 2dfcb31 (one
 ngspice run at a time, Magic's extraction of sspd) locked, with its check gap going from
