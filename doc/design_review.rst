@@ -441,13 +441,18 @@ A cover whose figure is not met names the pending row that holds it.
    * - DR-41
      - The loop bench stopped at the cold slow crossing.
      - high
-     - See the loop integration notes and the crossings document, section 6.
-     - ``make loop-crossings``, recorded in the crossings document.
+     - At slow_cold the divider's CML-to-CMOS converter started from typical levels and its
+       first edge was a runt, so it now starts at the corner's own level. At fast_hot_low the
+       free tank was read while the oscillator settled, so it is now read before the trial
+       reference edge. Loop integration notes, sections 11 to 13.
+     - ``make loop-crossings``, recorded in the crossings document, section 7.
    * - DR-42
      - Some spur and edge figures came from records that had not settled.
      - medium
-     - The check run judges its locked record settled by a stated test and prints the
-       verdict beside its spur.
+     - The check run lasts 16 cycles and judges its last six settled or not by a stated
+       test (gap steps within 0.125 ps, vdll's span within 0.5 ps of edge), printing the
+       verdict beside its spur. No record settled at tt, slow_cold or fast_hot_low in hand
+       runs, so the output spur is printed as unsettled.
      - meas/settle.py and its tests; loop bench at every corner.
    * - DR-43
      - A clean machine with a system Python could not run the README's commands, and some

@@ -15,9 +15,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice_timed  # noqa: E402
+from benches.common import ROOT, STDCELLS, Corner, figure, fill, processor_minutes, run_ngspice, run_ngspice_timed  # noqa: E402
 from benches.fits import BEHAVIOURAL, CELLS, fit_oscillator, fitted_models, lock_vctrl  # noqa: E402
-from meas import lock, power, pulses, spectrum  # noqa: E402
+from meas import lock, power, pulses, settle, spectrum  # noqa: E402
 from meas.crossing import rising_crossings  # noqa: E402
 from meas.waveform import read_wrdata  # noqa: E402
 
@@ -26,20 +26,57 @@ TEMPLATE = ROOT / "benches/loop/loop.sp"
 TOP = ROOT / "cells/munsspll_analog.spice"
 WRAPPER = ROOT / "benches/loop/logic_cosim.sv"
 
-# divider states at power-up, so no stage starts between states
+# Divider states at power-up, so no stage starts between states. The CML levels are
+# the typical corner's settled ones, taken from the supply down. The CML-to-CMOS input
+# (cx, cxr) is placed by divider_start at the corner's own self-biased level, because
+# it swings only about 50 mV each way at the cold slow crossing, and the typical level
+# there left its first edge a runt that the divide-by-2 missed.
 PRESET = {
-    "cml_div16": """.ic v(x1.xdiv16.m1p)=1.21 v(x1.xdiv16.m1n)=0.92 v(x1.xdiv16.s1p)=1.21 v(x1.xdiv16.s1n)=0.92
-+ v(x1.xdiv16.m2p)=1.18 v(x1.xdiv16.m2n)=0.94 v(x1.xdiv16.s2p)=1.18 v(x1.xdiv16.s2n)=0.94
-+ v(x1.xdiv16.m3p)=1.18 v(x1.xdiv16.m3n)=0.98 v(x1.xdiv16.s3p)=1.18 v(x1.xdiv16.s3n)=0.98
-+ v(x1.xdiv16.m4p)=1.17 v(x1.xdiv16.m4n)=1.01 v(x1.xdiv16.s4p)=1.17 v(x1.xdiv16.s4n)=1.01
+    "cml_div16": """.ic v(x1.xdiv16.m1p)={vdd+0.01} v(x1.xdiv16.m1n)={vdd-0.28} v(x1.xdiv16.s1p)={vdd+0.01}
++ v(x1.xdiv16.s1n)={vdd-0.28} v(x1.xdiv16.m2p)={vdd-0.02} v(x1.xdiv16.m2n)={vdd-0.26}
++ v(x1.xdiv16.s2p)={vdd-0.02} v(x1.xdiv16.s2n)={vdd-0.26} v(x1.xdiv16.m3p)={vdd-0.02}
++ v(x1.xdiv16.m3n)={vdd-0.22} v(x1.xdiv16.s3p)={vdd-0.02} v(x1.xdiv16.s3n)={vdd-0.22}
++ v(x1.xdiv16.m4p)={vdd-0.03} v(x1.xdiv16.m4n)={vdd-0.19} v(x1.xdiv16.s4p)={vdd-0.03}
++ v(x1.xdiv16.s4n)={vdd-0.19}
 + v(x1.xdiv16.ck2p)=0.89 v(x1.xdiv16.ck2n)=0.64 v(x1.xdiv16.ck3p)=0.88 v(x1.xdiv16.ck3n)=0.65
 + v(x1.xdiv16.ck4p)=0.86 v(x1.xdiv16.ck4n)=0.68
-+ v(x1.xdiv16.cx)=0.68 v(x1.xdiv16.cy)=0.11 v(x1.xdiv16.cz)=1.2 v(x1.div16)=1.2
-+ v(x1.xdiv16.cxr)=0.53 v(x1.xdiv16.cyr)=1.11""",
++ v(x1.xdiv16.cx)=@CX@ v(x1.xdiv16.cxr)=@CXR@""",
     "cmos_div2": ".ic v(x1.xdiv2.xflop.net5)=1 v(x1.xclkdiv.xflop.net5)=1",
     # both detector flip-flops low, or a state left by the operating point drives the FLL pump
     "pfd": ".ic v(x1.xpfd.xupflop.net5)=0 v(x1.xpfd.xdnflop.net5)=0",
 }
+
+# The last latch reaches about 0.7 of its static swing in its 1 ns half period, as the
+# typical corner's settled converter inputs (0.68 and 0.53 V about 0.605 V) show. At the
+# cold slow crossing its first edge was lost with cx 12 mV above its settled peak.
+CONVERTER_STEP = 0.7
+
+# operating point of the divider on the bias cell, for the converter's start levels
+DIVIDER_OP = """divider operating point for the loop's start
+.include "{header}"
+.include "{stdcells}"
+.include "{bias}"
+.include "{divider}"
+Vvdd    vdd  0  {{vdd}}
+Vtank   tank 0  {{vdd}}
+xbias   ib_vco ib_sspd ib_dll ib_cml ib_div ib_fll ib_comp vdd 0  bias
+rivco   ib_vco   0  10k
+risspd  ib_sspd  0  10k
+ridll   ib_dll   0  10k
+ricml   ib_cml   0  10k
+rifll   ib_fll   0  10k
+ricomp  ib_comp  0  10k
+xdiv16  tank tank div16 ib_div vdd 0  cml_div16
+.control
+set num_threads=1
+op
+let cx = v(xdiv16.cx)
+let cxr = v(xdiv16.cxr)
+let drop = 2 * {vdd} - v(xdiv16.s4p) - v(xdiv16.s4n)
+echo RESULT divider $&cx $&cxr $&drop
+.endc
+.end
+"""
 
 # ==============================================================================
 # Run lengths, as counts of reference cycles
@@ -53,11 +90,12 @@ SETTLE_CYCLES = 72
 LOCK_FROM     = 32
 STEP_AT       = 48
 PHASE_STEP    = 10e-12
-CHECK_CYCLES  = 10
+CHECK_CYCLES  = 16
+CHECK_JUDGED  = 10
 GUARD_CYCLES  = 6
 PHASE_ERROR   = 30e-12
 CHECK_ERROR   = 15e-12
-SPUR_CYCLES   = 8
+SPUR_CYCLES   = 6
 WINDOW        = lock.WINDOW
 JOBS          = 2
 
@@ -65,6 +103,11 @@ JOBS          = 2
 # whole model bench give way to it. Priority moves no figure.
 CHECK_NICE    = 5
 MODEL_NICE    = 10
+
+# An operating point of the whole deck that fails gmin and source stepping can pass a
+# hair away (ff, 1.14 V, 125 C: vctrl 0.57479 V failed, 0.57469 and 0.57489 V passed), so
+# such a run is made once more with vcp and vctrl this much higher.
+OP_NUDGE      = 1e-4
 
 # start states of the logic, with the levels each buffer holds until the logic's own arrive
 MODES = {
@@ -176,6 +219,30 @@ def split_cells(corner, cells=CELLS):
     return files
 
 
+def divider_start(corner):
+    """Start levels of the divider's converter inputs cx and cxr at this corner.
+
+    Each input sits at its inverter's self-biased level, moved toward the preset state
+    (s4p high) by CONVERTER_STEP of half the last latch's static swing. The operating
+    point of the divider on the bias cell gives both, the swing as the two load drops of
+    the last latch together. The levels are found once a corner.
+    """
+    if getattr(corner, "divider_levels", None) is None:
+        path = corner.folder / "divider_op.sp"
+        path.write_text(DIVIDER_OP.format(header=corner.header, stdcells=STDCELLS, bias=corner.cell_files["bias"],
+                                          divider=corner.cell_files["cml_div16"], vdd=f"{corner.vdd:.4f}"))
+        text = run_ngspice(path, corner.folder / "divider_op.log")
+        rows = [line.split()[2:] for line in text.splitlines() if line.startswith("RESULT divider ")]
+        if len(rows) != 1 or len(rows[0]) != 3:
+            raise ValueError("the divider's operating point gave no level line")
+        cx, cxr, drop = (float(value) for value in rows[0])
+        if not (np.isfinite([cx, cxr, drop]).all() and 0 < drop < corner.vdd and 0 < cxr and cx < corner.vdd):
+            raise ValueError(f"the divider's operating point is not usable: cx {cx}, cxr {cxr}, swing {drop}")
+        step = CONVERTER_STEP * drop / 2
+        corner.divider_levels = (cx + step, cxr - step)
+    return corner.divider_levels
+
+
 def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
     """The loop deck with the given cells on transistors and the rest behavioural."""
     cells = [f'.include "{STDCELLS}"']
@@ -187,6 +254,9 @@ def deck(corner, tokens, transistor, behavioural=BEHAVIOURAL):
         cells += [f'.include "{behavioural}"', f'.include "{corner.cell_files["coil"]}"']
     cells.append(f'.include "{TOP}"')
     preset = [PRESET[cell] for cell in transistor if cell in PRESET]
+    if "cml_div16" in transistor:
+        cx, cxr = divider_start(corner)
+        preset = [text.replace("@CX@", f"{cx:.4f}").replace("@CXR@", f"{cxr:.4f}") for text in preset]
     tokens = dict(tokens, HEADER=f'.include "{corner.header}"', CELLS="\n".join(cells),
                   PRESET="\n".join(preset))
     # the behavioural tank is an ideal source, so a tank offset would fight it
@@ -208,8 +278,22 @@ class Loop:
         self.tag = tag
         self.max_step = max_step
         self.minutes = {}
+        self.nudged = {}
 
     def simulate(self, name, tokens):
+        """Data and wall minutes of one run, made once more OP_NUDGE higher where its operating point fails."""
+        try:
+            return self.run(name, tokens)
+        except SystemExit:
+            log = self.corner.folder / f"{self.tag}{name}.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if "source stepping failed" not in text or "VCTRL0" not in tokens:
+                raise
+            nudged = f"{float(tokens['VCTRL0']) + OP_NUDGE:.5f}"
+            self.nudged[self.tag + name] = (tokens["VCTRL0"], nudged)
+            return self.run(name, dict(tokens, VCTRL0=nudged))
+
+    def run(self, name, tokens):
         name = self.tag + name
         path = self.corner.folder / f"{name}.sp"
         tokens = dict(tokens, OUT=f"{name}.dat", TMAX=f"{self.max_step:.3e}")
@@ -224,7 +308,7 @@ class Loop:
 
         The reference must run from the first fb edge on, because the PFD holds dn
         for as long as fb leads a missing ref_in edge. A short run with a late first
-        edge shows the first fb edge, the free tank before it and the ref buffer's delay.
+        edge shows the first fb edge, the free tank and the ref buffer's delay.
         """
         guess = 0.875 * REF_PERIOD
         data, _ = self.simulate("align", dict(tokens, REFERENCE=reference(guess, 1, self.corner.vdd),
@@ -243,11 +327,14 @@ class Loop:
         # the tank crossing that puts ref_in nearest the first fb edge
         crossing = crossings[np.argmin(np.abs(crossings - (fb[0] + buffer_delay - error)))]
 
-        # free tank frequency and swing over the nanosecond before the first fb edge, while
-        # the FLL pump is still off
-        free = crossings[(crossings > fb[0] - 1e-9) & (crossings < fb[0])]
+        # Free tank frequency and swing over the nanosecond before the FLL pump or pump A can
+        # act. With the FLL off (LOCKED) that is the trial ref_in edge, because the tank still
+        # settles from its start: at ff, 1.14 V, 125 C it ran 4.2 MHz fast over the nanosecond
+        # before a first fb edge at 1.6 ns and 0.8 MHz fast before 3.5 ns.
+        end = guess if int(tokens["FLL_EN0"]) == 0 else fb[0]
+        free = crossings[(crossings > end - 1e-9) & (crossings < end)]
         if free.size < 3:
-            raise ValueError("alignment run shows too few tank crossings before the first fb edge")
+            raise ValueError("alignment run shows too few tank crossings before the first fb or ref_in edge")
         inside = (t > free[0]) & (t < free[-1])
         self.free = {"frequency": (free.size - 1) / (free[-1] - free[0]),
                      "swing": float(np.max(np.abs(data["tank"][inside]))) / 2}
@@ -402,6 +489,9 @@ def main():
                                              start, end))
     currents = [check_data[column] for column in ("i(vvdda)", "i(vvddvco)", "i(vvddd)")]
     figure("power_mw", power.supply_power(check_data["time"], currents, vdd, start) * 1e3)
+    if not checked["check_settled"]:
+        print(f"note: ref_spur_dbc and power_mw come from an unsettled check record (gap step "
+              f"{checked['check_record_gap_step_ps']:.3f} ps a cycle, vdll span {checked['check_record_vdll_span_mv']:.3f} mV)")
 
     # phase step against the model
     data, step_time = step_data
@@ -417,6 +507,8 @@ def main():
         for name, (core, wall) in loop.minutes.items():
             figure(f"{name}_core_minutes", core)
             figure(f"{name}_wall_minutes", wall)
+        for name, (first, nudged) in loop.nudged.items():
+            print(f"note: {name} found no operating point with vctrl at {first} V and ran from {nudged} V")
     figure("locked", int(settled["settle_locked"] == 1 and checked["check_count_right"] == 1
                          and checked["check_correction_right"] == 1))
     core_minutes()
@@ -450,7 +542,9 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
     """One run of the whole loop on transistors, started in LOCKED with vdll at the SSDLL's lock.
 
     The reference starts CHECK_ERROR after sampler A's lock point, so the run shows the
-    count in every cycle and a correction toward the lock point.
+    count in every cycle and, over its first CHECK_JUDGED ref edges, a correction toward
+    the lock point. Its last SPUR_CYCLES cycles are the locked record, whose gap and vdll
+    are judged settled or not.
     """
     vdd = loop.corner.vdd
     dll = dll_lock(loop.corner, fit, fitted, servo)
@@ -465,8 +559,13 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
     t = data["time"]
 
     counts = lock.cycle_counts(t, data["tank"], data["v(x1.ref)"], data["v(fb)"], threshold)
-    error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)[1]
-    gap_start, gap_end, right = lock.correction(error, -dll["offset"], -CHECK_ERROR)
+    edges, error = lock.sampled_phase_error(t, data["tank"], t, data["v(x1.ref)"], threshold)
+    gap_start, gap_end, right = lock.correction(error[:CHECK_JUDGED], -dll["offset"], -CHECK_ERROR)
+
+    # locked record: the gap and vdll at the ref edges that bound its last cycles
+    window = slice(-SPUR_CYCLES - 1, None)
+    record = settle.settled(error[window] + dll["offset"], np.interp(edges[window], t, data["v(x1.vdll)"]),
+                            dll["slope"])
     activity = pulses.activity(t, data["v(x1.xsspd.pulse_b)"], threshold)
     last = t >= t[-1] - REF_PERIOD
     found = {
@@ -483,6 +582,13 @@ def check_run(loop, tokens, fit, fitted, servo, threshold):
         "check_gap_start_ps": gap_start * 1e12,
         "check_gap_end_ps": gap_end * 1e12,
         "check_correction_right": int(right),
+        "check_settled": record["settled"],
+        "check_record_cycles": record["cycles"],
+        "check_record_gap_first_ps": float(error[window][0] + dll["offset"]) * 1e12,
+        "check_record_gap_last_ps": float(error[-1] + dll["offset"]) * 1e12,
+        "check_record_gap_step_ps": record["gap_step"] * 1e12,
+        "check_record_vdll_span_mv": record["vdll_span"] * 1e3,
+        "check_record_edge_move_ps": record["edge_move"] * 1e12,
         "check_pulse_b_peak": activity["peak"],
         "check_pulse_b_count": activity["count"],
         "check_vdll_lock": dll["vdll"],
