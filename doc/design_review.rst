@@ -425,7 +425,7 @@ A cover whose figure is not met names the pending row that holds it.
      - Pulse A ends on its own ramp edge, and ref_in acts only through XL2 as a guard whose
        margin is printed (pulse_a_guard_ps). K_PD now moves 4 to 6.5% over 45 to 55% duty,
        against 39% at slow before. The servo on a replica of pump A's switch at vcp was not
-       built: two forms failed (sspd notes, sections 24 and 26), and the window's spread over
+       built: three forms failed (sspd notes, sections 24 and 25), and the window's spread over
        the corners (0.63 to 0.86 ns on the schematic) runs against gm's, so gm times the
        window spans 1.09 while a flat window alone would leave gm's 1.48.
      - K_PD at 45, 50 and 55% duty in the model bench at every corner on the extraction;
