@@ -177,7 +177,9 @@ clk_ctrl cycles (8 ns). No register write is needed to reach lock.
        bits 1 and 0
      - 216 cycles (1.728 us)
    * - ACQUIRE
-     - FLL on until fll_active has rested for 180 reference cycles, up to two band
+     - div_reset holds the PFD and the CMOS divider for one cycle and releases them on
+       reference edges, so fb first rises 0 to 2 ns after the PFD's first reference edge;
+       FLL on until fll_active has rested for 180 compared reference cycles, up to two band
        corrections
      - time-out 255 cycles (2.04 us)
    * - HANDOVER
@@ -477,7 +479,7 @@ and wiring, and the coil at 200 by 200 um with its keep-out.
      - Area
      - Kind
    * - Sampler pair with pulsers and pumps (sspd)
-     - 15,836 um² (142.0 by 111.5 um)
+     - 17,211 um² (153.3 by 112.5 um)
      - drawn, Magic Tcl layout (layout/sspd.tcl)
    * - Control logic and registers
      - 65,159 um² core
