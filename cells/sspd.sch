@@ -537,8 +537,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1560 0 0 {name=MN2B l=0.3u w=1.2u ng=2 m=1 m
 N 1600 1560 1600 1590 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1560 0 1 {name=MN1B l=0.3u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 1560 1800 1590 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MN3B l=0.3u w=1.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MN3B l=0.3u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2400 1560 2400 1590 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1560 0 0 {name=MN3BD l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 1530 0 1 {name=lpbd1 lab=pump_b}
+C {lab_pin.sym} 2460 1560 0 0 {name=lpbd2 lab=vss}
+N 2400 1590 2500 1590 {}
+N 2500 1560 2500 1590 {}
+T {dummy finger, held off, where MN3B's third finger was drawn} 2520 1600 0 0 0.2 0.2 {}
 N 1440 1560 1560 1560 {}
 N 1500 1560 1500 1490 {}
 N 1500 1490 1600 1490 {}
@@ -657,7 +663,7 @@ T {input pair as MP1A, so the hold nodes load the tank alike in both phases} 184
 T {copies I2 to the PMOS mirror, 2 fingers of 0.6u as drawn} 1200 1610 0 0 0.2 0.2 {}
 T {matched to MN1, 2 fingers of 0.6u as drawn} 1450 1630 0 0 0.2 0.2 {}
 T {diode load, short L so the mirrors settle before the pulse, 2 fingers of 0.6u as drawn} 1700 1610 0 0 0.2 0.2 {}
-T {sinks 1.5 I1, an offset that moves the SSDLL zero toward the ref 50% point, 3 fingers of 0.6u as drawn} 1850 1650 0 0 0.2 0.2 {}
+T {sinks I1, matched to MN4B so no current offset moves the SSDLL zero, 2 fingers of 0.6u as drawn} 1850 1650 0 0 0.2 0.2 {}
 T {output gate, small for low injection} 2560 1130 0 0 0.2 0.2 {}
 T {2x W of MTO} 2900 1150 0 0 0.2 0.2 {}
 T {dump gate, same as MTO} 2560 1520 0 0 0.2 0.2 {}

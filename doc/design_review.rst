@@ -192,9 +192,11 @@ A cover whose figure is not met names the pending row that holds it.
      - high
      - Measured again on the open SSDLL it was 16.0, 24.6 and 10.5 ps at tt, slow and
        fast, because sampler B's switch opens near vcm plus Vt while ref is still near
-       0.85 V. Pump B's pair now equals pump A's and its mirror sinks 1.5 times, which
-       leaves 11.7, 15.9 and 7.9 ps. A sampler common mode of 0.15 V gave 2.3 ps or less
-       at every corner but cost pump A a tenth of its gain, so it was not kept. Not mended.
+       0.85 V. Pump B's pair now equals pump A's; its mirror sank 1.5 times, which left
+       11.7, 15.9 and 7.9 ps, until CI run 11 found no SSDLL lock at slow on two samples,
+       so the mirror is one to one again (sspd notes section 28). A sampler common mode of
+       0.15 V gave 2.3 ps or less at every corner but cost pump A a tenth of its gain, so
+       it was not kept. Not mended.
      - benches/blocks/dll_edge.sp at every corner (schematic), and the dll_edge row of the
        sspd bench, which runs by hand and not yet in CI (pending).
    * - DR-13

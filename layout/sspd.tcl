@@ -36,7 +36,7 @@ set size(pump_a_dump_tail_p)  {1.0    1.0   1}   ;# MB10A
 set size(pump_b_tail)         {4.0    1.0   2}   ;# MPTB
 set size(pump_b_enable)       {4.0    0.13  2}   ;# MPEB
 set size(pump_b_in)           {16.2   0.35  2}   ;# MP1B MP2B
-set size(pump_b_mirror_n)     {1.2    0.3   2}   ;# MN1B MN2B MN4B, MN3B 1.8
+set size(pump_b_mirror_n)     {1.2    0.3   2}   ;# MN1B MN2B MN3B MN4B
 set size(pump_b_mirror_p)     {2.4    0.3   2}   ;# MP3B MP4B
 set size(pump_b_steer_n)      {1.0    0.13  1}   ;# MTOB MTDB
 set size(pump_b_steer_p)      {2.0    0.13  1}   ;# MTOPB MTDPB
@@ -134,8 +134,8 @@ foreach p {a b} P {A B} out {vcp vdll} {
     if {$p eq "a"} {
         mos mirror1_a nmos pump_a_mirror_n 1 {pump_a vss load_a1 vss pump_a} [lrepeat 4 load_a1]
     } else {
-        # MN3B takes three fingers to the two of MN1B, the offset of pump B
-        mos mirror1_b nmos pump_b_mirror_n 1 {pump_b vss load_b1 vss pump_b vss} [lrepeat 5 load_b1]
+        # MN3B has two fingers as MN1B, and a dummy held off keeps the row as drawn
+        mos mirror1_b nmos pump_b_mirror_n 1 {pump_b vss load_b1 vss pump_b vss} [concat [lrepeat 4 load_b1] vss]
     }
     mos mirror2_$p nmos pump_${p}_mirror_n 1 [list mirror_$p vss load_${p}2 vss mirror_$p] [lrepeat 4 load_${p}2]
     mos mirrorp_$p   pmos pump_${p}_mirror_p 3 [list pump_$p vdda mirror_$p vdda pump_$p] \

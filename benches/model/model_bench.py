@@ -88,7 +88,8 @@ RELEASES      = 8
 OUTPUT_PERIOD = 16
 RELEASE_EVERY = 5 * REF_PERIOD
 RELEASE_TANK  = TARGET * (1 + 2 / (TARGET * RELEASE_EVERY))
-RELEASE_STEP  = 4e-12
+# 3 ps: steps of 4 ps fell into step with ref_in's edges at slow and stopped the deck
+RELEASE_STEP  = 3e-12
 
 # phase_far from the FLL pump's ramp, or its design value while the pump has no such output
 PHASE_FAR_DESIGN = 1e-9

@@ -1155,3 +1155,22 @@ cycles (4.04 us).
 The logic counts no quiet or held cycle until the first comparison after the release has come
 through the synchronisers, so ACQUIRE still ends only after 180 reference cycles of real
 comparisons.
+
+15. Release deck stopped at slow
+================================
+
+CI run 11 on commit 72f1120 stopped the model bench at slow: the release deck of section 14
+ended with "Timestep too small" at 32.975 ns, on an HBT of the CML divider, with only one of
+its eight releases recorded, so bandwidth, the ramp and jitter had no slow figure. The time is
+the start of a ref_in edge, a breakpoint of the pulse source. Hand runs of that deck at slow
+(extracted sspd, schematics of the other cells, tank swing 0.20 to 0.40 V) stopped there at
+every swing and with the time step at 4 ps under gear, under a tighter reltol, with gmin and
+rshunt as in the loop deck, and with the reference edge moved by 1 ps; at a 2 ps step it
+stopped at an earlier edge, 26.975 ns. The steps of 4 ps land within a few units of the last
+place of the edge's time, and the divider's HBTs do not converge over a step that short.
+
+Cause: the release deck's time step, which is also its largest step, falls into step with the
+reference edges. Fix: a 3 ps step (``RELEASE_STEP``). Hand runs of the release deck alone
+with a 3 ps step and a 0.3 V swing gave fb_release_delay 836.9 ps at tt, 933.9 ps at slow and
+648.4 ps at fast, all eight releases each, and at slow 1046.3 and 940.6 ps at swings of 0.22
+and 0.40 V. The deck takes about a third more processor time.

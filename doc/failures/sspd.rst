@@ -970,3 +970,23 @@ The window moves less than 1.5% over duty at each corner and runs from 0.87 to
 1.19 times tt's over the corners, opposite to gm (0.83 to 1.22 times tt's), so
 gm times the window spans 1.09 over the corners. The same figures on the
 extraction were not run.
+
+28. No SSDLL lock at slow with pump B's offset
+==============================================
+
+CI run 11 on commit 72f1120 stopped the sspd bench at slow on mismatch samples 1 and 2: at 55%
+duty pump B's charge stayed below zero at every vdll the secant tried (its highest, -0.73 fC
+at sample 1 and -0.81 fC at sample 2, against a tolerance of 0.36 and 0.39 fC), so the SSDLL
+had no lock point and dll_edge and the reference spur had no value there. Pump B's lobe lies
+about an offset, and the offset of section 13 (MN3B sinking 1.5 times I1) had left slow's lobe
+top only a little above zero; with pulse A's window on its own ramp (section 22) it fell
+below zero at 55% duty on two samples.
+
+Cause: the deliberate current offset of pump B, which moved the edge earlier, leaves no margin
+for the lobe at slow. Fix: MN3B returned to two fingers of 0.6 um, one to one with MN1B, and the
+third finger of its row is a dummy held off (MN3BD, gate and source at vss), so the layout keeps
+its rows and its columns. DRC and LVS pass. ``signoff sim`` of bench sspd at slow with two
+samples, on the extraction of this cell, locked both samples at every duty: dll_edge 37.66 and
+36.14 ps, ref_spur -47.53 and -49.02 dBc, K_PD 13.97 and 12.62 uA/rad, 7.9 and 8.1 processor
+minutes. The edge is later than with the offset (20.2 to 30.2 ps at slow in CI run 9), as
+section 13 foresaw. tt and fast were not run by hand; CI run 12 gives every corner.
