@@ -471,7 +471,7 @@ C {lab_pin.sym} 730 1160 0 0 {name=lb_s4 lab=refb}
 C {lab_pin.sym} 800 1160 0 1 {name=lb_s5 lab=vss}
 N 800 1190 880 1190 {}
 N 880 1190 880 1130 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1160 0 0 {name=CHBN model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1160 0 0 {name=CHBN model=cap_cmim w=6.6u l=6.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1190 0 0 {name=lb_s6 lab=vss}
 C {lab_pin.sym} 1100 1130 0 1 {name=lb_s7 lab=hold_bn}
 N -300 1310 100 1310 {}
@@ -491,7 +491,7 @@ C {lab_pin.sym} 730 1460 0 0 {name=lb_s11 lab=refb}
 C {lab_pin.sym} 800 1460 0 1 {name=lb_s12 lab=vss}
 N 800 1490 880 1490 {}
 N 880 1490 880 1430 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1460 0 0 {name=CHBP model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1460 0 0 {name=CHBP model=cap_cmim w=6.6u l=6.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1490 0 0 {name=lb_s13 lab=vss}
 C {lab_pin.sym} 1100 1430 0 1 {name=lb_s14 lab=hold_bp}
 N 1400 1070 2400 1070 {}
@@ -647,12 +647,12 @@ T {ac coupling, sets the 0.25 V/rad slope with CH} 0 980 0 0 0.2 0.2 {}
 T {3k, memory tau 0.5 ns within track} 150 1180 0 0 0.2 0.2 {}
 T {switch, Ron about 130 Ohm, 8 ps with CH} 480 1030 0 0 0.2 0.2 {}
 T {half-size dummy, cancels the switch charge} 700 1220 0 0 0.2 0.2 {}
-T {60 fF hold, kT/C 0.26 mV} 960 1240 0 0 0.2 0.2 {}
+T {66 fF hold, 6 fF above sampler A's to offset pump A's larger gate load on the tank} 960 1240 0 0 0.2 0.2 {}
 T {ac coupling, sets the 0.25 V/rad slope with CH} 0 1280 0 0 0.2 0.2 {}
 T {3k, memory tau 0.5 ns within track} 150 1480 0 0 0.2 0.2 {}
 T {switch, Ron about 130 Ohm, 8 ps with CH} 480 1330 0 0 0.2 0.2 {}
 T {half-size dummy, cancels the switch charge} 700 1520 0 0 0.2 0.2 {}
-T {60 fF hold, kT/C 0.26 mV} 960 1540 0 0 0.2 0.2 {}
+T {66 fF hold, 6 fF above sampler A's to offset pump A's larger gate load on the tank} 960 1540 0 0 0.2 0.2 {}
 T {Pump B, steered into vdll during pulse_b} 1400 950 0 0 0.3 0.3 {}
 T {PMOS diode, 2x W for mobility, 2 fingers of 1.2u as drawn} 1200 1020 0 0 0.2 0.2 {}
 T {sources I2 into the output, 2 fingers of 1.2u as drawn} 1700 1040 0 0 0.2 0.2 {}

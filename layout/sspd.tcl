@@ -63,7 +63,7 @@ set size(r_vcm_bottom)        {0.5    13.5}      ;# RVB
 set size(c_couple_a)          5.5                ;# CCAP CCAN
 set size(c_couple_b)          5.5                ;# CCBP CCBN
 set size(c_hold_a)            6.3                ;# CHAP CHAN
-set size(c_hold_b)            6.3                ;# CHBP CHBN
+set size(c_hold_b)            6.6                ;# CHBP CHBN
 set size(c_vcm)               25.0               ;# CVCM
 set size(c_dump_a)            36.5               ;# CDA
 set size(c_dump_b)            36.5               ;# CDB

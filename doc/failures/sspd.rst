@@ -989,4 +989,5 @@ its rows and its columns. DRC and LVS pass. ``signoff sim`` of bench sspd at slo
 samples, on the extraction of this cell, locked both samples at every duty: dll_edge 37.66 and
 36.14 ps, ref_spur -47.53 and -49.02 dBc, K_PD 13.97 and 12.62 uA/rad, 7.9 and 8.1 processor
 minutes. The edge is later than with the offset (20.2 to 30.2 ps at slow in CI run 9), as
-section 13 foresaw. tt and fast were not run by hand; CI run 12 gives every corner.
+section 13 foresaw. tt and fast were not run by hand. The changed device list moved the load
+step at fast over its row, which section 8 of the tank load notes mends.

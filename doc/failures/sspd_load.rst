@@ -646,3 +646,38 @@ Every sample at every corner now takes 2.0 to 3.2 processor minutes on this mach
 The processor minutes depend on the machine's load. The same bench took 5.6 to 6.0 processor
 minutes a sample in CI run 6 with both configurations running, against 2.7 to 2.9 here, so
 minutes are compared only within one table.
+
+8. Load step over 0.6 fF at fast after pump B's mirror change
+=============================================================
+
+With pump B's mirror returned to one to one and a dummy finger beside MN3B (sspd notes, section
+28), the load bench in a clean-clone run of ``.ci/run`` on commit 0ec1ad0 (stopped once the
+sspd configuration had ended) gave 0.4606 to 0.6022 fF at fast, two samples over the row's
+0.6 fF, against 0.460 to 0.554 fF in CI run 9. The change does not touch the tank's path, but
+the kit draws each instance's mismatch in instance order, so a device added to the extraction
+gives every later device other draws. The same five seeds then hold another five chips, and
+the fast corner, whose steps sat 0.05 fF under the row, had no margin for them.
+
+Cause: sampler A loads the tank more than sampler B at every corner, because pump A's pair on
+sampler A's hold nodes carries more current and gate charge than pump B's (section 3.1), and
+the step at fast was almost all this systematic part. Fix: sampler B's hold capacitors grow
+from 6.3 um to 6.6 um a side (60 to 66 fF), so sampler B's tracking phase loads the tank as
+much as sampler A's. DRC and LVS pass, and the cell grows to 17,257 um². ``signoff sim
+signoff/sspd.toml load`` with five samples on the extraction gave the steps below.
+
+.. table:: Load step with sampler B's hold capacitors at 6.6 um (load bench, extracted sspd)
+
+   ======  =====================  ======================
+   Corner  step_ff (fF)           processor minutes
+   ======  =====================  ======================
+   fast    0.2916 to 0.3688       4.7 to 5.1
+   slow    0.0915 to 0.2337       2.6 to 2.9
+   ======  =====================  ======================
+
+The larger capacitors slow sampler B's track a little, and ``signoff sim`` of bench sspd at slow
+on samples 1 and 2 (extracted sspd) gave dll_edge 39.69 and 40.55 ps and ref_spur -46.30 and
+-49.34 dBc, against 37.66 and 36.14 ps and -47.53 and -49.02 dBc with 6.3 um capacitors, so the
+spur keeps 4.3 dB to its row at slow on these samples.
+
+A pump B that copies pump A's pair and tail would remove the systematic part at its source,
+and the capacitors would then return to sampler A's size.
