@@ -237,7 +237,7 @@ temperature ends, the column says so.
 The characteristics over the corners of table 6.1 are given in the table below. Min and
 max are taken over the three corners (and over both temperature ends and the five mismatch
 samples where the bench runs them), and typ is the tt figure (for mismatch rows, the median of
-tt's five samples). Every figure comes from CI run 9, a clean-clone run of commit e74256a.
+tt's five samples). Every figure comes from CI run 12, a clean-clone run of commit 5fd549e.
 Rows that miss the specification say so and stand in the pending list with their analysis.
 
 .. list-table::
@@ -255,151 +255,151 @@ Rows that miss the specification say so and stand in the pending list with their
      - 7.200
      - 7.557
      - GHz
-     - vco bench, transistors, -40 and 125 C, CI run 9
+     - vco bench, transistors, -40 and 125 C, CI run 12
    * - VCO highest frequency
      - 8.412
      - 8.781
-     - 9.088
+     - 9.087
      - GHz
-     - vco bench, transistors, -40 and 125 C, CI run 9
+     - vco bench, transistors, -40 and 125 C, CI run 12
    * - Least band overlap
-     - 36.2
-     - 43.8
+     - 35.7
+     - 43.7
      - -
      - %
-     - vco bench, transistors, CI run 9
+     - vco bench, transistors, CI run 12
    * - Oscillator gain at 8.0 GHz
      - 252
      - 352
      - 398
      - MHz/V
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Tank swing at 8.0 GHz, one side
-     - 0.374
+     - 0.375
      - 0.431
      - 0.526
      - V
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Free-running phase noise at 1 MHz
      - -113.0
      - -113.0
-     - -97.9
+     - -99.3
      - dBc/Hz
-     - model bench, estimate from ISF and .noise, CI run 9
+     - model bench, estimate from ISF and .noise, CI run 12
    * - K_PD of pump A at 50% duty
-     - 15.3
-     - 23.7
-     - 31.0
+     - 13.3
+     - 19.4
+     - 25.4
      - uA/rad
-     - model bench fit, extracted sspd, CI run 9
+     - model bench fit, extracted sspd, CI run 12
    * - Loop bandwidth over duty and control window (limit 9 to 16, unmet)
-     - 8.14
-     - 18.11
-     - 19.78
+     - 8.18
+     - 13.64
+     - 14.90
      - MHz
-     - model, CI run 9
+     - model, CI run 12
    * - Phase margin, worst case (limit 55 min)
-     - 67.2
-     - 69.1
+     - 72.4
+     - 72.7
      - -
      - deg
-     - model, CI run 9
-   * - Lock time from reset release, worst start phase (limit 5 max, unmet at fast)
-     - 4.59
-     - 4.59
-     - 5.08
+     - model, CI run 12
+   * - Lock time from reset release, worst start phase (limit 5 max)
+     - 3.95
+     - 3.95
+     - 4.80
      - us
-     - model, CI run 9
+     - model, CI run 12
    * - Integrated jitter, 10 kHz to 100 MHz (limit 1.2 max)
-     - 0.140
-     - 0.144
-     - 0.151
+     - 0.130
+     - 0.131
+     - 0.141
      - ps rms
-     - model, estimate, CI run 9
+     - model, estimate, CI run 12
    * - Losses of lock over -40 to 125 C in 1 ms
      - 0
      - 0
      - 0
      - count
-     - model, CI run 9
+     - model, CI run 12
    * - Reference spur, five mismatch samples (limit -42 max)
-     - -61.0
-     - -59.0
-     - -47.7
+     - -61.6
+     - -55.1
+     - -46.3
      - dBc
-     - sspd bench, extracted sspd, CI run 9
+     - sspd bench, extracted sspd, CI run 12
    * - SSDLL edge from the oscillator crossing (limit 5 max, unmet)
-     - 11.3
-     - 17.9
-     - 30.2
+     - 17.8
+     - 25.9
+     - 45.8
      - ps
-     - sspd bench, extracted sspd, CI run 9
+     - sspd bench, extracted sspd, CI run 12
    * - Tank load step between reference phases (limit 0.6 max)
-     - 0.070
-     - 0.358
-     - 0.554
+     - 0.092
+     - 0.132
+     - 0.369
      - fF
-     - load bench, extracted sspd, CI run 9
+     - load bench, extracted sspd, CI run 12
    * - Analog supply power in lock (limit 55 max at tt)
-     - 19.5
-     - 19.5
-     - 20.7
+     - 19.7
+     - 19.7
+     - 20.8
      - mW
-     - loop bench, transistors, CI run 9
-   * - Output spur in the transistor check run
-     - -62.4
-     - -62.4
-     - -57.7
+     - loop bench, transistors, CI run 12
+   * - Output spur in the transistor check run, from a record that never settled
+     - -69.5
+     - -59.8
+     - -50.9
      - dBc
-     - loop bench, transistors, CI run 9
+     - loop bench, transistors, CI run 12
    * - FLL pump dead zone
-     - 85
-     - 208
-     - 384
+     - 86
+     - 209
+     - 386
      - ps
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - fll_active threshold, fb late
-     - 237
-     - 329
-     - 471
+     - 238
+     - 330
+     - 472
      - ps
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - fll_active threshold, fb early
-     - 264
-     - 364
-     - 517
+     - 265
+     - 366
+     - 519
      - ps
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Bias reference current
      - 48.4
      - 50.9
      - 59.2
      - uA
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Window comparator, low threshold
      - 0.499
      - 0.524
      - 0.550
      - V
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Window comparator, high threshold
      - 0.857
      - 0.902
      - 0.947
      - V
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Slow band step to 90%, up
      - 22.6
      - 29.9
      - 31.3
      - us
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
    * - Slow band step to 90%, down
      - 65.6
      - 81.7
      - 90.6
      - us
-     - model bench fit, transistors, CI run 9
+     - model bench fit, transistors, CI run 12
 
 The logic and the output buffer are given in the table below, from the runs named.
 
@@ -413,43 +413,41 @@ The logic and the output buffer are given in the table below, from the runs name
      - Unit
      - Kind and run
    * - Logic power at 125 MHz, inputs at 0.1 activity
-     - 4.89
-     - 7.49
+     - 4.99
+     - 7.65
      - mW
-     - routed netlist, OpenROAD flow of CI run 9 (its report of both corners)
+     - routed netlist, OpenROAD flow of CI run 12 (its report of both corners)
    * - Logic worst setup / hold slack, 5% derate
-     - 0.598 / 0.163
-     - 2.430 / 0.115
+     - 0.430 / 0.181
+     - 2.401 / 0.109
      - ns
-     - routed netlist, OpenROAD flow, CI run 9
+     - routed netlist, OpenROAD flow, CI run 12
    * - clk_out differential swing at 8 GHz, into 150 fF a side
      - 419 (ss, 1.14 V, -40 C)
      - 877 (ff, 1.14 V, 125 C)
      - mV peak-peak
      - schematic, cml_buffer block bench at the crossings (doc/crossings.rst); 653 mV at tt
 
-The analog supply power of table 6.2 leaves out the logic, which the flow puts at 4.9 to
-7.5 mW, so the whole IP draws about 24 to 28 mW against the limit of 55 mW at tt.
+The analog supply power of table 6.2 leaves out the logic, which the flow puts at 5.0 to
+7.7 mW, so the whole IP draws about 25 to 29 mW against the limit of 55 mW at tt.
 
 7. Plots
 ========
 
 The plots below are drawn by doc/plots/plots.py from the files that the benches write in
-their run folders, and each names its run. They come from hand runs at tt on the revision of
-CI run 9's figures, and are to be drawn again from the run folders of the latest CI run
+their run folders, and each names its run. They come from the tt run folders of CI run 12
 (README, section 2.4).
 
 The tuning plot gives the loaded oscillator's sixteen bands at both ends of the control range
 and the product of swing and gain on the 8.0 GHz band's nine points, from the band table and
-curve of the model bench's parameter file (``signoff sim signoff/munsspll.toml model --corner
-tt`` on commit 1f686ee, schematic oscillator with the extracted sspd, 27 C).
+curve of the model bench's parameter file (model bench at tt in CI run 12, schematic
+oscillator with the extracted sspd, 27 C).
 
 .. image:: plots/tuning.png
 
-The lock transient is the loop bench's settling run at tt (hand run of
-benches/loop/loop_bench.py on commit e827d17, schematic netlists of every cell with the
-oscillator and dividers fitted). It starts in HANDOVER 22 ps from the lock point, and the
-reference steps by 10 ps at cycle 48.
+The lock transient is the loop bench's settling run at tt in CI run 12 (extracted sspd,
+schematic netlists of the other cells, with the oscillator and dividers fitted). It starts in
+HANDOVER 13.5 ps from the lock point, and the reference steps by 10 ps at cycle 48.
 
 .. image:: plots/lock_transient.png
 
@@ -459,7 +457,7 @@ from the phase_noise.csv of the same model bench run.
 .. image:: plots/phase_noise.png
 
 The layout of the sampler pair is drawn by doc/plots/layout_plot.py from the GDS that
-layout/sspd.tcl writes.
+layout/sspd.tcl writes on commit 5fd549e.
 
 .. image:: plots/sspd_layout.png
 
@@ -479,7 +477,7 @@ and wiring, and the coil at 200 by 200 um with its keep-out.
      - Area
      - Kind
    * - Sampler pair with pulsers and pumps (sspd)
-     - 17,211 um² (153.3 by 112.5 um)
+     - 17,257 um² (153.0 by 112.8 um)
      - drawn, Magic Tcl layout (layout/sspd.tcl)
    * - Control logic and registers
      - 65,159 um² core

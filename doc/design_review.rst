@@ -454,7 +454,7 @@ A cover whose figure is not met names the pending row that holds it.
      - The check run lasts 16 cycles and judges its last six settled or not by a stated
        test (gap steps within 0.125 ps, vdll's span within 0.5 ps of edge), printing the
        verdict beside its spur. No record settled at tt, slow_cold or fast_hot_low in hand
-       runs, so the output spur is printed as unsettled.
+       runs, nor at tt, slow or fast in CI run 12, so the output spur is printed as unsettled.
      - meas/settle.py and its tests; loop bench at every corner.
    * - DR-43
      - A clean machine with a system Python could not run the README's commands, and some
@@ -470,5 +470,6 @@ A cover whose figure is not met names the pending row that holds it.
      - high
      - Every entry to ACQUIRE asserts div_reset. The PFD is held from a ref_in edge and the
        CMOS divider half a period later, so fb first rises 0 to 2 ns after the PFD's first
-       reference edge. The 180 quiet cycles count only real comparisons.
+       reference edge. The 180 quiet cycles count only real comparisons. CI run 12 gave
+       3.95, 4.80 and 3.95 us at tt, slow and fast (model).
      - lock_time at every corner; the worst-phase logic case.

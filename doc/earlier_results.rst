@@ -299,3 +299,141 @@ of commit 9b6bc54 (sspd bench notes, section 10; load bench notes, section 7).
 The extraction widens pulse A by 28% and moves the lock point by 7 ps. Its load step is about
 half the schematic's, and only the extraction meets load_step. The cause of that difference
 was not traced.
+
+4. Loop gain and sampler window revision, CI run 9
+==================================================
+
+The table below gives the figures of CI run 9, a clean-clone run of ``.ci/run`` on commit
+e74256a, before pulse A ended on its own ramp, before the dividers were released on a reference
+edge and before pump B's mirror returned to one to one. Every bench simulated the extracted
+sspd and the schematics of the other cells, and the sspd and load rows hold five mismatch
+samples at each corner. CI run 10, on commit fece235, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Kind and run
+   * - VCO lowest and highest frequency at -40 / 125 C, GHz
+     - 7.200 to 8.781 / 7.134 to 8.702
+     - 6.885 to 8.497 / 6.815 to 8.412
+     - 7.557 to 9.088 / 7.470 to 8.995
+     - vco bench, schematic oscillator with extracted sspd
+   * - Least band overlap at -40 / 125 C
+     - 43.8 / 44.9 %
+     - 52.2 / 48.8 %
+     - 36.2 / 43.9 %
+     - vco bench
+   * - Loop fit: band, vctrl, gain, one-side swing
+     - 9, 0.584 V, 366 MHz/V, 0.428 V
+     - 13, 0.487 V, 334 MHz/V, 0.351 V
+     - 5, 0.638 V, 256 MHz/V, 0.525 V
+     - loop bench
+   * - Oscillator fit: runs, processor minutes
+     - 7, 2.8
+     - 7, 2.1
+     - 7, 3.7
+     - loop bench
+   * - K_PD of pump A at 50% duty, second reference period
+     - 23.6 uA/rad
+     - 15.0 uA/rad
+     - 30.9 uA/rad
+     - loop bench's sampler fit
+   * - Settling run, cycles 32 to 48: ratio error, phase spread
+     - 5.08 ppm, 0.20 ps
+     - 5.90 ppm, 0.23 ps
+     - 5.67 ppm, 0.22 ps
+     - loop bench, fitted oscillator and dividers
+   * - Check run in LOCKED: count right, correction, gap from lock start to end
+     - 1, 1, -17.7 to 3.7 ps
+     - 1, 1, -18.7 to -3.3 ps
+     - 1, 1, -16.8 to 4.4 ps
+     - loop bench, transistors
+   * - Check run: pulse B peak and pulses, vdll start and end
+     - 1.23 V, 10; 0.5641 to 0.5628 V
+     - 1.17 V, 10; 0.5977 to 0.5960 V
+     - 1.29 V, 10; 0.4985 to 0.4969 V
+     - loop bench, transistors
+   * - Supply power, output spur
+     - 19.5 mW, -62.4 dBc
+     - 19.6 mW, -58.7 dBc
+     - 20.7 mW, -57.7 dBc
+     - loop bench, check run in LOCKED
+   * - Model step against the settling run
+     - 8.8 %
+     - 7.1 %
+     - 8.4 %
+     - loop bench
+   * - loop.locked
+     - 1
+     - 1
+     - 1
+     - loop bench
+   * - Model K_PD at 45 / 50 / 55% duty
+     - 22.9 / 23.7 / 24.3 uA/rad
+     - 12.7 / 15.3 / 17.9 uA/rad
+     - 30.9 / 31.0 / 32.0 uA/rad
+     - model bench's sampler fit
+   * - Model bandwidth: 8 GHz point; lowest, highest
+     - 18.11; 13.81, 19.78 MHz
+     - 14.70; 8.14, 19.18 MHz
+     - 13.79; 11.42, 15.30 MHz
+     - model
+   * - Model phase margin, worst
+     - 69.1 deg
+     - 67.2 deg
+     - 73.3 deg
+     - model
+   * - Model lock time, worst of four start phases
+     - 4.59 us
+     - 4.72 us
+     - 5.08 us
+     - model
+   * - Model FLL dead zone; fll_active threshold, fb late / early
+     - 208; 329 / 364 ps
+     - 384; 471 / 517 ps
+     - 85; 237 / 264 ps
+     - model bench's helper fit
+   * - Free-running oscillator at 1 / 10 MHz; flicker corner
+     - -113.0 / -133.5 dBc/Hz; 126 kHz
+     - -102.2 / -128.8 dBc/Hz; 4505 kHz
+     - -97.9 / -128.8 dBc/Hz; 25090 kHz
+     - model bench, estimate from ISF and .noise
+   * - Jitter, 10 kHz to 100 MHz: total; oscillator, samplers and pumps, reference input
+     - 0.144; 0.024, 0.032, 0.137 ps
+     - 0.151; 0.049, 0.043, 0.132 ps
+     - 0.140; 0.059, 0.023, 0.124 ps
+     - model, estimate
+   * - Model ramp: losses, band steps, slips
+     - 0, 1, 0
+     - 0, 1, 0
+     - 0, 1, 0
+     - model
+   * - Reference spur, five samples
+     - -61.0 to -57.2 dBc
+     - -50.9 to -47.7 dBc
+     - -57.1 to -55.5 dBc
+     - sspd bench, extracted sspd, mismatch
+   * - SSDLL edge, five samples
+     - 15.4 to 20.9 ps
+     - 20.2 to 30.2 ps
+     - 11.3 to 15.1 ps
+     - sspd bench, extracted sspd, mismatch
+   * - Tank load step, five samples
+     - 0.282 to 0.400 fF
+     - 0.070 to 0.261 fF
+     - 0.460 to 0.554 fF
+     - load bench, extracted sspd, mismatch
+   * - Processor minutes a sample: sspd, load
+     - 6.4 to 7.1, 2.2 to 2.5
+     - 6.2 to 7.7, 2.1 to 2.2
+     - 7.5 to 8.1, 3.1 to 3.7
+     - CI run
+   * - Processor minutes: vco at -40 / 125 C, model, loop
+     - 10.6 / 9.4, 25.4, 26.8
+     - 8.3 / 8.7, 26.9, 24.0
+     - 11.8 / 10.3, 26.6, 33.0
+     - CI run

@@ -6,8 +6,8 @@ phase detector and pump noise is not multiplied by N². Two identical samplers o
 reference phases keep the tank load constant, and each drives a current-steering pump with a
 dump capacitor. A sub-sampling DLL (SSDLL) delays the reference falling edge until it lands on
 an oscillator zero crossing. A frequency-locked helper (CML divide-by-16, CMOS divide-by-2,
-three-state PFD and a pump whose dead zone measures 208 ps at tt, 384 ps at slow and 85 ps at
-fast in the model bench's fit, CI run 9) brings the oscillator to the right harmonic before the
+three-state PFD and a pump whose dead zone measures 209 ps at tt, 386 ps at slow and 86 ps at
+fast in the model bench's fit, CI run 12) brings the oscillator to the right harmonic before the
 sampler loop takes over.
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, start-up, characteristics over
@@ -35,52 +35,59 @@ model and is a hand-written pi model (0.55 nH, Q of 11 at 8 GHz). The analog top
 
 ## 2. Results
 
-The table below gives the figures of this revision from CI run 9, a clean-clone run of
-`.ci/run` on commit e74256a (munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench simulates
+The table below gives the figures of this revision from CI run 12, a clean-clone run of
+`.ci/run` on commit 5fd549e (munsspll SIGNOFF OPEN, sspd SIGNOFF PASS). Every bench simulates
 Magic's extraction of sspd and the schematics of the other cells, pump A's gain is fitted over
 the second reference period of each sampler run, and the loop's settling run has the oscillator
 and dividers fitted. The sspd and load rows hold five mismatch samples (seeds 1 to 5) at each
-corner. Phase noise and jitter are estimates of the model (`doc/noise_budget.rst`). CI run 10,
-on commit fece235, changed no figure. The figures of earlier revisions and of the hand runs
-made while the blocks were repaired are kept in `doc/earlier_results.rst`.
+corner. Phase noise and jitter are estimates of the model (`doc/noise_budget.rst`). The figures
+of earlier revisions and of the hand runs made while the blocks were repaired are kept in
+`doc/earlier_results.rst`.
 
 | Figure | tt | slow | fast | Kind and run |
 |---|---|---|---|---|
-| VCO lowest and highest frequency at -40 / 125 C, GHz | 7.200 to 8.781 / 7.134 to 8.702 | 6.885 to 8.497 / 6.815 to 8.412 | 7.557 to 9.088 / 7.470 to 8.995 | vco bench, schematic oscillator with extracted sspd |
-| Least band overlap at -40 / 125 C | 43.8 / 44.9 % | 52.2 / 48.8 % | 36.2 / 43.9 % | vco bench |
-| Loop fit: band, vctrl, gain, one-side swing | 9, 0.584 V, 366 MHz/V, 0.428 V | 13, 0.487 V, 334 MHz/V, 0.351 V | 5, 0.638 V, 256 MHz/V, 0.525 V | loop bench |
-| Oscillator fit: runs, processor minutes | 7, 2.8 | 7, 2.1 | 7, 3.7 | loop bench |
-| K_PD of pump A at 50% duty, second reference period | 23.6 uA/rad | 15.0 uA/rad | 30.9 uA/rad | loop bench's sampler fit |
-| Settling run, cycles 32 to 48: ratio error, phase spread | 5.08 ppm, 0.20 ps | 5.90 ppm, 0.23 ps | 5.67 ppm, 0.22 ps | loop bench, fitted oscillator and dividers |
-| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -17.7 to 3.7 ps | 1, 1, -18.7 to -3.3 ps | 1, 1, -16.8 to 4.4 ps | loop bench, transistors |
-| Check run: pulse B peak and pulses, vdll start and end | 1.23 V, 10; 0.5641 to 0.5628 V | 1.17 V, 10; 0.5977 to 0.5960 V | 1.29 V, 10; 0.4985 to 0.4969 V | loop bench, transistors |
-| Supply power, output spur | 19.5 mW, -62.4 dBc | 19.6 mW, -58.7 dBc | 20.7 mW, -57.7 dBc | loop bench, check run in LOCKED |
-| Model step against the settling run | 8.8 % | 7.1 % | 8.4 % | loop bench |
+| VCO lowest and highest frequency at -40 / 125 C, GHz | 7.200 to 8.781 / 7.134 to 8.702 | 6.885 to 8.497 / 6.815 to 8.412 | 7.557 to 9.087 / 7.470 to 8.995 | vco bench, schematic oscillator with extracted sspd |
+| Least band overlap at -40 / 125 C | 43.7 / 44.9 % | 52.2 / 48.8 % | 35.7 / 43.9 % | vco bench |
+| Loop fit: band, vctrl, gain, one-side swing | 9, 0.584 V, 366 MHz/V, 0.428 V | 13, 0.487 V, 334 MHz/V, 0.351 V | 5, 0.638 V, 255 MHz/V, 0.526 V | loop bench |
+| Oscillator fit: runs, processor minutes | 7, 3.9 | 7, 3.1 | 7, 5.6 | loop bench |
+| K_PD of pump A at 50% duty, second reference period | 19.3 uA/rad | 13.4 uA/rad | 25.4 uA/rad | loop bench's sampler fit |
+| Settling run, cycles 32 to 48: ratio error, phase spread | 5.98 ppm, 0.23 ps | 6.09 ppm, 0.23 ps | 7.11 ppm, 0.28 ps | loop bench, fitted oscillator and dividers |
+| Check run in LOCKED: count right, correction, gap from lock start to end | 1, 1, -18.3 to 1.9 ps | 1, 1, -19.0 to -3.4 ps | 1, 1, -17.7 to -0.8 ps | loop bench, transistors |
+| Check run: pulse B peak and pulses, vdll start and end | 1.23 V, 16; 0.5739 to 0.5732 V | 1.17 V, 16; 0.6182 to 0.6165 V | 1.29 V, 16; 0.5110 to 0.5089 V | loop bench, transistors |
+| Supply power; output spur from an unsettled record | 19.7 mW; -59.8 dBc | 19.8 mW; -50.9 dBc | 20.8 mW; -69.5 dBc | loop bench, check run in LOCKED |
+| Model step against the settling run | 7.5 % | 5.9 % | 7.8 % | loop bench |
 | loop.locked | 1 | 1 | 1 | loop bench |
-| Model K_PD at 45 / 50 / 55% duty | 22.9 / 23.7 / 24.3 uA/rad | 12.7 / 15.3 / 17.9 uA/rad | 30.9 / 31.0 / 32.0 uA/rad | model bench's sampler fit |
-| Model bandwidth: 8 GHz point; lowest, highest | 18.11; 13.81, 19.78 MHz | 14.70; 8.14, 19.18 MHz | 13.79; 11.42, 15.30 MHz | model |
-| Model phase margin, worst | 69.1 deg | 67.2 deg | 73.3 deg | model |
-| Model lock time, worst of four start phases | 4.59 us | 4.72 us | 5.08 us | model |
-| Model FLL dead zone; fll_active threshold, fb late / early | 208; 329 / 364 ps | 384; 471 / 517 ps | 85; 237 / 264 ps | model bench's helper fit |
-| Free-running oscillator at 1 / 10 MHz; flicker corner | -113.0 / -133.5 dBc/Hz; 126 kHz | -102.2 / -128.8 dBc/Hz; 4505 kHz | -97.9 / -128.8 dBc/Hz; 25090 kHz | model bench, estimate from ISF and .noise |
-| Jitter, 10 kHz to 100 MHz: total; oscillator, samplers and pumps, reference input | 0.144; 0.024, 0.032, 0.137 ps | 0.151; 0.049, 0.043, 0.132 ps | 0.140; 0.059, 0.023, 0.124 ps | model, estimate |
+| Model K_PD at 45 / 50 / 55% duty | 18.8 / 19.4 / 20.0 uA/rad | 12.9 / 13.3 / 13.4 uA/rad | 25.4 / 25.4 / 26.4 uA/rad | model bench's sampler fit |
+| Model bandwidth: 8 GHz point; lowest, highest | 13.64; 10.58, 14.90 MHz | 11.87; 8.18, 12.70 MHz | 10.75; 8.97, 11.94 MHz | model |
+| Loop product over duty and window: lowest, highest, span | 0.868, 1.154, 1.33 | 0.702, 1.013, 1.44 | 0.740, 0.961, 1.30 | model bench |
+| Model phase margin, worst | 72.7 deg | 72.4 deg | 75.5 deg | model |
+| Model lock time, worst of four start phases | 3.95 us | 4.80 us | 3.95 us | model |
+| fb's first edge after the divider release, earliest and latest | 719 and 2448 ps | 940 and 2668 ps | 533 and 2262 ps | model bench's release fit |
+| Model FLL dead zone; fll_active threshold, fb late / early | 209; 330 / 366 ps | 386; 472 / 519 ps | 86; 238 / 265 ps | model bench's helper fit |
+| Free-running oscillator at 1 / 10 MHz; flicker corner | -113.0 / -133.5 dBc/Hz; 127 kHz | -102.2 / -128.8 dBc/Hz; 4517 kHz | -99.3 / -130.0 dBc/Hz; 20660 kHz | model bench, estimate from ISF and .noise |
+| Jitter, 10 kHz to 100 MHz: total; oscillator, samplers and pumps, reference input | 0.131; 0.026, 0.035, 0.122 ps | 0.141; 0.058, 0.054, 0.112 ps | 0.130; 0.060, 0.025, 0.112 ps | model, estimate |
 | Model ramp: losses, band steps, slips | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | model |
-| Reference spur, five samples | -61.0 to -57.2 dBc | -50.9 to -47.7 dBc | -57.1 to -55.5 dBc | sspd bench, extracted sspd, mismatch |
-| SSDLL edge, five samples | 15.4 to 20.9 ps | 20.2 to 30.2 ps | 11.3 to 15.1 ps | sspd bench, extracted sspd, mismatch |
-| Tank load step, five samples | 0.282 to 0.400 fF | 0.070 to 0.261 fF | 0.460 to 0.554 fF | load bench, extracted sspd, mismatch |
-| Processor minutes a sample: sspd, load | 6.4 to 7.1, 2.2 to 2.5 | 6.2 to 7.7, 2.1 to 2.2 | 7.5 to 8.1, 3.1 to 3.7 | CI run |
-| Processor minutes: vco at -40 / 125 C, model, loop | 10.6 / 9.4, 25.4, 26.8 | 8.3 / 8.7, 26.9, 24.0 | 11.8 / 10.3, 26.6, 33.0 | CI run |
+| Reference spur, five samples | -55.6 to -53.8 dBc | -49.3 to -46.3 dBc | -61.6 to -59.4 dBc | sspd bench, extracted sspd, mismatch |
+| SSDLL edge, five samples | 25.6 to 29.0 ps | 39.7 to 45.8 ps | 17.8 to 20.4 ps | sspd bench, extracted sspd, mismatch |
+| Pulse A's own end before ref_in falls, least over duty and samples | 568 ps | 395 ps | 756 ps | sspd bench, extracted sspd, mismatch |
+| Tank load step, five samples | 0.109 to 0.209 fF | 0.092 to 0.234 fF | 0.292 to 0.369 fF | load bench, extracted sspd, mismatch |
+| Processor minutes a sample: sspd, load | 8.9 to 9.5, 3.2 to 3.4 | 8.7 to 9.7, 2.7 to 3.1 | 10.7 to 11.5, 4.3 to 4.5 | CI run |
+| Processor minutes: vco at -40 / 125 C, model, loop | 13.7 / 12.0, 34.8, 43.3 | 10.6 / 11.1, 37.0, 39.5 | 15.5 / 13.1, 37.0, 54.7 | CI run |
 
 The loop locks at every corner, and its check run starts in LOCKED with the SSDLL at its lock,
-so pulse B fires and pump B loads sampler B's hold nodes as in the product. Three rows miss.
-The bandwidth misses on both sides: with pump A's gain taken over the cycles the loop sees in
-lock, the typical loop lies above 16 MHz and the slow corner spans 8 to 19 MHz over duty and the
-control window. The SSDLL edge misses its 5 ps everywhere, worst at slow. The lock time at fast
-is 5.08 us, because the model now raises fll_active at its measured threshold, apart from the
-pump's dead zone, and the FLL's phase transient at ACQUIRE entry rings for 1.3 us at the worst
-start phase. ref_spur, load_step and jitter are met at every corner and sample, with the least
-margin at slow for the spur (5.7 dB) and at fast for the load step (0.05 fF). The jitter
-estimate, 0.140 to 0.151 ps, is almost all the -150 dBc/Hz reference floor multiplied by 32².
+so pulse B fires and pump B loads sampler B's hold nodes as in the product. Two rows miss. The
+bandwidth misses low at slow (8.18 MHz, 45% duty at the window's low threshold) and at fast
+(8.97 MHz), and lies inside 9 to 16 MHz at tt; the loop product spans 1.44 at slow against the
+1.54 that the window allows, but the corners' centres sit apart. The SSDLL edge misses its 5 ps
+everywhere, worst at slow, because sampler B's switch opens well before ref's 50% point and
+pump B's mirror is one to one again, since its offset left slow without an SSDLL lock on two
+samples (sspd failure notes, section 28). The lock time is met at every corner, with 0.20 us
+to spare at slow, since the dividers and the PFD are released on a reference edge at ACQUIRE
+entry. ref_spur, load_step and jitter are met at every corner and sample, with the least margin
+at slow for the spur (4.3 dB) and at fast for the load step (0.23 fF). The jitter estimate,
+0.130 to 0.141 ps, is mostly the -150 dBc/Hz reference floor multiplied by 32².
+The check run's records never settled within their 16 cycles at any corner, so its output
+spur is printed as taken from an unsettled record.
 
 ### 2.1 Benches
 
@@ -96,7 +103,9 @@ block on transistors, with the logic acting through ngspice's d_cosim (Icarus) a
 output through a kit buffer. It starts in HANDOVER, judges lock over reference cycles 32 to 48,
 steps the reference phase by 10 ps at cycle 48 and runs to cycle 72, and the model's linear loop
 takes the same step with pump A, the filter and the oscillator fitted by the loop bench
-(`loop.step_error_pct`). The check run has every block on transistors for ten reference cycles.
+(`loop.step_error_pct`). The check run has every block on transistors for 16 reference cycles,
+and its gap, vdll and spur are taken only from cycles that have settled; a figure drawn from a
+record that never settled is printed as unsettled.
 It starts in LOCKED, with vdll at the SSDLL's lock from the sspd bench's open runs, at the vctrl
 of 8.0 GHz on its own tank, and with the reference 15 ps after sampler A's lock point.
 `loop.locked` is 1 only when the settling run locks and the check run counts 32 oscillator
@@ -128,14 +137,13 @@ schematic, where pump A's dump pair drives vcp in place of its dump node. The du
 (`benches/blocks/dump_check.py`, tt at the loop's swing) catches it: the charge that reaches vcp
 between pulses is 168% of the pulse's charge, against 0.78% on the clean cell and a bound of 5%.
 The sspd configuration plants a layout fault, caught by LVS. The fourth fault draws pump A's
-tail source in the sspd schematic at half its width. It lowers the model's pump A gain at tt
-from 22.95 to 16.54 uA/rad (the sampler fit over the second reference period, schematic, before
-the sampler deck moved ref_in), but that pulls the typical loop toward the middle of its
-bandwidth window, so the bandwidth cannot tell it from the clean cell (sspd failure notes,
-section 18). The tail check (`benches/blocks/tail_check.py`, tt at the drive of the typical
-lock) catches it: the tail carries 0.42 of its design of 10.8 times MPB's current, against 0.81
-on the clean cell and bounds of 0.6 to 1.4 (hand runs of the check, schematic, 1.9 processor
-minutes each with the sampler fit). The fifth fault draws the loop filter's R1 at a tenth of its
+tail source (MPTA) in the sspd schematic with six of its thirteen fingers. A weaker pump A can
+pull the typical loop toward the middle of its bandwidth window, so the bandwidth cannot be
+trusted to tell it from the clean cell (sspd failure notes, section 18). The tail check
+(`benches/blocks/tail_check.py`, tt at the drive of the typical lock) catches it: the tail
+carries 0.464 of its design of 13 times MPB's current, against 0.983 on the clean cell and
+bounds of 0.9 to 1.1 (hand runs of commit c93230e, schematic, 2.0 processor minutes with the
+sampler fit; sspd failure notes, section 23). The fifth fault draws the loop filter's R1 at a tenth of its
 length. The model row check (`benches/blocks/model_row_check.py`) fits the filter at tt, puts
 the fitted values into the nominal parameter file and runs the model's lock time, which misses:
 the logic asserts lock at 7.998 GHz with R1 at 209 Ohm. On the clean filter it locks in 4.23 us
@@ -173,8 +181,8 @@ The plots are drawn by `doc/plots/plots.py` from the files that the benches writ
 folders: the tuning and phase noise plots from a model bench's folder (the band table and
 nine-point curve of `model_CORNER.params`, and `phase_noise.csv`), and the lock transient from
 a loop bench's folder (`settle_run.dat` of its settling run). The generator fails on a missing
-or garbled file. The committed plots come from hand runs at tt, named below, and are to be drawn
-again from the latest CI run. `signoff run` keeps each bench's run folder in
+or garbled file. The committed plots come from the tt run folders of CI run 12. `signoff run`
+keeps each bench's run folder in
 `build/signoff/munsspll/spec/BENCH/CORNER` (for example `model/tt` and `loop/tt`), and `signoff
 sim` in `build/signoff/munsspll.sim.BENCH/spec/BENCH/CORNER`, so after a CI run
 
@@ -185,14 +193,14 @@ make plots MODEL=build/signoff/munsspll/spec/model/tt MODEL_LABEL="tt, CI run N"
 
 redraws them. `make plots` installs matplotlib into the venv first.
 
-The tuning curves are from `signoff sim signoff/munsspll.toml model --corner tt` on commit
-1f686ee (schematic oscillator with the extracted sspd, 27 C).
+The tuning curves are from the model bench at tt in CI run 12 (schematic oscillator with the
+extracted sspd, 27 C).
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The lock transient is the settling run of a hand run of `benches/loop/loop_bench.py --jobs 1`
-at tt on commit e827d17, on the schematic netlists of every cell with the oscillator and
-dividers fitted. It locked (`locked = 1`) in 30.6 processor minutes.
+The lock transient is the settling run of the loop bench at tt in CI run 12, with the
+oscillator and dividers fitted and the extracted sspd. It locked (`locked = 1`), and the bench
+took 43.3 processor minutes.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -200,7 +208,8 @@ The phase noise by source is the model's estimate from the same model bench run.
 
 ![Phase noise](doc/plots/phase_noise.png)
 
-The sspd layout is drawn by `doc/plots/layout_plot.py` from the GDS of `make layout`.
+The sspd layout is drawn by `doc/plots/layout_plot.py` from the GDS of `make layout` on commit
+5fd549e (152.97 by 112.81 um, 17,257 um²).
 
 ![sspd layout](doc/plots/sspd_layout.png)
 
@@ -237,26 +246,25 @@ pending list, `signoff/pending`, which CI prints. `.ci/run` installs what it use
 netlists and the layout, runs `make test`, starts `signoff run` on both configurations in
 `signoff/` at once, and fails unless each ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-The table below gives the processor minutes of each bench in CI run 9 (56 minutes of wall time
-on 8 cores, 55 of them in sign-off), summed over its corners, temperatures and samples, beside
-the plan's line. The faults took 216 s of wall time in the loop configuration and 5 s in the
-sspd configuration. Processor minutes move by up to a half with the load of the machine.
+The table below gives the processor minutes of each bench in CI run 12 (100 minutes of wall
+time on 8 cores, 99 of them in sign-off), summed over its corners, temperatures and samples,
+beside the plan's line. The faults took 238 s of wall time in the loop configuration and 6 s in
+the sspd configuration. Two other work trees ran their own simulations on the same 8 cores
+during this run (load average 12 to 21), so its processor minutes and wall time stand well
+above those of an unloaded machine: CI run 9, on a quiet machine, took 56 minutes and 372.8
+processor minutes with every bench inside its line. Processor minutes move by up to a half with
+the load of the machine. In this run the sspd and load benches went over their lines, and
+the loop bench's check run now takes 16 cycles (10 before).
 
 | Bench | Runs | Processor minutes | Plan's line |
 |---|---|---|---|
-| vco | 3 corners at -40 and 125 C | 59.0 | 140 |
-| model | 3 corners, with the noise budget | 78.9 | 110 |
-| loop | 3 corners | 83.8 | 170 |
-| sspd | 5 mismatch samples at 3 corners | 105.1 | 120 |
-| load | 5 mismatch samples at 3 corners | 39.1 | 45 |
-| logic, flow, bring-up | once | 6.9 | 15 |
-| all benches | | 372.8 | 650 with faults and build |
-
-CI run 10, a clean-clone run of `.ci/run` on commit fece235, which shares one raw-file reader
-and one array check between the noise measurements but changes no figure, took 57 minutes of
-wall time (56 in sign-off) and gave the same figures in both configurations' tables. Its
-benches took 374.8 processor minutes: vco 58.3, model 81.0, loop 84.7, sspd 105.0, load 38.7,
-flow 5.9, bring-up 0.7 and logic 0.5. Its faults took 230 s in the loop configuration.
+| vco | 3 corners at -40 and 125 C | 75.9 | 140 |
+| model | 3 corners, with the noise budget | 108.8 | 110 |
+| loop | 3 corners | 137.5 | 170 |
+| sspd | 5 mismatch samples at 3 corners | 148.0 | 120 |
+| load | 5 mismatch samples at 3 corners | 52.8 | 45 |
+| logic, flow, bring-up | once | 11.0 | 15 |
+| all benches | | 534.0 | 650 with faults and build |
 
 ## 4. Repository
 
@@ -286,12 +294,12 @@ The plots in `doc/plots/` are drawn by `doc/plots/plots.py` from bench run folde
 
 ## 5. Open items
 
-Three rows of the specification are not met, and each stands in `signoff/pending` with its best
-figure and its analysis: the SSDLL edge, the loop bandwidth over corners, duties and the control
-window, and the lock time at fast, which the model now gives over 5 us because it takes the
-measured fll_active threshold. The crossings of the specification's ranges left four misses
+Two rows of the specification are not met, and each stands in `signoff/pending` with its best
+figure, its analysis and its attempts: the SSDLL edge, and the loop bandwidth over corners,
+duties and the control window. The crossings of the specification's ranges left four misses
 against the blocks' own design figures, listed at the foot of the pending list and in
 `doc/crossings.rst`, section 5. Every part of the specification is built.
 
-The results table holds CI run 9's figures and the plots come from hand runs at tt, so both
-are to be taken again from the next clean-clone CI run (section 2.4).
+The processor minutes of section 3 come from a run on a loaded machine, where the sspd and load
+benches went over their lines. They are to be taken again from a clean-clone CI run on a quiet
+machine, and a bench that stays over its line is to be made cheaper.
