@@ -670,6 +670,7 @@ signoff/sspd.toml load`` with five samples on the extraction gave the steps belo
    ======  =====================  ======================
    Corner  step_ff (fF)           processor minutes
    ======  =====================  ======================
+   tt      0.1092 to 0.2090       2.6 to 2.8
    fast    0.2916 to 0.3688       4.7 to 5.1
    slow    0.0915 to 0.2337       2.6 to 2.9
    ======  =====================  ======================
